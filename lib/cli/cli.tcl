@@ -1,0 +1,207 @@
+# oddtap::cli -- one verb grammar for every block:
+#   oddtap VERB BLOCK [--corner tt|ss|ff|fs|sf] [--temp C] [--source schematic|layout|pex]
+#                     [--short] [--jobs N]
+package provide oddtap::cli 0.1
+package require oddtap::util
+package require oddtap::spec
+
+namespace eval ::cli {
+    variable verbs {size schematic sim layout drc lvs pex views faults datasheet check run help}
+    variable help
+    array set help {
+        size      "Hand analysis: size the block from its equations and print every hand figure.\n  gaincell takes --refresh T (e.g. 20us), --vdd V, --temp MIN:MAX."
+        schematic "Write the xschem schematic and symbol under build/BLOCK/xschem and netlist them\n  (simulation form with junction geometry, LVS form)."
+        sim       "Run the block's benches in ngspice at every corner/temperature of the table\n  (or --corner/--temp), on --source schematic (default) or pex; records figures\n  in build/BLOCK/results.tsv. --short runs the short form (CI)."
+        layout    "Draw the block with Magic from the sizes (hand-painted, no kit cells)."
+        drc       "Full Magic DRC (drc(full)) on every layout of the block, zero errors required;\n  KLayout's sky130A_mr.drc (FEOL+BEOL) as a second opinion."
+        lvs       "Extract with Magic and compare with the xschem netlist in netgen (pins, sizes);\n  fails on property errors, pin mismatches and black-boxed cells of ours."
+        pex       "C-only and R+C extraction into build/BLOCK/pex; then benches on the extracted\n  netlist (sim --source pex)."
+        views     "Emit LEF and a behavioural Verilog model; compare their ports with the schematic."
+        faults    "Plant each fault in a copy and run the check that must catch it (spec, LVS, DRC)."
+        datasheet "Write build/BLOCK/datasheet.md: hand figure, simulated figure, limit and brief side by side."
+        check     "Print the specification table with measured figures; exit 1 if a row fails or has no data."
+        run       "All of the above in order for the block."
+        help      "oddtap help [VERB]"
+    }
+}
+
+proc ::cli::usage {} {
+    return "usage: oddtap VERB BLOCK \[--corner tt|ss|ff|fs|sf\] \[--temp C\] \[--source schematic|layout|pex\] \[--short\] \[--jobs N\]\n  verbs: [join $::cli::verbs {, }]\n  blocks: [join $::util::blocks {, }]\n  'oddtap help VERB' explains a verb."
+}
+
+# Parse "20us", "1.5ms", "20e-6" into seconds.
+proc ::cli::seconds {s} {
+    if {[regexp {^([0-9.eE+-]+)\s*(s|ms|us|ns)?$} $s -> v u]} {
+        if {![string is double -strict $v]} { util::fail "bad time '$s'" }
+        set m [dict get {"" 1 s 1 ms 1e-3 us 1e-6 ns 1e-9} $u]
+        return [expr {$v*$m}]
+    }
+    util::fail "bad time '$s' (e.g. 20us)"
+}
+
+proc ::cli::parse {argv} {
+    set verb [lindex $argv 0]
+    set rest [lrange $argv 1 end]
+    set opts [dict create source schematic short 0 jobs 0]
+    set block ""
+    while {[llength $rest]} {
+        set a [lindex $rest 0]; set rest [lrange $rest 1 end]
+        switch -- $a {
+            --corner { set c [lindex $rest 0]; set rest [lrange $rest 1 end]; util::check_corner $c; dict set opts corner $c }
+            --temp {
+                set t [lindex $rest 0]; set rest [lrange $rest 1 end]
+                if {[regexp {^(-?[0-9.]+):(-?[0-9.]+)$} $t -> lo hi]} {
+                    util::check_temp $lo; util::check_temp $hi
+                    if {$lo >= $hi} { util::fail "temperature range '$t' is empty" }
+                    set ts [list $lo]
+                    if {$lo < 27 && $hi > 27} { lappend ts 27 }
+                    lappend ts $hi
+                    dict set opts temps $ts
+                } else {
+                    util::check_temp $t; dict set opts temp $t
+                }
+            }
+            --source {
+                set s [lindex $rest 0]; set rest [lrange $rest 1 end]
+                if {$s ni {schematic layout pex}} { util::fail "unknown source '$s' (schematic, layout, pex)" }
+                dict set opts source $s
+            }
+            --short { dict set opts short 1 }
+            --jobs {
+                set n [lindex $rest 0]; set rest [lrange $rest 1 end]
+                if {![string is integer -strict $n] || $n < 1} { util::fail "--jobs needs a positive integer, not '$n'" }
+                dict set opts jobs $n
+            }
+            --refresh { dict set opts refresh [seconds [lindex $rest 0]]; set rest [lrange $rest 1 end] }
+            --vdd {
+                set v [lindex $rest 0]; set rest [lrange $rest 1 end]
+                if {![string is double -strict $v] || $v <= 0 || $v > 1.95} { util::fail "--vdd '$v' out of range (0..1.95 V for 01v8 devices)" }
+                dict set opts vdd $v
+            }
+            default {
+                if {[string match -* $a]} { util::fail "unknown option '$a'" }
+                if {$block ne ""} { util::fail "one block at a time ('$block' and '$a' given)" }
+                set block $a
+            }
+        }
+    }
+    return [list $verb $block $opts]
+}
+
+proc ::cli::load_block {block} {
+    set f [file join [util::root] blocks $block block.tcl]
+    if {![file exists $f]} { return 0 }
+    uplevel #0 [list source $f]
+    return 1
+}
+
+proc ::cli::main {argv} {
+    variable verbs
+    variable help
+    if {![llength $argv]} { puts [usage]; return 2 }
+    lassign [parse $argv] verb block opts
+    if {$verb in {help -h --help}} {
+        if {$block eq ""} { puts [usage]; return 0 }
+        if {![info exists help($block)]} { util::fail "unknown verb '$block'" }
+        puts "oddtap $block BLOCK: $help($block)"
+        return 0
+    }
+    if {$verb ni $verbs} { util::fail "unknown verb '$verb' (verbs: [join $verbs {, }])" }
+    if {$verb eq "check" && $block eq ""} {
+        set rc 0
+        foreach b $::util::blocks { if {[check $b]} { set rc 1 } }
+        return $rc
+    }
+    if {$block eq ""} { util::fail "no block given (blocks: [join $::util::blocks {, }])" }
+    util::check_block $block
+    # tools and kit are checked before anything is written
+    util::pdk_root
+    util::models_lib
+    if {$verb eq "check"} { return [check $block] }
+    if {$verb eq "size" && ![load_block $block]} {
+        set f [file join [util::root] blocks $block size.tcl]
+        if {![file exists $f]} { util::fail "block '$block' has no sizing yet" }
+        uplevel #0 [list source $f]
+        puts -nonewline [${block}::report [${block}::size]]
+        return 0
+    }
+    if {![load_block $block]} { util::fail "block '$block' has no $verb yet: only its hand analysis exists (oddtap size $block)" }
+    if {[dict exists $opts jobs] && [dict get $opts jobs] == 0} { dict set opts jobs 0 }
+    if {$verb eq "run"} { return [run $block $opts] }
+    return [step $block $verb $opts]
+}
+
+proc ::cli::step {block verb opts} {
+    set ns ::${block}::blk
+    if {[info commands ${ns}::$verb] eq ""} { util::fail "block '$block' has no $verb step" }
+    switch $verb {
+        schematic { ${ns}::schematic; return 0 }
+        drc  { set r [${ns}::drc $opts]; return [expr {[dict get $r total] != 0}] }
+        lvs  { set r [${ns}::lvs $opts]; return [expr {![dict get $r clean]}] }
+        pex  {
+            ${ns}::pex $opts
+            dict set opts source pex
+            ${ns}::sim $opts
+            return 0
+        }
+        views { set r [${ns}::views $opts]; puts -nonewline [dict get $r report]; return [expr {![dict get $r ok]}] }
+        faults {
+            set rows [${ns}::faults $opts]
+            return [print_faults $rows]
+        }
+        datasheet { puts -nonewline [datasheet $block]; return 0 }
+        default { ${ns}::$verb $opts; return 0 }
+    }
+}
+
+proc ::cli::print_faults {rows} {
+    puts [format "%-52s %-28s %-6s  %s" fault "expected catcher" caught seen]
+    set bad 0
+    foreach r $rows {
+        lassign $r name exp seen caught
+        puts [format "%-52s %-28s %-6s  %s" $name $exp $caught $seen]
+        if {$caught ni {yes info}} { set bad 1 }
+    }
+    return $bad
+}
+
+proc ::cli::run {block opts} {
+    set ns ::${block}::blk
+    ${ns}::size $opts
+    ${ns}::schematic
+    ${ns}::sim $opts
+    set rc 0
+    foreach v {layout drc lvs pex views faults} {
+        if {[info commands ${ns}::$v] eq ""} continue
+        if {[step $block $v $opts]} { set rc 1 }
+    }
+    puts -nonewline [datasheet $block]
+    if {[check $block]} { set rc 1 }
+    return $rc
+}
+
+proc ::cli::check {block} {
+    lassign [spec::check $block] nf nm np lines
+    puts "== $block: specification table (measured against the project's limit; brief figure beside it)"
+    foreach l $lines { puts $l }
+    set ff [util::build $block faults.tsv]
+    set fbad 0
+    if {[file exists $ff]} {
+        puts "-- planted faults"
+        foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {
+            lassign [split $line \t] name exp seen caught
+            puts [format "   %-52s %-28s caught=%-4s %s" $name $exp $caught $seen]
+            if {$caught ni {yes info}} { set fbad 1 }
+        }
+    }
+    puts "== $block: $np passed, $nf failed, $nm without data[expr {$fbad ? ", a planted fault NOT caught" : ""}]"
+    return [expr {$nf > 0 || $nm > 0 || $fbad}]
+}
+
+proc ::cli::datasheet {block} {
+    set ns ::${block}::blk
+    if {[info commands ${ns}::datasheet] eq ""} { util::fail "block '$block' has no datasheet yet" }
+    set txt [${ns}::datasheet]
+    util::spit [util::build $block datasheet.md] $txt
+    return $txt
+}

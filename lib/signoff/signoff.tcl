@@ -1,0 +1,201 @@
+# oddtap::signoff -- one sign-off path for every block: full DRC (Magic, KLayout as a second
+# opinion), strict LVS (netgen, lib/signoff/lvs.tcl), extraction, LEF/Verilog views and
+# planted layout faults.  Each block's layout generator (blocks/BLOCK/layout.tcl) provides
+# BLOCK::draw, BLOCK::array and BLOCK::fault KIND NAME; the layout lives in a build folder.
+package provide oddtap::signoff 0.1
+package require oddtap::util
+package require oddtap::magic
+source [file join [file dirname [info script]] lvs.tcl]
+
+namespace eval ::signoff {}
+
+# Full Magic DRC on each cell (and on a flattened copy, which also counts errors inside
+# subcells); KLayout's sky130A_mr.drc (FEOL+BEOL) on the GDS as a second opinion.
+# Returns dict total (Magic errors, all cells) klayout (items) detail (text).
+proc ::signoff::drc {block laydir cells} {
+    util::progress $block "drc" "magic drc(full) on [join $cells {, }]"
+    set body ""
+    foreach c $cells {
+        append body "load $c\nputs \"RESULT drc_$c \[odt::drc_full $c\]\"\n"
+        append body "puts \"RESULT why_$c \[odt::drc_why $c\]\"\n"
+        append body "flatten ${c}_flatdrc\nputs \"RESULT drcflat_$c \[odt::drc_full ${c}_flatdrc\]\"\n"
+        append body "puts \"RESULT whyflat_$c \[odt::drc_why ${c}_flatdrc\]\"\n"
+    }
+    set r [magicflow::run $block [file join $laydir drc] "cd [file normalize $laydir]\n$body"]
+    set res [dict get $r results]
+    set total 0; set detail ""
+    foreach c $cells {
+        set n [dict get $res drc_$c]; set nf [dict get $res drcflat_$c]
+        incr total [expr {max($n, $nf)}]
+        append detail "magic $c: $n (flattened $nf)"
+        if {$nf > 0} { append detail "  rules: [dict get $res whyflat_$c]" }
+        append detail "\n"
+    }
+    set kl 0
+    if {[auto_execok klayout] ne ""} {
+        foreach c $cells {
+            set gds [file join $laydir gds $c.gds]
+            if {![file exists $gds]} continue
+            util::progress $block "drc" "klayout sky130A_mr.drc (feol, beol) on $c"
+            set n [klayout_drc $gds $c [file join $laydir drc]]
+            append detail "klayout $c: $n\n"
+            if {$n ne "NA"} { incr kl $n }
+        }
+    }
+    util::spit [file join $laydir drc report.txt] $detail
+    puts -nonewline $detail
+    return [dict create total $total klayout $kl detail $detail]
+}
+
+proc ::signoff::klayout_drc {gds top dir} {
+    set deck [file join [util::pdk_root] sky130A libs.tech klayout drc sky130A_mr.drc]
+    set rep [file join [file normalize $dir] $top.lyrdb]
+    file delete -force $rep
+    lassign [util::run [list klayout -b -r $deck -rd input=[file normalize $gds] -rd top_cell=$top \
+        -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1] $dir] code log
+    util::spit [file join $dir klayout_$top.log] $log
+    # the deck may write its report beside the GDS
+    if {![file exists $rep]} { set rep [file join [file dirname [file normalize $gds]] [file tail $rep]] }
+    if {![file exists $rep]} { return NA }
+    return [regexp -all {<item>} [util::slurp $rep]]
+}
+
+# Extract each {laycell schnetlist schcell} and compare in netgen.
+# Returns dict clean (all) reports.
+proc ::signoff::lvs {block laydir pairs} {
+    set d [file join $laydir lvs]
+    file mkdir $d
+    set body "cd [file normalize $laydir]\n"
+    foreach p $pairs { append body "odt::extract_lvs [lindex $p 0] [file normalize $d]\n" }
+    magicflow::run $block $d $body
+    set clean 1; set rep ""
+    foreach p $pairs {
+        lassign $p lc sn sc
+        util::progress $block "lvs" "netgen $lc vs $sc"
+        set r [lvs::run [file join $d ${lc}_lvs.spice] $lc $sn $sc [file join $d $lc]]
+        if {![dict get $r clean]} { set clean 0 }
+        append rep "$lc: [expr {[dict get $r clean] ? "clean" : "NOT clean"}]"
+        foreach x [dict get $r reasons] { append rep "\n    $x" }
+        append rep "\n"
+    }
+    util::spit [file join $d report.txt] $rep
+    puts -nonewline $rep
+    return [dict create clean $clean report $rep]
+}
+
+# C-only (cthresh 0) and R+C extraction of one cell into outdir.
+proc ::signoff::pex {block laydir cell outdir} {
+    file mkdir $outdir
+    util::progress $block "pex" "extracting $cell (C and R+C)"
+    set tmp [file join $outdir work]
+    file delete -force $tmp
+    magicflow::run $block $tmp "cd [file normalize $laydir]\nodt::extract_pex $cell [file normalize $tmp]"
+    foreach f [list ${cell}_pex.spice ${cell}_rc.spice] {
+        if {![file exists [file join $tmp $f]]} { util::fail "pex: $f was not written" }
+        file rename -force [file join $tmp $f] [file join $outdir $f]
+    }
+    return [list [file join $outdir ${cell}_pex.spice] [file join $outdir ${cell}_rc.spice]]
+}
+
+# Ports of a LEF macro (name dir use), of a SPICE subckt, of a Verilog module.
+proc ::signoff::lef_pins {lef} {
+    set pins {}; set cur ""
+    foreach line [split [util::slurp $lef] \n] {
+        set w [string trim $line]
+        if {[regexp {^PIN (\S+)} $w -> cur]} { set dir ""; set use ""; continue }
+        if {$cur ne "" && [regexp {^DIRECTION (\S+)} $w -> dir]} continue
+        if {$cur ne "" && [regexp {^USE (\S+)} $w -> use]} continue
+        if {$cur ne "" && [regexp "^END $cur\$" $w]} { lappend pins [list $cur $dir $use]; set cur "" }
+    }
+    return $pins
+}
+proc ::signoff::spice_pins {file cell} {
+    set txt [string map {"\n+" " "} [util::slurp $file]]
+    foreach line [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
+            set out {}
+            foreach w $rest { if {[string first = $w] < 0} { lappend out $w } }
+            return $out
+        }
+    }
+    return {}
+}
+proc ::signoff::verilog_pins {file module} {
+    set txt [util::slurp $file]
+    if {![regexp "module\\s+$module\\s*(#\\s*\\(\[^;\]*?\\)\\s*)?\\((\[^;\]*)\\);" $txt -> - body]} { return {} }
+    set out {}
+    foreach item [split $body ,] {
+        set item [string trim $item]
+        set w [lindex $item end]
+        if {$w eq ""} continue
+        # a bus [hi:lo] expands to name<i>, the layout's and SPICE's bit names
+        if {[regexp {\[(\d+):(\d+)\]} $item -> hi lo]} {
+            for {set i [expr {min($hi,$lo)}]} {$i <= max($hi,$lo)} {incr i} { lappend out "$w<$i>" }
+        } else {
+            lappend out $w
+        }
+    }
+    return $out
+}
+
+# LEF from the layout, compared with the schematic's and the Verilog model's ports; the
+# Verilog is compiled with Icarus.  Returns dict ok report.
+proc ::signoff::views {block laydir cell schnet verilog outdir} {
+    file mkdir $outdir
+    set lef [file join $laydir lef $cell.lef]
+    if {![file exists $lef]} { util::fail "views: no LEF $lef (run layout first)" }
+    file copy -force $lef [file join $outdir $cell.lef]
+    set lp {}; foreach p [lef_pins $lef] { lappend lp [lindex $p 0] }
+    set sp [spice_pins $schnet $cell]
+    set vp [verilog_pins $verilog $cell]
+    set ok 1; set rep ""
+    if {[lsort $lp] ne [lsort $sp]} { set ok 0; append rep "LEF pins {$lp} differ from schematic {$sp}\n" }
+    if {[lsort $vp] ne [lsort $sp]} { set ok 0; append rep "Verilog ports {$vp} differ from schematic {$sp}\n" }
+    util::need_tool iverilog
+    lassign [util::run [list iverilog -g2012 -o [file join $outdir $cell.vvp] $verilog]] code log
+    if {$code != 0} { set ok 0; append rep "iverilog: $log\n" }
+    append rep "ports: schematic {$sp} LEF {$lp} Verilog {$vp}\n"
+    util::spit [file join $outdir report.txt] $rep
+    return [dict create ok $ok report $rep]
+}
+
+# Planted layout faults on a tile: each drawn as a copy, each must be caught by its check.
+# Returns rows {fault catcher seen caught}.  A clean copy of the same tile is the control.
+proc ::signoff::layout_faults {block dir params schcell_net} {
+    file delete -force $dir
+    file mkdir $dir
+    set tile gc4x4
+    set kinds {open short spacing wide_write}
+    set body "gaincell::draw [list $params]\ngaincell::array $tile 4 4\n"
+    foreach k $kinds { append body "gaincell::fault $k f_$k\n" }
+    append body "foreach c {$tile [join [lmap k $kinds {string cat f_ $k}] { }]} {\n"
+    append body "  save \$c\n  puts \"RESULT drc_\$c \[odt::drc_full \$c\]\"\n"
+    append body "  flatten \${c}_fl\n  puts \"RESULT drcfl_\$c \[odt::drc_full \${c}_fl\]\"\n"
+    append body "  odt::extract_lvs \$c [file normalize $dir]\n}\n"
+    util::progress $block "faults" "drawing the good tile and [llength $kinds] faulty copies"
+    set r [dict get [magicflow::run $block $dir $body] results]
+    # schematic tile netlist
+    set sch [file join $dir ${tile}_sch.spice]
+    ::gaincell::blk::tile_netlist $tile 4 4 $schcell_net $sch
+    set rows {}
+    foreach c [concat $tile [lmap k $kinds {string cat f_ $k}]] {
+        set drc [expr {max([dict get $r drc_$c], [dict get $r drcfl_$c])}]
+        util::progress $block "faults" "lvs $c"
+        set l [lvs::run [file join $dir ${c}_lvs.spice] $c $sch $tile [file join $dir lvs_$c]]
+        set lv [expr {[dict get $l clean] ? "clean" : "[lindex [dict get $l reasons] 0]"}]
+        set seen "drc=$drc lvs=$lv"
+        switch $c {
+            gc4x4         { set exp "none (control: the good tile)"; set ok [expr {$drc == 0 && [dict get $l clean]}] }
+            f_open        { set exp "LVS"; set ok [expr {![dict get $l clean]}] }
+            f_short       { set exp "LVS"; set ok [expr {![dict get $l clean]}] }
+            f_spacing     { set exp "DRC"; set ok [expr {$drc > 0}] }
+            f_wide_write  { set exp "LVS property"
+                            set ok [expr {![dict get $l clean] && [lsearch -glob [dict get $l reasons] *propert*] >= 0}] }
+        }
+        set name [dict get {gc4x4 "good tile (control)" f_open "net opened in layout (wbl cut)" \
+            f_short "net shorted in layout (rbl to rwl)" f_spacing "spacing cut (met1 at 0.10 um)" \
+            f_wide_write "key device mis-sized in layout (write device 4x wide)"} $c]
+        lappend rows [list $name $exp $seen [expr {$ok ? "yes" : "no"}]]
+    }
+    return $rows
+}

@@ -1,0 +1,233 @@
+# oddtap::spec -- the specification table, the brief it came from, results and the check.
+#
+# spec/table.tsv holds every row of ../shared/spec/brief.tsv with the brief's figure unchanged,
+# the project's limit, where it is held (corners, temperatures, netlist sources) and the reason
+# wherever the project's limit differs from the brief's.  build/BLOCK/results.tsv holds every
+# measured figure (id corner temp source measured limit brief unit pass).
+package provide oddtap::spec 0.1
+package require oddtap::util
+
+namespace eval ::spec {
+    variable cols {id block figure condition corners temps sources op brief limit unit reason}
+    variable rcols {id corner temp source measured limit brief unit pass}
+}
+
+proc ::spec::table_path {} { return [file join [util::root] spec table.tsv] }
+
+proc ::spec::brief_path {} {
+    if {[info exists ::env(ODT_BRIEF)]} { return $::env(ODT_BRIEF) }
+    return [file normalize [file join [util::root] .. shared spec brief.tsv]]
+}
+
+# Read a TSV with '#' comments; the first non-comment line is the header unless cols given.
+proc ::spec::read_tsv {path {cols {}}} {
+    if {![file exists $path]} { util::fail "table not found: $path" }
+    set rows {}
+    foreach line [split [util::slurp $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        if {$cols eq ""} { set cols $f; continue }
+        set d {}
+        foreach c $cols v $f { if {$c ne ""} { dict set d $c $v } }
+        lappend rows $d
+    }
+    return $rows
+}
+
+proc ::spec::load {} {
+    variable cols
+    set rows [read_tsv [table_path]]
+    foreach r $rows {
+        foreach c $cols {
+            if {![dict exists $r $c]} { util::fail "spec/table.tsv: row [dict get $r id] lacks column '$c'" }
+        }
+    }
+    return $rows
+}
+
+proc ::spec::row {id} {
+    foreach r [load] { if {[dict get $r id] eq $id} { return $r } }
+    util::fail "no row '$id' in spec/table.tsv"
+}
+
+proc ::spec::limit {id} { return [dict get [row $id] limit] }
+
+# The brief: comment header then rows id block figure condition op brief_limit unit.
+proc ::spec::load_brief {} {
+    return [read_tsv [brief_path] {id block figure condition op brief_limit unit}]
+}
+
+# Validate the table against the brief.  Returns a list of problems (empty = good).
+proc ::spec::validate {{rows {}} {brief {}}} {
+    if {$rows eq ""} { set rows [load] }
+    if {$brief eq ""} { set brief [load_brief] }
+    set probs {}
+    set byid [dict create]
+    foreach r $rows {
+        set id [dict get $r id]
+        if {[dict exists $byid $id]} { lappend probs "$id: duplicate row" }
+        dict set byid $id $r
+        if {[dict get $r op] ni {>= <= == ~}} { lappend probs "$id: unknown op '[dict get $r op]'" }
+        foreach c [split [dict get $r corners] ,] {
+            if {$c ni [concat $util::corners -]} { lappend probs "$id: unknown corner '$c'" }
+        }
+        if {[dict get $r limit] ne [dict get $r brief] && [string trim [dict get $r reason]] eq ""} {
+            lappend probs "$id: limit [dict get $r limit] differs from the brief's [dict get $r brief] without a reason"
+        }
+        if {[dict get $r op] in {>= <=} && ![string is double -strict [dict get $r limit]]} {
+            lappend probs "$id: limit '[dict get $r limit]' is not a number for op [dict get $r op]"
+        }
+    }
+    foreach b $brief {
+        set id [dict get $b id]
+        if {![dict exists $byid $id]} { lappend probs "$id: brief row missing from the table"; continue }
+        set r [dict get $byid $id]
+        if {[dict get $r brief] ne [dict get $b brief_limit]} {
+            lappend probs "$id: brief figure changed ([dict get $b brief_limit] -> [dict get $r brief])"
+        }
+        if {[dict get $r op] ne [dict get $b op]} {
+            lappend probs "$id: comparison changed ([dict get $b op] -> [dict get $r op])"
+        }
+        if {[dict get $r unit] ne [dict get $b unit]} {
+            lappend probs "$id: unit changed ([dict get $b unit] -> [dict get $r unit])"
+        }
+    }
+    return $probs
+}
+
+# Does a measured value meet a row?  Returns 1, 0, or "info" for compare-only rows.
+proc ::spec::judge {op limit measured} {
+    if {$measured eq "" || $measured eq "NA"} { return 0 }
+    # a bound from a bench horizon (">=X": the figure is at least X) meets a ">=" row when X does
+    if {[regexp {^>=(.*)$} $measured -> b]} {
+        return [expr {$op eq ">=" && [string is double -strict $b] && $b >= $limit}]
+    }
+    switch -- $op {
+        >= { return [expr {[string is double -strict $measured] && $measured >= $limit}] }
+        <= { return [expr {[string is double -strict $measured] && $measured <= $limit}] }
+        == {
+            if {[string is double -strict $limit] && [string is double -strict $measured]} {
+                return [expr {$measured == $limit}]
+            }
+            return [expr {$measured eq $limit}]
+        }
+        ~ { return info }
+    }
+    util::fail "unknown op '$op'"
+}
+
+# Margin of a numeric result against its limit, in the row's unit (positive = good).
+proc ::spec::margin {op limit measured} {
+    regexp {^>=(.*)$} $measured -> measured
+    if {![string is double -strict $measured] || ![string is double -strict $limit]} { return "" }
+    switch -- $op {
+        >= { return [expr {$measured - $limit}] }
+        <= { return [expr {$limit - $measured}] }
+        default { return "" }
+    }
+}
+
+proc ::spec::results_path {block} { return [util::build $block results.tsv] }
+
+# Record one measured figure.  Replaces an earlier record with the same id/corner/temp/source.
+proc ::spec::record {block id corner temp source measured} {
+    variable rcols
+    set r [row $id]
+    set pass [judge [dict get $r op] [dict get $r limit] $measured]
+    set new [join [list $id $corner $temp $source $measured [dict get $r limit] [dict get $r brief] [dict get $r unit] $pass] \t]
+    set path [results_path $block]
+    set keep {}
+    if {[file exists $path]} {
+        foreach line [split [util::slurp $path] \n] {
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            set f [split $line \t]
+            if {[lindex $f 0] eq "id"} continue
+            if {[lrange $f 0 3] eq [list $id $corner $temp $source]} continue
+            lappend keep $line
+        }
+    }
+    lappend keep $new
+    util::spit $path "[join $rcols \t]\n[join [lsort $keep] \n]\n"
+    return $pass
+}
+
+proc ::spec::results {block} {
+    variable rcols
+    set path [results_path $block]
+    if {![file exists $path]} { return {} }
+    return [read_tsv $path]
+}
+
+# Clear results of one block for a given source before a fresh run of it.
+proc ::spec::clear {block {source *}} {
+    set path [results_path $block]
+    if {![file exists $path]} return
+    set keep {}
+    foreach line [split [util::slurp $path] \n] {
+        if {$line eq ""} continue
+        set f [split $line \t]
+        if {[lindex $f 0] ne "id" && [string match $source [lindex $f 3]]} continue
+        lappend keep $line
+    }
+    util::spit $path "[join $keep \n]\n"
+}
+
+# Rows that belong to a block: its own plus the 'all' rows when it has a layout.
+proc ::spec::rows_for {block {rows {}}} {
+    if {$rows eq ""} { set rows [load] }
+    set out {}
+    foreach r $rows {
+        set b [dict get $r block]
+        if {$b eq $block || ($b eq "all" && [has_layout $block])} { lappend out $r }
+    }
+    return $out
+}
+
+proc ::spec::has_layout {block} {
+    return [file exists [file join [util::root] blocks $block layout.tcl]]
+}
+
+# Expected measurement points of a row: list of {corner temp source}.
+proc ::spec::points {r} {
+    set pts {}
+    foreach s [split [dict get $r sources] ,] {
+        foreach c [split [dict get $r corners] ,] {
+            foreach t [split [dict get $r temps] ,] { lappend pts [list $c $t $s] }
+        }
+    }
+    return $pts
+}
+
+# The check: one line per row and point, as a designer reads it.
+# Returns {nfail nmissing npass lines}.
+proc ::spec::check {block} {
+    set res [results $block]
+    set lines {}
+    set np 0; set nf 0; set nm 0
+    lappend lines [format "%-20s %-4s %5s %-9s %12s %4s %-9s %-9s %-6s %10s  %s" \
+        id corner temp source measured op limit brief unit margin verdict]
+    foreach r [rows_for $block] {
+        set id [dict get $r id]
+        foreach p [points $r] {
+            lassign $p c t s
+            set m ""
+            foreach x $res {
+                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {
+                    set m [dict get $x measured]
+                }
+            }
+            if {$m eq ""} {
+                set v "NO DATA"; incr nm
+            } else {
+                set j [judge [dict get $r op] [dict get $r limit] $m]
+                set v [expr {$j eq "info" ? "INFO" : ($j ? "PASS" : "FAIL")}]
+                if {$v eq "PASS" || $v eq "INFO"} { incr np } else { incr nf }
+            }
+            set mg [margin [dict get $r op] [dict get $r limit] $m]
+            lappend lines [format "%-20s %-4s %5s %-9s %12s %4s %-9s %-9s %-6s %10s  %s" \
+                $id $c $t $s [util::fmt $m] [dict get $r op] [dict get $r limit] [dict get $r brief] \
+                [dict get $r unit] [util::fmt $mg 3] $v]
+        }
+    }
+    return [list $nf $nm $np $lines]
+}

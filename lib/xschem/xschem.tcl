@@ -1,0 +1,115 @@
+# oddtap::xschem -- writes xschem schematics and symbols from a device list, and netlists them.
+#
+# A block's schematic is described as
+#   ports:   list of {name dir}            dir = in | out | inout
+#   devices: list of {sym name attrs pins} sym = e.g. sky130_fd_pr/nfet_01v8_lvt.sym (or a
+#            project symbol path), attrs = "W=0.42 L=0.15 ...", pins = dict pin -> net.
+# Every device terminal gets a lab_pin with its net, so the drawing is a netlist-like
+# schematic that xschem netlists exactly.
+package provide oddtap::xschem 0.1
+package require oddtap::util
+
+namespace eval ::xschem {
+    # Terminal offsets of the kit symbols at rotation 0 (FLOW-NOTES).
+    variable pinxy
+    array set pinxy {
+        nmos {D {20 -30} G {-20 0} S {20 30} B {20 0}}
+        pmos {D {20 30} G {-20 0} S {20 -30} B {20 0}}
+        cap  {c0 {0 -30} c1 {0 30}}
+    }
+    variable header "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+}
+
+proc ::xschem::kind {sym} {
+    if {[string match *nfet* $sym]} { return nmos }
+    if {[string match *pfet* $sym]} { return pmos }
+    if {[string match *cap_mim* $sym]} { return cap }
+    return sub
+}
+
+# Write BLOCK.sch.  subsyms: dict sym -> ordered pin list, for project sub-block symbols.
+proc ::xschem::sch {path ports devices {subsyms {}}} {
+    variable pinxy
+    variable header
+    set out $header
+    set x 0; set y 0
+    # ports on the left column
+    set py 0
+    foreach p $ports {
+        lassign $p name dir
+        set s [dict get {in ipin.sym out opin.sym inout iopin.sym} $dir]
+        append out "C {$s} -400 $py 0 0 {name=p_$name lab=$name}\n"
+        append out "C {lab_pin.sym} -400 $py 0 0 {name=l_p_$name sig_type=std_logic lab=$name}\n"
+        incr py 20
+    }
+    set i 0
+    foreach d $devices {
+        lassign $d sym name attrs pins
+        set k [kind $sym]
+        set x [expr {($i % 8) * 200}]
+        set y [expr {($i / 8) * 200}]
+        append out "C {$sym} $x $y 0 0 {name=$name $attrs}\n"
+        if {$k eq "sub"} {
+            set order [dict get $subsyms $sym]
+            set j 0
+            foreach pn $order {
+                # project symbols put pin j at (-80, j*20-...) : see sym below
+                set px [expr {$x - 80}]
+                set pyy [expr {$y + $j * 20}]
+                append out "C {lab_pin.sym} $px $pyy 0 0 {name=l_${name}_$pn sig_type=std_logic lab=[dict get $pins $pn]}\n"
+                incr j
+            }
+        } else {
+            foreach {pn off} $pinxy($k) {
+                if {![dict exists $pins $pn]} { util::fail "device $name: no net for pin $pn" }
+                lassign $off dx dy
+                append out "C {lab_pin.sym} [expr {$x+$dx}] [expr {$y+$dy}] 0 0 {name=l_${name}_$pn sig_type=std_logic lab=[dict get $pins $pn]}\n"
+            }
+        }
+        incr i
+    }
+    util::spit $path $out
+    return $path
+}
+
+# A box symbol for a block: pins along the left edge at (-80, j*20), in port order.
+proc ::xschem::sym {path ports} {
+    variable header
+    set n [llength $ports]
+    set h [expr {max(40, $n * 20)}]
+    set out "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
+    append out "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=X1\"\n}\nV {}\nS {}\nE {}\n"
+    append out "B 4 -60 -10 60 [expr {$h - 10}] {}\n"
+    set j 0
+    foreach p $ports {
+        lassign $p name dir
+        set yy [expr {$j * 20}]
+        append out "L 4 -80 $yy -60 $yy {}\n"
+        append out "B 5 -82.5 [expr {$yy-2.5}] -77.5 [expr {$yy+2.5}] {name=$name dir=$dir}\n"
+        append out "T {$name} -55 [expr {$yy-6}] 0 0 0.2 0.2 {}\n"
+        incr j
+    }
+    append out "T {@symname} -50 [expr {$h - 5}] 0 0 0.2 0.2 {}\nT {@name} -50 -25 0 0 0.2 0.2 {}\n"
+    util::spit $path $out
+    return $path
+}
+
+# Netlist a schematic.  lvs=1 gives the LVS form (W L nf m only), lvs=0 the simulation
+# form (with ad/as/pd/ps, so junction leakage and capacitance are simulated).
+proc ::xschem::netlist {schpath outdir name {lvs 0}} {
+    util::need_tool xschem
+    set rc [file join [util::pdk_root] sky130A libs.tech xschem xschemrc]
+    file mkdir $outdir
+    set tcl "set lvs_netlist $lvs; set top_subckt 1; set top_is_subckt 1; set bespice_listen_port {}; set spiceprefix 1"
+    set lib [file dirname [file normalize $schpath]]
+    append tcl "; append XSCHEM_LIBRARY_PATH :$lib"
+    set cmd [list xschem -n -s -q -x -r --rcfile $rc --tcl $tcl -o $outdir --netlist_filename $name.spice $schpath]
+    lassign [util::run $cmd $lib] code out
+    if {[regexp -line {Symbol not found.*$} $out m]} { util::fail "xschem: $m" }
+    set f [file join $outdir $name.spice]
+    if {$code != 0 || ![file exists $f]} { util::fail "xschem netlisting of $schpath failed: [lindex [split $out \n] end]" }
+    # Keep only the subckt (drop the .end / global lines xschem adds for a top-level run).
+    set txt [util::slurp $f]
+    util::spit $f $txt
+    return $f
+}
