@@ -3,7 +3,7 @@
 # The stamp is only rewritten when the pinned version changes, so a second run is instant.
 CACE_VERSION ?= 2.13.0
 CACE_PYTHON  ?= python3
-CACE_VENV    := build/venv
+CACE_VENV    ?= build/venv
 
 .PHONY: cace-venv cace-clean
 cace-venv: $(CACE_VENV)/.cace-ok

@@ -26,6 +26,11 @@ proc ::gaincell::blk::size {opts} {
     if {[dict exists $opts vdd]}     { dict set over vdd [dict get $opts vdd] }
     if {[dict exists $opts temps]}   { dict set over temps [dict get $opts temps] }
     set r [gaincell::size $over [dict get $opts jobs]]
+    # everything derived from an earlier design point (netlists, layout, results) no longer applies
+    # (the CACE project folder is rewritten by each datasheet run and is kept)
+    foreach f [glob -nocomplain -directory [dir] *] {
+        if {[file tail $f] ne "cace"} { file delete -force $f }
+    }
     util::spit [dir sizes.tcl] [list set sizes [dict get $r sizes]]\n[list set hand [dict get $r hand]]\n[list set p [dict get $r p]]\n
     set rep [gaincell::report $r]
     util::spit [dir size.txt] $rep
@@ -347,6 +352,26 @@ proc ::gaincell::blk::views {opts} {
     set nl [schematic]
     set tn [tile_netlist $n $R $C [dict get $nl lvs] [dir netlist ${n}_sch.spice]]
     set res [signoff::views gaincell [dir layout] $n $tn $v [dir views]]
+    # vectors from the datasheet: write a checkerboard and its inverse, read each row back
+    # within the retention time, then read after it (the model must give x)
+    set tb [dir views tb_$n.v]
+    set t "`timescale 1ns/1ps\nmodule tb;\n  reg \[[expr {$R-1}]:0\] wwl = {$R{1'b1}}, rwl = {$R{1'b1}};\n"
+    append t "  reg \[[expr {$C-1}]:0\] wbl = 0;\n  wire \[[expr {$C-1}]:0\] rbl;\n  wire vdd, vss;\n  integer r, p, errs = 0;\n"
+    append t "  reg \[[expr {$C-1}]:0\] pat \[0:[expr {$R-1}]\];\n"
+    append t "  $n dut(.wwl(wwl), .rwl(rwl), .wbl(wbl), .rbl(rbl), .vdd(vdd), .vss(vss));\n"
+    append t "  initial begin\n    for (p = 0; p < 2; p = p + 1) begin\n"
+    append t "      for (r = 0; r < $R; r = r + 1) begin pat\[r\] = (r % 2 == p) ? {[expr {$C/2}]{2'b10}} : {[expr {$C/2}]{2'b01}}; wbl = pat\[r\]; #1 wwl\[r\] = 0; #5 wwl\[r\] = 1; #1; end\n"
+    append t "      for (r = 0; r < $R; r = r + 1) begin rwl\[r\] = 0; #2; if (~rbl !== pat\[r\]) begin errs = errs + 1; \$display(\"row %0d read %b want %b\", r, ~rbl, pat\[r\]); end rwl\[r\] = 1; #1; end\n"
+    append t "    end\n    #([spec::limit gc.retention]000 + 100); rwl\[0\] = 0; #2;\n"
+    append t "    if (rbl !== {$C{1'bx}} && ^rbl !== 1'bx) begin errs = errs + 1; \$display(\"read after retention gave %b, want x\", rbl); end\n"
+    append t "    if (errs == 0) \$display(\"VECTORS OK\"); else \$display(\"VECTORS FAILED %0d\", errs);\n    \$finish;\n  end\nendmodule\n"
+    util::spit $tb $t
+    set vvp [dir views tb_$n.vvp]
+    lassign [util::run [list iverilog -g2012 -o $vvp $v $tb]] c1 l1
+    lassign [expr {$c1 == 0 ? [util::run [list vvp -n $vvp]] : [list 1 $l1]}] c2 l2
+    set vok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
+    dict append res report "verilog vectors (write/read checkerboard, read after retention): [expr {$vok ? "pass" : "FAIL: [string trim $l2]"}]\n"
+    if {!$vok} { dict set res ok 0 }
     spec::record gaincell views.lef_verilog - - layout [expr {[dict get $res ok] ? "present" : "missing"}]
     return $res
 }
@@ -391,4 +416,79 @@ proc ::gaincell::blk::faults {opts} {
     foreach r $rows { append o [join $r \t]\n }
     util::spit [dir faults.tsv] $o
     return $rows
+}
+
+# ---------------------------------------------------------------- datasheet
+# Hand figure, simulated figure (schematic and extracted), limit and brief figure side by side.
+proc ::gaincell::blk::hand_figure {id c t} {
+    set hand [sizes hand]; set s [sizes]
+    if {![dict exists $hand $c $t]} { return "-" }
+    set h [dict get $hand $c $t]
+    switch $id {
+        gc.retention   { return "[util::fmt [expr {[dict get $h tret_nom]*1e6}] 3] ([util::fmt [expr {[dict get $h tret]*1e6}] 3] at 2 sigma)" }
+        gc.read_swing  { return [util::fmt [expr {[dict get $h swing]*1e3}] 3] }
+        gc.read_time   { return [util::fmt [expr {[dict get $h tread]*1e9}] 3] }
+        gc.write_time  { return [util::fmt [expr {[dict get $h twrite]*1e9}] 3] }
+        gc.sn0_level   { return [util::fmt [dict get $h vsn0] 3] }
+        gc.oxide_stress { return [util::fmt [expr {[dict get $s v_wwl_hold] - [dict get $s v_wwl_lo]}] 3] }
+    }
+    return "-"
+}
+
+# The CACE datasheet (read swing, read time, write time over corners and temperatures, a short
+# hold); where CACE cannot run, the ngspice decks' figures stand and the datasheet says so.
+proc ::gaincell::blk::cace_run {opts} {
+    if {[info commands ::gaincell::cace::run] eq ""} { source [file join [util::root] blocks gaincell cace.tcl] }
+    set o [dict create jobs [dict get $opts jobs]]
+    if {[dict get $opts short]} { dict set o temps {85} }
+    set r [::gaincell::cace::run $o]
+    if {[dict get $r ran] eq "cace"} {
+        set txt "CACE [lindex [cace::available] 1] (parameter gc_rw: read swing, read time, write time; status [dict get $r status]) for the datasheet figures below marked CACE, and the ngspice decks of blocks/gaincell/bench.tcl for the long-hold, Monte Carlo and extracted figures"
+        set o2 "result\tcondition\tvalue\n"
+        dict for {res vals} [dict get $r figures] { foreach {k v} $vals { append o2 "$res\t$k\t$v\n" } }
+        util::spit [dir cace_figures.tsv] $o2
+    } else {
+        set txt "ngspice decks (blocks/gaincell/bench.tcl); CACE not used: [dict get $r reason]"
+        file delete -force [dir cace_figures.tsv]
+    }
+    util::spit [dir cace ran.txt] $txt
+    return $r
+}
+
+proc ::gaincell::blk::datasheet {{opts {}}} {
+    if {$opts ne ""} { cace_run $opts }
+    set s [sizes]
+    set res [spec::results gaincell]
+    set o "# gaincell datasheet (oddtap-sizer, generated)\n\n"
+    append o "Design: write device pfet_01v8_hvt W=[dict get $s ww] L=[dict get $s lw]; read device nfet_01v8_lvt W=[dict get $s wr] L=[dict get $s lr].\n"
+    append o "Levels: WWL [dict get $s v_wwl_lo] V (write) / [dict get $s v_wwl_hold] V (hold); RWL 0 V (read) / [dict get $s v_rwl_hold] V (hold); RBL precharged to [dict get $s v_rbl_pre] V; sensed [expr {[dict get $s t_sense]*1e9}] ns after the RWL edge against [dict get $s v_ref] V.\n\n"
+    append o "Retention is defined from the read margin: the hold time (write bitline at the opposite data, 16 cells on the read bitline with the worst neighbours) after which 2*min(V_rbl(0) - V_ref, V_ref - V_rbl(1)) at the sense instant falls below the read-swing limit. '>=X' means the bench's hold horizon X ended first.\n\n"
+    set ran "ngspice decks (blocks/gaincell/bench.tcl)"
+    set cf [dir cace ran.txt]
+    if {[file exists $cf]} { set ran [string trim [util::slurp $cf]] }
+    append o "Benches ran: $ran.\n\n"
+    append o "| id | corner | T (C) | hand | schematic | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r [spec::rows_for gaincell] {
+        set id [dict get $r id]
+        set seen {}
+        foreach p [spec::points $r] {
+            lassign $p c t src
+            if {[lsearch $seen [list $c $t]] >= 0} continue
+            lappend seen [list $c $t]
+            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
+            foreach x $res {
+                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
+                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
+                    lappend pass [dict get $x pass]
+                }
+            }
+            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
+            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : "PASS")}]
+            append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
+        }
+    }
+    foreach {f title} [list [dir cace_figures.tsv] "CACE datasheet figures (schematic, short hold)" [dir layout area.txt] "Layout" [dir mc.tsv] "Monte Carlo (ff_mm, 85 C, fixed seeds)" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS"] {
+        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
+    }
+    return $o
 }

@@ -40,7 +40,8 @@
 #         with t_ret(worst corner, 85 C) >= guard * T_refresh.
 #   (E11) swing = min(VDD/2, I_MR(VDD)*(t_s-t_edge)/C_rbl) - I_MR(V_sn0)*(t_s-t_edge)/C_rbl
 #   (E12) t_read = t_edge/2 + C_rbl*dV_lim / (I_MR(VDD) - I_MR(V_sn0))
-#   (E13) t_write = C_sn * 0.9*VDD / I_MW(on, |Vgs| = VDD - V_wwl_lo, Vds = VDD/2)
+#   (E13) t_write = t_edge/2 + time of the (E3) discharge to within 10 % of the level the write
+#                pulse leaves (writing a 0 is the slow case: the PMOS ends in subthreshold)
 package require oddtap::util
 package require oddtap::sizing
 package require oddtap::spec
@@ -198,12 +199,18 @@ proc ::gaincell::hand {p ch li vwl c t} {
     set tw 0.0
     set dV 0.005
     set vw $vdd
+    set traj {}
     while {$vw > $vwl && $tw < [dict get $p t_wp]} {
         set c [expr {[sizing::interp $Cg $vw] + [cj $mW $ww $adw $pdw [expr {$vdd-$vw}]] + $cov_w}]
         set i [expr {abs([sizing::interp_log $Iv [expr {$vw - $shift}]])}]
         set tw [expr {$tw + $c*$dV/max($i,1e-30)}]
         set vw [expr {$vw - $dV}]
+        lappend traj [list $vw $tw]
     }
+    # (E13) write time of a 0: when the node is within 10 % of where the pulse leaves it
+    set v10 [expr {$vw + 0.1*($vdd - $vw)}]
+    set tw10 [dict get $p t_wp]
+    foreach q $traj { if {[lindex $q 0] <= $v10} { set tw10 [lindex $q 1]; break } }
     set csn [expr {[sizing::interp $Cg $vw] + [cj $mW $ww $adw $pdw [expr {$vdd-$vw}]] + $cov_w}]
     set vthp [expr {abs([sizing::interp $Vth $vw])}]
     set vsn0 [expr {$vw + $cov_w*($vdd - $vwl)/$csn}]
@@ -262,8 +269,7 @@ proc ::gaincell::hand {p ch li vwl c t} {
     set i0 [sizing::interp_log $IR $vsn0]
     set swing [expr {min($vdd - $vfl, $ion*$dt/$crbl) - $i0*$dt/$crbl}]
     set tread [expr {$te/2.0 + $crbl*[dict get $p swing_lim]/($ion - $i0)}]
-    set ionw [expr {abs([dict get $d figs ion_w])}]
-    set twrite [expr {$csn*0.9*$vdd/$ionw}]
+    set twrite [expr {[dict get $p t_edge]/2.0 + $tw10}]
     return [dict create lw $lw vwl $vwl csn $csn vsn0 $vsn0 vthp $vthp crbl $crbl ts $ts vcrit $vcrit \
         isub $isub ij $ijn ileak $ileak n $nfac svt $svt kmm $kmm tret $tret tret_nom $tret_nom \
         swing $swing tread $tread twrite $twrite cov_w $cov_w ion $ion vfl $vfl vref $vref]
@@ -308,7 +314,12 @@ proc ::gaincell::size {{over {}} {njobs 0}} {
     set sizes [dict create ww [dict get $p ww] lw [lindex $lw_cand $li] wr [dict get $p wr] lr [dict get $p lr] \
         v_wwl_lo $vwl v_wwl_hold [dict get $p vdd] v_rwl_read 0 v_rwl_hold [dict get $p vdd] \
         v_rbl_pre [dict get $p vdd] t_sense [expr {ceil($ts*1e10)/1e10}] v_ref [expr {round($vref*100)/100.0}]]
-    return [dict create p $p sizes $sizes hand $hand]
+    # the read bitline of 8 cells (the 8x8 array) beside the 16 the benches load
+    set hand8 [dict create]
+    foreach c [dict get $p corners] {
+        dict set hand8 $c [hand [dict replace $p n_rbl 8] $ch $li $vwl $c $tmax]
+    }
+    return [dict create p $p sizes $sizes hand $hand hand8 $hand8]
 }
 
 proc ::gaincell::report {r} {
@@ -323,12 +334,18 @@ proc ::gaincell::report {r} {
         corner T C_sn/fF Vsn0/V Vcrit/V Vfl/V Isub/fA Ij/fA k_mm tret/us tnom/us swing/mV tread/ns twr/ns]
     dict for {c tt} [dict get $r hand] {
         dict for {t h} $tt {
-            append o [format "  %-3s %4s %7.3f %7.3f %7.3f %7.3f %8.2f %8.2f %6.2f %9.1f %9.1f %8.0f %7.3f %7.3f\n" $c $t \
+            append o [format "  %-3s %4s %7.3f %7.3f %7.3f %7.3f %8.2f %8.2f %6.2f %9s %9s %8.0f %7.3f %7.3f\n" $c $t \
                 [expr {[dict get $h csn]*1e15}] [dict get $h vsn0] [dict get $h vcrit] [dict get $h vfl] \
                 [expr {[dict get $h isub]*1e15}] [expr {[dict get $h ij]*1e15}] [dict get $h kmm] \
-                [expr {[dict get $h tret]*1e6}] [expr {[dict get $h tret_nom]*1e6}] \
+                [util::fmt [expr {[dict get $h tret]*1e6}] 3] [util::fmt [expr {[dict get $h tret_nom]*1e6}] 3] \
                 [expr {[dict get $h swing]*1e3}] [expr {[dict get $h tread]*1e9}] [expr {[dict get $h twrite]*1e9}]]
         }
     }
+    append o "  read bitline of 8 cells instead of [dict get $p n_rbl] ([lindex [lsort -real [dict get $p temps]] end] C):"
+    dict for {c h} [dict get $r hand8] {
+        append o [format " %s C_rbl %.2f fF floor %.3f V swing %.0f mV t_read %.3f ns;" $c \
+            [expr {[dict get $h crbl]*1e15}] [dict get $h vfl] [expr {[dict get $h swing]*1e3}] [expr {[dict get $h tread]*1e9}]]
+    }
+    append o "\n"
     return $o
 }

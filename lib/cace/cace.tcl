@@ -115,20 +115,22 @@ proc ::cace::yaml {node} { return [_yaml $node 0] }
 #   conds: default conditions, list of {name display unit NODE-OF-VALUES}
 #          where NODE-OF-VALUES is e.g. {map typical {num 27}} or {map enumerate {list {str tt}}}
 #   params: list of parameter nodes (see ::cace::ngspice_param)
-proc ::cace::datasheet {name desc pins conds params} {
-    set pl {list}
+#   layout: 1 adds paths magic: mag (BLOCK.mag copied there by ::cace::project), which CACE
+#           extracts for --source layout|pex|rcx
+proc ::cace::datasheet {name desc pins conds params {layout 0}} {
+    # cace_format 5.2: pins and default_conditions are maps keyed by name, like parameters
+    set pl {map}
     foreach p $pins {
         lassign $p pn dir d
-        lappend pl [list map name [list str $pn] description [list str $d] type [list str signal] \
-            direction [list str $dir]]
+        lappend pl $pn [list map description [list str $d] type [list str signal] direction [list str $dir]]
     }
-    set cl {list}
+    set cl {map}
     foreach c $conds {
         lassign $c cn disp unit vals
-        set m [list map name [list str $cn] display [list str $disp]]
+        set m [list map display [list str $disp]]
         if {$unit ne ""} { lappend m unit [list str $unit] }
         lappend m {*}[lrange $vals 1 end]
-        lappend cl $m
+        lappend cl $cn $m
     }
     set pm {map}
     foreach p $params { lappend pm {*}$p }
@@ -140,7 +142,7 @@ proc ::cace::datasheet {name desc pins conds params} {
         authorship [list map designer {str oddtap-sizer} company {str -} \
             creation_date [list str [clock format [clock seconds] -format %Y-%m-%d]] license {str -}] \
         paths [list map root {str ..} schematic {str xschem} netlist {str netlist} \
-            templates {str cace/templates} runs {str runs}] \
+            templates {str cace/templates} runs {str runs} {*}[expr {$layout ? {magic {str mag} layout {str gds}} : {}}]] \
         pins $pl \
         default_conditions $cl \
         parameters $pm]
@@ -217,9 +219,10 @@ proc ::cace::sch_template {path sym insts code} {
 }
 
 # ---------------------------------------------------------------- project
-# Write a project folder.  xschemdir holds BLOCK.sch/.sym (copied); templates: dict file -> sch text
-# already written by sch_template into PROJ/cace/templates (pass {} then).
-proc ::cace::project {proj block xschemdir datasheet_node} {
+# Write a project folder.  xschemdir holds BLOCK.sch/.sym (copied); the templates are written
+# by sch_template into PROJ/cace/templates.  magdir (optional): folder with BLOCK.mag and its
+# subcells, copied to PROJ/mag (the datasheet must then be built with layout=1).
+proc ::cace::project {proj block xschemdir datasheet_node {magdir ""}} {
     foreach f [list $block.sch $block.sym] {
         if {![file exists [file join $xschemdir $f]]} { util::fail "cace project: missing [file join $xschemdir $f] (run: oddtap schematic $block)" }
     }
@@ -230,6 +233,12 @@ proc ::cace::project {proj block xschemdir datasheet_node} {
     set rc [file join [util::pdk_root] sky130A libs.tech xschem xschemrc]
     util::spit [file join $proj xschem xschemrc] \
         "# oddtap-sizer: project xschemrc for CACE (generated)\nsource $rc\nset bespice_listen_port {}\nset spiceprefix 1\nset lvs_netlist 0\nappend XSCHEM_LIBRARY_PATH :[file normalize [file join $proj xschem]]\n"
+    if {$magdir ne ""} {
+        if {![file exists [file join $magdir $block.mag]]} { util::fail "cace project: no $block.mag in $magdir" }
+        file delete -force [file join $proj mag]
+        file mkdir [file join $proj mag]
+        foreach f [glob -directory $magdir *.mag] { file copy -force $f [file join $proj mag] }
+    }
     set ds [file join $proj cace $block.yaml]
     util::spit $ds "# CACE datasheet for $block (oddtap-sizer, generated; do not edit)\n[yaml $datasheet_node]"
     return $ds
@@ -269,6 +278,26 @@ proc ::cace::run {proj block args} {
     util::spit $log "# [join $cmd { }]\n# exit $rc after $dt s\n$out\n"
     util::progress $block "cace" "exit $rc after $dt s, log $log"
     return [dict create rc $rc log $log run_dir $rd out $out seconds $dt source $o(source)]
+}
+
+# Port order of the DUT netlist CACE made for SOURCE against the symbol pins: the testbench
+# instantiates the symbol as a primitive, so the two orders must agree.  CACE reads the port
+# order from the schematic netlist only for GDS layouts (readspice); a .mag layout keeps
+# magic's own order.  Returns "" when they agree, else the problem.
+proc ::cace::check_ports {proj block source} {
+    set nl [file join $proj netlist $source $block.spice]
+    if {![file exists $nl]} { return "no $source netlist $nl" }
+    set pins [sym_pins [file join $proj xschem $block.sym]]
+    set txt [string map {"\n+" " "} [util::slurp $nl]]
+    foreach line [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$block\\s+(.*)$" $line -> rest]} {
+            set ports {}
+            foreach w $rest { if {[string first = $w] < 0} { lappend ports [string tolower $w] } }
+            if {$ports ne [string tolower $pins]} { return "$source netlist ports {$ports} differ from symbol pins {$pins}" }
+            return ""
+        }
+    }
+    return "no .subckt $block in $nl"
 }
 
 # ---------------------------------------------------------------- parse

@@ -118,11 +118,18 @@ proc ::cli::main {argv} {
     util::pdk_root
     util::models_lib
     if {$verb eq "check"} { return [check $block] }
+    # every tool the verb needs is checked before anything is written
+    foreach t [dict get {size {ngspice} schematic {xschem} sim {ngspice xschem} layout {magic}
+            drc {magic} lvs {magic netgen xschem} pex {magic ngspice xschem} views {magic iverilog xschem}
+            faults {ngspice xschem magic netgen} datasheet {} run {ngspice xschem magic netgen iverilog}} $verb] {
+        util::need_tool $t
+    }
     if {$verb eq "size" && ![load_block $block]} {
         set f [file join [util::root] blocks $block size.tcl]
         if {![file exists $f]} { util::fail "block '$block' has no sizing yet" }
         uplevel #0 [list source $f]
-        puts -nonewline [${block}::report [${block}::size]]
+        package require oddtap::sizing
+        puts -nonewline [sizing::report $block [${block}::size]]
         return 0
     }
     if {![load_block $block]} { util::fail "block '$block' has no $verb yet: only its hand analysis exists (oddtap size $block)" }
@@ -149,7 +156,7 @@ proc ::cli::step {block verb opts} {
             set rows [${ns}::faults $opts]
             return [print_faults $rows]
         }
-        datasheet { puts -nonewline [datasheet $block]; return 0 }
+        datasheet { puts -nonewline [datasheet $block $opts]; return 0 }
         default { ${ns}::$verb $opts; return 0 }
     }
 }
@@ -175,7 +182,7 @@ proc ::cli::run {block opts} {
         if {[info commands ${ns}::$v] eq ""} continue
         if {[step $block $v $opts]} { set rc 1 }
     }
-    puts -nonewline [datasheet $block]
+    puts -nonewline [datasheet $block $opts]
     if {[check $block]} { set rc 1 }
     return $rc
 }
@@ -198,10 +205,10 @@ proc ::cli::check {block} {
     return [expr {$nf > 0 || $nm > 0 || $fbad}]
 }
 
-proc ::cli::datasheet {block} {
+proc ::cli::datasheet {block {opts {}}} {
     set ns ::${block}::blk
     if {[info commands ${ns}::datasheet] eq ""} { util::fail "block '$block' has no datasheet yet" }
-    set txt [${ns}::datasheet]
+    set txt [${ns}::datasheet $opts]
     util::spit [util::build $block datasheet.md] $txt
     return $txt
 }

@@ -36,7 +36,7 @@ proc ::sizing::mm_coeff {name} {
 proc ::sizing::cap_param {name} {
     set f [file join [util::pdk_root] sky130A libs.tech combined continuous parameters_cap_nom.spice]
     foreach line [split [util::slurp $f] \n] {
-        if {[regexp "^\\.param\\s+$name\\s*=\\s*\\x7b(\[-0-9.eE+\]+)" $line -> v]} { return $v }
+        if {[regexp "^\\.param\\s+$name\\s*=\\s*\\x7b(-?\[0-9.\]+(\[eE\]\[-+\]?\[0-9\]+)?)" $line -> v]} { return $v }
     }
     util::fail "parameter $name not found in $f"
 }
@@ -126,4 +126,26 @@ proc ::sizing::characterize {block specs {njobs 0}} {
         }
     }
     return $out
+}
+
+# A design rule from the kit's Magic tech file, by its rule name in the message, e.g.
+# capm.1 -> 1.0 (um).  The tech file's distances are in nm.
+proc ::sizing::rule {name} {
+    set f [file join [util::pdk_root] sky130A libs.tech magic sky130A.tech]
+    foreach line [split [util::slurp $f] \n] {
+        if {[regexp "^\\s*(width|spacing|surround)\\s.*?\\s(\\d+)\\s.*\\($name\[ )\]" $line -> kind v]} {
+            return [expr {$v/1000.0}]
+        }
+    }
+    util::fail "design rule $name not found in $f"
+}
+
+# Text report of a block's hand figures: dict with figs {{figure value unit equation} ...}.
+proc ::sizing::report {block r} {
+    set o "$block hand analysis\n"
+    foreach f [dict get $r figs] {
+        lassign $f name v u eq
+        append o [format "  %-66s %12s %-4s (%s)\n" $name [util::fmt $v 4] $u $eq]
+    }
+    return $o
 }

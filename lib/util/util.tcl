@@ -14,7 +14,11 @@ proc ::util::fail {msg} {
 }
 
 proc ::util::root {} { return $::util::root }
-proc ::util::build {args} { return [file join $::util::root build {*}$args] }
+# Generated output goes under build/ (ODT_BUILD overrides it, e.g. for tests of bad input).
+proc ::util::build {args} {
+    if {[info exists ::env(ODT_BUILD)] && $::env(ODT_BUILD) ne ""} { return [file join $::env(ODT_BUILD) {*}$args] }
+    return [file join $::util::root build {*}$args]
+}
 
 # Progress on stderr: block, corner, temperature, step.
 proc ::util::progress {block what args} {
@@ -72,6 +76,7 @@ proc ::util::check_temp {t} {
 proc ::util::fmt {x {sig 4}} {
     if {![string is double -strict $x]} { return $x }
     if {$x == 0} { return 0 }
+    if {abs($x) >= 1e6 || abs($x) < 1e-4} { return [format %.[expr {$sig-1}]e $x] }
     set e [expr {int(floor(log10(abs($x))))}]
     set d [expr {max(0, $sig - 1 - $e)}]
     if {$d > 8} { return [format %.[expr {$sig-1}]e $x] }

@@ -1,0 +1,23 @@
+# oddtap-sizer: `make run` sizes, simulates, lays out and signs off the default design and prints
+# its datasheet; `make test` is the CI check.  Each installs what it needs (CACE in build/venv).
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+TOOLS := tclsh ngspice xschem magic netgen klayout iverilog python3
+
+include mk/cace.mk
+
+.PHONY: run test tools clean
+tools:
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "make: missing tool: $$t is not on PATH" >&2; exit 2; }; done
+	@[ -d "$(PDK_ROOT)/sky130A" ] || { echo "make: PDK not found: $(PDK_ROOT)/sky130A (set PDK_ROOT)" >&2; exit 2; }
+
+run: tools cace-venv
+	bin/oddtap run gaincell
+	@for b in gcarray mdac delayline chargeamp tapslice filter; do bin/oddtap size $$b || exit 1; done
+
+test: tools cace-venv
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

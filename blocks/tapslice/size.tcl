@@ -1,0 +1,16 @@
+# Tap slice (one delay-line sample, its MDAC and sign switch) -- hand analysis: the parts.
+#   (T1) area = MDAC array + sampling capacitor cell + switch row (estimated 10 % of the array)
+package require oddtap::util
+source [file join [file dirname [info script]] .. mdac size.tcl]
+source [file join [file dirname [info script]] .. delayline size.tcl]
+namespace eval ::tapslice {}
+proc ::tapslice::size {{over {}}} {
+    set m [mdac::size]
+    set d [delayline::size]
+    set am [dict get $m area]
+    set side [dict get $d side]
+    set area [expr {1.1*$am + pow($side + 0.84, 2)}]                            ;# (T1)
+    return [dict create p {} figs [list \
+        [list "MDAC array" $am um2 T1] \
+        [list "tap slice area estimate" $area um2 T1]]]
+}

@@ -1,0 +1,47 @@
+section "gain cell: short form of every bench, sign-off, faults"
+set steps {
+    size      {size gaincell}
+    schematic {schematic gaincell}
+    sim       {sim gaincell --short}
+    layout    {layout gaincell}
+    drc       {drc gaincell}
+    lvs       {lvs gaincell}
+    pex       {pex gaincell --short}
+    views     {views gaincell}
+    faults    {faults gaincell --short}
+    datasheet {datasheet gaincell --short}
+}
+set t0 [clock seconds]
+foreach {name args} $steps {
+    lassign [oddtap {*}$args {*}$jopt] rc out
+    ok "oddtap $args" [expr {$rc == 0}] "exit $rc: [lindex [split [string trim $out] \n] end]"
+}
+# every measured figure of the table, one test per row and point
+set res [spec::results gaincell]
+foreach r [spec::rows_for gaincell] {
+    foreach p [spec::points $r] {
+        lassign $p c t s
+        set m ""
+        foreach x $res {
+            if {[dict get $x id] eq [dict get $r id] && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {
+                set m [dict get $x measured]
+            }
+        }
+        set j [expr {$m eq "" ? 0 : [spec::judge [dict get $r op] [dict get $r limit] $m]}]
+        ok "[dict get $r id] $c $t $s: $m [dict get $r op] [dict get $r limit] [dict get $r unit] (brief [dict get $r brief])" [expr {$j eq "info" || $j == 1}]
+    }
+}
+# the planted faults, each caught by its catcher
+set ff [util::build gaincell faults.tsv]
+foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {
+    lassign [split $line \t] name exp seen caught
+    if {$caught eq "info"} continue
+    ok "fault caught: $name by $exp" [expr {$caught eq "yes"}] $seen
+}
+set ran [util::slurp [util::build gaincell cace ran.txt]]
+ok "CACE datasheet ran end to end" [string match "CACE *status pass*" $ran] $ran
+set cf [util::build gaincell cace_figures.tsv]
+ok "CACE figures recorded" [expr {[file exists $cf] && [llength [split [string trim [util::slurp $cf]] \n]] >= 10}]
+lassign [oddtap check gaincell] rc out
+ok "oddtap check gaincell passes" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+puts "   (gain-cell flow took [expr {[clock seconds] - $t0}] s)"

@@ -1,0 +1,48 @@
+# oddtap-sizer
+
+A Tcl tool that goes from equations to layout for a sampled-data analog transversal filter whose
+tap weights live in gain-cell eDRAM, on SkyWater SKY130 (`$PDK_ROOT/sky130A`) at 1.2 V.
+
+## Two commands
+
+    make run     # sizes, simulates, lays out and signs off the default design; prints its datasheet
+    make test    # the CI check (`.ci/run` calls only this); ends with "N passed, N failed"
+
+Both check for the tools and the kit first and install what they need themselves (CACE into a
+venv under `build/venv`, from PyPI).  `PDK_ROOT` defaults to `/opt/pdk`.
+
+## The tool
+
+    bin/oddtap VERB BLOCK [--corner tt|ss|ff|fs|sf] [--temp C] [--source schematic|layout|pex] [--short] [--jobs N]
+    bin/oddtap help [VERB]
+
+Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`, `views`,
+`faults`, `datasheet`, `check`, `run` (all in order).  Blocks: `gaincell`, `gcarray`, `mdac`,
+`delayline`, `chargeamp`, `tapslice`, `filter`.  Today `gaincell` goes through every verb; the
+other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
+Bad input (unknown block, verb or corner, temperature out of range, missing tool or kit, an
+impossible specification) gives one line naming the cause and exit 2.
+
+Examples:
+
+    bin/oddtap size gaincell --refresh 20us --vdd 1.2 --temp -40:85
+    bin/oddtap sim gaincell --corner ff --temp 85
+    bin/oddtap check gaincell
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `bin/oddtap` | the command (tclsh 8.6, no compiled code) |
+| `lib/` | one Tcl package per concern: `util`, `spec` (table, results, check), `sizing` (device characterization, constants), `xschem` (schematic writer, netlister), `spice` (deck writer, parallel runner, measurement parser), `cace` (CACE datasheets), `magic` (Magic runs; `magic.tcl` is the Magic-side helper set), `signoff` (DRC, LVS, PEX, views, layout faults), `cli` |
+| `blocks/BLOCK/` | the block's sizing equations (`size.tcl`), benches, layout generator, flow (`block.tcl`) |
+| `spec/table.tsv` | the specification table: every brief row, the brief's figure beside the project's limit, where it is held, the reason where they differ |
+| `docs/hand-analysis.md` | the hand analysis; its figures are the tool's output (tested) |
+| `tests/` | `run.tcl` (make test), `t_*.tcl`, `cases/` (inputs the project writes), `fixtures/` (copied from elsewhere: the brief) |
+| `build/` | everything generated (netlists, layouts, GDS, extraction, waveforms, results); git-ignored |
+
+## Tools and packages
+
+ngspice 45, xschem 3.4, Magic 8.3, netgen 1.5, KLayout 0.30 (DRC second opinion), Icarus
+Verilog (views), tclsh 8.6, Python 3.11 for the CACE venv.  From PyPI: `cace` 2.13.0 (the
+package the brief names; it is served).  Models: `libs.tech/combined/sky130.lib.spice`.
