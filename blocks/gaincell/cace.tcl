@@ -144,7 +144,7 @@ proc ::gaincell::cace::write {{opts {}}} {
         [list temperature [list map enumerate [list list {*}$tenum]]]]
     set prm [cace::ngspice_param $param "gain cell write/read" \
         "16-cell read bitline, worst-case neighbours; read after a [expr {[dict get $o hold]*1e6}] us hold; 1.2 V" \
-        $template $vars [specs [dict get $o limits]] $pc]
+        $template $vars [specs [dict get $o limits]] $pc [cace::njobs [dict get $o jobs]]]
     set ds [cace::datasheet gaincell \
         "2T gain cell (PMOS hvt write, NMOS lvt read), oddtap-sizer" $pins $conds [list $prm] [expr {$mag ne ""}]]
     return [cace::project $p gaincell $xs $ds $mag]

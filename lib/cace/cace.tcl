@@ -245,6 +245,13 @@ proc ::cace::project {proj block xschemdir datasheet_node {magdir ""}} {
 }
 
 # ---------------------------------------------------------------- run
+# Simulation jobs for CACE: the given number, or the machine's cores.
+proc ::cace::njobs {jobs} {
+    if {$jobs > 0} { return $jobs }
+    if {![catch {exec nproc} n] && [string is integer -strict $n]} { return $n }
+    return 2
+}
+
 # Run CACE on a datasheet.  opts: source (schematic), jobs (0 = all cores), params (list, all).
 # Returns dict rc, log (path), run_dir, out (text).
 proc ::cace::run {proj block args} {
@@ -264,9 +271,12 @@ proc ::cace::run {proj block args} {
     foreach d [lrange [lsort -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} $old] 0 end-5] {
         file delete -force $d
     }
-    set cmd [list env PDK_ROOT=$pdkroot PDK=sky130A COLUMNS=160 NO_COLOR=1 TERM=dumb \
+    # a hung CACE must not hang the flow: coreutils timeout ends it (exit 124, reported as an error)
+    set cmd [list timeout 900 env PDK_ROOT=$pdkroot PDK=sky130A COLUMNS=160 NO_COLOR=1 TERM=dumb \
         [exe] $ds --source $o(source) --no-progress-bar --run-path $rp]
-    if {$o(jobs) > 0} { lappend cmd -j $o(jobs) }
+    # CACE deadlocks when a parameter's `jobs` exceeds the -j pool (seen with jobs: max and
+    # -j 2 or 4): the datasheet writer and this call use the same number, cace::njobs
+    lappend cmd -j [njobs $o(jobs)]
     if {[llength $o(params)]} { lappend cmd -p {*}$o(params) }
     util::progress $block "cace" "running CACE ($o(source)) on $ds"
     set t0 [clock milliseconds]
