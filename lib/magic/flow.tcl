@@ -27,6 +27,13 @@ proc ::magicflow::run {block dir body} {
     append s "if {\[catch {\n$body\n} err\]} { puts \"RESULT error \$err\" }\nquit -noprompt\n"
     util::spit [file join $dir run.tcl] $s
     lassign [util::run [list magic -dnull -noconsole -rcfile [rcfile] run.tcl] $dir] code log
+    if {[string match "*child killed*" $log]} {
+        # Magic 8.3 has been seen to segfault now and then in batch DRC; one rerun, then fail
+        util::progress $block "magic crashed ([lindex [split [string trim $log] \n] end]); running it once more"
+        util::spit [file join $dir run_crash.log] $log
+        lassign [util::run [list magic -dnull -noconsole -rcfile [rcfile] run.tcl] $dir] code log
+        if {[string match "*child killed*" $log]} { util::fail "magic ($block) crashed twice: see [file join $dir run.log]" }
+    }
     util::spit [file join $dir run.log] $log
     set res [dict create]
     foreach line [split $log \n] {
