@@ -198,35 +198,45 @@ proc ::spec::points {r} {
     return $pts
 }
 
-# The check: one line per row and point, as a designer reads it.
+# The check: one line per row, corner and temperature, as a designer reads it, with the
+# schematic and extracted (or layout) figures side by side.
 # Returns {nfail nmissing npass lines}.
 proc ::spec::check {block} {
     set res [results $block]
     set lines {}
     set np 0; set nf 0; set nm 0
-    lappend lines [format "%-20s %-4s %5s %-9s %12s %4s %-9s %-9s %-6s %10s  %s" \
-        id corner temp source measured op limit brief unit margin verdict]
+    set fmt "%-20s %-4s %5s %12s %12s %4s %-7s %-7s %-6s %10s  %s"
+    lappend lines [format $fmt id corner temp schematic extracted op limit brief unit margin verdict]
     foreach r [rows_for $block] {
         set id [dict get $r id]
-        foreach p [points $r] {
-            lassign $p c t s
-            set m ""
-            foreach x $res {
-                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {
-                    set m [dict get $x measured]
+        set srcs [split [dict get $r sources] ,]
+        foreach c [split [dict get $r corners] ,] {
+            foreach t [split [dict get $r temps] ,] {
+                set col(schematic) ""; set col(extracted) ""; set verdicts {}; set worst ""
+                foreach s $srcs {
+                    set m ""
+                    foreach x $res {
+                        if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {
+                            set m [dict get $x measured]
+                        }
+                    }
+                    set k [expr {$s eq "pex" ? "extracted" : "schematic"}]
+                    if {$m eq ""} {
+                        set col($k) "NO DATA"; lappend verdicts "NO DATA"; incr nm
+                    } else {
+                        set col($k) [util::fmt $m]
+                        set j [judge [dict get $r op] [dict get $r limit] $m]
+                        lappend verdicts [expr {$j eq "info" ? "INFO" : ($j ? "PASS" : "FAIL")}]
+                        if {$j eq "info" || $j == 1} { incr np } else { incr nf }
+                        set mg [margin [dict get $r op] [dict get $r limit] $m]
+                        if {$mg ne "" && ($worst eq "" || $mg < $worst)} { set worst $mg }
+                    }
                 }
+                set v [lsort -unique $verdicts]
+                set v [expr {[llength $v] == 1 ? $v : [join $verdicts /]}]
+                lappend lines [format $fmt $id $c $t $col(schematic) $col(extracted) [dict get $r op] \
+                    [dict get $r limit] [dict get $r brief] [dict get $r unit] [util::fmt $worst 3] $v]
             }
-            if {$m eq ""} {
-                set v "NO DATA"; incr nm
-            } else {
-                set j [judge [dict get $r op] [dict get $r limit] $m]
-                set v [expr {$j eq "info" ? "INFO" : ($j ? "PASS" : "FAIL")}]
-                if {$v eq "PASS" || $v eq "INFO"} { incr np } else { incr nf }
-            }
-            set mg [margin [dict get $r op] [dict get $r limit] $m]
-            lappend lines [format "%-20s %-4s %5s %-9s %12s %4s %-9s %-9s %-6s %10s  %s" \
-                $id $c $t $s [util::fmt $m] [dict get $r op] [dict get $r limit] [dict get $r brief] \
-                [dict get $r unit] [util::fmt $mg 3] $v]
         }
     }
     return [list $nf $nm $np $lines]
