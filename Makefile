@@ -7,7 +7,7 @@ TOOLS := tclsh ngspice xschem magic netgen klayout iverilog python3
 
 include mk/cace.mk
 
-.PHONY: run test tools clean
+.PHONY: run test tools clean views
 tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "make: missing tool: $$t is not on PATH" >&2; exit 2; }; done
 	@[ -d "$(PDK_ROOT)/sky130A" ] || { echo "make: PDK not found: $(PDK_ROOT)/sky130A (set PDK_ROOT)" >&2; exit 2; }
@@ -18,6 +18,12 @@ run: tools cace-venv
 
 test: tools cace-venv
 	tclsh tests/run.tcl
+
+# refresh the committed small views of the default design (after `make run`)
+VIEWS := build/gaincell/xschem/gaincell.sch build/gaincell/xschem/gaincell.sym \
+         build/gaincell/layout/gaincell.mag build/gaincell/views/gc8x8.lef build/gaincell/views/gc8x8.v
+views:
+	mkdir -p blocks/gaincell/views && cp $(VIEWS) blocks/gaincell/views/
 
 clean:
 	rm -rf build

@@ -45,3 +45,12 @@ ok "CACE figures recorded" [expr {[file exists $cf] && [llength [split [string t
 lassign [oddtap check gaincell] rc out
 ok "oddtap check gaincell passes" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
 puts "   (gain-cell flow took [expr {[clock seconds] - $t0}] s)"
+# the committed small views are the ones the flow draws today (timestamps aside)
+foreach {f gen} [list gaincell.sch xschem/gaincell.sch gaincell.sym xschem/gaincell.sym \
+        gaincell.mag layout/gaincell.mag gc8x8.lef views/gc8x8.lef gc8x8.v views/gc8x8.v] {
+    set a [file join $root blocks gaincell views $f]
+    set b [util::build gaincell $gen]
+    set strip {apply {{t} {join [lsearch -all -inline -not -regexp [split $t \n] {^(timestamp|#)}] \n}}}
+    ok "committed view $f is current (make views)" [expr {[file exists $a] && [file exists $b] && \
+        [{*}$strip [util::slurp $a]] eq [{*}$strip [util::slurp $b]]}]
+}

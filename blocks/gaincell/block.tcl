@@ -92,8 +92,9 @@ proc ::gaincell::blk::netlist {source} {
 # ---------------------------------------------------------------- benches
 proc ::gaincell::blk::bench_params {short} {
     set T [expr {[spec::limit gc.retention]*1e-6}]
-    # hold horizon: 5 refresh periods (short form: 2.5), reads every T/10
-    set hold [expr {$short ? 2.5*$T : 5.0*$T}]
+    # hold horizon: 10 refresh periods, so the worst corner's retention is a value and not a
+    # bound (short form: 2.5, which only bounds it), reads every T/10
+    set hold [expr {$short ? 2.5*$T : 10.0*$T}]
     return [dict create n_rbl 16 hold $hold read_every [expr {$T/10.0}] c_periph 5e-15 \
         t_edge 100e-12 t_wp 5e-9 swing_lim [expr {[spec::limit gc.read_swing]*1e-3}]]
 }
@@ -252,7 +253,8 @@ proc ::gaincell::blk::layout {opts} {
     lassign [dict get $r results tile] w h
     lassign [dict get $r results geom] px py sna snp
     set area [expr {$w*$h/($tile_rows*$tile_cols)}]
-    util::spit [dir layout area.txt] "tile $n $w x $h um, cell pitch [expr {$w/$tile_cols}] x [expr {$h/$tile_rows}] um, area per bit [format %.4f $area] um2; bit $px x $py um; sn diffusion $sna um2, perimeter $snp um\n"
+    util::spit [dir layout area.txt] [format "tile %s %.3f x %.3f um, cell pitch %.4f x %.4f um, area per bit %.4f um2; bit %.3f x %.3f um; sn diffusion %.4f um2, perimeter %.3f um\n" \
+        $n $w $h [expr {$w/$tile_cols}] [expr {$h/$tile_rows}] $area $px $py $sna $snp]
     spec::record gaincell gc.area - - layout [format %.4f $area]
     util::progress gaincell "layout" "cell area [format %.3f $area] um2 (pitch in the $n tile)"
     return $area

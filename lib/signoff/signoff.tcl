@@ -150,6 +150,12 @@ proc ::signoff::views {block laydir cell schnet verilog outdir} {
     set vp [verilog_pins $verilog $cell]
     set ok 1; set rep ""
     if {[lsort $lp] ne [lsort $sp]} { set ok 0; append rep "LEF pins {$lp} differ from schematic {$sp}\n" }
+    foreach p [lef_pins $lef] {
+        lassign $p name dir use
+        if {$dir eq "" || $use eq ""} { set ok 0; append rep "LEF pin $name lacks DIRECTION or USE\n" }
+        if {$name in {vdd vccd1 vpwr} && $use ne "POWER"} { set ok 0; append rep "LEF pin $name is not USE POWER\n" }
+        if {$name in {vss vssd1 vgnd} && $use ne "GROUND"} { set ok 0; append rep "LEF pin $name is not USE GROUND\n" }
+    }
     if {[lsort $vp] ne [lsort $sp]} { set ok 0; append rep "Verilog ports {$vp} differ from schematic {$sp}\n" }
     util::need_tool iverilog
     lassign [util::run [list iverilog -g2012 -o [file join $outdir $cell.vvp] $verilog]] code log

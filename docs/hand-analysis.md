@@ -106,7 +106,7 @@ gaincell sizing (refresh 20.0 us, VDD 1.2 V, guard 1.25, mismatch 2.0 sigma)
   read bitline of 8 cells instead of 16 (85 C): tt C_rbl 7.91 fF floor 0.412 V swing 786 mV t_read 0.061 ns; ss C_rbl 8.08 fF floor 0.368 V swing 829 mV t_read 0.066 ns; ff C_rbl 7.72 fF floor 0.452 V swing 743 mV t_read 0.058 ns;
 ```
 
-Hand against simulation (ff, 85 C, `oddtap sim gaincell`, 100 us hold horizon): the bench reads
+Hand against simulation (ff, 85 C, `oddtap sim gaincell`, 200 us hold horizon): the bench reads
 a 0 written at 0.31 V (hand 0.46 V), which reaches the read limit at about 1.0 V (hand 1.05 V)
 after 120 us (hand 68 us nominal): the hand analysis is conservative by 1.8x, mostly because it
 takes the leakage at VDD - V across the write device while the simulated 0 sees a smaller Vds
@@ -134,7 +134,7 @@ library): W = 0.42 um one finger 3.27 pA; W = 1.68 um as four fingers (nf = 4) 5
 W = 1.68 um one finger 2.33 pA (0.7x: the narrow-width terms of `delvto` in models_fet.spice
 make the narrow device leak more per um).  The wide device also adds junction and overlap to
 C_sn (0.33 to about 0.7 fF) and kicks the written 0 higher (0.31 to 0.46 V).  Simulated at ff/85 C
-(200 us horizon): design 120 us, four-finger fault 74 us (0.62x), one-finger fault longer than
+(`oddtap sim gaincell`, `oddtap faults gaincell`): design 120 us, four-finger fault 74 us (0.62x), one-finger fault longer than
 the design.  To pass the Monte Carlo row the design must carry nominal t_ret >= k_mm(2 sigma) x
 20 us = 56 us; the fault then keeps at least 0.62 x 56 = 35 us > 20 us.  So no design that
 passes Monte Carlo can fail retention with this fault: the row gc.fault_wide_write is revised
