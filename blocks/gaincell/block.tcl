@@ -404,6 +404,25 @@ proc ::gaincell::blk::faults {opts} {
     dict for {lab l} $worst {
         lappend rows [list "write device 4x wide ($lab): retention, reported" "retention < $T us (brief)" [join [lsort $l] { }] info]
     }
+    # why: the write device's off-current at ff, 85 C (sn = 0.5 V, WBL = VDD) as drawn, and 4x wide
+    # as four fingers and as one finger (docs/hand-analysis.md sec. 2.7)
+    set pf sky130_fd_pr__pfet_01v8_hvt
+    set b "Vdd vdd 0 1.2\nVsn sn 0 0.5\n"
+    set k 0
+    foreach {w nf} [list [dict get $s ww] 1 $ww4 4 $ww4 1] {
+        append b "X$k sn vdd vdd vdd $pf W=$w L=[dict get $s lw] nf=$nf ad=[expr {$w*0.29}] as=[expr {$w*0.29}] pd=[expr {2*($w+0.29)}] ps=[expr {2*($w+0.29)}]\n"
+        incr k
+    }
+    append b ".control\nop\n"
+    for {set i 0} {$i < $k} {incr i} { append b "echo \"@@ i$i \$&@m.x$i.m$pf\[id\]\"\n" }
+    append b ".endc\n"
+    set d [spice::deck [dir faults_leak] leak ff 85 $b options ".option gmin=1e-18 abstol=1e-18"]
+    set f [dict get [lindex [spice::run [list [dict create deck $d block gaincell label "write-device leakage, ff 85C"]] 1] 0] figures]
+    set i0 [expr {abs([dict get $f i0])}]
+    set leak [format "I_off(W=%s) %.2f pA; 4x as 4 fingers %.2f pA (%.2fx); 4x as one finger %.2f pA (%.2fx)" [dict get $s ww] \
+        [expr {$i0*1e12}] [expr {abs([dict get $f i1])*1e12}] [expr {abs([dict get $f i1])/$i0}] \
+        [expr {abs([dict get $f i2])*1e12}] [expr {abs([dict get $f i2])/$i0}]]
+    lappend rows [list "write device 4x wide: off-current at ff 85 C, reported" "-" $leak info]
     # layout faults: open, short, spacing cut, mis-sized write device
     need_layout
     set nl [schematic]

@@ -341,7 +341,12 @@ proc ::gaincell::report {r} {
                 [expr {[dict get $h swing]*1e3}] [expr {[dict get $h tread]*1e9}] [expr {[dict get $h twrite]*1e9}]]
         }
     }
-    append o "  read bitline of 8 cells instead of [dict get $p n_rbl] ([lindex [lsort -real [dict get $p temps]] end] C):"
+    set tmax [lindex [lsort -real [dict get $p temps]] end]
+    append o "  read bitline of [dict get $p n_rbl] cells ($tmax C):"
+    foreach c [dict get $p corners] {
+        append o [format " %s C_rbl %.2f fF;" $c [expr {[dict get $r hand $c $tmax crbl]*1e15}]]
+    }
+    append o "\n  read bitline of 8 cells instead of [dict get $p n_rbl] ($tmax C):"
     dict for {c h} [dict get $r hand8] {
         append o [format " %s C_rbl %.2f fF floor %.3f V swing %.0f mV t_read %.3f ns;" $c \
             [expr {[dict get $h crbl]*1e15}] [dict get $h vfl] [expr {[dict get $h swing]*1e3}] [expr {[dict get $h tread]*1e9}]]

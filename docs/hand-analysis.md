@@ -39,9 +39,10 @@ a 0 only with its gate below ground).  Read: RWL falls to 0; a stored 1 discharg
 * **Subthreshold through the write device.** With a 0 stored and the write bitline at VDD
   (another row's 1 on it) MW has Vgs = 0 and |Vds| = VDD - V_sn: the dominant path at 85 C,
   2.7 pA at ff/85 C for W/L = 0.42/0.16 (table below, `Isub`), 0.16 pA at tt, 0.01 pA at ss.
-  It rises about ten-fold per 30 nm shorter L near the minimum (the reason L_MW is the first
-  sizing variable) and with mismatch as exp(dVt/(n vT)): sigma_Vt = 5.5 mV um / sqrt(0.42*0.16) =
-  21 mV, n = 1.4, so 2 sigma multiplies the current by k_mm = 2.8 at 85 C.
+  It falls several-fold with each 10 to 20 nm of extra L near the minimum (short-channel
+  roll-off; the reason L_MW is the first sizing variable) and grows with mismatch as
+  exp(dVt/(n vT)): sigma_Vt = 5.5 mV um / sqrt(0.42*0.16) = 21 mV, n = 1.3 (from a 50 mV gate
+  step in the characterization), so 2 sigma multiplies the current by k_mm = 2.83 at 85 C.
 * **Junction of the sn diffusion** (p+ in the n-well at VDD): reverse current into sn,
   0.30 pA at 85 C in every corner (BSIM4 `jsws` = 8.2e-10 A/m sidewall term dominates, scaled
   from 27 C with `xtis`, `njs`); it charges a 0 upwards and holds a 1. At 27 C it is 0.6 fA.
@@ -61,7 +62,7 @@ met without adding capacitance (2.4), so none is added.
 ### 2.3 Read path (E6 to E8, E11, E12)
 
 C_rbl = 16 x (MR drain junction + overlap) + wire (0.08 fF/um over 1.2 um per cell) + 5 fF of
-periphery (sense amplifier and precharge) = 8 to 9 fF for 16 cells, 7.7 to 8.1 fF for 8.
+periphery (sense amplifier and precharge) = 10.4 to 11.2 fF for 16 cells, 7.7 to 8.1 fF for 8.
 A read 1 does not reach ground: the other 15 cells of the column storing 1 have RWL at VDD and
 source current into a bitline that falls below sn - Vth, so RBL settles at the floor V_fl (E6b),
 0.36 to 0.51 V.  The sense reference is the midpoint between a fresh 0 (VDD) and the highest
@@ -103,6 +104,7 @@ gaincell sizing (refresh 20.0 us, VDD 1.2 V, guard 1.25, mismatch 2.0 sigma)
   ff   -40   0.341   0.614   1.108   0.457     0.00     0.00   5.01  1.41e+07  6.41e+07      727   0.060   0.969
   ff    27   0.335   0.475   1.076   0.487    18.03     0.56   3.49      3283     11202      711   0.060   1.029
   ff    85   0.334   0.461   1.045   0.510  2666.52   296.64   2.83      25.6      67.6      685   0.061   0.250
+  read bitline of 16 cells (85 C): tt C_rbl 10.81 fF; ss C_rbl 11.15 fF; ff C_rbl 10.44 fF;
   read bitline of 8 cells instead of 16 (85 C): tt C_rbl 7.91 fF floor 0.412 V swing 786 mV t_read 0.061 ns; ss C_rbl 8.08 fF floor 0.368 V swing 829 mV t_read 0.066 ns; ff C_rbl 7.72 fF floor 0.452 V swing 743 mV t_read 0.058 ns;
 ```
 
@@ -111,7 +113,9 @@ a 0 written at 0.31 V (hand 0.46 V), which reaches the read limit at about 1.0 V
 after 120 us (hand 68 us nominal): the hand analysis is conservative by 1.8x, mostly because it
 takes the leakage at VDD - V across the write device while the simulated 0 sees a smaller Vds
 as it rises, and because the written 0 starts lower.  With the 2 sigma factor both stay above
-20 us (hand 25.6 us, 1.28x the target; simulation about 42 us).  Cold corners have no leakage to
+20 us (hand 25.6 us, 1.28x the target; the simulated 120 us over the same k_mm would be
+42 us, an estimate: the Monte Carlo row measures mismatch directly, 30 fixed-seed runs at
+ff_mm/85 C with no failing cell and a worst read margin of 0.43 V after the 20 us hold).  Cold corners have no leakage to
 speak of (retention beyond the benches' horizon).
 
 ### 2.6 Cell floor plan and area
@@ -129,11 +133,11 @@ measured from the DRC-clean tile).
 
 ### 2.7 The planted fault "write device 4x wide", and why it cannot fail retention
 
-DC currents at ff/85 C, sn = 0.5 V, WBL = VDD, L = 0.16 um (single-device deck, same model
+DC currents at ff/85 C, sn = 0.5 V, WBL = VDD, L = 0.16 um (`oddtap faults gaincell` prints them; same model
 library): W = 0.42 um one finger 3.27 pA; W = 1.68 um as four fingers (nf = 4) 5.33 pA (1.6x);
 W = 1.68 um one finger 2.33 pA (0.7x: the narrow-width terms of `delvto` in models_fet.spice
-make the narrow device leak more per um).  The wide device also adds junction and overlap to
-C_sn (0.33 to about 0.7 fF) and kicks the written 0 higher (0.31 to 0.46 V).  Simulated at ff/85 C
+make the narrow device leak more per um).  The wide device also adds junction and overlap
+capacitance to sn and kicks the written 0 higher (0.31 to 0.46 V at ff/85 C).  Simulated at ff/85 C
 (`oddtap sim gaincell`, `oddtap faults gaincell`): design 120 us, four-finger fault 74 us (0.62x), one-finger fault longer than
 the design.  To pass the Monte Carlo row the design must carry nominal t_ret >= k_mm(2 sigma) x
 20 us = 56 us; the fault then keeps at least 0.62 x 56 = 35 us > 20 us.  So no design that
