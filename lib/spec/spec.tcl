@@ -233,7 +233,7 @@ proc ::spec::check {block} {
                     }
                 }
                 set v [lsort -unique $verdicts]
-                set v [expr {[llength $v] == 1 ? $v : [join $verdicts /]}]
+                set v [expr {[llength $v] == 1 ? [lindex $v 0] : [join $verdicts /]}]
                 lappend lines [format $fmt $id $c $t $col(schematic) $col(extracted) [dict get $r op] \
                     [dict get $r limit] [dict get $r brief] [dict get $r unit] [util::fmt $worst 3] $v]
             }
