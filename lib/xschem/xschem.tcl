@@ -108,8 +108,5 @@ proc ::xschem::netlist {schpath outdir name {lvs 0}} {
     if {[regexp -line {Symbol not found.*$} $out m]} { util::fail "xschem: $m" }
     set f [file join $outdir $name.spice]
     if {$code != 0 || ![file exists $f]} { util::fail "xschem netlisting of $schpath failed: [lindex [split $out \n] end]" }
-    # Keep only the subckt (drop the .end / global lines xschem adds for a top-level run).
-    set txt [util::slurp $f]
-    util::spit $f $txt
     return $f
 }
