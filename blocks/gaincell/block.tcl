@@ -426,7 +426,16 @@ proc ::gaincell::blk::faults {opts} {
     # layout faults: open, short, spacing cut, mis-sized write device
     need_layout
     set nl [schematic]
-    set lrows [signoff::layout_faults gaincell [dir faults] [geom_params] [dict get $nl lvs]]
+    set tile gc4x4
+    set sch [tile_netlist $tile 4 4 [dict get $nl lvs] [dir netlist ${tile}_sch.spice]]
+    set body "gaincell::draw [list [geom_params]]\ngaincell::array $tile 4 4\n"
+    foreach k {open short spacing wide_write} { append body "gaincell::fault $k f_$k\n" }
+    set lrows [signoff::layout_faults gaincell [dir faults] $body [list \
+        [list $tile "good tile (control)" none] \
+        [list f_open "net opened in layout (wbl cut)" LVS] \
+        [list f_short "net shorted in layout (rbl to rwl)" LVS] \
+        [list f_spacing "spacing cut (met1 at 0.10 um)" DRC] \
+        [list f_wide_write "key device mis-sized in layout (write device 4x wide)" {LVS property}]] $sch $tile]
     lappend rows {*}$lrows
     foreach r $lrows {
         if {[string match *mis-sized* [lindex $r 0]]} {

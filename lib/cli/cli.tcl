@@ -109,7 +109,10 @@ proc ::cli::main {argv} {
     if {$verb ni $verbs} { util::fail "unknown verb '$verb' (verbs: [join $verbs {, }])" }
     if {$verb eq "check" && $block eq ""} {
         set rc 0
-        foreach b $::util::blocks { if {[check $b]} { set rc 1 } }
+        foreach b $::util::blocks {
+            if {![llength [spec::rows_for $b]]} { puts "== $b: no rows in spec/table.tsv yet: FAIL"; set rc 1; continue }
+            if {[check $b]} { set rc 1 }
+        }
         return $rc
     }
     if {$block eq ""} { util::fail "no block given (blocks: [join $::util::blocks {, }])" }
@@ -149,7 +152,7 @@ proc ::cli::step {block verb opts} {
             ${ns}::pex $opts
             dict set opts source pex
             ${ns}::sim $opts
-            return 0
+            return [report_recorded $block]
         }
         views { set r [${ns}::views $opts]; puts -nonewline [dict get $r report]; return [expr {![dict get $r ok]}] }
         faults {
@@ -157,8 +160,18 @@ proc ::cli::step {block verb opts} {
             return [print_faults $rows]
         }
         datasheet { puts -nonewline [datasheet $block $opts]; return 0 }
-        default { ${ns}::$verb $opts; return 0 }
+        default { ${ns}::$verb $opts; return [report_recorded $block] }
     }
+}
+
+# Print what this process measured for the block, against the table; 1 when a figure fails.
+proc ::cli::report_recorded {block} {
+    lassign [spec::recorded_report $block] nf lines
+    if {![llength $lines]} { return 0 }
+    puts "== $block: figures measured by this run (limit and brief figure beside them)"
+    foreach l $lines { puts $l }
+    puts "== $block: [expr {[llength $lines] - 1 - $nf}] passed, $nf failed"
+    return [expr {$nf > 0}]
 }
 
 proc ::cli::print_faults {rows} {
@@ -172,22 +185,31 @@ proc ::cli::print_faults {rows} {
     return $bad
 }
 
+# Every step the block has, in order; a step the block does not have yet is named on stderr
+# and skipped.  The exit code is the check's (a row without data fails it).
 proc ::cli::run {block opts} {
     set ns ::${block}::blk
-    ${ns}::size $opts
-    ${ns}::schematic
-    ${ns}::sim $opts
     set rc 0
-    foreach v {layout drc lvs pex views faults} {
-        if {[info commands ${ns}::$v] eq ""} continue
-        if {[step $block $v $opts]} { set rc 1 }
+    foreach v {size schematic sim layout drc lvs pex views faults} {
+        if {[info commands ${ns}::$v] eq ""} {
+            util::progress $block "run" "no $v step yet: skipped"
+            continue
+        }
+        switch $v {
+            size      { ${ns}::size $opts }
+            schematic { ${ns}::schematic }
+            default   { if {[step $block $v $opts]} { set rc 1 } }
+        }
     }
-    puts -nonewline [datasheet $block $opts]
+    if {[info commands ${ns}::datasheet] ne ""} { puts -nonewline [datasheet $block $opts] }
     if {[check $block]} { set rc 1 }
     return $rc
 }
 
 proc ::cli::check {block} {
+    if {![llength [spec::rows_for $block]]} {
+        util::fail "block '$block' has no rows in spec/table.tsv yet: nothing to check"
+    }
     lassign [spec::check $block] nf nm np lines
     puts "== $block: specification table (measured against the project's limit; brief figure beside it)"
     foreach l $lines { puts $l }

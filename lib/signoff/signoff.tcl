@@ -165,43 +165,43 @@ proc ::signoff::views {block laydir cell schnet verilog outdir} {
     return [dict create ok $ok report $rep]
 }
 
-# Planted layout faults on a tile: each drawn as a copy, each must be caught by its check.
-# Returns rows {fault catcher seen caught}.  A clean copy of the same tile is the control.
-proc ::signoff::layout_faults {block dir params schcell_net} {
+# Planted layout faults, the same for every block.  The block draws, in one Magic run, the good
+# layout (the control) and a faulty copy per fault; each must be caught by its catcher.
+#   dir:    fresh build folder (deleted first)
+#   body:   Magic Tcl that draws every cell named in `faults` (the block's layout.tcl is sourced)
+#   faults: list of {cell label catcher}; catcher is one of
+#             none          the control: DRC 0 and LVS clean required
+#             LVS           netgen must report the copy not clean
+#             {LVS property} not clean with a property (device size) error
+#             DRC           full Magic DRC must report errors
+#   schnet, schcell: the schematic netlist every copy is compared with
+# Returns rows {label catcher seen caught(yes|no)}.
+proc ::signoff::layout_faults {block dir body faults schnet schcell} {
     file delete -force $dir
     file mkdir $dir
-    set tile gc4x4
-    set kinds {open short spacing wide_write}
-    set body "gaincell::draw [list $params]\ngaincell::array $tile 4 4\n"
-    foreach k $kinds { append body "gaincell::fault $k f_$k\n" }
-    append body "foreach c {$tile [join [lmap k $kinds {string cat f_ $k}] { }]} {\n"
+    set cells [lmap f $faults {lindex $f 0}]
+    append body "\nforeach c {$cells} {\n"
     append body "  save \$c\n  puts \"RESULT drc_\$c \[odt::drc_full \$c\]\"\n"
     append body "  flatten \${c}_fl\n  puts \"RESULT drcfl_\$c \[odt::drc_full \${c}_fl\]\"\n"
     append body "  odt::extract_lvs \$c [file normalize $dir]\n}\n"
-    util::progress $block "faults" "drawing the good tile and [llength $kinds] faulty copies"
+    util::progress $block "faults" "drawing the control and [expr {[llength $faults] - 1}] faulty copies"
     set r [dict get [magicflow::run $block $dir $body] results]
-    # schematic tile netlist
-    set sch [file join $dir ${tile}_sch.spice]
-    ::gaincell::blk::tile_netlist $tile 4 4 $schcell_net $sch
     set rows {}
-    foreach c [concat $tile [lmap k $kinds {string cat f_ $k}]] {
+    foreach f $faults {
+        lassign $f c label exp
         set drc [expr {max([dict get $r drc_$c], [dict get $r drcfl_$c])}]
         util::progress $block "faults" "lvs $c"
-        set l [lvs::run [file join $dir ${c}_lvs.spice] $c $sch $tile [file join $dir lvs_$c]]
-        set lv [expr {[dict get $l clean] ? "clean" : "[lindex [dict get $l reasons] 0]"}]
-        set seen "drc=$drc lvs=$lv"
-        switch $c {
-            gc4x4         { set exp "none (control: the good tile)"; set ok [expr {$drc == 0 && [dict get $l clean]}] }
-            f_open        { set exp "LVS"; set ok [expr {![dict get $l clean]}] }
-            f_short       { set exp "LVS"; set ok [expr {![dict get $l clean]}] }
-            f_spacing     { set exp "DRC"; set ok [expr {$drc > 0}] }
-            f_wide_write  { set exp "LVS property"
-                            set ok [expr {![dict get $l clean] && [lsearch -glob [dict get $l reasons] *propert*] >= 0}] }
+        set l [lvs::run [file join $dir ${c}_lvs.spice] $c $schnet $schcell [file join $dir lvs_$c]]
+        set clean [dict get $l clean]
+        set lv [expr {$clean ? "clean" : "[lindex [dict get $l reasons] 0]"}]
+        switch -- $exp {
+            none           { set ok [expr {$drc == 0 && $clean}]; set exp "none (control)" }
+            LVS            { set ok [expr {!$clean}] }
+            DRC            { set ok [expr {$drc > 0}] }
+            {LVS property} { set ok [expr {!$clean && [lsearch -glob [dict get $l reasons] *propert*] >= 0}] }
+            default        { util::fail "layout_faults: unknown catcher '$exp'" }
         }
-        set name [dict get {gc4x4 "good tile (control)" f_open "net opened in layout (wbl cut)" \
-            f_short "net shorted in layout (rbl to rwl)" f_spacing "spacing cut (met1 at 0.10 um)" \
-            f_wide_write "key device mis-sized in layout (write device 4x wide)"} $c]
-        lappend rows [list $name $exp $seen [expr {$ok ? "yes" : "no"}]]
+        lappend rows [list $label $exp "drc=$drc lvs=$lv" [expr {$ok ? "yes" : "no"}]]
     }
     return $rows
 }

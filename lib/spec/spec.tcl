@@ -10,6 +10,8 @@ package require oddtap::util
 namespace eval ::spec {
     variable cols {id block figure condition corners temps sources op brief limit unit reason}
     variable rcols {id corner temp source measured limit brief unit pass}
+    # every figure recorded by this process, in order: {block id corner temp source}
+    variable recorded {}
 }
 
 proc ::spec::table_path {} { return [file join [util::root] spec table.tsv] }
@@ -147,6 +149,8 @@ proc ::spec::record {block id corner temp source measured} {
         }
     }
     lappend keep $new
+    variable recorded
+    lappend recorded [list $block $id $corner $temp $source]
     util::spit $path "[join $rcols \t]\n[join [lsort $keep] \n]\n"
     return $pass
 }
@@ -196,6 +200,31 @@ proc ::spec::points {r} {
         }
     }
     return $pts
+}
+
+# The figures this process recorded for a block, as check lines: {nfail lines}.  What `oddtap sim`
+# (and every step that measures) prints, so a designer sees the figures, limits and verdicts.
+proc ::spec::recorded_report {block} {
+    variable recorded
+    set fmt "%-22s %-4s %5s %-9s %12s %3s %-8s %-7s %-6s %s"
+    set lines [list [format $fmt id corner temp source measured op limit brief unit verdict]]
+    set nf 0
+    set seen {}
+    foreach x $recorded {
+        lassign $x b id c t s
+        if {$b ne $block || [lsearch -exact $seen [lrange $x 1 end]] >= 0} continue
+        lappend seen [lrange $x 1 end]
+        foreach r [results $block] {
+            if {[dict get $r id] ne $id || [dict get $r corner] ne $c || [dict get $r temp] ne $t || [dict get $r source] ne $s} continue
+            set row [row $id]
+            set j [judge [dict get $row op] [dict get $row limit] [dict get $r measured]]
+            set v [expr {$j eq "info" ? "INFO" : ($j ? "PASS" : "FAIL")}]
+            if {$v eq "FAIL"} { incr nf }
+            lappend lines [format $fmt $id $c $t $s [util::fmt [dict get $r measured]] [dict get $row op] \
+                [dict get $row limit] [dict get $row brief] [dict get $row unit] $v]
+        }
+    }
+    return [list $nf [lrange $lines [expr {[llength $lines] == 1 ? 1 : 0}] end]]
 }
 
 # The check: one line per row, corner and temperature, as a designer reads it, with the
