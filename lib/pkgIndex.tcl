@@ -3,6 +3,7 @@ foreach {pkg file} {
     oddtap::util    util/util.tcl
     oddtap::spec    spec/spec.tcl
     oddtap::sizing  sizing/sizing.tcl
+    oddtap::stats   stats/stats.tcl
     oddtap::xschem  xschem/xschem.tcl
     oddtap::spice   spice/spice.tcl
     oddtap::cace    cace/cace.tcl

@@ -21,6 +21,7 @@ proc ::gaincell::blk::dir {args} { return [util::build gaincell {*}$args] }
 
 # ---------------------------------------------------------------- size
 proc ::gaincell::blk::size {opts} {
+    if {[dict exists $opts sweep]} { return [sweep $opts] }
     set over {}
     if {[dict exists $opts refresh]} { dict set over refresh [dict get $opts refresh] }
     if {[dict exists $opts vdd]}     { dict set over vdd [dict get $opts vdd] }
@@ -38,6 +39,120 @@ proc ::gaincell::blk::size {opts} {
     return $r
 }
 
+# ---------------------------------------------------------------- the area sweep
+# Refresh period against write-device length, added capacitance, cell area and refresh power
+# (hand, E10/E14/P1), with the hold bench at the worst corner (85 C) on three of its points.
+# Output in build/gaincell_sweep/ (the design point in build/gaincell/ is not touched).
+proc ::gaincell::blk::sweep {opts} {
+    set d [util::build gaincell_sweep]
+    file delete -force $d
+    file mkdir $d
+    set short [dict get $opts short]
+    set Ts [expr {$short ? {5e-6 200e-6 2e-3} : {5e-6 10e-6 20e-6 50e-6 100e-6 200e-6 500e-6 1e-3 2e-3 5e-3 10e-3}}]
+    set checks [expr {$short ? {5e-6 200e-6 2e-3} : {5e-6 200e-6 2e-3}}]
+    set over {}
+    if {[dict exists $opts vdd]} { dict set over vdd [dict get $opts vdd] }
+    set rs {}
+    foreach r [gaincell::sweep $Ts [dict get $opts jobs] $over] {
+        set T [dict get $r p refresh]
+        set c [gaincell::worst_corner $r]
+        set tmax [lindex [lsort -real [dict get $r p temps]] end]
+        set h [dict get $r hand $c $tmax]
+        lappend rs [dict create T $T r $r corner $c temp $tmax hand_ret [dict get $h tret_nom] hand_kind [dict get $h tret_nom_kind]]
+    }
+    # simulated check: the hold bench of each checked design at its worst corner, nominal models
+    set jobs {}
+    set k 0
+    foreach x $rs {
+        incr k
+        if {[lsearch -real $checks [dict get $x T]] < 0} continue
+        set s [dict get $x r sizes]
+        set nl [schematic $s _sweep$k]
+        set b [bench_params 0]
+        set T [dict get $x T]
+        set hr [expr {[dict get $x hand_kind] eq "bound" ? 100*$T : [dict get $x hand_ret]}]
+        dict set b period $T
+        dict set b hold [expr {max(3.0*$hr, 2.0*$T)}]
+        dict set b read_every [expr {min($T, $hr)/10.0}]
+        dict set b log_reads 1.15
+        dict set b fresh 1
+        dict set b dir [file join $d sim$k]
+        set body [gcbench::body [dict get $nl sim] $s $b]
+        set deck [spice::deck [file join $d sim$k] hold [dict get $x corner] [dict get $x temp] $body options [sim_options]]
+        lappend jobs [dict create deck $deck block gaincell label "sweep check [util::fmt [expr {$T*1e6}] 3] us, [dict get $x corner] [dict get $x temp]C" idx [expr {$k-1}] vref [dict get $s v_ref]]
+    }
+    set sims [dict create]
+    foreach j [spice::run $jobs [dict get $opts jobs]] {
+        set ret NA
+        if {[dict get $j rc] == 0} {
+            set f [gcbench::figures [dict get $j log]]
+            lassign [gcbench::retention [dict get $f reads] [expr {[spec::limit gc.read_swing]*1e-3}] [dict get $j vref]] kind tr
+            set ret [expr {$kind eq "value" ? [format %.4g [expr {$tr*1e6}]] : ($kind eq "bound" ? ">[format %.4g [expr {$tr*1e6}]]" : "NA")}]
+        }
+        dict set sims [dict get $j idx] $ret
+    }
+    set fmt "%9s %7s %9s %8s %9s %9s %10s %10s %7s %10s %10s"
+    set o "gaincell area sweep (hand analysis E10/E14/P1; retention at the worst corner, 85 C, nominal models; sim: hold bench, fresh neighbours)
+"
+    append o [format $fmt T_ref/us L_MW/um C_add V_wwl/V area/um2 array/um2 P_ref/nW I_ref/nA corner hand_ret/us sim_ret/us]
+
+    set tsv "T_ref_us	L_MW_um	C_add	C_add_fF	V_wwl_V	cell_um2	array72_um2	P_ref_nW	corner	hand_ret_us	sim_ret_us
+"
+    set k 0
+    foreach x $rs {
+        set r [dict get $x r]; set s [dict get $r sizes]
+        set ca [expr {[dict get $s cadd_kind] eq "none" ? "-" : "[dict get $s cadd_kind] [dict get $s cadd_size]"}]
+        set cf [cadd_fF $s]
+        set hr [expr {[dict get $x hand_kind] eq "bound" ? ">[util::fmt [expr {[dict get $x hand_ret]*1e6}] 3]" : [util::fmt [expr {[dict get $x hand_ret]*1e6}] 3]}]
+        set sr [expr {[dict exists $sims $k] ? [dict get $sims $k] : "-"}]
+        set a [dict get $s area]
+        set pw [dict get $r power p_avg]
+        append o [format $fmt [util::fmt [expr {[dict get $x T]*1e6}] 3] [dict get $s lw] $ca [dict get $s v_wwl_lo]             [format %.3f $a] [format %.1f [expr {72*$a}]] [format %.3g [expr {$pw*1e9}]] [format %.3g [expr {$pw/[dict get $r p vdd]*1e9}]]             [dict get $x corner] $hr $sr]
+
+        append tsv [join [list [expr {[dict get $x T]*1e6}] [dict get $s lw] $ca [format %.3g [expr {$cf*1e15}]] [dict get $s v_wwl_lo] $a [expr {72*$a}] [expr {$pw*1e9}] [dict get $x corner] $hr $sr] 	]
+
+        incr k
+    }
+    set mim {}
+    foreach x $rs {
+        foreach m [dict get $x r mim] {
+            lassign $m lwc sz cmos a side amim
+            lappend mim [format "  T %s us, L_MW %s: MOS %.2f um (%.2f fF) -> %.3f um2; MIM %.2f um side -> %.3f um2"                 [util::fmt [expr {[dict get $x T]*1e6}] 3] $lwc $sz [expr {$cmos*1e15}] $a $side $amim]
+        }
+    }
+    if {[llength $mim]} { append o "added capacitor, MOS against MIM of the same capacitance (E14):
+[join $mim 
+]
+" }
+    util::spit [file join $d sweep.tsv] $tsv
+    set png [plot_sweep [file join $d sweep.tsv] [file join $d sweep.png]]
+    append o [expr {$png ne "" ? "plot: $png
+" : "plot: not drawn (no matplotlib in build/venv; make run installs it)
+"}]
+    util::spit [file join $d sweep.txt] $o
+    puts -nonewline $o
+    return $rs
+}
+
+proc ::gaincell::blk::cadd_fF {s} {
+    switch -- [dict get $s cadd_kind] {
+        mos { return [expr {[dict get $s cadd_size]*[dict get $s cap_w]*8.4e-15}] }
+        mim { return [gaincell::mim_cap [dict get $s cadd_size]] }
+    }
+    return 0.0
+}
+
+# The sweep's plot (matplotlib from the project's venv, build/venv).
+proc ::gaincell::blk::plot_sweep {tsv png} {
+    set py [util::build venv bin python]
+    if {![file executable $py]} { return "" }
+    set script [file join [util::root] blocks gaincell plot_sweep.py]
+    lassign [util::run [list $py $script $tsv $png]] rc out
+    if {$rc != 0 || ![file exists $png]} { util::progress gaincell "sweep" "plot failed: [lindex [split [string trim $out] 
+] end]"; return "" }
+    return $png
+}
+
 proc ::gaincell::blk::sizes {{what sizes}} {
     set f [dir sizes.tcl]
     if {![file exists $f]} { size [dict create jobs 0] }
@@ -49,13 +164,23 @@ proc ::gaincell::blk::sizes {{what sizes}} {
 # ---------------------------------------------------------------- schematic
 # devices of one cell with sizes s (ww may be overridden for the fault bench)
 proc ::gaincell::blk::devices {s {nfw 1}} {
-    return [list \
+    set devs [list \
         [list sky130_fd_pr/pfet_01v8_hvt.sym MW \
             "W=[dict get $s ww] L=[dict get $s lw] nf=$nfw mult=1 model=pfet_01v8_hvt spiceprefix=X" \
-            {D sn G wwl S wbl B vdd}] \
+            {D wbl G wwl S sn B vdd}] \
         [list sky130_fd_pr/nfet_01v8_lvt.sym MR \
             "W=[dict get $s wr] L=[dict get $s lr] nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X" \
             {D rbl G sn S rwl B vss}]]
+    # storage capacitance added by the sizing (E14) for long refresh periods
+    switch -- [dict get $s cadd_kind] {
+        mos { lappend devs [list sky130_fd_pr/nfet_01v8.sym MC \
+                "W=[dict get $s cap_w] L=[dict get $s cadd_size] nf=1 mult=1 model=nfet_01v8 spiceprefix=X" \
+                {D vss G sn S vss B vss}] }
+        mim { lappend devs [list sky130_fd_pr/cap_mim_m3_1.sym CS \
+                "W=[dict get $s cadd_size] L=[dict get $s cadd_size] MF=1 model=cap_mim_m3_1 spiceprefix=X" \
+                {c0 sn c1 vss}] }
+    }
+    return $devs
 }
 
 # Write the schematic + symbol and netlist it (simulation and LVS forms).
@@ -82,7 +207,7 @@ proc ::gaincell::blk::netlist {source} {
         }
         pex {
             set f [dir pex gaincell_pex.spice]
-            if {![file exists $f]} { pex {} }
+            if {![file exists $f] || ![file exists [dir pex [bench_tile name]_flat_pex.spice]]} { pex {} }
             return $f
         }
         default { util::fail "unknown source '$source' (schematic, pex)" }
@@ -92,54 +217,101 @@ proc ::gaincell::blk::netlist {source} {
 # ---------------------------------------------------------------- benches
 proc ::gaincell::blk::bench_params {short} {
     set T [expr {[spec::limit gc.retention]*1e-6}]
-    # hold horizon: 10 refresh periods, so the worst corner's retention is a value and not a
-    # bound (short form: 2.5, which only bounds it), reads every T/10
-    set hold [expr {$short ? 2.5*$T : 10.0*$T}]
-    return [dict create n_rbl 16 hold $hold read_every [expr {$T/10.0}] c_periph 5e-15 \
-        t_edge 100e-12 t_wp 5e-9 swing_lim [expr {[spec::limit gc.read_swing]*1e-3}]]
+    # hold horizon: 100 refresh periods with reads in 15 % steps from T/10, so the hot corners'
+    # retention is a value and not a bound; short form: 2.5 T, reads every T/10 (a bound)
+    set hold [expr {$short ? 2.5*$T : 100.0*$T}]
+    return [dict create n_rbl 16 hold $hold read_every [expr {$T/10.0}] log_reads [expr {$short ? 0 : 1.15}] \
+        period $T c_periph 5e-15 t_edge 100e-12 t_wp 5e-9 swing_lim [expr {[spec::limit gc.read_swing]*1e-3}] fresh 0]
 }
 
-proc ::gaincell::blk::sim_options {} {
-    # femtoamp leakage needs gmin far below the default 1e-12 (FLOW-NOTES)
-    return ".option gmin=1e-15 reltol=1e-4 method=gear"
+# Femtoamp leakage on a 0.35 fF node: gmin far below the default 1e-12, and abstol/chgtol set
+# so the integration does not lose the charge (FLOW-NOTES).  tight=1: both 10x tighter (the
+# numerical-hygiene check, row gc.num_tol).
+proc ::gaincell::blk::sim_options {{tight 0}} {
+    set k [expr {$tight ? 0.1 : 1.0}]
+    return ".option gmin=1e-15 abstol=[expr {1e-16*$k}] chgtol=[expr {1e-18*$k}] reltol=1e-4 method=gear"
 }
 
-# Hold/read jobs for a list of {corner temp} points on one netlist source.
-proc ::gaincell::blk::hold_jobs {points source short {cellfile ""} {tag ""}} {
+# Hold/read jobs for a list of {corner temp} points on one netlist source: each point twice,
+# with the neighbours aged together with the cell and rewritten before every read.
+proc ::gaincell::blk::hold_jobs {points source short {cellfile ""} {tag ""} {over {}}} {
     set s [sizes]
-    set b [bench_params $short]
+    set b [dict merge [bench_params $short] $over]
     if {$cellfile eq ""} { set cellfile [netlist $source] }
+    set tight [expr {[dict exists $over tight] && [dict get $over tight]}]
+    if {$source eq "pex"} {
+        dict set b tile [dict create file [dir pex [bench_tile name]_flat_pex.spice] sub [bench_tile name]_flat \
+            rows [bench_tile rows] srow [bench_tile srow]]
+    }
     set jobs {}
     foreach pt $points {
         lassign $pt c t
-        set body [gcbench::body $cellfile $s $b]
-        set d [spice::deck [dir sim$tag ${source}_${c}_$t] hold $c $t $body options [sim_options]]
-        lappend jobs [dict create deck $d block gaincell label "hold/read $source $c ${t}C$tag" corner $c temp $t source $source]
+        foreach fresh {0 1} {
+            dict set b fresh $fresh
+            set nb [expr {$fresh ? "fresh" : "aged"}]
+            set dd [dir sim$tag ${source}_${c}_${t}_$nb]
+            dict set b dir $dd
+            set body [gcbench::body $cellfile $s $b]
+            set d [spice::deck $dd hold $c $t $body options [sim_options $tight]]
+            lappend jobs [dict create deck $d block gaincell label "hold/read $source $c ${t}C $nb neighbours$tag" \
+                corner $c temp $t source $source fresh $fresh]
+        }
     }
     return $jobs
 }
 
 # Figures of one hold/read run.
 proc ::gaincell::blk::hold_figures {job} {
-    set s [sizes]
     set b [bench_params 0]
+    if {[dict get $job rc] != 0} {
+        return [dict create gc.retention NA gc.read_swing NA gc.read_time NA gc.write_time NA gc.sn0_level NA gc.oxide_stress NA]
+    }
     set f [gcbench::figures [dict get $job log]]
-    set T [expr {[spec::limit gc.retention]*1e-6}]
-    lassign [gcbench::retention [dict get $f reads] [dict get $b swing_lim] [dict get $s v_ref]] kind tr
+    set T [dict get $b period]
+    lassign [gcbench::retention [dict get $f reads] [dict get $b swing_lim] [dict get [sizes] v_ref]] kind tr
     switch $kind {
         value { set ret [format %.4g [expr {$tr*1e6}]] }
         bound { set ret ">=[format %.4g [expr {$tr*1e6}]]" }
         default { set ret NA }
     }
     set sw [gcbench::swing_at [dict get $f reads] $T]
-    set rec [dict create \
+    return [dict create \
         gc.retention $ret \
         gc.read_swing [expr {[string is double -strict $sw] ? [format %.4g [expr {$sw*1e3}]] : "NA"}] \
         gc.read_time [dict get $f tread_ns] \
         gc.write_time [dict get $f twrite_ns] \
         gc.sn0_level [dict get $f sn0] \
         gc.oxide_stress [dict get $f oxide]]
-    return $rec
+}
+
+# The worse of two figures of a row (aged and fresh neighbours).  A bound ">=X" is worse
+# than a value below X and better than one above it.
+proc ::gaincell::blk::worse {id a b} {
+    foreach v [list $a $b] { if {$v eq "NA"} { return NA } }
+    set op [dict get [spec::row $id] op]
+    set va $a; set vb $b
+    regexp {^>=(.*)$} $a -> va
+    regexp {^>=(.*)$} $b -> vb
+    if {$op eq ">="} { return [expr {$va < $vb || ($va == $vb && [string match >=* $b]) ? $a : $b}] }
+    return [expr {$va > $vb ? $a : $b}]
+}
+
+# Combine the jobs of each {corner temp source}: each row's worse figure.
+proc ::gaincell::blk::combine {jobs} {
+    set by [dict create]
+    foreach j $jobs {
+        set key [list [dict get $j corner] [dict get $j temp] [dict get $j source]]
+        if {[dict get $j rc] != 0} {
+            util::progress gaincell "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log"
+        }
+        set rec [hold_figures $j]
+        if {[dict exists $by $key]} {
+            set old [dict get $by $key]
+            dict for {id v} $rec { dict set rec $id [worse $id [dict get $old $id] $v] }
+        }
+        dict set by $key $rec
+    }
+    return $by
 }
 
 # Points of the table for the gain cell, optionally narrowed by --corner/--temp.
@@ -158,76 +330,210 @@ proc ::gaincell::blk::sim {opts} {
     set source [dict get $opts source]
     if {$source eq "layout"} { util::fail "gaincell: benches run on 'schematic' or 'pex' netlists" }
     set short [dict get $opts short]
-    set jobs [hold_jobs [points $opts] $source $short]
-    set mcjobs {}
-    if {$source eq "schematic" && ![dict exists $opts corner] && ![dict exists $opts temp]} {
-        set mcjobs [mc_jobs $short]
+    set pts [points $opts]
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    if {$source eq "schematic"} {
+        # 125 C for information (row gc.retention_125), with the whole table or when asked for
+        set r [spec::row gc.retention_125]
+        foreach c [split [dict get $r corners] ,] {
+            if {$whole || ([dict exists $opts temp] && [dict get $opts temp] == 125 && (![dict exists $opts corner] || [dict get $opts corner] eq $c))} {
+                if {[lsearch -exact $pts [list $c 125]] < 0} { lappend pts [list $c 125] }
+            }
+        }
     }
-    set all [spice::run [concat $jobs $mcjobs] [dict get $opts jobs]]
-    set mcres {}
+    set jobs [hold_jobs $pts $source $short]
+    set extra {}
+    if {$source eq "schematic" && $whole} {
+        set extra [concat [mc_jobs $short] [tol_jobs]]
+    }
+    set all [spice::run [concat $jobs $extra] [dict get $opts jobs]]
+    set mcres {}; set hold {}; set tol {}
     foreach j $all {
-        if {[dict exists $j seed]} { lappend mcres $j; continue }
-        if {[dict get $j rc] != 0} {
-            util::progress gaincell "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log"
-            set rec [dict create gc.retention NA gc.read_swing NA gc.read_time NA gc.write_time NA gc.sn0_level NA gc.oxide_stress NA]
-        } else {
-            set rec [hold_figures $j]
+        if {[dict exists $j seed]} { lappend mcres $j } elseif {[dict exists $j tol]} { lappend tol $j } else { lappend hold $j }
+    }
+    dict for {key rec} [combine $hold] {
+        lassign $key c t src
+        if {$t == 125} {
+            spec::record gaincell gc.retention_125 $c $t $src [string trimleft [dict get $rec gc.retention] >=]
+            continue
         }
         dict for {id v} $rec {
-            if {[lsearch [split [dict get [spec::row $id] sources] ,] $source] < 0} continue
-            spec::record gaincell $id [dict get $j corner] [dict get $j temp] $source $v
+            if {[lsearch [split [dict get [spec::row $id] sources] ,] $src] < 0} continue
+            spec::record gaincell $id $c $t $src $v
         }
     }
     if {[llength $mcres]} { mc_record $mcres }
+    if {[llength $tol]} { tol_record $tol }
     if {$source eq "pex"} { pex_verdict }
 }
 
-# ---------------------------------------------------------------- Monte Carlo
-proc ::gaincell::blk::mc_jobs {short {cellfile ""} {tag ""}} {
-    set r [spec::row gc.mc_fail]
+# Numerical hygiene (row gc.num_tol): the hold bench at its corner with the simulator's abstol
+# and chgtol as used, and 10x tighter; the 100-period horizon so retention is a value.
+proc ::gaincell::blk::tol_jobs {} {
+    set r [spec::row gc.num_tol]
     set c [dict get $r corners]; set t [dict get $r temps]
-    set n [expr {$short ? 10 : 30}]
     set s [sizes]
-    set b [bench_params $short]
-    # one refresh period of hold, then the read that must still have its margin
-    set T [expr {[spec::limit gc.retention]*1e-6}]
-    dict set b hold $T
-    dict set b read_every $T
-    if {$cellfile eq ""} { set cellfile [netlist schematic] }
+    set b [bench_params 0]
+    dict set b fresh 1
+    dict set b dir [dir sim_tol]
+    set body [gcbench::body [netlist schematic] $s $b]
     set jobs {}
-    for {set seed 1} {$seed <= $n} {incr seed} {
-        set body [gcbench::body $cellfile $s $b]
-        set d [spice::deck [dir mc$tag seed$seed] hold $c $t $body mc 1 seed $seed options [sim_options]]
-        lappend jobs [dict create deck $d block gaincell label "monte carlo $c ${t}C seed $seed$tag" seed $seed corner $c temp $t]
+    foreach tight {0 1} {
+        set d [spice::deck [dir sim_tol tight$tight] hold $c $t $body options [sim_options $tight]]
+        lappend jobs [dict create deck $d block gaincell label "tolerance check $c ${t}C [expr {$tight ? "abstol/chgtol 10x tighter" : "as used"}]" \
+            corner $c temp $t tol $tight source schematic fresh 1]
     }
     return $jobs
 }
 
-# Count failing cells: read margin after one refresh period below the swing limit.
-proc ::gaincell::blk::mc_count {jobs} {
-    set s [sizes]
-    set lim [expr {[spec::limit gc.read_swing]*1e-3}]
-    set fails 0; set worst ""
-    set rows {}
-    foreach j [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $jobs] {
-        set f [gcbench::figures [dict get $j log]]
-        set last [lindex [dict get $f reads] end]
-        set m [expr {[dict get $j rc] == 0 ? [gcbench::margin $last [dict get $s v_ref]] : "NA"}]
-        if {$m eq "NA" || $m < $lim} { incr fails }
-        if {$m ne "NA" && ($worst eq "" || $m < $worst)} { set worst $m }
-        lappend rows [list [dict get $j seed] $m [lindex $last 2] [lindex $last 3]]
+proc ::gaincell::blk::tol_record {jobs} {
+    set ret [dict create]
+    foreach j $jobs { dict set ret [dict get $j tol] [dict get [hold_figures $j] gc.retention] }
+    set a [dict get $ret 0]; set b [dict get $ret 1]
+    set j0 [lindex $jobs 0]
+    if {[string is double -strict $a] && [string is double -strict $b] && $a > 0} {
+        set d [format %.3g [expr {100.0*abs($b - $a)/$a}]]
+    } else {
+        set d NA
     }
-    return [list $fails $worst $rows]
+    util::spit [dir tolerance.txt] "retention at [dict get $j0 corner] [dict get $j0 temp] C: [sim_options 0] -> $a us; [sim_options 1] -> $b us; change $d %\n"
+    spec::record gaincell gc.num_tol [dict get $j0 corner] [dict get $j0 temp] schematic $d
+}
+
+# ---------------------------------------------------------------- Monte Carlo
+# Two uses of the fixed-seed Monte Carlo (process + mismatch, the *_mm model sections):
+#   count: the brief's row gc.mc_fail, 30 runs (short form 10) at each of its corners: cells whose
+#          read margin after one refresh period is below the swing limit;
+#   yield: at the corner of the yield rows (gc.fail_prob, the worst by hand analysis E13),
+#          200 runs (short form 40) held for 100 refresh periods with reads in 15 % steps; each
+#          run's retention (or the horizon, a right-censored value) feeds a log-normal fit
+#          (lib/stats: censored maximum likelihood) that gives the per-bit failure probability
+#          at the refresh period and the refresh period for a yield target.
+# The count at the yield corner is taken from the first seeds of the yield runs (same decks).
+proc ::gaincell::blk::mc_plan {short} {
+    set yc [dict get [spec::row gc.fail_prob] corners]
+    set yt [dict get [spec::row gc.fail_prob] temps]
+    set plan {}
+    foreach c [split [dict get [spec::row gc.mc_fail] corners] ,] {
+        set t [dict get [spec::row gc.mc_fail] temps]
+        if {$c eq $yc && $t eq $yt} continue
+        lappend plan [list count $c $t [expr {$short ? 10 : 30}]]
+    }
+    lappend plan [list yield $yc $yt [expr {$short ? 40 : 200}]]
+    return $plan
+}
+
+proc ::gaincell::blk::mc_jobs {short {cellfile ""} {tag ""}} {
+    set s [sizes]
+    set T [expr {[spec::limit gc.retention]*1e-6}]
+    if {$cellfile eq ""} { set cellfile [netlist schematic] }
+    set jobs {}
+    foreach pl [mc_plan $short] {
+        lassign $pl kind c t n
+        set b [bench_params 0]
+        dict set b fresh 1
+        if {$kind eq "count"} { dict set b hold $T; dict set b read_every $T; dict set b log_reads 0 }
+        dict set b dir [dir mc$tag ${kind}_${c}_$t]
+        set body [gcbench::body $cellfile $s $b]
+        for {set seed 1} {$seed <= $n} {incr seed} {
+            set d [spice::deck [dir mc$tag ${kind}_${c}_$t seed$seed] hold $c $t $body mc 1 seed $seed options [sim_options]]
+            lappend jobs [dict create deck $d block gaincell label "monte carlo ($kind) $c ${t}C seed $seed$tag" \
+                seed $seed corner $c temp $t kind $kind]
+        }
+    }
+    return $jobs
+}
+
+# Margin at the read after one refresh period, retention (value or censored bound) of one run.
+proc ::gaincell::blk::mc_run_figures {j} {
+    set vref [dict get [sizes] v_ref]
+    set b [bench_params 0]
+    set T [dict get $b period]
+    if {[dict get $j rc] != 0} { return [list NA NA NA NA fail 0] }
+    set f [gcbench::figures [dict get $j log]]
+    set at ""
+    foreach r [dict get $f reads] { if {$at eq "" && [lindex $r 0] >= $T - 1e-12} { set at $r } }
+    if {$at eq ""} { return [list NA NA NA NA fail 0] }
+    set m [gcbench::margin $at $vref]
+    lassign [gcbench::retention [dict get $f reads] [dict get $b swing_lim] $vref] kind tr
+    return [list $m [lindex $at 2] [lindex $at 3] [lindex $at 0] $kind $tr]
 }
 
 proc ::gaincell::blk::mc_record {jobs} {
-    lassign [mc_count $jobs] fails worst rows
-    set j0 [lindex $jobs 0]
-    spec::record gaincell gc.mc_fail [dict get $j0 corner] [dict get $j0 temp] schematic $fails
-    set o "seed\tmargin_V\tsn0_V\tsn1_V\n"
-    foreach r $rows { append o [join $r \t]\n }
+    set lim [expr {[spec::limit gc.read_swing]*1e-3}]
+    set T [expr {[spec::limit gc.retention]*1e-6}]
+    set ncount [dict create]
+    foreach pl [mc_plan 0] { dict set ncount [lindex $pl 1] [expr {[lindex $pl 0] eq "count" ? [lindex $pl 3] : 30}] }
+    set o "kind\tcorner\ttemp\tseed\tmargin_at_T_V\tsn0_V\tsn1_V\tretention_us\n"
+    set by [dict create]
+    foreach j [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $jobs] {
+        lassign [mc_run_figures $j] m sn0 sn1 tT kind tr
+        set c [dict get $j corner]; set t [dict get $j temp]
+        set rs [expr {$kind eq "value" ? [format %.4g [expr {$tr*1e6}]] : ($kind eq "bound" ? ">[format %.4g [expr {$tr*1e6}]]" : "NA")}]
+        append o "[dict get $j kind]\t$c\t$t\t[dict get $j seed]\t$m\t$sn0\t$sn1\t$rs\n"
+        dict lappend by [list $c $t] [list [dict get $j seed] $m $kind $tr [dict get $j kind]]
+    }
     util::spit [dir mc.tsv] $o
-    util::progress gaincell "monte carlo" "[llength $jobs] runs, $fails failing, worst margin [util::fmt $worst 3] V"
+    dict for {key runs} $by {
+        lassign $key c t
+        # gc.mc_fail: the first 30 seeds (short form: all count runs, or the first 10 yield runs)
+        set fails 0; set worst ""; set n 0
+        set short [expr {[llength $runs] < 30 || ([lindex $runs 0 4] eq "yield" && [llength $runs] < 200)}]
+        set nmax [expr {$short ? 10 : 30}]
+        foreach r $runs {
+            lassign $r seed m kind tr
+            if {$seed > $nmax} continue
+            incr n
+            if {$m eq "NA" || $m < $lim} { incr fails }
+            if {$m ne "NA" && ($worst eq "" || $m < $worst)} { set worst $m }
+        }
+        spec::record gaincell gc.mc_fail $c $t schematic $fails
+        util::progress gaincell "monte carlo" "$c ${t}C: $n runs, $fails failing, worst margin after [util::fmt [expr {$T*1e6}] 3] us [util::fmt $worst 3] V"
+        if {[lindex $runs 0 4] ne "yield"} continue
+        yield_record $c $t $runs
+    }
+}
+
+# The yield rows from the long Monte Carlo runs: censored log-normal fit of retention.
+proc ::gaincell::blk::yield_record {c t runs} {
+    package require oddtap::stats
+    set T [expr {[spec::limit gc.retention]*1e-6}]
+    set obs {}; set cens {}; set bad 0
+    foreach r $runs {
+        lassign $r seed m kind tr
+        switch $kind {
+            value { lappend obs [expr {max($tr, 1e-9)}] }
+            bound { lappend cens $tr }
+            default { incr bad }
+        }
+    }
+    set fit [stats::fit_lognormal $obs $cens]
+    set n [llength $runs]
+    set rep "yield Monte Carlo at ${c}_mm ${t} C: $n runs, [llength $obs] with a retention inside the horizon, [llength $cens] censored at the horizon, $bad failed to simulate\n"
+    if {$bad || [dict get $fit sigma] eq "NA"} {
+        append rep "no fit (fewer than two retention values, or failed runs)\n"
+        foreach id {gc.fail_prob gc.refresh_yield gc.refresh_yield576} { spec::record gaincell $id $c $t schematic NA }
+        util::spit [dir yield.txt] $rep
+        return
+    }
+    set mu [dict get $fit mu]; set sg [dict get $fit sigma]
+    # conservative: sigma at its upper 95 % bound (chi-square large-sample, sigma*(1 + 1.645/sqrt(2 n_obs)))
+    set sgu [expr {$sg*(1.0 + 1.645/sqrt(2.0*[llength $obs]))}]
+    set pf [stats::normcdf [expr {(log($T) - $mu)/$sgu}]]
+    set ty {}
+    foreach bits {72 576} {
+        lassign [stats::bit_target 0.999 $bits] pb ns
+        lappend ty [expr {exp($mu - $ns*$sgu)}]
+    }
+    lassign $ty t72 t576
+    append rep [format "log-normal fit: median %.4g us, sigma(ln) %.3f (upper 95 %% bound %.3f)\n" [expr {exp($mu)*1e6}] $sg $sgu]
+    append rep [format "per-bit probability that retention < %.4g us: %.3g (with the sigma bound)\n" [expr {$T*1e6}] $pf]
+    append rep [format "refresh period for 99.9 %% yield: 72 bits %.4g us, 576 bits %.4g us\n" [expr {$t72*1e6}] [expr {$t576*1e6}]]
+    util::spit [dir yield.txt] $rep
+    util::progress gaincell "yield" [string map {\n "; "} [string trim $rep]]
+    spec::record gaincell gc.fail_prob $c $t schematic [format %.3g $pf]
+    spec::record gaincell gc.refresh_yield $c $t schematic [format %.4g [expr {$t72*1e6}]]
+    spec::record gaincell gc.refresh_yield576 $c $t schematic [format %.4g [expr {$t576*1e6}]]
 }
 
 # ---------------------------------------------------------------- layout
@@ -238,6 +544,9 @@ proc ::gaincell::blk::geom_params {} {
 
 proc ::gaincell::blk::layout {opts} {
     variable tile_rows; variable tile_cols
+    if {[dict get [sizes] cadd_kind] ne "none"} {
+        util::fail "gaincell: the layout of a cell with added storage capacitance ([dict get [sizes] cadd_kind]) is not drawn yet; size for a refresh period the write device alone meets"
+    }
     set d [dir layout]
     file delete -force $d
     set p [geom_params]
@@ -248,6 +557,8 @@ proc ::gaincell::blk::layout {opts} {
     append body "gaincell::array $n $tile_rows $tile_cols\n"
     append body "lassign \[odt::bbox $n\] w h\nputs \"RESULT tile \$w \$h\"\n"
     append body "gaincell::array gc16x16 16 16\n"
+    # the bench tile: rows x 2 cells around the cell under test, extracted flat for the pex benches
+    append body "gaincell::array [bench_tile name] [bench_tile rows] 2\nsave [bench_tile name]\n"
     append body "foreach c {gaincell $n gc16x16} { save \$c; odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
     set r [magicflow::run gaincell $d $body]
     lassign [dict get $r results tile] w h
@@ -305,9 +616,16 @@ proc ::gaincell::blk::lvs {opts} {
 }
 
 # ---------------------------------------------------------------- PEX
+# The extracted benches use a 4 x 2 tile extracted flat (row 1, inside the tile, is the cell under
+# test, so its couplings to the cells around it count), and the lone extracted cell for the
+# remaining neighbours of each 16-cell read bitline.
+proc ::gaincell::blk::bench_tile {what} {
+    return [dict get {name gcb4x2 rows 4 srow 1} $what]
+}
 proc ::gaincell::blk::pex {opts} {
     need_layout
     set files [signoff::pex gaincell [dir layout] gaincell [dir pex]]
+    lappend files [signoff::pex_flat gaincell [dir layout] [bench_tile name] [dir pex]]
     return $files
 }
 
@@ -455,9 +773,12 @@ proc ::gaincell::blk::hand_figure {id c t} {
     if {![dict exists $hand $c $t]} { return "-" }
     set h [dict get $hand $c $t]
     switch $id {
-        gc.retention   { return "[util::fmt [expr {[dict get $h tret_nom]*1e6}] 3] ([util::fmt [expr {[dict get $h tret]*1e6}] 3] at 2 sigma)" }
+        gc.retention   {
+            set f {apply {{v k} {expr {$k eq "bound" ? ">[util::fmt [expr {$v*1e6}] 3]" : [util::fmt [expr {$v*1e6}] 3]}}}}
+            return "[{*}$f [dict get $h tret_nom] [dict get $h tret_nom_kind]] ([{*}$f [dict get $h tret] [dict get $h tret_kind]] at [format %.1f [dict get [sizes p] nsigma]] sigma)"
+        }
         gc.read_swing  { return [util::fmt [expr {[dict get $h swing]*1e3}] 3] }
-        gc.read_time   { return [util::fmt [expr {[dict get $h tread]*1e9}] 3] }
+        gc.read_time   { return [expr {[string is double -strict [dict get $h tread]] ? [util::fmt [expr {[dict get $h tread]*1e9}] 3] : "NA"}] }
         gc.write_time  { return [util::fmt [expr {[dict get $h twrite]*1e9}] 3] }
         gc.sn0_level   { return [util::fmt [dict get $h vsn0] 3] }
         gc.oxide_stress { return [util::fmt [expr {[dict get $s v_wwl_hold] - [dict get $s v_wwl_lo]}] 3] }

@@ -57,6 +57,7 @@ proc ::gaincell::cace::bench {hold} {
     set b [gaincell::blk::bench_params 1]
     dict set b hold $hold
     dict set b read_every $hold
+    dict set b dir [util::build gaincell cace_bench]
     set cellnet [gaincell::blk::netlist schematic]
     set ports [gcbench::subckt_ports $cellnet gaincell]
     set body [gcbench::body $cellnet $s $b]
@@ -70,6 +71,8 @@ proc ::gaincell::cace::bench {hold} {
             set w [regexp -all -inline {\S+} $rest]
             set m 1
             if {[regexp {^m=(\d+)$} [lindex $w end] -> m]} { set w [lrange $w 0 end-1] }
+            # the bench's multiplied neighbour cell (gaincell_mK, m=K): K instances of the symbol
+            if {[regexp {^gaincell_m\d+$} [lindex $w end]]} { lset w end gaincell }
             if {[lindex $w end] ne "gaincell" || [llength $w] != [llength $ports] + 1} {
                 util::fail "gaincell cace: unexpected bench instance line '$line'"
             }

@@ -244,6 +244,7 @@ proc gaincell::array {name rows cols {bit gaincell} {subst {}}} {
             set x [expr {[lindex $xs $c] + $fx * $px}]
             set y [expr {($r + $fy) * $py}]
             getcell $cell $orient child 0 0 parent [odt::iu $x] [odt::iu $y]
+            identify r${r}c$c
             select clear
         }
     }

@@ -9,7 +9,7 @@ namespace eval ::cli {
     variable verbs {size schematic sim layout drc lvs pex views faults datasheet check run help}
     variable help
     array set help {
-        size      "Hand analysis: size the block from its equations and print every hand figure.\n  gaincell takes --refresh T (e.g. 20us), --vdd V, --temp MIN:MAX."
+        size      "Hand analysis: size the block from its equations and print every hand figure.\n  gaincell takes --refresh T (e.g. 20us), --vdd V, --temp MIN:MAX, and --sweep: refresh period\n  5 us .. 10 ms against write-device length, added capacitance, cell area and refresh power\n  (table and plot in build/gaincell_sweep/), with a simulated check at three points (--short:\n  three periods only)."
         schematic "Write the xschem schematic and symbol under build/BLOCK/xschem and netlist them\n  (simulation form with junction geometry, LVS form)."
         sim       "Run the block's benches in ngspice at every corner/temperature of the table\n  (or --corner/--temp), on --source schematic (default) or pex; records figures\n  in build/BLOCK/results.tsv. --short runs the short form (CI)."
         layout    "Draw the block with Magic from the sizes (hand-painted, no kit cells)."
@@ -67,6 +67,7 @@ proc ::cli::parse {argv} {
                 dict set opts source $s
             }
             --short { dict set opts short 1 }
+            --sweep { dict set opts sweep 1 }
             --jobs {
                 set n [lindex $rest 0]; set rest [lrange $rest 1 end]
                 if {![string is integer -strict $n] || $n < 1} { util::fail "--jobs needs a positive integer, not '$n'" }
@@ -102,6 +103,11 @@ proc ::cli::main {argv} {
     lassign [parse $argv] verb block opts
     if {$verb in {help -h --help}} {
         if {$block eq ""} { puts [usage]; return 0 }
+        if {$block in $::util::blocks} {
+            lassign [block_verbs $block] have lack
+            puts "$block: has [join $have {, }][expr {[llength $lack] ? "; not yet: [join $lack {, }]" : ""}]"
+            return 0
+        }
         if {![info exists help($block)]} { util::fail "unknown verb '$block'" }
         puts "oddtap $block BLOCK: $help($block)"
         return 0
@@ -139,6 +145,24 @@ proc ::cli::main {argv} {
     if {[dict exists $opts jobs] && [dict get $opts jobs] == 0} { dict set opts jobs 0 }
     if {$verb eq "run"} { return [run $block $opts] }
     return [step $block $verb $opts]
+}
+
+# The verbs a block has and lacks: {have lack}.
+proc ::cli::block_verbs {block} {
+    variable verbs
+    set have {}; set lack {}
+    set loaded [load_block $block]
+    foreach v [lsearch -all -inline -not -exact $verbs help] {
+        switch $v {
+            size  { set ok [expr {$loaded || [file exists [file join [util::root] blocks $block size.tcl]]}] }
+            check { set ok [expr {[llength [spec::rows_for $block]] > 0}] }
+            run   { set ok $loaded }
+            datasheet { set ok [expr {$loaded && [info commands ::${block}::blk::datasheet] ne ""}] }
+            default { set ok [expr {$loaded && [info commands ::${block}::blk::$v] ne ""}] }
+        }
+        if {$ok} { lappend have $v } else { lappend lack $v }
+    }
+    return [list $have $lack]
 }
 
 proc ::cli::step {block verb opts} {

@@ -176,6 +176,27 @@ proc odt::extract_pex {cell dir} {
     load $cell
     return [list $dir/${cell}_pex.spice $dir/${cell}_rc.spice]
 }
+# C-only extraction of a flattened copy (DIR/CELL_flat_pex.spice, subckt CELL_flat): every
+# coupling between the subcells' nets is a capacitor between named nets (e.g. r1c0.sn).
+proc odt::extract_pex_flat {cell dir} {
+    set cwd [pwd]
+    set dir [file normalize $dir]
+    file mkdir $dir/flat
+    load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    select top cell
+    cd $dir/flat
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0; ext2spice rthresh 0
+    ext2spice -o $dir/${cell}_flat_pex.spice
+    extract no local
+    cd $cwd
+    load $cell
+    return $dir/${cell}_flat_pex.spice
+}
 proc odt::write_gds {cell dir} {
     file mkdir $dir; _top $cell
     gds write $dir/$cell.gds

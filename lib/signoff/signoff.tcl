@@ -97,6 +97,20 @@ proc ::signoff::pex {block laydir cell outdir} {
     return [list [file join $outdir ${cell}_pex.spice] [file join $outdir ${cell}_rc.spice]]
 }
 
+# C-only extraction of a flattened copy of CELL (couplings between its subcells kept, named by
+# instance: r1c0.sn) into outdir/CELL_flat_pex.spice.
+proc ::signoff::pex_flat {block laydir cell outdir} {
+    file mkdir $outdir
+    util::progress $block "pex" "extracting $cell flattened (C)"
+    set tmp [file join $outdir work_$cell]
+    file delete -force $tmp
+    magicflow::run $block $tmp "cd [file normalize $laydir]\nodt::extract_pex_flat $cell [file normalize $tmp]"
+    set f ${cell}_flat_pex.spice
+    if {![file exists [file join $tmp $f]]} { util::fail "pex: $f was not written" }
+    file rename -force [file join $tmp $f] [file join $outdir $f]
+    return [file join $outdir $f]
+}
+
 # Ports of a LEF macro (name dir use), of a SPICE subckt, of a Verilog module.
 proc ::signoff::lef_pins {lef} {
     set pins {}; set cur ""

@@ -41,19 +41,26 @@ proc ::sizing::cap_param {name} {
     util::fail "parameter $name not found in $f"
 }
 
-# Linear interpolation in a table {{x y} ...} sorted by x.
+# Linear interpolation in a table {{x y} ...} sorted by x (binary search), clamped at the ends.
 proc ::sizing::interp {tab x} {
     set n [llength $tab]
     if {$n == 0} { util::fail "empty table" }
     if {$x <= [lindex $tab 0 0]} { return [lindex $tab 0 1] }
     if {$x >= [lindex $tab end 0]} { return [lindex $tab end 1] }
-    for {set i 1} {$i < $n} {incr i} {
-        lassign [lindex $tab $i] x1 y1
-        if {$x1 >= $x} {
-            lassign [lindex $tab [expr {$i-1}]] x0 y0
-            return [expr {$y0 + ($y1-$y0)*($x-$x0)/double($x1-$x0)}]
-        }
+    set lo 0; set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set m [expr {($lo + $hi) >> 1}]
+        if {[lindex $tab $m 0] >= $x} { set hi $m } else { set lo $m }
     }
+    lassign [lindex $tab $lo] x0 y0
+    lassign [lindex $tab $hi] x1 y1
+    return [expr {$y0 + ($y1-$y0)*($x-$x0)/double($x1-$x0)}]
+}
+# A table's log(|y|) (precompute once for repeated interp_log calls: exp([interp $lt $x])).
+proc ::sizing::logtab {tab} {
+    set lt {}
+    foreach p $tab { lappend lt [list [lindex $p 0] [expr {log(max(abs([lindex $p 1]),1e-30))}]] }
+    return $lt
 }
 # Log-linear interpolation (for currents spanning decades).
 proc ::sizing::interp_log {tab x} {
@@ -92,7 +99,8 @@ proc ::sizing::table {wr xcol ycol} {
 }
 
 # Characterize: run (cached) characterization decks.  specs is a list of dicts with keys
-#   name, body (netlist + .control writing wrdata/echo lines), corner, temp.
+#   name, body (netlist + .control writing wrdata/echo lines), corner, temp; options (optional
+#   .option line; default: the femtoamp settings of a DC characterization).
 # Returns dict name -> {figures dict, dir}.
 proc ::sizing::characterize {block specs {njobs 0}} {
     set jobs {}
@@ -100,7 +108,7 @@ proc ::sizing::characterize {block specs {njobs 0}} {
     foreach s $specs {
         set name [dict get $s name]
         set dir [util::build char $block $name]
-        set key [dict get $s body]
+        set key [dict get $s body][expr {[dict exists $s options] ? [dict get $s options] : ""}]
         set stamp [file join $dir stamp]
         if {[file exists $stamp] && [util::slurp $stamp] eq $key && [file exists [file join $dir done]]} {
             dict set out $name [list [spice::parse [util::slurp [file join $dir done]]] $dir]
@@ -108,8 +116,8 @@ proc ::sizing::characterize {block specs {njobs 0}} {
         }
         file delete -force $dir
         file mkdir $dir
-        set deck [spice::deck $dir char [dict get $s corner] [dict get $s temp] [dict get $s body] \
-            options ".option gmin=1e-18 abstol=1e-18 reltol=1e-5"]
+        set opt [expr {[dict exists $s options] ? [dict get $s options] : ".option gmin=1e-18 abstol=1e-18 reltol=1e-5"}]
+        set deck [spice::deck $dir char [dict get $s corner] [dict get $s temp] [dict get $s body] options $opt]
         util::spit $stamp $key
         lappend jobs [dict create deck $deck block $block label "characterize $name" name $name]
     }
