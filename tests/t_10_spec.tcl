@@ -10,12 +10,12 @@ set brief [spec::load_brief]
 ok "brief has rows" [expr {[llength $brief] >= 20}] "[llength $brief] rows"
 set probs [spec::validate $rows $brief]
 ok "table holds every brief row, figures unchanged, reasons given" [expr {[llength $probs] == 0}] [join $probs "; "]
+# every gain-cell row held over temperature is held at all five process corners (issue 7);
+# the Monte Carlo and yield rows are held at the worst corner the hand analysis names
 foreach r $rows {
-    if {[dict get $r corners] ne "-" && [dict get $r block] eq "gaincell"} {
+    if {[dict get $r corners] ne "-" && [dict get $r block] eq "gaincell" && [llength [split [dict get $r temps] ,]] > 1} {
         set cs [split [dict get $r corners] ,]
-        if {[llength $cs] > 1} {
-            ok "[dict get $r id] held at tt and two extremes" [expr {"tt" in $cs && "ss" in $cs && "ff" in $cs}]
-        }
+        ok "[dict get $r id] held at tt, ss, ff, fs and sf" [expr {[lsort $cs] eq [lsort {tt ss ff fs sf}]}]
     }
 }
 source [file join $root tests cases spec_breaks.tcl]

@@ -45,6 +45,26 @@ ok "CACE figures recorded" [expr {[file exists $cf] && [llength [split [string t
 lassign [oddtap check gaincell] rc out
 ok "oddtap check gaincell passes" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
 puts "   (gain-cell flow took [expr {[clock seconds] - $t0}] s)"
+# the area sweep, short form: three refresh periods, each with its hand retention and the hold
+# bench at its worst corner; the hand analysis must stay on the safe side of the simulation
+set t1 [clock seconds]
+lassign [oddtap size gaincell --sweep --short {*}$jopt] rc out
+ok "oddtap size gaincell --sweep --short" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+set rows {}
+foreach line [split $out \n] {
+    if {[regexp {^\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s+(-?[0-9.]+)\s+([0-9.]+)\s.*\s(\S+)\s+(\S+)$} $line -> T lw cf vw a hr sr]} {
+        lappend rows [list $T $lw $cf $a $hr $sr]
+    }
+}
+ok "sweep: three periods sized" [expr {[llength $rows] == 3}] $rows
+foreach r $rows {
+    lassign $r T lw cf a hr sr
+    ok "sweep $T us: hand retention $hr us, simulated $sr us, hand 0.4 to 1.1 of simulated" \
+        [expr {[string is double -strict $hr] && [string is double -strict $sr] && $hr >= 0.4*$sr && $hr <= 1.1*$sr}]
+}
+ok "sweep: 2 ms needs added capacitance, 5 us none" [expr {[llength $rows] == 3 && [lindex $rows 2 2] > 0 && [lindex $rows 0 2] == 0}] $rows
+ok "sweep: plot written" [file exists [util::build gaincell_sweep sweep.png]]
+puts "   (sweep took [expr {[clock seconds] - $t1}] s)"
 # the committed small views are the ones the flow draws today (timestamps aside)
 foreach {f gen} [list gaincell.sch xschem/gaincell.sch gaincell.sym xschem/gaincell.sym \
         gaincell.mag layout/gaincell.mag gc8x8.lef views/gc8x8.lef gc8x8.v views/gc8x8.v] {

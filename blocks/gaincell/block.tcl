@@ -55,6 +55,7 @@ proc ::gaincell::blk::sweep {opts} {
     set rs {}
     foreach r [gaincell::sweep $Ts [dict get $opts jobs] $over] {
         set T [dict get $r p refresh]
+        if {[dict exists $r refused]} { lappend rs [dict create T $T refused [dict get $r refused]]; continue }
         set c [gaincell::worst_corner $r]
         set tmax [lindex [lsort -real [dict get $r p temps]] end]
         set h [dict get $r hand $c $tmax]
@@ -65,7 +66,7 @@ proc ::gaincell::blk::sweep {opts} {
     set k 0
     foreach x $rs {
         incr k
-        if {[lsearch -real $checks [dict get $x T]] < 0} continue
+        if {[dict exists $x refused] || [lsearch -real $checks [dict get $x T]] < 0} continue
         set s [dict get $x r sizes]
         set nl [schematic $s _sweep$k]
         set b [bench_params 0]
@@ -91,56 +92,52 @@ proc ::gaincell::blk::sweep {opts} {
         }
         dict set sims [dict get $j idx] $ret
     }
-    set fmt "%9s %7s %9s %8s %9s %9s %10s %10s %7s %10s %10s"
-    set o "gaincell area sweep (hand analysis E10/E14/P1; retention at the worst corner, 85 C, nominal models; sim: hold bench, fresh neighbours)
-"
-    append o [format $fmt T_ref/us L_MW/um C_add V_wwl/V area/um2 array/um2 P_ref/nW I_ref/nA corner hand_ret/us sim_ret/us]
-
-    set tsv "T_ref_us	L_MW_um	C_add	C_add_fF	V_wwl_V	cell_um2	array72_um2	P_ref_nW	corner	hand_ret_us	sim_ret_us
-"
+    set fmt "%9s %7s %9s %8s %9s %9s %10s %10s %7s %11s %10s"
+    set o "gaincell area sweep (hand analysis E10/E14/P1; retention at the worst corner, 85 C, nominal models; sim: hold bench, fresh neighbours)\n"
+    append o "[format $fmt T_ref/us L_MW/um C_add/fF V_wwl/V area/um2 array/um2 P_ref/nW I_ref/nA corner hand_ret/us sim_ret/us]\n"
+    set tsv "T_ref_us\tL_MW_um\tC_add\tC_add_fF\tV_wwl_V\tcell_um2\tarray72_um2\tP_ref_nW\tcorner\thand_ret_us\tsim_ret_us\n"
     set k 0
+    set refused {}
     foreach x $rs {
+        if {[dict exists $x refused]} {
+            append o "[format %9s [util::fmt [expr {[dict get $x T]*1e6}] 3]]   refused (see below)\n"
+            lappend refused "  T [util::fmt [expr {[dict get $x T]*1e6}] 3] us: [dict get $x refused]"
+            incr k
+            continue
+        }
         set r [dict get $x r]; set s [dict get $r sizes]
         set ca [expr {[dict get $s cadd_kind] eq "none" ? "-" : "[dict get $s cadd_kind] [dict get $s cadd_size]"}]
-        set cf [cadd_fF $s]
+        set cf [dict get $s cadd_fF]
         set hr [expr {[dict get $x hand_kind] eq "bound" ? ">[util::fmt [expr {[dict get $x hand_ret]*1e6}] 3]" : [util::fmt [expr {[dict get $x hand_ret]*1e6}] 3]}]
         set sr [expr {[dict exists $sims $k] ? [dict get $sims $k] : "-"}]
         set a [dict get $s area]
         set pw [dict get $r power p_avg]
-        append o [format $fmt [util::fmt [expr {[dict get $x T]*1e6}] 3] [dict get $s lw] $ca [dict get $s v_wwl_lo]             [format %.3f $a] [format %.1f [expr {72*$a}]] [format %.3g [expr {$pw*1e9}]] [format %.3g [expr {$pw/[dict get $r p vdd]*1e9}]]             [dict get $x corner] $hr $sr]
-
-        append tsv [join [list [expr {[dict get $x T]*1e6}] [dict get $s lw] $ca [format %.3g [expr {$cf*1e15}]] [dict get $s v_wwl_lo] $a [expr {72*$a}] [expr {$pw*1e9}] [dict get $x corner] $hr $sr] 	]
-
+        append o "[format $fmt [util::fmt [expr {[dict get $x T]*1e6}] 3] [dict get $s lw] [format %.2f $cf] [dict get $s v_wwl_lo] \
+            [format %.3f $a] [format %.1f [expr {72*$a}]] [format %.3g [expr {$pw*1e9}]] [format %.3g [expr {$pw/[dict get $r p vdd]*1e9}]] \
+            [dict get $x corner] $hr $sr]\n"
+        append tsv "[join [list [expr {[dict get $x T]*1e6}] [dict get $s lw] $ca [format %.3g $cf] [dict get $s v_wwl_lo] \
+            $a [expr {72*$a}] [expr {$pw*1e9}] [dict get $x corner] $hr $sr] \t]\n"
         incr k
     }
+    if {[llength $refused]} { append o "refused by the sizer:\n[join $refused \n]\n" }
     set mim {}
     foreach x $rs {
+        if {[dict exists $x refused]} continue
         foreach m [dict get $x r mim] {
             lassign $m lwc sz cmos a side amim
-            lappend mim [format "  T %s us, L_MW %s: MOS %.2f um (%.2f fF) -> %.3f um2; MIM %.2f um side -> %.3f um2"                 [util::fmt [expr {[dict get $x T]*1e6}] 3] $lwc $sz [expr {$cmos*1e15}] $a $side $amim]
+            lappend mim [format "  T %s us, L_MW %s: MOS %.2f um (%.2f fF) -> %.3f um2; MIM %.2f um side -> %.3f um2" \
+                [util::fmt [expr {[dict get $x T]*1e6}] 3] $lwc $sz [expr {$cmos*1e15}] $a $side $amim]
         }
     }
-    if {[llength $mim]} { append o "added capacitor, MOS against MIM of the same capacitance (E14):
-[join $mim 
-]
-" }
+    if {[llength $mim]} { append o "added capacitor, MOS against MIM of the same capacitance (E14):\n[join $mim \n]\n" }
     util::spit [file join $d sweep.tsv] $tsv
     set png [plot_sweep [file join $d sweep.tsv] [file join $d sweep.png]]
-    append o [expr {$png ne "" ? "plot: $png
-" : "plot: not drawn (no matplotlib in build/venv; make run installs it)
-"}]
+    append o [expr {$png ne "" ? "plot: $png\n" : "plot: not drawn (no matplotlib in build/venv; make run installs it)\n"}]
     util::spit [file join $d sweep.txt] $o
     puts -nonewline $o
     return $rs
 }
 
-proc ::gaincell::blk::cadd_fF {s} {
-    switch -- [dict get $s cadd_kind] {
-        mos { return [expr {[dict get $s cadd_size]*[dict get $s cap_w]*8.4e-15}] }
-        mim { return [gaincell::mim_cap [dict get $s cadd_size]] }
-    }
-    return 0.0
-}
 
 # The sweep's plot (matplotlib from the project's venv, build/venv).
 proc ::gaincell::blk::plot_sweep {tsv png} {
@@ -474,6 +471,15 @@ proc ::gaincell::blk::mc_record {jobs} {
         dict lappend by [list $c $t] [list [dict get $j seed] $m $kind $tr [dict get $j kind]]
     }
     util::spit [dir mc.tsv] $o
+    set summ ""
+    dict for {key runs} $by {
+        set ms [lsort -real [lmap r $runs {expr {[string is double -strict [lindex $r 1]] ? [lindex $r 1] : [continue]}}]]
+        set vs [lsort -real [lmap r $runs {expr {[lindex $r 2] eq "value" ? [lindex $r 3]*1e6 : [continue]}}]]
+        append summ "[lindex $key 0] [lindex $key 1] C: [llength $runs] runs; margin after one period: worst [util::fmt [lindex $ms 0] 3] V, median [util::fmt [lindex $ms [expr {[llength $ms]/2}]] 3] V"
+        if {[llength $vs]} { append summ "; retention: shortest [util::fmt [lindex $vs 0] 3] us, median [util::fmt [lindex $vs [expr {[llength $vs]/2}]] 3] us ([llength $vs] inside the horizon)" }
+        append summ "\n"
+    }
+    util::spit [dir mc_summary.txt] $summ
     dict for {key runs} $by {
         lassign $key c t
         # gc.mc_fail: the first 30 seeds (short form: all count runs, or the first 10 yield runs)
@@ -714,10 +720,13 @@ proc ::gaincell::blk::faults {opts} {
         lappend jobs {*}[hold_jobs $pts schematic $short [dict get $nl sim] $tag]
     }
     set worst [dict create]
-    foreach j [spice::run $jobs [dict get $opts jobs]] {
-        set ret [dict get [hold_figures $j] gc.retention]
-        set lab [expr {[string match *wide4f* [dict get $j deck]] ? "4 fingers" : "one finger"}]
-        dict lappend worst $lab "[dict get $j corner]/[dict get $j temp]C:$ret"
+    set res [spice::run $jobs [dict get $opts jobs]]
+    foreach lab {"4 fingers" "one finger"} pat {*wide4f* *wide1f*} {
+        set js [lmap j $res {expr {[string match $pat [dict get $j deck]] ? $j : [continue]}}]
+        dict for {key rec} [combine $js] {
+            lassign $key c t
+            dict lappend worst $lab "$c/${t}C:[dict get $rec gc.retention]"
+        }
     }
     dict for {lab l} $worst {
         lappend rows [list "write device 4x wide ($lab): retention, reported" "retention < $T us (brief)" [join [lsort $l] { }] info]
@@ -812,8 +821,9 @@ proc ::gaincell::blk::datasheet {{opts {}}} {
     set res [spec::results gaincell]
     set o "# gaincell datasheet (oddtap-sizer, generated)\n\n"
     append o "Design: write device pfet_01v8_hvt W=[dict get $s ww] L=[dict get $s lw]; read device nfet_01v8_lvt W=[dict get $s wr] L=[dict get $s lr].\n"
-    append o "Levels: WWL [dict get $s v_wwl_lo] V (write) / [dict get $s v_wwl_hold] V (hold); RWL 0 V (read) / [dict get $s v_rwl_hold] V (hold); RBL precharged to [dict get $s v_rbl_pre] V; sensed [expr {[dict get $s t_sense]*1e9}] ns after the RWL edge against [dict get $s v_ref] V.\n\n"
-    append o "Retention is defined from the read margin: the hold time (write bitline at the opposite data, 16 cells on the read bitline with the worst neighbours) after which 2*min(V_rbl(0) - V_ref, V_ref - V_rbl(1)) at the sense instant falls below the read-swing limit. '>=X' means the bench's hold horizon X ended first.\n\n"
+    append o "Levels: WWL [dict get $s v_wwl_lo] V (write) / [dict get $s v_wwl_hold] V (hold); RWL 0 V (read) / [dict get $s v_rwl_hold] V (hold); RBL precharged to [dict get $s v_rbl_pre] V; sensed [expr {[dict get $s t_sense]*1e9}] ns after the RWL edge against a fixed reference of [dict get $s v_ref] V (both from the worst read window over the five corners after one refresh period, docs/hand-analysis.md E6c/E7). Cell area (E14) [format %.3f [dict get $s area]] um2.\n\n"
+    append o "Retention is defined from the read margin: the hold time (write bitline at the opposite data, 16 cells on the read bitline, the neighbours of a 1 storing 1) after which 2*min(V_rbl(0) - V_ref, V_ref - V_rbl(1)) at the sense instant falls below the read-swing limit. Every point is simulated twice, with the neighbours aged with the cell and rewritten 25 ns before every read (a fresh 1 sits higher and raises the floor of a read 1); the worse figure is recorded. '>=X' means the bench's hold horizon X ended first.\n\n"
+    append o "Yield: the Monte Carlo at the worst corner (process + mismatch, fixed seeds) holds each run for 100 refresh periods; each run's retention, or the horizon as a right-censored value, enters a log-normal maximum-likelihood fit (lib/stats); the per-bit failure probability at the refresh period uses the fit's sigma at its upper 95 % bound; the refresh period for a yield Y of N bits solves Phi((ln T - mu)/sigma) = 1 - Y^(1/N).\n\n"
     set ran "ngspice decks (blocks/gaincell/bench.tcl)"
     set cf [dir cace ran.txt]
     if {[file exists $cf]} { set ran [string trim [util::slurp $cf]] }
@@ -834,11 +844,11 @@ proc ::gaincell::blk::datasheet {{opts {}}} {
                 }
             }
             set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
-            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : "PASS")}]
+            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
             append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
         }
     }
-    foreach {f title} [list [dir cace_figures.tsv] "CACE datasheet figures (schematic, short hold)" [dir layout area.txt] "Layout" [dir mc.tsv] "Monte Carlo (ff_mm, 85 C, fixed seeds)" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS"] {
+    foreach {f title} [list [dir cace_figures.tsv] "CACE datasheet figures (schematic, short hold)" [dir layout area.txt] "Layout" [dir yield.txt] "Yield (Monte Carlo, censored log-normal fit)" [dir mc_summary.txt] "Monte Carlo runs" [dir tolerance.txt] "Numerical hygiene (abstol, chgtol)" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS"] {
         if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
     }
     return $o

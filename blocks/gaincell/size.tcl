@@ -666,37 +666,29 @@ proc ::gaincell::size {{over {}} {njobs 0}} {
     }
     set why "shortest write device that meets retention"
     if {$pick eq ""} {
-        # (E14) add capacitance at the deepest wordline level: for each of a few lengths, the
-        # shortest MOS capacitor (l_c) that meets retention, found by doubling and bisection with
-        # the sense point of the capacitor-less candidate (a larger node only widens its window);
+        # (E14) add capacitance at the deepest wordline level: for two lengths, the shortest MOS
+        # capacitor (l_c) that meets retention, found by doubling and bisection (to 0.08 um);
         # the least cell area wins.  A MIM capacitor over the cell of the same (mid-level)
         # capacitance is compared by area (E14): it needs a pitch of s + capm.2a both ways.
         set vwl [lindex $wwls end]
         set best ""
         set mim ""
-        foreach lwc {0.20 0.30 0.50 1.00} {
+        foreach lwc {0.30 0.60} {
             set li [lsearch -real $lw_cand $lwc]
             set kmms [{*}$km $p $ch $li $nsig {}]
-            lassign [evaluate $p $ch $li $vwl {none 0} $kmms] ok sp0
-            set meets {apply {{p ch li vwl cadd kmms sp} {
-                set tmax [lindex [lsort -real [dict get $p temps]] end]
-                set need [expr {[dict get $p guard]*[dict get $p refresh]}]
-                foreach c [dict get $p corners] {
-                    set tr [::gaincell::trio $p $ch $li $vwl $cadd $c $tmax [dict get $kmms $c $tmax]]
-                    if {[::gaincell::margin $p $tr $need [dict get $sp ts] [dict get $sp vref]] < [dict get $p swing_lim]} { return 0 }
-                }
-                return 1
-            }}}
-            set lo 0.0; set hi 0.25
+            # (each step re-derives the sense instant and reference: a larger node couples less
+            # of the falling RWL into a 0, which then conducts more at the same level)
+            set meets {apply {{p ch li vwl cadd kmms} { lindex [::gaincell::evaluate $p $ch $li $vwl $cadd $kmms] 0 }}}
+            set lo 0.0; set hi 0.5
             while {1} {
                 if {[area $p $lwc [list mos $hi]] > [dict get $p area_max]} { set hi ""; break }
-                if {[{*}$meets $p $ch $li $vwl [list mos $hi] $kmms $sp0]} break
+                if {[{*}$meets $p $ch $li $vwl [list mos $hi] $kmms]} break
                 set lo $hi; set hi [expr {2*$hi}]
             }
             if {$hi eq ""} continue
-            while {$hi - $lo > 0.04} {
+            while {$hi - $lo > 0.08} {
                 set m [expr {($lo + $hi)/2.0}]
-                if {[{*}$meets $p $ch $li $vwl [list mos $m] $kmms $sp0]} { set hi $m } else { set lo $m }
+                if {[{*}$meets $p $ch $li $vwl [list mos $m] $kmms]} { set hi $m } else { set lo $m }
             }
             set sz [expr {ceil($hi*20)/20.0}]
             set a [area $p $lwc [list mos $sz]]
@@ -711,7 +703,7 @@ proc ::gaincell::size {{over {}} {njobs 0}} {
             if {$amim < [lindex $best 0]} { set best [list $amim $li [list mim [expr {ceil($side*20)/20.0}]]] }
         }
         if {$best eq ""} {
-            util::fail "gaincell: no cell up to [dict get $p area_max] um2 (a latch per bit, sky130_fd_sc_hd__dlxtp_1, is 15 um2) holds the read margin for [util::fmt [expr {$T*1e6}] 3] us x guard [dict get $p guard] at $tmax C with [util::fmt $nsig 3] sigma of mismatch"
+            util::fail "gaincell: no cell up to [dict get $p area_max] um2 (a latch per bit, sky130_fd_sc_hd__dlxtp_1, is 15 um2) holds the read margin for [util::fmt [expr {$T*1e6}] 3] us x guard [dict get $p guard] at $tmax C with [util::fmt $nsig 3] sigma of mismatch (tried: write devices of 0.30 and 0.60 um at V_wwl_lo [lindex $wwls end] V with MOS capacitors up to that area, and MIM capacitors of the same capacitance)"
         }
         lassign $best a li cadd
         set kmms [{*}$km $p $ch $li $nsig {}]
@@ -748,8 +740,11 @@ proc ::gaincell::size {{over {}} {njobs 0}} {
         dict set hand $c $t $h
     }
     set lw [lindex $lw_cand $li]
+    # the added capacitance at a mid level (0.8 V), for the reports
+    set dtt [devview $p $ch $li tt 27]
+    set cadd_ff [expr {([csn $p $dtt 0.8 $cadd] - [csn $p $dtt 0.8 {none 0}])*1e15}]
     set sizes [dict create ww [dict get $p ww] lw $lw wr [dict get $p wr] lr [dict get $p lr] \
-        cadd_kind [lindex $cadd 0] cadd_size [lindex $cadd 1] cap_w [dict get $p cap_w] \
+        cadd_kind [lindex $cadd 0] cadd_size [lindex $cadd 1] cadd_fF $cadd_ff cap_w [dict get $p cap_w] \
         v_wwl_lo $vwl v_wwl_hold [dict get $p vdd] v_rwl_read 0 v_rwl_hold [dict get $p vdd] \
         v_rbl_pre [dict get $p vdd] t_sense $ts v_ref $vref area [area $p $lw $cadd]]
     return [dict create p $p sizes $sizes hand $hand sense $sp why $why power [power $p $sizes $hand] \
@@ -793,7 +788,7 @@ proc ::gaincell::report {r} {
     set o "gaincell sizing (refresh [util::fmt [expr {[dict get $p refresh]*1e6}] 4] us, VDD [dict get $p vdd] V, guard [dict get $p guard], mismatch [format %.2f [dict get $p nsigma]] sigma = [dict get $p yield] yield of [dict get $p bits] bits, p_bit [format %.2e [dict get $p pbit]])\n"
     append o [format "  MW pfet_01v8_hvt W=%s L=%s   MR nfet_01v8_lvt W=%s L=%s   added storage capacitance: %s (%s)\n" \
         [dict get $s ww] [dict get $s lw] [dict get $s wr] [dict get $s lr] \
-        [expr {[dict get $s cadd_kind] eq "none" ? "none" : "[dict get $s cadd_kind] [dict get $s cadd_size] um"}] [dict get $r why]]
+        [expr {[dict get $s cadd_kind] eq "none" ? "none" : "[dict get $s cadd_kind] [dict get $s cadd_size] um, [format %.2f [dict get $s cadd_fF]] fF at 0.8 V"}] [dict get $r why]]
     append o [format "  WWL write %.2f V hold %.2f V; RWL read %.2f V hold %.2f V; RBL precharge %.2f V; sense at %.2f ns against %.2f V (window %.0f mV)\n" \
         [dict get $s v_wwl_lo] [dict get $s v_wwl_hold] [dict get $s v_rwl_read] [dict get $s v_rwl_hold] \
         [dict get $s v_rbl_pre] [expr {[dict get $s t_sense]*1e9}] [dict get $s v_ref] [expr {[dict get $sp window]*1e3}]]
@@ -823,7 +818,13 @@ proc ::gaincell::sweep {Ts {njobs 0} {over {}}} {
     set out {}
     foreach T $Ts {
         util::progress gaincell "sweep" "sizing for a refresh period of [util::fmt [expr {$T*1e6}] 3] us"
-        lappend out [size [dict merge $over [dict create refresh $T table 0]] $njobs]
+        if {[catch {size [dict merge $over [dict create refresh $T table 0]] $njobs} r opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "ODT"} { return -options $opts $r }
+            # a period no cell meets is a row of the sweep, with the sizer's reason
+            lappend out [dict create refused $r p [dict create refresh $T]]
+            continue
+        }
+        lappend out $r
     }
     return $out
 }

@@ -1,9 +1,9 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388507
+timestamp 1797400152
 << checkpaint >>
-rect -1275 1391 1413 1684
+rect -1275 1391 1413 1696
 rect -1275 1372 1423 1391
 rect -1275 1366 1427 1372
 rect -1275 -1046 1431 1366
@@ -14,11 +14,11 @@ rect -1246 -1260 1382 -1213
 rect -1246 -1277 1329 -1260
 rect -1246 -1292 1326 -1277
 << nwell >>
-rect -15 214 153 424
+rect -15 214 153 436
 << pwell >>
 rect 27 47 138 131
 << pmoshvt >>
-rect 27 303 111 335
+rect 27 303 111 347
 << nmoslvt >>
 rect 80 47 110 131
 << ndiff >>
@@ -31,10 +31,10 @@ rect 110 72 121 106
 rect 155 72 163 106
 rect 110 47 163 72
 << pdiff >>
-rect 27 380 111 388
-rect 27 346 65 380
-rect 99 346 111 380
-rect 27 335 111 346
+rect 27 392 111 400
+rect 27 358 65 392
+rect 99 358 111 392
+rect 27 347 111 358
 rect 27 292 111 303
 rect 27 258 65 292
 rect 99 258 111 292
@@ -43,11 +43,11 @@ rect 27 250 111 258
 rect 35 72 69 106
 rect 121 72 155 106
 << pdiffc >>
-rect 65 346 99 380
+rect 65 358 99 392
 rect 65 258 99 292
 << poly >>
-rect 0 303 27 335
-rect 111 303 138 335
+rect 0 303 27 347
+rect 111 303 138 347
 rect 56 203 110 219
 rect 56 169 66 203
 rect 100 169 110 203
@@ -57,8 +57,8 @@ rect 80 21 110 47
 << polycont >>
 rect 66 169 100 203
 << locali >>
-rect 49 346 65 380
-rect 110 346 115 380
+rect 49 358 65 392
+rect 110 358 115 392
 rect 49 258 65 292
 rect 99 258 115 292
 rect 65 203 100 258
@@ -71,13 +71,13 @@ rect 155 72 171 106
 rect 23 17 69 72
 rect 57 -17 69 17
 << viali >>
-rect 76 346 99 380
-rect 99 346 110 380
+rect 76 358 99 392
+rect 99 358 110 392
 rect 121 72 155 106
 rect 23 -17 57 17
 << metal1 >>
-rect 70 389 122 395
-rect 70 331 122 337
+rect 70 401 122 407
+rect 70 343 122 349
 rect 0 106 167 112
 rect 0 72 121 106
 rect 155 72 167 106
@@ -85,25 +85,25 @@ rect 0 66 167 72
 rect 14 26 66 32
 rect 14 -32 66 -26
 << via1 >>
-rect 70 380 122 389
-rect 70 346 76 380
-rect 76 346 110 380
-rect 110 346 122 380
-rect 70 337 122 346
+rect 70 392 122 401
+rect 70 358 76 392
+rect 76 358 110 392
+rect 110 358 122 392
+rect 70 349 122 358
 rect 14 17 66 26
 rect 14 -17 23 17
 rect 23 -17 57 17
 rect 57 -17 66 17
 rect 14 -26 66 -17
 << metal2 >>
-rect 70 389 122 395
-rect 14 32 42 363
-rect 70 331 122 337
+rect 70 401 122 407
+rect 14 32 42 375
+rect 70 343 122 349
 rect 14 26 66 32
-rect 94 0 122 331
+rect 94 0 122 343
 rect 14 -32 66 -26
 << labels >>
-rlabel poly 0 303 27 335 0 wwl
+rlabel poly 0 303 27 347 0 wwl
 port 1 nsew signal input
 rlabel metal2 94 60 122 100 0 wbl
 port 2 nsew signal bidirectional
@@ -111,11 +111,11 @@ rlabel metal1 0 66 28 112 0 rwl
 port 3 nsew signal input
 rlabel metal2 14 60 42 100 0 rbl
 port 4 nsew signal output
-rlabel nwell -15 323 20 343 0 vdd
+rlabel nwell -15 335 20 355 0 vdd
 port 5 nsew power bidirectional
 rlabel pwell 27 47 47 131 0 vss
 port 6 nsew ground bidirectional
 rlabel locali 72 265 92 285 0 sn
 << properties >>
-string FIXED_BBOX 0 0 138 363
+string FIXED_BBOX 0 0 138 375
 << end >>
