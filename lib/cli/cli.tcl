@@ -9,7 +9,7 @@ namespace eval ::cli {
     variable verbs {size schematic sim layout drc lvs pex views faults datasheet check run help}
     variable help
     array set help {
-        size      "Hand analysis: size the block from its equations and print every hand figure.\n  gaincell takes --refresh T (e.g. 20us), --vdd V, --temp MIN:MAX, and --sweep: refresh period\n  5 us .. 10 ms against write-device length, added capacitance, cell area and refresh power\n  (table and plot in build/gaincell_sweep/), with a simulated check at three points (--short:\n  three periods only)."
+        size      "Hand analysis: size the block from its equations and print every hand figure.\n  gaincell takes --refresh T (e.g. 20us), --vdd V, --temp MIN:MAX, and --sweep: refresh period\n  5 us .. 10 ms against write-device length, added capacitance, cell area and refresh power\n  (table and plot in build/gaincell_sweep/), with a simulated check at three points (--short:\n  three periods only).\n  mdac takes --bits N (unit capacitor from kT/C and matching with the simulated model's coefficient,\n  the libs.ref coefficient's figures beside it; pitch, parasitics, switch widths)."
         schematic "Write the xschem schematic and symbol under build/BLOCK/xschem and netlist them\n  (simulation form with junction geometry, LVS form)."
         sim       "Run the block's benches in ngspice at every corner/temperature of the table\n  (or --corner/--temp), on --source schematic (default) or pex; records figures\n  in build/BLOCK/results.tsv. --short runs the short form (CI)."
         layout    "Draw the block with Magic from the sizes (hand-painted, no kit cells)."
@@ -26,7 +26,7 @@ namespace eval ::cli {
 }
 
 proc ::cli::usage {} {
-    return "usage: oddtap VERB BLOCK \[--corner tt|ss|ff|fs|sf\] \[--temp C\] \[--source schematic|layout|pex\] \[--short\] \[--jobs N\]\n  verbs: [join $::cli::verbs {, }]\n  blocks: [join $::util::blocks {, }]\n  'oddtap help VERB' explains a verb."
+    return "usage: oddtap VERB BLOCK \[--corner tt|ss|ff|fs|sf\] \[--temp C\] \[--source schematic|layout|pex\] \[--short\] \[--jobs N\] \[--bits N\]\n  verbs: [join $::cli::verbs {, }]\n  blocks: [join $::util::blocks {, }]\n  'oddtap help VERB' explains a verb."
 }
 
 # Parse "20us", "1.5ms", "20e-6" into seconds.
@@ -72,6 +72,11 @@ proc ::cli::parse {argv} {
                 set n [lindex $rest 0]; set rest [lrange $rest 1 end]
                 if {![string is integer -strict $n] || $n < 1} { util::fail "--jobs needs a positive integer, not '$n'" }
                 dict set opts jobs $n
+            }
+            --bits {
+                set n [lindex $rest 0]; set rest [lrange $rest 1 end]
+                if {![string is integer -strict $n] || $n < 2 || $n > 10} { util::fail "--bits needs an integer 2..10, not '$n'" }
+                dict set opts bits $n
             }
             --refresh { dict set opts refresh [seconds [lindex $rest 0]]; set rest [lrange $rest 1 end] }
             --vdd {

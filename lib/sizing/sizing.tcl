@@ -140,7 +140,8 @@ proc ::sizing::characterize {block specs {njobs 0}} {
 # capm.1 -> 1.0 (um).  The tech file's distances are in nm.
 proc ::sizing::rule {name} {
     set f [file join [util::pdk_root] sky130A libs.tech magic sky130A.tech]
-    foreach line [split [util::slurp $f] \n] {
+    # a rule may continue on the next line (trailing backslash): join those first
+    foreach line [split [string map [list "\\\n" " "] [util::slurp $f]] \n] {
         if {[regexp "^\\s*(width|spacing|surround)\\s.*?\\s(\\d+)\\s.*\\($name\[ )\]" $line -> kind v]} {
             return [expr {$v/1000.0}]
         }

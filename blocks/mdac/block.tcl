@@ -1,0 +1,607 @@
+# MDAC: the tool's verbs for this block (size, schematic, sim, layout, drc, lvs, pex, views,
+# faults, datasheet).  Every step writes under build/mdac/ and records the figures it measures
+# in build/mdac/results.tsv against spec/table.tsv.
+package require oddtap::util
+package require oddtap::spec
+package require oddtap::spice
+package require oddtap::xschem
+package require oddtap::magic
+package require oddtap::signoff
+source [file join [file dirname [info script]] size.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+
+namespace eval ::mdac::blk {
+    variable nv sky130_fd_pr__nfet_03v3_nvt
+}
+
+proc ::mdac::blk::dir {args} { return [util::build mdac {*}$args] }
+
+proc ::mdac::blk::ports {N} {
+    set p {{vin in} {vref in} {sum inout}}
+    for {set k 0} {$k < $N} {incr k} { lappend p [list b$k in] }
+    lappend p {sign in} {p1 in} {p2 in} {vdd inout} {vss inout}
+    return $p
+}
+
+# ---------------------------------------------------------------- size
+proc ::mdac::blk::size {opts} {
+    set over {}
+    if {[dict exists $opts bits]} { dict set over bits [dict get $opts bits] }
+    set r [mdac::switches $over [dict get $opts jobs]]
+    # everything derived from an earlier design point no longer applies
+    foreach f [glob -nocomplain -directory [dir] *] {
+        if {[file tail $f] ni {cace}} { file delete -force $f }
+    }
+    set keep [dict create]
+    foreach k {p cu cue cr cbp su e3 w px py nc nr vpk ktc array_w array_h area area_total wsh wb rmax tau ioff eleak dvx qvin cx taumax ntau ts tp2 cg hsw aref wref e3ref} {
+        dict set keep $k [dict get $r $k]
+    }
+    dict set keep place [placement [dict get $r nc] [dict get $r nr] [dict get $r p bits]]
+    util::spit [dir sizes.tcl] [list set sizes $keep]\n
+    set rep "[sizing::report mdac $r][mdac::ron_report $r]"
+    util::spit [dir size.txt] $rep
+    puts -nonewline $rep
+    return $r
+}
+
+proc ::mdac::blk::sizes {} {
+    set f [dir sizes.tcl]
+    if {![file exists $f]} { size [dict create jobs 0] }
+    set sizes {}
+    source $f
+    return $sizes
+}
+
+# ---------------------------------------------------------------- placement (common centroid)
+# Sites (c r) of the (nc+2) x (nr+2) lattice; the ring is dummy.  The LSB sits at the centre;
+# every other bit takes point-symmetric pairs (c r) <-> (C-1-c R-1-r), so each bit's centroid is
+# the array's.  The pairs of the left half (columns left of the centre, and the centre column
+# above the centre) are dealt to the bits in proportion (largest-remainder sequence along the
+# columns), with the bits that own fewer pairs than there are columns kept to one column each,
+# so no column carries more than the track limit of bits.  Returns dict "c,r" -> net (b<k> | dum).
+proc ::mdac::blk::placement {nc nr N} {
+    set C [expr {$nc + 2}]; set R [expr {$nr + 2}]
+    set cc [expr {($C - 1)/2}]; set rc [expr {($R - 1)/2}]
+    set pl [dict create]
+    for {set c 0} {$c < $C} {incr c} { for {set r 0} {$r < $R} {incr r} { dict set pl $c,$r dum } }
+    dict set pl $cc,$rc b0
+    # left-half sites, column by column (serpentine), then the centre column's upper half
+    set sites {}
+    for {set c 1} {$c < $cc} {incr c} {
+        set rows {}
+        for {set r 1} {$r <= $nr} {incr r} { lappend rows $r }
+        if {$c % 2 == 0} { set rows [lreverse $rows] }
+        foreach r $rows { lappend sites [list $c $r] }
+    }
+    set csites {}
+    for {set r [expr {$rc + 1}]} {$r <= $nr} {incr r} { lappend csites [list $cc $r] }
+    # pairs per bit: 2^(k-1) for k >= 1
+    set need [dict create]
+    for {set k 1} {$k < $N} {incr k} { dict set need $k [expr {1 << ($k - 1)}] }
+    # the centre column takes the bit whose pair count equals its length if there is one
+    set ncs [llength $csites]
+    set cbit ""
+    dict for {k n} $need { if {$n == $ncs} { set cbit $k } }
+    if {$cbit ne ""} {
+        foreach s $csites { dict set pl [join $s ,] b$cbit }
+        dict unset need $cbit
+    } else {
+        set sites [concat $sites $csites]
+    }
+    # small bits (fewer pairs than a column has rows) each in one column, spread over the columns
+    set ncol [expr {$cc - 1}]
+    set big {}; set small {}
+    dict for {k n} $need { if {2*$n < $nr && $ncol > 1} { lappend small $k } else { lappend big $k } }
+    set taken [dict create]
+    set col 1
+    set step [expr {max(1, $ncol / max(1, [llength $small]))}]
+    foreach k [lsort -integer -decreasing $small] {
+        set n [dict get $need $k]
+        # n sites spread over the rows of column col
+        set rows {}
+        for {set i 0} {$i < $n} {incr i} { lappend rows [expr {1 + int(($i + 0.5)*$nr/double($n))}] }
+        foreach r $rows { dict set pl $col,$r b$k; dict set taken $col,$r 1 }
+        set col [expr {(($col - 1 + $step) % $ncol) + 1}]
+    }
+    set free [lmap s $sites {expr {[dict exists $taken [join $s ,]] ? [continue] : $s}}]
+    # largest-remainder dealing of the big bits along the free sites
+    set tot 0; dict for {k n} $need { if {$k in $big} { incr tot $n } }
+    if {$tot != [llength $free]} { util::fail "mdac placement: $tot pairs for [llength $free] sites" }
+    set got [dict create]
+    foreach k $big { dict set got $k 0 }
+    set i 0
+    foreach s $free {
+        incr i
+        set best ""; set bv -1e9
+        foreach k $big {
+            set v [expr {$i*[dict get $need $k]/double($tot) - [dict get $got $k]}]
+            if {$v > $bv && [dict get $got $k] < [dict get $need $k]} { set bv $v; set best $k }
+        }
+        dict incr got $best
+        dict set pl [join $s ,] b$best
+    }
+    # mirror
+    dict for {key net} $pl {
+        lassign [split $key ,] c r
+        if {$c < $cc || ($c == $cc && $r > $rc)} {
+            if {$net ne "dum"} { dict set pl [expr {$C-1-$c}],[expr {$R-1-$r}] $net }
+        }
+    }
+    # checks: counts, symmetry
+    set cnt [dict create]
+    dict for {key net} $pl { dict incr cnt $net }
+    for {set k 0} {$k < $N} {incr k} {
+        if {![dict exists $cnt b$k] || [dict get $cnt b$k] != (1 << $k)} { util::fail "mdac placement: bit $k has [expr {[dict exists $cnt b$k] ? [dict get $cnt b$k] : 0}] units" }
+    }
+    return $pl
+}
+
+# Distinct bit nets per column (the routing tracks a column needs).
+proc ::mdac::blk::column_nets {pl C} {
+    set out {}
+    for {set c 0} {$c < $C} {incr c} {
+        set s {}
+        dict for {key net} $pl {
+            lassign [split $key ,] cc r
+            if {$cc == $c && $net ne "dum" && $net ni $s} { lappend s $net }
+        }
+        lappend out [lsort -dictionary $s]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- schematic
+# Device list: 2^N-1 weight units and the dummy ring (each unit its own instance: its own
+# mismatch), the bit switches and inverters, the sign and phase switches.
+# over: fault hooks (half_msb: the MSB's units at half capacitance).
+proc ::mdac::blk::devices {s {over {}}} {
+    set N [dict get $s p bits]
+    set w [dict get $s w]
+    set l_sw [dict get $s p l_sw]
+    set devs {}
+    set cap sky130_fd_pr/cap_mim_m3_1.sym
+    set iu 0; set id 0
+    foreach key [lsort -dictionary [dict keys [dict get $s place]]] {
+        set net [dict get $s place $key]
+        if {$net eq "dum"} {
+            lappend devs [list $cap CD$id "W=$w L=$w MF=1 model=cap_mim_m3_1 spiceprefix=X" [list c0 dt$id c1 vss]]
+            incr id
+        } else {
+            set k [string range $net 1 end]
+            set L $w
+            if {[dict exists $over half_msb] && $k == $N - 1} {
+                # (fault) half the capacitance: (L + dw) halved
+                set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
+                set L [format %.3f [expr {($w + $dw)/2.0 - $dw}]]
+            }
+            lappend devs [list $cap CU$iu "W=$w L=$L MF=1 model=cap_mim_m3_1 spiceprefix=X" [list c0 sum c1 bp$k]]
+            incr iu
+        }
+    }
+    set nvs sky130_fd_pr/nfet_03v3_nvt.sym
+    set nva "L=$l_sw nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X"
+    for {set k 0} {$k < $N} {incr k} {
+        set wk [lindex [dict get $s wb] $k]
+        lappend devs [list $nvs MSB$k "W=$wk $nva" [list D x G b$k S bp$k B vss]]
+        lappend devs [list $nvs MSN$k "W=$wk $nva" [list D vref G bn$k S bp$k B vss]]
+        lappend devs {*}[inverter IB$k b$k bn$k]
+    }
+    set ws [dict get $s wsh]
+    lappend devs [list $nvs MA1 "W=$ws $nva" {D vin G sign S ra B vss}]
+    lappend devs [list $nvs MA0 "W=$ws $nva" {D vref G sgn S ra B vss}]
+    lappend devs [list $nvs MB1 "W=$ws $nva" {D vref G sign S rb B vss}]
+    lappend devs [list $nvs MB0 "W=$ws $nva" {D vin G sgn S rb B vss}]
+    lappend devs [list $nvs MP1 "W=$ws $nva" {D ra G p1 S x B vss}]
+    lappend devs [list $nvs MP2 "W=$ws $nva" {D rb G p2 S x B vss}]
+    lappend devs {*}[inverter IS sign sgn]
+    return $devs
+}
+
+# A static inverter: nfet_01v8_lvt and pfet_01v8_hvt, minimum sizes (the loads are gates).
+proc ::mdac::blk::inverter {name in out} {
+    return [list \
+        [list sky130_fd_pr/nfet_01v8_lvt.sym ${name}N "W=[inv_size wn] L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X" [list D $out G $in S vss B vss]] \
+        [list sky130_fd_pr/pfet_01v8_hvt.sym ${name}P "W=[inv_size wp] L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X" [list D $out G $in S vdd B vdd]]]
+}
+proc ::mdac::blk::inv_size {k} { return [dict get {wn 0.42 wp 0.84} $k] }
+
+# Write the schematic + symbol and netlist it.  Returns dict sim lvs (netlist paths).
+proc ::mdac::blk::schematic {{s {}} {tag ""} {over {}}} {
+    if {$s eq ""} { set s [sizes] }
+    set d [dir xschem$tag]
+    file mkdir $d
+    set ports [ports [dict get $s p bits]]
+    xschem::sch [file join $d mdac.sch] $ports [devices $s $over]
+    xschem::sym [file join $d mdac.sym] $ports
+    util::progress mdac "schematic$tag" "netlisting"
+    set sim [xschem::netlist [file join $d mdac.sch] [dir netlist$tag] mdac 0]
+    set lvs [xschem::netlist [file join $d mdac.sch] [dir netlist$tag] mdac_lvs 1]
+    return [dict create sim $sim lvs $lvs]
+}
+
+proc ::mdac::blk::netlist {source} {
+    switch $source {
+        schematic {
+            set f [dir netlist mdac.spice]
+            if {![file exists $f]} { schematic }
+            return $f
+        }
+        pex {
+            set f [dir pex mdac_pex.spice]
+            if {![file exists $f]} { pex {} }
+            return $f
+        }
+        default { util::fail "mdac: benches run on 'schematic' or 'pex' netlists, not '$source'" }
+    }
+}
+
+# ---------------------------------------------------------------- benches
+# Bench parameters: levels from the sizing, timing from the table's sample rate.
+proc ::mdac::blk::bench_params {} {
+    set s [sizes]
+    set lo [dict get $s p v_lo]; set vfs [dict get $s p vfs]
+    set N [dict get $s p bits]
+    set nu [expr {(1 << $N) - 1}]
+    # C_f: the full-scale charge moves the ideal integrator's output by about 1 V
+    set cf [format %.3g [expr {$nu*[dict get $s cue]*$vfs/2.0}]]
+    return [dict create vdd [dict get $s p vdd] vref [expr {$lo + $vfs/2.0}] vin_hi [expr {$lo + $vfs}] vin_lo $lo \
+        vsum 0.6 r_src [dict get $s p r_src] r_bit 500 fs [dict get $s p fs] bits $N cf $cf]
+}
+
+# The cycles of a run.  kind short: the single-bit codes, 0, full scale and 2^(N-1)-1 at sign 0,
+# then sign 1, then both signs at the low input; long: every code at sign 0 after that.  The
+# first cycle (code 0) starts the bench and is not used.  Returns list of {code sign vin tag}.
+proc ::mdac::blk::cycles {kind} {
+    set b [bench_params]
+    set N [dict get $b bits]; set full [expr {(1 << $N) - 1}]; set half [expr {(1 << ($N-1)) - 1}]
+    set hi [dict get $b vin_hi]; set lo [dict get $b vin_lo]
+    set c [list [list 0 0 $hi start]]
+    lappend c [list 0 0 $hi z+]
+    for {set k 0} {$k < $N} {incr k} { lappend c [list [expr {1 << $k}] 0 $hi b$k+] }
+    lappend c [list $full 0 $hi f+] [list $half 0 $hi h+]
+    lappend c [list 0 1 $hi z-]
+    for {set k 0} {$k < $N} {incr k} { lappend c [list [expr {1 << $k}] 1 $hi b$k-] }
+    lappend c [list $full 1 $hi f-] [list $half 1 $hi h-]
+    lappend c [list $full 0 $lo fl+] [list $full 1 $lo fl-]
+    if {$kind eq "long"} {
+        for {set code 0} {$code <= $full} {incr code} { lappend c [list $code 0 $hi c$code] }
+    }
+    if {$kind eq "mc"} { set c [lrange $c 0 [expr {$N + 3}]] }
+    return $c
+}
+
+proc ::mdac::blk::sim_options {} { return ".option reltol=1e-5 method=gear" }
+
+proc ::mdac::blk::charge_jobs {points source kind {cellfile ""} {tag ""} {mc 0} {seeds {}}} {
+    set b [bench_params]
+    if {$cellfile eq ""} { set cellfile [netlist $source] }
+    set cyc [lmap c [cycles $kind] {lrange $c 0 2}]
+    # one deck per corner, its temperatures in a loop
+    set bycorner [dict create]
+    foreach pt $points { dict lappend bycorner [lindex $pt 0] [lindex $pt 1] }
+    set jobs {}
+    dict for {c ts} $bycorner {
+        dict set b temps $ts
+        set body [mdbench::body $cellfile mdac $cyc $b]
+        if {$mc} {
+            foreach seed $seeds {
+                set d [spice::deck [dir mc$tag ${c} seed$seed] q $c [lindex $ts 0] $body mc 1 seed $seed options [sim_options]]
+                lappend jobs [dict create deck $d block mdac label "monte carlo $c [join $ts /]C seed $seed$tag" corner $c temps $ts source $source seed $seed kind $kind]
+            }
+        } else {
+            set d [spice::deck [dir sim$tag ${source}_$c] q $c [lindex $ts 0] $body options [sim_options]]
+            lappend jobs [dict create deck $d block mdac label "charge $kind $source $c [join $ts /]C$tag" corner $c temps $ts source $source kind $kind]
+        }
+    }
+    return $jobs
+}
+
+# Figures of one charge run: dict with q (tag -> charge), lsb, w (bit weights, LSB), dnl, inl,
+# sym (sign symmetry), sup (superposition residual), cu (effective unit, F).
+proc ::mdac::blk::charge_figures {job tp} {
+    set b [bench_params]
+    set N [dict get $b bits]; set full [expr {(1 << $N) - 1}]
+    set cyc [cycles [dict get $job kind]]
+    set q [mdbench::charges [dict get $job figures] [llength $cyc] $tp]
+    set qt [dict create]
+    foreach c $cyc x $q { dict set qt [lindex $c 3] $x }
+    set out [dict create q $qt ok 0]
+    if {[dict get $job rc] != 0} { return $out }
+    foreach x [dict values $qt] { if {![string is double -strict $x]} { return $out } }
+    set z [dict get $qt z+]
+    set lsb [expr {([dict get $qt f+] - $z)/double($full)}]
+    set w {}
+    for {set k 0} {$k < $N} {incr k} { lappend w [expr {([dict get $qt b$k+] - $z)/$lsb}] }
+    # every code's charge: measured (long form) or from the bit weights (superposition)
+    set codes {}
+    if {[dict exists $qt c0]} {
+        set z0 [dict get $qt c0]
+        set lsb [expr {([dict get $qt c$full] - $z0)/double($full)}]
+        for {set c 0} {$c <= $full} {incr c} { lappend codes [expr {([dict get $qt c$c] - $z0)/$lsb}] }
+    } else {
+        for {set c 0} {$c <= $full} {incr c} {
+            set v 0.0
+            for {set k 0} {$k < $N} {incr k} { if {($c >> $k) & 1} { set v [expr {$v + [lindex $w $k]}] } }
+            lappend codes $v
+        }
+    }
+    set dnl 0.0; set inl 0.0
+    for {set c 0} {$c <= $full} {incr c} {
+        set inl [expr {max($inl, abs([lindex $codes $c] - $c))}]
+        if {$c > 0} { set dnl [expr {max($dnl, abs([lindex $codes $c] - [lindex $codes $c-1] - 1.0))}] }
+    }
+    # superposition check: full scale and 2^(N-1)-1 against their bits
+    set half [expr {(1 << ($N-1)) - 1}]
+    set sup 0.0
+    foreach {tag code} [list f+ $full h+ $half] {
+        set v 0.0
+        for {set k 0} {$k < $N} {incr k} { if {($code >> $k) & 1} { set v [expr {$v + [lindex $w $k]}] } }
+        set sup [expr {max($sup, abs(([dict get $qt $tag] - $z)/$lsb - $v))}]
+    }
+    # sign symmetry: Q(+) + Q(-) of the same code and input, in LSB
+    set sym 0.0
+    set tags {z f h fl}
+    for {set k 0} {$k < $N} {incr k} { lappend tags b$k }
+    foreach t $tags {
+        if {![dict exists $qt $t+] || ![dict exists $qt $t-]} continue
+        set sym [expr {max($sym, abs([dict get $qt $t+] + [dict get $qt $t-])/abs($lsb))}]
+    }
+    set vpk [expr {[dict get $b vin_hi] - [dict get $b vref]}]
+    return [dict create q $qt ok 1 lsb $lsb w $w codes $codes dnl $dnl inl $inl sup $sup sym $sym cu [expr {$lsb/$vpk}]]
+}
+
+# Points of the table for the MDAC's charge rows, optionally narrowed by --corner/--temp.
+proc ::mdac::blk::points {opts {id mdac.dnl}} {
+    set r [spec::row $id]
+    set cs [split [dict get $r corners] ,]
+    set ts [split [dict get $r temps] ,]
+    if {[dict exists $opts corner]} { set cs [list [dict get $opts corner]] }
+    if {[dict exists $opts temp]}   { set ts [list [dict get $opts temp]] }
+    set pts {}
+    foreach c $cs { foreach t $ts { lappend pts [list $c $t] } }
+    return $pts
+}
+
+# Charges of every cycle of a run as a table (the transferred charge of each code).
+proc ::mdac::blk::charge_table {job f tp path} {
+    set b [bench_params]
+    set o "# MDAC transferred charge, [dict get $job source] [dict get $job corner] $tp C (vref [dict get $b vref] V)\n"
+    append o "tag\tcode\tsign\tvin_V\tcharge_fC\tcharge_LSB\n"
+    foreach c [cycles [dict get $job kind]] {
+        lassign $c code sg vin tag
+        if {$tag eq "start"} continue
+        set q [dict get $f q $tag]
+        set l [expr {[dict get $f ok] ? [format %.4f [expr {$q/[dict get $f lsb]}]] : "NA"}]
+        append o "$tag\t$code\t$sg\t$vin\t[expr {[string is double -strict $q] ? [format %.6g [expr {$q*1e15}]] : "NA"}]\t$l\n"
+    }
+    util::spit $path $o
+}
+
+proc ::mdac::blk::sim {opts} {
+    set source [dict get $opts source]
+    if {$source eq "layout"} { util::fail "mdac: benches run on 'schematic' or 'pex' netlists" }
+    set short [dict get $opts short]
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    set kind [expr {$short ? "short" : "long"}]
+    set jobs [charge_jobs [points $opts] $source $kind]
+    set extra {}
+    if {$source eq "schematic" && $whole} {
+        set extra [concat [mc_jobs $short] [noise_jobs] [ron_jobs]]
+    }
+    set all [spice::run [concat $jobs $extra] [dict get $opts jobs]]
+    set mcres {}; set noise {}; set ron {}; set charge {}
+    foreach j $all {
+        if {[dict exists $j seed]} { lappend mcres $j } elseif {[dict exists $j noise]} { lappend noise $j } \
+        elseif {[dict exists $j ron]} { lappend ron $j } else { lappend charge $j }
+    }
+    set summ ""
+    foreach j $charge {
+        set c [dict get $j corner]
+        if {[dict get $j rc] != 0} { util::progress mdac "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log" }
+        foreach t [dict get $j temps] {
+            set f [charge_figures $j $t]
+            charge_table $j $f $t [dir charges_${source}_${c}_$t.tsv]
+            if {![dict get $f ok]} {
+                foreach id {mdac.dnl mdac.inl mdac.sign_sym mdac.c_unit} { spec::record mdac $id $c $t $source NA }
+                continue
+            }
+            spec::record mdac mdac.dnl $c $t $source [format %.4f [dict get $f dnl]]
+            spec::record mdac mdac.inl $c $t $source [format %.4f [dict get $f inl]]
+            spec::record mdac mdac.sign_sym $c $t $source [format %.4f [dict get $f sym]]
+            spec::record mdac mdac.c_unit $c $t $source [format %.5g [expr {[dict get $f cu]*1e15}]]
+            append summ "$source $c $t C: LSB [format %.5g [expr {[dict get $f lsb]*1e15}]] fC; weights [join [lmap x [dict get $f w] {format %.4f $x}] { }]; DNL [format %.4f [dict get $f dnl]] INL [format %.4f [dict get $f inl]] LSB; sign symmetry [format %.4f [dict get $f sym]] LSB; superposition residual [format %.4f [dict get $f sup]] LSB\n"
+        }
+    }
+    util::spit [dir weights_$source.txt] $summ
+    if {[llength $mcres]} { mc_record $mcres }
+    if {[llength $noise]} { noise_record $noise }
+    if {[llength $ron]} { ron_record $ron }
+    if {$source eq "pex"} { pex_verdict }
+}
+
+# ---------------------------------------------------------------- Monte Carlo (capacitor mismatch)
+# Fixed seeds 1..n of the kit's mismatch section (tt_mm: every unit capacitor, and every switch,
+# with its own draw) at the row's corner; each run measures the bit weights (superposition gives
+# every code's DNL and INL).  The unit sigma is pooled over the bits and seeds:
+#   eps_k = w_k/2^k - 1,  Var(eps_k) = sigma_u^2 (1/2^k - 1/(2^N - 1))  (w normalized to full scale)
+# and the DNL limit is stated in sigma of the largest-variance transition (2^(N-1)-1 -> 2^(N-1)):
+#   sigma_DNL = sigma_u sqrt(2^N - 1) LSB.
+proc ::mdac::blk::mc_seeds {short} { return [expr {$short ? 8 : 30}] }
+proc ::mdac::blk::mc_jobs {short {cellfile ""} {tag ""}} {
+    set r [spec::row mdac.mc_dnl]
+    set n [mc_seeds $short]
+    set seeds {}
+    for {set i 1} {$i <= $n} {incr i} { lappend seeds $i }
+    return [charge_jobs [list [list [dict get $r corners] [dict get $r temps]]] schematic mc $cellfile $tag 1 $seeds]
+}
+
+proc ::mdac::blk::mc_record {jobs} {
+    set b [bench_params]
+    set N [dict get $b bits]; set full [expr {(1 << $N) - 1}]
+    set o "seed\tDNL_LSB\tINL_LSB\tweights_LSB\n"
+    set s2 0.0; set nd 0; set worst_dnl 0.0; set worst_inl 0.0; set bad 0; set dnls {}
+    foreach j [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $jobs] {
+        set f [charge_figures $j [lindex [dict get $j temps] 0]]
+        if {![dict get $f ok]} { incr bad; append o "[dict get $j seed]\tNA\tNA\tNA\n"; continue }
+        append o "[dict get $j seed]\t[format %.4f [dict get $f dnl]]\t[format %.4f [dict get $f inl]]\t[join [lmap x [dict get $f w] {format %.4f $x}] { }]\n"
+        set worst_dnl [expr {max($worst_dnl, [dict get $f dnl])}]
+        set worst_inl [expr {max($worst_inl, [dict get $f inl])}]
+        lappend dnls [dict get $f dnl]
+        for {set k 0} {$k < $N} {incr k} {
+            set e [expr {[lindex [dict get $f w] $k]/double(1 << $k) - 1.0}]
+            set s2 [expr {$s2 + $e*$e/(1.0/(1 << $k) - 1.0/$full)}]
+            incr nd
+        }
+    }
+    set j0 [lindex $jobs 0]
+    set c [dict get $j0 corner]; set t [lindex [dict get $j0 temps] 0]
+    if {$bad || $nd == 0} {
+        foreach id {mdac.mc_dnl mdac.mc_inl mdac.unit_sigma mdac.dnl_sigma} { spec::record mdac $id $c $t schematic NA }
+        util::spit [dir mc.tsv] $o
+        return
+    }
+    set su [expr {sqrt($s2/$nd)}]
+    # upper 95 % bound of sigma from nd degrees of freedom (large-sample chi-square)
+    set suu [expr {$su*(1.0 + 1.645/sqrt(2.0*$nd))}]
+    set sdnl [expr {$suu*sqrt($full)}]
+    # the systematic DNL of the nominal schematic at this point, measured by the charge bench
+    set sys 0.0
+    foreach r [spec::results mdac] {
+        if {[dict get $r id] eq "mdac.dnl" && [dict get $r corner] eq $c && [dict get $r temp] eq $t && [dict get $r source] eq "schematic" && [string is double -strict [dict get $r measured]]} {
+            set sys [dict get $r measured]
+        }
+    }
+    set lim [spec::limit mdac.dnl]
+    set nsig [expr {($lim - $sys)/$sdnl}]
+    set hand [dict get [sizes] su]
+    set rep "Monte Carlo (${c}_mm, $t C, fixed seeds 1..[llength $jobs], capacitor and switch mismatch): worst DNL [format %.4f $worst_dnl] LSB, worst INL [format %.4f $worst_inl] LSB\n"
+    append rep "unit sigma pooled over $nd bit weights: [format %.4f [expr {$su*100}]] % (upper 95 % bound [format %.4f [expr {$suu*100}]] %; hand M2 [format %.4f [expr {$hand*100}]] %)\n"
+    append rep "sigma of the largest DNL transition sigma_u*sqrt($full) = [format %.4f $sdnl] LSB: the $lim LSB limit less the nominal DNL ([format %.4f $sys]) is [format %.2f $nsig] sigma\n"
+    util::spit [dir mc.tsv] $o
+    util::spit [dir mc_summary.txt] $rep
+    util::progress mdac "monte carlo" [string map {\n "; "} [string trim $rep]]
+    spec::record mdac mdac.mc_dnl $c $t schematic [format %.4f $worst_dnl]
+    spec::record mdac mdac.mc_inl $c $t schematic [format %.4f $worst_inl]
+    spec::record mdac mdac.unit_sigma $c $t schematic [format %.4f [expr {$suu*100}]]
+    spec::record mdac mdac.dnl_sigma $c $t schematic [format %.3f $nsig]
+}
+
+# A copy of the block's subckt with extra ports (internal nets brought out for a probe bench).
+proc ::mdac::blk::probe_copy {file sub extra path} {
+    set txt [string map {"\n+" " "} [util::slurp $file]]
+    set out ""
+    foreach line [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$sub\\s+(.*)$" $line -> rest]} {
+            append out ".subckt ${sub}_probe $rest [join $extra { }]\n"; continue
+        }
+        append out "$line\n"
+    }
+    util::spit $path $out
+    return $path
+}
+
+# ---------------------------------------------------------------- kT/C noise (M5)
+# .noise of the transferred charge: the ideal integrator (bench only; its DC path a noiseless
+# resistor) on sum, full-scale code, in each phase's state (p1 on: plates at vref through A; p2
+# on: plates at vin through B).  The charge noise of one state is C_f times the integrated
+# output noise; CDS samples both states, so the variances add.
+proc ::mdac::blk::noise_jobs {} {
+    set r [spec::row mdac.ktc_noise]
+    set c [dict get $r corners]; set t [dict get $r temps]
+    set b [bench_params]
+    set vdd [dict get $b vdd]; set N [dict get $b bits]; set cf [dict get $b cf]
+    set cell [netlist schematic]
+    set o "* MDAC kT/C noise, p1 then p2 state\n.include $cell\nVdd vdd 0 $vdd\nVvss vss 0 0\n"
+    append o "Vref vref 0 [dict get $b vref]\nVin vin 0 DC [dict get $b vin_hi] AC 1\n"
+    append o "Vp1 p1 0 $vdd\nVp2 p2 0 0\nVsg sign 0 0\n"
+    set nets [dict create vin vin vref vref sum sum sign sign p1 p1 p2 p2 vdd vdd vss vss]
+    for {set k 0} {$k < $N} {incr k} { append o "Vb$k b$k 0 $vdd\n"; dict set nets b$k b$k }
+    append o "Vcm cm 0 [dict get $b vsum]\nEamp qo cm sum cm 1e7\nCf sum qo $cf\nRf sum qo 1e12 noisy=0\n"
+    set l "Xdut"
+    foreach p [mdbench::subckt_ports $cell mdac] { append l " [dict get $nets $p]" }
+    append o "$l mdac\n.control\nnoise v(qo) Vin dec 20 10 1e12\nsetplot noise2\n"
+    append o "let qn = onoise_total*$cf\necho \"@@ qn_p1 \$&qn\"\n"
+    append o "alter Vp1 dc=0\nalter Vp2 dc=$vdd\nnoise v(qo) Vin dec 20 10 1e12\nsetplot noise4\n"
+    append o "let qn = onoise_total*$cf\necho \"@@ qn_p2 \$&qn\"\n.endc\n"
+    set d [spice::deck [dir noise] noise $c $t $o options ".option reltol=1e-5"]
+    return [list [dict create deck $d block mdac label "kT/C noise $c ${t}C, p1 and p2 states" corner $c temp $t noise 1]]
+}
+
+proc ::mdac::blk::noise_record {jobs} {
+    set s [sizes]
+    set v 0.0; set ok 1; set parts {}
+    set j [lindex $jobs 0]
+    foreach st {p1 p2} {
+        set q [expr {[dict exists $j figures qn_$st] ? [dict get $j figures qn_$st] : "NA"}]
+        if {[dict get $j rc] != 0 || ![string is double -strict $q]} { set ok 0; continue }
+        set v [expr {$v + $q*$q}]
+        lappend parts "$st [format %.4g [expr {$q*1e18}]] aC"
+    }
+    set lsbq [expr {[dict get $s cu]*[dict get $s vpk]}]
+    set n [expr {$ok ? [format %.4f [expr {sqrt($v)/$lsbq}]] : "NA"}]
+    util::spit [dir noise.txt] "kT/C charge noise at [dict get $j corner] [dict get $j temp] C, full-scale code: [join $parts {, }]; both samples [expr {$ok ? [format %.4g [expr {sqrt($v)*1e18}]] : "NA"}] aC = $n LSB (LSB charge C_u V_pk [format %.4g [expr {$lsbq*1e18}]] aC; hand M5 [format %.4f [dict get $s ktc]] LSB)\n"
+    spec::record mdac mdac.ktc_noise [dict get $j corner] [dict get $j temp] schematic $n
+}
+
+# ---------------------------------------------------------------- switch path resistance (M12, M13)
+# DC: p2 on, sign 0, code 2^(N-1) (the MSB selected): the path vin -> S_b0 -> B -> S_p2 -> X ->
+# S_b(MSB) -> MSB plate carries a 0.1 uA probe current; R = (V(plate) - V(vin))/I over the
+# signal range, at every corner and temperature.
+proc ::mdac::blk::ron_jobs {} {
+    set b [bench_params]
+    set vdd [dict get $b vdd]; set N [dict get $b bits]
+    set cell [probe_copy [netlist schematic] mdac [list bp[expr {$N-1}]] [dir ron mdac_probe.spice]]
+    set bycorner [dict create]
+    foreach pt [points {} mdac.ron_path] { dict lappend bycorner [lindex $pt 0] [lindex $pt 1] }
+    set jobs {}
+    dict for {c ts} $bycorner {
+        set o "* MDAC switch path resistance\n.include $cell\nVdd vdd 0 $vdd\nVvss vss 0 0\n"
+        append o "Vref vref 0 [dict get $b vref]\nVin vin 0 [dict get $b vin_lo]\nVp1 p1 0 0\nVp2 p2 0 $vdd\nVsg sign 0 0\nVsum sum 0 [dict get $b vsum]\n"
+        set nets [dict create vin vin vref vref sum sum sign sign p1 p1 p2 p2 vdd vdd vss vss bp[expr {$N-1}] pl]
+        for {set k 0} {$k < $N} {incr k} { append o "Vb$k b$k 0 [expr {$k == $N-1 ? $vdd : 0}]\n"; dict set nets b$k b$k }
+        append o "Ipr 0 pl 1e-7\n"
+        set l "Xdut"
+        foreach p [mdbench::subckt_ports $cell mdac_probe] { append l " [dict get $nets $p]" }
+        append o "$l mdac_probe\n.control\n"
+        foreach t $ts {
+            set n [string map {- m} $t]
+            append o "option temp=$t\ndc Vin [dict get $b vin_lo] [dict get $b vin_hi] 0.025\n"
+            append o "let r = (v(pl) - v(vin))/1e-7\nlet rmax = vecmax(r)\necho \"@@ rmax_$n \$&rmax\"\n"
+            append o "meas dc rlo find r at=[dict get $b vin_lo]\nmeas dc rhi find r at=[dict get $b vin_hi]\necho \"@@ rlo_$n \$&rlo\"\necho \"@@ rhi_$n \$&rhi\"\ndestroy all\n"
+        }
+        append o ".endc\n"
+        set d [spice::deck [dir ron $c] ron $c [lindex $ts 0] $o options ".option reltol=1e-6"]
+        lappend jobs [dict create deck $d block mdac label "switch path R $c [join $ts /]C" corner $c temps $ts ron 1]
+    }
+    return $jobs
+}
+
+proc ::mdac::blk::ron_record {jobs} {
+    set o "corner\ttemp\tR_at_V_lo_kohm\tR_at_V_hi_kohm\tR_max_kohm\n"
+    foreach j $jobs {
+        set f [dict get $j figures]
+        foreach t [dict get $j temps] {
+            set n [string map {- m} $t]
+            set v {}
+            foreach k {rlo rhi rmax} {
+                lappend v [expr {[dict get $j rc] == 0 && [dict exists $f ${k}_$n] && [string is double -strict [dict get $f ${k}_$n]] ? [format %.4g [expr {[dict get $f ${k}_$n]/1e3}]] : "NA"}]
+            }
+            lassign $v lo hi m
+            append o "[dict get $j corner]\t$t\t$lo\t$hi\t$m\n"
+            spec::record mdac mdac.ron_path [dict get $j corner] $t schematic $m
+        }
+    }
+    util::spit [dir ron_path.tsv] $o
+}
+
+# lay.pex: every pex-source row of the block measured and passing.
+proc ::mdac::blk::pex_verdict {} {
+    set ok 1; set any 0
+    foreach r [spec::results mdac] {
+        if {[dict get $r source] ne "pex"} continue
+        if {[dict get $r id] eq "lay.pex"} continue
+        incr any
+        if {[dict get $r pass] ne "1" && [dict get $r pass] ne "info"} { set ok 0 }
+    }
+    spec::record mdac lay.pex - - pex [expr {$any && $ok ? "pass" : "fail"}]
+}
