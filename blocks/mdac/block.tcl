@@ -605,3 +605,50 @@ proc ::mdac::blk::pex_verdict {} {
     }
     spec::record mdac lay.pex - - pex [expr {$any && $ok ? "pass" : "fail"}]
 }
+
+# ---------------------------------------------------------------- layout
+proc ::mdac::blk::geom_params {{s {}}} {
+    if {$s eq ""} { set s [sizes] }
+    return [dict create w [dict get $s w] px [dict get $s px] py [dict get $s py] nc [dict get $s nc] nr [dict get $s nr] \
+        place [dict get $s place] wb [dict get $s wb] wsh [dict get $s wsh] bits [dict get $s p bits]]
+}
+
+proc ::mdac::blk::layout {opts} {
+    set d [dir layout]
+    file delete -force $d
+    set p [geom_params]
+    util::progress mdac "layout" "drawing the array, its routing and the switch rows"
+    set body "set g \[mdac::draw [list $p]\]\n"
+    append body "lassign \[odt::bbox mdac\] w h\nputs \"RESULT bbox \$w \$h\"\n"
+    append body "odt::write_gds mdac gds\nodt::write_lef mdac lef\nsave mdac\n"
+    set r [magicflow::run mdac $d $body]
+    lassign [dict get $r results bbox] w h
+    set area [expr {$w*$h}]
+    set s [sizes]
+    util::spit [dir layout area.txt] [format "mdac %.3f x %.3f um = %.1f um2 (hand M16 %.1f um2: array %.1f um2 + switch row %.2f um high)\n" \
+        $w $h $area [dict get $s area_total] [dict get $s area] [dict get $s hsw]]
+    spec::record mdac mdac.area - - layout [format %.1f $area]
+    util::progress mdac "layout" "[format %.3f $w] x [format %.3f $h] um = [format %.1f $area] um2"
+    return $area
+}
+
+proc ::mdac::blk::need_layout {} {
+    if {![file exists [dir layout mdac.mag]]} { layout {} }
+}
+
+# ---------------------------------------------------------------- DRC
+proc ::mdac::blk::drc {opts} {
+    need_layout
+    set res [signoff::drc mdac [dir layout] [list mdac]]
+    spec::record mdac lay.drc - - layout [dict get $res total]
+    return $res
+}
+
+# ---------------------------------------------------------------- LVS
+proc ::mdac::blk::lvs {opts} {
+    need_layout
+    set nl [schematic]
+    set res [signoff::lvs mdac [dir layout] [list [list mdac [dict get $nl lvs] mdac]]]
+    spec::record mdac lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
+    return $res
+}
