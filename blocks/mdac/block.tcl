@@ -7,6 +7,7 @@ package require oddtap::spice
 package require oddtap::xschem
 package require oddtap::magic
 package require oddtap::signoff
+source [file join [util::root] lib signoff rules.tcl]
 source [file join [file dirname [info script]] size.tcl]
 source [file join [file dirname [info script]] bench.tcl]
 
@@ -169,10 +170,11 @@ proc ::mdac::blk::devices {s {over {}}} {
         } else {
             set k [string range $net 1 end]
             set L $w
-            if {[dict exists $over half_msb] && $k == $N - 1} {
+            set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
+            if {([dict exists $over half_msb] && $k == $N - 1) || ([dict exists $over half_unit] && $k == $N - 1 && ![info exists halved])} {
                 # (fault) half the capacitance: (L + dw) halved
-                set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
                 set L [format %.3f [expr {($w + $dw)/2.0 - $dw}]]
+                set halved 1
             }
             lappend devs [list $cap CU$iu "W=$w L=$L MF=1 model=cap_mim_m3_1 spiceprefix=X" [list c0 sum c1 bp$k]]
             incr iu
@@ -641,7 +643,27 @@ proc ::mdac::blk::drc {opts} {
     need_layout
     set res [signoff::drc mdac [dir layout] [list mdac]]
     spec::record mdac lay.drc - - layout [dict get $res total]
+    common_centroid
     return $res
+}
+
+# The project's common-centroid rule (lib/signoff/rules.tcl, row lay.common_centroid) on the
+# drawn array: units grouped by their bottom plate's net (the switched plate is the weight's
+# own net; the top plates are all sum).
+proc ::mdac::blk::common_centroid {} {
+    need_layout
+    util::progress mdac "drc" "common-centroid rule on the unit array"
+    set cc [signoff::rules::common_centroid [dir layout] mdac "" -plate bottom]
+    set o "common centroid (units by bottom-plate net, tolerance [dict get $cc tol] um): [expr {[dict get $cc pass] ? "pass" : "FAIL"}]\n"
+    append o "lattice pitch [dict get $cc pitch] um; dummies [dict get $cc dummies count], ring complete [dict get $cc dummies ring_complete]\n"
+    dict for {net g} [dict get $cc groups] {
+        append o "  $net: [dict get $g n_units] units, centroid ([dict get $g centroid_x], [dict get $g centroid_y]), offset [dict get $g offset_um] um\n"
+    }
+    foreach r [dict get $cc reasons] { append o "  reason: $r\n" }
+    util::spit [dir layout common_centroid.txt] $o
+    puts -nonewline $o
+    spec::record mdac lay.common_centroid - - layout [expr {[dict get $cc pass] ? "pass" : "fail"}]
+    return $cc
 }
 
 # ---------------------------------------------------------------- LVS
@@ -651,4 +673,292 @@ proc ::mdac::blk::lvs {opts} {
     set res [signoff::lvs mdac [dir layout] [list [list mdac [dict get $nl lvs] mdac]]]
     spec::record mdac lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
     return $res
+}
+
+# ---------------------------------------------------------------- PEX
+# C-only extraction (every coupling kept, cthresh 0) for the weight benches; R+C for reference.
+proc ::mdac::blk::pex {opts} {
+    need_layout
+    set files [signoff::pex mdac [dir layout] mdac [dir pex]]
+    par_bit [lindex $files 0]
+    return $files
+}
+
+# Extracted parasitic between each bit's plate net and sum (C-only netlist), split into what is
+# proportional to the bit's units and what is not (row mdac.par_bit).  The per-unit part is a
+# gain term; the rest moves the weights.  A second extraction of a probe drawing (each weight
+# unit's plate its own net, cut from its track) gives each unit's own coupling to sum, and the
+# bit nets' routing alone.
+proc ::mdac::blk::sum_caps {file} {
+    set c [dict create]
+    foreach line [split [util::slurp $file] \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
+        if {$a ne "sum" && $b ne "sum"} continue
+        set n [expr {$a eq "sum" ? $b : $a}]
+        set v [string map {f e-15 a e-18 p e-12} $v]
+        if {![string is double -strict $v]} continue
+        dict set c $n [expr {([dict exists $c $n] ? [dict get $c $n] : 0.0) + $v}]
+    }
+    return $c
+}
+
+proc ::mdac::blk::par_bit {pexfile} {
+    set s [sizes]
+    set N [dict get $s p bits]
+    set c [sum_caps $pexfile]
+    # the probe drawing
+    set pd [dir pex probe]
+    file delete -force $pd
+    magicflow::run mdac $pd "set ::mdac::PROBE 1\nmdac::draw [list [geom_params]]\nsave mdac\n"
+    set pf [lindex [signoff::pex mdac $pd mdac [file join $pd x]] 0]
+    set pc [sum_caps $pf]
+    set units {}; set route [dict create]
+    dict for {n v} $pc {
+        if {[string match u_* $n]} { lappend units $v } elseif {[regexp {^bp\d+$} $n]} { dict set route $n $v }
+    }
+    set tot 0.0; set nu 0
+    for {set k 0} {$k < $N} {incr k} {
+        set v [expr {[dict exists $c bp$k] ? [dict get $c bp$k] : 0.0}]
+        set tot [expr {$tot + $v}]; incr nu [expr {1 << $k}]
+    }
+    set cbar [expr {$tot/$nu}]
+    set lsb [expr {[dict get $s cu] + $cbar}]
+    set o "extracted coupling between each bit's plates and sum (C-only, cthresh 0), hand M9 [format %.4f [expr {[dict get $s cr]*1e15}]] fF per unit\n"
+    append o [format "%-5s %6s %11s %11s %13s %13s %11s\n" bit units C_par/fF per_unit/fF routing/fF non-prop/fF non-prop/LSB]
+    set worst 0.0
+    for {set k 0} {$k < $N} {incr k} {
+        set n [expr {1 << $k}]
+        set v [expr {[dict exists $c bp$k] ? [dict get $c bp$k] : 0.0}]
+        set d [expr {$v - $n*$cbar}]
+        set worst [expr {max($worst, abs($d)/$lsb)}]
+        set r [expr {[dict exists $route bp$k] ? [dict get $route bp$k] : 0.0}]
+        append o [format "%-5s %6d %11.4f %11.4f %13.4f %13.4f %11.4f\n" b$k $n [expr {$v*1e15}] [expr {$v/$n*1e15}] [expr {$r*1e15}] [expr {$d*1e15}] [expr {$d/$lsb}]]
+    }
+    if {[llength $units]} {
+        set mu [expr {[tcl::mathop::+ {*}$units]/[llength $units]}]
+        append o [format "per-unit plate coupling (probe extraction, %d units): mean %.4f fF, min %.4f, max %.4f fF\n" [llength $units] \
+            [expr {$mu*1e15}] [expr {[tcl::mathfunc::min {*}$units]*1e15}] [expr {[tcl::mathfunc::max {*}$units]*1e15}]]
+    }
+    append o [format "effective unit after extraction C_u + C_par = %.4f fF (hand C_u,eff %.4f fF)\n" [expr {$lsb*1e15}] [expr {[dict get $s cue]*1e15}]]
+    if {[dict exists $c vss]} { append o [format "sum to vss (dummies, spine, shields): %.2f fF\n" [expr {[dict get $c vss]*1e15}]] }
+    util::spit [dir pex par_bit.txt] $o
+    spec::record mdac mdac.par_bit - - pex [format %.4f $worst]
+    return $worst
+}
+
+# ---------------------------------------------------------------- faults
+# Spec fault (the MDAC-level data of tap.fault_half_msb): the MSB's units at half capacitance in
+# a schematic copy, the charge bench at tt 27 C: the weight check (mdac.dnl, mdac.inl) must
+# fail.  For information the same with a single MSB unit halved (a 0.5 LSB step).
+# Layout faults through signoff::layout_faults (open, short, spacing cut, mis-sized switch),
+# and a placement fault (two units of different bits swapped: the netlist is unchanged, so LVS
+# stays clean; the common-centroid rule must catch it).
+proc ::mdac::blk::faults {opts} {
+    set s [sizes]
+    set rows {}
+    set N [dict get $s p bits]
+    set jobs {}
+    foreach {tag over} {_half_msb {half_msb 1} _half_unit {half_unit 1}} {
+        set nl [schematic $s $tag $over]
+        lappend jobs {*}[charge_jobs {{tt 27}} schematic short [dict get $nl sim] $tag]
+    }
+    foreach j [spice::run $jobs [dict get $opts jobs]] {
+        set f [charge_figures $j 27]
+        set lim [spec::limit mdac.dnl]; set liminl [spec::limit mdac.inl]
+        set ok [dict get $f ok]
+        set seen [expr {$ok ? "DNL [format %.3f [dict get $f dnl]] INL [format %.3f [dict get $f inl]] LSB; MSB weight [format %.3f [lindex [dict get $f w] end]]" : "bench failed"}]
+        set fails [expr {$ok && ([dict get $f dnl] > $lim || [dict get $f inl] > $liminl)}]
+        if {[string match *half_msb* [dict get $j deck]]} {
+            lappend rows [list "MSB unit capacitors at half capacitance (schematic)" "weight check (mdac.dnl/inl)" $seen [expr {$fails ? "yes" : "no"}]]
+            set v [expr {$fails ? "fail" : "pass"}]
+            spec::record mdac mdac.fault_half_msb tt 27 schematic $v
+            spec::record mdac tap.fault_half_msb tt 27 schematic $v
+        } else {
+            lappend rows [list "one MSB unit at half capacitance (schematic), reported" "weight check (mdac.dnl/inl)" $seen info]
+        }
+    }
+    # layout faults
+    need_layout
+    set nl [schematic]
+    # the cells are drawn in one Magic run and read back from their files by the checking run
+    # (Magic 8.3 extracts no native device from a cell painted in the same session once a
+    # drc(full) check has run on it)
+    set dd [dir faults_draw]
+    file delete -force $dd
+    set draw "mdac::draw [list [geom_params]] mdac\n"
+    foreach k {open short spacing wide_switch swap} { append draw "mdac::fault $k f_$k\n" }
+    magicflow::run mdac $dd $draw
+    # DRC and LVS of every copy in runs of their own (signoff::drc, signoff::lvs), each reading
+    # the cells from their files
+    set cells {mdac f_open f_short f_spacing f_wide_switch}
+    set lab [dict create mdac {"good block (control)" none} f_open {"net opened in layout (MSB bus cut)" LVS} \
+        f_short {"net shorted in layout (MSB bus to the next)" LVS} f_spacing {"spacing cut (met1 at 0.10 um)" DRC} \
+        f_wide_switch {"key device mis-sized in layout (MSB switch 2x wide)" {LVS property}}]
+    set dr [signoff::drc mdac $dd $cells]
+    set lv [signoff::lvs mdac $dd [lmap c $cells {list $c [dict get $nl lvs] mdac}]]
+    set lrows {}
+    foreach c $cells {
+        lassign [dict get $lab $c] label exp
+        set n 0
+        regexp -line "^magic $c: (\\d+) \\(flattened (\\d+)\\)" [dict get $dr detail] -> a b
+        set n [expr {max($a, $b)}]
+        set rep [dict get $lv report]
+        set clean [regexp -line "^$c: clean\$" $rep]
+        set why ""
+        if {!$clean && [regexp "(?n)^$c: NOT clean\n((?:    .*\n?)*)" $rep -> why]} { set why [string trim $why] }
+        set lvtxt [expr {$clean ? "clean" : [lindex [split $why \n] 0]}]
+        switch -- $exp {
+            none           { set ok [expr {$n == 0 && $clean}]; set exp "none (control)" }
+            LVS            { set ok [expr {!$clean}] }
+            DRC            { set ok [expr {$n > 0}] }
+            {LVS property} { set ok [expr {!$clean && [string match -nocase *propert* $why]}] }
+        }
+        lappend lrows [list $label $exp "drc=$n lvs=[string trim $lvtxt]" [expr {$ok ? "yes" : "no"}]]
+    }
+    lappend rows {*}$lrows
+    # the placement fault: common centroid must fail on it, and pass on the good block
+    set cc [signoff::rules::common_centroid $dd f_swap "" -plate bottom]
+    set why [lindex [dict get $cc reasons] 0]
+    lappend rows [list "two units of different bits swapped (placement)" "common-centroid rule" \
+        [expr {[dict get $cc pass] ? "passed" : "failed: [string range $why 0 90]"}] [expr {[dict get $cc pass] ? "no" : "yes"}]]
+    set o "fault\texpected catcher\tseen\tcaught\n"
+    foreach r $rows { append o [join $r \t]\n }
+    util::spit [dir faults.tsv] $o
+    return $rows
+}
+
+# ---------------------------------------------------------------- views
+# LEF from the layout; a behavioural Verilog model: the signed weight the MDAC applies, latched
+# when p1 rises from b0..b7 and sign (x when a bit changes within the setup time before p1),
+# and the charge in units of C_u*(vin - vref) as a real for a system model.
+proc ::mdac::blk::views {opts} {
+    need_layout
+    set s [sizes]
+    set N [dict get $s p bits]
+    set tsu [expr {[dict get [mdbench::timing [dict get $s p fs]] tsu]*1e9}]
+    set v [dir views mdac.v]
+    set bl [join [lmap k [lsort -integer -decreasing [lmap k [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$N-1}]] {set k}]] {set x "b$k"}] ", "]
+    set o "// mdac: behavioural model of the ${N}-bit + sign MDAC (oddtap-sizer, generated).\n"
+    append o "// The weight is latched when p1 rises: w = (1 - 2*sign) * {b[expr {$N-1}]..b0}; a bit or sign that\n"
+    append o "// changes less than T_SU before p1 rises makes it unknown.  The charge into sum from the\n"
+    append o "// end of p1 to the end of p2 is w * C_U * (vin - vref) (C_U, volts as reals in the system model).\n"
+    append o "`timescale 1ns/1ps\n"
+    append o "module mdac #(parameter real T_SU = $tsu, parameter real C_U = [format %.4g [dict get $s cue]]) (\n"
+    append o "    inout wire vin, inout wire vref, inout wire sum,\n"
+    append o "    input wire [join [lmap k [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$N-1}]] {set x "b$k"}] {, input wire }],\n"
+    append o "    input wire sign, input wire p1, input wire p2, inout wire vdd, inout wire vss);\n"
+    append o "    wire \[[expr {$N-1}]:0\] code = {$bl};\n"
+    append o "    integer weight = 0;\n    reg valid = 1'b0;\n    realtime t_chg = -1.0e9;\n"
+    append o "    always @(code or sign) t_chg = \$realtime;\n"
+    append o "    always @(posedge p1) begin\n"
+    append o "        if (\$realtime - t_chg < T_SU || ^code === 1'bx || sign === 1'bx) valid = 1'b0;\n"
+    append o "        else begin valid = 1'b1; weight = sign ? -code : code; end\n    end\nendmodule\n"
+    util::spit $v $o
+    set nl [schematic]
+    set res [signoff::views mdac [dir layout] mdac [dict get $nl lvs] $v [dir views]]
+    # vectors: every single-bit code of both signs, full scale, and a bit changed inside the setup time
+    set tb [dir views tb_mdac.v]
+    set t "`timescale 1ns/1ps\nmodule tb;\n  reg \[[expr {$N-1}]:0\] c = 0; reg sg = 0, p1 = 0, p2 = 0;\n  wire vin, vref, sum, vdd, vss;\n  integer errs = 0, i;\n"
+    append t "  mdac dut(.vin(vin), .vref(vref), .sum(sum), [join [lmap k [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$N-1}]] {set x ".b$k\(c\[$k\])"}] {, }], .sign(sg), .p1(p1), .p2(p2), .vdd(vdd), .vss(vss));\n"
+    append t "  task cyc(input \[[expr {$N-1}]:0\] code, input s, input integer want, input integer late);\n"
+    append t "    begin c = code; sg = s; #(late ? [expr {$tsu/2}] : [expr {$tsu + 5}]); p1 = 1; #460; p1 = 0; #20; p2 = 1; #460; p2 = 0; #20;\n"
+    append t "      if (late) begin if (dut.valid !== 1'b0) begin errs = errs + 1; \$display(\"late change not flagged\"); end end\n"
+    append t "      else if (dut.valid !== 1'b1 || dut.weight != want) begin errs = errs + 1; \$display(\"code %0d sign %0d: weight %0d want %0d\", code, s, dut.weight, want); end\n    end\n  endtask\n"
+    append t "  initial begin\n    for (i = 0; i < $N; i = i + 1) begin cyc(1 << i, 0, 1 << i, 0); cyc(1 << i, 1, -(1 << i), 0); end\n"
+    append t "    cyc([expr {(1<<$N)-1}], 0, [expr {(1<<$N)-1}], 0); cyc([expr {(1<<$N)-1}], 1, -[expr {(1<<$N)-1}], 0); cyc(0, 0, 0, 0);\n"
+    append t "    cyc(5, 0, 5, 1);\n    if (errs == 0) \$display(\"VECTORS OK\"); else \$display(\"VECTORS FAILED %0d\", errs);\n    \$finish;\n  end\nendmodule\n"
+    util::spit $tb $t
+    set vvp [dir views tb_mdac.vvp]
+    lassign [util::run [list iverilog -g2012 -o $vvp $v $tb]] c1 l1
+    lassign [expr {$c1 == 0 ? [util::run [list vvp -n $vvp]] : [list 1 $l1]}] c2 l2
+    set vok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
+    dict append res report "verilog vectors (single-bit codes of both signs, full scale, a bit changed inside the setup time): [expr {$vok ? "pass" : "FAIL: [string trim $l2]"}]\n"
+    if {!$vok} { dict set res ok 0 }
+    spec::record mdac views.lef_verilog - - layout [expr {[dict get $res ok] ? "present" : "missing"}]
+    return $res
+}
+
+# ---------------------------------------------------------------- datasheet
+proc ::mdac::blk::hand_figure {id c t} {
+    set s [sizes]
+    set nu [expr {(1 << [dict get $s p bits]) - 1}]
+    switch $id {
+        mdac.dnl - mdac.inl { return "0 (nominal); 3 sigma mismatch [format %.3f [dict get $s e3]]" }
+        mdac.sign_sym { return "<= [format %.3f [expr {[dict get $s eleak] + 0.05}]] (M11 + M14)" }
+        mdac.c_unit { return "C_u [format %.4g [expr {[dict get $s cu]*1e15}]], C_u,eff [format %.4g [expr {[dict get $s cue]*1e15}]]" }
+        mdac.mc_dnl - mdac.mc_inl { return "3 sigma: [format %.3f [dict get $s e3]]" }
+        mdac.unit_sigma { return [format %.4f [expr {[dict get $s su]*100}]] }
+        mdac.dnl_sigma { return [format %.2f [expr {[spec::limit mdac.dnl]/([dict get $s su]*sqrt($nu))}]] }
+        mdac.ktc_noise { return "<= [format %.4f [dict get $s ktc]]" }
+        mdac.ron_path {
+            set r [expr {[dict get $s rmax]*(2.0/[dict get $s wsh] + 1.0/[lindex [dict get $s wb] end])}]
+            return "<= [format %.4g [expr {$r/1e3}]] (worst corner)"
+        }
+        mdac.par_bit { return "0 (identical units)" }
+        mdac.area { return [format %.1f [dict get $s area_total]] }
+        mdac.fault_half_msb { return "fail (MSB weight [expr {1 << ([dict get $s p bits] - 2)}])" }
+    }
+    return "-"
+}
+
+proc ::mdac::blk::datasheet {{opts {}}} {
+    set s [sizes]
+    set N [dict get $s p bits]
+    set b [bench_params]
+    set res [spec::results mdac]
+    set o "# mdac datasheet (oddtap-sizer, generated)\n\n"
+    append o "Design: [expr {(1<<$N)-1}] units of cap_mim_m3_1 W = L = [dict get $s w] um ([format %.4g [expr {[dict get $s cu]*1e15}]] fF; C_u,eff [format %.4g [expr {[dict get $s cue]*1e15}]] fF with the per-unit top-side parasitic), binary weighted ${N} bits + sign, common-centroid [dict get $s nc] x [dict get $s nr] array with a ring of dummies (pitch [util::fmt [dict get $s px]] x [util::fmt [dict get $s py]] um). "
+    append o "Switches: native nfet_03v3_nvt, L [dict get $s p l_sw] um: sign and phase switches W [dict get $s wsh] um, bit switches W [join [dict get $s wb] {, }] um; inverters nfet_01v8_lvt 0.42/0.15, pfet_01v8_hvt 0.84/0.15.\n\n"
+    append o "Ports: vin (held sample, [dict get $b vin_lo] .. [dict get $b vin_hi] V, from a source of <= [util::fmt [dict get $s p r_src]] ohm), vref ([dict get $b vref] V, the zero of the product), sum (to the charge amplifier's virtual ground), b0..b[expr {$N-1}] and sign (0/[dict get $b vdd] V from the weight memory, stable [expr {[dict get [mdbench::timing [dict get $b fs]] tsu]*1e9}] ns before p1 rises until p2 falls), p1 (reference phase), p2 (transfer phase), vdd, vss. "
+    append o "The charge into sum from the end of p1 to the end of p2 is (1 - 2 sign) * code * C_u,eff * (vin - vref); the charge amplifier must release its clamp no later than p1 falls and sample no later than p2 falls.\n\n"
+    append o "Benches: ngspice decks (blocks/mdac/bench.tcl): an ideal integrator stands for the charge amplifier (bench only), vin and vref through R_src, the bits through 500 ohm; the short form measures the bit codes, 0, full scale and 2^(N-1)-1 of both signs and both input extremes (DNL/INL from the bit weights by superposition, checked on full scale and 2^(N-1)-1), the long form every code.\n\n"
+    append o "| id | corner | T (C) | hand | schematic | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r [spec::rows_for mdac] {
+        set id [dict get $r id]
+        set seen {}
+        foreach p [spec::points $r] {
+            lassign $p c t src
+            if {[lsearch $seen [list $c $t]] >= 0} continue
+            lappend seen [list $c $t]
+            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
+            foreach x $res {
+                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
+                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
+                    lappend pass [dict get $x pass]
+                }
+            }
+            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
+            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
+            append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
+        }
+    }
+    foreach {f title} [list [dir size.txt] "Hand analysis (oddtap size mdac)" [dir weights_schematic.txt] "Bit weights, schematic" \
+            [dir weights_pex.txt] "Bit weights, extracted" [dir pex par_bit.txt] "Extracted parasitic per bit" \
+            [dir ron_path.tsv] "Switch path resistance over the signal range" [dir mc_summary.txt] "Monte Carlo" \
+            [dir noise.txt] "kT/C noise" [dir layout area.txt] "Layout" [dir layout common_centroid.txt] "Common centroid" \
+            [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir cace ran.txt] "CACE"] {
+        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
+    }
+    return $o
+}
+
+# Lines `oddtap check mdac` prints above the table: the unit capacitor, hand and chosen, and
+# what the other model's coefficient would make of it; the extracted unit when there is one.
+proc ::mdac::blk::check_notes {} {
+    set f [dir sizes.tcl]
+    if {![file exists $f]} { return {} }
+    set sizes {}
+    source $f
+    set s $sizes
+    set o {}
+    lappend o [format "unit capacitor: chosen W = L = %s um (capm.1; matching needs %s um with the simulated libs.tech/combined coefficient), C_u %.4g fF, hand C_u,eff %.4g fF (per-unit parasitic %.3g fF)" \
+        [dict get $s w] [format %.3f [expr {[sizing::mm_coeff sw_mm_cmim]/([dict get $s p e_mm]/(3.0*sqrt((1 << [dict get $s p bits]) - 1))) - [sizing::cap_param sw_cap_mim_dw]*1e6}]] \
+        [expr {[dict get $s cu]*1e15}] [expr {[dict get $s cue]*1e15}] [expr {[dict get $s cr]*1e15}]]
+    lappend o [format "  sigma_u %.3f %%, 3-sigma full-scale weight error %.3f LSB (combined); with libs.ref's 2.8 %%*um: %.3f LSB, unit side %s um" \
+        [expr {[dict get $s su]*100}] [dict get $s e3] [dict get $s e3ref] [dict get $s wref]]
+    set pb [dir pex par_bit.txt]
+    if {[file exists $pb]} {
+        foreach l [split [util::slurp $pb] \n] { if {[string match "effective unit*" $l]} { lappend o "  extracted: $l" } }
+    }
+    return $o
 }

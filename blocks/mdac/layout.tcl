@@ -32,7 +32,7 @@
 namespace eval mdac {
     variable P
     variable G            ;# geometry of the last drawing (for faults and reports)
-    variable SLOTS {-0.36 0.36 -0.72 0.72}
+    variable SLOTS {-0.17 0.17 -0.51 0.51}
 }
 
 proc mdac::R {layers x1 y1 x2 y2} { odt::rect $layers [odt::g $x1] [odt::g $y1] [odt::g $x2] [odt::g $y2] }
@@ -41,13 +41,14 @@ proc mdac::R {layers x1 y1 x2 y2} { odt::rect $layers [odt::g $x1] [odt::g $y1] 
 proc mdac::unit {X Y w weight} {
     set e 0.14
     set h [expr {$w/2.0}]
-    R m3 [expr {$X-$h-$e}] [expr {$Y-$h-$e}] [expr {$X+$h+$e}] [expr {$Y+$h+$e}]
+    # the plate reaches down by the via2 tab's depth over its whole width (as far as capm.11
+    # lets it come to the next row's capm): it shields the routing below it from sum
+    R m3 [expr {$X-$h-$e}] [expr {$Y-$h-0.405}] [expr {$X+$h+$e}] [expr {$Y+$h+$e}]
     R mimcap [expr {$X-$h}] [expr {$Y-$h}] [expr {$X+$h}] [expr {$Y+$h}]
-    if {$weight} { R mimcc [expr {$X-0.16}] [expr {$Y-0.16}] [expr {$X+0.16}] [expr {$Y+0.16}] }
+    if {$weight || [info exists ::mdac::DUMSUM]} { R mimcc [expr {$X-0.16}] [expr {$Y-0.16}] [expr {$X+0.16}] [expr {$Y+0.16}] }
     # via2 tab: via2 0.1 um (capm.8) below the capm
     set yv [expr {$Y - $h - 0.24}]
     odt::via2 [odt::g $X] [odt::g $yv] x
-    R m3 [expr {$X-0.165}] [expr {$yv}] [expr {$X+0.165}] [expr {$Y-$h-$e}]
     return $yv
 }
 
@@ -149,11 +150,12 @@ proc mdac::draw {p {name mdac}} {
     # ---- sum: met4 straps over every row, spine on the left
     set xsp1 [expr {-$px/2.0 - 0.6}]; set xsp0 [expr {$xsp1 - 1.0}]
     set xr [expr {($C-1)*$px + $w/2.0 + 0.14}]
-    for {set r 0} {$r < $Rr} {incr r} {
+    # (no strap over the top and bottom dummy rows: it would reach the channel buses below)
+    for {set r 1} {$r < $Rr-1} {incr r} {
         set Y [expr {$r*$py}]
         R m4 $xsp0 [expr {$Y - 0.2}] $xr [expr {$Y + 0.2}]
     }
-    R m4 $xsp0 -0.2 $xsp1 [expr {($Rr-1)*$py + 0.2}]
+    R m4 $xsp0 [expr {$py - 0.2}] $xsp1 [expr {($Rr-2)*$py + 0.2}]
     # ---- dummies to vss: top and bottom met2 lines, side column met1 tracks
     set xl [expr {-0.9}]; set xrr [expr {($C-1)*$px + 0.9}]
     foreach r [list 0 [expr {$Rr-1}]] {
@@ -167,6 +169,14 @@ proc mdac::draw {p {name mdac}} {
             set y [lindex $yv $r]
             if {$r > 0 && $r < $Rr-1} { R m2 [expr {min($c*$px, $xt)}] [expr {$y-0.16}] [expr {max($c*$px, $xt)}] [expr {$y+0.16}] }
             odt::via1 [odt::g $xt] [odt::g $y] y
+        }
+    }
+    # vss met2 shields over the tracks where they cross the gaps between the rows' plates
+    for {set r 1} {$r < $Rr} {incr r} {
+        set Y [expr {$r*$py}]
+        R m2 $xl [expr {$Y - $w/2.0 - 1.5}] $xrr [expr {$Y - $w/2.0 - 0.56}]
+        foreach xt [list -0.72 [expr {($C-1)*$px + 0.72}]] {
+            odt::via1 [odt::g $xt] [odt::g [expr {$Y - $w/2.0 - 1.03}]] y
         }
     }
     # ---- channel tracks
@@ -196,7 +206,13 @@ proc mdac::draw {p {name mdac}} {
             set xt [expr {$c*$px + [dict get $slot $net]}]
             set y [lindex $yv $r]
             R m2 [expr {min($c*$px, $xt)}] [expr {$y-0.16}] [expr {max($c*$px, $xt)}] [expr {$y+0.16}]
-            odt::via1 [odt::g $xt] [odt::g $y] y
+            if {[info exists ::mdac::PROBE]} {
+                # (diagnosis only) each plate its own net: no via to the track, a label on the plate
+                odt::box [expr {$c*$px - 0.05}] [expr {$r*$py - 0.05}] [expr {$c*$px + 0.05}] [expr {$r*$py + 0.05}]
+                label u_${c}_$r c m3
+            } else {
+                odt::via1 [odt::g $xt] [odt::g $y] y
+            }
             if {![dict exists $top $net] || $y > [dict get $top $net]} { dict set top $net $y }
         }
         dict for {net yt} $top {
@@ -313,11 +329,69 @@ proc mdac::draw {p {name mdac}} {
     # ---- pins
     odt::pin vss met2 $xa [expr {$ypt - 0.2}] [expr {$xa + 0.2}] [expr {$ypt + 0.2}] inout ground
     odt::pin vdd met2 $xa [expr {$ynt - 0.2}] [expr {$xa + 0.2}] [expr {$ynt + 0.2}] inout power
-    odt::pin sum met4 $xsp0 0 $xsp1 0.4 inout
+    odt::pin sum met4 $xsp0 $py $xsp1 [expr {$py + 0.4}] inout
     dict for {g x} $pins {
         odt::pin $g met1 [expr {$x - 0.115}] $ybot [expr {$x + 0.115}] [expr {$ybot + 0.2}] input
     }
-    set G [dict create yv $yv ty $ty ypt $ypt ynt $ynt ybot $ybot xl $xsp0 xr $xb ytop [expr {($Rr-1)*$py + $w/2.0 + 0.14}] pinfo $pinfo jy $jy pins $pins]
+    set G [dict create yv $yv ty $ty ypt $ypt ynt $ynt ybot $ybot xl $xsp0 xr $xb ytop [expr {($Rr-1)*$py + $w/2.0 + 0.14}] pinfo $pinfo jy $jy pins $pins xspan $xspan]
     save $name
     return $G
+}
+
+# ---------------------------------------------------------------- planted faults
+# A faulty copy of the block in cell NAME (the good parameters are those of the last draw).
+#   open        the MSB bus (met2) cut between its middle track vias        -> LVS
+#   short       the MSB and next bit buses bridged in the channel             -> LVS
+#   spacing     a met1 island 0.10 um from the dummy vss track (met1.2)       -> DRC
+#   wide_switch the MSB switch pair drawn at twice its width                  -> LVS property
+#   swap        two units of different bits exchanged (same netlist)          -> common centroid
+proc mdac::fault {kind name} {
+    variable P; variable G
+    set p $P
+    switch -- $kind {
+        wide_switch {
+            set wb [dict get $p wb]
+            lset wb end [expr {2*[lindex $wb end]}]
+            dict set p wb $wb
+        }
+        swap {
+            set pl [dict get $p place]
+            # the first site of the lowest bit above b0 and an MSB site in the same column (the
+            # column keeps its set of bits, so its tracks still fit)
+            set a ""; set b ""
+            dict for {k n} $pl {
+                if {$a eq "" && $n eq "b1"} { set a $k }
+            }
+            dict for {k n} $pl {
+                if {$b eq "" && $n eq "b[expr {[dict get $p bits]-1}]" && [lindex [split $k ,] 0] eq [lindex [split $a ,] 0]} { set b $k }
+            }
+            set na [dict get $pl $a]; set nb [dict get $pl $b]
+            dict set pl $a $nb; dict set pl $b $na
+            dict set p place $pl
+        }
+    }
+    set good $P; set goodg $G
+    set g [draw $p $name]
+    set P $good; set G $goodg
+    set N [dict get $p bits]
+    set msb bp[expr {$N-1}]
+    set y [dict get $g ty $msb]
+    set xs [lsort -real [dict get $g xspan $msb]]
+    set xm [expr {([lindex $xs [expr {[llength $xs]/2 - 1}]] + [lindex $xs [expr {[llength $xs]/2}]])/2.0}]
+    switch -- $kind {
+        open {
+            odt::erase_rect m2 [odt::g [expr {$xm - 0.2}]] [odt::g [expr {$y - 0.2}]] [odt::g [expr {$xm + 0.2}]] [odt::g [expr {$y + 0.2}]]
+        }
+        short {
+            set y2 [dict get $g ty bp[expr {$N-2}]]
+            R m2 [expr {$xm - 0.2}] $y2 [expr {$xm + 0.2}] $y
+        }
+        spacing {
+            set xt -0.72
+            set yc [expr {[lindex [dict get $g yv] 0] - 1.0}]
+            R m1 [expr {$xt + 0.07 + 0.10}] [expr {$yc - 0.3}] [expr {$xt + 0.07 + 0.10 + 0.3}] [expr {$yc + 0.3}]
+        }
+    }
+    save $name
+    return $name
 }

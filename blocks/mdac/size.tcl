@@ -40,8 +40,9 @@
 #   (M9) top-side parasitic of one unit, identical in every unit (so a gain term, no DNL): the
 #        met4 strap over the plate margin, c_44_3*w4*2e + c_f43*2*(2e) + c_f34*2*w4;
 #        C_u,eff = C_u + C_r
-#   (M10) bottom-plate parasitic of one unit (met3 plate + tab to substrate, c_a3*A + c_p3*P, plus
-#        its via, stub and track share): on the driven plate, it loads the switches, not the weight
+#   (M10) bottom-plate parasitic of one unit (met3 plate reaching down over the via2 tab's depth
+#        to substrate, c_a3*A + c_p3*P, plus its via, stub and track share): on the driven plate,
+#        it loads the switches, not the weight
 #   (M11) settling: the charge error of a full-scale code from a plate step V_pk must stay below
 #        eps_s LSB: N_tau = ln((2^N - 1)/eps_s); tau_max = t_s / N_tau, t_s = f_t * t_p2
 #   (M12) Elmore: tau = (R_src + R_sg + R_ph) C_X + R_bk (2^k (C_u,eff + C_bp)),
@@ -56,8 +57,9 @@
 #        dV_X = Q_inj / C_X,min during the gap; X is driven again in the next phase, so the
 #        residue is dV_X exp(-N_tau) (inside M11); the bit switches are static (no injection).
 #        Charge the vin source delivers per cycle: Q_vin = C_X V_pk + Q_inj
-#   (M16) switch row height: the tallest native device plus its diffusion contacts and the bit
-#        inverter row; width = the array width
+#   (M16) block outline: the array, then below it the via2 row, the channel (one met2 bus per bit
+#        and x, vref, vin, ra, rb), row A (native pairs), row B (inverters, taps, rails); the sum
+#        spine on the left (numbers of blocks/mdac/layout.tcl's frame)
 package require oddtap::util
 package require oddtap::sizing
 namespace eval ::mdac {}
@@ -128,8 +130,9 @@ proc ::mdac::size {{over {}}} {
     # (M10) bottom-plate parasitic per unit: plate + tab to substrate, plus via/stub/track (met2 stub
     # of ~P_x/4 and a met1 track share of P_y, 0.14 um wide, to substrate)
     set ps [expr {$w + 2*$e3}]
-    set ap [expr {$ps*$ps + 0.33*($tab - $e3)}]
-    set pp [expr {4*$ps + 2*($tab - $e3)}]
+    set ph [expr {$w + $e3 + $tab}]
+    set ap [expr {$ps*$ph}]
+    set pp [expr {2*($ps + $ph)}]
     set ca3 [extcap defaultareacap allm3]; set cp3 [extcap defaultperimeter allm3]
     set ca2 [extcap defaultareacap allm2]; set cp2 [extcap defaultperimeter allm2]
     set ca1 [extcap defaultareacap allm1]; set cp1 [extcap defaultperimeter allm1]
@@ -252,12 +255,18 @@ proc ::mdac::switches {{over {}} {njobs 0}} {
     set cxmin [expr {$nu*[dict get $c cbp] + 0.1*$cx}]
     set dvx [expr {$qinj/$cxmin}]
     set qvin [expr {$nu*[dict get $c cue]*$vpk + $qinj}]
-    # (M16) switch row: the native devices stand vertically (W along y) in one row under a
-    # routing channel of one met2 bus per bit and vss; height = W_max + 2 x 1.2 um (contacts,
-    # gate and its met1) + the inverter row (2.6 um) + the channel (N+2) x 0.56 um
-    set wmax [tcl::mathfunc::max $wsh {*}$wb]
-    set hsw [expr {$wmax + 2.4 + 2.6 + ($N + 2)*0.56}]
-    set area [expr {[dict get $c area] + [dict get $c array_w]*$hsw}]
+    # (M16) below the array (blocks/mdac/layout.tcl's frame, from the bottom row's centre): the
+    # via2 row 0.74, the channel of N bit buses and x, vref, vin, ra, rb at 0.5 um pitch (first
+    # 0.75 down), 0.7 to row A, its tallest pair (the shared switches drawn as two halves), gate
+    # contacts and the thick-to-thin oxide gap 1.66, row B (p-tap to n-tap 3.0) and the n-well
+    # edge with the pins 1.9; width: the array, the vss tracks 0.9 beyond the outer column
+    # centres on the right and the met4 sum spine (0.6 gap + 1.0) on the left
+    set wmax [tcl::mathfunc::max [expr {$wsh/2.0}] {*}$wb]
+    set hsw [expr {0.74 + 0.75 + ($N + 4)*0.5 + 0.7 + $wmax + 1.66 + 3.0 + 1.9}]
+    set C [expr {[dict get $c nc] + 2}]; set R [expr {[dict get $c nr] + 2}]
+    set aw [expr {($C - 1)*[dict get $c px] + 0.9 + [dict get $c px]/2.0 + 1.6}]
+    set ah [expr {$hsw + ($R - 1)*[dict get $c py] + [dict get $c w]/2.0 + [sizing::rule capm.3]}]
+    set area [expr {$aw*$ah}]
     set figs [dict get $c figs]
     lappend figs \
         [list "settling window t_s = [dict get $p f_t] of p2 ([util::fmt [expr {$tp2*1e9}] 3] ns)" [expr {$ts*1e9}] ns M11] \
@@ -272,8 +281,8 @@ proc ::mdac::switches {{over {}} {njobs 0}} {
         [list "leakage error of an unselected MSB" $eleak LSB M14] \
         [list "phase-switch injection on X during the gap" [expr {$dvx*1e3}] mV M15] \
         [list "charge from vin per cycle, full scale" [expr {$qvin*1e15}] fC M15] \
-        [list "switch row and channel height" $hsw um M16] \
-        [list "MDAC area (array + switch row)" $area um2 M16]
+        [list "channel and switch rows below the array" $hsw um M16] \
+        [list "MDAC area ([format %.2f $aw] x [format %.2f $ah] um)" $area um2 M16]
     return [dict merge $c [dict create p $p figs $figs ronrows $ronrows rmax $rmax wsh $wsh wb $wb tau $tau \
         ioff $ioff eleak $eleak dvx $dvx qvin $qvin cx $cx taumax $taumax ntau $ntau ts $ts tp2 $tp2 cg $cg \
         hsw $hsw area_total $area]]

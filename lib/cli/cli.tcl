@@ -240,6 +240,10 @@ proc ::cli::check {block} {
         util::fail "block '$block' has no rows in spec/table.tsv yet: nothing to check"
     }
     lassign [spec::check $block] nf nm np lines
+    # a block may print notes above its table (e.g. the sizes the figures belong to)
+    if {[load_block $block] && [info commands ::${block}::blk::check_notes] ne ""} {
+        foreach l [::${block}::blk::check_notes] { puts "-- $l" }
+    }
     puts "== $block: specification table (measured against the project's limit; brief figure beside it)"
     foreach l $lines { puts $l }
     set ff [util::build $block faults.tsv]

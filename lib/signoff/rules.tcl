@@ -139,11 +139,12 @@ proc ::signoff::rules::common_centroid {laydir cell {tol ""} args} {
     variable TOL; variable DUMMY
     if {$tol eq ""} { set tol $TOL }
     set dpat $DUMMY; set plate top
-    foreach {k v} $args {
-        switch -- $k {
+    # (option names kept out of k: k() is the lattice index array below)
+    foreach {opt v} $args {
+        switch -- $opt {
             -dummy { set dpat $v }
             -plate { if {$v ni {top bottom}} { util::fail "-plate must be top or bottom" }; set plate $v }
-            default { util::fail "common_centroid: unknown option $k" }
+            default { util::fail "common_centroid: unknown option $opt" }
         }
     }
     set d [_dump $laydir $cell {{units {mimcap mimcapcontact} {top * bottom metal3}}}]
