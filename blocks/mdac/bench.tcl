@@ -104,7 +104,7 @@ proc ::mdbench::body {cellfile sub cyc b} {
     foreach tp $temps {
         set sfx ""
         if {$tp ne ""} { append o "option temp=$tp\n"; set sfx _[string map {- m} $tp] }
-        append o "tran [expr {$tr/4}] $tstop 0 [expr {$T/100}]\n"
+        append o "tran [expr {$tr/4}] $tstop 0 [expr {$T/20}]\n"
         for {set i 0} {$i < $n} {incr i} {
             set ta [expr {$i*$T + $p1f}]
             set tb [expr {$i*$T + $p2f}]

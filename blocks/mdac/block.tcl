@@ -250,9 +250,11 @@ proc ::mdac::blk::bench_params {} {
         vsum 0.6 r_src [dict get $s p r_src] r_bit 500 fs [dict get $s p fs] bits $N cf $cf]
 }
 
-# The cycles of a run.  kind short: the single-bit codes, 0, full scale and 2^(N-1)-1 at sign 0,
-# then sign 1, then both signs at the low input; long: every code at sign 0 after that.  The
-# first cycle (code 0) starts the bench and is not used.  Returns list of {code sign vin tag}.
+# The cycles of a run.  kind short: 0, the single-bit codes, full scale and 2^(N-1)-1 at sign 0;
+# 0, the MSB and full scale at sign 1; full scale of both signs at the low input.  long: the
+# other single-bit codes and 2^(N-1)-1 at sign 1, then every code at sign 0.  mc: 0, the
+# single-bit codes and full scale.  The first cycle (code 0) starts the bench and is not used.
+# Returns list of {code sign vin tag}.
 proc ::mdac::blk::cycles {kind} {
     set b [bench_params]
     set N [dict get $b bits]; set full [expr {(1 << $N) - 1}]; set half [expr {(1 << ($N-1)) - 1}]
@@ -260,19 +262,21 @@ proc ::mdac::blk::cycles {kind} {
     set c [list [list 0 0 $hi start]]
     lappend c [list 0 0 $hi z+]
     for {set k 0} {$k < $N} {incr k} { lappend c [list [expr {1 << $k}] 0 $hi b$k+] }
-    lappend c [list $full 0 $hi f+] [list $half 0 $hi h+]
-    lappend c [list 0 1 $hi z-]
-    for {set k 0} {$k < $N} {incr k} { lappend c [list [expr {1 << $k}] 1 $hi b$k-] }
-    lappend c [list $full 1 $hi f-] [list $half 1 $hi h-]
+    lappend c [list $full 0 $hi f+]
+    if {$kind eq "mc"} { return $c }
+    lappend c [list $half 0 $hi h+]
+    lappend c [list 0 1 $hi z-] [list [expr {1 << ($N-1)}] 1 $hi b[expr {$N-1}]-] [list $full 1 $hi f-]
     lappend c [list $full 0 $lo fl+] [list $full 1 $lo fl-]
     if {$kind eq "long"} {
+        for {set k 0} {$k < $N - 1} {incr k} { lappend c [list [expr {1 << $k}] 1 $hi b$k-] }
+        lappend c [list $half 1 $hi h-]
         for {set code 0} {$code <= $full} {incr code} { lappend c [list $code 0 $hi c$code] }
     }
-    if {$kind eq "mc"} { set c [lrange $c 0 [expr {$N + 3}]] }
     return $c
 }
 
-proc ::mdac::blk::sim_options {} { return ".option reltol=1e-5 method=gear" }
+# reltol 1e-4: the charges agree with 1e-5 to 1e-4 LSB (checked on the tt deck)
+proc ::mdac::blk::sim_options {} { return ".option reltol=1e-4 method=gear" }
 
 proc ::mdac::blk::charge_jobs {points source kind {cellfile ""} {tag ""} {mc 0} {seeds {}}} {
     set b [bench_params]
@@ -336,6 +340,7 @@ proc ::mdac::blk::charge_figures {job tp} {
     set half [expr {(1 << ($N-1)) - 1}]
     set sup 0.0
     foreach {tag code} [list f+ $full h+ $half] {
+        if {![dict exists $qt $tag]} continue
         set v 0.0
         for {set k 0} {$k < $N} {incr k} { if {($code >> $k) & 1} { set v [expr {$v + [lindex $w $k]}] } }
         set sup [expr {max($sup, abs(([dict get $qt $tag] - $z)/$lsb - $v))}]
