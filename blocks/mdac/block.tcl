@@ -906,7 +906,28 @@ proc ::mdac::blk::hand_figure {id c t} {
     return "-"
 }
 
+# The CACE datasheet (major-transition DNL and sign symmetry over corners and temperatures);
+# where CACE cannot run, the ngspice decks' figures stand and the datasheet says so.
+proc ::mdac::blk::cace_run {opts} {
+    if {[info commands ::mdac::cace::run] eq ""} { source [file join [util::root] blocks mdac cace.tcl] }
+    set o [dict create jobs [dict get $opts jobs]]
+    if {[dict get $opts short]} { dict set o corners {tt}; dict set o temps {27} }
+    set r [::mdac::cace::run $o]
+    if {[dict get $r ran] eq "cace"} {
+        set txt "CACE [lindex [cace::available] 1] (parameter mdac_w: major-transition DNL and full-scale sign symmetry; status [dict get $r status]) for the figures below marked CACE, and the ngspice decks of blocks/mdac/bench.tcl for every other figure"
+        set o2 "result\tcondition\tvalue\n"
+        dict for {res vals} [dict get $r figures] { foreach {k v} $vals { append o2 "$res\t$k\t$v\n" } }
+        util::spit [dir cace_figures.tsv] $o2
+    } else {
+        set txt "ngspice decks (blocks/mdac/bench.tcl); CACE not used: [dict get $r reason]"
+        file delete -force [dir cace_figures.tsv]
+    }
+    util::spit [dir cace ran.txt] $txt
+    return $r
+}
+
 proc ::mdac::blk::datasheet {{opts {}}} {
+    if {$opts ne ""} { cace_run $opts }
     set s [sizes]
     set N [dict get $s p bits]
     set b [bench_params]
@@ -941,7 +962,8 @@ proc ::mdac::blk::datasheet {{opts {}}} {
             [dir weights_pex.txt] "Bit weights, extracted" [dir pex par_bit.txt] "Extracted parasitic per bit" \
             [dir ron_path.tsv] "Switch path resistance over the signal range" [dir mc_summary.txt] "Monte Carlo" \
             [dir noise.txt] "kT/C noise" [dir layout area.txt] "Layout" [dir layout common_centroid.txt] "Common centroid" \
-            [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir cace ran.txt] "CACE"] {
+            [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" \
+            [dir cace ran.txt] "Benches ran" [dir cace_figures.tsv] "CACE datasheet figures (schematic)"] {
         if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
     }
     return $o

@@ -299,26 +299,171 @@ sf/27 C for both variants), and at fs/85 C the four-finger copy holds 225 us aga
 The array's refresh timer must run at <= 20 us (mem.refresh_period); the yield analysis (2.9)
 shows the 72-bit array holds its data for up to 72 us at 99.9 %, so 20 us leaves a factor 3.6.
 
-## 3. MDAC (unit capacitor: kT/C and matching)
+## 3. MDAC (8 bits + sign on cap_mim_m3_1; issue 9)
 
-Weight error budget per tap: 1 LSB = 0.5 LSB for capacitor mismatch (3 sigma at the full-scale
-weight 255 units) + 0.5 LSB for settling (2^-9 of full scale, sec. 4) ... leaving the charge
-injection within the mismatch share's unused part (sec. 5).  M3 asks sigma_u <= 1.04 %; the
-model's 0.47 %·um needs 0.30 um of side, so the capm.1 minimum (1 um) sets the unit, 2.65 fF,
-sigma_u = 0.41 %, 3 sigma = 0.20 LSB.  kT/C of the sampled charge is 0.036 LSB.
+### 3.1 The block and its ports (what the charge amplifier and the filter connect to)
+
+One tap's multiplying DAC: 255 unit capacitors, binary weighted by count (bit k owns 2^k units,
+each its own instance), top plates common, bottom plates switched.  The charge it delivers into
+the virtual ground from the end of p1 to the end of p2 is
+
+    Q = (1 - 2 sign) * code * C_u,eff * (vin - vref)
+
+| port | direction | level / timing |
+|---|---|---|
+| `vin` | in | the held sample, 0.45 .. 1.05 V (V_FS 0.6 V around vref); driven, source resistance <= 500 ohm (R_src of M12): it delivers up to 0.21 pC per cycle (M15), so a bare 15 fF hold capacitor cannot drive it |
+| `vref` | in | 0.75 V, the zero of the product (the delay line's mid-level); driven, <= 500 ohm |
+| `sum` | inout | all top plates: the charge amplifier's virtual ground (any level; the benches hold it at 0.6 V). The amplifier must release its clamp no later than p1 falls (reference instant) and sample no later than p2 falls (sample instant), while the plates are still driven. Load on the amplifier: 255 x 2.81 fF of weights plus 32 fF to vss (extracted) |
+| `b0`..`b7` | in | magnitude bits, 0 / 1.2 V (the weight memory's outputs), stable from 20 ns before p1 rises until p2 falls; each drives one native gate (0.45 .. 1.6 um x 0.5 um) and an inverter |
+| `sign` | in | 0: positive weight (reference then signal), 1: negative (signal then reference); same timing as the bits |
+| `p1`, `p2` | in | non-overlapping phases, 0 / 1.2 V, 1 ns edges; at 1 MS/s p1 = 0.01 .. 0.48 T, p2 = 0.50 .. 0.97 T; each drives two native gates of 3.7 um x 0.5 um |
+| `vdd`, `vss` | inout | 1.2 V, ground (substrate of the native switches, dummy plates) |
+
+The sign is the switching sequence, as in the reference's matrix multiplier: two rails A and B
+are tied by four static switches (gates `sign` and its complement) to vin and vref — sign 0:
+A = vref, B = vin; sign 1: A = vin, B = vref — and the shared node X follows A in p1 and B in p2.
+Each bit's plates sit on X (switch S_b, gate b_k) or on vref (S_n, gate not b_k); the bit
+switches are static for the cycle, so they inject nothing.  Because the plates are driven at
+both instants and the top plate is never switched here, Q depends only on the two plate
+voltages: the phase switches' injection (13 mV on X in the gap, M15) leaves no residue once X
+is driven again.
+
+### 3.2 Unit capacitor: the model we simulate, and the other one
+
+The sizing uses the coefficient of the model the benches load, `sw_mm_cmim` = 0.47 %·um of
+libs.tech/combined (M2): the matching bound needs only 0.30 um of side, so capm.1 (1 um) sets
+the unit, 2.645 fF, sigma_u = 0.41 %, 3 sigma of the full-scale weight 0.20 LSB.  libs.ref's
+model states 2.8 %·um: with the same unit that is sigma_u = 2.4 % and a 3-sigma full-scale
+error of 1.17 LSB, more than the whole 0.5 LSB share; it would take a 2.54 um unit (6.4x the
+area).  The risk is printed beside the choice (M2b) and by `oddtap check mdac`.  The Monte Carlo
+(tt_mm, every unit its own draw) measures what the simulated model gives (row mdac.unit_sigma).
+
+The model's dw (0.15 um) is its fringe: 0.645 fF of the 2.645 fF (M1).  What the layout adds
+on top is counted separately: the met4 strap over each plate's margin (M9, 0.083 fF by hand;
+the extraction finds 0.16 fF per unit, identical within +-2.5 % over the 255 units: Magic's
+fringe model counts more of the strap than the margin) and the bottom-plate parasitic
+(M10, 0.54 fF per unit on the driven plate: it loads the switches, not the weight).
+
+### 3.3 Pitch, and why the top plates are the common node
+
+Two plates of different nets must keep capm.11 (Magic, 1.34 um from a capm; KLayout's capm.2b
+is the same 1.2 um between plates).  A common bottom plate (one met3 sheet for `sum`) would allow
+the 1.84 um pitch of capm.2a, but every bit route would then run in met4 over `sum`: 0.17 fF per
+um of 0.3 um wire, i.e. 0.06 LSB per um, far beyond any routing budget.  So the switched plates
+are the bottom plates (one met3 plate per unit, each reached through a via2 in a tab below its
+capm, capm.8) and `sum` is the top side (via3 and a met4 strap per row): pitch 2.48 x 2.745 um
+(M7), 2199 um2 for the 17 x 19 array (M8) where the milestone-1 estimate, with capm.2a, had
+1097 um2.  The plate reaches down over the tab's full width (as far as capm.11 allows), so the
+plate above shields the tracks below it from `sum`.
+
+Routing so that no weight is loaded more than another: every site is drawn alike (dummies too,
+minus the via3); the tracks run in met1 under the plates (slots +-0.17 and +-0.51 um, never in
+the gaps under a strap), met2 strips tied to vss cover the tracks where they cross the gaps
+between rows, and no strap runs over the top and bottom dummy rows (the channel buses lie
+below).  The extraction (row mdac.par_bit, `build/mdac/pex/par_bit.txt`) splits each bit's
+coupling to `sum` into the per-unit part (a gain term) and the rest: 0.05 LSB at most (b6),
+where before the shields the MSB bus picked up 1.2 fF (0.4 LSB) through the gaps.
+
+Placement (common centroid, rule lay.common_centroid): the LSB at the centre of the 15 x 17
+weight region, every other bit in point-symmetric pairs; the left half's pairs dealt to the
+bits in proportion along the columns, bits with few pairs kept to one column each, so no column
+needs more than 4 tracks.  Each bit's centroid is the array's (offset 0.0000 um, checked on the
+drawn layout), 68 dummies close the ring.
+
+### 3.4 Switches: why native devices, their size
+
+At 1.2 V a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt has a dead zone around
+mid-supply: its R_on at 0.6 V is 766 kohm*um at ss -40 C (both devices barely on).  The native
+nfet_03v3_nvt (L = 0.5 um, gate at VDD) passes the whole range: 1.7 .. 26 kohm*um over
+0.45 .. 1.05 V at the five corners and three temperatures (table below, M13).  Its price is the
+off state: with the gate at 0 V it leaks 21 nA/um at sf 85 C when its lower terminal sits at
+0.45 V (M14), which sets the bottom of the signal range; an unselected MSB then moves by
+0.047 LSB.  Longer devices (L >= 0.55 um) leak less but their R_on at 1.05 V grows tenfold at
+fs -40 C.
+
+Settling (M11, M12): the full-scale charge must settle to 0.05 LSB within a quarter of p2
+(117 ns): tau <= 13.8 ns; half of it for the shared path (R_src + sign switch + phase switch,
+X loaded by 0.92 pF), half for each bit's switch into its own plates: 7.35 um for the sign and
+phase switches (drawn as two halves), 1.6 um for the MSB, 0.8 um for b6, the minimum for the
+rest.  The switch-path resistance is measured on the schematic at every corner (row
+mdac.ron_path, limit 23.5 kohm from M12).  kT/C (M5): both sampling instants count;
+the .noise bench gives 0.086 LSB against the 0.101 LSB bound.
 
 <!-- oddtap size mdac -->
 ```
 mdac hand analysis
   unit capacitor side (capm.1 1.0 um; matching needs 0.300 um)              1.000 um   (M4)
-  unit capacitance C_u                                                      2.645 fF   (M1)
-  unit mismatch sigma_u (A_c = 4.700e-03)                                  0.4087 %    (M2)
+  unit capacitance C_u (model: area and fringe)                             2.645 fF   (M1)
+    of which the model's fringe (dw = 0.15 um)                             0.6450 fF   (M1)
+  unit mismatch sigma_u (libs.tech/combined A_c = 4.700e-03 um, simulated)       0.4087 %    (M2)
   largest unit sigma for 3-sigma MSB error <= 0.5 LSB                       1.044 %    (M3)
-  3-sigma error of the full-scale weight                                   0.1958 LSB  (M3)
-  unit side if the libs.ref coefficient (0.0280) held                       2.533 um   (M2b)
-  kT/C noise of the sampled charge at 85 C                                0.03639 LSB  (M5)
-  array (255 units + dummy ring, 16x16 + ring)                               1097 um2  (M6)
+  3-sigma error of the full-scale weight (combined)                        0.1958 LSB  (M3)
+  unit sigma with the libs.ref coefficient (0.0280 um)                      2.435 %    (M2b)
+  3-sigma error of the full-scale weight with libs.ref                      1.166 LSB  (M2b)
+  unit side if the libs.ref coefficient held                                2.535 um   (M2b)
+  top-side parasitic per unit (met4 strap over the plate margin)          0.08301 fF   (M9)
+  effective unit C_u,eff (the weight unit)                                  2.728 fF   (M9)
+  bottom-plate parasitic per unit (plate, tab, via, stub, track)           0.5370 fF   (M10)
+  kT/C noise of the transferred charge at 85 C (V_pk 0.300 V)              0.1013 LSB  (M5)
+  unit pitch x (capm.11 1.34, capm.3 0.140)                                 2.480 um   (M7)
+  unit pitch y (via2 tab 0.405 um)                                          2.745 um   (M7)
+  array (255 units 15x17 + dummy ring 17x19)                                 2199 um2  (M8)
+  settling window t_s = 0.25 of p2 (470 ns)                                 117.5 ns   (M11)
+  time constants for 0.05 LSB at full scale                                 8.537 -    (M11)
+  largest time constant tau_max                                             13.76 ns   (M11)
+  load of X, all bits selected (C_u,eff + C_bp per unit, +10 % junctions)       0.9158 pF   (M12)
+  R'_on of the native switch (L 0.5 um), worst: fs -40C                     25.74 kohm*um (M13)
+  sign and phase switch width (R_src 500 ohm)                               7.350 um   (M12)
+  bit switch widths S_b<0..7> = S_n                                  0.45,0.45,0.45,0.45,0.45,0.45,0.8,1.6 um   (M12)
+  achieved tau, worst corner, all bits                                      13.60 ns   (M12)
+  off-current of the native switch at V_lo 0.45 V, worst: sf 85C            20.62 nA/um (M14)
+  leakage error of an unselected MSB                                      0.04730 LSB  (M14)
+  phase-switch injection on X during the gap                                13.35 mV   (M15)
+  charge from vin per cycle, full scale                                     211.7 fC   (M15)
+  channel and switch rows below the array                                   18.42 um   (M16)
+  MDAC area (43.42 x 68.48 um)                                               2973 um2  (M16)
+native switch R_on*W (kohm*um, L 0.5 um, gate 1.2 V) over the signal range:
+  corner     T    V=0.45   V=0.750    V=1.05       max
+  tt     -40      1.98      2.95      9.61      9.61
+  tt      27      2.69      3.81      8.85      8.85
+  tt      85      3.32      4.50      8.76      8.76
+  ss     -40      2.28      3.62     18.74     18.74
+  ss      27      3.09      4.59     13.73     13.73
+  ss      85      3.80      5.38     12.43     12.43
+  ff     -40      1.72      2.44      5.90      5.90
+  ff      27      2.36      3.19      6.19      6.19
+  ff      85      2.91      3.80      6.48      6.48
+  fs     -40      2.21      3.56     25.74     25.74
+  fs      27      2.99      4.49     15.54     15.54
+  fs      85      3.67      5.23     13.13     13.13
+  sf     -40      1.78      2.51      5.62      5.62
+  sf      27      2.44      3.29      6.13      6.13
+  sf      85      3.02      3.93      6.54      6.54
 ```
+
+### 3.5 Hand against simulation and extraction
+
+The weights on the schematic are exact to 1e-3 LSB at all fifteen corner/temperature points
+(DNL, INL <= 0.001 LSB, sign symmetry 0.0013 LSB): what the equations say is what the switches
+do.  After extraction the weights move by what the routing adds unevenly (b6 +0.05, b7 -0.04
+LSB): DNL 0.087, INL 0.061 LSB, the same at every corner (the extraction, not the switches, sets
+them).  The effective unit is 2.81 fF extracted against 2.73 fF by hand (M9 counts half of what
+Magic extracts over the plates).  The Monte Carlo (30 seeds, short form 8) gives the unit sigma
+from all bit weights at its upper 95 % bound and states the DNL limit in sigma of the
+largest-variance transition (row mdac.dnl_sigma, >= 3 from M3).  The drawn area is the frame
+equation M16 (its numbers are the layout's); the row mdac.area holds it to M16 + 10 %.
+
+Planted faults (`oddtap faults mdac`): the MSB's units at half capacitance fail the weight
+check by 85 LSB of DNL (the MDAC-level data of tap.fault_half_msb, row mdac.fault_half_msb);
+a single MSB unit halved moves the DNL by 0.5 LSB, just inside the limit, and is reported only.
+In the layout: the MSB bus cut and two buses shorted (LVS), a met1 spacing cut (DRC), the MSB
+switch drawn twice as wide (LVS property), two units of different bits swapped (the netlist is
+unchanged, LVS clean; the common-centroid rule fails it).
+
+New rows (issue 9), each limit from this section: mdac.dnl, mdac.inl (0.5 LSB, M3: the MDAC's
+share e_mm), mdac.sign_sym (0.25 LSB), mdac.c_unit (information), mdac.mc_dnl, mdac.mc_inl
+(0.5 LSB), mdac.dnl_sigma (>= 3 sigma, M3), mdac.ron_path (23.5 kohm, M12), mdac.par_bit
+(0.1 LSB, M9), mdac.area (M16 + 10 %), mdac.fault_half_msb (fail).
 
 ## 4. Charge amplifier (gain, GBW, slew, current for 1 MS/s within 200 uA at 1.2 V)
 
@@ -392,8 +537,8 @@ delayline hand analysis
 <!-- oddtap size tapslice -->
 ```
 tapslice hand analysis
-  MDAC array                                                                 1097 um2  (T1)
-  tap slice area estimate                                                    1218 um2  (T1)
+  MDAC array                                                                 2199 um2  (T1)
+  tap slice area estimate                                                    2430 um2  (T1)
 ```
 
 ## 9. Table revisions (this milestone, once)
