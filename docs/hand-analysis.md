@@ -378,8 +378,8 @@ nfet_03v3_nvt (L = 0.5 um, gate at VDD) passes the whole range: 1.7 .. 26 kohm*u
 0.45 .. 1.05 V at the five corners and three temperatures (table below, M13).  Its price is the
 off state: with the gate at 0 V it leaks 21 nA/um at sf 85 C when its lower terminal sits at
 0.45 V (M14), which sets the bottom of the signal range; an unselected MSB then moves by
-0.047 LSB.  Longer devices (L >= 0.55 um) leak less but their R_on at 1.05 V grows tenfold at
-fs -40 C.
+0.047 LSB.  Longer devices leak less but their R_on at 1.05 V and fs -40 C grows 4x at
+L = 0.55 um and 450x at 0.6 um (the native threshold rises steeply with length).
 
 Settling (M11, M12): the full-scale charge must settle to 0.05 LSB within a quarter of p2
 (117 ns): tau <= 13.8 ns; half of it for the shared path (R_src + sign switch + phase switch,
