@@ -71,6 +71,8 @@ ok "extracted unit $cx fF within 10 % of hand C_u,eff [format %.4g [expr {[dict 
 set ar [{*}$get mdac.area - - layout]
 ok "drawn area $ar um2 against the frame equation M16 [format %.1f [dict get $s area_total]] um2 (1 %)" [expr {[string is double -strict $ar] && abs($ar/[dict get $s area_total] - 1) < 0.01}]
 ok "common-centroid report: every bit at the array centroid" [regexp {bp7: 128 units.*offset 0.0000 um} [util::slurp [util::build mdac layout common_centroid.txt]]]
+set ran [util::slurp [util::build mdac cace ran.txt]]
+ok "CACE datasheet ran end to end" [string match "CACE *status pass*" $ran] $ran
 lassign [oddtap check mdac] rc out
 ok "oddtap check mdac passes and shows the unit capacitor" [expr {$rc == 0 && [string match "*-- unit capacitor: chosen W = L = 1.0 um*libs.ref*" $out]}] [lindex [split [string trim $out] \n] end]
 puts "   (MDAC flow took [expr {[clock seconds] - $t0}] s)"

@@ -450,7 +450,9 @@ LSB): DNL 0.087, INL 0.061 LSB, the same at every corner (the extraction, not th
 them).  The effective unit is 2.81 fF extracted against 2.73 fF by hand (M9 counts half of what
 Magic extracts over the plates).  The Monte Carlo (30 seeds, short form 8) gives the unit sigma
 from all bit weights at its upper 95 % bound and states the DNL limit in sigma of the
-largest-variance transition (row mdac.dnl_sigma, >= 3 from M3).  The drawn area is the frame
+largest-variance transition (row mdac.dnl_sigma, >= 3 from M3): with 30 seeds sigma_u = 0.411 %
+(upper bound 0.442 %) against 0.409 % by hand, the worst DNL of the 30 runs 0.19 LSB, and the
+0.5 LSB limit sits 7.1 sigma from the nominal DNL (a failure probability below 1e-11 per tap).  The drawn area is the frame
 equation M16 (its numbers are the layout's); the row mdac.area holds it to M16 + 10 %.
 
 Planted faults (`oddtap faults mdac`): the MSB's units at half capacitance fail the weight
