@@ -7,16 +7,19 @@
 #
 # Frame: site (c, r) of the (nc+2) x (nr+2) lattice is centred at (c*px, r*py).
 #   unit (every site alike, so every weight sees the same surroundings):
-#     capm w x w at the centre; met3 plate w + 2*capm.3; a met3 tab below the plate holding a
-#     via2 (capm.8 from the capm) to a met2 pad; weights: via3 (mimcc) to the row's met4 strap;
-#     dummies: no via3 (top plate floating), plate on vss.
-#   top side: one met4 strap per row over the unit centres (weights and dummies alike), joined
-#     by a met4 spine left of the array: the net `sum`.
+#     capm w x w at the centre; met3 plate w + 2*capm.3 wide, reaching down 0.405 um below the
+#     capm (as far as capm.11 lets it come to the next row) where a via2 (capm.8 from the capm)
+#     takes it to a met2 pad; weights: via3 (mimcc) to the row's met4 strap; dummies: no via3
+#     (top plate floating), plate on vss.
+#   top side: one met4 strap per weight row over the unit centres (over the side dummies too,
+#     not over the top and bottom dummy rows), joined by a met4 spine left of the array: `sum`.
 #   bottom side: each weight unit's via2 pad -> met2 stub -> via1 -> its bit's met1 track in
-#     the column (slots +-0.36, +-0.72 um; never under the strap's crossing of a gap with a
-#     plate's edge missing, and away from the sum metal); the tracks run down out of the array
-#     to one met2 bus per bit in the channel below it.  Dummies: met2 lines along the top and
-#     bottom dummy rows and met1 tracks in the side columns, to vss.
+#     the column (slots +-0.17, +-0.51 um: under the plates, which shield them from sum); where
+#     the tracks cross the gaps between rows a met2 strip on vss covers them; the tracks run
+#     down out of the array to one met2 bus per bit in the channel below it.  Dummies: met2
+#     lines along the top and bottom dummy rows and met1 tracks in the side columns, to vss.
+#   probe drawing (::mdac::PROBE set, diagnosis for the extraction report): each weight
+#     unit's plate is its own net (no via1 to its track), labelled u_<c>_<r>.
 #   channel: buses bp<N-1>..bp0 (upper part; the weight tracks end there), then x, vref, vin,
 #     ra, rb (lower part, reached only by the switches' source/drain strips).
 #   row A (native switches, thick oxide): pairs D1 | G1 | S | G2 | D2 with a shared source,
@@ -45,7 +48,7 @@ proc mdac::unit {X Y w weight} {
     # lets it come to the next row's capm): it shields the routing below it from sum
     R m3 [expr {$X-$h-$e}] [expr {$Y-$h-0.405}] [expr {$X+$h+$e}] [expr {$Y+$h+$e}]
     R mimcap [expr {$X-$h}] [expr {$Y-$h}] [expr {$X+$h}] [expr {$Y+$h}]
-    if {$weight || [info exists ::mdac::DUMSUM]} { R mimcc [expr {$X-0.16}] [expr {$Y-0.16}] [expr {$X+0.16}] [expr {$Y+0.16}] }
+    if {$weight} { R mimcc [expr {$X-0.16}] [expr {$Y-0.16}] [expr {$X+0.16}] [expr {$Y+0.16}] }
     # via2 tab: via2 0.1 um (capm.8) below the capm
     set yv [expr {$Y - $h - 0.24}]
     odt::via2 [odt::g $X] [odt::g $yv] x
