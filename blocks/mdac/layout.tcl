@@ -242,7 +242,7 @@ proc mdac::draw {p {name mdac}} {
     # row B frame: p-tap strip 1.3 um below the lowest gate contact (thick to thin oxide)
     set ypt [expr {$yA - $wmax - 0.36 - 1.3}]
     set ynt [expr {$ypt - 3.0}]
-    set ybot [expr {$ynt - 1.9}]
+    set ybot [expr {$ynt - 0.6}]
     # jumper tracks in row B
     set jy [dict create sign [expr {$ypt - 0.95}] sgn [expr {$ypt - 1.45}] p1 [expr {$ypt - 1.95}] p2 [expr {$ypt - 2.45}]]
     set pins [dict create]

@@ -259,10 +259,10 @@ proc ::mdac::switches {{over {}} {njobs 0}} {
     # via2 row 0.74, the channel of N bit buses and x, vref, vin, ra, rb at 0.5 um pitch (first
     # 0.75 down), 0.7 to row A, its tallest pair (the shared switches drawn as two halves), gate
     # contacts and the thick-to-thin oxide gap 1.66, row B (p-tap to n-tap 3.0) and the n-well
-    # edge with the pins 1.9; width: the array, the vss tracks 0.9 beyond the outer column
+    # edge with the pins 0.6; width: the array, the vss tracks 0.9 beyond the outer column
     # centres on the right and the met4 sum spine (0.6 gap + 1.0) on the left
     set wmax [tcl::mathfunc::max [expr {$wsh/2.0}] {*}$wb]
-    set hsw [expr {0.74 + 0.75 + ($N + 4)*0.5 + 0.7 + $wmax + 1.66 + 3.0 + 1.9}]
+    set hsw [expr {0.74 + 0.75 + ($N + 4)*0.5 + 0.7 + $wmax + 1.66 + 3.0 + 0.6}]
     set C [expr {[dict get $c nc] + 2}]; set R [expr {[dict get $c nr] + 2}]
     set aw [expr {($C - 1)*[dict get $c px] + 0.9 + [dict get $c px]/2.0 + 1.6}]
     set ah [expr {$hsw + ($R - 1)*[dict get $c py] + [dict get $c w]/2.0 + [sizing::rule capm.3]}]

@@ -420,8 +420,8 @@ mdac hand analysis
   leakage error of an unselected MSB                                      0.04730 LSB  (M14)
   phase-switch injection on X during the gap                                13.35 mV   (M15)
   charge from vin per cycle, full scale                                     211.7 fC   (M15)
-  channel and switch rows below the array                                   18.42 um   (M16)
-  MDAC area (43.42 x 68.48 um)                                               2973 um2  (M16)
+  channel and switch rows below the array                                   17.12 um   (M16)
+  MDAC area (43.42 x 67.17 um)                                               2917 um2  (M16)
 native switch R_on*W (kohm*um, L 0.5 um, gate 1.2 V) over the signal range:
   corner     T    V=0.45   V=0.750    V=1.05       max
   tt     -40      1.98      2.95      9.61      9.61
@@ -452,8 +452,10 @@ Magic extracts over the plates).  The Monte Carlo (30 seeds, short form 8) gives
 from all bit weights at its upper 95 % bound and states the DNL limit in sigma of the
 largest-variance transition (row mdac.dnl_sigma, >= 3 from M3): with 30 seeds sigma_u = 0.411 %
 (upper bound 0.442 %) against 0.409 % by hand, the worst DNL of the 30 runs 0.19 LSB, and the
-0.5 LSB limit sits 7.1 sigma from the nominal DNL (a failure probability below 1e-11 per tap).  The drawn area is the frame
-equation M16 (its numbers are the layout's); the row mdac.area holds it to M16 + 10 %.
+0.5 LSB limit sits 7.1 sigma from the nominal DNL (a failure probability below 1e-11 per tap).  The drawn area, 43.4 x 67.2 um
+= 2917 um2 (2199 um2 of it the capacitor array, the rest the channel, the switch rows and the
+sum spine), is the frame equation M16 (its numbers are the layout's); the row mdac.area holds
+it to M16 + 10 %.
 
 Planted faults (`oddtap faults mdac`): the MSB's units at half capacitance fail the weight
 check by 85 LSB of DNL (the MDAC-level data of tap.fault_half_msb, row mdac.fault_half_msb);
