@@ -1,0 +1,333 @@
+# Delay line: the tool's verbs for this block (size, schematic, sim, layout, drc, lvs, pex,
+# views, faults, datasheet).  Every step writes under build/delayline/ and records the figures it
+# measures in build/delayline/results.tsv against spec/table.tsv.
+package require oddtap::util
+package require oddtap::spec
+package require oddtap::spice
+package require oddtap::xschem
+package require oddtap::magic
+package require oddtap::signoff
+source [file join [file dirname [info script]] size.tcl]
+
+namespace eval ::delayline::blk {}
+
+proc ::delayline::blk::dir {args} { return [util::build delayline {*}$args] }
+
+# ---------------------------------------------------------------- size
+proc ::delayline::blk::size {opts} {
+    set r [delayline::size {} [dict get $opts jobs]]
+    # everything derived from an earlier design point no longer applies
+    foreach f [glob -nocomplain -directory [dir] *] {
+        if {[file tail $f] ne "cace"} { file delete -force $f }
+    }
+    util::spit [dir sizes.tcl] "[list set sizes [dict get $r sizes]]\n[list set hand [dict get $r hand]]\n[list set p [dict get $r p]]\n"
+    set rep [sizing::report delayline $r]
+    util::spit [dir size.txt] $rep
+    puts -nonewline $rep
+    return $r
+}
+
+proc ::delayline::blk::sizes {{what sizes}} {
+    set f [dir sizes.tcl]
+    if {![file exists $f]} { size [dict create jobs 0] }
+    set sizes {}; set hand {}; set p {}
+    source $f
+    return [set $what]
+}
+
+# ---------------------------------------------------------------- schematic
+# Two cells: dlstage (one slot) and delayline (eight slots, the bias diode, the ports).
+namespace eval ::delayline::blk {
+    variable stage_ports {{vin in} {s in} {tap out} {nb in} {vdd inout} {vss inout}}
+}
+proc ::delayline::blk::ports {} {
+    set p {{vin in}}
+    for {set k 0} {$k < 8} {incr k} { lappend p [list s$k in] }
+    for {set k 0} {$k < 8} {incr k} { lappend p [list tap$k out] }
+    lappend p {ibias in} {vdd inout} {vss inout}
+    return $p
+}
+
+proc ::delayline::blk::stage_devices {s} {
+    set n "nf=1 mult=1 spiceprefix=X"
+    return [list \
+        [list sky130_fd_pr/nfet_01v8_lvt.sym MS "W=[dict get $s ws] L=[dict get $s ls] $n model=nfet_01v8_lvt" {D vin G s S h B vss}] \
+        [list sky130_fd_pr/cap_mim_m3_1.sym CH "W=[dict get $s side] L=[dict get $s side] MF=1 model=cap_mim_m3_1 spiceprefix=X" {c0 vss c1 h}] \
+        [list sky130_fd_pr/nfet_03v3_nvt.sym MF "W=[dict get $s wf] L=[dict get $s lf] $n model=nfet_03v3_nvt" {D vdd G h S tap B vss}] \
+        [list sky130_fd_pr/nfet_01v8.sym MB "W=[dict get $s wb] L=[dict get $s lb] $n model=nfet_01v8" {D tap G nb S vss B vss}]]
+}
+
+# Write both schematics and symbols and netlist the top (simulation and LVS forms).
+# s: sizes (default: the sized design); tag: folder suffix for a variant (faults).
+proc ::delayline::blk::schematic {{s {}} {tag ""}} {
+    variable stage_ports
+    if {$s eq ""} { set s [sizes] }
+    set d [dir xschem$tag]
+    file mkdir $d
+    xschem::sch [file join $d dlstage.sch] $stage_ports [stage_devices $s]
+    xschem::sym [file join $d dlstage.sym] $stage_ports
+    set devs [list [list sky130_fd_pr/nfet_01v8.sym MD "W=[dict get $s wb] L=[dict get $s lb] nf=1 mult=1 spiceprefix=X model=nfet_01v8" \
+        {D ibias G ibias S vss B vss}]]
+    for {set k 0} {$k < 8} {incr k} {
+        lappend devs [list dlstage.sym xs$k "" [dict create vin vin s s$k tap tap$k nb ibias vdd vdd vss vss]]
+    }
+    xschem::sch [file join $d delayline.sch] [ports] $devs [dict create dlstage.sym [lmap x $stage_ports {lindex $x 0}]]
+    xschem::sym [file join $d delayline.sym] [ports]
+    util::progress delayline "schematic$tag" "netlisting"
+    set sim [leaf_first [xschem::netlist [file join $d delayline.sch] [dir netlist$tag] delayline 0]]
+    set lvs [leaf_first [xschem::netlist [file join $d delayline.sch] [dir netlist$tag] delayline_lvs 1]]
+    return [dict create sim $sim lvs $lvs]
+}
+
+# Put the stage's .subckt before the line's (netgen reads a forward call as an undefined cell).
+proc ::delayline::blk::leaf_first {f} {
+    set txt [util::slurp $f]
+    set i [string first ".subckt dlstage " $txt]
+    set j [string first ".ends" $txt $i]
+    if {$i < 0 || $j < 0} { util::fail "delayline: no .subckt dlstage in $f" }
+    set blk [string range $txt $i [expr {$j + 4}]]
+    set rest [string replace $txt $i [expr {$j + 4}] ""]
+    set k [string first ".subckt delayline " $rest]
+    if {$k < 0} { util::fail "delayline: no .subckt delayline in $f" }
+    util::spit $f "[string range $rest 0 [expr {$k - 1}]]$blk\n\n[string range $rest $k end]"
+    return $f
+}
+
+proc ::delayline::blk::netlist {source} {
+    switch $source {
+        schematic {
+            set f [dir netlist delayline.spice]
+            if {![file exists $f]} { schematic }
+            return $f
+        }
+        pex {
+            set f [dir pex delayline_pex.spice]
+            if {![file exists $f]} { pex {} }
+            return $f
+        }
+        default { util::fail "delayline: benches run on 'schematic' or 'pex' netlists, not '$source'" }
+    }
+}
+
+# The hold node of slot k as the bench probes it (hierarchical name through the DUT instance).
+proc ::delayline::blk::probe {source k} {
+    switch $source {
+        schematic { return "xdut.xs$k.h" }
+        pex       { return "xdut.xs$k.h" }
+    }
+}
+
+# ---------------------------------------------------------------- benches
+source [file join [file dirname [info script]] bench.tcl]
+
+# The bench parameters: the timing and the MDAC load model of the hand analysis (D7).
+proc ::delayline::blk::bench_params {short {mc 0}} {
+    set p [sizes p]; set s [sizes]
+    set m [mdac::size]
+    set ca [sizing::cap_param sw_cap_mim_ca]
+    set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
+    set wu [format %.3f [expr {sqrt([dict get $m cu]/$ca) - $dw}]]
+    return [dict create fs [dict get $p fs] t_tr [dict get $p t_tr] t_nov [dict get $p t_nov] t_m [dict get $p t_m] \
+        t_edge [dict get $p t_edge] r_mdac [dict get $p r_mdac] n_u [dict get $p n_units] cu [dict get $m cu] wu $wu \
+        k_bp [dict get $p k_bp] short $short mc $mc]
+}
+
+proc ::delayline::blk::sim_options {} {
+    # a 0.3 pA leak on a 15 fF node moves it 0.15 mV in the hold: abstol and chgtol well below it
+    return ".option gmin=1e-15 abstol=1e-16 chgtol=1e-20 reltol=1e-4 method=gear"
+}
+
+# The table's points of the block's bench rows, narrowed by --corner/--temp: dict corner -> temps.
+proc ::delayline::blk::points {opts} {
+    set r [spec::row dl.held_err]
+    set cs [split [dict get $r corners] ,]
+    set ts [split [dict get $r temps] ,]
+    if {[dict exists $opts corner]} { set cs [list [dict get $opts corner]] }
+    if {[dict exists $opts temp]}   { set ts [list [dict get $opts temp]] }
+    set d [dict create]
+    foreach c $cs { dict set d $c $ts }
+    return $d
+}
+
+# One deck per corner (every temperature inside it).
+proc ::delayline::blk::bench_jobs {pts source short {cellfile ""} {tag ""}} {
+    set s [sizes]
+    if {$cellfile eq ""} { set cellfile [netlist $source] }
+    set jobs {}
+    dict for {c ts} $pts {
+        set b [dict merge [bench_params $short] [dict create cellfile $cellfile temps $ts probe [list ::delayline::blk::probe $source]]]
+        set dd [dir sim$tag ${source}_$c]
+        set d [spice::deck $dd bench $c [lindex $ts 0] [dlbench::body $s $b] options [sim_options]]
+        lappend jobs [dict create deck $d block delayline label "bench $source $c [join $ts /]C$tag" corner $c temps $ts source $source]
+    }
+    return $jobs
+}
+
+# Table figures of one job at one temperature (units of the table).
+proc ::delayline::blk::job_figures {j t} {
+    set s [sizes]
+    if {[dict get $j rc] != 0} { set f {} } else { set f [dict get $j figures] }
+    set x [dlbench::figures $f $t $s [dict get $j short]]
+    set mv {apply {{v} { expr {$v eq "NA" ? "NA" : [format %.4g [expr {$v*1e3}]]} }}}
+    return [dict create \
+        dl.held_err [{*}$mv [dict get $x held_err]] \
+        dl.droop [{*}$mv [dict get $x droop]] \
+        dl.track_err [{*}$mv [dict get $x track_err]] \
+        dl.settle_err [{*}$mv [dict get $x settle_err]] \
+        dl.ktc [{*}$mv [dict get $x ktc]] \
+        dl.gain [expr {[dict get $x gain] eq "NA" ? "NA" : [format %.4f [dict get $x gain]]}] \
+        dl.offset [{*}$mv [dict get $x offset]] \
+        dl.inl [{*}$mv [dict get $x inl]] \
+        dl.supply_current [expr {[dict get $x idd] eq "NA" ? "NA" : [format %.4g [expr {[dict get $x idd]*1e6}]]}]]
+}
+
+proc ::delayline::blk::sim {opts} {
+    set source [dict get $opts source]
+    if {$source eq "layout"} { util::fail "delayline: benches run on 'schematic' or 'pex' netlists" }
+    set short [dict get $opts short]
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    set jobs [bench_jobs [points $opts] $source $short]
+    foreach j $jobs { dict set j short $short }
+    set extra {}
+    if {$source eq "schematic" && $whole} { set extra [mc_jobs $short] }
+    set all [spice::run [concat $jobs $extra] [dict get $opts jobs]]
+    set mcres {}
+    foreach j $all {
+        if {[dict exists $j seed]} { lappend mcres $j; continue }
+        dict set j short $short
+        if {[dict get $j rc] != 0} { util::progress delayline "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log" }
+        foreach t [dict get $j temps] {
+            dict for {id v} [job_figures $j $t] {
+                spec::record delayline $id [dict get $j corner] $t $source $v
+            }
+        }
+    }
+    if {[llength $mcres]} { mc_record $mcres $short }
+    if {$source eq "pex"} { pex_verdict }
+}
+
+# ---------------------------------------------------------------- Monte Carlo
+# Slot-to-slot matching: fixed seeds of the tt_mm section (process and mismatch), the first two
+# rounds of the bench (each slot samples lo once and hi once), 27 C.
+proc ::delayline::blk::mc_jobs {short {cellfile ""}} {
+    set r [spec::row dl.mc_gain_err]
+    set c [dict get $r corners]; set t [dict get $r temps]
+    set n [expr {$short ? 10 : 30}]
+    set s [sizes]
+    if {$cellfile eq ""} { set cellfile [netlist schematic] }
+    set b [dict merge [bench_params 1 1] [dict create cellfile $cellfile temps [list $t] probe [list ::delayline::blk::probe schematic]]]
+    set body [dlbench::body $s $b]
+    set jobs {}
+    for {set seed 1} {$seed <= $n} {incr seed} {
+        set d [spice::deck [dir mc seed$seed] bench $c $t $body mc 1 seed $seed options [sim_options]]
+        lappend jobs [dict create deck $d block delayline label "monte carlo $c ${t}C seed $seed" seed $seed corner $c temp $t]
+    }
+    return $jobs
+}
+
+proc ::delayline::blk::mc_record {jobs short} {
+    set s [sizes]
+    set span [expr {[dict get $s vin_hi] - [dict get $s vin_lo]}]
+    set o "seed\tslot\tlo_V\thi_V\tgain\toffset_mV\n"
+    set gerr 0; set offs {}; set bad 0
+    foreach j [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $jobs] {
+        set f [expr {[dict get $j rc] == 0 ? [dict get $j figures] : {}}]
+        set x [dlbench::figures $f [dict get $j temp] $s 1 1]
+        set sl [dict get $x slots]
+        if {[dict size $sl] != 8} { incr bad; continue }
+        set gs {}; set os {}
+        dict for {k v} $sl {
+            lappend gs [expr {([dict get $v hi] - [dict get $v lo])/$span}]
+            lappend os [expr {([dict get $v hi] + [dict get $v lo])/2.0}]
+        }
+        set gm [expr {[tcl::mathop::+ {*}$gs]/8.0}]; set om [expr {[tcl::mathop::+ {*}$os]/8.0}]
+        set k 0
+        foreach g $gs ov $os {
+            set gerr [expr {max($gerr, abs($g - $gm)/$gm)}]
+            lappend offs [expr {$ov - $om}]
+            append o "[dict get $j seed]\t$k\t[dict get $sl $k lo]\t[dict get $sl $k hi]\t[format %.5f $g]\t[format %.3f [expr {($ov - $om)*1e3}]]\n"
+            incr k
+        }
+    }
+    util::spit [dir mc.tsv] $o
+    set j0 [lindex $jobs 0]
+    set c [dict get $j0 corner]; set t [dict get $j0 temp]
+    if {$bad || ![llength $offs]} {
+        spec::record delayline dl.mc_gain_err $c $t schematic NA
+        spec::record delayline dl.mc_offset $c $t schematic NA
+        return
+    }
+    # sigma about each run's own slot mean: n(slots) - 1 degrees of freedom per run
+    set ss 0.0
+    foreach v $offs { set ss [expr {$ss + $v*$v}] }
+    set sig [expr {sqrt($ss/([llength $offs]*7.0/8.0))}]
+    set n [llength $jobs]
+    util::spit [dir mc_summary.txt] [format "%d runs at %s %s C: largest slot gain deviation %.4f %%; slot offset sigma %.2f mV\n" $n $c $t [expr {$gerr*100}] [expr {$sig*1e3}]]
+    spec::record delayline dl.mc_gain_err $c $t schematic [format %.4g [expr {$gerr*100}]]
+    spec::record delayline dl.mc_offset $c $t schematic [format %.4g [expr {$sig*1e3}]]
+}
+
+proc ::delayline::blk::pex_verdict {} {
+    set ok 1; set any 0
+    foreach r [spec::results delayline] {
+        if {[dict get $r source] ne "pex"} continue
+        incr any
+        if {[dict get $r pass] ni {1 info}} { set ok 0 }
+    }
+    spec::record delayline lay.pex - - pex [expr {$any && $ok ? "pass" : "fail"}]
+}
+
+# ---------------------------------------------------------------- layout
+proc ::delayline::blk::geom_params {{s {}}} {
+    if {$s eq ""} { set s [sizes] }
+    return [dict filter $s key ws ls wf lf wb lb side]
+}
+
+proc ::delayline::blk::layout {opts} {
+    set d [dir layout]
+    file delete -force $d
+    util::progress delayline "layout" "drawing the stage and the 8-stage line"
+    set body "set g \[delayline::draw_stage [list [geom_params]]\]\n"
+    append body "puts \"RESULT stage \[dict get \$g px\] \[dict get \$g py\]\"\n"
+    append body "set l \[delayline::line delayline\]\nputs \"RESULT line \$l\"\n"
+    # a flattened copy: the line's LVS without the stage's same-named vss segments joined by name
+    append body "load delayline\nflatten delayline_flat\nload delayline_flat\nsave delayline_flat\n"
+    append body "foreach c {dlstage delayline} { save \$c; odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
+    set r [magicflow::run delayline $d $body]
+    lassign [dict get $r results stage] px py
+    set l [dict get $r results line]
+    set area [expr {$px*$py}]
+    set larea [expr {[dict get $l width]*[dict get $l height]}]
+    set s [sizes]
+    util::spit [dir layout area.txt] [format "stage %.3f x %.3f um = %.3f um2 (hand D11: %.3f x %.3f = %.3f um2)\nline %.3f x %.3f um = %.2f um2 (bias section %.3f um wide; hand D11: %.2f um2)\n" \
+        $px $py $area [dict get $s px] [dict get $s py] [dict get $s area] [dict get $l width] [dict get $l height] $larea [dict get $l bw] [dict get $s line_area]]
+    spec::record delayline dl.stage_area - - layout [format %.3f $area]
+    spec::record delayline dl.line_area - - layout [format %.2f $larea]
+    util::progress delayline "layout" "stage [format %.2f $area] um2, line [format %.1f $larea] um2"
+    return $area
+}
+
+proc ::delayline::blk::need_layout {} {
+    if {![file exists [dir layout delayline.mag]]} { layout {} }
+}
+
+# ---------------------------------------------------------------- DRC
+proc ::delayline::blk::drc {opts} {
+    need_layout
+    set res [signoff::drc delayline [dir layout] {dlstage delayline}]
+    spec::record delayline lay.drc - - layout [dict get $res total]
+    return $res
+}
+
+# ---------------------------------------------------------------- LVS
+# The stage against its schematic, the line (hierarchical) against the schematic, and the
+# flattened line against the schematic (the stages' top plates reach vss through the line's met4
+# strap and island only: the flat comparison does not let the stage's same-named port join them).
+proc ::delayline::blk::lvs {opts} {
+    need_layout
+    set nl [schematic]
+    set res [signoff::lvs delayline [dir layout] [list [list dlstage [dict get $nl lvs] dlstage] \
+        [list delayline [dict get $nl lvs] delayline] [list delayline_flat [dict get $nl lvs] delayline]]]
+    spec::record delayline lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
+    return $res
+}
