@@ -93,6 +93,16 @@ proc ::dlbench::body {s b} {
         }
     }
     append o "Vin vin 0 PWL([join $vin { }]) ac 1\n"
+    # sin: the input switch on (and the shunt off) while a slot samples, 3 ns past its hold instant
+    set sp [list 0 $vb]
+    foreach x $per {
+        lassign $x n kind
+        if {$kind eq "H"} continue
+        set t0 [expr {$n*$T}]
+        if {$n > 0} { lappend sp $t0 0 [expr {$t0 + $te}] $vb }
+        lappend sp [expr {$t0 + $ttr + 3e-9}] $vb [expr {$t0 + $ttr + 3e-9 + $te}] 0
+    }
+    append o "Vsin sin 0 PWL([join $sp { }])\n"
     for {set k 0} {$k < 8} {incr k} { append o "Vs$k s$k 0 PWL([join [dict get $clk $k] { }])\n" }
     # the MDAC loads
     set mp [list 0 0]; set rp [list 0 1]
@@ -111,11 +121,16 @@ proc ::dlbench::body {s b} {
         append o "XCL$k mb$k vss sky130_fd_pr__cap_mim_m3_1 W=$wu L=$wu MF=[dict get $b n_u]\n"
         append o "Cbp$k mb$k vss [expr {[dict get $b k_bp]*[dict get $b n_u]*$cu}]\n"
     }
-    set pins [list vin]
-    for {set k 0} {$k < 8} {incr k} { lappend pins s$k }
-    for {set k 0} {$k < 8} {incr k} { lappend pins tap$k }
-    lappend pins ibias vdd vss
-    append o "Xdut [join $pins { }] delayline\n"
+    # the DUT's ports by name, in the order of its .subckt line
+    set nets {}
+    foreach pn [dict get $b ports] {
+        if {$pn ni [concat vin sin ibias vdd vss [lmap k {0 1 2 3 4 5 6 7} {set _ s$k}] [lmap k {0 1 2 3 4 5 6 7} {set _ tap$k}]]} {
+            util::fail "delay-line bench: unexpected port '$pn' of [dict get $b dut]"
+        }
+        lappend nets $pn
+    }
+    if {[llength $nets] != 21} { util::fail "delay-line bench: [dict get $b dut] has [llength $nets] ports, not 21" }
+    append o "Xdut [join $nets { }] [dict get $b dut]\n"
     # control: every temperature; measurement vectors are named m_* (never a node's name)
     append o ".control\n"
     foreach t [dict get $b temps] {
@@ -181,9 +196,29 @@ proc ::dlbench::figures {f t s short {mc 0}} {
             }
         }
     }
+    # crosstalk: a held value's change over the period in which a neighbour slot resamples, per
+    # unit change of the neighbour's tap (right neighbour in R2, left neighbour in M)
+    set xt 0
+    foreach x $per {
+        lassign $x n kind k lev idle
+        if {$kind ne "R" || $n < 8 || $mc} continue
+        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$j < 0 || $j > 7} continue
+            # the period in which slot j resamples while slot k holds (k sampled in period n)
+            set m [expr {$j > $k ? $n + ($j - $k) : $n + 8 + ($j - $k)}]
+            if {$m > [lindex $per end 0]} continue
+            lassign [lindex $per $m] - mk mj
+            if {$mk eq "H" || $mj != $j} continue
+            set a0 [{*}$g $f b[expr {$m - 1}].$k$tg]; set a1 [{*}$g $f b$m.$k$tg]
+            set n0 [{*}$g $f b[expr {$m - 1}].$j$tg]; set n1 [{*}$g $f b$m.$j$tg]
+            if {"NA" in [list $a0 $a1 $n0 $n1]} { incr bad; continue }
+            if {abs($n1 - $n0) < 0.1} continue
+            set xt [expr {max($xt, abs(($a1 - $a0)/($n1 - $n0)))}]
+        }
+    }
     set out [dict create]
     if {$bad} {
-        foreach k {held_err droop track_err settle_err gain offset inl idd ktc} { dict set out $k NA }
+        foreach k {held_err droop track_err settle_err gain offset inl idd ktc xtalk} { dict set out $k NA }
         dict set out slots {}
         return $out
     }
@@ -216,6 +251,7 @@ proc ::dlbench::figures {f t s short {mc 0}} {
     dict set out inl [expr {$fmid - ($flo + $fhi)/2.0}]
     dict set out idd [{*}$g $f idd$tg]
     dict set out ktc [{*}$g $f ktc$tg]
+    dict set out xtalk $xt
     dict set out slots {}
     return $out
 }

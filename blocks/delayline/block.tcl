@@ -41,7 +41,7 @@ namespace eval ::delayline::blk {
     variable stage_ports {{vin in} {s in} {tap out} {nb in} {vdd inout} {vss inout}}
 }
 proc ::delayline::blk::ports {} {
-    set p {{vin in}}
+    set p {{vin in} {sin in}}
     for {set k 0} {$k < 8} {incr k} { lappend p [list s$k in] }
     for {set k 0} {$k < 8} {incr k} { lappend p [list tap$k out] }
     lappend p {ibias in} {vdd inout} {vss inout}
@@ -52,7 +52,7 @@ proc ::delayline::blk::stage_devices {s} {
     set n "nf=1 mult=1 spiceprefix=X"
     return [list \
         [list sky130_fd_pr/nfet_01v8_lvt.sym MS "W=[dict get $s ws] L=[dict get $s ls] $n model=nfet_01v8_lvt" {D vin G s S h B vss}] \
-        [list sky130_fd_pr/cap_mim_m3_1.sym CH "W=[dict get $s side] L=[dict get $s side] MF=1 model=cap_mim_m3_1 spiceprefix=X" {c0 vss c1 h}] \
+        [list sky130_fd_pr/cap_mim_m3_1.sym CH "W=[dict get $s cap_w] L=[dict get $s cap_l] MF=1 model=cap_mim_m3_1 spiceprefix=X" {c0 h c1 vss}] \
         [list sky130_fd_pr/nfet_03v3_nvt.sym MF "W=[dict get $s wf] L=[dict get $s lf] $n model=nfet_03v3_nvt" {D vdd G h S tap B vss}] \
         [list sky130_fd_pr/nfet_01v8.sym MB "W=[dict get $s wb] L=[dict get $s lb] $n model=nfet_01v8" {D tap G nb S vss B vss}]]
 }
@@ -67,9 +67,13 @@ proc ::delayline::blk::schematic {{s {}} {tag ""}} {
     xschem::sch [file join $d dlstage.sch] $stage_ports [stage_devices $s]
     xschem::sym [file join $d dlstage.sym] $stage_ports
     set devs [list [list sky130_fd_pr/nfet_01v8.sym MD "W=[dict get $s wb] L=[dict get $s lb] nf=1 mult=1 spiceprefix=X model=nfet_01v8" \
-        {D ibias G ibias S vss B vss}]]
+        {D ibias G ibias S vss B vss}] \
+        [list sky130_fd_pr/nfet_01v8_lvt.sym MI "W=[dict get $s wi] L=[dict get $s ls] nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt" \
+        {D vin G sin S vbus B vss}] \
+        [list sky130_fd_pr/pfet_01v8.sym MP "W=0.42 L=0.15 nf=1 mult=1 spiceprefix=X model=pfet_01v8" \
+        {D vbus G sin S vdd B vdd}]]
     for {set k 0} {$k < 8} {incr k} {
-        lappend devs [list dlstage.sym xs$k "" [dict create vin vin s s$k tap tap$k nb ibias vdd vdd vss vss]]
+        lappend devs [list dlstage.sym xs$k "" [dict create vin vbus s s$k tap tap$k nb ibias vdd vdd vss vss]]
     }
     xschem::sch [file join $d delayline.sch] [ports] $devs [dict create dlstage.sym [lmap x $stage_ports {lindex $x 0}]]
     xschem::sym [file join $d delayline.sym] [ports]
@@ -101,7 +105,7 @@ proc ::delayline::blk::netlist {source} {
             return $f
         }
         pex {
-            set f [dir pex delayline_pex.spice]
+            set f [dir pex delayline_flat_pex.spice]
             if {![file exists $f]} { pex {} }
             return $f
         }
@@ -110,11 +114,15 @@ proc ::delayline::blk::netlist {source} {
 }
 
 # The hold node of slot k as the bench probes it (hierarchical name through the DUT instance).
+# (schematic: instance xs<k> of dlstage, node h; extracted flat: the node named xs<k>.h by the
+# stage's label, inside the flattened line)
 proc ::delayline::blk::probe {source k} {
-    switch $source {
-        schematic { return "xdut.xs$k.h" }
-        pex       { return "xdut.xs$k.h" }
-    }
+    return "xdut.xs$k.h"
+}
+
+# The DUT's subckt name in a netlist file (the extracted line is the flattened copy).
+proc ::delayline::blk::dut_name {source} {
+    return [expr {$source eq "pex" ? "delayline_flat" : "delayline"}]
 }
 
 # ---------------------------------------------------------------- benches
@@ -155,7 +163,8 @@ proc ::delayline::blk::bench_jobs {pts source short {cellfile ""} {tag ""}} {
     if {$cellfile eq ""} { set cellfile [netlist $source] }
     set jobs {}
     dict for {c ts} $pts {
-        set b [dict merge [bench_params $short] [dict create cellfile $cellfile temps $ts probe [list ::delayline::blk::probe $source]]]
+        set b [dict merge [bench_params $short] [dict create cellfile $cellfile temps $ts probe [list ::delayline::blk::probe $source] \
+            dut [dut_name $source] ports [signoff::spice_pins $cellfile [dut_name $source]]]]
         set dd [dir sim$tag ${source}_$c]
         set d [spice::deck $dd bench $c [lindex $ts 0] [dlbench::body $s $b] options [sim_options]]
         lappend jobs [dict create deck $d block delayline label "bench $source $c [join $ts /]C$tag" corner $c temps $ts source $source]
@@ -178,7 +187,8 @@ proc ::delayline::blk::job_figures {j t} {
         dl.gain [expr {[dict get $x gain] eq "NA" ? "NA" : [format %.4f [dict get $x gain]]}] \
         dl.offset [{*}$mv [dict get $x offset]] \
         dl.inl [{*}$mv [dict get $x inl]] \
-        dl.supply_current [expr {[dict get $x idd] eq "NA" ? "NA" : [format %.4g [expr {[dict get $x idd]*1e6}]]}]]
+        dl.supply_current [expr {[dict get $x idd] eq "NA" ? "NA" : [format %.4g [expr {[dict get $x idd]*1e6}]]}] \
+        dl.xtalk [expr {[dict get $x xtalk] eq "NA" ? "NA" : [format %.4g [expr {[dict get $x xtalk]*100}]]}]]
 }
 
 proc ::delayline::blk::sim {opts} {
@@ -215,7 +225,8 @@ proc ::delayline::blk::mc_jobs {short {cellfile ""}} {
     set n [expr {$short ? 10 : 30}]
     set s [sizes]
     if {$cellfile eq ""} { set cellfile [netlist schematic] }
-    set b [dict merge [bench_params 1 1] [dict create cellfile $cellfile temps [list $t] probe [list ::delayline::blk::probe schematic]]]
+    set b [dict merge [bench_params 1 1] [dict create cellfile $cellfile temps [list $t] probe [list ::delayline::blk::probe schematic] \
+        dut delayline ports [signoff::spice_pins $cellfile delayline]]]
     set body [dlbench::body $s $b]
     set jobs {}
     for {set seed 1} {$seed <= $n} {incr seed} {
@@ -280,7 +291,7 @@ proc ::delayline::blk::pex_verdict {} {
 # ---------------------------------------------------------------- layout
 proc ::delayline::blk::geom_params {{s {}}} {
     if {$s eq ""} { set s [sizes] }
-    return [dict filter $s key ws ls wf lf wb lb side]
+    return [dict filter $s key ws ls wf lf wb lb]
 }
 
 proc ::delayline::blk::layout {opts} {
@@ -289,7 +300,7 @@ proc ::delayline::blk::layout {opts} {
     util::progress delayline "layout" "drawing the stage and the 8-stage line"
     set body "set g \[delayline::draw_stage [list [geom_params]]\]\n"
     append body "puts \"RESULT stage \[dict get \$g px\] \[dict get \$g py\]\"\n"
-    append body "set l \[delayline::line delayline\]\nputs \"RESULT line \$l\"\n"
+    append body "set l \[delayline::line delayline [dict get [sizes] wi]\]\nputs \"RESULT line \$l\"\n"
     # a flattened copy: the line's LVS without the stage's same-named vss segments joined by name
     append body "load delayline\nflatten delayline_flat\nload delayline_flat\nsave delayline_flat\n"
     append body "foreach c {dlstage delayline} { save \$c; odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
@@ -330,4 +341,15 @@ proc ::delayline::blk::lvs {opts} {
         [list delayline [dict get $nl lvs] delayline] [list delayline_flat [dict get $nl lvs] delayline]]]
     spec::record delayline lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
     return $res
+}
+
+# ---------------------------------------------------------------- PEX
+# C-only extraction of the line (hierarchical, and R+C of a flattened copy, for reference) and a
+# C-only extraction of the flattened line, which the benches use: every coupling between slots
+# is a capacitor between named nets there.
+proc ::delayline::blk::pex {opts} {
+    need_layout
+    set files [signoff::pex delayline [dir layout] delayline [dir pex]]
+    lappend files [signoff::pex_flat delayline [dir layout] delayline [dir pex]]
+    return $files
 }

@@ -14,13 +14,20 @@
 # Equations (E-numbered D.., printed by `oddtap size delayline`):
 #   (D1)  kT/C:  sqrt(k T / C_h) <= LSB/4, LSB = V_FS/2^N       -> C_h >= k T (4/LSB)^2, T = 85 C
 #   (D2)  droop: I_leak,h * t_hold / C_h <= LSB/4, t_hold = 7 T_s + (t_tr + t_nov + t_m) - t_tr,
-#         I_leak,h = switch off-current at the worst corner, 85 C (vin and h at opposite ends of
-#         the range; the source junction included)                 -> C_h >= I_leak t_hold / (LSB/4)
-#   (D4)  input feedthrough: C_ds,off * V_FS / C_h <= LSB/8 (the input keeps moving while a sample
-#         is held; C_ds,off from an AC analysis of the off switch)  -> C_h >= 8 C_ds,off V_FS / LSB
-#   (D3)  C_h = max(D1, D2, D4); square MIM of side s: ca (s + dw)^2 >= C_h, s >= capm.1
-#   (D5)  tracking: R_on(vin_hi, V_boost) * C_tot * ln(V_FS/(LSB/8)) <= t_tr at every corner and
-#         temperature; V_boost the least level of the candidates, <= the 01v8 oxide rating
+#         I_leak,h = switch off-current at the worst corner and temperature (the bus at vdd, h at
+#         either end of the range; the source junction included)   -> C_h >= I_leak t_hold / (LSB/4)
+#   (D4)  input isolation: an input that moves while a sample is held would reach every held
+#         sample through the off switch and its wiring and add alpha * sum(w) * x(n) to the output
+#         (all eight taps, coherently); so the slots' switches hang on an internal bus that the
+#         input switch MI connects to vin only while a slot samples (sin), and the shunt MP holds at
+#         vdd otherwise: the coupling then acts once, at the hold instant, as a common gain
+#   (D3)  C_h,min = max(D1, D2).  The MIM sits over the slot's devices, so it costs no area: it
+#         fills the slot (D11: W_c = px - 1.30, L_c = from 0.30 up to capm.11 below the h island),
+#         C_h = ca (W_c + dw)(L_c + dw) >= C_h,min (else the slot would have to grow); the larger
+#         capacitance also divides the couplings of D13
+#   (D5)  tracking: R_on(vin_hi, V_boost) (1 + 1/k_in) * C_tot * ln(V_FS/(LSB/8)) <= t_tr at every
+#         corner and temperature (the input switch MI is k_in slot switches wide, in series);
+#         V_boost the least level of the candidates, <= the 01v8 oxide rating
 #   (D6)  follower: tap = vin - V_gs(I_b); gain g = gm / (gm + gmb + gds_f) (from the
 #         characterization at each corner); the sink (the narrowest of the candidates) keeps
 #         V_dsat + 50 mV below the lowest tap at every corner
@@ -34,6 +41,12 @@
 #   (D10) offset pattern: sigma_os = sqrt((A_nat/sqrt(W_f L_f))^2 + (A_n/sqrt(W_b L_b) gm_b/gm_f)^2)
 #         (a signal-independent offset per slot; with rotating weights a fixed pattern at k f_s/8)
 #   (D11) stage area = pitch_x * pitch_y from the layout's pitch equations (blocks/delayline/layout.tcl)
+#   (D13) crosstalk: a neighbour's new sample moves a held one by alpha = C_x / C_tot (C_x: the
+#         coupling of h to the neighbour's h and tap); each weight w_j then picks up
+#         alpha (w_j-1 + w_j+1): alpha <= 0.1 LSB / (2 x 255).  C_x is a layout figure: the slot
+#         is shielded (vss in li, met2, met4 at its edges, the met3 plane under the top plate, a
+#         poly strip on the mirror gate between the followers' gates) and the extracted netlist
+#         is held against the row
 package require oddtap::util
 package require oddtap::sizing
 package require oddtap::spec
@@ -64,7 +77,7 @@ proc ::delayline::defaults {} {
         ws 0.42 ls 0.15 \
         ox_max 1.8 \
         n_units 255 k_bp 0.10 r_mdac 2e3 \
-        v_margin 0.05 mm_margin 1.2 n_d12 8]
+        v_margin 0.05 mm_margin 1.2 n_d12 8 k_in 4]
 }
 
 proc ::delayline::adpd {w} { return [list [expr {$w*0.29}] [expr {2*($w+0.29)}]] }
@@ -99,8 +112,8 @@ proc ::delayline::char_body {p} {
         append b "XQ0$tag vz$tag 0 vz$tag 0 $mw $sw\nVz$tag vz$tag 0 $v\n"
         lappend out "qoff_$tag" "@m.xq0$tag.m$mw\[qg\]"
     }
-    # (D2) off-current into the hold node (gate 0): h low / input high, and h high / input low
-    append b "XL1 hi 0 hl1 0 $mw $sw\nVhl1 hl1 lo 0\nXL2 lo 0 hl2 0 $mw $sw\nVhl2 hl2 hi 0\n"
+    # (D2) off-current into the hold node (gate 0, the bus at vdd as the shunt holds it): h low, h high
+    append b "XL1 vdd 0 hl1 0 $mw $sw\nVhl1 hl1 lo 0\nXL2 vdd 0 hl2 0 $mw $sw\nVhl2 hl2 hi 0\n"
     lappend out ileak_lo "i(Vhl1)" ileak_hi "i(Vhl2)"
     # (D6, D7) followers: each geometry at each current, input at lo / mid / hi; the sink an ideal current
     set k 0
@@ -134,9 +147,7 @@ proc ::delayline::char_body {p} {
         }
         incr m
     }
-    # (D4) off-switch drain-source capacitance at 1 MHz (drain = input at hi, source = h at lo)
-    append b "Vacd acd 0 dc $hi ac 1\nVacs acs 0 dc $lo\nXAC acd 0 acs 0 $mw $sw\n"
-    append b [char_control $p $out 1]
+    append b [char_control $p $out]
     return $b
 }
 
@@ -218,25 +229,30 @@ proc ::delayline::characterize {p {njobs 0} {phase a} {combos {}}} {
     return $out
 }
 
-proc ::delayline::mim_cap {side} {
+proc ::delayline::mim_cap {w l} {
     set ca [sizing::cap_param sw_cap_mim_ca]
     set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
-    return [expr {$ca*pow($side + $dw, 2)}]
+    return [expr {$ca*($w + $dw)*($l + $dw)}]
 }
 
 # Stage pitch (um) from the layout's equations (blocks/delayline/layout.tcl, delayline::geom):
-#   x: the hold plate (side + 2 x capm.3 0.14) and capm.11 (1.34) to the next slot's capm, or the
-#      follower finger (wf/2 from x = 0.70) with its tap strap and the 0.36 um LV/MV diffusion gap;
+#   x: the follower finger (wf/2 from x = 1.00, past the edge shields and the gate strap) with its
+#      tap strap (0.50) and li.3 (0.20) to the next slot's shield;
 #   y: tap row and rail 0.605, sink (2 x 0.265 + lb), 0.60, follower (3 x 0.29 + 2 lf), 0.60,
-#      switch (2 x 0.265 + ls), vin bus 0.54.
-# The line adds the bias section: the diode (0.40 + wb + 1.20) or the met4-to-vss island capm.11
-# from slot 0's capm, whichever is wider.
-proc ::delayline::stage_pitch {s wf lf wb lb ls} {
-    set px [expr {max($s + 0.28 + 1.34 - 0.14, $wf/2.0 + 0.70 + 0.36 + 0.30 + 0.40)}]
+#      switch (2 x 0.265 + ls), bus 0.54.
+#   The MIM: W_c = px - 1.30 (0.65 each side: the met4 plate 0.15 inside it, 0.40 to the met4
+#   shield of 0.40), L_c from y = 0.30 to capm.11 (1.34) + 0.30 below the h island at the switch's
+#   source row (y_i = 3.33 + lb + 2 lf): L_c = y_i - 1.64 - 0.30.
+# The line adds the bias section (the diode, or the shunt and the input switch: 2.89 + wi) and the
+# shields right of the last slot (0.40).
+proc ::delayline::stage_pitch {wf lf wb lb ls wi} {
+    set px [expr {$wf/2.0 + 1.00 + 0.20 + 0.30 + 0.20}]
     set py [expr {0.605 + 2*0.265 + $lb + 0.60 + 3*0.29 + 2*$lf + 0.60 + 2*0.265 + $ls + 0.54}]
-    set cx0 [expr {($px - $s)/2.0}]
-    set bw [expr {max(0.40 + $wb + 1.20, 1.20 + 1.34 - $cx0 + 0.30)}]
-    return [list $px $py $bw]
+    set bw [expr {max(0.40 + $wb + 1.0, 0.40 + 0.42 + 0.18 + 0.34 + 0.55 + $wi + 1.0)}]
+    set yi [expr {0.605 + 2*0.265 + $lb + 0.60 + 3*0.29 + 2*$lf + 0.60 + 0.125}]
+    set cw [expr {$px - 1.30}]
+    set cl [expr {$yi - 1.64 - 0.30}]
+    return [list $px $py $bw $cw $cl]
 }
 
 # Threshold mismatch sigma (V) of one device as the kit's mismatch model applies it
@@ -277,15 +293,10 @@ proc ::delayline::size {{over {}} {njobs 0}} {
     set thold [expr {7*$Ts + [dict get $p t_nov] + [dict get $p t_m]}]
     lassign [worst $p $ch {expr {max(abs([dict get $f ileak_lo]), abs([dict get $f ileak_hi]))}}] ileak lc
     set c2 [expr {$ileak*$thold/($lsb/4.0)}]
-    # (D4)
-    lassign [worst $p $ch {dict get $f cds}] cds -
-    set c4 [expr {8.0*$cds*$vfs/$lsb}]
     # (D3)
-    set ch_min [expr {max($c1, $c2, $c4)}]
+    set ch_min [expr {max($c1, $c2)}]
     set ca [sizing::cap_param sw_cap_mim_ca]
     set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
-    set side [expr {max([sizing::rule capm.1], ceil((sqrt($ch_min/$ca) - $dw)*20)/20.0)}]
-    set chold [mim_cap $side]
     # the MDAC load (D7): the reference at the middle of the tap range (tt, 27 C)
     set mres [mdac::size]
     set cu [dict get $mres cu]
@@ -369,6 +380,12 @@ proc ::delayline::size {{over {}} {njobs 0}} {
             foreach v {lo hi} { set dvsum [expr {$dvsum + abs([dict get $ch $c $t vt_f${kf}_${jb}_$v] - $vref)}]; incr ndv }
         }
     }
+    # (D11, D3) the slot's pitch; the MIM fills it
+    set wi [expr {[dict get $p k_in]*[dict get $p ws]}]
+    lassign [stage_pitch $wf $lf $wb $lb [dict get $p ls] $wi] px py bw cw cl
+    set cw [expr {floor($cw*200 + 1e-6)/200.0}]; set cl [expr {floor($cl*200 + 1e-6)/200.0}]
+    set chold [mim_cap $cw $cl]
+    if {$chold < $ch_min} { util::fail "delayline: the MIM that fits the slot ([util::fmt [expr {$chold*1e15}] 3] fF) is below C_h,min ([util::fmt [expr {$ch_min*1e15}] 3] fF)" }
     # hold-node capacitance with the follower's gate (D5 uses the total)
     lassign [worst $p $ch "set n f${kf}_${jb}_mid; set g \[expr {\[dict get \$f gm_\$n\]/(\[dict get \$f gm_\$n\] + \[dict get \$f gmbs_\$n\] + \[dict get \$f gds_\$n\])}\]; expr {abs(\[dict get \$f cgd_\$n\]) + abs(\[dict get \$f cgb_\$n\]) + (1.0 - \$g)*abs(\[dict get \$f cgs_\$n\])}"] cpar -
     set ctot [expr {$chold + $cpar}]
@@ -377,6 +394,7 @@ proc ::delayline::size {{over {}} {njobs 0}} {
     set vb ""
     for {set i 0} {$i < [llength $boost_cand] && $vb eq ""} {incr i} {
         lassign [worst $p $ch "dict get \$f r_h_$i"] r rc
+        set r [expr {$r*(1.0 + [dict get $p ws]/([dict get $p k_in]*[dict get $p ws]))}]
         if {$r*$ctot*$ntr <= [dict get $p t_tr] && [lindex $boost_cand $i] <= [dict get $p ox_max]} {
             set vb [lindex $boost_cand $i]; set ib_i $i; set rworst [list $r $rc]
         }
@@ -394,14 +412,14 @@ proc ::delayline::size {{over {}} {njobs 0}} {
     set gmf [dict get $f gm_f${kf}_${jb}_mid]; set gmb [dict get $f gm_b${kb}_$jb]
     set sos [expr {sqrt(pow([sigma_vt nvt $wf $lf], 2) + pow([sigma_vt n $wb $lb]*$gmb/$gmf, 2))}]
     # (D11)
-    lassign [stage_pitch $side $wf $lf $wb $lb [dict get $p ls]] px py bw
     set area [expr {$px*$py}]
-    set larea [expr {($bw + [dict get $p taps]*$px)*$py}]
+    set larea [expr {($bw + [dict get $p taps]*$px + 0.40)*$py}]
     set sizes [dict create ws [dict get $p ws] ls [dict get $p ls] wf $wf lf $lf wb $wb lb $lb \
-        side $side chold $chold ctot $ctot v_boost $vb ib $ib v_ref $vref vin_lo $lo vin_hi $hi \
+        wi [expr {[dict get $p k_in]*[dict get $p ws]}] \
+        cap_w $cw cap_l $cl chold $chold ctot $ctot v_boost $vb ib $ib v_ref $vref vin_lo $lo vin_hi $hi \
         c_load $cl r_mdac $rm px $px py $py area $area line_area $larea]
     set hand [dict create lsb $lsb ktc [expr {sqrt($kT/$chold)}] droop [expr {$ileak*$thold/$chold}] \
-        ileak $ileak thold $thold feed [expr {$cds*$vfs/$chold}] tset $tset \
+        ileak $ileak thold $thold tset $tset \
         track [expr {[lindex $rworst 0]*$ctot}] ntr $ntr inl $inl \
         tapmin $tapmin tapmax $tapmax glo $glo ghi $ghi ped_lo $ped_lo ped_hi $ped_hi ginj $ginj \
         itot $itot idyn $idyn sos $sos sgain $sgain area $area line_area $larea]
@@ -410,14 +428,14 @@ proc ::delayline::size {{over {}} {njobs 0}} {
         [list "C_h for kT/C <= LSB/4 at [dict get $p temp_ktc] C" [expr {$c1*1e15}] fF D1] \
         [list "switch off-current into h, worst $lc" [expr {$ileak*1e12}] pA D2] \
         [list "C_h for droop <= LSB/4 over the hold [util::fmt [expr {$thold*1e6}] 3] us" [expr {$c2*1e15}] fF D2] \
-        [list "off-switch C_ds (AC, 1 MHz)" [expr {$cds*1e18}] aF D4] \
-        [list "C_h for input feedthrough <= LSB/8" [expr {$c4*1e15}] fF D4] \
-        [list "hold capacitor MIM side" $side um D3] \
+        [list "C_h,min = max(D1, D2)" [expr {$ch_min*1e15}] fF D3] \
+        [list "hold capacitor MIM W x L (fills the slot)" "[format %.3f $cw]x[format %.3f $cl]" um D3] \
         [list "hold capacitance C_h" [expr {$chold*1e15}] fF D3] \
         [list "hold node with the follower's gate C_tot" [expr {$ctot*1e15}] fF D3] \
         [list "kT/C noise of the held sample" [expr {sqrt($kT/$chold)*1e3}] mV D1] \
         [list "sampling-clock high level V_boost (<= [dict get $p ox_max] V)" $vb V D5] \
-        [list "switch R_on at vin [util::fmt $hi 3] V, worst [lindex $rworst 1]" [expr {[lindex $rworst 0]/1e3}] kohm D5] \
+        [list "slot + input switch R_on at vin [util::fmt $hi 3] V, worst [lindex $rworst 1]" [expr {[lindex $rworst 0]/1e3}] kohm D5] \
+        [list "input switch nfet_01v8_lvt W (k_in x the slot switch)" [expr {[dict get $p k_in]*[dict get $p ws]}] um D5] \
         [list "tracking time to LSB/8 ([util::fmt $ntr 3] tau; limit t_tr [util::fmt [expr {[dict get $p t_tr]*1e9}] 3] ns)" [expr {[lindex $rworst 0]*$ctot*$ntr*1e9}] ns D5] \
         [list "MDAC load per tap C_L = [dict get $p n_units] x [util::fmt [expr {$cu*1e15}] 4] fF x (1 + [dict get $p k_bp])" [expr {$cl*1e12}] pF D7] \
         [list "MDAC reference V_ref (tap at mid-range, tt 27 C)" $vref V D7] \
@@ -437,5 +455,5 @@ proc ::delayline::size {{over {}} {njobs 0}} {
         [list "stage pitch x, y" "[format %.2f $px]x[format %.2f $py]" um D11] \
         [list "delay-stage area" $area um2 D11] \
         [list "line area (8 stages and the bias section)" $larea um2 D11]]
-    return [dict create p $p side $side sizes $sizes hand $hand figs $figs]
+    return [dict create p $p sizes $sizes hand $hand figs $figs]
 }
