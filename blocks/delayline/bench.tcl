@@ -7,7 +7,8 @@
 # unit (the kit's cap_mim_m3_1, MF = n_u) plus k_bp for the bottom-plate parasitic, reached through
 # an ideal switch of R_mdac in phase m and returned to V_ref (the MDAC reference) otherwise.
 #
-# Period n (T = 1/f_s): slot n mod 8 tracks 0 .. t_tr (the switch opens at t_tr); phase m
+# Period n (T = 1/f_s): slot n mod 8 tracks 0 .. t_tr (its clock falls in t_fall, ending at t_tr;
+# sin falls 3 ns later, the input moves 5 ns later); phase m
 # t_tr + t_nov .. + t_m (the MDACs on the taps); the rest is the amplify phase.
 # Rounds of eight periods (each slot samples once per round, or none in a hold round):
 #   R1: even slots sample lo, odd hi; input parked at hi outside the tracking windows
@@ -62,7 +63,7 @@ proc ::dlbench::periods {short {mc 0}} {
 # Deck body.  s: sizes; b: dict cellfile probe(proc name) temps short mc r_mdac n_u cu k_bp
 proc ::dlbench::body {s b} {
     set T [expr {1.0/[dict get $b fs]}]
-    set ttr [dict get $b t_tr]; set tnov [dict get $b t_nov]; set tm [dict get $b t_m]; set te [dict get $b t_edge]
+    set ttr [dict get $b t_tr]; set tnov [dict get $b t_nov]; set tm [dict get $b t_m]; set te [dict get $b t_edge]; set tf [dict get $b t_fall]
     set vb [dict get $s v_boost]
     set lv [dict create lo [dict get $s vin_lo] hi [dict get $s vin_hi] mid [expr {([dict get $s vin_lo] + [dict get $s vin_hi])/2.0}]]
     set per [periods [dict get $b short] [dict get $b mc]]
@@ -86,7 +87,8 @@ proc ::dlbench::body {s b} {
             set c [dict get $clk $k]
             # slot 0 starts high at t = 0: the operating point of the noise analysis has its switch on
             if {$n == 0} { set c [list 0 $vb] } else { lappend c $t0 0 [expr {$t0 + $te}] $vb }
-            lappend c [expr {$t0 + $ttr}] $vb [expr {$t0 + $ttr + $te}] 0
+            # the falling edge (the hold instant) takes t_fall and ends at t_tr
+            lappend c [expr {$t0 + $ttr - $tf}] $vb [expr {$t0 + $ttr}] 0
             dict set clk $k $c
         } else {
             lappend vin $t0 [lindex $vin end] [expr {$t0 + $te}] $vi
@@ -102,8 +104,10 @@ proc ::dlbench::body {s b} {
         if {$n > 0} { lappend sp $t0 0 [expr {$t0 + $te}] $vb }
         lappend sp [expr {$t0 + $ttr + 3e-9}] $vb [expr {$t0 + $ttr + 3e-9 + $te}] 0
     }
-    append o "Vsin sin 0 PWL([join $sp { }])\n"
-    for {set k 0} {$k < 8} {incr k} { append o "Vs$k s$k 0 PWL([join [dict get $clk $k] { }])\n" }
+    # the clock drivers get 100 ohm of output resistance (a real driver has more; an ideal source
+    # on a bare gate stalls the solver at an edge)
+    append o "Vsin sin_d 0 PWL([join $sp { }])\nRsin sin_d sin 100\n"
+    for {set k 0} {$k < 8} {incr k} { append o "Vs$k s${k}_d 0 PWL([join [dict get $clk $k] { }])\nRs$k s${k}_d s$k 100\n" }
     # the MDAC loads
     set mp [list 0 0]; set rp [list 0 1]
     foreach x $per {
@@ -153,7 +157,7 @@ proc ::dlbench::body {s b} {
                 }
             }
             if {$kind ne "H"} {
-                set th [expr {$t0 + $ttr - 2e-9}]
+                set th [expr {$t0 + $ttr - $tf - 2e-9}]
                 append o "meas tran m_h$n find v([{*}[dict get $b probe] $k]) at=$th\nmeas tran m_v$n find v(vin) at=$th\n"
                 append o "let m_tr$n = m_h$n - m_v$n\necho \"@@ tr$n$tg \$&m_tr$n\"\n"
             }

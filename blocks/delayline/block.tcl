@@ -136,7 +136,7 @@ proc ::delayline::blk::bench_params {short {mc 0}} {
     set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
     set wu [format %.3f [expr {sqrt([dict get $m cu]/$ca) - $dw}]]
     return [dict create fs [dict get $p fs] t_tr [dict get $p t_tr] t_nov [dict get $p t_nov] t_m [dict get $p t_m] \
-        t_edge [dict get $p t_edge] r_mdac [dict get $p r_mdac] n_u [dict get $p n_units] cu [dict get $m cu] wu $wu \
+        t_edge [dict get $p t_edge] t_fall [dict get $p t_fall] r_mdac [dict get $p r_mdac] n_u [dict get $p n_units] cu [dict get $m cu] wu $wu \
         k_bp [dict get $p k_bp] short $short mc $mc]
 }
 
@@ -220,7 +220,7 @@ proc ::delayline::blk::sim {opts} {
 # Slot-to-slot matching: fixed seeds of the tt_mm section (process and mismatch), the first two
 # rounds of the bench (each slot samples lo once and hi once), 27 C.
 proc ::delayline::blk::mc_jobs {short {cellfile ""}} {
-    set r [spec::row dl.mc_gain_err]
+    set r [spec::row dl.mc_gain_sigma]
     set c [dict get $r corners]; set t [dict get $r temps]
     set n [expr {$short ? 10 : 30}]
     set s [sizes]
@@ -239,24 +239,25 @@ proc ::delayline::blk::mc_jobs {short {cellfile ""}} {
 proc ::delayline::blk::mc_record {jobs short} {
     set s [sizes]
     set span [expr {[dict get $s vin_hi] - [dict get $s vin_lo]}]
-    set o "seed\tslot\tlo_V\thi_V\tgain\toffset_mV\n"
-    set gerr 0; set offs {}; set bad 0
+    set o "seed\tslot\tlo_V\thi_V\tgain\tgain_dev_pct\toffset_mV\n"
+    set gdev {}; set offs {}; set bad 0
     foreach j [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $jobs] {
         set f [expr {[dict get $j rc] == 0 ? [dict get $j figures] : {}}]
         set x [dlbench::figures $f [dict get $j temp] $s 1 1]
         set sl [dict get $x slots]
         if {[dict size $sl] != 8} { incr bad; continue }
         set gs {}; set os {}
-        dict for {k v} $sl {
+        foreach k [lsort -integer [dict keys $sl]] {
+            set v [dict get $sl $k]
             lappend gs [expr {([dict get $v hi] - [dict get $v lo])/$span}]
             lappend os [expr {([dict get $v hi] + [dict get $v lo])/2.0}]
         }
         set gm [expr {[tcl::mathop::+ {*}$gs]/8.0}]; set om [expr {[tcl::mathop::+ {*}$os]/8.0}]
         set k 0
         foreach g $gs ov $os {
-            set gerr [expr {max($gerr, abs($g - $gm)/$gm)}]
+            lappend gdev [expr {($g - $gm)/$gm}]
             lappend offs [expr {$ov - $om}]
-            append o "[dict get $j seed]\t$k\t[dict get $sl $k lo]\t[dict get $sl $k hi]\t[format %.5f $g]\t[format %.3f [expr {($ov - $om)*1e3}]]\n"
+            append o "[dict get $j seed]\t$k\t[dict get $sl $k lo]\t[dict get $sl $k hi]\t[format %.5f $g]\t[format %.4f [expr {100*($g - $gm)/$gm}]]\t[format %.3f [expr {($ov - $om)*1e3}]]\n"
             incr k
         }
     }
@@ -264,18 +265,19 @@ proc ::delayline::blk::mc_record {jobs short} {
     set j0 [lindex $jobs 0]
     set c [dict get $j0 corner]; set t [dict get $j0 temp]
     if {$bad || ![llength $offs]} {
-        spec::record delayline dl.mc_gain_err $c $t schematic NA
+        spec::record delayline dl.mc_gain_sigma $c $t schematic NA
         spec::record delayline dl.mc_offset $c $t schematic NA
         return
     }
-    # sigma about each run's own slot mean: n(slots) - 1 degrees of freedom per run
-    set ss 0.0
-    foreach v $offs { set ss [expr {$ss + $v*$v}] }
-    set sig [expr {sqrt($ss/([llength $offs]*7.0/8.0))}]
+    # sigma about each run's own slot mean: 7 degrees of freedom per run of 8 slots
     set n [llength $jobs]
-    util::spit [dir mc_summary.txt] [format "%d runs at %s %s C: largest slot gain deviation %.4f %%; slot offset sigma %.2f mV\n" $n $c $t [expr {$gerr*100}] [expr {$sig*1e3}]]
-    spec::record delayline dl.mc_gain_err $c $t schematic [format %.4g [expr {$gerr*100}]]
-    spec::record delayline dl.mc_offset $c $t schematic [format %.4g [expr {$sig*1e3}]]
+    set sg [expr {sqrt([tcl::mathop::+ {*}[lmap v $gdev {expr {$v*$v}}]]/($n*7.0))}]
+    set so [expr {sqrt([tcl::mathop::+ {*}[lmap v $offs {expr {$v*$v}}]]/($n*7.0))}]
+    set gmax [tcl::mathfunc::max {*}[lmap v $gdev {expr {abs($v)}}]]
+    util::spit [dir mc_summary.txt] [format "%d runs x 8 slots at %s_mm %s C: slot gain sigma %.4f %% (largest deviation %.4f %%, hand D12 %.4f %%); slot offset sigma %.2f mV (hand D10 %.2f mV)\n" \
+        $n $c $t [expr {$sg*100}] [expr {$gmax*100}] [expr {[dict get [sizes hand] sgain]*100}] [expr {$so*1e3}] [expr {[dict get [sizes hand] sos]*1e3}]]
+    spec::record delayline dl.mc_gain_sigma $c $t schematic [format %.4g [expr {$sg*100}]]
+    spec::record delayline dl.mc_offset $c $t schematic [format %.4g [expr {$so*1e3}]]
 }
 
 proc ::delayline::blk::pex_verdict {} {

@@ -40,8 +40,9 @@ proc delayline::geom {p} {
     set xf0 1.00
     set xf1 [expr {$xf0 + $wff}]
     set xtl [expr {$xf1 + 0.20}]; set xtr [expr {$xtl + 0.30}]     ;# tap strap (li)
-    # pitch: the tap strap 0.20 (li.3) from the next slot's li shield
-    set px [odt::g [expr {$xtr + 0.20}]]
+    # pitch: the tap strap 0.20 (li.3) from the next slot's li shield, or the sink 0.40 from the
+    # poly shields on either side
+    set px [odt::g [expr {max($xtr + 0.20, $wb + 2*0.40)}]]
     # y: the rows
     set rail_vss [list 0.0 0.40]
     set tap [list 0.065 0.335]                        ;# p-tap strip (psd)
@@ -56,7 +57,7 @@ proc delayline::geom {p} {
     set vin0 [expr {$w1 + 0.14}]; set vin1 [expr {$vin0 + 0.30}]
     set py [odt::g [expr {$vin1 + 0.10}]]
     # contact rows and routing
-    set xs0 [odt::g [expr {($xf0 + $xf1)/2.0 - $wb/2.0}]]; set xs1 [expr {$xs0 + $wb}]
+    set xs0 [odt::g [expr {max(0.40, ($xf0 + $xf1)/2.0 - $wb/2.0)}]]; set xs1 [expr {$xs0 + $wb}]
     set ysrc [expr {$sb0 + 0.04 + 0.085}]; set ydrn [expr {$sb1 - 0.04 - 0.085}]
     set xpl [expr {$xf0 - 0.13 - 0.40}]
     set yt0 [expr {$f0 + 0.06 + 0.085}]; set yt1 [expr {$f1 - 0.06 - 0.085}]; set yvd [expr {($fm0 + $fm1)/2.0}]
@@ -69,7 +70,10 @@ proc delayline::geom {p} {
     set ysg [expr {($wg0 + $wg1)/2.0}]
     set yvb [odt::g [expr {($vin0 + $vin1)/2.0}]]
     # the h island (met3) left of the switch, at its source row; its hole in the vss plane
-    set xi [odt::g [expr {$xw0 - 0.75}]]; set yi [odt::g $ywh]
+    # (0.3 from the met4 shield for its met4 finger, the hole 0.3 inside the slot; 0.5 from the
+    # switch's drain contact)
+    set xi [odt::g [expr {max($xw0 - 0.75, 1.05)}]]; set yi [odt::g $ywh]
+    if {$xi > $xwc - 0.50} { error "delayline::geom: no room for the h island left of the switch (x $xi, switch at $xwc)" }
     # (met3.3c/3d: 0.40 from the wide plane; 0.45 kept)
     set hole [list [expr {$xi - 0.75}] [expr {$yi - 0.75}] [expr {$xi + 0.75}] [expr {$yi + 0.75}]]
     # the capacitor fills the slot: 0.65 from each edge (met4 plate 0.15 inside, 0.40 to the met4

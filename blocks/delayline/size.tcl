@@ -25,7 +25,7 @@
 #         fills the slot (D11: W_c = px - 1.30, L_c = from 0.30 up to capm.11 below the h island),
 #         C_h = ca (W_c + dw)(L_c + dw) >= C_h,min (else the slot would have to grow); the larger
 #         capacitance also divides the couplings of D13
-#   (D5)  tracking: R_on(vin_hi, V_boost) (1 + 1/k_in) * C_tot * ln(V_FS/(LSB/8)) <= t_tr at every
+#   (D5)  tracking: R_on(vin_hi, V_boost) (1 + 1/k_in) * C_tot * ln(V_FS/(LSB/8)) <= t_tr - t_fall at every
 #         corner and temperature (the input switch MI is k_in slot switches wide, in series);
 #         V_boost the least level of the candidates, <= the 01v8 oxide rating
 #   (D6)  follower: tap = vin - V_gs(I_b); gain g = gm / (gm + gmb + gds_f) (from the
@@ -36,8 +36,12 @@
 #         step; a rising one is pulled up by the follower), dV = max |tap - V_ref,mdac|
 #         -> I_b and W_f: the least current, then the narrowest follower, that settle everywhere
 #   (D8)  supply current I = (taps + 1) I_b + taps * C_L dV_avg f_s (the MDAC charge per period)
-#   (D9)  injection (common to all slots): pedestal = (Q_g(V_boost) - Q_g(0)) / (2 C_tot) at the
-#         ends of the range -> offset and gain error, tolerated (same in every slot)
+#   (D9)  injection (common to all slots): pedestal <= (Q_g(V_boost) - Q_g(0)) / (2 C_tot) at the
+#         ends of the range (the fast-edge bound) -> offset and gain error, tolerated (same in every
+#         slot).  The sampling clock falls in t_fall = 20 ns: the channel charge then leaves mostly
+#         through the input switch while the slot's switch still conducts, and what reaches h
+#         depends less on the switch's own threshold (the slot gain mismatch of D12 is then the
+#         follower's and the sink's; the Monte Carlo holds the whole)
 #   (D10) offset pattern: sigma_os = sqrt((A_nat/sqrt(W_f L_f))^2 + (A_n/sqrt(W_b L_b) gm_b/gm_f)^2)
 #         (a signal-independent offset per slot; with rotating weights a fixed pattern at k f_s/8)
 #   (D11) stage area = pitch_x * pitch_y from the layout's pitch equations (blocks/delayline/layout.tcl)
@@ -63,7 +67,7 @@ namespace eval ::delayline {
     variable ib_cand {1.5e-6 2.0e-6 2.5e-6}
     # follower {W L} and sink {W L} (um), smallest gate area first (the nvt bins end at L = 0.908)
     variable fgeo_cand {{1.26 0.5} {2.52 0.9} {5.04 0.9} {10.08 0.9}}
-    variable sgeo_cand {{0.84 1.0} {1.68 1.0} {3.36 2.0}}
+    variable sgeo_cand {{0.84 1.0} {1.68 1.0} {1.68 2.0} {2.52 1.5} {3.36 2.0}}
     # gate offset of the perturbed devices (D12), V
     variable delta 0.01
 }
@@ -72,7 +76,7 @@ proc ::delayline::defaults {} {
     return [dict create \
         taps 8 bits 8 vfs 0.6 vdd 1.2 vin_lo 0.35 \
         fs [expr {[spec::limit amp.rate]*1e6}] \
-        t_tr 300e-9 t_nov 20e-9 t_m 260e-9 t_edge 1e-9 \
+        t_tr 300e-9 t_nov 20e-9 t_m 260e-9 t_edge 1e-9 t_fall 20e-9 \
         temps {-40 27 85} corners {tt ss ff fs sf} temp_ktc 85 \
         ws 0.42 ls 0.15 \
         ox_max 1.8 \
@@ -237,7 +241,8 @@ proc ::delayline::mim_cap {w l} {
 
 # Stage pitch (um) from the layout's equations (blocks/delayline/layout.tcl, delayline::geom):
 #   x: the follower finger (wf/2 from x = 1.00, past the edge shields and the gate strap) with its
-#      tap strap (0.50) and li.3 (0.20) to the next slot's shield;
+#      tap strap (0.50) and li.3 (0.20) to the next slot's shield, or the sink (wb, 0.40 from the
+#      poly shields on either side), whichever is wider;
 #   y: tap row and rail 0.605, sink (2 x 0.265 + lb), 0.60, follower (3 x 0.29 + 2 lf), 0.60,
 #      switch (2 x 0.265 + ls), bus 0.54.
 #   The MIM: W_c = px - 1.30 (0.65 each side: the met4 plate 0.15 inside it, 0.40 to the met4
@@ -246,7 +251,7 @@ proc ::delayline::mim_cap {w l} {
 # The line adds the bias section (the diode, or the shunt and the input switch: 2.89 + wi) and the
 # shields right of the last slot (0.40).
 proc ::delayline::stage_pitch {wf lf wb lb ls wi} {
-    set px [expr {$wf/2.0 + 1.00 + 0.20 + 0.30 + 0.20}]
+    set px [expr {max($wf/2.0 + 1.00 + 0.20 + 0.30 + 0.20, $wb + 2*0.40)}]
     set py [expr {0.605 + 2*0.265 + $lb + 0.60 + 3*0.29 + 2*$lf + 0.60 + 2*0.265 + $ls + 0.54}]
     set bw [expr {max(0.40 + $wb + 1.0, 0.40 + 0.42 + 0.18 + 0.34 + 0.55 + $wi + 1.0)}]
     set yi [expr {0.605 + 2*0.265 + $lb + 0.60 + 3*0.29 + 2*$lf + 0.60 + 0.125}]
@@ -303,13 +308,14 @@ proc ::delayline::size {{over {}} {njobs 0}} {
     set cl [expr {[dict get $p n_units]*$cu*(1.0 + [dict get $p k_bp])}]
     set rm [dict get $p r_mdac]
     set sg_lim [expr {[spec::limit dl.mc_gain_sigma]/100.0/[dict get $p mm_margin]}]
-    # (D7, D6, D12): candidates in order of current, then of gate area (follower + sink)
+    # (D7, D6, D12): candidates in order of current, then of stage area (D11)
     set combos {}
     for {set j 0} {$j < [llength $ib_cand]} {incr j} {
         for {set k 0} {$k < [llength $fgeo_cand]} {incr k} {
             for {set m 0} {$m < [llength $sgeo_cand]} {incr m} {
                 lassign [lindex $fgeo_cand $k] wf lf; lassign [lindex $sgeo_cand $m] wb lb
-                lappend combos [list $j $k $m [expr {$wf*$lf + $wb*$lb}]]
+                lassign [stage_pitch $wf $lf $wb $lb [dict get $p ls] [expr {[dict get $p k_in]*[dict get $p ws]}]] px_ py_
+                lappend combos [list $j $k $m [expr {$px_*$py_}]]
             }
         }
     }
@@ -382,9 +388,9 @@ proc ::delayline::size {{over {}} {njobs 0}} {
     }
     # (D11, D3) the slot's pitch; the MIM fills it
     set wi [expr {[dict get $p k_in]*[dict get $p ws]}]
-    lassign [stage_pitch $wf $lf $wb $lb [dict get $p ls] $wi] px py bw cw cl
-    set cw [expr {floor($cw*200 + 1e-6)/200.0}]; set cl [expr {floor($cl*200 + 1e-6)/200.0}]
-    set chold [mim_cap $cw $cl]
+    lassign [stage_pitch $wf $lf $wb $lb [dict get $p ls] $wi] px py bw cw clen
+    set cw [expr {floor($cw*200 + 1e-6)/200.0}]; set clen [expr {floor($clen*200 + 1e-6)/200.0}]
+    set chold [mim_cap $cw $clen]
     if {$chold < $ch_min} { util::fail "delayline: the MIM that fits the slot ([util::fmt [expr {$chold*1e15}] 3] fF) is below C_h,min ([util::fmt [expr {$ch_min*1e15}] 3] fF)" }
     # hold-node capacitance with the follower's gate (D5 uses the total)
     lassign [worst $p $ch "set n f${kf}_${jb}_mid; set g \[expr {\[dict get \$f gm_\$n\]/(\[dict get \$f gm_\$n\] + \[dict get \$f gmbs_\$n\] + \[dict get \$f gds_\$n\])}\]; expr {abs(\[dict get \$f cgd_\$n\]) + abs(\[dict get \$f cgb_\$n\]) + (1.0 - \$g)*abs(\[dict get \$f cgs_\$n\])}"] cpar -
@@ -395,7 +401,7 @@ proc ::delayline::size {{over {}} {njobs 0}} {
     for {set i 0} {$i < [llength $boost_cand] && $vb eq ""} {incr i} {
         lassign [worst $p $ch "dict get \$f r_h_$i"] r rc
         set r [expr {$r*(1.0 + [dict get $p ws]/([dict get $p k_in]*[dict get $p ws]))}]
-        if {$r*$ctot*$ntr <= [dict get $p t_tr] && [lindex $boost_cand $i] <= [dict get $p ox_max]} {
+        if {$r*$ctot*$ntr <= [dict get $p t_tr] - [dict get $p t_fall] && [lindex $boost_cand $i] <= [dict get $p ox_max]} {
             set vb [lindex $boost_cand $i]; set ib_i $i; set rworst [list $r $rc]
         }
     }
@@ -416,7 +422,7 @@ proc ::delayline::size {{over {}} {njobs 0}} {
     set larea [expr {($bw + [dict get $p taps]*$px + 0.40)*$py}]
     set sizes [dict create ws [dict get $p ws] ls [dict get $p ls] wf $wf lf $lf wb $wb lb $lb \
         wi [expr {[dict get $p k_in]*[dict get $p ws]}] \
-        cap_w $cw cap_l $cl chold $chold ctot $ctot v_boost $vb ib $ib v_ref $vref vin_lo $lo vin_hi $hi \
+        cap_w $cw cap_l $clen chold $chold ctot $ctot v_boost $vb ib $ib v_ref $vref vin_lo $lo vin_hi $hi \
         c_load $cl r_mdac $rm px $px py $py area $area line_area $larea]
     set hand [dict create lsb $lsb ktc [expr {sqrt($kT/$chold)}] droop [expr {$ileak*$thold/$chold}] \
         ileak $ileak thold $thold tset $tset \
@@ -429,14 +435,14 @@ proc ::delayline::size {{over {}} {njobs 0}} {
         [list "switch off-current into h, worst $lc" [expr {$ileak*1e12}] pA D2] \
         [list "C_h for droop <= LSB/4 over the hold [util::fmt [expr {$thold*1e6}] 3] us" [expr {$c2*1e15}] fF D2] \
         [list "C_h,min = max(D1, D2)" [expr {$ch_min*1e15}] fF D3] \
-        [list "hold capacitor MIM W x L (fills the slot)" "[format %.3f $cw]x[format %.3f $cl]" um D3] \
+        [list "hold capacitor MIM W x L (fills the slot)" "[format %.3f $cw]x[format %.3f $clen]" um D3] \
         [list "hold capacitance C_h" [expr {$chold*1e15}] fF D3] \
         [list "hold node with the follower's gate C_tot" [expr {$ctot*1e15}] fF D3] \
         [list "kT/C noise of the held sample" [expr {sqrt($kT/$chold)*1e3}] mV D1] \
         [list "sampling-clock high level V_boost (<= [dict get $p ox_max] V)" $vb V D5] \
         [list "slot + input switch R_on at vin [util::fmt $hi 3] V, worst [lindex $rworst 1]" [expr {[lindex $rworst 0]/1e3}] kohm D5] \
         [list "input switch nfet_01v8_lvt W (k_in x the slot switch)" [expr {[dict get $p k_in]*[dict get $p ws]}] um D5] \
-        [list "tracking time to LSB/8 ([util::fmt $ntr 3] tau; limit t_tr [util::fmt [expr {[dict get $p t_tr]*1e9}] 3] ns)" [expr {[lindex $rworst 0]*$ctot*$ntr*1e9}] ns D5] \
+        [list "tracking time to LSB/8 ([util::fmt $ntr 3] tau; limit t_tr - t_fall [util::fmt [expr {([dict get $p t_tr] - [dict get $p t_fall])*1e9}] 3] ns)" [expr {[lindex $rworst 0]*$ctot*$ntr*1e9}] ns D5] \
         [list "MDAC load per tap C_L = [dict get $p n_units] x [util::fmt [expr {$cu*1e15}] 4] fF x (1 + [dict get $p k_bp])" [expr {$cl*1e12}] pF D7] \
         [list "MDAC reference V_ref (tap at mid-range, tt 27 C)" $vref V D7] \
         [list "follower sink current I_b" [expr {$ib*1e6}] uA D7] \
