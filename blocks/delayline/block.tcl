@@ -355,3 +355,147 @@ proc ::delayline::blk::pex {opts} {
     lappend files [signoff::pex_flat delayline [dir layout] delayline [dir pex]]
     return $files
 }
+
+# ---------------------------------------------------------------- views
+# LEF of the line from the layout, and a behavioural Verilog model of the rotating bank: a slot
+# samples the input's voltage (vin_v, set by the environment: the pins are analog) when its clock
+# falls, provided the input switch (sin) is on; its tap then reads GAIN * sample + OFFSET (the
+# common gain and offset of the datasheet at tt, 27 C) until the slot samples again.
+proc ::delayline::blk::views {opts} {
+    need_layout
+    set v [dir views delayline.v]
+    set res [spec::results delayline]
+    set gain 0.83; set off 0.0
+    foreach r $res {
+        if {[dict get $r corner] eq "tt" && [dict get $r temp] eq "27" && [dict get $r source] eq "schematic"} {
+            if {[dict get $r id] eq "dl.gain"} { set gain [dict get $r measured] }
+            if {[dict get $r id] eq "dl.offset"} { set off [expr {[dict get $r measured]*1e-3}] }
+        }
+    }
+    set s [sizes]
+    set mid [expr {([dict get $s vin_lo] + [dict get $s vin_hi])/2.0}]
+    set o "// delayline: behavioural model of the 8-slot rotating sample bank (oddtap-sizer, generated).\n"
+    append o "// Pins are analog: the model keeps voltages as reals.  The environment sets vin_v (the voltage on\n"
+    append o "// vin); slot k samples it when s<k> falls while sin is high; tap<k> then reads tap_v(k) =\n"
+    append o "// GAIN*(sample - VMID) + VMID + OFFSET until slot k samples again.  A sample taken with sin low\n"
+    append o "// (the input switch off: the bus sits at vdd) is marked invalid.\n"
+    append o "`timescale 1ns/1ps\n"
+    append o "module delayline #(parameter real GAIN = $gain, parameter real OFFSET = $off, parameter real VMID = $mid) (\n"
+    append o "    input wire vin, input wire sin,\n"
+    append o "    input wire s0, input wire s1, input wire s2, input wire s3, input wire s4, input wire s5, input wire s6, input wire s7,\n"
+    append o "    output wire tap0, output wire tap1, output wire tap2, output wire tap3, output wire tap4, output wire tap5, output wire tap6, output wire tap7,\n"
+    append o "    input wire ibias, inout wire vdd, inout wire vss);\n"
+    append o "    real vin_v = 0.0;\n    real held \[0:7\];\n    reg valid \[0:7\];\n    integer i;\n"
+    append o "    initial for (i = 0; i < 8; i = i + 1) begin held\[i\] = 0.0; valid\[i\] = 1'b0; end\n"
+    append o "    task sample(input integer k); begin held\[k\] = vin_v; valid\[k\] = (sin === 1'b1); end endtask\n"
+    for {set k 0} {$k < 8} {incr k} { append o "    always @(negedge s$k) sample($k);\n" }
+    append o "    function real tap_v(input integer k); tap_v = GAIN*(held\[k\] - VMID) + VMID + OFFSET; endfunction\n"
+    foreach k {0 1 2 3 4 5 6 7} { append o "    assign tap$k = 1'bz;\n" }
+    append o "endmodule\n"
+    util::spit $v $o
+    set nl [schematic]
+    set r [signoff::views delayline [dir layout] delayline [dict get $nl lvs] $v [dir views]]
+    # vectors: rotate eight samples through the slots, check each tap after eight periods; then a
+    # sample taken with sin low must be marked invalid
+    set tb [dir views tb_delayline.v]
+    set t "`timescale 1ns/1ps\nmodule tb;\n  reg vin = 0, sin = 0;\n  reg \[7:0\] s = 0;\n  wire \[7:0\] tap;\n  integer k, errs = 0;\n  real want;\n"
+    append t "  delayline dut(.vin(vin), .sin(sin), .s0(s\[0\]), .s1(s\[1\]), .s2(s\[2\]), .s3(s\[3\]), .s4(s\[4\]), .s5(s\[5\]), .s6(s\[6\]), .s7(s\[7\]),\n"
+    append t "    .tap0(tap\[0\]), .tap1(tap\[1\]), .tap2(tap\[2\]), .tap3(tap\[3\]), .tap4(tap\[4\]), .tap5(tap\[5\]), .tap6(tap\[6\]), .tap7(tap\[7\]), .ibias(), .vdd(), .vss());\n"
+    append t "  initial begin\n    for (k = 0; k < 8; k = k + 1) begin\n      dut.vin_v = [dict get $s vin_lo] + 0.075*k; sin = 1; s\[k\] = 1; #300 s\[k\] = 0; #3 sin = 0; #697;\n    end\n"
+    append t "    for (k = 0; k < 8; k = k + 1) begin\n      want = dut.GAIN*([dict get $s vin_lo] + 0.075*k - dut.VMID) + dut.VMID + dut.OFFSET;\n"
+    append t "      if (!dut.valid\[k\] || (dut.tap_v(k) - want) > 1e-9 || (want - dut.tap_v(k)) > 1e-9) begin errs = errs + 1; \$display(\"slot %0d holds %f, want %f\", k, dut.tap_v(k), want); end\n    end\n"
+    append t "    s\[3\] = 1; #300 s\[3\] = 0; #10;\n    if (dut.valid\[3\] !== 1'b0) begin errs = errs + 1; \$display(\"a sample without sin was taken as valid\"); end\n"
+    append t "    if (errs == 0) \$display(\"VECTORS OK\"); else \$display(\"VECTORS FAILED %0d\", errs);\n    \$finish;\n  end\nendmodule\n"
+    util::spit $tb $t
+    set vvp [dir views tb_delayline.vvp]
+    lassign [util::run [list iverilog -g2012 -o $vvp $v $tb]] c1 l1
+    lassign [expr {$c1 == 0 ? [util::run [list vvp -n $vvp]] : [list 1 $l1]}] c2 l2
+    set vok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
+    dict append r report "verilog vectors (eight samples rotated through the slots, a sample without sin): [expr {$vok ? "pass" : "FAIL: [string trim $l2]"}]\n"
+    if {!$vok} { dict set r ok 0 }
+    spec::record delayline views.lef_verilog - - layout [expr {[dict get $r ok] ? "present" : "missing"}]
+    return $r
+}
+
+# ---------------------------------------------------------------- faults
+# Planted layout faults, each in one slot (slot 3) of a copy of the line, each caught by its check:
+#   open      the li from the switch to the follower's gate left out (h split)  -> LVS
+#   short     the tap strap tied to the vdd row                                   -> LVS
+#   spacing   a met1 bar 0.10 um above the vss rail (met1.2 0.14)                 -> DRC
+#   mis-sized the sampling switch drawn 2x wide                                    -> LVS property
+proc ::delayline::blk::faults {opts} {
+    need_layout
+    set nl [schematic]
+    set p [geom_params]
+    set wi [dict get [sizes] wi]
+    set body "delayline::draw_stage [list $p]\ndelayline::line delayline $wi\n"
+    foreach {k o} {open open_h short short_tap spacing spacing wide wide_switch} {
+        append body "delayline::draw_stage [list $p] dlstage_$k $o\n"
+        append body "delayline::line f_$k $wi dlstage 8 {subst {3 dlstage_$k}}\n"
+    }
+    set rows [signoff::layout_faults delayline [dir faults] $body [list \
+        [list delayline "good line (control)" none] \
+        [list f_open "net opened in layout (slot 3: switch to follower gate cut)" LVS] \
+        [list f_short "net shorted in layout (slot 3: tap to vdd)" LVS] \
+        [list f_spacing "spacing cut (slot 3: met1 at 0.10 um from the vss rail)" DRC] \
+        [list f_wide "key device mis-sized in layout (slot 3: sampling switch 2x wide)" {LVS property}]] [dict get $nl lvs] delayline]
+    set o "fault\texpected catcher\tseen\tcaught\n"
+    foreach r $rows { append o [join $r \t]\n }
+    util::spit [dir faults.tsv] $o
+    return $rows
+}
+
+# ---------------------------------------------------------------- datasheet
+# Hand figure of a row at a corner/temperature (the sizing is worst-case: one figure for all points).
+proc ::delayline::blk::hand_figure {id c t} {
+    set h [sizes hand]; set s [sizes]
+    set lsb [dict get $h lsb]
+    switch $id {
+        dl.droop        { return "<[util::fmt [expr {[dict get $h droop]*1e3}] 3]" }
+        dl.track_err    { return "<[util::fmt [expr {$lsb/8*1e3}] 3]" }
+        dl.settle_err   { return "<[util::fmt [expr {$lsb/4*1e3}] 3] in [util::fmt [expr {[dict get $h tset]*1e9}] 3] ns" }
+        dl.ktc          { return [util::fmt [expr {[dict get $h ktc]*1e3}] 3] }
+        dl.gain         { return "[format %.3f [dict get $h ghi]]..[format %.3f [dict get $h glo]] x [format %.4f [dict get $h ginj]]" }
+        dl.inl          { return "<[util::fmt [expr {[dict get $h inl]*1e3}] 3]" }
+        dl.supply_current { return [util::fmt [expr {([dict get $h itot] + [dict get $h idyn])*1e6}] 3] }
+        dl.mc_gain_sigma { return [util::fmt [expr {[dict get $h sgain]*100}] 3] }
+        dl.mc_offset    { return [util::fmt [expr {[dict get $h sos]*1e3}] 3] }
+        dl.stage_area   { return [util::fmt [dict get $s area] 4] }
+        dl.line_area    { return [util::fmt [dict get $s line_area] 4] }
+    }
+    return "-"
+}
+
+proc ::delayline::blk::datasheet {{opts {}}} {
+    set s [sizes]
+    set res [spec::results delayline]
+    set o "# delayline datasheet (oddtap-sizer, generated)\n\n"
+    append o "Architecture: a rotating bank of eight slots; in sample period n slot n mod 8 tracks the input and holds it, the sample stays in its slot for eight periods and the tap weights rotate (the MDAC on tap k applies w_((n-k) mod 8)).  docs/hand-analysis.md sec. 7.\n\n"
+    append o "Slot: sampling switch nfet_01v8_lvt W=[dict get $s ws] L=[dict get $s ls]; hold capacitor cap_mim_m3_1 [dict get $s cap_w] x [dict get $s cap_l] um ([util::fmt [expr {[dict get $s chold]*1e15}] 3] fF, h on the top plate); follower nfet_03v3_nvt W=[dict get $s wf] L=[dict get $s lf] (two fingers); sink nfet_01v8 W=[dict get $s wb] L=[dict get $s lb] at [util::fmt [expr {[dict get $s ib]*1e6}] 3] uA.  Line: mirror diode (the sink's device), input switch nfet_01v8_lvt W=[dict get $s wi] and shunt pfet_01v8 0.42/0.15 on the internal bus.\n\n"
+    append o "Ports: vin (input, [dict get $s vin_lo] .. [dict get $s vin_hi] V), sin (input-switch phase: high while any slot samples, falling 3 ns after that slot's clock), s0..s7 (sampling phases, 0 / [dict get $s v_boost] V, falling in 20 ns; slot k holds at the end of the fall), tap0..tap7 (outputs, one per slot), ibias ([util::fmt [expr {[dict get $s ib]*1e6}] 3] uA into the pin), vdd (1.2 V), vss.\n\n"
+    append o "Benches: held value after 8 periods with each tap loaded by a lumped MDAC (255 x C_u + 10 %, 2 kohm, reset to V_ref = [format %.3f [dict get $s v_ref]] V between uses); ngspice decks of blocks/delayline/bench.tcl, one per corner with the three temperatures inside; Monte Carlo on tt_mm.\n\n"
+    append o "| id | corner | T (C) | hand | schematic | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r [spec::rows_for delayline] {
+        set id [dict get $r id]
+        set seen {}
+        foreach p [spec::points $r] {
+            lassign $p c t src
+            if {[lsearch $seen [list $c $t]] >= 0} continue
+            lappend seen [list $c $t]
+            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
+            foreach x $res {
+                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
+                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
+                    lappend pass [dict get $x pass]
+                }
+            }
+            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
+            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
+            append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
+        }
+    }
+    foreach {f title} [list [dir size.txt] "Hand analysis" [dir layout area.txt] "Layout" [dir mc_summary.txt] "Monte Carlo" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir views report.txt] "Views"] {
+        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
+    }
+    return $o
+}

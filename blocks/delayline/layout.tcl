@@ -126,11 +126,11 @@ proc delayline::shields {x0 g} {
 # ---------------------------------------------------------------- one slot
 # delayline::draw_stage P ?NAME? ?OPTS?  -> geometry.  opts (planted faults): open_h (the li from
 # the switch to the follower's gate left out), short_tap (tap strap tied to the vdd row),
-# wide_sink (sink drawn 4x wide), spacing (a met1 bar 0.10 um above the vss rail).
+# wide_switch (sampling switch drawn 2x wide), spacing (a met1 bar 0.10 um above the vss rail).
 proc delayline::draw_stage {p {name dlstage} {opts {}}} {
     variable geo
     odt::init
-    if {"wide_sink" in $opts} { dict set p wb [expr {4*[dict get $p wb]}] }
+    if {"wide_switch" in $opts} { dict set p ws [expr {2*[dict get $p ws]}] }
     set g [geom $p]
     dict set g ty0 [lindex [dict get $g tap] 0]; dict set g ty1 [lindex [dict get $g tap] 1]
     set geo($name) $g
