@@ -14,7 +14,8 @@ tools:
 
 run: tools cace-venv
 	bin/oddtap run gaincell
-	@for b in gcarray mdac delayline chargeamp tapslice filter; do bin/oddtap size $$b || exit 1; done
+	bin/oddtap run delayline
+	@for b in gcarray mdac chargeamp tapslice filter; do bin/oddtap size $$b || exit 1; done
 
 test: tools cace-venv
 	tclsh tests/run.tcl
@@ -22,8 +23,11 @@ test: tools cace-venv
 # refresh the committed small views of the default design (after `make run`)
 VIEWS := build/gaincell/xschem/gaincell.sch build/gaincell/xschem/gaincell.sym \
          build/gaincell/layout/gaincell.mag build/gaincell/views/gc8x8.lef build/gaincell/views/gc8x8.v
+DLVIEWS := build/delayline/xschem/dlstage.sch build/delayline/xschem/delayline.sch build/delayline/xschem/delayline.sym \
+         build/delayline/layout/dlstage.mag build/delayline/views/delayline.lef build/delayline/views/delayline.v
 views:
 	mkdir -p blocks/gaincell/views && cp $(VIEWS) blocks/gaincell/views/
+	mkdir -p blocks/delayline/views && cp $(DLVIEWS) blocks/delayline/views/
 
 clean:
 	rm -rf build

@@ -186,7 +186,7 @@ proc ::delayline::blk::job_figures {j t} {
         dl.ktc [{*}$mv [dict get $x ktc]] \
         dl.gain [expr {[dict get $x gain] eq "NA" ? "NA" : [format %.4f [dict get $x gain]]}] \
         dl.offset [{*}$mv [dict get $x offset]] \
-        dl.inl [{*}$mv [dict get $x inl]] \
+        dl.inl [{*}$mv [expr {[dict get $x inl] eq "NA" ? "NA" : abs([dict get $x inl])}]] \
         dl.supply_current [expr {[dict get $x idd] eq "NA" ? "NA" : [format %.4g [expr {[dict get $x idd]*1e6}]]}] \
         dl.xtalk [expr {[dict get $x xtalk] eq "NA" ? "NA" : [format %.4g [expr {[dict get $x xtalk]*100}]]}]]
 }

@@ -12,6 +12,16 @@
 # MDACs' bottom plates on the taps) t_m; phase a (the charge amplifier's amplify phase) the rest.
 #
 # Equations (E-numbered D.., printed by `oddtap size delayline`):
+#   (D0)  the choice of architecture (figures printed first):
+#         a unbuffered bank: each use shares the held charge with the MDAC load; sharing <= LSB/2
+#           per use needs C_h >= C_L V_FS / (LSB/2)
+#         b shift register of follower-buffered S/Hs: tap k passes k followers: gain g^k (tap 7:
+#           g^7, not a common factor) and k level shifts V_gs (all within the 0.6 V range?)
+#         c rotating bank with fixed weights: a 9 x 8 analog crossbar between slots and MDACs, each
+#           switch in the MDAC's path: R_on <= t_m / (ln(dV/(LSB/4)) C_L)
+#         d rotating bank with rotating weights (chosen): no crossbar; the MDACs' weight latches
+#           (needed anyway: a gain-cell read is not static) are reloaded every period, 8 row reads
+#           of gc.read_time each
 #   (D1)  kT/C:  sqrt(k T / C_h) <= LSB/4, LSB = V_FS/2^N       -> C_h >= k T (4/LSB)^2, T = 85 C
 #   (D2)  droop: I_leak,h * t_hold / C_h <= LSB/4, t_hold = 7 T_s + (t_tr + t_nov + t_m) - t_tr,
 #         I_leak,h = switch off-current at the worst corner and temperature (the bus at vdd, h at
@@ -429,7 +439,15 @@ proc ::delayline::size {{over {}} {njobs 0}} {
         track [expr {[lindex $rworst 0]*$ctot}] ntr $ntr inl $inl \
         tapmin $tapmin tapmax $tapmax glo $glo ghi $ghi ped_lo $ped_lo ped_hi $ped_hi ginj $ginj \
         itot $itot idyn $idyn sos $sos sgain $sgain area $area line_area $larea]
+    # (D0) the alternatives, with this design's numbers
+    lassign [worst $p $ch "expr {abs(\[dict get \$f vt_f${kf}_${jb}_mid\] - [expr {$lo + $vfs/2.0}])}"] vgsmax -
+    set g7 [expr {pow($ghi, 7)}]
+    set rx [expr {[dict get $p t_m]/(log(($vfs/2.0)/($lsb/4.0))*$cl)}]
     set figs [list \
+        [list "a: unbuffered bank, C_h for sharing <= LSB/2 per use" [expr {$cl*$vfs/($lsb/2.0)*1e12}] pF D0] \
+        [list "b: follower shift register, gain of tap 7 (g^7) / level shift" "[format %.3f $g7]/[format %.2f [expr {7*$vgsmax}]]" -/V D0] \
+        [list "c: 9 x 8 crossbar in the MDAC path, R_on of each of 72 switches" [expr {$rx/1e3}] kohm D0] \
+        [list "d: rotating weights, weight reload time per period (8 reads)" [expr {8*[spec::limit gc.read_time]}] ns D0] \
         [list "LSB at V_FS $vfs V, $N bits" [expr {$lsb*1e3}] mV D1] \
         [list "C_h for kT/C <= LSB/4 at [dict get $p temp_ktc] C" [expr {$c1*1e15}] fF D1] \
         [list "switch off-current into h, worst $lc" [expr {$ileak*1e12}] pA D2] \

@@ -377,14 +377,147 @@ gcarray hand analysis
 
 ## 7. Delay line
 
+The line holds the last eight input samples for the eight MDACs (1 MS/s).  A 15 fF hold capacitor
+switched onto a 0.74 pF MDAC array keeps 2 % of its voltage, so each held sample is buffered.
+
+**Architecture (D0).**  (a) An unbuffered bank would need a 380 pF hold capacitor per slot to keep
+the sharing under LSB/2 per use.  (b) A shift register of follower-buffered sample-and-holds passes
+tap k through k native followers: tap 7 sees g^7 = 0.26 (not a common gain: every tap a different
+one) and 1.5 V of level shifts, more than the supply.  (c) A rotating bank with fixed weights needs
+a 9 x 8 crossbar between slots and MDACs: 72 switches of at most 56 kohm in the MDAC's path, their
+select lines and the crossing of 8 tap lines over 9 slot lines.  (d) Chosen: a rotating bank whose
+samples stay put while the weights rotate.  In period n slot n mod 8 tracks the input and holds
+it; the MDAC on tap k applies w_((n-k) mod 8).  The rotation costs no analog area: the MDACs' weight
+latches are needed anyway (a gain-cell read is not static) and are reloaded every period with eight
+row reads (80 ns of the 1 us period at the 10 ns read time of gc.read_time).  Each slot is one
+sampling switch, one hold capacitor, one native follower and its sink; 8 + 1 bias currents.
+
+**Ports and timing** (the MDAC and the filter connect to these):
+
+| port | dir | level / timing |
+|---|---|---|
+| vin | in | 0.35 .. 0.95 V (V_FS 0.6 V); sampled only while sin is high |
+| sin | in | input-switch phase, 0 / V_boost: high while any slot samples, falling 3 ns after that slot's clock has fallen |
+| s0..s7 | in | sampling phases, 0 / V_boost = 1.75 V (D5; the same charge-pumped level family as the gain cell's V_wwl_lo, within the 1.8 V oxide rating); slot k tracks 0 .. 300 ns of its period; the falling edge takes 20 ns and ends at 300 ns (the hold instant) |
+| tap0..tap7 | out | the held sample of slot k: about 0.18 .. 0.87 V over corners (gain 0.82, offset -25 .. -230 mV), valid for the MDAC from 320 ns after slot k's hold until its next hold 8 periods later |
+| ibias | in | 2 uA into the pin (the mirror's diode is in the block) |
+| vdd, vss | | 1.2 V, 0 V |
+
+Period of 1 us: phase s (one slot tracks) 0 .. 300 ns; 20 ns non-overlap; phase m (the MDACs'
+bottom plates on the taps) 320 .. 580 ns; phase a (the amplifier's amplify phase, sec. 4) the rest.
+
+**The MDAC load the benches assume** (the MDAC is built separately): per tap a summed array of
+255 unit MIM capacitors of `oddtap size mdac`'s unit (2.645 fF), plus 10 % for its bottom plates and
+routing, 0.742 pF, reached through 2 kohm (its switches together) in phase m and reset to the MDAC
+reference V_ref = the tap at mid-range (tt, 27 C) otherwise: in the bench the kit's cap_mim_m3_1 with
+MF = 255, an ideal capacitor for the 10 %, and ideal switches.
+
+**Sizing.**  C_h,min = 14.4 fF from kT/C (D1); the switch's off-current (0.3 pA, its source junction:
+held, its gate is 0.35 V or more below both terminals) needs only 3.7 fF (D2).  The MIM sits over the
+slot's devices, so it fills the slot at no area: 2.02 x 4.69 um, 21 fF (D3).  The top of the range
+needs the switch's gate at 1.75 V at fs/-40 C (D5: 145 ns of the 280 ns to track to LSB/8 through
+the slot switch and the input switch in series).  The follower settles its MDAC load from V_ref
+within phase m at 2 uA (D7: 253 ns of 260 ns by the conservative slew-then-exponential estimate; the
+bench settles to 0.09 mV).  The follower and sink sizes come from slot matching (D12, below);
+the sink stays saturated at the lowest tap (D6).
+
+**Error budget of a held value** (LSB = 2.344 mV; limits in spec/table.tsv, dl.*):
+
+| term | budget | hand | schematic (worst) | extracted (worst) |
+|---|---|---|---|---|
+| droop over the 7.3 us hold (D2) | LSB/4 = 0.586 mV | < 0.10 mV | 0.073 mV (fs/85) | 0.128 mV (fs/85) |
+| tracking at the hold instant (D5) | LSB/8 | 7.6 tau in 145 ns | 0.0001 mV | 0.0001 mV |
+| settling into the MDAC load (D7) | LSB/4 | 253 ns of 260 | 0.005 mV | 0.087 mV (ss/85) |
+| kT/C (D1; noise analysis, switch on) | LSB/4 | 0.49 mV | 0.45 mV (sf/85) | 0.40 mV (ss/85) |
+| slot-to-slot deviation after 8 periods | LSB/2 = 1.17 mV | - | 0.02 mV | 0.33 mV |
+| crosstalk from a neighbour (D13) | 0.02 % | layout | 0.002 % | 0.016 % (fs/85) |
+| slot gain sigma, Monte Carlo (D12) | 0.039 % | 0.025 % | 0.022 % (10 runs) | - |
+| common gain, offset (D6, D9) | tolerated | 0.825..0.831 x 0.994 | 0.818..0.827 | 0.816..0.825 |
+| common bow (D6b) | 2 LSB | 0.76 mV | 1.5 mV | 1.9 mV (fs/-40) |
+
+Injection (D9): the pedestal is 5 to 9 mV (fast-edge bound) and nearly the same in every slot: an
+offset and a 0.6 % gain, common.  What is not common is its dependence on each switch's threshold:
+with a 1 ns fall the Monte Carlo gave a slot gain sigma of 0.042 %, above the limit; with the
+20 ns fall the channel charge leaves through the still-conducting switch and the input switch,
+and the sigma is 0.022 % (0.016 % at 50 ns).  The sampling clocks' falling edge is therefore part of
+the port specification.
+
+Matching (D12): a slot's gain error scales every weight it meets, so its 3 sigma must stay within
+the 0.30 LSB F4 leaves (0.118 %: sigma 0.039 %).  The follower's gain depends on its operating point
+(body effect, output conductance), so threshold mismatch of the follower and of the sink moves it;
+D12 takes each device's sensitivity from the characterization (a gate offset equals a threshold
+shift) and the kit's mismatch formulas.  The smallest-area candidate within the limit (with a
+1.2 margin for what the hand model leaves out) is a 2.52/0.9 follower (the 0.6 .. 0.9 um bin of the
+native device matches five times better than the 0.5 um one) with a 2.52/1.5 sink.  The slot
+offsets (sigma 5.4 mV, hand 6.1 mV) are signal-independent: with rotating weights they add a
+pattern at k f_s/8 whose size the weights set (a DC offset when the weights are equal), and they
+move no weight and no null.
+
+Two layout effects the first drawing showed, and what the block does about them:
+
+* Input feedthrough (D4).  A held sample couples to the input bus; if the input moved during the
+  uses, every held sample would carry alpha x the present input and the output would gain
+  alpha x sum(w) x x(n): 6.7 LSB on w_0 for the extracted alpha of 0.33 % with all weights at 255.
+  The slots therefore hang on an internal bus that the input switch connects to vin only while a
+  slot samples (sin) and a pfet shunt holds at vdd otherwise; the coupling then acts once, at the
+  hold instant, as a common gain.
+* Crosstalk (D13).  With h on the MIM's bottom plate the met3 plates of neighbouring slots faced
+  each other: 0.21 fF between them, 1.4 % of a neighbour's step (held value errors of 6 mV in the
+  first extraction).  Now h is the top plate over a met3 vss plane that covers the slot, vss strips
+  in li, met2 and met4 separate the slots, and a poly strip of the mirror's gate net runs between a
+  follower's gate strap and the previous slot's gate ends: 0.004 fF, 0.016 % measured on the
+  extracted line, within the 0.02 % (0.1 LSB per weight) of the row.
+
+Current: 9 x 2 uA of bias plus 1.5 uA of MDAC charge (D8) = 19.5 uA by hand, 15.7 .. 18.0 uA in the
+benches (the bias reference included); the row's limit is 24 uA (20 % over the hand figure).  The
+200 uA row is the amplifier's.
+
+Area (D11): one slot 3.32 x 7.72 um = 25.6 um2, the same drawn (the pitch equations are the layout's);
+the line with its bias section (mirror diode, input switch, shunt) and the closing shields
+31.5 x 7.72 um = 244 um2.  The MIM costs nothing: it is stacked over the devices.
+
+Planted faults (`oddtap faults delayline`), each in slot 3 of a copy of the line: the switch-to-
+follower-gate connection opened (LVS), the tap tied to vdd (LVS), a met1 bar 0.10 um from the vss
+rail (DRC), the sampling switch drawn 2x wide (LVS, device size).
+
 <!-- oddtap size delayline -->
 ```
 delayline hand analysis
-  LSB at V_FS 0.6 V                                                         2.344 mV   (D1)
-  C_s for kT/C <= LSB/4                                                     14.40 fF   (D1)
-  C_s for droop <= LSB/4 over 8 samples                                     13.65 fF   (D2)
-  sampling capacitor (MIM side)                                             2.550 um   (D3)
-  sampling capacitance                                                      14.58 fF   (D3)
+  a: unbuffered bank, C_h for sharing <= LSB/2 per use                      379.9 pF   (D0)
+  b: follower shift register, gain of tap 7 (g^7) / level shift        0.261/1.55 -/V  (D0)
+  c: 9 x 8 crossbar in the MDAC path, R_on of each of 72 switches           56.18 kohm (D0)
+  d: rotating weights, weight reload time per period (8 reads)              80.00 ns   (D0)
+  LSB at V_FS 0.6 V, 8 bits                                                 2.344 mV   (D1)
+  C_h for kT/C <= LSB/4 at 85 C                                             14.40 fF   (D1)
+  switch off-current into h, worst tt/85C                                  0.2941 pA   (D2)
+  C_h for droop <= LSB/4 over the hold 7.28 us                              3.654 fF   (D2)
+  C_h,min = max(D1, D2)                                                     14.40 fF   (D3)
+  hold capacitor MIM W x L (fills the slot)                           2.020x4.690 um   (D3)
+  hold capacitance C_h                                                      21.01 fF   (D3)
+  hold node with the follower's gate C_tot                                  21.88 fF   (D3)
+  kT/C noise of the held sample                                            0.4852 mV   (D1)
+  sampling-clock high level V_boost (<= 1.8 V)                              1.750 V    (D5)
+  slot + input switch R_on at vin 0.950 V, worst fs/-40C                    871.5 kohm (D5)
+  input switch nfet_01v8_lvt W (k_in x the slot switch)                     1.680 um   (D5)
+  tracking time to LSB/8 (7.62 tau; limit t_tr - t_fall 280 ns)             145.4 ns   (D5)
+  MDAC load per tap C_L = 255 x 2.645 fF x (1 + 0.10)                      0.7419 pF   (D7)
+  MDAC reference V_ref (tap at mid-range, tt 27 C)                         0.5313 V    (D7)
+  follower sink current I_b                                                 2.000 uA   (D7)
+  follower nfet_03v3_nvt W/L                                             2.52/0.9 um   (D12)
+  sink nfet_01v8 W/L (worst V_dsat 0.118 V)                              2.52/1.5 um   (D6)
+  settling into the MDAC load, worst fs/-40C (limit t_m 260 ns)             253.4 ns   (D7)
+  tap range over corners (vin 0.350 .. 0.950 V)                      0.179..0.874 V    (D6)
+  follower small-signal gain at vin lo / hi (worst)                   0.831/0.825 -    (D6)
+  bow of the common transfer, worst fs/-40C                                0.7630 mV   (D6b)
+  slot gain sigma from threshold mismatch, worst fs/-40C (limit 0.0390 %)      0.02467 %    (D12)
+  injection pedestal at vin lo / hi (tt 27 C)                             8.9/5.0 mV   (D9)
+  gain through the injection (common)                                      0.9935 -    (D9)
+  supply current: bias (taps + 1) x I_b                                     18.00 uA   (D8)
+  supply current: MDAC charge per period (average)                          1.478 uA   (D8)
+  offset sigma of a slot (signal-independent pattern)                       6.142 mV   (D10)
+  stage pitch x, y                                                      3.32x7.72 um   (D11)
+  delay-stage area                                                          25.65 um2  (D11)
+  line area (8 stages and the bias section)                                 243.6 um2  (D11)
 ```
 
 ## 8. Tap slice
@@ -393,7 +526,7 @@ delayline hand analysis
 ```
 tapslice hand analysis
   MDAC array                                                                 1097 um2  (T1)
-  tap slice area estimate                                                    1218 um2  (T1)
+  tap slice area estimate                                                    1232 um2  (T1)
 ```
 
 ## 9. Table revisions (this milestone, once)
@@ -402,6 +535,11 @@ tapslice hand analysis
 |---|---|---|---|
 | gc.fault_wide_write | fail (retention) | caught (LVS device size) | sec. 2.7: the equation t_ret(4W) >= 0.62 t_ret(W) with t_ret(W) >= 2.8 x 20 us forbids a retention failure at any design that passes Monte Carlo |
 | gc.retention, read_swing, read_time, area, mc_fail and the rest | - | = brief | confirmed by sec. 2 to 8 |
+
+Issue 9 (delay line, sec. 7) adds dl.held_err (1.17 mV), dl.droop (0.586 mV), dl.track_err
+(0.293 mV), dl.settle_err (0.586 mV), dl.ktc (0.586 mV), dl.xtalk (0.02 %), dl.inl (4.69 mV),
+dl.supply_current (24 uA), dl.mc_gain_sigma (0.039 %), dl.stage_area (26 um2) and, for information,
+dl.gain, dl.offset, dl.mc_offset, dl.line_area.
 
 Rows the project adds, each with its limit from the sections above: gc.write_time (5 ns),
 gc.sn0_level (0.9 V), gc.oxide_stress (1.8 V), mem.refresh_period (20 us), tap.null_depth
