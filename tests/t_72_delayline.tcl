@@ -68,7 +68,7 @@ package require oddtap::signoff
 # LVS reports a wrong follower width in the stage
 set nl [util::build delayline netlist delayline_lvs.spice]
 set bad [file join [util::build] test_dl_lvs_bad.spice]
-util::spit $bad [regsub {(XMF [^\n]*? W=)[0-9.]+} [util::slurp $nl] {\11.26}]
+util::spit $bad [regsub {(XMF[^\n]* W=)[0-9.]+} [util::slurp $nl] {\11.26}]
 set r [signoff::lvs::run [util::build delayline layout lvs dlstage_lvs.spice] dlstage $bad dlstage [file join [util::build] test_dl_lvs_bad]]
 ok "LVS reports a wrong follower width" [expr {![dict get $r clean]}] [dict get $r reasons]
 # a failing figure makes the check fail
