@@ -91,3 +91,16 @@ foreach {f gen} {dlstage.sch xschem/dlstage.sch delayline.sch xschem/delayline.s
     ok "committed view $f is current (make views)" [expr {[file exists $a] && [file exists $b] && \
         [{*}$strip [util::slurp $a]] eq [{*}$strip [util::slurp $b]]}]
 }
+# the CACE datasheet path ran end to end and agrees with the ngspice decks
+set ran [util::slurp [util::build delayline cace ran.txt]]
+ok "CACE datasheet (dl_hold) ran end to end and passed" [string match "CACE *status pass*" $ran] $ran
+set cf [util::build delayline cace_figures.tsv]
+set cfig [dict create]
+if {[file exists $cf]} {
+    foreach line [lrange [split [string trim [util::slurp $cf]] \n] 1 end] { lassign [split $line \t] r k v; dict set cfig $r $k $v }
+}
+set m ""
+foreach x [spec::results delayline] {
+    if {[dict get $x id] eq "dl.supply_current" && [dict get $x corner] eq "tt" && [dict get $x temp] eq "85" && [dict get $x source] eq "schematic"} { set m [dict get $x measured] }
+}
+ok "CACE and the ngspice deck agree on the current at tt 85 C" [expr {[dict exists $cfig idd tt/85] && $m ne "" && abs([dict get $cfig idd tt/85] - $m) < 0.05}] "cace [expr {[dict exists $cfig idd tt/85] ? [dict get $cfig idd tt/85] : "-"}] deck $m"

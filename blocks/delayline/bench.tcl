@@ -142,7 +142,7 @@ proc ::dlbench::body {s b} {
         append o "option temp=$t\n"
         if {!([dict get $b mc])} {
             append o "noise v([{*}[dict get $b probe] 0]) vin dec 10 1 1e12 1\n"
-            append o "echo \"@@ ktc$tg \$&onoise_total\"\n"
+            append o "let m_ktc = onoise_total\necho \"@@ ktc$tg \$&m_ktc\"\nset s_ktc = \$&m_ktc\n"
         }
         append o "tran 1n $tstop 0 10n\n"
         foreach x $per {
@@ -151,9 +151,9 @@ proc ::dlbench::body {s b} {
             set a [expr {$t0 + $ttr + $tnov}]; set e [expr {$a + $tm - 1e-9}]
             # every slot's MDAC node at the end of phase m, and its tap just before phase m
             for {set j 0} {$j < 8} {incr j} {
-                append o "meas tran m_b$n.$j find v(mb$j) at=$e\necho \"@@ b$n.$j$tg \$&m_b$n.$j\"\n"
+                append o "meas tran m_b${n}_$j find v(mb$j) at=$e\necho \"@@ b$n.$j$tg \$&m_b${n}_$j\"\n"
                 if {$kind eq "R"} {
-                    append o "meas tran m_p$n.$j find v(tap$j) at=[expr {$a - 6e-9}]\necho \"@@ p$n.$j$tg \$&m_p$n.$j\"\n"
+                    append o "meas tran m_p${n}_$j find v(tap$j) at=[expr {$a - 6e-9}]\necho \"@@ p$n.$j$tg \$&m_p${n}_$j\"\n"
                 }
             }
             if {$kind ne "H"} {
@@ -163,8 +163,37 @@ proc ::dlbench::body {s b} {
             }
         }
         append o "meas tran m_idd avg i(Vdd) from=0 to=$tstop\nlet m_i = -m_idd\necho \"@@ idd$tg \$&m_i\"\n"
+        if {[dict exists $b cace] && [dict get $b cace]} { append o [cace_tail $per] }
     }
     append o ".endc\n"
+    return $o
+}
+
+# For the CACE datasheet: the figures of one temperature computed in the control section (the
+# worst droop, tracking, settling and crosstalk, and the current), in SI units (the crosstalk as a
+# fraction: CACE shows it in %), as the control variables s_droop s_track s_settle s_xtalk s_idd (s_ktc: the noise analysis).
+proc ::dlbench::cace_tail {per} {
+    set o "let r_droop = 0\nlet r_track = 0\nlet r_settle = 0\nlet r_xtalk = 0\n"
+    set up {apply {{v e} { return "let m_x = $e\nif m_x > $v\nlet $v = m_x\nend\n" }}}
+    foreach x $per {
+        lassign $x n kind k
+        if {$kind eq "H"} continue
+        append o [{*}$up r_track "abs(m_tr$n)"]
+        if {$kind ne "R"} continue
+        append o [{*}$up r_droop "abs(m_b[expr {$n + 7}]_$k - m_b${n}_$k)"]
+        for {set j 0} {$j < 8} {incr j} { append o [{*}$up r_settle "abs(m_b${n}_$j - m_p${n}_$j)"] }
+        if {$n < 8} continue
+        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$j < 0 || $j > 7} continue
+            set m [expr {$j > $k ? $n + ($j - $k) : $n + 8 + ($j - $k)}]
+            if {$m > [lindex $per end 0]} continue
+            lassign [lindex $per $m] - mk mj
+            if {$mk eq "H" || $mj != $j} continue
+            append o [{*}$up r_xtalk "abs((m_b${m}_$k - m_b[expr {$m - 1}]_$k)/(m_b${m}_$j - m_b[expr {$m - 1}]_$j))"]
+        }
+    }
+    foreach v {droop track settle xtalk} { append o "set s_$v = \$&r_$v\n" }
+    append o "set s_idd = \$&m_i\n"
     return $o
 }
 

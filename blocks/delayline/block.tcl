@@ -466,13 +466,36 @@ proc ::delayline::blk::hand_figure {id c t} {
     return "-"
 }
 
+# The CACE datasheet (dl_hold over the corners and temperatures; the short form tt at 85 C);
+# where CACE cannot run, the ngspice decks' figures stand and the datasheet says so.
+proc ::delayline::blk::cace_run {opts} {
+    if {[info commands ::delayline::cace::run] eq ""} { source [file join [util::root] blocks delayline cace.tcl] }
+    set o [dict create jobs [dict get $opts jobs]]
+    if {[dict get $opts short]} { dict set o corners {tt}; dict set o temps {85} }
+    set r [::delayline::cace::run $o]
+    if {[dict get $r ran] eq "cace"} {
+        set txt "CACE [lindex [cace::available] 1] (parameter dl_hold: droop, tracking, settling, crosstalk, current, kT/C; status [dict get $r status]) for the figures under 'CACE' below, and the ngspice decks of blocks/delayline/bench.tcl for the table"
+        set o2 "result\tcondition\tvalue\n"
+        dict for {res vals} [dict get $r figures] { foreach {k v} $vals { append o2 "$res\t$k\t$v\n" } }
+        util::spit [dir cace_figures.tsv] $o2
+    } else {
+        set txt "ngspice decks (blocks/delayline/bench.tcl); CACE not used: [dict get $r reason]"
+        file delete -force [dir cace_figures.tsv]
+    }
+    util::spit [dir cace ran.txt] $txt
+    return $r
+}
+
 proc ::delayline::blk::datasheet {{opts {}}} {
+    if {$opts ne ""} { cace_run $opts }
     set s [sizes]
     set res [spec::results delayline]
     set o "# delayline datasheet (oddtap-sizer, generated)\n\n"
     append o "Architecture: a rotating bank of eight slots; in sample period n slot n mod 8 tracks the input and holds it, the sample stays in its slot for eight periods and the tap weights rotate (the MDAC on tap k applies w_((n-k) mod 8)).  docs/hand-analysis.md sec. 7.\n\n"
     append o "Slot: sampling switch nfet_01v8_lvt W=[dict get $s ws] L=[dict get $s ls]; hold capacitor cap_mim_m3_1 [dict get $s cap_w] x [dict get $s cap_l] um ([util::fmt [expr {[dict get $s chold]*1e15}] 3] fF, h on the top plate); follower nfet_03v3_nvt W=[dict get $s wf] L=[dict get $s lf] (two fingers); sink nfet_01v8 W=[dict get $s wb] L=[dict get $s lb] at [util::fmt [expr {[dict get $s ib]*1e6}] 3] uA.  Line: mirror diode (the sink's device), input switch nfet_01v8_lvt W=[dict get $s wi] and shunt pfet_01v8 0.42/0.15 on the internal bus.\n\n"
     append o "Ports: vin (input, [dict get $s vin_lo] .. [dict get $s vin_hi] V), sin (input-switch phase: high while any slot samples, falling 3 ns after that slot's clock), s0..s7 (sampling phases, 0 / [dict get $s v_boost] V, falling in 20 ns; slot k holds at the end of the fall), tap0..tap7 (outputs, one per slot), ibias ([util::fmt [expr {[dict get $s ib]*1e6}] 3] uA into the pin), vdd (1.2 V), vss.\n\n"
+    set cf [dir cace ran.txt]
+    if {[file exists $cf]} { append o "Benches ran: [string trim [util::slurp $cf]].\n\n" }
     append o "Benches: held value after 8 periods with each tap loaded by a lumped MDAC (255 x C_u + 10 %, 2 kohm, reset to V_ref = [format %.3f [dict get $s v_ref]] V between uses); ngspice decks of blocks/delayline/bench.tcl, one per corner with the three temperatures inside; Monte Carlo on tt_mm.\n\n"
     append o "| id | corner | T (C) | hand | schematic | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r [spec::rows_for delayline] {
@@ -494,7 +517,7 @@ proc ::delayline::blk::datasheet {{opts {}}} {
             append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
         }
     }
-    foreach {f title} [list [dir size.txt] "Hand analysis" [dir layout area.txt] "Layout" [dir mc_summary.txt] "Monte Carlo" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir views report.txt] "Views"] {
+    foreach {f title} [list [dir cace_figures.tsv] "CACE (parameter dl_hold, schematic)" [dir size.txt] "Hand analysis" [dir layout area.txt] "Layout" [dir mc_summary.txt] "Monte Carlo" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir views report.txt] "Views"] {
         if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
     }
     return $o
