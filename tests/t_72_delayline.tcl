@@ -13,7 +13,7 @@ foreach {name args} {
     pex       {pex delayline --short}
     views     {views delayline}
     faults    {faults delayline}
-    datasheet {datasheet delayline}
+    datasheet {datasheet delayline --short}
 } {
     lassign [oddtap {*}$args {*}$jopt] rc out
     ok "oddtap $args" [expr {$rc == 0}] "exit $rc: [lindex [split [string trim $out] \n] end]"
