@@ -457,7 +457,8 @@ Two layout effects the first drawing showed, and what the block does about them:
 
 * Input feedthrough (D4).  A held sample couples to the input bus; if the input moved during the
   uses, every held sample would carry alpha x the present input and the output would gain
-  alpha x sum(w) x x(n): 6.7 LSB on w_0 for the extracted alpha of 0.33 % with all weights at 255.
+  alpha x sum(w) x x(n): 5 LSB on w_0 for the extracted 0.06 fF (alpha 0.25 %) with all weights at
+  255.
   The slots therefore hang on an internal bus that the input switch connects to vin only while a
   slot samples (sin) and a pfet shunt holds at vdd otherwise; the coupling then acts once, at the
   hold instant, as a common gain.
