@@ -39,12 +39,17 @@
 #         corner and temperature (the input switch MI is k_in slot switches wide, in series);
 #         V_boost the least level of the candidates, <= the 01v8 oxide rating
 #   (D6)  follower: tap = vin - V_gs(I_b); gain g = gm / (gm + gmb + gds_f) (from the
-#         characterization at each corner); the sink (the narrowest of the candidates) keeps
-#         V_dsat + 50 mV below the lowest tap at every corner
+#         characterization at each corner); the sink keeps V_dsat + 50 mV below the lowest tap at
+#         every corner; (D6b) the bow of the common transfer tap(mid) - (tap(lo) + tap(hi))/2
 #   (D7)  settling into the MDAC load C_L = n_u C_u (1 + k_bp) through R_mdac in phase m:
 #         t_slew + ln(dV/(LSB/4)) * C_L (1/gm + R_mdac) <= t_m,  t_slew = C_L dV / I_b (a falling
 #         step; a rising one is pulled up by the follower), dV = max |tap - V_ref,mdac|
-#         -> I_b and W_f: the least current, then the narrowest follower, that settle everywhere
+#   (D12) slot gain matching: sigma_g = sqrt((dg/dVt_f sigma_Vt,f)^2 + (dg/dVt_b sigma_Vt,b)^2) / g,
+#         the sensitivities from a second characterization deck (follower + mirror sink with a
+#         gate offset on one of them: a threshold shift), sigma_Vt from the kit's mismatch formulas
+#         (sigma_vt); sigma_g <= the dl.mc_gain_sigma limit / mm_margin at every corner
+#   The choice (D7, D6, D12): the candidates {I_b, follower W/L, sink W/L} in order of current, then
+#   of stage area (D11); the first that settles (D7), keeps the sink saturated (D6) and matches (D12)
 #   (D8)  supply current I = (taps + 1) I_b + taps * C_L dV_avg f_s (the MDAC charge per period)
 #   (D9)  injection (common to all slots): pedestal <= (Q_g(V_boost) - Q_g(0)) / (2 C_tot) at the
 #         ends of the range (the fast-edge bound) -> offset and gain error, tolerated (same in every

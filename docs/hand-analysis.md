@@ -431,9 +431,9 @@ the sink stays saturated at the lowest tap (D6).
 | kT/C (D1; noise analysis, switch on) | LSB/4 | 0.49 mV | 0.45 mV (sf/85) | 0.40 mV (ss/85) |
 | slot-to-slot deviation after 8 periods | LSB/2 = 1.17 mV | - | 0.02 mV | 0.33 mV |
 | crosstalk from a neighbour (D13) | 0.02 % | layout | 0.002 % | 0.016 % (fs/85) |
-| slot gain sigma, Monte Carlo (D12) | 0.039 % | 0.025 % | 0.022 % (10 runs) | - |
+| slot gain sigma, Monte Carlo (D12) | 0.039 % | 0.025 % | 0.022 % (30 runs x 8 slots; 10 in the short form) | - |
 | common gain, offset (D6, D9) | tolerated | 0.825..0.831 x 0.994 | 0.818..0.827 | 0.816..0.825 |
-| common bow (D6b) | 2 LSB | 0.76 mV | 1.5 mV | 1.9 mV (fs/-40) |
+| common bow (D6b) | 2 LSB | 0.76 mV | 1.5 mV | 1.7 mV (fs/-40; 1.9 in the short form, one slot at mid-range) |
 
 Injection (D9): the pedestal is 5 to 9 mV (fast-edge bound) and nearly the same in every slot: an
 offset and a 0.6 % gain, common.  What is not common is its dependence on each switch's threshold:
@@ -452,6 +452,9 @@ native device matches five times better than the 0.5 um one) with a 2.52/1.5 sin
 offsets (sigma 5.4 mV, hand 6.1 mV) are signal-independent: with rotating weights they add a
 pattern at k f_s/8 whose size the weights set (a DC offset when the weights are equal), and they
 move no weight and no null.
+
+The figures in the table are `oddtap run delayline` (full forms; blocks/delayline/datasheet.md holds
+that run's datasheet, CACE included); `make test` runs the short forms and holds the same rows.
 
 Two layout effects the first drawing showed, and what the block does about them:
 
