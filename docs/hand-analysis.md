@@ -449,7 +449,7 @@ D12 takes each device's sensitivity from the characterization (a gate offset equ
 shift) and the kit's mismatch formulas.  The smallest-area candidate within the limit (with a
 1.2 margin for what the hand model leaves out) is a 2.52/0.9 follower (the 0.6 .. 0.9 um bin of the
 native device matches five times better than the 0.5 um one) with a 2.52/1.5 sink.  The slot
-offsets (sigma 5.4 mV, hand 6.1 mV) are signal-independent: with rotating weights they add a
+offsets (sigma 5.2 mV, hand 6.1 mV) are signal-independent: with rotating weights they add a
 pattern at k f_s/8 whose size the weights set (a DC offset when the weights are equal), and they
 move no weight and no null.
 
