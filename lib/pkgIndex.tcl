@@ -13,3 +13,4 @@ foreach {pkg file} {
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }
+package ifneeded oddtap::datasheet 0.1 [list source [file join $dir datasheet/datasheet.tcl]]

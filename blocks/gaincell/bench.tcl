@@ -92,6 +92,7 @@ proc ::gcbench::read_times {b} {
 # 1 is highest).  Each read bitline is sensed against the fixed reference V_ref (sizes v_ref).
 # fresh=1: every read is preceded by a rewrite of the neighbour rows (their data on the write
 # bitlines for 5 ns), so a freshly written 1 sits beside the aged cell under test.
+# wave=FILE: the waveform form (datasheet plot): only the last read, written to FILE by wrdata.
 proc ::gcbench::body {cellfile s b} {
     set vdd 1.2
     set n [dict get $b n_rbl]
@@ -186,6 +187,17 @@ proc ::gcbench::body {cellfile s b} {
     append o "save v(rbla) v(rblb) v($sn(a)) v($sn(b)) v(wwls) v(wwln) v(wbla) v(wblb) v(rwls) v(vdd)\n"
     # the print step sets ngspice's largest internal step: keep it coarse for the long hold,
     # the PWL breakpoints force fine steps around every edge
+    if {[dict exists $b wave]} {
+        # waveform form (the datasheet's plot): only the last read is kept, from 2 ns before its
+        # RWL edge, and written as a table (time, RBL of the 0 and the 1, RWL, storage nodes);
+        # the same maximum internal step as the measuring form
+        set tw [expr {[lindex $reads end] - 2e-9}]
+        append o "tran 10p $tstop $tw [expr {max(1e-9, $tstop/20000.0)}]\n"
+        append o "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+        append o "wrdata [dict get $b wave] v(rbla) v(rblb) v(rwls) v($sn(a)) v($sn(b))\n"
+        append o "echo \"@@ wave_t0 [lindex $reads end]\"\n.endc\n"
+        return $o
+    }
     append o "tran [expr {max(1e-9, $tstop/20000.0)}] $tstop\n"
     set k 0
     set kT -1

@@ -18,7 +18,7 @@ namespace eval ::cli {
         pex       "C-only and R+C extraction into build/BLOCK/pex; then benches on the extracted\n  netlist (sim --source pex)."
         views     "Emit LEF and a behavioural Verilog model; compare their ports with the schematic."
         faults    "Plant each fault in a copy and run the check that must catch it (spec, LVS, DRC)."
-        datasheet "Write build/BLOCK/datasheet.md: hand figure, simulated figure, limit and brief side by side."
+        datasheet "Write the block's datasheet: build/datasheets/BLOCK.md with its plots (lib/datasheet, from\n  blocks/BLOCK/sheet.tcl), and build/BLOCK/datasheet.md (the block's own text report).\n  --short: from a short-form run (the page's short-form table). --compare: the table\n  regenerated from build/BLOCK/results.tsv against docs/datasheets/BLOCK.md (the table of the\n  same form), exit 1 on a difference (--against FILE: another page). --publish (no block):\n  copy build/datasheets/ to docs/datasheets/ (what `make datasheets` does)."
         check     "Print the specification table with measured figures; exit 1 if a row fails or has no data."
         run       "All of the above in order for the block."
         help      "oddtap help [VERB]"
@@ -68,6 +68,9 @@ proc ::cli::parse {argv} {
             }
             --short { dict set opts short 1 }
             --sweep { dict set opts sweep 1 }
+            --compare { dict set opts compare 1 }
+            --publish { dict set opts publish 1 }
+            --against { dict set opts against [lindex $rest 0]; set rest [lrange $rest 1 end] }
             --jobs {
                 set n [lindex $rest 0]; set rest [lrange $rest 1 end]
                 if {![string is integer -strict $n] || $n < 1} { util::fail "--jobs needs a positive integer, not '$n'" }
@@ -121,6 +124,13 @@ proc ::cli::main {argv} {
         }
         return $rc
     }
+    if {$verb eq "datasheet" && [dict exists $opts publish]} {
+        if {$block ne ""} { util::fail "--publish copies every datasheet: give no block" }
+        package require oddtap::datasheet
+        set bs [lmap b $::util::blocks {expr {[datasheet::has_sheet $b] ? $b : [continue]}}]
+        puts "published [join $bs {, }] to [datasheet::publish $bs]"
+        return 0
+    }
     if {$block eq ""} { util::fail "no block given (blocks: [join $::util::blocks {, }])" }
     util::check_block $block
     # tools and kit are checked before anything is written
@@ -141,8 +151,10 @@ proc ::cli::main {argv} {
         puts -nonewline [sizing::report $block [${block}::size]]
         return 0
     }
+    if {$verb eq "datasheet" && [dict exists $opts compare]} { return [compare_sheet $block $opts] }
     if {![load_block $block]} { util::fail "block '$block' has no $verb yet: only its hand analysis exists (oddtap size $block)" }
     if {[dict exists $opts jobs] && [dict get $opts jobs] == 0} { dict set opts jobs 0 }
+    set ::spec::form [expr {[dict get $opts short] ? "short" : "full"}]
     if {$verb eq "run"} { return [run $block $opts] }
     return [step $block $verb $opts]
 }
@@ -157,7 +169,7 @@ proc ::cli::block_verbs {block} {
             size  { set ok [expr {$loaded || [file exists [file join [util::root] blocks $block size.tcl]]}] }
             check { set ok [expr {[llength [spec::rows_for $block]] > 0}] }
             run   { set ok $loaded }
-            datasheet { set ok [expr {$loaded && [info commands ::${block}::blk::datasheet] ne ""}] }
+            datasheet { set ok [expr {($loaded && [info commands ::${block}::blk::datasheet] ne "") || [file exists [file join [util::root] blocks $block sheet.tcl]]}] }
             default { set ok [expr {$loaded && [info commands ::${block}::blk::$v] ne ""}] }
         }
         if {$ok} { lappend have $v } else { lappend lack $v }
@@ -167,7 +179,9 @@ proc ::cli::block_verbs {block} {
 
 proc ::cli::step {block verb opts} {
     set ns ::${block}::blk
-    if {[info commands ${ns}::$verb] eq ""} { util::fail "block '$block' has no $verb step" }
+    if {[info commands ${ns}::$verb] eq "" && !($verb eq "datasheet" && [file exists [file join [util::root] blocks $block sheet.tcl]])} {
+        util::fail "block '$block' has no $verb step"
+    }
     switch $verb {
         schematic { ${ns}::schematic; return 0 }
         drc  { set r [${ns}::drc $opts]; return [expr {[dict get $r total] != 0}] }
@@ -225,7 +239,7 @@ proc ::cli::run {block opts} {
             default   { if {[step $block $v $opts]} { set rc 1 } }
         }
     }
-    if {[info commands ${ns}::datasheet] ne ""} { puts -nonewline [datasheet $block $opts] }
+    if {[info commands ${ns}::datasheet] ne "" || [file exists [file join [util::root] blocks $block sheet.tcl]]} { puts -nonewline [datasheet $block $opts] }
     if {[check $block]} { set rc 1 }
     return $rc
 }
@@ -253,8 +267,36 @@ proc ::cli::check {block} {
 
 proc ::cli::datasheet {block {opts {}}} {
     set ns ::${block}::blk
-    if {[info commands ${ns}::datasheet] eq ""} { util::fail "block '$block' has no datasheet yet" }
-    set txt [${ns}::datasheet $opts]
-    util::spit [util::build $block datasheet.md] $txt
+    set sheet [file exists [file join [util::root] blocks $block sheet.tcl]]
+    if {[info commands ${ns}::datasheet] eq "" && !$sheet} { util::fail "block '$block' has no datasheet yet" }
+    set txt ""
+    if {[info commands ${ns}::datasheet] ne ""} {
+        set txt [${ns}::datasheet $opts]
+        util::spit [util::build $block datasheet.md] $txt
+    }
+    if {$sheet} {
+        package require oddtap::datasheet
+        set md [datasheet::build $block $opts]
+        if {$txt eq ""} { set txt [util::slurp $md] } else { append txt "\n(datasheet with plots: $md)\n" }
+    }
     return $txt
+}
+
+# The table regenerated from build/BLOCK/results.tsv against the committed datasheet's table of
+# the same form (short when any figure came from a --short run); 1 on any difference.
+proc ::cli::compare_sheet {block opts} {
+    package require oddtap::datasheet
+    datasheet::load_sheet $block
+    set res [spec::results $block]
+    if {![llength $res]} { util::fail "no results for $block in [spec::results_path $block]: nothing to compare" }
+    set form [datasheet::results_form $res]
+    set file [expr {[dict exists $opts against] ? [dict get $opts against] : [datasheet::docdir $block.md]}]
+    if {![file exists $file]} { puts "$block: no committed datasheet $file (make datasheets)"; return 1 }
+    set was [datasheet::committed $block $form $file]
+    if {$was eq ""} { puts "$block: $file has no $form-form table"; return 1 }
+    set diff [datasheet::compare $was [datasheet::table $block $res]]
+    if {![llength $diff]} { puts "$block: $file agrees with build/$block/results.tsv ($form form, [llength $was] rows)"; return 0 }
+    puts "$block: $file disagrees with what the code now gives ($form form; make datasheets after make test and make run):"
+    foreach d $diff { puts "  $d" }
+    return 1
 }

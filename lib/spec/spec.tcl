@@ -9,7 +9,11 @@ package require oddtap::util
 
 namespace eval ::spec {
     variable cols {id block figure condition corners temps sources op brief limit unit reason}
-    variable rcols {id corner temp source measured limit brief unit pass}
+    variable rcols {id corner temp source measured limit brief unit pass form}
+    # the form of the run that records: "short" (the CI form, --short) or "full"; set by the CLI
+    # from the verb's options and written beside each figure, so a datasheet can say which form
+    # measured it (issue 12: short-form figures are compared with short-form figures only)
+    variable form full
     # every figure recorded by this process, in order: {block id corner temp source}
     variable recorded {}
 }
@@ -136,7 +140,8 @@ proc ::spec::record {block id corner temp source measured} {
     variable rcols
     set r [row $id]
     set pass [judge [dict get $r op] [dict get $r limit] $measured]
-    set new [join [list $id $corner $temp $source $measured [dict get $r limit] [dict get $r brief] [dict get $r unit] $pass] \t]
+    variable form
+    set new [join [list $id $corner $temp $source $measured [dict get $r limit] [dict get $r brief] [dict get $r unit] $pass $form] \t]
     set path [results_path $block]
     set keep {}
     if {[file exists $path]} {

@@ -1,0 +1,59 @@
+section "datasheets: the committed pages against what this run measures"
+# The gain cell's page was built by t_40 (oddtap datasheet gaincell --short), from this run's
+# results; the array's is built here from t_45's read-back runs.  Each committed page's short-form
+# table must agree with the table regenerated from this run's results (lib/datasheet/README.md:
+# numbers within one unit in the last printed digit, everything else exactly).
+package require oddtap::datasheet
+set t0 [clock seconds]
+lassign [oddtap datasheet gcarray --short {*}$jopt] rc out
+ok "oddtap datasheet gcarray --short" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+foreach b $util::blocks {
+    if {![datasheet::has_sheet $b]} continue
+    datasheet::load_sheet $b
+    set md [datasheet::outdir $b.md]
+    ok "$b: page built in build/datasheets" [file exists $md]
+    if {![file exists $md]} continue
+    # every picture the built page names was drawn
+    set txt [util::slurp $md]
+    set pics [regexp -all -inline {\!\[[^\]]*\]\(([^)]+\.png)\)} $txt]
+    set missing [lmap {- f} $pics {expr {[file exists [datasheet::outdir $f]] ? [continue] : $f}}]
+    ok "$b: built page's [expr {[llength $pics]/2}] pictures exist" [expr {[llength $pics] && ![llength $missing]}] "missing: $missing"
+    set res [spec::results $b]
+    ok "$b: this run's results are short-form" [expr {[datasheet::results_form $res] eq "short"}]
+    set now [datasheet::table $b $res]
+    set was [datasheet::committed $b short]
+    ok "$b: docs/datasheets/$b.md has a short-form table" [expr {[llength $was] > 0}]
+    set diff [datasheet::compare $was $now]
+    ok "$b: committed datasheet agrees with this run ([llength $now] rows, short form)" [expr {[llength $was] && ![llength $diff]}] \
+        "[llength $diff] difference(s): [join [lrange $diff 0 7] {; }] (make test, make run, make datasheets; commit docs/datasheets)"
+    # the committed page: its full-form table and every picture it names
+    set ctxt [util::slurp [datasheet::docdir $b.md]]
+    ok "$b: committed page has its full-form table" [expr {[llength [datasheet::parse_md $ctxt full]] > 0}]
+    set pics [regexp -all -inline {\!\[[^\]]*\]\(([^)]+\.png)\)} $ctxt]
+    set missing [lmap {- f} $pics {expr {[file exists [datasheet::docdir $f]] ? [continue] : $f}}]
+    ok "$b: committed page's [expr {[llength $pics]/2}] pictures are committed" [expr {[llength $pics] && ![llength $missing]}] "missing: $missing"
+    ok "$b: committed page was built by the full run" [string match "*<!-- oddtap:built full -->*" $ctxt]
+}
+# the index: one line per block
+set idx [util::slurp [datasheet::docdir README.md]]
+set nol [lmap b $util::blocks {expr {[regexp -line "^\\| $b \\|" $idx] ? [continue] : $b}}]
+ok "docs/datasheets/README.md has one line per block" [expr {![llength $nol]}] "missing: $nol"
+
+# The comparison fails on a stale page: tests/cases/datasheet_stale_gaincell.md is a copy of the
+# committed page with three figures of its short-form table edited (a read swing, a retention
+# bound, a verdict) and one row removed.
+set stale [file join $root tests cases datasheet_stale_gaincell.md]
+set now [datasheet::table gaincell]
+set diff [datasheet::compare [datasheet::committed gaincell short $stale] $now]
+set want {{gc.read_swing tt 27 schematic} {gc.retention ss 85 schematic} {gc.read_time ff -40 verdict} {gc.write_time sf 85: measured now}}
+set seen [lmap w $want {expr {[llength [lsearch -all -glob $diff "$w*"]] ? $w : [continue]}}]
+ok "stale page: the comparison names each edited figure" [expr {[llength $seen] == [llength $want]}] "named [llength $seen] of [llength $want]: [join [lrange $diff 0 5] {; }]"
+lassign [oddtap datasheet gaincell --compare --against $stale] rc out
+ok "stale page: oddtap datasheet gaincell --compare exits 1" [expr {$rc == 1 && [string match "*disagrees*" $out]}] "rc=$rc"
+lassign [oddtap datasheet gaincell --compare] rc out
+ok "committed page: oddtap datasheet gaincell --compare exits 0" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+# the tolerance, as stated: one unit in the last printed digit, bounds and text exactly
+ok "tolerance: 0.1234 agrees with 0.1235, not with 0.1236" [expr {[datasheet::agree 0.1234 0.1235] && ![datasheet::agree 0.1234 0.1236]}]
+ok "tolerance: 1.39e-05 agrees with 1.40e-05, not with 1.42e-05" [expr {[datasheet::agree 1.39e-05 1.40e-05] && ![datasheet::agree 1.39e-05 1.42e-05]}]
+ok "tolerance: a bound never agrees with a value" [expr {![datasheet::agree >=50 50] && [datasheet::agree >=50 >=50] && ![datasheet::agree PASS FAIL]}]
+puts "   (datasheets took [expr {[clock seconds] - $t0}] s)"

@@ -7,6 +7,7 @@ tap weights live in gain-cell eDRAM, on SkyWater SKY130 (`$PDK_ROOT/sky130A`) at
 
     make run     # sizes, simulates, lays out and signs off the default design; prints its datasheet
     make test    # the CI check (`.ci/run` calls only this); ends with "N passed, N failed"
+    make datasheets  # after make test and make run: publish build/datasheets/ to docs/datasheets/
 
 Both check for the tools and the kit first and install what they need themselves (CACE into a
 venv under `build/venv`, from PyPI).  `PDK_ROOT` defaults to `/opt/pdk`.
@@ -34,10 +35,11 @@ Examples:
 | path | what |
 |---|---|
 | `bin/oddtap` | the command (tclsh 8.6, no compiled code) |
-| `lib/` | one Tcl package per concern: `util`, `spec` (table, results, check), `sizing` (device characterization, constants), `xschem` (schematic writer, netlister), `spice` (deck writer, parallel runner, measurement parser), `cace` (CACE datasheets), `magic` (Magic runs; `magic.tcl` is the Magic-side helper set), `signoff` (DRC, LVS, PEX, views, layout faults), `cli` |
+| `lib/` | one Tcl package per concern: `util`, `spec` (table, results, check), `sizing` (device characterization, constants), `xschem` (schematic writer, netlister), `spice` (deck writer, parallel runner, measurement parser), `cace` (CACE datasheets), `magic` (Magic runs; `magic.tcl` is the Magic-side helper set), `signoff` (DRC, LVS, PEX, views, layout faults), `cli`, `datasheet` (the datasheet pages, plots and layout pictures) |
 | `blocks/BLOCK/` | the block's sizing equations (`size.tcl`), benches, layout generator, flow (`block.tcl`) |
 | `spec/table.tsv` | the specification table: every brief row, the brief's figure beside the project's limit, where it is held, the reason where they differ |
 | `docs/hand-analysis.md` | the hand analysis; its figures are the tool's output (tested) |
+| `docs/datasheets/` | the datasheets (one page per block with plots and a layout picture, `README.md` the index), written by `oddtap datasheet BLOCK` and `make datasheets` from each block's `blocks/BLOCK/sheet.tcl` (lib/datasheet/README.md); tests/t_80_datasheets.tcl fails when a committed page disagrees with what the code measures |
 | `tests/` | `run.tcl` (make test), `t_*.tcl`, `cases/` (inputs the project writes), `fixtures/` (copied from elsewhere: the brief) |
 | `build/` | everything generated (netlists, layouts, GDS, extraction, waveforms, results); git-ignored |
 
