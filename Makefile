@@ -16,10 +16,12 @@ tools:
 
 run: tools cace-venv
 	bin/oddtap run gaincell $(JOBOPT)
-	bin/oddtap sim gcarray $(JOBOPT) && bin/oddtap sim gcarray --source pex $(JOBOPT) && bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null
-	@for b in gcarray mdac delayline chargeamp tapslice filter; do bin/oddtap size $$b || exit 1; done
-	@# the committed datasheets against what this full run measured (lib/datasheet/README.md)
-	@rc=0; for b in gaincell gcarray; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
+	@# the array's read-back (full form: three patterns) on both netlists, then its datasheet; a
+	@# failing figure fails the run after the datasheet and the comparison below are written
+	@rc=0; bin/oddtap sim gcarray $(JOBOPT) || rc=1; bin/oddtap sim gcarray --source pex $(JOBOPT) || rc=1; \
+	bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null || rc=1; \
+	for b in gcarray mdac delayline chargeamp tapslice filter; do bin/oddtap size $$b || rc=1; done; \
+	for b in gaincell gcarray; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
 
 test: tools cace-venv
 	tclsh tests/run.tcl

@@ -54,7 +54,7 @@ proc ::gaincell::sheet::describe {} {
 - Conditions: VDD 1.2 V; corners tt, ss, ff, fs, sf (`libs.tech/combined/sky130.lib.spice`) at -40, 27 and 85 C (125 C reported, not held); 'extracted' is the C+R extraction of a 4 x 2 tile around the cell under test with extracted single cells for the other neighbours. Benches: blocks/gaincell/bench.tcl (ngspice; ideal drivers with 10 ohm, ideal precharge switch, 5 fF periphery per bitline)."
     dict set o mc [dict create tsv [util::build gaincell mc.tsv] group {kind corner temp} \
         cols [list [list margin_at_T_V "read margin after one refresh period" V >= [expr {[spec::limit gc.read_swing]*1e-3}] lin] \
-                   [list retention_us "retention" us >= $T log]] \
+                   [list retention_us "retention" us >= $T log "yield *"]] \
         notes [list [util::build gaincell yield.txt] [util::build gaincell mc_summary.txt]] \
         about "Fixed seeds, process and mismatch. 'count' runs hold one refresh period (row gc.mc_fail); 'yield' runs hold 100 refresh periods (short form: 40 runs) and feed the log-normal fit of rows gc.fail_prob and gc.refresh_yield."]
     dict set o faults [util::build gaincell faults.tsv]
@@ -81,9 +81,9 @@ proc ::gaincell::sheet::hold_table {source path} {
     set temps [split [dict get [spec::row gc.retention] temps] ,]
     set o "corner\ttemp\tneighbours\tt_us\tsn1\tsn0\tmargin\n"
     set n 0
-    foreach d [lsort [glob -nocomplain -directory [util::build gaincell sim] -types d "${source}_*"]] {
-        if {![regexp "^${source}_(\[a-z\]+)_(-?\[0-9\]+)_(aged|fresh)\$" [file tail $d] -> c t nb]} continue
-        if {$t ni $temps || ![file exists [file join $d hold.log]]} continue
+    foreach c $util::corners { foreach t $temps { foreach nb {aged fresh} {
+        set d [util::build gaincell sim ${source}_${c}_${t}_$nb]
+        if {![file exists [file join $d hold.log]]} continue
         set f [gcbench::figures [util::slurp [file join $d hold.log]]]
         foreach r [dict get $f reads] {
             lassign $r tr sw sna snb
@@ -92,7 +92,7 @@ proc ::gaincell::sheet::hold_table {source path} {
             append o "$c\t$t\t$nb\t[expr {$tr*1e6}]\t$snb\t$sna\t$m\n"
             incr n
         }
-    }
+    } } }
     if {!$n} { return 0 }
     util::spit $path $o
     return 1
@@ -114,11 +114,13 @@ proc ::gaincell::sheet::wave_table {pts path jobs} {
         dict set b dir $d
         dict set b wave [file join $d rbl.txt]
         set deck [spice::deck $d wave $c $t [gcbench::body $cell $s $b] options [gaincell::blk::sim_options]]
-        lappend js [dict create deck $deck block gaincell label "datasheet waveform $c ${t}C" corner $c temp $t file [file join $d rbl.txt]]
+        lappend js [dict create deck $deck block gaincell label "datasheet waveform $c ${t}C" corner $c temp $t file [file join $d rbl.txt] idx [llength $js]]
     }
     set o "point\tt_ns\trbl0\trbl1\trwl\tsn0\tsn1\n"
     set n 0
-    foreach j [spice::run $js $jobs] {
+    set done [spice::run $js $jobs]
+    # in the order of the points (the runner returns them as they finish)
+    foreach j [lsort -command {apply {{a b} {expr {[dict get $a idx] - [dict get $b idx]}}}} $done] {
         set f [dict get $j figures]
         if {![dict exists $f wave_t0] || ![file exists [dict get $j file]]} {
             util::progress gaincell "datasheet" "no waveform from [dict get $j label]"
@@ -168,7 +170,7 @@ proc ::gaincell::sheet::data {dir opts} {
     set tsv [file join $dir rbl.tsv]
     if {[wave_table $pts $tsv $jobs]} {
         set spec [datasheet::jo kind [datasheet::js lines] out [datasheet::js [file join $dir rbl.png]] data [datasheet::js $tsv] \
-            x [datasheet::js t_ns] xlabel [datasheet::js "time from the RWL edge (ns)"] facet [datasheet::js point] \
+            x [datasheet::js t_ns] xlabel [datasheet::js "time from the RWL edge (ns)"] facet [datasheet::js point] wrap 4 \
             labels [datasheet::jo point [datasheet::js ""] rbl0 [datasheet::js "RBL, stored 0"] rbl1 [datasheet::js "RBL, stored 1"] rwl [datasheet::js RWL]] \
             vlines [datasheet::ja [list [datasheet::jo x [datasheet::jn [expr {[dict get $s t_sense]*1e9}]] label [datasheet::js "sense instant"]]]] \
             panels [datasheet::ja [list [datasheet::jo cols [datasheet::ja [list [datasheet::js rbl0] [datasheet::js rbl1] [datasheet::js rwl]]] \

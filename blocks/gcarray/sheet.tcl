@@ -39,7 +39,7 @@ proc ::gcarray::sheet::describe {} {
     set about "The array is the gain cell's `gc${R}x$C` tile (blocks/gaincell/layout.tcl); its DRC and LVS are signed off with the gain cell (docs/datasheets/gaincell.md)."
     set af [util::build gaincell layout area.txt]
     if {[file exists $af]} { append about " [string trim [util::slurp $af]]." }
-    dict set o layout [dict create gds [util::build gaincell layout gds gc${R}x$C.gds] cell gc${R}x$C about $about]
+    dict set o layout [dict create gds [util::build gaincell layout gds gc${R}x$C.gds] cell gc${R}x$C about $about texts 0]
     return $o
 }
 
@@ -71,6 +71,26 @@ proc ::gcarray::sheet::bits {} {
     return $out
 }
 
+# The runs of this build, {source corner temp pattern verdict why}: why is the simulator's
+# complaint of a run that gave no bits (e.g. "timestep too small"), else "".
+proc ::gcarray::sheet::runs {} {
+    set out {}
+    foreach src {schematic pex} {
+        set f [util::build gcarray readback_$src.txt]
+        if {![file exists $f]} continue
+        foreach line [split [util::slurp $f] \n] {
+            if {![regexp {^read-back (\S+) (\S+) (-?[0-9]+)C pattern ([0-9]+): .* (pass|FAIL)$} $line -> s c t k verdict]} continue
+            set why ""
+            set log [util::build gcarray sim ${s}_${c}_${t}_p$k readback.log]
+            if {[file exists $log] && [regexp -line {^.*(Timestep too small|aborted|Error).*$} [util::slurp $log] why]} {
+                set why [string trim $why]
+            }
+            lappend out [list $s $c $t $k $verdict $why]
+        }
+    }
+    return $out
+}
+
 proc ::gcarray::sheet::data {dir opts} {
     set bits [bits]
     if {![llength $bits]} { return [dict create sections [list [list "Memory pattern table" "No read-back run in this build (oddtap sim gcarray)."]]] }
@@ -95,11 +115,17 @@ proc ::gcarray::sheet::data {dir opts} {
                 if {$rb eq "x"} { set w x } elseif {$w ne "x" && $rb} { set w [expr {$w | (1 << $col)}] }
                 if {$m ne "NA" && ($mn eq "" || $m < $mn)} { set mn $m; set at "$r, $col" }
             }
-            lappend rd [expr {$w eq "x" ? "NA" : [format 0x%02X $w]}]
+            if {$w eq "x"} { lappend rd NA } else { lappend rd [format 0x%02X $w] }
         }
         set verdict [lindex $bs 0 8]
         append md "| [expr {$s eq "pex" ? "extracted" : $s}] | $c | $t | $k | [join [lmap w $words {format 0x%02X $w}] { }] | [join $rd { }] | [util::fmt $mn 3] | $at | $verdict |\n"
         if {![dict exists $worst $k] || $mn < [lindex [dict get $worst $k] 0]} { dict set worst $k [list $mn $s $c $t] }
+    }
+    # runs that gave no bits (the simulator stopped): named with its complaint
+    foreach run [runs] {
+        lassign $run s c t k verdict why
+        if {[dict exists $runs [list $s $c $t $k]]} continue
+        append md "| [expr {$s eq "pex" ? "extracted" : $s}] | $c | $t | $k | [join [lmap w [lindex $gcarray::blk::patterns $k] {format 0x%02X $w}] { }] | NA | - | - | $verdict: no bits read; ngspice: [datasheet::md_cell $why] |\n"
     }
     # the plot: every bit's margin for each pattern at the run where that pattern's smallest
     # margin is
@@ -116,7 +142,7 @@ proc ::gcarray::sheet::data {dir opts} {
     set spec [datasheet::jo kind [datasheet::js grid] out [datasheet::js [file join $dir bits.png]] data [datasheet::js $tsv] \
         row [datasheet::js row] col [datasheet::js col] value [datasheet::js margin_mV] text [datasheet::js written] facet [datasheet::js panel] \
         xlabel [datasheet::js column] ylabel [datasheet::js row] clabel [datasheet::js "bit margin (mV)"] \
-        title [datasheet::js "gcarray: margin of every bit after one refresh period (worst run of each pattern)"]]
+        title [datasheet::js "gcarray: bit margins after one refresh period"]]
     return [dict create plots [list [dict create file gcarray/bits.png title "Memory pattern: bit margins" spec $spec \
         caption "Each cell shows the bit written (0/1) and is coloured by its margin at the sense instant after one refresh period (blue: read correctly with margin; red: wrong). For each pattern, the run (netlist, corner, temperature) with the smallest margin."]] \
         sections [list [list "Memory pattern table" "Every read-back run of this build: the words written, the words read back, the smallest bit margin.\n\n$md"]]]

@@ -72,7 +72,7 @@ proc ::datasheet::table {block {res ""}} {
                 set j [spec::judge [dict get $r op] [dict get $r limit] $v]
                 lappend verdicts [expr {$j eq "info" ? "INFO" : ($j ? "PASS" : "FAIL")}]
                 set mg [spec::margin [dict get $r op] [dict get $r limit] $v]
-                if {$mg ne "" && ($worst eq "" || $mg < $worst)} { set worst $mg }
+                if {$mg ne "" && ($worst eq "" || $mg < $worst)} { set worst $mg; set wbound [string match >=* $v] }
             }
             set sch "-"
             foreach s {schematic layout} { if {[info exists m($s)] && $m($s) ne "-"} { set sch $m($s) } }
@@ -82,7 +82,7 @@ proc ::datasheet::table {block {res ""}} {
             if {[info commands ${ns}::hand] ne ""} { set hand [${ns}::hand $id $c $t] }
             lappend rows [dict create id $id corner $c temp $t hand $hand schematic $sch extracted $ext \
                 op [dict get $r op] limit [dict get $r limit] brief [dict get $r brief] unit [dict get $r unit] \
-                margin [expr {$worst eq "" ? "-" : [util::fmt $worst 3]}] verdict $v \
+                margin [expr {$worst eq "" ? "-" : "[expr {$wbound ? ">=" : ""}][util::fmt $worst 3]"}] verdict $v \
                 form [expr {[llength $forms] ? [join [lsort $forms] /] : "-"}]]
         }
     }
@@ -216,7 +216,7 @@ proc ::datasheet::plot {block specs dir} {
     if {![llength $specs]} { return {} }
     set py [util::build venv bin python]
     if {![file executable $py]} { util::fail "datasheet: no $py (make installs matplotlib into build/venv)" }
-    set jf [file join $dir plots.json]
+    set jf [file join $dir $block.plots.json]
     util::spit $jf "[ja $specs]\n"
     util::progress $block "datasheet" "plotting [llength $specs] figure(s)"
     lassign [util::run [list $py [file join [util::root] lib datasheet plot.py] $jf]] rc out
@@ -227,16 +227,19 @@ proc ::datasheet::plot {block specs dir} {
 }
 
 # PNG of a GDS cell rendered by KLayout in batch with the kit's layer properties.
-proc ::datasheet::layout_png {block gds cell png {w 640} {h 480}} {
+proc ::datasheet::layout_png {block gds cell png {w 480} {h 560} {texts 1}} {
     if {![file exists $gds]} { return "" }
     util::need_tool klayout
     set lyp [file join [util::pdk_root] sky130A libs.tech klayout tech sky130A.lyp]
     lassign [util::run [list klayout -zz -r [file join [util::root] lib datasheet layout_png.py] \
-        -rd gds=$gds -rd cell=$cell -rd png=$png -rd lyp=$lyp -rd width=$w -rd height=$h]] rc out
+        -rd gds=$gds -rd cell=$cell -rd png=$png -rd lyp=$lyp -rd width=$w -rd height=$h -rd texts=$texts]] rc out
     if {$rc != 0 || ![file exists $png]} {
         util::progress $block "datasheet" "layout picture failed: [lindex [split [string trim $out] \n] end]"
         return ""
     }
+    # the same 128-colour palette as the plots (the page is committed)
+    set py [util::build venv bin python]
+    if {[file executable $py]} { util::run [list $py [file join [util::root] lib datasheet plot.py] --quantize $png] }
     return $png
 }
 
@@ -257,8 +260,13 @@ proc ::datasheet::mc_section {block mc dir} {
     set o "| group | figure | runs | mean | sigma | worst | limit | beyond the horizon |\n|---|---|---|---|---|---|---|---|\n"
     set specs {}
     foreach cdef [dict get $mc cols] {
-        lassign $cdef col label unit op limit scale
+        lassign $cdef col label unit op limit scale only
+        if {$only eq ""} { set only * }
+        set keep [lmap r $rows {expr {[string match $only [join [lmap c [dict get $mc group] {dict get $r $c}] " "]] ? $r : [continue]}}]
+        set tsv [file join $dir $block mc_$col.tsv]
+        util::spit $tsv "[join [dict keys [lindex $rows 0]] \t]\n[join [lmap r $keep {join [dict values $r] \t}] \n]\n"
         dict for {g rs} $groups {
+            if {![string match $only $g]} continue
             set vals {}; set cens 0; set na 0
             foreach r $rs {
                 set v [dict get $r $col]
@@ -275,7 +283,7 @@ proc ::datasheet::mc_section {block mc dir} {
             append o "| $g | $label ($unit) | [expr {$n + $cens + $na}] | [util::fmt $mean 4] | [util::fmt $sd 3] | [util::fmt $worst 4] | $op $limit | [expr {$cens ? "$cens (censored: not in mean/sigma)" : "0"}][expr {$na ? ", $na failed to simulate" : ""}] |\n"
         }
         set name "mc_$col"
-        lappend specs [jo kind [js hist] out [js [file join $dir $block $name.png]] data [js [dict get $mc tsv]] \
+        lappend specs [jo kind [js hist] out [js [file join $dir $block $name.png]] data [js $tsv] \
             value [js $col] group [ja [lmap c [dict get $mc group] {js $c}]] xlabel [js "$label ($unit)"] \
             scale [js $scale] vlines [ja [list [jo x [jn $limit] label [js "limit $op $limit $unit"]]]] \
             title [js "$block: Monte Carlo, $label"]]
@@ -286,7 +294,7 @@ proc ::datasheet::mc_section {block mc dir} {
     }
     foreach p [dict get $mc _plots] {
         lassign $p name title
-        append o "\n![$title]($block/$name.png)\n"
+        append o "\n!\[$title\]($block/$name.png)\n"
     }
     return [list $o $specs]
 }
@@ -332,7 +340,8 @@ proc ::datasheet::build {block opts} {
     set lay ""
     if {[dict exists $d layout]} {
         set L [dict get $d layout]
-        set lay [layout_png $block [dict get $L gds] [dict get $L cell] [file join $pdir layout.png]]
+        set lay [layout_png $block [dict get $L gds] [dict get $L cell] [file join $pdir layout.png] \
+            {*}[lmap k {width height texts} v {480 560 1} {expr {[dict exists $L $k] ? [dict get $L $k] : $v}}]]
     }
     # ---- markdown
     set full [expr {$form eq "full" ? $rows : [read_table_tsv [outdir $block.full.tsv]]}]
@@ -356,7 +365,7 @@ proc ::datasheet::build {block opts} {
     foreach p [dict get $data plots] {
         set f [dict get $p file]
         append o "\n## [dict get $p title]\n\n"
-        if {[file join $out $f] in $made} { append o "![[dict get $p title]]($f)\n\n" } else { append o "(not drawn by this run)\n\n" }
+        if {[file join $out $f] in $made} { append o "!\[[dict get $p title]\]($f)\n\n" } else { append o "(not drawn by this run)\n\n" }
         if {[dict exists $p caption]} { append o "[string trim [dict get $p caption]]\n" }
     }
     foreach s [dict get $data sections] { lassign $s t body; append o "\n## $t\n\n[string trim $body]\n" }
@@ -365,7 +374,7 @@ proc ::datasheet::build {block opts} {
     if {[dict exists $d layout]} {
         set L [dict get $d layout]
         append o "\n## Layout and area\n\n[string trim [dict get $L about]]\n\n"
-        append o [expr {$lay ne "" ? "![layout of [dict get $L cell]]($block/layout.png)\n" : "(no layout picture: no GDS in this build)\n"}]
+        append o [expr {$lay ne "" ? "!\[layout of [dict get $L cell]\]($block/layout.png)\n" : "(no layout picture: no GDS in this build)\n"}]
     }
     append o "\n---\n<!-- oddtap:built $form -->\nGenerated from build/$block/results.tsv by `oddtap datasheet $block[expr {$form eq "short" ? " --short" : ""}]`; published to docs/datasheets/ by `make datasheets`.\n"
     util::spit [outdir $block.md] $o
@@ -374,20 +383,21 @@ proc ::datasheet::build {block opts} {
 }
 
 # ---------------------------------------------------------------- index and publishing
-# Worst margin of each row of a table: list of {id margin corner temp verdict}.
+# Worst margin of each row of a table: list of {id margin at verdict unit}; a failing point or
+# one without data outranks every margin.  A margin from a bound (">=30") is compared by its number.
 proc ::datasheet::worst {rows} {
     set by [dict create]
+    set rank {apply {{v} {expr {$v eq "FAIL" ? 0 : ($v eq "NO DATA" ? 1 : 2)}}}}
     foreach r $rows {
+        set new [list [dict get $r id] [dict get $r margin] "[dict get $r corner]/[dict get $r temp]" [dict get $r verdict] [dict get $r unit]]
         set id [dict get $r id]
-        set mg [dict get $r margin]
-        set v [dict get $r verdict]
-        if {![dict exists $by $id]} { dict set by $id [list $id $mg "[dict get $r corner]/[dict get $r temp]" $v [dict get $r unit]]; continue }
-        lassign [dict get $by $id] - m0 - v0
-        if {$v eq "FAIL" || $v eq "NO DATA"} { if {$v0 ne "FAIL"} { dict set by $id [list $id $mg "[dict get $r corner]/[dict get $r temp]" $v [dict get $r unit]] }; continue }
-        if {$v0 in {FAIL {NO DATA}}} continue
-        if {[string is double -strict $mg] && (![string is double -strict $m0] || $mg < $m0)} {
-            dict set by $id [list $id $mg "[dict get $r corner]/[dict get $r temp]" $v [dict get $r unit]]
-        }
+        if {![dict exists $by $id]} { dict set by $id $new; continue }
+        set old [dict get $by $id]
+        set ro [{*}$rank [lindex $old 3]]; set rn [{*}$rank [lindex $new 3]]
+        if {$rn < $ro} { dict set by $id $new; continue }
+        if {$rn > $ro} continue
+        set mo [string trimleft [lindex $old 1] >=]; set mn [string trimleft [lindex $new 1] >=]
+        if {[string is double -strict $mn] && (![string is double -strict $mo] || $mn < $mo)} { dict set by $id $new }
     }
     return [dict values $by]
 }
@@ -408,7 +418,9 @@ proc ::datasheet::index {} {
         set verdict [expr {![llength $rows] ? "no data" : ([llength $bad] ? "[llength $bad] row(s) fail or lack data" : "all rows pass")}]
         set parts [lmap w $ws {
             lassign $w id mg at v u
-            expr {$v in {FAIL {NO DATA}} ? "$id **$v** ($at)" : ($mg eq "-" ? "$id $v" : "$id [expr {$mg >= 0 ? "+" : ""}]$mg $u ($at)")}
+            set at [expr {$at eq "-/-" ? "" : " ($at)"}]
+            set u [expr {$u eq "-" ? "" : " $u"}]
+            expr {$v in {FAIL {NO DATA}} ? "$id **$v**$at" : ($mg eq "-" ? "$id $v" : "$id [expr {[string trimleft $mg >=] >= 0 && ![string match >=* $mg] ? "+" : ""}]$mg$u$at")}
         }]
         append o "| $b | \[$b.md\]($b.md) | $verdict$tag | [join $parts {; }] |\n"
     }

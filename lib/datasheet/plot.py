@@ -1,11 +1,11 @@
 """Datasheet plots of oddtap-sizer (lib/datasheet): matplotlib, no GUI.
 
-usage: python plot.py plots.json
+usage: python plot.py plots.json | python plot.py --quantize PNG...
 plots.json is a list of plot specs written by lib/datasheet/datasheet.tcl; each names its data (a
 TSV with a header line) and its output PNG ("out").  Three kinds, generic over blocks:
 
   lines  x against one or more y columns.  Keys: data, x, xlabel, xscale (lin|log), facet
-         (column: one subplot column per value), panels (list of {cols, ylabel, hlines}), color
+         (column: one subplot column per value; wrap N: with one panel, at most N per row), panels (list of {cols, ylabel, hlines}), color
          (column: one colour per value; with it each panel has one y column), style (column: one
          line style per value), vlines (list of {x, label}), title, labels (column -> legend text).
   hist   histogram of one column.  Keys: data, value, group (columns: one subplot per group),
@@ -26,6 +26,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 STYLES = ["-", "--", ":", "-."]
 DPI = 80
@@ -41,6 +42,15 @@ def num(v):
         return float(v)
     except (TypeError, ValueError):
         return math.nan
+
+
+def save(fig, out):
+    """PNG at DPI, reduced to a 128-colour palette (a third of the size; the page is committed)."""
+    fig.savefig(out, dpi=DPI, bbox_inches="tight")
+    plt.close(fig)
+    from PIL import Image  # matplotlib's own dependency
+
+    Image.open(out).convert("RGB").quantize(colors=128).save(out, optimize=True)
 
 
 def uniq(seq):
@@ -59,6 +69,16 @@ def order(values):
     return vals
 
 
+def logx(ax):
+    """Log x axis labelled at 1, 2, 5 x 10^n in plain numbers."""
+    ax.set_xscale("log")
+    lo, hi = ax.get_xlim()
+    wide = lo > 0 and math.log10(hi / lo) > 2.2
+    ax.xaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1.0,) if wide else (1.0, 2.0, 5.0)))
+    ax.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda v, _: f"{v:g}"))
+    ax.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+
+
 def vlines(ax, spec, with_label):
     for v in spec.get("vlines", []):
         ax.axvline(num(v["x"]), color="k", lw=1.0, ls="-.", label=v.get("label") if with_label else None)
@@ -74,13 +94,23 @@ def lines(spec):
     svals = order(r[skey] for r in rows) if skey else []
     cmap = plt.get_cmap("viridis" if len(cvals) > 4 else "tab10")
     colour = {v: cmap(i / max(1, len(cvals) - 1)) if len(cvals) > 4 else cmap(i) for i, v in enumerate(cvals)}
-    fig, axes = plt.subplots(len(panels), len(facets), figsize=spec.get("size", [2.6 * len(facets) + 1.2, 2.3 * len(panels) + 0.8]),
-                             sharex=True, sharey="row", squeeze=False)
+    # wrap (one panel only): the facets in rows of at most `wrap` subplots
+    wrap = int(spec.get("wrap", 0)) if len(panels) == 1 else 0
+    if wrap and len(facets) > wrap:
+        nr, nc = (len(facets) + wrap - 1) // wrap, wrap
+    else:
+        wrap, nr, nc = 0, len(panels), len(facets)
+    fig, axes = plt.subplots(nr, nc, figsize=spec.get("size", [2.6 * nc + 1.2, 2.3 * nr + 0.8]),
+                             sharex=True, sharey=True if wrap else "row", squeeze=False)
+    for k in range(len(facets) if wrap else nr * nc, nr * nc):
+        axes[k // nc][k % nc].set_visible(False)
     labels = spec.get("labels", {})
     for j, fv in enumerate(facets):
         sub = [r for r in rows if facet is None or r[facet] == fv]
         for i, p in enumerate(panels):
-            ax = axes[i][j]
+            ax = axes[j // nc][j % nc] if wrap else axes[i][j]
+            col0 = (j % nc == 0) if wrap else (j == 0)
+            bottom = True if wrap else (i == len(panels) - 1)
             first = i == 0 and j == 0
             groups = uniq((r[ckey] if ckey else None, r[skey] if skey else None) for r in sub)
             for (cv, sv) in groups:
@@ -105,23 +135,27 @@ def lines(spec):
                 ax.axhline(num(h["y"]), color="r", lw=1.0, ls="--", label=h.get("label") if j == 0 else None)
             vlines(ax, spec, first)
             if spec.get("xscale") == "log":
-                ax.set_xscale("log")
+                logx(ax)
             ax.grid(True, which="both", alpha=0.25)
-            if j == 0:
+            if col0:
                 ax.set_ylabel(p.get("ylabel", ""))
             if i == 0 and facet:
-                ax.set_title(f"{labels.get(facet, facet)} {fv}", fontsize=10)
-            if i == len(panels) - 1:
+                ax.set_title(f"{labels.get(facet, facet)} {fv}".strip(), fontsize=10)
+            if bottom:
                 ax.set_xlabel(spec.get("xlabel", spec["x"]))
-            if j == 0 and p.get("hlines"):
-                ax.legend(fontsize=7, loc="best")
-    handles, labs = axes[0][0].get_legend_handles_labels()
+                ax.xaxis.set_tick_params(labelbottom=True)
+    # one legend for the figure, right of the first row
+    handles, labs = [], []
+    for ax in axes.flat:
+        for hd, lb in zip(*ax.get_legend_handles_labels()):
+            if lb not in labs:
+                handles.append(hd)
+                labs.append(lb)
     if handles:
-        axes[0][0].legend(handles, labs, fontsize=7, loc=spec.get("legend", "best"))
+        axes[0][-1].legend(handles, labs, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     fig.suptitle(spec.get("title", ""), fontsize=11)
     fig.tight_layout()
-    fig.savefig(spec["out"], dpi=DPI)
-    plt.close(fig)
+    save(fig, spec["out"])
 
 
 def hist(spec):
@@ -143,13 +177,18 @@ def hist(spec):
             if not math.isnan(x):
                 vals.append(x)
         if vals:
-            if spec.get("scale") == "log" and min(vals) > 0:
-                lo, hi = math.log10(min(vals)), math.log10(max(vals))
-                bins = [10 ** (lo + (hi - lo + 1e-9) * k / 20) for k in range(21)]
-                ax.set_xscale("log")
+            # bins span the data and the marked limits, so a narrow spread far from its limit
+            # shows as one or two bars (not as an invisible sliver)
+            marks = [num(v["x"]) for v in spec.get("vlines", [])]
+            lo, hi = min(vals + marks), max(vals + marks)
+            if spec.get("scale") == "log" and lo > 0:
+                a, b = math.log10(lo), math.log10(hi)
+                bins = [10 ** (a + (b - a + 1e-9) * k / 40) for k in range(41)]
             else:
-                bins = 20
+                bins = [lo + (hi - lo + 1e-12) * k / 40 for k in range(41)]
             ax.hist(vals, bins=bins, color="C0", alpha=0.8)
+            if spec.get("scale") == "log" and lo > 0:
+                logx(ax)
         vlines(ax, spec, True)
         t = " ".join(g) + f": {len(vals)} runs"
         if cens:
@@ -161,8 +200,7 @@ def hist(spec):
         ax.legend(fontsize=7)
     fig.suptitle(spec.get("title", ""), fontsize=11)
     fig.tight_layout()
-    fig.savefig(spec["out"], dpi=DPI)
-    plt.close(fig)
+    save(fig, spec["out"])
 
 
 def grid(spec):
@@ -173,7 +211,7 @@ def grid(spec):
     cvals = order(r[spec["col"]] for r in rows)
     vals = [num(r[spec["value"]]) for r in rows if not math.isnan(num(r[spec["value"]]))]
     vmax = max([abs(v) for v in vals] + [1e-12])
-    fig, axes = plt.subplots(1, len(facets), figsize=[3.2 * len(facets) + 1.2, 3.4], squeeze=False)
+    fig, axes = plt.subplots(1, len(facets), figsize=[max(6.0, 3.2 * len(facets) + 1.2), 3.6], squeeze=False)
     im = None
     for j, fv in enumerate(facets):
         ax = axes[0][j]
@@ -196,11 +234,16 @@ def grid(spec):
     fig.tight_layout()
     if im is not None:
         fig.colorbar(im, ax=axes[0].tolist(), shrink=0.8, label=spec.get("clabel", spec["value"]))
-    fig.savefig(spec["out"], dpi=DPI)
-    plt.close(fig)
+    save(fig, spec["out"])
 
 
 def main():
+    if sys.argv[1] == "--quantize":  # a picture drawn elsewhere (the layout), to the same palette
+        from PIL import Image
+
+        for f in sys.argv[2:]:
+            Image.open(f).convert("RGB").quantize(colors=128).save(f, optimize=True)
+        return
     specs = json.load(open(sys.argv[1]))
     bad = 0
     for spec in specs:
