@@ -131,8 +131,8 @@ proc ::gcarray::sheet::data {dir opts} {
     # margin is
     set tsv [file join $dir bits.tsv]
     set o "panel\trow\tcol\tmargin_mV\twritten\n"
-    dict for {k w} $worst {
-        lassign $w mn s c t
+    foreach k [lsort -integer [dict keys $worst]] {
+        lassign [dict get $worst $k] mn s c t
         foreach b [dict get $runs [list $s $c $t $k]] {
             lassign $b - - - - r col wb m
             append o "pattern $k: [expr {$s eq "pex" ? "extracted" : $s}] $c ${t}C\t$r\t$col\t$m\t$wb\n"
@@ -144,6 +144,6 @@ proc ::gcarray::sheet::data {dir opts} {
         xlabel [datasheet::js column] ylabel [datasheet::js row] clabel [datasheet::js "bit margin (mV)"] \
         title [datasheet::js "gcarray: bit margins after one refresh period"]]
     return [dict create plots [list [dict create file gcarray/bits.png title "Memory pattern: bit margins" spec $spec \
-        caption "Each cell shows the bit written (0/1) and is coloured by its margin at the sense instant after one refresh period (blue: read correctly with margin; red: wrong). For each pattern, the run (netlist, corner, temperature) with the smallest margin."]] \
+        caption "Each cell shows the bit written (0/1) and is coloured by its margin at the sense instant after one refresh period (blue: read correctly with margin; red: wrong). For each pattern, the run (netlist, corner, temperature) with the smallest margin among the runs that read bits (a run the simulator stopped is named in the pattern table)."]] \
         sections [list [list "Memory pattern table" "Every read-back run of this build: the words written, the words read back, the smallest bit margin.\n\n$md"]]]
 }

@@ -86,7 +86,7 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 
 ![Memory pattern: bit margins](gcarray/bits.png)
 
-Each cell shows the bit written (0/1) and is coloured by its margin at the sense instant after one refresh period (blue: read correctly with margin; red: wrong). For each pattern, the run (netlist, corner, temperature) with the smallest margin.
+Each cell shows the bit written (0/1) and is coloured by its margin at the sense instant after one refresh period (blue: read correctly with margin; red: wrong). For each pattern, the run (netlist, corner, temperature) with the smallest margin among the runs that read bits (a run the simulator stopped is named in the pattern table).
 
 ## Memory pattern table
 
