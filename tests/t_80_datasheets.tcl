@@ -52,6 +52,24 @@ lassign [oddtap datasheet gaincell --compare --against $stale] rc out
 ok "stale page: oddtap datasheet gaincell --compare exits 1" [expr {$rc == 1 && [string match "*disagrees*" $out]}] "rc=$rc"
 lassign [oddtap datasheet gaincell --compare] rc out
 ok "committed page: oddtap datasheet gaincell --compare exits 0" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+# extracted figures are reproducible because the parasitic elements are written in one order
+# whatever order Magic wrote them in: the extracted tile with its C lines reversed comes out the same
+package require oddtap::signoff
+set pf [util::build gaincell pex gcb4x2_flat_pex.spice]
+if {[file exists $pf]} {
+    set ls [split [util::slurp $pf] \n]
+    set ix [lsearch -all -regexp $ls {^C[0-9]+ }]
+    set cs [lmap i $ix {lindex $ls $i}]
+    set rev [concat [lrange $ls 0 [expr {[lindex $ix 0] - 1}]] [lreverse $cs] [lrange $ls [expr {[lindex $ix end] + 1}] end]]
+    set tmpf [file join [util::build] test_canon.spice]
+    util::spit $tmpf [join $rev \n]
+    signoff::canon_parasitics $tmpf
+    ok "extracted netlist: parasitics in one order whatever Magic's order ([llength $cs] C lines)" \
+        [expr {[llength $cs] > 10 && [string trim [util::slurp $tmpf]] eq [string trim [util::slurp $pf]]}]
+    file delete $tmpf
+} else {
+    ok "extracted netlist present for the order check" 0 $pf
+}
 # the tolerance, as stated: one unit in the last printed digit, bounds and text exactly
 ok "tolerance: 0.1234 agrees with 0.1235, not with 0.1236" [expr {[datasheet::agree 0.1234 0.1235] && ![datasheet::agree 0.1234 0.1236]}]
 ok "tolerance: 1.39e-05 agrees with 1.40e-05, not with 1.42e-05" [expr {[datasheet::agree 1.39e-05 1.40e-05] && ![datasheet::agree 1.39e-05 1.42e-05]}]

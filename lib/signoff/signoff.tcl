@@ -93,8 +93,44 @@ proc ::signoff::pex {block laydir cell outdir} {
     foreach f [list ${cell}_pex.spice ${cell}_rc.spice] {
         if {![file exists [file join $tmp $f]]} { util::fail "pex: $f was not written" }
         file rename -force [file join $tmp $f] [file join $outdir $f]
+        canon_parasitics [file join $outdir $f]
     }
     return [list [file join $outdir ${cell}_pex.spice] [file join $outdir ${cell}_rc.spice]]
+}
+
+# Magic writes the same parasitic elements in a different order from run to run (its hash
+# order), and ngspice's node and matrix order follows the netlist's: the extracted benches then
+# differed by a few 1e-4 between two runs of the same layout (issue 12: a datasheet's extracted
+# figures must be reproducible).  Sort each subckt's parasitic R and C lines (by their nodes,
+# terminals in order, then value) and number them afresh; devices and everything else in place.
+proc ::signoff::canon_parasitics {path} {
+    set out {}; set par {}
+    set flush {apply {{par} {
+        set lines {}
+        foreach kind {C R} {
+            set els {}
+            foreach p $par {
+                if {[string index $p 0] ne $kind} continue
+                lassign $p - a b v
+                if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
+                lappend els [list $a $b $v [lrange $p 4 end]]
+            }
+            set i 0
+            foreach e [lsort -index 0 [lsort -index 1 [lsort -index 2 $els]]] {
+                lassign $e a b v rest
+                lappend lines [string trimright "$kind$i $a $b $v [join $rest { }]"]
+                incr i
+            }
+        }
+        return $lines
+    }}}
+    foreach line [split [util::slurp $path] \n] {
+        if {[regexp {^[CR][0-9]+ \S+ \S+ \S+} $line]} { lappend par [regexp -inline -all {\S+} $line]; continue }
+        if {[llength $par]} { lappend out {*}[{*}$flush $par]; set par {} }
+        lappend out $line
+    }
+    if {[llength $par]} { lappend out {*}[{*}$flush $par] }
+    util::spit $path [join $out \n]
 }
 
 # C-only extraction of a flattened copy of CELL (couplings between its subcells kept, named by
@@ -108,6 +144,7 @@ proc ::signoff::pex_flat {block laydir cell outdir} {
     set f ${cell}_flat_pex.spice
     if {![file exists [file join $tmp $f]]} { util::fail "pex: $f was not written" }
     file rename -force [file join $tmp $f] [file join $outdir $f]
+    canon_parasitics [file join $outdir $f]
     return [file join $outdir $f]
 }
 
