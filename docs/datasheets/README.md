@@ -7,7 +7,7 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 | block | datasheet | verdict | worst margin of each row |
 |---|---|---|---|
 | gaincell | [gaincell.md](gaincell.md) | all rows pass | gc.retention +275 us (fs/85); gc.read_swing +333 mV (sf/85); gc.read_time +9.58 ns (fs/85); gc.area +2.25 um2; gc.mc_fail PASS; gc.fault_wide_write PASS; gc.write_time +3.51 ns (sf/27); gc.sn0_level +0.12 V (sf/-40); gc.oxide_stress +0.15 V (tt/-40); gc.fail_prob +1.39e-5 (fs/85); gc.refresh_yield +51.6 us (fs/85); gc.refresh_yield576 INFO; gc.num_tol +2.0 % (fs/85); gc.retention_125 INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
-| gcarray | [gcarray.md](gcarray.md) | 3 row(s) fail or lack data | mem.refresh_period **NO DATA** (tt/-40); mem.readback **FAIL** (ff/-40); mem.fault_open_refresh **NO DATA** (ff/85) |
+| gcarray | [gcarray.md](gcarray.md) | 2 row(s) fail or lack data | mem.refresh_period **NO DATA** (tt/-40); mem.readback PASS; mem.fault_open_refresh **NO DATA** (ff/85) |
 | mdac | - | not built yet | hand analysis only (`oddtap size mdac`) |
 | delayline | - | not built yet | hand analysis only (`oddtap size delayline`) |
 | chargeamp | - | not built yet | hand analysis only (`oddtap size chargeamp`) |
