@@ -88,8 +88,12 @@ form is `short` when any of its figures came from a `--short` run.
 Tolerance (stated, one rule for every row): text, counts, verdicts, bound markers (`>=`) and the
 set of rows exactly; a number agrees when it differs by at most one unit in the last digit
 printed (4 significant digits; margins 3): the page's own rounding, nothing more.  The benches
-are deterministic (fixed seeds, one thread per ngspice), so a difference means the code or the
-models changed.
+are deterministic (fixed seeds, one thread per ngspice, and the extracted netlists' parasitic
+elements written in one canonical order by `signoff::canon_parasitics` -- Magic's own order
+changes from run to run, and with it the extracted figures moved by up to 0.3 mV), so a
+difference means the code, the models or the tools changed.  The tolerance does not cover another
+ngspice build or CPU: a page published on one machine and tested on another with different
+floating-point results fails, and is then republished, not loosened.
 
 Refreshing the pages after a change: `make test`, then `make run`, then `make datasheets`; commit
 `docs/datasheets/`.  `make datasheets` refuses a page built by a short-form run (its plots would
