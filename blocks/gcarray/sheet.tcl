@@ -102,7 +102,12 @@ proc ::gcarray::sheet::data {dir opts} {
     }
     set md "| netlist | corner | T (C) | pattern | written (rows 0..7) | read | smallest bit margin (mV) | at row, column | verdict |\n|---|---|---|---|---|---|---|---|---|\n"
     set worst [dict create]
-    dict for {key bs} $runs {
+    # in a fixed order (the runner lists runs as they finish): netlist, corner, temperature, pattern
+    set order {apply {{k} {list [lsearch {schematic pex} [lindex $k 0]] [lsearch $::util::corners [lindex $k 1]] [lindex $k 2] [lindex $k 3]}}}
+    set keys [lmap k [dict keys $runs] {list {*}[{*}$order $k] $k}]
+    set keys [lsort -integer -index 0 [lsort -integer -index 1 [lsort -integer -index 2 [lsort -integer -index 3 $keys]]]]
+    foreach key [lmap k $keys {lindex $k 4}] {
+        set bs [dict get $runs $key]
         lassign $key s c t k
         set words [lindex $gcarray::blk::patterns $k]
         set rd {}; set mn ""; set at ""
