@@ -7,15 +7,22 @@ TOOLS := tclsh ngspice xschem magic netgen klayout iverilog python3
 
 include mk/cace.mk
 
-.PHONY: run test tools clean views
+.PHONY: run test tools clean views datasheets
+# JOBS=N: at most N ngspice runs at once (default: one per core)
+JOBOPT := $(if $(JOBS),--jobs $(JOBS))
 tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "make: missing tool: $$t is not on PATH" >&2; exit 2; }; done
 	@[ -d "$(PDK_ROOT)/sky130A" ] || { echo "make: PDK not found: $(PDK_ROOT)/sky130A (set PDK_ROOT)" >&2; exit 2; }
 
 run: tools cace-venv
-	bin/oddtap run gaincell
-	bin/oddtap run delayline
-	@for b in gcarray mdac chargeamp tapslice filter; do bin/oddtap size $$b || exit 1; done
+	bin/oddtap run gaincell $(JOBOPT)
+	@# the array's read-back (full form: three patterns) on both netlists, then its datasheet; a
+	@# failing figure fails the run after the datasheet and the comparison below are written
+	@rc=0; bin/oddtap sim gcarray $(JOBOPT) || rc=1; bin/oddtap sim gcarray --source pex $(JOBOPT) || rc=1; \
+	bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null || rc=1; \
+	for b in mdac delayline; do bin/oddtap run $$b $(JOBOPT) || rc=1; done; \
+	for b in gcarray chargeamp tapslice filter; do bin/oddtap size $$b || rc=1; done; \
+	for b in gaincell gcarray; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
 
 test: tools cace-venv
 	tclsh tests/run.tcl
@@ -28,6 +35,11 @@ DLVIEWS := build/delayline/xschem/dlstage.sch build/delayline/xschem/delayline.s
 views:
 	mkdir -p blocks/gaincell/views && cp $(VIEWS) blocks/gaincell/views/
 	mkdir -p blocks/delayline/views && cp $(DLVIEWS) blocks/delayline/views/
+
+# publish build/datasheets/ (pages, plots, layout pictures, README) to docs/datasheets/; needs
+# the short-form tables of `make test` and the full-form run of `make run`, in that order
+datasheets: tools cace-venv
+	bin/oddtap datasheet --publish
 
 clean:
 	rm -rf build
