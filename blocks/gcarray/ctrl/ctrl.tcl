@@ -1,0 +1,163 @@
+# blocks/gcarray/ctrl/ctrl.tcl -- refresh timer and refresh sequencer of the gain-cell weight
+# memory (issue 8): the Tcl API the gcarray block calls, and the steps that check them.
+#
+#   source blocks/gcarray/ctrl/ctrl.tcl      (needs lib/ on auto_path, as bin/oddtap sets it)
+#
+# API (documented in blocks/gcarray/ctrl/README.md):
+#   ::gcarray::ctrl::seq_xspice ?over?     XSPICE subckt text of the sequencer (file written too)
+#   ::gcarray::ctrl::seq_verilog ?over?    synthesizable RTL of the sequencer
+#   ::gcarray::ctrl::timer_subckt ?kind?   transistor-level timer subckt (schematic|lvs|pex)
+#   ::gcarray::ctrl::netlist ?seqkind?     .include lines + instance of gcctrl (timer + sequencer)
+#                                          with the INTERFACE.md net names; seqkind xspice|cells
+#   ::gcarray::ctrl::layout                Magic cells gcctrl / gctimer / gcseq in build/gcarray/ctrl/layout,
+#                                          with their LVS netlists; returns a dict of paths
+#   ::gcarray::ctrl::ports                 pins of gcctrl {name dir}
+# Steps (each records its figures in build/gcarray/results.tsv against spec/table.tsv):
+#   size, timer_sim, seq_compare, seq_xspice_run, seq_cells_sim, drc, lvs, pex, faults, report
+package require oddtap::util
+package require oddtap::spec
+package require oddtap::spice
+
+namespace eval ::gcarray::ctrl {
+    variable here [file dirname [file normalize [info script]]]
+}
+source [file join $::gcarray::ctrl::here seq.tcl]
+source [file join $::gcarray::ctrl::here timer.tcl]
+source [file join $::gcarray::ctrl::here flow.tcl]
+source [file join $::gcarray::ctrl::here signoff.tcl]
+
+proc ::gcarray::ctrl::dir {args} { return [util::build gcarray ctrl {*}$args] }
+
+# ---------------------------------------------------------------- sequencer texts
+proc ::gcarray::ctrl::seq_params {{over {}}} { return [seq::params $over] }
+
+proc ::gcarray::ctrl::seq_xspice {{over {}}} {
+    set p [seq::params $over]
+    set t [seq::xspice $p]
+    util::spit [dir seq gcseq.cir] $t
+    return $t
+}
+proc ::gcarray::ctrl::seq_verilog {{over {}}} {
+    set t [seq::verilog [seq::params $over]]
+    util::spit [dir seq gcseq.v] $t
+    return $t
+}
+
+# Icarus: RTL against the Verilog transcription of the XSPICE text, cycle by cycle, on a fixed-seed
+# reactive stimulus.  Returns dict ok cycles mismatches log dir.
+proc ::gcarray::ctrl::seq_compare {{ncyc 600} {seed 7} {over {}}} {
+    util::need_tool iverilog
+    set p [seq::params $over]
+    set d [dir seq icarus]
+    file delete -force $d; file mkdir $d
+    set rtl [seq_verilog $over]
+    set cir [seq_xspice $over]
+    util::spit [file join $d gcseq.v] $rtl
+    util::spit [file join $d gcseq_x.v] [seq::xspice_to_verilog $cir $p]
+    util::spit [file join $d tb.v] [seq::testbench $p {gcseq gcseq_x} $ncyc $seed]
+    util::progress gcarray "sequencer" "icarus: RTL against the XSPICE netlist, $ncyc cycles"
+    lassign [util::run [list iverilog -g2012 -o tb.vvp gcseq.v gcseq_x.v tb.v] $d] c1 l1
+    if {$c1} { return [dict create ok 0 cycles 0 mismatches NA log $l1 dir $d] }
+    lassign [util::run [list vvp -n tb.vvp] $d] c2 l2
+    set ok [regexp {DONE (\d+) cycles, (\d+) mismatches} $l2 -> n mm]
+    set ok [expr {$ok && $c2 == 0 && $mm == 0 && $n == $ncyc}]
+    util::spit [file join $d log.txt] $l2
+    return [dict create ok $ok cycles [expr {[info exists n] ? $n : 0}] mismatches [expr {[info exists mm] ? $mm : "NA"}] log $l2 dir $d]
+}
+
+# ngspice: the XSPICE subckt (through its adc/dac bridges) on the inputs the Icarus run logged;
+# its outputs 1 ns before each rising edge against the Icarus outputs.  Returns dict ok n bad.
+proc ::gcarray::ctrl::seq_xspice_run {{ncyc 600} {seed 7} {over {}}} {
+    set cmp [seq_compare $ncyc $seed $over]
+    if {![file exists [file join [dict get $cmp dir] outputs.txt]]} {
+        return [dict create ok 0 n 0 bad NA first "icarus run failed: [dict get $cmp log]" icarus $cmp]
+    }
+    set p [seq::params $over]
+    set d [dir seq xspice]
+    file delete -force $d; file mkdir $d
+    set cir [file join $d gcseq.cir]
+    util::spit $cir [seq::xspice $p]
+    set body [replay_bench $p [dict get $cmp dir] $cir gcseq xspice]
+    set deck [spice::deck $d replay tt 27 $body]
+    set j [lindex [spice::run [list [dict create deck $deck block gcarray label "sequencer XSPICE replay"]] 1] 0]
+    return [dict merge [replay_compare $p [dict get $cmp dir] $d $j] [dict create icarus $cmp]]
+}
+
+# A deck body that replays the logged inputs (PWL, 0.1 ns edges) into SUB (pins of seq::ports,
+# then vdd vss), loads the outputs with 2 fF and writes every output to out.txt.
+# kind xspice: the dac outputs; kind cells: the standard-cell netlist at transistor level.
+proc ::gcarray::ctrl::replay_bench {p icdir incfile sub kind {tc_scale 1.0}} {
+    set vdd [dict get $p vdd]
+    set tc [expr {[dict get $p t_c]*$tc_scale}]
+    set tr 0.1e-9
+    set ins [split [string trim [util::slurp [file join $icdir inputs.txt]]] \n]
+    set outs [seq::read_outputs [file join $icdir outputs.txt]]
+    set tend [expr {([lindex $outs end 1]*1e-12 + 2e-9)*$tc_scale}]
+    set nb [dict get [seq::table $p] nb]
+    set names [list ext_rst_n tick ext_req ext_we]
+    for {set k 0} {$k < $nb} {incr k} { lappend names ext_addr_$k }
+    foreach n $names { set pw($n) [list 0 0] }
+    foreach l $ins {
+        lassign $l t rst tick req we addr
+        set t [expr {$t*1e-12*$tc_scale}]
+        set vals [list $rst $tick $req $we]
+        for {set k 0} {$k < $nb} {incr k} { lappend vals [string index $addr end-$k] }
+        foreach n $names v $vals {
+            set v [expr {$v eq "1" ? $vdd : 0}]
+            set last [lindex $pw($n) end]
+            if {$v != $last} { lappend pw($n) $t $last [expr {$t + $tr}] $v }
+        }
+    }
+    set o "* sequencer replay ($kind): inputs from the Icarus run\n.include $incfile\n"
+    append o "Vdd vdd 0 $vdd\nVss vss 0 0\n"
+    append o "Vclk ext_clk 0 PULSE(0 $vdd [expr {$tc/2 - $tr/2}] $tr $tr [expr {$tc/2 - $tr}] $tc)\n"
+    foreach n $names { append o "V$n $n 0 PWL([join $pw($n) { }])\n" }
+    set pins [lmap x [seq::ports $p] {seq::pn [lindex $x 0]}]
+    append o "Xseq [join $pins { }] vdd vss $sub\n"
+    set onames [lmap x [seq::ports $p] {expr {[lindex $x 1] eq "out" ? [seq::pn [lindex $x 0]] : [continue]}}]
+    foreach n $onames { append o "Cl_$n $n 0 2f\n" }
+    append o ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=5\n"
+    append o "tran [expr {$tc/50}] $tend\n"
+    append o "wrdata out.txt [join [lmap n $onames {string cat v( $n )}] { }]\n"
+    append o "let isup = -i(vdd)\nmeas tran qtot integ isup from=0 to=$tend\necho \"@@ qtot \$&qtot\"\n"
+    append o ".endc\n"
+    return $o
+}
+
+# Compare a replay run's outputs (sampled 1 ns before each rising edge, scaled with the clock)
+# with the Icarus outputs.  Returns dict ok n bad first.
+proc ::gcarray::ctrl::replay_compare {p icdir d job {tc_scale 1.0}} {
+    if {[dict get $job rc] != 0 || ![file exists [file join $d out.txt]]} {
+        return [dict create ok 0 n 0 bad NA first "ngspice failed: see [file rootname [dict get $job deck]].log"]
+    }
+    package require oddtap::sizing
+    set wr [sizing::read_wrdata [file join $d out.txt]]
+    set tt [dict get $wr time]
+    set vdd [dict get $p vdd]
+    set onames [lmap x [seq::ports $p] {expr {[lindex $x 1] eq "out" ? [seq::pn [lindex $x 0]] : [continue]}}]
+    # Icarus order: row (MSB first) pre_n rd sae wr wbsel ack tclr busy
+    set rows [dict get $p rows]
+    set order {}
+    for {set b [expr {$rows-1}]} {$b >= 0} {incr b -1} { lappend order row_$b }
+    lappend order pre_n rd sae wr wbsel ext_ack tclr busy
+    set n 0; set bad 0; set first ""
+    set idx 0
+    set tc [expr {[dict get $p t_c]*$tc_scale}]
+    foreach o [seq::read_outputs [file join $icdir outputs.txt]] {
+        lassign $o cyc tps bits
+        # the Icarus sample is 1 ns before the edge; the replay samples 5 % of its clock before it
+        set ts [expr {($tps*1e-12 + 1e-9)*$tc_scale - 0.05*$tc}]
+        while {$idx < [llength $tt] - 1 && [lindex $tt [expr {$idx+1}]] < $ts} { incr idx }
+        set got ""
+        foreach nm $order {
+            set v [lindex [dict get $wr v($nm)] $idx]
+            append got [expr {$v > $vdd/2 ? 1 : 0}]
+        }
+        incr n
+        if {$got ne $bits} {
+            incr bad
+            if {$first eq ""} { set first "cycle $cyc: icarus $bits, spice $got" }
+        }
+    }
+    return [dict create ok [expr {$bad == 0 && $n > 0}] n $n bad $bad first $first qtot [dict get $job figures]]
+}
