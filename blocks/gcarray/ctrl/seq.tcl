@@ -264,12 +264,12 @@ proc ::gcarray::ctrl::seq::verilog {p} {
     append o "        jb = (k < N) ? j\[k\] : ~j\[k-N\];\n    endfunction\n"
     append o "    function automatic win(input \[N-1:0\] j, input integer a, input integer b);\n"
     append o "        win = jb(j, a-1) & ~jb(j, b);\n    endfunction\n"
-    append o "    reg \[N-1:0\] j;\n    reg m, s1, s2;\n    reg \[[expr {$nb-1}]:0\] rc;\n    reg en_l;\n"
+    append o "    reg \[N-1:0\] j;\n    reg m, s1, s2;\n    reg \[[expr {$nb-1}]:0\] rc;\n"
     append o "    assign busy = j\[0\] | j\[N-1\];\n"
     append o "    wire en = tick | s1 | s2 | ext_req | busy;\n"
-    append o "    // clock gate: latch transparent while ext_clk is low\n"
-    append o "    always @(ext_clk or en) if (!ext_clk) en_l <= en;\n"
-    append o "    wire gclk = ext_clk & en_l;\n"
+    append o "    // clock gate: the kit's integrated clock-gating cell (latch transparent while ext_clk is low,\n"
+    append o "    // then AND), instanced so that synthesis and CTS see a clock gate; modelled below for simulation\n"
+    append o "    wire gclk;\n    sky130_fd_sc_hd__dlclkp_1 cg (.CLK(ext_clk), .GATE(en), .GCLK(gclk));\n"
     append o "    wire grant_ext = ext_req & !(s2 & m);\n"
     append o "    always @(posedge gclk or negedge ext_rst_n) begin\n"
     append o "        if (!ext_rst_n) begin\n            j <= 0; m <= 1'b0; rc <= 0; s1 <= 1'b0; s2 <= 1'b0;\n        end else begin\n"
@@ -287,6 +287,9 @@ proc ::gcarray::ctrl::seq::verilog {p} {
         append o "    assign $name = ${cond}win(j, $a, $b);\n"
     }
     append o "    assign wbsel = rdc;\nendmodule\n"
+    append o "`ifndef SYNTHESIS\n// simulation model of the kit's clock-gating cell (synthesis maps the instance to the cell itself)\n"
+    append o "module sky130_fd_sc_hd__dlclkp_1 (input wire CLK, input wire GATE, output wire GCLK);\n"
+    append o "    reg q;\n    always @(CLK or GATE) if (!CLK) q <= GATE;\n    assign GCLK = CLK & q;\nendmodule\n`endif\n"
     return $o
 }
 
@@ -372,7 +375,9 @@ proc ::gcarray::ctrl::seq::xspice_to_verilog {cir p} {
 # one clock after ext_ack), with collisions.  Returns the Icarus testbench that drives one or two
 # DUT modules from the same reactive stimulus and logs inputs (every quarter clock) and outputs
 # (every clock, 1 ns before the rising edge).
-proc ::gcarray::ctrl::seq::testbench {p mods ncyc seed} {
+proc ::gcarray::ctrl::seq::testbench {p mods ncyc seed {st {}}} {
+    # st: stimulus knobs: req (external requests per 16 idle clocks), tmin/trnd (clocks between ticks)
+    set st [dict merge [dict create req 2 tmin 20 trnd 31] $st]
     set t [table $p]
     set nb [dict get $t nb]; set rows [dict get $p rows]
     set tc [expr {[dict get $p t_c]*1e9}]
@@ -400,11 +405,11 @@ proc ::gcarray::ctrl::seq::testbench {p mods ncyc seed} {
     append o "        else if (hold == 1 && ack0) begin hold = 2; #(TC/4) ext_req = 0; end\n"
     append o "        else if (hold == 0 && cyc > 4) begin\n"
     append o "            r = \$random(seed);\n"
-    append o "            if ((r & 15) < 2) begin #(TC/4) ext_req = 1; ext_we = (r >> 4) & 1; ext_addr = ((r >> 5) & 255) % $rows; hold = 1; end\n"
+    append o "            if ((r & 15) < [dict get $st req]) begin #(TC/4) ext_req = 1; ext_we = (r >> 4) & 1; ext_addr = ((r >> 5) & 255) % $rows; hold = 1; end\n"
     append o "        end\n"
     append o "        // timer: a tick every 20..50 clocks while none is pending, 0.37 clock after the edge\n"
     append o "        if (!tick && cyc > 4) begin\n            tgap = tgap + 1;\n"
-    append o "            if (tgap > 20 + ((\$random(seed) & 31))) begin tgap = 0; fork #(TC*0.37) tick = 1; join_none end\n        end\n"
+    append o "            if (tgap > [dict get $st tmin] + ((\$random(seed) & [dict get $st trnd]))) begin tgap = 0; fork #(TC*0.37) tick = 1; join_none end\n        end\n"
     append o "        if (cyc == $ncyc) begin\n            \$display(\"COUNTS ticks %0d refreshes %0d external %0d\", ntick, nref, next);\n            \$display(\"DONE %0d cycles, %0d mismatches\", cyc, errs);\n            \$fclose(f); \$fclose(fi); \$finish;\n        end\n    end\n"
     append o "    // outputs 1 ns before each rising edge\n"
     append o "    always @(posedge ext_clk) begin\n        #(TC - 1000);\n"
