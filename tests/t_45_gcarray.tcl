@@ -21,4 +21,4 @@ set d [spice::deck [util::build gcarray sim_lost] readback ff 85 \
 set j [lindex [spice::run [list [dict create deck $d block gcarray label "read-back after 5 ms (no refresh)"]] $::jobs] 0]
 set got [gcarray::blk::readback [dict get $j log] [dict get [gaincell::blk::sizes] v_ref]]
 ok "read-back check fails after 5 ms without refresh (ff, 85 C)" [expr {$got ne $words && $got ne "NA"}] "read $got"
-skip "mem.refresh_period, mem.fault_open_refresh" "the refresh timer and controller (XSPICE) are not built yet"
+skip "mem.fault_open_refresh" "the opened refresh path is planted in the gcarray layout, not built yet"

@@ -25,6 +25,7 @@ source [file join $::gcarray::ctrl::here seq.tcl]
 source [file join $::gcarray::ctrl::here timer.tcl]
 source [file join $::gcarray::ctrl::here flow.tcl]
 source [file join $::gcarray::ctrl::here signoff.tcl]
+source [file join $::gcarray::ctrl::here energy.tcl]
 
 proc ::gcarray::ctrl::dir {args} { return [util::build gcarray ctrl {*}$args] }
 
@@ -201,6 +202,40 @@ proc ::gcarray::ctrl::timer_refine {{njobs 0} {iters 2}} {
     util::spit [dir timer refine.txt] $log
     return $log
 }
+
+# (T4c) the same correction on the extracted timer: the wiring on x adds capacitance the
+# schematic lacks.  At the slowest hand corner, the schematic and the extracted layout give the
+# ramp's slope k = (T_sch - t_lat)/(C_T + c_g) and the parasitic; C_T moves by
+# (T_target - T_pex)/k and the MIM is redrawn; repeated iters times.
+proc ::gcarray::ctrl::timer_refine_pex {{njobs 0} {iters 2}} {
+    set f [dir timer size.tcl]
+    source $f
+    set tgt [expr {[dict get $p t_ref_lim]/[dict get $p rows]/[dict get $p g]}]
+    set tlat [expr {[dict get $p n_lat]*[dict get $p t_c]}]
+    set worst ""; set wt 0
+    dict for {k h} $hand { if {[dict get $h t_tick] > $wt} { set wt [dict get $h t_tick]; set worst $k } }
+    set log ""
+    for {set it 0} {$it < $iters} {incr it} {
+        layout
+        set pf [pex]
+        set rs [lindex [timer_sim [list $worst] schematic 2 $njobs 0 _refs$it] 0]
+        set rp [lindex [timer_sim [list $worst] pex 2 $njobs 0 _refp$it $pf] 0]
+        if {![dict get $rs ok] || ![dict get $rp ok]} { util::fail "timer refinement on the layout: the co-simulation at $worst failed" }
+        set cg [dict get $sizes cgx]
+        set k [expr {([dict get $rs t_tick] - $tlat)/([dict get $sizes C] + $cg)}]
+        set cn [expr {[dict get $sizes C] + ($tgt - [dict get $rp t_tick])/$k}]
+        set mg [timer::mim_geom $cn [::gctg::mim_room $sizes]]
+        append log [format "refine on the layout %d at %s: T_tick schematic %.4g us, extracted %.4g us, target %.4g us; C_T %.2f -> %.2f fF (MIM W %.2f L %.2f)\n" \
+            $it $worst [expr {[dict get $rs t_tick]*1e6}] [expr {[dict get $rp t_tick]*1e6}] [expr {$tgt*1e6}] \
+            [expr {[dict get $sizes C]*1e15}] [expr {[dict get $mg C]*1e15}] [dict get $mg W] [dict get $mg L]]
+        if {abs([dict get $mg C] - [dict get $sizes C]) < 0.2e-15} break
+        dict set sizes C [dict get $mg C]; dict set sizes mim_w [dict get $mg W]; dict set sizes mim_l [dict get $mg L]
+        util::spit $f "[list set sizes $sizes]\n[list set hand $hand]\n[list set p $p]\n[list set spread $spread]\n"
+    }
+    set old [expr {[file exists [dir timer refine.txt]] ? [util::slurp [dir timer refine.txt]] : ""}]
+    util::spit [dir timer refine.txt] "$old$log"
+    return $log
+}
 proc ::gcarray::ctrl::timer_sizes {{what sizes}} {
     set f [dir timer size.tcl]
     if {![file exists $f]} { timer_size }
@@ -277,4 +312,213 @@ proc ::gcarray::ctrl::seq_cells_sim {points {ncyc 200} {seed 11} {tc_scales {1.0
         lappend out [dict merge $r [dict create corner [dict get $j corner] temp [dict get $j temp] scale [dict get $j scale]]]
     }
     return $out
+}
+
+# ---------------------------------------------------------------- integration (INTERFACE.md)
+# Pins of the refresh controller as the gcarray netlists use them: {name dir}.  The timer's tick
+# and tclr stay inside; ext_* are the block's pins to the outside (bench inputs in gcarray).
+proc ::gcarray::ctrl::ports {} {
+    set l {}
+    foreach x [seq::ports [seq::params]] {
+        lassign $x n d
+        if {$n in {tick tclr}} continue
+        if {$n eq "busy"} { set n ext_busy }
+        lappend l [list $n $d]
+    }
+    lappend l {vdd inout} {vss inout}
+    return $l
+}
+
+# SPICE text for the gcarray benches: the timer (schematic or pex) and the sequencer (xspice:
+# the XSPICE subckt, its dac outputs through 100 ohm as FLOW-NOTES asks; cells: the ORFS gate
+# netlist on the kit's cell SPICE), connected by the INTERFACE.md net names.
+proc ::gcarray::ctrl::netlist {{seqkind xspice} {timerkind schematic}} {
+    set p [seq::params]
+    set tn [timer_subckt $timerkind]
+    switch $seqkind {
+        xspice {
+            set sn [dir seq gcseq.cir]
+            util::spit $sn [seq::xspice $p]
+        }
+        cells {
+            lassign [flow_current] ok why
+            if {!$ok} { util::fail "sequencer cells: $why" }
+            set sn [flow::cells_spice [flow::views gcseq_cells.v] [dir seq cells gcseq_cells.spice] $p]
+        }
+        default { util::fail "ctrl netlist: sequencer kind '$seqkind' (xspice, cells)" }
+    }
+    set o "* refresh timer (gctimer, $timerkind) and sequencer (gcseq, $seqkind): blocks/gcarray/ctrl\n"
+    append o ".include $tn\n.include $sn\n"
+    append o "Xctrl_t vdd vss ctrl_tclr ctrl_tick gctimer\n"
+    set pins {}; set rs ""
+    foreach x [seq::ports $p] {
+        lassign $x n d
+        switch -- $n {
+            tick { lappend pins ctrl_tick }
+            tclr { lappend pins ctrl_tclr_o; append rs "Rctrl_tclr ctrl_tclr_o ctrl_tclr [expr {$seqkind eq "xspice" ? 100 : 1e-3}]\n" }
+            busy { lappend pins [expr {$seqkind eq "xspice" ? "ctrl_busy_o" : "ext_busy"}]; if {$seqkind eq "xspice"} { append rs "Rctrl_busy ctrl_busy_o ext_busy 100\n" } }
+            default {
+                if {$d eq "out" && $seqkind eq "xspice"} {
+                    set o2 ctrl_[seq::pn $n]_o
+                    lappend pins $o2
+                    append rs "Rctrl_[seq::pn $n] $o2 $n 100\n"
+                } else { lappend pins $n }
+            }
+        }
+    }
+    append o "Xctrl_s [join $pins { }] vdd vss gcseq\n$rs"
+    return $o
+}
+
+# ---------------------------------------------------------------- the whole check
+# Points of the timer bench: every corner and temperature of mem.refresh_period, or the short
+# form: tt/27 C and the two extreme corners by hand analysis (the slowest and the fastest).
+proc ::gcarray::ctrl::timer_points {short} {
+    set r [spec::row mem.refresh_period]
+    if {!$short} {
+        set pts {}
+        foreach c [split [dict get $r corners] ,] { foreach t [split [dict get $r temps] ,] { lappend pts [list $c $t] } }
+        return $pts
+    }
+    set hand [timer_sizes hand]
+    set lo ""; set hi ""
+    dict for {k h} $hand {
+        if {$lo eq "" || [dict get $h t_tick] < [dict get $hand $lo t_tick]} { set lo $k }
+        if {$hi eq "" || [dict get $h t_tick] > [dict get $hand $hi t_tick]} { set hi $k }
+    }
+    return [lsort -unique [list {tt 27} $hi $lo]]
+}
+
+# Size (if needed), simulate, sign off and record every ctrl row; writes build/gcarray/ctrl/report.txt.
+# opts: short (0/1), jobs (N), resize (0/1: size the timer again even if sized)
+proc ::gcarray::ctrl::run {{opts {}}} {
+    variable last
+    set last [dict create]
+    set opts [dict merge [dict create short 0 jobs 0 resize 0] $opts]
+    set short [dict get $opts short]; set nj [dict get $opts jobs]
+    set t0 [clock seconds]
+    set rep ""
+    # --- timer: hand sizing and its simulation correction
+    if {[dict get $opts resize] || ![file exists [dir timer size.tcl]]} {
+        timer_size $nj
+        timer_refine $nj
+        timer_refine_pex $nj
+    }
+    append rep [util::slurp [dir timer size.txt]]
+    if {[file exists [dir timer refine.txt]]} { append rep [util::slurp [dir timer refine.txt]] }
+    # --- sequencer: models agree (Icarus RTL vs XSPICE text; ngspice XSPICE run vs Icarus)
+    set ncyc [expr {$short ? 300 : 1000}]
+    set xr [seq_xspice_run $ncyc 7]
+    set ic [dict get $xr icarus]
+    set okm [expr {[dict get $ic ok] && [dict get $xr ok]}]
+    spec::record gcarray mem.seq_models - - schematic [expr {$okm ? "pass" : "fail"}]
+    dict set last models $xr
+    regexp {COUNTS ([^\n]*)} [dict get $ic log] -> counts
+    append rep "\nsequencer models, $ncyc clocks ([expr {[info exists counts] ? $counts : "?"}]): Icarus RTL vs XSPICE netlist: [dict get $ic mismatches] mismatching clocks; ngspice XSPICE run vs Icarus: [dict get $xr bad] of [dict get $xr n] clocks differ[expr {[dict get $xr first] ne "" ? " (first: [dict get $xr first])" : ""}]\n"
+    # --- layout, DRC, LVS
+    set lay [layout]
+    set dr [drc]
+    set lv [lvs]
+    dict set last drc $dr; dict set last lvs $lv; dict set last layout $lay
+    append rep "\n[util::slurp [dir layout area.txt]]"
+    append rep "DRC (magic drc(full)): gctimer [dict get $dr timer], gcseq (flattened) [dict get $dr seq]\nLVS (netgen): [string map {\n "; "} [string trim [dict get $lv report]]]\n"
+    # --- timer with the sequencer: schematic and extracted
+    set pts [timer_points $short]
+    set nint [expr {$short ? 2 : [dict get [seq::params] rows]}]
+    set tres [dict create]
+    foreach r [timer_sim $pts schematic $nint $nj] { dict set tres [list [dict get $r corner] [dict get $r temp]] $r }
+    set pexf [pex]
+    set tpex [dict create]
+    foreach r [timer_sim $pts pex $nint $nj 1 "" $pexf] { dict set tpex [list [dict get $r corner] [dict get $r temp]] $r }
+    set trs {}
+    dict for {k r} $tres { if {[dict get $r ok]} { lappend trs [dict get $r t_ref] } }
+    if {[llength $trs] > 1} {
+        spec::record gcarray mem.refresh_spread - - schematic [format %.3g [expr {[tcl::mathfunc::max {*}$trs]/[tcl::mathfunc::min {*}$trs]}]]
+    }
+    # --- energy and current (sequencer cells at the same points)
+    set em [en::measure $pts $nj]
+    dict set last timer $tres; dict set last timer_pex $tpex; dict set last energy $em; dict set last points $pts
+    set hq [en::hand]
+    set rows [dict get [seq::params] rows]
+    set hand [timer_sizes hand]
+    append rep "\nrefresh timer and sequencer, [expr {$short ? "short form" : "all corners"}] ($nint intervals measured):\n"
+    append rep [format "  %-3s %4s %10s %10s %9s %9s %9s %9s %9s %9s %9s\n" corner T "Tref hand" "Tref sch" "Tref pex" "Et/pJ" "Erow/pJ" "Iidle/nA" "Pclk/nW" "E/pJ" "I/uA"]
+    dict for {k r} $tres {
+        lassign $k c t
+        set h [dict get $hand $k]
+        set rp [dict get $tpex $k]
+        set e [dict get $em $k]
+        if {![dict get $r ok] || ![dict get $e ok]} {
+            spec::record gcarray mem.refresh_energy $c $t schematic NA
+            spec::record gcarray mem.refresh_current $c $t schematic NA
+            append rep "  $c $t: a bench failed\n"
+            continue
+        }
+        set tref [dict get $r t_ref]
+        set eper [expr {[dict get $r e_ref] + $rows*[dict get $e e_row] + ([dict get $e i_idle]*[dict get $e vdd] + [dict get $e p_pin])*$tref}]
+        set iavg [expr {$eper/([dict get $e vdd]*$tref)}]
+        spec::record gcarray mem.refresh_energy $c $t schematic [format %.4g [expr {$eper*1e12}]]
+        spec::record gcarray mem.refresh_current $c $t schematic [format %.4g [expr {$iavg*1e6}]]
+        append rep [format "  %-3s %4s %10.2f %10.2f %9s %9.3f %9.3f %9.2f %9.2f %9.2f %9.3f\n" $c $t [expr {[dict get $h t_ref]*1e6}] [expr {$tref*1e6}] \
+            [expr {[dict get $rp ok] ? [format %.2f [expr {[dict get $rp t_ref]*1e6}]] : "NA"}] [expr {[dict get $r e_ref]*1e12}] \
+            [expr {[dict get $e e_row]*1e12}] [expr {[dict get $e i_idle]*1e9}] [expr {[dict get $e p_pin]*1e9}] [expr {$eper*1e12}] [expr {$iavg*1e6}]]
+    }
+    lassign [en::period $hq [dict get $hand {tt 27} t_ref] [dict get $hand {tt 27} e_ref] $rows] eh ih
+    append rep [format "  hand (Q1-Q5, tt 27 C): E_clk %.3f pJ per gated edge, E_row %.3f pJ, P_pin %.2f nW, P_leak %.2f nW (1.8 V Liberty), E %.2f pJ, I %.3f uA\n" \
+        [expr {[dict get $hq e_clk]*1e12}] [expr {[dict get $hq e_row]*1e12}] [expr {[dict get $hq p_pin]*1e9}] [expr {[dict get $hq p_leak]*1e9}] [expr {$eh*1e12}] [expr {$ih*1e6}]]
+    # --- sequencer timing at transistor level
+    set tpts [expr {$short ? {{ss -40}} : {{ss -40} {ff -40}}}]
+    set cyc [expr {$short ? 60 : 200}]
+    set scales [expr {$short ? {1.0} : {1.0 0.75 0.6}}]
+    append rep "\nsequencer cells at transistor level, $cyc clocks against the RTL (T_c [util::fmt [expr {[dict get [seq::params] t_c]*1e9}] 3] ns):\n"
+    set byp [dict create]
+    foreach r [seq_cells_sim $tpts $cyc 11 $scales $nj] {
+        append rep "  [dict get $r corner] [dict get $r temp] C, clock x [dict get $r scale]: [expr {[dict get $r ok] ? "match" : "[dict get $r bad] of [dict get $r n] clocks differ ([dict get $r first])"}]\n"
+        if {[dict get $r scale] == 1.0} { dict set byp [list [dict get $r corner] [dict get $r temp]] [dict get $r ok] }
+        dict lappend last cells $r
+    }
+    dict for {k ok} $byp { spec::record gcarray mem.seq_timing {*}$k layout [expr {$ok ? "pass" : "fail"}] }
+    # --- planted faults
+    set fr [faults]
+    set o "fault\texpected catcher\tseen\tcaught\n"
+    foreach r $fr { append o [join $r \t]\n }
+    set sf [seq_faults]
+    append o $sf
+    dict set last faults [concat $fr [lmap l [split [string trim $sf] \n] {split $l \t}]]
+    util::spit [dir faults.tsv] $o
+    append rep "\nplanted faults:\n$o"
+    append rep "\n(ctrl run took [expr {[clock seconds] - $t0}] s)\n"
+    util::spit [dir report.txt] $rep
+    return $rep
+}
+
+# Faults of the sequencer's models and netlists, each must be caught:
+#   a mutated XSPICE netlist (one gate's inputs swapped to another net) -> Icarus comparison
+#   a cell swapped in the LVS netlist (nand2 -> nor2) -> netgen
+proc ::gcarray::ctrl::seq_faults {} {
+    set p [seq::params]
+    set o ""
+    # XSPICE mutation: the wr output decoded from the wrong Johnson bit
+    set cir [seq::xspice $p]
+    set bad [regsub {(a_o_wr \[)(\S+)} $cir {\1j0} cir2]
+    set d [dir seq fault_xspice]
+    file delete -force $d; file mkdir $d
+    util::spit [file join $d gcseq.v] [seq::verilog $p]
+    util::spit [file join $d gcseq_x.v] [seq::xspice_to_verilog $cir2 $p]
+    util::spit [file join $d tb.v] [seq::testbench $p {gcseq gcseq_x} 300 7]
+    lassign [util::run [list iverilog -g2012 -o tb.vvp gcseq.v gcseq_x.v tb.v] $d] c1 l1
+    lassign [util::run [list vvp -n tb.vvp] $d] c2 l2
+    set mm NA; regexp {DONE \d+ cycles, (\d+) mismatches} $l2 -> mm
+    append o "XSPICE netlist mutated (wr from the wrong Johnson bit)\tIcarus comparison\t$mm mismatching clocks\t[expr {$bad && [string is integer -strict $mm] && $mm > 0 ? "yes" : "no"}]\n"
+    # LVS netlist: one nand2_1 replaced by a nor2_1 (same pins)
+    need_layout
+    set sch [seq_lvs_netlist]
+    set t [util::slurp $sch]
+    set n [regsub {(\nX\d+ [^\n]*) sky130_fd_sc_hd__nand2_1\n} $t "\\1 sky130_fd_sc_hd__nor2_1\n" t2]
+    set f2 [dir layout lvs gcseq_fault_sch.spice]
+    util::spit $f2 $t2
+    set l [dir layout lvs]
+    set r [signoff::lvs::run [file join $l gcseq_flat_lvs.spice] gcseq_flat $f2 gcseq [file join $l gcseq_fault]]
+    append o "sequencer netlist changed (a nand2 replaced by a nor2)\tLVS\t[expr {[dict get $r clean] ? "clean" : [lindex [dict get $r reasons] 0]}]\t[expr {$n && ![dict get $r clean] ? "yes" : "no"}]\n"
+    return $o
 }

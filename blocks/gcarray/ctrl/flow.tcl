@@ -27,16 +27,19 @@ proc ::gcarray::ctrl::flow::config {dir rtl tc_ns} {
     # least area: area-oriented mapping (ABC_AREA), high utilization, no port buffers, no hold or
     # post-CTS repair (the STA runs on the 1.8 V Liberty and proves nothing at 1.2 V; the 1.2 V
     # timing is the transistor-level run of the cells), one clock-tree cluster for ~11 flops
-    append cfg "export ABC_AREA = 1\nexport CORE_UTILIZATION = 75\nexport PLACE_DENSITY = 0.85\nexport CORE_ASPECT_RATIO = 1\n"
+    append cfg "export ABC_AREA = 1\nexport CORE_UTILIZATION = 70\nexport PLACE_DENSITY = 0.80\nexport CORE_ASPECT_RATIO = 1\n"
     append cfg "export CORE_MARGIN = 1.5\nexport PDN_TCL = $dir/pdn.tcl\nexport DONT_BUFFER_PORTS = 1\n"
     append cfg "export HOLD_SLACK_MARGIN = -1000\nexport SETUP_SLACK_MARGIN = -1000\nexport SKIP_CTS_REPAIR_TIMING = 1\n"
     append cfg "export SKIP_INCREMENTAL_REPAIR = 1\nexport SKIP_LAST_GASP = 1\nexport TNS_END_PERCENT = 0\n"
     append cfg "export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 40 -sink_clustering_max_diameter 200 -dont_use_dummy_load -no_insertion_delay -buf_list sky130_fd_sc_hd__clkbuf_2\n"
     append cfg "export IO_CONSTRAINTS = $dir/io.tcl\n"
     util::spit [file join $dir config.mk] $cfg
-    set sdc "current_design gcseq\ncreate_clock -name ext_clk -period $tc_ns \[get_ports ext_clk\]\n"
-    append sdc "set_input_delay [expr {0.2*$tc_ns}] -clock ext_clk \[delete_from_list \[all_inputs\] \[get_ports ext_clk\]\]\n"
-    append sdc "set_output_delay [expr {0.2*$tc_ns}] -clock ext_clk \[all_outputs\]\n"
+    # a virtual clock: no clock tree is built.  A tree on ext_clk would toggle all the time (its
+    # buffers drew ~1.8 uA idle at 1.2 V in the transistor-level run) and a tree per gated clock of
+    # 5..6 flops only adds clock energy; the 1.2 V timing is proved by simulation of the cells
+    set sdc "current_design gcseq\ncreate_clock -name vclk -period $tc_ns\n"
+    append sdc "set_input_delay [expr {0.2*$tc_ns}] -clock vclk \[delete_from_list \[all_inputs\] \[get_ports ext_clk\]\]\n"
+    append sdc "set_output_delay [expr {0.2*$tc_ns}] -clock vclk \[all_outputs\]\n"
     util::spit [file join $dir constraint.sdc] $sdc
     # inputs on the left edge, outputs on the right (the array's control pins face the sequencer)
     set io "set_io_pin_constraint -direction input -region left:*\nset_io_pin_constraint -direction output -region right:*\n"

@@ -136,7 +136,7 @@ proc gctimer::draw {s {name gctimer} {fault ""}} {
         # fault "wide": the last strip drawn 4x wide (into the poly contact's side)
         set w [expr {$k == $n - 1 ? $wsd : $ws}]
         R pdiff $xs $ys0 [expr {$xs + $w}] $ys1
-        R pfet $xs $py0 [expr {$xs + $w}] $py1
+        R [expr {[dict exists $s dev] && [dict get $s dev] eq "pfet_01v8_lvt" ? "pfetlvt" : "pfet"}] $xs $py0 [expr {$xs + $w}] $py1
         set cx [::gctg::snap [expr {$xs + $ws/2.0}]]
         odt::licon pdc $cx [expr {$ys0 + 0.145}] x
         odt::licon pdc $cx [expr {$ys1 - 0.145}] x

@@ -22,14 +22,26 @@
 #     neither side starves; a running cycle is never interrupted.
 #   - row counter rc (0..rows-1) advances when a refresh is granted and the cycle refreshes the new
 #     value; external cycles use ext_addr (held by the requester until one clock after ext_ack).
-#   - clock gating: a latch (transparent while ext_clk is low) and an AND give gclk; enable =
-#     tick | s1 | s2 | ext_req | busy, so between row cycles no flop is clocked.
+#   - clock gating by OR, the gated clocks idling high: the root gclk = ext_clk | ~en (en = tick
+#     | s1 | s2 | ext_req | busy); from it gclk_j = gclk | ~en_j for the Johnson counter (en_j =
+#     busy | s2 | ext_req: not during synchronization), gclk_s = gclk | ~en_s for the
+#     synchronizer (en_s = tick | s1 | s2) and gclk_b = gclk | ~en_b for the mode and row counter
+#     (en_b = idle & request: clocked once per cycle, at the grant).  Nothing toggles
+#     between row cycles (a latch-based gate's latch would, every clock) and ext_clk drives one
+#     gate.  No glitch reaches a flop: the synchronous terms of the enables (flop outputs, and
+#     ext_req, which changes after a rising edge) settle in the clock's high half, where the OR
+#     output is high whatever they do; the one asynchronous term, tick, can cut at most one runt
+#     rising edge, at which every flop but s1 has D = Q (idle holds) and s1 is the first flop of
+#     the two-flop synchronizer.  The derived clocks lag gclk by one OR gate, less than a flop's
+#     clock-to-output delay (the hold check is the transistor-level run at ff/-40 C).
 # Equations (S-numbers, docs/hand-analysis.md sec. 6.2):
 #   (S1) n_s  = ceil((t_s + t_m)/T_c)   cycles from rd rise to sae rise (t_s: read time to sense)
 #   (S2) n_wp = ceil((t_wp + t_m)/T_c)  cycles of the write pulse wr
 #   (S3) states per row cycle S = 6 + n_s + n_wp, rounded up to even (Johnson counter, n = S/2 bits)
-#   (S4) clock period: the least S over T_c, then the shortest T_c with that S: T_c = t_wp + t_m
-#        (energy per row is about S times the energy of one gated clock cycle)
+#   (S4) clock period: the least S (energy per row is about S times the energy of one gated clock
+#        cycle, whatever T_c), i.e. n_s = n_wp = 1: t_wp + t_m <= T_c <= t_s,max - t_m; within that
+#        window the slowest clock, T_c = t_s,max - t_m, for the most timing slack at 1.2 V (where
+#        the kit has no Liberty) and the least power in the clock pin
 package require oddtap::util
 
 namespace eval ::gcarray::ctrl::seq {
@@ -40,10 +52,13 @@ namespace eval ::gcarray::ctrl::seq {
 # ---------------------------------------------------------------- the phase table
 # Parameters (times in s): rows, t_c (clock period, 0 = pick by S4), t_s, t_wp, t_m, vdd.
 proc ::gcarray::ctrl::seq::params {{over {}}} {
-    set p [dict merge [dict create rows 9 t_c 0 t_s 3e-9 t_wp 10e-9 t_m 0.5e-9 vdd 1.2] $over]
+    set p [dict merge [dict create rows 9 t_c 0 t_s 3e-9 t_smax 20e-9 t_wp 10e-9 t_m 0.5e-9 vdd 1.2] $over]
     if {[dict get $p rows] < 2 || [dict get $p rows] > 64} { util::fail "sequencer: rows must be 2..64" }
     if {[dict get $p t_c] == 0} {
-        dict set p t_c [expr {[dict get $p t_wp] + [dict get $p t_m]}]                       ;# (S4)
+        dict set p t_c [expr {[dict get $p t_smax] - [dict get $p t_m]}]                     ;# (S4)
+    }
+    if {[dict get $p t_c] < [dict get $p t_wp] + [dict get $p t_m] || [dict get $p t_c] > [dict get $p t_smax] - [dict get $p t_m]} {
+        util::fail "sequencer: clock period [dict get $p t_c] s outside the read window (S4)"
     }
     return $p
 }
@@ -117,9 +132,9 @@ proc ::gcarray::ctrl::seq::gates {p} {
     lappend G [list or j0r {j0 anyreq}]
     lappend G [list and j0d [list nj[expr {$n-1}] j0r]]
     # mode: m' = idle ? ge : m
-    lappend G [list and md_a {idle ge}]
-    lappend G [list and md_b {d_busy m}]
-    lappend G [list or md {md_a md_b}]
+    # mode and row counter change only at a grant: their own gated clock (en_b = idle & request),
+    # so they are not clocked through the row cycle; m' = ge (round robin: m = last was external)
+    lappend G [list and en_b {idle anyreq}]
     # row counter: rc' = gr ? (rc == rows-1 ? 0 : rc + 1) : rc   (ripple increment)
     set wrapl {}
     for {set k 0} {$k < $nb} {incr k} {
@@ -178,18 +193,24 @@ proc ::gcarray::ctrl::seq::gates {p} {
         if {[llength $ins] == 1} { lappend G [list buf o_$sig [lindex $ins 0]] } else { lappend G [list and o_$sig $ins] }
     }
     lappend G [list buf o_wbsel rdc]
-    # clock gate: en latched while i_clk is low; gclk = i_clk & en_l
-    lappend G [list or en [list i_tick s1 s2 i_req d_busy]]
-    lappend G [list inv nclk i_clk]
-    lappend G [list dlatch en_l [list en nclk]]
-    lappend G [list and gclk [list i_clk en_l]]
+    # clock gating by OR (the clocks idle high): gclk = ext_clk | ~en (the root); gclk_j =
+    # gclk | ~en_j (Johnson counter), gclk_s = gclk | ~en_s (synchronizer), gclk_b = gclk | ~en_b
+    # (mode, row counter)
+    lappend G [list nor nen [list i_tick s1 s2 i_req d_busy]]
+    lappend G [list or gclk [list i_clk nen]]
+    lappend G [list nor nen_s [list i_tick s1 s2]]
+    lappend G [list or gclk_s [list gclk nen_s]]
+    lappend G [list nor nen_j [list d_busy s2 i_req]]
+    lappend G [list or gclk_j [list gclk nen_j]]
+    lappend G [list inv nen_b en_b]
+    lappend G [list or gclk_b [list gclk nen_b]]
     # flops (async reset)
-    lappend G [list dff s1 [list i_tick gclk rst]]
-    lappend G [list dff s2 [list s1 gclk rst]]
-    lappend G [list dff j0 [list j0d gclk rst]]
-    for {set k 1} {$k < $n} {incr k} { lappend G [list dff j$k [list j[expr {$k-1}] gclk rst]] }
-    lappend G [list dff m [list md gclk rst]]
-    for {set k 0} {$k < $nb} {incr k} { lappend G [list dff rc$k [list rcd$k gclk rst]] }
+    lappend G [list dff s1 [list i_tick gclk_s rst]]
+    lappend G [list dff s2 [list s1 gclk_s rst]]
+    lappend G [list dff j0 [list j0d gclk_j rst]]
+    for {set k 1} {$k < $n} {incr k} { lappend G [list dff j$k [list j[expr {$k-1}] gclk_j rst]] }
+    lappend G [list dff m [list ge gclk_b rst]]
+    for {set k 0} {$k < $nb} {incr k} { lappend G [list dff rc$k [list rcd$k gclk_b rst]] }
     return $G
 }
 
@@ -254,7 +275,7 @@ proc ::gcarray::ctrl::seq::verilog {p} {
     set iv [dict get $t iv]
     set o "// $M: refresh sequencer of the gain-cell weight memory (generated by blocks/gcarray/ctrl/seq.tcl).\n"
     append o "// Synthesizable RTL; the same logic as the XSPICE gate netlist $M.cir (compared cycle by cycle).\n"
-    append o "// Row cycle: [dict get $t S] states of a Johnson counter (state 0 idle), ext_clk period [util::fmt [expr {[dict get $p t_c]*1e9}] 3] ns.\n"
+    append o "// Row cycle: [dict get $t S] states of a Johnson counter (state 0 idle), one state per ext_clk period.\n"
     append o "module $M (\n    input  wire ext_clk, ext_rst_n, tick, ext_req, ext_we,\n"
     append o "    input  wire \[[expr {$nb-1}]:0\] ext_addr,\n    output wire \[[expr {$rows-1}]:0\] row,\n"
     append o "    output wire pre_n, rd, sae, wr, wbsel, ext_ack, tclr, busy);\n"
@@ -267,16 +288,27 @@ proc ::gcarray::ctrl::seq::verilog {p} {
     append o "    reg \[N-1:0\] j;\n    reg m, s1, s2;\n    reg \[[expr {$nb-1}]:0\] rc;\n"
     append o "    assign busy = j\[0\] | j\[N-1\];\n"
     append o "    wire en = tick | s1 | s2 | ext_req | busy;\n"
-    append o "    // clock gate: the kit's integrated clock-gating cell (latch transparent while ext_clk is low,\n"
-    append o "    // then AND), instanced so that synthesis and CTS see a clock gate; modelled below for simulation\n"
-    append o "    wire gclk;\n    sky130_fd_sc_hd__dlclkp_1 cg (.CLK(ext_clk), .GATE(en), .GCLK(gclk));\n"
+    append o "    wire en_b = !busy & (s2 | ext_req);\n"
+    append o "    // clock gating by OR with kit cells instanced by reference (synthesis must not restructure\n"
+    append o "    // them): the gated clock idles high; see the generator's header for why no glitch passes\n"
+    append o "    wire gclk, gclk_s, gclk_j, gclk_b;\n"
+    append o "    wire en_s = tick | s1 | s2;\n    wire en_j = busy | s2 | ext_req;\n"
+    append o "    sky130_fd_sc_hd__or2_1 cga (.A(ext_clk), .B(!en), .X(gclk));\n"
+    append o "    sky130_fd_sc_hd__or2_1 cgj (.A(gclk), .B(!en_j), .X(gclk_j));\n"
+    append o "    sky130_fd_sc_hd__or2_1 cgs (.A(gclk), .B(!en_s), .X(gclk_s));\n"
+    append o "    sky130_fd_sc_hd__or2_1 cgb (.A(gclk), .B(!en_b), .X(gclk_b));\n"
     append o "    wire grant_ext = ext_req & !(s2 & m);\n"
-    append o "    always @(posedge gclk or negedge ext_rst_n) begin\n"
-    append o "        if (!ext_rst_n) begin\n            j <= 0; m <= 1'b0; rc <= 0; s1 <= 1'b0; s2 <= 1'b0;\n        end else begin\n"
-    append o "            s1 <= tick;\n            s2 <= s1;\n"
-    append o "            j <= {j\[N-2:0\], ~j\[N-1\] & (j\[0\] | s2 | ext_req)};\n"
-    append o "            if (!busy) begin\n                m <= grant_ext;\n"
-    append o "                if (s2 && !grant_ext) rc <= (rc == ROWS-1) ? 0 : rc + 1'b1;\n            end\n"
+    append o "    always @(posedge gclk_j or negedge ext_rst_n) begin\n"
+    append o "        if (!ext_rst_n) j <= 0;\n"
+    append o "        else j <= {j\[N-2:0\], ~j\[N-1\] & (j\[0\] | s2 | ext_req)};\n"
+    append o "    end\n"
+    append o "    always @(posedge gclk_s or negedge ext_rst_n) begin\n"
+    append o "        if (!ext_rst_n) begin\n            s1 <= 1'b0; s2 <= 1'b0;\n        end else begin\n"
+    append o "            s1 <= tick;\n            s2 <= s1;\n        end\n    end\n"
+    append o "    always @(posedge gclk_b or negedge ext_rst_n) begin\n"
+    append o "        if (!ext_rst_n) begin\n            m <= 1'b0; rc <= 0;\n        end else begin\n"
+    append o "            m <= grant_ext;\n"
+    append o "            if (s2 && !grant_ext) rc <= (rc == ROWS-1) ? 0 : rc + 1'b1;\n"
     append o "        end\n    end\n"
     append o "    wire \[[expr {$nb-1}]:0\] addr = m ? ext_addr : rc;\n"
     append o "    wire rdc = !(m & ext_we);\n"
@@ -287,9 +319,8 @@ proc ::gcarray::ctrl::seq::verilog {p} {
         append o "    assign $name = ${cond}win(j, $a, $b);\n"
     }
     append o "    assign wbsel = rdc;\nendmodule\n"
-    append o "`ifndef SYNTHESIS\n// simulation model of the kit's clock-gating cell (synthesis maps the instance to the cell itself)\n"
-    append o "module sky130_fd_sc_hd__dlclkp_1 (input wire CLK, input wire GATE, output wire GCLK);\n"
-    append o "    reg q;\n    always @(CLK or GATE) if (!CLK) q <= GATE;\n    assign GCLK = CLK & q;\nendmodule\n`endif\n"
+    append o "`ifndef SYNTHESIS\n// simulation model of the kit cell (synthesis keeps the instance as the cell itself)\n"
+    append o "module sky130_fd_sc_hd__or2_1 (input wire A, input wire B, output wire X);\n    assign X = A | B;\nendmodule\n`endif\n"
     return $o
 }
 

@@ -53,7 +53,8 @@ proc ::gcarray::ctrl::timer::params {{over {}}} {
     set sp [::gcarray::ctrl::seq::params]
     set p [dict create rows [dict get $sp rows] vdd [dict get $sp vdd] t_c [dict get $sp t_c] n_lat 6.5 \
         t_ref_lim [expr {[spec::limit mem.refresh_period]*1e-6}] \
-        ws 0.42 cands {{1 20} {2 20} {3 20} {4 20} {2 10} {4 10} {6 10} {8 10} {4 5} {6 5} {8 5}} \
+        ws 0.42 cands {{s 1 20} {s 2 20} {s 3 20} {s 4 20} {s 2 10} {s 4 10} {s 6 10} {s 8 10} {s 4 5} {s 6 5} {s 8 5}
+                       {l 6 20} {l 8 20} {l 10 20} {l 12 20} {l 14 20} {l 12 10} {l 16 10}} \
         ld_cand {0.5 1.0 2.0} wd 0.42 l2 0.15 wr 0.42 lr 0.15]
     return [dict merge $p $over]
 }
@@ -68,11 +69,12 @@ proc ::gcarray::ctrl::timer::char_body {p} {
     # (T1) stacks of N devices of length L_s, gates at 0, from vdd into x (each with its ammeter)
     set j 0
     foreach cd [dict get $p cands] {
-        lassign $cd n ls
+        lassign $cd dv n ls
+        set dm [expr {$dv eq "l" ? "${pf}_lvt" : $pf}]
         append b "Vam$j vdd a${j}_0 0\n"
         for {set k 0} {$k < $n} {incr k} {
             set d [expr {$k == $n-1 ? "x" : "a${j}_[expr {$k+1}]"}]
-            append b "XS${j}_$k $d 0 a${j}_$k vdd $pf W=$ws L=$ls nf=1\n"
+            append b "XS${j}_$k $d 0 a${j}_$k vdd $dm W=$ws L=$ls nf=1\n"
         }
         lappend sv "i(vam$j)"
         incr j
@@ -286,8 +288,13 @@ proc ::gcarray::ctrl::timer::size {{over {}} {njobs 0}} {
     set dchi [expr {$cah - 1.0}]
     # T4 per N, then T6 area
     set cands {}
+    # (T10) the refresh current each candidate gives at its fastest corner (sec. 6.3: Q1-Q5 on
+    # the sequencer's committed gate netlist): a candidate must keep it under the table's limit
+    # with the hand analysis' allowance g_I = 1.15 (Q1-Q2 against the transistor-level run)
+    set eh [::gcarray::ctrl::en::hand]
+    set ilim [expr {[spec::limit mem.refresh_current]*1e-6/1.15}]
     foreach cd [dict get $p cands] {
-        lassign $cd nst ls
+        lassign $cd dv nst ls
         set n [join $cd _]
         set kd [{*}$pickld $p $ch $n]
         set ld [lindex [dict get $p ld_cand] $kd]
@@ -328,14 +335,27 @@ proc ::gcarray::ctrl::timer::size {{over {}} {njobs 0}} {
         set gs [geo_sizes $p $nst $ls $ld [dict get $mg W] [dict get $mg L]]
         set a [::gctg::area $gs]
         set cg [::gctg::cell $gs]
-        lappend cands [dict create key $n n $nst ls $ls kd $kd ld $ld C $C mim $mg area $a w [dict get $cg w] h [dict get $cg h] \
-            g $g worst $wc imax $imax s_vm $s_vm s_i $s_i s_c $s_c]
+        # (T10) shortest period over the corners and the current it draws
+        set tmin 1.0
+        foreach key [dict keys $ch] {
+            set h [dict get $ch $key]
+            set cx [expr {[dict get $mg C] + [dict get $h cgx$kd]}]
+            lassign [trip $h $n $kd $cx $vdd [expr {[dict get $h cgy] + $cy0}]] xt in
+            set tmin [expr {min($tmin, $rows*($cx*$in + $tlat))}]
+            set qt [expr {$cx*$xt}]
+        }
+        lassign [::gcarray::ctrl::en::period $eh $tmin [expr {$rows*$qt*$vdd}] $rows] ef ifast
+        lappend cands [dict create key $n dev $dv n $nst ls $ls kd $kd ld $ld C $C mim $mg area $a w [dict get $cg w] h [dict get $cg h] \
+            g $g worst $wc imax $imax s_vm $s_vm s_i $s_i s_c $s_c t_min $tmin i_fast $ifast ok [expr {$ifast <= $ilim}]]
     }
-    # least area; on a tie (within 2 %) the longer stack (less current)
+    # (T6) the least area among the candidates that meet T10 (if none does, the least current);
+    # on a tie (within 2 %) the longer stack (less current)
+    set pool [lmap c $cands {expr {[dict get $c ok] ? $c : [continue]}}]
+    if {![llength $pool]} { set pool [lsort -real -command {apply {{a b} {expr {[dict get $a i_fast] < [dict get $b i_fast] ? -1 : 1}}}} $cands]; set pool [lrange $pool 0 0] }
     set best [lindex [lsort -real -command {apply {{a b} {
         set aa [dict get $a area]; set ab [dict get $b area]
         if {abs($aa - $ab) <= 0.02*min($aa, $ab)} { return [expr {[dict get $a n]*[dict get $a ls] > [dict get $b n]*[dict get $b ls] ? -1 : 1}] }
-        expr {$aa < $ab ? -1 : 1}}}} $cands] 0]
+        expr {$aa < $ab ? -1 : 1}}}} $pool] 0]
     set n [dict get $best key]
     set kd [dict get $best kd]; set ld [dict get $best ld]
     set C [dict get $best mim C]
@@ -352,7 +372,7 @@ proc ::gcarray::ctrl::timer::size {{over {}} {njobs 0}} {
             t_clr [expr {$q/[sizing::interp [dict get $h ir] $vm]}] icb [dict get $h icb$kd]]
     }
     set tr [lmap k [dict keys $hand] {dict get $hand $k t_ref}]
-    set sizes [dict create n [dict get $best n] ws [dict get $p ws] ls [dict get $best ls] ld $ld wd $wd \
+    set sizes [dict create dev [expr {[dict get $best dev] eq "l" ? "pfet_01v8_lvt" : "pfet_01v8"}] n [dict get $best n] ws [dict get $p ws] ls [dict get $best ls] ld $ld wd $wd \
         mim_w [dict get $best mim W] mim_l [dict get $best mim L] C $C \
         wr [dict get $p wr] lr [dict get $p lr] l2 [dict get $p l2] \
         area [dict get $best area] w [dict get $best w] h [dict get $best h] \
@@ -374,14 +394,16 @@ proc ::gcarray::ctrl::timer::ca_corner {which} {
 proc ::gcarray::ctrl::timer::report {r} {
     set s [dict get $r sizes]; set p [dict get $r p]
     set o "refresh timer hand analysis (T0..T9, docs/hand-analysis.md sec. 6.1)\n"
-    append o [format "  current source: %d x pfet_01v8 W=%s L=%s in series (gates at vss); detector L_d = %s um\n" \
-        [dict get $s n] [dict get $s ws] [dict get $s ls] [dict get $s ld]]
+    append o [format "  current source: %d x %s W=%s L=%s in series (gates at vss); detector L_d = %s um\n" \
+        [dict get $s n] [dict get $s dev] [dict get $s ws] [dict get $s ls] [dict get $s ld]]
     append o [format "  ramp capacitor: cap_mim_m3_1 W=%.2f L=%.2f -> %.1f fF over the stack; guard g = %.3f (MIM high corner +%.1f %%, 3 sigma mismatch)\n" \
         [dict get $s mim_w] [dict get $s mim_l] [expr {[dict get $s C]*1e15}] [dict get $r best g] [expr {[dict get $r dchi]*100}]]
-    append o "  candidates (T6):  N  L_s  L_d  C/fF  MIM WxL/um  cell/um  area/um2\n"
+    append o "  candidates (T6, T10): device N  L_s  L_d  C/fF  MIM WxL/um  cell/um  area/um2  Tref,min/us  I_ref/uA\n"
     foreach c [dict get $r cands] {
-        append o [format "                   %d %4s %4s %6.1f %5.2fx%-5.2f %5.2fx%-5.2f %8.1f\n" [dict get $c n] [dict get $c ls] [dict get $c ld] [expr {[dict get $c C]*1e15}] \
-            [dict get $c mim W] [dict get $c mim L] [dict get $c w] [dict get $c h] [dict get $c area]]
+        append o [format "                   %-3s %2d %4s %4s %6.1f %5.2fx%-5.2f %5.2fx%-5.2f %8.1f %8.2f %9.2f%s\n" \
+            [expr {[dict get $c dev] eq "l" ? "lvt" : "std"}] [dict get $c n] [dict get $c ls] [dict get $c ld] [expr {[dict get $c C]*1e15}] \
+            [dict get $c mim W] [dict get $c mim L] [dict get $c w] [dict get $c h] [dict get $c area] [expr {[dict get $c t_min]*1e6}] \
+            [expr {[dict get $c i_fast]*1e6}] [expr {[dict get $c ok] ? "" : "  > limit/1.15"}]]
     }
     append o [format "  timer area (T6) %.1f um2; period spread (max/min over corners) %.2f\n" [dict get $s area] [dict get $r spread]]
     append o [format "  %-3s %4s %6s %8s %9s %9s %8s %8s %7s %8s\n" corner T xtrip/V Is/nA Ttick/us Tref/us Q/fC E/pJ Iavg/nA tclr/ns]
@@ -405,7 +427,8 @@ proc ::gcarray::ctrl::timer::devices {s} {
     for {set k 0} {$k < $n} {incr k} {
         set src [expr {$k == 0 ? "vdd" : "s$k"}]
         set drn [expr {$k == $n-1 ? "x" : "s[expr {$k+1}]"}]
-        lappend D [list sky130_fd_pr/pfet_01v8.sym MS$k "W=$ws L=$ls nf=1 mult=1 model=pfet_01v8 spiceprefix=X" [list D $drn G vss S $src B vdd]]
+        set dv [expr {[dict exists $s dev] ? [dict get $s dev] : "pfet_01v8"}]
+        lappend D [list sky130_fd_pr/$dv.sym MS$k "W=$ws L=$ls nf=1 mult=1 model=$dv spiceprefix=X" [list D $drn G vss S $src B vdd]]
     }
     lappend D [list sky130_fd_pr/cap_mim_m3_1.sym CT "W=[dict get $s mim_w] L=[dict get $s mim_l] MF=1 model=cap_mim_m3_1 spiceprefix=X" {c0 x c1 vss}]
     set wd [dict get $s wd]
