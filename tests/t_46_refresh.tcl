@@ -69,7 +69,7 @@ proc t46_get {res id c t s} {
 ok "timer: ran at tt/27 C and two extreme corners" [expr {[llength $pts] >= 3}] $pts
 foreach p $pts {
     lassign $p c t
-    foreach {id src} {mem.refresh_period schematic mem.refresh_period pex mem.refresh_energy schematic mem.refresh_current schematic} {
+    foreach {id src} {mem.refresh_period schematic mem.refresh_period pex mem.refresh_energy pex mem.refresh_current pex} {
         set r [spec::row $id]
         set m [t46_get $res $id $c $t $src]
         set j [expr {$m eq "" ? 0 : [spec::judge [dict get $r op] [dict get $r limit] $m]}]
@@ -80,20 +80,17 @@ foreach {id c t s} {mem.seq_models - - schematic mem.seq_timing ss -40 layout} {
     set m [t46_get $res $id $c $t $s]
     ok "$id $c $t $s: $m" [expr {$m eq "pass"}]
 }
-set sp [t46_get $res mem.refresh_spread - - schematic]
+set sp [t46_get $res mem.refresh_spread - - pex]
 ok "mem.refresh_spread recorded (information): $sp" [string is double -strict $sp]
-# a short period at the slow corner is a real margin: the slowest point stays under the limit
-# with the MIM at its high-capacitance corner (+11.5 %) -- the guard of T0
-set worst 0
-foreach p $pts {
-    foreach src {schematic pex} {
-        set m [t46_get $res mem.refresh_period {*}$p $src]
-        if {[string is double -strict $m] && $m > $worst} { set worst $m }
-    }
+# the slowest point with the MIM at the kit's high-capacitance corner stays under the limit (the
+# fet corners keep the MIM nominal; the guard T0 is for this)
+if {[dict exists $last mim_high]} {
+    lassign [dict get $last mim_high] pt th
+    ok "timer: slowest point $pt with the MIM at its high corner: [expr {$th eq "NA" ? "NA" : [format %.2f [expr {$th*1e6}]]}] us <= [spec::limit mem.refresh_period] us" \
+        [expr {$th ne "NA" && $th*1e6 <= [spec::limit mem.refresh_period]}]
+} else {
+    ok "timer: MIM high-corner point simulated" 0
 }
-set dchi [expr {[gcarray::ctrl::timer::ca_corner high]/[sizing::cap_param sw_cap_mim_ca] - 1.0}]
-ok "timer: slowest period x MIM high corner ([format %.2f [expr {$worst*(1+$dchi)}]] us) <= [spec::limit mem.refresh_period] us" \
-    [expr {$worst > 0 && $worst*(1+$dchi) <= [spec::limit mem.refresh_period]}]
 
 # --- the timer's hand analysis in docs/hand-analysis.md is the tool's output
 set doc [util::slurp [file join $root docs hand-analysis.md]]

@@ -430,10 +430,23 @@ proc ::gcarray::ctrl::run {{opts {}}} {
     set pexf [pex]
     set tpex [dict create]
     foreach r [timer_sim $pts pex $nint $nj 1 "" $pexf] { dict set tpex [list [dict get $r corner] [dict get $r temp]] $r }
+    # the extracted timer is the built one (its C_T is sized on the layout, T4c): the spread,
+    # energy and current are the extracted timer's; the schematic's are in the report
     set trs {}
-    dict for {k r} $tres { if {[dict get $r ok]} { lappend trs [dict get $r t_ref] } }
+    dict for {k r} $tpex { if {[dict get $r ok]} { lappend trs [dict get $r t_ref] } }
     if {[llength $trs] > 1} {
-        spec::record gcarray mem.refresh_spread - - schematic [format %.3g [expr {[tcl::mathfunc::max {*}$trs]/[tcl::mathfunc::min {*}$trs]}]]
+        spec::record gcarray mem.refresh_spread - - pex [format %.3g [expr {[tcl::mathfunc::max {*}$trs]/[tcl::mathfunc::min {*}$trs]}]]
+    }
+    # --- the slowest point again with the MIM at the kit's high-capacitance corner (the fet
+    # corners keep the MIM nominal; T0's guard is for this)
+    set slow ""; set ts 0
+    dict for {k r} $tpex { if {[dict get $r ok] && [dict get $r t_ref] > $ts} { set ts [dict get $r t_ref]; set slow $k } }
+    if {$slow ne ""} {
+        set mh [timer_mim_high $slow $nint $nj $pexf]
+        dict set last mim_high [list $slow $mh]
+        append rep [format "\nslowest point %s with the MIM at its high-capacitance corner (+%.1f %%): T_ref %s us (nominal MIM %.2f us; limit %s us)\n" \
+            $slow [expr {([timer::ca_corner high]/[sizing::cap_param sw_cap_mim_ca] - 1)*100}] \
+            [expr {$mh eq "NA" ? "NA" : [format %.2f [expr {$mh*1e6}]]}] [expr {$ts*1e6}] [spec::limit mem.refresh_period]]
     }
     # --- energy and current (sequencer cells at the same points)
     set em [en::measure $pts $nj]
@@ -442,26 +455,31 @@ proc ::gcarray::ctrl::run {{opts {}}} {
     set rows [dict get [seq::params] rows]
     set hand [timer_sizes hand]
     append rep "\nrefresh timer and sequencer, [expr {$short ? "short form" : "all corners"}] ($nint intervals measured):\n"
-    append rep [format "  %-3s %4s %10s %10s %9s %9s %9s %9s %9s %9s %9s\n" corner T "Tref hand" "Tref sch" "Tref pex" "Et/pJ" "Erow/pJ" "Iidle/nA" "Pclk/nW" "E/pJ" "I/uA"]
+    append rep [format "  %-3s %4s %10s %10s %9s %9s %9s %9s %9s %9s %9s %9s\n" corner T "Tref hand" "Tref sch" "Tref pex" "Et/pJ" "Erow/pJ" "Iidle/nA" "Pclk/nW" "E/pJ" "I/uA" "I(sch)/uA"]
+    append rep "  (Tref in us; E and I with the extracted timer, I(sch) with the schematic timer)\n"
     dict for {k r} $tres {
         lassign $k c t
         set h [dict get $hand $k]
         set rp [dict get $tpex $k]
         set e [dict get $em $k]
-        if {![dict get $r ok] || ![dict get $e ok]} {
-            spec::record gcarray mem.refresh_energy $c $t schematic NA
-            spec::record gcarray mem.refresh_current $c $t schematic NA
+        if {![dict get $r ok] || ![dict get $rp ok] || ![dict get $e ok]} {
+            spec::record gcarray mem.refresh_energy $c $t pex NA
+            spec::record gcarray mem.refresh_current $c $t pex NA
             append rep "  $c $t: a bench failed\n"
             continue
         }
-        set tref [dict get $r t_ref]
-        set eper [expr {[dict get $r e_ref] + $rows*[dict get $e e_row] + ([dict get $e i_idle]*[dict get $e vdd] + [dict get $e p_pin])*$tref}]
-        set iavg [expr {$eper/([dict get $e vdd]*$tref)}]
-        spec::record gcarray mem.refresh_energy $c $t schematic [format %.4g [expr {$eper*1e12}]]
-        spec::record gcarray mem.refresh_current $c $t schematic [format %.4g [expr {$iavg*1e6}]]
-        append rep [format "  %-3s %4s %10.2f %10.2f %9s %9.3f %9.3f %9.2f %9.2f %9.2f %9.3f\n" $c $t [expr {[dict get $h t_ref]*1e6}] [expr {$tref*1e6}] \
-            [expr {[dict get $rp ok] ? [format %.2f [expr {[dict get $rp t_ref]*1e6}]] : "NA"}] [expr {[dict get $r e_ref]*1e12}] \
-            [expr {[dict get $e e_row]*1e12}] [expr {[dict get $e i_idle]*1e9}] [expr {[dict get $e p_pin]*1e9}] [expr {$eper*1e12}] [expr {$iavg*1e6}]]
+        set ie {apply {{rr e rows} {
+            set tref [dict get $rr t_ref]
+            set ep [expr {[dict get $rr e_ref] + $rows*[dict get $e e_row] + ([dict get $e i_idle]*[dict get $e vdd] + [dict get $e p_pin])*$tref}]
+            list $ep [expr {$ep/([dict get $e vdd]*$tref)}]
+        }}}
+        lassign [{*}$ie $rp $e $rows] eper iavg
+        lassign [{*}$ie $r $e $rows] esch isch
+        spec::record gcarray mem.refresh_energy $c $t pex [format %.4g [expr {$eper*1e12}]]
+        spec::record gcarray mem.refresh_current $c $t pex [format %.4g [expr {$iavg*1e6}]]
+        append rep [format "  %-3s %4s %10.2f %10.2f %9.2f %9.3f %9.3f %9.2f %9.2f %9.2f %9.3f %9.3f\n" $c $t [expr {[dict get $h t_ref]*1e6}] [expr {[dict get $r t_ref]*1e6}] \
+            [expr {[dict get $rp t_ref]*1e6}] [expr {[dict get $rp e_ref]*1e12}] \
+            [expr {[dict get $e e_row]*1e12}] [expr {[dict get $e i_idle]*1e9}] [expr {[dict get $e p_pin]*1e9}] [expr {$eper*1e12}] [expr {$iavg*1e6}] [expr {$isch*1e6}]]
     }
     lassign [en::period $hq [dict get $hand {tt 27} t_ref] [dict get $hand {tt 27} e_ref] $rows] eh ih
     append rep [format "  hand (Q1-Q5, tt 27 C): E_clk %.3f pJ per gated edge, E_row %.3f pJ, P_pin %.2f nW, P_leak %.2f nW (1.8 V Liberty), E %.2f pJ, I %.3f uA\n" \
@@ -521,4 +539,27 @@ proc ::gcarray::ctrl::seq_faults {} {
     set r [signoff::lvs::run [file join $l gcseq_flat_lvs.spice] gcseq_flat $f2 gcseq [file join $l gcseq_fault]]
     append o "sequencer netlist changed (a nand2 replaced by a nor2)\tLVS\t[expr {[dict get $r clean] ? "clean" : [lindex [dict get $r reasons] 0]}]\t[expr {$n && ![dict get $r clean] ? "yes" : "no"}]\n"
     return $o
+}
+
+# The extracted timer with its MIM at the kit's high-capacitance corner (ca x (1 + dC_hi): the MIM's
+# W grown so that (W + dw)(L + dw) grows by that factor) at one point; returns T_ref (s) or NA.
+proc ::gcarray::ctrl::timer_mim_high {pt nint njobs pexf} {
+    set k [expr {[timer::ca_corner high]/[sizing::cap_param sw_cap_mim_ca]}]
+    set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
+    set t [util::slurp $pexf]
+    set n 0
+    set out ""
+    foreach l [split $t \n] {
+        if {[regexp {sky130_fd_pr__cap_mim_m3_1} $l] && [regexp {\mw=([0-9.]+)} $l -> w] && [regexp {\ml=([0-9.]+)} $l -> ll]} {
+            set w2 [format %.4f [expr {($w + $dw)*$k - $dw}]]
+            regsub {\mw=[0-9.]+} $l "w=$w2" l
+            incr n
+        }
+        append out "$l\n"
+    }
+    if {$n != 1} { util::fail "timer_mim_high: $n MIM devices in $pexf" }
+    set f [dir layout pex gctimer_pex_mimhigh.spice]
+    util::spit $f $out
+    set r [lindex [timer_sim [list $pt] pex $nint $njobs 0 _mimhigh $f] 0]
+    return [expr {[dict get $r ok] ? [dict get $r t_ref] : "NA"}]
 }

@@ -199,11 +199,13 @@ proc gctimer::draw {s {name gctimer} {fault ""}} {
     # the x bus: from the m1 track up to the stack output and the MIM's island
     set xtop [expr {max($yo, $yb)}]
     R m2 [expr {$bx - 0.1}] [expr {min($xtrk, $yb) - 0.1}] [expr {$bx + 0.1}] [expr {$xtop + 0.1}]
-    # bottom plate -> vss: via2 on the plate near its top, m2 to the vss bus
+    # bottom plate -> vss: via2 on the plate (between capm and its via strip) at the height of
+    # the plate contact's vss wire, which it joins (that height is above the x and vdd buses)
     set vx [expr {$ox + $mimw/2.0 - 0.73 + 0.45}]
-    set vy [expr {$my0 + $mh - 0.6}]
+    set vy $pcyy
+    if {$vy < $my0 + 0.3 || $vy > $my0 + $mh - 0.3} { error "gctimer: the MIM does not reach the vss wire at y $vy" }
     odt::via2 $vx $vy x
-    R m2 [expr {$vx - 0.1}] [expr {$vy - 0.1}] [expr {$bvss + 0.1}] [expr {$vy + 0.1}]
+    R m2 [expr {min($vx, $pcx) - 0.1}] [expr {$vy - 0.1}] [expr {$bvss + 0.1}] [expr {$vy + 0.1}]
     # ---------------------------------------------------------------- buses and pins
     # vss bus: from the p-tap strip (via) to the plate contact and the MIM
     odt::mcon $bvss $yam x

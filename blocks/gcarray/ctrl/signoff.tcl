@@ -125,8 +125,18 @@ proc ::gcarray::ctrl::lvs {} {
 # C-only extraction of gctimer: build/gcarray/ctrl/layout/pex/gctimer_pex.spice (subckt gctimer).
 proc ::gcarray::ctrl::pex {} {
     need_layout
-    set files [signoff::pex gcarray [dir layout] gctimer [dir layout pex]]
-    return [lindex $files 0]
+    # C only (cthresh 0), the FLOW-NOTES recipe; the R+C flow (extresist) crashes Magic 8.3 on
+    # this cell and the nets here carry nA: R does not matter, C on x does
+    set d [dir layout pex]
+    file delete -force $d
+    file mkdir $d
+    set b "cd [file normalize $d]\nload [file normalize [dir layout gctimer]]\nselect top cell\nextract do local\nextract all\n"
+    append b "ext2spice lvs\next2spice cthresh 0\next2spice rthresh 0\next2spice -o [file normalize $d]/gctimer_pex.spice\n"
+    util::progress gcarray "pex" "extracting gctimer (C)"
+    magicflow::run gcarray $d $b
+    set f [file join $d gctimer_pex.spice]
+    if {![file exists $f]} { util::fail "pex: gctimer_pex.spice was not written" }
+    return $f
 }
 
 # Planted faults on the timer layout (the sequencer is the kit's cells placed by the flow; its

@@ -17,25 +17,28 @@
 # Equations (docs/hand-analysis.md sec. 6.1):
 #   (T1) I_s(V_x; c, T): the stack's current against the ramp voltage (DC table per corner)
 #   (T2) V_m(c, T): the detector's threshold, INV1 output at VDD/2 (DC transfer per corner)
-#   (T2b) the detector's lag: the trip x_t is where integral I_N1 dt = C_y (VDD - V_m2) (y falls to
-#        INV2's threshold; C_y = cgg of INV2 + drain junctions), not the DC threshold V_m
+#   (T2b) the detector's lag: the trip x_t is where integral (I_N1 - I_P1) dt = C_y (VDD - V_m2)
+#        (y falls to INV2's threshold; C_y = cgg of INV2 + drain junctions), not V_m
 #   (T3) T_tick = C_x * integral_0^{x_t} dV / I_s(V) + t_lat,  C_x = C_T + cgg(P1, N1) at mid
 #        ramp; t_lat = n_lat * T_c: the sequencer's clocks from tick until tclr falls and the ramp
-#        restarts: clock-gate latch (0.5 on average), s1, s2, grant, state 2, tclr's 2 states = 6.5
-#   (T4) C_T = (T_ref,max/rows/g - t_lat) / max_{c,T} integral_0^{V_m} dV/I_s   (sized at the
-#        slowest corner), g the guard of T0
+#        restarts (gating, s1, s2, grant, state 2, tclr's 2 states: 6.5 on average)
+#   (T4) C_T by bisection: the slowest corner's T3 meets T_ref,max / rows / g
+#   (T4b) one correction by simulation (the co-simulation at the slowest hand corner scales C_x)
+#   (T4c) the same on the extracted layout: the wiring on x adds capacitance the schematic lacks
 #   (T0) g = (1 + dC_hi) * (1 + 3 sqrt((sigma_Vm/V_m)^2 + (sigma_I/I)^2 + (sigma_C/C)^2)): the
 #        MIM's high-capacitance corner (the fet corners keep the MIM nominal) times 3 sigma of
 #        mismatch: Pelgrom on INV1 (A_vt/sqrt(WL), both devices), on the stack (sigma_I/I =
-#        g_m/I * A_vt/sqrt(N W L)), and the MIM's sw_mm_cmim/sqrt(A)
-#   (T5) MIM: C = ca (W + dw)(L + dw)  (libs.tech/combined models_capacitors.spice)
-#   (T6) stack length N: the least area max(A_stack(N), A_MIM(C_T(N))) + A_det over N = 1..4
-#        (A_stack from the layout's pitch equations, A_MIM with capm enclosure rules)
-#   (T7) charge per tick Q = C_T V_m (the ramp) ; timer energy per refresh period
-#        E_T = rows * Q * VDD; average current I_T = Q / T_tick
-#   (T8) clear: t_clr = C_T V_m / I_R(ss, -40 C) <= T_c / 2  ->  W_R
+#        2 A_vt/sqrt(N W L)/V_ov), and the MIM's sw_mm_cmim/sqrt(A)
+#   (T5) MIM: C = ca (W + dw)(L + dw)  (libs.tech/combined models_capacitors.spice); the kit's
+#        generator draws W, L >= 2 um
+#   (T6) current source: device (pfet_01v8 or _lvt), N devices of L_s in series: the least cell
+#        area (timer_geom.tcl, the drawn floor plan) among the candidates that meet T10
+#   (T7) charge per tick Q = C_x x_t; timer energy per refresh period E_T = rows Q VDD
+#   (T8) clear: t_clr = Q / I_R(ss, -40 C) <= T_c / 2 with the minimum nfet
 #   (T9) detector length L_d: the shortest of 0.5, 1, 2 um whose peak crossing current stays
 #        below I_s / 2 at every corner
+#   (T10) the refresh current at the candidate's fastest corner (sec. 6.3, Q5) <= the table's
+#        limit / 1.15 (the hand's allowance against the transistor-level run)
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::sizing
@@ -393,7 +396,7 @@ proc ::gcarray::ctrl::timer::ca_corner {which} {
 
 proc ::gcarray::ctrl::timer::report {r} {
     set s [dict get $r sizes]; set p [dict get $r p]
-    set o "refresh timer hand analysis (T0..T9, docs/hand-analysis.md sec. 6.1)\n"
+    set o "refresh timer hand analysis (T0..T10, docs/hand-analysis.md sec. 6.1)\n"
     append o [format "  current source: %d x %s W=%s L=%s in series (gates at vss); detector L_d = %s um\n" \
         [dict get $s n] [dict get $s dev] [dict get $s ws] [dict get $s ls] [dict get $s ld]]
     append o [format "  ramp capacitor: cap_mim_m3_1 W=%.2f L=%.2f -> %.1f fF over the stack; guard g = %.3f (MIM high corner +%.1f %%, 3 sigma mismatch)\n" \

@@ -98,7 +98,9 @@ proc ::gctg::cell {s} {
     # MIM over everything (x uses no met3 under it: capm.11); its met3 plate from (0.15, 1.1);
     # the met4 wire from its top plate passes below it to the x island right of the plate
     lassign [mim_box [dict get $s mim_w] [dict get $s mim_l]] mw mh
-    set ym0 1.1
+    # its vss via sits at the height of the plate contact's vss wire (above the x and vdd buses),
+    # so the MIM spans that height: bottom at 1.1 um or higher
+    set ym0 [snap [expr {max(1.1, [lindex [dict get $g platec] 1] + 0.45 - $mh)}]]
     dict set g mim [list 0.15 $ym0 $mw $mh]
     set core [expr {max($core, 0.15 + $mw + 0.3)}]
     # three vertical buses at the right: x (m2, with the m3/m4 island), vdd (m2), vss (m2)
@@ -114,6 +116,7 @@ proc ::gctg::mim_room {s} {
     set g [cell [dict replace $s mim_w 2 mim_l 2]]
     set wmax [expr {[dict get $g core] - 0.15 - 1.86 - 0.3}]
     set lmax [expr {[dict get $g h0] - 1.1 - 0.2 - 0.4}]
+    # (the MIM must also reach up to the plate contact's vss wire: see cell)
     return [list $wmax $lmax]
 }
 
