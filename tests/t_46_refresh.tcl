@@ -67,9 +67,13 @@ proc t46_get {res id c t s} {
     return ""
 }
 ok "timer: ran at tt/27 C and two extreme corners" [expr {[llength $pts] >= 3}] $pts
+set epts [expr {[dict exists $last epoints] ? [dict get $last epoints] : {}}]
+ok "energy: measured at tt/27 C and the fastest point" [expr {[llength $epts] >= 2}] $epts
 foreach p $pts {
     lassign $p c t
-    foreach {id src} {mem.refresh_period schematic mem.refresh_period pex mem.refresh_energy pex mem.refresh_current pex} {
+    set ids {mem.refresh_period schematic mem.refresh_period pex}
+    if {$p in $epts} { lappend ids mem.refresh_energy pex mem.refresh_current pex }
+    foreach {id src} $ids {
         set r [spec::row $id]
         set m [t46_get $res $id $c $t $src]
         set j [expr {$m eq "" ? 0 : [spec::judge [dict get $r op] [dict get $r limit] $m]}]

@@ -4,16 +4,14 @@
 #   source blocks/gcarray/ctrl/ctrl.tcl      (needs lib/ on auto_path, as bin/oddtap sets it)
 #
 # API (documented in blocks/gcarray/ctrl/README.md):
+#   ::gcarray::ctrl::netlist ?xspice|cells? ?schematic|pex?   SPICE text for the gcarray benches
+#   ::gcarray::ctrl::ports                 pins of the controller {name dir}
 #   ::gcarray::ctrl::seq_xspice ?over?     XSPICE subckt text of the sequencer (file written too)
 #   ::gcarray::ctrl::seq_verilog ?over?    synthesizable RTL of the sequencer
 #   ::gcarray::ctrl::timer_subckt ?kind?   transistor-level timer subckt (schematic|lvs|pex)
-#   ::gcarray::ctrl::netlist ?seqkind?     .include lines + instance of gcctrl (timer + sequencer)
-#                                          with the INTERFACE.md net names; seqkind xspice|cells
-#   ::gcarray::ctrl::layout                Magic cells gcctrl / gctimer / gcseq in build/gcarray/ctrl/layout,
-#                                          with their LVS netlists; returns a dict of paths
-#   ::gcarray::ctrl::ports                 pins of gcctrl {name dir}
-# Steps (each records its figures in build/gcarray/results.tsv against spec/table.tsv):
-#   size, timer_sim, seq_compare, seq_xspice_run, seq_cells_sim, drc, lvs, pex, faults, report
+#   ::gcarray::ctrl::layout                Magic cells gctimer and gcseq in build/gcarray/ctrl/layout
+#   ::gcarray::ctrl::seq_lvs_netlist       LVS netlist of gcseq with the kit cells it uses
+#   ::gcarray::ctrl::run ?opts?            the whole check (records the mem.* rows)
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::spice
@@ -362,6 +360,11 @@ proc ::gcarray::ctrl::netlist {{seqkind xspice} {timerkind schematic}} {
                     set o2 ctrl_[seq::pn $n]_o
                     lappend pins $o2
                     append rs "Rctrl_[seq::pn $n] $o2 $n 100\n"
+                } elseif {$seqkind eq "xspice" && [string first < $n] >= 0} {
+                    # XSPICE code-model ports do not take <> in node names: a 1 ohm link
+                    set o2 ctrl_[seq::pn $n]_i
+                    lappend pins $o2
+                    append rs "Rctrl_[seq::pn $n] $n $o2 1\n"
                 } else { lappend pins $n }
             }
         }
@@ -394,7 +397,8 @@ proc ::gcarray::ctrl::timer_points {short} {
 proc ::gcarray::ctrl::run {{opts {}}} {
     variable last
     set last [dict create]
-    set opts [dict merge [dict create short 0 jobs 0 resize 0] $opts]
+    set opts [dict merge [dict create short 0 jobs 0 resize 0 skip {}] $opts]
+    set skip [dict get $opts skip]
     set short [dict get $opts short]; set nj [dict get $opts jobs]
     set t0 [clock seconds]
     set rep ""
@@ -449,8 +453,15 @@ proc ::gcarray::ctrl::run {{opts {}}} {
             [expr {$mh eq "NA" ? "NA" : [format %.2f [expr {$mh*1e6}]]}] [expr {$ts*1e6}] [spec::limit mem.refresh_period]]
     }
     # --- energy and current (sequencer cells at the same points)
-    set em [en::measure $pts $nj]
-    dict set last timer $tres; dict set last timer_pex $tpex; dict set last energy $em; dict set last points $pts
+    # energy: every point, or in the short form tt/27 C and the fastest point (the largest current)
+    set epts $pts
+    if {$short} {
+        set fast ""; set tf 1
+        dict for {k r} $tpex { if {[dict get $r ok] && [dict get $r t_ref] < $tf} { set tf [dict get $r t_ref]; set fast $k } }
+        set epts [expr {$fast eq "" ? {{tt 27}} : [lsort -unique [list {tt 27} $fast]]}]
+    }
+    set em [en::measure $epts $nj]
+    dict set last timer $tres; dict set last timer_pex $tpex; dict set last energy $em; dict set last points $pts; dict set last epoints $epts
     set hq [en::hand]
     set rows [dict get [seq::params] rows]
     set hand [timer_sizes hand]
@@ -459,6 +470,7 @@ proc ::gcarray::ctrl::run {{opts {}}} {
     append rep "  (Tref in us; E and I with the extracted timer, I(sch) with the schematic timer)\n"
     dict for {k r} $tres {
         lassign $k c t
+        if {![dict exists $em $k]} continue
         set h [dict get $hand $k]
         set rp [dict get $tpex $k]
         set e [dict get $em $k]
@@ -485,8 +497,9 @@ proc ::gcarray::ctrl::run {{opts {}}} {
     append rep [format "  hand (Q1-Q5, tt 27 C): E_clk %.3f pJ per gated edge, E_row %.3f pJ, P_pin %.2f nW, P_leak %.2f nW (1.8 V Liberty), E %.2f pJ, I %.3f uA\n" \
         [expr {[dict get $hq e_clk]*1e12}] [expr {[dict get $hq e_row]*1e12}] [expr {[dict get $hq p_pin]*1e9}] [expr {[dict get $hq p_leak]*1e9}] [expr {$eh*1e12}] [expr {$ih*1e6}]]
     # --- sequencer timing at transistor level
+    if {"cells" in $skip} { util::spit [dir report.txt] $rep; return $rep }
     set tpts [expr {$short ? {{ss -40}} : {{ss -40} {ff -40}}}]
-    set cyc [expr {$short ? 60 : 200}]
+    set cyc [expr {$short ? 40 : 200}]
     set scales [expr {$short ? {1.0} : {1.0 0.75 0.6}}]
     append rep "\nsequencer cells at transistor level, $cyc clocks against the RTL (T_c [util::fmt [expr {[dict get [seq::params] t_c]*1e9}] 3] ns):\n"
     set byp [dict create]

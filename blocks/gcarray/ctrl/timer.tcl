@@ -322,7 +322,7 @@ proc ::gcarray::ctrl::timer::size {{over {}} {njobs 0}} {
         for {set it 0} {$it < 3} {incr it} {
             set T [expr {[dict get $p t_ref_lim]/$rows/$g0}]
             set lo 1e-15; set hi 2e-12
-            for {set b 0} {$b < 40} {incr b} {
+            for {set b 0} {$b < 18} {incr b} {
                 set mid [expr {sqrt($lo*$hi)}]
                 if {[lindex [{*}$tslow $ch $n $kd $mid $vdd $cy0 $tlat] 0] > $T} { set hi $mid } else { set lo $mid }
             }

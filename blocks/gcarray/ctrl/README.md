@@ -18,8 +18,9 @@ driven by: a transistor-level refresh **timer** (`gctimer`) and a generated refr
 
 ## Circuit
 
-* **Timer**: a stack of `pfet_01v8` (W 0.42, gates at vss, sized by T6) charges a MIM
-  (`cap_mim_m3_1`, drawn over the devices) from 0 V; a detector (hvt-p/n inverter in weak
+* **Timer**: a stack of `pfet_01v8` (W 0.42, gates at vss; device, count and length chosen by
+  T6/T10: 8 x 10 um) charges node x (a MIM `cap_mim_m3_1` drawn over the devices, plus the gates
+  and wiring on x) from 0 V; a detector (hvt-p/n inverter in weak
   inversion, a second inverter and a feedback pair that makes it snap) raises `tick`; the
   sequencer answers with `tclr`, which clears the capacitor through an nfet.  One tick per row:
   the refresh period of a row is `rows x T_tick`.
@@ -27,12 +28,12 @@ driven by: a transistor-level refresh **timer** (`gctimer`) and a generated refr
   periphery's timing: S1-S4); every control output is high on one interval of states, decoded
   from two bits (no glitch); a two-flop synchronizer takes `tick`; arbitration at idle gives an
   external request the cycle unless the last cycle was external and a refresh waits (round
-  robin); the row counter advances at each refresh grant.  The kit's `dlclkp` gates the clock
-  of the synchronizer and the counter (nothing toggles between row cycles); the mode and row
-  counter flops are clocked only at a grant (OR-gated clock).
+  robin); the row counter advances at each refresh grant.  The clocks are OR-gated (kit `or2`
+  cells, idling high): nothing toggles between row cycles, the synchronizer is clocked only
+  while tick passes through it, the mode and row counter only at a grant.
 * Sequencer layout: the RTL is synthesized, placed and routed by OpenROAD-flow-scripts
-  (sky130hd, `sky130_fd_sc_hd` cells instanced by reference): ~60 cells, ~12 flops; why and area
-  in docs/hand-analysis.md sec. 6.2.  librelane is not installed here; ORFS is and runs it in a
+  (sky130hd, `sky130_fd_sc_hd` cells instanced by reference): 100 cells (11 `dfrtp_1`, 716 um2
+  of cells) on a 35.2 x 35.2 um die; why in docs/hand-analysis.md sec. 6.2.  librelane is not installed here; ORFS is and runs it in a
   few minutes.  CI does not run the flow: the routed DEF and the gate netlist are committed in
   `views/` with the hash of the RTL; a test fails when the generator's RTL no longer matches
   (`::gcarray::ctrl::flow_run` refreshes them).
@@ -65,6 +66,7 @@ bottom edge) to `gcseq`'s `tick`/`tclr` pins; `gcseq` brings VDD/VSS on met4 str
 
 ## Tests
 
-`tests/t_46_refresh.tcl` (short form, ~N min on 2 cores): timer period at tt and the two
+`tests/t_46_refresh.tcl` (short form, about 8 min on 2 cores, most of it the timer's sizing from
+scratch and the transistor-level runs of the sequencer's cells): timer period at tt and the two
 extreme corners on the schematic and the extracted timer, XSPICE vs Icarus vs ngspice, the
 sequencer's cells at transistor level at ss/-40 C, DRC and LVS of both, planted faults.
