@@ -463,8 +463,9 @@ proc ::gcarray::ctrl::timer::schematic {s {tag ""}} {
 # The timer (transistors; its own supply vddt, so its charge is measured alone) and the
 # sequencer (XSPICE, the generated subckt), ext_clk running, no external requests.  Measures the
 # instants tclr rises (one per refresh of a row) and the timer's supply charge between them.  The
-# first interval (from the power-up state, the stack's channel charged to VDD) is 15 % short and
-# is skipped: the intervals from the second on repeat to 0.1 %.
+# first intervals after power-up are short (the long stack's channels start charged to VDD and
+# settle over ~4 ticks: 507, 604, 624, 643, 643 ns at ff/85 C extracted): four are skipped and
+# the figures require the last two measured intervals to agree within 1 %.
 #   nint: intervals measured (9 = one refresh period of every row)
 proc ::gcarray::ctrl::timer::bench {timernet seqcir p nint} {
     set sp [::gcarray::ctrl::seq::params]
@@ -486,11 +487,12 @@ proc ::gcarray::ctrl::timer::bench {timernet seqcir p nint} {
     # a dac_bridge driving a gate: 100 ohm in series (FLOW-NOTES)
     append o "Rtclr tclr_d tclr 100\nCtick tick 0 3f\n"
     # horizon: the slowest hand period (every corner) plus margin
-    set tmax [expr {1.6*[dict get $p t_tick_max]*($nint + 2.5)}]
+    set warm 5
+    set tmax [expr {1.6*[dict get $p t_tick_max]*($nint + $warm + 1.5)}]
     append o ".control\nsave v(tclr) v(tick) i(vddt)\n"
     append o "tran [expr {$tc/4}] $tmax\n"
     for {set k 1} {$k <= $nint + 1} {incr k} {
-        append o "meas tran tc$k when v(tclr)=[expr {$vdd/2}] rise=[expr {$k + 1}]\n"
+        append o "meas tran tc$k when v(tclr)=[expr {$vdd/2}] rise=[expr {$k + $warm}]\n"
     }
     append o "let it = -i(vddt)\n"
     append o "meas tran qt integ it from=tc1 to=tc[expr {$nint + 1}]\n"
@@ -511,6 +513,11 @@ proc ::gcarray::ctrl::timer::figures {job nint rows vdd} {
     }
     set iv {}
     for {set k 1} {$k <= $nint} {incr k} { lappend iv [expr {[lindex $ts $k] - [lindex $ts $k-1]}] }
+    # settled: the last two intervals within 1 % (one clock of quantization allowed)
+    if {[llength $iv] >= 2} {
+        set a [lindex $iv end-1]; set b [lindex $iv end]
+        if {abs($b - $a) > max(0.01*$b, 25e-9)} { return [dict create ok 0 why "not settled: $iv"] }
+    }
     set span [expr {[lindex $ts end] - [lindex $ts 0]}]
     set tref [expr {$span*$rows/double($nint)}]
     set q [dict get $f qt]

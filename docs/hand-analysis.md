@@ -375,6 +375,217 @@ gcarray hand analysis
   refresh occupancy of the array                                           0.8000 %    (R3)
 ```
 
+### 6.1 Refresh timer (blocks/gcarray/ctrl/timer.tcl, T0..T10)
+
+One tick per row: the sequencer refreshes one row per tick, so a row's refresh period is
+T_ref = rows x T_tick (9 rows, INTERFACE.md).  The timer must hold T_ref <= 20 us
+(mem.refresh_period; the yield analysis, sec. 2.9, allows 72 us, so 20 us is the binding figure)
+at all five corners and -40/27/85 C, and should run as slowly as it can everywhere else: the
+refresh energy is paid once per row and tick (sec. 6.3).
+
+Circuit: a stack of N `pfet_01v8` (or `_lvt`) of W 0.42 um and length L_s, gates at vss, charges
+node x (a MIM over the devices plus the gates and wiring on x) from 0 V; a detector inverter
+(`pfet_01v8_hvt` over `nfet_01v8`: V_tn + |V_tp,hvt| is about VDD, so near its threshold both
+devices are in weak inversion and the crossing costs nA, not uA) drives a second inverter whose
+output is `tick`; a feedback pair (nfet gated by tick in series with one gated by x) pulls the
+detector's output down once tick rises, so it snaps instead of dwelling at its threshold.  The
+sequencer answers with `tclr` (states 2..3 of the row cycle), an nfet clears x, the ramp restarts
+from 0 V.
+
+* T1/T2: the stack's current against x and the detector's DC threshold, from one DC
+  characterization deck per corner and temperature (build/char/gcarray_timer).
+* T2b (why the DC threshold is not the trip point): near its threshold the detector's output node
+  moves only with the difference of two weak-inversion currents, a few nA into ~1.5 fF; the trip
+  is where the integral of that difference over the ramp has moved y to the next inverter's
+  threshold.  The lag raises the trip by ~0.1 V and gives it a negative temperature coefficient
+  (the pull-down's weak-inversion current rises with temperature): with the DC threshold the hand
+  period was 13 to 25 % short of the simulation, with T2b it is within 7 %.
+* T3/T4: T_tick = C_x * integral dV/I_s + t_lat; C_T by bisection so that the slowest corner
+  meets 20 us / rows / g; g (T0) = MIM high-capacitance corner (+11.5 %, parameters_cap_high;
+  the fet corners keep the MIM nominal) x (1 + 3 sigma) of the mismatch of the detector's
+  threshold, the stack current and the MIM.
+* T4b/T4c: the hand sizing is then corrected by simulation at the slowest hand corner, first on
+  the schematic, then on the extracted layout: the wiring and gates on x add capacitance the
+  schematic lacks (about half of C_x once the MIM is at its 2 x 2 um minimum), so C_T is set on the layout (the MIM is
+  redrawn, the layout extracted again).  The schematic timer is then faster than the built one;
+  the energy and current rows are taken with the extracted timer.
+* T6/T10 (the choice of current source): every candidate (device, N, L_s) is sized by T4 and
+  drawn by the same floor-plan equations as the layout (timer_geom.tcl); the least cell area wins
+  among the candidates whose hand refresh current at their fastest corner (Q5, sec. 6.3) stays
+  under mem.refresh_current / 1.15.  Short stacks have the least area (6 x 5 um: 65.5 um2) but
+  the largest temperature coefficient (the stack's current rises 2.7x from -40 to 85 C at
+  L = 5 um, 2.1x at 20 um): their fastest corner refreshes so often that the sequencer's energy
+  per row breaks the current limit.  The lvt devices have the least spread (near their
+  zero-temperature-coefficient bias at |V_GS| = 1.2 V) but need 5x the channel length for the same
+  current.  T10 leaves 8 x 10 um `pfet_01v8` (111.8 um2).
+* T8: the minimum nfet clears x in < 0.5 ns at ss/-40 C, far inside a clock.
+* T9: the detector's length is the shortest of 0.5/1/2 um whose crossing current stays under
+  I_s/2: 2 um with the 8-device stack.
+
+<!-- gcarray ctrl timer -->
+```
+refresh timer hand analysis (T0..T10, docs/hand-analysis.md sec. 6.1)
+  current source: 8 x pfet_01v8 W=0.42 L=10 in series (gates at vss); detector L_d = 2.0 um
+  ramp capacitor: cap_mim_m3_1 W=2.00 L=4.01 -> 17.9 fF over the stack; guard g = 1.147 (MIM high corner +11.5 %, 3 sigma mismatch)
+  candidates (T6, T10): device N  L_s  L_d  C/fF  MIM WxL/um  cell/um  area/um2  Tref,min/us  I_ref/uA
+                   std  1   20  1.0  106.1  2.17x22.69  6.64x24.39    161.9     5.75      1.73
+                   std  2   20  1.0   50.3  2.00x11.55  6.64x24.39    161.9     5.82      1.68
+                   std  3   20  2.0   29.8  2.00x6.78   7.64x24.39    186.3     6.04      1.61
+                   std  4   20  2.0   21.0  2.00x4.72   7.64x24.39    186.3     6.15      1.58
+                   std  2   10  1.0   90.2  3.36x12.69  7.12x14.39    102.5     5.18      1.91  > limit/1.15
+                   std  4   10  1.0   43.4  2.00x9.93   6.64x14.39     95.5     5.27      1.84  > limit/1.15
+                   std  6   10  2.0   25.5  2.00x5.78   7.64x14.39    109.9     5.51      1.75  > limit/1.15
+                   std  8   10  2.0   17.9  2.00x4.01   7.77x14.39    111.8     5.63      1.71
+                   std  4    5  1.0   80.6  4.98x7.69   8.74x9.39      82.1     4.82      2.03  > limit/1.15
+                   std  6    5  1.0   52.9  3.22x7.69   6.98x9.39      65.5     4.88      1.99  > limit/1.15
+                   std  8    5  1.0   39.1  2.34x7.69   7.77x9.39      73.0     4.92      1.96  > limit/1.15
+                   lvt  6   20  1.0   90.3  2.00x20.84  6.64x24.39    161.9     7.21      1.39
+                   lvt  8   20  1.0   66.7  2.00x15.35  7.77x24.39    189.5     7.25      1.37
+                   lvt 10   20  1.0   52.6  2.00x12.09  9.15x24.39    223.2     7.28      1.36
+                   lvt 12   20  2.0   41.8  2.00x9.55  10.53x24.39    256.8     7.56      1.31
+                   lvt 14   20  2.0   35.0  2.00x7.98  11.91x24.39    290.5     7.62      1.30
+                   lvt 12   10  1.0   92.2  3.43x12.69 10.53x14.39    151.5     7.37      1.36
+                   lvt 16   10  1.0   68.2  2.50x12.69 13.29x14.39    191.2     7.41      1.35
+  timer area (T6) 111.8 um2; period spread (max/min over corners) 3.09
+  corner    T xtrip/V    Is/nA  Ttick/us   Tref/us     Q/fC     E/pJ Iavg/nA  tclr/ns
+  ff   -40  0.531    10.34     1.329     11.96     12.4    0.134     9.4     0.17
+  ff    27  0.483    17.30     0.816      7.34     11.9    0.129    14.6     0.18
+  ff    85  0.463    23.60     0.626      5.63     11.8    0.127    18.8     0.18
+  fs   -40  0.603    14.94     1.086      9.77     14.3    0.155    13.2     0.45
+  fs    27  0.549    20.85     0.778      7.00     13.6    0.147    17.5     0.42
+  fs    85  0.522    26.14     0.634      5.71     13.3    0.143    20.9     0.40
+  sf   -40  0.499     6.28     1.936     17.43     11.4    0.123     5.9     0.15
+  sf    27  0.449    10.97     1.120     10.08     10.9    0.118     9.7     0.16
+  sf    85  0.424    15.41     0.820      7.38     10.7    0.115    13.0     0.16
+  ss   -40  0.575    10.02     1.445     13.01     13.2    0.143     9.1     0.38
+  ss    27  0.517    13.85     1.034      9.31     12.6    0.136    12.2     0.37
+  ss    85  0.483    17.42     0.825      7.42     12.2    0.131    14.7     0.37
+  tt   -40  0.553    10.09     1.398     12.58     12.8    0.138     9.2     0.24
+  tt    27  0.500    15.47     0.919      8.27     12.2    0.132    13.3     0.24
+  tt    85  0.473    20.38     0.714      6.43     12.0    0.129    16.8     0.24
+```
+
+Simulation correction (T4b, T4c; build/gcarray/ctrl/timer/refine.txt):
+
+```
+refine 0 at sf -40: T_tick sim 2.145 us, target 1.937 us; C_T 17.89 -> 15.52 fF (MIM W 2.00 L 3.46)
+refine 1 at sf -40: T_tick sim 1.95 us, target 1.937 us; C_T 15.52 -> 15.35 fF (MIM W 2.00 L 3.42)
+refine on the layout 0 at sf -40: T_tick schematic 1.95 us, extracted 2.496 us, target 1.937 us; C_T 15.35 -> 9.25 fF (MIM W 2.00 L 2.00)
+refine on the layout 1 at sf -40: T_tick schematic 1.463 us, extracted 1.969 us, target 1.937 us; C_T 9.25 -> 9.25 fF (MIM W 2.00 L 2.00)
+```
+
+The refresh period of a row (the timer with the generated sequencer, XSPICE, T_c = 19.5 ns; nine intervals after five settling ticks: the long stack's channels start charged to VDD and settle over ~4 ticks), from `::gcarray::ctrl::run` in its full form (us):
+
+| corner | T (C) | T_ref hand | T_ref schematic | T_ref extracted | limit |
+|---|---|---|---|---|---|
+| tt | -40 | 12.58 | 9.83 | 12.46 | 20 |
+| tt | 27 | 8.27 | 6.67 | 8.42 | 20 |
+| tt | 85 | 6.43 | 5.27 | 6.49 | 20 |
+| ss | -40 | 13.01 | 10.00 | 12.99 | 20 |
+| ss | 27 | 9.31 | 7.55 | 9.48 | 20 |
+| ss | 85 | 7.42 | 6.14 | 7.55 | 20 |
+| ff | -40 | 11.96 | 9.30 | 11.93 | 20 |
+| ff | 27 | 7.34 | 5.79 | 7.37 | 20 |
+| ff | 85 | 5.63 | 4.56 | 5.44 | 20 |
+| fs | -40 | 9.77 | 7.55 | 9.65 | 20 |
+| fs | 27 | 7.00 | 5.62 | 7.02 | 20 |
+| fs | 85 | 5.71 | 4.56 | 5.62 | 20 |
+| sf | -40 | 17.43 | 13.16 | 17.63 | 20 |
+| sf | 27 | 10.08 | 8.07 | 10.35 | 20 |
+| sf | 85 | 7.38 | 5.97 | 7.55 | 20 |
+
+Spread (longest / shortest extracted period over the 15 points, mem.refresh_spread, information): 3.24.  Slowest point sf -40 with the MIM at its high-capacitance corner (+11.5 %): T_ref 18.43 us (nominal MIM 17.63 us; limit 20 us).  Layout: gctimer 7.770 x 14.390 um = 111.8 um2 (hand T6: 111.8 um2); gcseq 35.23 x 35.23 um = 1240.8 um2 (die of the ORFS run); DRC 0 (Magic drc(full)), LVS clean (netgen, sizes), planted faults (open, short, spacing cut, a stack device 4x wide) each caught.
+
+
+### 6.2 Refresh sequencer (blocks/gcarray/ctrl/seq.tcl, S1..S4)
+
+The periphery's timing (INTERFACE.md: rd to sae >= 3 ns and <= 20 ns, wr >= 10 ns, every other
+edge at least a fraction of a ns after the one before) is a table of states:
+(S1) n_s = ceil((t_s + t_m)/T_c) states from rd to sae, (S2) n_wp = ceil((t_wp + t_m)/T_c)
+states of wr, (S3) S = 6 + n_s + n_wp states per row cycle (even: a Johnson counter of S/2
+flops), (S4) the clock: the energy of a row cycle is about S gated clocks whatever T_c, so S is
+made least (n_s = n_wp = 1) and, in the window t_wp + t_m <= T_c <= t_s,max - t_m that allows,
+the slowest clock is taken, T_c = 19.5 ns: the most timing slack at 1.2 V (no Liberty there) and
+the least power in the clock pin.  S = 8: row 1..7, pre_n 2..5, rd 3..4, sae 4..6, wr 5, tclr
+2..3, ext_ack 7.
+
+Every output is high on one interval [a, b] of the Johnson counter's states, decoded as
+J(a-1) & ~J(b) from two bits of which only one changes per clock: no output glitches high.  The
+row select is the decoded address AND busy; at the grant edge the address and busy change
+together, so a stale row can pulse for a ns at the start of state 1, when pre_n, rd, wr and sae
+are all low (the periphery ignores a row without rd or wr).
+
+Clock gating by OR gates (kit cells instanced by reference so synthesis keeps them): the gated
+clocks idle high and nothing toggles between row cycles.  A latch-based clock gate toggles its
+latch every clock: with the kit's `dlclkp` the sequencer drew 0.23 uA idle at 1.2 V, with OR gating
+4 nA (leakage).  Four domains: the root (ext_clk | ~en), the Johnson counter (not during the two
+synchronizer clocks), the synchronizer (until tick has fallen through it) and the mode/row
+counter (once per cycle, at the grant).  Why no glitch reaches a flop: the synchronous terms of
+the enables are flop outputs and ext_req, which change after a rising edge and settle in the
+clock's high half (< 6 ns at ss/-40 C of 9.75 ns), where an OR output is high whatever its other
+input does; the asynchronous tick can cut at most one runt edge, at which every flop but the first
+synchronizer flop has D = Q.
+
+Synthesized and placed by OpenROAD-flow-scripts (sky130hd, the installed flow; librelane is not
+on PATH): area-oriented ABC mapping, no clock tree (a virtual clock: a tree on ext_clk drew
+1.8 uA idle in the transistor-level run), no timing repair (the flow's STA runs on the 1.8 V
+Liberty and proves nothing at 1.2 V).  The result (blocks/gcarray/ctrl/views/, committed with the hash of the RTL it came from): 100
+cells (11 `dfrtp_1`, 4 `or2_1` for the clock gating, 3 half adders, the rest one- and two-input
+gates), 716 um2 of cells on a 35.2 x 35.2 um die (1241 um2, 70 % core utilization: the flow's
+margins, tap cells and the met4 power stripes).  Magic reads the DEF with the kit's tech LEF and
+the cells' own layouts; flattened, it is drc(full) clean and LVS clean against the gate netlist
+with the kit's cell SPICE (788 devices).
+
+Timing at 1.2 V: the placed cells' SPICE (libs.ref/sky130_fd_sc_hd/spice, special_nfet models
+from the combined library) replays the Icarus stimulus; the outputs sampled 5 % of a clock before
+each edge must equal the RTL's.  At ss/-40 C and
+ff/-40 C, 200 clocks each with timer ticks and external reads and writes colliding, the cells
+match the RTL at T_c = 19.5 ns and also at 0.75 and 0.6 T_c (11.7 ns): at least 40 % slack at
+the slowest point; the fast point checks hold (the derived clocks lag by one OR gate).  The
+RTL and the XSPICE netlist agree on 1000 clocks in Icarus, and the ngspice run of the XSPICE
+netlist agrees with Icarus on all 999 sampled clocks (row mem.seq_models).
+
+### 6.3 Refresh energy and current (blocks/gcarray/ctrl/energy.tcl, Q1..Q5)
+
+* (Q1) a flop's clock costs E_ff = C_CLK VDD^2 + E_int (VDD/1.8 V)^2, E_int the Liberty's CLK
+  internal power (tt, 1.8 V; a switched-capacitance energy scales with VDD^2): 20.9 fJ for
+  `dfrtp_1` at 1.2 V.  (An earlier estimate of three times the pin capacitance gave half of the
+  simulated energy.)
+* (Q2) per row cycle: the Johnson counter S + 1 clocks, the synchronizer ~6, the mode/row counter
+  once, 7 output edges into 10 fF.
+* (Q3) the clock pin: C_A(or2) VDD^2 / T_c (ext_clk runs all the time into one OR gate).
+* (Q4) leakage: the cells' Liberty leakage (an upper bound at 1.2 V).
+* (Q5) E_ref = E_timer + rows E_row + (P_pin + P_leak) T_ref; I_ref = E_ref / (VDD T_ref).
+
+Limits: mem.refresh_current <= 2 uA, 1 % of the filter's analog supply budget
+(amp.supply_current 200 uA), so the refresh stays invisible in the filter's supply;
+mem.refresh_energy <= 2 uA x 1.2 V x 20 us = 48 pJ, the energy that keeps the current at its
+limit at the longest allowed period (the current row holds the shorter periods).  These rows
+count the timer and the sequencer; the periphery's share of a row cycle (wordline drivers,
+sense amplifiers, bitlines) is the gcarray benches'.
+
+Measured (timer extracted; sequencer: the placed cells' SPICE on a stimulus with one refresh row cycle between idle stretches; the clock pin as the charge its driver delivers on rising edges x VDD):
+
+| corner | T (C) | T_ref extracted (us) | E_timer (pJ) | E_row seq (pJ) | I_idle (nA) | P_clk pin (nW) | E_ref (pJ, limit 48) | I_ref (uA, limit 2) | I_ref with the schematic timer (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 12.46 | 0.287 | 1.087 | 3.22 | 94.57 | 11.30 | 0.756 | 0.930 |
+| tt | 27 | 8.42 | 0.296 | 1.062 | 3.66 | 94.96 | 10.69 | 1.058 | 1.305 |
+| tt | 85 | 6.49 | 0.317 | 1.218 | 4.64 | 93.77 | 11.92 | 1.530 | 1.856 |
+| ss | -40 | 12.99 | 0.295 | 1.046 | 2.75 | 90.81 | 10.93 | 0.701 | 0.880 |
+| ss | 27 | 9.48 | 0.297 | 1.081 | 3.04 | 92.65 | 10.94 | 0.962 | 1.179 |
+| ss | 85 | 7.55 | 0.304 | 1.112 | 3.62 | 89.44 | 11.02 | 1.217 | 1.468 |
+| ff | -40 | 11.93 | 0.282 | 1.115 | 3.66 | 99.68 | 11.56 | 0.807 | 1.004 |
+| ff | 27 | 7.37 | 0.303 | 1.212 | 4.54 | 98.15 | 11.97 | 1.354 | 1.688 |
+| ff | 85 | 5.44 | 0.362 | 1.152 | 8.16 | 99.42 | 11.32 | 1.734 | 2.034 |
+| fs | -40 | 9.65 | 0.311 | 1.045 | 3.77 | 91.63 | 10.64 | 0.919 | 1.144 |
+| fs | 27 | 7.02 | 0.318 | 1.294 | 4.85 | 91.76 | 12.65 | 1.501 | 1.845 |
+| fs | 85 | 5.62 | 0.343 | 1.257 | 7.84 | 98.40 | 12.26 | 1.820 | 2.204 |
+| sf | -40 | 17.63 | 0.267 | 1.017 | 2.59 | 96.87 | 11.18 | 0.529 | 0.675 |
+| sf | 27 | 10.35 | 0.273 | 1.084 | 2.96 | 98.02 | 11.08 | 0.892 | 1.113 |
+| sf | 85 | 7.55 | 0.296 | 1.079 | 4.64 | 97.35 | 10.78 | 1.191 | 1.473 |
+
+Hand at tt/27 C (Q1-Q5): E_clk 0.229 pJ per gated edge, E_row 1.205 pJ, P_pin 108.63 nW, P_leak 0.36 nW (1.8 V Liberty), E 11.88 pJ, I 1.198 uA (Q1-Q5 against the measured 1.06 pJ per row and 1.06 uA).
+
 ## 7. Delay line
 
 <!-- oddtap size delayline -->
