@@ -66,7 +66,7 @@ bottom edge) to `gcseq`'s `tick`/`tclr` pins; `gcseq` brings VDD/VSS on met4 str
 
 ## Tests
 
-`tests/t_46_refresh.tcl` (short form, about 8 min on 2 cores, most of it the timer's sizing from
+`tests/t_46_refresh.tcl` (short form, 5.5 min on 2 cores (`JOBS=2 taskset -c 0,1`), most of it the timer's sizing from
 scratch and the transistor-level runs of the sequencer's cells): timer period at tt and the two
 extreme corners on the schematic and the extracted timer, XSPICE vs Icarus vs ngspice, the
 sequencer's cells at transistor level at ss/-40 C, DRC and LVS of both, planted faults.
