@@ -157,3 +157,13 @@ proc ::sizing::report {block r} {
     }
     return $o
 }
+
+# A numeric parameter of the combined library's resistor parameter file (e.g.
+# sw_sky130_fd_pr__res_xhigh_po_rs), as cap_param for capacitors.
+proc ::sizing::res_param {name} {
+    set f [file join [util::pdk_root] sky130A libs.tech combined continuous parameters_res_nom.spice]
+    foreach line [split [util::slurp $f] \n] {
+        if {[regexp "^\\.param\\s+$name\\s*=\\s*\\x7b(-?\[0-9.\]+(\[eE\]\[-+\]?\[0-9\]+)?)" $line -> v]} { return $v }
+    }
+    util::fail "parameter $name not found in $f"
+}

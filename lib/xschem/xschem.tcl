@@ -16,6 +16,7 @@ namespace eval ::xschem {
         nmos {D {20 -30} G {-20 0} S {20 30} B {20 0}}
         pmos {D {20 30} G {-20 0} S {20 -30} B {20 0}}
         cap  {c0 {0 -30} c1 {0 30}}
+        res  {P {0 -30} M {0 30} B {-20 0}}
     }
     variable header "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 }
@@ -24,6 +25,7 @@ proc ::xschem::kind {sym} {
     if {[string match *nfet* $sym]} { return nmos }
     if {[string match *pfet* $sym]} { return pmos }
     if {[string match *cap_mim* $sym]} { return cap }
+    if {[string match *sky130_fd_pr/res_* $sym]} { return res }
     return sub
 }
 

@@ -1,0 +1,358 @@
+# Charge amplifier: the tool's verbs for this block (size, schematic, sim, layout, drc, lvs, pex,
+# views, faults, datasheet).  Everything is written under build/chargeamp/; every measured figure
+# is recorded in build/chargeamp/results.tsv against spec/table.tsv.
+#
+# Ports (the filter connects them; docs/hand-analysis.md sec. 4):
+#   sum   summing node: the MDAC tap capacitors' top plates (input of the amplifier)
+#   out   output: the feedback capacitor's output plate; vref in the reset phase,
+#         vref - Q/C_f at the end of the amplify phase
+#   vcm   input common-mode reference, 0.85 V (a gate and the T-switch clamp: no DC current)
+#   vref  output reset reference, 0.6 V (charges C_f in the reset phase: at most
+#         C_f V_o,pk f_s on average)
+#   rst   reset (phase 1, early edge): S1 closes vo onto sum (autozero)
+#   az    phase 1: S2 holds out at vref (offset stored on C_f)
+#   amp   phase 2: S3 joins out to vo (charge transfer)
+#   vdd, vss  1.2 V supply and ground; the bias is generated inside (constant-gm reference)
+package require oddtap::util
+package require oddtap::spec
+package require oddtap::spice
+package require oddtap::xschem
+package require oddtap::magic
+package require oddtap::signoff
+source [file join [file dirname [info script]] size.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+
+namespace eval ::chargeamp::blk {
+    variable ports {{sum inout} {out out} {vcm in} {vref in} {rst in} {az in} {amp in} {vdd inout} {vss inout}}
+    variable rates {1 2 3 4 6 8}
+}
+
+proc ::chargeamp::blk::dir {args} { return [util::build chargeamp {*}$args] }
+
+# ---------------------------------------------------------------- size
+proc ::chargeamp::blk::size {opts} {
+    set r [chargeamp::size {} [dict get $opts jobs]]
+    foreach f [glob -nocomplain -directory [dir] *] {
+        if {[file tail $f] ni {cace}} { file delete -force $f }
+    }
+    util::spit [dir sizes.tcl] "[list set sizes [dict get $r sizes]]\n[list set hand [dict get $r hand]]\n[list set p [dict get $r p]]\n"
+    set rep [sizing::report chargeamp $r]
+    util::spit [dir size.txt] $rep
+    puts -nonewline $rep
+    return $r
+}
+
+proc ::chargeamp::blk::sizes {{what sizes}} {
+    set f [dir sizes.tcl]
+    if {![file exists $f]} { size [dict create jobs 0] }
+    set sizes {}; set hand {}; set p {}
+    source $f
+    return [set $what]
+}
+
+# ---------------------------------------------------------------- schematic
+# The device list: {symbol name attributes pins}.  over: sizes to replace (fault copies).
+proc ::chargeamp::blk::devices {{over {}}} {
+    set s [dict merge [sizes] $over]
+    set p [sizes p]
+    set n {apply {{name w l nf d g s b} {
+        list sky130_fd_pr/nfet_01v8_lvt.sym $name "W=$w L=$l nf=$nf mult=1 model=nfet_01v8_lvt spiceprefix=X" [list D $d G $g S $s B $b]}}}
+    set pf {apply {{name w l nf d g s b} {
+        list sky130_fd_pr/pfet_01v8_lvt.sym $name "W=$w L=$l nf=$nf mult=1 model=pfet_01v8_lvt spiceprefix=X" [list D $d G $g S $s B $b]}}}
+    set nat {apply {{name w l d g s} {
+        list sky130_fd_pr/nfet_03v3_nvt.sym $name "W=$w L=$l nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X" [list D $d G $g S $s B vss]}}}
+    set res {apply {{name l a b} {
+        list sky130_fd_pr/res_xhigh_po_0p35.sym $name "L=$l mult=1 model=res_xhigh_po_0p35 spiceprefix=X" [list P $a M $b B vss]}}}
+    set cap {apply {{name w mf a b} {
+        list sky130_fd_pr/cap_mim_m3_1.sym $name "W=$w L=$w MF=$mf model=cap_mim_m3_1 spiceprefix=X" [list c0 $a c1 $b]}}}
+    set wu [dict get $p wu]; set lu [dict get $p lu]; set K [dict get $p K]
+    set n5 [dict get $s n5]; set n7 [dict get $s n7]
+    set ls [dict get $p ls]; set ln [dict get $p lnat]
+    return [list \
+        [{*}$n MRA $wu $lu 1 nbias nbias vss vss] \
+        [{*}$n MRB [expr {$K*$wu}] $lu $K pbias nbias rs vss] \
+        [{*}$res RB [dict get $s lrb] rs vss] \
+        [{*}$pf MRC 2 1 1 pbias pbias vdd vdd] \
+        [{*}$pf MRD 2 1 1 nbias pbias vdd vdd] \
+        [{*}$n MS1 0.42 0.5 1 pbias st nbias vss] \
+        [{*}$n MS2 4 0.5 1 st nbias vss vss] \
+        [{*}$pf MS3 0.42 20 1 st vss vdd vdd] \
+        [{*}$n M1 [dict get $p w1] [dict get $p l1] 1 d1 sum tail vss] \
+        [{*}$n M2 [dict get $p w1] [dict get $p l1] 1 x vcm tail vss] \
+        [{*}$pf M3 [dict get $s w4] [dict get $p l4] [dict get $s nf4] d1 d1 vdd vdd] \
+        [{*}$pf M4 [dict get $s w4] [dict get $p l4] [dict get $s nf4] x d1 vdd vdd] \
+        [{*}$n M5 [expr {$n5*$wu}] $lu $n5 tail nbias vss vss] \
+        [{*}$pf M6 [dict get $s w6] [dict get $p l6] [dict get $s nf6] vo x vdd vdd] \
+        [{*}$n M7 [expr {$n7*$wu}] $lu $n7 vo nbias vss vss] \
+        [{*}$cap CC [dict get $s ac] 1 z vo] \
+        [{*}$res RZ [dict get $s lrz] x z] \
+        [{*}$pf S1A [dict get $s ws1] $ls 1 mid rstb vo vdd] \
+        [{*}$pf S1B [dict get $s ws1] $ls 1 sum rstb mid vdd] \
+        [{*}$pf S1C 0.42 $ls 1 mid rst vcm vdd] \
+        [{*}$pf S1D [dict get $s ws1d] $ls 1 sum rst sum vdd] \
+        [{*}$nat S2 [dict get $s ws2] $ln out az vref] \
+        [{*}$nat S3N [dict get $s ws3] $ln vo amp out] \
+        [{*}$pf S3P [dict get $s ws3p] $ls 1 vo ampb out vdd] \
+        [{*}$cap CF [dict get $s af] [dict get $s nf] sum out] \
+        [{*}$n I1N 0.42 0.15 1 rstb rst vss vss] \
+        [{*}$pf I1P 0.84 $ls 1 rstb rst vdd vdd] \
+        [{*}$n I2N 0.42 0.15 1 ampb amp vss vss] \
+        [{*}$pf I2P 0.84 $ls 1 ampb amp vdd vdd]]
+}
+
+# Write the schematic + symbol and netlist it (simulation and LVS forms).  Returns dict sim lvs.
+proc ::chargeamp::blk::schematic {{over {}} {tag ""}} {
+    variable ports
+    set d [dir xschem$tag]
+    file mkdir $d
+    xschem::sch [file join $d chargeamp.sch] $ports [devices $over]
+    xschem::sym [file join $d chargeamp.sym] $ports
+    util::progress chargeamp "schematic$tag" "netlisting"
+    set sim [xschem::netlist [file join $d chargeamp.sch] [dir netlist$tag] chargeamp 0]
+    set lvs [xschem::netlist [file join $d chargeamp.sch] [dir netlist$tag] chargeamp_lvs 1]
+    return [dict create sim $sim lvs $lvs]
+}
+
+proc ::chargeamp::blk::netlist {source} {
+    switch $source {
+        schematic {
+            set f [dir netlist chargeamp.spice]
+            if {![file exists $f]} { schematic }
+            return $f
+        }
+        pex {
+            set f [dir pex chargeamp_pex.spice]
+            if {![file exists $f]} { pex {} }
+            return $f
+        }
+        default { util::fail "chargeamp: benches run on 'schematic' or 'pex' netlists, not '$source'" }
+    }
+}
+
+# ---------------------------------------------------------------- benches
+proc ::chargeamp::blk::bench_params {{over {}}} {
+    set s [sizes]; set p [sizes p]
+    set fs [dict get $p fs]
+    return [dict merge [dict create vdd [dict get $p vdd] vcm [dict get $p vcm] vref [dict get $p vref] \
+        vpk [expr {[dict get $p vfs]/2.0}] vopk [dict get $s vopk] taps [dict get $p taps] \
+        nu [expr {(1 << [dict get $p bits]) - 1}] cu [dict get $s cu] cp [dict get $s cp] \
+        cnext [dict get $p c_next] fs $fs T [expr {1.0/$fs}] ncyc 4 text 1e-6 \
+        tn [dict get $p t_nov] te [dict get $p t_early] vos 10e-3 div 2000] $over]
+}
+
+# The points of the table (optionally narrowed by --corner/--temp).
+proc ::chargeamp::blk::points {opts} {
+    set r [spec::row amp.settle_err]
+    set cs [split [dict get $r corners] ,]; set ts [split [dict get $r temps] ,]
+    if {[dict exists $opts corner]} { set cs [list [dict get $opts corner]] }
+    if {[dict exists $opts temp]}   { set ts [list [dict get $opts temp]] }
+    set pts {}
+    foreach c $cs { foreach t $ts { lappend pts [list $c $t] } }
+    return $pts
+}
+
+proc ::chargeamp::blk::sim_options {} { return ".option gmin=1e-15" }
+
+proc ::chargeamp::blk::sim {opts} {
+    variable rates
+    set source [dict get $opts source]
+    set dut [netlist $source]
+    set brk [cabench::break_netlist $dut chargeamp [dir sim_$source brk.spice]]
+    set short [dict get $opts short]
+    set rs [expr {$short ? {1} : $rates}]
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    set jobs {}
+    foreach pt [points $opts] {
+        lassign $pt c t
+        set d [dir sim_$source ${c}_$t]
+        foreach r $rs {
+            set b [bench_params [dict create T [expr {1e-6/$r}] ncyc [expr {$short ? 3 : 4}] div [expr {$short ? 1000 : 2000}]]]
+            lappend jobs [dict create deck [spice::deck $d tran_$r $c $t [cabench::tran $dut chargeamp $b]] \
+                block chargeamp label "settling $source $c ${t}C $r MS/s" kind tran rate $r corner $c temp $t]
+        }
+        set b [bench_params]
+        lappend jobs [dict create deck [spice::deck $d ac $c $t [cabench::ac $dut $brk chargeamp $b]] \
+            block chargeamp label "ac, noise $source $c ${t}C" kind ac corner $c temp $t]
+    }
+    if {$source eq "schematic" && $whole} {
+        lappend jobs {*}[cds_jobs $dut] {*}[mc_jobs $dut $short]
+    }
+    set res [spice::run $jobs [dict get $opts jobs]]
+    record_points $res $source
+    if {$source eq "schematic" && $whole} { record_cds $res; record_mc $res }
+    if {$source eq "pex"} { pex_verdict }
+}
+
+# Figures of every point from its jobs.
+proc ::chargeamp::blk::record_points {res source} {
+    set s [sizes]
+    set lim [spec::limit amp.settle_err]
+    set by [dict create]
+    foreach j $res {
+        if {[dict get $j kind] ni {tran ac}} continue
+        if {[dict get $j rc] != 0} { util::progress chargeamp "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log" }
+        dict lappend by [list [dict get $j corner] [dict get $j temp]] $j
+    }
+    set rep ""
+    dict for {key js} $by {
+        lassign $key c t
+        set errs [dict create]; set f1 {}; set ac {}; set nz {}
+        foreach j $js {
+            set f [dict get $j figures]
+            switch [dict get $j kind] {
+                tran {
+                    set e NA
+                    if {[dict get $j rc] == 0 && [all_num $f {anom aext bnom bext}]} {
+                        set e [expr {100.0*max(abs([dict get $f anom] - [dict get $f aext]), abs([dict get $f bnom] - [dict get $f bext]))/[dict get $s vopk]}]
+                    }
+                    dict set errs [dict get $j rate] $e
+                    if {[dict get $j rate] == 1} { set f1 $f }
+                }
+                ac { set ac $f; set nz $f }
+            }
+        }
+        set e1 [expr {[dict exists $errs 1] ? [dict get $errs 1] : "NA"}]
+        spec::record chargeamp amp.settle_err $c $t $source [fmtnum $e1 4]
+        spec::record chargeamp amp.rate $c $t $source [rate_of $errs $lim]
+        set ia [expr {[all_num $f1 ia] ? [format %.4g [expr {[dict get $f1 ia]*1e6}]] : "NA"}]
+        spec::record chargeamp amp.supply_current $c $t $source $ia
+        spec::record chargeamp amp.slew $c $t $source [expr {[all_num $f1 slew] ? [format %.4g [expr {[dict get $f1 slew]*1e-6}]] : "NA"}]
+        if {[all_num $ac {a0_hi a0_lo}]} { dict set ac a0_edge [expr {min([dict get $ac a0_hi], [dict get $ac a0_lo])}] }
+        if {[all_num $ac ph2]} { dict set ac pm2 [expr {180 + [dict get $ac ph2]}] }
+        if {[all_num $ac ph1]} { dict set ac pm1 [expr {180 + [dict get $ac ph1]}] }
+        foreach {id k sc} {amp.dc_gain a0 1 amp.gain_edge a0_edge 1 amp.gbw gbw 1e-6 amp.pm pm2 1 amp.pm_reset pm1 1} {
+            spec::record chargeamp $id $c $t $source [expr {[all_num $ac $k] ? [format %.4g [expr {[dict get $ac $k]*$sc}]] : "NA"}]
+        }
+        set vn NA
+        if {[all_num $nz {vn1 vn2}]} {
+            set vn [format %.4g [expr {1e3*sqrt(pow([dict get $nz vn2], 2) + pow([dict get $nz vn1]/[dict get $s beta], 2))}]]
+        }
+        spec::record chargeamp amp.noise $c $t $source $vn
+        append rep "$source $c ${t}C: settling error [join [lmap {r e} $errs {format "%s MS/s %s %%" $r [fmtnum $e 3]}] {, }]; current $ia uA; ac {$ac}; noise {$nz}\n"
+    }
+    util::spit [dir sim_$source.txt] $rep
+}
+
+proc ::chargeamp::blk::all_num {d keys} {
+    foreach k $keys { if {![dict exists $d $k] || ![string is double -strict [dict get $d $k]]} { return 0 } }
+    return 1
+}
+proc ::chargeamp::blk::fmtnum {x {n 4}} { return [expr {[string is double -strict $x] ? [format %.${n}g $x] : "NA"}] }
+
+# The highest sample rate at which the settling error meets its limit: log-linear between the
+# last passing and the first failing rate; ">=R" when the highest rate run passes.
+proc ::chargeamp::blk::rate_of {errs lim} {
+    set rs [lsort -real [dict keys $errs]]
+    set last ""
+    foreach r $rs {
+        set e [dict get $errs $r]
+        if {![string is double -strict $e]} { return [expr {$last eq "" ? "NA" : $last}] }
+        if {$e > $lim} {
+            if {$last eq ""} { return [format %.3g [expr {$r*0.5}]] }
+            set e0 [dict get $errs $last]
+            set x [expr {$last + ($r - $last)*(log($lim) - log(max($e0, 1e-9)))/(log($e) - log(max($e0, 1e-9)))}]
+            return [format %.3g [expr {min(max($x, $last), $r)}]]
+        }
+        set last $r
+    }
+    return ">=$last"
+}
+
+# CDS: planted input offset with and without CDS at the corners of the CDS rows.
+proc ::chargeamp::blk::cds_jobs {dut} {
+    set r [spec::row amp.cds_offset]
+    set jobs {}
+    foreach c [split [dict get $r corners] ,] {
+        foreach t [split [dict get $r temps] ,] {
+            set d [spice::deck [dir sim_cds ${c}_$t] cds $c $t [cabench::cds $dut chargeamp [bench_params]]]
+            lappend jobs [dict create deck $d block chargeamp label "cds on and off $c ${t}C" kind cds corner $c temp $t]
+        }
+    }
+    return $jobs
+}
+
+proc ::chargeamp::blk::record_cds {res} {
+    set rep ""
+    set vos [expr {[dict get [bench_params] vos]*1e3}]
+    foreach j $res {
+        if {[dict get $j kind] ne "cds"} continue
+        set f [dict get $j figures]
+        set c [dict get $j corner]; set t [dict get $j temp]
+        foreach id {amp.cds_offset amp.nocds_offset} k {dv1 dv0} a {va vc} {
+            set dv [expr {[dict get $j rc] == 0 && [all_num $f $k] ? [format %.4g [expr {abs([dict get $f $k])*1e3}]] : "NA"}]
+            spec::record chargeamp $id $c $t schematic $dv
+            append rep "$c ${t}C [expr {$k eq "dv1" ? "CDS on " : "CDS off"}]: output change for a planted $vos mV input offset $dv mV (output without it [fmtnum [expr {[dict exists $f $a] ? [dict get $f $a] : "NA"}] 5] V)\n"
+        }
+    }
+    util::spit [dir cds.txt] $rep
+}
+
+# Monte Carlo of the offset: raw input offset and the residual output offset after CDS.
+proc ::chargeamp::blk::mc_jobs {dut short} {
+    set r [spec::row amp.offset_mc]
+    set n [expr {$short ? 8 : 30}]
+    set jobs {}
+    foreach c [split [dict get $r corners] ,] {
+        foreach t [split [dict get $r temps] ,] {
+            set b [mc_body $dut]
+            for {set k 1} {$k <= $n} {incr k} {
+                set d [spice::deck [dir sim_mc ${c}_$t seed$k] mc $c $t $b mc 1 seed $k]
+                lappend jobs [dict create deck $d block chargeamp label "monte carlo offset $c ${t}C seed $k" kind mc seed $k corner $c temp $t]
+            }
+        }
+    }
+    return $jobs
+}
+proc ::chargeamp::blk::mc_body {dut} { return [cabench::mc $dut chargeamp [bench_params]] }
+
+proc ::chargeamp::blk::record_mc {res} {
+    set by [dict create]
+    set o "corner\ttemp\tseed\traw_input_offset_mV\tresidual_output_offset_mV\n"
+    foreach j $res {
+        if {[dict get $j kind] ne "mc"} continue
+        set f [dict get $j figures]
+        set ok [expr {[dict get $j rc] == 0 && [all_num $f {raw res}]}]
+        set raw [expr {$ok ? [dict get $f raw]*1e3 : "NA"}]
+        set rr [expr {$ok ? [dict get $f res]*1e3 : "NA"}]
+        dict lappend by [list [dict get $j corner] [dict get $j temp]] [list $raw $rr]
+        append o "[dict get $j corner]\t[dict get $j temp]\t[dict get $j seed]\t[fmtnum $raw]\t[fmtnum $rr]\n"
+    }
+    util::spit [dir mc.tsv] $o
+    set summ ""
+    dict for {key runs} $by {
+        lassign $key c t
+        set raws {}; set rrs {}; set bad 0
+        foreach x $runs {
+            lassign $x a b
+            if {$a eq "NA"} { incr bad; continue }
+            lappend raws $a; lappend rrs $b
+        }
+        set n [llength $raws]
+        if {$bad || $n < 2} {
+            spec::record chargeamp amp.offset_raw $c $t schematic NA
+            spec::record chargeamp amp.offset_mc $c $t schematic NA
+            continue
+        }
+        set m [expr {[tcl::mathop::+ {*}$raws]/$n}]
+        set sd [expr {sqrt([tcl::mathop::+ {*}[lmap x $raws {expr {($x-$m)*($x-$m)}}]]/($n-1))}]
+        set rm [expr {[tcl::mathop::+ {*}$rrs]/$n}]
+        set rsd [expr {sqrt([tcl::mathop::+ {*}[lmap x $rrs {expr {($x-$rm)*($x-$rm)}}]]/($n-1))}]
+        # the residual's worst case at 3 sigma (a sample count of 10..30 says little by itself)
+        set r3 [expr {abs($rm) + 3*$rsd}]
+        spec::record chargeamp amp.offset_raw $c $t schematic [format %.4g $sd]
+        spec::record chargeamp amp.offset_mc $c $t schematic [format %.4g $r3]
+        append summ [format "%s %s C: %d runs; raw input offset mean %.3f mV sigma %.3f mV; residual output offset after CDS mean %.4f mV sigma %.4f mV, |mean| + 3 sigma %.4f mV\n" $c $t $n $m $sd $rm $rsd $r3]
+    }
+    util::spit [dir mc_summary.txt] $summ
+}
+
+# lay.pex: every pex-source row of the block measured and passing.
+proc ::chargeamp::blk::pex_verdict {} {
+    set ok 1; set any 0
+    foreach r [spec::results chargeamp] {
+        if {[dict get $r source] ne "pex"} continue
+        incr any
+        if {[dict get $r pass] ni {1 info}} { set ok 0 }
+    }
+    spec::record chargeamp lay.pex - - pex [expr {$any && $ok ? "pass" : "fail"}]
+}
