@@ -67,10 +67,12 @@ proc ::chargeamp::blk::devices {{over {}}} {
         list sky130_fd_pr/cap_mim_m3_1.sym $name "W=$w L=$w MF=$mf model=cap_mim_m3_1 spiceprefix=X" [list c0 $a c1 $b]}}}
     set wu [dict get $p wu]; set lu [dict get $p lu]; set K [dict get $p K]
     set n5 [dict get $s n5]; set n7 [dict get $s n7]
+    # fingers no wider than the widest finger of the gain devices (the row height)
+    set nfr {apply {{w} {expr {max(1, int(ceil($w/5.25 - 1e-9)))}}}}
     set ls [dict get $p ls]; set ln [dict get $p lnat]
     return [list \
         [{*}$n MRA $wu $lu 1 nbias nbias vss vss] \
-        [{*}$n MRB [expr {$K*$wu}] $lu $K pbias nbias rs vss] \
+        [{*}$n MRB [expr {$K*$wu}] $lu [{*}$nfr [expr {$K*$wu}]] pbias nbias rs vss] \
         [{*}$res RB [dict get $s lrb] rs vss] \
         [{*}$pf MRC 2 1 1 pbias pbias vdd vdd] \
         [{*}$pf MRD 2 1 1 nbias pbias vdd vdd] \
@@ -81,18 +83,18 @@ proc ::chargeamp::blk::devices {{over {}}} {
         [{*}$n M2 [dict get $p w1] [dict get $p l1] 1 x vcm tail vss] \
         [{*}$pf M3 [dict get $s w4] [dict get $p l4] [dict get $s nf4] d1 d1 vdd vdd] \
         [{*}$pf M4 [dict get $s w4] [dict get $p l4] [dict get $s nf4] x d1 vdd vdd] \
-        [{*}$n M5 [expr {$n5*$wu}] $lu $n5 tail nbias vss vss] \
+        [{*}$n M5 [expr {$n5*$wu}] $lu [{*}$nfr [expr {$n5*$wu}]] tail nbias vss vss] \
         [{*}$pf M6 [dict get $s w6] [dict get $p l6] [dict get $s nf6] vo x vdd vdd] \
-        [{*}$n M7 [expr {$n7*$wu}] $lu $n7 vo nbias vss vss] \
+        [{*}$n M7 [expr {$n7*$wu}] $lu [{*}$nfr [expr {$n7*$wu}]] vo nbias vss vss] \
         [{*}$cap CC [dict get $s ac] 1 z vo] \
         [{*}$res RZ [dict get $s lrz] x z] \
-        [{*}$pf S1A [dict get $s ws1] $ls 1 mid rstb vo vdd] \
-        [{*}$pf S1B [dict get $s ws1] $ls 1 sum rstb mid vdd] \
+        [{*}$pf S1A [dict get $s ws1] $ls [{*}$nfr [dict get $s ws1]] mid rstb vo vdd] \
+        [{*}$pf S1B [dict get $s ws1] $ls [{*}$nfr [dict get $s ws1]] sum rstb mid vdd] \
         [{*}$pf S1C 0.42 $ls 1 mid rst vcm vdd] \
-        [{*}$pf S1D [dict get $s ws1d] $ls 1 sum rst sum vdd] \
+        [{*}$pf S1D [dict get $s ws1d] $ls [{*}$nfr [dict get $s ws1d]] sum rst sum vdd] \
         [{*}$nat S2 [dict get $s ws2] $ln out az vref] \
         [{*}$nat S3N [dict get $s ws3] $ln vo amp out] \
-        [{*}$pf S3P [dict get $s ws3p] $ls 1 vo ampb out vdd] \
+        [{*}$pf S3P [dict get $s ws3p] $ls [{*}$nfr [dict get $s ws3p]] vo ampb out vdd] \
         [{*}$cap CF [dict get $s af] [dict get $s nf] sum out] \
         [{*}$n I1N 0.42 0.15 1 rstb rst vss vss] \
         [{*}$pf I1P 0.84 $ls 1 rstb rst vdd vdd] \
@@ -355,4 +357,105 @@ proc ::chargeamp::blk::pex_verdict {} {
         if {[dict get $r pass] ni {1 info}} { set ok 0 }
     }
     spec::record chargeamp lay.pex - - pex [expr {$any && $ok ? "pass" : "fail"}]
+}
+
+# ---------------------------------------------------------------- layout
+# The device list for the generator: {name type W L nf d g s}, and the capacitors.
+proc ::chargeamp::blk::geom_params {{over {}}} {
+    set s [dict merge [sizes] $over]
+    set devs {}
+    foreach d [devices $over] {
+        lassign $d sym name attrs pins
+        array unset a; array set a {W 0 L 0 nf 1}
+        foreach kv $attrs { if {[regexp {^(\w+)=(.*)$} $kv -> k v]} { set a($k) $v } }
+        switch -glob $sym {
+            *nfet_01v8_lvt* { set t n }
+            *pfet_01v8_lvt* { set t p }
+            *nfet_03v3_nvt* { set t nat }
+            *res_xhigh*     { set t res }
+            default continue
+        }
+        if {$t eq "res"} {
+            lappend devs [list $name res 0 $a(L) 1 [dict get $pins P] - [dict get $pins M]]
+        } else {
+            lappend devs [list $name $t $a(W) $a(L) $a(nf) [dict get $pins D] [dict get $pins G] [dict get $pins S]]
+        }
+    }
+    # row order: resistors and natives at the ends of the n row
+    set order {RB MRA MRB MS1 MS2 M5 M1 M2 M7 I1N I2N RZ S2 S3N MRC MRD MS3 M3 M4 M6 S1A S1B S1C S1D S3P I1P I2P}
+    set sorted {}
+    foreach n $order { foreach d $devs { if {[lindex $d 0] eq $n} { lappend sorted $d } } }
+    if {[llength $sorted] != [llength $devs]} { util::fail "chargeamp layout: device list and row order differ" }
+    return [dict create devs $sorted cf_w [dict get $s af] cf_n [dict get $s nf] cc_w [dict get $s ac] \
+        capnets {sum out z vo} cf_top sum cf_bot out cc_top z cc_bot vo]
+}
+
+proc ::chargeamp::blk::layout {opts} {
+    set d [dir layout]
+    file delete -force $d
+    set p [geom_params]
+    util::progress chargeamp "layout" "drawing the block"
+    set body "set g \[ca::draw [list $p]\]\nputs \"RESULT bbox \[dict get \$g bbox\]\"\n"
+    append body "puts \"RESULT cf \[dict get \$g capx\] \[dict get \$g cy0\] \[dict get \$g cfw\]\"\n"
+    append body "save chargeamp\nodt::write_gds chargeamp gds\nodt::write_lef chargeamp lef\n"
+    set r [magicflow::run chargeamp $d $body]
+    lassign [dict get $r results bbox] x0 y0 x1 y1
+    set area [expr {($x1 - $x0)*($y1 - $y0)}]
+    set s [sizes]
+    set cfa [expr {[dict get $s nf]*pow([dict get $s af] + [sizing::rule capm.2a], 2)}]
+    util::spit [dir layout area.txt] [format "block %.2f x %.2f um = %.0f um2 inside its guard rings and capacitors (hand estimate %.0f um2: C_f, C_c and their spacing, transistors stacked under them); feedback capacitor %d x %.2f um MIM = %.0f um2 with capm.2a spacing\n" \
+        [expr {$x1-$x0}] [expr {$y1-$y0}] $area [hand_area] [dict get $s nf] [dict get $s af] $cfa]
+    spec::record chargeamp amp.area - - layout [format %.0f $area]
+    spec::record chargeamp amp.cf_area - - layout [format %.0f $cfa]
+    util::progress chargeamp "layout" "area [format %.0f $area] um2"
+    return $area
+}
+
+# Hand estimate of the block area: the capacitors and the gaps of the top-plate islands (the
+# transistors sit under them).
+proc ::chargeamp::blk::hand_area {} {
+    set s [sizes]
+    set sp [sizing::rule capm.2a]
+    set w [expr {[dict get $s nf]*([dict get $s af] + 1.3) + 2*1.34 + 1.6 + [dict get $s ac] + 1.4}]
+    set h [expr {[dict get $s af] + 0.4}]
+    return [expr {$w*$h}]
+}
+
+proc ::chargeamp::blk::need_layout {} {
+    if {![file exists [dir layout chargeamp.mag]]} { layout {} }
+}
+
+# ---------------------------------------------------------------- DRC, guard ring
+proc ::chargeamp::blk::drc {opts} {
+    need_layout
+    set res [signoff::drc chargeamp [dir layout] chargeamp]
+    spec::record chargeamp lay.drc - - layout [dict get $res total]
+    guard_ring
+    return $res
+}
+
+proc ::chargeamp::blk::guard_ring {} {
+    source [file join [util::root] lib signoff rules.tcl]
+    set g [signoff::rules::guard_ring [dir layout] chargeamp vss vdd]
+    set txt "guard ring check (lib/signoff/rules.tcl) on chargeamp: [expr {[dict get $g pass] ? "pass" : "FAIL"}]; [dict get $g nfets] nfets in the p-tap ring on vss, [dict get $g pfets] pfets in the n-tap ring on vdd\n"
+    foreach r [dict get $g reasons] { append txt "  $r\n" }
+    util::spit [dir layout guard_ring.txt] $txt
+    puts -nonewline $txt
+    spec::record chargeamp lay.guard_ring - - layout [expr {[dict get $g pass] ? "pass" : "fail"}]
+    return $g
+}
+
+# ---------------------------------------------------------------- LVS
+proc ::chargeamp::blk::lvs {opts} {
+    need_layout
+    set nl [schematic]
+    set res [signoff::lvs chargeamp [dir layout] [list [list chargeamp [dict get $nl lvs] chargeamp]]]
+    spec::record chargeamp lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
+    return $res
+}
+
+# ---------------------------------------------------------------- PEX
+proc ::chargeamp::blk::pex {opts} {
+    need_layout
+    return [signoff::pex chargeamp [dir layout] chargeamp [dir pex]]
 }
