@@ -131,36 +131,54 @@ proc ::cabench::tran {dut cell b} {
         append o [mdac_load $tag sum$tag out$tag in$tag $b]
     }
     append o ".option method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-16\n.control\n"
-    append o "tran [expr {$T/double([dict get $b div])}] $tend\n"
-    append o "meas tran iavg avg i(vdda) from=$T to=[expr {$n*$T - $tn}]\n"
-    append o "let ia = -iavg\n"
-    foreach tag {a b} {
-        append o "meas tran ${tag}nom find v(out$tag) at=$tnom\nmeas tran ${tag}ext find v(out$tag) at=$tend\n"
-        append o "meas tran ${tag}prev find v(out$tag) at=[expr {$tnom - $T}]\n"
-    }
     # slew: vo falls from vcm to vref - V_o,pk in the last amplify phase; 80 % to 20 %
     set vh [expr {[dict get $b vcm] - 0.2*([dict get $b vcm] - [dict get $b vref] + [dict get $b vopk])}]
     set vl [expr {[dict get $b vcm] - 0.8*([dict get $b vcm] - [dict get $b vref] + [dict get $b vopk])}]
     set t2 [expr {($n-1)*$T + $T/2}]
     # the instance whose last input is +V_pk (output at the low end): A when n-1 is even
     set lo [expr {(($n - 1) % 2) ? "b" : "a"}]
-    append o "meas tran t80 when v(x$lo.vo)=$vh fall=1 from=$t2\nmeas tran t20 when v(x$lo.vo)=$vl fall=1 from=$t2\n"
-    append o "let slew = [expr {$vh - $vl}]/(t20 - t80)\n"
-    append o [spice::echo_figs {ia anom aext aprev bnom bext bprev slew}]
+    set names {ia anom aext aprev bnom bext bprev slew}
+    set k 0
+    foreach t [dict get $b temps] {
+        append o "option temp=$t\n"
+        append o "tran [expr {$T/double([dict get $b div])}] $tend\n"
+        append o "meas tran iavg avg i(vdda) from=$T to=[expr {$n*$T - $tn}]\n"
+        append o "let ia = -iavg\n"
+        foreach tag {a b} {
+            append o "meas tran ${tag}nom find v(out$tag) at=$tnom\nmeas tran ${tag}ext find v(out$tag) at=$tend\n"
+            append o "meas tran ${tag}prev find v(out$tag) at=[expr {$tnom - $T}]\n"
+        }
+        # sentinels: a failed crossing leaves a negative rate (recorded as no data)
+        append o "let t80 = 1\nlet t20 = 0\n"
+        append o "meas tran t80 when v(x$lo.vo)=$vh fall=1 from=$t2\nmeas tran t20 when v(x$lo.vo)=$vl fall=1 from=$t2\n"
+        append o "let slew = [expr {$vh - $vl}]/(t20 - t80)\n"
+        append o [keep $names $k]
+        incr k
+    }
+    append o [show $names [llength [dict get $b temps]]]
     append o ".endc\n"
     return $o
 }
 
 # Echo lines for figures stored as shell variables (set NAME = $&NAME right after each meas,
 # since a later analysis changes the current plot).
-proc ::cabench::keep {names} {
+proc ::cabench::keep {names {k ""}} {
     set o ""
-    foreach n $names { append o "set v_$n = \$&$n\n" }
+    set sfx [expr {$k eq "" ? "" : "_k$k"}]
+    foreach n $names { append o "set v_$n$sfx = \$&$n\n" }
     return $o
 }
-proc ::cabench::show {names} {
+# Echo the kept values; with a count, NAME_k0 .. NAME_k(count-1).
+proc ::cabench::show {names {count ""}} {
     set o ""
-    foreach n $names { append o "echo \"@@ $n \$v_$n\"\n" }
+    set sfxs [list ""]
+    if {$count ne ""} {
+        set sfxs {}
+        for {set i 0} {$i < $count} {incr i} { lappend sfxs "_k$i" }
+    }
+    foreach sfx $sfxs {
+        foreach n $names { append o "echo \"@@ $n$sfx \$v_$n$sfx\"\n" }
+    }
     return $o
 }
 
@@ -181,28 +199,34 @@ proc ::cabench::ac {dut brk cell b} {
     append o "X2 ai2 sum2 out2 vcm vref rst2 az2 amp2 vdd vss ${cell}_brk\n"
     append o "Ct2 sum2 vref $ct\nCp2 sum2 0 [dict get $b cp]\nCn2 out2 0 [dict get $b cnext]\n"
     append o "Lb2 sum2 ai2 1e9\nCbig2 ai2 inj 1\nVac inj 0 dc 0 ac 1\n"
-    lassign [noise_part $dut $cell $b] nnet nctl
-    append o $nnet
+    append o [noise_part $dut $cell $b]
     append o ".option gmin=1e-15\n.control\n"
-    append o "ac dec 40 1 1e9\n"
-    append o "let T = -v(sum1)/v(ai1)\nlet Adb = db(-v(x1.vo)/v(ai1))\nlet Tdb = db(T)\nlet Tph = 180/pi*cph(T)\n"
-    append o "let T1 = -v(sum2)/v(ai2)\nlet T1db = db(T1)\nlet T1ph = 180/pi*cph(T1)\n"
-    append o "meas ac a0 find Adb at=10\nmeas ac gbw when Adb=0\nmeas ac fc2 when Tdb=0\nmeas ac ph2 find Tph when Tdb=0\n"
-    append o "meas ac fc1 when T1db=0\nmeas ac ph1 find T1ph when T1db=0\n"
-    append o [keep {a0 gbw fc2 ph2 fc1 ph1}]
-    foreach {tag sh} [list hi [expr {$vcm - $vref - $vpk}] lo [expr {$vcm - $vref + $vpk}]] {
-        append o "alter vsh dc=$sh\nac dec 10 1 100\nlet Adb_$tag = db(-v(x1.vo)/v(ai1))\nmeas ac a0_$tag find Adb_$tag at=10\n"
-        append o [keep a0_$tag]
+    set k 0
+    foreach t [dict get $b temps] {
+        append o "option temp=$t\nalter vsh dc=[expr {$vcm - $vref}]\n"
+        append o "ac dec 25 1 1e9\n"
+        append o "let T = -v(sum1)/v(ai1)\nlet Adb = db(-v(x1.vo)/v(ai1))\nlet Tdb = db(T)\nlet Tph = 180/pi*cph(T)\n"
+        append o "let T1 = -v(sum2)/v(ai2)\nlet T1db = db(T1)\nlet T1ph = 180/pi*cph(T1)\n"
+        # sentinels: a crossing not found keeps an impossible value (recorded as no data)
+        append o "let gbw = -1\nlet fc2 = -1\nlet ph2 = -999\nlet fc1 = -1\nlet ph1 = -999\n"
+        append o "meas ac a0 find Adb at=10\nmeas ac gbw when Adb=0\nmeas ac fc2 when Tdb=0\nmeas ac ph2 find Tph when Tdb=0\n"
+        append o "meas ac fc1 when T1db=0\nmeas ac ph1 find T1ph when T1db=0\n"
+        append o [keep {a0 gbw fc2 ph2 fc1 ph1} $k]
+        foreach {tag sh} [list hi [expr {$vcm - $vref - $vpk}] lo [expr {$vcm - $vref + $vpk}]] {
+            append o "alter vsh dc=$sh\nac dec 10 1 100\nlet Adb_$tag = db(-v(x1.vo)/v(ai1))\nmeas ac a0_$tag find Adb_$tag at=10\n"
+            append o [keep a0_$tag $k]
+        }
+        # the noise runs with Vsh back at the centre of the swing
+        append o "alter vsh dc=[expr {$vcm - $vref}]\n[string map [list "= \$&vn2" "= \$&vn2" ] [noise_ctl $b $k]]"
+        incr k
     }
-    # the noise runs after the AC runs; Vsh is back at the centre of the swing
-    append o "alter vsh dc=[expr {$vcm - $vref}]\n$nctl"
-    append o [show {a0 gbw fc2 ph2 fc1 ph1 a0_hi a0_lo vn2 vn1}]
+    append o [show {a0 gbw fc2 ph2 fc1 ph1 a0_hi a0_lo vn2 vn1} [llength [dict get $b temps]]]
     append o ".endc\n"
     return $o
 }
 
 # Noise part of the AC deck: two closed instances (3, 4), amplify phase (noise at out) and reset
-# phase (noise at sum).  Returns {netlist control}.
+# phase (noise at sum): the netlist here, the control lines from noise_ctl.
 proc ::cabench::noise_part {dut cell b} {
     set vdd [dict get $b vdd]; set vcm [dict get $b vcm]; set vref [dict get $b vref]
     set fl [expr {[dict get $b fs]/10.0}]
@@ -216,9 +240,13 @@ proc ::cabench::noise_part {dut cell b} {
     append o "Vaz4 az4 0 $vdd\nVrst4 rst4 0 $vdd\nVamp4 amp4 0 0\n"
     append o "[inst 4 $dut $cell [dict create sum sum4 out out4 vcm vcmn vref vref rst rst4 az az4 amp amp4 vdd vdd vss vss]]\n"
     append o "Ct4 sum4 vref $ct\nCp4 sum4 0 [dict get $b cp]\nCn4 out4 0 [dict get $b cnext]\n"
-    set c "noise v(out3) vn dec 10 $fl 1e9\nlet vn2 = onoise_total\n[keep vn2]"
-    append c "noise v(sum4) vn dec 10 $fl 1e9\nlet vn1 = onoise_total\n[keep vn1]"
-    return [list $o $c]
+    return $o
+}
+proc ::cabench::noise_ctl {b k} {
+    set fl [expr {[dict get $b fs]/10.0}]
+    set c "noise v(out3) vn dec 10 $fl 1e9\nlet vn2 = onoise_total\n[keep vn2 $k]"
+    append c "noise v(sum4) vn dec 10 $fl 1e9\nlet vn1 = onoise_total\n[keep vn1 $k]"
+    return $c
 }
 
 # CDS deck: zero input; per mode (CDS on: instances a, b; off: c, d) one without and one with the

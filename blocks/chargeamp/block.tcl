@@ -88,8 +88,8 @@ proc ::chargeamp::blk::devices {{over {}}} {
         [{*}$n M7 [expr {$n7*$wu}] $lu [{*}$nfr [expr {$n7*$wu}]] vo nbias vss vss] \
         [{*}$cap CC [dict get $s ac] 1 z vo] \
         [{*}$res RZ [dict get $s lrz] x z] \
-        [{*}$pf S1A [dict get $s ws1] $ls [{*}$nfr [dict get $s ws1]] mid rstb vo vdd] \
-        [{*}$pf S1B [dict get $s ws1] $ls [{*}$nfr [dict get $s ws1]] sum rstb mid vdd] \
+        [{*}$pf S1A [dict get $s ws1a] $ls [{*}$nfr [dict get $s ws1a]] mid rstb vo vdd] \
+        [{*}$pf S1B [dict get $s ws1b] $ls [{*}$nfr [dict get $s ws1b]] sum rstb mid vdd] \
         [{*}$pf S1C 0.42 $ls 1 mid rst vcm vdd] \
         [{*}$pf S1D [dict get $s ws1d] $ls [{*}$nfr [dict get $s ws1d]] sum rst sum vdd] \
         [{*}$nat S2 [dict get $s ws2] $ln out az vref] \
@@ -142,14 +142,22 @@ proc ::chargeamp::blk::bench_params {{over {}}} {
         tn [dict get $p t_nov] te [dict get $p t_early] vos 10e-3 div 2000] $over]
 }
 
-# The points of the table (optionally narrowed by --corner/--temp).
-proc ::chargeamp::blk::points {opts} {
-    set r [spec::row amp.settle_err]
-    set cs [split [dict get $r corners] ,]; set ts [split [dict get $r temps] ,]
-    if {[dict exists $opts corner]} { set cs [list [dict get $opts corner]] }
-    if {[dict exists $opts temp]}   { set ts [list [dict get $opts temp]] }
+# The points of the table for a netlist source (optionally narrowed by --corner/--temp).
+proc ::chargeamp::blk::points {opts {source schematic}} {
     set pts {}
-    foreach c $cs { foreach t $ts { lappend pts [list $c $t] } }
+    foreach pt [spec::points [spec::row amp.settle_err]] {
+        lassign $pt c t s
+        if {$s ne $source} continue
+        if {[dict exists $opts corner] && [dict get $opts corner] ne $c} continue
+        if {[dict exists $opts temp] && [dict get $opts temp] != $t} continue
+        lappend pts [list $c $t]
+    }
+    if {![llength $pts] && ([dict exists $opts corner] || [dict exists $opts temp])} {
+        # a point the table does not hold for this source: run it as asked
+        set c [expr {[dict exists $opts corner] ? [dict get $opts corner] : "tt"}]
+        set t [expr {[dict exists $opts temp] ? [dict get $opts temp] : 27}]
+        lappend pts [list $c $t]
+    }
     return $pts
 }
 
@@ -163,18 +171,22 @@ proc ::chargeamp::blk::sim {opts} {
     set short [dict get $opts short]
     set rs [expr {$short ? {1} : $rates}]
     set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    # one deck per corner and bench, looping over the temperatures inside (the model library
+    # takes five seconds to load; ngspice changes the temperature in place)
+    set bycorner [dict create]
+    foreach pt [points $opts $source] { dict lappend bycorner [lindex $pt 0] [lindex $pt 1] }
     set jobs {}
-    foreach pt [points $opts] {
-        lassign $pt c t
-        set d [dir sim_$source ${c}_$t]
+    dict for {c ts} $bycorner {
+        set d [dir sim_$source $c]
         foreach r $rs {
-            set b [bench_params [dict create T [expr {1e-6/$r}] ncyc [expr {$short ? 3 : 4}] div [expr {$short ? 1000 : 2000}]]]
-            lappend jobs [dict create deck [spice::deck $d tran_$r $c $t [cabench::tran $dut chargeamp $b]] \
-                block chargeamp label "settling $source $c ${t}C $r MS/s" kind tran rate $r corner $c temp $t]
+            set b [bench_params [dict create T [expr {1e-6/$r}] temps $ts ncyc [expr {$short ? 2 : 4}] \
+                text [expr {$short ? 0.5e-6 : 1e-6}] div [expr {$short ? 1000 : 2000}]]]
+            lappend jobs [dict create deck [spice::deck $d tran_$r $c [lindex $ts 0] [cabench::tran $dut chargeamp $b]] \
+                block chargeamp label "settling $source $c [join $ts /] C $r MS/s" kind tran rate $r corner $c temps $ts]
         }
-        set b [bench_params]
-        lappend jobs [dict create deck [spice::deck $d ac $c $t [cabench::ac $dut $brk chargeamp $b]] \
-            block chargeamp label "ac, noise $source $c ${t}C" kind ac corner $c temp $t]
+        set b [bench_params [dict create temps $ts]]
+        lappend jobs [dict create deck [spice::deck $d ac $c [lindex $ts 0] [cabench::ac $dut $brk chargeamp $b]] \
+            block chargeamp label "ac, noise $source $c [join $ts /] C" kind ac corner $c temps $ts]
     }
     if {$source eq "schematic" && $whole} {
         lappend jobs {*}[cds_jobs $dut] {*}[mc_jobs $dut $short]
@@ -185,6 +197,13 @@ proc ::chargeamp::blk::sim {opts} {
     if {$source eq "pex"} { pex_verdict }
 }
 
+# The figures of temperature index k of a multi-temperature deck (NAME_kK -> NAME).
+proc ::chargeamp::blk::figs_at {f k} {
+    set o [dict create]
+    dict for {n v} $f { if {[regexp "^(.*)_k$k\$" $n -> b]} { dict set o $b $v } }
+    return $o
+}
+
 # Figures of every point from its jobs.
 proc ::chargeamp::blk::record_points {res source} {
     set s [sizes]
@@ -192,25 +211,29 @@ proc ::chargeamp::blk::record_points {res source} {
     set by [dict create]
     foreach j $res {
         if {[dict get $j kind] ni {tran ac}} continue
-        if {[dict get $j rc] != 0} { util::progress chargeamp "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log" }
-        dict lappend by [list [dict get $j corner] [dict get $j temp]] $j
+        if {[dict get $j rc] != 0} { util::progress chargeamp "sim" "[dict get $j label]: ngspice reported an error (figures it did print are kept), see [file rootname [dict get $j deck]].log" }
+        set k 0
+        foreach t [dict get $j temps] {
+            dict lappend by [list [dict get $j corner] $t] [dict merge $j [dict create figures [figs_at [dict get $j figures] $k]]]
+            incr k
+        }
     }
     set rep ""
     dict for {key js} $by {
         lassign $key c t
-        set errs [dict create]; set f1 {}; set ac {}; set nz {}
+        set errs [dict create]; set f1 {}; set ac {}
         foreach j $js {
             set f [dict get $j figures]
             switch [dict get $j kind] {
                 tran {
                     set e NA
-                    if {[dict get $j rc] == 0 && [all_num $f {anom aext bnom bext}]} {
+                    if {[all_num $f {anom aext bnom bext}]} {
                         set e [expr {100.0*max(abs([dict get $f anom] - [dict get $f aext]), abs([dict get $f bnom] - [dict get $f bext]))/[dict get $s vopk]}]
                     }
                     dict set errs [dict get $j rate] $e
                     if {[dict get $j rate] == 1} { set f1 $f }
                 }
-                ac { set ac $f; set nz $f }
+                ac { set ac $f }
             }
         }
         set e1 [expr {[dict exists $errs 1] ? [dict get $errs 1] : "NA"}]
@@ -218,19 +241,22 @@ proc ::chargeamp::blk::record_points {res source} {
         spec::record chargeamp amp.rate $c $t $source [rate_of $errs $lim]
         set ia [expr {[all_num $f1 ia] ? [format %.4g [expr {[dict get $f1 ia]*1e6}]] : "NA"}]
         spec::record chargeamp amp.supply_current $c $t $source $ia
-        spec::record chargeamp amp.slew $c $t $source [expr {[all_num $f1 slew] ? [format %.4g [expr {[dict get $f1 slew]*1e-6}]] : "NA"}]
+        set sl [expr {[all_num $f1 slew] && [dict get $f1 slew] > 0 ? [format %.4g [expr {[dict get $f1 slew]*1e-6}]] : "NA"}]
+        spec::record chargeamp amp.slew $c $t $source $sl
         if {[all_num $ac {a0_hi a0_lo}]} { dict set ac a0_edge [expr {min([dict get $ac a0_hi], [dict get $ac a0_lo])}] }
-        if {[all_num $ac ph2]} { dict set ac pm2 [expr {180 + [dict get $ac ph2]}] }
-        if {[all_num $ac ph1]} { dict set ac pm1 [expr {180 + [dict get $ac ph1]}] }
+        foreach {k ph} {pm2 ph2 pm1 ph1} {
+            if {[all_num $ac $ph] && [dict get $ac $ph] > -900} { dict set ac $k [expr {180 + [dict get $ac $ph]}] }
+        }
+        foreach k {gbw fc2 fc1} { if {[all_num $ac $k] && [dict get $ac $k] <= 0} { dict unset ac $k } }
         foreach {id k sc} {amp.dc_gain a0 1 amp.gain_edge a0_edge 1 amp.gbw gbw 1e-6 amp.pm pm2 1 amp.pm_reset pm1 1} {
             spec::record chargeamp $id $c $t $source [expr {[all_num $ac $k] ? [format %.4g [expr {[dict get $ac $k]*$sc}]] : "NA"}]
         }
         set vn NA
-        if {[all_num $nz {vn1 vn2}]} {
-            set vn [format %.4g [expr {1e3*sqrt(pow([dict get $nz vn2], 2) + pow([dict get $nz vn1]/[dict get $s beta], 2))}]]
+        if {[all_num $ac {vn1 vn2}]} {
+            set vn [format %.4g [expr {1e3*sqrt(pow([dict get $ac vn2], 2) + pow([dict get $ac vn1]/[dict get $s beta], 2))}]]
         }
         spec::record chargeamp amp.noise $c $t $source $vn
-        append rep "$source $c ${t}C: settling error [join [lmap {r e} $errs {format "%s MS/s %s %%" $r [fmtnum $e 3]}] {, }]; current $ia uA; ac {$ac}; noise {$nz}\n"
+        append rep "$source $c ${t}C: settling error [join [lmap {r e} $errs {format "%s MS/s %s %%" $r [fmtnum $e 3]}] {, }]; current $ia uA; slew $sl V/us; ac {$ac}\n"
     }
     util::spit [dir sim_$source.txt] $rep
 }
@@ -457,5 +483,154 @@ proc ::chargeamp::blk::lvs {opts} {
 # ---------------------------------------------------------------- PEX
 proc ::chargeamp::blk::pex {opts} {
     need_layout
-    return [signoff::pex chargeamp [dir layout] chargeamp [dir pex]]
+    # parallel fingers merged into one device each (the parasitic capacitances are kept)
+    return [signoff::pex chargeamp [dir layout] chargeamp [dir pex] 1]
+}
+
+# ---------------------------------------------------------------- views
+# LEF from the layout; a behavioural Verilog model with real-valued analog ports: out follows vref
+# while az is high and, on the rising edge of amp, becomes vref - Q/C_f (1 - 1/(beta A_0)), Q the
+# charge the taps deliver (the real value on sum, in coulombs).
+proc ::chargeamp::blk::verilog {path} {
+    set s [sizes]; set h [sizes hand]
+    set cf [dict get $s cf]
+    set g [expr {1.0 - 1.0/([dict get $s beta]*pow(10, [dict get $h a0]/20.0))}]
+    set o "// chargeamp: behavioural model of the CDS charge amplifier (oddtap-sizer, generated).\n"
+    append o "// sum carries the charge Q (C) the taps deliver in the amplify phase; out in volts.\n"
+    append o "`timescale 1ns/1ps\n"
+    append o "module chargeamp (\n    input real sum, output real out, input real vcm, input real vref,\n"
+    append o "    input wire rst, input wire az, input wire amp, inout wire vdd, inout wire vss);\n"
+    append o "    parameter real CF = [format %.6g $cf];      // feedback capacitor (F)\n"
+    append o "    parameter real GAIN = [format %.6f $g];   // 1 - 1/(beta A_0), hand analysis\n"
+    append o "    real q;\n    initial q = 0.0;\n"
+    append o "    always @(posedge amp) q = sum;\n"
+    append o "    assign out = (az === 1'b1) ? vref : vref - GAIN*q/CF;\nendmodule\n"
+    util::spit $path $o
+    return $path
+}
+
+proc ::chargeamp::blk::views {opts} {
+    need_layout
+    set v [verilog [dir views chargeamp.v]]
+    set nl [schematic]
+    set res [signoff::views chargeamp [dir layout] chargeamp [dict get $nl lvs] $v [dir views]]
+    # vectors: reset, then a charge of half the full scale, amplify; out must be vref - Q/C_f
+    set s [sizes]; set p [sizes p]
+    set q [expr {0.5*[dict get $s cin]*[dict get $p vfs]/2.0}]
+    set want [expr {[dict get $p vref] - $q/[dict get $s cf]}]
+    set tb [dir views tb_chargeamp.v]
+    set t "`timescale 1ns/1ps\nmodule tb;\n  real q = 0.0, vcm = [dict get $p vcm], vref = [dict get $p vref];\n  wire real out;\n"
+    append t "  reg rst = 1, az = 1, amp = 0;\n  wire vdd, vss;\n"
+    append t "  chargeamp dut(.sum(q), .out(out), .vcm(vcm), .vref(vref), .rst(rst), .az(az), .amp(amp), .vdd(vdd), .vss(vss));\n"
+    append t "  initial begin\n    #10 if (out != vref) begin \$display(\"VECTORS FAILED reset %f\", out); \$finish; end\n"
+    append t "    rst = 0; #5 az = 0; q = [format %.6g $q]; #10 amp = 1; #100\n"
+    append t "    if (out > [format %.6f [expr {$want - 0.01}]] && out < [format %.6f [expr {$want + 0.01}]]) \$display(\"VECTORS OK %f\", out); else \$display(\"VECTORS FAILED %f\", out);\n"
+    append t "    \$finish;\n  end\nendmodule\n"
+    util::spit $tb $t
+    set vvp [dir views tb_chargeamp.vvp]
+    lassign [util::run [list iverilog -g2012 -o $vvp $v $tb]] c1 l1
+    lassign [expr {$c1 == 0 ? [util::run [list vvp -n $vvp]] : [list 1 $l1]}] c2 l2
+    set vok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
+    dict append res report "verilog vectors (reset level, then out = vref - Q/C_f for half the full-scale charge): [expr {$vok ? "pass" : "FAIL: [string trim $l2]"}]\n"
+    if {!$vok} { dict set res ok 0 }
+    spec::record chargeamp views.lef_verilog - - layout [expr {[dict get $res ok] ? "present" : "missing"}]
+    return $res
+}
+
+# ---------------------------------------------------------------- faults
+# Generic layout faults, each caught by LVS or DRC: the input device M1 drawn 4x wide (key device
+# mis-sized: an LVS property error), the out track cut next to its port (open), a met1 bar across
+# the vcm..vref tracks (short), a met1 bar 0.10 um from the vss rail (spacing).
+proc ::chargeamp::blk::faults {opts} {
+    need_layout
+    set nl [schematic]
+    set p [geom_params]
+    set body "ca::draw [list $p] chargeamp\n"
+    foreach k {wide open short spacing} { append body "ca::fault $k f_$k [list $p]\n" }
+    set rows [signoff::layout_faults chargeamp [dir faults] $body [list \
+        [list chargeamp "good layout (control)" none] \
+        [list f_wide "key device mis-sized in layout (input device M1 4x wide)" {LVS property}] \
+        [list f_open "net opened in layout (out track cut at its port)" LVS] \
+        [list f_short "nets shorted in layout (met1 across the vcm..vref tracks)" LVS] \
+        [list f_spacing "spacing cut (met1 at 0.10 um from the vss rail)" DRC]] [dict get $nl lvs] chargeamp]
+    set o "fault\texpected catcher\tseen\tcaught\n"
+    foreach r $rows { append o [join $r \t]\n }
+    util::spit [dir faults.tsv] $o
+    return $rows
+}
+
+# ---------------------------------------------------------------- datasheet
+# Hand figure of a row (the same at every corner: the hand analysis is at tt, 27 C).
+proc ::chargeamp::blk::hand_figure {id} {
+    set h [sizes hand]; set s [sizes]; set p [sizes p]
+    set pi [expr {acos(-1)}]
+    # settling error of the hand model: slewing, then linear at the phase-2 crossover f_c2s
+    set tsl [expr {([dict get $p vcm] - [dict get $p vref] + [dict get $s vopk])/[dict get $h sr]}]
+    switch $id {
+        amp.settle_err {
+            set e [expr {exp(-2*$pi*[dict get $h fc2s]*max(0, [dict get $s tph] - $tsl))}]
+            return [format %.2g [expr {100*$e}]]
+        }
+        amp.rate {
+            # the rate whose phase holds the slewing and N_tau time constants of f_c2s
+            set t [expr {$tsl + [dict get $h ntau]/(2*$pi*[dict get $h fc2s])}]
+            return [format %.3g [expr {1e-6/(2*($t + [dict get $p t_nov]))}]]
+        }
+        amp.supply_current { return [format %.3g [expr {[dict get $h itot]*1e6}]] }
+        amp.slew           { return [format %.3g [expr {[dict get $h sr]*1e-6}]] }
+        amp.dc_gain        { return [format %.3g [dict get $h a0]] }
+        amp.gbw            { return "[format %.3g [expr {[dict get $h fu]*1e-6}]] (needed [format %.3g [expr {[dict get $h gbw]*1e-6}]])" }
+        amp.pm             { return [format %.3g [dict get $h pm2]] }
+        amp.pm_reset       { return [format %.3g [dict get $h pm1]] }
+        amp.noise          { return [format %.3g [expr {[dict get $h vn]*1e3}]] }
+        amp.cds_offset {
+            # A16: V_os/(1 + beta A_0) + V_os W L C_ox/(2 C_f) of S1B
+            set vos 10e-3
+            set cox [expr {3.9*$sizing::eps0/4.1e-9}]
+            set a [expr {pow(10, [dict get $h a0]/20.0)}]
+            set r [expr {$vos/(1 + [dict get $s beta]*$a) + $vos*[dict get $s ws1b]*1e-6*[dict get $p ls]*1e-6*$cox/(2*[dict get $s cf])}]
+            return [format %.2g [expr {$r*1e3}]]
+        }
+        amp.nocds_offset   { return 10 }
+        amp.area           { return [format %.0f [hand_area]] }
+        amp.cf_area        { return [format %.0f [dict get $h cf_area]] }
+    }
+    return "-"
+}
+
+proc ::chargeamp::blk::datasheet {{opts {}}} {
+    set s [sizes]; set p [sizes p]
+    set res [spec::results chargeamp]
+    set o "# chargeamp datasheet (oddtap-sizer, generated)\n\n"
+    append o "Two-stage Miller op-amp (nfet_01v8_lvt input pair, pfet_01v8_lvt mirror and output device, R_z = [format %.1f [expr {[dict get $s rz]*1e-3}]] kohm in series with C_c = [format %.0f [expr {[dict get $s cc]*1e15}]] fF), biased by its own constant-gm reference (res_xhigh_po R_B = [format %.1f [expr {[dict get $s rb]*1e-3}]] kohm, start-up, no bias pin); feedback capacitor C_f = [format %.3f [expr {[dict get $s cf]*1e12}]] pF ([dict get $s nf] MIM units of [dict get $s af] um); correlated double sampling by storing the offset on C_f in the reset phase.\n\n"
+    append o "Ports: sum (summing node: the tap capacitors' top plates), out (C_f output plate: vref in the reset phase, vref - Q/C_f at the end of the amplify phase), vcm (input common-mode reference, [dict get $p vcm] V; gates and the T-switch clamp only, no DC current), vref (output reset reference, [format %.3f [dict get $p vref]] V; it recharges C_f each reset, at most C_f V_o,pk f_s = [format %.2f [expr {[dict get $s cf]*[dict get $s vopk]*[dict get $p fs]*1e6}]] uA on average), rst (phase 1, early edge), az (phase 1), amp (phase 2), vdd (1.2 V), vss. Output swing vref +- [format %.3f [dict get $s vopk]] V; load assumed C_next = [expr {[dict get $p c_next]*1e12}] pF.\n\n"
+    append o "Timing at 1 MS/s: phase 1 (az) 490 ns, rst falls 5 ns before az, 10 ns non-overlap, phase 2 (amp) 490 ns; the taps' bottom plates switch with the phases. Settling error = |out at the end of the amplify phase - out after 0.5 us (short form) or 1 us more| / V_o,pk, for a full-scale input of alternating sign on all eight taps; amp.rate the highest rate of 1, 2, 3, 4, 6, 8 MS/s that meets the limit ('>=R' when the highest run passes; the short form runs 1 MS/s only).\n\n"
+    set ran "ngspice decks (blocks/chargeamp/bench.tcl)"
+    set cf [dir cace ran.txt]
+    if {[file exists $cf]} { set ran [string trim [util::slurp $cf]] }
+    append o "Benches ran: $ran.\n\n"
+    append o "| id | corner | T (C) | hand | schematic | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r [spec::rows_for chargeamp] {
+        set id [dict get $r id]
+        set seen {}
+        foreach pt [spec::points $r] {
+            lassign $pt c t src
+            if {[lsearch $seen [list $c $t]] >= 0} continue
+            lappend seen [list $c $t]
+            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
+            foreach x $res {
+                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
+                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
+                    lappend pass [dict get $x pass]
+                }
+            }
+            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
+            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
+            append o "| $id | $c | $t | [hand_figure $id] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
+        }
+    }
+    foreach {f title} [list [dir size.txt] "Hand analysis" [dir cace_figures.tsv] "CACE datasheet figures" [dir layout area.txt] "Layout" [dir layout guard_ring.txt] "Guard ring" [dir cds.txt] "Correlated double sampling" [dir mc_summary.txt] "Monte Carlo (offset)" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS"] {
+        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
+    }
+    return $o
 }

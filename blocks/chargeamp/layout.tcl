@@ -405,7 +405,7 @@ proc ca::draw {p {name chargeamp} {opts {}}} {
             label $net c m1
         }
     }
-    set bx0 [expr {min($nX0, $pX0) - 0.2}]
+    set bx0 [expr {min($nX0, $pX0, $xl - 0.15) - 0.2}]
     set by0 [expr {min($nY0, $cy0 - 0.2)}]
     set bx1 [expr {max($pX1 + 0.2, $ccx + $ccw + 1.2)}]
     set by1 [expr {max($pY1 + 0.2, $cy0 + $cfw + 0.2, $ccy0 + $ccw + 0.2)}]
@@ -472,7 +472,8 @@ proc ca::fault {kind name p} {
             set ty [dict get $g track out]
             lassign [dict get $g bbox] bx0
             load $name
-            odt::erase_rect m1 [expr {$bx0 + 1.0}] [expr {$ty - 0.2}] [expr {$bx0 + 1.3}] [expr {$ty + 0.2}]
+            # between the port label (x0 .. x0 + 0.3 from the left end) and the first stub
+            odt::erase_rect m1 [expr {$bx0 + 0.8}] [expr {$ty - 0.2}] [expr {$bx0 + 1.0}] [expr {$ty + 0.2}]
             save $name
         }
         short {
@@ -481,14 +482,15 @@ proc ca::fault {kind name p} {
             lassign [dict get $g bbox] bx0
             load $name
             set a [dict get $t vcm]; set b [dict get $t vref]
-            odt::rect m1 [expr {$bx0 + 0.9}] [expr {min($a,$b)}] [expr {$bx0 + 1.1}] [expr {max($a,$b)}]
+            odt::rect m1 [expr {$bx0 + 0.8}] [expr {min($a,$b)}] [expr {$bx0 + 1.0}] [expr {max($a,$b)}]
             save $name
         }
         spacing {
             set g [draw $p $name]
             lassign [dict get $g bbox] bx0 by0
             load $name
-            odt::rect m1 [expr {$bx0 + 2.0}] [expr {$by0 - 0.5}] [expr {$bx0 + 3.0}] [expr {$by0 - 0.36}]
+            # the vss rail's met1 starts 0.06 above the ring's outer edge (by0): a bar 0.10 below it
+            odt::rect m1 [expr {$bx0 + 2.0}] [expr {$by0 - 0.5}] [expr {$bx0 + 3.0}] [expr {$by0 - 0.04}]
             save $name
         }
         default { error "ca::fault: unknown kind $kind" }

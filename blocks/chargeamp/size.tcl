@@ -51,12 +51,13 @@
 #         p_2 = gm_6/(2 pi C_L2,eff)): crossover and phase margin
 #   (A10) no systematic offset: (W/L)_4 = (W/L)_6 (I_tail/2)/I_7
 #   (A11) constant-gm reference in weak inversion: R_B = n vT ln K / I_u
-#   (A12) switches: S1 (two halves in series) and S3 R <= 1/gm_6 (each adds to the output
+#   (A12) switches: S1 (two halves in series) and S3 R <= 2/gm_6 (each adds to the output
 #         resistance the load sees); S2 R <= tau_2 / C_f; widths from the characterized
 #         on-conductance (lvt pfet at V_SG = vcm; native at the low end of the output)
 #   (A16) charge injection: S1B gives W L C_ox (vcm - |Vt|)/2 to the summing node when rst ends
 #         (an output offset of that over C_f); a half-width dummy on sum, clocked by rst, takes it
-#         back.  With CDS a planted input offset V_os leaves V_os/(1 + beta A_0) plus the change of
+#         back.  The finite gain leaves (vref - vcm)/(beta A_0)
+#         at the output as well (the amplifier output sits at vcm in the reset phase).  With CDS a planted input offset V_os leaves V_os/(1 + beta A_0) plus the change of
 #         that charge, V_os W L C_ox/(2 C_f)
 #   (A13) supply current = 2 I_u (reference) + I_start + I_tail + I_7 <= amp.supply_current
 #   (A14) DC gain A_0 = gm_1/(gds_2 + gds_4) x gm_6/(gds_6 + gds_7) at the operating points;
@@ -296,9 +297,10 @@ proc ::chargeamp::size {{over {}} {njobs 0}} {
             set c1 [expr {abs([dict get $op cgg6])}]
             set cl1e [expr {$cl1 + $c1 + $c1*$cl1/$cc}]
         }
-        # (A12) switches: the two halves of S1 together, and S3, no more than 1/gm_6 (they add to the
-        # output resistance the load sees); S2 charges C_f within tau_2
-        set ron1 [expr {1.0/$gm6op}]
+        # (A12) switches: the two halves of S1 together, and S3, no more than 2/gm_6 (they add to the
+        # output resistance the load sees, and S1's channel charge ends on the summing node: A16);
+        # S2 charges C_f within tau_2
+        set ron1 [expr {2.0/$gm6op}]
         set ws1 [expr {ceil(2.0/($ron1*abs([dict get $ch gp_sq])*[dict get $p ls])*[dict get $p ls]*4)/4.0}]
         set ws3 [expr {max(1.0, ceil(1.0/($ron1*abs([dict get $ch gn_lo]))*4)/4.0)}]
         set ws3p [expr {max(1.0, ceil(1.0/($ron1*abs([dict get $ch gp_sq]))*4)/4.0)}]
@@ -306,8 +308,9 @@ proc ::chargeamp::size {{over {}} {njobs 0}} {
         set ws2 [expr {max(1.0, ceil(1.0/($rs2*abs([dict get $ch gn_mid]))*4)/4.0)}]
         # (A16) S1B gives half its channel charge to the summing node when it opens: a dummy of half
     # its width on sum, clocked in antiphase, takes it back
-    set ws1d [expr {ceil($ws1/2.0*4)/4.0}]
-    foreach k {ws1 ws2 ws3 ws3p ws1d} { dict set sizes $k [set $k] }
+    set ws1a $ws1; set ws1b $ws1
+    set ws1d [expr {ceil($ws1b/2.0*4)/4.0}]
+    foreach k {ws1 ws1a ws1b ws2 ws3 ws3p ws1d} { dict set sizes $k [set $k] }
         # (A9) R_z puts the zero on the second pole of phase 1, p_2 = gm_6/(2 pi C_L1,eff):
         # R_z = (1 + C_L1,eff/C_c)/gm_6; remaining pole p_3 = 1/(2 pi R_z C_1); phase 2 has its
         # second pole at gm_6/(2 pi C_L2,eff), above the zero
@@ -366,7 +369,7 @@ proc ::chargeamp::size {{over {}} {njobs 0}} {
         [list "M6 W (L [dict get $p l6] um) / M3,M4 W (L [dict get $p l4] um)" "$w6/$w4" um "A8,A10"] \
         [list "R_z on the second pole / remaining pole" "[format %.1f [expr {$rz*1e-3}]] k/[format %.1f [expr {$p3*1e-6}]] M" "ohm/Hz" A9] \
         [list "reference R_B (n = [format %.2f $nslope], K [dict get $p K]), xhigh_po L" "[format %.1f [expr {$rb*1e-3}]] k/$lrb um" "ohm/um" A11] \
-        [list "switch widths S1 (each of two), dummy / S2 / S3 native, pfet" "$ws1,$ws1d/$ws2/$ws3,$ws3p" um "A12,A16"] \
+        [list "switch widths S1A, S1B, dummy / S2 / S3 native, pfet" "$ws1a,$ws1b,$ws1d/$ws2/$ws3,$ws3p" um "A12,A16"] \
         [list "unity-gain frequency f_u (gm_1 [format %.1f [expr {$gm1op*1e6}]] uS)" [expr {$fu*1e-6}] MHz A14] \
         [list "loop crossover / phase margin, phase 2" "[format %.2f [expr {$fc2s*1e-6}]] MHz/[format %.0f $pm2]" deg A9] \
         [list "loop crossover / phase margin, phase 1 (unity feedback)" "[format %.2f [expr {$fc1*1e-6}]] MHz/[format %.0f $pm1]" deg A9] \

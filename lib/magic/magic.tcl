@@ -142,7 +142,7 @@ proc odt::extract_lvs {cell dir} {
 # C-only PEX (cthresh 0): DIR/CELL_pex.spice; R+C from a flattened copy:
 # DIR/CELL_rc.spice (FLOW-NOTES recipe).  "extract do local" writes .ext files
 # into the working directory, so each step runs inside its own DIR subfolder.
-proc odt::extract_pex {cell dir} {
+proc odt::extract_pex {cell dir {merge 0}} {
     set cwd [pwd]
     set dir [file normalize $dir]
     file mkdir $dir/pex $dir/rc
@@ -152,7 +152,10 @@ proc odt::extract_pex {cell dir} {
     extract all
     ext2spice lvs
     ext2spice cthresh 0; ext2spice rthresh 0
+    # merge=1: parallel fingers of a device become one device (shorter benches)
+    if {$merge} { ext2spice merge aggressive }
     ext2spice -o $dir/${cell}_pex.spice
+    if {$merge} { ext2spice merge none }
     # R+C: flatten into a new cell (labels kept), extract with resistance
     cd $dir/rc
     load $cell

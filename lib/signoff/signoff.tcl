@@ -84,12 +84,12 @@ proc ::signoff::lvs {block laydir pairs} {
 }
 
 # C-only (cthresh 0) and R+C extraction of one cell into outdir.
-proc ::signoff::pex {block laydir cell outdir} {
+proc ::signoff::pex {block laydir cell outdir {merge 0}} {
     file mkdir $outdir
     util::progress $block "pex" "extracting $cell (C and R+C)"
     set tmp [file join $outdir work]
     file delete -force $tmp
-    magicflow::run $block $tmp "cd [file normalize $laydir]\nodt::extract_pex $cell [file normalize $tmp]"
+    magicflow::run $block $tmp "cd [file normalize $laydir]\nodt::extract_pex $cell [file normalize $tmp] $merge"
     foreach f [list ${cell}_pex.spice ${cell}_rc.spice] {
         if {![file exists [file join $tmp $f]]} { util::fail "pex: $f was not written" }
         file rename -force [file join $tmp $f] [file join $outdir $f]

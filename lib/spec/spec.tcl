@@ -191,12 +191,26 @@ proc ::spec::has_layout {block} {
     return [file exists [file join [util::root] blocks $block layout.tcl]]
 }
 
+# A source of the 'sources' column: NAME, or NAME:C/T+C/T+... held only at those corner/temperature
+# points (e.g. pex:tt/27+ss/85+ff/-40).  Returns {name points}, points empty for every point.
+proc ::spec::source_split {s} {
+    if {[regexp {^([^:]+):(.*)$} $s -> name pts]} { return [list $name [split $pts +]] }
+    return [list $s {}]
+}
+proc ::spec::source_names {r} {
+    return [lmap s [split [dict get $r sources] ,] {lindex [source_split $s] 0}]
+}
+
 # Expected measurement points of a row: list of {corner temp source}.
 proc ::spec::points {r} {
     set pts {}
     foreach s [split [dict get $r sources] ,] {
+        lassign [source_split $s] name only
         foreach c [split [dict get $r corners] ,] {
-            foreach t [split [dict get $r temps] ,] { lappend pts [list $c $t $s] }
+            foreach t [split [dict get $r temps] ,] {
+                if {[llength $only] && "$c/$t" ni $only} continue
+                lappend pts [list $c $t $name]
+            }
         }
     }
     return $pts
@@ -242,7 +256,12 @@ proc ::spec::check {block} {
         foreach c [split [dict get $r corners] ,] {
             foreach t [split [dict get $r temps] ,] {
                 set col(schematic) ""; set col(extracted) ""; set verdicts {}; set worst ""
-                foreach s $srcs {
+                foreach s0 $srcs {
+                    lassign [source_split $s0] s only
+                    if {[llength $only] && "$c/$t" ni $only} {
+                        set col([expr {$s eq "pex" ? "extracted" : "schematic"}]) "-"
+                        continue
+                    }
                     set m ""
                     foreach x $res {
                         if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {
