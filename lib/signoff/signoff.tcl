@@ -194,10 +194,12 @@ proc ::signoff::layout_faults {block dir body faults schnet schcell} {
     file delete -force $dir
     file mkdir $dir
     set cells [lmap f $faults {lindex $f 0}]
-    append body "\nforeach c {$cells} {\n"
-    append body "  save \$c\n  puts \"RESULT drc_\$c \[odt::drc_full \$c\]\"\n"
-    append body "  flatten \${c}_fl\n  puts \"RESULT drcfl_\$c \[odt::drc_full \${c}_fl\]\"\n"
-    append body "  odt::extract_lvs \$c [file normalize $dir]\n}\n"
+    # extraction first: after a full DRC (its CIF style loaded) Magic 8.3 no longer extracts the
+    # devices it recognises from derived layers (poly resistors, native nfets)
+    append body "\nforeach c {$cells} {\n  save \$c\n  odt::extract_lvs \$c [file normalize $dir]\n}\n"
+    append body "foreach c {$cells} {\n"
+    append body "  puts \"RESULT drc_\$c \[odt::drc_full \$c\]\"\n"
+    append body "  flatten \${c}_fl\n  puts \"RESULT drcfl_\$c \[odt::drc_full \${c}_fl\]\"\n}\n"
     util::progress $block "faults" "drawing the control and [expr {[llength $faults] - 1}] faulty copies"
     set r [dict get [magicflow::run $block $dir $body] results]
     set rows {}
