@@ -598,7 +598,28 @@ proc ::chargeamp::blk::hand_figure {id} {
     return "-"
 }
 
+# The CACE datasheet (settling and supply current); where CACE cannot run, the ngspice decks'
+# figures stand and the datasheet says so.
+proc ::chargeamp::blk::cace_run {opts} {
+    if {[info commands ::chargeamp::cace::run] eq ""} { source [file join [util::root] blocks chargeamp cace.tcl] }
+    set o [dict create jobs [dict get $opts jobs]]
+    if {[dict get $opts short]} { dict set o temps {27} }
+    set r [::chargeamp::cace::run $o]
+    if {[dict get $r ran] eq "cace"} {
+        set txt "CACE [lindex [cace::available] 1] (parameter ca_settle: settling error and supply current at 1 MS/s; status [dict get $r status]) for the figures under 'CACE datasheet figures', and the ngspice decks of blocks/chargeamp/bench.tcl for every figure of the table"
+        set o2 "result\tcondition\tvalue\n"
+        dict for {res vals} [dict get $r figures] { foreach {k v} $vals { append o2 "$res\t$k\t$v\n" } }
+        util::spit [dir cace_figures.tsv] $o2
+    } else {
+        set txt "ngspice decks (blocks/chargeamp/bench.tcl); CACE not used: [dict get $r reason]"
+        file delete -force [dir cace_figures.tsv]
+    }
+    util::spit [dir cace ran.txt] $txt
+    return $r
+}
+
 proc ::chargeamp::blk::datasheet {{opts {}}} {
+    if {$opts ne ""} { cace_run $opts }
     set s [sizes]; set p [sizes p]
     set res [spec::results chargeamp]
     set o "# chargeamp datasheet (oddtap-sizer, generated)\n\n"

@@ -371,6 +371,8 @@ proc ::cace::_runs {pdir template vars keyconds} {
 
 # SI value -> UNIT factor for the prefixed units the datasheets use (mV, ns, uA ...).
 proc ::cace::_scale {unit} {
+    # CACE shows a '%' result as 100 x the value in the .data file
+    if {$unit eq "%"} { return 100.0 }
     set pre [dict create m 1e3 u 1e6 \u00b5 1e6 n 1e9 p 1e12 f 1e15 k 1e-3 M 1e-6]
     if {[string length $unit] > 1 && [dict exists $pre [string index $unit 0]]} {
         return [dict get $pre [string index $unit 0]]
