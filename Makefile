@@ -14,7 +14,8 @@ tools:
 
 run: tools cace-venv
 	bin/oddtap run gaincell
-	@for b in gcarray mdac delayline chargeamp tapslice filter; do bin/oddtap size $$b || exit 1; done
+	bin/oddtap run chargeamp
+	@for b in gcarray mdac delayline tapslice filter; do bin/oddtap size $$b || exit 1; done
 
 test: tools cace-venv
 	tclsh tests/run.tcl
@@ -22,8 +23,11 @@ test: tools cace-venv
 # refresh the committed small views of the default design (after `make run`)
 VIEWS := build/gaincell/xschem/gaincell.sch build/gaincell/xschem/gaincell.sym \
          build/gaincell/layout/gaincell.mag build/gaincell/views/gc8x8.lef build/gaincell/views/gc8x8.v
+CA_VIEWS := build/chargeamp/xschem/chargeamp.sch build/chargeamp/xschem/chargeamp.sym \
+         build/chargeamp/layout/lef/chargeamp.lef build/chargeamp/views/chargeamp.v
 views:
 	mkdir -p blocks/gaincell/views && cp $(VIEWS) blocks/gaincell/views/
+	mkdir -p blocks/chargeamp/views && cp $(CA_VIEWS) blocks/chargeamp/views/
 
 clean:
 	rm -rf build

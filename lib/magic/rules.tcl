@@ -49,20 +49,37 @@ proc odtr::_find {arr i} {
     return $i
 }
 # Connected components of a list of {layer x1 y1 x2 y2}: rectangles that overlap or share
-# an edge of positive length are connected (union-find, O(n^2): fine for cell-sized input).
+# an edge of positive length are connected (union-find).  Pairs are only compared within the
+# cells of a 2 um grid that both rectangles reach (bounds inclusive, so touching rectangles share
+# a cell): the same result as comparing every pair, in near-linear time for large layouts.
 proc odtr::components {rects} {
     set n [llength $rects]
+    set S 2.0
     for {set i 0} {$i < $n} {incr i} { set p($i) $i }
+    set grid [dict create]
     for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $rects $i] - ax1 ay1 ax2 ay2
-        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
-            lassign [lindex $rects $j] - bx1 by1 bx2 by2
-            set ox [expr {min($ax2,$bx2) - max($ax1,$bx1)}]
-            set oy [expr {min($ay2,$by2) - max($ay1,$by1)}]
-            # overlap (both > 0) or shared edge (one == 0, other > 0)
-            if {$ox >= -1e-9 && $oy >= -1e-9 && ($ox > 1e-9 || $oy > 1e-9)} {
-                set ri [_find p $i]; set rj [_find p $j]
-                if {$ri != $rj} { set p($ri) $rj }
+        lassign [lindex $rects $i] - x1 y1 x2 y2
+        for {set gx [expr {int(floor($x1/$S))}]} {$gx <= int(floor($x2/$S))} {incr gx} {
+            for {set gy [expr {int(floor($y1/$S))}]} {$gy <= int(floor($y2/$S))} {incr gy} {
+                dict lappend grid "$gx,$gy" $i
+            }
+        }
+    }
+    dict for {cell members} $grid {
+        set m [llength $members]
+        for {set a 0} {$a < $m} {incr a} {
+            set i [lindex $members $a]
+            lassign [lindex $rects $i] - ax1 ay1 ax2 ay2
+            for {set b [expr {$a+1}]} {$b < $m} {incr b} {
+                set j [lindex $members $b]
+                lassign [lindex $rects $j] - bx1 by1 bx2 by2
+                set ox [expr {min($ax2,$bx2) - max($ax1,$bx1)}]
+                set oy [expr {min($ay2,$by2) - max($ay1,$by1)}]
+                # overlap (both > 0) or shared edge (one == 0, other > 0)
+                if {$ox >= -1e-9 && $oy >= -1e-9 && ($ox > 1e-9 || $oy > 1e-9)} {
+                    set ri [_find p $i]; set rj [_find p $j]
+                    if {$ri != $rj} { set p($ri) $rj }
+                }
             }
         }
     }

@@ -322,28 +322,109 @@ mdac hand analysis
 
 ## 4. Charge amplifier (gain, GBW, slew, current for 1 MS/s within 200 uA at 1.2 V)
 
-C_f equals the sum of all eight taps at full scale (5.4 pF) so the output stays in the 0.6 V
-swing; beta = 0.48 with the taps' own capacitance and 10 % parasitics.  Settling to 2^-9 takes
-6.2 tau; with the amplify phase 0.4 us at 1 MS/s (CDS takes the other phase) and 3/4 of it
-linear, tau <= 48 ns, GBW >= 7.0 MHz; C_L = 3.3 pF; gm = 145 uS, 9.7 uA per input device at
-gm/Id = 15; slewing 0.6 V in 0.1 us needs 20 uA of tail; about 40 uA in all, well inside
-200 uA.  Gain: 46 dB for a 1 % common gain error (common to all taps, so it scales the response
-without moving the nulls); 50 dB in the table.
+Equations A1..A16 in `blocks/chargeamp/size.tcl`; device numbers from two cached decks at tt,
+27 C (the lvt pfet's current density at (gm/Id) = 12, the lvt nfet's weak-inversion slope, the
+switches' on-conductance; then the gain devices at their operating points for gm, gds and the
+gate capacitance of M6).
+
+**Ports** (the filter connects them): `sum` the summing node, the top plates of all tap
+capacitors; `out` the feedback capacitor's output plate (vref in the reset phase, vref - Q/C_f at
+the end of the amplify phase); `vcm` input common-mode reference, 0.85 V (gates and a clamp, no DC
+current); `vref` the output reset level, 0.55 V (it recharges C_f each reset, at most
+C_f V_o,pk f_s = 1.6 uA on average); `rst` (phase 1, falling 5 ns early), `az` (phase 1), `amp`
+(phase 2), non-overlapping by 10 ns; `vdd` 1.2 V, `vss`.  The bias is made inside; there is no
+bias pin.
+
+**Topology.** At 1.2 V the standard-Vt pfet needs |V_GS| = 1.0 to 1.13 V for 1 uA at W/L = 4
+(characterization), so every analog pfet is `pfet_01v8_lvt`.  The load seen in the two phases
+decides the rest: in the reset phase the amplifier drives the whole summing node in unity
+feedback (C_L1 = C_in + C_f + C_p = 10.6 pF), in the amplify phase C_L2 = 3.1 pF at beta = 0.44.
+A *folded cascode* is stable into any capacitance and quiet (its noise bandwidth is set by the
+large load, about 0.15 mV sampled), but its cascoded output swings only about +-0.3 V at 1.2 V:
+C_f = 5.4 pF, and about 80 uA to give gm_1 = 320 uS into the 11 pF of the reset phase.  An
+*inverter-based* amplifier is the most power-efficient but gives 20-30 dB per stage, and its
+current follows V_t across the corners with nothing to hold it below 200 uA without a regulated
+supply.  The *two-stage Miller* amplifier swings within 0.2 V of ground and 0.3 V of VDD (A2:
++-0.35 V, C_f = 4.63 pF, 14 % less than the folded cascode's) but needs C_c, and the quarter-LSB
+noise limit (A6) sets
+C_c = 0.8 pF; its second pole, pulled low by the 10.6 pF of the reset phase, gets a zero from
+R_z (A9).  In capacitance the two end equal (C_f + C_c = 5.43 pF against 5.4 pF), and since the
+transistors sit under the MIM plates the block is the capacitors' footprint either way: least
+area does not separate them.  The two-stage was kept for its 0.05 V more swing per side and its
+lower current (49 uA hand, 40 to 95 uA simulated); the folded cascode would have had the lower
+noise.  `nfet_03v3_nvt`
+(native, V_t -0.1..-0.3 V) is used where headroom is short: the switches that must pass the
+mid-rail output (S3 with a pfet, S2 at vref), where an lvt nfet and pfet are both nearly off at
+ss, -40 C.  It is not used as a switch that must stay off below 0.3 V: it conducts there.
+
+**CDS.** Phase 1: S1 (a T-switch S1A/S1B, S1C clamping its middle to vcm in phase 2 so the
+summing node sees no leakage from vo) closes vo onto sum: the amplifier in unity feedback holds
+the summing node at vcm + V_os; S2 holds C_f's output plate at vref, so C_f stores vref - vcm -
+V_os.  Phase 2: S3 joins that plate to vo; the taps' charge moves onto C_f and
+out = vref - Q/C_f, the offset gone (and the low-frequency noise with it).  With CDS off (S3
+closed in both phases, S2 never: C_f reset by S1), the same bench shows the planted offset 1:1.
+
+**Sizing chain.**  A1/A2: the worst-case weight set (all eight weights 255 of one sign, full-scale
+samples) puts Q_max = 1.62 pC on C_f; the swing +-0.35 V sets C_f.  A4/A5: half of the 2^-9
+error to each phase, linear settling in half of the 490 ns phase (the other half for slewing and
+margins): f_c2 = 4.5 MHz, GBW = 10.3 MHz.  A6/A6b: C_c from the sampled noise (amplify phase
+plus the reset-phase sample carried by 1/beta) at a quarter of an 8-bit output LSB; the noise
+integral uses the loop gains of A9, and a factor 1.7 covers the tail, reference, R_z and switch
+noise the model leaves out (the circuit's noise analysis gives up to 1.6 times the model at
+85 C).  A7: tail current for slewing; A8: the output stage from the second pole and from the
+pull-down slew of M7; A10: no systematic offset; A11: the constant-gm reference in weak
+inversion, I = n vT ln K / R_B; A12: switch widths from their resistance against 1/gm_6;
+A16: the channel charge of S1B, taken back by a half-width dummy, and the CDS residual.
 
 <!-- oddtap size chargeamp -->
 ```
 chargeamp hand analysis
-  feedback capacitor C_f                                                    5.396 pF   (A1)
-  feedback factor beta                                                     0.4762 -    (A2)
-  settling time constants for 2^-9                                          6.238 -    (A3)
-  required GBW                                                              6.950 MHz  (A4)
-  load capacitance C_L                                                      3.326 pF   (A5)
-  input-pair gm                                                             145.3 uS   (A5)
-  input-device current at gm/Id 15.0                                        9.684 uA   (A5)
-  tail current for slewing                                                  19.96 uA   (A6)
-  supply current estimate (limit 200 uA)                                    39.92 uA   (A7)
-  open-loop DC gain needed                                                  46.44 dB   (A8)
+  largest tap charge Q_max (all 8 taps at 255, V_FS/2 = 0.3 V)              1.619 pC   (A1)
+  output swing +-V_o,pk about vref 0.550 V                                 0.3500 V    (A2)
+  feedback capacitor C_f (3 MIM units of 27.62 um)                          4.627 pF   (A2)
+  feedback capacitor area (MIM + capm.2a spacing)                            2430 um2  (A15)
+  feedback factor beta (C_p 0.54 pF)                                       0.4381 -    (A3)
+  loads: phase 1 C_L1 / phase 2 C_L2                                   10.56/3.10 pF   (A3)
+  settling time constants per phase (2^-9 split in two)                     6.931 -    (A4)
+  phase length / loop crossover f_c2                                  490 ns/4.50 MHz  (A5)
+  required GBW                                                              10.28 MHz  (A5)
+  Miller C_c for sampled noise <= LSB_out/4 (211.5 fF min; 5 passes)        797.6 fF   (A6,A6b)
+  output noise, sampled, single-pole loops (LSB_out 2.734 mV)              0.5403 mV   (A6)
+  output noise with the loop bandwidths of A9, r = gm_4/gm_1 1.09          0.3979 mV   (A6b)
+  tail current (8 units of 1.70 uA)                                         13.60 uA   (A7)
+  output stage current (19 units), gm_6 at gm/Id 12.0                       32.30 uA   (A8)
+  M6 W (L 0.7 um) / M3,M4 W (L 2.0 um)                                 52.2/31.44 um   (A8,A10)
+  R_z on the second pole / remaining pole                            41.3 k/31.9 M ohm/Hz (A9)
+  reference R_B (n = 1.23, K 8), xhigh_po L                          39.1 k/5.33 um ohm/um (A11)
+  switch widths S1A, S1B, dummy / S2 / S3 native, pfet               6.5,6.5,3.25/1.0/1.0,3.25 um   (A12,A16)
+  unity-gain frequency f_u (gm_1 74.7 uS)                                   14.91 MHz  (A14)
+  loop crossover / phase margin, phase 2                             13.16 MHz/99 deg  (A9)
+  loop crossover / phase margin, phase 1 (unity feedback)            13.72 MHz/67 deg  (A9)
+  slew rate                                                                 8.287 V/us (A15)
+  open-loop DC gain (needed 47.2 dB for 1 % gain error)                     61.80 dB   (A14)
+  supply current estimate (limit 200 uA)                                    49.40 uA   (A13)
 ```
+
+**Hand against simulation** (`bin/oddtap check chargeamp`, build/chargeamp/datasheet.md): the
+settling error is far inside its limit at every corner and temperature (0.004 to 0.007 %, limit
+0.195 %), because the loop crossovers come out above the hand model's (13 to 20 MHz against
+4.5 MHz needed: the zero of R_z lifts the loop gain between it and the remaining pole).  The DC
+gain is 56 to 64 dB mid-swing and 47 to 61 dB at the ends of the swing (hand 62 dB at tt, 27 C);
+the hot fast-pfet corners (ff, fs at 85 C) set the ends of the swing, which is why V_edge,p is
+0.3 V and M6 is 0.7 um long.  Supply current 40 to 95 uA (hand 49 uA at tt, 27 C: the
+constant-gm reference's current rises with temperature, 1.4x from 27 to 85 C).  The noise is
+0.38 to 0.6 mV against 0.68 mV.  CDS leaves 0.01 mV of a planted 10 mV offset; without CDS the
+output moves by 9.97 mV.  The Monte Carlo's raw offset is 3 mV sigma; after CDS the output offset
+is -0.18 mV mean and 0.07 mV sigma (charge injection of S1 and the finite gain, both constant).
+
+**Layout** (`blocks/chargeamp/layout.tcl`): one row of nfets and the two poly resistors in a
+p-tap ring on vss, one row of pfets in an n-tap ring on vdd, a routing channel between them (one
+met1 track per net, met2 stubs), and C_f (three 27.62 um MIM units on one bottom plate) and C_c
+stacked over the rows; the top plates reach their tracks through met3 islands 1.34 um clear of
+every capm.  Drawn area 3378 um2 against the hand estimate of the capacitors' footprint, 3146
+um2; C_f alone 2430 um2.  Guard-ring check, full Magic DRC and KLayout's deck pass; LVS clean
+with sizes; the extracted netlist (fingers merged, every parasitic capacitance kept) meets the
+same rows at tt, ss and ff at -40, 27 and 85 C.
 
 ## 5. Equal-tap response: nulls and their depth; the weight check
 
