@@ -66,15 +66,11 @@ set f [chargeamp::blk::figs_at [dict get $j figures] 0]
 set s [chargeamp::blk::sizes]
 set e [expr {[chargeamp::blk::all_num $f {anom aext bnom bext}] ? 100.0*max(abs([dict get $f anom]-[dict get $f aext]), abs([dict get $f bnom]-[dict get $f bext]))/[dict get $s vopk] : "NA"}]
 ok "settling error at 8 MS/s exceeds the limit ($e %)" [expr {[string is double -strict $e] && $e > [spec::limit amp.settle_err]}]
-# the guard-ring check fails on a copy whose p-tap ring is cut
+# the guard-ring check fails on the block when the rings' nets are swapped (a p-tap ring on vdd
+# would not guard the nfets); a cut ring is tested on small cases in t_60
 source [file join $root lib signoff rules.tcl]
-set gd [util::build chargeamp bite_ring]
-file delete -force $gd
-file mkdir $gd
-file copy [util::build chargeamp layout chargeamp.mag] [file join $gd chargeamp.mag]
-magicflow::run chargeamp [file join $gd work] "cd [list $gd]\nload chargeamp\nodt::init\nodt::erase_rect {psd psc li} 0.2 -1.6 0.8 -0.9\nsave chargeamp\n"
-set g [signoff::rules::guard_ring $gd chargeamp vss vdd]
-ok "guard-ring check fails on the block with its p-tap ring cut" [expr {![dict get $g pass]}] [dict get $g reasons]
+set g [signoff::rules::guard_ring [util::build chargeamp layout] chargeamp vdd vss]
+ok "guard-ring check fails on the block against swapped supply nets" [expr {![dict get $g pass]}] [lrange [dict get $g reasons] 0 1]
 # the committed views are the ones the flow draws today
 foreach {f gen} {chargeamp.sch xschem/chargeamp.sch chargeamp.sym xschem/chargeamp.sym chargeamp.lef layout/lef/chargeamp.lef chargeamp.v views/chargeamp.v} {
     set a [file join $root blocks chargeamp views $f]
