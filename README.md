@@ -18,7 +18,7 @@ venv under `build/venv`, from PyPI).  `PDK_ROOT` defaults to `/opt/pdk`.
 
 Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`, `views`,
 `faults`, `datasheet`, `check`, `run` (all in order).  Blocks: `gaincell`, `gcarray`, `mdac`,
-`delayline`, `chargeamp`, `tapslice`, `filter`.  Today `gaincell` goes through every verb; the
+`delayline`, `chargeamp`, `tapslice`, `filter`.  Today `gaincell` and `chargeamp` go through every verb; the
 other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
 Bad input (unknown block, verb or corner, temperature out of range, missing tool or kit, an
 impossible specification) gives one line naming the cause and exit 2.

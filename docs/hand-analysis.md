@@ -405,24 +405,29 @@ chargeamp hand analysis
   supply current estimate (limit 200 uA)                                    49.40 uA   (A13)
 ```
 
-**Hand against simulation** (`bin/oddtap check chargeamp`, build/chargeamp/datasheet.md): the
-settling error is far inside its limit at every corner and temperature (0.004 to 0.007 %, limit
-0.195 %), because the loop crossovers come out above the hand model's (13 to 20 MHz against
-4.5 MHz needed: the zero of R_z lifts the loop gain between it and the remaining pole).  The DC
-gain is 56 to 64 dB mid-swing and 47 to 61 dB at the ends of the swing (hand 62 dB at tt, 27 C);
-the hot fast-pfet corners (ff, fs at 85 C) set the ends of the swing, which is why V_edge,p is
-0.3 V and M6 is 0.7 um long.  Supply current 40 to 95 uA (hand 49 uA at tt, 27 C: the
-constant-gm reference's current rises with temperature, 1.4x from 27 to 85 C).  The noise is
-0.38 to 0.6 mV against 0.68 mV.  CDS leaves 0.01 mV of a planted 10 mV offset; without CDS the
-output moves by 9.97 mV.  The Monte Carlo's raw offset is 3 mV sigma; after CDS the output offset
-is -0.18 mV mean and 0.07 mV sigma (charge injection of S1 and the finite gain, both constant).
+**Hand against simulation** (`bin/oddtap check chargeamp`, build/chargeamp/datasheet.md; short
+form of `make test`, five corners x -40/27/85 C on the schematic, tt/ss/ff x -40/27/85 C on the
+extracted netlist): the settling error is far inside its limit everywhere (0.003 to 0.010 %,
+limit 0.195 %), and the full form's rate sweep (`make run`) finds the limit met up to 1.7 to 2.4
+MS/s (hand 2.9 MS/s), because the loops come out faster than the hand model needs: the open-loop
+unity-gain frequency is 36 to 62 MHz against f_u = 15 MHz by hand (gm_1/C_c), the zero of R_z
+holding the gain up between it and the remaining pole.  DC gain 57 to 64 dB mid-swing (hand 62
+dB at tt, 27 C) and 47 to 60 dB at the ends of the swing (limit 46.2 dB); the hot fast-pfet
+corners (ff, fs at 85 C) set the ends, which is why V_edge,p is 0.3 V and M6 is 0.7 um long.
+Phase margins 76 to 92 deg (amplify phase, hand 99) and 59 to 72 deg (reset phase, hand 67).
+Supply current 53 to 85 uA (hand 49 uA at tt, 27 C; the constant-gm reference's current rises
+by 1.4x from 27 to 85 C).  Noise 0.36 to 0.53 mV against 0.68 mV (hand 0.40 mV before the 1.7
+factor).  CDS leaves 0.002 to 0.011 mV of a planted 10 mV offset; with CDS off the output moves
+by 9.97 mV.  Monte Carlo (tt, 27 C, 30 runs; 8 in the short form): raw offset 2.9 mV sigma;
+after CDS the output offset is -0.18 mV mean, 0.05 mV sigma (the charge injection of S1 left by
+the dummy, and the finite gain, both constant).
 
 **Layout** (`blocks/chargeamp/layout.tcl`): one row of nfets and the two poly resistors in a
 p-tap ring on vss, one row of pfets in an n-tap ring on vdd, a routing channel between them (one
 met1 track per net, met2 stubs), and C_f (three 27.62 um MIM units on one bottom plate) and C_c
 stacked over the rows; the top plates reach their tracks through met3 islands 1.34 um clear of
 every capm.  Drawn area 3378 um2 against the hand estimate of the capacitors' footprint, 3146
-um2; C_f alone 2430 um2.  Guard-ring check, full Magic DRC and KLayout's deck pass; LVS clean
+um2 (120.1 x 28.1 um); C_f alone 2430 um2.  Guard-ring check, full Magic DRC and KLayout's deck pass; LVS clean
 with sizes; the extracted netlist (fingers merged, every parasitic capacitance kept) meets the
 same rows at tt, ss and ff at -40, 27 and 85 C.
 
