@@ -20,8 +20,8 @@ run: tools cace-venv
 	@# failing figure fails the run after the datasheet and the comparison below are written
 	@rc=0; bin/oddtap sim gcarray $(JOBOPT) || rc=1; bin/oddtap sim gcarray --source pex $(JOBOPT) || rc=1; \
 	bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null || rc=1; \
-	for b in mdac delayline; do bin/oddtap run $$b $(JOBOPT) || rc=1; done; \
-	for b in gcarray chargeamp tapslice filter; do bin/oddtap size $$b || rc=1; done; \
+	for b in mdac delayline chargeamp; do bin/oddtap run $$b $(JOBOPT) || rc=1; done; \
+	for b in gcarray tapslice filter; do bin/oddtap size $$b || rc=1; done; \
 	for b in gaincell gcarray; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
 
 test: tools cace-venv
@@ -32,9 +32,12 @@ VIEWS := build/gaincell/xschem/gaincell.sch build/gaincell/xschem/gaincell.sym \
          build/gaincell/layout/gaincell.mag build/gaincell/views/gc8x8.lef build/gaincell/views/gc8x8.v
 DLVIEWS := build/delayline/xschem/dlstage.sch build/delayline/xschem/delayline.sch build/delayline/xschem/delayline.sym \
          build/delayline/layout/dlstage.mag build/delayline/views/delayline.lef build/delayline/views/delayline.v
+CA_VIEWS := build/chargeamp/xschem/chargeamp.sch build/chargeamp/xschem/chargeamp.sym \
+         build/chargeamp/layout/lef/chargeamp.lef build/chargeamp/views/chargeamp.v
 views:
 	mkdir -p blocks/gaincell/views && cp $(VIEWS) blocks/gaincell/views/
 	mkdir -p blocks/delayline/views && cp $(DLVIEWS) blocks/delayline/views/
+	mkdir -p blocks/chargeamp/views && cp $(CA_VIEWS) blocks/chargeamp/views/
 
 # publish build/datasheets/ (pages, plots, layout pictures, README) to docs/datasheets/; needs
 # the short-form tables of `make test` and the full-form run of `make run`, in that order

@@ -84,12 +84,12 @@ proc ::signoff::lvs {block laydir pairs} {
 }
 
 # C-only (cthresh 0) and R+C extraction of one cell into outdir.
-proc ::signoff::pex {block laydir cell outdir} {
+proc ::signoff::pex {block laydir cell outdir {merge 0}} {
     file mkdir $outdir
     util::progress $block "pex" "extracting $cell (C and R+C)"
     set tmp [file join $outdir work]
     file delete -force $tmp
-    magicflow::run $block $tmp "cd [file normalize $laydir]\nodt::extract_pex $cell [file normalize $tmp]"
+    magicflow::run $block $tmp "cd [file normalize $laydir]\nodt::extract_pex $cell [file normalize $tmp] $merge"
     foreach f [list ${cell}_pex.spice ${cell}_rc.spice] {
         if {![file exists [file join $tmp $f]]} { util::fail "pex: $f was not written" }
         file rename -force [file join $tmp $f] [file join $outdir $f]
@@ -231,9 +231,9 @@ proc ::signoff::layout_faults {block dir body faults schnet schcell} {
     file delete -force $dir
     file mkdir $dir
     set cells [lmap f $faults {lindex $f 0}]
-    # every extraction before any DRC: after a drc(full) check of a cell, Magic 8.3 no longer
-    # extracts the native nfet_03v3_nvt in it (seen on the delay line: the device drops out of the
-    # .ext), and a later extraction of a parent re-extracts its subcells
+    # every extraction before any DRC: after a drc(full) check of a cell (its CIF style loaded),
+    # Magic 8.3 no longer extracts the devices it recognises from derived layers (native
+    # nfet_03v3_nvt, poly resistors), and a later extraction of a parent re-extracts its subcells
     append body "\nforeach c {$cells} {\n  save \$c\n  odt::extract_lvs \$c [file normalize $dir]\n}\n"
     append body "foreach c {$cells} {\n"
     append body "  puts \"RESULT drc_\$c \[odt::drc_full \$c\]\"\n"
