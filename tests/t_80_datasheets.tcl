@@ -1,5 +1,6 @@
 section "datasheets: the committed pages against what this run measures"
-# The gain cell's page was built by t_40 (oddtap datasheet gaincell --short), from this run's
+# The gain cell's page was built by t_40 (oddtap datasheet gaincell --short), the MDAC's by t_70
+# and the delay line's by t_72 (oddtap datasheet mdac|delayline --short), from this run's
 # results; the array's is built here from t_45's read-back runs.  Each committed page's short-form
 # table must agree with the table regenerated from this run's results (lib/datasheet/README.md:
 # numbers within one unit in the last printed digit, everything else exactly).
@@ -34,6 +35,13 @@ foreach b $util::blocks {
     ok "$b: committed page's [expr {[llength $pics]/2}] pictures are committed" [expr {[llength $pics] && ![llength $missing]}] "missing: $missing"
     ok "$b: committed page was built by the full run" [string match "*<!-- oddtap:built full -->*" $ctxt]
 }
+# the MDAC's and the delay line's pages hold the plots a designer looks at (each drawn by this run)
+foreach {b pics} {mdac {codes par_bit mc_DNL_LSB mc_INL_LSB layout} delayline {hold hold_pex budget mc_abs_gain_dev_pct layout}} {
+    set missing [lmap p $pics {expr {[file exists [datasheet::outdir $b $p.png]] && [string match "*($b/$p.png)*" [util::slurp [datasheet::outdir $b.md]]] ? [continue] : $p}}]
+    ok "$b: page shows [join $pics {, }]" [expr {![llength $missing]}] "missing: $missing"
+}
+ok "mdac, delayline: no superseded datasheet of their own" [expr {![file exists [file join $root blocks delayline datasheet.md]] && \
+    ![regexp {proc ::(mdac|delayline)::blk::datasheet } "[util::slurp [file join $root blocks mdac block.tcl]][util::slurp [file join $root blocks delayline block.tcl]]"]}]
 # the index: one line per block
 set idx [util::slurp [datasheet::docdir README.md]]
 set nol [lmap b $util::blocks {expr {[regexp -line "^\\| $b \\|" $idx] ? [continue] : $b}}]
@@ -48,6 +56,22 @@ set diff [datasheet::compare [datasheet::committed gaincell short $stale] $now]
 set want {{gc.read_swing tt 27 schematic} {gc.retention ss 85 schematic} {gc.read_time ff -40 verdict} {gc.write_time sf 85: measured now}}
 set seen [lmap w $want {expr {[llength [lsearch -all -glob $diff "$w*"]] ? $w : [continue]}}]
 ok "stale page: the comparison names each edited figure" [expr {[llength $seen] == [llength $want]}] "named [llength $seen] of [llength $want]: [join [lrange $diff 0 5] {; }]"
+# the same on the MDAC's page: its committed page with one extracted DNL edited (written here)
+set smd [file join [util::build] test_stale_mdac.md]
+set mtxt [util::slurp [datasheet::docdir mdac.md]]
+set a [string first "<!-- oddtap:table short -->" $mtxt]
+set i [string first "| mdac.dnl | tt | 27 |" $mtxt $a]
+if {$a >= 0 && $i >= 0} {
+    set e [string first \n $mtxt $i]
+    set cells [split [string range $mtxt $i [expr {$e - 1}]] |]
+    lset cells 6 " 0.4999 "
+    util::spit $smd "[string range $mtxt 0 [expr {$i - 1}]][join $cells |][string range $mtxt $e end]"
+    set diff [datasheet::compare [datasheet::committed mdac short $smd] [datasheet::table mdac]]
+    ok "stale MDAC page: the comparison names the edited extracted DNL" [expr {[llength [lsearch -all -glob $diff "mdac.dnl tt 27 extracted*"]] == 1}] [join [lrange $diff 0 3] {; }]
+    file delete $smd
+} else {
+    ok "stale MDAC page: the committed page has an mdac.dnl tt 27 row" 0
+}
 lassign [oddtap datasheet gaincell --compare --against $stale] rc out
 ok "stale page: oddtap datasheet gaincell --compare exits 1" [expr {$rc == 1 && [string match "*disagrees*" $out]}] "rc=$rc"
 lassign [oddtap datasheet gaincell --compare] rc out

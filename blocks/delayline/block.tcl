@@ -445,7 +445,7 @@ proc ::delayline::blk::faults {opts} {
     return $rows
 }
 
-# ---------------------------------------------------------------- datasheet
+# ---------------------------------------------------------------- datasheet (blocks/delayline/sheet.tcl)
 # Hand figure of a row at a corner/temperature (the sizing is worst-case: one figure for all points).
 proc ::delayline::blk::hand_figure {id c t} {
     set h [sizes hand]; set s [sizes]
@@ -467,7 +467,8 @@ proc ::delayline::blk::hand_figure {id c t} {
 }
 
 # The CACE datasheet (dl_hold over the corners and temperatures; the short form tt at 85 C);
-# where CACE cannot run, the ngspice decks' figures stand and the datasheet says so.
+# where CACE cannot run, the ngspice decks' figures stand and the datasheet says so.  Run by the
+# datasheet verb (blocks/delayline/sheet.tcl, which builds docs/datasheets/delayline.md).
 proc ::delayline::blk::cace_run {opts} {
     if {[info commands ::delayline::cace::run] eq ""} { source [file join [util::root] blocks delayline cace.tcl] }
     set o [dict create jobs [dict get $opts jobs]]
@@ -484,41 +485,4 @@ proc ::delayline::blk::cace_run {opts} {
     }
     util::spit [dir cace ran.txt] $txt
     return $r
-}
-
-proc ::delayline::blk::datasheet {{opts {}}} {
-    if {$opts ne ""} { cace_run $opts }
-    set s [sizes]
-    set res [spec::results delayline]
-    set o "# delayline datasheet (oddtap-sizer, generated)\n\n"
-    append o "Architecture: a rotating bank of eight slots; in sample period n slot n mod 8 tracks the input and holds it, the sample stays in its slot for eight periods and the tap weights rotate (the MDAC on tap k applies w_((n-k) mod 8)).  docs/hand-analysis.md sec. 7.\n\n"
-    append o "Slot: sampling switch nfet_01v8_lvt W=[dict get $s ws] L=[dict get $s ls]; hold capacitor cap_mim_m3_1 [dict get $s cap_w] x [dict get $s cap_l] um ([util::fmt [expr {[dict get $s chold]*1e15}] 3] fF, h on the top plate); follower nfet_03v3_nvt W=[dict get $s wf] L=[dict get $s lf] (two fingers); sink nfet_01v8 W=[dict get $s wb] L=[dict get $s lb] at [util::fmt [expr {[dict get $s ib]*1e6}] 3] uA.  Line: mirror diode (the sink's device), input switch nfet_01v8_lvt W=[dict get $s wi] and shunt pfet_01v8 0.42/0.15 on the internal bus.\n\n"
-    append o "Ports: vin (input, [dict get $s vin_lo] .. [dict get $s vin_hi] V), sin (input-switch phase: high while any slot samples, falling 3 ns after that slot's clock), s0..s7 (sampling phases, 0 / [dict get $s v_boost] V, falling in 20 ns; slot k holds at the end of the fall), tap0..tap7 (outputs, one per slot), ibias ([util::fmt [expr {[dict get $s ib]*1e6}] 3] uA into the pin), vdd (1.2 V), vss.\n\n"
-    set cf [dir cace ran.txt]
-    if {[file exists $cf]} { append o "Benches ran: [string trim [util::slurp $cf]].\n\n" }
-    append o "Benches: held value after 8 periods with each tap loaded by a lumped MDAC (255 x C_u + 10 %, 2 kohm, reset to V_ref = [format %.3f [dict get $s v_ref]] V between uses); ngspice decks of blocks/delayline/bench.tcl, one per corner with the three temperatures inside; Monte Carlo on tt_mm.\n\n"
-    append o "| id | corner | T (C) | hand | schematic | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach r [spec::rows_for delayline] {
-        set id [dict get $r id]
-        set seen {}
-        foreach p [spec::points $r] {
-            lassign $p c t src
-            if {[lsearch $seen [list $c $t]] >= 0} continue
-            lappend seen [list $c $t]
-            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
-            foreach x $res {
-                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
-                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
-                    lappend pass [dict get $x pass]
-                }
-            }
-            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
-            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
-            append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
-        }
-    }
-    foreach {f title} [list [dir cace_figures.tsv] "CACE (parameter dl_hold, schematic)" [dir size.txt] "Hand analysis" [dir layout area.txt] "Layout" [dir mc_summary.txt] "Monte Carlo" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir views report.txt] "Views"] {
-        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
-    }
-    return $o
 }

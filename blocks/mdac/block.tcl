@@ -767,7 +767,8 @@ proc ::mdac::blk::faults {opts} {
         set nl [schematic $s $tag $over]
         lappend jobs {*}[charge_jobs {{tt 27}} schematic short [dict get $nl sim] $tag]
     }
-    foreach j [spice::run $jobs [dict get $opts jobs]] {
+    # in a fixed order (the runner returns the runs as they finish)
+    foreach j [lsort -command {apply {{a b} {string compare [dict get $a deck] [dict get $b deck]}}} [spice::run $jobs [dict get $opts jobs]]] {
         set f [charge_figures $j 27]
         set lim [spec::limit mdac.dnl]; set liminl [spec::limit mdac.inl]
         set ok [dict get $f ok]
@@ -883,7 +884,7 @@ proc ::mdac::blk::views {opts} {
     return $res
 }
 
-# ---------------------------------------------------------------- datasheet
+# ---------------------------------------------------------------- datasheet (blocks/mdac/sheet.tcl)
 proc ::mdac::blk::hand_figure {id c t} {
     set s [sizes]
     set nu [expr {(1 << [dict get $s p bits]) - 1}]
@@ -907,7 +908,8 @@ proc ::mdac::blk::hand_figure {id c t} {
 }
 
 # The CACE datasheet (major-transition DNL and sign symmetry over corners and temperatures);
-# where CACE cannot run, the ngspice decks' figures stand and the datasheet says so.
+# where CACE cannot run, the ngspice decks' figures stand and the datasheet says so.  Run by the
+# datasheet verb (blocks/mdac/sheet.tcl, which builds docs/datasheets/mdac.md).
 proc ::mdac::blk::cace_run {opts} {
     if {[info commands ::mdac::cace::run] eq ""} { source [file join [util::root] blocks mdac cace.tcl] }
     set o [dict create jobs [dict get $opts jobs]]
@@ -924,49 +926,6 @@ proc ::mdac::blk::cace_run {opts} {
     }
     util::spit [dir cace ran.txt] $txt
     return $r
-}
-
-proc ::mdac::blk::datasheet {{opts {}}} {
-    if {$opts ne ""} { cace_run $opts }
-    set s [sizes]
-    set N [dict get $s p bits]
-    set b [bench_params]
-    set res [spec::results mdac]
-    set o "# mdac datasheet (oddtap-sizer, generated)\n\n"
-    append o "Design: [expr {(1<<$N)-1}] units of cap_mim_m3_1 W = L = [dict get $s w] um ([format %.4g [expr {[dict get $s cu]*1e15}]] fF; C_u,eff [format %.4g [expr {[dict get $s cue]*1e15}]] fF with the per-unit top-side parasitic), binary weighted ${N} bits + sign, common-centroid [dict get $s nc] x [dict get $s nr] array with a ring of dummies (pitch [util::fmt [dict get $s px]] x [util::fmt [dict get $s py]] um). "
-    append o "Switches: native nfet_03v3_nvt, L [dict get $s p l_sw] um: sign and phase switches W [dict get $s wsh] um, bit switches W [join [dict get $s wb] {, }] um; inverters nfet_01v8_lvt 0.42/0.15, pfet_01v8_hvt 0.84/0.15.\n\n"
-    append o "Ports: vin (held sample, [dict get $b vin_lo] .. [dict get $b vin_hi] V, from a source of <= [util::fmt [dict get $s p r_src]] ohm), vref ([dict get $b vref] V, the zero of the product), sum (to the charge amplifier's virtual ground), b0..b[expr {$N-1}] and sign (0/[dict get $b vdd] V from the weight memory, stable [expr {[dict get [mdbench::timing [dict get $b fs]] tsu]*1e9}] ns before p1 rises until p2 falls), p1 (reference phase), p2 (transfer phase), vdd, vss. "
-    append o "The charge into sum from the end of p1 to the end of p2 is (1 - 2 sign) * code * C_u,eff * (vin - vref); the charge amplifier must release its clamp no later than p1 falls and sample no later than p2 falls.\n\n"
-    append o "Benches: ngspice decks (blocks/mdac/bench.tcl): an ideal integrator stands for the charge amplifier (bench only), vin and vref through R_src, the bits through 500 ohm; the short form measures the bit codes, 0, full scale and 2^(N-1)-1 of both signs and both input extremes (DNL/INL from the bit weights by superposition, checked on full scale and 2^(N-1)-1), the long form every code.\n\n"
-    append o "| id | corner | T (C) | hand | schematic | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach r [spec::rows_for mdac] {
-        set id [dict get $r id]
-        set seen {}
-        foreach p [spec::points $r] {
-            lassign $p c t src
-            if {[lsearch $seen [list $c $t]] >= 0} continue
-            lappend seen [list $c $t]
-            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
-            foreach x $res {
-                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
-                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
-                    lappend pass [dict get $x pass]
-                }
-            }
-            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
-            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
-            append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
-        }
-    }
-    foreach {f title} [list [dir size.txt] "Hand analysis (oddtap size mdac)" [dir weights_schematic.txt] "Bit weights, schematic" \
-            [dir weights_pex.txt] "Bit weights, extracted" [dir pex par_bit.txt] "Extracted parasitic per bit" \
-            [dir ron_path.tsv] "Switch path resistance over the signal range" [dir mc_summary.txt] "Monte Carlo" \
-            [dir noise.txt] "kT/C noise" [dir layout area.txt] "Layout" [dir layout common_centroid.txt] "Common centroid" \
-            [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" \
-            [dir cace ran.txt] "Benches ran" [dir cace_figures.tsv] "CACE datasheet figures (schematic)"] {
-        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
-    }
-    return $o
 }
 
 # Lines `oddtap check mdac` prints above the table: the unit capacitor, hand and chosen, and

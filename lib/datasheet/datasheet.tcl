@@ -11,7 +11,8 @@
 #   datasheet::committed BLOCK FORM [FILE]   the table of that form in the committed datasheet
 #   datasheet::index              build/datasheets/README.md: one line per block, worst margins
 #   datasheet::publish BLOCKS     copy build/datasheets/ to docs/datasheets/ (refuses a datasheet
-#                                 whose full-form or short-form table is missing)
+#                                 whose full-form or short-form table is missing); the index lists
+#                                 every block (a block not in BLOCKS by its committed page)
 #
 # Two tables per datasheet.  The full form (`make run`) measures long holds, 30/200 Monte Carlo
 # runs and every fault corner; the short form (`make test`, --short) measures fewer runs over a
@@ -412,7 +413,11 @@ proc ::datasheet::index {} {
             continue
         }
         set rows [read_table_tsv [outdir $b.full.tsv]]
-        if {![llength $rows]} { set rows [read_table_tsv [outdir $b.short.tsv]]; set tag " (short form)" } else { set tag "" }
+        set tag ""
+        # a block whose full run is not in this build (a page published alone): the full-form
+        # table of its committed page, which is what the line links to
+        if {![llength $rows]} { set rows [committed $b full] }
+        if {![llength $rows]} { set rows [read_table_tsv [outdir $b.short.tsv]]; set tag " (short form)" }
         set ws [worst $rows]
         set bad [lsearch -all -inline -index 3 -regexp $ws {FAIL|NO DATA}]
         set verdict [expr {![llength $rows] ? "no data" : ([llength $bad] ? "[llength $bad] row(s) fail or lack data" : "all rows pass")}]

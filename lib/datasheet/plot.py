@@ -2,7 +2,7 @@
 
 usage: python plot.py plots.json | python plot.py --quantize PNG...
 plots.json is a list of plot specs written by lib/datasheet/datasheet.tcl; each names its data (a
-TSV with a header line) and its output PNG ("out").  Three kinds, generic over blocks:
+TSV with a header line) and its output PNG ("out").  Four kinds, generic over blocks:
 
   lines  x against one or more y columns.  Keys: data, x, xlabel, xscale (lin|log), facet
          (column: one subplot column per value; wrap N: with one panel, at most N per row), panels (list of {cols, ylabel, hlines}), color
@@ -13,6 +13,12 @@ TSV with a header line) and its output PNG ("out").  Three kinds, generic over b
          bench's horizon ended first): counted in the subplot title, not binned.
   grid   a table of cells coloured by value and annotated.  Keys: data, row, col, value, text,
          facet, xlabel, ylabel, clabel (colour-bar label), title.
+  bars   grouped bars: one group per value of the x column (in the order of the data), one bar
+         per column of cols in each group.  Keys: data, x, cols, labels (column -> legend text),
+         xlabel, ylabel, yscale (lin|log), hlines (list of {y, label, facet}: a line with a
+         facet is drawn in that subplot only), facet (column: one subplot per value, each its own
+         y axis unless sharey), rotate (x label angle), title, size.  Empty or non-numeric cells
+         draw no bar.
 
 Prints "WROTE path" for every file written; exit 1 if any plot failed (the others are drawn).
 """
@@ -237,6 +243,53 @@ def grid(spec):
     save(fig, spec["out"])
 
 
+def bars(spec):
+    rows = read(spec["data"])
+    facet = spec.get("facet")
+    facets = uniq(r[facet] for r in rows) if facet else [None]
+    cols = spec["cols"]
+    labels = spec.get("labels", {})
+    fig, axes = plt.subplots(1, len(facets), squeeze=False, sharey=bool(spec.get("sharey", False)),
+                             figsize=spec.get("size", [max(4.0, 0.55 * len(rows) * len(cols) / len(facets) + 1.5) * len(facets), 3.4]))
+    width = 0.8 / len(cols)
+    for j, fv in enumerate(facets):
+        ax = axes[0][j]
+        sub = [r for r in rows if facet is None or r[facet] == fv]
+        cats = uniq(r[spec["x"]] for r in sub)
+        for k, col in enumerate(cols):
+            xs, ys = [], []
+            for i, c in enumerate(cats):
+                v = [num(r[col]) for r in sub if r[spec["x"]] == c]
+                if v and not math.isnan(v[0]) and not (spec.get("yscale") == "log" and v[0] <= 0):
+                    xs.append(i + (k - (len(cols) - 1) / 2.0) * width)
+                    ys.append(v[0])
+            ax.bar(xs, ys, width=width * 0.95, color=f"C{k}", label=labels.get(col, col) if j == 0 else None)
+        for h in spec.get("hlines", []):
+            if h.get("facet", fv) != fv:
+                continue
+            ax.axhline(num(h["y"]), color="r", lw=1.0, ls="--", label=h.get("label"))
+        if spec.get("yscale") == "log":
+            ax.set_yscale("log")
+        ax.set_xticks(range(len(cats)), cats, rotation=spec.get("rotate", 0), ha="right" if spec.get("rotate") else "center", fontsize=8)
+        ax.grid(True, axis="y", which="both", alpha=0.25)
+        if j == 0:
+            ax.set_ylabel(spec.get("ylabel", ""))
+        if facet:
+            ax.set_title(f"{labels.get(facet, facet)} {fv}".strip(), fontsize=10)
+        ax.set_xlabel(spec.get("xlabel", ""))
+    handles, labs = [], []
+    for ax in axes.flat:
+        for hd, lb in zip(*ax.get_legend_handles_labels()):
+            if lb not in labs:
+                handles.append(hd)
+                labs.append(lb)
+    if handles:
+        axes[0][-1].legend(handles, labs, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
+    fig.suptitle(spec.get("title", ""), fontsize=11)
+    fig.tight_layout()
+    save(fig, spec["out"])
+
+
 def main():
     if sys.argv[1] == "--quantize":  # a picture drawn elsewhere (the layout), to the same palette
         from PIL import Image
@@ -248,7 +301,7 @@ def main():
     bad = 0
     for spec in specs:
         try:
-            {"lines": lines, "hist": hist, "grid": grid}[spec["kind"]](spec)
+            {"lines": lines, "hist": hist, "grid": grid, "bars": bars}[spec["kind"]](spec)
             print("WROTE " + spec["out"])
         except Exception:  # one bad plot does not stop the others; it is reported and fails the run
             bad += 1

@@ -602,7 +602,7 @@ offsets (sigma 5.2 mV, hand 6.1 mV) are signal-independent: with rotating weight
 pattern at k f_s/8 whose size the weights set (a DC offset when the weights are equal), and they
 move no weight and no null.
 
-The figures in the table are `oddtap run delayline` (full forms; blocks/delayline/datasheet.md holds
+The figures in the table are `oddtap run delayline` (full forms; docs/datasheets/delayline.md holds
 that run's datasheet, CACE included); `make test` runs the short forms and holds the same rows.
 
 Two layout effects the first drawing showed, and what the block does about them:

@@ -10,7 +10,7 @@ is typed by hand.
 | file | what |
 |---|---|
 | `datasheet.tcl` | package `oddtap::datasheet`: the table, the page, the comparison, the index, publishing |
-| `plot.py` | the plots (three generic kinds: `lines`, `hist`, `grid`), driven by a JSON list of specs |
+| `plot.py` | the plots (four generic kinds: `lines`, `hist`, `grid`, `bars`), driven by a JSON list of specs |
 | `layout_png.py` | KLayout script: one GDS cell to PNG |
 
 ## What a page holds
@@ -96,5 +96,7 @@ ngspice build or CPU: a page published on one machine and tested on another with
 floating-point results fails, and is then republished, not loosened.
 
 Refreshing the pages after a change: `make test`, then `make run`, then `make datasheets`; commit
-`docs/datasheets/`.  `make datasheets` refuses a page built by a short-form run (its plots would
+`docs/datasheets/`.  One block alone: `make test`, then `bin/oddtap run BLOCK`, then
+`bin/oddtap datasheet BLOCK --publish` (its page, and the index, where a block whose full run is not
+in the build is summarised from its committed page).  `make datasheets` refuses a page built by a short-form run (its plots would
 be short-form) or lacking either table.
