@@ -28,6 +28,8 @@ foreach b $util::blocks {
     ok "$b: committed datasheet agrees with this run ([llength $now] rows, short form)" [expr {[llength $was] && ![llength $diff]}] \
         "[llength $diff] difference(s): [join [lrange $diff 0 7] {; }] (make test, make run, make datasheets; commit docs/datasheets)"
     # the committed page: its full-form table and every picture it names
+    ok "$b: docs/datasheets/$b.md is committed" [file exists [datasheet::docdir $b.md]]
+    if {![file exists [datasheet::docdir $b.md]]} continue
     set ctxt [util::slurp [datasheet::docdir $b.md]]
     ok "$b: committed page has its full-form table" [expr {[llength [datasheet::parse_md $ctxt full]] > 0}]
     set pics [regexp -all -inline {\!\[[^\]]*\]\(([^)]+\.png)\)} $ctxt]

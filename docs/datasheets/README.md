@@ -8,8 +8,8 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 |---|---|---|---|
 | gaincell | [gaincell.md](gaincell.md) | all rows pass | gc.retention +275 us (fs/85); gc.read_swing +333 mV (sf/85); gc.read_time +9.58 ns (fs/85); gc.area +2.25 um2; gc.mc_fail PASS; gc.fault_wide_write PASS; gc.write_time +3.51 ns (sf/27); gc.sn0_level +0.12 V (sf/-40); gc.oxide_stress +0.15 V (tt/-40); gc.fail_prob +1.39e-5 (fs/85); gc.refresh_yield +51.6 us (fs/85); gc.refresh_yield576 INFO; gc.num_tol +2.0 % (fs/85); gc.retention_125 INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
 | gcarray | [gcarray.md](gcarray.md) | 2 row(s) fail or lack data | mem.refresh_period **NO DATA** (tt/-40); mem.readback PASS; mem.fault_open_refresh **NO DATA** (ff/85) |
-| mdac | - | not built yet | hand analysis only (`oddtap size mdac`) |
-| delayline | - | not built yet | hand analysis only (`oddtap size delayline`) |
+| mdac | [mdac.md](mdac.md) | all rows pass | mdac.unit_sigma +0.558 % (tt/27); mdac.ktc_noise +0.164 LSB (tt/85); mdac.dnl +0.413 LSB (tt/85); mdac.inl +0.44 LSB (tt/-40); mdac.sign_sym +0.249 LSB (tt/-40); mdac.c_unit INFO; mdac.mc_dnl +0.314 LSB (tt/27); mdac.mc_inl +0.404 LSB (tt/27); mdac.dnl_sigma +4.08 sigma (tt/27); mdac.ron_path +4.95 kohm (fs/-40); mdac.par_bit +0.0508 LSB; mdac.area +293 um2; mdac.fault_half_msb PASS; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.common_centroid PASS; views.lef_verilog PASS |
+| delayline | [delayline.md](delayline.md) | all rows pass | dl.held_err +0.836 mV (ss/-40); dl.droop +0.458 mV (ss/85); dl.track_err +0.293 mV (tt/-40); dl.settle_err +0.499 mV (ss/85); dl.ktc +0.138 mV (ss/85); dl.xtalk +0.00427 % (ff/85); dl.gain INFO; dl.offset INFO; dl.inl +3.03 mV (fs/-40); dl.supply_current +6.01 uA (sf/85); dl.mc_gain_sigma +0.0172 % (tt/27); dl.mc_offset INFO; dl.stage_area +0.353 um2; dl.line_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
 | chargeamp | - | not built yet | hand analysis only (`oddtap size chargeamp`) |
 | tapslice | - | not built yet | hand analysis only (`oddtap size tapslice`) |
 | filter | - | not built yet | hand analysis only (`oddtap size filter`) |
