@@ -365,6 +365,16 @@ between taps).  The reference's matrix multiplier reports +-1 % (compared, not a
 
 ## 6. Memory array and refresh
 
+### 6.0 Organisation and the periphery's control interface (issue 8)
+
+The weight memory is 9 rows x 8 columns: row b is bit plane b (b = 0..7 magnitude, 8 the sign),
+column t is tap t, so the sign is stored in the array like the magnitude bits and tap t's nine
+bits sit in one column and leave it at the top towards tap t's MDAC. The periphery takes a
+one-hot row select and five phase signals from the refresh sequencer (`pre_n`, `rd`, `sae`,
+`wr`, `wbsel`), the external data `din<7:0>`/`dout<7:0>`, and gives a static weight output
+`wn<9t+b>` per bit. The contract, with the timing of each phase, is
+`blocks/gcarray/INTERFACE.md`; the sections below size the parts behind it.
+
 <!-- oddtap size gcarray -->
 ```
 gcarray hand analysis

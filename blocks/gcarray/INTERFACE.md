@@ -1,0 +1,78 @@
+# gcarray: interface between the array periphery and the refresh sequencer / timer
+
+Owner of this file: the gcarray branch (array + periphery). The refresh timer and sequencer
+(`blocks/gcarray/ctrl/`, branch `refresh`) drive the signals below. Read it with
+`git -C /work/wt/gcarray show gcarray:blocks/gcarray/INTERFACE.md`. Figures marked *(sim)* are
+confirmed by the periphery benches; the file is updated when a measured figure changes, with
+the commit message saying so.
+
+## Organisation
+
+9 rows x 8 columns of gain cells. **Row b = bit plane b** (b = 0..7 magnitude, LSB first;
+b = 8 the sign), **column t = tap t** (t = 0..7). A row is read, refreshed and written as one
+8-bit word (bit b of the eight taps). The nine cells of column t hold tap t's weight and send
+their outputs up the column to tap t's MDAC. The refresh visits the 9 rows once per refresh
+period T_ref <= 20 us (row `mem.refresh_period`), i.e. one row cycle at least every 2.22 us.
+
+## Supplies (pins of the block)
+
+| pin | level | note |
+|---|---|---|
+| `vdd` | 1.2 V | everything, incl. the sequencer |
+| `vss` | 0 V | substrate |
+| `vneg` | -0.45 V +-0.05 V | write-wordline low level (gain cell sizing E10); only the wordline drivers' isolated (deep n-well) p-well nfets use it. Current: charge of one wordline per write, no static path (datasheet states average and peak). |
+
+## Control inputs of the periphery (driven by the sequencer), CMOS 0 / 1.2 V
+
+| net | width | active | function |
+|---|---|---|---|
+| `row<8:0>` | 9 | high | one-hot row select (the sequencer holds the row counter / external address and does the arbitration; there is no decoder in the periphery). All 0 when idle. Stable through a whole cycle. |
+| `pre_n` | 1 | low | read-bitline precharge (all 8 columns) and sense-reference reset. 0 when idle. |
+| `rd` | 1 | high | read wordline of the selected row: RWL<b> = NAND(row<b>, rd) falls to 0. |
+| `sae` | 1 | high | sense-amplifier clock: rising edge decides, high holds the data (read port and write-back), low resets. |
+| `wr` | 1 | high | write wordline of the selected row: WWL<b> = vneg while row<b> and wr. |
+| `wbsel` | 1 | high | write-data select: 1 = the sensed data (refresh write-back), 0 = external data `din<7:0>`. |
+
+## Data pins
+
+| net | dir | function |
+|---|---|---|
+| `din<7:0>` | in | external write data, bit t goes to column t (tap t) of the selected row |
+| `dout<7:0>` | out | external read data, valid from sae rise + 2 ns until sae falls (0 while sae is low) |
+| `wn<71:0>` | out | weight outputs, **wn<9t+b>** = NOT(stored bit b of tap t), full CMOS 0/1.2 V, static, driven by a per-bit inverter on the storage node; change only when row b is written with new data; held through refresh cycles. The MDAC switch of a bit uses one control (an nfet/pfet pair on the same gate). |
+
+## One row cycle (refresh, external read = refresh of that row)
+
+Times from the cycle start t0 (row<b> rises). Min/max are the periphery's requirements; the
+sequencer may use any clock that meets them (e.g. a 4 ns tick).
+
+| step | edge | requirement |
+|---|---|---|
+| 1 | row<b> rise, wbsel = 1 | t0 |
+| 2 | pre_n rise (precharge off) | >= t0 + 0.5 ns |
+| 3 | rd rise (RWL<b> falls) | >= pre_n rise + 0.2 ns |
+| 4 | sae rise | >= rd rise + t_s,min (t_s,min = 3 ns provisional *(sim)*), <= rd rise + 20 ns |
+| 5 | rd fall | >= sae rise + 0.5 ns |
+| 6 | pre_n fall (precharge on) | >= rd fall + 0.2 ns |
+| 7 | wr rise | >= sae rise + 1 ns |
+| 8 | wr fall | >= wr rise + t_wp (t_wp = 10 ns provisional *(sim)*) |
+| 9 | sae fall | >= wr fall + 1 ns |
+| 10 | row<b> fall (cycle end) | >= sae fall + 0.5 ns; wbsel may change after it |
+
+## External write of row b
+
+row<b> rise, wbsel = 0, `din` valid from >= 1 ns before wr rise until >= 1 ns after wr fall; wr
+pulse >= t_wp; pre_n stays 0, rd and sae stay 0. No two cycles overlap (the sequencer
+arbitrates; an external request waits for a running refresh cycle to end).
+
+## Integration points (single procs on the gcarray side)
+
+* SPICE: `::gcarray::blk::ctrl_netlist` returns the text that drives the control nets above in
+  the gcarray benches. Today it writes bench sources (PWL, bench only). When
+  `::gcarray::ctrl::netlist` exists it will instead include the sequencer's SPICE file and
+  instance its subcircuit, connected by the net names of this file (`row<8:0>` as `row<0>`..`row<8>`,
+  `pre_n rd sae wr wbsel din<7:0> vdd vss`), plus any `ext_*` pins of the sequencer as bench inputs.
+* Layout: `gcarray::place_ctrl` (Magic side) fills a placeholder region of the gcarray top cell
+  with the sequencer + timer layout and connects it to the control pins of the core, which sit
+  on met2 along the core's left edge (coordinates written by the layout to
+  `build/gcarray/layout/ctrl_pins.txt`).
