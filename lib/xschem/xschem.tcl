@@ -42,12 +42,15 @@ proc ::xschem::sch {path ports devices {subsyms {}}} {
         append out "C {lab_pin.sym} -400 $py 0 0 {name=l_p_$name sig_type=std_logic lab=$name}\n"
         incr py 20
     }
+    # rows of 8 devices; a project symbol with many pins (at -80, j*20) needs a taller row
+    set ystep 200
+    foreach pl [dict values $subsyms] { set ystep [expr {max($ystep, ([llength $pl] + 2) * 20)}] }
     set i 0
     foreach d $devices {
         lassign $d sym name attrs pins
         set k [kind $sym]
         set x [expr {($i % 8) * 200}]
-        set y [expr {($i / 8) * 200}]
+        set y [expr {($i / 8) * $ystep}]
         append out "C {$sym} $x $y 0 0 {name=$name $attrs}\n"
         if {$k eq "sub"} {
             set order [dict get $subsyms $sym]

@@ -1,0 +1,356 @@
+# blocks/gcarray/layout.tcl -- the weight memory drawn in Magic Tcl (sky130A), from the sizes.
+#
+# Sourced inside Magic after lib/magic/magic.tcl (namespace odt).  Cells:
+#   gcbit_K     one bit of row K (K = 0..8; the variants differ only in the output track)
+#   gcrow, gccol, gcglob   periphery leaf cells (placed transistors, routed on a grid: gca::pr)
+#   gcarray_core            bits + periphery, pins
+#   gcarray                 the core plus the placeholder region for the refresh timer and
+#                           sequencer (gcarray::place_ctrl fills it)
+#
+# The bit (even row; odd rows are mirrored about y so two rows share the n-well band at the top
+# and the p-substrate line at the bottom).  Local frame x in [0, px], y in [0, py]:
+#   y = 0   p-substrate mirror line: the RBL and WBL vias (li - mcon - via1 - m2), shared with the
+#           mirrored row below
+#   MR      horizontal n-diff (W = wr), gate sn (vertical poly), RBL contact under the RBL line,
+#           RWL contact on the RWL met1 line; MOn beside it, gate WWLP, WBL contact under the
+#           WBL line, w contact on the right
+#   pc band the sn poly contact (li only) and MOn's gate contact on the WWLP met1 line
+#   n-well  MW (sn drain) and MOp (w drain) vertical p-diff strips under the WWL poly; their
+#           WBL sources on the n-well mirror line (shared with the row above), via to the WBL line
+#   w       li from MOp's drain to MOn's drain, met1 to the row's output track, via stack to it:
+#           rows 0-2 on met4, 3-5 on met3, 6-8 on met2, track (row mod 3) at x = 0.36, 1.08, 1.80
+#           (a lower row's track only passes rows above it, on a higher or the same layer at
+#           another x, so no track meets another row's via stack)
+# Vertical met2: RBL at x = 0.72, WBL at x = 1.44.  Horizontal: WWL (poly), RWL and WWLP (met1).
+
+namespace eval gca {
+    variable xf {0 0 1 1}
+    variable PX 2.16
+    variable PY 1.875
+    variable TX {0.36 1.08 1.80}
+    variable XRBL 0.72
+    variable XWBL 1.44
+}
+
+# painting through the current transform (ox oy sx sy)
+proc gca::X {x} { lassign $::gca::xf ox oy sx sy; expr {$ox + $sx * $x} }
+proc gca::Y {y} { lassign $::gca::xf ox oy sx sy; expr {$oy + $sy * $y} }
+proc gca::R {layers x1 y1 x2 y2} { odt::rect $layers [X $x1] [Y $y1] [X $x2] [Y $y2] }
+proc gca::LIC {type x y {dir y}} { odt::licon $type [X $x] [Y $y] $dir }
+proc gca::MC {x y {dir y}} { odt::mcon [X $x] [Y $y] $dir }
+proc gca::V1 {x y {dir y}} { odt::via1 [X $x] [Y $y] $dir }
+proc gca::V2 {x y {dir y}} { odt::via2 [X $x] [Y $y] $dir }
+# via3: Magic's via3 type is 0.32 (via3 0.2 + 2*0.06); met4 pad 0.33 (met4 enclosure 0.065);
+# met3 pad 0.03 further in y (via3.5) and 0.24 um2 (met3.6: it is the met3 pad of a via stack)
+proc gca::V3 {x y} {
+    set cx [X $x]; set cy [Y $y]
+    odt::rect m3 [expr {$cx-0.2}] [expr {$cy-0.3}] [expr {$cx+0.2}] [expr {$cy+0.3}]
+    odt::rect m4 [expr {$cx-0.165}] [expr {$cy-0.165}] [expr {$cx+0.165}] [expr {$cy+0.165}]
+    odt::rect via3 [expr {$cx-0.16}] [expr {$cy-0.16}] [expr {$cx+0.16}] [expr {$cy+0.16}]
+}
+
+# ---------------------------------------------------------------- bit geometry
+proc gca::bit_geom {p} {
+    foreach k {ww lw wr lr wop lop won lon} { set $k [odt::g [dict get $p $k]] }
+    set px $::gca::PX
+    set xr $::gca::XRBL; set xw $::gca::XWBL
+    # MR: RBL contact under the RBL line, gate to its left, RWL contact left of the gate
+    set ny0 0.235
+    set ny1 [expr {$ny0 + max($wr, $won)}]
+    set nmid [odt::g [expr {($ny0 + $ny1)/2.0}]]
+    set gr1 [expr {$xr - 0.14}]; set gr0 [expr {$gr1 - $lr}]
+    set rwx [expr {$gr0 - 0.14}]
+    # MOn: WBL contact under the WBL line, gate to its right, w contact right of the gate
+    set gn0 [expr {$xw + 0.14}]; set gn1 [expr {$gn0 + $lon}]
+    set wnx [expr {$gn1 + 0.14}]
+    # poly contacts above the n-diff (licon.14 0.19 to diff): sn over MR's gate, MOn's left of its gate
+    set pcy0 [expr {$ny1 + 0.19}]; set pcy1 [expr {$pcy0 + 0.17}]
+    set pcym [odt::g [expr {($pcy0 + $pcy1)/2.0}]]
+    set snx [odt::g [expr {($gr0 + $gr1)/2.0}]]
+    set wpx [expr {$gn0 - 0.08}]
+    # n-well: 0.34 from n-diff; p-diff 0.18 inside it and 0.235 from the poly contacts (licon.9 + psdm.5a)
+    set nb [expr {$ny1 + 0.345}]
+    set pb [expr {max($nb + 0.18, $pcy1 + 0.235)}]
+    set dcy [expr {$pb + 0.125}]
+    set gw0 [expr {$dcy + 0.14}]; set gw1 [expr {$gw0 + max($lw, $lop)}]
+    set py [odt::g [expr {$gw1 + 0.14}]]
+    set ::gca::PY $py
+    # p-diff strips: MW over the sn contact, MOp over MOn's w contact
+    set mw0 [expr {$snx - $ww/2.0}]
+    set mp0 [expr {$wnx - $wop/2.0}]
+    # the w node's met1 jog to the output track (between the WWLP line and the top WBL via)
+    set wy [odt::g [expr {max($pcym + 0.115 + 0.14 + 0.16, $dcy)}]]
+    set g [dict create]
+    foreach v [info locals] { if {$v ni {p g k}} { dict set g $v [set $v] } }
+    return $g
+}
+
+# paint one bit (current transform); trk = {layer x} of its output track; opts: nowb (no WBL
+# connection to the write devices: the planted write-back fault is drawn in the column instead)
+proc gca::paint_bit {g trk {opts {}}} {
+    lassign $trk tl tx
+    dict with g {
+        # ---- MR (nfet_01v8_lvt) and MOn (nfet_01v8)
+        R pwell [expr {$rwx - 0.125}] $ny0 [expr {$wnx + 0.125}] $ny1
+        R ndiff [expr {$rwx - 0.125}] $ny0 [expr {$xr + 0.125}] [expr {$ny0 + $wr}]
+        R nfetlvt $gr0 $ny0 $gr1 [expr {$ny0 + $wr}]
+        R ndiff [expr {$xw - 0.125}] $ny0 [expr {$wnx + 0.125}] [expr {$ny0 + $won}]
+        R nfet $gn0 $ny0 $gn1 [expr {$ny0 + $won}]
+        # gates: endcap 0.13 below (0.21 to the mirrored row's), up to the poly contacts
+        R poly $gr0 [expr {$ny0 - 0.13}] $gr1 $ny0
+        R poly $gr0 [expr {$ny0 + $wr}] $gr1 $pcy0
+        R poly $gn0 [expr {$ny0 - 0.13}] $gn1 $ny0
+        R poly $gn0 [expr {$ny0 + $won}] $gn1 $pcy0
+        R poly [expr {$snx - 0.165}] [expr {$pcy0 - 0.05}] [expr {$snx + 0.165}] [expr {$pcy1 + 0.05}]
+        R poly [expr {$wpx - 0.135}] [expr {$pcy0 - 0.08}] $gn1 [expr {$pcy1 + 0.08}]
+        LIC pc $snx $pcym x
+        LIC pc $wpx $pcym y
+        # contacts on the n-diff
+        LIC ndc $rwx $nmid y
+        LIC ndc $xr $nmid y
+        LIC ndc $xw $nmid x
+        LIC ndc $wnx $nmid y
+        # RWL: mcon on its contact, met1 line across the bit
+        MC $rwx $nmid x
+        R m1 0 [expr {$nmid - 0.115}] $px [expr {$nmid + 0.115}]
+        # WWLP: mcon on MOn's gate contact, met1 line across the bit
+        MC $wpx $pcym x
+        R m1 0 [expr {$pcym - 0.115}] $px [expr {$pcym + 0.115}]
+        # RBL and WBL: li down to the p-substrate mirror line, via there, met2 lines
+        R li [expr {$xr - 0.085}] -0.085 [expr {$xr + 0.085}] $nmid
+        R li [expr {$xw - 0.085}] -0.085 [expr {$xw + 0.085}] $nmid
+        MC $xr 0 y; V1 $xr 0 y
+        MC $xw 0 y; V1 $xw 0 y
+        R m2 [expr {$xr - 0.07}] 0 [expr {$xr + 0.07}] $py
+        R m2 [expr {$xw - 0.07}] 0 [expr {$xw + 0.07}] $py
+        # ---- MW and MOp (pfet_01v8_hvt) in the n-well
+        R nwell -0.1 $nb [expr {$px + 0.1}] [expr {$py + 0.35}]
+        R pdiff $mw0 $pb [expr {$mw0 + $ww}] [expr {$py + 0.125}]
+        R pfethvt $mw0 $gw0 [expr {$mw0 + $ww}] [expr {$gw0 + $lw}]
+        R pdiff $mp0 $pb [expr {$mp0 + $wop}] [expr {$py + 0.125}]
+        R pfethvt $mp0 $gw0 [expr {$mp0 + $wop}] [expr {$gw0 + $lop}]
+        R poly 0 $gw0 $px [expr {$gw0 + max($lw, $lop)}]
+        LIC pdc $snx $dcy x
+        LIC pdc $wnx $dcy x
+        LIC pdc $snx $py x
+        LIC pdc $wnx $py x
+        # WBL on the n-well mirror line: li across both sources, via to the WBL line
+        R li [expr {$snx - 0.085}] [expr {$py - 0.085}] [expr {$wnx + 0.085}] [expr {$py + 0.085}]
+        MC $xw $py y; V1 $xw $py y
+        # sn: li from MW's drain down to the poly contact
+        R li [expr {$snx - 0.085}] $pcy0 [expr {$snx + 0.085}] [expr {$dcy + 0.085}]
+        # w: li from MOp's drain down to MOn's, met1 jog to the track, via stack
+        R li [expr {$wnx - 0.085}] $nmid [expr {$wnx + 0.085}] [expr {$dcy + 0.085}]
+        MC $wnx $wy y
+        R m1 [expr {min($wnx, $tx) - 0.145}] [expr {$wy - 0.145}] [expr {max($wnx, $tx) + 0.145}] [expr {$wy + 0.145}]
+        V1 $tx $wy y
+        if {$tl in {m3 m4}} { V2 $tx $wy y }
+        if {$tl eq "m4"} { V3 $tx $wy }
+    }
+}
+
+# the output tracks in a bit of row K: its own from its via towards the array top, and those of
+# the rows below it across the whole bit.  The array top is local +y for even rows, -y for odd.
+proc gca::paint_tracks {g k} {
+    set py [dict get $g py]; set wy [dict get $g wy]
+    set up [expr {$k % 2 == 0}]
+    for {set j 0} {$j <= $k} {incr j} {
+        lassign [track $j] tl tx
+        set hw [expr {$tl eq "m2" ? 0.07 : 0.15}]
+        if {$j == $k} {
+            if {$up} { set y0 $wy; set y1 $py } else { set y0 0; set y1 $wy }
+        } else {
+            set y0 0; set y1 $py
+        }
+        R $tl [expr {$tx - $hw}] $y0 [expr {$tx + $hw}] $y1
+    }
+}
+
+# the row of bit K: output track {layer x}
+proc gca::track {k} {
+    set layer [lindex {m4 m4 m4 m3 m3 m3 m2 m2 m2} $k]
+    return [list $layer [lindex $::gca::TX [expr {$k % 3}]]]
+}
+
+# draw bit cell NAME for row K (even orientation, local frame); returns the geometry
+proc gca::draw_bit {p k {name ""} {opts {}}} {
+    odt::init
+    if {$name eq ""} { set name gcbit_$k }
+    set g [bit_geom $p]
+    odt::newcell $name
+    set ::gca::xf {0 0 1 1}
+    paint_bit $g [track $k] $opts
+    paint_tracks $g $k
+    dict with g {
+        odt::pin wwl poly 0 $gw0 0.1 [expr {$gw0 + max($lw, $lop)}] input
+        odt::pin wwlp met1 0 [expr {$pcym - 0.115}] 0.1 [expr {$pcym + 0.115}] input
+        odt::pin rwl met1 0 [expr {$nmid - 0.115}] 0.1 [expr {$nmid + 0.115}] input
+        odt::pin wbl met2 [expr {$xw - 0.07}] 0.3 [expr {$xw + 0.07}] 0.4
+        odt::pin rbl met2 [expr {$xr - 0.07}] 0.3 [expr {$xr + 0.07}] 0.4
+        lassign [track $k] tl tx
+        set lw_ [dict get {m2 met2 m3 met3 m4 met4} $tl]
+        set hw [expr {$tl eq "m2" ? 0.13 : 0.15}]
+        odt::pin w $lw_ [expr {$tx - $hw}] [expr {$wy - $hw}] [expr {$tx + $hw}] [expr {$wy + $hw}] output
+        odt::pin vdd nwell 0 [expr {$py - 0.05}] 0.05 $py inout power
+        odt::pin vss pwell [expr {$rwx - 0.1}] $ny0 $rwx $ny1 inout ground
+        set ly [expr {($pcy1 + $pb)/2.0}]
+        odt::box [expr {$snx - 0.05}] [expr {$ly - 0.05}] [expr {$snx + 0.05}] [expr {$ly + 0.05}]
+        label sn c li
+    }
+    odt::box 0 0 [dict get $g px] [dict get $g py]
+    property FIXED_BBOX "0 0 [odt::iu [dict get $g px]] [odt::iu [dict get $g py]]"
+    save $name
+    return $g
+}
+
+# ---------------------------------------------------------------- periphery leaves (odtpr)
+# devs: dict NAME -> {name model d g s w l} of the leaf (from circuit.tcl, passed in by block.tcl)
+proc gca::D {devs n} { return [dict get $devs $n] }
+
+# the column slice: 2 bit pitches wide (columns in two tiers: tier a under the array hosts even
+# columns, tier b under it odd ones; the other column's bitlines, or din/dout, pass over it on met3,
+# drawn by the core)
+proc gca::col_spec {devs tier} {
+    set d $devs
+    # bottom: output inverters (dout leaves at the bottom); middle: the sense latch; top, next to
+    # the array: the write path and the precharge (short bitlines).  Tier b mirrors the top rows so
+    # its bitline pins sit under the met3 lines that bring them through tier a.
+    if {$tier eq "a"} {
+        set wn [list chain din [D $d MGN] wbl [D $d MTN2] tn [D $d MTN1] vss]
+        set wp [list chain din [D $d MGP] wbl [D $d MTP2] tp [D $d MTP1] vdd]
+        set pre [list chain vdd [D $d MPRE] rbl]
+        set top [list [dict create j 31 kind n x0 2 gap 2 items [list $wn {tap vss}]] \
+                      [dict create j 37 kind p x0 0 gap 2 items [list {tap vdd} $wp $pre]]]
+    } else {
+        set wn [list chain vss [D $d MTN1] tn [D $d MTN2] wbl [D $d MGN] din]
+        set wp [list chain vdd [D $d MTP1] tp [D $d MTP2] wbl [D $d MGP] din]
+        set pre [list chain rbl [D $d MPRE] vdd]
+        set top [list [dict create j 31 kind n x0 0 gap 2 items [list {tap vss} $wn]] \
+                      [dict create j 37 kind p x0 0 gap 2 items [list $pre {tap vdd} $wp]]]
+    }
+    set sa [list chain o1 [D $d ML1] x1 [D $d MI1] tail [D $d MI2] x2 [D $d ML2] o2]
+    if {$tier eq "a"} { set sa [list chain o2 [D $d ML2] x2 [D $d MI2] tail [D $d MI1] x1 [D $d ML1] o1] }
+    set rows [concat [list \
+        [dict create j 1 kind n x0 1 gap 2 items [list [list chain dout [D $d MO2N] vss [D $d MO1N] qn] {tap vss}]] \
+        [dict create j 6 kind p x0 1 gap 2 items [list [list chain dout [D $d MO2P] vdd [D $d MO1P] qn] {tap vdd}]] \
+        [dict create j 11 kind p x0 1 gap 2 items [list [list chain x2 [D $d MR4] vdd [D $d MR2] o2]]] \
+        [dict create j 16 kind p x0 1 items [list [list chain x1 [D $d MR3] vdd [D $d MR1] o1 [D $d MP1] vdd [D $d MP2] o2]]] \
+        [dict create j 22 kind n x0 3 gap 2 items [list [D $d MT] {tap vss}]] \
+        [dict create j 26 kind n x0 1 items [list $sa]]] $top]
+    set H 42
+    set nx 9
+    # the nets shared by every column (and the supplies) leave the slice upwards: a met2 pin at
+    # column gi where the core stacks via2 + via3 onto a met4 line across the tier.  Met3 carries
+    # the other tier's lines over the slice (tier a: tier b's bitlines at columns 2, 6; tier b:
+    # tier a's din, dout at columns 0, 8), >= 2 columns from each other and from gi.
+    set gi 4
+    set pins {}
+    foreach {net j} [gca::col_globals] { lappend pins [list $net m2 $gi $j] }
+    if {$tier eq "a"} {
+        lappend pins [list rbl m2 8 $H] [list wbl m2 1 $H] [list din m2 0 0] [list dout m2 8 0]
+    } else {
+        lappend pins [list rbl m2 2 $H] [list wbl m2 6 $H] [list din m2 5 0] [list dout m2 7 0]
+    }
+    # the grid is offset half a pitch from the slice edges (no grid column on a shared edge);
+    # the bottom and top rows are the boundaries with the array and the other tier
+    set block {}
+    for {set i 0} {$i < $nx} {incr i} {
+        foreach j [list 0 $H] { lappend block [list $i $j 0] [list $i $j 1] }
+    }
+    return [dict create gx 0.48 x0 0.24 gy 0.46 nx $nx ny [expr {$H + 1}] wmax 0.61 rows $rows pins $pins block $block]
+}
+
+# rows of the column slice's global pins (met4 lines over the tier), >= 2 grid rows apart
+proc gca::col_globals {} { return {vss 5 vdd 10 sae 21 vref 25 pre_n 30 wbsel 35 wbseln 41} }
+
+# draw a leaf from a spec and make its fixed pins ports (in the order given)
+proc gca::draw_leaf {name spec {ports {}}} {
+    set r [odtpr::leaf $name $spec]
+    set gx [dict get $spec gx]; set gy [dict get $spec gy]
+    set x0 [expr {[dict exists $spec x0] ? [dict get $spec x0] : 0.0}]
+    set done {}
+    foreach p [dict get $spec pins] {
+        lassign $p net lay i j
+        set L [expr {$lay eq "m2" ? "met2" : "met1"}]
+        odt::box [expr {$x0 + $i*$gx - 0.07}] [expr {$j*$gy - 0.07}] [expr {$x0 + $i*$gx + 0.07}] [expr {$j*$gy + 0.07}]
+        label $net c $L
+        if {$net ni $done} {
+            select area label; port make
+            if {$net in {vdd vneg}} { port use power } elseif {$net eq "vss"} { port use ground }
+            select clear
+            lappend done $net
+        }
+    }
+    save $name
+    return $r
+}
+
+# ---------------------------------------------------------------- row drivers
+# One leaf per pair of rows (even row r at the bottom, r+1 mirrored on top: the array's rows share
+# their n-well band in the middle), 2 row pitches tall on a grid of py/4 so the outputs meet the
+# bit's lines (RWL j=1, WWLP j=2, WWL j=3 from the bottom; mirrored on top).  Along x: n-channel
+# devices (p-substrate), p-channel devices (an n-well strip through every pair), the vneg
+# n-channel devices in the isolated p-well of one deep n-well through every pair (drawn by the
+# core with its n-well ring), then the output pins.  devs: the gcrow devices (one row); the leaf
+# renames nets per row (suffix 0 bottom, 1 top); rd, a, vdd, vss, vneg are shared.
+proc gca::rowdevs {devs k} {
+    set out {}
+    dict for {n d} $devs {
+        lassign $d name model dd g s w l
+        set f {}
+        foreach net [list $dd $g $s] {
+            if {$net in {rd a vdd vss vneg}} { lappend f $net } else { lappend f $net$k }
+        }
+        dict set out $n [list $name$k $model {*}$f $w $l]
+    }
+    return $out
+}
+
+# x layout of the row leaf (grid columns), from the NAND's finger counts
+proc gca::row_cols {devs wmax} {
+    set f {}
+    foreach n {MRN1 MRN2 MRP1 MRP2} { lappend f [lindex [odtpr::fingers [lindex [dict get $devs $n] 5] $wmax] 0] }
+    lassign $f fn1 fn2 fp1 fp2
+    set c [dict create]
+    dict set c n0 1
+    set ne [expr {1 + $fn1 + 2 + $fn2 + 2 + 1 + 2}]       ;# MRN1, MRN2, MPN, then the tap
+    dict set c ntap $ne
+    # p zone 3 columns after the n-tap (n-diff 0.34 + n-well enclosure 0.18)
+    set p0 [expr {$ne + 3}]
+    dict set c p0 $p0
+    set pe [expr {$p0 + $fp1 + 2 + $fp2 + 2 + 2 + 2 + 1 + 2}]   ;# MRP1, MRP2, MWP chain, MPP, tap
+    dict set c ptap $pe
+    # deep n-well edge 0.4 beyond the p-zone well, ring 1.03 inside, n-diff 0.34 from the ring
+    dict set c nv [expr {$pe + 5}]
+    dict set c nx [expr {$pe + 5 + 2 + 2 + 2 + 6}]
+    return $c
+}
+
+proc gca::row_spec {devs} {
+    set wmax 0.76
+    set c [row_cols $devs $wmax]
+    set rows {}
+    foreach k {0 1} j {1 7} flip {0 1} {
+        set d [rowdevs $devs $k]
+        set wp [list chain wwl$k [D $d MWP1] vdd [D $d MWP2] wwl$k]
+        set mpn [list chain wwlp$k [D $d MPN] vss]
+        set mpp [list chain vdd [D $d MPP] wwlp$k]
+        set nv [list chain wwl$k [D $d MWN1] wn$k [D $d MWN2] vneg]
+        # the two halves put their chains' odd-device gates (both at j=4) in different columns
+        lappend rows [dict create j $j flip $flip kind n x0 [dict get $c n0] gap 2 items [list [D $d MRN1] [D $d MRN2] $mpn {tap vss}]]
+        if {$k == 0} { set pit [list [D $d MRP1] [D $d MRP2] $wp $mpp {tap vdd}] } else { set pit [list [D $d MRP1] [D $d MRP2] $mpp $wp {tap vdd}] }
+        lappend rows [dict create j $j flip $flip kind p x0 [dict get $c p0] gap 2 items $pit]
+        lappend rows [dict create j $j flip $flip kind nv x0 [expr {[dict get $c nv] + 3*$k}] gap 2 items [list $nv {tap vneg}]]
+    }
+    set nx [dict get $c nx]
+    set pins {}
+    lappend pins [list row0 m1 0 2] [list row1 m1 0 6]
+    foreach {net j} {rwl0 1 wwlp0 2 wwl0 3 wwl1 5 wwlp1 6 rwl1 7} { lappend pins [list $net m1 [expr {$nx-1}] $j] }
+    # shared nets leave upwards to met3 lines along the row drivers (core), >= 2 columns apart
+    foreach {net i} [list rd [expr {[dict get $c n0] + 1}] vss [expr {[dict get $c ntap] - 2}] vdd [expr {[dict get $c p0] + 1}] a [expr {[dict get $c ptap] - 2}] vneg [expr {[dict get $c nv] + 5}]] {
+        lappend pins [list $net m2 $i 4]
+    }
+    set block {}
+    for {set i 0} {$i < $nx} {incr i} { foreach j {0 8} { lappend block [list $i $j 0] [list $i $j 1] } }
+    return [dict create gx 0.48 x0 0.24 gy [expr {$::gca::PY/4.0}] nx $nx ny 9 wmax $wmax autowell 0 rows $rows pins $pins block $block cols $c]
+}
