@@ -39,7 +39,7 @@ period T_ref <= 20 us (row `mem.refresh_period`), i.e. one row cycle at least ev
 |---|---|---|
 | `din<7:0>` | in | external write data, bit t goes to column t (tap t) of the selected row |
 | `dout<7:0>` | out | external read data, valid from sae rise + 2 ns until sae falls (0 while sae is low) |
-| `wn<71:0>` | out | weight outputs, **wn<9t+b>** = NOT(stored bit b of tap t), full CMOS 0/1.2 V, static, driven by a per-bit inverter on the storage node; change only when row b is written with new data; held through refresh cycles. The MDAC switch of a bit uses one control (an nfet/pfet pair on the same gate). |
+| `w<71:0>` | out | weight outputs, **w<9t+b>** = stored bit b of tap t (1 = 1.2 V), full CMOS levels. Each is a dynamic node written through a pass gate (pfet on WWL, nfet on NOT WWL) from WBL together with its cell, so it is rewritten by every refresh of row b and never sees a read; capacitive loads only (MDAC switch gates), at least C_out,min of the datasheet (hand G11: about 5 fF) for less than 0.2 V droop in one refresh period. The MDAC switch of a bit uses one control (an nfet/pfet pair on the same gate), or adds its own inverter. |
 
 ## One row cycle (refresh, external read = refresh of that row)
 
@@ -55,7 +55,7 @@ sequencer may use any clock that meets them (e.g. a 4 ns tick).
 | 5 | rd fall | >= sae rise + 0.5 ns |
 | 6 | pre_n fall (precharge on) | >= rd fall + 0.2 ns |
 | 7 | wr rise | >= sae rise + 1 ns |
-| 8 | wr fall | >= wr rise + t_wp (t_wp = 10 ns provisional *(sim)*) |
+| 8 | wr fall | >= wr rise + t_wp (t_wp = 10 ns; the gain cell writes in about 1 ns, gc.write_time <= 5 ns) |
 | 9 | sae fall | >= wr fall + 1 ns |
 | 10 | row<b> fall (cycle end) | >= sae fall + 0.5 ns; wbsel may change after it |
 
