@@ -1,157 +1,472 @@
-# Gain-cell array (the filter's 8 x 8 weight memory): transistor-level write / wait / read-back.
+# Gain-cell weight memory (issue 8): the array with its periphery.  The tool's verbs for this
+# block; every step writes under build/gcarray/ and records its figures in
+# build/gcarray/results.tsv against spec/table.tsv.
 #
-# The array is the gain cell's netlist (schematic, or extracted) placed ROWS x COLS.  A bench
-# writes one word per row (patterns below), waits one refresh period with the write bitlines
-# carrying the inverse of row 0's word (the data another row's write puts there), then reads
-# the rows one by one: RBL precharged, RWL of the row pulled to 0, each bit sensed at the
-# gain cell's sense instant against its reference (bit = 1 when RBL < V_ref).  Bench-only
-# elements: ideal word/bitline sources, ideal precharge switches, the periphery capacitance
-# and the comparison done in the .control section (the sense amplifier is not part of the array).
-# The refresh timer and controller (XSPICE) are not built yet: rows mem.refresh_period and
-# mem.fault_open_refresh have no data.
+#   size       hand analysis of the periphery (size.tcl, G1-G13)
+#   schematic  xschem schematics of the leaf cells and the core (circuit.tcl), netlisted
+#   sim        pattern test (write, one refresh period with refresh cycles, read back) at every
+#              corner and temperature of mem.readback, weight-output hold, write level; at ff/85 C
+#              the time to first error without refresh and the read/write disturb bench; the
+#              sense-latch offset Monte Carlo (bench.tcl)
+#   layout/drc/lvs/pex/views/faults  (layout.tcl, lib/signoff)
+# The refresh timer and sequencer (blocks/gcarray/ctrl/, another branch) connect through one proc,
+# ctrl_netlist; until they exist the control signals are bench sources.
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::spice
-source [file join [util::root] blocks gcarray size.tcl]
-if {[info commands ::gaincell::blk::sizes] eq ""} { source [file join [util::root] blocks gaincell block.tcl] }
+package require oddtap::xschem
+package require oddtap::magic
+package require oddtap::signoff
+source [file join [file dirname [info script]] size.tcl]
+source [file join [file dirname [info script]] circuit.tcl]
+source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval ::gcarray::blk {
-    variable rows 8
+    variable rows 9
     variable cols 8
-    # the words: checkerboard and its inverse, all-ones and all-zeros, walking patterns
-    variable patterns {{0xAA 0x55 0xAA 0x55 0xAA 0x55 0xAA 0x55} {0x55 0xAA 0x55 0xAA 0x55 0xAA 0x55 0xAA}
-                       {0xFF 0x00 0xFF 0x00 0x0F 0xF0 0x81 0x7E}}
+    # the CI short form runs the pattern test on a 2-column slice of the core (9 rows, every row
+    # driver, two complete columns: the read bitline keeps its 9 cells)
+    variable short_cols 2
 }
 
 proc ::gcarray::blk::dir {args} { return [util::build gcarray {*}$args] }
 
-proc ::gcarray::blk::size {opts} { puts -nonewline [sizing::report gcarray [gcarray::size]] }
-
-proc ::gcarray::blk::bit {word c} { return [expr {($word >> $c) & 1}] }
-
-# Deck body: write the words, wait T, read every row.
-proc ::gcarray::blk::body {cellfile words T} {
-    variable rows; variable cols
-    set s [gaincell::blk::sizes]
-    set vdd 1.2; set lo [dict get $s v_wwl_lo]; set te 100e-12; set twp 5e-9
-    set ts [dict get $s t_sense]; set vref [dict get $s v_ref]
-    set o "* gcarray read-back bench: ${rows}x$cols gain cells, words {$words}, wait [expr {$T*1e6}] us\n"
-    append o ".include $cellfile\nVdd vdd 0 $vdd\nVss vss 0 0\n"
-    append o ".model swpre sw vt=0.5 vh=0.05 ron=1k roff=1e15\n"
-    # write phase: row r at t_w(r); bitlines carry row r's word from 2 ns before to 2 ns after
-    set slot [expr {$twp + 6e-9}]
-    set tw0 5e-9
-    set tend [expr {$tw0 + $rows*$slot}]
-    for {set c 0} {$c < $cols} {incr c} {
-        set pw [list 0 [expr {[bit [lindex $words 0] $c]*$vdd}]]
-        for {set r 0} {$r < $rows} {incr r} {
-            set t [expr {$tw0 + $r*$slot}]
-            set v [expr {[bit [lindex $words $r] $c]*$vdd}]
-            lappend pw [expr {$t - 2e-9}] [lindex $pw end] [expr {$t - 2e-9 + $te}] $v
-        }
-        # hold: the inverse of row 0's word on every write bitline
-        set v [expr {(1 - [bit [lindex $words 0] $c])*$vdd}]
-        lappend pw [expr {$tend}] [lindex $pw end] [expr {$tend + $te}] $v
-        append o "Vwbl$c wbl$c 0 PWL([join $pw { }])\n"
-    }
-    set tr0 [expr {$tend + $T}]
-    set rslot [expr {$ts + 4e-9}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set t [expr {$tw0 + $r*$slot}]
-        append o "Vwwl$r wwl$r 0 PWL(0 $vdd $t $vdd [expr {$t+$te}] $lo [expr {$t+$twp}] $lo [expr {$t+$twp+$te}] $vdd)\n"
-        set tr [expr {$tr0 + $r*$rslot}]
-        append o "Vrwl$r rwl$r 0 PWL(0 $vdd $tr $vdd [expr {$tr+$te}] 0 [expr {$tr+$ts+1e-9}] 0 [expr {$tr+$ts+1e-9+$te}] $vdd)\n"
-    }
-    # precharge released 0.2 ns before each read, restored after it
-    set pre [list 0 1]
-    for {set r 0} {$r < $rows} {incr r} {
-        set tr [expr {$tr0 + $r*$rslot}]
-        lappend pre [expr {$tr-0.2e-9}] 1 [expr {$tr-0.2e-9+10e-12}] 0 [expr {$tr+$ts+1.5e-9}] 0 [expr {$tr+$ts+1.5e-9+10e-12}] 1
-    }
-    append o "Vpre pre 0 PWL([join $pre { }])\n"
-    for {set c 0} {$c < $cols} {incr c} {
-        append o "Spre$c rbl$c vdd pre 0 swpre\nCper$c rbl$c 0 5f\n"
-        for {set r 0} {$r < $rows} {incr r} {
-            append o "[gcbench::inst r${r}c$c $cellfile gaincell [dict create wwl wwl$r wbl wbl$c rwl rwl$r rbl rbl$c vdd vdd vss vss]]\n"
-        }
-    }
-    set tstop [expr {$tr0 + $rows*$rslot + 1e-9}]
-    set saves {}
-    for {set c 0} {$c < $cols} {incr c} { lappend saves "v(rbl$c)" }
-    append o ".control\nsave [join $saves { }]\n"
-    append o "tran [expr {max(1e-9, $tstop/20000.0)}] $tstop\n"
-    for {set r 0} {$r < $rows} {incr r} {
-        set tr [expr {$tr0 + $r*$rslot + $ts}]
-        set vals {}
-        for {set c 0} {$c < $cols} {incr c} {
-            append o "meas tran b${r}_$c find v(rbl$c) at=$tr\n"
-            lappend vals "\$&b${r}_$c"
-        }
-        append o "echo \"@@R $r [join $vals { }]\"\n"
-    }
-    append o ".endc\n"
-    return $o
+# ---------------------------------------------------------------- size
+proc ::gcarray::blk::size {opts} {
+    set r [gcarray::size {} [dict get $opts jobs]]
+    util::spit [dir sizes.tcl] "[list set sizes [dict get $r sizes]]\n[list set hand [dict get $r hand]]\n[list set p [dict get $r p]]\n"
+    set rep [gcarray::report $r]
+    util::spit [dir size.txt] $rep
+    puts -nonewline $rep
+    return $r
 }
 
-# Bits read back from a log: list of words (bit = 1 when RBL fell below V_ref).
-proc ::gcarray::blk::readback {log vref} {
-    variable cols
-    set words {}
-    foreach line [split $log \n] {
-        if {[regexp {^@@R (\d+) (.*)$} $line -> r vals]} {
-            set w 0
-            set c 0
-            foreach v $vals {
-                if {![string is double -strict $v]} { return NA }
-                if {$v < $vref} { set w [expr {$w | (1 << $c)}] }
-                incr c
-            }
-            lappend words $w
-        }
-    }
-    return $words
+proc ::gcarray::blk::sizes {{what sizes}} {
+    set f [dir sizes.tcl]
+    if {![file exists $f]} { size [dict create jobs 0] }
+    set sizes {}; set hand {}; set p {}
+    source $f
+    return [set $what]
 }
 
-proc ::gcarray::blk::sim {opts} {
-    variable patterns
-    set source [dict get $opts source]
-    if {$source ni {schematic pex}} { util::fail "gcarray: benches run on 'schematic' or 'pex' netlists" }
-    set cellfile [gaincell::blk::netlist $source]
-    set r [spec::row mem.readback]
+# ---------------------------------------------------------------- schematic
+# Schematics and netlists of the core with COLS columns (the block: 8; the short form: 2).
+proc ::gcarray::blk::schematic {{cols ""}} {
+    variable rows
+    if {$cols eq ""} { set cols $::gcarray::blk::cols }
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    set d [dir xschem$tag]
+    file delete -force $d
+    set sch [gcarray::ckt::write $d [gaincell::blk::sizes] [sizes] $rows $cols]
+    util::progress gcarray "schematic$tag" "netlisting the ${rows}x$cols core"
+    set sim [xschem::netlist $sch [dir netlist$tag] gcarray_core 0]
+    set lvs [xschem::netlist $sch [dir netlist$tag] gcarray_core_lvs 1]
+    return [dict create sim $sim lvs $lvs]
+}
+
+proc ::gcarray::blk::netlist {source cols} {
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    switch $source {
+        schematic {
+            set f [dir netlist$tag gcarray_core.spice]
+            if {![file exists $f]} { schematic $cols }
+            return $f
+        }
+        pex {
+            set f [dir pex$tag gcarray_core_pex.spice]
+            if {![file exists $f]} { pex_core $cols }
+            return $f
+        }
+        default { util::fail "gcarray: benches run on 'schematic' or 'pex' netlists, not '$source'" }
+    }
+}
+
+# ---------------------------------------------------------------- the integration point
+# Control of the core in a bench: the operations {write ROW WORD T0} {refresh ROW T0} {read ROW T0}
+# become the INTERFACE.md signals.  Returns dict text (SPICE), samples, tend.
+# Today: bench PWL sources (bench elements only).  When the refresh sequencer of
+# blocks/gcarray/ctrl exists (::gcarray::ctrl::netlist), this is the one place that instances it
+# instead, with the operations as its external requests.
+proc ::gcarray::blk::ctrl_netlist {ops s rows cols} {
+    set e [gcarray::bench::events $ops $s $rows $cols]
+    return [dict create text [gcarray::bench::pwl [dict get $e events] $rows $cols] \
+        samples [dict get $e samples] tend [dict get $e tend] kind bench]
+}
+
+# simulator options: femtoamp leakage on sub-fF nodes (gmin, abstol, chgtol as the gain cell's
+# benches, FLOW-NOTES) at reltol 1e-3 for the size of the core (the 10x check: mem.num_tol)
+proc ::gcarray::blk::sim_options {{tight 0}} {
+    set k [expr {$tight ? 0.1 : 1.0}]
+    return ".option gmin=1e-15 abstol=[expr {1e-15*$k}] chgtol=[expr {1e-17*$k}] reltol=[expr {1e-3*$k}] method=gear"
+}
+
+# ---------------------------------------------------------------- pattern test
+proc ::gcarray::blk::points {id opts} {
+    set r [spec::row $id]
     set cs [split [dict get $r corners] ,]; set ts [split [dict get $r temps] ,]
     if {[dict exists $opts corner]} { set cs [list [dict get $opts corner]] }
     if {[dict exists $opts temp]} { set ts [list [dict get $opts temp]] }
-    set pats [expr {[dict get $opts short] ? [lrange $patterns 0 0] : $patterns}]
-    set T [expr {[spec::limit gc.retention]*1e-6}]
-    set jobs {}
-    foreach c $cs {
-        foreach t $ts {
-            set k 0
-            foreach words $pats {
-                set d [spice::deck [dir sim ${source}_${c}_${t}_p$k] readback $c $t [body $cellfile $words $T] \
-                    options [gaincell::blk::sim_options]]
-                lappend jobs [dict create deck $d block gcarray label "read-back $source $c ${t}C pattern $k" \
-                    corner $c temp $t words $words]
-                incr k
+    set pts {}
+    foreach c $cs { foreach t $ts { lappend pts [list $c $t] } }
+    return $pts
+}
+
+# one pattern deck: image name, corner, temperature, source, columns; refresh 0 = the decay bench
+proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""}} {
+    variable rows
+    set s [sizes]
+    if {$T eq ""} { set T [expr {[spec::limit gc.retention]*1e-6}] }
+    set words [dict get [gcarray::bench::images $rows $cols] $img]
+    set ops [gcarray::bench::pattern_ops $words $T $s]
+    set cn [ctrl_netlist $ops $s $rows $cols]
+    set sub [expr {$source eq "pex" ? "gcarray_core" : "gcarray_core"}]
+    set sv {}
+    for {set cc 0} {$cc < $cols} {incr cc} { lappend sv "v(xcore.rbl$cc)" }
+    lappend sv "v(xcore.vref)"
+    set ex ""
+    set k 0
+    foreach sm [dict get $cn samples] {
+        lassign $sm r ts kind
+        set tsa [expr {$ts - 2e-9}]
+        set vals {}
+        for {set cc 0} {$cc < $cols} {incr cc} {
+            append ex "meas tran rb${k}_$cc find v(xcore.rbl$cc) at=[format %.10g [expr {$tsa - 20e-12}]]\n"
+            lappend vals "\$&rb${k}_$cc"
+        }
+        append ex "meas tran vr$k find v(xcore.vref) at=[format %.10g [expr {$tsa - 20e-12}]]\n"
+        append ex "echo \"@@B $k \$&vr$k [join $vals { }]\"\n"
+        incr k
+    }
+    set body [gcarray::bench::body [netlist $source $cols] $sub $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
+        [dict create saves $sv extra $ex c_load [dict get $s c_out_min]]]
+    set d [spice::deck [dir sim$tag ${source}_c${cols}_${c}_${t}_$img] pattern $c $t $body options [sim_options]]
+    return [dict create deck $d block gcarray label "pattern $img $source ${rows}x$cols $c ${t}C$tag" corner $c temp $t \
+        source $source img $img words $words cols $cols]
+}
+
+# read-back verdict and figures of one pattern run
+proc ::gcarray::blk::pattern_figures {j} {
+    set vdd 1.2
+    set cols [dict get $j cols]
+    set words [dict get $j words]
+    set f [dict create ok 0 errors NA margin NA wout NA wwl NA]
+    if {[dict get $j rc] != 0} { return $f }
+    set p [gcarray::bench::parse [dict get $j log] $cols]
+    set errs 0; set n 0
+    foreach sm [dict get $p samples] {
+        lassign $sm k r ts kind w
+        if {$kind ne "read"} continue
+        incr n
+        if {$w eq "NA" || $w != [lindex $words $r]} { incr errs }
+    }
+    dict set f errors $errs
+    dict set f ok [expr {$n == [llength $words] && $errs == 0}]
+    # sense margin: |V_rbl - V_ref| at the sense instant, over every read and refresh
+    set m ""
+    foreach line [split [dict get $j log] \n] {
+        if {[regexp {^@@B (\d+) (\S+) (.*)$} $line -> k vr vals]} {
+            foreach v $vals {
+                if {[string is double -strict $v] && [string is double -strict $vr]} {
+                    set x [expr {abs($v - $vr)}]
+                    if {$m eq "" || $x < $m} { set m $x }
+                }
             }
         }
     }
-    set vref [dict get [gaincell::blk::sizes] v_ref]
-    set verdict [dict create]
+    dict set f margin [expr {$m eq "" ? "NA" : $m}]
+    # weight outputs at the end: the worst departure from the rail of its bit
+    set wo [dict get $p wout]
+    set rows [llength $words]
+    set worst ""
+    if {[llength $wo] == $rows*$cols} {
+        for {set c 0} {$c < $cols} {incr c} {
+            for {set r 0} {$r < $rows} {incr r} {
+                set v [lindex $wo [gcarray::ckt::widx $r $c $rows]]
+                if {![string is double -strict $v]} { set worst NA; break }
+                set bit [expr {([lindex $words $r] >> $c) & 1}]
+                set d [expr {$bit ? $vdd - $v : $v}]
+                if {$worst eq "" || $d > $worst} { set worst $d }
+            }
+        }
+    }
+    dict set f wout [expr {$worst eq "" ? "NA" : $worst}]
+    set wl [dict get $p wwl]
+    dict set f wwl [expr {[llength $wl] && [lsearch -not -regexp $wl {^-?[0-9.eE+-]+$}] < 0 ? [tcl::mathfunc::min {*}$wl] : "NA"}]
+    set fg [dict get $p figures]
+    dict set f qdd [expr {[dict exists $fg qdd] ? [dict get $fg qdd] : "NA"}]
+    dict set f qneg [expr {[dict exists $fg qneg] ? [dict get $fg qneg] : "NA"}]
+    return $f
+}
+
+proc ::gcarray::blk::sim {opts} {
+    variable cols; variable rows; variable short_cols
+    set source [dict get $opts source]
+    if {$source ni {schematic pex}} { util::fail "gcarray: benches run on 'schematic' or 'pex' netlists" }
+    set short [dict get $opts short]
+    set nc [expr {$short ? $short_cols : $cols}]
+    set imgs [expr {$short ? {checker} : {all0 all1 checker ichecker walk1 walk0}}]
+    set jobs {}
+    foreach pt [points mem.readback $opts] {
+        lassign $pt c t
+        foreach img $imgs { lappend jobs [pattern_job $img $c $t $source $nc] }
+    }
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    if {$source eq "schematic" && $whole} {
+        lappend jobs {*}[decay_jobs $short] {*}[disturb_jobs $short] {*}[offset_jobs $short]
+    }
+    set res [spice::run $jobs [dict get $opts jobs]]
+    set pat {}; set dec {}; set dis {}; set off {}
+    foreach j $res {
+        switch -glob -- [dict get $j label] {
+            "pattern*" { lappend pat $j }
+            "decay*" { lappend dec $j }
+            "disturb*" { lappend dis $j }
+            "offset*" { lappend off $j }
+        }
+    }
+    pattern_record $pat $source
+    if {[llength $dec]} { decay_record $dec }
+    if {[llength $dis]} { disturb_record $dis }
+    if {[llength $off]} { offset_record $off }
+    if {$source eq "pex"} { pex_verdict }
+}
+
+proc ::gcarray::blk::pattern_record {jobs source} {
+    set by [dict create]
     set rep ""
-    foreach j [spice::run $jobs [dict get $opts jobs]] {
+    foreach j [lsort -command {apply {{a b} {string compare [dict get $a label] [dict get $b label]}}} $jobs] {
+        set f [pattern_figures $j]
         set key [list [dict get $j corner] [dict get $j temp]]
-        set got [expr {[dict get $j rc] == 0 ? [readback [dict get $j log] $vref] : "NA"}]
-        set want [lmap w [dict get $j words] {expr {$w}}]
-        set ok [expr {$got eq $want}]
-        append rep "[dict get $j label]: wrote [lmap w $want {format 0x%02X $w}] read [expr {$got eq "NA" ? "NA" : [lmap w $got {format 0x%02X $w}]}] [expr {$ok ? "pass" : "FAIL"}]\n"
-        if {![dict exists $verdict $key]} { dict set verdict $key 1 }
-        if {!$ok} { dict set verdict $key 0 }
+        append rep [format "%-44s %s  errors %s, sense margin %s mV, weight outputs within %s mV of their rail, WWL low %s V\n" \
+            [dict get $j label] [expr {[dict get $f ok] ? "pass" : "FAIL"}] [dict get $f errors] \
+            [util::fmt [expr {[string is double -strict [dict get $f margin]] ? [dict get $f margin]*1e3 : "NA"}] 3] \
+            [util::fmt [expr {[string is double -strict [dict get $f wout]] ? [dict get $f wout]*1e3 : "NA"}] 3] \
+            [util::fmt [dict get $f wwl] 3]]
+        if {![dict exists $by $key]} { dict set by $key [dict create ok 1 margin "" wout "" wwl "" n 0 cols [dict get $j cols]] }
+        set b [dict get $by $key]
+        if {![dict get $f ok]} { dict set b ok 0 }
+        foreach {k fn} {margin min wout max wwl min} {
+            set v [dict get $f $k]
+            if {$v eq "NA"} { dict set b $k NA; continue }
+            set o [dict get $b $k]
+            if {$o eq "NA"} continue
+            dict set b $k [expr {$o eq "" ? $v : ($fn eq "min" ? min($o,$v) : max($o,$v))}]
+        }
+        dict incr b n
+        dict set by $key $b
     }
-    dict for {key ok} $verdict {
+    dict for {key b} $by {
         lassign $key c t
-        spec::record gcarray mem.readback $c $t $source [expr {$ok ? "pass" : "fail"}]
+        spec::record gcarray mem.readback $c $t $source [expr {[dict get $b ok] ? "pass" : "fail"}]
+        set m [dict get $b margin]
+        spec::record gcarray mem.sense_margin $c $t $source [expr {$m eq "NA" ? "NA" : [format %.4g [expr {$m*1e3}]]}]
+        set w [dict get $b wout]
+        spec::record gcarray mem.wout_droop $c $t $source [expr {$w eq "NA" ? "NA" : [format %.4g [expr {$w*1e3}]]}]
+        set wl [dict get $b wwl]
+        spec::record gcarray mem.wwl_low $c $t $source [expr {$wl eq "NA" ? "NA" : [format %.4g $wl]}]
+        spec::record gcarray mem.oxide $c $t $source [expr {$wl eq "NA" ? "NA" : [format %.4g [expr {1.2 - $wl}]]}]
     }
-    util::spit [dir readback_$source.txt] $rep
+    util::spit [dir pattern_$source.txt] $rep
     puts -nonewline $rep
+}
+
+# ---------------------------------------------------------------- time to first error without refresh
+proc ::gcarray::blk::decay_params {short} {
+    set r [spec::row mem.t_fail_norefresh]
+    # reads every 25 us up to 2 ms (short form: every 100 us up to 1 ms, on the 2-column slice)
+    return [dict create corner [dict get $r corners] temp [dict get $r temps] \
+        every [expr {$short ? 100e-6 : 25e-6}] horizon [expr {$short ? 1e-3 : 2e-3}] \
+        cols [expr {$short ? $::gcarray::blk::short_cols : $::gcarray::blk::cols}]]
+}
+proc ::gcarray::blk::decay_jobs {short} {
+    variable rows
+    set p [decay_params $short]
+    set s [sizes]
+    set cols [dict get $p cols]
+    set words [dict get [gcarray::bench::images $rows $cols] checker]
+    set ops [gcarray::bench::decay_ops $words [dict get $p every] [dict get $p horizon] $s]
+    set cn [ctrl_netlist $ops $s $rows $cols]
+    set body [gcarray::bench::body [netlist schematic $cols] gcarray_core $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
+        [dict create c_load [dict get $s c_out_min] npts 4000]]
+    set c [dict get $p corner]; set t [dict get $p temp]
+    set d [spice::deck [dir sim_decay] decay $c $t $body options [sim_options]]
+    return [list [dict create deck $d block gcarray label "decay without refresh $c ${t}C" corner $c temp $t words $words cols $cols]]
+}
+proc ::gcarray::blk::decay_record {jobs} {
+    set j [lindex $jobs 0]
+    set p [decay_params 0]
+    set tf NA
+    if {[dict get $j rc] == 0} {
+        set r [gcarray::bench::parse [dict get $j log] [dict get $j cols]]
+        set words [dict get $j words]
+        set first ""
+        foreach sm [dict get $r samples] {
+            lassign $sm k row ts kind w
+            if {$w eq "NA" || $w != [lindex $words $row]} { set first $ts; break }
+        }
+        set last [lindex [dict get $r samples] end 2]
+        set tf [expr {$first eq "" ? ">=[format %.4g [expr {$last*1e6}]]" : [format %.4g [expr {$first*1e6}]]}]
+    }
+    util::spit [dir decay.txt] "time to first read-back error without refresh at [dict get $j corner] [dict get $j temp] C: $tf us\n"
+    spec::record gcarray mem.t_fail_norefresh [dict get $j corner] [dict get $j temp] schematic $tf
+}
+
+# ---------------------------------------------------------------- read and write disturb
+# Victim row 4 holds a checkerboard word and is neither written nor refreshed for one refresh
+# period, while every other row is refreshed and written with toggling data (its write bitlines
+# swing every cycle) cycle after cycle; then the victim is read and its weight outputs checked.
+proc ::gcarray::blk::disturb_jobs {short} {
+    variable rows; variable cols; variable short_cols
+    set r [spec::row mem.disturb]
+    set c [dict get $r corners]; set t [dict get $r temps]
+    set s [sizes]
+    set nc [expr {$short ? $short_cols : $cols}]
+    set ph [gcarray::bench::phases $s]
+    set m [expr {(1 << $nc) - 1}]
+    set words {}
+    for {set k 0} {$k < $rows} {incr k} { lappend words [expr {$k % 2 ? 0x5555 & $m : 0xAAAA & $m}] }
+    set victim 4
+    set T [expr {[spec::limit gc.retention]*1e-6}]
+    set ops {}
+    set tt 5e-9
+    for {set k 0} {$k < $rows} {incr k} { lappend ops [list write $k [lindex $words $k] $tt]; set tt [expr {$tt + [dict get $ph w_len] + 2e-9}] }
+    set t0 $tt
+    set ncyc [expr {$short ? 24 : 160}]
+    set step [expr {($T - 100e-9)/$ncyc}]
+    set others [lsearch -all -inline -not -exact [lsort -integer [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$rows-1}]] {set k}]] $victim]
+    for {set n 0} {$n < $ncyc} {incr n} {
+        set row [lindex $others [expr {$n % [llength $others]}]]
+        set tc [expr {$t0 + $n*$step}]
+        if {$n % 2} {
+            lappend ops [list write $row [expr {$n % 4 == 1 ? ($m ^ [lindex $words $victim]) : [lindex $words $victim]}] $tc]
+        } else {
+            lappend ops [list refresh $row $tc]
+        }
+    }
+    lappend ops [list read $victim [expr {$t0 + $ncyc*$step + 10e-9}]]
+    set cn [ctrl_netlist $ops $s $rows $nc]
+    set body [gcarray::bench::body [netlist schematic $nc] gcarray_core $rows $nc [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
+        [dict create c_load [dict get $s c_out_min] npts 4000]]
+    set d [spice::deck [dir sim_disturb] disturb $c $t $body options [sim_options]]
+    return [list [dict create deck $d block gcarray label "disturb $c ${t}C $ncyc cycles" corner $c temp $t words $words victim $victim cols $nc]]
+}
+proc ::gcarray::blk::disturb_record {jobs} {
+    variable rows
+    set j [lindex $jobs 0]
+    set ok 0; set why "simulation failed"
+    if {[dict get $j rc] == 0} {
+        set nc [dict get $j cols]
+        set r [gcarray::bench::parse [dict get $j log] $nc]
+        set v [dict get $j victim]
+        set want [lindex [dict get $j words] $v]
+        set last [lindex [dict get $r samples] end]
+        set got [lindex $last 4]
+        set wo [dict get $r wout]
+        set wok 1
+        for {set c 0} {$c < $nc} {incr c} {
+            set x [lindex $wo [gcarray::ckt::widx $v $c $rows]]
+            set bit [expr {($want >> $c) & 1}]
+            if {![string is double -strict $x] || ($bit ? $x < 0.6 : $x > 0.6)} { set wok 0 }
+        }
+        set ok [expr {$got eq $want && $wok}]
+        set why "victim row $v wrote $want read $got; its weight outputs [expr {$wok ? "hold" : "FLIPPED"}]"
+    }
+    util::spit [dir disturb.txt] "[dict get $j label]: $why\n"
+    spec::record gcarray mem.disturb [dict get $j corner] [dict get $j temp] schematic [expr {$ok ? "pass" : "fail"}]
+}
+
+# ---------------------------------------------------------------- sense-latch offset (Monte Carlo)
+# The column slice alone: RBL = V_ref + dV stepped by 2 mV from -120 to +120 mV, one decision per
+# 4 ns clock; the offset is the dV where the decision turns (interpolated), per fixed seed.
+proc ::gcarray::blk::offset_body {} {
+    set s [sizes]
+    set vr [dict get $s v_ref]
+    set net [netlist schematic $::gcarray::blk::short_cols]
+    set n 121; set per 4e-9; set te 100e-12
+    set o "* sense-latch offset: staircase on rbl about vref\n.include $net\n"
+    append o "Vdd vdd 0 1.2\nVss vss 0 0\nVref vref 0 $vr\nVwbsel wbsel 0 1.2\nVwbseln wbseln 0 0\nVdin din 0 0\nVpre pre_n 0 1.2\n"
+    set pw [list 0 0]; set pr [list 0 [expr {$vr - 0.12}]]
+    for {set k 0} {$k < $n} {incr k} {
+        set t0 [expr {$k*$per}]
+        set v [expr {$vr - 0.12 + 0.002*$k}]
+        lappend pr [format %.6g [expr {$t0 + 0.2e-9}]] [lindex $pr end] [format %.6g [expr {$t0 + 0.2e-9 + $te}]] $v
+        lappend pw [format %.6g [expr {$t0 + 1.5e-9}]] 0 [format %.6g [expr {$t0 + 1.5e-9 + $te}]] 1.2 [format %.6g [expr {$t0 + 3.5e-9}]] 1.2 [format %.6g [expr {$t0 + 3.5e-9 + $te}]] 0
+    }
+    append o "Vsae sae 0 PWL([join $pw { }])\nVrbl rbl 0 PWL([join $pr { }])\n"
+    append o "Xc rbl wbl pre_n sae wbsel wbseln din dout vref vdd vss gccol\nCd dout 0 2f\n"
+    append o ".control\nsave v(dout)\ntran 20p [expr {$n*$per}]\n"
+    for {set k 0} {$k < $n} {incr k} {
+        append o "meas tran d$k find v(dout) at=[format %.6g [expr {$k*$per + 3.2e-9}]]\n"
+    }
+    set v {}
+    for {set k 0} {$k < $n} {incr k} { lappend v "\$&d$k" }
+    append o "echo \"@@D [join $v { }]\"\n.endc\n"
+    return $o
+}
+proc ::gcarray::blk::offset_jobs {short} {
+    set r [spec::row mem.sa_offset]
+    set c [dict get $r corners]; set t [dict get $r temps]
+    set n [expr {$short ? 20 : 100}]
+    set body [offset_body]
+    set jobs {}
+    for {set seed 1} {$seed <= $n} {incr seed} {
+        set d [spice::deck [dir sim_offset seed$seed] offset $c $t $body mc 1 seed $seed options ".option reltol=1e-4"]
+        lappend jobs [dict create deck $d block gcarray label "offset monte carlo $c ${t}C seed $seed" seed $seed corner $c temp $t]
+    }
+    return $jobs
+}
+# offset of one run (V): dV where dout turns from 0 (RBL above vref: a 0) to 1
+proc ::gcarray::blk::offset_of {log} {
+    foreach line [split $log \n] {
+        if {[regexp {^@@D (.*)$} $line -> vals]} {
+            set k 0; set prev ""
+            foreach v $vals {
+                if {![string is double -strict $v]} { return NA }
+                set b [expr {$v > 0.6}]
+                # dV = -120 mV + 2 mV k; the decision is 1 (dout high) while RBL < vref + offset
+                if {$prev ne "" && $prev != $b} { return [expr {-0.12 + 0.002*($k - 0.5)}] }
+                set prev $b
+                incr k
+            }
+            return NA
+        }
+    }
+    return NA
+}
+proc ::gcarray::blk::offset_record {jobs} {
+    package require oddtap::stats
+    set xs {}; set bad 0
+    set o "seed\toffset_mV\n"
+    foreach j [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $jobs] {
+        set x [expr {[dict get $j rc] == 0 ? [offset_of [dict get $j log]] : "NA"}]
+        append o "[dict get $j seed]\t[expr {$x eq "NA" ? "NA" : [format %.4g [expr {$x*1e3}]]}]\n"
+        if {$x eq "NA"} { incr bad } else { lappend xs $x }
+    }
+    set j0 [lindex $jobs 0]
+    set n [llength $xs]
+    if {$bad || $n < 2} {
+        spec::record gcarray mem.sa_offset [dict get $j0 corner] [dict get $j0 temp] schematic NA
+        util::spit [dir offset.tsv] $o
+        return
+    }
+    set mu [expr {[tcl::mathop::+ {*}$xs]/$n}]
+    set var 0.0
+    foreach x $xs { set var [expr {$var + ($x - $mu)**2}] }
+    set sg [expr {sqrt($var/($n - 1))}]
+    # 3 sigma about zero, the mean included (a systematic offset is as harmful as a random one)
+    set o3 [expr {abs($mu) + 3.0*$sg}]
+    append o "# n $n mean [format %.3g [expr {$mu*1e3}]] mV sigma [format %.3g [expr {$sg*1e3}]] mV |mean| + 3 sigma [format %.3g [expr {$o3*1e3}]] mV\n"
+    util::spit [dir offset.tsv] $o
+    spec::record gcarray mem.sa_offset [dict get $j0 corner] [dict get $j0 temp] schematic [format %.4g [expr {$o3*1e3}]]
+}
+
+# lay.pex for the block: every pex-source row measured and passing
+proc ::gcarray::blk::pex_verdict {} {
+    set ok 1; set any 0
+    foreach r [spec::results gcarray] {
+        if {[dict get $r source] ne "pex"} continue
+        incr any
+        if {[dict get $r pass] ni {1 info}} { set ok 0 }
+    }
+    spec::record gcarray lay.pex - - pex [expr {$any && $ok ? "pass" : "fail"}]
 }

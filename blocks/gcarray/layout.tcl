@@ -266,13 +266,16 @@ proc gca::col_globals {} { return {vss 5 vdd 10 sae 21 vref 25 pre_n 30 wbsel 35
 # draw a leaf from a spec and make its fixed pins ports (in the order given)
 proc gca::draw_leaf {name spec {ports {}}} {
     set r [odtpr::leaf $name $spec]
+    # explicit wells of the spec: {layer x1 y1 x2 y2} in um
+    if {[dict exists $spec shapes]} { foreach sh [dict get $spec shapes] { odt::rect {*}$sh } }
     set gx [dict get $spec gx]; set gy [dict get $spec gy]
     set x0 [expr {[dict exists $spec x0] ? [dict get $spec x0] : 0.0}]
     set done {}
     foreach p [dict get $spec pins] {
         lassign $p net lay i j
         set L [expr {$lay eq "m2" ? "met2" : "met1"}]
-        odt::box [expr {$x0 + $i*$gx - 0.07}] [expr {$j*$gy - 0.07}] [expr {$x0 + $i*$gx + 0.07}] [expr {$j*$gy + 0.07}]
+        set yy [odt::g [expr {$j*$gy}]]
+        odt::box [expr {$x0 + $i*$gx - 0.07}] [expr {$yy - 0.07}] [expr {$x0 + $i*$gx + 0.07}] [expr {$yy + 0.07}]
         label $net c $L
         if {$net ni $done} {
             select area label; port make
@@ -306,51 +309,50 @@ proc gca::rowdevs {devs k} {
     return $out
 }
 
-# x layout of the row leaf (grid columns), from the NAND's finger counts
+# One leaf per row, 2 row pitches tall (8 grid rows of py/4, the row's band in the middle: the
+# leaf of row r spans (r - 1/2 .. r + 3/2) py); even rows' leaves stack in tier 1 next to the array,
+# odd rows' in tier 2 left of it (their outputs cross tier 1 on met4, drawn by the core).  The
+# outputs meet the bit's lines (RWL j=3, WWLP j=4, WWL j=5; odd leaves are mirrored in y).
+# n-channel devices in the lower half (pins j=1, gates j=3), p-channel devices above them (pins
+# j=7, gates j=5), single-device tiles; the vneg devices in the deep n-well zone at the right end
+# (the core draws the deep n-well and its ring through every leaf of the tier).
 proc gca::row_cols {devs wmax} {
     set f {}
     foreach n {MRN1 MRN2 MRP1 MRP2} { lappend f [lindex [odtpr::fingers [lindex [dict get $devs $n] 5] $wmax] 0] }
     lassign $f fn1 fn2 fp1 fp2
-    set c [dict create]
-    dict set c n0 1
-    set ne [expr {1 + $fn1 + 2 + $fn2 + 2 + 1 + 2}]       ;# MRN1, MRN2, MPN, then the tap
-    dict set c ntap $ne
-    # p zone 3 columns after the n-tap (n-diff 0.34 + n-well enclosure 0.18)
-    set p0 [expr {$ne + 3}]
-    dict set c p0 $p0
-    set pe [expr {$p0 + $fp1 + 2 + $fp2 + 2 + 2 + 2 + 1 + 2}]   ;# MRP1, MRP2, MWP chain, MPP, tap
-    dict set c ptap $pe
-    # deep n-well edge 0.4 beyond the p-zone well, ring 1.03 inside, n-diff 0.34 from the ring
-    dict set c nv [expr {$pe + 5}]
-    dict set c nx [expr {$pe + 5 + 2 + 2 + 2 + 6}]
+    set ncols [expr {1 + $fn1 + 2 + $fn2 + 2 + 1 + 2 + 1}]
+    set pcols [expr {1 + $fp1 + 2 + $fp2 + 2 + 1 + 2 + 1 + 2 + 1 + 2 + 1}]
+    set w [expr {max($ncols, $pcols)}]
+    set c [dict create n0 1 p0 1 zone $w]
+    # deep n-well edge 0.4 beyond the p-channel well (3 columns), ring 1.03 inside, n-diff 0.34
+    # from the ring (4 columns); vneg chain (two singles) and a p-tap; ring on the right side too
+    dict set c nv [expr {$w + 6}]
+    dict set c nx [expr {$w + 6 + 3 + 3 + 2 + 7}]
     return $c
 }
 
 proc gca::row_spec {devs} {
     set wmax 0.76
     set c [row_cols $devs $wmax]
-    set rows {}
-    foreach k {0 1} j {1 7} flip {0 1} {
-        set d [rowdevs $devs $k]
-        set wp [list chain wwl$k [D $d MWP1] vdd [D $d MWP2] wwl$k]
-        set mpn [list chain wwlp$k [D $d MPN] vss]
-        set mpp [list chain vdd [D $d MPP] wwlp$k]
-        set nv [list chain wwl$k [D $d MWN1] wn$k [D $d MWN2] vneg]
-        # the two halves put their chains' odd-device gates (both at j=4) in different columns
-        lappend rows [dict create j $j flip $flip kind n x0 [dict get $c n0] gap 2 items [list [D $d MRN1] [D $d MRN2] $mpn {tap vss}]]
-        if {$k == 0} { set pit [list [D $d MRP1] [D $d MRP2] $wp $mpp {tap vdd}] } else { set pit [list [D $d MRP1] [D $d MRP2] $mpp $wp {tap vdd}] }
-        lappend rows [dict create j $j flip $flip kind p x0 [dict get $c p0] gap 2 items $pit]
-        lappend rows [dict create j $j flip $flip kind nv x0 [expr {[dict get $c nv] + 3*$k}] gap 2 items [list $nv {tap vneg}]]
-    }
+    set d $devs
+    set rows [list \
+        [dict create j 1 kind n x0 [dict get $c n0] gap 2 items [list {tap vss} [D $d MRN2] [D $d MRN1] [list chain vss [D $d MPN] wwlp]]] \
+        [dict create j 7 flip 1 kind p x0 [dict get $c p0] gap 2 items [list {tap vdd} [D $d MRP2] [D $d MRP1] [list chain vdd [D $d MPP] wwlp] [list chain vdd [D $d MWP2] wwl] [list chain vdd [D $d MWP1] wwl]]] \
+        [dict create j 1 kind nv x0 [dict get $c nv] gap 2 items [list [list chain wwl [D $d MWN1] wn] [list chain wn [D $d MWN2] vneg] {tap vneg}]]]
     set nx [dict get $c nx]
     set pins {}
-    lappend pins [list row0 m1 0 2] [list row1 m1 0 6]
-    foreach {net j} {rwl0 1 wwlp0 2 wwl0 3 wwl1 5 wwlp1 6 rwl1 7} { lappend pins [list $net m1 [expr {$nx-1}] $j] }
-    # shared nets leave upwards to met3 lines along the row drivers (core), >= 2 columns apart
-    foreach {net i} [list rd [expr {[dict get $c n0] + 1}] vss [expr {[dict get $c ntap] - 2}] vdd [expr {[dict get $c p0] + 1}] a [expr {[dict get $c ptap] - 2}] vneg [expr {[dict get $c nv] + 5}]] {
+    lappend pins [list row m1 0 4]
+    foreach {net j} {rwl 3 wwlp 4 wwl 5} { lappend pins [list $net m1 [expr {$nx-1}] $j] }
+    # shared nets leave upwards to met3 lines along the tier (core), >= 2 columns apart
+    foreach {net i} [list rd 2 vss 5 vdd 8 a [expr {[dict get $c zone] - 1}] vneg [expr {[dict get $c nv] + 3}]] {
         lappend pins [list $net m2 $i 4]
     }
     set block {}
     for {set i 0} {$i < $nx} {incr i} { foreach j {0 8} { lappend block [list $i $j 0] [list $i $j 1] } }
-    return [dict create gx 0.48 x0 0.24 gy [expr {$::gca::PY/4.0}] nx $nx ny 9 wmax $wmax autowell 0 rows $rows pins $pins block $block cols $c]
+    # n-well over the p-channel half, from the leaf's middle to its top edge (the next leaf of the
+    # tier starts 0.34 above it with n-channel devices), and into the deep n-well's ring
+    set py $::gca::PY
+    set xw1 [expr {0.24 + 0.48*[dict get $c nv] - 0.125 - 0.34 - 1.03}]
+    set shapes [list [list nwell 0 [expr {$py + 0.2}] $xw1 [expr {2*$py}]]]
+    return [dict create gx 0.48 x0 0.24 gy [expr {$py/4.0}] nx $nx ny 9 wmax $wmax autowell 0 rows $rows pins $pins block $block cols $c shapes $shapes]
 }

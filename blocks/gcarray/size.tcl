@@ -21,10 +21,11 @@
 #   (G3) RWL = NAND(row, rd), two series nfets of W each: the selected cells of every column
 #        reading a 1 sink the floor current I_fl (their neighbours feed it, DC while RWL is low);
 #        it falls as RWL rises: I(V) = N_cols*I_fl*((V1 - V - Vt)/(V1 - Vt))^2; RWL stays below
-#        dV_rwl (the weakest 1, read at 0.85 V, still conducts) when 2*R_n1/W * I(dV_rwl) <= dV_rwl;
+#        dV_rwl (the weakest 1, read at 0.85 V, keeps 0.35 V of gate drive) when 2*R_n1/W * I(dV_rwl) <= dV_rwl;
 #        the unselected rows' pull-ups source it: I(dV_rwl)/(N_rows-1)*R_p1/W_p <= dV_rwl,up
 #   (G4) sense instant: t_s,min = C_rbl*(VDD - V_ref + V_os,3s + V_m)/I_rd,min   (a decayed 1)
-#   (G5) sense offset: sigma_os = sqrt(2)*A_vt/sqrt(W_in*L_in); 3*sigma_os <= k_in*dV_lim/2
+#   (G5) sense offset: sigma_os^2 = 2 A_n^2/(W_in L_in) + (2 A_n^2/(W_ln L) + 2 A_p^2/(W_lp L))/G_l^2;
+#        3*sigma_os <= k_in*dV_lim/2, the three pairs sharing sigma^2 equally
 #   (G6) reference: V_ref = VDD*(1 - C_c/C_ref), C_ref = C_c + C_s + N_cols*C_g,in + C_d,Pr
 #   (G6b) kick balance: C_ref = N_cols*C_rbl and W_Pr = N_cols*W_pre, so the sense latches'
 #         kickback and the precharge release move vref and every RBL by the same voltage
@@ -37,7 +38,8 @@
 #   (G12) area per bit: (P_x*P_y*N + A_col*N_cols + A_row*N_rows + A_glob)/N, P_x = 3*p_m3
 #         (three output tracks per metal layer on m2/m3/m4), compared with a latch per bit
 #   (G13) energy of one row cycle: N_cols*(C_rbl*VDD*dV_rbl + C_wbl*VDD^2/2) + C_wwl*VDD*(VDD - V_neg)
-#         + C_rwl*VDD^2 + C_ref*VDD*(VDD - V_ref); refresh current = N_rows*E/(VDD*T_ref)
+#         + C_rwl*VDD^2 + C_ref*VDD*(VDD - V_ref) + I(dV_rwl)*VDD*t_rwl (the floor current, G3);
+#         refresh current = N_rows*E/(VDD*T_ref)
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::sizing
@@ -55,7 +57,7 @@ proc ::gcarray::defaults {} {
         refresh [expr {[spec::limit gc.retention]*1e-6}] \
         corners {tt ss ff fs sf} temps {-40 85} \
         swing_lim [expr {[spec::limit gc.read_swing]*1e-3}] \
-        k_in 0.67 dv_rwl 0.4 dv_rwl_up 0.5 v_margin 0.05 eps 0.005 t_pre 5e-9 t_drv 1e-9 t_wwl 0.65e-9 \
+        k_in 0.7 dv_rwl 0.5 dv_rwl_up 0.5 v_margin 0.05 eps 0.005 t_pre 5e-9 t_drv 1e-9 t_wwl 0.65e-9 \
         dv_wwl 0.05 k_ls 10.0 dv_out 0.2 c_wire 0.08e-15 px 2.16 py 2.6 \
         v_read1 0.85 t_read_max 20e-9 \
         a_col 45.0 a_row 25.0 a_glob 60.0 a_latch 15.0]
@@ -188,14 +190,22 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
     set Cgn [lindex [worst $ch cg_cn max] 0]
     set Cgi1 [lindex [worst $ch cg_ci max] 0]
     set s [dict create]
-    # ---- (G5) sense-amplifier input pair
+    # ---- (G5) sense latch: the input pair's mismatch, and the latch pairs' referred to the input by
+    # the gain the input pair has built before the latch regenerates (G_l: the Monte Carlo of the
+    # first sizing, with minimum latch devices, measured sigma as G_l = 1 predicts)
     set Avt [sizing::mm_coeff sw_mm_vth0_sky130_fd_pr__nfet_01v8]
+    set Avp [sizing::mm_coeff sw_mm_vth0_sky130_fd_pr__pfet_01v8]
     set vos_max [expr {[dict get $p k_in]*[dict get $p swing_lim]/2.0}]
-    set Lin 0.30
-    set WLmin [expr {pow(sqrt(2.0)*$Avt/($vos_max/3.0), 2)}]
-    set Win [wround [expr {$WLmin/$Lin}]]
-    set sos [expr {sqrt(2.0)*$Avt/sqrt($Win*$Lin)}]
+    set Gl 1.0
+    set Lin 0.30; set Llat 0.30; set Llp 0.50
+    # equal share of sigma^2 for the three pairs: each <= (vos_max/3)^2/3
+    set sshare [expr {($vos_max/3.0)/sqrt(3.0)}]
+    set Win [wround [expr {pow(sqrt(2.0)*$Avt/$sshare, 2)/$Lin}]]
+    set Wln [wround [expr {pow(sqrt(2.0)*$Avt/($Gl*$sshare), 2)/$Llat}]]
+    set Wlp [wround [expr {pow(sqrt(2.0)*$Avp/($Gl*$sshare), 2)/$Llp}]]
+    set sos [expr {sqrt(2.0*$Avt*$Avt/($Win*$Lin) + (2.0*$Avt*$Avt/($Wln*$Llat) + 2.0*$Avp*$Avp/($Wlp*$Llp))/($Gl*$Gl))}]
     dict set s w_in $Win; dict set s l_in $Lin
+    dict set s w_lat_n $Wln; dict set s w_lat_p $Wlp; dict set s l_lat $Llat; dict set s l_lat_p $Llp
     set Cgin [expr {$Cgi1*$Win*$Lin}]
     # ---- (G7) precharge (minimum device meets it with a wide margin: shown as the time it takes)
     set Wpre 0.42
@@ -207,6 +217,7 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
     # ---- (G4) sense instant for the weakest read of a decayed 1
     set vref [dict get $g v_ref]
     set ts [expr {$Crbl*($vdd - $vref + 3*$sos + [dict get $p v_margin])/$Imin}]
+    dict set s t_sense [expr {max(3e-9, ceil($ts*1e9 + 0.5)*1e-9)}]
     # ---- (G3) read-wordline driver pull-down: at the floor of a read 1 every column reading a 1
     # passes its neighbours' current through the selected cell into RWL (DC while RWL is low)
     lassign [worst $ch i_ifl max] Ifl cFl tFl
@@ -258,7 +269,7 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
     dict set s w_ab_p [wround [expr {$Rp1*$Ca*log(10.0)/[dict get $p t_wwl]}]]
     # ---- sense latch (minimum devices; the tail sized to discharge the input pair's drains in 0.1 ns)
     dict set s w_tail [wround [expr {2*$Win}]]
-    dict set s w_lat_n 0.42; dict set s w_lat_p 0.42; dict set s w_rst 0.42; dict set s w_oi 0.42
+    dict set s w_rst 0.42; dict set s w_oi 0.42
     # ---- output pass gate (MOp = the write device's twin, MOn minimum nfet_01v8)
     dict set s w_op [dict get $g ww]; dict set s l_op [dict get $g lw]; dict set s w_on 0.42; dict set s l_on 0.15
     # ---- (G11) weight-output hold: the smallest output capacitance that holds a level within dv_out
@@ -273,8 +284,11 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
     dict set s c_out_min $Coutmin
     # ---- (G13) energy of a row cycle
     set Crwl [expr {$C*$Cdr + [dict get $p c_wire]*$C*[dict get $p px]}]
+    # the floor current flows from VDD through the neighbours and the selected cells while RWL is low
+    set trd [expr {[dict get $s t_sense] + 1.5e-9}]
+    set Efl [expr {$Irwl*$vdd*$trd}]
     set Erow [expr {$C*($Crbl*$vdd*($vdd - $vfl)/2.0 + $Cwbl*$vdd*$vdd/2.0) + $Cwwl*$vdd*($vdd - $vn) + $Cwwlp*$vdd*$vdd \
-        + $Crwl*$vdd*$vdd + $Cref*$vdd*($vdd - $vref)}]
+        + $Crwl*$vdd*$vdd + $Cref*$vdd*($vdd - $vref) + $Efl}]
     set Iref [expr {$R*$Erow/($vdd*$T)}]
     # ---- (G12) area per bit (hand: the pitch of the bit and the periphery estimates)
     set Abit [expr {[dict get $p px]*[dict get $p py]}]
@@ -283,7 +297,6 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
         ts $ts imin $Imin imax $Imax sos $sos vos_max $vos_max dvrwl $dvrwl droop $droop kmm $kmm iout $Iout \
         cout_own $Cout_own erow $Erow iref $Iref abit $Abit atot $Atot vref $vref]
     dict set s v_ref $vref
-    dict set s t_sense [expr {max(3e-9, ceil($ts*1e9 + 0.5)*1e-9)}]
     dict set s vneg $vn
     # write pulse: the interface's t_wp (INTERFACE.md), twice the gain cell's 5 ns bench pulse
     # (its write time, gc.write_time, is held against 5 ns)
@@ -300,7 +313,8 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
         [list "sense instant after the RWL edge, t_s,min" [expr {$ts*1e9}] ns G4] \
         [list "sense instant used (interface t_s)" [expr {[dict get $s t_sense]*1e9}] ns G4] \
         [list "sense input pair W/L (A_vt $Avt V um)" "$Win/$Lin" um G5] \
-        [list "sense offset 3 sigma (pair), limit [format %.0f [expr {$vos_max*1e3}]] mV of [format %.0f [expr {[dict get $p swing_lim]*500}]]" [expr {3*$sos*1e3}] mV G5] \
+        [list "sense latch nfet / pfet pairs W/L (A_vt $Avp V um for the pfets; referred by G_l = $Gl)" "$Wln/$Llat, $Wlp/$Llp" um G5] \
+        [list "sense offset 3 sigma (three pairs), limit [format %.0f [expr {$vos_max*1e3}]] mV of [format %.0f [expr {[dict get $p swing_lim]*500}]]" [expr {3*$sos*1e3}] mV G5] \
         [list "reference V_ref (the gain cell's E6c)" $vref V G6] \
         [list "reference node C_ref = N_cols x C_rbl (kick balance)" [expr {$Cref*1e15}] fF G6b] \
         [list "coupling / hold capacitors C_c, C_s (MIM sides [format %.2f $sc], [format %.2f $ss] um)" "[format %.1f [expr {$Cc*1e15}]] / [format %.1f [expr {$Cs*1e15}]]" fF G6] \
@@ -313,6 +327,7 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
         [list "level shifter pfet / weak series nfet" "$Wlsp/$Wlsn" um G10] \
         [list "weight-output leakage (worst, x k_mm [format %.2f $kmm])" [expr {$Iout*$kmm*1e12}] pA G11] \
         [list "weight-output capacitance for < [format %.0f [expr {[dict get $p dv_out]*1e3}]] mV droop in T_ref (own: [format %.2f [expr {$Cout_own*1e15}]] fF)" [expr {$Coutmin*1e15}] fF G11] \
+        [list "floor current's energy in one read (RWL low [util::fmt [expr {$trd*1e9}] 3] ns)" [expr {$Efl*1e15}] fJ G13] \
         [list "energy of one row cycle (read, sense, write back)" [expr {$Erow*1e15}] fJ G13] \
         [list "refresh current ($R rows per [util::fmt [expr {$T*1e6}] 3] us)" [expr {$Iref*1e9}] nA G13] \
         [list "bit pitch (3 output tracks per layer) x height" "[dict get $p px] x [dict get $p py]" um G12] \

@@ -28,7 +28,7 @@ namespace eval odtpr {
 
 variable x0 0.0
 proc odtpr::x {i} { return [expr {$::odtpr::x0 + $i * $::odtpr::gx}] }
-proc odtpr::y {j} { return [expr {$j * $::odtpr::gy}] }
+proc odtpr::y {j} { return [odt::g [expr {$j * $::odtpr::gy}]] }
 
 # number of fingers and finger width for W (fingers of at most wmax, on the 0.005 grid)
 proc odtpr::fingers {w wmax} {
