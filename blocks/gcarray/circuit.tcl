@@ -68,8 +68,8 @@ proc ::gcarray::ckt::devices {leaf g s} {
             lappend d [mos n ML2 o2 o1 x2 vss [dict get $s w_lat_n] [dict get $s l_lat]]
             lappend d [mos p MP1 o1 o2 vdd vdd [dict get $s w_lat_p] [dict get $s l_lat_p]]
             lappend d [mos p MP2 o2 o1 vdd vdd [dict get $s w_lat_p] [dict get $s l_lat_p]]
-            lappend d [mos p MR1 o1 sae vdd vdd [dict get $s w_rst] 0.15]
-            lappend d [mos p MR2 o2 sae vdd vdd [dict get $s w_rst] 0.15]
+            lappend d [mos p MR1 o1 sae vdd vdd [dict get $s w_rst_o] [dict get $s l_rst_o]]
+            lappend d [mos p MR2 o2 sae vdd vdd [dict get $s w_rst_o] [dict get $s l_rst_o]]
             lappend d [mos p MR3 x1 sae vdd vdd [dict get $s w_rst] 0.15]
             lappend d [mos p MR4 x2 sae vdd vdd [dict get $s w_rst] 0.15]
             # output inverters (equal loads on both latch nodes): qn = NOT o1, dout = NOT o2 = bit

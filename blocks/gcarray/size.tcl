@@ -24,8 +24,9 @@
 #        dV_rwl (the weakest 1, read at 0.85 V, keeps 0.35 V of gate drive) when 2*R_n1/W * I(dV_rwl) <= dV_rwl;
 #        the unselected rows' pull-ups source it: I(dV_rwl)/(N_rows-1)*R_p1/W_p <= dV_rwl,up
 #   (G4) sense instant: t_s,min = C_rbl*(VDD - V_ref + V_os,3s + V_m)/I_rd,min   (a decayed 1)
-#   (G5) sense offset: sigma_os^2 = 2 A_n^2/(W_in L_in) + (2 A_n^2/(W_ln L) + 2 A_p^2/(W_lp L))/G_l^2;
-#        3*sigma_os <= k_in*dV_lim/2, the three pairs sharing sigma^2 equally
+#   (G5) sense offset: sigma_os = sigma_ref*sqrt(A_ref/(W_in L_in)) (a measured reference sizing,
+#        every pair scaled with the input pair); |mean_ref| + 3*sigma_os <= k_in*V_os,lim
+#        (mem.sa_offset: half the worst read swing)
 #   (G6) reference: V_ref = VDD*(1 - C_c/C_ref), C_ref = C_c + C_s + N_cols*C_g,in + C_d,Pr
 #   (G6b) kick balance: C_ref = N_cols*C_rbl and W_Pr = N_cols*W_pre, so the sense latches'
 #         kickback and the precharge release move vref and every RBL by the same voltage
@@ -57,7 +58,7 @@ proc ::gcarray::defaults {} {
         refresh [expr {[spec::limit gc.retention]*1e-6}] \
         corners {tt ss ff fs sf} temps {-40 85} \
         swing_lim [expr {[spec::limit gc.read_swing]*1e-3}] \
-        k_in 0.7 dv_rwl 0.5 dv_rwl_up 0.5 v_margin 0.05 eps 0.005 t_pre 5e-9 t_drv 1e-9 t_wwl 0.65e-9 \
+        k_in 0.8 dv_rwl 0.5 dv_rwl_up 0.5 v_margin 0.05 eps 0.005 t_pre 5e-9 t_drv 1e-9 t_wwl 0.65e-9 \
         dv_wwl 0.05 k_ls 10.0 dv_out 0.2 c_wire 0.08e-15 px 2.16 py 2.6 \
         v_read1 0.85 t_read_max 20e-9 \
         a_col 45.0 a_row 25.0 a_glob 60.0 a_latch 15.0]
@@ -190,22 +191,28 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
     set Cgn [lindex [worst $ch cg_cn max] 0]
     set Cgi1 [lindex [worst $ch cg_ci max] 0]
     set s [dict create]
-    # ---- (G5) sense latch: the input pair's mismatch, and the latch pairs' referred to the input by
-    # the gain the input pair has built before the latch regenerates (G_l: the Monte Carlo of the
-    # first sizing, with minimum latch devices, measured sigma as G_l = 1 predicts)
+    # ---- (G5) sense latch.  Threshold mismatch alone (A_vt/sqrt(WL) of the input pair, latch and
+    # reset pairs) predicted 26 mV for minimum devices where the Monte Carlo measured 44 mV; the
+    # model's mismatch is more than the threshold term.  So the offset is scaled from a measured
+    # reference sizing: sigma_os = sigma_ref*sqrt(A_ref/(W_in*L_in)), every pair scaled with the
+    # input pair in the reference's proportions (latch nfets 0.51x, latch pfets 0.76x the input
+    # pair's width at L = 0.3, reset pfets minimum).  Reference (Monte Carlo, 20 seeds, tt_mm 27 C):
+    # input pair 0.82/0.3 um, sigma 24.4 mV, mean 3.1 mV.
     set Avt [sizing::mm_coeff sw_mm_vth0_sky130_fd_pr__nfet_01v8]
-    set Avp [sizing::mm_coeff sw_mm_vth0_sky130_fd_pr__pfet_01v8]
-    set vos_max [expr {[dict get $p k_in]*[dict get $p swing_lim]/2.0}]
-    set Gl 1.0
-    set Lin 0.30; set Llat 0.30; set Llp 0.50
-    # equal share of sigma^2 for the three pairs: each <= (vos_max/3)^2/3
-    set sshare [expr {($vos_max/3.0)/sqrt(3.0)}]
-    set Win [wround [expr {pow(sqrt(2.0)*$Avt/$sshare, 2)/$Lin}]]
-    set Wln [wround [expr {pow(sqrt(2.0)*$Avt/($Gl*$sshare), 2)/$Llat}]]
-    set Wlp [wround [expr {pow(sqrt(2.0)*$Avp/($Gl*$sshare), 2)/$Llp}]]
-    set sos [expr {sqrt(2.0*$Avt*$Avt/($Win*$Lin) + (2.0*$Avt*$Avt/($Wln*$Llat) + 2.0*$Avp*$Avp/($Wlp*$Llp))/($Gl*$Gl))}]
+    set vos_max [expr {[dict get $p k_in]*[spec::limit mem.sa_offset]*1e-3}]
+    set sref 24.4e-3; set Aref [expr {0.82*0.30}]; set mref 3.1e-3
+    set Lin 0.30; set Llat 0.30; set Llp 0.30
+    # |mean| + 3 sigma <= vos_max
+    set sgt [expr {($vos_max - $mref)/3.0}]
+    set Ain [expr {$Aref*pow($sref/$sgt, 2)}]
+    set Win [wround [expr {$Ain/$Lin}]]
+    set Wln [wround [expr {0.51*$Win}]]
+    set Wlp [wround [expr {0.76*$Win}]]
+    set sos [expr {$sref*sqrt($Aref/($Win*$Lin))}]
+    set sos_vt [expr {sqrt(2.0)*$Avt/sqrt($Win*$Lin)}]
     dict set s w_in $Win; dict set s l_in $Lin
     dict set s w_lat_n $Wln; dict set s w_lat_p $Wlp; dict set s l_lat $Llat; dict set s l_lat_p $Llp
+    dict set s w_rst_o 0.42; dict set s l_rst_o 0.15
     set Cgin [expr {$Cgi1*$Win*$Lin}]
     # ---- (G7) precharge (minimum device meets it with a wide margin: shown as the time it takes)
     set Wpre 0.42
@@ -313,8 +320,9 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
         [list "sense instant after the RWL edge, t_s,min" [expr {$ts*1e9}] ns G4] \
         [list "sense instant used (interface t_s)" [expr {[dict get $s t_sense]*1e9}] ns G4] \
         [list "sense input pair W/L (A_vt $Avt V um)" "$Win/$Lin" um G5] \
-        [list "sense latch nfet / pfet pairs W/L (A_vt $Avp V um for the pfets; referred by G_l = $Gl)" "$Wln/$Llat, $Wlp/$Llp" um G5] \
-        [list "sense offset 3 sigma (three pairs), limit [format %.0f [expr {$vos_max*1e3}]] mV of [format %.0f [expr {[dict get $p swing_lim]*500}]]" [expr {3*$sos*1e3}] mV G5] \
+        [list "sense latch nfet / pfet pairs W/L" "$Wln/$Llat, $Wlp/$Llp" um G5] \
+        [list "input pair's threshold mismatch alone, sigma (A_vt $Avt V um)" [expr {$sos_vt*1e3}] mV G5] \
+        [list "sense offset |mean| + 3 sigma (scaled from the reference), limit [format %.0f [expr {$vos_max*1e3}]] mV" [expr {($mref + 3*$sos)*1e3}] mV G5] \
         [list "reference V_ref (the gain cell's E6c)" $vref V G6] \
         [list "reference node C_ref = N_cols x C_rbl (kick balance)" [expr {$Cref*1e15}] fF G6b] \
         [list "coupling / hold capacitors C_c, C_s (MIM sides [format %.2f $sc], [format %.2f $ss] um)" "[format %.1f [expr {$Cc*1e15}]] / [format %.1f [expr {$Cs*1e15}]]" fF G6] \
