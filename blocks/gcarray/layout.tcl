@@ -23,6 +23,7 @@
 #           another x, so no track meets another row's via stack)
 # Vertical met2: RBL at x = 0.72, WBL at x = 1.44.  Horizontal: WWL (poly), RWL and WWLP (met1).
 
+source [file join [file dirname [info script]] core.tcl]
 namespace eval gca {
     variable xf {0 0 1 1}
     variable PX 2.16
@@ -153,17 +154,10 @@ proc gca::paint_bit {g trk {opts {}}} {
 # the rows below it across the whole bit.  The array top is local +y for even rows, -y for odd.
 proc gca::paint_tracks {g k} {
     set py [dict get $g py]; set wy [dict get $g wy]
-    set up [expr {$k % 2 == 0}]
-    for {set j 0} {$j <= $k} {incr j} {
-        lassign [track $j] tl tx
-        set hw [expr {$tl eq "m2" ? 0.07 : 0.15}]
-        if {$j == $k} {
-            if {$up} { set y0 $wy; set y1 $py } else { set y0 0; set y1 $wy }
-        } else {
-            set y0 0; set y1 $py
-        }
-        R $tl [expr {$tx - $hw}] $y0 [expr {$tx + $hw}] $y1
-    }
+    lassign [track $k] tl tx
+    set hw [expr {$tl eq "m2" ? 0.07 : 0.15}]
+    # towards the array top: local +y for even rows, -y for odd (mirrored) ones
+    if {$k % 2 == 0} { R $tl [expr {$tx - $hw}] $wy [expr {$tx + $hw}] $py } else { R $tl [expr {$tx - $hw}] 0 [expr {$tx + $hw}] $wy }
 }
 
 # the row of bit K: output track {layer x}
@@ -210,58 +204,45 @@ proc gca::D {devs n} { return [dict get $devs $n] }
 # the column slice: 2 bit pitches wide (columns in two tiers: tier a under the array hosts even
 # columns, tier b under it odd ones; the other column's bitlines, or din/dout, pass over it on met3,
 # drawn by the core)
-proc gca::col_spec {devs tier} {
+proc gca::col_spec {devs} {
     set d $devs
-    # bottom: output inverters (dout leaves at the bottom); middle: the sense latch; top, next to
-    # the array: the write path and the precharge (short bitlines).  Tier b mirrors the top rows so
-    # its bitline pins sit under the met3 lines that bring them through tier a.
-    if {$tier eq "a"} {
-        set wn [list chain din [D $d MGN] wbl [D $d MTN2] tn [D $d MTN1] vss]
-        set wp [list chain din [D $d MGP] wbl [D $d MTP2] tp [D $d MTP1] vdd]
-        set pre [list chain vdd [D $d MPRE] rbl]
-        set top [list [dict create j 31 kind n x0 2 gap 2 items [list $wn {tap vss}]] \
-                      [dict create j 37 kind p x0 0 gap 2 items [list {tap vdd} $wp $pre]]]
-    } else {
-        set wn [list chain vss [D $d MTN1] tn [D $d MTN2] wbl [D $d MGN] din]
-        set wp [list chain vdd [D $d MTP1] tp [D $d MTP2] wbl [D $d MGP] din]
-        set pre [list chain rbl [D $d MPRE] vdd]
-        set top [list [dict create j 31 kind n x0 0 gap 2 items [list {tap vss} $wn]] \
-                      [dict create j 37 kind p x0 0 gap 2 items [list $pre {tap vdd} $wp]]]
-    }
-    set sa [list chain o1 [D $d ML1] x1 [D $d MI1] tail [D $d MI2] x2 [D $d ML2] o2]
-    if {$tier eq "a"} { set sa [list chain o2 [D $d ML2] x2 [D $d MI2] tail [D $d MI1] x1 [D $d ML1] o1] }
-    set rows [concat [list \
+    # bottom: output inverters (dout leaves at the bottom); the sense latch's p-channel rows; the
+    # tail, input pair and latch nfets; top, next to the array: the write path and the precharge.
+    # 10 grid columns: nothing in column 9, so the next slice's diffusion is >= 0.71 um away.
+    set wn [list chain vss [D $d MTN1] tn [D $d MTN2] wbl [D $d MGN] din]
+    set wp [list chain vdd [D $d MTP1] tp [D $d MTP2] wbl [D $d MGP] din]
+    set pre [list chain rbl [D $d MPRE] vdd]
+    set sa1 [list chain x1 [D $d MI1] tail [D $d MI2] x2]
+    set sa2 [list [list chain o1 [D $d ML1] x1] [list chain x2 [D $d ML2] o2]]
+    set rows [list \
         [dict create j 1 kind n x0 1 gap 2 items [list [list chain dout [D $d MO2N] vss [D $d MO1N] qn] {tap vss}]] \
         [dict create j 6 kind p x0 1 gap 2 items [list [list chain dout [D $d MO2P] vdd [D $d MO1P] qn] {tap vdd}]] \
         [dict create j 11 kind p x0 1 gap 2 items [list [list chain x2 [D $d MR4] vdd [D $d MR2] o2]]] \
         [dict create j 16 kind p x0 1 items [list [list chain x1 [D $d MR3] vdd [D $d MR1] o1 [D $d MP1] vdd [D $d MP2] o2]]] \
         [dict create j 22 kind n x0 3 gap 2 items [list [D $d MT] {tap vss}]] \
-        [dict create j 26 kind n x0 1 items [list $sa]]] $top]
-    set H 42
-    set nx 9
+        [dict create j 26 kind n x0 2 items [list $sa1]] \
+        [dict create j 32 kind n x0 0 gap 2 items $sa2] \
+        [dict create j 37 kind n x0 0 gap 2 items [list {tap vss} $wn]] \
+        [dict create j 42 kind p x0 0 gap 2 items [list $pre {tap vdd} $wp]]]
+    set H 47
+    set nx 10
     # the nets shared by every column (and the supplies) leave the slice upwards: a met2 pin at
-    # column gi where the core stacks via2 + via3 onto a met4 line across the tier.  Met3 carries
-    # the other tier's lines over the slice (tier a: tier b's bitlines at columns 2, 6; tier b:
-    # tier a's din, dout at columns 0, 8), >= 2 columns from each other and from gi.
-    set gi 4
+    # column 4 where the core stacks via2 + via3 onto a met4 line across the slices
     set pins {}
-    foreach {net j} [gca::col_globals] { lappend pins [list $net m2 $gi $j] }
-    if {$tier eq "a"} {
-        lappend pins [list rbl m2 8 $H] [list wbl m2 1 $H] [list din m2 0 0] [list dout m2 8 0]
-    } else {
-        lappend pins [list rbl m2 2 $H] [list wbl m2 6 $H] [list din m2 5 0] [list dout m2 7 0]
-    }
-    # the grid is offset half a pitch from the slice edges (no grid column on a shared edge);
-    # the bottom and top rows are the boundaries with the array and the other tier
+    foreach {net j} [gca::col_globals] { lappend pins [list $net m2 4 $j] }
+    lappend pins [list rbl m2 2 $H] [list wbl m2 6 $H] [list din m2 5 0] [list dout m2 7 0]
+    # the grid is offset half a pitch from the slice's left edge; the bottom and top rows are the
+    # boundaries with the pins' edge and the fan-out channel
     set block {}
     for {set i 0} {$i < $nx} {incr i} {
         foreach j [list 0 $H] { lappend block [list $i $j 0] [list $i $j 1] }
     }
-    return [dict create gx 0.48 x0 0.24 gy 0.46 nx $nx ny [expr {$H + 1}] wmax 0.61 rows $rows pins $pins block $block]
+    # (adjacent slices' n-wells touch: each p-row well spans the slice's full width)
+    return [dict create gx 0.48 x0 0.24 gy 0.46 nx $nx ny [expr {$H + 1}] wmax 0.61 rows $rows pins $pins block $block wellx [list 0 [expr {$nx*0.48}]]]
 }
 
 # rows of the column slice's global pins (met4 lines over the tier), >= 2 grid rows apart
-proc gca::col_globals {} { return {vss 5 vdd 10 sae 21 vref 25 pre_n 30 wbsel 35 wbseln 41} }
+proc gca::col_globals {} { return {vss 5 vdd 10 sae 21 vref 25 pre_n 31 wbsel 36 wbseln 41} }
 
 # draw a leaf from a spec and make its fixed pins ports (in the order given)
 proc gca::draw_leaf {name spec {ports {}}} {
@@ -355,4 +336,29 @@ proc gca::row_spec {devs} {
     set xw1 [expr {0.24 + 0.48*[dict get $c nv] - 0.125 - 0.34 - 1.03}]
     set shapes [list [list nwell 0 [expr {$py + 0.2}] $xw1 [expr {2*$py}]]]
     return [dict create gx 0.48 x0 0.24 gy [expr {$py/4.0}] nx $nx ny 9 wmax $wmax autowell 0 rows $rows pins $pins block $block cols $c shapes $shapes]
+}
+
+# ---------------------------------------------------------------- the global cell
+# Level shifter wr -> a (vneg-domain devices in the deep n-well zone at the right), its buffer,
+# the reference's precharge pfet and step inverter (the two MIM capacitors are drawn by the core),
+# the wbsel inverter.  Every pin is a met2 up-pin on row 5 where the core lands its met3 lines.
+proc gca::glob_spec {devs} {
+    set d $devs
+    set nvc 36
+    set rows [list \
+        [dict create j 1 kind n x0 1 gap 2 items [list {tap vss} [list chain x [D $d MXN] vss [D $d MKN] pk] [list chain vss [D $d MSN] wbseln]]] \
+        [dict create j 9 flip 1 kind p x0 1 gap 2 items [list {tap vdd} [list chain x [D $d MXP] vdd [D $d MKP] pk] [list chain vdd [D $d MSP] wbseln] \
+            [list chain la [D $d MLP1] vdd [D $d MLP2] lb] [list chain vdd [D $d MAP] a] [D $d MPR]]] \
+        [dict create j 1 kind nv x0 $nvc gap 2 items [list [list chain la [D $d MLN1] ma [D $d MLS1] vneg] [list chain vneg [D $d MLS2] mb [D $d MLN2] lb] [list chain vneg [D $d MAN] a] {tap vneg}]]]
+    set nx [expr {$nvc + 3 + 2 + 3 + 2 + 2 + 2 + 1 + 7}]
+    set pins {}
+    set i 1
+    foreach net {wr rd pre_n wbsel wbseln vref pk vss vdd a vneg} {
+        if {$net eq "vneg"} { set i [expr {$nvc + 4}] }
+        lappend pins [list $net m2 $i 5]
+        incr i 3
+    }
+    set block {}
+    for {set i 0} {$i < $nx} {incr i} { foreach j {0 11} { lappend block [list $i $j 0] [list $i $j 1] } }
+    return [dict create gx 0.48 x0 0.24 gy 0.46 nx $nx ny 12 wmax 0.76 rows $rows pins $pins block $block nvc $nvc]
 }

@@ -367,7 +367,7 @@ proc odtpr::leaf {name spec} {
     set nets0 {}
     dict for {net ps} $netpins { lappend nets0 [list $net [lsort -unique $ps]] }
     # a few seeds of the pass order, 120 passes each
-    foreach seed {11 23 37 41 53 67} {
+    foreach seed {11 23 37 41 53 67 71 83 97 101} {
         set nets $nets0
         array unset use; array unset hist
         expr {srand($seed)}
@@ -421,7 +421,9 @@ proc odtpr::leaf {name spec} {
             lassign $w kind a b c d
             set xa [expr {min($xa,$a)}]; set ya [expr {min($ya,$b)}]; set xb [expr {max($xb,$c)}]; set yb [expr {max($yb,$d)}]
         }
-        odt::rect nwell [expr {$xa - 0.18}] [expr {$ya - 0.18}] [expr {$xb + 0.18}] [expr {$yb + 0.18}]
+        set xa [expr {$xa - 0.18}]; set xb [expr {$xb + 0.18}]
+        if {[dict exists $spec wellx]} { lassign [dict get $spec wellx] xa xb }
+        odt::rect nwell $xa [expr {$ya - 0.18}] $xb [expr {$yb + 0.18}]
     }
     # a pin of a net with no other pin (a series node) gets a met1 pad of the minimum area
     dict for {net ps} $netpins {
