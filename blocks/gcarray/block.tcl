@@ -470,3 +470,16 @@ proc ::gcarray::blk::pex_verdict {} {
     }
     spec::record gcarray lay.pex - - pex [expr {$any && $ok ? "pass" : "fail"}]
 }
+
+# ---------------------------------------------------------------- layout
+# Parameters of the layout generator: the bit's devices, the leaf device lists, MIM sides.
+proc ::gcarray::blk::layout_params {{cols ""}} {
+    variable rows
+    if {$cols eq ""} { set cols $::gcarray::blk::cols }
+    set g [gaincell::blk::sizes]; set s [sizes]
+    set bit [dict create ww [dict get $g ww] lw [dict get $g lw] wr [dict get $g wr] lr [dict get $g lr] \
+        wop [dict get $s w_op] lop [dict get $s l_op] won [dict get $s w_on] lon [dict get $s l_on]]
+    set p [dict create rows $rows cols $cols bit $bit cc [dict get $s cc_side] cs [dict get $s cs_side]]
+    foreach {k leaf} {col gccol row gcrow glob gcglob} { dict set p $k [gcarray::ckt::leafdevs $leaf $g $s] }
+    return $p
+}

@@ -167,3 +167,17 @@ proc ::gcarray::ckt::write {dir g s rows cols {core gcarray_core}} {
     xschem::sym [file join $dir $core.sym] [core_ports $rows $cols]
     return [file join $dir $core.sch]
 }
+
+# Device dict of a periphery leaf for the layout generator (layout.tcl, lib/magic/pr.tcl):
+# NAME -> {name model d g s w l}; the vneg-body devices are recognised by the placer's row kind.
+proc ::gcarray::ckt::leafdevs {leaf g s} {
+    set out [dict create]
+    foreach d [devices $leaf $g $s] {
+        lassign $d sym name props pins
+        if {![string match *fet* $sym]} continue
+        regexp {W=(\S+) L=(\S+)} $props -> w l
+        set model [file rootname [file tail $sym]]
+        dict set out $name [list $name $model [dict get $pins D] [dict get $pins G] [dict get $pins S] $w $l]
+    }
+    return $out
+}

@@ -22,7 +22,7 @@ proc gca::stack {x y top} {
 }
 # via2 + via3 from met2 up to met4 at (x, y)
 proc gca::up24 {x y} {
-    odt::via2 $x $y y
+    odt::via2 $x $y x
     odt::rect m3 [expr {$x-0.2}] [expr {$y-0.3}] [expr {$x+0.2}] [expr {$y+0.3}]
     odt::rect m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     odt::rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
@@ -30,6 +30,19 @@ proc gca::up24 {x y} {
 proc gca::place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [odt::iu $x] [odt::iu $y]
     select clear
+}
+# a tap (n: n-tap in an n-well, p: p-tap) with its contact and li pad, no metal
+proc gca::tapat {kind x y} {
+    set sd [expr {$kind eq "n" ? "nsd" : "psd"}]; set sc [expr {$kind eq "n" ? "nsc" : "psc"}]
+    odt::rect $sd [expr {$x-0.125}] [expr {$y-0.205}] [expr {$x+0.125}] [expr {$y+0.205}]
+    odt::rect $sc [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    odt::rect li [expr {$x-0.085}] [expr {$y-0.165}] [expr {$x+0.085}] [expr {$y+0.165}]
+}
+# via3 between a met3 line and a met4 line at (x, y) (pads: met3 0.4 x 0.6, met4 0.33)
+proc gca::v34 {x y} {
+    odt::rect m3 [expr {$x-0.2}] [expr {$y-0.3}] [expr {$x+0.2}] [expr {$y+0.3}]
+    odt::rect m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    odt::rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 # a pin on a layer (label + port) at a small box centred on (x, y)
 proc gca::pinat {name layer x y {class inout} {use signal} {h 0.07}} {
@@ -44,14 +57,15 @@ proc gca::core {name par} {
     for {set k 0} {$k < $rows} {incr k} { set g [draw_bit [dict get $par bit] $k] }
     set PX $::gca::PX; set PY [dict get $g py]
     set rspec [row_spec [dict get $par row]]
-    draw_leaf gcrow $rspec
+    set rl [draw_leaf gcrow $rspec]
     set rnx [dict get $rspec nx]
     set WR [expr {$rnx*0.48}]
     set cspec [col_spec [dict get $par col]]
-    draw_leaf gccol $cspec
+    set cl [draw_leaf gccol $cspec]
     set HC [expr {([dict get $cspec ny] - 1)*0.46}]
     set gspec [glob_spec [dict get $par glob]]
     draw_leaf gcglob $gspec
+    glob_mims [dict get $par cs] [dict get $par cc]
     set WG [expr {[dict get $gspec nx]*0.48}]
     set HG [expr {([dict get $gspec ny] - 1)*0.46}]
     set WS [expr {[dict get $cspec nx]*0.48}]
@@ -131,6 +145,48 @@ proc gca::core {name par} {
         # the WWL poly's end cap beyond the last bit at the far edge
         odt::rect poly [expr {min($xfar, $xfar - (($xfar > $XA) ? 0.2 : -0.2))}] [expr {min($ya,$yc)}] [expr {max($xfar, $xfar - (($xfar > $XA) ? 0.2 : -0.2))}] [expr {max($ya,$yc)}]
     }
+    # ---- the deep n-well of each row tier (the vneg devices' isolated p-well) and its n-well ring;
+    # the array's n-well bands join the rings across the edge columns (their vdd taps are the
+    # leaves' n-well taps, which the rings touch)
+    foreach w [dict get $rl wells] { if {[lindex $w 0] eq "nv"} { lassign $w - nxa nya nxb nyb } }
+    set din 1.37                               ;# n-diff 0.34 from the ring's inside, ring 1.03 over the deep n-well
+    set yl0 [expr {$YA - $h}]                  ;# bottom of row 0's leaf
+    # left tier: leaves of rows 0, 2, .. (orientation 0)
+    set rlast [expr {$rows - 1 - (($rows - 1) % 2)}]
+    set tl [list [expr {$XL + $nxa - $din}] [expr {$yl0 + $nya - $din}] [expr {$XL + $nxb + $din}] [expr {$yl0 + $rlast*$PY + $HL}]]
+    # right tier: leaves of rows 1, 3, .. rotated 180 (their devices at the top of each leaf);
+    # it reaches up to the last row's n-well band
+    set rlo [expr {$rows - 1 - ($rows % 2)}]
+    set tr [list [expr {$XR + $WR - $nxb - $din}] [expr {$yl0 + $PY}] [expr {$XR + $WR - $nxa + $din}] \
+        [expr {max($yl0 + $rlo*$PY + $HL - $nya + $din, $YA + $rows*$PY + 0.35 + 1.03)}]]
+    foreach t [list $tl $tr] {
+        lassign $t x0 y0 x1 y1
+        odt::rect dnwell $x0 $y0 $x1 $y1
+        odt::rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y0 + 1.03}]
+        odt::rect nwell [expr {$x0 - 0.4}] [expr {$y1 - 1.03}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+        odt::rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x0 + 1.03}] [expr {$y1 + 0.4}]
+        odt::rect nwell [expr {$x1 - 1.03}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+    }
+    set g [bit_geom [dict get $par bit]]
+    set nbw [expr {$PY - [dict get $g nb]}]
+    for {set r 0} {$r < $rows} {incr r 2} {
+        set yc [expr {$YA + ($r + 1)*$PY}]
+        set yb0 [expr {$yc - $nbw}]
+        set yb1 [expr {$yc + (($r + 1 < $rows) ? $nbw : 0.35)}]
+        odt::rect nwell [expr {[lindex $tl 2] + 0.4 - 0.01}] $yb0 [expr {$XA + 0.01}] $yb1
+        odt::rect nwell [expr {$XA + $cols*$PX - 0.01}] $yb0 [expr {[lindex $tr 0] - 0.4 + 0.01}] $yb1
+    }
+    # latch-up taps for the array (LU.2, LU.3: a tap within 15 um of every diffusion): n-taps on
+    # the rings' array-side strips at each n-well band, p-taps in the edge columns on the
+    # p-substrate mirror lines
+    for {set r 0} {$r < $rows} {incr r 2} {
+        set yc [expr {$YA + ($r + 1)*$PY}]
+        tapat n [expr {[lindex $tl 2] - 0.3}] $yc
+        tapat n [expr {[lindex $tr 0] + 0.3}] $yc
+        set yp [expr {$YA + $r*$PY}]
+        tapat p [expr {$XA - 1.1}] $yp
+        tapat p [expr {$XA + $cols*$PX + 1.1}] $yp
+    }
     # ---- column slices below the array and the fan-out channel
     for {set c 0} {$c < $cols} {incr c} { place gccol [expr {$XS + $c*$WS}] 0 0 }
     channel [dict get $cspec pins] $cols $XA $XS $WS $PX $HC $YA $opts
@@ -147,7 +203,95 @@ proc gca::core {name par} {
             }
         }
     }
-    set res [dict create XA $XA YA $YA XL $XL XR $XR WR $WR HC $HC HCH $HCH PY $PY WS $WS cols $cols rows $rows]
+    # ---- the global cell left of column 0, under the left tier (grid aligned with the tier's)
+    set XG $XL
+    place gcglob $XG 0 0
+    set xgr [expr {$XG + 0.24 + ([dict get $gspec nx] - 1)*0.48}]
+    # ---- the column slices' shared nets: met4 lines across the slices at their pin rows, landed
+    # on each slice's pin (column 4) and on the global cell's right-edge pins
+    set XE [expr {$XR + $WR}]
+    set cg [col_globals]
+    dict for {net j} $cg {
+        set y [odt::g [expr {$j*0.46}]]
+        set x0 [expr {$net eq "sae" ? $XS + 0.24 + 4*0.48 - 0.3 : $xgr - 0.165}]
+        set x1 [expr {$net in {pre_n sae wbsel vdd vss} ? $XE : $XS + ($cols - 1)*$WS + 0.24 + 4*0.48 + 0.165}]
+        odt::rect m4 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+        for {set c 0} {$c < $cols} {incr c} { up24 [expr {$XS + $c*$WS + 0.24 + 4*0.48}] $y }
+        if {$net ne "sae"} { up24 $xgr $y }
+        if {$net in {pre_n sae wbsel}} { odt::pin $net met4 [expr {$XE - 0.3}] [expr {$y - 0.15}] $XE [expr {$y + 0.15}] input }
+    }
+    # ---- the row tiers' shared nets: met3 lines along each tier from its leaves' up-pins (row 4 of
+    # each leaf); met4 lines across the channel zone join the two tiers, the global cell and the
+    # right edge's pins.  Left tier columns = the global cell's top pins (same grid).
+    set rp {}
+    foreach p [dict get $rspec pins] { lassign $p net lay i j; if {$lay eq "m2"} { dict set rp $net $i } }
+    set gp [glob_cols]
+    foreach net {rd vss vdd a} {
+        if {[dict get $rp $net] != [dict get $gp $net]} { error "gca::core: row leaf pin $net (column [dict get $rp $net]) is not above the global cell's ([dict get $gp $net])" }
+    }
+    set ygt [odt::g [expr {([dict get $gspec ny] - 2)*0.46}]]
+    set yh [dict create rd 20.4 vss 21.4 vdd 22.4 a 23.4 vneg 24.4 wr 25.4]
+    set ypin [odt::g $PY]
+    foreach net {rd vss vdd a vneg} {
+        set i [dict get $rp $net]
+        # left tier
+        set x [expr {$XL + 0.24 + $i*0.48}]
+        set ytop 0
+        for {set r 0} {$r < $rows} {incr r 2} {
+            set y [expr {$YA + $r*$PY - $h + $ypin}]
+            odt::via2 $x $y x
+            set ytop [expr {max($ytop, $y)}]
+        }
+        set ybot [expr {$net eq "vneg" ? [dict get $yh vneg] : $ygt}]
+        odt::rect m3 [expr {$x - 0.15}] [expr {$ybot - 0.3}] [expr {$x + 0.15}] [expr {$ytop + 0.15}]
+        if {$net ne "vneg"} { odt::via2 $x $ygt x }
+        set xl $x
+        # right tier (rotated 180)
+        set x [expr {$XR + $WR - 0.24 - $i*0.48}]
+        set ytop 0
+        for {set r 1} {$r < $rows} {incr r 2} {
+            set y [expr {$YA + $r*$PY - $h + $HL - $ypin}]
+            odt::via2 $x $y x
+            set ytop [expr {max($ytop, $y)}]
+        }
+        set yn [dict get $yh $net]
+        odt::rect m3 [expr {$x - 0.15}] [expr {$yn - 0.3}] [expr {$x + 0.15}] [expr {$ytop + 0.15}]
+        v34 $x $yn
+        set xr $x
+        # the channel-zone line
+        set xa $xl
+        if {$net eq "vneg"} {
+            set xa [expr {$XG + 0.24 + [dict get $gp vneg]*0.48}]
+            odt::via2 $xa $ygt x
+            odt::rect m3 [expr {$xa - 0.15}] [expr {$ygt - 0.15}] [expr {$xa + 0.15}] [expr {$yn + 0.3}]
+            v34 $xa $yn
+        }
+        v34 $xl $yn
+        odt::rect m4 [expr {$xa - 0.165}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}]
+        if {$net ne "a"} {
+            set cl_ [expr {$net eq "rd" ? "input" : "inout"}]
+            set use [dict get {rd signal vss ground vdd power vneg power} $net]
+            odt::pin $net met4 [expr {$XE - 0.3}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}] $cl_ $use
+        }
+    }
+    # wr: the global cell's top pin up to its channel-zone line, out to the right edge
+    set x [expr {$XG + 0.24 + [dict get $gp wr]*0.48}]
+    set yn [dict get $yh wr]
+    odt::via2 $x $ygt x
+    odt::rect m3 [expr {$x - 0.15}] [expr {$ygt - 0.15}] [expr {$x + 0.15}] [expr {$yn + 0.3}]
+    v34 $x $yn
+    odt::rect m4 [expr {$x - 0.165}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}]
+    odt::pin wr met4 [expr {$XE - 0.3}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}] input
+    # ---- row select pins: the leaves' row inputs (met1, column 0 of each leaf: the tiers' outer edges)
+    for {set r 0} {$r < $rows} {incr r} {
+        if {$r % 2 == 0} {
+            set x [expr {$XL + 0.24}]; set y [expr {$YA + $r*$PY - $h + $ypin}]
+        } else {
+            set x [expr {$XR + $WR - 0.24}]; set y [expr {$YA + $r*$PY - $h + $HL - $ypin}]
+        }
+        pinat "row<$r>" met1 $x $y input
+    }
+    set res [dict create XG $XG XE $XE tl $tl tr $tr nv [list $nxa $nya $nxb $nyb] XA $XA YA $YA XL $XL XR $XR WR $WR HC $HC HCH $HCH PY $PY WS $WS cols $cols rows $rows]
     save $name
     return $res
 }
@@ -167,21 +311,21 @@ proc gca::channel {cp cols XA XS WS PX HC YA opts} {
     # order: a line whose slice-side x is close to another's array-side x must take a lower track
     set n [llength $lines]
     set order {}
-    set left [lsort -integer [lmap k [lrange [lsearch -all $lines *] 0 end] {set k}]]
     set left {}; for {set k 0} {$k < $n} {incr k} { lappend left $k }
     while {[llength $left]} {
-        # pick a line that no remaining line must be below... top track first: a line k may take the
-        # top free track if no remaining line j needs y_j > y_k, i.e. no j with |xs(j) - xa(k)| < 0.4
+        # top track first: line k may take it if no remaining line j must lie above k, i.e. no j
+        # whose array-side x is within 0.4 of k's slice-side x
         set pick ""
         foreach k $left {
             set ok 1
             foreach j $left {
                 if {$j == $k} continue
-                if {abs([lindex $lines $j 3] - [lindex $lines $k 2]) < 0.4} { set ok 0; break }
+                # j's met2 from the array passes k's slice-side via unless j lies above k
+                if {abs([lindex $lines $j 2] - [lindex $lines $k 3]) < 0.4} { set ok 0; break }
             }
             if {$ok} { set pick $k; break }
         }
-        if {$pick eq ""} { set pick [lindex $left 0] }
+        if {$pick eq ""} { error "gca::channel: no track order for the fan-out (cyclic constraints)" }
         lappend order $pick
         set left [lsearch -all -inline -not -exact $left $pick]
     }

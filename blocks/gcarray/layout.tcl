@@ -23,6 +23,7 @@
 #           another x, so no track meets another row's via stack)
 # Vertical met2: RBL at x = 0.72, WBL at x = 1.44.  Horizontal: WWL (poly), RWL and WWLP (met1).
 
+if {[info commands odtpr::leaf] eq ""} { source [file join [file dirname [info script]] .. .. lib magic pr.tcl] }
 source [file join [file dirname [info script]] core.tcl]
 namespace eval gca {
     variable xf {0 0 1 1}
@@ -238,7 +239,7 @@ proc gca::col_spec {devs} {
         foreach j [list 0 $H] { lappend block [list $i $j 0] [list $i $j 1] }
     }
     # (adjacent slices' n-wells touch: each p-row well spans the slice's full width)
-    return [dict create gx 0.48 x0 0.24 gy 0.46 nx $nx ny [expr {$H + 1}] wmax 0.61 rows $rows pins $pins block $block wellx [list 0 [expr {$nx*0.48}]]]
+    return [dict create gx 0.48 x0 0.24 gy 0.46 nx $nx ny [expr {$H + 1}] wmax 0.61 rows $rows pins $pins block $block wellx [list -0.2 [expr {$nx*0.48 + 0.2}]]]
 }
 
 # rows of the column slice's global pins (met4 lines over the tier), >= 2 grid rows apart
@@ -258,7 +259,7 @@ proc gca::draw_leaf {name spec {ports {}}} {
         set yy [odt::g [expr {$j*$gy}]]
         odt::box [expr {$x0 + $i*$gx - 0.07}] [expr {$yy - 0.07}] [expr {$x0 + $i*$gx + 0.07}] [expr {$yy + 0.07}]
         label $net c $L
-        if {$net ni $done} {
+        if {$net ni $done && !([dict exists $spec noports] && $net in [dict get $spec noports])} {
             select area label; port make
             if {$net in {vdd vneg}} { port use power } elseif {$net eq "vss"} { port use ground }
             select clear
@@ -339,26 +340,94 @@ proc gca::row_spec {devs} {
 }
 
 # ---------------------------------------------------------------- the global cell
-# Level shifter wr -> a (vneg-domain devices in the deep n-well zone at the right), its buffer,
-# the reference's precharge pfet and step inverter (the two MIM capacitors are drawn by the core),
-# the wbsel inverter.  Every pin is a met2 up-pin on row 5 where the core lands its met3 lines.
+# A tall leaf (20 grid columns of 0.48, rows of 0.46 as the column slices) left of column 0.
+# Bottom: the vneg-domain level shifter wr -> a and its buffer in the isolated p-well of a deep
+# n-well with its n-well ring (drawn here); above: x = NOT wr, pk = NOT rd, wbseln = NOT wbsel,
+# the level shifter's pull-ups, the buffer's p-channel device, the reference's precharge pfet.
+# Pins: on the right edge at the column slices' global rows (the core's met4 lines end there),
+# on the top edge for the row tiers' met3 lines (rd, vss, vdd, a, vneg) and wr; interior met2
+# pins where the core lands the reference capacitors (vss, pk).
+proc gca::glob_cols {} { return {rd 2 vss 5 vdd 8 wr 11 vneg 14 a 18} }
 proc gca::glob_spec {devs} {
     set d $devs
-    set nvc 36
+    set nx 20
+    # the p rows' n-well joins the deep n-well's ring (an n-well apart from it must keep 4.5 um)
     set rows [list \
         [dict create j 1 kind n x0 1 gap 2 items [list {tap vss} [list chain x [D $d MXN] vss [D $d MKN] pk] [list chain vss [D $d MSN] wbseln]]] \
-        [dict create j 9 flip 1 kind p x0 1 gap 2 items [list {tap vdd} [list chain x [D $d MXP] vdd [D $d MKP] pk] [list chain vdd [D $d MSP] wbseln] \
-            [list chain la [D $d MLP1] vdd [D $d MLP2] lb] [list chain vdd [D $d MAP] a] [D $d MPR]]] \
-        [dict create j 1 kind nv x0 $nvc gap 2 items [list [list chain la [D $d MLN1] ma [D $d MLS1] vneg] [list chain vneg [D $d MLS2] mb [D $d MLN2] lb] [list chain vneg [D $d MAN] a] {tap vneg}]]]
-    set nx [expr {$nvc + 3 + 2 + 3 + 2 + 2 + 2 + 1 + 7}]
+        [dict create j 7 kind nv x0 3 gap 2 items [list [list chain la [D $d MLN1] ma [D $d MLS1] vneg [D $d MLS2] mb [D $d MLN2] lb]]] \
+        [dict create j 12 kind nv x0 3 gap 2 items [list [list chain vneg [D $d MAN] a] {tap vneg}]] \
+        [dict create j 17 kind p x0 1 gap 2 items [list {tap vdd} [list chain x [D $d MXP] vdd [D $d MKP] pk] [list chain vdd [D $d MSP] wbseln]]] \
+        [dict create j 22 kind p x0 1 gap 2 items [list [list chain la [D $d MLP1] vdd [D $d MLP2] lb] [list chain vdd [D $d MAP] a]]] \
+        [dict create j 27 kind p x0 1 gap 2 items [list [D $d MPR] {tap vdd}]]]
+    set g [col_globals]
+    set ny [expr {[dict get $g wbseln] + 5}]
     set pins {}
-    set i 1
-    foreach net {wr rd pre_n wbsel wbseln vref pk vss vdd a vneg} {
-        if {$net eq "vneg"} { set i [expr {$nvc + 4}] }
-        lappend pins [list $net m2 $i 5]
-        incr i 3
-    }
+    foreach net {vss vdd vref pre_n wbsel wbseln} { lappend pins [list $net m2 [expr {$nx - 1}] [dict get $g $net]] }
+    foreach {net i} [glob_cols] { lappend pins [list $net m2 $i [expr {$ny - 2}]] }
+    # interior pins for the reference capacitors' plates
+    lappend pins [list vss m2 3 36] [list pk m2 0 14]
     set block {}
-    for {set i 0} {$i < $nx} {incr i} { foreach j {0 11} { lappend block [list $i $j 0] [list $i $j 1] } }
-    return [dict create gx 0.48 x0 0.24 gy 0.46 nx $nx ny 12 wmax 0.76 rows $rows pins $pins block $block nvc $nvc]
+    for {set i 0} {$i < $nx} {incr i} { foreach j [list 0 [expr {$ny - 1}]] { lappend block [list $i $j 0] [list $i $j 1] } }
+    # the deep n-well around the nv row, 1.37 beyond its diffusion (n-well ring 1.03 inside, 0.4
+    # outside); the leaf computes nothing else about it
+    set x0 0.24; set gx 0.48; set gy 0.46
+    # (columns 3..7 only: the deep n-well keeps 4.5 um from column 0's n-wells, nwell.7)
+    set xa [expr {$x0 + 3*$gx - 0.125 - 1.37}]; set xb [expr {$x0 + 7*$gx + 0.125 + 1.37}]
+    # (vertically 1.47: the ring's hole is >= 1.27, the n-well spacing)
+    set ya [expr {7*$gy - 0.125 - 1.47}]; set yb [expr {12*$gy - 0.125 + 0.42 + 1.47}]
+    set shapes [list [list dnwell $xa $ya $xb $yb] \
+        [list nwell [expr {$xa-0.4}] [expr {$ya-0.4}] [expr {$xb+0.4}] [expr {$ya+1.03}]] \
+        [list nwell [expr {$xa-0.4}] [expr {$yb-1.03}] [expr {$xb+0.4}] [expr {$yb+0.4}]] \
+        [list nwell [expr {$xa-0.4}] [expr {$ya-0.4}] [expr {$xa+1.03}] [expr {$yb+0.4}]] \
+        [list nwell [expr {$xb-1.03}] [expr {$ya-0.4}] [expr {$xb+0.4}] [expr {$yb+0.4}]]]
+    return [dict create gx $gx x0 $x0 gy $gy nx $nx ny $ny wmax 0.76 rows $rows pins $pins block $block shapes $shapes noports {pk}]
+}
+
+# The reference capacitors in the global cell (cap_mim_m3_1 from the kit's generator, mirrored
+# so the bottom plate's via strip is on the left; flattened in place, devices of gcglob):
+# CS (vref-vss) with its top plate on the vref line (row 25, met4 from the right-edge pin), CC
+# (vref-pk) below it, top plates joined by a met4 strap; bottom plates (met3) to the interior
+# pins vss (3, 36) above and pk (0, 14) below.
+# a MIM capacitor (cap_mim_m3_1) with its capm centred on (cx, cy), side s, the geometry of the
+# kit's generator mirrored: the bottom plate (met3) carries its via3 strip to met4 on the left
+proc gca::mim {s cx cy} {
+    set h [expr {$s/2.0}]
+    set pl [expr {$cx - $h - 1.66}]
+    odt::rect m3 $pl [expr {$cy - $h - 0.2}] [expr {$cx + $h + 0.2}] [expr {$cy + $h + 0.2}]
+    odt::rect mimcap [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    odt::rect mimcapcontact [expr {$cx - $h + 0.2}] [expr {$cy - $h + 0.2}] [expr {$cx + $h - 0.2}] [expr {$cy + $h - 0.2}]
+    odt::rect m4 [expr {$cx - $h + 0.195}] [expr {$cy - $h + 0.195}] [expr {$cx + $h - 0.195}] [expr {$cy + $h - 0.195}]
+    odt::rect via3 [expr {$pl + 0.1}] [expr {$cy - $h + 0.06}] [expr {$pl + 0.42}] [expr {$cy + $h - 0.06}]
+    odt::rect m4 [expr {$pl + 0.02}] [expr {$cy - $h - 0.14}] [expr {$pl + 0.5}] [expr {$cy + $h + 0.14}]
+}
+proc gca::glob_mims {cs cc} {
+    set cs [odt::g $cs]; set cc [odt::g $cc]
+    load gcglob
+    set x0 0.24; set gx 0.48; set gy 0.46
+    set xr [expr {$x0 + 19*$gx}]
+    set yv [odt::g [expr {[dict get [col_globals] vref]*$gy}]]
+    # plates (met3) span side + 1.86 by side + 0.4; mirrored, the capm centre is at ox + 0.73
+    set xpr [expr {$xr - 3.4}]                         ;# right edge of both plates
+    set oxs [expr {$xpr - $cs/2.0 - 0.93}]; set oys $yv
+    set ybs [expr {$oys - $cs/2.0 - 0.2}]
+    set oxc [expr {$xpr - $cc/2.0 - 0.93}]; set oyc [odt::g [expr {$oys - $cs/2.0 - 0.2 - 1.34 - $cc/2.0}]]  ;# capm.11: 1.34 to the other plate
+    if {$oxs - $cs/2.0 - 0.93 < 0.2} { error "gca::glob_mims: the capacitors do not fit the global cell" }
+    mim $cs [expr {$oxs + 0.73}] $oys
+    mim $cc [expr {$oxc + 0.73}] $oyc
+    set cxs [odt::g [expr {$oxs + 0.73}]]; set cxc [odt::g [expr {$oxc + 0.73}]]
+    # vref: the line from the right-edge pin to CS's top plate; CC's top plate strapped up to it
+    odt::rect m4 $cxs [expr {$yv - 0.15}] $xr [expr {$yv + 0.15}]
+    up24 $xr $yv
+    odt::rect m4 [expr {$cxc - 0.2}] $oyc [expr {$cxc + 0.2}] $oys
+    # bottom plates: CS up to vss (3, 36), CC down to pk (2, 14)
+    set yp [odt::g [expr {36*$gy}]]; set x [expr {$x0 + 3*$gx}]
+    odt::via2 $x $yp x
+    odt::rect m3 [expr {$x - 0.2}] [expr {$oys + $cs/2.0}] [expr {$x + 0.2}] [expr {$yp + 0.3}]
+    set yp [odt::g [expr {14*$gy}]]; set x $x0
+    set xl [expr {$oxc - $cc/2.0 - 0.93}]
+    odt::via2 $x $yp x
+    odt::rect m3 [expr {$x - 0.2}] [expr {$yp - 0.3}] [expr {$x + 0.2}] [expr {$oyc - $cc/2.0}]
+    odt::rect m3 [expr {$x - 0.2}] [expr {$oyc - $cc/2.0 - 0.2}] [expr {$xl + 0.3}] [expr {$oyc - $cc/2.0 + 0.2}]
+    save gcglob
+    return [dict create cs [list $oxs $oys] cc [list $oxc $oyc]]
 }

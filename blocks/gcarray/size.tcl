@@ -28,8 +28,10 @@
 #        every pair scaled with the input pair); |mean_ref| + 3*sigma_os <= k_in*V_os,lim
 #        (mem.sa_offset: half the worst read swing)
 #   (G6) reference: V_ref = VDD*(1 - C_c/C_ref), C_ref = C_c + C_s + N_cols*C_g,in + C_d,Pr
-#   (G6b) kick balance: C_ref = N_cols*C_rbl and W_Pr = N_cols*W_pre, so the sense latches'
-#         kickback and the precharge release move vref and every RBL by the same voltage
+#   (G6b) kick balance: C_ref = k*N_cols*C_rbl and W_Pr = k*N_cols*W_pre, so the precharge
+#         release moves vref and every RBL by the same voltage; k = max(1, C_c,min/C_c) with
+#         C_c,min the 2.0 um MIM (the latches' kickback on vref is then 1/k of theirs on RBL:
+#         a systematic offset the pattern test measures)
 #   (G7) precharge: R_p1/W_pre * C_rbl * ln((VDD - V_fl)/eps) <= t_pre
 #   (G8) write data: 2*R_1/W_drv * C_wbl * ln 10 <= t_drv, C_wbl = N_rows*(C_d,MW + C_d,MOp + C_d,MOn) + wire
 #   (G9) WWL gate: fall 2*R_nn1/W_wgn*C_wwl*ln 10 <= t_wwl, rise R_p1/W_wgp*C_wwl*ln 10 <= t_wwl;
@@ -240,14 +242,20 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
     dict set s w_rwl_n $Wrwl; dict set s w_rwl_p $Wrwlp
     set dvrwl $dv
     # ---- (G6, G6b) reference
-    set Cref [expr {$C*$Crbl}]
-    set Cc [expr {(1.0 - $vref/$vdd)*$Cref}]
-    set Wpr [format %.2f [expr {$C*$Wpre}]]
-    set Cs [expr {$Cref - $Cc - $C*$Cgin - $Cdp1*$Wpr}]
     set ca [expr {[sizing::cap_param sw_cap_mim_ca]}]
     set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
-    # square MIM capacitors C = ca*(s+dw)^2 (+ perimeter, neglected); sides on the 0.01 um grid, >= capm.1
-    set mside {apply {{c ca dw} { expr {max(1.0, round((sqrt($c/$ca) - $dw)*100.0)/100.0)} }}}
+    # the step capacitor is a MIM of side >= 2.0 um (the kit's minimum, capm.1): when the
+    # balance asks for less, the whole reference scales by k (C_ref, C_c, C_s and the precharge
+    # device: the pre_n kick per farad stays the columns')
+    set Cc1 [expr {(1.0 - $vref/$vdd)*$C*$Crbl}]
+    set Ccmin [expr {$ca*(2.0 + $dw)**2}]
+    set kref [expr {max(1.0, $Ccmin/$Cc1)}]
+    set Cref [expr {$kref*$C*$Crbl}]
+    set Cc [expr {(1.0 - $vref/$vdd)*$Cref}]
+    set Wpr [format %.2f [expr {$kref*$C*$Wpre}]]
+    set Cs [expr {$Cref - $Cc - $C*$Cgin - $Cdp1*$Wpr}]
+    # square MIM capacitors C = ca*(s+dw)^2 (+ perimeter, neglected); sides on the 0.01 um grid, >= 2.0
+    set mside {apply {{c ca dw} { expr {max(2.0, round((sqrt($c/$ca) - $dw)*100.0)/100.0)} }}}
     set sc [{*}$mside $Cc $ca $dw]; set ss [{*}$mside $Cs $ca $dw]
     dict set s w_pr $Wpr; dict set s cc_side $sc; dict set s cs_side $ss
     # ---- (G8) write-data drivers onto WBL
@@ -324,7 +332,7 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
         [list "input pair's threshold mismatch alone, sigma (A_vt $Avt V um)" [expr {$sos_vt*1e3}] mV G5] \
         [list "sense offset |mean| + 3 sigma (scaled from the reference), limit [format %.0f [expr {$vos_max*1e3}]] mV" [expr {($mref + 3*$sos)*1e3}] mV G5] \
         [list "reference V_ref (the gain cell's E6c)" $vref V G6] \
-        [list "reference node C_ref = N_cols x C_rbl (kick balance)" [expr {$Cref*1e15}] fF G6b] \
+        [list "reference node C_ref = k x N_cols x C_rbl (kick balance; k = [format %.2f $kref] for the 2.0 um MIM minimum)" [expr {$Cref*1e15}] fF G6b] \
         [list "coupling / hold capacitors C_c, C_s (MIM sides [format %.2f $sc], [format %.2f $ss] um)" "[format %.1f [expr {$Cc*1e15}]] / [format %.1f [expr {$Cs*1e15}]]" fF G6] \
         [list "precharge pfet W=$Wpre: restore time from the floor" [expr {$tpre*1e9}] ns G7] \
         [list "write-bitline load C_wbl" [expr {$Cwbl*1e15}] fF G8] \

@@ -409,9 +409,9 @@ proc odtpr::leaf {name spec} {
     paint_segs
     # n-wells around the p rows; consecutive p rows (no n row between them) share one well
     # (autowell 0: the caller draws the wells)
-    set groups {}; set cur {}
-    if {[dict exists $spec autowell] && ![dict get $spec autowell]} { set wells {} }
-    foreach w [lsort -real -index 2 $wells] {
+    set groups {}; set cur {}; set drawn {}
+    set auto [expr {!([dict exists $spec autowell] && ![dict get $spec autowell])}]
+    foreach w [expr {$auto ? [lsort -real -index 2 $wells] : {}}] {
         if {[lindex $w 0] eq "p"} { lappend cur $w } else { if {[llength $cur]} { lappend groups $cur }; set cur {} }
     }
     if {[llength $cur]} { lappend groups $cur }
@@ -424,6 +424,7 @@ proc odtpr::leaf {name spec} {
         set xa [expr {$xa - 0.18}]; set xb [expr {$xb + 0.18}]
         if {[dict exists $spec wellx]} { lassign [dict get $spec wellx] xa xb }
         odt::rect nwell $xa [expr {$ya - 0.18}] $xb [expr {$yb + 0.18}]
+        lappend drawn [list $xa [expr {$ya - 0.18}] $xb [expr {$yb + 0.18}]]
     }
     # a pin of a net with no other pin (a series node) gets a met1 pad of the minimum area
     dict for {net ps} $netpins {
@@ -433,5 +434,5 @@ proc odtpr::leaf {name spec} {
             odt::rect m1 [expr {[x $i] - 0.145}] [expr {[y $j] - 0.145}] [expr {[x $i] + 0.145}] [expr {[y $j] + 0.145}]
         }
     }
-    return [dict create wells $wells netpins $netpins]
+    return [dict create wells $wells netpins $netpins nwells $drawn]
 }
