@@ -483,3 +483,132 @@ proc ::gcarray::blk::layout_params {{cols ""}} {
     foreach {k leaf} {col gccol row gcrow glob gcglob} { dict set p $k [gcarray::ckt::leafdevs $leaf $g $s] }
     return $p
 }
+
+# the controller's region right of the core (the sequencer and timer: ctrl/README.md, gcseq
+# 35.2 x 35.2 um, gctimer 7.8 x 14.4 um)
+proc ::gcarray::blk::ctrl_slot {} { return {45.0 36.0} }
+
+# Cells: gcarray_core (9 x 8), gcarray_core_c2 (9 x 2, the CI short form's extracted bench),
+# gcarray (the core with the controller's region), their flattened copies *_flat (top-level
+# labels only) for LVS and extraction, GDS and LEF of gcarray and gcarray_core.
+proc ::gcarray::blk::layout {opts} {
+    variable short_cols
+    set d [dir layout]
+    file delete -force $d
+    file mkdir $d
+    set p [layout_params]
+    util::progress gcarray "layout" "drawing the 9x8 core, the 9x$short_cols core and the block's top cell"
+    set body "cd [file normalize $d]\n"
+    append body "set r \[gca::core gcarray_core [list $p]\]\n"
+    append body "puts \"RESULT core \[odt::bbox gcarray_core\]\"\n"
+    append body "set t \[gca::top gcarray gcarray_core \$r [list [ctrl_slot]]\]\n"
+    append body "puts \"RESULT top \[odt::bbox gcarray\] \[dict get \$t ctrl\]\"\n"
+    append body "puts \"RESULT geom \$r\"\n"
+    append body "gca::core gcarray_core_c$short_cols [list [dict replace $p cols $short_cols]]\n"
+    append body "foreach c {gcarray_core gcarray_core_c$short_cols} { load \$c; flatten -dotoplabels \${c}_flat; save \${c}_flat }\n"
+    append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED)}} { catch {load \$c; save \$c} } }\n"
+    append body "foreach c {gcarray gcarray_core} { odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
+    set r [magicflow::run gcarray $d $body]
+    set res [dict get $r results]
+    lassign [dict get $res core] w h
+    lassign [ctrl_slot] sw sh
+    set tw [expr {$w + 1.0 + $sw}]; set th [expr {max($h, $sh)}]
+    set bits [expr {$::gcarray::blk::rows*$::gcarray::blk::cols}]
+    set g [dict get $res geom]
+    set arr [expr {$bits*$::gca_px*[dict get $g PY]}]
+    util::spit [dir layout area.txt] [format "core %.3f x %.3f um = %.1f um2, %.2f um2 per bit (array alone %.1f um2, %.2f um2 per bit); block with the controller's region %.3f x %.3f um = %.1f um2\n" \
+        $w $h [expr {$w*$h}] [expr {$w*$h/$bits}] $arr [expr {$arr/$bits}] $tw $th [expr {$tw*$th}]]
+    spec::record gcarray mem.area_bit - - layout [format %.3f [expr {$w*$h/$bits}]]
+    util::progress gcarray "layout" [string trim [util::slurp [dir layout area.txt]]]
+    return $res
+}
+set ::gca_px 2.16
+proc ::gcarray::blk::need_layout {} {
+    if {![file exists [dir layout gcarray_core_flat.mag]]} { layout {} }
+}
+
+proc ::gcarray::blk::drc {opts} {
+    need_layout
+    set res [signoff::drc gcarray [dir layout] {gcarray_core gcarray}]
+    spec::record gcarray lay.drc - - layout [dict get $res total]
+    return $res
+}
+
+# LVS netlist of the core with the leaf subcircuits before the core (netgen reads in order)
+proc ::gcarray::blk::lvs_netlist {cols} {
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    set f [dir netlist$tag gcarray_core_lvs.spice]
+    if {![file exists $f]} { schematic $cols }
+    set out [dir netlist$tag gcarray_core_lvs_ordered.spice]
+    set txt [util::slurp $f]
+    set head ""; set subs {}; set top ""; set cur ""
+    foreach line [split $txt \n] {
+        if {[string match ".subckt *" $line]} { set cur $line\n; continue }
+        if {$cur ne ""} {
+            append cur $line\n
+            if {[string match ".ends*" $line]} {
+                if {[string match ".subckt gcarray_core *" $cur]} { set top $cur } else { lappend subs $cur }
+                set cur ""
+            }
+            continue
+        }
+        append head $line\n
+    }
+    util::spit $out "$head[join $subs {}]$top"
+    return $out
+}
+
+# The core extracted flat (top-level labels only) against the schematic core: every device of
+# every leaf with its sizes, every pin
+proc ::gcarray::blk::lvs {opts} {
+    need_layout
+    set res [signoff::lvs gcarray [dir layout] [list [list gcarray_core_flat [lvs_netlist $::gcarray::blk::cols] gcarray_core]]]
+    spec::record gcarray lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
+    return $res
+}
+
+# ---------------------------------------------------------------- extraction
+# C-only extraction (every coupling, cthresh 0) of the flattened core with COLS columns into
+# build/gcarray/pex[_cCOLS]/gcarray_core_pex.spice, its subcircuit renamed gcarray_core with the
+# schematic's port order (the benches instance both alike; the probes rbl<c>, vref, wwl<r> are
+# labels of the layout).  Resistance is not extracted: the longest line (a met1 RWL, 17 um) has
+# a few ohms against kilo-ohm drivers.
+proc ::gcarray::blk::pex_core {cols} {
+    need_layout
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    set cell [expr {$tag eq "" ? "gcarray_core_flat" : "gcarray_core${tag}_flat"}]
+    set od [dir pex$tag]
+    file delete -force $od
+    file mkdir $od
+    util::progress gcarray "pex" "extracting $cell (C only)"
+    set body "cd [file normalize [dir layout]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
+    append body "extract do local\nextract all\next2spice lvs\next2spice cthresh 0\next2spice rthresh 0\n"
+    append body "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
+    magicflow::run gcarray [file join $od work] $body
+    set raw [util::slurp [file join $od raw.spice]]
+    set ports [lmap p [gcarray::ckt::core_ports $::gcarray::blk::rows $cols] {lindex $p 0}]
+    # the header (with its continuation lines) replaced
+    set out ""; set inhdr 0; set have {}
+    foreach line [split $raw \n] {
+        if {[string match ".subckt $cell *" $line]} { set inhdr 1; set have [lrange $line 2 end]; continue }
+        if {$inhdr && [string match "+*" $line]} { lappend have {*}[lrange $line 1 end]; continue }
+        if {$inhdr} {
+            set inhdr 0
+            if {[lsort $have] ne [lsort $ports]} { util::fail "pex: the extracted ports differ from the schematic's: [lsort $have] vs [lsort $ports]" }
+            append out ".subckt gcarray_core [join $ports { }]\n"
+        }
+        if {[string match ".ends*" $line]} { append out ".ends\n"; continue }
+        append out $line\n
+    }
+    set f [file join $od gcarray_core_pex.spice]
+    util::spit $f $out
+    return $f
+}
+
+proc ::gcarray::blk::pex {opts} {
+    variable short_cols
+    set f {}
+    if {![dict get $opts short]} { lappend f [pex_core $::gcarray::blk::cols] }
+    lappend f [pex_core $short_cols]
+    return $f
+}

@@ -44,9 +44,19 @@ proc gca::v34 {x y} {
     odt::rect m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     odt::rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
+# a net name (label, not a port) at a point: the extracted netlists name the benches' probes
+proc gca::lab {name layer x y} {
+    odt::box [expr {$x-0.01}] [expr {$y-0.01}] [expr {$x+0.01}] [expr {$y+0.01}]
+    label $name c $layer
+}
+# a port of the core, recorded (::gca::pins) so the top cell repeats it
+proc gca::pinr {name layer x1 y1 x2 y2 {class inout} {use signal}} {
+    odt::pin $name $layer $x1 $y1 $x2 $y2 $class $use
+    lappend ::gca::pins [list $name $layer $x1 $y1 $x2 $y2 $class $use]
+}
 # a pin on a layer (label + port) at a small box centred on (x, y)
 proc gca::pinat {name layer x y {class inout} {use signal} {h 0.07}} {
-    odt::pin $name $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] $class $use
+    pinr $name $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] $class $use
 }
 
 proc gca::core {name par} {
@@ -79,6 +89,7 @@ proc gca::core {name par} {
     set XL [expr {$XA - $WE - $WR}]           ;# left row tier (even rows)
     set XR [expr {$XA + $cols*$PX + $WE}]      ;# right row tier (odd rows), mirrored
     odt::newcell $name
+    set ::gca::pins {}
     # ---- bits
     for {set r 0} {$r < $rows} {incr r} {
         set fy [expr {$r % 2}]
@@ -96,7 +107,7 @@ proc gca::core {name par} {
             set y0 [expr {$YA + ($r + 1)*$PY}]
             if {$r + 1 < $rows} { odt::rect $tl [expr {$x-$hw}] $y0 [expr {$x+$hw}] $ytop }
             set L [dict get {m2 met2 m3 met3 m4 met4} $tl]
-            odt::pin "w<[expr {$c*$rows + $r}]>" $L [expr {$x-$hw}] [expr {$ytop-0.3}] [expr {$x+$hw}] $ytop output
+            pinr "w<[expr {$c*$rows + $r}]>" $L [expr {$x-$hw}] [expr {$ytop-0.3}] [expr {$x+$hw}] $ytop output
         }
     }
     # ---- row drivers: even rows left (orientation 0), odd rows right (rotated 180: outputs face the
@@ -138,6 +149,9 @@ proc gca::core {name par} {
         odt::rect m1 [expr {min($xleaf,$xpc) - 0.145}] [expr {$yp5-0.07}] [expr {max($xleaf,$xpc) + 0.145}] [expr {$yp5+0.07}]
         odt::mcon $xpc $yp5 y
         odt::licon pc $xpc $yp5 y
+        lab wwl$r met1 $xpc $yp5
+        lab rwl$r met1 [expr {($xleaf + $xarr)/2.0}] $yp3
+        lab wwlp$r met1 [expr {($xleaf + $xarr)/2.0}] $yp4
         set ya [expr {$base + $m*$gw0}]; set yc [expr {$base + $m*$gw1}]
         set pa [expr {min($ya,$yc,$yp5 - 0.165)}]; set pb [expr {max($ya,$yc,$yp5 + 0.165)}]
         odt::rect poly [expr {$xpc - 0.135}] $pa [expr {$xpc + 0.135}] $pb
@@ -218,7 +232,8 @@ proc gca::core {name par} {
         odt::rect m4 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
         for {set c 0} {$c < $cols} {incr c} { up24 [expr {$XS + $c*$WS + 0.24 + 4*0.48}] $y }
         if {$net ne "sae"} { up24 $xgr $y }
-        if {$net in {pre_n sae wbsel}} { odt::pin $net met4 [expr {$XE - 0.3}] [expr {$y - 0.15}] $XE [expr {$y + 0.15}] input }
+        lab $net met4 [expr {$XS + 0.5*$WS}] $y
+        if {$net in {pre_n sae wbsel}} { pinr $net met4 [expr {$XE - 0.3}] [expr {$y - 0.15}] $XE [expr {$y + 0.15}] input }
     }
     # ---- the row tiers' shared nets: met3 lines along each tier from its leaves' up-pins (row 4 of
     # each leaf); met4 lines across the channel zone join the two tiers, the global cell and the
@@ -268,10 +283,11 @@ proc gca::core {name par} {
         }
         v34 $xl $yn
         odt::rect m4 [expr {$xa - 0.165}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}]
+        if {$net eq "a"} { lab a met4 [expr {$xl + 1.0}] $yn }
         if {$net ne "a"} {
             set cl_ [expr {$net eq "rd" ? "input" : "inout"}]
             set use [dict get {rd signal vss ground vdd power vneg power} $net]
-            odt::pin $net met4 [expr {$XE - 0.3}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}] $cl_ $use
+            pinr $net met4 [expr {$XE - 0.3}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}] $cl_ $use
         }
     }
     # wr: the global cell's top pin up to its channel-zone line, out to the right edge
@@ -281,7 +297,7 @@ proc gca::core {name par} {
     odt::rect m3 [expr {$x - 0.15}] [expr {$ygt - 0.15}] [expr {$x + 0.15}] [expr {$yn + 0.3}]
     v34 $x $yn
     odt::rect m4 [expr {$x - 0.165}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}]
-    odt::pin wr met4 [expr {$XE - 0.3}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}] input
+    pinr wr met4 [expr {$XE - 0.3}] [expr {$yn - 0.15}] $XE [expr {$yn + 0.15}] input
     # ---- row select pins: the leaves' row inputs (met1, column 0 of each leaf: the tiers' outer edges)
     for {set r 0} {$r < $rows} {incr r} {
         if {$r % 2 == 0} {
@@ -337,9 +353,63 @@ proc gca::channel {cp cols XA XS WS PX HC YA opts} {
         incr t
         # from the array's bottom edge (its vias sit on the mirror line y = YA) down to the track
         odt::rect m2 [expr {$xa-0.07}] $y [expr {$xa+0.07}] $YA
+        lab $net$c met2 $xa [expr {$YA - 0.3}]
         odt::via1 $xa $y x
         odt::rect m1 [expr {min($xa,$xs)-0.145}] [expr {$y-0.07}] [expr {max($xa,$xs)+0.145}] [expr {$y+0.07}]
         odt::via1 $xs $y x
         odt::rect m2 [expr {$xs-0.07}] [expr {$HC - 0.1}] [expr {$xs+0.07}] $y
     }
+}
+
+# The block's top cell: the core and, right of it, the region of the refresh timer and sequencer
+# (blocks/gcarray/ctrl, another helper's layout) filled by gca::place_ctrl; the core's ports
+# repeated on the top cell.  SLOT: {w h} of the region.
+proc gca::top {name core res slot} {
+    lassign $slot sw sh
+    set x0 [expr {[dict get $res XE] + 1.0}]
+    odt::newcell $name
+    place $core 0 0 0
+    set ctrl [place_ctrl $name $x0 0 $sw $sh]
+    foreach p $::gca::pins {
+        lassign $p n l a b c d
+        odt::rect $l $a $b $c $d
+        odt::pin {*}$p
+    }
+    # the bounding box covers the controller's region
+    _top_bbox $name [expr {$x0 + $sw}] $sh
+    save $name
+    return [dict create slot [list $x0 0 [expr {$x0 + $sw}] $sh] ctrl $ctrl]
+}
+
+# THE integration point of the refresh timer and sequencer layout (one proc): places them in
+# the region (x0, y0, w, h) of cell TOP.  Today, with no controller layout given, the region
+# holds the empty cell gcctrl_slot (its fixed bounding box only).  When the controller's cells
+# (gctimer, gcseq: ::gcarray::ctrl::layout) are available in the working directory, they are
+# placed there side by side; their wiring to the core's control pins (row<r>, pre_n, rd, sae,
+# wr, wbsel on the right edge) is the controller's part.
+proc gca::place_ctrl {top x0 y0 w h} {
+    set have [expr {[file exists gctimer.mag] && [file exists gcseq.mag]}]
+    if {$have} {
+        load gctimer; load gcseq
+        load $top
+        place gctimer $x0 $y0 0
+        lassign [odt::bbox gctimer] tw th
+        load $top
+        place gcseq [expr {$x0 + $tw + 1.0}] $y0 0
+        load $top
+        return placed
+    }
+    odt::newcell gcctrl_slot
+    property FIXED_BBOX "0 0 [odt::iu $w] [odt::iu $h]"
+    save gcctrl_slot
+    load $top
+    place gcctrl_slot $x0 $y0 0
+    return slot
+}
+
+proc gca::_top_bbox {name xr yt} {
+    load $name; select top cell
+    lassign [magic::box values] x1 y1 x2 y2
+    select clear
+    property FIXED_BBOX "$x1 $y1 [expr {max($x2, [odt::iu $xr])}] [expr {max($y2, [odt::iu $yt])}]"
 }
