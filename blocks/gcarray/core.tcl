@@ -80,11 +80,15 @@ proc gca::core {name par} {
     set HG [expr {([dict get $gspec ny] - 1)*0.46}]
     set WS [expr {[dict get $cspec nx]*0.48}]
     # ---- floor plan
-    set WE 1.6                                ;# edge column between a row tier and the array
+    set WE 1.2                                ;# edge column between a row tier and the array
     set nch [expr {2*$cols}]                  ;# fan-out tracks
     set HCH [odt::g [expr {0.8 + $nch*0.46 + 0.6}]]
     set XS 0.0
+    # the array centred over the slices, unless the left tier (and the global cell under it, its
+    # deep n-well 4.5 um from column 0's n-wells, nwell.7) must then reach further left
     set XA [odt::g [expr {$XS + ($cols*$WS - $cols*$PX)/2.0}]]
+    set xgmax [expr {$XS - 0.2 - 4.5 - [lindex [dict get $gspec dnw] 2]}]
+    set XA [odt::g [expr {min($XA, $xgmax + $WE + $WR)}]]
     set YA [odt::g [expr {$HC + $HCH + $PY/2.0}]]
     set XL [expr {$XA - $WE - $WR}]           ;# left row tier (even rows)
     set XR [expr {$XA + $cols*$PX + $WE}]      ;# right row tier (odd rows), mirrored
@@ -354,9 +358,14 @@ proc gca::channel {cp cols XA XS WS PX HC YA opts} {
         # from the array's bottom edge (its vias sit on the mirror line y = YA) down to the track
         odt::rect m2 [expr {$xa-0.07}] $y [expr {$xa+0.07}] $YA
         lab $net$c met2 $xa [expr {$YA - 0.3}]
-        odt::via1 $xa $y x
-        odt::rect m1 [expr {min($xa,$xs)-0.145}] [expr {$y-0.07}] [expr {max($xa,$xs)+0.145}] [expr {$y+0.07}]
-        odt::via1 $xs $y x
+        if {abs($xa - $xs) < 0.5} {
+            # nearly straight down: a met2 jog on the track (two vias would touch)
+            odt::rect m2 [expr {min($xa,$xs)-0.07}] [expr {$y-0.07}] [expr {max($xa,$xs)+0.07}] [expr {$y+0.07}]
+        } else {
+            odt::via1 $xa $y x
+            odt::rect m1 [expr {min($xa,$xs)-0.145}] [expr {$y-0.07}] [expr {max($xa,$xs)+0.145}] [expr {$y+0.07}]
+            odt::via1 $xs $y x
+        }
         odt::rect m2 [expr {$xs-0.07}] [expr {$HC - 0.1}] [expr {$xs+0.07}] $y
     }
 }

@@ -307,9 +307,10 @@ proc gca::row_cols {devs wmax} {
     set w [expr {max($ncols, $pcols)}]
     set c [dict create n0 1 p0 1 zone $w]
     # deep n-well edge 0.4 beyond the p-channel well (3 columns), ring 1.03 inside, n-diff 0.34
-    # from the ring (4 columns); vneg chain (two singles) and a p-tap; ring on the right side too
+    # from the ring (4 columns); vneg chain (two singles) and a p-tap; on the right, 1.37 to the
+    # deep n-well's edge and its ring 0.4 beyond it within the leaf (5 columns from the tap)
     dict set c nv [expr {$w + 6}]
-    dict set c nx [expr {$w + 6 + 3 + 3 + 2 + 7}]
+    dict set c nx [expr {$w + 6 + 3 + 3 + 2 + 3}]
     return $c
 }
 
@@ -380,7 +381,7 @@ proc gca::glob_spec {devs} {
         [list nwell [expr {$xa-0.4}] [expr {$yb-1.03}] [expr {$xb+0.4}] [expr {$yb+0.4}]] \
         [list nwell [expr {$xa-0.4}] [expr {$ya-0.4}] [expr {$xa+1.03}] [expr {$yb+0.4}]] \
         [list nwell [expr {$xb-1.03}] [expr {$ya-0.4}] [expr {$xb+0.4}] [expr {$yb+0.4}]]]
-    return [dict create gx $gx x0 $x0 gy $gy nx $nx ny $ny wmax 0.76 rows $rows pins $pins block $block shapes $shapes noports {pk}]
+    return [dict create gx $gx x0 $x0 gy $gy nx $nx ny $ny wmax 0.76 rows $rows pins $pins block $block shapes $shapes noports {pk} dnw [list $xa $ya $xb $yb]]
 }
 
 # The reference capacitors in the global cell (cap_mim_m3_1 from the kit's generator, mirrored
