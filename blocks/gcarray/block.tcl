@@ -112,7 +112,7 @@ proc ::gcarray::blk::points {id opts} {
 }
 
 # one pattern deck: image name, corner, temperature, source, columns; refresh 0 = the decay bench
-proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""}} {
+proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""}} {
     variable rows
     set s [sizes]
     if {$T eq ""} { set T [expr {[spec::limit gc.retention]*1e-6}] }
@@ -137,7 +137,8 @@ proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""}} {
         append ex "echo \"@@B $k \$&vr$k [join $vals { }]\"\n"
         incr k
     }
-    set body [gcarray::bench::body [netlist $source $cols] $sub $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
+    if {$nl eq ""} { set nl [netlist $source $cols] }
+    set body [gcarray::bench::body $nl $sub $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
         [dict create saves $sv extra $ex c_load [dict get $s c_out_min]]]
     set d [spice::deck [dir sim$tag ${source}_c${cols}_${c}_${t}_$img] pattern $c $t $body options [sim_options]]
     return [dict create deck $d block gcarray label "pattern $img $source ${rows}x$cols $c ${t}C$tag" corner $c temp $t \
@@ -505,7 +506,7 @@ proc ::gcarray::blk::layout {opts} {
     append body "puts \"RESULT top \[odt::bbox gcarray\] \[dict get \$t ctrl\]\"\n"
     append body "puts \"RESULT geom \$r\"\n"
     append body "gca::core gcarray_core_c$short_cols [list [dict replace $p cols $short_cols]]\n"
-    append body "foreach c {gcarray_core gcarray_core_c$short_cols} { load \$c; flatten -dotoplabels \${c}_flat; save \${c}_flat }\n"
+    append body "foreach c {gcarray_core gcarray_core_c$short_cols} { load \$c; flatten -dotoplabels \${c}_flat; load \${c}_flat; save \${c}_flat }\n"
     append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED)}} { catch {load \$c; save \$c} } }\n"
     append body "foreach c {gcarray gcarray_core} { odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
     set r [magicflow::run gcarray $d $body]
@@ -529,7 +530,7 @@ proc ::gcarray::blk::need_layout {} {
 
 proc ::gcarray::blk::drc {opts} {
     need_layout
-    set res [signoff::drc gcarray [dir layout] {gcarray_core gcarray}]
+    set res [signoff::drc gcarray [dir layout] [list gcarray_core gcarray gcarray_core_c$::gcarray::blk::short_cols]]
     spec::record gcarray lay.drc - - layout [dict get $res total]
     return $res
 }
@@ -562,7 +563,9 @@ proc ::gcarray::blk::lvs_netlist {cols} {
 # every leaf with its sizes, every pin
 proc ::gcarray::blk::lvs {opts} {
     need_layout
-    set res [signoff::lvs gcarray [dir layout] [list [list gcarray_core_flat [lvs_netlist $::gcarray::blk::cols] gcarray_core]]]
+    set c2 $::gcarray::blk::short_cols
+    set res [signoff::lvs gcarray [dir layout] [list [list gcarray_core_flat [lvs_netlist $::gcarray::blk::cols] gcarray_core] \
+        [list gcarray_core_c${c2}_flat [lvs_netlist $c2] gcarray_core]]]
     spec::record gcarray lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
     return $res
 }
@@ -585,9 +588,14 @@ proc ::gcarray::blk::pex_core {cols} {
     append body "extract do local\nextract all\next2spice lvs\next2spice cthresh 0\next2spice rthresh 0\n"
     append body "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
     magicflow::run gcarray [file join $od work] $body
-    set raw [util::slurp [file join $od raw.spice]]
+    return [rename_core [file join $od raw.spice] $cell $cols [file join $od gcarray_core_pex.spice]]
+}
+
+
+# the extracted subcircuit CELL renamed gcarray_core, its ports in the schematic's order
+proc ::gcarray::blk::rename_core {raw cell cols f} {
+    set raw [util::slurp $raw]
     set ports [lmap p [gcarray::ckt::core_ports $::gcarray::blk::rows $cols] {lindex $p 0}]
-    # the header (with its continuation lines) replaced
     set out ""; set inhdr 0; set have {}
     foreach line [split $raw \n] {
         if {[string match ".subckt $cell *" $line]} { set inhdr 1; set have [lrange $line 2 end]; continue }
@@ -600,7 +608,6 @@ proc ::gcarray::blk::pex_core {cols} {
         if {[string match ".ends*" $line]} { append out ".ends\n"; continue }
         append out $line\n
     }
-    set f [file join $od gcarray_core_pex.spice]
     util::spit $f $out
     return $f
 }
@@ -611,4 +618,58 @@ proc ::gcarray::blk::pex {opts} {
     if {![dict get $opts short]} { lappend f [pex_core $::gcarray::blk::cols] }
     lappend f [pex_core $short_cols]
     return $f
+}
+
+# ---------------------------------------------------------------- planted faults
+# Layout faults on the 9 x 2 core (flattened copies, LVS against the 9 x 2 schematic):
+#   control; net opened (rbl0 cut in the fan-out channel); net shorted (rwl0 to wwlp0 in the edge
+#   column); spacing cut (a met1 bar 0.10 um from rwl0); key device mis-sized (the sense latch's
+#   input pair 2x wide).  And the refresh path opened in layout (mem.fault_open_refresh): the
+#   write-back driver's enable wires cut and its gates tied off; the extracted 9 x 2 core with
+#   that fault runs the pattern test at ff/85 C and must fail the read-back after one refresh
+#   period (the read and sense still run; nothing is written back).
+proc ::gcarray::blk::faults {opts} {
+    variable short_cols
+    need_layout
+    set p2 [layout_params $short_cols]
+    set body "set r \[gca::core gcarray_core_c$short_cols [list $p2]\]\n"
+    append body "load gcarray_core_c$short_cols\nflatten -dotoplabels fc_control\nload fc_control\nsave fc_control\n"
+    append body "foreach k {open short spacing} { load gcarray_core_c$short_cols; flatten -dotoplabels f_\$k; load f_\$k; save f_\$k }\n"
+    append body {
+lassign [dict get $r e0] ex0 ex1 y3 y4
+set xm [expr {($ex0 + $ex1)/2.0}]
+set xr [dict get $r rbl0]; set ya [dict get $r YA]
+load f_open; odt::erase_rect m2 [expr {$xr - 0.2}] [expr {$ya - 1.2}] [expr {$xr + 0.2}] [expr {$ya - 0.9}]; save f_open
+load f_short; odt::rect m1 [expr {$xm - 0.07}] $y3 [expr {$xm + 0.07}] $y4; save f_short
+load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14}] [expr {$xm + 0.25}] [expr {$y3 - 0.07 - 0.10}]; save f_spacing
+}
+    append body "gca::core fcore_wide [list [dict replace $p2 opts wide_in]]\nload fcore_wide\nflatten -dotoplabels f_wide\nload f_wide\nsave f_wide\n"
+    append body "gca::core gcarray_core_c${short_cols}_owb [list [dict replace $p2 opts open_refresh]]\nload gcarray_core_c${short_cols}_owb\nflatten -dotoplabels gcarray_core_c${short_cols}_owb_flat\nload gcarray_core_c${short_cols}_owb_flat\nsave gcarray_core_c${short_cols}_owb_flat\n"
+    set sch [lvs_netlist $short_cols]
+    set rows [signoff::layout_faults gcarray [dir faults] $body [list \
+        [list fc_control "good 9x$short_cols core (control)" none] \
+        [list f_open "net opened in layout (rbl0 cut in the fan-out)" LVS] \
+        [list f_short "net shorted in layout (rwl0 to wwlp0)" LVS] \
+        [list f_spacing "spacing cut (met1 at 0.10 um from rwl0)" DRC] \
+        [list f_wide "key device mis-sized in layout (sense input pair 2x wide)" {LVS property}]] $sch gcarray_core]
+    # the refresh path opened: extracted, pattern test at ff/85 C
+    set od [dir faults pex_owb]
+    file mkdir $od
+    set cell gcarray_core_c${short_cols}_owb_flat
+    set b2 "cd [file normalize [dir faults]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
+    append b2 "extract do local\nextract all\next2spice lvs\next2spice cthresh 0\next2spice rthresh 0\n"
+    append b2 "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
+    magicflow::run gcarray [file join $od work] $b2
+    set f [rename_core [file join $od raw.spice] $cell $short_cols [file join $od gcarray_core_pex.spice]]
+    set j [pattern_job checker ff 85 pex $short_cols "" _owb $f]
+    set r [lindex [spice::run [list $j] [dict get $opts jobs]] 0]
+    set fg [pattern_figures $r]
+    set verdict [expr {[dict get $fg ok] ? "pass" : "fail"}]
+    spec::record gcarray mem.fault_open_refresh ff 85 layout $verdict
+    lappend rows [list "refresh path opened in layout (write-back enable cut): read-back after one refresh period, ff 85C" \
+        "read-back fails" "read-back $verdict, [dict get $fg errors] word errors" [expr {$verdict eq "fail" ? "yes" : "no"}]]
+    set o "fault\texpected catcher\tseen\tcaught\n"
+    foreach x $rows { append o [join $x \t]\n }
+    util::spit [dir faults.tsv] $o
+    return $rows
 }

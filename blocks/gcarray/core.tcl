@@ -70,8 +70,23 @@ proc gca::core {name par} {
     set rl [draw_leaf gcrow $rspec]
     set rnx [dict get $rspec nx]
     set WR [expr {$rnx*0.48}]
-    set cspec [col_spec [dict get $par col]]
-    set cl [draw_leaf gccol $cspec]
+    # fault variants of the column slice (planted faults, never in the block):
+    #   open_refresh  the write-back driver's enable wires cut, its gates tied off (vss / vdd):
+    #                 the refresh reads and senses but never writes back
+    #   wide_in       the sense latch's input pair drawn 2x wide (a mis-sized key device)
+    set cdevs [dict get $par col]
+    set colcell gccol
+    if {"open_refresh" in $opts} {
+        dict set cdevs MTN2 [lreplace [dict get $cdevs MTN2] 3 3 vss]
+        dict set cdevs MTP2 [lreplace [dict get $cdevs MTP2] 3 3 vdd]
+        set colcell gccol_owb
+    }
+    if {"wide_in" in $opts} {
+        foreach n {MI1 MI2} { dict set cdevs $n [lreplace [dict get $cdevs $n] 5 5 [expr {2*[lindex [dict get $cdevs $n] 5]}]] }
+        set colcell gccol_wide
+    }
+    set cspec [col_spec $cdevs]
+    set cl [draw_leaf $colcell $cspec]
     set HC [expr {([dict get $cspec ny] - 1)*0.46}]
     set gspec [glob_spec [dict get $par glob]]
     draw_leaf gcglob $gspec
@@ -90,6 +105,11 @@ proc gca::core {name par} {
     set xgmax [expr {$XS - 0.2 - 4.5 - [lindex [dict get $gspec dnw] 2]}]
     set XA [odt::g [expr {min($XA, $xgmax + $WE + $WR)}]]
     set YA [odt::g [expr {$HC + $HCH + $PY/2.0}]]
+    # the left tier's deep n-well 4.5 um above the slices' n-wells (nwell.7; binds for few columns)
+    set snmax 0
+    foreach w [dict get $cl nwells] { set snmax [expr {max($snmax, [lindex $w 3])}] }
+    foreach w [dict get $rl wells] { if {[lindex $w 0] eq "nv"} { set nya_ [lindex $w 2] } }
+    set YA [odt::g [expr {max($YA, $snmax + 4.5 + [odt::g [expr {$PY/2.0}]] - $nya_ + 1.37 + 0.01)}]]
     set XL [expr {$XA - $WE - $WR}]           ;# left row tier (even rows)
     set XR [expr {$XA + $cols*$PX + $WE}]      ;# right row tier (odd rows), mirrored
     odt::newcell $name
@@ -154,6 +174,7 @@ proc gca::core {name par} {
         odt::mcon $xpc $yp5 y
         odt::licon pc $xpc $yp5 y
         lab wwl$r met1 $xpc $yp5
+        if {$r == 0} { set e0 [list [expr {min($xleaf,$xarr)}] [expr {max($xleaf,$xarr)}] $yp3 $yp4] }
         lab rwl$r met1 [expr {($xleaf + $xarr)/2.0}] $yp3
         lab wwlp$r met1 [expr {($xleaf + $xarr)/2.0}] $yp4
         set ya [expr {$base + $m*$gw0}]; set yc [expr {$base + $m*$gw1}]
@@ -206,7 +227,7 @@ proc gca::core {name par} {
         tapat p [expr {$XA + $cols*$PX + 1.1}] $yp
     }
     # ---- column slices below the array and the fan-out channel
-    for {set c 0} {$c < $cols} {incr c} { place gccol [expr {$XS + $c*$WS}] 0 0 }
+    for {set c 0} {$c < $cols} {incr c} { place $colcell [expr {$XS + $c*$WS}] 0 0 }
     channel [dict get $cspec pins] $cols $XA $XS $WS $PX $HC $YA $opts
     # ---- pins of the columns: din and dout on met2 at the bottom edge
     set cp [dict get $cspec pins]
@@ -311,7 +332,7 @@ proc gca::core {name par} {
         }
         pinat "row<$r>" met1 $x $y input
     }
-    set res [dict create XG $XG XE $XE tl $tl tr $tr nv [list $nxa $nya $nxb $nyb] XA $XA YA $YA XL $XL XR $XR WR $WR HC $HC HCH $HCH PY $PY WS $WS cols $cols rows $rows]
+    set res [dict create e0 $e0 rbl0 [expr {$XA + 0.72}] XG $XG XE $XE tl $tl tr $tr nv [list $nxa $nya $nxb $nyb] XA $XA YA $YA XL $XL XR $XR WR $WR HC $HC HCH $HCH PY $PY WS $WS cols $cols rows $rows]
     save $name
     return $res
 }
