@@ -673,3 +673,78 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
     util::spit [dir faults.tsv] $o
     return $rows
 }
+
+# ---------------------------------------------------------------- views
+# LEF of gcarray_core (the layout's ports) and a behavioural Verilog model with the schematic's
+# ports (INTERFACE.md): one-hot row select; an external write (wr with wbsel = 0) stores din in
+# the selected row; a row cycle senses at the sae rise (rd high, pre_n released; dout valid while
+# sae is high, 0 while low) and, with wbsel = 1, writes the sensed word back on wr; a row not
+# written or refreshed for RETENTION_NS (the refresh period of the brief) becomes unknown, on
+# its weight outputs too (w<9t+b> = bit b of tap t).
+proc ::gcarray::blk::verilog {path} {
+    variable rows; variable cols
+    set R $rows; set C $cols; set N [expr {$R*$C}]
+    set ret [expr {[spec::limit gc.retention]*1000.0}]
+    set o "// gcarray_core: behavioural model of the gain-cell weight memory (oddtap-sizer, generated).\n"
+    append o "// Ports as the schematic and the LEF; timing and levels in blocks/gcarray/INTERFACE.md.\n"
+    append o "`timescale 1ns/1ps\n"
+    append o "module gcarray_core #(parameter real RETENTION_NS = $ret) (\n"
+    append o "    input wire \[[expr {$R-1}]:0\] row,\n    input wire pre_n,\n    input wire rd,\n    input wire sae,\n"
+    append o "    input wire wr,\n    input wire wbsel,\n    input wire \[[expr {$C-1}]:0\] din,\n"
+    append o "    output wire \[[expr {$C-1}]:0\] dout,\n    output wire \[[expr {$N-1}]:0\] w,\n"
+    append o "    inout wire vneg,\n    inout wire vdd,\n    inout wire vss);\n"
+    append o "    reg \[[expr {$C-1}]:0\] mem \[0:[expr {$R-1}]\];\n    realtime tw \[0:[expr {$R-1}]\];\n"
+    append o "    reg \[[expr {$C-1}]:0\] sensed;\n    integer b, k, idx;\n"
+    append o "    initial begin sensed = 0; for (b = 0; b < $R; b = b + 1) begin mem\[b\] = {$C{1'bx}}; tw\[b\] = 0; end end\n"
+    append o "    // the selected row (one-hot), -1 when none or more than one\n"
+    append o "    always @(row) begin idx = -1; k = 0; for (b = 0; b < $R; b = b + 1) if (row\[b\] === 1'b1) begin idx = b; k = k + 1; end if (k != 1) idx = -1; end\n"
+    append o "    // a row past its retention time is lost\n"
+    append o "    always #50 for (b = 0; b < $R; b = b + 1) if (\$realtime - tw\[b\] > RETENTION_NS) mem\[b\] = {$C{1'bx}};\n"
+    append o "    always @(posedge sae) sensed = (rd === 1'b1 && pre_n === 1'b1 && idx >= 0) ? mem\[idx\] : {$C{1'bx}};\n"
+    append o "    always @(negedge wr) if (idx >= 0) begin\n"
+    append o "        mem\[idx\] = (wbsel === 1'b1) ? ((sae === 1'b1) ? sensed : {$C{1'bx}}) : ((wbsel === 1'b0) ? din : {$C{1'bx}});\n"
+    append o "        tw\[idx\] = \$realtime;\n    end\n"
+    append o "    assign dout = (sae === 1'b1) ? sensed : {$C{1'b0}};\n"
+    append o "    genvar t, r;\n    generate for (t = 0; t < $C; t = t + 1) begin : tap\n"
+    append o "        for (r = 0; r < $R; r = r + 1) begin : bit_\n            assign w\[$R*t + r\] = mem\[r\]\[t\];\n        end\n    end endgenerate\nendmodule\n"
+    util::spit $path $o
+    return $path
+}
+
+proc ::gcarray::blk::views {opts} {
+    variable rows; variable cols
+    need_layout
+    set R $rows; set C $cols; set N [expr {$R*$C}]
+    set v [verilog [dir views gcarray_core.v]]
+    set res [signoff::views gcarray [dir layout] gcarray_core [lvs_netlist $cols] $v [dir views]]
+    # vectors: external writes of a checkerboard, a refresh of every row, read-back (a refresh
+    # cycle each) and the weight outputs, then a read after the retention time without refresh
+    set ret [expr {[spec::limit gc.retention]*1000.0}]
+    set t "`timescale 1ns/1ps\nmodule tb;\n"
+    append t "  reg \[[expr {$R-1}]:0\] row = 0; reg pre_n = 0, rd = 0, sae = 0, wr = 0, wbsel = 0;\n"
+    append t "  reg \[[expr {$C-1}]:0\] din = 0; wire \[[expr {$C-1}]:0\] dout; wire \[[expr {$N-1}]:0\] w; wire vneg, vdd, vss;\n"
+    append t "  reg \[[expr {$C-1}]:0\] pat \[0:[expr {$R-1}]\]; integer r, c, errs = 0;\n"
+    append t "  gcarray_core dut(.row(row), .pre_n(pre_n), .rd(rd), .sae(sae), .wr(wr), .wbsel(wbsel), .din(din), .dout(dout), .w(w), .vneg(vneg), .vdd(vdd), .vss(vss));\n"
+    append t "  task cycle(input integer rr); begin row = 0; row\[rr\] = 1; wbsel = 1; #1 pre_n = 1; #1 rd = 1; #3 sae = 1; #1 rd = 0; #1 pre_n = 0; #1 wr = 1; #10 wr = 0; #1 sae = 0; #1 row = 0; #1; end endtask\n"
+    append t "  task readrow(input integer rr, output \[[expr {$C-1}]:0\] q); begin row = 0; row\[rr\] = 1; wbsel = 1; #1 pre_n = 1; #1 rd = 1; #3 sae = 1; #2 q = dout; #1 rd = 0; pre_n = 0; wr = 1; #10 wr = 0; #1 sae = 0; #1 row = 0; #1; end endtask\n"
+    append t "  task write(input integer rr, input \[[expr {$C-1}]:0\] d); begin row = 0; row\[rr\] = 1; wbsel = 0; din = d; #1 wr = 1; #10 wr = 0; #1 row = 0; #1; end endtask\n"
+    append t "  reg \[[expr {$C-1}]:0\] q;\n"
+    append t "  initial begin\n"
+    append t "    for (r = 0; r < $R; r = r + 1) begin pat\[r\] = (r % 2) ? {[expr {$C/2}]{2'b10}} : {[expr {$C/2}]{2'b01}}; write(r, pat\[r\]); end\n"
+    append t "    for (r = 0; r < $R; r = r + 1) begin #([expr {$ret/$R*0.9}]); cycle(r); end\n"
+    append t "    for (r = 0; r < $R; r = r + 1) begin readrow(r, q); if (q !== pat\[r\]) begin errs = errs + 1; \$display(\"row %0d read %b want %b\", r, q, pat\[r\]); end\n"
+    append t "      for (c = 0; c < $C; c = c + 1) if (w\[$R*c + r\] !== pat\[r\]\[c\]) begin errs = errs + 1; \$display(\"w<%0d> %b want %b\", $R*c + r, w\[$R*c + r\], pat\[r\]\[c\]); end end\n"
+    append t "    #([expr {$ret*1.2}]); readrow(0, q);\n"
+    append t "    if (q !== {$C{1'bx}} || w\[0\] !== 1'bx) begin errs = errs + 1; \$display(\"read after the retention time without refresh gave %b (w<0> %b), want x\", q, w\[0\]); end\n"
+    append t "    if (errs == 0) \$display(\"VECTORS OK\"); else \$display(\"VECTORS FAILED %0d\", errs);\n    \$finish;\n  end\nendmodule\n"
+    set tb [dir views tb_gcarray_core.v]
+    util::spit $tb $t
+    set vvp [dir views tb_gcarray_core.vvp]
+    lassign [util::run [list iverilog -g2012 -o $vvp $v $tb]] c1 l1
+    lassign [expr {$c1 == 0 ? [util::run [list vvp -n $vvp]] : [list 1 $l1]}] c2 l2
+    set vok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
+    dict append res report "verilog vectors (external write of a checkerboard, a refresh of every row, read-back and weight outputs, read after the retention time without refresh): [expr {$vok ? "pass" : "FAIL: [string trim $l2]"}]\n"
+    if {!$vok} { dict set res ok 0 }
+    spec::record gcarray views.lef_verilog - - layout [expr {[dict get $res ok] ? "present" : "missing"}]
+    return $res
+}
