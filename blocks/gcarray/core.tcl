@@ -131,8 +131,9 @@ proc gca::core {name par} {
             set y0 [expr {$YA + ($r + 1)*$PY}]
             if {$r + 1 < $rows} { odt::rect $tl [expr {$x-$hw}] $y0 [expr {$x+$hw}] $ytop }
             set L [dict get {m2 met2 m3 met3 m4 met4} $tl]
-            # (the layers' pins at different heights: a met3 track runs under a met4 one)
-            set dy [dict get {m4 0.0 m3 0.4 m2 0.8} $tl]
+            # (the layers' pins at different heights: the tracks of rows r, r+3, r+6 share x; row
+            # 8's own met2 track only spans the top 0.34 um)
+            set dy [dict get {m2 0.0 m3 0.4 m4 0.8} $tl]
             pinr "w<[expr {$c*$rows + $r}]>" $L [expr {$x-$hw}] [expr {$ytop-0.3-$dy}] [expr {$x+$hw}] [expr {$ytop-$dy}] output
         }
     }

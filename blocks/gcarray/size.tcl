@@ -39,7 +39,11 @@
 #   (G10) level shifter: I_p(W_ls,p) >= k_ls*I_cont(W_ls,n) (the weak series nfet at Vgs = -vneg)
 #   (G11) output hold: droop = k_mm*I_off,out*T_ref/C_out <= dV_out,max  ->  C_out,min
 #   (G12) area per bit: (P_x*P_y*N + A_col*N_cols + A_row*N_rows + A_glob)/N, P_x = 3*p_m3
-#         (three output tracks per metal layer on m2/m3/m4), compared with a latch per bit
+#         (three output tracks per metal layer on m2/m3/m4), compared with a latch per bit;
+#         P_y, A_col, A_row, A_glob are the drawn bit and leaf cells (layout.tcl: the bit's
+#         height from its devices, slice 4.8 x 21.62, row driver 17.28 x 3.75, global cell
+#         9.6 x 20.7 um), so G12 is the sum of the leaves; the core's bounding box adds the
+#         floor plan (fan-out channel, edge columns, unused corners): mem.area_bit
 #   (G13) energy of one row cycle: N_cols*(C_rbl*VDD*dV_rbl + C_wbl*VDD^2/2) + C_wwl*VDD*(VDD - V_neg)
 #         + C_rwl*VDD^2 + C_ref*VDD*(VDD - V_ref) + I(dV_rwl)*VDD*t_rwl (the floor current, G3);
 #         refresh current = N_rows*E/(VDD*T_ref)
@@ -61,9 +65,9 @@ proc ::gcarray::defaults {} {
         corners {tt ss ff fs sf} temps {-40 85} \
         swing_lim [expr {[spec::limit gc.read_swing]*1e-3}] \
         k_in 0.8 dv_rwl 0.5 dv_rwl_up 0.5 v_margin 0.05 eps 0.005 t_pre 5e-9 t_drv 1e-9 t_wwl 0.65e-9 \
-        dv_wwl 0.05 k_ls 10.0 dv_out 0.2 c_wire 0.08e-15 px 2.16 py 2.6 \
+        dv_wwl 0.05 k_ls 10.0 dv_out 0.2 c_wire 0.08e-15 px 2.16 py 1.875 \
         v_read1 0.85 t_read_max 20e-9 \
-        a_col 45.0 a_row 25.0 a_glob 60.0 a_latch 15.0]
+        a_col 103.8 a_row 64.8 a_glob 198.7 a_latch 15.0]
 }
 
 # ---------------------------------------------------------------- characterization deck
@@ -310,7 +314,7 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
     set Atot [expr {$Abit*$R*$C + [dict get $p a_col]*$C + [dict get $p a_row]*$R + [dict get $p a_glob]}]
     set hand [dict create crbl $Crbl cwbl $Cwbl cwwl $Cwwl cwwlp $Cwwlp cref $Cref cc $Cc cs $Cs tpre $tpre \
         ts $ts imin $Imin imax $Imax sos $sos vos_max $vos_max dvrwl $dvrwl droop $droop kmm $kmm iout $Iout \
-        cout_own $Cout_own erow $Erow iref $Iref abit $Abit atot $Atot vref $vref]
+        cout_own $Cout_own erow $Erow iref $Iref abit $Abit atot $Atot vref $vref vos [expr {$mref + 3*$sos}]]
     dict set s v_ref $vref
     dict set s vneg $vn
     # write pulse: the interface's t_wp (INTERFACE.md), twice the gain cell's 5 ns bench pulse
@@ -347,7 +351,7 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
         [list "energy of one row cycle (read, sense, write back)" [expr {$Erow*1e15}] fJ G13] \
         [list "refresh current ($R rows per [util::fmt [expr {$T*1e6}] 3] us)" [expr {$Iref*1e9}] nA G13] \
         [list "bit pitch (3 output tracks per layer) x height" "[dict get $p px] x [dict get $p py]" um G12] \
-        [list "area per bit, hand (array + periphery estimate) / latch dlxtp_1" "[format %.2f [expr {$Atot/($R*$C)}]] / [dict get $p a_latch]" um2 G12]]
+        [list "area per bit, hand (sum of the drawn leaves) / latch dlxtp_1" "[format %.2f [expr {$Atot/($R*$C)}]] / [dict get $p a_latch]" um2 G12]]
     return [dict create p $p sizes $s hand $hand figs $figs]
 }
 

@@ -1,0 +1,122 @@
+# gcarray: the CACE datasheet of what CACE can express here, the sense latch's input-referred
+# offset.  One CACE parameter, sa_offset, runs the column slice gccol (its xschem schematic is
+# the DUT) with its read bitline stepped in 2 mV steps about the reference (the staircase of
+# block.tcl's offset bench) under process and mismatch (the corner's _mm library section), one
+# run per Monte Carlo seed (the condition `seed`, fixed values).  The template writes |offset|;
+# the spec is its maximum over the seeds against mem.sa_offset's limit.  The table figure
+# (|mean| + 3 sigma over 100 seeds) stays with the ngspice decks of block.tcl: CACE's spec is
+# the largest |offset| of the seeds it ran, a weaker statistic, stated so in the datasheet.
+package require oddtap::util
+package require oddtap::spec
+package require oddtap::cace
+if {[info commands ::gcarray::blk::sizes] eq ""} {
+    source [file join [file dirname [info script]] block.tcl]
+}
+
+namespace eval ::gcarray::cace {
+    variable param sa_offset
+    variable template gccol_offset.sch
+    variable vars {offset}
+    variable block gccol
+}
+
+proc ::gcarray::cace::proj {} { return [util::build gcarray cace] }
+
+proc ::gcarray::cace::specs {} {
+    set row [spec::row mem.sa_offset]
+    return [list [list offset "sense-latch offset |V_os| (largest over the seeds)" mV <= [dict get $row limit]]]
+}
+
+# the bench: block.tcl's offset staircase with the slice as a symbol instance
+proc ::gcarray::cace::bench {} {
+    set body [gcarray::blk::offset_body]
+    set lines {}
+    set inst ""
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^\.include\s} $line]} continue
+        if {[regexp -nocase {^echo\s} $line]} continue
+        if {[regexp -nocase {^meas tran d\d+ } $line]} continue
+        if {[regexp -nocase {^Xc\s+(.*)\s+gccol$} $line -> nets]} { set inst $nets; continue }
+        if {$line eq ".endc"} {
+            # the last falling edge of dout (decision 1 while RBL < vref + offset) gives the step
+            lappend lines "meas tran tlast when v(dout)=0.6 fall=LAST"
+            lappend lines "let kk = floor((tlast - 3.5e-9)/4e-9 + 0.5)"
+            lappend lines "let offset = abs(-0.12 + 0.002*(kk + 0.5))"
+            lappend lines "echo \$&offset > CACE{simpath}/CACE{filename}_CACE{N}.data"
+        }
+        lappend lines $line
+    }
+    if {$inst eq ""} { util::fail "gcarray cace: the offset bench has no gccol instance (offset_body changed?)" }
+    set ports [lmap p $::gcarray::ckt::ports(gccol) {lindex $p 0}]
+    set nets {}
+    foreach p $ports n $inst { dict set nets $p $n }
+    set hdr [list \
+        "* gccol CACE bench: sense-latch offset, corner CACE{corner} with mismatch, seed CACE{seed}, CACE{temperature} C" \
+        ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}_mm" \
+        ".option seed=CACE{seed}" \
+        ".option reltol=1e-4" \
+        ".temp CACE{temperature}" \
+        ".include CACE{DUT_path}"]
+    return [list [join [concat $hdr $lines] \n] [list [list Xc $nets]]]
+}
+
+proc ::gcarray::cace::write {opts} {
+    variable param; variable template; variable vars; variable block
+    set o [dict merge [dict create seeds 20 jobs 0 proj [proj]] $opts]
+    set p [dict get $o proj]
+    set xs [util::build gcarray xschem]
+    if {![file exists [file join $xs gccol.sch]]} { gcarray::blk::schematic }
+    lassign [bench] code insts
+    set tp [file join $p cace templates $template]
+    file mkdir [file dirname $tp]
+    cace::sch_template $tp [file join $xs gccol.sym] $insts $code
+    set pins {}
+    foreach pp $::gcarray::ckt::ports(gccol) {
+        lassign $pp n d
+        lappend pins [list $n [dict get {in input out output inout inout} $d] "column slice $n"]
+    }
+    set r [spec::row mem.sa_offset]
+    set seeds {}
+    for {set i 1} {$i <= [dict get $o seeds]} {incr i} { lappend seeds [list num $i] }
+    set conds [list \
+        [list corner Corner "" {map typical {str tt}}] \
+        [list temperature Temperature \u00b0C {map typical {num 27}}] \
+        [list seed "Monte Carlo seed" "" {map typical {num 1}}]]
+    set pc [list \
+        [list corner [list map enumerate [list list [list str [dict get $r corners]]]]] \
+        [list temperature [list map enumerate [list list [list num [dict get $r temps]]]]] \
+        [list seed [list map enumerate [list list {*}$seeds]]]]
+    set prm [cace::ngspice_param $param "sense-latch input-referred offset" \
+        "read bitline stepped 2 mV about V_ref, decision at each sae edge; process and mismatch" \
+        $template $vars [specs] $pc [cace::njobs [dict get $o jobs]]]
+    set ds [cace::datasheet $block \
+        "gcarray column slice (precharge, StrongARM sense latch, write-back driver), oddtap-sizer" $pins $conds [list $prm]]
+    return [cace::project $p $block $xs $ds]
+}
+
+proc ::gcarray::cace::run {{opts {}}} {
+    variable param; variable template; variable vars; variable block
+    lassign [cace::available] ok why
+    if {!$ok} {
+        util::progress gcarray "cace" "not run: $why; use the ngspice decks"
+        return [dict create ran ngspice reason $why figures {}]
+    }
+    set o [dict merge [dict create jobs 0 seeds 20 proj [proj]] $opts]
+    if {[catch {write $o} ds]} {
+        set why "CACE project not written: $ds"
+        util::progress gcarray "cace" "$why; use the ngspice decks"
+        return [dict create ran ngspice reason $why figures {}]
+    }
+    set res [cace::run [dict get $o proj] $block source schematic jobs [dict get $o jobs]]
+    set parsed [cace::parse $res [list [list $param $template $vars [specs]]] {corner temperature seed}]
+    set rep [cace::report gcarray $parsed]
+    if {[dict get $parsed status] eq "error" || [dict get $res rc] ni {0 2}} {
+        set why "CACE error (exit [dict get $res rc], status [dict get $parsed status]); see [dict get $res log]"
+        util::progress gcarray "cace" "$why; use the ngspice decks"
+        return [dict create ran ngspice reason $why figures {} report $rep]
+    }
+    puts -nonewline $rep
+    set figs [dict create]
+    dict for {r d} [dict get $parsed results] { dict set figs $r [dict get $d values] }
+    return [dict create ran cace status [dict get $parsed status] figures $figs results [dict get $parsed results] report $rep]
+}
