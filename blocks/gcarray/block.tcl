@@ -502,6 +502,8 @@ proc ::gcarray::blk::layout {opts} {
     set body "cd [file normalize $d]\n"
     append body "set r \[gca::core gcarray_core [list $p]\]\n"
     append body "puts \"RESULT core \[odt::bbox gcarray_core\]\"\n"
+    # the core's pins (name layer x1 y1 x2 y2 direction use), for the controller's wiring
+    append body "set fh \[open ctrl_pins.txt w\]\nputs \$fh \"# gcarray_core pins: name layer x1 y1 x2 y2 (um, core origin) direction use\"\nforeach p \$::gca::pins { puts \$fh \[join \$p { }\] }\nclose \$fh\n"
     append body "set t \[gca::top gcarray gcarray_core \$r [list [ctrl_slot]]\]\n"
     append body "puts \"RESULT top \[odt::bbox gcarray\] \[dict get \$t ctrl\]\"\n"
     append body "puts \"RESULT geom \$r\"\n"
@@ -747,4 +749,82 @@ proc ::gcarray::blk::views {opts} {
     if {!$vok} { dict set res ok 0 }
     spec::record gcarray views.lef_verilog - - layout [expr {[dict get $res ok] ? "present" : "missing"}]
     return $res
+}
+
+# ---------------------------------------------------------------- datasheet
+proc ::gcarray::blk::hand_figure {id c t} {
+    set h [sizes hand]; set s [sizes]; set p [sizes p]
+    switch $id {
+        mem.sa_offset     { return [util::fmt [expr {[dict get $h vos]*1e3}] 3] }
+        mem.sense_margin  { return [util::fmt [expr {1e3*min(1.2 - [dict get $h vref], 3*[dict get $h sos] + [dict get $p v_margin])}] 3] }
+        mem.wout_droop    { return [util::fmt [expr {[dict get $p dv_out]*1e3}] 3] }
+        mem.wwl_low       { return [dict get $s vneg] }
+        mem.oxide         { return [util::fmt [expr {1.2 - [dict get $s vneg]}] 3] }
+        mem.area_bit      { return [util::fmt [expr {[dict get $h atot]/($::gcarray::blk::rows*$::gcarray::blk::cols)}] 4] }
+    }
+    return "-"
+}
+
+proc ::gcarray::blk::cace_run {opts} {
+    if {[info commands ::gcarray::cace::run] eq ""} { source [file join [util::root] blocks gcarray cace.tcl] }
+    set o [dict create jobs [dict get $opts jobs] seeds [expr {[dict get $opts short] ? 5 : 20}]]
+    set r [::gcarray::cace::run $o]
+    file mkdir [dir cace]
+    if {[dict get $r ran] eq "cace"} {
+        set txt "CACE [lindex [cace::available] 1] (datasheet gccol, parameter sa_offset: the sense latch's |offset| per Monte Carlo seed, tt_mm 27 C, [dict get $o seeds] seeds; status [dict get $r status])"
+        set o2 "result\tcondition (corner/temp/seed)\tvalue\n"
+        dict for {res vals} [dict get $r figures] { foreach {k v} $vals { append o2 "$res\t$k\t$v\n" } }
+        util::spit [dir cace_figures.tsv] $o2
+    } else {
+        set txt "ngspice decks only; CACE not used: [dict get $r reason]"
+        file delete -force [dir cace_figures.tsv]
+    }
+    util::spit [dir cace ran.txt] $txt
+    return $r
+}
+
+proc ::gcarray::blk::datasheet {{opts {}}} {
+    variable rows; variable cols
+    if {$opts ne "" && [dict exists $opts jobs]} { cace_run $opts }
+    set s [sizes]; set g [gaincell::blk::sizes]
+    set res [spec::results gcarray]
+    set o "# gcarray datasheet (oddtap-sizer, generated)\n\n"
+    append o "Gain-cell weight memory of one FIR tap slice: $rows rows (bit planes: 8 magnitude bits, LSB first, and the sign) x $cols columns (taps), 72 bits; every bit is a 2T gain cell (pfet_01v8_hvt write W=[dict get $g ww] L=[dict get $g lw], nfet_01v8_lvt read W=[dict get $g wr] L=[dict get $g lr]) with a weight-output pass gate (pfet on WWL, nfet on NOT WWL) that copies the bit onto its output w<9t+b> whenever the cell is written or refreshed. Interface, timing per phase and pins: blocks/gcarray/INTERFACE.md.\n\n"
+    append o "Periphery (transistor level, sized in blocks/gcarray/size.tcl, G1-G13): per row a NAND(row, rd) read-wordline driver and a NOT(row AND a) write-wordline driver pulling to vneg (its n-channel devices in a deep n-well), WWLP = NOT WWL; per column a read-bitline precharge, a StrongARM sense latch (input pair W/L [dict get $s w_in]/[dict get $s l_in]) against an on-chip reference (V_ref = [dict get $s v_ref] V: a precharged node stepped down through MIM capacitors of sides [dict get $s cc_side] and [dict get $s cs_side] um when rd rises), a write-back tristate driver and the din pass gate; one level shifter wr -> a (vdd / vneg).\n\n"
+    append o "Weight outputs: full CMOS levels, held dynamically between refreshes of their row (at most one refresh period, 20 us); load at least C_out,min = [format %.1f [expr {[dict get $s c_out_min]*1e15}]] fF (MDAC switch gates) for less than 200 mV droop (mem.wout_droop); they change only when their row is written or refreshed (rewritten with the same value) and never during a read.\n\n"
+    append o "Supplies: vdd 1.2 V, vss 0 V, vneg -0.45 V +-0.05 V (a supply pin of the block: the write-wordline low level; the gain cell's write level, hand analysis E10). vneg carries only the charge of the write wordlines (no static path).\n\n"
+    set qf [dir supply.txt]
+    if {[file exists $qf]} { append o "[string trim [util::slurp $qf]]\n\n" }
+    set ran "ngspice decks (blocks/gcarray/bench.tcl, block.tcl)"
+    set cf [dir cace ran.txt]
+    if {[file exists $cf]} { append o "Benches ran: ngspice decks for every row of the table; [string trim [util::slurp $cf]].\n\n" } else { append o "Benches ran: $ran.\n\n" }
+    append o "| id | corner | T (C) | hand | schematic / layout | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r [spec::rows_for gcarray] {
+        set id [dict get $r id]
+        set seen {}
+        set pts [spec::points $r]
+        foreach x $res { if {[dict get $x id] eq $id} { lappend pts [list [dict get $x corner] [dict get $x temp] [dict get $x source]] } }
+        foreach p $pts {
+            lassign $p c t src
+            if {[lsearch $seen [list $c $t]] >= 0} continue
+            lappend seen [list $c $t]
+            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
+            foreach x $res {
+                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
+                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
+                    lappend pass [dict get $x pass]
+                }
+            }
+            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
+            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
+            append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
+        }
+    }
+    foreach {f title} [list [dir cace_figures.tsv] "CACE figures (sense-latch offset per seed, schematic)" [dir layout area.txt] "Layout" \
+            [dir offset.tsv] "Sense-latch offset Monte Carlo (ngspice)" [dir pattern_schematic.txt] "Pattern test, schematic" \
+            [dir pattern_pex.txt] "Pattern test, extracted" [dir decay.txt] "Without refresh" [dir disturb.txt] "Disturb" \
+            [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir views report.txt] "Views"] {
+        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
+    }
+    return $o
 }

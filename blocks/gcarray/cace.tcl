@@ -24,7 +24,7 @@ proc ::gcarray::cace::proj {} { return [util::build gcarray cace] }
 
 proc ::gcarray::cace::specs {} {
     set row [spec::row mem.sa_offset]
-    return [list [list offset "sense-latch offset |V_os| (largest over the seeds)" mV <= [dict get $row limit]]]
+    return [list [list offset "sense-latch offset, largest over the seeds" mV <= [dict get $row limit]]]
 }
 
 # the bench: block.tcl's offset staircase with the slice as a symbol instance

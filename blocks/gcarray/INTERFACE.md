@@ -51,7 +51,7 @@ sequencer may use any clock that meets them (e.g. a 4 ns tick).
 | 1 | row<b> rise, wbsel = 1 | t0 |
 | 2 | pre_n rise (precharge off) | >= t0 + 0.5 ns |
 | 3 | rd rise (RWL<b> falls) | >= pre_n rise + 0.2 ns |
-| 4 | sae rise | >= rd rise + t_s,min (t_s,min = 3 ns provisional *(sim)*), <= rd rise + 20 ns |
+| 4 | sae rise | >= rd rise + t_s,min (t_s,min = 3 ns: hand G4 asks 0.22 ns for the weakest decayed 1; the pattern benches sense at 3 ns at every corner *(sim)*), <= rd rise + 20 ns |
 | 5 | rd fall | >= sae rise + 0.5 ns |
 | 6 | pre_n fall (precharge on) | >= rd fall + 0.2 ns |
 | 7 | wr rise | >= sae rise + 1 ns |
@@ -72,7 +72,16 @@ arbitrates; an external request waits for a running refresh cycle to end).
   `::gcarray::ctrl::netlist` exists it will instead include the sequencer's SPICE file and
   instance its subcircuit, connected by the net names of this file (`row<8:0>` as `row<0>`..`row<8>`,
   `pre_n rd sae wr wbsel din<7:0> vdd vss`), plus any `ext_*` pins of the sequencer as bench inputs.
-* Layout: `gcarray::place_ctrl` (Magic side) fills a placeholder region of the gcarray top cell
-  with the sequencer + timer layout and connects it to the control pins of the core, which sit
-  on met2 along the core's left edge (coordinates written by the layout to
-  `build/gcarray/layout/ctrl_pins.txt`).
+* Layout: `gca::place_ctrl TOP X0 Y0 W H` (blocks/gcarray/core.tcl, Magic side) is the one
+  proc that fills the controller's region of the top cell `gcarray` (right of the core, 45 x 36
+  um reserved, `::gcarray::blk::ctrl_slot`): today it places the empty cell `gcctrl_slot`;
+  when `gctimer.mag` and `gcseq.mag` are in the layout folder it places them side by side. The
+  wiring from the controller's outputs to the core's pins is the controller's part. The core's
+  pins (`build/gcarray/layout/ctrl_pins.txt`: name, layer, box in um from the core's origin,
+  direction, use):
+  * `pre_n sae wbsel` (met4) and `rd wr vneg vdd vss` (met4) on the core's **right edge**;
+  * `row<b>` on met1 at the outer edge of the row-driver tiers: even rows on the **left** edge
+    of the core, odd rows on the **right** edge (the row drivers alternate sides);
+  * `din<t>`, `dout<t>` on met2 at the **bottom** edge (one pair per column slice);
+  * `w<9t+b>` on met2/met3/met4 at the **top** edge of the array (rows 6-8 met2, 3-5 met3,
+    0-2 met4; tap t's nine outputs side by side above column t).
