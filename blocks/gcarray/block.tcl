@@ -207,7 +207,12 @@ proc ::gcarray::blk::sim {opts} {
     set nc [expr {$short ? $short_cols : $cols}]
     set imgs [expr {$short ? {checker} : {all0 all1 checker ichecker walk1 walk0}}]
     set jobs {}
-    foreach pt [points mem.readback $opts] {
+    set pts [points mem.readback $opts]
+    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} {
+        # the CI short form: the slowest and the leakiest point (the extracted core at the latter)
+        set pts [expr {$source eq "pex" ? {{ff 85}} : {{ss -40} {ff 85}}}]
+    }
+    foreach pt $pts {
         lassign $pt c t
         foreach img $imgs { lappend jobs [pattern_job $img $c $t $source $nc] }
     }
@@ -407,7 +412,7 @@ proc ::gcarray::blk::offset_body {} {
 proc ::gcarray::blk::offset_jobs {short} {
     set r [spec::row mem.sa_offset]
     set c [dict get $r corners]; set t [dict get $r temps]
-    set n [expr {$short ? 20 : 100}]
+    set n [expr {$short ? 10 : 100}]
     set body [offset_body]
     set jobs {}
     for {set seed 1} {$seed <= $n} {incr seed} {

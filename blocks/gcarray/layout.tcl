@@ -247,6 +247,11 @@ proc gca::col_globals {} { return {vss 5 vdd 10 sae 21 vref 25 pre_n 31 wbsel 36
 
 # draw a leaf from a spec and make its fixed pins ports (in the order given)
 proc gca::draw_leaf {name spec {ports {}}} {
+    # a leaf already drawn from the same spec in this session is kept (routing is the slow part)
+    if {[info exists ::gca::drawn($name)] && [lindex $::gca::drawn($name) 0] eq $spec
+            && [lsearch -exact [cellname list allcells] $name] >= 0} {
+        return [lindex $::gca::drawn($name) 1]
+    }
     set r [odtpr::leaf $name $spec]
     # explicit wells of the spec: {layer x1 y1 x2 y2} in um
     if {[dict exists $spec shapes]} { foreach sh [dict get $spec shapes] { odt::rect {*}$sh } }
@@ -267,6 +272,7 @@ proc gca::draw_leaf {name spec {ports {}}} {
         }
     }
     save $name
+    set ::gca::drawn($name) [list $spec $r]
     return $r
 }
 
