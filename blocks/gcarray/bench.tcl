@@ -169,6 +169,9 @@ proc ::gcarray::bench::body {netlist sub rows cols ctrl samples tend s {opts {}}
     append o "echo \"@@L [join $wl { }]\"\n"
     append o "meas tran qdd integ i(vdd) from=0 to=[format %.10g $tend]\nmeas tran qng integ i(vneg) from=0 to=[format %.10g $tend]\n"
     append o "echo \"@@ qdd \$&qdd\"\necho \"@@ qneg \$&qng\"\n"
+    # the vneg pin's peak currents (either sign) for the datasheet
+    append o "meas tran inegmax max i(vneg) from=0 to=[format %.10g $tend]\nmeas tran inegmin min i(vneg) from=0 to=[format %.10g $tend]\n"
+    append o "echo \"@@ inegmax \$&inegmax\"\necho \"@@ inegmin \$&inegmin\"\n"
     if {[dict exists $opts extra]} { append o [dict get $opts extra] }
     append o ".endc\n"
     return $o

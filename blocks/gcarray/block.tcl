@@ -274,6 +274,37 @@ proc ::gcarray::blk::pattern_record {jobs source} {
     }
     util::spit [dir pattern_$source.txt] $rep
     puts -nonewline $rep
+    if {$source eq "schematic"} { supply_record $jobs }
+}
+
+# The vneg pin for the datasheet: its charge per row cycle (the pattern test's charge over its
+# 3 x rows wordline pulses: writes, refreshes, reads with write-back), the average current under
+# continuous refresh (rows cycles per refresh period) and the peak currents, worst over the runs.
+proc ::gcarray::blk::supply_record {jobs} {
+    variable rows; variable cols
+    set q 0; set ip ""; set where ""; set n 0
+    foreach j $jobs {
+        if {[dict get $j rc] != 0 || [dict get $j cols] != $cols} continue
+        set f [spice::parse [dict get $j log]]
+        if {![dict exists $f qneg] || ![string is double -strict [dict get $f qneg]]} continue
+        incr n
+        set qq [expr {abs([dict get $f qneg])}]
+        if {$qq > $q} { set q $qq; set where "[dict get $j corner] [dict get $j temp] C" }
+        foreach k {inegmax inegmin} {
+            if {[dict exists $f $k] && [string is double -strict [dict get $f $k]]} {
+                set v [expr {abs([dict get $f $k])}]
+                if {$ip eq "" || $v > $ip} { set ip $v }
+            }
+        }
+    }
+    if {!$n} return
+    set T [expr {[spec::limit gc.retention]*1e-6}]
+    set qc [expr {$q/(3.0*$rows)}]
+    set o [format "vneg pin (schematic, %d x %d core, worst of %d pattern runs, at %s): charge per row cycle %.3g pC, average current under continuous refresh (%d cycles per %.0f us) %.3g nA" \
+        $rows $cols $n $where [expr {$qc*1e12}] $rows [expr {$T*1e6}] [expr {$rows*$qc/$T*1e9}]]
+    if {$ip ne ""} { append o [format ", peak %.3g mA (wordline edges)" [expr {$ip*1e3}]] }
+    append o ". Tolerance -0.45 V +-0.05 V (mem.wwl_low with 50 mV margin).\n"
+    util::spit [dir supply.txt] $o
 }
 
 # ---------------------------------------------------------------- time to first error without refresh

@@ -336,7 +336,7 @@ proc ::gcarray::size {{over {}} {njobs 0}} {
         [list "input pair's threshold mismatch alone, sigma (A_vt $Avt V um)" [expr {$sos_vt*1e3}] mV G5] \
         [list "sense offset |mean| + 3 sigma (scaled from the reference), limit [format %.0f [expr {$vos_max*1e3}]] mV" [expr {($mref + 3*$sos)*1e3}] mV G5] \
         [list "reference V_ref (the gain cell's E6c)" $vref V G6] \
-        [list "reference node C_ref = k x N_cols x C_rbl (kick balance; k = [format %.2f $kref] for the 2.0 um MIM minimum)" [expr {$Cref*1e15}] fF G6b] \
+        [list "reference C_ref = k N_cols C_rbl (k = [format %.2f $kref]: the 2.0 um MIM minimum)" [expr {$Cref*1e15}] fF G6b] \
         [list "coupling / hold capacitors C_c, C_s (MIM sides [format %.2f $sc], [format %.2f $ss] um)" "[format %.1f [expr {$Cc*1e15}]] / [format %.1f [expr {$Cs*1e15}]]" fF G6] \
         [list "precharge pfet W=$Wpre: restore time from the floor" [expr {$tpre*1e9}] ns G7] \
         [list "write-bitline load C_wbl" [expr {$Cwbl*1e15}] fF G8] \
