@@ -609,7 +609,8 @@ proc ::gcarray::blk::lvs {opts} {
 }
 
 # ---------------------------------------------------------------- extraction
-# C-only extraction (every coupling, cthresh 0) of the flattened core with COLS columns into
+# C-only extraction (couplings of 10 aF and more: cthresh 0.01 fF; the smaller ones, half the
+# count, sum to about 1 % of the extracted capacitance and cost a third of the run time) of the flattened core with COLS columns into
 # build/gcarray/pex[_cCOLS]/gcarray_core_pex.spice, its subcircuit renamed gcarray_core with the
 # schematic's port order (the benches instance both alike; the probes rbl<c>, vref, wwl<r> are
 # labels of the layout).  Resistance is not extracted: the longest line (a met1 RWL, 17 um) has
@@ -623,7 +624,7 @@ proc ::gcarray::blk::pex_core {cols} {
     file mkdir $od
     util::progress gcarray "pex" "extracting $cell (C only)"
     set body "cd [file normalize [dir layout]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
-    append body "extract do local\nextract all\next2spice lvs\next2spice cthresh 0\next2spice rthresh 0\n"
+    append body "extract do local\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
     append body "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
     magicflow::run gcarray [file join $od work] $body
     return [rename_core [file join $od raw.spice] $cell $cols [file join $od gcarray_core_pex.spice]]
@@ -695,7 +696,7 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
     file mkdir $od
     set cell gcarray_core_c${short_cols}_owb_flat
     set b2 "cd [file normalize [dir faults]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
-    append b2 "extract do local\nextract all\next2spice lvs\next2spice cthresh 0\next2spice rthresh 0\n"
+    append b2 "extract do local\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
     append b2 "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
     magicflow::run gcarray [file join $od work] $b2
     set f [rename_core [file join $od raw.spice] $cell $short_cols [file join $od gcarray_core_pex.spice]]
