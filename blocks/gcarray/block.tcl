@@ -1,157 +1,867 @@
-# Gain-cell array (the filter's 8 x 8 weight memory): transistor-level write / wait / read-back.
+# Gain-cell weight memory (issue 8): the array with its periphery.  The tool's verbs for this
+# block; every step writes under build/gcarray/ and records its figures in
+# build/gcarray/results.tsv against spec/table.tsv.
 #
-# The array is the gain cell's netlist (schematic, or extracted) placed ROWS x COLS.  A bench
-# writes one word per row (patterns below), waits one refresh period with the write bitlines
-# carrying the inverse of row 0's word (the data another row's write puts there), then reads
-# the rows one by one: RBL precharged, RWL of the row pulled to 0, each bit sensed at the
-# gain cell's sense instant against its reference (bit = 1 when RBL < V_ref).  Bench-only
-# elements: ideal word/bitline sources, ideal precharge switches, the periphery capacitance
-# and the comparison done in the .control section (the sense amplifier is not part of the array).
-# The refresh timer and controller (XSPICE) are not built yet: rows mem.refresh_period and
-# mem.fault_open_refresh have no data.
+#   size       hand analysis of the periphery (size.tcl, G1-G13)
+#   schematic  xschem schematics of the leaf cells and the core (circuit.tcl), netlisted
+#   sim        pattern test (write, one refresh period with refresh cycles, read back) at every
+#              corner and temperature of mem.readback, weight-output hold, write level; at ff/85 C
+#              the time to first error without refresh and the read/write disturb bench; the
+#              sense-latch offset Monte Carlo (bench.tcl)
+#   layout/drc/lvs/pex/views/faults  (layout.tcl, lib/signoff)
+# The refresh timer and sequencer (blocks/gcarray/ctrl/, another branch) connect through one proc,
+# ctrl_netlist; until they exist the control signals are bench sources.
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::spice
-source [file join [util::root] blocks gcarray size.tcl]
-if {[info commands ::gaincell::blk::sizes] eq ""} { source [file join [util::root] blocks gaincell block.tcl] }
+package require oddtap::xschem
+package require oddtap::magic
+package require oddtap::signoff
+source [file join [file dirname [info script]] size.tcl]
+source [file join [file dirname [info script]] circuit.tcl]
+source [file join [file dirname [info script]] bench.tcl]
 
 namespace eval ::gcarray::blk {
-    variable rows 8
+    variable rows 9
     variable cols 8
-    # the words: checkerboard and its inverse, all-ones and all-zeros, walking patterns
-    variable patterns {{0xAA 0x55 0xAA 0x55 0xAA 0x55 0xAA 0x55} {0x55 0xAA 0x55 0xAA 0x55 0xAA 0x55 0xAA}
-                       {0xFF 0x00 0xFF 0x00 0x0F 0xF0 0x81 0x7E}}
+    # the CI short form runs the pattern test on a 2-column slice of the core (9 rows, every row
+    # driver, two complete columns: the read bitline keeps its 9 cells)
+    variable short_cols 2
 }
 
 proc ::gcarray::blk::dir {args} { return [util::build gcarray {*}$args] }
 
-proc ::gcarray::blk::size {opts} { puts -nonewline [sizing::report gcarray [gcarray::size]] }
-
-proc ::gcarray::blk::bit {word c} { return [expr {($word >> $c) & 1}] }
-
-# Deck body: write the words, wait T, read every row.
-proc ::gcarray::blk::body {cellfile words T} {
-    variable rows; variable cols
-    set s [gaincell::blk::sizes]
-    set vdd 1.2; set lo [dict get $s v_wwl_lo]; set te 100e-12; set twp 5e-9
-    set ts [dict get $s t_sense]; set vref [dict get $s v_ref]
-    set o "* gcarray read-back bench: ${rows}x$cols gain cells, words {$words}, wait [expr {$T*1e6}] us\n"
-    append o ".include $cellfile\nVdd vdd 0 $vdd\nVss vss 0 0\n"
-    append o ".model swpre sw vt=0.5 vh=0.05 ron=1k roff=1e15\n"
-    # write phase: row r at t_w(r); bitlines carry row r's word from 2 ns before to 2 ns after
-    set slot [expr {$twp + 6e-9}]
-    set tw0 5e-9
-    set tend [expr {$tw0 + $rows*$slot}]
-    for {set c 0} {$c < $cols} {incr c} {
-        set pw [list 0 [expr {[bit [lindex $words 0] $c]*$vdd}]]
-        for {set r 0} {$r < $rows} {incr r} {
-            set t [expr {$tw0 + $r*$slot}]
-            set v [expr {[bit [lindex $words $r] $c]*$vdd}]
-            lappend pw [expr {$t - 2e-9}] [lindex $pw end] [expr {$t - 2e-9 + $te}] $v
-        }
-        # hold: the inverse of row 0's word on every write bitline
-        set v [expr {(1 - [bit [lindex $words 0] $c])*$vdd}]
-        lappend pw [expr {$tend}] [lindex $pw end] [expr {$tend + $te}] $v
-        append o "Vwbl$c wbl$c 0 PWL([join $pw { }])\n"
-    }
-    set tr0 [expr {$tend + $T}]
-    set rslot [expr {$ts + 4e-9}]
-    for {set r 0} {$r < $rows} {incr r} {
-        set t [expr {$tw0 + $r*$slot}]
-        append o "Vwwl$r wwl$r 0 PWL(0 $vdd $t $vdd [expr {$t+$te}] $lo [expr {$t+$twp}] $lo [expr {$t+$twp+$te}] $vdd)\n"
-        set tr [expr {$tr0 + $r*$rslot}]
-        append o "Vrwl$r rwl$r 0 PWL(0 $vdd $tr $vdd [expr {$tr+$te}] 0 [expr {$tr+$ts+1e-9}] 0 [expr {$tr+$ts+1e-9+$te}] $vdd)\n"
-    }
-    # precharge released 0.2 ns before each read, restored after it
-    set pre [list 0 1]
-    for {set r 0} {$r < $rows} {incr r} {
-        set tr [expr {$tr0 + $r*$rslot}]
-        lappend pre [expr {$tr-0.2e-9}] 1 [expr {$tr-0.2e-9+10e-12}] 0 [expr {$tr+$ts+1.5e-9}] 0 [expr {$tr+$ts+1.5e-9+10e-12}] 1
-    }
-    append o "Vpre pre 0 PWL([join $pre { }])\n"
-    for {set c 0} {$c < $cols} {incr c} {
-        append o "Spre$c rbl$c vdd pre 0 swpre\nCper$c rbl$c 0 5f\n"
-        for {set r 0} {$r < $rows} {incr r} {
-            append o "[gcbench::inst r${r}c$c $cellfile gaincell [dict create wwl wwl$r wbl wbl$c rwl rwl$r rbl rbl$c vdd vdd vss vss]]\n"
-        }
-    }
-    set tstop [expr {$tr0 + $rows*$rslot + 1e-9}]
-    set saves {}
-    for {set c 0} {$c < $cols} {incr c} { lappend saves "v(rbl$c)" }
-    append o ".control\nsave [join $saves { }]\n"
-    append o "tran [expr {max(1e-9, $tstop/20000.0)}] $tstop\n"
-    for {set r 0} {$r < $rows} {incr r} {
-        set tr [expr {$tr0 + $r*$rslot + $ts}]
-        set vals {}
-        for {set c 0} {$c < $cols} {incr c} {
-            append o "meas tran b${r}_$c find v(rbl$c) at=$tr\n"
-            lappend vals "\$&b${r}_$c"
-        }
-        append o "echo \"@@R $r [join $vals { }]\"\n"
-    }
-    append o ".endc\n"
-    return $o
+# ---------------------------------------------------------------- size
+proc ::gcarray::blk::size {opts} {
+    set r [gcarray::size {} [dict get $opts jobs]]
+    util::spit [dir sizes.tcl] "[list set sizes [dict get $r sizes]]\n[list set hand [dict get $r hand]]\n[list set p [dict get $r p]]\n"
+    set rep [gcarray::report $r]
+    util::spit [dir size.txt] $rep
+    puts -nonewline $rep
+    return $r
 }
 
-# Bits read back from a log: list of words (bit = 1 when RBL fell below V_ref).
-proc ::gcarray::blk::readback {log vref} {
-    variable cols
-    set words {}
-    foreach line [split $log \n] {
-        if {[regexp {^@@R (\d+) (.*)$} $line -> r vals]} {
-            set w 0
-            set c 0
-            foreach v $vals {
-                if {![string is double -strict $v]} { return NA }
-                if {$v < $vref} { set w [expr {$w | (1 << $c)}] }
-                incr c
-            }
-            lappend words $w
-        }
-    }
-    return $words
+proc ::gcarray::blk::sizes {{what sizes}} {
+    set f [dir sizes.tcl]
+    if {![file exists $f]} { size [dict create jobs 0] }
+    set sizes {}; set hand {}; set p {}
+    source $f
+    return [set $what]
 }
 
-proc ::gcarray::blk::sim {opts} {
-    variable patterns
-    set source [dict get $opts source]
-    if {$source ni {schematic pex}} { util::fail "gcarray: benches run on 'schematic' or 'pex' netlists" }
-    set cellfile [gaincell::blk::netlist $source]
-    set r [spec::row mem.readback]
+# ---------------------------------------------------------------- schematic
+# Schematics and netlists of the core with COLS columns (the block: 8; the short form: 2).
+proc ::gcarray::blk::schematic {{cols ""}} {
+    variable rows
+    if {$cols eq ""} { set cols $::gcarray::blk::cols }
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    set d [dir xschem$tag]
+    file delete -force $d
+    set sch [gcarray::ckt::write $d [gaincell::blk::sizes] [sizes] $rows $cols]
+    util::progress gcarray "schematic$tag" "netlisting the ${rows}x$cols core"
+    set sim [xschem::netlist $sch [dir netlist$tag] gcarray_core 0]
+    set lvs [xschem::netlist $sch [dir netlist$tag] gcarray_core_lvs 1]
+    return [dict create sim $sim lvs $lvs]
+}
+
+proc ::gcarray::blk::netlist {source cols} {
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    switch $source {
+        schematic {
+            set f [dir netlist$tag gcarray_core.spice]
+            if {![file exists $f]} { schematic $cols }
+            return $f
+        }
+        pex {
+            set f [dir pex$tag gcarray_core_pex.spice]
+            if {![file exists $f]} { pex_core $cols }
+            return $f
+        }
+        default { util::fail "gcarray: benches run on 'schematic' or 'pex' netlists, not '$source'" }
+    }
+}
+
+# ---------------------------------------------------------------- the integration point
+# Control of the core in a bench: the operations {write ROW WORD T0} {refresh ROW T0} {read ROW T0}
+# become the INTERFACE.md signals.  Returns dict text (SPICE), samples, tend.
+# Today: bench PWL sources (bench elements only).  When the refresh sequencer of
+# blocks/gcarray/ctrl exists (::gcarray::ctrl::netlist), this is the one place that instances it
+# instead, with the operations as its external requests.
+proc ::gcarray::blk::ctrl_netlist {ops s rows cols} {
+    set e [gcarray::bench::events $ops $s $rows $cols]
+    return [dict create text [gcarray::bench::pwl [dict get $e events] $rows $cols] \
+        samples [dict get $e samples] tend [dict get $e tend] kind bench]
+}
+
+# simulator options: femtoamp leakage on sub-fF nodes (gmin, abstol, chgtol as the gain cell's
+# benches, FLOW-NOTES) at reltol 1e-3 for the size of the core (the 10x check: mem.num_tol)
+proc ::gcarray::blk::sim_options {{tight 0}} {
+    set k [expr {$tight ? 0.1 : 1.0}]
+    return ".option gmin=1e-15 abstol=[expr {1e-15*$k}] chgtol=[expr {1e-17*$k}] reltol=[expr {1e-3*$k}] method=gear"
+}
+
+# ---------------------------------------------------------------- pattern test
+proc ::gcarray::blk::points {id opts} {
+    set r [spec::row $id]
     set cs [split [dict get $r corners] ,]; set ts [split [dict get $r temps] ,]
     if {[dict exists $opts corner]} { set cs [list [dict get $opts corner]] }
     if {[dict exists $opts temp]} { set ts [list [dict get $opts temp]] }
-    set pats [expr {[dict get $opts short] ? [lrange $patterns 0 0] : $patterns}]
-    set T [expr {[spec::limit gc.retention]*1e-6}]
-    set jobs {}
-    foreach c $cs {
-        foreach t $ts {
-            set k 0
-            foreach words $pats {
-                set d [spice::deck [dir sim ${source}_${c}_${t}_p$k] readback $c $t [body $cellfile $words $T] \
-                    options [gaincell::blk::sim_options]]
-                lappend jobs [dict create deck $d block gcarray label "read-back $source $c ${t}C pattern $k" \
-                    corner $c temp $t words $words]
-                incr k
+    set pts {}
+    foreach c $cs { foreach t $ts { lappend pts [list $c $t] } }
+    return $pts
+}
+
+# one pattern deck: image name, corner, temperature, source, columns; refresh 0 = the decay bench
+proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""}} {
+    variable rows
+    set s [sizes]
+    if {$T eq ""} { set T [expr {[spec::limit gc.retention]*1e-6}] }
+    set words [dict get [gcarray::bench::images $rows $cols] $img]
+    set ops [gcarray::bench::pattern_ops $words $T $s]
+    set cn [ctrl_netlist $ops $s $rows $cols]
+    set sub [expr {$source eq "pex" ? "gcarray_core" : "gcarray_core"}]
+    set sv {}
+    for {set cc 0} {$cc < $cols} {incr cc} { lappend sv "v(xcore.rbl$cc)" }
+    lappend sv "v(xcore.vref)"
+    set ex ""
+    set k 0
+    foreach sm [dict get $cn samples] {
+        lassign $sm r ts kind
+        set tsa [expr {$ts - 2e-9}]
+        set vals {}
+        for {set cc 0} {$cc < $cols} {incr cc} {
+            append ex "meas tran rb${k}_$cc find v(xcore.rbl$cc) at=[format %.10g [expr {$tsa - 20e-12}]]\n"
+            lappend vals "\$&rb${k}_$cc"
+        }
+        append ex "meas tran vr$k find v(xcore.vref) at=[format %.10g [expr {$tsa - 20e-12}]]\n"
+        append ex "echo \"@@B $k \$&vr$k [join $vals { }]\"\n"
+        incr k
+    }
+    if {$nl eq ""} { set nl [netlist $source $cols] }
+    set body [gcarray::bench::body $nl $sub $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
+        [dict create saves $sv extra $ex c_load [dict get $s c_out_min]]]
+    set d [spice::deck [dir sim$tag ${source}_c${cols}_${c}_${t}_$img] pattern $c $t $body options [sim_options]]
+    return [dict create deck $d block gcarray label "pattern $img $source ${rows}x$cols $c ${t}C$tag" corner $c temp $t \
+        source $source img $img words $words cols $cols]
+}
+
+# read-back verdict and figures of one pattern run
+proc ::gcarray::blk::pattern_figures {j} {
+    set vdd 1.2
+    set cols [dict get $j cols]
+    set words [dict get $j words]
+    set f [dict create ok 0 errors NA margin NA wout NA wwl NA]
+    if {[dict get $j rc] != 0} { return $f }
+    set p [gcarray::bench::parse [dict get $j log] $cols]
+    set errs 0; set n 0
+    foreach sm [dict get $p samples] {
+        lassign $sm k r ts kind w
+        if {$kind ne "read"} continue
+        incr n
+        if {$w eq "NA" || $w != [lindex $words $r]} { incr errs }
+    }
+    dict set f errors $errs
+    dict set f ok [expr {$n == [llength $words] && $errs == 0}]
+    # sense margin: |V_rbl - V_ref| at the sense instant, over every read and refresh
+    set m ""
+    foreach line [split [dict get $j log] \n] {
+        if {[regexp {^@@B (\d+) (\S+) (.*)$} $line -> k vr vals]} {
+            foreach v $vals {
+                if {[string is double -strict $v] && [string is double -strict $vr]} {
+                    set x [expr {abs($v - $vr)}]
+                    if {$m eq "" || $x < $m} { set m $x }
+                }
             }
         }
     }
-    set vref [dict get [gaincell::blk::sizes] v_ref]
-    set verdict [dict create]
+    dict set f margin [expr {$m eq "" ? "NA" : $m}]
+    # weight outputs at the end: the worst departure from the rail of its bit
+    set wo [dict get $p wout]
+    set rows [llength $words]
+    set worst ""
+    if {[llength $wo] == $rows*$cols} {
+        for {set c 0} {$c < $cols} {incr c} {
+            for {set r 0} {$r < $rows} {incr r} {
+                set v [lindex $wo [gcarray::ckt::widx $r $c $rows]]
+                if {![string is double -strict $v]} { set worst NA; break }
+                set bit [expr {([lindex $words $r] >> $c) & 1}]
+                set d [expr {$bit ? $vdd - $v : $v}]
+                if {$worst eq "" || $d > $worst} { set worst $d }
+            }
+        }
+    }
+    dict set f wout [expr {$worst eq "" ? "NA" : $worst}]
+    set wl [dict get $p wwl]
+    dict set f wwl [expr {[llength $wl] && [lsearch -not -regexp $wl {^-?[0-9.eE+-]+$}] < 0 ? [tcl::mathfunc::min {*}$wl] : "NA"}]
+    set fg [dict get $p figures]
+    dict set f qdd [expr {[dict exists $fg qdd] ? [dict get $fg qdd] : "NA"}]
+    dict set f qneg [expr {[dict exists $fg qneg] ? [dict get $fg qneg] : "NA"}]
+    return $f
+}
+
+proc ::gcarray::blk::sim {opts} {
+    variable cols; variable rows; variable short_cols
+    set source [dict get $opts source]
+    if {$source ni {schematic pex}} { util::fail "gcarray: benches run on 'schematic' or 'pex' netlists" }
+    set short [dict get $opts short]
+    set nc [expr {$short ? $short_cols : $cols}]
+    set imgs [expr {$short ? {checker} : {all0 all1 checker ichecker walk1 walk0}}]
+    set jobs {}
+    set pts [points mem.readback $opts]
+    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} {
+        # the CI short form: the slowest and the leakiest point (the extracted core at the latter)
+        set pts [expr {$source eq "pex" ? {{ff 85}} : {{ss -40} {ff 85}}}]
+    }
+    foreach pt $pts {
+        lassign $pt c t
+        foreach img $imgs { lappend jobs [pattern_job $img $c $t $source $nc] }
+    }
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    if {$source eq "schematic" && $whole} {
+        lappend jobs {*}[decay_jobs $short] {*}[disturb_jobs $short] {*}[offset_jobs $short]
+    }
+    set res [spice::run $jobs [dict get $opts jobs]]
+    set pat {}; set dec {}; set dis {}; set off {}
+    foreach j $res {
+        switch -glob -- [dict get $j label] {
+            "pattern*" { lappend pat $j }
+            "decay*" { lappend dec $j }
+            "disturb*" { lappend dis $j }
+            "offset*" { lappend off $j }
+        }
+    }
+    pattern_record $pat $source
+    if {[llength $dec]} { decay_record $dec }
+    if {[llength $dis]} { disturb_record $dis }
+    if {[llength $off]} { offset_record $off }
+    if {$source eq "pex"} { pex_verdict }
+}
+
+proc ::gcarray::blk::pattern_record {jobs source} {
+    set by [dict create]
     set rep ""
-    foreach j [spice::run $jobs [dict get $opts jobs]] {
+    foreach j [lsort -command {apply {{a b} {string compare [dict get $a label] [dict get $b label]}}} $jobs] {
+        set f [pattern_figures $j]
         set key [list [dict get $j corner] [dict get $j temp]]
-        set got [expr {[dict get $j rc] == 0 ? [readback [dict get $j log] $vref] : "NA"}]
-        set want [lmap w [dict get $j words] {expr {$w}}]
-        set ok [expr {$got eq $want}]
-        append rep "[dict get $j label]: wrote [lmap w $want {format 0x%02X $w}] read [expr {$got eq "NA" ? "NA" : [lmap w $got {format 0x%02X $w}]}] [expr {$ok ? "pass" : "FAIL"}]\n"
-        if {![dict exists $verdict $key]} { dict set verdict $key 1 }
-        if {!$ok} { dict set verdict $key 0 }
+        append rep [format "%-44s %s  errors %s, sense margin %s mV, weight outputs within %s mV of their rail, WWL low %s V\n" \
+            [dict get $j label] [expr {[dict get $f ok] ? "pass" : "FAIL"}] [dict get $f errors] \
+            [util::fmt [expr {[string is double -strict [dict get $f margin]] ? [dict get $f margin]*1e3 : "NA"}] 3] \
+            [util::fmt [expr {[string is double -strict [dict get $f wout]] ? [dict get $f wout]*1e3 : "NA"}] 3] \
+            [util::fmt [dict get $f wwl] 3]]
+        if {![dict exists $by $key]} { dict set by $key [dict create ok 1 margin "" wout "" wwl "" n 0 cols [dict get $j cols]] }
+        set b [dict get $by $key]
+        if {![dict get $f ok]} { dict set b ok 0 }
+        foreach {k fn} {margin min wout max wwl min} {
+            set v [dict get $f $k]
+            if {$v eq "NA"} { dict set b $k NA; continue }
+            set o [dict get $b $k]
+            if {$o eq "NA"} continue
+            dict set b $k [expr {$o eq "" ? $v : ($fn eq "min" ? min($o,$v) : max($o,$v))}]
+        }
+        dict incr b n
+        dict set by $key $b
     }
-    dict for {key ok} $verdict {
+    dict for {key b} $by {
         lassign $key c t
-        spec::record gcarray mem.readback $c $t $source [expr {$ok ? "pass" : "fail"}]
+        spec::record gcarray mem.readback $c $t $source [expr {[dict get $b ok] ? "pass" : "fail"}]
+        set m [dict get $b margin]
+        spec::record gcarray mem.sense_margin $c $t $source [expr {$m eq "NA" ? "NA" : [format %.4g [expr {$m*1e3}]]}]
+        set w [dict get $b wout]
+        spec::record gcarray mem.wout_droop $c $t $source [expr {$w eq "NA" ? "NA" : [format %.4g [expr {$w*1e3}]]}]
+        set wl [dict get $b wwl]
+        spec::record gcarray mem.wwl_low $c $t $source [expr {$wl eq "NA" ? "NA" : [format %.4g $wl]}]
+        spec::record gcarray mem.oxide $c $t $source [expr {$wl eq "NA" ? "NA" : [format %.4g [expr {1.2 - $wl}]]}]
     }
-    util::spit [dir readback_$source.txt] $rep
+    util::spit [dir pattern_$source.txt] $rep
     puts -nonewline $rep
+    if {$source eq "schematic"} { supply_record $jobs }
+}
+
+# The vneg pin for the datasheet: its charge per row cycle (the pattern test's charge over its
+# 3 x rows wordline pulses: writes, refreshes, reads with write-back), the average current under
+# continuous refresh (rows cycles per refresh period) and the peak currents, worst over the runs.
+proc ::gcarray::blk::supply_record {jobs} {
+    variable rows; variable cols
+    set q 0; set ip ""; set where ""; set n 0
+    foreach j $jobs {
+        if {[dict get $j rc] != 0 || [dict get $j cols] != $cols} continue
+        set f [spice::parse [dict get $j log]]
+        if {![dict exists $f qneg] || ![string is double -strict [dict get $f qneg]]} continue
+        incr n
+        set qq [expr {abs([dict get $f qneg])}]
+        if {$qq > $q} { set q $qq; set where "[dict get $j corner] [dict get $j temp] C" }
+        foreach k {inegmax inegmin} {
+            if {[dict exists $f $k] && [string is double -strict [dict get $f $k]]} {
+                set v [expr {abs([dict get $f $k])}]
+                if {$ip eq "" || $v > $ip} { set ip $v }
+            }
+        }
+    }
+    if {!$n} return
+    set T [expr {[spec::limit gc.retention]*1e-6}]
+    set qc [expr {$q/(3.0*$rows)}]
+    set o [format "vneg pin (schematic, %d x %d core, worst of %d pattern runs, at %s): charge per row cycle %.3g pC, average current under continuous refresh (%d cycles per %.0f us) %.3g nA" \
+        $rows $cols $n $where [expr {$qc*1e12}] $rows [expr {$T*1e6}] [expr {$rows*$qc/$T*1e9}]]
+    if {$ip ne ""} { append o [format ", peak %.3g mA (wordline edges)" [expr {$ip*1e3}]] }
+    append o ". Tolerance -0.45 V +-0.05 V (mem.wwl_low with 50 mV margin).\n"
+    util::spit [dir supply.txt] $o
+}
+
+# ---------------------------------------------------------------- time to first error without refresh
+proc ::gcarray::blk::decay_params {short} {
+    set r [spec::row mem.t_fail_norefresh]
+    # reads every 25 us up to 2 ms (short form: every 100 us up to 1 ms, on the 2-column slice)
+    return [dict create corner [dict get $r corners] temp [dict get $r temps] \
+        every [expr {$short ? 100e-6 : 25e-6}] horizon [expr {$short ? 1e-3 : 2e-3}] \
+        cols [expr {$short ? $::gcarray::blk::short_cols : $::gcarray::blk::cols}]]
+}
+proc ::gcarray::blk::decay_jobs {short} {
+    variable rows
+    set p [decay_params $short]
+    set s [sizes]
+    set cols [dict get $p cols]
+    set words [dict get [gcarray::bench::images $rows $cols] checker]
+    set ops [gcarray::bench::decay_ops $words [dict get $p every] [dict get $p horizon] $s]
+    set cn [ctrl_netlist $ops $s $rows $cols]
+    set body [gcarray::bench::body [netlist schematic $cols] gcarray_core $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
+        [dict create c_load [dict get $s c_out_min] npts 4000]]
+    set c [dict get $p corner]; set t [dict get $p temp]
+    set d [spice::deck [dir sim_decay] decay $c $t $body options [sim_options]]
+    return [list [dict create deck $d block gcarray label "decay without refresh $c ${t}C" corner $c temp $t words $words cols $cols]]
+}
+proc ::gcarray::blk::decay_record {jobs} {
+    set j [lindex $jobs 0]
+    set p [decay_params 0]
+    set tf NA
+    if {[dict get $j rc] == 0} {
+        set r [gcarray::bench::parse [dict get $j log] [dict get $j cols]]
+        set words [dict get $j words]
+        set first ""
+        foreach sm [dict get $r samples] {
+            lassign $sm k row ts kind w
+            if {$w eq "NA" || $w != [lindex $words $row]} { set first $ts; break }
+        }
+        set last [lindex [dict get $r samples] end 2]
+        set tf [expr {$first eq "" ? ">=[format %.4g [expr {$last*1e6}]]" : [format %.4g [expr {$first*1e6}]]}]
+    }
+    util::spit [dir decay.txt] "time to first read-back error without refresh at [dict get $j corner] [dict get $j temp] C: $tf us\n"
+    spec::record gcarray mem.t_fail_norefresh [dict get $j corner] [dict get $j temp] schematic $tf
+}
+
+# ---------------------------------------------------------------- read and write disturb
+# Victim row 4 holds a checkerboard word and is neither written nor refreshed for one refresh
+# period, while every other row is refreshed and written with toggling data (its write bitlines
+# swing every cycle) cycle after cycle; then the victim is read and its weight outputs checked.
+proc ::gcarray::blk::disturb_jobs {short} {
+    variable rows; variable cols; variable short_cols
+    set r [spec::row mem.disturb]
+    set c [dict get $r corners]; set t [dict get $r temps]
+    set s [sizes]
+    set nc [expr {$short ? $short_cols : $cols}]
+    set ph [gcarray::bench::phases $s]
+    set m [expr {(1 << $nc) - 1}]
+    set words {}
+    for {set k 0} {$k < $rows} {incr k} { lappend words [expr {$k % 2 ? 0x5555 & $m : 0xAAAA & $m}] }
+    set victim 4
+    set T [expr {[spec::limit gc.retention]*1e-6}]
+    set ops {}
+    set tt 5e-9
+    for {set k 0} {$k < $rows} {incr k} { lappend ops [list write $k [lindex $words $k] $tt]; set tt [expr {$tt + [dict get $ph w_len] + 2e-9}] }
+    set t0 $tt
+    set ncyc [expr {$short ? 24 : 160}]
+    set step [expr {($T - 100e-9)/$ncyc}]
+    set others [lsearch -all -inline -not -exact [lsort -integer [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11} 0 [expr {$rows-1}]] {set k}]] $victim]
+    for {set n 0} {$n < $ncyc} {incr n} {
+        set row [lindex $others [expr {$n % [llength $others]}]]
+        set tc [expr {$t0 + $n*$step}]
+        if {$n % 2} {
+            lappend ops [list write $row [expr {$n % 4 == 1 ? ($m ^ [lindex $words $victim]) : [lindex $words $victim]}] $tc]
+        } else {
+            lappend ops [list refresh $row $tc]
+        }
+    }
+    lappend ops [list read $victim [expr {$t0 + $ncyc*$step + 10e-9}]]
+    set cn [ctrl_netlist $ops $s $rows $nc]
+    set body [gcarray::bench::body [netlist schematic $nc] gcarray_core $rows $nc [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
+        [dict create c_load [dict get $s c_out_min] npts 4000]]
+    set d [spice::deck [dir sim_disturb] disturb $c $t $body options [sim_options]]
+    return [list [dict create deck $d block gcarray label "disturb $c ${t}C $ncyc cycles" corner $c temp $t words $words victim $victim cols $nc]]
+}
+proc ::gcarray::blk::disturb_record {jobs} {
+    variable rows
+    set j [lindex $jobs 0]
+    set ok 0; set why "simulation failed"
+    if {[dict get $j rc] == 0} {
+        set nc [dict get $j cols]
+        set r [gcarray::bench::parse [dict get $j log] $nc]
+        set v [dict get $j victim]
+        set want [lindex [dict get $j words] $v]
+        set last [lindex [dict get $r samples] end]
+        set got [lindex $last 4]
+        set wo [dict get $r wout]
+        set wok 1
+        for {set c 0} {$c < $nc} {incr c} {
+            set x [lindex $wo [gcarray::ckt::widx $v $c $rows]]
+            set bit [expr {($want >> $c) & 1}]
+            if {![string is double -strict $x] || ($bit ? $x < 0.6 : $x > 0.6)} { set wok 0 }
+        }
+        set ok [expr {$got eq $want && $wok}]
+        set why "victim row $v wrote $want read $got; its weight outputs [expr {$wok ? "hold" : "FLIPPED"}]"
+    }
+    util::spit [dir disturb.txt] "[dict get $j label]: $why\n"
+    spec::record gcarray mem.disturb [dict get $j corner] [dict get $j temp] schematic [expr {$ok ? "pass" : "fail"}]
+}
+
+# ---------------------------------------------------------------- sense-latch offset (Monte Carlo)
+# The column slice alone: RBL = V_ref + dV stepped by 2 mV from -120 to +120 mV, one decision per
+# 4 ns clock; the offset is the dV where the decision turns (interpolated), per fixed seed.
+proc ::gcarray::blk::offset_body {} {
+    set s [sizes]
+    set vr [dict get $s v_ref]
+    set net [netlist schematic $::gcarray::blk::short_cols]
+    set n 121; set per 4e-9; set te 100e-12
+    set o "* sense-latch offset: staircase on rbl about vref\n.include $net\n"
+    append o "Vdd vdd 0 1.2\nVss vss 0 0\nVref vref 0 $vr\nVwbsel wbsel 0 1.2\nVwbseln wbseln 0 0\nVdin din 0 0\nVpre pre_n 0 1.2\n"
+    set pw [list 0 0]; set pr [list 0 [expr {$vr - 0.12}]]
+    for {set k 0} {$k < $n} {incr k} {
+        set t0 [expr {$k*$per}]
+        set v [expr {$vr - 0.12 + 0.002*$k}]
+        lappend pr [format %.6g [expr {$t0 + 0.2e-9}]] [lindex $pr end] [format %.6g [expr {$t0 + 0.2e-9 + $te}]] $v
+        lappend pw [format %.6g [expr {$t0 + 1.5e-9}]] 0 [format %.6g [expr {$t0 + 1.5e-9 + $te}]] 1.2 [format %.6g [expr {$t0 + 3.5e-9}]] 1.2 [format %.6g [expr {$t0 + 3.5e-9 + $te}]] 0
+    }
+    append o "Vsae sae 0 PWL([join $pw { }])\nVrbl rbl 0 PWL([join $pr { }])\n"
+    append o "Xc rbl wbl pre_n sae wbsel wbseln din dout vref vdd vss gccol\nCd dout 0 2f\n"
+    append o ".control\nsave v(dout)\ntran 20p [expr {$n*$per}]\n"
+    for {set k 0} {$k < $n} {incr k} {
+        append o "meas tran d$k find v(dout) at=[format %.6g [expr {$k*$per + 3.2e-9}]]\n"
+    }
+    set v {}
+    for {set k 0} {$k < $n} {incr k} { lappend v "\$&d$k" }
+    append o "echo \"@@D [join $v { }]\"\n.endc\n"
+    return $o
+}
+proc ::gcarray::blk::offset_jobs {short} {
+    set r [spec::row mem.sa_offset]
+    set c [dict get $r corners]; set t [dict get $r temps]
+    set n [expr {$short ? 10 : 100}]
+    set body [offset_body]
+    set jobs {}
+    for {set seed 1} {$seed <= $n} {incr seed} {
+        set d [spice::deck [dir sim_offset seed$seed] offset $c $t $body mc 1 seed $seed options ".option reltol=1e-4"]
+        lappend jobs [dict create deck $d block gcarray label "offset monte carlo $c ${t}C seed $seed" seed $seed corner $c temp $t]
+    }
+    return $jobs
+}
+# offset of one run (V): dV where dout turns from 0 (RBL above vref: a 0) to 1
+proc ::gcarray::blk::offset_of {log} {
+    foreach line [split $log \n] {
+        if {[regexp {^@@D (.*)$} $line -> vals]} {
+            set k 0; set prev ""
+            foreach v $vals {
+                if {![string is double -strict $v]} { return NA }
+                set b [expr {$v > 0.6}]
+                # dV = -120 mV + 2 mV k; the decision is 1 (dout high) while RBL < vref + offset
+                if {$prev ne "" && $prev != $b} { return [expr {-0.12 + 0.002*($k - 0.5)}] }
+                set prev $b
+                incr k
+            }
+            return NA
+        }
+    }
+    return NA
+}
+proc ::gcarray::blk::offset_record {jobs} {
+    package require oddtap::stats
+    set xs {}; set bad 0
+    set o "seed\toffset_mV\n"
+    foreach j [lsort -command {apply {{a b} {expr {[dict get $a seed] - [dict get $b seed]}}}} $jobs] {
+        set x [expr {[dict get $j rc] == 0 ? [offset_of [dict get $j log]] : "NA"}]
+        append o "[dict get $j seed]\t[expr {$x eq "NA" ? "NA" : [format %.4g [expr {$x*1e3}]]}]\n"
+        if {$x eq "NA"} { incr bad } else { lappend xs $x }
+    }
+    set j0 [lindex $jobs 0]
+    set n [llength $xs]
+    if {$bad || $n < 2} {
+        spec::record gcarray mem.sa_offset [dict get $j0 corner] [dict get $j0 temp] schematic NA
+        util::spit [dir offset.tsv] $o
+        return
+    }
+    set mu [expr {[tcl::mathop::+ {*}$xs]/$n}]
+    set var 0.0
+    foreach x $xs { set var [expr {$var + ($x - $mu)**2}] }
+    set sg [expr {sqrt($var/($n - 1))}]
+    # 3 sigma about zero, the mean included (a systematic offset is as harmful as a random one)
+    set o3 [expr {abs($mu) + 3.0*$sg}]
+    append o "# n $n mean [format %.3g [expr {$mu*1e3}]] mV sigma [format %.3g [expr {$sg*1e3}]] mV |mean| + 3 sigma [format %.3g [expr {$o3*1e3}]] mV\n"
+    util::spit [dir offset.tsv] $o
+    spec::record gcarray mem.sa_offset [dict get $j0 corner] [dict get $j0 temp] schematic [format %.4g [expr {$o3*1e3}]]
+}
+
+# lay.pex for the block: every pex-source row measured and passing
+proc ::gcarray::blk::pex_verdict {} {
+    set ok 1; set any 0
+    foreach r [spec::results gcarray] {
+        if {[dict get $r source] ne "pex"} continue
+        incr any
+        if {[dict get $r pass] ni {1 info}} { set ok 0 }
+    }
+    spec::record gcarray lay.pex - - pex [expr {$any && $ok ? "pass" : "fail"}]
+}
+
+# ---------------------------------------------------------------- layout
+# Parameters of the layout generator: the bit's devices, the leaf device lists, MIM sides.
+proc ::gcarray::blk::layout_params {{cols ""}} {
+    variable rows
+    if {$cols eq ""} { set cols $::gcarray::blk::cols }
+    set g [gaincell::blk::sizes]; set s [sizes]
+    set bit [dict create ww [dict get $g ww] lw [dict get $g lw] wr [dict get $g wr] lr [dict get $g lr] \
+        wop [dict get $s w_op] lop [dict get $s l_op] won [dict get $s w_on] lon [dict get $s l_on]]
+    set p [dict create rows $rows cols $cols bit $bit cc [dict get $s cc_side] cs [dict get $s cs_side]]
+    foreach {k leaf} {col gccol row gcrow glob gcglob} { dict set p $k [gcarray::ckt::leafdevs $leaf $g $s] }
+    return $p
+}
+
+# the controller's region right of the core (the sequencer and timer: ctrl/README.md, gcseq
+# 35.2 x 35.2 um, gctimer 7.8 x 14.4 um)
+proc ::gcarray::blk::ctrl_slot {} { return {45.0 36.0} }
+
+# Cells: gcarray_core (9 x 8), gcarray_core_c2 (9 x 2, the CI short form's extracted bench),
+# gcarray (the core with the controller's region), their flattened copies *_flat (top-level
+# labels only) for LVS and extraction, GDS and LEF of gcarray and gcarray_core.
+proc ::gcarray::blk::layout {opts} {
+    variable short_cols
+    set d [dir layout]
+    file delete -force $d
+    file mkdir $d
+    set p [layout_params]
+    util::progress gcarray "layout" "drawing the 9x8 core, the 9x$short_cols core and the block's top cell"
+    set body "cd [file normalize $d]\n"
+    append body "set r \[gca::core gcarray_core [list $p]\]\n"
+    append body "puts \"RESULT core \[odt::bbox gcarray_core\]\"\n"
+    # the core's pins (name layer x1 y1 x2 y2 direction use), for the controller's wiring
+    append body "set fh \[open ctrl_pins.txt w\]\nputs \$fh \"# gcarray_core pins: name layer x1 y1 x2 y2 (um, core origin) direction use\"\nforeach p \$::gca::pins { puts \$fh \[join \$p { }\] }\nclose \$fh\n"
+    append body "set t \[gca::top gcarray gcarray_core \$r [list [ctrl_slot]]\]\n"
+    append body "puts \"RESULT top \[odt::bbox gcarray\] \[dict get \$t ctrl\]\"\n"
+    append body "puts \"RESULT geom \$r\"\n"
+    append body "gca::core gcarray_core_c$short_cols [list [dict replace $p cols $short_cols]]\n"
+    append body "foreach c {gcarray_core gcarray_core_c$short_cols} { load \$c; flatten -dotoplabels \${c}_flat; load \${c}_flat; save \${c}_flat }\n"
+    append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED)}} { catch {load \$c; save \$c} } }\n"
+    append body "foreach c {gcarray gcarray_core} { odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
+    set r [magicflow::run gcarray $d $body]
+    set res [dict get $r results]
+    lassign [dict get $res core] w h
+    lassign [ctrl_slot] sw sh
+    set tw [expr {$w + 1.0 + $sw}]; set th [expr {max($h, $sh)}]
+    set bits [expr {$::gcarray::blk::rows*$::gcarray::blk::cols}]
+    set g [dict get $res geom]
+    set arr [expr {$bits*$::gca_px*[dict get $g PY]}]
+    util::spit [dir layout area.txt] [format "core %.3f x %.3f um = %.1f um2, %.2f um2 per bit (array alone %.1f um2, %.2f um2 per bit); block with the controller's region %.3f x %.3f um = %.1f um2\n" \
+        $w $h [expr {$w*$h}] [expr {$w*$h/$bits}] $arr [expr {$arr/$bits}] $tw $th [expr {$tw*$th}]]
+    spec::record gcarray mem.area_bit - - layout [format %.3f [expr {$w*$h/$bits}]]
+    util::progress gcarray "layout" [string trim [util::slurp [dir layout area.txt]]]
+    return $res
+}
+set ::gca_px 2.16
+proc ::gcarray::blk::need_layout {} {
+    if {![file exists [dir layout gcarray_core_flat.mag]]} { layout {} }
+}
+
+proc ::gcarray::blk::drc {opts} {
+    need_layout
+    set res [signoff::drc gcarray [dir layout] [list gcarray_core gcarray gcarray_core_c$::gcarray::blk::short_cols]]
+    spec::record gcarray lay.drc - - layout [dict get $res total]
+    return $res
+}
+
+# LVS netlist of the core with the leaf subcircuits before the core (netgen reads in order)
+proc ::gcarray::blk::lvs_netlist {cols} {
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    set f [dir netlist$tag gcarray_core_lvs.spice]
+    if {![file exists $f]} { schematic $cols }
+    set out [dir netlist$tag gcarray_core_lvs_ordered.spice]
+    set txt [util::slurp $f]
+    set head ""; set subs {}; set top ""; set cur ""
+    foreach line [split $txt \n] {
+        if {[string match ".subckt *" $line]} { set cur $line\n; continue }
+        if {$cur ne ""} {
+            append cur $line\n
+            if {[string match ".ends*" $line]} {
+                if {[string match ".subckt gcarray_core *" $cur]} { set top $cur } else { lappend subs $cur }
+                set cur ""
+            }
+            continue
+        }
+        append head $line\n
+    }
+    util::spit $out "$head[join $subs {}]$top"
+    return $out
+}
+
+# The core extracted flat (top-level labels only) against the schematic core: every device of
+# every leaf with its sizes, every pin
+proc ::gcarray::blk::lvs {opts} {
+    need_layout
+    set c2 $::gcarray::blk::short_cols
+    set res [signoff::lvs gcarray [dir layout] [list [list gcarray_core_flat [lvs_netlist $::gcarray::blk::cols] gcarray_core] \
+        [list gcarray_core_c${c2}_flat [lvs_netlist $c2] gcarray_core]]]
+    spec::record gcarray lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
+    return $res
+}
+
+# ---------------------------------------------------------------- extraction
+# C-only extraction (couplings of 10 aF and more: cthresh 0.01 fF; the smaller ones, half the
+# count, sum to about 1 % of the extracted capacitance and cost a third of the run time) of the flattened core with COLS columns into
+# build/gcarray/pex[_cCOLS]/gcarray_core_pex.spice, its subcircuit renamed gcarray_core with the
+# schematic's port order (the benches instance both alike; the probes rbl<c>, vref, wwl<r> are
+# labels of the layout).  Resistance is not extracted: the longest line (a met1 RWL, 17 um) has
+# a few ohms against kilo-ohm drivers.
+proc ::gcarray::blk::pex_core {cols} {
+    need_layout
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    set cell [expr {$tag eq "" ? "gcarray_core_flat" : "gcarray_core${tag}_flat"}]
+    set od [dir pex$tag]
+    file delete -force $od
+    file mkdir $od
+    util::progress gcarray "pex" "extracting $cell (C only)"
+    set body "cd [file normalize [dir layout]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
+    append body "extract do local\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
+    append body "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
+    magicflow::run gcarray [file join $od work] $body
+    return [rename_core [file join $od raw.spice] $cell $cols [file join $od gcarray_core_pex.spice]]
+}
+
+
+# the extracted subcircuit CELL renamed gcarray_core, its ports in the schematic's order
+proc ::gcarray::blk::rename_core {raw cell cols f} {
+    set raw [util::slurp $raw]
+    set ports [lmap p [gcarray::ckt::core_ports $::gcarray::blk::rows $cols] {lindex $p 0}]
+    set out ""; set inhdr 0; set have {}
+    foreach line [split $raw \n] {
+        if {[string match ".subckt $cell *" $line]} { set inhdr 1; set have [lrange $line 2 end]; continue }
+        if {$inhdr && [string match "+*" $line]} { lappend have {*}[lrange $line 1 end]; continue }
+        if {$inhdr} {
+            set inhdr 0
+            if {[lsort $have] ne [lsort $ports]} { util::fail "pex: the extracted ports differ from the schematic's: [lsort $have] vs [lsort $ports]" }
+            append out ".subckt gcarray_core [join $ports { }]\n"
+        }
+        if {[string match ".ends*" $line]} { append out ".ends\n"; continue }
+        append out $line\n
+    }
+    util::spit $f $out
+    return $f
+}
+
+proc ::gcarray::blk::pex {opts} {
+    variable short_cols
+    set f {}
+    if {![dict get $opts short]} { lappend f [pex_core $::gcarray::blk::cols] }
+    lappend f [pex_core $short_cols]
+    return $f
+}
+
+# ---------------------------------------------------------------- planted faults
+# Layout faults on the 9 x 2 core (flattened copies, LVS against the 9 x 2 schematic):
+#   control; net opened (rbl0 cut in the fan-out channel); net shorted (rwl0 to wwlp0 in the edge
+#   column); spacing cut (a met1 bar 0.10 um from rwl0); key device mis-sized (the sense latch's
+#   input pair 2x wide).  And the refresh path opened in layout (mem.fault_open_refresh): the
+#   write-back driver's enable wires cut and its gates tied off; the extracted 9 x 2 core with
+#   that fault runs the pattern test at ff/85 C and must fail the read-back after one refresh
+#   period (the read and sense still run; nothing is written back).
+proc ::gcarray::blk::faults {opts} {
+    variable short_cols
+    need_layout
+    set p2 [layout_params $short_cols]
+    set body "set r \[gca::core gcarray_core_c$short_cols [list $p2]\]\n"
+    append body "load gcarray_core_c$short_cols\nflatten -dotoplabels fc_control\nload fc_control\nsave fc_control\n"
+    append body "foreach k {open short spacing} { load gcarray_core_c$short_cols; flatten -dotoplabels f_\$k; load f_\$k; save f_\$k }\n"
+    append body {
+lassign [dict get $r e0] ex0 ex1 y3 y4
+set xm [expr {($ex0 + $ex1)/2.0}]
+set xr [dict get $r rbl0]; set ya [dict get $r YA]
+load f_open; odt::erase_rect m2 [expr {$xr - 0.2}] [expr {$ya - 1.2}] [expr {$xr + 0.2}] [expr {$ya - 0.9}]; save f_open
+load f_short; odt::rect m1 [expr {$xm - 0.07}] $y3 [expr {$xm + 0.07}] $y4; save f_short
+load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14}] [expr {$xm + 0.25}] [expr {$y3 - 0.07 - 0.10}]; save f_spacing
+}
+    append body "gca::core fcore_wide [list [dict replace $p2 opts wide_in]]\nload fcore_wide\nflatten -dotoplabels f_wide\nload f_wide\nsave f_wide\n"
+    append body "gca::core gcarray_core_c${short_cols}_owb [list [dict replace $p2 opts open_refresh]]\nload gcarray_core_c${short_cols}_owb\nflatten -dotoplabels gcarray_core_c${short_cols}_owb_flat\nload gcarray_core_c${short_cols}_owb_flat\nsave gcarray_core_c${short_cols}_owb_flat\n"
+    set sch [lvs_netlist $short_cols]
+    set rows [signoff::layout_faults gcarray [dir faults] $body [list \
+        [list fc_control "good 9x$short_cols core (control)" none] \
+        [list f_open "net opened in layout (rbl0 cut in the fan-out)" LVS] \
+        [list f_short "net shorted in layout (rwl0 to wwlp0)" LVS] \
+        [list f_spacing "spacing cut (met1 at 0.10 um from rwl0)" DRC] \
+        [list f_wide "key device mis-sized in layout (sense input pair 2x wide)" {LVS property}]] $sch gcarray_core]
+    # the refresh path opened: extracted, pattern test at ff/85 C
+    set od [dir faults pex_owb]
+    file mkdir $od
+    set cell gcarray_core_c${short_cols}_owb_flat
+    set b2 "cd [file normalize [dir faults]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
+    append b2 "extract do local\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
+    append b2 "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
+    magicflow::run gcarray [file join $od work] $b2
+    set f [rename_core [file join $od raw.spice] $cell $short_cols [file join $od gcarray_core_pex.spice]]
+    set j [pattern_job checker ff 85 pex $short_cols "" _owb $f]
+    set r [lindex [spice::run [list $j] [dict get $opts jobs]] 0]
+    set fg [pattern_figures $r]
+    set verdict [expr {[dict get $fg ok] ? "pass" : "fail"}]
+    spec::record gcarray mem.fault_open_refresh ff 85 layout $verdict
+    lappend rows [list "refresh path opened in layout (write-back enable cut): read-back after one refresh period, ff 85C" \
+        "read-back fails" "read-back $verdict, [dict get $fg errors] word errors" [expr {$verdict eq "fail" ? "yes" : "no"}]]
+    set o "fault\texpected catcher\tseen\tcaught\n"
+    foreach x $rows { append o [join $x \t]\n }
+    util::spit [dir faults.tsv] $o
+    return $rows
+}
+
+# ---------------------------------------------------------------- views
+# LEF of gcarray_core (the layout's ports) and a behavioural Verilog model with the schematic's
+# ports (INTERFACE.md): one-hot row select; an external write (wr with wbsel = 0) stores din in
+# the selected row; a row cycle senses at the sae rise (rd high, pre_n released; dout valid while
+# sae is high, 0 while low) and, with wbsel = 1, writes the sensed word back on wr; a row not
+# written or refreshed for RETENTION_NS (the refresh period of the brief) becomes unknown, on
+# its weight outputs too (w<9t+b> = bit b of tap t).
+proc ::gcarray::blk::verilog {path} {
+    variable rows; variable cols
+    set R $rows; set C $cols; set N [expr {$R*$C}]
+    set ret [expr {[spec::limit gc.retention]*1000.0}]
+    set o "// gcarray_core: behavioural model of the gain-cell weight memory (oddtap-sizer, generated).\n"
+    append o "// Ports as the schematic and the LEF; timing and levels in blocks/gcarray/INTERFACE.md.\n"
+    append o "`timescale 1ns/1ps\n"
+    append o "module gcarray_core #(parameter real RETENTION_NS = $ret) (\n"
+    append o "    input wire \[[expr {$R-1}]:0\] row,\n    input wire pre_n,\n    input wire rd,\n    input wire sae,\n"
+    append o "    input wire wr,\n    input wire wbsel,\n    input wire \[[expr {$C-1}]:0\] din,\n"
+    append o "    output wire \[[expr {$C-1}]:0\] dout,\n    output wire \[[expr {$N-1}]:0\] w,\n"
+    append o "    inout wire vneg,\n    inout wire vdd,\n    inout wire vss);\n"
+    append o "    reg \[[expr {$C-1}]:0\] mem \[0:[expr {$R-1}]\];\n    realtime tw \[0:[expr {$R-1}]\];\n"
+    append o "    reg \[[expr {$C-1}]:0\] sensed;\n    integer b, k, idx;\n"
+    append o "    initial begin sensed = 0; for (b = 0; b < $R; b = b + 1) begin mem\[b\] = {$C{1'bx}}; tw\[b\] = 0; end end\n"
+    append o "    // the selected row (one-hot), -1 when none or more than one\n"
+    append o "    always @(row) begin idx = -1; k = 0; for (b = 0; b < $R; b = b + 1) if (row\[b\] === 1'b1) begin idx = b; k = k + 1; end if (k != 1) idx = -1; end\n"
+    append o "    // a row past its retention time is lost\n"
+    append o "    always #50 for (b = 0; b < $R; b = b + 1) if (\$realtime - tw\[b\] > RETENTION_NS) mem\[b\] = {$C{1'bx}};\n"
+    append o "    always @(posedge sae) sensed = (rd === 1'b1 && pre_n === 1'b1 && idx >= 0) ? mem\[idx\] : {$C{1'bx}};\n"
+    append o "    always @(negedge wr) if (idx >= 0) begin\n"
+    append o "        mem\[idx\] = (wbsel === 1'b1) ? ((sae === 1'b1) ? sensed : {$C{1'bx}}) : ((wbsel === 1'b0) ? din : {$C{1'bx}});\n"
+    append o "        tw\[idx\] = \$realtime;\n    end\n"
+    append o "    assign dout = (sae === 1'b1) ? sensed : {$C{1'b0}};\n"
+    append o "    genvar t, r;\n    generate for (t = 0; t < $C; t = t + 1) begin : tap\n"
+    append o "        for (r = 0; r < $R; r = r + 1) begin : bit_\n            assign w\[$R*t + r\] = mem\[r\]\[t\];\n        end\n    end endgenerate\nendmodule\n"
+    util::spit $path $o
+    return $path
+}
+
+proc ::gcarray::blk::views {opts} {
+    variable rows; variable cols
+    need_layout
+    set R $rows; set C $cols; set N [expr {$R*$C}]
+    set v [verilog [dir views gcarray_core.v]]
+    set res [signoff::views gcarray [dir layout] gcarray_core [lvs_netlist $cols] $v [dir views]]
+    # vectors: external writes of a checkerboard, a refresh of every row, read-back (a refresh
+    # cycle each) and the weight outputs, then a read after the retention time without refresh
+    set ret [expr {[spec::limit gc.retention]*1000.0}]
+    set t "`timescale 1ns/1ps\nmodule tb;\n"
+    append t "  reg \[[expr {$R-1}]:0\] row = 0; reg pre_n = 0, rd = 0, sae = 0, wr = 0, wbsel = 0;\n"
+    append t "  reg \[[expr {$C-1}]:0\] din = 0; wire \[[expr {$C-1}]:0\] dout; wire \[[expr {$N-1}]:0\] w; wire vneg, vdd, vss;\n"
+    append t "  reg \[[expr {$C-1}]:0\] pat \[0:[expr {$R-1}]\]; integer r, c, errs = 0;\n"
+    append t "  gcarray_core dut(.row(row), .pre_n(pre_n), .rd(rd), .sae(sae), .wr(wr), .wbsel(wbsel), .din(din), .dout(dout), .w(w), .vneg(vneg), .vdd(vdd), .vss(vss));\n"
+    append t "  task cycle(input integer rr); begin row = 0; row\[rr\] = 1; wbsel = 1; #1 pre_n = 1; #1 rd = 1; #3 sae = 1; #1 rd = 0; #1 pre_n = 0; #1 wr = 1; #10 wr = 0; #1 sae = 0; #1 row = 0; #1; end endtask\n"
+    append t "  task readrow(input integer rr, output \[[expr {$C-1}]:0\] q); begin row = 0; row\[rr\] = 1; wbsel = 1; #1 pre_n = 1; #1 rd = 1; #3 sae = 1; #2 q = dout; #1 rd = 0; pre_n = 0; wr = 1; #10 wr = 0; #1 sae = 0; #1 row = 0; #1; end endtask\n"
+    append t "  task write(input integer rr, input \[[expr {$C-1}]:0\] d); begin row = 0; row\[rr\] = 1; wbsel = 0; din = d; #1 wr = 1; #10 wr = 0; #1 row = 0; #1; end endtask\n"
+    append t "  reg \[[expr {$C-1}]:0\] q;\n"
+    append t "  initial begin\n"
+    append t "    for (r = 0; r < $R; r = r + 1) begin pat\[r\] = (r % 2) ? {[expr {$C/2}]{2'b10}} : {[expr {$C/2}]{2'b01}}; write(r, pat\[r\]); end\n"
+    append t "    for (r = 0; r < $R; r = r + 1) begin #([expr {$ret/$R*0.9}]); cycle(r); end\n"
+    append t "    for (r = 0; r < $R; r = r + 1) begin readrow(r, q); if (q !== pat\[r\]) begin errs = errs + 1; \$display(\"row %0d read %b want %b\", r, q, pat\[r\]); end\n"
+    append t "      for (c = 0; c < $C; c = c + 1) if (w\[$R*c + r\] !== pat\[r\]\[c\]) begin errs = errs + 1; \$display(\"w<%0d> %b want %b\", $R*c + r, w\[$R*c + r\], pat\[r\]\[c\]); end end\n"
+    append t "    #([expr {$ret*1.2}]); readrow(0, q);\n"
+    append t "    if (q !== {$C{1'bx}} || w\[0\] !== 1'bx) begin errs = errs + 1; \$display(\"read after the retention time without refresh gave %b (w<0> %b), want x\", q, w\[0\]); end\n"
+    append t "    if (errs == 0) \$display(\"VECTORS OK\"); else \$display(\"VECTORS FAILED %0d\", errs);\n    \$finish;\n  end\nendmodule\n"
+    set tb [dir views tb_gcarray_core.v]
+    util::spit $tb $t
+    set vvp [dir views tb_gcarray_core.vvp]
+    lassign [util::run [list iverilog -g2012 -o $vvp $v $tb]] c1 l1
+    lassign [expr {$c1 == 0 ? [util::run [list vvp -n $vvp]] : [list 1 $l1]}] c2 l2
+    set vok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
+    dict append res report "verilog vectors (external write of a checkerboard, a refresh of every row, read-back and weight outputs, read after the retention time without refresh): [expr {$vok ? "pass" : "FAIL: [string trim $l2]"}]\n"
+    if {!$vok} { dict set res ok 0 }
+    spec::record gcarray views.lef_verilog - - layout [expr {[dict get $res ok] ? "present" : "missing"}]
+    return $res
+}
+
+# ---------------------------------------------------------------- datasheet
+proc ::gcarray::blk::hand_figure {id c t} {
+    set h [sizes hand]; set s [sizes]; set p [sizes p]
+    switch $id {
+        mem.sa_offset     { return [util::fmt [expr {[dict get $h vos]*1e3}] 3] }
+        mem.sense_margin  { return [util::fmt [expr {1e3*min(1.2 - [dict get $h vref], 3*[dict get $h sos] + [dict get $p v_margin])}] 3] }
+        mem.wout_droop    { return [util::fmt [expr {[dict get $p dv_out]*1e3}] 3] }
+        mem.wwl_low       { return [dict get $s vneg] }
+        mem.oxide         { return [util::fmt [expr {1.2 - [dict get $s vneg]}] 3] }
+        mem.area_bit      { return [util::fmt [expr {[dict get $h atot]/($::gcarray::blk::rows*$::gcarray::blk::cols)}] 4] }
+    }
+    return "-"
+}
+
+proc ::gcarray::blk::cace_run {opts} {
+    if {[info commands ::gcarray::cace::run] eq ""} { source [file join [util::root] blocks gcarray cace.tcl] }
+    set o [dict create jobs [dict get $opts jobs] seeds [expr {[dict get $opts short] ? 5 : 20}]]
+    set r [::gcarray::cace::run $o]
+    file mkdir [dir cace]
+    if {[dict get $r ran] eq "cace"} {
+        set txt "CACE [lindex [cace::available] 1] (datasheet gccol, parameter sa_offset: the sense latch's |offset| per Monte Carlo seed, tt_mm 27 C, [dict get $o seeds] seeds; status [dict get $r status])"
+        set o2 "result\tcondition (corner/temp/seed)\tvalue\n"
+        dict for {res vals} [dict get $r figures] { foreach {k v} $vals { append o2 "$res\t$k\t$v\n" } }
+        util::spit [dir cace_figures.tsv] $o2
+    } else {
+        set txt "ngspice decks only; CACE not used: [dict get $r reason]"
+        file delete -force [dir cace_figures.tsv]
+    }
+    util::spit [dir cace ran.txt] $txt
+    return $r
+}
+
+proc ::gcarray::blk::datasheet {{opts {}}} {
+    variable rows; variable cols
+    if {$opts ne "" && [dict exists $opts jobs]} { cace_run $opts }
+    set s [sizes]; set g [gaincell::blk::sizes]
+    set res [spec::results gcarray]
+    set o "# gcarray datasheet (oddtap-sizer, generated)\n\n"
+    append o "Gain-cell weight memory of one FIR tap slice: $rows rows (bit planes: 8 magnitude bits, LSB first, and the sign) x $cols columns (taps), 72 bits; every bit is a 2T gain cell (pfet_01v8_hvt write W=[dict get $g ww] L=[dict get $g lw], nfet_01v8_lvt read W=[dict get $g wr] L=[dict get $g lr]) with a weight-output pass gate (pfet on WWL, nfet on NOT WWL) that copies the bit onto its output w<9t+b> whenever the cell is written or refreshed. Interface, timing per phase and pins: blocks/gcarray/INTERFACE.md.\n\n"
+    append o "Periphery (transistor level, sized in blocks/gcarray/size.tcl, G1-G13): per row a NAND(row, rd) read-wordline driver and a NOT(row AND a) write-wordline driver pulling to vneg (its n-channel devices in a deep n-well), WWLP = NOT WWL; per column a read-bitline precharge, a StrongARM sense latch (input pair W/L [dict get $s w_in]/[dict get $s l_in]) against an on-chip reference (V_ref = [dict get $s v_ref] V: a precharged node stepped down through MIM capacitors of sides [dict get $s cc_side] and [dict get $s cs_side] um when rd rises), a write-back tristate driver and the din pass gate; one level shifter wr -> a (vdd / vneg).\n\n"
+    append o "Weight outputs: full CMOS levels, held dynamically between refreshes of their row (at most one refresh period, 20 us); load at least C_out,min = [format %.1f [expr {[dict get $s c_out_min]*1e15}]] fF (MDAC switch gates) for less than 200 mV droop (mem.wout_droop); they change only when their row is written or refreshed (rewritten with the same value) and never during a read.\n\n"
+    append o "Supplies: vdd 1.2 V, vss 0 V, vneg -0.45 V +-0.05 V (a supply pin of the block: the write-wordline low level; the gain cell's write level, hand analysis E10). vneg carries only the charge of the write wordlines (no static path).\n\n"
+    set qf [dir supply.txt]
+    if {[file exists $qf]} { append o "[string trim [util::slurp $qf]]\n\n" }
+    set ran "ngspice decks (blocks/gcarray/bench.tcl, block.tcl)"
+    set cf [dir cace ran.txt]
+    if {[file exists $cf]} { append o "Benches ran: ngspice decks for every row of the table; [string trim [util::slurp $cf]].\n\n" } else { append o "Benches ran: $ran.\n\n" }
+    append o "| id | corner | T (C) | hand | schematic / layout | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach r [spec::rows_for gcarray] {
+        set id [dict get $r id]
+        set seen {}
+        set pts [spec::points $r]
+        foreach x $res { if {[dict get $x id] eq $id} { lappend pts [list [dict get $x corner] [dict get $x temp] [dict get $x source]] } }
+        foreach p $pts {
+            lassign $p c t src
+            if {[lsearch $seen [list $c $t]] >= 0} continue
+            lappend seen [list $c $t]
+            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
+            foreach x $res {
+                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
+                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
+                    lappend pass [dict get $x pass]
+                }
+            }
+            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
+            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
+            append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
+        }
+    }
+    foreach {f title} [list [dir cace_figures.tsv] "CACE figures (sense-latch offset per seed, schematic)" [dir layout area.txt] "Layout" \
+            [dir offset.tsv] "Sense-latch offset Monte Carlo (ngspice)" [dir pattern_schematic.txt] "Pattern test, schematic" \
+            [dir pattern_pex.txt] "Pattern test, extracted" [dir decay.txt] "Without refresh" [dir disturb.txt] "Disturb" \
+            [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir views report.txt] "Views"] {
+        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
+    }
+    return $o
 }
