@@ -38,6 +38,11 @@ proc oddtap_err {args} {
 }
 proc section {s} { puts "== $s"; flush stdout }
 set jopt [expr {$::jobs > 0 ? [list --jobs $::jobs] : {}}]
-foreach f [lsort [glob [file join $root tests t_*.tcl]]] { source $f }
+# TESTS=t_45,t_46 runs only those files (development; CI runs all)
+set only [expr {[info exists env(TESTS)] ? [split $env(TESTS) ,] : {}}]
+foreach f [lsort [glob [file join $root tests t_*.tcl]]] {
+    if {[llength $only] && [lsearch -exact $only [lindex [split [file tail $f] _] 0]_[lindex [split [file tail $f] _] 1]] < 0} continue
+    source $f
+}
 puts "$::pass passed, $::fail failed[expr {$::skip ? ", $::skip skipped" : ""}]"
 exit [expr {$::fail > 0}]
