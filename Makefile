@@ -22,7 +22,7 @@ run: tools cace-venv
 	bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null || rc=1; \
 	for b in mdac delayline chargeamp; do bin/oddtap run $$b $(JOBOPT) || rc=1; done; \
 	for b in gcarray tapslice filter; do bin/oddtap size $$b || rc=1; done; \
-	for b in gaincell gcarray mdac delayline; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
+	for b in gaincell gcarray mdac delayline chargeamp; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
 
 test: tools cace-venv
 	tclsh tests/run.tcl

@@ -20,6 +20,9 @@
 #   cds    zero input, a planted offset in series with vcm (instance B) against none (A), with
 #          the CDS phases and with CDS off (S3 closed in both phases, S2 never: the conventional
 #          reset of C_f by S1)
+#   wave   (bench parameter, 0/1) the tran and ac decks also write their waveforms for the
+#          datasheet: wave_tran_T.txt (out and vo of both instances), wave_ac_T.txt (|A|, |T|,
+#          phase of T in the amplify phase, |T| and phase in the reset phase), T the temperature
 #   mc     process + mismatch (the *_mm section, fixed seed): two cycles at zero input; raw
 #          input offset v(sum) - vcm at the end of the reset phase, residual output offset
 #          out - vref at the end of the amplify phase
@@ -131,6 +134,8 @@ proc ::cabench::tran {dut cell b} {
         append o [mdac_load $tag sum$tag out$tag in$tag $b]
     }
     append o ".option method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-16\n.control\n"
+    set wave [expr {[dict exists $b wave] && [dict get $b wave]}]
+    if {$wave} { append o "set wr_singlescale\nset wr_vecnames\n" }
     # slew: vo falls from vcm to vref - V_o,pk in the last amplify phase; 80 % to 20 %
     set vh [expr {[dict get $b vcm] - 0.2*([dict get $b vcm] - [dict get $b vref] + [dict get $b vopk])}]
     set vl [expr {[dict get $b vcm] - 0.8*([dict get $b vcm] - [dict get $b vref] + [dict get $b vopk])}]
@@ -153,6 +158,8 @@ proc ::cabench::tran {dut cell b} {
         append o "meas tran t80 when v(x$lo.vo)=$vh fall=1 from=$t2\nmeas tran t20 when v(x$lo.vo)=$vl fall=1 from=$t2\n"
         append o "let slew = [expr {$vh - $vl}]/(t20 - t80)\n"
         append o [keep $names $k]
+        # the waveforms the datasheet draws (wave 1): outputs and the op-amp outputs vo
+        if {$wave} { append o "wrdata wave_tran_$t.txt v(outa) v(outb) v(xa.vo) v(xb.vo)\n" }
         incr k
     }
     append o [show $names [llength [dict get $b temps]]]
@@ -201,12 +208,16 @@ proc ::cabench::ac {dut brk cell b} {
     append o "Lb2 sum2 ai2 1e9\nCbig2 ai2 inj 1\nVac inj 0 dc 0 ac 1\n"
     append o [noise_part $dut $cell $b]
     append o ".option gmin=1e-15\n.control\n"
+    set wave [expr {[dict exists $b wave] && [dict get $b wave]}]
+    if {$wave} { append o "set wr_singlescale\nset wr_vecnames\n" }
     set k 0
     foreach t [dict get $b temps] {
         append o "option temp=$t\nalter vsh dc=[expr {$vcm - $vref}]\n"
         append o "ac dec 25 1 1e9\n"
         append o "let T = -v(sum1)/v(ai1)\nlet Adb = db(-v(x1.vo)/v(ai1))\nlet Tdb = db(T)\nlet Tph = 180/pi*cph(T)\n"
         append o "let T1 = -v(sum2)/v(ai2)\nlet T1db = db(T1)\nlet T1ph = 180/pi*cph(T1)\n"
+        # the Bode plot of the datasheet (wave 1): open-loop gain, amplify- and reset-phase loop gain
+        if {$wave} { append o "wrdata wave_ac_$t.txt Adb Tdb Tph T1db T1ph\n" }
         # sentinels: a crossing not found keeps an impossible value (recorded as no data)
         append o "let gbw = -1\nlet fc2 = -1\nlet ph2 = -999\nlet fc1 = -1\nlet ph1 = -999\n"
         append o "meas ac a0 find Adb at=10\nmeas ac gbw when Adb=0\nmeas ac fc2 when Tdb=0\nmeas ac ph2 find Tph when Tdb=0\n"

@@ -180,11 +180,11 @@ proc ::chargeamp::blk::sim {opts} {
         set d [dir sim_$source $c]
         foreach r $rs {
             set b [bench_params [dict create T [expr {1e-6/$r}] temps $ts ncyc [expr {$short ? 2 : 4}] \
-                text [expr {$short ? 0.5e-6 : 1e-6}] div [expr {$short ? 1000 : 2000}]]]
+                text [expr {$short ? 0.5e-6 : 1e-6}] div [expr {$short ? 1000 : 2000}] wave [expr {$r == 1}]]]
             lappend jobs [dict create deck [spice::deck $d tran_$r $c [lindex $ts 0] [cabench::tran $dut chargeamp $b]] \
                 block chargeamp label "settling $source $c [join $ts /] C $r MS/s" kind tran rate $r corner $c temps $ts]
         }
-        set b [bench_params [dict create temps $ts]]
+        set b [bench_params [dict create temps $ts wave 1]]
         lappend jobs [dict create deck [spice::deck $d ac $c [lindex $ts 0] [cabench::ac $dut $brk chargeamp $b]] \
             block chargeamp label "ac, noise $source $c [join $ts /] C" kind ac corner $c temps $ts]
     }
@@ -559,7 +559,7 @@ proc ::chargeamp::blk::faults {opts} {
     return $rows
 }
 
-# ---------------------------------------------------------------- datasheet
+# ---------------------------------------------------------------- datasheet (blocks/chargeamp/sheet.tcl)
 # Hand figure of a row (the same at every corner: the hand analysis is at tt, 27 C).
 proc ::chargeamp::blk::hand_figure {id} {
     set h [sizes hand]; set s [sizes]; set p [sizes p]
@@ -599,7 +599,8 @@ proc ::chargeamp::blk::hand_figure {id} {
 }
 
 # The CACE datasheet (settling and supply current); where CACE cannot run, the ngspice decks'
-# figures stand and the datasheet says so.
+# figures stand and the datasheet says so.  Run by the datasheet verb (blocks/chargeamp/sheet.tcl,
+# which builds docs/datasheets/chargeamp.md).
 proc ::chargeamp::blk::cace_run {opts} {
     if {[info commands ::chargeamp::cace::run] eq ""} { source [file join [util::root] blocks chargeamp cace.tcl] }
     set o [dict create jobs [dict get $opts jobs]]
@@ -616,42 +617,4 @@ proc ::chargeamp::blk::cace_run {opts} {
     }
     util::spit [dir cace ran.txt] $txt
     return $r
-}
-
-proc ::chargeamp::blk::datasheet {{opts {}}} {
-    if {$opts ne ""} { cace_run $opts }
-    set s [sizes]; set p [sizes p]
-    set res [spec::results chargeamp]
-    set o "# chargeamp datasheet (oddtap-sizer, generated)\n\n"
-    append o "Two-stage Miller op-amp (nfet_01v8_lvt input pair, pfet_01v8_lvt mirror and output device, R_z = [format %.1f [expr {[dict get $s rz]*1e-3}]] kohm in series with C_c = [format %.0f [expr {[dict get $s cc]*1e15}]] fF), biased by its own constant-gm reference (res_xhigh_po R_B = [format %.1f [expr {[dict get $s rb]*1e-3}]] kohm, start-up, no bias pin); feedback capacitor C_f = [format %.3f [expr {[dict get $s cf]*1e12}]] pF ([dict get $s nf] MIM units of [dict get $s af] um); correlated double sampling by storing the offset on C_f in the reset phase.\n\n"
-    append o "Ports: sum (summing node: the tap capacitors' top plates), out (C_f output plate: vref in the reset phase, vref - Q/C_f at the end of the amplify phase), vcm (input common-mode reference, [dict get $p vcm] V; gates and the T-switch clamp only, no DC current), vref (output reset reference, [format %.3f [dict get $p vref]] V; it recharges C_f each reset, at most C_f V_o,pk f_s = [format %.2f [expr {[dict get $s cf]*[dict get $s vopk]*[dict get $p fs]*1e6}]] uA on average), rst (phase 1, early edge), az (phase 1), amp (phase 2), vdd (1.2 V), vss. Output swing vref +- [format %.3f [dict get $s vopk]] V; load assumed C_next = [expr {[dict get $p c_next]*1e12}] pF.\n\n"
-    append o "Timing at 1 MS/s: phase 1 (az) 490 ns, rst falls 5 ns before az, 10 ns non-overlap, phase 2 (amp) 490 ns; the taps' bottom plates switch with the phases. Settling error = |out at the end of the amplify phase - out after 0.5 us (short form) or 1 us more| / V_o,pk, for a full-scale input of alternating sign on all eight taps; amp.rate the highest rate of 1, 2, 3, 4, 6, 8 MS/s that meets the limit ('>=R' when the highest run passes; the short form runs 1 MS/s only).\n\n"
-    set ran "ngspice decks (blocks/chargeamp/bench.tcl)"
-    set cf [dir cace ran.txt]
-    if {[file exists $cf]} { set ran [string trim [util::slurp $cf]] }
-    append o "Benches ran: $ran.\n\n"
-    append o "| id | corner | T (C) | hand | schematic | extracted | op | limit | brief | unit | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach r [spec::rows_for chargeamp] {
-        set id [dict get $r id]
-        set seen {}
-        foreach pt [spec::points $r] {
-            lassign $pt c t src
-            if {[lsearch $seen [list $c $t]] >= 0} continue
-            lappend seen [list $c $t]
-            set m(schematic) "-"; set m(pex) "-"; set m(layout) "-"; set pass {}
-            foreach x $res {
-                if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t} {
-                    set m([dict get $x source]) [util::fmt [dict get $x measured] 4]
-                    lappend pass [dict get $x pass]
-                }
-            }
-            set sch [expr {$m(schematic) ne "-" ? $m(schematic) : $m(layout)}]
-            set v [expr {[llength $pass] == 0 ? "NO DATA" : ([lsearch -exact $pass 0] >= 0 ? "FAIL" : ([lsearch -exact $pass info] >= 0 ? "INFO" : "PASS"))}]
-            append o "| $id | $c | $t | [hand_figure $id] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
-        }
-    }
-    foreach {f title} [list [dir size.txt] "Hand analysis" [dir cace_figures.tsv] "CACE datasheet figures" [dir layout area.txt] "Layout" [dir layout guard_ring.txt] "Guard ring" [dir cds.txt] "Correlated double sampling" [dir mc_summary.txt] "Monte Carlo (offset)" [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS"] {
-        if {[file exists $f]} { append o "\n## $title\n\n```\n[string trim [util::slurp $f]]\n```\n" }
-    }
-    return $o
 }

@@ -5,7 +5,8 @@ plots.json is a list of plot specs written by lib/datasheet/datasheet.tcl; each 
 TSV with a header line) and its output PNG ("out").  Four kinds, generic over blocks:
 
   lines  x against one or more y columns.  Keys: data, x, xlabel, xscale (lin|log), facet
-         (column: one subplot column per value; wrap N: with one panel, at most N per row), panels (list of {cols, ylabel, hlines}), color
+         (column: one subplot column per value; wrap N: with one panel, at most N per row), panels (list of {cols, ylabel, hlines, yscale
+         (lin|log)}), color
          (column: one colour per value; with it each panel has one y column), style (column: one
          line style per value), vlines (list of {x, label}), title, labels (column -> legend text).
   hist   histogram of one column.  Keys: data, value, group (columns: one subplot per group),
@@ -140,6 +141,8 @@ def lines(spec):
             for h in p.get("hlines", []):
                 ax.axhline(num(h["y"]), color="r", lw=1.0, ls="--", label=h.get("label") if j == 0 else None)
             vlines(ax, spec, first)
+            if p.get("yscale") == "log":
+                ax.set_yscale("log")
             if spec.get("xscale") == "log":
                 logx(ax)
             ax.grid(True, which="both", alpha=0.25)

@@ -554,7 +554,7 @@ chargeamp hand analysis
   supply current estimate (limit 200 uA)                                    49.40 uA   (A13)
 ```
 
-**Hand against simulation** (`bin/oddtap check chargeamp`, build/chargeamp/datasheet.md; short
+**Hand against simulation** (`bin/oddtap check chargeamp`, docs/datasheets/chargeamp.md; short
 form of `make test`, five corners x -40/27/85 C on the schematic, tt/ss/ff x -40/27/85 C on the
 extracted netlist): the settling error is far inside its limit everywhere (0.003 to 0.010 %,
 limit 0.195 %), and the full form's rate sweep (`make run`) finds the limit met up to 1.7 to 2.4

@@ -4,7 +4,8 @@
 (`build/datasheets/BLOCK/*.png`, matplotlib from `build/venv`) and a picture of its layout
 (KLayout in batch, the kit's `sky130A.lyp`); `make datasheets` copies `build/datasheets/` to
 `docs/datasheets/`, the committed pages, with `docs/datasheets/README.md` (one line per block: the
-worst margin of each of its rows).  The page is built from what the block records; nothing on it
+worst margin of each of its rows, and the area breakdown: each block's rows in um2, hand
+estimate beside the drawn figure).  The page is built from what the block records; nothing on it
 is typed by hand.
 
 | file | what |
@@ -71,8 +72,9 @@ proc ::mdac::sheet::data {dir opts} {
 
 Then: add the block to `make run`'s compare line and publish; `make test` holds its short-form table
 (tests/t_80_datasheets.tcl loops over every block with a sheet; add its `oddtap datasheet BLOCK
---short` call there if no earlier test writes the page).  The filter top's area breakdown goes in
-`datasheet::index` (a placeholder section today).
+--short` call there if no earlier test writes the page).  The index's area breakdown (`datasheet::index`,
+`area_rows`/`area_md`) lists every row in um2 of each block's table beside its hand figure; the
+filter top's total comes with the filter top.
 
 ## Short and full form; the currency test
 
