@@ -42,10 +42,10 @@ proc ::chargeamp::sheet::describe {} {
         [list "tail current (M5)" "A7" "slewing: [{*}$f3 [dict get $s itail] 1e6] uA" "[dict get $s n5] units of [dict get $p wu]/[dict get $p lu] um" "uA, um"] \
         [list "input pair M1, M2" "A14" "gm_1 = [{*}$f3 [dict get $s gm1] 1e6] uS" "nfet_01v8_lvt [dict get $p w1]/[dict get $p l1] um" um] \
         [list "output stage M6, M7" "A8" "[{*}$f3 [dict get $s i7] 1e6] uA at gm/Id [dict get $p gmid6] (second pole, pull-down slew)" "M6 pfet_01v8_lvt [dict get $s w6]/[dict get $p l6] um ([dict get $s nf6] fingers); M7 [dict get $s n7] units" um] \
-        [list "mirror M3, M4" "A10" "no systematic offset: W_3 = W_6 L_3/L_6 I_1/I_6" "pfet_01v8_lvt [dict get $s w4]/[dict get $p l4] um ([dict get $s nf4] fingers)" um] \
+        [list "mirror M3, M4" "A10" "no systematic offset: (W/L)_4 = (W/L)_6 (I_tail/2)/I_7" "pfet_01v8_lvt [dict get $s w4]/[dict get $p l4] um ([dict get $s nf4] fingers)" um] \
         [list "zero resistor R_z" "A9" "on the second pole: [{*}$f3 [dict get $s rz] 1e-3] kohm" "res_xhigh_po_0p35 L [dict get $s lrz] um" "kohm, um"] \
         [list "reference R_B" "A11" "I = n vT ln K / R_B: [{*}$f3 [dict get $s rb] 1e-3] kohm (K [dict get $p K])" "res_xhigh_po_0p35 L [dict get $s lrb] um" "kohm, um"] \
-        [list "switches S1A, S1B / dummy S1D / S2 / S3N, S3P" "A12, A16" "resistance against 1/gm_6; the dummy takes back S1B's channel charge" "[dict get $s ws1a], [dict get $s ws1b] / [dict get $s ws1d] / [dict get $s ws2] / [dict get $s ws3], [dict get $s ws3p] um" um] \
+        [list "switches S1A, S1B / dummy S1D / S2 / S3N, S3P" "A12, A16" "S1 (both halves) and S3: R <= 2/gm_6; the dummy takes back S1B's channel charge" "[dict get $s ws1a], [dict get $s ws1b] / [dict get $s ws1d] / [dict get $s ws2] / [dict get $s ws3], [dict get $s ws3p] um" um] \
         [list "supply current" "A13" "[{*}$f3 [dict get $h itot] 1e6] uA (limit [spec::limit amp.supply_current] uA)" "see amp.supply_current" uA] \
         [list "block area" "A15" "[format %.0f [chargeamp::blk::hand_area]] um2 (C_f, C_c and their spacing, the transistors under them)" "[measured amp.area] um2 drawn" um2] \
         [list "feedback capacitor area" "A15" "[format %.0f [dict get $h cf_area]] um2" "[measured amp.cf_area] um2 drawn" um2]]
@@ -196,7 +196,7 @@ proc ::chargeamp::sheet::data {dir opts} {
         set pml [spec::limit amp.pm]
         set spec [datasheet::jo kind [datasheet::js lines] out [datasheet::js [file join $dir bode.png]] data [datasheet::js $tsv] \
             x [datasheet::js f_Hz] xlabel [datasheet::js "frequency (Hz)"] xscale [datasheet::js log] facet [datasheet::js netlist] color [datasheet::js point] \
-            labels [datasheet::jo netlist [datasheet::js ""] point [datasheet::js ""]] size [datasheet::ja [list 10 8]] \
+            labels [datasheet::jo netlist [datasheet::js ""] point [datasheet::js ""]] size [datasheet::ja [list 11 8]] legend [datasheet::js figure] \
             panels [datasheet::ja [list \
                 [datasheet::jo cols [{*}$J A_dB] ylabel [datasheet::js "open-loop gain |A| (dB)"] hlines [datasheet::ja [list \
                     [datasheet::jo y [datasheet::jn [spec::limit amp.dc_gain]] label [datasheet::js "amp.dc_gain limit [spec::limit amp.dc_gain] dB"]]]]] \
@@ -206,11 +206,11 @@ proc ::chargeamp::sheet::data {dir opts} {
                     [datasheet::jo y [datasheet::jn [expr {$pml - 180}]] label [datasheet::js "phase margin $pml deg (amp.pm limit)"]]]]]]] \
             title [datasheet::js "chargeamp: open-loop gain and amplify-phase loop gain (schematic and extracted)"]]
         lappend plots [dict create file chargeamp/bode.png title "Bode plot, amplify-phase feedback network" spec $spec \
-            caption "The AC bench's amplify-phase network (S3 on; C_f, the taps' C_in = [util::fmt [expr {[dict get $s cin]*1e12}] 4] pF, C_p, C_next = [util::fmt [expr {[dict get $p c_next]*1e12}] 3] pF; beta = [format %.3f [dict get $s beta]]), the loop broken at M1's gate, at each corner and temperature the table holds, on the schematic and on the extracted netlist. Top: open-loop gain A = -v(vo)/v(ai) (amp.dc_gain at 10 Hz, amp.gbw where it crosses 0 dB). Middle and bottom: the loop gain T = -v(sum)/v(ai) and its phase; the phase margin (amp.pm) is the distance of the phase above -180 deg where |T| crosses 0 dB; the dashed line is the phase at which the margin would equal its limit. Hand: A_0 [format %.1f [dict get [chargeamp::blk::sizes hand] a0]] dB, f_u [util::fmt [expr {[dict get [chargeamp::blk::sizes hand] fu]*1e-6}] 3] MHz, phase margin [format %.0f [dict get [chargeamp::blk::sizes hand] pm2]] deg (A9, A14)."]
+            caption "The AC bench's amplify-phase network (S3 on; C_f, the taps' C_in = [util::fmt [expr {[dict get $s cin]*1e12}] 4] pF, C_p, C_next = [util::fmt [expr {[dict get $p c_next]*1e12}] 3] pF; beta = [format %.3f [dict get $s beta]]), the loop broken at M1's gate, at each corner and temperature the table holds, on the schematic and on the extracted netlist. Top: open-loop gain A = -v(vo)/v(ai) (amp.dc_gain at 10 Hz, amp.gbw where it crosses 0 dB). Middle and bottom: the loop gain T = -v(sum)/v(ai) and its phase; the phase margin (amp.pm) is the distance of the phase above -180 deg where |T| crosses 0 dB; the dashed line is the phase at which the margin would equal its limit. Below about 1 kHz |T| bends down at several corners, most at 85 C: leakage onto the summing node (the off switches) and the bench's DC path take over there; no figure is read there (A_0 is read on A at 10 Hz, the margin at the crossover). Hand: A_0 [format %.1f [dict get [chargeamp::blk::sizes hand] a0]] dB, f_u [util::fmt [expr {[dict get [chargeamp::blk::sizes hand] fu]*1e-6}] 3] MHz, phase margin [format %.0f [dict get [chargeamp::blk::sizes hand] pm2]] deg (A9, A14)."]
         set pr [spec::limit amp.pm_reset]
         set spec [datasheet::jo kind [datasheet::js lines] out [datasheet::js [file join $dir bode_reset.png]] data [datasheet::js $tsv] \
             x [datasheet::js f_Hz] xlabel [datasheet::js "frequency (Hz)"] xscale [datasheet::js log] facet [datasheet::js netlist] color [datasheet::js point] \
-            labels [datasheet::jo netlist [datasheet::js ""] point [datasheet::js ""]] size [datasheet::ja [list 10 5.6]] \
+            labels [datasheet::jo netlist [datasheet::js ""] point [datasheet::js ""]] size [datasheet::ja [list 11 5.6]] legend [datasheet::js figure] \
             panels [datasheet::ja [list \
                 [datasheet::jo cols [{*}$J T1_dB] ylabel [datasheet::js "loop gain |T| (dB)"] hlines [datasheet::ja [list \
                     [datasheet::jo y [datasheet::jn 0] label [datasheet::js "0 dB: loop crossover"]]]]] \
@@ -227,7 +227,7 @@ proc ::chargeamp::sheet::data {dir opts} {
         set spec [datasheet::jo kind [datasheet::js lines] out [datasheet::js [file join $dir settle.png]] data [datasheet::js $tsv] \
             x [datasheet::js t_ns] xlabel [datasheet::js "time from the start of the amplify phase (ns)"] facet [datasheet::js netlist] \
             color [datasheet::js point] style [datasheet::js instance] \
-            labels [datasheet::jo netlist [datasheet::js ""] point [datasheet::js ""] instance [datasheet::js "instance"]] size [datasheet::ja [list 10 6.4]] \
+            labels [datasheet::jo netlist [datasheet::js ""] point [datasheet::js ""] instance [datasheet::js "instance"]] size [datasheet::ja [list 13 7]] legend [datasheet::js figure] \
             vlines [datasheet::ja [list [datasheet::jo x [datasheet::jn $tph] label [datasheet::js "end of the amplify phase (sampled)"]]]] \
             panels [datasheet::ja [list \
                 [datasheet::jo cols [{*}$J out_V] ylabel [datasheet::js "out (V)"] hlines [datasheet::ja [list \

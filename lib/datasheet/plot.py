@@ -8,7 +8,8 @@ TSV with a header line) and its output PNG ("out").  Four kinds, generic over bl
          (column: one subplot column per value; wrap N: with one panel, at most N per row), panels (list of {cols, ylabel, hlines, yscale
          (lin|log)}), color
          (column: one colour per value; with it each panel has one y column), style (column: one
-         line style per value), vlines (list of {x, label}), title, labels (column -> legend text).
+         line style per value), vlines (list of {x, label}), title, labels (column -> legend text),
+         legend ("figure": one legend beside the whole figure, for many curves).
   hist   histogram of one column.  Keys: data, value, group (columns: one subplot per group),
          xlabel, scale (lin|log), vlines, title.  Values written ">X" are right-censored (the
          bench's horizon ended first): counted in the subplot title, not binned.
@@ -160,10 +161,17 @@ def lines(spec):
             if lb not in labs:
                 handles.append(hd)
                 labs.append(lb)
-    if handles:
-        axes[0][-1].legend(handles, labs, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     fig.suptitle(spec.get("title", ""), fontsize=11)
-    fig.tight_layout()
+    if spec.get("legend") == "figure":
+        # a long legend beside the whole figure (beside the first row it would stretch that row)
+        fig.tight_layout(rect=[0, 0, 0.8, 1])
+        if handles:
+            fig.legend(handles, labs, fontsize=7, loc="upper left", bbox_to_anchor=(0.8, 0.95),
+                       ncol=2 if len(labs) > 20 else 1)
+    else:
+        if handles:
+            axes[0][-1].legend(handles, labs, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
+        fig.tight_layout()
     save(fig, spec["out"])
 
 
