@@ -59,7 +59,10 @@ proc ::datasheet::table {block {res ""}} {
             if {[lsearch -exact $seen [list $c $t]] >= 0} continue
             lappend seen [list $c $t]
             array unset m; set forms {}; set verdicts {}; set worst ""
-            foreach s [split [dict get $r sources] ,] {
+            foreach src [split [dict get $r sources] ,] {
+                # a source held at some points only ("pex:tt/27+ss/85"): not expected elsewhere
+                lassign [spec::source_split $src] s only
+                if {[llength $only] && "$c/$t" ni $only} continue
                 set v ""
                 foreach x $res {
                     if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {

@@ -10,10 +10,21 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 | gcarray | [gcarray.md](gcarray.md) | 2 row(s) fail or lack data | mem.refresh_period **NO DATA** (tt/-40); mem.readback PASS; mem.fault_open_refresh **NO DATA** (ff/85) |
 | mdac | [mdac.md](mdac.md) | all rows pass | mdac.unit_sigma +0.558 % (tt/27); mdac.ktc_noise +0.164 LSB (tt/85); mdac.dnl +0.413 LSB (tt/85); mdac.inl +0.44 LSB (tt/-40); mdac.sign_sym +0.249 LSB (tt/-40); mdac.c_unit INFO; mdac.mc_dnl +0.314 LSB (tt/27); mdac.mc_inl +0.404 LSB (tt/27); mdac.dnl_sigma +4.08 sigma (tt/27); mdac.ron_path +4.95 kohm (fs/-40); mdac.par_bit +0.0508 LSB; mdac.area +293 um2; mdac.fault_half_msb PASS; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.common_centroid PASS; views.lef_verilog PASS |
 | delayline | [delayline.md](delayline.md) | all rows pass | dl.held_err +0.836 mV (ss/-40); dl.droop +0.458 mV (ss/85); dl.track_err +0.293 mV (tt/-40); dl.settle_err +0.499 mV (ss/85); dl.ktc +0.138 mV (ss/85); dl.xtalk +0.00427 % (ff/85); dl.gain INFO; dl.offset INFO; dl.inl +3.03 mV (fs/-40); dl.supply_current +6.01 uA (sf/85); dl.mc_gain_sigma +0.0172 % (tt/27); dl.mc_offset INFO; dl.stage_area +0.353 um2; dl.line_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
-| chargeamp | - | not built yet | hand analysis only (`oddtap size chargeamp`) |
+| chargeamp | [chargeamp.md](chargeamp.md) | all rows pass | amp.rate +0.7 MS/s (ss/-40); amp.supply_current +117 uA (fs/85); amp.settle_err +0.186 % (ss/-40); amp.dc_gain +6.74 dB (sf/-40); amp.gain_edge +0.79 dB (ff/85); amp.gbw +25.7 MHz (ff/85); amp.pm +31.3 deg (ff/-40); amp.pm_reset +14.4 deg (sf/-40); amp.slew INFO; amp.noise +0.148 mV (ff/85); amp.cds_offset +0.239 mV (ss/27); amp.nocds_offset +1.97 mV (tt/27); amp.offset_raw INFO; amp.offset_mc +1.05 mV (tt/27); amp.area INFO; amp.cf_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.guard_ring PASS; views.lef_verilog PASS |
 | tapslice | - | not built yet | hand analysis only (`oddtap size tapslice`) |
 | filter | - | not built yet | hand analysis only (`oddtap size filter`) |
 
-## Filter top: area breakdown
+## Area breakdown
 
-To come with the filter top (blocks/filter): drawn area per block (delay line, MDACs, charge amplifier, gain-cell array and refresh timer) beside its hand estimate.
+Each block's drawn area, from the rows in um2 of its table (the same full-form table as its line above): the hand estimate beside the drawn figure.
+
+| block | row | what | hand estimate | drawn | drawn / hand |
+|---|---|---|---|---|---|
+| gaincell | gc.area | cell area (pitch in a DRC-clean array tile, taps included) | 1.690 | 1.749 um2 | 1.03 |
+| mdac | mdac.area | MDAC area (capacitor array with dummy ring, switch row and channel), drawn | 2916.7 | 2917 um2 | 1.0 |
+| delayline | dl.stage_area | area of one delay stage (pitch in the DRC-clean 8-stage line) | 25.65 | 25.65 um2 | 1.0 |
+| delayline | dl.line_area | area of the 8-stage line with its bias section | 243.6 | 243.6 um2 | 1.0 |
+| chargeamp | amp.area | drawn area of the block inside its guard ring (information; hand estimate in the datasheet) | 3146 | 3378 um2 | 1.07 |
+| chargeamp | amp.cf_area | area of the feedback capacitor, the largest single capacitor of the filter (information) | 2430 | 2430 um2 | 1.0 |
+
+The filter top (blocks/filter) is not drawn yet: its total, with the number of each block it places, comes with it.
