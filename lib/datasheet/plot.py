@@ -5,9 +5,11 @@ plots.json is a list of plot specs written by lib/datasheet/datasheet.tcl; each 
 TSV with a header line) and its output PNG ("out").  Four kinds, generic over blocks:
 
   lines  x against one or more y columns.  Keys: data, x, xlabel, xscale (lin|log), facet
-         (column: one subplot column per value; wrap N: with one panel, at most N per row), panels (list of {cols, ylabel, hlines}), color
+         (column: one subplot column per value; wrap N: with one panel, at most N per row), panels (list of {cols, ylabel, hlines, yscale
+         (lin|log)}), color
          (column: one colour per value; with it each panel has one y column), style (column: one
-         line style per value), vlines (list of {x, label}), title, labels (column -> legend text).
+         line style per value), vlines (list of {x, label}), title, labels (column -> legend text),
+         legend ("figure": one legend beside the whole figure, for many curves).
   hist   histogram of one column.  Keys: data, value, group (columns: one subplot per group),
          xlabel, scale (lin|log), vlines, title.  Values written ">X" are right-censored (the
          bench's horizon ended first): counted in the subplot title, not binned.
@@ -140,6 +142,8 @@ def lines(spec):
             for h in p.get("hlines", []):
                 ax.axhline(num(h["y"]), color="r", lw=1.0, ls="--", label=h.get("label") if j == 0 else None)
             vlines(ax, spec, first)
+            if p.get("yscale") == "log":
+                ax.set_yscale("log")
             if spec.get("xscale") == "log":
                 logx(ax)
             ax.grid(True, which="both", alpha=0.25)
@@ -157,10 +161,17 @@ def lines(spec):
             if lb not in labs:
                 handles.append(hd)
                 labs.append(lb)
-    if handles:
-        axes[0][-1].legend(handles, labs, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     fig.suptitle(spec.get("title", ""), fontsize=11)
-    fig.tight_layout()
+    if spec.get("legend") == "figure":
+        # a long legend beside the whole figure (beside the first row it would stretch that row)
+        fig.tight_layout(rect=[0, 0, 0.8, 1])
+        if handles:
+            fig.legend(handles, labs, fontsize=7, loc="upper left", bbox_to_anchor=(0.8, 0.95),
+                       ncol=2 if len(labs) > 20 else 1)
+    else:
+        if handles:
+            axes[0][-1].legend(handles, labs, fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
+        fig.tight_layout()
     save(fig, spec["out"])
 
 
