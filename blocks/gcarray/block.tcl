@@ -82,16 +82,44 @@ proc ::gcarray::blk::netlist {source cols} {
 }
 
 # ---------------------------------------------------------------- the integration point
-# Control of the core in a bench: the operations {write ROW WORD T0} {refresh ROW T0} {read ROW T0}
-# become the INTERFACE.md signals.  Returns dict text (SPICE), samples, tend.
-# Today: bench PWL sources (bench elements only).  When the refresh sequencer of
-# blocks/gcarray/ctrl exists (::gcarray::ctrl::netlist), this is the one place that instances it
-# instead, with the operations as its external requests.
-proc ::gcarray::blk::ctrl_netlist {ops s rows cols} {
-    set e [gcarray::bench::events $ops $s $rows $cols]
-    return [dict create text [gcarray::bench::pwl [dict get $e events] $rows $cols] \
-        samples [dict get $e samples] tend [dict get $e tend] kind bench]
+# Control of the core in a bench.  FORM:
+#   seq    the refresh timer (transistor level) and the sequencer (XSPICE) of blocks/gcarray/ctrl
+#          (::gcarray::ctrl::netlist xspice TIMER): the ops {write ROW WORD} {wait T} {read ROW}
+#          become external requests through the sequencer's ext_* port (bench.tcl, seq_*);
+#          refresh is the timer's.  TIMER: schematic or pex (the extracted timer).
+#   cells  the same with the sequencer as its placed kit cells at transistor level (ORFS netlist
+#          on the kit's cell SPICE)
+#   bench  bench PWL sources for the INTERFACE.md nets: the ops {write ROW WORD T0} {refresh ROW
+#          T0} {read ROW T0} at given times (the decay and disturb benches, which must hold
+#          refresh off or steer single rows)
+# Returns dict text, samples (bench form: {row t kind}), tend, kind, and for seq/cells: reqs,
+# saves, meas (control text).
+proc ::gcarray::blk::ctrl_netlist {ops s rows cols {form bench} {timer schematic}} {
+    if {$form eq "bench"} {
+        set e [gcarray::bench::events $ops $s $rows $cols]
+        return [dict create text [gcarray::bench::pwl [dict get $e events] $rows $cols] \
+            samples [dict get $e samples] tend [dict get $e tend] kind bench]
+    }
+    if {$form ni {seq cells}} { util::fail "gcarray: control form '$form' (seq, cells, bench)" }
+    need_ctrl
+    set p [gcarray::ctrl::seq::params]
+    if {[dict get $p rows] != $rows} { util::fail "gcarray: the sequencer drives [dict get $p rows] rows, the core has $rows" }
+    set sch [gcarray::bench::seq_schedule $ops $p]
+    set txt [gcarray::ctrl::netlist [expr {$form eq "seq" ? "xspice" : "cells"}] $timer]
+    # the bench's net names (row0.., ext_addr0..)
+    regsub -all {row<(\d+)>} $txt {row\1} txt
+    regsub -all {ext_addr<(\d+)>} $txt {ext_addr\1} txt
+    append txt [gcarray::bench::seq_drive [dict get $sch reqs] $p $cols]
+    return [dict create text $txt samples {} tend [dict get $sch tend] kind $form reqs [dict get $sch reqs] \
+        saves [gcarray::bench::seq_saves $rows $cols] meas [gcarray::bench::seq_meas $rows $cols]]
 }
+proc ::gcarray::blk::need_ctrl {} {
+    if {[info commands ::gcarray::ctrl::netlist] eq ""} { source [file join [util::root] blocks gcarray ctrl ctrl.tcl] }
+    gcarray::ctrl::ensure_timer $::gcarray::blk::njobs
+}
+variable ::gcarray::blk::njobs 0
+# the control form of the pattern test (mem.readback): seq unless the caller says otherwise
+variable ::gcarray::blk::ctrl_form seq
 
 # simulator options: femtoamp leakage on sub-fF nodes (gmin, abstol, chgtol as the gain cell's
 # benches, FLOW-NOTES) at reltol 1e-3 for the size of the core (the 10x check: mem.num_tol)
@@ -111,38 +139,56 @@ proc ::gcarray::blk::points {id opts} {
     return $pts
 }
 
-# one pattern deck: image name, corner, temperature, source, columns; refresh 0 = the decay bench
-proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""}} {
+# one pattern deck: image name, corner, temperature, source, columns; form: the control form
+# (ctrl_netlist; "" = ctrl_form); nl: a netlist file instead of the source's
+proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""} {form ""}} {
     variable rows
+    if {$form eq ""} { set form $::gcarray::blk::ctrl_form }
     set s [sizes]
     if {$T eq ""} { set T [expr {[spec::limit gc.retention]*1e-6}] }
     set words [dict get [gcarray::bench::images $rows $cols] $img]
-    set ops [gcarray::bench::pattern_ops $words $T $s]
-    set cn [ctrl_netlist $ops $s $rows $cols]
-    set sub [expr {$source eq "pex" ? "gcarray_core" : "gcarray_core"}]
+    set sub gcarray_core
     set sv {}
-    for {set cc 0} {$cc < $cols} {incr cc} { lappend sv "v(xcore.rbl$cc)" }
-    lappend sv "v(xcore.vref)"
     set ex ""
-    set k 0
-    foreach sm [dict get $cn samples] {
-        lassign $sm r ts kind
-        set tsa [expr {$ts - 2e-9}]
-        set vals {}
-        for {set cc 0} {$cc < $cols} {incr cc} {
-            append ex "meas tran rb${k}_$cc find v(xcore.rbl$cc) at=[format %.10g [expr {$tsa - 20e-12}]]\n"
-            lappend vals "\$&rb${k}_$cc"
+    if {$form eq "bench"} {
+        set ops [gcarray::bench::pattern_ops $words $T $s]
+        set cn [ctrl_netlist $ops $s $rows $cols bench]
+        for {set cc 0} {$cc < $cols} {incr cc} { lappend sv "v(xcore.rbl$cc)" }
+        lappend sv "v(xcore.vref)"
+        set k 0
+        foreach sm [dict get $cn samples] {
+            lassign $sm r ts kind
+            set tsa [expr {$ts - 2e-9}]
+            set vals {}
+            for {set cc 0} {$cc < $cols} {incr cc} {
+                append ex "meas tran rb${k}_$cc find v(xcore.rbl$cc) at=[format %.10g [expr {$tsa - 20e-12}]]\n"
+                lappend vals "\$&rb${k}_$cc"
+            }
+            append ex "meas tran vr$k find v(xcore.vref) at=[format %.10g [expr {$tsa - 20e-12}]]\n"
+            append ex "echo \"@@B $k \$&vr$k [join $vals { }]\"\n"
+            incr k
         }
-        append ex "meas tran vr$k find v(xcore.vref) at=[format %.10g [expr {$tsa - 20e-12}]]\n"
-        append ex "echo \"@@B $k \$&vr$k [join $vals { }]\"\n"
-        incr k
+    } else {
+        # wait one refresh period of the timer itself (its hand T_ref at this point, R2: x 1.25
+        # for the hand-to-simulation spread, capped by the retention the period must meet); the
+        # judge then requires every row refreshed between its write and its read
+        if {$T eq [expr {[spec::limit gc.retention]*1e-6}]} {
+            need_ctrl
+            set th [gcarray::ctrl::timer_sizes hand]
+            if {[dict exists $th [list $c $t]]} { set T [expr {min($T, 1.25*[dict get $th [list $c $t] t_ref])}] }
+        }
+        # the timer as the source says: the extracted timer with the extracted core
+        set cn [ctrl_netlist [gcarray::bench::seq_ops $words $T] $s $rows $cols $form [expr {$source eq "pex" ? "pex" : "schematic"}]]
+        set sv [dict get $cn saves]
+        set ex [dict get $cn meas]
     }
     if {$nl eq ""} { set nl [netlist $source $cols] }
     set body [gcarray::bench::body $nl $sub $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
         [dict create saves $sv extra $ex c_load [dict get $s c_out_min]]]
-    set d [spice::deck [dir sim$tag ${source}_c${cols}_${c}_${t}_$img] pattern $c $t $body options [sim_options]]
-    return [dict create deck $d block gcarray label "pattern $img $source ${rows}x$cols $c ${t}C$tag" corner $c temp $t \
-        source $source img $img words $words cols $cols]
+    set ftag [expr {$form eq "bench" ? "_bench" : ($form eq "cells" ? "_cells" : "")}]
+    set d [spice::deck [dir sim$tag ${source}_c${cols}_${c}_${t}_$img$ftag] pattern $c $t $body options [sim_options]]
+    return [dict create deck $d block gcarray label "pattern $img $source ${rows}x$cols $c ${t}C$tag [expr {$form eq "seq" ? "timer+seq" : $form}]" corner $c temp $t \
+        source $source img $img words $words cols $cols form $form reqs [expr {[dict exists $cn reqs] ? [dict get $cn reqs] : {}}]]
 }
 
 # read-back verdict and figures of one pattern run
@@ -153,6 +199,15 @@ proc ::gcarray::blk::pattern_figures {j} {
     set f [dict create ok 0 errors NA margin NA wout NA wwl NA]
     if {[dict get $j rc] != 0} { return $f }
     set p [gcarray::bench::parse [dict get $j log] $cols]
+    set form [expr {[dict exists $j form] ? [dict get $j form] : "bench"}]
+    set serr 0
+    if {$form ne "bench"} {
+        # the sequencer's cycles: reads, and every refresh of a written row, against the words
+        set jd [gcarray::bench::seq_judge [dict get $j log] [dict get $j reqs] $::gcarray::blk::rows $cols]
+        dict set p samples [dict get $jd samples]
+        set serr [dict get $jd errors]
+        foreach k {why max_gap refresh ncyc} { dict set f $k [dict get $jd $k] }
+    }
     set errs 0; set n 0
     foreach sm [dict get $p samples] {
         lassign $sm k r ts kind w
@@ -160,10 +215,11 @@ proc ::gcarray::blk::pattern_figures {j} {
         incr n
         if {$w eq "NA" || $w != [lindex $words $r]} { incr errs }
     }
-    dict set f errors $errs
-    dict set f ok [expr {$n == [llength $words] && $errs == 0}]
+    dict set f errors [expr {$errs + $serr}]
+    dict set f ok [expr {$n == [llength $words] && $errs == 0 && $serr == 0}]
     # sense margin: |V_rbl - V_ref| at the sense instant, over every read and refresh
     set m ""
+    if {$form ne "bench"} { set m [dict get $jd margin]; if {$m eq "NA"} { set m "" } }
     foreach line [split [dict get $j log] \n] {
         if {[regexp {^@@B (\d+) (\S+) (.*)$} $line -> k vr vals]} {
             foreach v $vals {
@@ -204,6 +260,7 @@ proc ::gcarray::blk::sim {opts} {
     set source [dict get $opts source]
     if {$source ni {schematic pex}} { util::fail "gcarray: benches run on 'schematic' or 'pex' netlists" }
     set short [dict get $opts short]
+    set ::gcarray::blk::njobs [dict get $opts jobs]
     set nc [expr {$short ? $short_cols : $cols}]
     set imgs [expr {$short ? {checker} : {all0 all1 checker ichecker walk1 walk0}}]
     set jobs {}
@@ -248,6 +305,11 @@ proc ::gcarray::blk::pattern_record {jobs source} {
             [util::fmt [expr {[string is double -strict [dict get $f margin]] ? [dict get $f margin]*1e3 : "NA"}] 3] \
             [util::fmt [expr {[string is double -strict [dict get $f wout]] ? [dict get $f wout]*1e3 : "NA"}] 3] \
             [util::fmt [dict get $f wwl] 3]]
+        if {[dict exists $f max_gap]} {
+            set nref 0; dict for {r ts} [dict get $f refresh] { incr nref [llength $ts] }
+            append rep [format "%-44s   %d row cycles sensed, %d refreshes of written rows by the timer, longest hold without write or refresh %.2f us%s\n" "" \
+                [dict get $f ncyc] $nref [expr {[dict get $f max_gap]*1e6}] [expr {[dict get $f why] ne "" ? "; [dict get $f why]" : ""}]]
+        }
         if {![dict exists $by $key]} { dict set by $key [dict create ok 1 margin "" wout "" wwl "" n 0 cols [dict get $j cols]] }
         set b [dict get $by $key]
         if {![dict get $f ok]} { dict set b ok 0 }
@@ -521,6 +583,58 @@ proc ::gcarray::blk::layout_params {{cols ""}} {
     return $p
 }
 
+# The sequencer's layout as the committed DEF gives it (um): w h, pins {name {x y}} (centres),
+# vdd/vss {x ..} (met4 stripe centres)
+proc ::gcarray::blk::seq_geom {} {
+    need_ctrl
+    set t [util::slurp [gcarray::ctrl::flow::views gcseq.def]]
+    regexp {UNITS DISTANCE MICRONS (\d+)} $t -> u
+    regexp {DIEAREA \( 0 0 \) \( (\d+) (\d+) \)} $t -> w h
+    set a [string first "\nPINS" $t]; set b [string first "END PINS" $t]
+    set pins [dict create]; set st [dict create VDD {} VSS {}]
+    set blks {}
+    foreach line [split [string range $t $a $b] \n] {
+        if {[regexp {^\s*- (\S+)} $line -> nm]} { lappend blks "$nm\n" } elseif {[llength $blks]} { lset blks end "[lindex $blks end]$line\n" }
+    }
+    foreach blk $blks {
+        if {![regexp {^(\S+)} $blk -> name]} continue
+        if {[regexp {(?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)} $blk -> x y]} {
+            if {$name in {VDD VSS}} {
+                foreach {m x1 y1 x2 y2} [regexp -all -inline {LAYER met4 \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $blk] {
+                    if {$y2 - $y1 > 0.5*$h} { dict lappend st $name [expr {($x + ($x1 + $x2)/2.0)/$u}] }
+                }
+            } else {
+                dict set pins $name [list [expr {$x/double($u)}] [expr {$y/double($u)}]]
+            }
+        }
+    }
+    return [dict create w [expr {$w/double($u)}] h [expr {$h/double($u)}] pins $pins \
+        vdd [lsort -unique -real [dict get $st VDD]] vss [lsort -unique -real [dict get $st VSS]]]
+}
+
+# The timer cell's pins and size from its .mag (um): dict pins {name {x1 y1 x2 y2}} size {w h}
+proc ::gcarray::blk::tim_geom {} {
+    set f [gcarray::ctrl::dir layout gctimer.mag]
+    set t [util::slurp $f]
+    set sc 0.01
+    if {[regexp {magscale (\d+) (\d+)} $t -> a b]} { set sc [expr {0.01*$a/double($b)}] }
+    set pins [dict create]
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    set sec ""
+    foreach line [split $t \n] {
+        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+        if {$sec eq "checkpaint"} continue
+        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (vdd|vss|tclr|tick)$} $line -> a b c d n]} {
+            dict set pins $n [list [expr {$a*$sc}] [expr {$b*$sc}] [expr {$c*$sc}] [expr {$d*$sc}]]
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]; set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+        }
+    }
+    if {[dict size $pins] != 4} { util::fail "gcarray: gctimer.mag lacks one of its pins vdd vss tclr tick" }
+    return [dict create pins $pins size [list [expr {$x2*$sc}] [expr {$y2*$sc}]] bbox [list [expr {$x1*$sc}] [expr {$y1*$sc}] [expr {$x2*$sc}] [expr {$y2*$sc}]]]
+}
+
 # the controller's region right of the core (the sequencer and timer: ctrl/README.md, gcseq
 # 35.2 x 35.2 um, gctimer 7.8 x 14.4 um)
 proc ::gcarray::blk::ctrl_slot {} { return {45.0 36.0} }
@@ -540,12 +654,18 @@ proc ::gcarray::blk::layout {opts} {
     append body "puts \"RESULT core \[odt::bbox gcarray_core\]\"\n"
     # the core's pins (name layer x1 y1 x2 y2 direction use), for the controller's wiring
     append body "set fh \[open ctrl_pins.txt w\]\nputs \$fh \"# gcarray_core pins: name layer x1 y1 x2 y2 (um, core origin) direction use\"\nforeach p \$::gca::pins { puts \$fh \[join \$p { }\] }\nclose \$fh\n"
+    # the refresh controller's cells (blocks/gcarray/ctrl: gctimer drawn, gcseq from the committed
+    # ORFS DEF) on Magic's search path, their pin geometry for gca::ctrl_top
+    need_ctrl
+    gcarray::ctrl::need_layout
+    append body "addpath [file normalize [gcarray::ctrl::dir layout]]\nset ::gca::ctrl_info [list [dict create seq [seq_geom] tim [tim_geom]]]\n"
     append body "set t \[gca::top gcarray gcarray_core \$r [list [ctrl_slot]]\]\n"
     append body "puts \"RESULT top \[odt::bbox gcarray\] \[dict get \$t ctrl\]\"\n"
     append body "puts \"RESULT geom \$r\"\n"
     append body "gca::core gcarray_core_c$short_cols [list [dict replace $p cols $short_cols]]\n"
-    append body "foreach c {gcarray_core gcarray_core_c$short_cols} { load \$c; flatten -dotoplabels \${c}_flat; load \${c}_flat; save \${c}_flat }\n"
-    append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED)}} { catch {load \$c; save \$c} } }\n"
+    append body "foreach c {gcarray_core gcarray_core_c$short_cols gcarray} { load \$c; flatten -dotoplabels \${c}_flat; load \${c}_flat; save \${c}_flat }\n"
+    # save our cells only: the kit's standard cells and the controller's cells stay where they are read from
+    append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED) gcseq gctimer} && !\[string match sky130_fd_sc_hd__* \$c\]} { catch {load \$c; save \$c} } }\n"
     append body "foreach c {gcarray gcarray_core} { odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
     set r [magicflow::run gcarray $d $body]
     set res [dict get $r results]
@@ -597,13 +717,54 @@ proc ::gcarray::blk::lvs_netlist {cols} {
     return $out
 }
 
+# Ports of the block's top cell gcarray (the core with its refresh controller): the sequencer's
+# external port, the data pins, the weight outputs, the supplies.
+proc ::gcarray::blk::top_ports {} {
+    variable rows; variable cols
+    set p {ext_clk ext_rst_n ext_req ext_we}
+    set nb [dict get [gcarray::ctrl::seq::table [gcarray::ctrl::seq::params]] nb]
+    for {set k 0} {$k < $nb} {incr k} { lappend p "ext_addr<$k>" }
+    lappend p ext_ack ext_busy
+    foreach x [gcarray::ckt::core_ports $rows $cols] {
+        lassign $x n d
+        if {[regexp {^(din|dout|w)<} $n] || $n in {vneg vdd vss}} { lappend p $n }
+    }
+    return $p
+}
+
+# LVS netlist of the top cell: the core (its xschem LVS netlist), the timer (xschem LVS form) and
+# the sequencer (the ORFS gate netlist on the kit's cell SPICE: every transistor of every kit
+# cell is compared), joined on the INTERFACE.md nets.
+proc ::gcarray::blk::top_lvs_netlist {} {
+    variable rows; variable cols
+    need_ctrl
+    set core [lvs_netlist $cols]
+    set tim [gcarray::ctrl::timer_subckt lvs]
+    set seq [gcarray::ctrl::seq_lvs_netlist]
+    set o "* gcarray: the weight memory with its refresh controller (LVS)\n.include $core\n.include $tim\n.include $seq\n"
+    append o ".subckt gcarray [join [top_ports] { }]\n"
+    set cn [lmap x [gcarray::ckt::core_ports $rows $cols] {lindex $x 0}]
+    append o "Xcore [join $cn { }] gcarray_core\n"
+    append o "Xtim vdd vss tclr tick gctimer\n"
+    set sp {}
+    foreach x [gcarray::ctrl::seq::ports [gcarray::ctrl::seq::params]] {
+        set n [lindex $x 0]
+        if {$n eq "busy"} { set n ext_busy }
+        lappend sp $n
+    }
+    append o "Xseq [join $sp { }] vdd vss gcseq\n.ends gcarray\n"
+    set f [dir netlist gcarray_lvs.spice]
+    util::spit $f $o
+    return $f
+}
+
 # The core extracted flat (top-level labels only) against the schematic core: every device of
 # every leaf with its sizes, every pin
 proc ::gcarray::blk::lvs {opts} {
     need_layout
     set c2 $::gcarray::blk::short_cols
     set res [signoff::lvs gcarray [dir layout] [list [list gcarray_core_flat [lvs_netlist $::gcarray::blk::cols] gcarray_core] \
-        [list gcarray_core_c${c2}_flat [lvs_netlist $c2] gcarray_core]]]
+        [list gcarray_core_c${c2}_flat [lvs_netlist $c2] gcarray_core] [list gcarray_flat [top_lvs_netlist] gcarray]]]
     spec::record gcarray lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
     return $res
 }

@@ -48,6 +48,7 @@ proc gca::v34 {x y} {
 proc gca::lab {name layer x y} {
     odt::box [expr {$x-0.01}] [expr {$y-0.01}] [expr {$x+0.01}] [expr {$y+0.01}]
     label $name c $layer
+    lappend ::gca::labs [list $name $layer $x $y]
 }
 # a port of the core, recorded (::gca::pins) so the top cell repeats it
 proc gca::pinr {name layer x1 y1 x2 y2 {class inout} {use signal}} {
@@ -114,6 +115,8 @@ proc gca::core {name par} {
     set XR [expr {$XA + $cols*$PX + $WE}]      ;# right row tier (odd rows), mirrored
     odt::newcell $name
     set ::gca::pins {}
+    set ::gca::labs {}
+    set ::gca::rows $rows
     # ---- bits
     for {set r 0} {$r < $rows} {incr r} {
         set fy [expr {$r % 2}]
@@ -394,41 +397,73 @@ proc gca::channel {cp cols XA XS WS PX HC YA opts} {
     }
 }
 
-# The block's top cell: the core and, right of it, the region of the refresh timer and sequencer
-# (blocks/gcarray/ctrl, another helper's layout) filled by gca::place_ctrl; the core's ports
-# repeated on the top cell.  SLOT: {w h} of the region.
+# The block's top cell: the core and, right of it, the refresh timer and sequencer.  With the
+# controller's cells (gctimer.mag, gcseq.mag in the working folder) and their pin geometry in
+# ::gca::ctrl_info (set by the tool: seq, tim dicts of gca::ctrl_top, top.tcl), the core's
+# control pins become internal nets (labels row0.. rd sae .. for the benches' probes) and the
+# block's pins are the data pins, the supplies and the sequencer's ext_* port; otherwise the
+# region SLOT {w h} holds an empty cell and the core's pins are repeated.
 proc gca::top {name core res slot} {
     lassign $slot sw sh
     set x0 [expr {[dict get $res XE] + 1.0}]
     odt::newcell $name
     place $core 0 0 0
     set ctrl [place_ctrl $name $x0 0 $sw $sh]
+    set internal {}
+    set xr [expr {$x0 + $sw}]; set yt $sh
+    set extra {}
+    if {$ctrl eq "placed"} {
+        set info $::gca::ctrl_info
+        lassign [odt::bbox $core] cw ch
+        load $name
+        set r [ctrl_top $name [dict get $res XE] $ch [dict get $info seq] [dict get $info tim]]
+        set extra [dict get $r pins]
+        lassign [dict get $r bbox] bx1 by1 xr yt
+        set internal {pre_n sae wbsel rd wr}
+        for {set k 0} {$k < $::gca::rows} {incr k} { lappend internal "row<$k>" }
+        set ctrl [dict create placed 1 xs [dict get $r xs] timer [dict get $r timer]]
+    }
+    load $name
     foreach p $::gca::pins {
+        lassign $p n l a b c d
+        if {$n in $internal} {
+            # an internal net now: a plain label (the benches' probe name: row<3> -> row3)
+            odt::box [expr {($a+$c)/2.0 - 0.01}] [expr {($b+$d)/2.0 - 0.01}] [expr {($a+$c)/2.0 + 0.01}] [expr {($b+$d)/2.0 + 0.01}]
+            label [string map {< "" > ""} $n] c $l
+            continue
+        }
+        odt::rect $l $a $b $c $d
+        odt::pin {*}$p
+    }
+    foreach p $extra {
         lassign $p n l a b c d
         odt::rect $l $a $b $c $d
         odt::pin {*}$p
     }
+    # the core's probe labels (rbl<c>, vref, wwl<r>) again at the top level: extraction names
+    # the top's nets from its own labels
+    if {$ctrl ne "slot"} {
+        foreach lb $::gca::labs {
+            lassign $lb n l x y
+            odt::box [expr {$x-0.01}] [expr {$y-0.01}] [expr {$x+0.01}] [expr {$y+0.01}]
+            label $n c $l
+        }
+    }
     # the bounding box covers the controller's region
-    _top_bbox $name [expr {$x0 + $sw}] $sh
+    _top_bbox $name $xr $yt
     save $name
-    return [dict create slot [list $x0 0 [expr {$x0 + $sw}] $sh] ctrl $ctrl]
+    return [dict create slot [list $x0 0 $xr $yt] ctrl $ctrl]
 }
 
-# THE integration point of the refresh timer and sequencer layout (one proc): places them in
-# the region (x0, y0, w, h) of cell TOP.  Today, with no controller layout given, the region
-# holds the empty cell gcctrl_slot (its fixed bounding box only).  When the controller's cells
-# (gctimer, gcseq: ::gcarray::ctrl::layout) are available in the working directory, they are
-# placed there side by side; their wiring to the core's control pins (row<r>, pre_n, rd, sae,
-# wr, wbsel on the right edge) is the controller's part.
+# THE integration point of the refresh timer and sequencer layout: places them right of the
+# core in cell TOP.  When the controller's cells (gctimer, gcseq: ::gcarray::ctrl::layout) are
+# in the working directory and their pin geometry is known (::gca::ctrl_info), they are placed
+# and wired by gca::ctrl_top (top.tcl, called from gca::top); otherwise the region (x0, y0, w, h)
+# holds the empty cell gcctrl_slot.
 proc gca::place_ctrl {top x0 y0 w h} {
-    set have [expr {[file exists gctimer.mag] && [file exists gcseq.mag]}]
+    set have [info exists ::gca::ctrl_info]
     if {$have} {
         load gctimer; load gcseq
-        load $top
-        place gctimer $x0 $y0 0
-        lassign [odt::bbox gctimer] tw th
-        load $top
-        place gcseq [expr {$x0 + $tw + 1.0}] $y0 0
         load $top
         return placed
     }

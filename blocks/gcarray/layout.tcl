@@ -25,6 +25,7 @@
 
 if {[info commands odtpr::leaf] eq ""} { source [file join [file dirname [info script]] .. .. lib magic pr.tcl] }
 source [file join [file dirname [info script]] core.tcl]
+source [file join [file dirname [info script]] top.tcl]
 namespace eval gca {
     variable xf {0 0 1 1}
     variable PX 2.16

@@ -392,6 +392,16 @@ proc ::gcarray::ctrl::timer_points {short} {
     return [lsort -unique [list {tt 27} $hi $lo]]
 }
 
+# The timer sized as run sizes it (hand analysis, T4b, T4c) unless it is already: the gcarray
+# benches that instance the controller call this first.
+proc ::gcarray::ctrl::ensure_timer {{nj 0}} {
+    if {![file exists [dir timer size.tcl]] || ![file exists [dir timer refine.txt]]} {
+        timer_size $nj
+        timer_refine $nj
+        timer_refine_pex $nj
+    }
+}
+
 # Size (if needed), simulate, sign off and record every ctrl row; writes build/gcarray/ctrl/report.txt.
 # opts: short (0/1), jobs (N), resize (0/1: size the timer again even if sized)
 proc ::gcarray::ctrl::run {{opts {}}} {
@@ -403,7 +413,7 @@ proc ::gcarray::ctrl::run {{opts {}}} {
     set t0 [clock seconds]
     set rep ""
     # --- timer: hand sizing and its simulation correction
-    if {[dict get $opts resize] || ![file exists [dir timer size.tcl]]} {
+    if {[dict get $opts resize] || ![file exists [dir timer size.tcl]] || ![file exists [dir timer refine.txt]]} {
         timer_size $nj
         timer_refine $nj
         timer_refine_pex $nj
