@@ -130,7 +130,7 @@ proc ::gcarray::bench::body {netlist sub rows cols ctrl samples tend s {opts {}}
     append o ".include $netlist\n"
     append o "Vdd vdd 0 $vdd\nVss vss 0 0\nVneg vneg 0 [dict get $s vneg]\n"
     append o $ctrl
-    append o "[core_inst $sub $rows $cols]\n"
+    append o "[expr {[dict exists $opts inst] ? [dict get $opts inst] : [core_inst $sub $rows $cols]}]\n"
     for {set i 0} {$i < $rows*$cols} {incr i} { append o "Cw$i w$i 0 $cl\n" }
     for {set c 0} {$c < $cols} {incr c} { append o "Cd$c dout$c 0 2f\n" }
     set tstop [expr {$tend + 2e-9}]
@@ -330,32 +330,32 @@ proc ::gcarray::bench::seq_drive {reqs p cols} {
 # Control-section text: every read cycle (rd falls once per refresh or external read; dout is
 # valid then, sae high) -> "@@C k t row-levels | dout-levels | vref rbl-levels" (rbl and vref
 # at the sae rise, a quarter of VDD: the latch has not fired); every ext_ack rise -> "@@A k t".
-proc ::gcarray::bench::seq_meas {rows cols} {
+proc ::gcarray::bench::seq_meas {rows cols {pf ""}} {
     variable vdd
     set h [expr {$vdd/2}]; set q [expr {$vdd/4}]
     set o ""
-    foreach {sig edge cnt} {rd fall ncyc ext_ack rise nack} {
+    foreach {sig edge cnt} [list ${pf}rd fall ncyc ext_ack rise nack] {
         set d [expr {$edge eq "fall" ? "x_\[0,x_n-2\] - x_\[1,x_n-1\]" : "x_\[1,x_n-1\] - x_\[0,x_n-2\]"}]
         append o "let x_ = v($sig) gt $h\nlet x_n = length(x_)\nlet x_e = $d\nlet $cnt = mean(x_e gt 0.5)*(x_n-1)\necho \"@@ $cnt \$&$cnt\"\n"
     }
     append o "let kk = 1\nwhile kk < ncyc + 0.5\n"
-    append o " meas tran ct when v(rd)=$h fall=\$&kk\n"
+    append o " meas tran ct when v(${pf}rd)=$h fall=\$&kk\n"
     set rl {}; set dl {}; set bl {}
-    for {set b 0} {$b < $rows} {incr b} { append o " meas tran cr$b find v(row$b) when v(rd)=$h fall=\$&kk\n"; lappend rl "\$&cr$b" }
+    for {set b 0} {$b < $rows} {incr b} { append o " meas tran cr$b find v(${pf}row$b) when v(${pf}rd)=$h fall=\$&kk\n"; lappend rl "\$&cr$b" }
     for {set c 0} {$c < $cols} {incr c} {
-        append o " meas tran cd$c find v(dout$c) when v(rd)=$h fall=\$&kk\n"; lappend dl "\$&cd$c"
-        append o " meas tran cb$c find v(xcore.rbl$c) when v(sae)=$q rise=\$&kk\n"; lappend bl "\$&cb$c"
+        append o " meas tran cd$c find v(dout$c) when v(${pf}rd)=$h fall=\$&kk\n"; lappend dl "\$&cd$c"
+        append o " meas tran cb$c find v(xcore.rbl$c) when v(${pf}sae)=$q rise=\$&kk\n"; lappend bl "\$&cb$c"
     }
-    append o " meas tran cv find v(xcore.vref) when v(sae)=$q rise=\$&kk\n"
+    append o " meas tran cv find v(xcore.vref) when v(${pf}sae)=$q rise=\$&kk\n"
     append o " echo \"@@C \$&kk \$&ct [join $rl { }] | [join $dl { }] | \$&cv [join $bl { }]\"\n let kk = kk + 1\nend\n"
     append o "let kk = 1\nwhile kk < nack + 0.5\n meas tran ta when v(ext_ack)=$h rise=\$&kk\n echo \"@@A \$&kk \$&ta\"\n let kk = kk + 1\nend\n"
     return $o
 }
 
 # The nets this form's measurements need saved.
-proc ::gcarray::bench::seq_saves {rows cols} {
-    set sv {v(rd) v(sae) v(ext_ack) v(ext_req) v(xcore.vref)}
-    for {set b 0} {$b < $rows} {incr b} { lappend sv "v(row$b)" }
+proc ::gcarray::bench::seq_saves {rows cols {pf ""}} {
+    set sv [list v(${pf}rd) v(${pf}sae) v(ext_ack) v(ext_req) v(xcore.vref)]
+    for {set b 0} {$b < $rows} {incr b} { lappend sv "v(${pf}row$b)" }
     for {set c 0} {$c < $cols} {incr c} { lappend sv "v(xcore.rbl$c)" }
     return $sv
 }

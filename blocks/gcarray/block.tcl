@@ -100,11 +100,19 @@ proc ::gcarray::blk::ctrl_netlist {ops s rows cols {form bench} {timer schematic
         return [dict create text [gcarray::bench::pwl [dict get $e events] $rows $cols] \
             samples [dict get $e samples] tend [dict get $e tend] kind bench]
     }
-    if {$form ni {seq cells}} { util::fail "gcarray: control form '$form' (seq, cells, bench)" }
+    if {$form ni {seq cells top}} { util::fail "gcarray: control form '$form' (seq, cells, top, bench)" }
     need_ctrl
     set p [gcarray::ctrl::seq::params]
     if {[dict get $p rows] != $rows} { util::fail "gcarray: the sequencer drives [dict get $p rows] rows, the core has $rows" }
     set sch [gcarray::bench::seq_schedule $ops $p]
+    if {$form eq "top"} {
+        # the extracted top cell: its controller inside; the bench drives its ext_* port and din
+        set nets {}
+        foreach n [top_ports_c $cols] { lappend nets [regsub -all {<(\d+)>} $n {\1}] }
+        return [dict create text [gcarray::bench::seq_drive [dict get $sch reqs] $p $cols] samples {} tend [dict get $sch tend] kind top \
+            reqs [dict get $sch reqs] inst "Xcore [join $nets { }] gcarray" \
+            saves [gcarray::bench::seq_saves $rows $cols xcore.] meas [gcarray::bench::seq_meas $rows $cols xcore.]]
+    }
     set txt [gcarray::ctrl::netlist [expr {$form eq "seq" ? "xspice" : "cells"}] $timer]
     # the bench's net names (row0.., ext_addr0..)
     regsub -all {row<(\d+)>} $txt {row\1} txt
@@ -182,12 +190,14 @@ proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""} {f
         set sv [dict get $cn saves]
         set ex [dict get $cn meas]
     }
-    if {$nl eq ""} { set nl [netlist $source $cols] }
-    set body [gcarray::bench::body $nl $sub $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s \
-        [dict create saves $sv extra $ex c_load [dict get $s c_out_min]]]
-    set ftag [expr {$form eq "bench" ? "_bench" : ($form eq "cells" ? "_cells" : "")}]
+    if {$nl eq ""} { set nl [expr {$form eq "top" ? [pex_top $cols] : [netlist $source $cols]}] }
+    set bo [dict create saves $sv extra $ex c_load [dict get $s c_out_min]]
+    if {[dict exists $cn inst]} { dict set bo inst [dict get $cn inst] }
+    set body [gcarray::bench::body $nl $sub $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s $bo]
+    set ftag [expr {$form eq "bench" ? "_bench" : ($form in {cells top} ? "_$form" : "")}]
     set d [spice::deck [dir sim$tag ${source}_c${cols}_${c}_${t}_$img$ftag] pattern $c $t $body options [sim_options]]
-    return [dict create deck $d block gcarray label "pattern $img $source ${rows}x$cols $c ${t}C$tag [expr {$form eq "seq" ? "timer+seq" : $form}]" corner $c temp $t \
+    set fl [dict get {seq "timer+seq (XSPICE)" cells "timer+seq (kit cells)" top "extracted top cell (kit cells)" bench "bench sources"} $form]
+    return [dict create deck $d block gcarray label "pattern $img $source ${rows}x$cols $c ${t}C$tag $fl" corner $c temp $t \
         source $source img $img words $words cols $cols form $form reqs [expr {[dict exists $cn reqs] ? [dict get $cn reqs] : {}}]]
 }
 
@@ -662,21 +672,23 @@ proc ::gcarray::blk::layout {opts} {
     append body "set t \[gca::top gcarray gcarray_core \$r [list [ctrl_slot]]\]\n"
     append body "puts \"RESULT top \[odt::bbox gcarray\] \[dict get \$t ctrl\]\"\n"
     append body "puts \"RESULT geom \$r\"\n"
-    append body "gca::core gcarray_core_c$short_cols [list [dict replace $p cols $short_cols]]\n"
-    append body "foreach c {gcarray_core gcarray_core_c$short_cols gcarray} { load \$c; flatten -dotoplabels \${c}_flat; load \${c}_flat; save \${c}_flat }\n"
+    append body "set r2 \[gca::core gcarray_core_c$short_cols [list [dict replace $p cols $short_cols]]\]\n"
+    # the short form's top cell: the 9 x $short_cols core with the same controller (its extracted pattern test)
+    append body "gca::top gcarray_c$short_cols gcarray_core_c$short_cols \$r2 [list [ctrl_slot]]\n"
+    append body "foreach c {gcarray_core gcarray_core_c$short_cols gcarray gcarray_c$short_cols} { load \$c; flatten -dotoplabels \${c}_flat; load \${c}_flat; save \${c}_flat }\n"
     # save our cells only: the kit's standard cells and the controller's cells stay where they are read from
     append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED) gcseq gctimer} && !\[string match sky130_fd_sc_hd__* \$c\]} { catch {load \$c; save \$c} } }\n"
     append body "foreach c {gcarray gcarray_core} { odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
     set r [magicflow::run gcarray $d $body]
     set res [dict get $r results]
     lassign [dict get $res core] w h
-    lassign [ctrl_slot] sw sh
-    set tw [expr {$w + 1.0 + $sw}]; set th [expr {max($h, $sh)}]
+    # the block as drawn: the top cell's bounding box (core, channel, sequencer, timer)
+    lassign [dict get $res top] tw th
     set bits [expr {$::gcarray::blk::rows*$::gcarray::blk::cols}]
     set g [dict get $res geom]
     set arr [expr {$bits*$::gca_px*[dict get $g PY]}]
-    util::spit [dir layout area.txt] [format "core %.3f x %.3f um = %.1f um2, %.2f um2 per bit (array alone %.1f um2, %.2f um2 per bit); block with the controller's region %.3f x %.3f um = %.1f um2\n" \
-        $w $h [expr {$w*$h}] [expr {$w*$h/$bits}] $arr [expr {$arr/$bits}] $tw $th [expr {$tw*$th}]]
+    util::spit [dir layout area.txt] [format "core %.3f x %.3f um = %.1f um2, %.2f um2 per bit (array alone %.1f um2, %.2f um2 per bit); whole block with the refresh timer and sequencer (top cell gcarray) %.3f x %.3f um = %.1f um2, %.2f um2 per bit\n" \
+        $w $h [expr {$w*$h}] [expr {$w*$h/$bits}] $arr [expr {$arr/$bits}] $tw $th [expr {$tw*$th}] [expr {$tw*$th/$bits}]]
     spec::record gcarray mem.area_bit - - layout [format %.3f [expr {$w*$h/$bits}]]
     util::progress gcarray "layout" [string trim [util::slurp [dir layout area.txt]]]
     return $res
@@ -688,7 +700,7 @@ proc ::gcarray::blk::need_layout {} {
 
 proc ::gcarray::blk::drc {opts} {
     need_layout
-    set res [signoff::drc gcarray [dir layout] [list gcarray_core gcarray gcarray_core_c$::gcarray::blk::short_cols]]
+    set res [signoff::drc gcarray [dir layout] [list gcarray_core gcarray gcarray_core_c$::gcarray::blk::short_cols gcarray_c$::gcarray::blk::short_cols]]
     spec::record gcarray lay.drc - - layout [dict get $res total]
     return $res
 }
@@ -719,8 +731,10 @@ proc ::gcarray::blk::lvs_netlist {cols} {
 
 # Ports of the block's top cell gcarray (the core with its refresh controller): the sequencer's
 # external port, the data pins, the weight outputs, the supplies.
-proc ::gcarray::blk::top_ports {} {
-    variable rows; variable cols
+proc ::gcarray::blk::top_ports {} { return [top_ports_c $::gcarray::blk::cols] }
+proc ::gcarray::blk::top_ports_c {cols} {
+    variable rows
+    need_ctrl
     set p {ext_clk ext_rst_n ext_req ext_we}
     set nb [dict get [gcarray::ctrl::seq::table [gcarray::ctrl::seq::params]] nb]
     for {set k 0} {$k < $nb} {incr k} { lappend p "ext_addr<$k>" }
@@ -735,14 +749,15 @@ proc ::gcarray::blk::top_ports {} {
 # LVS netlist of the top cell: the core (its xschem LVS netlist), the timer (xschem LVS form) and
 # the sequencer (the ORFS gate netlist on the kit's cell SPICE: every transistor of every kit
 # cell is compared), joined on the INTERFACE.md nets.
-proc ::gcarray::blk::top_lvs_netlist {} {
-    variable rows; variable cols
+proc ::gcarray::blk::top_lvs_netlist {{cols ""}} {
+    variable rows
+    if {$cols eq ""} { set cols $::gcarray::blk::cols }
     need_ctrl
     set core [lvs_netlist $cols]
     set tim [gcarray::ctrl::timer_subckt lvs]
     set seq [gcarray::ctrl::seq_lvs_netlist]
     set o "* gcarray: the weight memory with its refresh controller (LVS)\n.include $core\n.include $tim\n.include $seq\n"
-    append o ".subckt gcarray [join [top_ports] { }]\n"
+    append o ".subckt gcarray [join [top_ports_c $cols] { }]\n"
     set cn [lmap x [gcarray::ckt::core_ports $rows $cols] {lindex $x 0}]
     append o "Xcore [join $cn { }] gcarray_core\n"
     append o "Xtim vdd vss tclr tick gctimer\n"
@@ -753,7 +768,7 @@ proc ::gcarray::blk::top_lvs_netlist {} {
         lappend sp $n
     }
     append o "Xseq [join $sp { }] vdd vss gcseq\n.ends gcarray\n"
-    set f [dir netlist gcarray_lvs.spice]
+    set f [dir netlist gcarray[expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]_lvs.spice]
     util::spit $f $o
     return $f
 }
@@ -764,7 +779,8 @@ proc ::gcarray::blk::lvs {opts} {
     need_layout
     set c2 $::gcarray::blk::short_cols
     set res [signoff::lvs gcarray [dir layout] [list [list gcarray_core_flat [lvs_netlist $::gcarray::blk::cols] gcarray_core] \
-        [list gcarray_core_c${c2}_flat [lvs_netlist $c2] gcarray_core] [list gcarray_flat [top_lvs_netlist] gcarray]]]
+        [list gcarray_core_c${c2}_flat [lvs_netlist $c2] gcarray_core] [list gcarray_flat [top_lvs_netlist] gcarray] \
+        [list gcarray_c${c2}_flat [top_lvs_netlist $c2] gcarray]]]
     spec::record gcarray lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
     return $res
 }
@@ -794,8 +810,10 @@ proc ::gcarray::blk::pex_core {cols} {
 
 # the extracted subcircuit CELL renamed gcarray_core, its ports in the schematic's order
 proc ::gcarray::blk::rename_core {raw cell cols f} {
+    return [rename_sub $raw $cell gcarray_core [lmap p [gcarray::ckt::core_ports $::gcarray::blk::rows $cols] {lindex $p 0}] $f]
+}
+proc ::gcarray::blk::rename_sub {raw cell name ports f} {
     set raw [util::slurp $raw]
-    set ports [lmap p [gcarray::ckt::core_ports $::gcarray::blk::rows $cols] {lindex $p 0}]
     set out ""; set inhdr 0; set have {}
     foreach line [split $raw \n] {
         if {[string match ".subckt $cell *" $line]} { set inhdr 1; set have [lrange $line 2 end]; continue }
@@ -803,13 +821,34 @@ proc ::gcarray::blk::rename_core {raw cell cols f} {
         if {$inhdr} {
             set inhdr 0
             if {[lsort $have] ne [lsort $ports]} { util::fail "pex: the extracted ports differ from the schematic's: [lsort $have] vs [lsort $ports]" }
-            append out ".subckt gcarray_core [join $ports { }]\n"
+            append out ".subckt $name [join $ports { }]\n"
         }
         if {[string match ".ends*" $line]} { append out ".ends\n"; continue }
         append out $line\n
     }
     util::spit $f $out
     return $f
+}
+
+# C-only extraction of the block's top cell with its controller (the 9 x COLS core, the timer, the
+# sequencer's kit cells flattened) into build/gcarray/pex_top[_cCOLS]/gcarray_pex.spice, subckt
+# gcarray with the ports of top_ports_c.  (R+C is not run: Magic's extresist crashes on the
+# timer, blocks/gcarray/ctrl/README.md.)
+proc ::gcarray::blk::pex_top {cols {force 0}} {
+    need_layout
+    set tag [expr {$cols == $::gcarray::blk::cols ? "" : "_c$cols"}]
+    set cell [expr {$tag eq "" ? "gcarray_flat" : "gcarray${tag}_flat"}]
+    set od [dir pex_top$tag]
+    set f [file join $od gcarray_pex.spice]
+    if {[file exists $f] && !$force} { return $f }
+    file delete -force $od
+    file mkdir $od
+    util::progress gcarray "pex" "extracting $cell (C only, the controller's kit cells included)"
+    set body "cd [file normalize [dir layout]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
+    append body "extract do local\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
+    append body "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
+    magicflow::run gcarray [file join $od work] $body
+    return [rename_sub [file join $od raw.spice] $cell gcarray [top_ports_c $cols] $f]
 }
 
 proc ::gcarray::blk::pex {opts} {

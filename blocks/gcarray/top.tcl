@@ -31,23 +31,34 @@ proc gca::up25 {x y} { up24 $x $y; v45 $x $y }
 
 # Order of the channel tracks.  nets: list of {name ys kind yc} (ys: sequencer pin height; kind
 # m1|m4|m5|pin|up; yc: core pin height).  A met4-kind net j leaves its track on met3 at yc_j toward
-# the core; a net i whose sequencer-side via sits within 0.75 um of yc_j must lie right of j.
+# the core; a met5-kind net i has a via stack (met3 pad) on its track at yc_i; every net k leaves
+# the sequencer on met3 at ys_k toward its track.  Two met3 shapes closer than 0.75 um in height
+# must not meet, which orders the tracks (a before b = a nearer the core):
+#   m4 j before any k whose ys_k is near yc_j          (j's core-side line stops short of k)
+#   m4 j before m5 i when yc_j is near yc_i           (j's core-side line stops short of i's stack)
+#   m5 i before any k whose ys_k is near yc_i          (k's sequencer-side line stops short of i's stack)
 proc gca::track_order {nets} {
     set n [llength $nets]
+    set before [dict create]
+    for {set a 0} {$a < $n} {incr a} {
+        lassign [lindex $nets $a] na ysa ka yca
+        for {set b 0} {$b < $n} {incr b} {
+            if {$a == $b} continue
+            lassign [lindex $nets $b] nb ysb kb ycb
+            set must 0
+            if {$ka eq "m4" && abs($yca - $ysb) < 0.75} { set must 1 }
+            if {$ka eq "m4" && $kb eq "m5" && abs($yca - $ycb) < 0.75} { set must 1 }
+            if {$ka eq "m5" && abs($yca - $ysb) < 0.75} { set must 1 }
+            if {$must} { dict lappend before $b $a }
+        }
+    }
     set left {}; for {set k 0} {$k < $n} {incr k} { lappend left $k }
     set order {}
     while {[llength $left]} {
         set pick ""
         foreach j $left {
             set ok 1
-            # j may go next (leftmost of the rest) unless some other i must lie left of j
-            foreach i $left {
-                if {$i == $j} continue
-                lassign [lindex $nets $i] ni ysi ki yci
-                lassign [lindex $nets $j] nj ysj kj ycj
-                # i must lie left of j when i is a met4-kind net and j's sequencer via is near yc_i
-                if {$ki eq "m4" && abs($yci - $ysj) < 0.75} { set ok 0; break }
-            }
+            if {[dict exists $before $j]} { foreach i [dict get $before $j] { if {$i in $left} { set ok 0; break } } }
             if {$ok} { set pick $j; break }
         }
         if {$pick eq ""} { error "gca::track_order: cyclic constraints" }
