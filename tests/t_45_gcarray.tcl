@@ -1,9 +1,14 @@
 section "weight memory (gcarray): short form of every bench, sign-off, faults"
-# The short form: the pattern test (write through the drivers, one refresh period with refresh,
-# read back through the sense latches) on the 9 x 2 core at ss/-40 C and ff/85 C (schematic)
-# and ff/85 C (extracted); the offset Monte Carlo with 10 seeds; decay and disturb on the 9 x 2
-# core; full DRC and LVS of the 9 x 8 core; the planted faults.  The full form
-# (`oddtap run gcarray`) runs every corner and temperature on the 9 x 8 core.
+# The short form: the pattern test with the real refresh timer (transistor level) and the
+# generated sequencer (XSPICE) driving the 9 x 2 core (writes and reads enter through the
+# sequencer's ext_* port and its arbitration; one refresh period of the timer between them; the
+# read back through the sense latches) at ff/85 C, the leakiest point and the timer's fastest, on
+# the schematic and on the extracted core and timer; the offset Monte Carlo with 10 seeds; decay
+# and disturb (bench sources: refresh off, single rows steered) on the 9 x 2 core; full DRC and
+# LVS of the core and of the block's top cells with the controller placed and wired (gcarray,
+# gcarray_c2: the sequencer's kit cells compared transistor by transistor); the planted faults,
+# the open refresh path on the extracted integrated top.  The full form (`oddtap run gcarray`)
+# runs every corner and temperature on the 9 x 8 core.
 set steps {
     size      {size gcarray}
     schematic {schematic gcarray}
@@ -38,12 +43,31 @@ foreach r [spec::rows_for gcarray] {
     }
     ok "$id measured" [expr {$n > 0}]
 }
-# the read-back passes on both netlists
+# the read-back passes on both netlists, with the timer and the sequencer in the loop
 foreach src {schematic pex} {
     set m ""
     foreach x $res { if {[dict get $x id] eq "mem.readback" && [dict get $x corner] eq "ff" && [dict get $x temp] eq "85" && [dict get $x source] eq $src} { set m [dict get $x measured] } }
     ok "mem.readback ff 85 $src: $m" [expr {$m eq "pass"}]
+    set pf [util::build gcarray pattern_$src.txt]
+    set txt [expr {[file exists $pf] ? [util::slurp $pf] : ""}]
+    ok "pattern test ($src) ran through the timer and the sequencer" [string match "*timer+seq (XSPICE)*" $txt]
+    set nr 0
+    regexp {(\d+) refreshes of written rows by the timer} $txt -> nr
+    ok "pattern test ($src): the timer refreshed every written row at least once ($nr refreshes)" [expr {$nr >= 9 && ![string match "*not refreshed*" $txt]}]
 }
+# the block's top cells with the controller: DRC 0 (hierarchical and flattened), LVS clean
+set dr [util::build gcarray layout drc report.txt]
+set dt [expr {[file exists $dr] ? [util::slurp $dr] : ""}]
+foreach c {gcarray gcarray_c2} {
+    ok "$c (core + timer + sequencer): magic drc(full) 0" [regexp -line "^magic $c: 0 \\(flattened 0\\)" $dt]
+}
+set lr [util::build gcarray layout lvs report.txt]
+set lt [expr {[file exists $lr] ? [util::slurp $lr] : ""}]
+foreach c {gcarray_flat gcarray_c2_flat} {
+    ok "$c: LVS clean against core + timer + sequencer on kit cells" [regexp -line "^$c: clean" $lt]
+}
+set lo [util::build gcarray layout lvs gcarray_flat.out]
+ok "gcarray_flat: the kit cells are compared, not black-boxed" [expr {[file exists $lo] && [regexp {Flattening unmatched subcell sky130_fd_sc_hd__dfrtp_1} [util::slurp $lo]] && ![regexp -nocase {sky130_fd_sc_hd__\S+ .*black box} [util::slurp $lo]]}]
 # the planted faults, each caught by its catcher
 set ff [util::build gcarray faults.tsv]
 foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {

@@ -128,6 +128,8 @@ proc ::gcarray::blk::need_ctrl {} {
 variable ::gcarray::blk::njobs 0
 # the control form of the pattern test (mem.readback): seq unless the caller says otherwise
 variable ::gcarray::blk::ctrl_form seq
+# the control form of the open-refresh fault's pattern test: the extracted integrated top
+variable ::gcarray::blk::fault_form top
 
 # simulator options: femtoamp leakage on sub-fF nodes (gmin, abstol, chgtol as the gain cell's
 # benches, FLOW-NOTES) at reltol 1e-3 for the size of the core (the 10x check: mem.num_tol)
@@ -206,7 +208,7 @@ proc ::gcarray::blk::pattern_figures {j} {
     set vdd 1.2
     set cols [dict get $j cols]
     set words [dict get $j words]
-    set f [dict create ok 0 errors NA margin NA wout NA wwl NA]
+    set f [dict create ok 0 errors NA rerrs NA margin NA wout NA wwl NA]
     if {[dict get $j rc] != 0} { return $f }
     set p [gcarray::bench::parse [dict get $j log] $cols]
     set form [expr {[dict exists $j form] ? [dict get $j form] : "bench"}]
@@ -226,6 +228,7 @@ proc ::gcarray::blk::pattern_figures {j} {
         if {$w eq "NA" || $w != [lindex $words $r]} { incr errs }
     }
     dict set f errors [expr {$errs + $serr}]
+    dict set f rerrs $errs
     dict set f ok [expr {$n == [llength $words] && $errs == 0 && $serr == 0}]
     # sense margin: |V_rbl - V_ref| at the sense instant, over every read and refresh
     set m ""
@@ -276,9 +279,12 @@ proc ::gcarray::blk::sim {opts} {
     set jobs {}
     set pts [points mem.readback $opts]
     if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} {
-        # the CI short form: the slowest and the leakiest point (the extracted core at the latter)
-        set pts [expr {$source eq "pex" ? {{ff 85}} : {{ss -40} {ff 85}}}]
+        # the CI short form: the leakiest point, where the timer is also fastest (the shortest
+        # refresh period to simulate), on the schematic and on the extracted core and timer
+        set pts {{ff 85}}
     }
+    # the pattern test with the refresh timer and the XSPICE sequencer (ctrl_form seq); on the
+    # extracted source: the extracted core and the extracted timer
     foreach pt $pts {
         lassign $pt c t
         foreach img $imgs { lappend jobs [pattern_job $img $c $t $source $nc] }
@@ -891,22 +897,34 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
         [list f_short "net shorted in layout (rwl0 to wwlp0)" LVS] \
         [list f_spacing "spacing cut (met1 at 0.10 um from rwl0)" DRC] \
         [list f_wide "key device mis-sized in layout (sense input pair 2x wide)" {LVS property}]] $sch gcarray_core]
-    # the refresh path opened: extracted, pattern test at ff/85 C
+    # the refresh path opened, on the integrated top: the 9 x 2 core with the write-back cut, the
+    # refresh timer and the sequencer placed and wired as in gcarray_c2, extracted (C only, the
+    # sequencer's kit cells at transistor level); the pattern test at ff/85 C through the ext_*
+    # port, refresh by the timer, must fail the read-back
     set od [dir faults pex_owb]
+    file delete -force $od
     file mkdir $od
-    set cell gcarray_core_c${short_cols}_owb_flat
-    set b2 "cd [file normalize [dir faults]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
+    need_ctrl
+    gcarray::ctrl::need_layout
+    set cell gcarray_c${short_cols}_owb_flat
+    set b2 "cd [file normalize [dir faults]]\naddpath [file normalize [gcarray::ctrl::dir layout]]\n"
+    append b2 "set ::gca::ctrl_info [list [dict create seq [seq_geom] tim [tim_geom]]]\n"
+    append b2 "set r \[gca::core gcarray_core_c${short_cols}_owb [list [dict replace $p2 opts open_refresh]]\]\n"
+    append b2 "gca::top gcarray_c${short_cols}_owb gcarray_core_c${short_cols}_owb \$r [list [ctrl_slot]]\n"
+    append b2 "load gcarray_c${short_cols}_owb\nflatten -dotoplabels $cell\nload $cell\nselect top cell\ncd [file normalize $od]\n"
     append b2 "extract do local\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
     append b2 "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
     magicflow::run gcarray [file join $od work] $b2
-    set f [rename_core [file join $od raw.spice] $cell $short_cols [file join $od gcarray_core_pex.spice]]
-    set j [pattern_job checker ff 85 pex $short_cols "" _owb $f]
+    set f [rename_sub [file join $od raw.spice] $cell gcarray [top_ports_c $short_cols] [file join $od gcarray_pex.spice]]
+    set j [pattern_job checker ff 85 pex $short_cols "" _owb $f $::gcarray::blk::fault_form]
     set r [lindex [spice::run [list $j] [dict get $opts jobs]] 0]
     set fg [pattern_figures $r]
+    # caught only by wrong words read back from a run that completed
+    if {[dict get $r rc] != 0} { dict set fg ok 1; dict set fg errors "simulation failed" } elseif {[dict get $fg rerrs] == 0} { dict set fg ok 1 }
     set verdict [expr {[dict get $fg ok] ? "pass" : "fail"}]
     spec::record gcarray mem.fault_open_refresh ff 85 layout $verdict
-    lappend rows [list "refresh path opened in layout (write-back enable cut): read-back after one refresh period, ff 85C" \
-        "read-back fails" "read-back $verdict, [dict get $fg errors] word errors" [expr {$verdict eq "fail" ? "yes" : "no"}]]
+    lappend rows [list "refresh path opened in layout (write-back enable cut) in the integrated top (extracted with its timer and sequencer): read-back after one refresh period, ff 85C" \
+        "read-back fails" "read-back $verdict, [dict get $fg rerrs] of [llength [dict get $j words]] words read wrong ([dict get $fg errors] errors in all)" [expr {$verdict eq "fail" ? "yes" : "no"}]]
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach x $rows { append o [join $x \t]\n }
     util::spit [dir faults.tsv] $o
