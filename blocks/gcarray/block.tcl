@@ -916,7 +916,10 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
     append b2 "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
     magicflow::run gcarray [file join $od work] $b2
     set f [rename_sub [file join $od raw.spice] $cell gcarray [top_ports_c $short_cols] [file join $od gcarray_pex.spice]]
-    set j [pattern_job checker ff 85 pex $short_cols "" _owb $f $::gcarray::blk::fault_form]
+    # the wait: half the timer's hand period at the point (about four ticks: the rows refreshed
+    # in it lose their words, each refresh writing back nothing); the shorter run keeps CI short
+    set tref [dict get [gcarray::ctrl::timer_sizes hand] {ff 85} t_ref]
+    set j [pattern_job checker ff 85 pex $short_cols [expr {0.5*$tref}] _owb $f $::gcarray::blk::fault_form]
     set r [lindex [spice::run [list $j] [dict get $opts jobs]] 0]
     set fg [pattern_figures $r]
     # caught only by wrong words read back from a run that completed

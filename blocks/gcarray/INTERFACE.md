@@ -65,23 +65,33 @@ row<b> rise, wbsel = 0, `din` valid from >= 1 ns before wr rise until >= 1 ns af
 pulse >= t_wp; pre_n stays 0, rd and sae stay 0. No two cycles overlap (the sequencer
 arbitrates; an external request waits for a running refresh cycle to end).
 
-## Integration points (single procs on the gcarray side)
+## Integration (done: the block is the core with its controller)
 
-* SPICE: `::gcarray::blk::ctrl_netlist` returns the text that drives the control nets above in
-  the gcarray benches. Today it writes bench sources (PWL, bench only). When
-  `::gcarray::ctrl::netlist` exists it will instead include the sequencer's SPICE file and
-  instance its subcircuit, connected by the net names of this file (`row<8:0>` as `row<0>`..`row<8>`,
-  `pre_n rd sae wr wbsel din<7:0> vdd vss`), plus any `ext_*` pins of the sequencer as bench inputs.
-* Layout: `gca::place_ctrl TOP X0 Y0 W H` (blocks/gcarray/core.tcl, Magic side) is the one
-  proc that fills the controller's region of the top cell `gcarray` (right of the core, 45 x 36
-  um reserved, `::gcarray::blk::ctrl_slot`): today it places the empty cell `gcctrl_slot`;
-  when `gctimer.mag` and `gcseq.mag` are in the layout folder it places them side by side. The
-  wiring from the controller's outputs to the core's pins is the controller's part. The core's
-  pins (`build/gcarray/layout/ctrl_pins.txt`: name, layer, box in um from the core's origin,
-  direction, use):
-  * `pre_n sae wbsel` (met4) and `rd wr vneg vdd vss` (met4) on the core's **right edge**;
-  * `row<b>` on met1 at the outer edge of the row-driver tiers: even rows on the **left** edge
-    of the core, odd rows on the **right** edge (the row drivers alternate sides);
-  * `din<t>`, `dout<t>` on met2 at the **bottom** edge (one pair per column slice);
-  * `w<9t+b>` on met2/met3/met4 at the **top** edge of the array (rows 6-8 met2, 3-5 met3,
-    0-2 met4; tap t's nine outputs side by side above column t).
+* SPICE: `::gcarray::blk::ctrl_netlist OPS S ROWS COLS FORM TIMER` (block.tcl) is the one place
+  that drives the core in a bench.  Form `seq` (the pattern test, mem.readback): it includes
+  `::gcarray::ctrl::netlist xspice TIMER` (the transistor-level timer, schematic or extracted,
+  and the XSPICE sequencer, its outputs on the net names above through 100 ohm) and the bench
+  drives only `ext_clk`, `ext_rst_n`, `din<7:0>` and the requests: a bench requester (XSPICE flop)
+  raises `ext_req` with `ext_we`/`ext_addr` and holds it until it sees `ext_ack` at a rising
+  clock edge; requests are spaced by the worst wait (2 S + 6) T_c and each must be acknowledged
+  in its slot.  An external read is a row cycle with write-back; `dout` is sampled when `rd`
+  falls (sae high).  Form `cells`: the sequencer as its ORFS kit cells at transistor level.
+  Form `top`: the extracted top cell `gcarray` (controller inside); the bench instances it by
+  its ports.  Form `bench`: PWL sources on the nets above (kept for the decay bench, where
+  refresh must be off, and the disturb bench, which steers single rows).
+* Layout: the top cell `gcarray` (and `gcarray_c2`, the 9 x 2 core with the same controller, for
+  the CI's extracted tests) = the core at the origin, a routing channel right of its edge, the
+  sequencer `gcseq` (the committed ORFS DEF on sky130_fd_sc_hd cells, by reference) mirrored so
+  that its outputs face the core, the timer `gctimer` above the sequencer.  `gca::place_ctrl`
+  / `gca::ctrl_top` (core.tcl, top.tcl) place and wire them: one met2 track per net in the
+  channel; odd rows to the right-edge met1 pins, `pre_n sae wbsel rd wr` on met3 + via3 to the
+  met4 pins, even rows on met5 over the core to the left-edge pins (the core has no met5), the
+  supplies through two met4 straps (met3 stubs to the core's met4 pins, met5 lines to the
+  sequencer's stripes), tick/tclr and the timer's supplies in the gap above the sequencer.
+  The block's pins: `ext_clk ext_rst_n ext_req ext_we ext_addr<3:0>` (met3, the sequencer's
+  outer edge), `ext_ack ext_busy` (met2, bottom edge of the channel), `din dout w` (as the
+  core's), `vdd vss vneg` (the core's met4 pins, inside the block's outline, right edge of the
+  core).  The core's control pins are internal nets of the top (labels `row0`.. `rd sae` ...).
+* Sign-off of the top (block.tcl: drc, lvs, pex_top): Magic drc(full) 0 on the hierarchy and
+  flattened; netgen LVS of the flattened top against core + timer + sequencer netlist on the
+  kit's cell SPICE (every kit transistor compared); C-only extraction of the whole top.

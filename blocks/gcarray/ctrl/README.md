@@ -60,9 +60,10 @@ periphery (INTERFACE.md names); `ext_ack ext_busy` out; `vdd vss`.  An external 
 | `::gcarray::ctrl::run {short 0/1 jobs N}` | the whole check; records mem.* rows in `build/gcarray/results.tsv`; report in `build/gcarray/ctrl/report.txt` |
 
 `over` changes the phase-table parameters (`rows t_c t_s t_smax t_wp t_m vdd`), e.g. after the
-periphery's timing changes in INTERFACE.md.  Layout integration: place `gctimer` and `gcseq`
-(read with `load` from `build/gcarray/ctrl/layout`) and join `gctimer.tick`/`tclr` (met2,
-bottom edge) to `gcseq`'s `tick`/`tclr` pins; `gcseq` brings VDD/VSS on met4 stripes.
+periphery's timing changes in INTERFACE.md.  Layout integration (done, blocks/gcarray/top.tcl):
+the gcarray top cell places `gcseq` (mirrored) and `gctimer` (above it) from
+`build/gcarray/ctrl/layout` and wires them to the core; `ensure_timer` sizes the timer (T4b,
+T4c) for the gcarray benches when `run` has not yet.
 
 ## Tests
 
