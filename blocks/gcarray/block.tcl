@@ -128,8 +128,8 @@ proc ::gcarray::blk::need_ctrl {} {
 variable ::gcarray::blk::njobs 0
 # the control form of the pattern test (mem.readback): seq unless the caller says otherwise
 variable ::gcarray::blk::ctrl_form seq
-# the control form of the open-refresh fault's pattern test: the extracted integrated top
-variable ::gcarray::blk::fault_form top
+# the control form of the open-refresh fault's pattern test (the extracted core and timer)
+variable ::gcarray::blk::fault_form seq
 
 # simulator options: femtoamp leakage on sub-fF nodes (gmin, abstol, chgtol as the gain cell's
 # benches, FLOW-NOTES) at reltol 1e-3 for the size of the core (the 10x check: mem.num_tol)
@@ -897,25 +897,21 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
         [list f_short "net shorted in layout (rwl0 to wwlp0)" LVS] \
         [list f_spacing "spacing cut (met1 at 0.10 um from rwl0)" DRC] \
         [list f_wide "key device mis-sized in layout (sense input pair 2x wide)" {LVS property}]] $sch gcarray_core]
-    # the refresh path opened, on the integrated top: the 9 x 2 core with the write-back cut, the
-    # refresh timer and the sequencer placed and wired as in gcarray_c2, extracted (C only, the
-    # sequencer's kit cells at transistor level); the pattern test at ff/85 C through the ext_*
-    # port, refresh by the timer, must fail the read-back
+    # the refresh path opened: the extracted 9 x 2 core with the write-back cut, driven by the
+    # refresh timer (extracted) and the sequencer (XSPICE) as in the integrated block (whose top
+    # cell's wiring LVS proves); the pattern test at ff/85 C through the ext_* port, refresh by
+    # the timer, must fail the read-back.  (The extracted top cell with the sequencer's kit cells
+    # at transistor level runs about 50 time points per clock edge: 0.13 us in 10 min; not run.)
     set od [dir faults pex_owb]
     file delete -force $od
     file mkdir $od
-    need_ctrl
-    gcarray::ctrl::need_layout
-    set cell gcarray_c${short_cols}_owb_flat
-    set b2 "cd [file normalize [dir faults]]\naddpath [file normalize [gcarray::ctrl::dir layout]]\n"
-    append b2 "set ::gca::ctrl_info [list [dict create seq [seq_geom] tim [tim_geom]]]\n"
-    append b2 "set r \[gca::core gcarray_core_c${short_cols}_owb [list [dict replace $p2 opts open_refresh]]\]\n"
-    append b2 "gca::top gcarray_c${short_cols}_owb gcarray_core_c${short_cols}_owb \$r [list [ctrl_slot]]\n"
-    append b2 "load gcarray_c${short_cols}_owb\nflatten -dotoplabels $cell\nload $cell\nselect top cell\ncd [file normalize $od]\n"
+    set cell gcarray_core_c${short_cols}_owb_flat
+    set b2 "cd [file normalize [dir faults]]\nload $cell\nselect top cell\ncd [file normalize $od]\n"
     append b2 "extract do local\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
     append b2 "ext2spice -o [file normalize [file join $od raw.spice]]\nextract no local\n"
     magicflow::run gcarray [file join $od work] $b2
-    set f [rename_sub [file join $od raw.spice] $cell gcarray [top_ports_c $short_cols] [file join $od gcarray_pex.spice]]
+    set f [rename_core [file join $od raw.spice] $cell $short_cols [file join $od gcarray_core_pex.spice]]
+    need_ctrl
     # the wait: half the timer's hand period at the point (about four ticks: the rows refreshed
     # in it lose their words, each refresh writing back nothing); the shorter run keeps CI short
     set tref [dict get [gcarray::ctrl::timer_sizes hand] {ff 85} t_ref]
@@ -926,7 +922,7 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
     if {[dict get $r rc] != 0} { dict set fg ok 1; dict set fg errors "simulation failed" } elseif {[dict get $fg rerrs] == 0} { dict set fg ok 1 }
     set verdict [expr {[dict get $fg ok] ? "pass" : "fail"}]
     spec::record gcarray mem.fault_open_refresh ff 85 layout $verdict
-    lappend rows [list "refresh path opened in layout (write-back enable cut) in the integrated top (extracted with its timer and sequencer): read-back after one refresh period, ff 85C" \
+    lappend rows [list "refresh path opened in layout (write-back enable cut), extracted core with the extracted timer and the sequencer: read-back after refresh by the timer, ff 85C" \
         "read-back fails" "read-back $verdict, [dict get $fg rerrs] of [llength [dict get $j words]] words read wrong ([dict get $fg errors] errors in all)" [expr {$verdict eq "fail" ? "yes" : "no"}]]
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach x $rows { append o [join $x \t]\n }

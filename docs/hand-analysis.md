@@ -831,6 +831,36 @@ Measured (timer extracted; sequencer: the placed cells' SPICE on a stimulus with
 
 Hand at tt/27 C (Q1-Q5): E_clk 0.229 pJ per gated edge, E_row 1.205 pJ, P_pin 108.63 nW, P_leak 0.36 nW (1.8 V Liberty), E 11.88 pJ, I 1.198 uA (Q1-Q5 against the measured 1.06 pJ per row and 1.06 uA).
 
+### 6.4 The memory with its controller (integration, issue 8)
+
+The pattern test now runs with the real refresh loop: the transistor-level timer (schematic, or
+extracted) and the XSPICE sequencer drive the core; the bench supplies only ext_clk, ext_rst_n,
+din and the external requests (blocks/gcarray/INTERFACE.md, "Integration").
+
+* (R1, bench) request spacing: a request waits at most for the synchronizer (2 clocks), one
+  refresh cycle that wins the round robin (S = 8 clocks) and its own cycle (S), so requests are
+  issued (2 S + 6) T_c = 22 x 19.5 ns = 429 ns apart, and each must be acknowledged before the
+  next (checked from the ext_ack edges; a late one fails the point).
+* (R2, bench) the wait between the last write and the first read: one refresh period of the
+  timer itself, 1.25 x its hand T_ref at the point (sec. 6.1: the schematic runs 15-25 % faster
+  than hand, the extracted timer within 3 %), at most the 20 us the period must meet.  The judge
+  requires every row refreshed at least once between its write and its read and every refresh
+  of a written row to sense the written word, so a wait that is too short fails, never passes.
+  The stress on a cell is then the timer's real interval (the longest hold without a write or
+  refresh is printed per run), not the 20 us limit: the margin to the limit is what
+  mem.t_fail_norefresh shows (bench sources, refresh off).
+* Simulation cost: the timer's stack and detector set the time step (about 2500 points per us
+  with the timer against 2800 for the 9 x 2 core alone, additive), so a 9 x 2 run of 15 us
+  (ff/85 C) takes 8 min on one loaded core; the CI therefore runs ff/85 C only (the leakiest
+  point and the timer's fastest: the shortest period to simulate).
+
+Layout of the top (blocks/gcarray/top.tcl): the sequencer's outputs are on one edge of its ORFS
+die, so it is mirrored to face the core; a 17-track met2 channel (0.8 um pitch) joins them; the
+even rows' pins are on the core's left edge and cross the core on met5 (unused in the core; met5
+lines 1.6 um wide at the 3.75 um pitch of the even rows).  The track order follows three met3
+clearance rules (a core-side met3 line must stop short of another net's via at nearly the same
+height); the supplies come through two met4 straps and met5 lines under the sequencer's stripes.
+
 ## 7. Delay line
 
 The line holds the last eight input samples for the eight MDACs (1 MS/s).  A 15 fF hold capacitor
