@@ -875,6 +875,17 @@ din and the external requests (blocks/gcarray/INTERFACE.md, "Integration").
   The stress on a cell is then the timer's real interval (the longest hold without a write or
   refresh is printed per run), not the 20 us limit: the margin to the limit is what
   mem.t_fail_norefresh shows (bench sources, refresh off).
+* Measured (checkerboard, ff/85 C; the CI short form and one 9 x 8 run; hand: sense margin
+  sec. 6.0 G4-G6, hold = the timer's T_ref):
+
+  | netlist | core | result | sense margin | row cycles sensed / refreshes of written rows | longest hold | run time |
+  |---|---|---|---|---|---|---|
+  | schematic core + schematic timer + XSPICE sequencer | 9 x 2 | pass | 233 mV | 39 / 18 | 4.64 us | 22 min (2 loaded cores) |
+  | extracted core + extracted timer + XSPICE sequencer | 9 x 2 | pass | 179 mV | 34 / 17 | 5.58 us | 12 min |
+  | schematic core + schematic timer + XSPICE sequencer | 9 x 8 | pass | 208 mV | 39 / 18 | 4.64 us | 45 min (one loaded core) |
+
+  The longest hold is below the timer's full period (schematic 4.56 us, extracted 5.44 us at
+  ff/85 C, sec. 6.1) plus one request slot, as it must be.
 * Simulation cost: the timer's stack and detector set the time step (about 2500 points per us
   with the timer against 2800 for the 9 x 2 core alone, additive), so a 9 x 2 run of 15 us
   (ff/85 C) takes 8 min on one loaded core; the CI therefore runs ff/85 C only (the leakiest
