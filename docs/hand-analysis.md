@@ -891,6 +891,14 @@ din and the external requests (blocks/gcarray/INTERFACE.md, "Integration").
   (ff/85 C) takes 8 min on one loaded core; the CI therefore runs ff/85 C only (the leakiest
   point and the timer's fastest: the shortest period to simulate).
 
+CI time (`TESTS=t_45,t_46 JOBS=2 taskset -c 0,1 make test` from an empty build/gcarray, the
+machine loaded by other runs, load 10-15 on 8 cores): 58 min, 96 passed, 0 failed.  t_45 55 min:
+size and schematic 7.5 (the array's and the timer's characterization, the timer's sizing with
+its two simulation corrections), sim 22 (the schematic pattern run, beside decay, disturb and
+the ten offset seeds), layout + DRC + LVS 3, pex 12 (the extracted pattern run), faults 8.7 (the
+open-refresh run 7.3), datasheet with CACE 2; t_46 3.4.  The brief's 8 minutes are not met: the
+three pattern runs with the timer in the loop take 42 of the 55 minutes.
+
 Layout of the top (blocks/gcarray/top.tcl): the sequencer's outputs are on one edge of its ORFS
 die, so it is mirrored to face the core; a 17-track met2 channel (0.8 um pitch) joins them; the
 even rows' pins are on the core's left edge and cross the core on met5 (unused in the core; met5

@@ -67,7 +67,7 @@ T4c) for the gcarray benches when `run` has not yet.
 
 ## Tests
 
-`tests/t_46_refresh.tcl` (short form, 5.5 min on 2 cores (`JOBS=2 taskset -c 0,1`), most of it the timer's sizing from
-scratch and the transistor-level runs of the sequencer's cells): timer period at tt and the two
+`tests/t_46_refresh.tcl` (short form, 3.4 min on 2 loaded cores (`JOBS=2 taskset -c 0,1`) after t_45, which now sizes
+the timer first (`ensure_timer`) because the gcarray pattern test instances it): timer period at tt and the two
 extreme corners on the schematic and the extracted timer, XSPICE vs Icarus vs ngspice, the
 sequencer's cells at transistor level at ss/-40 C, DRC and LVS of both, planted faults.
