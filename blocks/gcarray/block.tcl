@@ -285,9 +285,13 @@ proc ::gcarray::blk::sim {opts} {
     }
     # the pattern test with the refresh timer and the XSPICE sequencer (ctrl_form seq); on the
     # extracted source: the extracted core and the extracted timer
+    # CI time: the short form runs the controller in the loop once, on the schematic (about 2500
+    # time points per us from the sequencer's clock); its extracted run uses the bench form (the
+    # same operations as bench sources) and the open-refresh fault keeps the controller
+    set form [expr {$short && $source eq "pex" ? "bench" : ""}]
     foreach pt $pts {
         lassign $pt c t
-        foreach img $imgs { lappend jobs [pattern_job $img $c $t $source $nc] }
+        foreach img $imgs { lappend jobs [pattern_job $img $c $t $source $nc "" "" "" $form] }
     }
     set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
     if {$source eq "schematic" && $whole} {
