@@ -276,9 +276,10 @@ proc ts::draw {p {name tapslice}} {
     set rw [lindex $rows end]
     set ytw [expr {[dict get $rw y0] + $nw1}]
     set ynw [expr {$ynt - 0.345}]
+    # (over the whole slice width: the neighbours' bridges abut, so no n-well edge of one slice
+    # faces the next one's across the boundary)
     if {$ynw - $ytw < 1.27} {
-        R nwell [expr {max($xL - [dict get $fl nwx], -0.9 - 0.3 + 0.12)}] [expr {$ytw - 0.1}] \
-            [expr {min([dict get $cur [expr {$nrows-1}]] + [dict get $fl nwx], $xR - 0.12)}] [expr {$ynw + 0.1}]
+        R nwell [expr {$xL - [dict get $fl nwx]}] [expr {$ytw - 0.1}] $xR [expr {$ynw + 0.1}]
     }
     # rails out to the verticals: VPWR to the vdd vertical (met2), VGND past it to the vss
     # vertical (met1, which no VPWR rail reaches)
