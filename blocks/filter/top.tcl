@@ -136,3 +136,93 @@ proc ::filter::top::need_layout {} {
     variable cell
     if {![file exists [dir layout $cell.mag]]} { layout }
 }
+
+# ---------------------------------------------------------------- schematic (composed)
+# The subckt blocks (.subckt .. .ends) of a netlist file, without its header and .end
+proc ::filter::top::subckts {f} {
+    set o ""; set in 0
+    foreach l [split [util::slurp $f] \n] {
+        if {[regexp -nocase {^\.subckt} $l]} { set in 1 }
+        if {$in} { append o "$l\n" }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0 }
+    }
+    return $o
+}
+# ports (in order) of subckt NAME in text TXT
+proc ::filter::top::pins_of {txt name} {
+    set txt [string map {"\n+" " "} $txt]
+    foreach l [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $l -> rest]} {
+            return [lmap w $rest {expr {[string first = $w] < 0 ? $w : [continue]}}]
+        }
+    }
+    util::fail "filter top: no subckt $name in the composed netlist"
+}
+# an instance line: NAME, the subckt's ports mapped by CONN (port -> net); unmapped ports get a
+# net of their own (left open in the top)
+proc ::filter::top::inst {txt name sub conn} {
+    set nets {}
+    foreach pn [pins_of $txt $sub] {
+        lappend nets [expr {[dict exists $conn $pn] ? [dict get $conn $pn] : "nc_${name}_[string map {< _ > _} $pn]"}]
+    }
+    return "$name [join $nets { }] $sub\n"
+}
+
+proc ::filter::top::ports {} {
+    set p {vin sin}
+    for {set k 0} {$k < 8} {incr k} { lappend p s$k }
+    lappend p ibias clk p1 p2 vref out vcm avref rst az amp vneg vdd vss
+    return $p
+}
+
+# The top's netlist: the tap slice's composed netlist (kit cells, mdac, tapslice), the delay line's,
+# the amplifier's and the memory core's LVS netlists (their own xschem schematics), and
+# filter_top (over: fault hooks for the schematic, none today).
+proc ::filter::top::schematic {{tag ""}} {
+    variable cell; variable ntap
+    set d [dir netlist$tag]
+    file mkdir $d
+    set txt "* filter_top: composed LVS netlist (oddtap-sizer, blocks/filter/top.tcl)\n"
+    append txt [util::slurp [tapslice::blk::schematic]]
+    append txt [subckts [dict get [delayline::blk::schematic] lvs]]
+    append txt [subckts [dict get [chargeamp::blk::schematic] lvs]]
+    # the memory core: its leaf cells and the core, the core named as the layout's flat cell
+    set mem [subckts [gcarray::blk::lvs_netlist $::gcarray::blk::cols]]
+    regsub -line {^\.subckt gcarray_core } $mem ".subckt gcarray_core_flat " mem
+    append txt $mem
+    set top ".subckt $cell [join [ports] { }]\n"
+    # slices: the tap bus (slice 0 takes the line's taps; slice k's track i is slice k-1's track
+    # i+1), the weight ring (slice 7's outputs back to slice 0's inputs)
+    set bits {0 1 2 3 4 5 6 7 sg}
+    for {set k 0} {$k < $ntap} {incr k} {
+        set c [dict create clk clk p1 p1 p2 p2 vref vref sum sum vdd vdd vss vss]
+        for {set i 0} {$i < 8} {incr i} {
+            if {$k == 0} { dict set c ti$i tap$i } elseif {$i + $k < 8} { dict set c ti$i tap[expr {$i + $k}] } else { dict set c ti$i nc_t[expr {$i + $k - 7}] }
+        }
+        foreach b $bits {
+            set kp [expr {($k + $ntap - 1) % $ntap}]
+            dict set c wi$b w${kp}_$b
+            dict set c wo$b w${k}_$b
+        }
+        append top [inst $txt Xs$k tapslice $c]
+    }
+    set c [dict create vin vin sin sin ibias ibias vdd vdd vss vss]
+    for {set k 0} {$k < 8} {incr k} { dict set c s$k s$k; dict set c tap$k tap$k }
+    append top [inst $txt Xline delayline $c]
+    append top [inst $txt Xamp chargeamp [dict create sum sum out out vcm vcm vref avref rst rst az az amp amp vdd vdd vss vss]]
+    append top [inst $txt Xmem gcarray_core_flat [dict create vdd vdd vss vss vneg vneg]]
+    append top ".ends $cell\n"
+    set f [file join $d ${cell}_lvs.spice]
+    util::spit $f "$txt$top"
+    return $f
+}
+
+# ---------------------------------------------------------------- LVS
+proc ::filter::top::lvs {{opts {}}} {
+    variable cell
+    need_layout
+    set nl [schematic]
+    set res [signoff::lvs filter [dir layout] [list [list $cell $nl $cell]]]
+    spec::record filter lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
+    return $res
+}
