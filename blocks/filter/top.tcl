@@ -226,3 +226,62 @@ proc ::filter::top::lvs {{opts {}}} {
     spec::record filter lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
     return $res
 }
+
+# ---------------------------------------------------------------- fill, density, DRC
+# The kit's fill, as $PDK_ROOT/sky130A/libs.tech/magic/generate_fill.py does it: the top flattened
+# without labels, a "comment" layer over the area to fill, the CIF output style wafflefill(tiled)
+# writes the fill shapes (FOM, poly, li, met1..met5 fill datatypes) as GDS; read back (read-only)
+# as cell filter_top_fill and instanced with the top in filter_tile, the finished tile.
+# (One tile: the top is smaller than the generator's 700 um step.)
+# Density as the kit's check_density.py counts it: CIF output style "density", "cif list cover"
+# of fom_all, poly_all, li_all, m1_all..m5_all over the tile; the kit's limits (that script).
+proc ::filter::top::density_limits {} {
+    return {fom_all {0.33 0.57} poly_all {- -} li_all {0.35 0.60} m1_all {0.35 0.60} m2_all {0.35 0.60} \
+        m3_all {0.35 0.60} m4_all {0.35 0.60} m5_all {0.45 0.76}}
+}
+proc ::filter::top::fill {{opts {}}} {
+    variable cell; variable tile
+    need_layout
+    set d [dir layout]
+    util::progress filter "top fill" "kit fill (wafflefill) over the flattened top"
+    set body "cd [file normalize $d]\ndrc off\ntech unlock *\nsnap internal\n"
+    append body "load $cell\nselect top cell\nexpand\nset fb \[box values\]\n"
+    append body "flatten -dobox -nolabels ${cell}_fillsrc\nload ${cell}_fillsrc\nselect top cell\nerase comment\nbox values {*}\$fb\npaint comment\n"
+    append body "cellname rename ${cell}_fillsrc ${cell}_fill\n"
+    append body "cif ostyle wafflefill(tiled)\ngds write ${cell}_fill.gds\ncif ostyle gdsii\n"
+    append body "cellname delete ${cell}_fill\n"
+    magicflow::run filter [file join $d fillrun] $body
+    util::progress filter "top fill" "the tile: top + fill; density"
+    set body "cd [file normalize $d]\ngds readonly true\ngds rescale false\ngds read ${cell}_fill.gds\n"
+    append body "odt::newcell $tile\nbox 0 0 0 0\ngetcell $cell child 0 0 parent 0 0\ngetcell ${cell}_fill child 0 0 parent 0 0\nselect clear\nsave $tile\n"
+    append body "odt::write_gds $tile gds\n"
+    append body "load $tile\nselect top cell\nexpand\nflatten -nolabels ${tile}_dens\nload ${tile}_dens\nselect top cell\ncif ostyle density\n"
+    foreach l [dict keys [density_limits]] { append body "puts \"RESULT $l \[cif list cover $l\]\"\n" }
+    append body "cif ostyle gdsii\n"
+    set r [magicflow::run filter [file join $d densrun] $body]
+    set res [dict get $r results]
+    set ok 1
+    set o "density of $tile (one window: the tile), the kit's check_density.py limits\n"
+    dict for {l lim} [density_limits] {
+        set v [dict get $res $l]
+        lassign $lim lo hi
+        set pass [expr {$lo eq "-" || ($v >= $lo && $v <= $hi)}]
+        if {!$pass} { set ok 0 }
+        append o [format "  %-8s %6.1f %%   limits %s   %s\n" $l [expr {100*$v}] [expr {$lo eq "-" ? "none" : "[expr {100*$lo}] .. [expr {100*$hi}] %"}] [expr {$pass ? "ok" : "FAIL"}]]
+    }
+    util::spit [dir layout density.txt] $o
+    puts -nonewline $o
+    return [dict create ok $ok report $o density $res]
+}
+proc ::filter::top::need_fill {} {
+    variable tile
+    if {![file exists [dir layout $tile.mag]]} { fill }
+}
+
+proc ::filter::top::drc {{opts {}}} {
+    variable tile
+    need_fill
+    set res [signoff::drc filter [dir layout] [list $tile]]
+    spec::record filter lay.drc - - layout [dict get $res total]
+    return $res
+}

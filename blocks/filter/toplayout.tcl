@@ -169,7 +169,8 @@ proc ftop::draw {p {name filter_top}} {
     if {$clk} { place clkgen [expr {$LX}] [expr {$yvss1 + 0.6}]; load $name }
     # ---- bottom rails over the whole width
     R m2 0 $yvdd0 $XT $yvdd1
-    R m1 0 $yvss0 $XT $yvss1
+    # (vss on met1 reaches down over the vdd rail: the tile's met1 density, 35 % by the kit's check)
+    R m1 0 $yvdd0 $XT $yvss1
     odt::pin vdd met2 0 $yvdd0 0.4 $yvdd1 inout power
     odt::pin vss met1 0 $yvss0 0.4 $yvss1 inout ground
     # slices' vdd verticals down to the vdd rail (from their lowest VPWR rail)
