@@ -285,3 +285,128 @@ proc ::filter::top::drc {{opts {}}} {
     spec::record filter lay.drc - - layout [dict get $res total]
     return $res
 }
+
+# ---------------------------------------------------------------- extraction
+# C-only extraction of the top, hierarchical (each block's parasitics in its own subckt, the
+# top's routing and the couplings between blocks in filter_top): build/filter/top/pex/
+# filter_top_pex.spice.  Couplings of 10 aF and more (cthresh 0.01 fF, as the memory's own
+# extraction; the rest sum to about 1 % there).  R is not extracted at the top.
+proc ::filter::top::pex {{opts {}}} {
+    variable cell
+    need_layout
+    set d [dir pex]
+    file delete -force $d
+    file mkdir $d
+    util::progress filter "top pex" "C-only extraction of $cell (hierarchical)"
+    set body "cd [file normalize [dir layout]]\nload $cell\nselect top cell\nexpand\ncd [file normalize $d]\n"
+    append body "extract do local\nextract do capacitance\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
+    append body "ext2spice -o [file normalize $d]/${cell}_pex.spice\nextract no local\n"
+    magicflow::run filter [file join $d work] $body
+    set f [file join $d ${cell}_pex.spice]
+    if {![file exists $f]} { util::fail "filter top pex: $f was not written" }
+    signoff::canon_parasitics $f
+    # summary: devices and parasitic capacitors per subckt
+    set o ""; set sub ""; set nd 0; set nc 0
+    foreach l [split [util::slurp $f] \n] {
+        if {[regexp {^\.subckt (\S+)} $l -> sub]} { set nd 0; set nc 0; set ctot 0.0; continue }
+        if {[regexp {^C\S*\s+\S+\s+\S+\s+(\S+)} $l -> v]} { incr nc; continue }
+        if {[regexp {^X} $l]} { incr nd }
+        if {[regexp {^\.ends} $l]} { append o [format "  %-22s %6d instances/devices %7d capacitors\n" $sub $nd $nc] }
+    }
+    set o "C-only extraction of $cell: [file normalize $f]\n$o"
+    util::spit [file join $d report.txt] $o
+    puts -nonewline $o
+    return $f
+}
+
+# ---------------------------------------------------------------- planted faults
+# Copies of the top, each with one fault, checked by the one sign-off path (lib/signoff
+# layout_faults: extraction, full DRC hierarchical and flattened, netgen against the top's
+# composed netlist); the good top is the control.
+#   wide_switch  slice 3 drawn with its MDAC's MSB switch pair at twice its width   -> LVS property
+#   short        met4 bridge between the tap-bus wires of tap 3 and tap 4            -> LVS
+#   open         the sum wire from the slices to the amplifier cut                   -> LVS
+#   spacing      a met3 island 0.15 um from the clk track at the left edge (met3.2) -> DRC
+proc ::filter::top::faults {{opts {}}} {
+    variable cell; variable ntap
+    need_layout
+    set d [dir faults]
+    # the cells and the drawings in their own folder (layout_faults starts its folder afresh)
+    set cd_ [dir faults_cells]
+    file delete -force $cd_
+    file mkdir $cd_
+    gather $cd_
+    set p [params]
+    set sp [tapslice::blk::geom_params]
+    set md [dict get $sp mdac]
+    set wb [dict get $md wb]
+    lset wb end [expr {2*[lindex $wb end]}]
+    set spw [dict replace $sp mdac [dict replace $md wb $wb] mdac_cell mdac_wide]
+    set sc {}
+    for {set k 0} {$k < $ntap} {incr k} { lappend sc [expr {$k == 3 ? "tapslice_wide" : "tapslice"}] }
+    set body "cd [file normalize $cd_]\n"
+    foreach f [list [file join [util::root] blocks mdac layout.tcl] [file join [util::root] blocks tapslice layout.tcl] [file join [util::root] blocks filter toplayout.tcl]] {
+        append body "source $f\n"
+    }
+    append body "ts::draw [list $spw] tapslice_wide\n"
+    append body "set g \[ftop::draw [list $p] ${cell}\]\n"
+    append body "ftop::draw [list [dict replace $p slice_cells $sc]] f_wide_switch\n"
+    append body "foreach f {short open spacing} { ftop::draw [list $p] f_\$f }\n"
+    # the edits, from the control's geometry
+    set sg [dict get $p slice_geom]
+    set tys [dict get $sg tys]
+    append body "set OY \[dict get \$g OY\]; set X0 \[dict get \$g X0\]; set XR8 \[dict get \$g XR8\]\n"
+    append body "load f_short\nftop::R m4 \[expr {\$X0 - 1.3}\] \[expr {\$OY + [lindex $tys 3]}\] \[expr {\$X0 - 1.0}\] \[expr {\$OY + [lindex $tys 4]}\]\nsave f_short\n"
+    set py [dict get $p mdac_py]
+    append body "set ys \[expr {\$OY + \[dict get \$g rsum\]*$py}\]\n"
+    append body "load f_open\nodt::erase_rect m4 \[odt::g \[expr {\$XR8 + 2.0}\]\] \[odt::g \[expr {\$ys - 0.4}\]\] \[odt::g \[expr {\$XR8 + 3.0}\]\] \[odt::g \[expr {\$ys + 0.4}\]\]\nsave f_open\n"
+    set yc [dict get $sg tr clk]
+    append body "load f_spacing\nset y \[expr {\$OY + $yc}\]\nftop::R m3 10.0 \[expr {\$y + 0.30}\] 10.5 \[expr {\$y + 0.60}\]\nsave f_spacing\n"
+    set nl [schematic]
+    # one Magic run: the control extracted whole, each copy cell by cell (only what differs from
+    # the control is extracted again: its own top cell and, for the wide switch, its own slice);
+    # full DRC (drc(full), hierarchical: the faults sit in the top cell or a new subcell) on the
+    # control and the spacing copy.  The whole set of checks on every copy (lib/signoff
+    # layout_faults) takes four times as long on this top.
+    set faults [list \
+        [list $cell "control (the good top)" none] \
+        [list f_wide_switch "slice 3: MDAC MSB switch 2x wide" {LVS property}] \
+        [list f_short "tap 3 and tap 4 wires shorted (met4)" LVS] \
+        [list f_open "sum wire to the amplifier cut" LVS] \
+        [list f_spacing "met3 island 0.15 um from the clk track" DRC]]
+    set ed [file normalize [file join $d ext]]
+    file delete -force $d
+    file mkdir $ed
+    append body "foreach c {$cell f_wide_switch f_short f_open f_spacing} { load \$c; save \$c }\n"
+    # (connectivity only: no parasitic capacitance, which makes the top's extraction 20 s a copy)
+    append body "extract no capacitance\nextract no coupling\nextract no adjust\n"
+    append body "extract path $ed\nload $cell\nselect top cell\nextract all\next2spice lvs\next2spice -p $ed -o [file normalize $d]/${cell}_lvs.spice\n"
+    append body "foreach c {f_wide_switch f_short f_open f_spacing} {\n  load \$c\n  select top cell\n  set cs \$c\n  if {\$c eq \"f_wide_switch\"} { set cs \"mdac_wide tapslice_wide \$c\" }\n  foreach x \$cs { load \$x; select top cell; extract cell $ed/\$x }\n  load \$c\n  ext2spice lvs\n  ext2spice -p $ed -o [file normalize $d]/\${c}_lvs.spice\n}\n"
+    append body "foreach c {$cell f_spacing} { puts \"RESULT drc_\$c \[odt::drc_full \$c\]\" }\n"
+    util::progress filter "faults" "drawing the control and [expr {[llength $faults] - 1}] faulty copies, extracting, DRC"
+    set r [dict get [magicflow::run filter [file join $d magic] $body] results]
+    set rows {}
+    foreach f $faults {
+        lassign $f c label exp
+        set drc [expr {[dict exists $r drc_$c] ? [dict get $r drc_$c] : "-"}]
+        set clean "-"; set lv "-"
+        if {$exp ne "DRC"} {
+            util::progress filter "faults" "lvs $c"
+            set l [signoff::lvs::run [file join $d ${c}_lvs.spice] $c $nl $cell [file join $d lvs_$c]]
+            set clean [dict get $l clean]
+            set lv [expr {$clean ? "clean" : "[lindex [dict get $l reasons] 0]"}]
+        }
+        switch -- $exp {
+            none           { set ok [expr {$drc == 0 && $clean eq "1"}]; set exp "none (control)" }
+            LVS            { set ok [expr {$clean eq "0"}] }
+            DRC            { set ok [expr {$drc ne "-" && $drc > 0}] }
+            {LVS property} { set ok [expr {$clean eq "0" && [lsearch -glob [dict get $l reasons] *propert*] >= 0}] }
+        }
+        lappend rows [list $label $exp "drc=$drc lvs=$lv" [expr {$ok ? "yes" : "no"}]]
+    }
+    set o "fault\tcatcher\tseen\tcaught\n"
+    foreach r $rows { append o [join $r \t]\n }
+    util::spit [dir faults.tsv] $o
+    puts -nonewline $o
+    return $rows
+}

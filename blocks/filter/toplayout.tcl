@@ -157,7 +157,12 @@ proc ftop::draw {p {name filter_top}} {
     # ---- cell
     odt::newcell $name
     odt::init
-    for {set k 0} {$k < $ns} {incr k} { place $cs [expr {$OX + $k*$W}] $OY }
+    # (slice_cells: the cell of each slice when they differ, e.g. a faulty copy of one slice)
+    for {set k 0} {$k < $ns} {incr k} {
+        set c $cs
+        if {[dict exists $p slice_cells]} { set c [lindex [dict get $p slice_cells] $k] }
+        place $c [expr {$OX + $k*$W}] $OY
+    }
     place $cl [expr {$LX - $lx0}] $LY
     place $cm $MX $MY
     place $ca $AX $AY

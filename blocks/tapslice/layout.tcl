@@ -87,8 +87,10 @@ proc ts::pinup {x y yt} {
 proc ts::draw {p {name tapslice}} {
     variable G; variable PT
     set md [dict get $p mdac]
-    set g [mdac::draw $md mdac]
-    lassign [bb mdac] mx0 my0 mx1 my1
+    # the MDAC's cell name (a faulty copy of the slice draws its own MDAC)
+    set mc [expr {[dict exists $p mdac_cell] ? [dict get $p mdac_cell] : "mdac"}]
+    set g [mdac::draw $md $mc]
+    lassign [bb $mc] mx0 my0 mx1 my1
     set fl [stdcell [dict get $p flop]]
     set tp [stdcell [dict get $p tap]]
     set fw [dict get $fl w]; set rh [dict get $fl h]; set tw [dict get $tp w]
@@ -185,7 +187,7 @@ proc ts::draw {p {name tapslice}} {
     odt::newcell $name
     odt::init
     box 0 0 0 0
-    getcell mdac child 0 0 parent 0 0
+    getcell $mc child 0 0 parent 0 0
     select clear
     # rows: tap cells at the left, then the flops
     foreach t $taps {
