@@ -251,26 +251,37 @@ proc ::filter::top::fill {{opts {}}} {
     append body "cif ostyle wafflefill(tiled)\ngds write ${cell}_fill.gds\ncif ostyle gdsii\n"
     append body "cellname delete ${cell}_fill\n"
     magicflow::run filter [file join $d fillrun] $body
-    util::progress filter "top fill" "the tile: top + fill; density"
+    util::progress filter "top fill" "the tile: top + fill"
     set body "cd [file normalize $d]\ngds readonly true\ngds rescale false\ngds read ${cell}_fill.gds\n"
     append body "odt::newcell $tile\nbox 0 0 0 0\ngetcell $cell child 0 0 parent 0 0\ngetcell ${cell}_fill child 0 0 parent 0 0\nselect clear\nsave $tile\n"
     append body "odt::write_gds $tile gds\n"
-    append body "load $tile\nselect top cell\nexpand\nflatten -nolabels ${tile}_dens\nload ${tile}_dens\nselect top cell\ncif ostyle density\n"
+    magicflow::run filter [file join $d tilerun] $body
+    set r [density $tile]
+    util::spit [dir layout density.txt] [dict get $r report]
+    puts -nonewline [dict get $r report]
+    return $r
+}
+# Density of a cell of the layout folder (the tile; or, to show the check bites, the top alone)
+proc ::filter::top::density {c} {
+    set d [dir layout]
+    util::progress filter "density" "$c"
+    set body "cd [file normalize $d]\ngds readonly true\ngds rescale false\n"
+    append body "if {\[file exists filter_top_fill.gds\]} { gds read filter_top_fill.gds }\n"
+    append body "load $c\nselect top cell\nexpand\nflatten -nolabels ${c}_dens\nload ${c}_dens\nselect top cell\ncif ostyle density\n"
     foreach l [dict keys [density_limits]] { append body "puts \"RESULT $l \[cif list cover $l\]\"\n" }
     append body "cif ostyle gdsii\n"
-    set r [magicflow::run filter [file join $d densrun] $body]
+    set r [magicflow::run filter [file join $d dens_$c] $body]
     set res [dict get $r results]
     set ok 1
-    set o "density of $tile (one window: the tile), the kit's check_density.py limits\n"
+    set o "density of $c (one window: the whole cell), the kit's check_density.py limits\n"
     dict for {l lim} [density_limits] {
         set v [dict get $res $l]
         lassign $lim lo hi
         set pass [expr {$lo eq "-" || ($v >= $lo && $v <= $hi)}]
         if {!$pass} { set ok 0 }
-        append o [format "  %-8s %6.1f %%   limits %s   %s\n" $l [expr {100*$v}] [expr {$lo eq "-" ? "none" : "[expr {100*$lo}] .. [expr {100*$hi}] %"}] [expr {$pass ? "ok" : "FAIL"}]]
+        append o [format "  %-8s %6.1f %%   limits %s   %s\n" $l [expr {100*$v}] [expr {$lo eq "-" ? "none" : [format "%.0f .. %.0f %%" [expr {100*$lo}] [expr {100*$hi}]]}] [expr {$pass ? "ok" : "FAIL"}]]
     }
-    util::spit [dir layout density.txt] $o
-    puts -nonewline $o
+    append o "density: [expr {$ok ? "pass" : "FAIL"}]\n"
     return [dict create ok $ok report $o density $res]
 }
 proc ::filter::top::need_fill {} {
@@ -287,6 +298,16 @@ proc ::filter::top::drc {{opts {}}} {
 }
 
 # ---------------------------------------------------------------- extraction
+# {subckt {model count ...} ...} of the kit devices in an extracted netlist, sorted
+proc ::filter::top::devcount {f} {
+    set out {}; set sub ""; set cnt [dict create]
+    foreach l [split [string map {"\n+" " "} [util::slurp $f]] \n] {
+        if {[regexp {^\.subckt (\S+)} $l -> sub]} { set cnt [dict create]; continue }
+        if {[regexp {^X\S*\s.*\s(sky130_fd_pr__\S+)} $l -> m]} { dict incr cnt $m }
+        if {[regexp {^\.ends} $l]} { lappend out $sub [lsort -stride 2 -index 0 $cnt] }
+    }
+    return [lsort -stride 2 -index 0 $out]
+}
 # C-only extraction of the top, hierarchical (each block's parasitics in its own subckt, the
 # top's routing and the couplings between blocks in filter_top): build/filter/top/pex/
 # filter_top_pex.spice.  Couplings of 10 aF and more (cthresh 0.01 fF, as the memory's own
@@ -313,10 +334,18 @@ proc ::filter::top::pex {{opts {}}} {
         if {[regexp {^X} $l]} { incr nd }
         if {[regexp {^\.ends} $l]} { append o [format "  %-22s %6d instances/devices %7d capacitors\n" $sub $nd $nc] }
     }
-    set o "C-only extraction of $cell: [file normalize $f]\n$o"
+    # the extracted netlist holds the devices of the LVS-clean extraction (the same kit devices,
+    # subckt by subckt): the parasitics are added, nothing else changes
+    set lf [file join [dir layout] lvs ${cell}_lvs.spice]
+    if {![file exists $lf]} { lvs }
+    set a [devcount $f]; set b [devcount $lf]
+    set same [expr {[llength $a] > 0 && $a eq $b}]
+    set o "C-only extraction of $cell: [file normalize $f]\n${o}devices per subckt as in the LVS-clean extraction: [expr {$same ? "yes" : "NO: $a vs $b"}]\n"
+    set l [dict create clean $same]
     util::spit [file join $d report.txt] $o
     puts -nonewline $o
-    return $f
+    spec::record filter lay.pex - - pex [expr {[dict get $l clean] ? "pass" : "fail"}]
+    return [dict create file $f clean [dict get $l clean]]
 }
 
 # ---------------------------------------------------------------- planted faults
@@ -409,4 +438,14 @@ proc ::filter::top::faults {{opts {}}} {
     util::spit [dir faults.tsv] $o
     puts -nonewline $o
     return $rows
+}
+
+# The density check on the top without its fill (it must fail: met5 holds fill only), for the
+# tests that show the check bites.
+proc ::filter::top::density_bare {} {
+    variable cell
+    need_layout
+    set r [density $cell]
+    puts -nonewline [dict get $r report]
+    return $r
 }

@@ -199,7 +199,8 @@ proc ::cli::step {block verb opts} {
         pex  {
             ${ns}::pex $opts
             dict set opts source pex
-            ${ns}::sim $opts
+            # (a block without benches of its own, e.g. tapslice: extraction only)
+            if {[info commands ${ns}::sim] ne ""} { ${ns}::sim $opts }
             return [report_recorded $block]
         }
         views { set r [${ns}::views $opts]; puts -nonewline [dict get $r report]; return [expr {![dict get $r ok]}] }

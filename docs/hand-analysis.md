@@ -980,14 +980,77 @@ delayline hand analysis
   line area (8 stages and the bias section)                                 243.6 um2  (D11)
 ```
 
-## 8. Tap slice
+## 8. Tap slice and the filter top (issue 11, layout)
+
+**The slice** (blocks/tapslice): one MDAC (sec. 3), its nine weight bits as flops, its share of the
+rotating weight ring and of the rotating tap bus.  Eight slices abut left to right at the MDAC's
+width.
+
+* Why flops in the slice.  The delay line is a rotating bank (sec. 7, D0 d): MDAC k applies
+  w_((n-k) mod 8) in period n.  Each slice holds its nine bits (b0..b7, sign) in
+  `sky130_fd_sc_hd__dfxtp_1` flops (the one kit-cell exception); D of slice k is Q of slice k-1, so
+  the eight registers form nine 8-stage rings, and one clock per sample period (clk) moves every
+  weight one slice on.  The flops' Q drive the MDAC's bit inputs (its own inverters make the
+  complements).  The ring is closed in the top (slice 7 back to slice 0 on met4 over the register
+  band); loading it (a 2:1 selector at the ring entry, fed from the memory) is not drawn yet.
+* T2, the register band.  Twelve met3 tracks (the nine ring nets, clk, p1, p2) at 0.65 um run over
+  the flops; flop pins and MDAC pins reach them by met2 verticals.  The track band sets the band's
+  height (T2), so a third row of flops costs no height and lets the placer keep every pin column
+  clear of the others.
+* T3, the delay line: split per slice or one strip.  A stage (3.32 x 7.72 um, D11) finds no free
+  region of its height inside a slice, so a split costs a band of the MDAC's width per slice,
+  335 um2, against 30 um2 per slice for the 8-stage strip (line area / 8).  The strip stays whole
+  beside slice 0; its taps reach the slices on a rotating bus of eight met4 tracks inside the MDACs'
+  channel (under the bottom dummy row, where the channel has no met4): in every slice track 0
+  drops to the MDAC's vin and tracks 1..7 step down one place, so identical slices give slice k
+  the tap that entered on track k.  The bus costs no area.  Its tracks pass over the channel's met2
+  bit buses (the switched bottom plates); the taps are static while the charge moves (phase m), and
+  the coupling is in the extracted netlist of the top.
 
 <!-- oddtap size tapslice -->
 ```
 tapslice hand analysis
-  MDAC array                                                                 2199 um2  (T1)
-  tap slice area estimate                                                    2444 um2  (T1)
+  MDAC outline W_m x H_m                                              43.42x67.17 um   (T1)
+  met3 tracks over the register (ring, clk, p1, p2)                         12.00 -    (T2)
+  register rows in the band (two needed: 37.26 um per row)                  3.000 -    (T2)
+  register band height h_band                                               9.450 um   (T2)
+  delay line split per slice: band W_m x p_y per slice                      335.4 um2  (T3)
+  delay line as one strip: line area / 8 per slice                          30.45 um2  (T3)
+  delay line layout chosen (least area)                                     strip -    (T3)
+  tap slice area W_m x (H_m + h_band)                                        3327 um2  (T4)
 ```
+
+Drawn: the same figures (the layout uses the equations): 43.42 x 76.63 um = 3327 um2 (row
+`slice.area`, limit the hand figure + 10 %); full DRC 0, LVS clean against the MDAC's netlist, the
+kit's flop SPICE and the slice's own subckt.
+
+**The filter top** (blocks/filter/top.tcl, toplayout.tcl).  Floor plan after the modular bar of the
+CCD/MOS reference (Hewes et al., Fig. 10: analog and digital in separate bands of one bar): the
+eight slices in one row; the delay-line strip left of slice 0 at the height of the MDACs' channel
+(its taps run straight into slice 0's tap bus, its sampling clocks straight up to the top edge);
+the charge amplifier (in its guard ring) right of slice 7 at a strap row of the slices' sum bus
+(met4 straps abutting through all eight arrays); the gain-cell core with its controller's region
+under the amplifier; the clock generator's region under the delay line; vdd (met2) and vss (met1)
+rails along the bottom edge.  Every column has its analog part above and its digital part below
+(the slices' flops and tracks, the memory, the clock generator face the rails).  The top is the
+finished tile: the kit's fill (Magic's wafflefill style, as `generate_fill.py`) and the kit's
+density check (`check_density.py`'s limits) are part of its sign-off.
+
+Area (`build/filter/top/area.txt`, drawn against hand; hand = the blocks' own hand areas):
+
+| block | drawn um2 | hand um2 |
+|---|---|---|
+| 8 tap slices | 26733 | 26616 |
+| delay line | 244 | 244 |
+| charge amplifier | 3372 | 3146 |
+| gain-cell core | 2725 | - |
+| memory controller region (reserved) | 1620 | - |
+| clock generator region (reserved) | 809 | - |
+| rails, routing columns, spaces | 8211 | - |
+| total (509.8 x 85.8 um) | 43714 | 35160 (blocks) |
+
+5464 um2 per tap.  The MDACs are 53 % of the tile; the bar's height is set by the right column
+(amplifier over memory), 7 um taller than the slices.
 
 ## 9. Table revisions (this milestone, once)
 
