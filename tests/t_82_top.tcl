@@ -61,7 +61,7 @@ ok "tile DRC: KLayout sky130A_mr.drc 0" [regexp {klayout filter_tile: 0} $drc] $
 set lvs [util::slurp [file join $d layout lvs report.txt]]
 ok "top LVS clean (hierarchical, pins and sizes)" [regexp {^filter_top: clean} $lvs] $lvs
 set lo [util::slurp [file join $d layout lvs filter_top.out]]
-foreach c {tapslice delayline chargeamp gcarray_core_flat mdac sky130_fd_sc_hd__dfxtp_1} {
+foreach c {tapslice delayline chargeamp gcarray_core_flat mdac sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__mux2_1} {
     ok "top LVS compared $c's contents" [regexp "Device classes $c and $c are equivalent" $lo]
 }
 set px [util::slurp [file join $d pex report.txt]]

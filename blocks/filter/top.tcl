@@ -61,7 +61,7 @@ proc ::filter::top::params {} {
     set s [mdac::blk::sizes]
     return [dict create slice_geom [tapslice::blk::geom] nslice $ntap \
         cells {tapslice delayline chargeamp gcarray_core_flat} mem_slot [gcarray::blk::ctrl_slot] clk_slot $clk_slot \
-        mdac_py [dict get $s py]]
+        mdac_py [dict get $s py] ring_load 1]
 }
 
 # ---------------------------------------------------------------- layout
@@ -74,7 +74,7 @@ proc ::filter::top::layout {{opts {}}} {
     gather $d
     set p [params]
     util::progress filter "top layout" "placing and routing [dict get $p nslice] slices, the delay line, the amplifier, the memory"
-    set body "cd [file normalize $d]\nsource [file join [util::root] blocks filter toplayout.tcl]\n"
+    set body "cd [file normalize $d]\nsource [file join [util::root] blocks tapslice layout.tcl]\nsource [file join [util::root] blocks filter toplayout.tcl]\n"
     if {[file exists [file join [util::root] blocks gcarray core.tcl]]} {
         append body "catch {source [file join [util::root] blocks gcarray core.tcl]}\n"
     }
@@ -171,7 +171,9 @@ proc ::filter::top::inst {txt name sub conn} {
 proc ::filter::top::ports {} {
     set p {vin sin}
     for {set k 0} {$k < 8} {incr k} { lappend p s$k }
-    lappend p ibias clk p1 p2 vref out vcm avref rst az amp vneg vdd vss
+    lappend p ibias clk p1 p2 ld
+    for {set k 0} {$k < 8} {incr k} { lappend p wl$k }
+    lappend p wlsg vref out vcm avref rst az amp vneg vdd vss
     return $p
 }
 
@@ -184,6 +186,7 @@ proc ::filter::top::schematic {{tag ""}} {
     file mkdir $d
     set txt "* filter_top: composed LVS netlist (oddtap-sizer, blocks/filter/top.tcl)\n"
     append txt [util::slurp [tapslice::blk::schematic]]
+    append txt [lindex [dict get [tapslice::blk::kit_cells sky130_fd_sc_hd__mux2_1] sky130_fd_sc_hd__mux2_1] 0]
     append txt [subckts [dict get [delayline::blk::schematic] lvs]]
     append txt [subckts [dict get [chargeamp::blk::schematic] lvs]]
     # the memory core: its leaf cells and the core, the core named as the layout's flat cell
@@ -201,7 +204,8 @@ proc ::filter::top::schematic {{tag ""}} {
         }
         foreach b $bits {
             set kp [expr {($k + $ntap - 1) % $ntap}]
-            dict set c wi$b w${kp}_$b
+            # slice 0's inputs: the load selectors' outputs (slice 7's outputs are their A0)
+            dict set c wi$b [expr {$k == 0 ? "mx_$b" : "w${kp}_$b"}]
             dict set c wo$b w${k}_$b
         }
         append top [inst $txt Xs$k tapslice $c]
@@ -211,6 +215,11 @@ proc ::filter::top::schematic {{tag ""}} {
     append top [inst $txt Xline delayline $c]
     append top [inst $txt Xamp chargeamp [dict create sum sum out out vcm vcm vref avref rst rst az az amp amp vdd vdd vss vss]]
     append top [inst $txt Xmem gcarray_core_flat [dict create vdd vdd vss vss vneg vneg]]
+    # the ring's load selectors (ftop::loadmux): X to slice 0, A0 from slice 7, A1 = wl<b>, S = ld
+    foreach b $bits {
+        set c [dict create A0 w[expr {$ntap-1}]_$b A1 wl$b S ld X mx_$b VGND vss VNB vss VPB vdd VPWR vdd]
+        append top [inst $txt Xsel_$b sky130_fd_sc_hd__mux2_1 $c]
+    }
     append top ".ends $cell\n"
     set f [file join $d ${cell}_lvs.spice]
     util::spit $f "$txt$top"
@@ -355,7 +364,7 @@ proc ::filter::top::pex {{opts {}}} {
 #   wide_switch  slice 3 drawn with its MDAC's MSB switch pair at twice its width   -> LVS property
 #   short        met4 bridge between the tap-bus wires of tap 3 and tap 4            -> LVS
 #   open         the sum wire from the slices to the amplifier cut                   -> LVS
-#   spacing      a met3 island 0.15 um from the clk track at the left edge (met3.2) -> DRC
+#   spacing      a met3 island 0.15 um from the p2 track at the left edge (met3.2)  -> DRC
 proc ::filter::top::faults {{opts {}}} {
     variable cell; variable ntap
     need_layout
@@ -389,7 +398,7 @@ proc ::filter::top::faults {{opts {}}} {
     set py [dict get $p mdac_py]
     append body "set ys \[expr {\$OY + \[dict get \$g rsum\]*$py}\]\n"
     append body "load f_open\nodt::erase_rect m4 \[odt::g \[expr {\$XR8 + 2.0}\]\] \[odt::g \[expr {\$ys - 0.4}\]\] \[odt::g \[expr {\$XR8 + 3.0}\]\] \[odt::g \[expr {\$ys + 0.4}\]\]\nsave f_open\n"
-    set yc [dict get $sg tr clk]
+    set yc [dict get $sg tr p2]
     append body "load f_spacing\nset y \[expr {\$OY + $yc}\]\nftop::R m3 10.0 \[expr {\$y + 0.30}\] 10.5 \[expr {\$y + 0.60}\]\nsave f_spacing\n"
     set nl [schematic]
     # one Magic run: the control extracted whole, each copy cell by cell (only what differs from
@@ -402,7 +411,7 @@ proc ::filter::top::faults {{opts {}}} {
         [list f_wide_switch "slice 3: MDAC MSB switch 2x wide" {LVS property}] \
         [list f_short "tap 3 and tap 4 wires shorted (met4)" LVS] \
         [list f_open "sum wire to the amplifier cut" LVS] \
-        [list f_spacing "met3 island 0.15 um from the clk track" DRC]]
+        [list f_spacing "met3 island 0.15 um from the p2 track" DRC]]
     set ed [file normalize [file join $d ext]]
     file delete -force $d
     file mkdir $ed

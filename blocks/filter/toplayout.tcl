@@ -74,10 +74,11 @@ proc ftop::place {cell x y} {
 }
 
 # via3 (Magic's 0.32 via3 type: cut 0.2 + 0.06) with its met3 and met4 pads
-# (met3 pad 0.4 x 0.6: via3.5 and the met3 minimum area; long along DIR)
+# (met3 pad 0.4 x 0.6 along y, 0.76 x 0.32 along x (between tracks 0.65 apart): via3.5 and
+# the met3 minimum area 0.24 um2)
 proc ftop::via3 {x y {dir y}} {
     set x [odt::g $x]; set y [odt::g $y]
-    if {$dir eq "y"} { set ex 0.2; set ey 0.3 } else { set ex 0.3; set ey 0.2 }
+    if {$dir eq "y"} { set ex 0.2; set ey 0.3 } else { set ex 0.38; set ey 0.16 }
     R m3 [expr {$x-$ex}] [expr {$y-$ey}] [expr {$x+$ex}] [expr {$y+$ey}]
     R m4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
@@ -226,14 +227,28 @@ proc ftop::draw {p {name filter_top}} {
         odt::pin $n met3 0 [expr {$y-0.15}] 0.4 [expr {$y+0.15}] input
     }
     # (via3 columns staggered: the pads of neighbouring tracks 0.65 apart would be too close)
+    # With the ring's load selector (ring_load): the wrap ends at the selectors' A0 inputs in the
+    # left column, their outputs feed slice 0 (ftop::loadmux); without it the wrap closes on
+    # slice 0's inputs directly.
+    set rl [expr {[dict exists $p ring_load] && [dict get $p ring_load]}]
+    set yclk0 [expr {$yvss1 + 0.6}]
+    if {$rl} {
+        set lm [loadmux $p $OY $X0 $yvdd0 $yvdd1 $yvss0 $yvss1]
+        set yclk0 [expr {$OY + [dict get $sg yj] + 0.65*([llength [dict keys $tr]] - 1) + 0.6}]
+    }
     set i 0
     foreach n [dict keys $tr] {
         if {$n in {clk p1 p2}} continue
         set y [expr {$OY + [dict get $tr $n]}]
         set xw0 [expr {$X0 - 0.8 - 0.9*($i % 2)}]; set xw1 [expr {$XR8 + 0.8 + 0.9*($i % 2)}]
-        R m3 [expr {$xw0 - 0.3}] [expr {$y-0.15}] [expr {$X0 + 0.3}] [expr {$y+0.15}]
+        if {$rl} {
+            set xw0 [dict get $lm a0 $n]
+        } else {
+            R m3 [expr {$xw0 - 0.3}] [expr {$y-0.15}] [expr {$X0 + 0.3}] [expr {$y+0.15}]
+            via3 $xw0 $y x
+        }
         R m3 [expr {$XR8 - 0.3}] [expr {$y-0.15}] [expr {$xw1 + 0.3}] [expr {$y+0.15}]
-        via3 $xw0 $y x; via3 $xw1 $y x
+        via3 $xw1 $y x
         R m4 $xw0 [expr {$y-0.15}] $xw1 [expr {$y+0.15}]
         incr i
     }
@@ -288,10 +303,125 @@ proc ftop::draw {p {name filter_top}} {
     }
     property FIXED_BBOX "0 0 [odt::iu $XT] [odt::iu $YT]"
     set G [dict create XT $XT YT $YT OX $OX OY $OY X0 $X0 XR8 $XR8 LX $LX LY $LY MX $MX MY $MY AX $AX AY $AY \
-        rsum $rsum ctrl $ctrl clk $clk \
+        rsum $rsum ctrl $ctrl clk $clk ring_load $rl \
         slot_mem [list [expr {$MX + $mx1}] $MY [expr {$MX + $mx1 + $msw}] [expr {$MY + $msh}]] \
-        slot_clk [list $LX [expr {$yvss1 + 0.6}] [expr {$X0 - 1.5}] [expr {$LY + $ly0 - 1.0}]] \
+        slot_clk [list $LX $yclk0 [expr {$X0 - 1.5}] [expr {$LY + $ly0 - 1.0}]] \
         bb_slice [list $sx0 $sy0 $sx1 $sy1] bb_line [list $lx0 $ly0 $lx1 $ly1] bb_amp [list $ax0 $ay0 $ax1 $ay1] bb_mem [list $mx0 $my0 $mx1 $my1]]
     save $name
     return $G
+}
+
+# The ring's load selector: one sky130_fd_sc_hd__mux2_1 per weight bit in the left column, in the
+# slices' bottom two rows (the same rails: VGND of the lower row on the vss rail), mirrored so
+# that X faces slice 0.  X -> slice 0's wi track (met3, the ring net's own track); A0 <- the ring
+# wrap from slice 7 (met4 on the same track, via3/via2 down); A1 <- wl<b> and S <- ld, met2 up
+# above the register band and met3 to the left edge.  Cells are placed left to right in the
+# lower free row where their pin verticals keep met2 spacing from those placed before.
+# Returns dict a0 {net x} (where the wrap comes down).
+proc ftop::loadmux {p OY X0 yvdd0 yvdd1 yvss0 yvss1} {
+    set sg [dict get $p slice_geom]
+    set tr [dict get $sg tr]
+    set mc [ts::stdcell sky130_fd_sc_hd__mux2_1]
+    set tc [ts::stdcell sky130_fd_sc_hd__tapvpwrvgnd_1]
+    set fw [dict get $mc w]; set rh [dict get $mc h]; set tw [dict get $tc w]
+    # pins of the mirrored cell (x -> fw - x); the right-hand S label, the upper A1 label
+    set pin {apply {{mc n} {lassign [dict get $mc pins $n] x y; list [expr {[dict get $mc w] - $x}] $y}}}
+    set pX [{*}$pin $mc X]; set pA0 [{*}$pin $mc A0]; set pA1 [{*}$pin $mc A1]; set pS [{*}$pin $mc S]
+    set yB0 [expr {$OY + [dict get $sg yB0]}]
+    set rows [list [dict create y0 $yB0 flip 0] [dict create y0 [expr {$yB0 + 2*$rh}] flip 1]]
+    set fy {apply {{rw y} {expr {[dict get $rw flip] ? [dict get $rw y0] - $y : [dict get $rw y0] + $y}}}}
+    # above the band: ld, then wl<b>
+    set yj [expr {$OY + [dict get $sg yj]}]
+    set nets [lsearch -all -inline -not -regexp [dict keys $tr] {^(clk|p1|p2)$}]
+    set yld [expr {$yj + 0.65}]
+    set ya1 [dict create]; set i 1
+    foreach n $nets { dict set ya1 $n [expr {$yld + 0.65*$i}]; incr i }
+    set xs 3.0
+    set cur [dict create 0 [expr {$xs + $tw}] 1 [expr {$xs + $tw}]]
+    set lt [dict create 0 [expr {$xs + $tw}] 1 [expr {$xs + $tw}]]
+    set taps [list [list 0 $xs] [list 1 $xs]]
+    set vert {}
+    set placed {}
+    foreach n $nets {
+        set yn [expr {$OY + [dict get $tr $n]}]
+        set best ""
+        foreach r {0 1} {
+            set rw [lindex $rows $r]
+            for {set x [dict get $cur $r]} {$x < $X0 - 6.0} {set x [expr {$x + $tw}]} {
+                set nt [expr {$x + $fw - [dict get $lt $r] > 14.0}]
+                if {$nt && $x - $tw < [dict get $cur $r] - 1e-6} continue
+                set vs {}
+                foreach {pp nn yt} [list $pX x_$n $yn $pA0 a0_$n $yn $pA1 wl_$n [dict get $ya1 $n] $pS ld $yld] {
+                    set y [{*}$fy $rw [lindex $pp 1]]
+                    lappend vs [list $nn [odt::g [expr {$x + [lindex $pp 0]}]] [expr {min($y,$yt)}] [expr {max($y,$yt)}]]
+                }
+                set bad 0
+                foreach v $vs {
+                    lassign $v n1 x1 a1 b1
+                    foreach u $vert {
+                        lassign $u n2 x2 a2 b2
+                        if {$n1 ne $n2 && abs($x1 - $x2) < 0.455 && $a1 < $b2 + 0.5 && $a2 < $b1 + 0.5} { set bad 1 }
+                    }
+                }
+                if {!$bad} break
+            }
+            if {$x >= $X0 - 6.0} continue
+            if {$best eq "" || $x < $bx} { set best $r; set bx $x; set bvs $vs; set bnt $nt }
+        }
+        if {$best eq ""} { error "filter top: no room for the load selector of $n" }
+        lappend vert {*}$bvs
+        lappend placed [list $n $best $bx]
+        dict set cur $best [expr {$bx + $fw}]
+        if {$bnt} { lappend taps [list $best [expr {$bx - $tw}]]; dict set lt $best $bx }
+    }
+    # cells (mirrored: "h"; flipped rows "180" = mirrored and upside down)
+    foreach t $taps {
+        lassign $t r x
+        set rw [lindex $rows $r]
+        getcell sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {[dict get $rw flip] ? "v" : 0}] child 0 0 parent [odt::iu $x] [odt::iu [dict get $rw y0]]
+        select clear
+    }
+    set a0 [dict create]
+    foreach pl $placed {
+        lassign $pl n r x
+        set rw [lindex $rows $r]
+        # mirrored about the cell's own width: its origin moves to x + fw
+        getcell sky130_fd_sc_hd__mux2_1 [expr {[dict get $rw flip] ? 180 : "h"}] child 0 0 parent [odt::iu [expr {$x + $fw}]] [odt::iu [dict get $rw y0]]
+        select clear
+        set yn [expr {$OY + [dict get $tr $n]}]
+        set xx [expr {$x + [lindex $pX 0]}]; set xa0 [expr {$x + [lindex $pA0 0]}]
+        set xa1 [expr {$x + [lindex $pA1 0]}]; set xsl [expr {$x + [lindex $pS 0]}]
+        ts::pinup $xx [{*}$fy $rw [lindex $pX 1]] $yn
+        R m3 [expr {$xx - 0.165}] [expr {$yn-0.15}] [expr {$X0 + 0.3}] [expr {$yn+0.15}]
+        ts::pinup $xa0 [{*}$fy $rw [lindex $pA0 1]] $yn
+        via3 $xa0 $yn x
+        dict set a0 $n $xa0
+        ts::pinup $xa1 [{*}$fy $rw [lindex $pA1 1]] [dict get $ya1 $n]
+        R m3 0 [expr {[dict get $ya1 $n]-0.15}] [expr {$xa1 + 0.165}] [expr {[dict get $ya1 $n]+0.15}]
+        set pn [expr {$n eq "sign" ? "wlsg" : "wl[string range $n 1 end]"}]
+        odt::pin $pn met3 0 [expr {[dict get $ya1 $n]-0.15}] 0.4 [expr {[dict get $ya1 $n]+0.15}] input
+        ts::pinup $xsl [{*}$fy $rw [lindex $pS 1]] $yld
+        lappend xsel $xsl
+    }
+    R m3 0 [expr {$yld-0.15}] [expr {[tcl::mathfunc::max {*}$xsel] + 0.165}] [expr {$yld+0.15}]
+    odt::pin ld met3 0 [expr {$yld-0.15}] 0.4 [expr {$yld+0.15}] input
+    # rows' wells and rails; VPWR (shared) to the vdd rail, the upper VGND to the vss rail
+    lassign [dict get $mc nwell] nw0 nw1
+    set xe [tcl::mathfunc::max {*}[dict values $cur]]
+    set xv 1.7; set xg 2.3
+    foreach rw $rows r {0 1} {
+        set sgn [expr {[dict get $rw flip] ? -1 : 1}]
+        set y0 [dict get $rw y0]
+        set ya [expr {$y0 + $sgn*$nw0}]; set yb [expr {$y0 + $sgn*$nw1}]
+        R nwell [expr {$xs - [dict get $mc nwx]}] [expr {min($ya,$yb)}] [expr {[dict get $cur $r] + [dict get $mc nwx]}] [expr {max($ya,$yb)}]
+        R m1 [expr {$xg - 0.15}] [expr {$y0-0.24}] [dict get $cur $r] [expr {$y0+0.24}]
+        R m1 [expr {$xv - 0.15}] [expr {$y0+$sgn*$rh-0.24}] [dict get $cur $r] [expr {$y0+$sgn*$rh+0.24}]
+    }
+    set yvp [expr {$yB0 + $rh}]; set yg1 [expr {$yB0 + 2*$rh}]
+    odt::via1 [odt::g $xv] [odt::g $yvp] y
+    R m2 [expr {$xv-0.13}] [expr {($yvdd0+$yvdd1)/2.0}] [expr {$xv+0.13}] $yvp
+    odt::via1 [odt::g $xg] [odt::g $yg1] y
+    odt::via1 [odt::g $xg] [odt::g [expr {($yvss0+$yvss1)/2.0}]] y
+    R m2 [expr {$xg-0.13}] [expr {($yvss0+$yvss1)/2.0}] [expr {$xg+0.13}] $yg1
+    return [dict create a0 $a0 placed $placed taps $taps xe $xe]
 }

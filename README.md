@@ -22,6 +22,11 @@ Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`
 `delayline`, `chargeamp`, `tapslice`, `filter`.  Today `gaincell`, `mdac`, `delayline` and `chargeamp` go
 through every verb (`oddtap size mdac --bits 8`: the tap MDAC's unit capacitor, pitch and switches); the
 other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
+`tapslice` has `size`, `layout`, `drc`, `lvs` and `pex` (the slice: one MDAC, its nine weight flops,
+its share of the weight ring and of the tap bus).  The filter top's layout and sign-off
+(`blocks/filter/top.tcl`: `::filter::top::layout fill drc lvs pex faults`; floor plan, fill and
+density, hierarchical LVS, C extraction, planted faults, area breakdown) are procs for the
+filter's verbs; `tests/t_82_top.tcl` runs them.
 Bad input (unknown block, verb or corner, temperature out of range, missing tool or kit, an
 impossible specification) gives one line naming the cause and exit 2.
 
