@@ -130,7 +130,20 @@ proc ftop::draw {p {name filter_top}} {
     set LX 1.5
     # (the line's capacitors 1.34 um from the tap stacks' met3: capm.11)
     set LY [odt::g [expr {$OY + [lindex $tys end] + 2.2 - $ly0}]]
-    set OX [odt::g [expr {$LX + ($lx1 - $lx0) + 1.5 - $xL}]]
+    # the clock generator's region: above the ring's load selectors and their pin tracks, under
+    # the line; its cell (blocks/clkgen, when there) sets the column's width and the line's height
+    set rl [expr {[dict exists $p ring_load] && [dict get $p ring_load]}]
+    set tr [dict get $sg tr]
+    set yclk0 [expr {$yvss1 + 0.6}]
+    if {$rl} { set yclk0 [expr {$OY + [dict get $sg yj] + 0.65*([llength [dict keys $tr]] - 2) + 0.6}] }
+    set clk [file exists clkgen.mag]
+    set cw 0
+    if {$clk} {
+        lassign [bb clkgen] cx0 cy0 cx1 cy1
+        set cw [expr {$cx1 - $cx0}]
+        set LY [odt::g [expr {max($LY, $yclk0 + ($cy1 - $cy0) + 1.0 - $ly0)}]]
+    }
+    set OX [odt::g [expr {$LX + max($lx1 - $lx0, $cw) + 1.5 - $xL}]]
     set X0 [expr {$OX + $xL}]
     set XR8 [expr {$X0 + $ns*$W}]
     # ---- right column: memory at the bottom, amplifier above it; the gap column between
@@ -171,8 +184,7 @@ proc ftop::draw {p {name filter_top}} {
     # controller's cells are there) and the clock generator's region: reserved here
     set ctrl [expr {[info commands ::gca::place_ctrl] ne "" && [file exists gctimer.mag] && [file exists gcseq.mag]}]
     if {$ctrl} { gca::place_ctrl $name [expr {$MX + $mx1}] $MY $msw $msh; load $name }
-    set clk [file exists clkgen.mag]
-    if {$clk} { place clkgen [expr {$LX}] [expr {$yvss1 + 0.6}]; load $name }
+    if {$clk} { place clkgen [expr {$LX - $cx0}] [expr {$yclk0 - $cy0}]; load $name }
     # ---- bottom rails over the whole width
     R m2 0 $yvdd0 $XT $yvdd1
     # (vss on met1 reaches down over the vdd rail: the tile's met1 density, 35 % by the kit's check)
@@ -230,12 +242,7 @@ proc ftop::draw {p {name filter_top}} {
     # With the ring's load selector (ring_load): the wrap ends at the selectors' A0 inputs in the
     # left column, their outputs feed slice 0 (ftop::loadmux); without it the wrap closes on
     # slice 0's inputs directly.
-    set rl [expr {[dict exists $p ring_load] && [dict get $p ring_load]}]
-    set yclk0 [expr {$yvss1 + 0.6}]
-    if {$rl} {
-        set lm [loadmux $p $OY $X0 $yvdd0 $yvdd1 $yvss0 $yvss1]
-        set yclk0 [expr {$OY + [dict get $sg yj] + 0.65*([llength [dict keys $tr]] - 1) + 0.6}]
-    }
+    if {$rl} { set lm [loadmux $p $OY $X0 $yvdd0 $yvdd1 $yvss0 $yvss1] }
     set i 0
     foreach n [dict keys $tr] {
         if {$n in {clk p1 p2}} continue

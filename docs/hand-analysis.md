@@ -1017,8 +1017,10 @@ width.
   `sky130_fd_sc_hd__dfxtp_1` flops (the one kit-cell exception); D of slice k is Q of slice k-1, so
   the eight registers form nine 8-stage rings, and one clock per sample period (clk) moves every
   weight one slice on.  The flops' Q drive the MDAC's bit inputs (its own inverters make the
-  complements).  The ring is closed in the top (slice 7 back to slice 0 on met4 over the register
-  band); loading it (a 2:1 selector at the ring entry, fed from the memory) is not drawn yet.
+  complements).  The ring is closed in the top: slice 7's outputs return on met4 over the register
+  band to nine 2:1 selectors (`sky130_fd_sc_hd__mux2_1`) at slice 0's inputs; with `ld` high they
+  take `wl<b>` instead, so eight clocks load the eight weights (a word per clock).  What drives
+  `wl<b>` and `ld` (the memory's read port through the sequencer) is the controller's part.
 * T2, the register band.  Twelve met3 tracks (the nine ring nets, clk, p1, p2) at 0.65 um run over
   the flops; flop pins and MDAC pins reach them by met2 verticals.  The track band sets the band's
   height (T2), so a third row of flops costs no height and lets the placer keep every pin column
@@ -1056,8 +1058,8 @@ eight slices in one row; the delay-line strip left of slice 0 at the height of t
 (its taps run straight into slice 0's tap bus, its sampling clocks straight up to the top edge);
 the charge amplifier (in its guard ring) right of slice 7 at a strap row of the slices' sum bus
 (met4 straps abutting through all eight arrays); the gain-cell core with its controller's region
-under the amplifier; the clock generator's region under the delay line; vdd (met2) and vss (met1)
-rails along the bottom edge.  Every column has its analog part above and its digital part below
+under the amplifier; the ring's load selectors and the clock generator's region under the delay
+line; vdd (met2) and vss (met1) rails along the bottom edge.  Every column has its analog part above and its digital part below
 (the slices' flops and tracks, the memory, the clock generator face the rails).  The top is the
 finished tile: the kit's fill (Magic's wafflefill style, as `generate_fill.py`) and the kit's
 density check (`check_density.py`'s limits) are part of its sign-off.
@@ -1071,12 +1073,16 @@ Area (`build/filter/top/area.txt`, drawn against hand; hand = the blocks' own ha
 | charge amplifier | 3372 | 3146 |
 | gain-cell core | 2725 | - |
 | memory controller region (reserved) | 1620 | - |
-| clock generator region (reserved) | 809 | - |
-| rails, routing columns, spaces | 8211 | - |
-| total (509.8 x 85.8 um) | 43714 | 35160 (blocks) |
+| clock generator region (reserved) | 334 | - |
+| rails, routing columns, ring selectors, spaces | 8686 | - |
+| total (509.8 x 85.8 um) | 43714 | 34684 (blocks) |
 
 5464 um2 per tap.  The MDACs are 53 % of the tile; the bar's height is set by the right column
-(amplifier over memory), 7 um taller than the slices.
+(amplifier over memory), 7 um taller than the slices.  The clock generator's region left under
+the delay line is small (about 30 x 11 um); its cell, when there, widens the left column and
+lifts the line (the floor plan takes its bounding box).  Density of the finished tile with the
+kit's fill (the kit's limits): FOM 38 %, li 44 %, met1 36 % (the vss rail is met1 for it), met2
+41 %, met3 39 %, met4 40 %, met5 52 %.
 
 ## 9. Table revisions (this milestone, once)
 
