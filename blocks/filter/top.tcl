@@ -195,12 +195,13 @@ proc ::filter::top::schematic {{tag ""}} {
     append txt $mem
     set top ".subckt $cell [join [ports] { }]\n"
     # slices: the tap bus (slice 0 takes the line's taps; slice k's track i is slice k-1's track
-    # i+1), the weight ring (slice 7's outputs back to slice 0's inputs)
+    # i+1; the tracks that carry no tap are tied to vss at slice 7's right edge), the weight ring
+    # (slice 7's outputs back to slice 0's inputs through the load selectors)
     set bits {0 1 2 3 4 5 6 7 sg}
     for {set k 0} {$k < $ntap} {incr k} {
         set c [dict create clk clk p1 p1 p2 p2 vref vref sum sum vdd vdd vss vss]
         for {set i 0} {$i < 8} {incr i} {
-            if {$k == 0} { dict set c ti$i tap$i } elseif {$i + $k < 8} { dict set c ti$i tap[expr {$i + $k}] } else { dict set c ti$i nc_t[expr {$i + $k - 7}] }
+            if {$k == 0} { dict set c ti$i tap$i } elseif {$i + $k < 8} { dict set c ti$i tap[expr {$i + $k}] } else { dict set c ti$i vss }
         }
         foreach b $bits {
             set kp [expr {($k + $ntap - 1) % $ntap}]

@@ -259,6 +259,18 @@ proc ftop::draw {p {name filter_top}} {
         R m4 $xw0 [expr {$y-0.15}] $xw1 [expr {$y+0.15}]
         incr i
     }
+    # ---- the tap bus's spare tracks: every track that leaves slice 7 on the right carries no tap
+    # (each tap dropped at its slice); they are tied to vss here (a met4 comb to slice 7's vss
+    # rail), so no track of the bus floats next to the arrays and the sum node
+    set ypt [expr {$OY + [dict get $md ypt]}]
+    set xb [expr {$XR8 + 0.6}]
+    for {set i 0} {$i < [llength $tys] - 1} {incr i} {
+        set y [expr {$OY + [lindex $tys $i]}]
+        R m4 [expr {$XR8 - 0.3}] [expr {$y-0.15}] $xb [expr {$y+0.15}]
+    }
+    R m4 [expr {$xb-0.15}] $ypt [expr {$xb+0.15}] [expr {$OY + [lindex $tys end-1] + 0.15}]
+    R m2 [expr {$XR8 - 0.3}] [expr {$ypt-0.2}] [expr {$xb+0.2}] [expr {$ypt+0.2}]
+    stack $xb $ypt m2 m4
     # ---- vref: slice 7's vref bus (met2, right edge) -> met3 up to the top edge
     set yvr [expr {$OY + [dict get $md ty vref]}]
     set xv [expr {$XR8 + 1.3}]
