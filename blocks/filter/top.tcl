@@ -221,6 +221,9 @@ proc ::filter::top::schematic {{tag ""}} {
         set c [dict create A0 w[expr {$ntap-1}]_$b A1 wl$b S ld X mx_$b VGND vss VNB vss VPB vdd VPWR vdd]
         append top [inst $txt Xsel_$b sky130_fd_sc_hd__mux2_1 $c]
     }
+    # and their rows' tap cells (no devices)
+    set tap sky130_fd_sc_hd__tapvpwrvgnd_1
+    for {set i 0} {$i < [dict get [geom] sel_taps]} {incr i} { append top [inst $txt Xseltap$i $tap [dict create VGND vss VPWR vdd]] }
     append top ".ends $cell\n"
     set f [file join $d ${cell}_lvs.spice]
     util::spit $f "$txt$top"

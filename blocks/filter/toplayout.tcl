@@ -322,7 +322,7 @@ proc ftop::draw {p {name filter_top}} {
     }
     property FIXED_BBOX "0 0 [odt::iu $XT] [odt::iu $YT]"
     set G [dict create XT $XT YT $YT OX $OX OY $OY X0 $X0 XR8 $XR8 LX $LX LY $LY MX $MX MY $MY AX $AX AY $AY \
-        rsum $rsum ctrl $ctrl clk $clk ring_load $rl \
+        rsum $rsum ctrl $ctrl clk $clk ring_load $rl sel_taps [expr {$rl ? [llength [dict get $lm taps]] : 0}] \
         slot_mem [list [expr {$MX + $mx1}] $MY [expr {$MX + $mx1 + $msw}] [expr {$MY + $msh}]] \
         slot_clk [list $LX $yclk0 [expr {$X0 - 1.5}] [expr {$LY + $ly0 - 1.0}]] \
         bb_slice [list $sx0 $sy0 $sx1 $sy1] bb_line [list $lx0 $ly0 $lx1 $ly1] bb_amp [list $ax0 $ay0 $ax1 $ay1] bb_mem [list $mx0 $my0 $mx1 $my1]]

@@ -96,7 +96,9 @@ proc ::tapslice::blk::subckt {N {name tapslice} {mdacname mdac}} {
         set c [dict create CLK clk D $d Q $q VGND vss VNB vss VPB vdd VPWR vdd]
         append o "Xff_$bit [join [lmap pn [dict get $kp $flop] {dict get $c $pn}] { }] $flop\n"
     }
-    foreach r {A B} {
+    # the tap cells the layout placed (no devices: their wells' and substrate's ties)
+    set nt [llength [dict get [geom] taps]]
+    for {set r 0} {$r < $nt} {incr r} {
         set c [dict create VGND vss VPWR vdd]
         append o "Xtap$r [join [lmap pn [dict get $kp $tap] {dict get $c $pn}] { }] $tap\n"
     }

@@ -362,7 +362,7 @@ proc ts::draw {p {name tapslice}} {
     # (track i-1 at the right edge is the net of ti<i>: no label of its own there)
     # the slice's pitch is the MDAC's width: fix the bounding box to it
     property FIXED_BBOX "[odt::iu $xL] [odt::iu [expr {$yB0 - 0.24}]] [odt::iu $xR] [odt::iu $my1]"
-    set G [dict create xL $xL xR $xR yB0 $yB0 rows $rows ytop $my1 ybot $ybot yj $yj tr $tr place $place \
+    set G [dict create xL $xL xR $xR yB0 $yB0 rows $rows taps $taps ytop $my1 ybot $ybot yj $yj tr $tr place $place \
         xvdd $xvdd xvss $xvss tys $tys x0 $x0 mdac $g w [expr {$xR - $xL}] h [expr {$my1 - $yB0 + 0.24}]]
     save $name
     return $G
