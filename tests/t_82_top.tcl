@@ -17,9 +17,9 @@ foreach {name args} {
 }
 set res [spec::results tapslice]
 foreach {id want} {slice.area 1 lay.drc 1 lay.lvs 1} {
-    set m ""; set pass ""
-    foreach x $res { if {[dict get $x id] eq $id} { set m [dict get $x measured]; set pass [dict get $x pass] } }
-    ok "tapslice $id: $m" [expr {$pass eq "1"}]
+    set m ""; set pv ""
+    foreach x $res { if {[dict get $x id] eq $id} { set m [dict get $x measured]; set pv [dict get $x pass] } }
+    ok "tapslice $id: $m" [expr {$pv eq "1"}]
 }
 set a [util::slurp [util::build tapslice layout area.txt]]
 ok "tapslice area reported beside its hand estimate" [regexp {= [0-9.]+ um2 \(hand T4 [0-9.]+ um2\)} $a] $a
