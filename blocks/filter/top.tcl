@@ -1,0 +1,464 @@
+# blocks/filter/top.tcl -- the filter top: layout, sign-off and area (issue 11, the physical half).
+# tclsh side; the Magic side is blocks/filter/toplayout.tcl (ftop::draw).  Kept apart from the
+# filter's benches (blocks/filter/block.tcl, another branch): that file's verbs call these procs.
+#
+#   ::filter::top::layout    the blocks' cells (each block's own layout verb), placed and routed;
+#                            area breakdown by block, per tap, hand estimate beside drawn
+#   ::filter::top::fill      the kit's fill (Magic cif style wafflefill, as the kit's
+#                            generate_fill.py) over the top, in cell filter_top_fill, instanced in
+#                            filter_tile (the finished tile); density per layer as the kit's
+#                            check_density.py counts it (35 % .. 60 %)
+#   ::filter::top::drc       full Magic DRC of the tile (hierarchical and flattened), KLayout too
+#   ::filter::top::schematic the composed LVS netlist: the blocks' own netlists and the top's
+#   ::filter::top::lvs       hierarchical LVS of the top (every block's devices and sizes, the
+#                            kit cells against the kit's SPICE)
+#   ::filter::top::pex       C-only extraction of the top (hierarchical)
+#   ::filter::top::faults    planted faults on copies of the top: a mis-sized device, a short,
+#                            an open, a spacing cut
+package require oddtap::util
+package require oddtap::spec
+package require oddtap::magic
+package require oddtap::signoff
+foreach b {tapslice delayline chargeamp gcarray} {
+    if {[info commands ::${b}::blk::layout] eq ""} { source [file join [util::root] blocks $b block.tcl] }
+}
+
+namespace eval ::filter::top {
+    variable cell filter_top
+    variable tile filter_tile
+    variable ntap 8
+    # the memory's controller region (blocks/gcarray: ctrl_slot) and the clock generator's region
+    # (blocks/clkgen, another branch: its cell is placed when clkgen.mag is in the folder)
+    variable clk_slot {30.0 20.0}
+}
+
+proc ::filter::top::dir {args} { return [util::build filter top {*}$args] }
+
+# ---------------------------------------------------------------- the blocks' cells
+# Each block draws its own cells (its layout verb) into build/BLOCK/layout; the top copies the
+# .mag files it instances (and their subcells) into its own folder.
+proc ::filter::top::cells {} {
+    return [dict create tapslice {tapslice mdac} delayline {delayline dlstage} chargeamp {chargeamp} gcarray {gcarray_core_flat}]
+}
+proc ::filter::top::gather {d} {
+    dict for {b cs} [cells] {
+        ::${b}::blk::need_layout
+        foreach c $cs {
+            set f [util::build $b layout $c.mag]
+            if {![file exists $f]} { util::fail "filter top: $b has no $c.mag (run oddtap layout $b)" }
+            file copy -force $f [file join $d $c.mag]
+        }
+    }
+    # the controller's and the clock generator's cells when their branches provide them
+    foreach {b c} {gcarray gctimer gcarray gcseq clkgen clkgen} {
+        set f [util::build $b layout $c.mag]
+        if {[file exists $f]} { file copy -force $f [file join $d $c.mag] }
+    }
+}
+
+proc ::filter::top::params {} {
+    variable ntap; variable clk_slot
+    set s [mdac::blk::sizes]
+    return [dict create slice_geom [tapslice::blk::geom] nslice $ntap \
+        cells {tapslice delayline chargeamp gcarray_core_flat} mem_slot [gcarray::blk::ctrl_slot] clk_slot $clk_slot \
+        mdac_py [dict get $s py] ring_load 1]
+}
+
+# ---------------------------------------------------------------- layout
+proc ::filter::top::layout {{opts {}}} {
+    variable cell
+    set d [dir layout]
+    file delete -force $d
+    file mkdir $d
+    util::progress filter "top layout" "gathering the blocks' cells"
+    gather $d
+    set p [params]
+    util::progress filter "top layout" "placing and routing [dict get $p nslice] slices, the delay line, the amplifier, the memory"
+    set body "cd [file normalize $d]\nsource [file join [util::root] blocks tapslice layout.tcl]\nsource [file join [util::root] blocks filter toplayout.tcl]\n"
+    if {[file exists [file join [util::root] blocks gcarray core.tcl]]} {
+        append body "catch {source [file join [util::root] blocks gcarray core.tcl]}\n"
+    }
+    append body "set g \[ftop::draw [list $p] $cell\]\nputs \"RESULT geom \$g\"\n"
+    append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED)} && ![string match sky130_* \$c]} { catch {load \$c; save \$c} } }\n"
+    append body "odt::write_gds $cell gds\nodt::write_lef $cell lef\n"
+    set r [magicflow::run filter $d $body]
+    set g [dict get $r results geom]
+    util::spit [file join $d geom.tcl] [list set geom $g]\n
+    set a [area $g]
+    return $a
+}
+
+proc ::filter::top::geom {} {
+    set f [dir layout geom.tcl]
+    if {![file exists $f]} { layout }
+    set geom {}
+    source $f
+    return $geom
+}
+
+# Area: total, by block (each block's bounding box, and what the routing, the reserved regions
+# and the spaces take), per tap; hand estimate (the blocks' hand areas + the rails, gap column
+# and left column of the floor plan) beside the drawn figure.
+proc ::filter::top::area {g} {
+    variable ntap
+    set tot [expr {[dict get $g XT]*[dict get $g YT]}]
+    set A {apply {{b} {lassign $b x0 y0 x1 y1; expr {($x1-$x0)*($y1-$y0)}}}}
+    set sl [{*}$A [dict get $g bb_slice]]; set li [{*}$A [dict get $g bb_line]]
+    set am [{*}$A [dict get $g bb_amp]]; set me [{*}$A [dict get $g bb_mem]]
+    set ms [{*}$A [dict get $g slot_mem]]; set cs [{*}$A [dict get $g slot_clk]]
+    set rest [expr {$tot - $ntap*$sl - $li - $am - $me - $ms - $cs}]
+    # hand: the blocks' hand areas (T4, D11, the amplifier's hand estimate, the memory's core and
+    # controller region), the floor plan's height set by the right column plus the bottom rails
+    set hs [dict get [tapslice::size] area]
+    set hl [dict get [delayline::blk::sizes] line_area]
+    set ha [chargeamp::blk::hand_area]
+    set o "filter top [format %.2f [dict get $g XT]] x [format %.2f [dict get $g YT]] um = [format %.0f $tot] um2, [format %.0f [expr {$tot/$ntap}]] um2 per tap\n"
+    append o [format "  %-44s %10s %10s\n" block "drawn um2" "hand um2"]
+    append o [format "  %-44s %10.0f %10.0f\n" "tap slices ($ntap x [format %.0f $sl])" [expr {$ntap*$sl}] [expr {$ntap*$hs}]]
+    append o [format "  %-44s %10.0f %10.0f\n" "delay line" $li $hl]
+    append o [format "  %-44s %10.0f %10.0f\n" "charge amplifier (in its guard ring)" $am $ha]
+    append o [format "  %-44s %10.0f %10s\n" "gain-cell array core" $me "-"]
+    append o [format "  %-44s %10.0f %10s\n" "memory controller region (reserved)" $ms "-"]
+    append o [format "  %-44s %10.0f %10s\n" "clock generator region (reserved)" $cs "-"]
+    append o [format "  %-44s %10.0f %10s\n" "rails, routing columns, spaces" $rest "-"]
+    set hand [expr {$ntap*$hs + $hl + $ha + $me + $ms + $cs}]
+    append o [format "  %-44s %10.0f %10.0f   (hand: blocks only; drawn/hand %.2f)\n" total $tot $hand [expr {$tot/$hand}]]
+    util::spit [dir layout area.txt] $o
+    file mkdir [dir]
+    util::spit [dir area.txt] $o
+    spec::record filter top.area - - layout [format %.0f $tot]
+    spec::record filter top.area_tap - - layout [format %.0f [expr {$tot/$ntap}]]
+    puts -nonewline $o
+    return $tot
+}
+
+proc ::filter::top::need_layout {} {
+    variable cell
+    if {![file exists [dir layout $cell.mag]]} { layout }
+}
+
+# ---------------------------------------------------------------- schematic (composed)
+# The subckt blocks (.subckt .. .ends) of a netlist file, without its header and .end
+proc ::filter::top::subckts {f} {
+    set o ""; set in 0
+    foreach l [split [util::slurp $f] \n] {
+        if {[regexp -nocase {^\.subckt} $l]} { set in 1 }
+        if {$in} { append o "$l\n" }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0 }
+    }
+    return $o
+}
+# ports (in order) of subckt NAME in text TXT
+proc ::filter::top::pins_of {txt name} {
+    set txt [string map {"\n+" " "} $txt]
+    foreach l [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $l -> rest]} {
+            return [lmap w $rest {expr {[string first = $w] < 0 ? $w : [continue]}}]
+        }
+    }
+    util::fail "filter top: no subckt $name in the composed netlist"
+}
+# an instance line: NAME, the subckt's ports mapped by CONN (port -> net); unmapped ports get a
+# net of their own (left open in the top)
+proc ::filter::top::inst {txt name sub conn} {
+    set nets {}
+    foreach pn [pins_of $txt $sub] {
+        lappend nets [expr {[dict exists $conn $pn] ? [dict get $conn $pn] : "nc_${name}_[string map {< _ > _} $pn]"}]
+    }
+    return "$name [join $nets { }] $sub\n"
+}
+
+proc ::filter::top::ports {} {
+    set p {vin sin}
+    for {set k 0} {$k < 8} {incr k} { lappend p s$k }
+    lappend p ibias clk p1 p2 ld
+    for {set k 0} {$k < 8} {incr k} { lappend p wl$k }
+    lappend p wlsg vref out vcm avref rst az amp vneg vdd vss
+    return $p
+}
+
+# The top's netlist: the tap slice's composed netlist (kit cells, mdac, tapslice), the delay line's,
+# the amplifier's and the memory core's LVS netlists (their own xschem schematics), and
+# filter_top (over: fault hooks for the schematic, none today).
+proc ::filter::top::schematic {{tag ""}} {
+    variable cell; variable ntap
+    set d [dir netlist$tag]
+    file mkdir $d
+    set txt "* filter_top: composed LVS netlist (oddtap-sizer, blocks/filter/top.tcl)\n"
+    append txt [util::slurp [tapslice::blk::schematic]]
+    append txt [lindex [dict get [tapslice::blk::kit_cells sky130_fd_sc_hd__mux2_1] sky130_fd_sc_hd__mux2_1] 0]
+    append txt [subckts [dict get [delayline::blk::schematic] lvs]]
+    append txt [subckts [dict get [chargeamp::blk::schematic] lvs]]
+    # the memory core: its leaf cells and the core, the core named as the layout's flat cell
+    set mem [subckts [gcarray::blk::lvs_netlist $::gcarray::blk::cols]]
+    regsub -line {^\.subckt gcarray_core } $mem ".subckt gcarray_core_flat " mem
+    append txt $mem
+    set top ".subckt $cell [join [ports] { }]\n"
+    # slices: the tap bus (slice 0 takes the line's taps; slice k's track i is slice k-1's track
+    # i+1; the tracks that carry no tap are tied to vss at slice 7's right edge), the weight ring
+    # (slice 7's outputs back to slice 0's inputs through the load selectors)
+    set bits {0 1 2 3 4 5 6 7 sg}
+    for {set k 0} {$k < $ntap} {incr k} {
+        set c [dict create clk clk p1 p1 p2 p2 vref vref sum sum vdd vdd vss vss]
+        for {set i 0} {$i < 8} {incr i} {
+            if {$k == 0} { dict set c ti$i tap$i } elseif {$i + $k < 8} { dict set c ti$i tap[expr {$i + $k}] } else { dict set c ti$i vss }
+        }
+        foreach b $bits {
+            set kp [expr {($k + $ntap - 1) % $ntap}]
+            # slice 0's inputs: the load selectors' outputs (slice 7's outputs are their A0)
+            dict set c wi$b [expr {$k == 0 ? "mx_$b" : "w${kp}_$b"}]
+            dict set c wo$b w${k}_$b
+        }
+        append top [inst $txt Xs$k tapslice $c]
+    }
+    set c [dict create vin vin sin sin ibias ibias vdd vdd vss vss]
+    for {set k 0} {$k < 8} {incr k} { dict set c s$k s$k; dict set c tap$k tap$k }
+    append top [inst $txt Xline delayline $c]
+    append top [inst $txt Xamp chargeamp [dict create sum sum out out vcm vcm vref avref rst rst az az amp amp vdd vdd vss vss]]
+    append top [inst $txt Xmem gcarray_core_flat [dict create vdd vdd vss vss vneg vneg]]
+    # the ring's load selectors (ftop::loadmux): X to slice 0, A0 from slice 7, A1 = wl<b>, S = ld
+    foreach b $bits {
+        set c [dict create A0 w[expr {$ntap-1}]_$b A1 wl$b S ld X mx_$b VGND vss VNB vss VPB vdd VPWR vdd]
+        append top [inst $txt Xsel_$b sky130_fd_sc_hd__mux2_1 $c]
+    }
+    # and their rows' tap cells (no devices)
+    set tap sky130_fd_sc_hd__tapvpwrvgnd_1
+    for {set i 0} {$i < [dict get [geom] sel_taps]} {incr i} { append top [inst $txt Xseltap$i $tap [dict create VGND vss VPWR vdd]] }
+    append top ".ends $cell\n"
+    set f [file join $d ${cell}_lvs.spice]
+    util::spit $f "$txt$top"
+    return $f
+}
+
+# ---------------------------------------------------------------- LVS
+proc ::filter::top::lvs {{opts {}}} {
+    variable cell
+    need_layout
+    set nl [schematic]
+    set res [signoff::lvs filter [dir layout] [list [list $cell $nl $cell]]]
+    spec::record filter lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
+    return $res
+}
+
+# ---------------------------------------------------------------- fill, density, DRC
+# The kit's fill, as $PDK_ROOT/sky130A/libs.tech/magic/generate_fill.py does it: the top flattened
+# without labels, a "comment" layer over the area to fill, the CIF output style wafflefill(tiled)
+# writes the fill shapes (FOM, poly, li, met1..met5 fill datatypes) as GDS; read back (read-only)
+# as cell filter_top_fill and instanced with the top in filter_tile, the finished tile.
+# (One tile: the top is smaller than the generator's 700 um step.)
+# Density as the kit's check_density.py counts it: CIF output style "density", "cif list cover"
+# of fom_all, poly_all, li_all, m1_all..m5_all over the tile; the kit's limits (that script).
+proc ::filter::top::density_limits {} {
+    return {fom_all {0.33 0.57} poly_all {- -} li_all {0.35 0.60} m1_all {0.35 0.60} m2_all {0.35 0.60} \
+        m3_all {0.35 0.60} m4_all {0.35 0.60} m5_all {0.45 0.76}}
+}
+proc ::filter::top::fill {{opts {}}} {
+    variable cell; variable tile
+    need_layout
+    set d [dir layout]
+    util::progress filter "top fill" "kit fill (wafflefill) over the flattened top"
+    set body "cd [file normalize $d]\ndrc off\ntech unlock *\nsnap internal\n"
+    append body "load $cell\nselect top cell\nexpand\nset fb \[box values\]\n"
+    append body "flatten -dobox -nolabels ${cell}_fillsrc\nload ${cell}_fillsrc\nselect top cell\nerase comment\nbox values {*}\$fb\npaint comment\n"
+    append body "cellname rename ${cell}_fillsrc ${cell}_fill\n"
+    append body "cif ostyle wafflefill(tiled)\ngds write ${cell}_fill.gds\ncif ostyle gdsii\n"
+    append body "cellname delete ${cell}_fill\n"
+    magicflow::run filter [file join $d fillrun] $body
+    util::progress filter "top fill" "the tile: top + fill"
+    set body "cd [file normalize $d]\ngds readonly true\ngds rescale false\ngds read ${cell}_fill.gds\n"
+    append body "odt::newcell $tile\nbox 0 0 0 0\ngetcell $cell child 0 0 parent 0 0\ngetcell ${cell}_fill child 0 0 parent 0 0\nselect clear\nsave $tile\n"
+    append body "odt::write_gds $tile gds\n"
+    magicflow::run filter [file join $d tilerun] $body
+    set r [density $tile]
+    util::spit [dir layout density.txt] [dict get $r report]
+    puts -nonewline [dict get $r report]
+    return $r
+}
+# Density of a cell of the layout folder (the tile; or, to show the check bites, the top alone)
+proc ::filter::top::density {c} {
+    set d [dir layout]
+    util::progress filter "density" "$c"
+    set body "cd [file normalize $d]\ngds readonly true\ngds rescale false\n"
+    append body "if {\[file exists filter_top_fill.gds\]} { gds read filter_top_fill.gds }\n"
+    append body "load $c\nselect top cell\nexpand\nflatten -nolabels ${c}_dens\nload ${c}_dens\nselect top cell\ncif ostyle density\n"
+    foreach l [dict keys [density_limits]] { append body "puts \"RESULT $l \[cif list cover $l\]\"\n" }
+    append body "cif ostyle gdsii\n"
+    set r [magicflow::run filter [file join $d dens_$c] $body]
+    set res [dict get $r results]
+    set ok 1
+    set o "density of $c (one window: the whole cell), the kit's check_density.py limits\n"
+    dict for {l lim} [density_limits] {
+        set v [dict get $res $l]
+        lassign $lim lo hi
+        set pass [expr {$lo eq "-" || ($v >= $lo && $v <= $hi)}]
+        if {!$pass} { set ok 0 }
+        append o [format "  %-8s %6.1f %%   limits %s   %s\n" $l [expr {100*$v}] [expr {$lo eq "-" ? "none" : [format "%.0f .. %.0f %%" [expr {100*$lo}] [expr {100*$hi}]]}] [expr {$pass ? "ok" : "FAIL"}]]
+    }
+    append o "density: [expr {$ok ? "pass" : "FAIL"}]\n"
+    return [dict create ok $ok report $o density $res]
+}
+proc ::filter::top::need_fill {} {
+    variable tile
+    if {![file exists [dir layout $tile.mag]]} { fill }
+}
+
+proc ::filter::top::drc {{opts {}}} {
+    variable tile
+    need_fill
+    set res [signoff::drc filter [dir layout] [list $tile]]
+    spec::record filter lay.drc - - layout [dict get $res total]
+    return $res
+}
+
+# ---------------------------------------------------------------- extraction
+# {subckt {model count ...} ...} of the kit devices in an extracted netlist, sorted
+proc ::filter::top::devcount {f} {
+    set out {}; set sub ""; set cnt [dict create]
+    foreach l [split [string map {"\n+" " "} [util::slurp $f]] \n] {
+        if {[regexp {^\.subckt (\S+)} $l -> sub]} { set cnt [dict create]; continue }
+        if {[regexp {^X\S*\s.*\s(sky130_fd_pr__\S+)} $l -> m]} { dict incr cnt $m }
+        if {[regexp {^\.ends} $l]} { lappend out $sub [lsort -stride 2 -index 0 $cnt] }
+    }
+    return [lsort -stride 2 -index 0 $out]
+}
+# C-only extraction of the top, hierarchical (each block's parasitics in its own subckt, the
+# top's routing and the couplings between blocks in filter_top): build/filter/top/pex/
+# filter_top_pex.spice.  Couplings of 10 aF and more (cthresh 0.01 fF, as the memory's own
+# extraction; the rest sum to about 1 % there).  R is not extracted at the top.
+proc ::filter::top::pex {{opts {}}} {
+    variable cell
+    need_layout
+    set d [dir pex]
+    file delete -force $d
+    file mkdir $d
+    util::progress filter "top pex" "C-only extraction of $cell (hierarchical)"
+    set body "cd [file normalize [dir layout]]\nload $cell\nselect top cell\nexpand\ncd [file normalize $d]\n"
+    append body "extract do local\nextract do capacitance\nextract all\next2spice lvs\next2spice cthresh 0.01\next2spice rthresh 0\n"
+    append body "ext2spice -o [file normalize $d]/${cell}_pex.spice\nextract no local\n"
+    magicflow::run filter [file join $d work] $body
+    set f [file join $d ${cell}_pex.spice]
+    if {![file exists $f]} { util::fail "filter top pex: $f was not written" }
+    signoff::canon_parasitics $f
+    # summary: devices and parasitic capacitors per subckt
+    set o ""; set sub ""; set nd 0; set nc 0
+    foreach l [split [util::slurp $f] \n] {
+        if {[regexp {^\.subckt (\S+)} $l -> sub]} { set nd 0; set nc 0; set ctot 0.0; continue }
+        if {[regexp {^C\S*\s+\S+\s+\S+\s+(\S+)} $l -> v]} { incr nc; continue }
+        if {[regexp {^X} $l]} { incr nd }
+        if {[regexp {^\.ends} $l]} { append o [format "  %-22s %6d instances/devices %7d capacitors\n" $sub $nd $nc] }
+    }
+    # the extracted netlist holds the devices of the LVS-clean extraction (the same kit devices,
+    # subckt by subckt): the parasitics are added, nothing else changes
+    set lf [file join [dir layout] lvs ${cell}_lvs.spice]
+    if {![file exists $lf]} { lvs }
+    set a [devcount $f]; set b [devcount $lf]
+    set same [expr {[llength $a] > 0 && $a eq $b}]
+    set o "C-only extraction of $cell: [file normalize $f]\n${o}devices per subckt as in the LVS-clean extraction: [expr {$same ? "yes" : "NO: $a vs $b"}]\n"
+    set l [dict create clean $same]
+    util::spit [file join $d report.txt] $o
+    puts -nonewline $o
+    spec::record filter lay.pex - - pex [expr {[dict get $l clean] ? "pass" : "fail"}]
+    return [dict create file $f clean [dict get $l clean]]
+}
+
+# ---------------------------------------------------------------- planted faults
+# Copies of the top, each with one fault, checked by the one sign-off path (lib/signoff
+# layout_faults: extraction, full DRC hierarchical and flattened, netgen against the top's
+# composed netlist); the good top is the control.
+#   wide_switch  slice 3 drawn with its MDAC's MSB switch pair at twice its width   -> LVS property
+#   short        met4 bridge between the tap-bus wires of tap 3 and tap 4            -> LVS
+#   open         the sum wire from the slices to the amplifier cut                   -> LVS
+#   spacing      a met3 island 0.15 um from the p2 track at the left edge (met3.2)  -> DRC
+proc ::filter::top::faults {{opts {}}} {
+    variable cell; variable ntap
+    need_layout
+    set d [dir faults]
+    # the cells and the drawings in their own folder (layout_faults starts its folder afresh)
+    set cd_ [dir faults_cells]
+    file delete -force $cd_
+    file mkdir $cd_
+    gather $cd_
+    set p [params]
+    set sp [tapslice::blk::geom_params]
+    set md [dict get $sp mdac]
+    set wb [dict get $md wb]
+    lset wb end [expr {2*[lindex $wb end]}]
+    set spw [dict replace $sp mdac [dict replace $md wb $wb] mdac_cell mdac_wide]
+    set sc {}
+    for {set k 0} {$k < $ntap} {incr k} { lappend sc [expr {$k == 3 ? "tapslice_wide" : "tapslice"}] }
+    set body "cd [file normalize $cd_]\n"
+    foreach f [list [file join [util::root] blocks mdac layout.tcl] [file join [util::root] blocks tapslice layout.tcl] [file join [util::root] blocks filter toplayout.tcl]] {
+        append body "source $f\n"
+    }
+    append body "ts::draw [list $spw] tapslice_wide\n"
+    append body "set g \[ftop::draw [list $p] ${cell}\]\n"
+    append body "ftop::draw [list [dict replace $p slice_cells $sc]] f_wide_switch\n"
+    append body "foreach f {short open spacing} { ftop::draw [list $p] f_\$f }\n"
+    # the edits, from the control's geometry
+    set sg [dict get $p slice_geom]
+    set tys [dict get $sg tys]
+    append body "set OY \[dict get \$g OY\]; set X0 \[dict get \$g X0\]; set XR8 \[dict get \$g XR8\]\n"
+    append body "load f_short\nftop::R m4 \[expr {\$X0 - 1.3}\] \[expr {\$OY + [lindex $tys 3]}\] \[expr {\$X0 - 1.0}\] \[expr {\$OY + [lindex $tys 4]}\]\nsave f_short\n"
+    set py [dict get $p mdac_py]
+    append body "set ys \[expr {\$OY + \[dict get \$g rsum\]*$py}\]\n"
+    append body "load f_open\nodt::erase_rect m4 \[odt::g \[expr {\$XR8 + 2.0}\]\] \[odt::g \[expr {\$ys - 0.4}\]\] \[odt::g \[expr {\$XR8 + 3.0}\]\] \[odt::g \[expr {\$ys + 0.4}\]\]\nsave f_open\n"
+    set yc [dict get $sg tr p2]
+    append body "load f_spacing\nset y \[expr {\$OY + $yc}\]\nftop::R m3 10.0 \[expr {\$y + 0.30}\] 10.5 \[expr {\$y + 0.60}\]\nsave f_spacing\n"
+    set nl [schematic]
+    # one Magic run: the control extracted whole, each copy cell by cell (only what differs from
+    # the control is extracted again: its own top cell and, for the wide switch, its own slice);
+    # full DRC (drc(full), hierarchical: the faults sit in the top cell or a new subcell) on the
+    # control and the spacing copy.  The whole set of checks on every copy (lib/signoff
+    # layout_faults) takes four times as long on this top.
+    set faults [list \
+        [list $cell "control (the good top)" none] \
+        [list f_wide_switch "slice 3: MDAC MSB switch 2x wide" {LVS property}] \
+        [list f_short "tap 3 and tap 4 wires shorted (met4)" LVS] \
+        [list f_open "sum wire to the amplifier cut" LVS] \
+        [list f_spacing "met3 island 0.15 um from the p2 track" DRC]]
+    set ed [file normalize [file join $d ext]]
+    file delete -force $d
+    file mkdir $ed
+    append body "foreach c {$cell f_wide_switch f_short f_open f_spacing} { load \$c; save \$c }\n"
+    # (connectivity only: no parasitic capacitance, which makes the top's extraction 20 s a copy)
+    append body "extract no capacitance\nextract no coupling\nextract no adjust\n"
+    append body "extract path $ed\nload $cell\nselect top cell\nextract all\next2spice lvs\next2spice -p $ed -o [file normalize $d]/${cell}_lvs.spice\n"
+    append body "foreach c {f_wide_switch f_short f_open f_spacing} {\n  load \$c\n  select top cell\n  set cs \$c\n  if {\$c eq \"f_wide_switch\"} { set cs \"mdac_wide tapslice_wide \$c\" }\n  foreach x \$cs { load \$x; select top cell; extract cell $ed/\$x }\n  load \$c\n  ext2spice lvs\n  ext2spice -p $ed -o [file normalize $d]/\${c}_lvs.spice\n}\n"
+    append body "foreach c {$cell f_spacing} { puts \"RESULT drc_\$c \[odt::drc_full \$c\]\" }\n"
+    util::progress filter "faults" "drawing the control and [expr {[llength $faults] - 1}] faulty copies, extracting, DRC"
+    set r [dict get [magicflow::run filter [file join $d magic] $body] results]
+    set rows {}
+    foreach f $faults {
+        lassign $f c label exp
+        set drc [expr {[dict exists $r drc_$c] ? [dict get $r drc_$c] : "-"}]
+        set clean "-"; set lv "-"
+        if {$exp ne "DRC"} {
+            util::progress filter "faults" "lvs $c"
+            set l [signoff::lvs::run [file join $d ${c}_lvs.spice] $c $nl $cell [file join $d lvs_$c]]
+            set clean [dict get $l clean]
+            set lv [expr {$clean ? "clean" : "[lindex [dict get $l reasons] 0]"}]
+        }
+        switch -- $exp {
+            none           { set ok [expr {$drc == 0 && $clean eq "1"}]; set exp "none (control)" }
+            LVS            { set ok [expr {$clean eq "0"}] }
+            DRC            { set ok [expr {$drc ne "-" && $drc > 0}] }
+            {LVS property} { set ok [expr {$clean eq "0" && [lsearch -glob [dict get $l reasons] *propert*] >= 0}] }
+        }
+        lappend rows [list $label $exp "drc=$drc lvs=$lv" [expr {$ok ? "yes" : "no"}]]
+    }
+    set o "fault\tcatcher\tseen\tcaught\n"
+    foreach r $rows { append o [join $r \t]\n }
+    util::spit [dir faults.tsv] $o
+    puts -nonewline $o
+    return $rows
+}
+
+# The density check on the top without its fill (it must fail: met5 holds fill only), for the
+# tests that show the check bites.
+proc ::filter::top::density_bare {} {
+    variable cell
+    need_layout
+    set r [density $cell]
+    puts -nonewline [dict get $r report]
+    return $r
+}
