@@ -919,14 +919,17 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
     # the wait: half the timer's hand period at the point (about four ticks: the rows refreshed
     # in it lose their words, each refresh writing back nothing); the shorter run keeps CI short
     set tref [dict get [gcarray::ctrl::timer_sizes hand] {ff 85} t_ref]
-    set j [pattern_job checker ff 85 pex $short_cols [expr {0.5*$tref}] _owb $f $::gcarray::blk::fault_form]
+    # CI time: the short form drives the faulty core with the same operations as bench sources
+    # (2 min instead of 6 on 2 cores; caught either way), the full form with the controller
+    set fform [expr {[dict get $opts short] ? "bench" : $::gcarray::blk::fault_form}]
+    set j [pattern_job checker ff 85 pex $short_cols [expr {0.5*$tref}] _owb $f $fform]
     set r [lindex [spice::run [list $j] [dict get $opts jobs]] 0]
     set fg [pattern_figures $r]
     # caught only by wrong words read back from a run that completed
     if {[dict get $r rc] != 0} { dict set fg ok 1; dict set fg errors "simulation failed" } elseif {[dict get $fg rerrs] == 0} { dict set fg ok 1 }
     set verdict [expr {[dict get $fg ok] ? "pass" : "fail"}]
     spec::record gcarray mem.fault_open_refresh ff 85 layout $verdict
-    lappend rows [list "refresh path opened in layout (write-back enable cut), extracted core with the extracted timer and the sequencer: read-back after refresh by the timer, ff 85C" \
+    lappend rows [list "refresh path opened in layout (write-back enable cut), extracted core [expr {$fform eq "bench" ? "with bench sources refreshing every row" : "with the extracted timer and the sequencer: read-back after refresh by the timer"}], ff 85C" \
         "read-back fails" "read-back $verdict, [dict get $fg rerrs] of [llength [dict get $j words]] words read wrong ([dict get $fg errors] errors in all)" [expr {$verdict eq "fail" ? "yes" : "no"}]]
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach x $rows { append o [join $x \t]\n }
