@@ -16,6 +16,7 @@ set rc [catch {gcarray::ctrl::seq::params {t_c 30e-9}} msg opts]
 ok "sequencer: a clock outside the read window is refused" [expr {$rc && [lindex [dict get $opts -errorcode] 0] eq "ODT"}] $msg
 
 set jn [expr {$::jobs > 0 ? $::jobs : 2}]
+set ::spec::form short
 if {[catch {gcarray::ctrl::run [dict create short 1 jobs $jn]} rep]} {
     ok "gcarray ctrl short run" 0 [lindex [split $rep \n] 0]
     set last {}

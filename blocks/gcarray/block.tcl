@@ -289,6 +289,19 @@ proc ::gcarray::blk::sim {opts} {
     # time points per us from the sequencer's clock); its extracted run uses the bench form (the
     # same operations as bench sources) and the open-refresh fault keeps the controller
     set form [expr {$short && $source eq "pex" ? "bench" : ""}]
+    if {!$short} {
+        # the full form within an afternoon: with the controller in the loop each run costs about
+        # 4 min (9 x 2) to 45 min (9 x 8) of one core, so every point runs on the 9 x 2 core
+        # (the column slice the layout also draws and extracts) with two complementary images,
+        # the controller in the loop on the schematic and bench sources on the extracted core;
+        # the whole 9 x 8 core runs with bench sources at the two extreme points
+        set nc $short_cols
+        set imgs {checker ichecker}
+        if {$source eq "pex"} { set form bench }
+        if {$source eq "schematic" && ![dict exists $opts corner] && ![dict exists $opts temp]} {
+            foreach pt {{ff 85} {ss -40}} { lappend jobs [pattern_job checker {*}$pt schematic $cols "" "" "" bench] }
+        }
+    }
     foreach pt $pts {
         lassign $pt c t
         foreach img $imgs { lappend jobs [pattern_job $img $c $t $source $nc "" "" "" $form] }
@@ -308,6 +321,12 @@ proc ::gcarray::blk::sim {opts} {
         }
     }
     pattern_record $pat $source
+    if {!$short && $source eq "schematic" && $whole} {
+        # the full form of the refresh controller (timer at every corner and temperature, both
+        # netlists; sequencer models and timing; refresh energy): the mem.refresh_* and mem.seq_* rows
+        need_ctrl
+        gcarray::ctrl::run [dict create short 0 jobs [dict get $opts jobs]]
+    }
     if {[llength $dec]} { decay_record $dec }
     if {[llength $dis]} { disturb_record $dis }
     if {[llength $off]} { offset_record $off }
