@@ -3,7 +3,7 @@ package provide oddtap::util 0.1
 
 namespace eval ::util {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable blocks {gaincell gcarray mdac delayline chargeamp tapslice filter}
+    variable blocks {gaincell gcarray mdac delayline chargeamp tapslice filter clkgen}
     variable corners {tt ss ff fs sf}
 }
 
