@@ -79,7 +79,7 @@ namespace eval ::clkgen::blk {
 proc ::clkgen::blk::ports {} {
     set p {{clk in} {rst_n in} {p1 out} {p2 out} {amp out} {az out} {rst out} {wld out} {slot0 out} {slot1 out} {slot2 out}}
     foreach k $::clkgen::blk::outs { lappend p [list $k out] }
-    lappend p {vdd inout} {vss inout} {vboost inout} {vssb inout}
+    lappend p {vdd inout} {vss inout} {vboost inout}
     return $p
 }
 proc ::clkgen::blk::col_ports {} {
@@ -164,7 +164,7 @@ proc ::clkgen::blk::top_spice {out colfile lvs} {
     foreach k $::clkgen::blk::outs {
         if {$k eq "sin"} { lappend cn dsin dsin_n sin } else { set i [string range $k 1 end]; lappend cn ds$i ds_n$i $k }
     }
-    lappend cn vssb vboost
+    lappend cn vss vboost
     append o "Xls [join $cn { }] clkls\n.ends clkgen\n"
     util::spit $out $o
     return $out
@@ -302,8 +302,9 @@ proc ::clkgen::blk::path_body {colfile vb} {
     set v1 [expr {0.1*$vdd}]; set v9 [expr {0.9*$vdd}]; set v5 [expr {0.5*$vdd}]
     set b1 [expr {0.1*$vb}]; set b9 [expr {0.9*$vb}]
     set M {apply {{name expr} { return "meas tran $name $expr\necho \"@@ $name \$&$name\"\n" }}}
-    foreach {n ex} [list r10 "when v(ph)=$v1 rise=1" r50 "when v(ph)=$v5 rise=1" r90 "when v(ph)=$v9 rise=1" \
-            f10 "when v(ph)=$v1 fall=1" f50 "when v(ph)=$v5 fall=1" f90 "when v(ph)=$v9 fall=1" \
+    set tdr [expr {$t0 + ($kp - 0.5)*$tt}]; set tdf [expr {$t0 + ($kpe - 0.5)*$tt}]
+    foreach {n ex} [list r10 "when v(ph)=$v1 rise=1 td=$tdr" r50 "when v(ph)=$v5 rise=1 td=$tdr" r90 "when v(ph)=$v9 rise=1 td=$tdr" \
+            f10 "when v(ph)=$v1 fall=1 td=$tdf" f50 "when v(ph)=$v5 fall=1 td=$tdf" f90 "when v(ph)=$v9 fall=1 td=$tdf" \
             sr90 "when v(s0)=$b9 rise=1 td=[expr {$t0 + ($ks - 1)*$tt}]" sf90 "when v(s0)=$b9 fall=1 td=[expr {$t0 + ($ks + 1)*$tt}]" \
             sf10 "when v(s0)=$b1 fall=1 td=[expr {$t0 + ($ks + 1)*$tt}]" sif90 "when v(sin)=$b9 fall=1 td=[expr {$t0 + ($ks + 1)*$tt}]" \
             shi "max v(s0) from=[expr {$t0 + ($ks + 3)*$tt}] to=[expr {$t0 + ($kse - 1)*$tt}]" \
@@ -351,6 +352,10 @@ proc ::clkgen::blk::points {opts {row clk.nov}} {
     return $pts
 }
 
+# the short form holds the path rows at tt/27, the extremes ss/85 and ff/-40 and the skewed
+# fs/-40 and sf/85 (the fall's and the level shifter's worst); the full form every point
+proc ::clkgen::blk::short_points {} { return {{tt 27} {ss 85} {ff -40} {fs -40} {sf 85}} }
+
 # the column netlist the path bench uses
 proc ::clkgen::blk::colfile {source} {
     if {$source eq "pex"} {
@@ -389,6 +394,7 @@ proc ::clkgen::blk::sim {opts} {
     set cf [colfile $source]
     set jobs {}
     set pts [points $opts]
+    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} { set pts [short_points] }
     if {$source eq "pex"} { set pts [run_points $opts pex 0] }
     foreach pt $pts {
         lassign $pt c t
@@ -530,7 +536,14 @@ proc ::clkgen::blk::def_pins {def} {
             dict set pins $name [list $lay $x1 $y1 $x2 $y2]
         }
     }
-    return [dict create pins $pins w [expr {($dx1-$dx0)/double($u)}] h [expr {($dy1-$dy0)/double($u)}]]
+    # the x of the VSS met4 stripes (SPECIALNETS)
+    set vx {}
+    set k [string first "- VSS ( PIN VSS )" $t]
+    if {$k >= 0} {
+        set e [string first "\n    - " $t [expr {$k + 5}]]
+        foreach {- x} [regexp -all -inline {met4 \d+ \+ SHAPE STRIPE \( (\d+) 0 \)} [string range $t $k $e]] { lappend vx [expr {$x/double($u)}] }
+    }
+    return [dict create pins $pins w [expr {($dx1-$dx0)/double($u)}] h [expr {($dy1-$dy0)/double($u)}] vss_x $vx]
 }
 
 proc ::clkgen::blk::techlef {} {
@@ -629,7 +642,7 @@ proc ::clkgen::blk::pex {opts} {
 #   open      the out wire cut before its pin                           -> LVS
 #   short     out tied to the vss rail                                   -> LVS
 #   spacing   a met2 bar 0.10 um from the in pin                         -> DRC
-#   mis-sized the fall device MO drawn 2x wide (the fall twice as fast)  -> LVS property
+#   mis-sized the fall device MO drawn at half its length (the fall twice as fast) -> LVS property
 proc ::clkgen::blk::faults {opts} {
     set nl [schematic]
     set s [sizes]
@@ -642,7 +655,7 @@ proc ::clkgen::blk::faults {opts} {
         [list f_open "net opened in layout (slice 4: out cut from its pin)" LVS] \
         [list f_short "net shorted in layout (slice 4: out to vss)" LVS] \
         [list f_spacing "spacing cut (slice 4: met2 at 0.10 um from the in pin)" DRC] \
-        [list f_wide "key device mis-sized in layout (slice 4: fall device 2x wide)" {LVS property}]] [dict get $nl col_lvs] clkls]
+        [list f_wide "key device mis-sized in layout (slice 4: fall device at half length)" {LVS property}]] [dict get $nl col_lvs] clkls]
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach r $rows { append o [join $r \t]\n }
     util::spit [dir faults.tsv] $o
@@ -668,7 +681,7 @@ proc ::clkgen::blk::views {opts} {
     append o "module clkgen (input wire clk, input wire rst_n, output wire p1, output wire p2, output wire amp, output wire az,\n"
     append o "    output wire rst, output wire wld, output wire slot0, output wire slot1, output wire slot2,\n"
     append o "    output wire s0, output wire s1, output wire s2, output wire s3, output wire s4, output wire s5, output wire s6, output wire s7,\n"
-    append o "    output wire sin, inout wire vdd, inout wire vss, inout wire vboost, inout wire vssb);\n"
+    append o "    output wire sin, inout wire vdd, inout wire vss, inout wire vboost);\n"
     append o "  wire \[2:0\] slot; wire \[7:0\] s, s_n; wire sin_q, sin_n;\n"
     append o "  clkdig dig(.clk(clk), .rst_n(rst_n), .p1(p1), .p2(p2), .amp(amp), .az(az), .rst(rst), .wld(wld), .slot(slot), .sin(sin_q), .sin_n(sin_n), .s(s), .s_n(s_n));\n"
     append o "  assign {slot2, slot1, slot0} = slot;\n  assign {s7, s6, s5, s4, s3, s2, s1, s0} = s;\n  assign sin = sin_q;\nendmodule\n"

@@ -24,12 +24,13 @@ proc clkg::slice_spec {s {opts {}}} {
     set mp2 [{*}$D $s MP2 pfet_01v8 y x vb wp lp]
     set mpo [{*}$D $s MPO pfet_01v8 out x vb wpo lpo]
     set mc  [{*}$D $s MC nfet_01v8 vss out vss wmc lmc]
-    if {"wide" in $opts} { lset mo 5 [expr {2*[lindex $mo 5]}] }
-    set wmax 0.76
+    if {"wide" in $opts} { lset mo 6 [expr {[lindex $mo 6]/2.0}] }
+    # the long devices in one finger each; row C's gates two grid rows below the top edge
+    set wmax [expr {max(0.76, [dict get $s wmc], [dict get $s wo])}]
     set ::odtpr::gx 0.46; set ::odtpr::gy 0.46
     set lcols [odtpr::cpitch [expr {max([dict get $s lo], [dict get $s lmc])}]]
     set nx [expr {14 + $lcols + 3}]
-    set ny 14
+    set ny [expr {max(14, 10 + [odtpr::gate_row [dict get $s wmc]] + 2)}]
     set rows [list \
         [dict create j 1 kind n x0 1 gap 2 items [list {tap vss} $mn1 $mn2 $mo]] \
         [dict create j 8 flip 1 kind p x0 1 gap 2 items [list {tap vb} $mp1 $mp2 $mpo]] \
@@ -47,7 +48,7 @@ proc clkg::slice_spec {s {opts {}}} {
     return [dict create gx 0.46 x0 0.23 gy 0.46 nx $nx ny $ny wmax $wmax rows $rows pins $pins block $block]
 }
 
-# draw the slice; opts: wide (MO twice as wide), open (out not reaching its pin), short (out
+# draw the slice; opts: wide (MO at half its length: twice the current), open (out not reaching its pin), short (out
 # tied to vss by a met1 bar), spacing (a met2 bar 0.10 um from the out pin's track)
 proc clkg::slice {s {name clkls_slice} {opts {}}} {
     set spec [slice_spec $s $opts]
@@ -198,10 +199,18 @@ proc clkg::top {name col dp W H} {
         set xx [expr {$xc + $x0 + ($nx - 1)*$gx}]; set yy [odt::g [expr {$k*$H + 8*$gx}]]
         clkg::toppin [lindex $nm $k] met2 [expr {$xx - 0.07}] [expr {$yy - 0.07}] [expr {$xx + 0.07}] [expr {$yy + 0.07}] output
     }
-    foreach {tn i use} {vssb 3 ground vboost 6 power} {
-        set xx [expr {$xc + $x0 + $i*$gx}]
-        clkg::toppin $tn met2 [expr {$xx - 0.07}] -0.07 [expr {$xx + 0.07}] 0.07 inout $use
-    }
+    # the level shifters' ground joins clkdig's: a met3 bar below the die from the rightmost VSS
+    # stripe of clkdig (met4 stub, via3) to the column's vss pin (via2, met2 stub); the p-substrate
+    # under both is one net anyway
+    set vx [lindex [lsort -real [dict get $dp vss_x]] end]
+    set xv [expr {$xc + $x0 + 3*$gx}]
+    odt::rect m4 [expr {$vx - 0.8}] -1.2 [expr {$vx + 0.8}] 0.1
+    odt::rect m3 [expr {$vx - 0.3}] -1.15 [expr {$xv + 0.3}] -0.55
+    odt::rect via3 [expr {$vx - 0.16}] -1.01 [expr {$vx + 0.16}] -0.69
+    odt::via2 $xv -0.85
+    odt::rect m2 [expr {$xv - 0.07}] -0.85 [expr {$xv + 0.07}] 0.07
+    set xx [expr {$xc + $x0 + 6*$gx}]
+    clkg::toppin vboost met2 [expr {$xx - 0.07}] -0.07 [expr {$xx + 0.07}] 0.07 inout power
     save $name
     set tw [expr {$xc + $W}]
     set th [expr {max($dh, 9*$H)}]

@@ -21,7 +21,7 @@ proc ::clkgen::sheet::describe {} {
         [list s0..s7 out "sampling clocks, 0 / V_boost, slot k high in period k mod 8"] [list sin out "delay line input switch, 0 / V_boost"] \
         [list vdd inout "1.2 V (digital)"] [list vss inout "0 V (digital)"] \
         [list vboost inout "V_boost [dict get $p vb] V -15 mV / +50 mV (E9); [{*}$f [expr {[dict get $h ib]*1e9}] 3] nA average by hand (E8)"] \
-        [list vssb inout "0 V, the level shifters' ground (kept apart from the logic's vss; joined outside)"]]
+        ]
     dict set o pins $pins
     dict set o sizes [list \
         [list "clock" E1 "T_tick = largest divisor of the table's edges" "[{*}$f [expr {[dict get $h fclk]*1e-6}] 3] MHz" MHz] \

@@ -16,25 +16,29 @@
 #         the corner: clk->Q ~ 4 t_inv, buffer ~ 2 t_inv
 #   (E4)  level shifter: MN (nfet_01v8_lvt, gate at VDD) must overpower MP (pfet_01v8, V_SG =
 #         V_boost) at V_DS = V_boost/2 at every corner by k_c: W_N >= k_c W_P I'_P / I'_N;
-#         its delay t_LS = C_x V_boost / (2 (I_N - I_P))
+#         its delay t_LS = C_x V_b / (2 (I_N - I_P)) + C_y V_b / (2 I_P) (x falls half-way against
+#         MP1, then MP2 lifts y half-way)
 #   (E5)  load of a sampling output: C_L = C_ext (the delay line's switch gate and 100 um of
 #         wire) + C_MC (our MOS capacitor, C'_ox W L characterized) + C_self (drains, 10 %)
 #   (E6)  fall time 90 % -> 10 % through the long nfet MO (gate at V_boost):
 #         t_f = C_L integral_{0.1 V_b}^{0.9 V_b} dV / I_MO(V) (characterized I(V) per length);
 #         L_MO: the shortest of the candidate lengths whose fastest corner keeps t_f >= t_f,min
 #         (the delay line's 20 ns: its injection analysis D9 and Monte Carlo assumed it) with
-#         10 % margin; the MOS capacitor as long as MO (W_MC from C'_ox), the pair of least area
+#         a margin k_f = 1.35: with 1.1 the extracted fall at ff/-40 C was 0.88 of the schematic's,
+#         with 1.25 the schematic's fall at ff/-40 C was 20.3 ns, 0.80 of this equation's (the
+#         equation takes C'_ox at tt/27 C on a 2 x 3 um device) and 19.7 ns at vboost 1.80 V; the MOS capacitor as long as MO (W_MC from C'_ox), the pair of least area
 #   (E7)  the end of the fall (10 %) before sin falls: t_s,fall + t_d + t_LS + 1.1 t_f,max (the
 #         first 10 % of the swing takes ~ a tenth of t_f)
 #         <= t_sin,fall - 3 ns (the delay line's port table)
 #   (E8)  vboost pin current: per sample period one s<k> and sin rise and fall once:
-#         I_b = f_s 2 (C_L + C_int) V_b + crowbar (I_N t_LS per edge)
+#         I_b = f_s 2 (C_L + C_int) V_b + crowbar (I_N t_LS per edge, the contention current at
+#         its peak for the whole delay: an upper bound)
 #   (E9)  vboost tolerance: upper 1.80 V (the 1.8 V oxide rating of the 01v8 devices);
 #         lower: the slot switch's conductance at vin 0.95 V (worst fs/-40 C) may fall by the
 #         tracking margin of D5 (145 ns needed of the t_track the table leaves):
 #         g(V_b,min) = g(1.75 V) t_D5 / t_track
-#   (E10) vdd current: n_ff C_ff VDD f_clk (clock and internal nodes of each flop, C_ff from the
-#         kit cell's input and internal capacitance, 6 fF) + the phase loads at f_s
+#   (E10) vdd current: n_ff C_ff VDD f_clk (C_ff: the clock pin's internal energy per cycle in the
+#         kit's tt 1.8 V Liberty over 1.8^2, plus its pin capacitance) + the phase loads at f_s
 #   (E11) area: cells (kit LEF sizes) / utilization + the level shifter column (slice pitch of
 #         the layout generator x 9) + the channel between them
 package require oddtap::util
@@ -62,7 +66,7 @@ proc ::clkgen::defaults {} {
         edges {0 240e-9 320e-9 580e-9 600e-9 980e-9 20e-9 560e-9 540e-9 280e-9 1000e-9} \
         t_f_min 20e-9 t_gap_min 3e-9 t_d5 145.4e-9 vin_max 0.95 \
         c_ext 11e-15 wmc 2.0 lmc 3.0 wp 0.42 lp 0.15 wpo 0.84 lpo 0.15 k_c 3.0 wo 0.42 \
-        lcands {4 6 8 10 12 14 16} wire_c 10e-15 c_ff 6e-15 c_phase 0.25e-12]
+        k_f 1.35 lcands {4 6 8 10 12 14 16} wire_c 10e-15 c_phase 0.25e-12]
 }
 
 proc ::clkgen::phases {{T_tick 20e-9} {T 1e-6}} {
@@ -194,7 +198,7 @@ proc ::clkgen::size {{over {}} {njobs 0}} {
         set lmc $L
         set tpmin 1e30; set tpmax 0
         dict for {k f} $ch { set tpmin [expr {min($tpmin,[dict get $f tpf_$L])}]; set tpmax [expr {max($tpmax,[dict get $f tpf_$L])}] }
-        set clreq [expr {1.1*[dict get $p t_f_min]/$tpmin}]
+        set clreq [expr {[dict get $p k_f]*[dict get $p t_f_min]/$tpmin}]
         set cmcreq [expr {$clreq/1.1 - [dict get $p c_ext]}]
         set wmc [expr {max(0.42, ceil($cmcreq/($cox*$lmc)/0.01)*0.01)}]
         set area [expr {1.6*$wmc*$lmc + 1.5*($L + 0.5)}]
@@ -226,12 +230,16 @@ proc ::clkgen::size {{over {}} {njobs 0}} {
     set td_buf_max [expr {6*$tinvmax}]
     set td_buf_min [expr {6*$tinvmin}]
     set tnov_hand [expr {$tt - ($td_buf_max - $td_buf_min)}]
-    # (E4) LS delay: node x ~ drains of MN, MP + gate of MP', MO, MPO: ~ 4 fF
-    set cx 4e-15
-    set tls 0
+    # (E4) LS delay: x falls to V_b/2 against MP1 (C_x: drains of MN1, MP1, gates of MP2, MPO
+    # and MO), then MP2 lifts y by V_b/2 (C_y: drains of MN2, MP2, gate of MP1)
+    set cx [expr {4e-15 + $cox*[dict get $p wo]*12}]
+    set cy 3e-15
+    set tls 0; set tls_tt 0
     dict for {k f} $ch {
         set in [expr {[dict get $f in]*$wn}]; set ip [expr {[dict get $f ip]*[dict get $p wp]}]
-        set tls [expr {max($tls, $cx*$vb/(2*($in - $ip)))}]
+        set t1 [expr {$cx*$vb/(2*($in - $ip)) + $cy*$vb/(2*$ip)}]
+        set tls [expr {max($tls, $t1)}]
+        if {$k eq "tt/27"} { set tls_tt $t1 }
     }
     # (E7) end of the fall: the fall starts with the s window's end
     set ts_fall [expr {[lindex [dict get $ph win s] 1]*$tt}]
@@ -242,7 +250,7 @@ proc ::clkgen::size {{over {}} {njobs 0}} {
     set cint 6e-15
     set ib_dyn [expr {$fs*2*($cl + $cint)*$vb}]
     set ncb [expr {[dict get $ch tt/27 in]*$wn}]
-    set ib_cb [expr {$fs*2*2*$ncb*$tls}]
+    set ib_cb [expr {$fs*2*2*$ncb*$tls_tt}]
     set ib [expr {$ib_dyn + $ib_cb}]
     # (E9) vboost lower tolerance
     set ttrack [expr {$ts_fall}]
@@ -252,7 +260,18 @@ proc ::clkgen::size {{over {}} {njobs 0}} {
     set vbmin ""
     foreach pt $gt { lassign $pt v g; if {$g >= $gneed} { set vbmin $v; break } }
     set tol [expr {min([dict get $p vb_max] - $vb, $vb - $vbmin)}]
-    # (E10) vdd current
+    # (E10) vdd current: C_ff of dfxtp_1 from the kit's tt 1.8 V Liberty (the clock pin's internal
+    # energy per cycle, rise + fall, over 1.8^2, plus its pin capacitance)
+    set lib [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set lt [util::slurp $lib]
+    set i0 [string first {cell ("sky130_fd_sc_hd__dfxtp_1")} $lt]
+    set i1 [string first {pin ("CLK")} $lt $i0]
+    set i2 [string first {timing ()} $lt $i1]
+    set blk [string range $lt $i1 $i2]
+    regexp {capacitance : ([0-9.]+)} $blk -> cpin
+    set e 0.0
+    foreach {- v} [regexp -all -inline {values\("([0-9.]+),} $blk] { set e [expr {$e + $v}] }
+    dict set p c_ff [expr {$e*1e-12/(1.8*1.8) + $cpin*1e-12}]
     set idd [expr {$nff*[dict get $p c_ff]*$vdd*$fclk + 2*5*[dict get $p c_phase]*$vdd*$fs}]
     # (E11) area: the cells of the committed gate netlist (kit LEF sizes) at the flow's 65 %
     # utilization and 1.5 um core margin; the channel (one 0.6 um track per level-shifter input,
@@ -261,14 +280,19 @@ proc ::clkgen::size {{over {}} {njobs 0}} {
     set area ""
     set cv [file join [util::root] blocks clkgen views clkdig_cells.v]
     if {[file exists $cv]} {
-        set lef [util::slurp [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]]
+        set sz [dict create]; set cur ""
+        foreach line [split [util::slurp [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]] \n] {
+            if {[regexp {^MACRO (\S+)} $line -> cur]} continue
+            if {$cur ne "" && [regexp {^\s*SIZE ([0-9.]+) BY ([0-9.]+)} $line -> w h]} { dict set sz $cur [expr {$w*$h}]; set cur "" }
+        }
         set ca 0.0
         foreach c [regexp -all -inline {sky130_fd_sc_hd__\w+} [util::slurp $cv]] {
-            if {[regexp "MACRO $c\n.*?SIZE (\[0-9.\]+) BY (\[0-9.\]+)" $lef -> w h]} { set ca [expr {$ca + $w*$h}] }
+            if {[dict exists $sz $c]} { set ca [expr {$ca + [dict get $sz $c]}] }
         }
         set side [expr {sqrt($ca/0.65) + 3.0}]
         set ncol [expr {17 + int(ceil(($lo + 0.28)/0.46 - 1e-9))}]
-        set sw [expr {0.46*$ncol}]; set sh [expr {0.46*13}]
+        set ny [expr {max(14, 10 + int(ceil((-0.125 + $wmc + 0.295)/0.46 - 1e-9)) + 2)}]
+        set sw [expr {0.46*$ncol}]; set sh [expr {0.46*($ny - 1)}]
         set chw [expr {18*0.6 + 1.0}]
         set area [expr {($side + $chw + $sw)*max($side, 9*$sh)}]
     }
@@ -291,12 +315,12 @@ proc ::clkgen::size {{over {}} {njobs 0}} {
         [list "MOS capacitor C_MC ([format %.2f [dict get $p wmc]] x [dict get $p lmc] um, C'_ox [format %.2f [expr {$cox*1e15}]] fF/um2)" [expr {$cmc*1e15}] fF E5] \
         [list "load of a sampling output C_L (C_ext [expr {[dict get $p c_ext]*1e15}] fF)" [expr {$cl*1e15}] fF E5] \
         [list "fall device nfet_01v8 W/L" "[dict get $p wo]/$lo" um E6] \
-        [list "fall time 90-10 %: tt 27 C / fastest ($fastk) / slowest ($slowk)" "[format %.1f [expr {$tftt*1e9}]]/[format %.1f [expr {$tfmin*1e9}]]/[format %.1f [expr {$tfmax*1e9}]]" ns E6] \
+        [list "fall time 90-10 % (k_f [dict get $p k_f]): tt 27 C / fastest ($fastk) / slowest ($slowk)" "[format %.1f [expr {$tftt*1e9}]]/[format %.1f [expr {$tfmin*1e9}]]/[format %.1f [expr {$tfmax*1e9}]]" ns E6] \
         [list "end of the fall before sin falls (limit [expr {[dict get $p t_gap_min]*1e9}] ns)" [expr {$gap_end*1e9}] ns E7] \
         [list "vboost current (charge [format %.1f [expr {$ib_dyn*1e9}]] nA, crowbar [format %.1f [expr {$ib_cb*1e9}]] nA)" [expr {$ib*1e9}] nA E8] \
         [list "vboost lowest level (switch conductance at vin [dict get $p vin_max] V, fs -40 C)" $vbmin V E9] \
         [list "vboost tolerance (+: 1.8 V oxide rating)" [expr {$tol*1e3}] mV E9] \
-        [list "vdd current estimate" [expr {$idd*1e6}] uA E10]]
+        [list "vdd current estimate (C_ff [format %.1f [expr {[dict get $p c_ff]*1e15}]] fF per flop)" [expr {$idd*1e6}] uA E10]]
     if {$area ne ""} {
         lappend figs [list "area: clkdig [format %.1f $side] um square (cells [format %.0f $ca] um2), channel [format %.1f $chw] um, slice [format %.2f $sw] x [format %.2f $sh] um" $area um2 E11]
     }
