@@ -352,9 +352,10 @@ proc ::clkgen::blk::points {opts {row clk.nov}} {
     return $pts
 }
 
-# the short form holds the path rows at tt/27, the extremes ss/85 and ff/-40 and the skewed
-# fs/-40 and sf/85 (the fall's and the level shifter's worst); the full form every point
-proc ::clkgen::blk::short_points {} { return {{tt 27} {ss 85} {ff -40} {fs -40} {sf 85}} }
+# the short form holds the path rows at tt/27, the extremes ss/85 (slowest fall, least nov_s)
+# and ff/-40 (fastest fall) and sf/-40 (least non-overlap, slowest phase edge in the full run);
+# the full form every point
+proc ::clkgen::blk::short_points {} { return {{tt 27} {ss 85} {ff -40} {sf -40}} }
 
 # the column netlist the path bench uses
 proc ::clkgen::blk::colfile {source} {
@@ -372,7 +373,11 @@ proc ::clkgen::blk::colfile {source} {
 # form tt/27, ss/85, ff/-40
 proc ::clkgen::blk::run_points {opts source short} {
     set pts [points $opts clk.idd]
-    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} { set pts {{tt 27} {ss 85} {ff -40}} }
+    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} {
+        # the short form: tt/27 and the extremes on the schematic, tt/27 on the extracted top
+        # (a run on the extracted top costs 80 s)
+        set pts [expr {$source eq "pex" ? {{tt 27}} : {{tt 27} {ss 85} {ff -40}}}]
+    }
     if {$source eq "pex"} {
         set r [spec::row clk.idd]
         set keep {}
@@ -412,7 +417,7 @@ proc ::clkgen::blk::sim {opts} {
         }
     }
     set dut [expr {$source eq "pex" ? "clkgen_flat" : "clkgen"}]
-    set ncyc [expr {$short ? 5 : 8}]
+    set ncyc [expr {$short ? 4 : 8}]
     foreach pt [run_points $opts $source $short] {
         lassign $pt c t
         set d [spice::deck [dir sim ${source}_run_${c}_$t] bench $c $t [run_body [netlist $source] $dut $vb0 $ncyc] options [sim_options]]

@@ -25,16 +25,24 @@ proc clkg::slice_spec {s {opts {}}} {
     set mpo [{*}$D $s MPO pfet_01v8 out x vb wpo lpo]
     set mc  [{*}$D $s MC nfet_01v8 vss out vss wmc lmc]
     if {"wide" in $opts} { lset mo 6 [expr {[lindex $mo 6]/2.0}] }
-    # the long devices in one finger each; row C's gates two grid rows below the top edge
+    # the long devices in one finger each; the rows' heights from their widest finger: row A's
+    # gates at j_n, row B (flipped) at j_p with its gates two grid rows above j_n's (poly.2), row C two rows
+    # above row B (n-well spacing) and its gates two grid rows below the top edge
     set wmax [expr {max(0.76, [dict get $s wmc], [dict get $s wo])}]
     set ::odtpr::gx 0.46; set ::odtpr::gy 0.46
     set lcols [odtpr::cpitch [expr {max([dict get $s lo], [dict get $s lmc])}]]
     set nx [expr {14 + $lcols + 3}]
-    set ny [expr {max(14, 10 + [odtpr::gate_row [dict get $s wmc]] + 2)}]
+    set fw {apply {{w wmax} { lindex [odtpr::fingers $w $wmax] 1 }}}
+    set fn [expr {max([{*}$fw [dict get $s wn] $wmax], [{*}$fw [lindex $mo 5] $wmax])}]
+    set fp [expr {max([{*}$fw [dict get $s wp] $wmax], [{*}$fw [dict get $s wpo] $wmax])}]
+    set jn [expr {1 + [odtpr::gate_row $fn]}]
+    set jp [expr {$jn + 2 + [odtpr::gate_row $fp]}]
+    set jc [expr {$jp + 2}]
+    set ny [expr {$jc + [odtpr::gate_row [dict get $s wmc]] + 2}]
     set rows [list \
         [dict create j 1 kind n x0 1 gap 2 items [list {tap vss} $mn1 $mn2 $mo]] \
-        [dict create j 8 flip 1 kind p x0 1 gap 2 items [list {tap vb} $mp1 $mp2 $mpo]] \
-        [dict create j 10 kind n x0 [expr {$nx - 3 - $lcols - 2}] gap 2 items [list {tap vss} $mc]]]
+        [dict create j $jp flip 1 kind p x0 1 gap 2 items [list {tap vb} $mp1 $mp2 $mpo]] \
+        [dict create j $jc kind n x0 [expr {$nx - 3 - $lcols - 2}] gap 2 items [list {tap vss} $mc]]]
     set iv 3; set ib 6
     set pins [list [list in m2 0 3] [list inb m2 0 5] [list out m2 [expr {$nx-1}] 8] \
         [list vss m2 $iv 0] [list vss m2 $iv [expr {$ny-1}]] [list vb m2 $ib 0] [list vb m2 $ib [expr {$ny-1}]]]

@@ -291,7 +291,15 @@ proc ::clkgen::size {{over {}} {njobs 0}} {
         }
         set side [expr {sqrt($ca/0.65) + 3.0}]
         set ncol [expr {17 + int(ceil(($lo + 0.28)/0.46 - 1e-9))}]
-        set ny [expr {max(14, 10 + int(ceil((-0.125 + $wmc + 0.295)/0.46 - 1e-9)) + 2)}]
+        # the leaf's rows (blocks/clkgen/layout.tcl): fingers of at most wmax, gate rows
+        set wmax [expr {max(0.76, $wmc, [dict get $p wo])}]
+        set fw {apply {{w wmax} { set nf [expr {int(ceil($w/$wmax - 1e-9))}]; expr {round($w/$nf/0.005)*0.005} }}}
+        set gr {apply {{wf} { expr {int(ceil((-0.125 + $wf + 0.295)/0.46 - 1e-9))} }}}
+        set wn_l [expr {0.76*ceil($wn/0.76 - 1e-9)}]
+        set fn [expr {max([{*}$fw $wn_l $wmax], [{*}$fw [dict get $p wo] $wmax])}]
+        set fp [expr {max([{*}$fw [dict get $p wp] $wmax], [{*}$fw [dict get $p wpo] $wmax])}]
+        set jn [expr {1 + [{*}$gr $fn]}]; set jp [expr {$jn + 2 + [{*}$gr $fp]}]
+        set ny [expr {$jp + 2 + [{*}$gr $wmc] + 2}]
         set sw [expr {0.46*$ncol}]; set sh [expr {0.46*($ny - 1)}]
         set chw [expr {18*0.6 + 1.0}]
         set area [expr {($side + $chw + $sw)*max($side, 9*$sh)}]

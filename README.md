@@ -19,8 +19,8 @@ venv under `build/venv`, from PyPI).  `PDK_ROOT` defaults to `/opt/pdk`.
 
 Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`, `views`,
 `faults`, `datasheet`, `check`, `run` (all in order).  Blocks: `gaincell`, `gcarray`, `mdac`,
-`delayline`, `chargeamp`, `tapslice`, `filter`.  Today `gaincell`, `mdac`, `delayline` and `chargeamp` go
-through every verb (`oddtap size mdac --bits 8`: the tap MDAC's unit capacitor, pitch and switches); the
+`delayline`, `chargeamp`, `tapslice`, `filter`, `clkgen`.  Today `gaincell`, `mdac`, `delayline`, `chargeamp` and
+`clkgen` (the clock/phase generator, issue 11: blocks/clkgen/, docs/hand-analysis.md sec. 10) go through every verb (`oddtap size mdac --bits 8`: the tap MDAC's unit capacitor, pitch and switches); the
 other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
 Bad input (unknown block, verb or corner, temperature out of range, missing tool or kit, an
 impossible specification) gives one line naming the cause and exit 2.
