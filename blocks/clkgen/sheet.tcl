@@ -19,7 +19,7 @@ proc ::clkgen::sheet::describe {} {
         [list wld out "weight reload window (the rows of the rotating weights are read while high)"] \
         [list slot0..slot2 out "slot number of the current period (binary)"] \
         [list s0..s7 out "sampling clocks, 0 / V_boost, slot k high in period k mod 8"] [list sin out "delay line input switch, 0 / V_boost"] \
-        [list vdd inout "1.2 V (digital)"] [list vss inout "0 V (digital)"] \
+        [list vdd inout "1.2 V (the logic; the level shifters take only vboost)"] [list vss inout "0 V (the logic and the level shifters: one p-substrate, joined by a met3 bar below clkdig)"] \
         [list vboost inout "V_boost [dict get $p vb] V -15 mV / +50 mV (E9); [{*}$f [expr {[dict get $h ib]*1e9}] 3] nA average by hand (E8)"] \
         ]
     dict set o pins $pins

@@ -1010,3 +1010,242 @@ Issue 7 (all five corners): the gc.* rows held over temperature are held at tt, 
 (a tightening; limits unchanged); gc.mc_fail at ff (as fixed) and fs (the worst by E13); new rows
 gc.fail_prob (<= 1.39e-5, Y1), gc.refresh_yield (>= 20 us, the timer's limit), gc.num_tol
 (<= 2 %), and for information gc.refresh_yield576 and gc.retention_125 (sec. 2.9, 2.10, 2.8).
+
+## 10. Clock and phase generation (issue 11; blocks/clkgen, E1..E11)
+
+The filter's blocks took their phases from ideal bench sources.  `clkgen` makes all of them from
+one clock input.  Equations E1..E11 are in `blocks/clkgen/size.tcl`; device numbers from one
+characterization deck per corner and temperature (the kit's `inv_1` in fan-out 4, the level
+shifter's pair, the long nfet's I(V) per candidate length, a MOS capacitor, the delay line's slot
+switch against its gate level).
+
+### 10.1 What the blocks ask (the interface tables) and the timing table
+
+| block, port | what its table asks | source |
+|---|---|---|
+| delay line s0..s7 | 0 / V_boost = 1.75 V (<= 1.8 V oxide); slot k tracks, then a falling edge of 20 ns; the slot holds at the end of the fall; tracking to LSB/8 needs 145.4 ns (D5); the fall >= 20 ns was assumed by the injection analysis and its Monte Carlo (D9) | sec. 7 ports, D5, D9 |
+| delay line sin | 0 / V_boost, high while any slot samples, falling >= 3 ns after that slot's clock has fallen | sec. 7 ports |
+| delay line phase m | the MDACs on the taps 320 .. 580 ns: the follower settles its MDAC load in 253.4 ns (D7) | sec. 7 |
+| MDAC p1, p2 | non-overlapping, 0 / 1.2 V, 1 ns edges, each drives two native gates 3.7 x 0.5 um per tap; bits stable from 20 ns before p1 rises until p2 falls | sec. 3.1 |
+| MDAC / amplifier | the amplifier releases its clamp no later than p1 falls (reference instant) and is in its amplify phase when p2 falls (sample instant) | sec. 3.1 |
+| charge amplifier rst, az, amp | reset phase (rst falling 5 ns before az), amplify phase; az and amp non-overlapping by 10 ns; the amplifier settles up to 1.7 MS/s at its worst point (an amplify phase of 288 ns) | sec. 4 |
+| weight memory | one row (bit plane b of the eight taps) per read cycle; a cycle takes >= 17 ns by the periphery's minimum steps (0.5 + 0.2 + 3 + 1 + 10 + 1 + 0.5 ns, write-back included); 9 rows (8 magnitude bits and the sign); the rotating bank needs the MDAC weights reloaded every period (delay line D0: w_((n-k) mod 8) on tap k in period n) | blocks/gcarray/INTERFACE.md, sec. 7 D0 |
+
+Two tables disagreed and the generator takes one reading, stated here: the MDAC's bench used
+p1 = 0.01 .. 0.48 T, the delay line's phase m is 320 .. 580 ns.  p1 is the delay line's phase m
+(320 .. 580 ns: the taps are valid from 320 ns and need 253 ns to settle into the MDAC load),
+p2 follows 20 ns later (600 .. 980 ns, 380 ns: the MDAC settles in 117 ns, M11).  The amplifier's
+amplify phase holds from p2's rise until 20 ns after p2 falls, its reset phase runs from 20 ns
+after that until 20 ns (az) and 40 ns (rst) before p1 falls.  The slot clock's fall starts at
+240 ns (tracking 240 ns against the 145.4 ns D5 needs) so that its slowest corner has fallen
+before sin falls at 320 ns.
+
+Timing table (one sample period T = 1 us, ticks of 20 ns; windows high for a <= tick < b):
+
+<!-- timing table: the end of `oddtap size clkgen` -->
+| output | ticks | ns | level | load (bench) | for |
+|---|---|---|---|---|---|
+| s<k> | 0 .. 12, k = period mod 8 | 0 .. 240, then the fall (E6) | 0 / vboost | 11 fF | delay line slot k |
+| sin | 0 .. 16 | 0 .. 320 (+ the fall) | 0 / vboost | 11 fF | delay line input switch |
+| p1 | 16 .. 29 | 320 .. 580 | 0 / 1.2 V | 0.25 pF | MDAC p1 (= phase m) |
+| p2 | 30 .. 49 | 600 .. 980 | 0 / 1.2 V | 0.25 pF | MDAC p2 |
+| amp | 30 .. 50 | 600 .. 1000 | 0 / 1.2 V | 0.25 pF | amplifier, amplify phase |
+| az | 1 .. 28 | 20 .. 560 | 0 / 1.2 V | 0.25 pF | amplifier S1 (reset phase) |
+| rst | 1 .. 27 | 20 .. 540 | 0 / 1.2 V | 0.25 pF | amplifier S2 (C_f reset) |
+| wld | 49 .. 14 | 980 .. 280 | 0 / 1.2 V | - | weight reload window |
+| slot<2:0> | changes at tick 0 | - | 0 / 1.2 V | - | the slot number (the rotation) |
+
+**The weight reload (not built here).**  The bits must be stable from 280 ns (20 ns before p1, with
+a tick to spare) through p2's fall at 980 ns, so the rows are read in the 300 ns window `wld`
+(980 .. 280 ns): 9 rows, 33 ns each, against the >= 17 ns a row cycle takes.  The delay line's D0
+counted 8 reads of 10 ns (80 ns); with the sign row and the write-back of INTERFACE.md's cycle it
+is 9 x 17 ns = 153 ns, which still fits.  A read is a refresh of its row, so while the filter runs
+every row is refreshed every period and the refresh timer only matters when the filter stops.
+The MDACs' weight latches and the rotation (row b's eight bits to tap k's latch from column
+(n - k) mod 8, i.e. each row's 8-bit word rotated by the slot number) are the tap slice's and the
+sequencer's part: clkgen gives them `wld` and `slot<2:0>`.  Note that the array's outputs
+`w<9t+b>` (INTERFACE.md) are static per column (tap), so with rotating weights a tap's MDAC cannot
+take them directly: it needs the row-read path and latches (or a 8:1 selection per bit).
+
+### 10.2 The clock (E1, E2) and the non-overlap (E3)
+
+E1: the tick is the largest time that divides every edge of the table: 20 ns, so the clock input is
+**50 MHz** (N = 50 ticks per period).  Every gap the tables ask (20 ns, >= 10 ns, >= 5 ns, >= 3 ns)
+is one tick or more, so every gap is set by the clock, not by an analog delay that moves with the
+corner.  A slower clock (25 MHz) would put p1 on 320 .. 560 ns, 240 ns, less than the delay line's
+253 ns (D7); a faster one buys nothing.  E2: a 6-bit tick counter, a 3-bit slot counter, every
+output a flop loaded from the counter's next state (15 outputs): 24 flops.  Because every phase
+leaves a flop on the same clock edge, two phases one tick apart are apart by the tick minus the
+difference of their output paths' delays (E3, the sized "non-overlap delay" of this design is the
+tick itself: T_tick - (t_d,max - t_d,min) = 16.6 ns by hand with clk->Q + buffer = 6 inverter
+delays, 0.16 .. 0.72 ns per FO4 inverter over the corners).  The 1.2 V phases are driven by a kit
+clock inverter (clkinv_8, the flop holds the complement) for the 1 ns edges into 0.25 pF
+(8 MDACs x 2 native gates 3.7 x 0.5 um and the wiring).
+
+**Digital part: kit cells, by area.**  The logic is 24 flops and ~95 gates.  The kit's `dfxtp_1`
+is 7.36 x 2.72 = 20 um2; a static flop of our own drawn by the project's leaf router
+(lib/magic/pr.tcl: one device per tile, 0.46 um grid, no shared diffusion) takes ~24 tiles of about
+1 x 3.7 um, ~90 um2.  So the digital part is sky130_fd_sc_hd cells instanced by reference, placed
+and routed by ORFS from the RTL that `blocks/clkgen/rtl.tcl` writes from the phase table (routed
+DEF and gate netlist committed in blocks/clkgen/views/ with the RTL's hash; the layout verb fails
+when they no longer belong to today's RTL).  The kit has no Liberty at 1.2 V: the 1.2 V timing is
+the cells' own SPICE at the corners (bench B below).
+
+### 10.3 Level shifters and the slow fall (E4..E7)
+
+Each sampling output (s0..s7, sin) is a slice of our own transistors: a cross-coupled level
+shifter on vboost (MN1, MN2 `nfet_01v8_lvt` driven by the flop's Q and its inverter, MP1, MP2
+`pfet_01v8`) and an output inverter whose pull-up MPO is a `pfet_01v8` and whose pull-down MO is a
+long `nfet_01v8` (gate at V_boost) into a MOS capacitor MC (`nfet_01v8`, gate on the output).
+E4: the nfet must overpower the pfet at the worst corner (fs/85 C, I'_P/I'_N = 0.97) by k_c = 3:
+W_N = 1.23 um, drawn as two 0.76 um fingers.  E5..E6: the fall 90 -> 10 % is
+t_f = C_L integral dV/I_MO(V); the falls at the fastest corner must stay >= 20 ns (D9) with a
+margin k_f; for each candidate length of MO the MOS capacitor that gives it (as long as MO: the two
+rows of the slice have the same length) and the pair's area; the least area is L_MO = 12 um with
+W_MC = 0.89 um (83 fF; C_L = 104 fF with the 11 fF of the delay line's switch gate and wire).
+k_f was 1.1 first: the extracted fall at ff/-40 C came out 19.4 ns; then 1.25: the schematic gave
+20.3 ns and 19.7 ns at vboost 1.80 V; the equation overestimates the fall at ff/-40 C by 20 %
+(C'_ox at tt/27 C from a 2 x 3 um device), so k_f = 1.35.  E7: the fall starts at tick 12 (240 ns)
+and must end (10 %) >= 3 ns before sin falls (tick 16): 10.9 ns left at the slowest corner by hand.
+
+### 10.4 V_boost: a supply pin, not a pump (E8, E9)
+
+E8: per period one s<k> and sin rise and fall: I_b = f_s 2 (C_L + C_int) V_b + the level
+shifters' contention (taken at its peak for the whole delay, an upper bound): 625 nA.
+**Pin or pump, by area.**  A charge pump that holds V_boost within the tolerance below needs a
+reservoir that takes one edge's charge (C_L V_b = 0.18 pC) with < 10 mV ripple: 18 pF, 9000 um2 of
+MIM (twice the block), and a regulator: a doubler from 1.2 V gives 2.4 V, above the 1.8 V oxide
+rating, so a reference and a comparator besides.  A bootstrapped driver per output (a boost
+capacitor per slice, C_b >= C_L) costs ~9 x 50 um2 of MIM, but its level is V_DD (1 + C_b/(C_b +
+C_L)) less the switches' drops: it moves with VDD, the corner and the load, and cannot hold the
+-15 mV below.  So V_boost is the stated supply pin `vboost`: 1.75 V, 625 nA average by hand (0.47 to
+0.59 uA measured), peak the charge of one C_L in the rise (~0.1 mA for ~2 ns).
+
+E9, the tolerance: upward 1.80 V (the 01v8 oxide rating: +50 mV).  Downward the delay line sets it:
+at the top of the input range (0.95 V) and fs/-40 C its slot switch tracks in weak inversion (its
+conductance changes 4.7x per 50 mV of gate level: 1.22 uS at 1.75 V), and D5's 145.4 ns of
+tracking fit into the 240 ns the timing table leaves only while the conductance stays >= 145.4/240
+of its 1.75 V value: V_boost >= 1.735 V.  **The pin's tolerance is therefore 1.75 V -15 mV / +50 mV**
+(a tight figure for an external source; the datasheet states it).  Both ends are simulated (the
+path bench at 1.735 V, ss/85 C and at 1.80 V, ff/-40 C: the fall and nov_s still meet their rows).
+A designer who wants a looser pin should move the nominal level to 1.77 V (+-30 mV) or start the
+sampling clock's fall later, which the delay line's tables allow (D5 then sees a longer track).
+
+### 10.5 Benches and what they measure
+
+A transistor-level run of the whole top (118 kit cells, the nine slices) costs about 7 s of ngspice
+per clock cycle, 6 minutes per sample period: too slow for 15 points.  So:
+
+* **Bench A (paths)**: the kit cells of the output paths as the gate netlist instances them (the
+  `dfxtp_1` and the `clkinv_8` of a 1.2 V phase; the `dfxtp_1` and the `inv_1` of a sampling
+  output), driven by ideal D patterns on the 50 MHz clock, with the whole level-shifter column
+  (schematic, or extracted for `--source pex`), slot 0 and sin toggling and seven slices idle.  Each
+  edge's delay from its clock edge; each row is the tick of the edge (the phase table, proved tick by
+  tick on the gate netlist by Icarus, ten periods) plus the delay.
+* **Bench B (whole top)**: the top's netlist (schematic, or the extracted flat top) from reset for 4
+  (CI) or 8 clock cycles: the first edge after reset is the counter's wrap 49 -> 0 and the slot
+  increment into the s decode, the longest logic path; the run must reach tick 3 with s0, sin and
+  az high, p1, s1 and slot0 low (row clk.run) at every corner, and gives the logic's vdd current.
+
+### 10.6 Hand against simulation and the limits
+
+Full form (`oddtap run clkgen`: bench A at the five corners x -40/27/85 C on the schematic and at
+tt/27, ss/85, ff/-40 on the extracted column; bench B 8 cycles at the 15 points on the schematic and
+the three on the extracted flat top); the short form of `make test` holds the same rows at tt/27,
+ss/85, ff/-40, sf/-40 (bench B: tt/27, ss/85, ff/-40; extracted: the three, bench B at tt/27).
+
+| row | hand | schematic: least .. most (corner/T) | extracted | op limit | unit |
+|---|---|---|---|---|---|
+| clk.nov | >=16.6 (E3) | 16.88 (ss/-40) .. 19.17 (ff/85) | 18.38 (ss/85) .. 18.93 (ff/-40) | >= 10 | ns |
+| clk.order | 20 (ticks) | 20 (ff/-40) .. 20 (tt/85) | 20 (ff/-40) .. 20 (tt/27) | >= 5 | ns |
+| clk.nov_s | 10.9 (E7) | 20.53 (ss/85) .. 53.2 (ff/-40) | 16.79 (ss/85) .. 51.48 (ff/-40) | >= 3 | ns |
+| clk.s_fall | 27.1..59.9 (E6) | 21.57 (ff/-40) .. 48.94 (ss/85) | 22.97 (ff/-40) .. 52.15 (ss/85) | >= 20 | ns |
+| clk.s_track | 240 - t_LS | 243.3 (sf/-40) .. 249 (ss/85) | 243.9 (ff/-40) .. 249.5 (ss/85) | >= 145.4 | ns |
+| clk.p1_width | 260 | 260.3 (ff/-40) .. 260.9 (ss/-40) | 260.3 (ff/-40) .. 260.6 (ss/85) | >= 253.4 | ns |
+| clk.amp_width | 400 | 400.3 (ff/-40) .. 400.9 (ss/-40) | 400.3 (ff/-40) .. 400.6 (ss/85) | >= 288 | ns |
+| clk.edge | - | 0.645 (ff/85) .. 4.802 (sf/-40) | 1.084 (tt/27) .. 1.152 (ff/-40) | <= 5 | ns |
+| clk.vb_high | 1.75 | 1.75 (ff/-40) .. 1.75 (tt/85) | 1.75 (ff/-40) .. 1.75 (tt/27) | >= 1.74 | V |
+| clk.s_low | 0 | 0.0002217 (sf/-40) .. 3.267 (ff/85) | 1.492 (ss/85) .. 2.194 (ff/-40) | <= 10 | mV |
+| clk.ib | 625 (E8) | 427.9 (ss/85) .. 590.9 (ff/85) | 473.8 (ss/85) .. 576 (ff/-40) | <= 625 | nA |
+| clk.idd | 23.6 (E10) | 10.18 (tt/-40) .. 11.01 (ff/85) | 24.8 (ff/-40) .. 25.8 (ss/85) | <= 31 | uA |
+| clk.run | pass | pass (15 points) | pass (3 points) | == pass | - |
+| clk.area | 4697 (E11) | 4702 (-/-) .. 4702 (-/-) | - | <= 5170 | um2 |
+
+At the pin's tolerance (bench A): vboost 1.735 V at ss/85 C: fall 49.4 ns, nov_s 20.0 ns; 1.80 V at
+ff/-40 C: fall 20.9 ns (limit 20), nov_s 54.1 ns.
+
+Where hand and simulation part: E6 puts the fastest fall at 27.1 ns, the schematic gives 21.6 ns
+(ff/-40 C; C'_ox and the MOS capacitor's depletion below its threshold make the load smaller than
+E5 says at the end of the fall): k_f = 1.35 covers it with 8 % to spare, and 4 % at vboost 1.80 V.
+E7 is conservative (10.9 ns against 20.5 ns: the hand takes the slowest fall and the longest
+delays together).  E10 counts the flops' clock energy from the 1.8 V Liberty (extracted cells):
+the schematic, whose kit cell SPICE has no wiring, draws 10 to 11 uA, the extracted top 24.8 to
+25.8 uA against 23.6 uA by hand.  The slowest 1.2 V edge is p1's fall at sf/-40 C, 4.8 ns against
+the 5 ns of clk.edge (the clkinv_8 into 0.25 pF with the slow nfet cold); a clkinv_16 would halve it.
+
+<!-- oddtap size clkgen -->
+```
+clkgen hand analysis
+  tick T_tick (largest divisor of the table's edges)                        20.00 ns   (E1)
+  clock input f_clk, ticks per period N                               50.0 MHz/50 -    (E1)
+  counter bits / flops (counter, slot, outputs)                              6/24 -    (E2)
+  inverter delay (kit inv_1, FO4) min..max over corners                  159..721 ps   (E3)
+  output path delay clk->Q + buffer, max (6 t_inv)                          4.324 ns   (E3)
+  non-overlap of phases one tick apart, worst (T_tick - skew)               16.63 ns   (E3)
+  level shifter I'_P/I'_N worst (fs/85)                                    0.9707 -    (E4)
+  level shifter nfet W (k_c 3.0, pfet 0.42/0.15)                            1.230 um   (E4)
+  level shifter delay, worst                                               0.3208 ns   (E4)
+  fall device and MOS capacitor by least area (35.8 um2 each slice)  L_MO 12, W_MC 0.89 um   (E6,E11)
+  MOS capacitor C_MC (0.89 x 12 um, C'_ox 7.78 fF/um2)                      83.07 fF   (E5)
+  load of a sampling output C_L (C_ext 11.0 fF)                             103.5 fF   (E5)
+  fall device nfet_01v8 W/L                                               0.42/12 um   (E6)
+  fall time 90-10 % (k_f 1.35): tt 27 C / fastest (ff/-40) / slowest (ss/85) 42.2/27.1/59.9 ns   (E6)
+  end of the fall before sin falls (limit 3.0 ns)                           10.92 ns   (E7)
+  vboost current (charge 383.2 nA, crowbar 241.6 nA)                        624.8 nA   (E8)
+  vboost lowest level (switch conductance at vin 0.95 V, fs -40 C)          1.735 V    (E9)
+  vboost tolerance (+: 1.8 V oxide rating)                                  15.00 mV   (E9)
+  vdd current estimate (C_ff 14.3 fF per flop)                              23.60 uA   (E10)
+  area: clkdig 43.6 um square (cells 1071 um2), channel 11.8 um, slice 20.24 x 6.90 um         4697 um2  (E11)
+timing table (T = 1000 ns, N = 50 ticks of 20 ns)
+  output ticks      ns             level      for
+  s      0..12      0..240         0/V_boost  delay line s<k>, slot k = period mod 8; slow fall (E6)
+  sin    0..16      0..320         0/V_boost  delay line input switch
+  p1     16..29     320..580       0/VDD      MDAC p1 (plates on the taps)
+  p2     30..49     600..980       0/VDD      MDAC p2 (transfer)
+  amp    30..0      600..1000      0/VDD      charge amplifier amplify phase
+  az     1..28      20..560        0/VDD      charge amplifier reset phase (S1)
+  rst    1..27      20..540        0/VDD      charge amplifier reset of C_f (S2)
+  wld    49..14     980..280       0/VDD      weight reload window (row reads)
+```
+
+### 10.7 Layout, sign-off, faults
+
+`blocks/clkgen/layout.tcl`: the slice is placed and routed by the project's leaf router from the
+sizes (three device rows: MN1, MN2 and MO; MP1, MP2 and MPO in the vboost n-well; MC), 20.24 x 6.90
+um; nine slices stack into the column (their vss and vboost rails join by abutment); the top puts
+clkdig (the ORFS DEF on kit cells) at the left, a channel of 18 tracks (met3 from clkdig's pins, met2
+along the track, met1 into the slices) and the column at the right; the slices' ground joins
+clkdig's VSS stripe through a met3 bar below the die (the p-substrate is one net: a separate
+level-shifter ground would need a deep n-well).  Drawn 75.72 x 62.10 um = 4703 um2 against E11's
+4697 um2 (clkdig 43.69 um square, 1071 um2 of cells at the flow's 65 %; the channel 11.8 um; the
+column 20.24 x 62.10 um).  The column is 18 um taller than clkdig and the channel is 11.8 um wide:
+pins of clkdig placed at the slices' inputs would remove the channel (~730 um2) and a column of two
+slices per row would square the block; neither is done.
+
+Full Magic DRC (drc(full)) 0 on the slice, the column and the flattened top (kit cells included);
+KLayout's deck 0 on the slice and the column and 1 on the top: a psdm.1 edge pair inside clkdig
+between two abutted kit cells placed by ORFS (Magic's deck passes it).  LVS (netgen, pins and
+sizes) clean: the slice and the column against the xschem netlist, the flattened top (1302
+transistors: every kit cell's transistors against the kit's cell SPICE, and the slices) against the
+top netlist (the ORFS gate netlist with the kit SPICE, and the column).  Planted faults, each in
+slice 4 of a copy of the column: out cut from its pin (LVS), out tied to vss (LVS), a met2 bar
+0.10 um from the in pin (DRC), the fall device drawn at half its length (LVS property) — each caught.
+
+Views: LEF of the top from the layout; a behavioural Verilog model (the phase table's RTL under the
+top's ports); Icarus runs the table's vectors (ten periods, every output at every tick, the 1-of-8
+sequence) on the model and on the ORFS gate netlist with the kit's cell models: both pass.
+
+New rows (issue 11), each limit from this section: clk.nov (10 ns), clk.order (5 ns), clk.nov_s
+(3 ns), clk.s_fall (20 ns), clk.s_track (145.4 ns), clk.p1_width (253.4 ns), clk.amp_width
+(288 ns), clk.edge (5 ns), clk.vb_high (1.74 V), clk.s_low (10 mV), clk.ib (625 nA), clk.idd
+(31 uA), clk.run (pass), clk.area (5170 um2).
