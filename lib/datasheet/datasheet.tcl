@@ -59,7 +59,11 @@ proc ::datasheet::table {block {res ""}} {
             if {[lsearch -exact $seen [list $c $t]] >= 0} continue
             lappend seen [list $c $t]
             array unset m; set forms {}; set verdicts {}; set worst ""
-            foreach s [split [dict get $r sources] ,] {
+            foreach s0 [split [dict get $r sources] ,] {
+                # a source held at some points only (NAME:C/T+C/T, spec::source_split): its name,
+                # and no entry at the points it is not held at
+                lassign [spec::source_split $s0] s only
+                if {[llength $only] && "$c/$t" ni $only} continue
                 set v ""
                 foreach x $res {
                     if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {

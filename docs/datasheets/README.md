@@ -13,7 +13,7 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 | chargeamp | - | not built yet | hand analysis only (`oddtap size chargeamp`) |
 | tapslice | - | not built yet | hand analysis only (`oddtap size tapslice`) |
 | filter | - | not built yet | hand analysis only (`oddtap size filter`) |
-| clkgen | [clkgen.md](clkgen.md) | 13 row(s) fail or lack data | lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS; clk.nov **NO DATA** (ss/-40); clk.order **NO DATA** (tt/-40); clk.nov_s **NO DATA** (ss/85); clk.s_fall **NO DATA** (ff/-40); clk.s_track **NO DATA** (sf/-40); clk.p1_width **NO DATA** (tt/85); clk.amp_width **NO DATA** (tt/-40); clk.edge **NO DATA** (sf/-40); clk.vb_high **NO DATA** (tt/-40); clk.s_low **NO DATA** (ff/85); clk.ib **NO DATA** (ff/85); clk.idd **NO DATA** (ff/85); clk.area +468 um2; clk.run **NO DATA** (tt/-40) |
+| clkgen | [clkgen.md](clkgen.md) | all rows pass | lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS; clk.nov +6.88 ns (ss/-40); clk.order +15.0 ns (tt/-40); clk.nov_s +13.8 ns (ss/85); clk.s_fall +1.57 ns (ff/-40); clk.s_track +97.9 ns (sf/-40); clk.p1_width +6.9 ns (tt/85); clk.amp_width +112 ns (tt/-40); clk.edge +0.198 ns (sf/-40); clk.vb_high +0.01 V (tt/-40); clk.s_low +6.73 mV (ff/85); clk.ib +34.1 nA (ff/85); clk.idd +5.2 uA (ss/85); clk.area +468 um2; clk.run PASS |
 
 ## Filter top: area breakdown
 

@@ -70,202 +70,202 @@ Every row of spec/table.tsv that belongs to the block, at every corner and tempe
 | lay.drc | - | - | - | 0 | - | == | 0 | 0 | count | - | PASS | full |
 | lay.pex | - | - | - | - | pass | == | pass | pass | - | - | PASS | full |
 | views.lef_verilog | - | - | - | present | - | == | present | present | - | - | PASS | full |
-| clk.nov | tt | -40 | >=16.6 | 18.31 | - | >= | 10 | - | ns | 8.31 | NO DATA | full |
-| clk.nov | tt | 27 | >=16.6 | 18.78 | - | >= | 10 | - | ns | 8.78 | NO DATA | full |
-| clk.nov | tt | 85 | >=16.6 | 18.92 | - | >= | 10 | - | ns | 8.92 | NO DATA | full |
-| clk.nov | ss | -40 | >=16.6 | 16.88 | - | >= | 10 | - | ns | 6.88 | NO DATA | full |
-| clk.nov | ss | 27 | >=16.6 | 18.05 | - | >= | 10 | - | ns | 8.05 | NO DATA | full |
-| clk.nov | ss | 85 | >=16.6 | 18.38 | - | >= | 10 | - | ns | 8.38 | NO DATA | full |
-| clk.nov | ff | -40 | >=16.6 | 18.93 | - | >= | 10 | - | ns | 8.93 | NO DATA | full |
-| clk.nov | ff | 27 | >=16.6 | 19.1 | - | >= | 10 | - | ns | 9.1 | NO DATA | full |
-| clk.nov | ff | 85 | >=16.6 | 19.17 | - | >= | 10 | - | ns | 9.17 | NO DATA | full |
-| clk.nov | fs | -40 | >=16.6 | 18.49 | - | >= | 10 | - | ns | 8.49 | NO DATA | full |
-| clk.nov | fs | 27 | >=16.6 | 18.66 | - | >= | 10 | - | ns | 8.66 | NO DATA | full |
-| clk.nov | fs | 85 | >=16.6 | 18.73 | - | >= | 10 | - | ns | 8.73 | NO DATA | full |
-| clk.nov | sf | -40 | >=16.6 | 16.94 | - | >= | 10 | - | ns | 6.94 | NO DATA | full |
-| clk.nov | sf | 27 | >=16.6 | 18.57 | - | >= | 10 | - | ns | 8.57 | NO DATA | full |
-| clk.nov | sf | 85 | >=16.6 | 18.92 | - | >= | 10 | - | ns | 8.92 | NO DATA | full |
-| clk.order | tt | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | tt | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | tt | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | ss | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | ss | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | ss | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | ff | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | ff | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | ff | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | fs | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | fs | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | fs | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | sf | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | sf | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.order | sf | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | full |
-| clk.nov_s | tt | -40 | 10.9 | 49.12 | - | >= | 3 | - | ns | 46.1 | NO DATA | full |
-| clk.nov_s | tt | 27 | 10.9 | 38.23 | - | >= | 3 | - | ns | 35.2 | NO DATA | full |
-| clk.nov_s | tt | 85 | 10.9 | 28.24 | - | >= | 3 | - | ns | 25.2 | NO DATA | full |
-| clk.nov_s | ss | -40 | 10.9 | 43.99 | - | >= | 3 | - | ns | 41.0 | NO DATA | full |
-| clk.nov_s | ss | 27 | 10.9 | 31.75 | - | >= | 3 | - | ns | 28.8 | NO DATA | full |
-| clk.nov_s | ss | 85 | 10.9 | 20.53 | - | >= | 3 | - | ns | 17.5 | NO DATA | full |
-| clk.nov_s | ff | -40 | 10.9 | 53.2 | - | >= | 3 | - | ns | 50.2 | NO DATA | full |
-| clk.nov_s | ff | 27 | 10.9 | 43.43 | - | >= | 3 | - | ns | 40.4 | NO DATA | full |
-| clk.nov_s | ff | 85 | 10.9 | 34.29 | - | >= | 3 | - | ns | 31.3 | NO DATA | full |
-| clk.nov_s | fs | -40 | 10.9 | 47.72 | - | >= | 3 | - | ns | 44.7 | NO DATA | full |
-| clk.nov_s | fs | 27 | 10.9 | 36.49 | - | >= | 3 | - | ns | 33.5 | NO DATA | full |
-| clk.nov_s | fs | 85 | 10.9 | 26.05 | - | >= | 3 | - | ns | 23.1 | NO DATA | full |
-| clk.nov_s | sf | -40 | 10.9 | 50.25 | - | >= | 3 | - | ns | 47.2 | NO DATA | full |
-| clk.nov_s | sf | 27 | 10.9 | 39.74 | - | >= | 3 | - | ns | 36.7 | NO DATA | full |
-| clk.nov_s | sf | 85 | 10.9 | 30.11 | - | >= | 3 | - | ns | 27.1 | NO DATA | full |
-| clk.s_fall | tt | -40 | 27.1..59.9 | 24.73 | - | >= | 20 | - | ns | 4.73 | NO DATA | full |
-| clk.s_fall | tt | 27 | 27.1..59.9 | 34.07 | - | >= | 20 | - | ns | 14.1 | NO DATA | full |
-| clk.s_fall | tt | 85 | 27.1..59.9 | 42.79 | - | >= | 20 | - | ns | 22.8 | NO DATA | full |
-| clk.s_fall | ss | -40 | 27.1..59.9 | 28.73 | - | >= | 20 | - | ns | 8.73 | NO DATA | full |
-| clk.s_fall | ss | 27 | 27.1..59.9 | 39.22 | - | >= | 20 | - | ns | 19.2 | NO DATA | full |
-| clk.s_fall | ss | 85 | 27.1..59.9 | 48.94 | - | >= | 20 | - | ns | 28.9 | NO DATA | full |
-| clk.s_fall | ff | -40 | 27.1..59.9 | 21.57 | - | >= | 20 | - | ns | 1.57 | NO DATA | full |
-| clk.s_fall | ff | 27 | 27.1..59.9 | 29.99 | - | >= | 20 | - | ns | 9.99 | NO DATA | full |
-| clk.s_fall | ff | 85 | 27.1..59.9 | 37.95 | - | >= | 20 | - | ns | 18.0 | NO DATA | full |
-| clk.s_fall | fs | -40 | 27.1..59.9 | 25.92 | - | >= | 20 | - | ns | 5.92 | NO DATA | full |
-| clk.s_fall | fs | 27 | 27.1..59.9 | 35.53 | - | >= | 20 | - | ns | 15.5 | NO DATA | full |
-| clk.s_fall | fs | 85 | 27.1..59.9 | 44.62 | - | >= | 20 | - | ns | 24.6 | NO DATA | full |
-| clk.s_fall | sf | -40 | 27.1..59.9 | 23.69 | - | >= | 20 | - | ns | 3.69 | NO DATA | full |
-| clk.s_fall | sf | 27 | 27.1..59.9 | 32.78 | - | >= | 20 | - | ns | 12.8 | NO DATA | full |
-| clk.s_fall | sf | 85 | 27.1..59.9 | 41.22 | - | >= | 20 | - | ns | 21.2 | NO DATA | full |
-| clk.s_track | tt | -40 | 240 - t_LS | 244.3 | - | >= | 145.4 | - | ns | 98.9 | NO DATA | full |
-| clk.s_track | tt | 27 | 240 - t_LS | 246.1 | - | >= | 145.4 | - | ns | 101 | NO DATA | full |
-| clk.s_track | tt | 85 | 240 - t_LS | 247.5 | - | >= | 145.4 | - | ns | 102 | NO DATA | full |
-| clk.s_track | ss | -40 | 240 - t_LS | 244.9 | - | >= | 145.4 | - | ns | 99.5 | NO DATA | full |
-| clk.s_track | ss | 27 | 240 - t_LS | 247.0 | - | >= | 145.4 | - | ns | 102 | NO DATA | full |
-| clk.s_track | ss | 85 | 240 - t_LS | 249.0 | - | >= | 145.4 | - | ns | 104 | NO DATA | full |
-| clk.s_track | ff | -40 | 240 - t_LS | 243.6 | - | >= | 145.4 | - | ns | 98.2 | NO DATA | full |
-| clk.s_track | ff | 27 | 240 - t_LS | 245.1 | - | >= | 145.4 | - | ns | 99.7 | NO DATA | full |
-| clk.s_track | ff | 85 | 240 - t_LS | 246.4 | - | >= | 145.4 | - | ns | 101 | NO DATA | full |
-| clk.s_track | fs | -40 | 240 - t_LS | 244.9 | - | >= | 145.4 | - | ns | 99.5 | NO DATA | full |
-| clk.s_track | fs | 27 | 240 - t_LS | 246.7 | - | >= | 145.4 | - | ns | 101 | NO DATA | full |
-| clk.s_track | fs | 85 | 240 - t_LS | 247.9 | - | >= | 145.4 | - | ns | 102 | NO DATA | full |
-| clk.s_track | sf | -40 | 240 - t_LS | 243.3 | - | >= | 145.4 | - | ns | 97.9 | NO DATA | full |
-| clk.s_track | sf | 27 | 240 - t_LS | 245.3 | - | >= | 145.4 | - | ns | 99.9 | NO DATA | full |
-| clk.s_track | sf | 85 | 240 - t_LS | 246.9 | - | >= | 145.4 | - | ns | 102 | NO DATA | full |
-| clk.p1_width | tt | -40 | 260 | 260.5 | - | >= | 253.4 | - | ns | 7.1 | NO DATA | full |
-| clk.p1_width | tt | 27 | 260 | 260.4 | - | >= | 253.4 | - | ns | 7.0 | NO DATA | full |
-| clk.p1_width | tt | 85 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | NO DATA | full |
-| clk.p1_width | ss | -40 | 260 | 260.9 | - | >= | 253.4 | - | ns | 7.5 | NO DATA | full |
-| clk.p1_width | ss | 27 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | NO DATA | full |
-| clk.p1_width | ss | 85 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | NO DATA | full |
-| clk.p1_width | ff | -40 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | NO DATA | full |
-| clk.p1_width | ff | 27 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | NO DATA | full |
-| clk.p1_width | ff | 85 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | NO DATA | full |
-| clk.p1_width | fs | -40 | 260 | 260.5 | - | >= | 253.4 | - | ns | 7.1 | NO DATA | full |
-| clk.p1_width | fs | 27 | 260 | 260.4 | - | >= | 253.4 | - | ns | 7.0 | NO DATA | full |
-| clk.p1_width | fs | 85 | 260 | 260.4 | - | >= | 253.4 | - | ns | 7.0 | NO DATA | full |
-| clk.p1_width | sf | -40 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | NO DATA | full |
-| clk.p1_width | sf | 27 | 260 | 260.4 | - | >= | 253.4 | - | ns | 7.0 | NO DATA | full |
-| clk.p1_width | sf | 85 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | NO DATA | full |
-| clk.amp_width | tt | -40 | 400 | 400.5 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | tt | 27 | 400 | 400.4 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | tt | 85 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | ss | -40 | 400 | 400.9 | - | >= | 288 | - | ns | 113 | NO DATA | full |
-| clk.amp_width | ss | 27 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | NO DATA | full |
-| clk.amp_width | ss | 85 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | NO DATA | full |
-| clk.amp_width | ff | -40 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | ff | 27 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | ff | 85 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | fs | -40 | 400 | 400.5 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | fs | 27 | 400 | 400.4 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | fs | 85 | 400 | 400.4 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | sf | -40 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | NO DATA | full |
-| clk.amp_width | sf | 27 | 400 | 400.4 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.amp_width | sf | 85 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | NO DATA | full |
-| clk.edge | tt | -40 | - | 1.937 | - | <= | 5 | - | ns | 3.06 | NO DATA | full |
-| clk.edge | tt | 27 | - | 1.084 | - | <= | 5 | - | ns | 3.92 | NO DATA | full |
-| clk.edge | tt | 85 | - | 0.8118 | - | <= | 5 | - | ns | 4.19 | NO DATA | full |
-| clk.edge | ss | -40 | - | 3.729 | - | <= | 5 | - | ns | 1.27 | NO DATA | full |
-| clk.edge | ss | 27 | - | 1.674 | - | <= | 5 | - | ns | 3.33 | NO DATA | full |
-| clk.edge | ss | 85 | - | 1.144 | - | <= | 5 | - | ns | 3.86 | NO DATA | full |
-| clk.edge | ff | -40 | - | 1.15 | - | <= | 5 | - | ns | 3.85 | NO DATA | full |
-| clk.edge | ff | 27 | - | 0.7795 | - | <= | 5 | - | ns | 4.22 | NO DATA | full |
-| clk.edge | ff | 85 | - | 0.645 | - | <= | 5 | - | ns | 4.36 | NO DATA | full |
-| clk.edge | fs | -40 | - | 1.119 | - | <= | 5 | - | ns | 3.88 | NO DATA | full |
-| clk.edge | fs | 27 | - | 1.063 | - | <= | 5 | - | ns | 3.94 | NO DATA | full |
-| clk.edge | fs | 85 | - | 1.033 | - | <= | 5 | - | ns | 3.97 | NO DATA | full |
-| clk.edge | sf | -40 | - | 4.802 | - | <= | 5 | - | ns | 0.198 | NO DATA | full |
-| clk.edge | sf | 27 | - | 1.742 | - | <= | 5 | - | ns | 3.26 | NO DATA | full |
-| clk.edge | sf | 85 | - | 1.106 | - | <= | 5 | - | ns | 3.89 | NO DATA | full |
-| clk.vb_high | tt | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | tt | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | tt | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | ss | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | ss | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | ss | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | ff | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | ff | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | ff | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | fs | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | fs | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | fs | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | sf | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | sf | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.vb_high | sf | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | full |
-| clk.s_low | tt | -40 | - | 0.0002821 | - | <= | 10 | - | mV | 10.0 | NO DATA | full |
-| clk.s_low | tt | 27 | - | 0.02605 | - | <= | 10 | - | mV | 9.97 | NO DATA | full |
-| clk.s_low | tt | 85 | - | 0.6722 | - | <= | 10 | - | mV | 9.33 | NO DATA | full |
-| clk.s_low | ss | -40 | - | 0.0002523 | - | <= | 10 | - | mV | 10.0 | NO DATA | full |
-| clk.s_low | ss | 27 | - | 0.003125 | - | <= | 10 | - | mV | 10.0 | NO DATA | full |
-| clk.s_low | ss | 85 | - | 0.1411 | - | <= | 10 | - | mV | 9.86 | NO DATA | full |
-| clk.s_low | ff | -40 | - | 0.00169 | - | <= | 10 | - | mV | 10.0 | NO DATA | full |
-| clk.s_low | ff | 27 | - | 0.2004 | - | <= | 10 | - | mV | 9.8 | NO DATA | full |
-| clk.s_low | ff | 85 | - | 3.267 | - | <= | 10 | - | mV | 6.73 | NO DATA | full |
-| clk.s_low | fs | -40 | - | 0.001396 | - | <= | 10 | - | mV | 10.0 | NO DATA | full |
-| clk.s_low | fs | 27 | - | 0.1682 | - | <= | 10 | - | mV | 9.83 | NO DATA | full |
-| clk.s_low | fs | 85 | - | 2.763 | - | <= | 10 | - | mV | 7.24 | NO DATA | full |
-| clk.s_low | sf | -40 | - | 0.0002217 | - | <= | 10 | - | mV | 10.0 | NO DATA | full |
-| clk.s_low | sf | 27 | - | 0.002536 | - | <= | 10 | - | mV | 10.0 | NO DATA | full |
-| clk.s_low | sf | 85 | - | 0.1238 | - | <= | 10 | - | mV | 9.88 | NO DATA | full |
-| clk.ib | tt | -40 | 625 | 512.5 | - | <= | 625 | - | nA | 112 | NO DATA | full |
-| clk.ib | tt | 27 | 625 | 493.8 | - | <= | 625 | - | nA | 131 | NO DATA | full |
-| clk.ib | tt | 85 | 625 | 471.8 | - | <= | 625 | - | nA | 153 | NO DATA | full |
-| clk.ib | ss | -40 | 625 | 510.3 | - | <= | 625 | - | nA | 115 | NO DATA | full |
-| clk.ib | ss | 27 | 625 | 497.8 | - | <= | 625 | - | nA | 127 | NO DATA | full |
-| clk.ib | ss | 85 | 625 | 427.9 | - | <= | 625 | - | nA | 197 | NO DATA | full |
-| clk.ib | ff | -40 | 625 | 507.2 | - | <= | 625 | - | nA | 118 | NO DATA | full |
-| clk.ib | ff | 27 | 625 | 517.3 | - | <= | 625 | - | nA | 108 | NO DATA | full |
-| clk.ib | ff | 85 | 625 | 590.9 | - | <= | 625 | - | nA | 34.1 | NO DATA | full |
-| clk.ib | fs | -40 | 625 | 490.1 | - | <= | 625 | - | nA | 135 | NO DATA | full |
-| clk.ib | fs | 27 | 625 | 478.2 | - | <= | 625 | - | nA | 147 | NO DATA | full |
-| clk.ib | fs | 85 | 625 | 586.8 | - | <= | 625 | - | nA | 38.2 | NO DATA | full |
-| clk.ib | sf | -40 | 625 | 528.3 | - | <= | 625 | - | nA | 96.7 | NO DATA | full |
-| clk.ib | sf | 27 | 625 | 501.8 | - | <= | 625 | - | nA | 123 | NO DATA | full |
-| clk.ib | sf | 85 | 625 | 476.6 | - | <= | 625 | - | nA | 148 | NO DATA | full |
-| clk.idd | tt | -40 | 23.6 | 10.18 | - | <= | 31 | - | uA | 20.8 | NO DATA | full |
-| clk.idd | tt | 27 | 23.6 | 10.51 | - | <= | 31 | - | uA | 20.5 | NO DATA | full |
-| clk.idd | tt | 85 | 23.6 | 10.76 | - | <= | 31 | - | uA | 20.2 | NO DATA | full |
-| clk.idd | ss | -40 | 23.6 | 10.2 | - | <= | 31 | - | uA | 20.8 | NO DATA | full |
-| clk.idd | ss | 27 | 23.6 | 10.25 | - | <= | 31 | - | uA | 20.8 | NO DATA | full |
-| clk.idd | ss | 85 | 23.6 | 10.55 | - | <= | 31 | - | uA | 20.4 | NO DATA | full |
-| clk.idd | ff | -40 | 23.6 | 10.63 | - | <= | 31 | - | uA | 20.4 | NO DATA | full |
-| clk.idd | ff | 27 | 23.6 | 10.79 | - | <= | 31 | - | uA | 20.2 | NO DATA | full |
-| clk.idd | ff | 85 | 23.6 | 11.01 | - | <= | 31 | - | uA | 20.0 | NO DATA | full |
-| clk.idd | fs | -40 | 23.6 | 10.41 | - | <= | 31 | - | uA | 20.6 | NO DATA | full |
-| clk.idd | fs | 27 | 23.6 | 10.68 | - | <= | 31 | - | uA | 20.3 | NO DATA | full |
-| clk.idd | fs | 85 | 23.6 | 10.89 | - | <= | 31 | - | uA | 20.1 | NO DATA | full |
-| clk.idd | sf | -40 | 23.6 | 10.51 | - | <= | 31 | - | uA | 20.5 | NO DATA | full |
-| clk.idd | sf | 27 | 23.6 | 10.82 | - | <= | 31 | - | uA | 20.2 | NO DATA | full |
-| clk.idd | sf | 85 | 23.6 | 10.84 | - | <= | 31 | - | uA | 20.2 | NO DATA | full |
+| clk.nov | tt | -40 | >=16.6 | 18.31 | - | >= | 10 | - | ns | 8.31 | PASS | full |
+| clk.nov | tt | 27 | >=16.6 | 18.78 | 18.78 | >= | 10 | - | ns | 8.78 | PASS | full |
+| clk.nov | tt | 85 | >=16.6 | 18.92 | - | >= | 10 | - | ns | 8.92 | PASS | full |
+| clk.nov | ss | -40 | >=16.6 | 16.88 | - | >= | 10 | - | ns | 6.88 | PASS | full |
+| clk.nov | ss | 27 | >=16.6 | 18.05 | - | >= | 10 | - | ns | 8.05 | PASS | full |
+| clk.nov | ss | 85 | >=16.6 | 18.38 | 18.38 | >= | 10 | - | ns | 8.38 | PASS | full |
+| clk.nov | ff | -40 | >=16.6 | 18.93 | 18.93 | >= | 10 | - | ns | 8.93 | PASS | full |
+| clk.nov | ff | 27 | >=16.6 | 19.1 | - | >= | 10 | - | ns | 9.1 | PASS | full |
+| clk.nov | ff | 85 | >=16.6 | 19.17 | - | >= | 10 | - | ns | 9.17 | PASS | full |
+| clk.nov | fs | -40 | >=16.6 | 18.49 | - | >= | 10 | - | ns | 8.49 | PASS | full |
+| clk.nov | fs | 27 | >=16.6 | 18.66 | - | >= | 10 | - | ns | 8.66 | PASS | full |
+| clk.nov | fs | 85 | >=16.6 | 18.73 | - | >= | 10 | - | ns | 8.73 | PASS | full |
+| clk.nov | sf | -40 | >=16.6 | 16.94 | - | >= | 10 | - | ns | 6.94 | PASS | full |
+| clk.nov | sf | 27 | >=16.6 | 18.57 | - | >= | 10 | - | ns | 8.57 | PASS | full |
+| clk.nov | sf | 85 | >=16.6 | 18.92 | - | >= | 10 | - | ns | 8.92 | PASS | full |
+| clk.order | tt | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | tt | 27 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | tt | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | ss | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | ss | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | ss | 85 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | ff | -40 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | ff | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | ff | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | fs | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | fs | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | fs | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | sf | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | sf | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.order | sf | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | full |
+| clk.nov_s | tt | -40 | 10.9 | 49.12 | - | >= | 3 | - | ns | 46.1 | PASS | full |
+| clk.nov_s | tt | 27 | 10.9 | 38.23 | 35.61 | >= | 3 | - | ns | 32.6 | PASS | full |
+| clk.nov_s | tt | 85 | 10.9 | 28.24 | - | >= | 3 | - | ns | 25.2 | PASS | full |
+| clk.nov_s | ss | -40 | 10.9 | 43.99 | - | >= | 3 | - | ns | 41.0 | PASS | full |
+| clk.nov_s | ss | 27 | 10.9 | 31.75 | - | >= | 3 | - | ns | 28.8 | PASS | full |
+| clk.nov_s | ss | 85 | 10.9 | 20.53 | 16.79 | >= | 3 | - | ns | 13.8 | PASS | full |
+| clk.nov_s | ff | -40 | 10.9 | 53.2 | 51.48 | >= | 3 | - | ns | 48.5 | PASS | full |
+| clk.nov_s | ff | 27 | 10.9 | 43.43 | - | >= | 3 | - | ns | 40.4 | PASS | full |
+| clk.nov_s | ff | 85 | 10.9 | 34.29 | - | >= | 3 | - | ns | 31.3 | PASS | full |
+| clk.nov_s | fs | -40 | 10.9 | 47.72 | - | >= | 3 | - | ns | 44.7 | PASS | full |
+| clk.nov_s | fs | 27 | 10.9 | 36.49 | - | >= | 3 | - | ns | 33.5 | PASS | full |
+| clk.nov_s | fs | 85 | 10.9 | 26.05 | - | >= | 3 | - | ns | 23.1 | PASS | full |
+| clk.nov_s | sf | -40 | 10.9 | 50.25 | - | >= | 3 | - | ns | 47.2 | PASS | full |
+| clk.nov_s | sf | 27 | 10.9 | 39.74 | - | >= | 3 | - | ns | 36.7 | PASS | full |
+| clk.nov_s | sf | 85 | 10.9 | 30.11 | - | >= | 3 | - | ns | 27.1 | PASS | full |
+| clk.s_fall | tt | -40 | 27.1..59.9 | 24.73 | - | >= | 20 | - | ns | 4.73 | PASS | full |
+| clk.s_fall | tt | 27 | 27.1..59.9 | 34.07 | 36.3 | >= | 20 | - | ns | 14.1 | PASS | full |
+| clk.s_fall | tt | 85 | 27.1..59.9 | 42.79 | - | >= | 20 | - | ns | 22.8 | PASS | full |
+| clk.s_fall | ss | -40 | 27.1..59.9 | 28.73 | - | >= | 20 | - | ns | 8.73 | PASS | full |
+| clk.s_fall | ss | 27 | 27.1..59.9 | 39.22 | - | >= | 20 | - | ns | 19.2 | PASS | full |
+| clk.s_fall | ss | 85 | 27.1..59.9 | 48.94 | 52.15 | >= | 20 | - | ns | 28.9 | PASS | full |
+| clk.s_fall | ff | -40 | 27.1..59.9 | 21.57 | 22.97 | >= | 20 | - | ns | 1.57 | PASS | full |
+| clk.s_fall | ff | 27 | 27.1..59.9 | 29.99 | - | >= | 20 | - | ns | 9.99 | PASS | full |
+| clk.s_fall | ff | 85 | 27.1..59.9 | 37.95 | - | >= | 20 | - | ns | 18.0 | PASS | full |
+| clk.s_fall | fs | -40 | 27.1..59.9 | 25.92 | - | >= | 20 | - | ns | 5.92 | PASS | full |
+| clk.s_fall | fs | 27 | 27.1..59.9 | 35.53 | - | >= | 20 | - | ns | 15.5 | PASS | full |
+| clk.s_fall | fs | 85 | 27.1..59.9 | 44.62 | - | >= | 20 | - | ns | 24.6 | PASS | full |
+| clk.s_fall | sf | -40 | 27.1..59.9 | 23.69 | - | >= | 20 | - | ns | 3.69 | PASS | full |
+| clk.s_fall | sf | 27 | 27.1..59.9 | 32.78 | - | >= | 20 | - | ns | 12.8 | PASS | full |
+| clk.s_fall | sf | 85 | 27.1..59.9 | 41.22 | - | >= | 20 | - | ns | 21.2 | PASS | full |
+| clk.s_track | tt | -40 | 240 - t_LS | 244.3 | - | >= | 145.4 | - | ns | 98.9 | PASS | full |
+| clk.s_track | tt | 27 | 240 - t_LS | 246.1 | 246.5 | >= | 145.4 | - | ns | 101 | PASS | full |
+| clk.s_track | tt | 85 | 240 - t_LS | 247.5 | - | >= | 145.4 | - | ns | 102 | PASS | full |
+| clk.s_track | ss | -40 | 240 - t_LS | 244.9 | - | >= | 145.4 | - | ns | 99.5 | PASS | full |
+| clk.s_track | ss | 27 | 240 - t_LS | 247.0 | - | >= | 145.4 | - | ns | 102 | PASS | full |
+| clk.s_track | ss | 85 | 240 - t_LS | 249.0 | 249.5 | >= | 145.4 | - | ns | 104 | PASS | full |
+| clk.s_track | ff | -40 | 240 - t_LS | 243.6 | 243.9 | >= | 145.4 | - | ns | 98.2 | PASS | full |
+| clk.s_track | ff | 27 | 240 - t_LS | 245.1 | - | >= | 145.4 | - | ns | 99.7 | PASS | full |
+| clk.s_track | ff | 85 | 240 - t_LS | 246.4 | - | >= | 145.4 | - | ns | 101 | PASS | full |
+| clk.s_track | fs | -40 | 240 - t_LS | 244.9 | - | >= | 145.4 | - | ns | 99.5 | PASS | full |
+| clk.s_track | fs | 27 | 240 - t_LS | 246.7 | - | >= | 145.4 | - | ns | 101 | PASS | full |
+| clk.s_track | fs | 85 | 240 - t_LS | 247.9 | - | >= | 145.4 | - | ns | 102 | PASS | full |
+| clk.s_track | sf | -40 | 240 - t_LS | 243.3 | - | >= | 145.4 | - | ns | 97.9 | PASS | full |
+| clk.s_track | sf | 27 | 240 - t_LS | 245.3 | - | >= | 145.4 | - | ns | 99.9 | PASS | full |
+| clk.s_track | sf | 85 | 240 - t_LS | 246.9 | - | >= | 145.4 | - | ns | 102 | PASS | full |
+| clk.p1_width | tt | -40 | 260 | 260.5 | - | >= | 253.4 | - | ns | 7.1 | PASS | full |
+| clk.p1_width | tt | 27 | 260 | 260.4 | 260.4 | >= | 253.4 | - | ns | 7.0 | PASS | full |
+| clk.p1_width | tt | 85 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | PASS | full |
+| clk.p1_width | ss | -40 | 260 | 260.9 | - | >= | 253.4 | - | ns | 7.5 | PASS | full |
+| clk.p1_width | ss | 27 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | PASS | full |
+| clk.p1_width | ss | 85 | 260 | 260.6 | 260.6 | >= | 253.4 | - | ns | 7.2 | PASS | full |
+| clk.p1_width | ff | -40 | 260 | 260.3 | 260.3 | >= | 253.4 | - | ns | 6.9 | PASS | full |
+| clk.p1_width | ff | 27 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | PASS | full |
+| clk.p1_width | ff | 85 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | PASS | full |
+| clk.p1_width | fs | -40 | 260 | 260.5 | - | >= | 253.4 | - | ns | 7.1 | PASS | full |
+| clk.p1_width | fs | 27 | 260 | 260.4 | - | >= | 253.4 | - | ns | 7.0 | PASS | full |
+| clk.p1_width | fs | 85 | 260 | 260.4 | - | >= | 253.4 | - | ns | 7.0 | PASS | full |
+| clk.p1_width | sf | -40 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | PASS | full |
+| clk.p1_width | sf | 27 | 260 | 260.4 | - | >= | 253.4 | - | ns | 7.0 | PASS | full |
+| clk.p1_width | sf | 85 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | PASS | full |
+| clk.amp_width | tt | -40 | 400 | 400.5 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | tt | 27 | 400 | 400.4 | 400.4 | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | tt | 85 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | ss | -40 | 400 | 400.9 | - | >= | 288 | - | ns | 113 | PASS | full |
+| clk.amp_width | ss | 27 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | PASS | full |
+| clk.amp_width | ss | 85 | 400 | 400.6 | 400.6 | >= | 288 | - | ns | 113 | PASS | full |
+| clk.amp_width | ff | -40 | 400 | 400.3 | 400.3 | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | ff | 27 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | ff | 85 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | fs | -40 | 400 | 400.5 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | fs | 27 | 400 | 400.4 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | fs | 85 | 400 | 400.4 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | sf | -40 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | PASS | full |
+| clk.amp_width | sf | 27 | 400 | 400.4 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.amp_width | sf | 85 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | PASS | full |
+| clk.edge | tt | -40 | - | 1.937 | - | <= | 5 | - | ns | 3.06 | PASS | full |
+| clk.edge | tt | 27 | - | 1.084 | 1.084 | <= | 5 | - | ns | 3.92 | PASS | full |
+| clk.edge | tt | 85 | - | 0.8118 | - | <= | 5 | - | ns | 4.19 | PASS | full |
+| clk.edge | ss | -40 | - | 3.729 | - | <= | 5 | - | ns | 1.27 | PASS | full |
+| clk.edge | ss | 27 | - | 1.674 | - | <= | 5 | - | ns | 3.33 | PASS | full |
+| clk.edge | ss | 85 | - | 1.144 | 1.145 | <= | 5 | - | ns | 3.85 | PASS | full |
+| clk.edge | ff | -40 | - | 1.15 | 1.152 | <= | 5 | - | ns | 3.85 | PASS | full |
+| clk.edge | ff | 27 | - | 0.7795 | - | <= | 5 | - | ns | 4.22 | PASS | full |
+| clk.edge | ff | 85 | - | 0.645 | - | <= | 5 | - | ns | 4.36 | PASS | full |
+| clk.edge | fs | -40 | - | 1.119 | - | <= | 5 | - | ns | 3.88 | PASS | full |
+| clk.edge | fs | 27 | - | 1.063 | - | <= | 5 | - | ns | 3.94 | PASS | full |
+| clk.edge | fs | 85 | - | 1.033 | - | <= | 5 | - | ns | 3.97 | PASS | full |
+| clk.edge | sf | -40 | - | 4.802 | - | <= | 5 | - | ns | 0.198 | PASS | full |
+| clk.edge | sf | 27 | - | 1.742 | - | <= | 5 | - | ns | 3.26 | PASS | full |
+| clk.edge | sf | 85 | - | 1.106 | - | <= | 5 | - | ns | 3.89 | PASS | full |
+| clk.vb_high | tt | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | tt | 27 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | tt | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | ss | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | ss | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | ss | 85 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | ff | -40 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | ff | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | ff | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | fs | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | fs | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | fs | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | sf | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | sf | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.vb_high | sf | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | full |
+| clk.s_low | tt | -40 | - | 0.0002821 | - | <= | 10 | - | mV | 10.0 | PASS | full |
+| clk.s_low | tt | 27 | - | 0.02605 | 1.902 | <= | 10 | - | mV | 8.1 | PASS | full |
+| clk.s_low | tt | 85 | - | 0.6722 | - | <= | 10 | - | mV | 9.33 | PASS | full |
+| clk.s_low | ss | -40 | - | 0.0002523 | - | <= | 10 | - | mV | 10.0 | PASS | full |
+| clk.s_low | ss | 27 | - | 0.003125 | - | <= | 10 | - | mV | 10.0 | PASS | full |
+| clk.s_low | ss | 85 | - | 0.1411 | 1.492 | <= | 10 | - | mV | 8.51 | PASS | full |
+| clk.s_low | ff | -40 | - | 0.00169 | 2.194 | <= | 10 | - | mV | 7.81 | PASS | full |
+| clk.s_low | ff | 27 | - | 0.2004 | - | <= | 10 | - | mV | 9.8 | PASS | full |
+| clk.s_low | ff | 85 | - | 3.267 | - | <= | 10 | - | mV | 6.73 | PASS | full |
+| clk.s_low | fs | -40 | - | 0.001396 | - | <= | 10 | - | mV | 10.0 | PASS | full |
+| clk.s_low | fs | 27 | - | 0.1682 | - | <= | 10 | - | mV | 9.83 | PASS | full |
+| clk.s_low | fs | 85 | - | 2.763 | - | <= | 10 | - | mV | 7.24 | PASS | full |
+| clk.s_low | sf | -40 | - | 0.0002217 | - | <= | 10 | - | mV | 10.0 | PASS | full |
+| clk.s_low | sf | 27 | - | 0.002536 | - | <= | 10 | - | mV | 10.0 | PASS | full |
+| clk.s_low | sf | 85 | - | 0.1238 | - | <= | 10 | - | mV | 9.88 | PASS | full |
+| clk.ib | tt | -40 | 625 | 512.5 | - | <= | 625 | - | nA | 112 | PASS | full |
+| clk.ib | tt | 27 | 625 | 493.8 | 537.2 | <= | 625 | - | nA | 87.8 | PASS | full |
+| clk.ib | tt | 85 | 625 | 471.8 | - | <= | 625 | - | nA | 153 | PASS | full |
+| clk.ib | ss | -40 | 625 | 510.3 | - | <= | 625 | - | nA | 115 | PASS | full |
+| clk.ib | ss | 27 | 625 | 497.8 | - | <= | 625 | - | nA | 127 | PASS | full |
+| clk.ib | ss | 85 | 625 | 427.9 | 473.8 | <= | 625 | - | nA | 151 | PASS | full |
+| clk.ib | ff | -40 | 625 | 507.2 | 576.0 | <= | 625 | - | nA | 49.0 | PASS | full |
+| clk.ib | ff | 27 | 625 | 517.3 | - | <= | 625 | - | nA | 108 | PASS | full |
+| clk.ib | ff | 85 | 625 | 590.9 | - | <= | 625 | - | nA | 34.1 | PASS | full |
+| clk.ib | fs | -40 | 625 | 490.1 | - | <= | 625 | - | nA | 135 | PASS | full |
+| clk.ib | fs | 27 | 625 | 478.2 | - | <= | 625 | - | nA | 147 | PASS | full |
+| clk.ib | fs | 85 | 625 | 586.8 | - | <= | 625 | - | nA | 38.2 | PASS | full |
+| clk.ib | sf | -40 | 625 | 528.3 | - | <= | 625 | - | nA | 96.7 | PASS | full |
+| clk.ib | sf | 27 | 625 | 501.8 | - | <= | 625 | - | nA | 123 | PASS | full |
+| clk.ib | sf | 85 | 625 | 476.6 | - | <= | 625 | - | nA | 148 | PASS | full |
+| clk.idd | tt | -40 | 23.6 | 10.18 | - | <= | 31 | - | uA | 20.8 | PASS | full |
+| clk.idd | tt | 27 | 23.6 | 10.51 | 25.37 | <= | 31 | - | uA | 5.63 | PASS | full |
+| clk.idd | tt | 85 | 23.6 | 10.76 | - | <= | 31 | - | uA | 20.2 | PASS | full |
+| clk.idd | ss | -40 | 23.6 | 10.2 | - | <= | 31 | - | uA | 20.8 | PASS | full |
+| clk.idd | ss | 27 | 23.6 | 10.25 | - | <= | 31 | - | uA | 20.8 | PASS | full |
+| clk.idd | ss | 85 | 23.6 | 10.55 | 25.8 | <= | 31 | - | uA | 5.2 | PASS | full |
+| clk.idd | ff | -40 | 23.6 | 10.63 | 24.8 | <= | 31 | - | uA | 6.2 | PASS | full |
+| clk.idd | ff | 27 | 23.6 | 10.79 | - | <= | 31 | - | uA | 20.2 | PASS | full |
+| clk.idd | ff | 85 | 23.6 | 11.01 | - | <= | 31 | - | uA | 20.0 | PASS | full |
+| clk.idd | fs | -40 | 23.6 | 10.41 | - | <= | 31 | - | uA | 20.6 | PASS | full |
+| clk.idd | fs | 27 | 23.6 | 10.68 | - | <= | 31 | - | uA | 20.3 | PASS | full |
+| clk.idd | fs | 85 | 23.6 | 10.89 | - | <= | 31 | - | uA | 20.1 | PASS | full |
+| clk.idd | sf | -40 | 23.6 | 10.51 | - | <= | 31 | - | uA | 20.5 | PASS | full |
+| clk.idd | sf | 27 | 23.6 | 10.82 | - | <= | 31 | - | uA | 20.2 | PASS | full |
+| clk.idd | sf | 85 | 23.6 | 10.84 | - | <= | 31 | - | uA | 20.2 | PASS | full |
 | clk.area | - | - | 4697 | 4702 | - | <= | 5170 | - | um2 | 468 | PASS | full |
-| clk.run | tt | -40 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | tt | 27 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | tt | 85 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | ss | -40 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | ss | 27 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | ss | 85 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | ff | -40 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | ff | 27 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | ff | 85 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | fs | -40 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | fs | 27 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | fs | 85 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | sf | -40 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | sf | 27 | - | pass | - | == | pass | - | - | - | NO DATA | full |
-| clk.run | sf | 85 | - | pass | - | == | pass | - | - | - | NO DATA | full |
+| clk.run | tt | -40 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | tt | 27 | - | pass | pass | == | pass | - | - | - | PASS | full |
+| clk.run | tt | 85 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | ss | -40 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | ss | 27 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | ss | 85 | - | pass | pass | == | pass | - | - | - | PASS | full |
+| clk.run | ff | -40 | - | pass | pass | == | pass | - | - | - | PASS | full |
+| clk.run | ff | 27 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | ff | 85 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | fs | -40 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | fs | 27 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | fs | 85 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | sf | -40 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | sf | 27 | - | pass | - | == | pass | - | - | - | PASS | full |
+| clk.run | sf | 85 | - | pass | - | == | pass | - | - | - | PASS | full |
 <!-- /oddtap:table -->
 
 ## Short form (`make test`, held against this page by tests/t_80_datasheets.tcl)
@@ -280,172 +280,172 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | lay.pex | - | - | - | - | pass | == | pass | pass | - | - | PASS | short |
 | views.lef_verilog | - | - | - | present | - | == | present | present | - | - | PASS | full |
 | clk.nov | tt | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | tt | 27 | >=16.6 | 18.78 | - | >= | 10 | - | ns | 8.78 | NO DATA | short |
+| clk.nov | tt | 27 | >=16.6 | 18.78 | 18.78 | >= | 10 | - | ns | 8.78 | PASS | short |
 | clk.nov | tt | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
 | clk.nov | ss | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
 | clk.nov | ss | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | ss | 85 | >=16.6 | 18.38 | - | >= | 10 | - | ns | 8.38 | NO DATA | short |
-| clk.nov | ff | -40 | >=16.6 | 18.93 | - | >= | 10 | - | ns | 8.93 | NO DATA | short |
+| clk.nov | ss | 85 | >=16.6 | 18.38 | 18.38 | >= | 10 | - | ns | 8.38 | PASS | short |
+| clk.nov | ff | -40 | >=16.6 | 18.93 | 18.93 | >= | 10 | - | ns | 8.93 | PASS | short |
 | clk.nov | ff | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
 | clk.nov | ff | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
 | clk.nov | fs | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
 | clk.nov | fs | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
 | clk.nov | fs | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | sf | -40 | >=16.6 | 16.94 | - | >= | 10 | - | ns | 6.94 | NO DATA | short |
+| clk.nov | sf | -40 | >=16.6 | 16.94 | - | >= | 10 | - | ns | 6.94 | PASS | short |
 | clk.nov | sf | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
 | clk.nov | sf | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
 | clk.order | tt | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | tt | 27 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | short |
+| clk.order | tt | 27 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | short |
 | clk.order | tt | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
 | clk.order | ss | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
 | clk.order | ss | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | ss | 85 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | short |
-| clk.order | ff | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | short |
+| clk.order | ss | 85 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | short |
+| clk.order | ff | -40 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | short |
 | clk.order | ff | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
 | clk.order | ff | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
 | clk.order | fs | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
 | clk.order | fs | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
 | clk.order | fs | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | sf | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | NO DATA | short |
+| clk.order | sf | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | short |
 | clk.order | sf | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
 | clk.order | sf | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
 | clk.nov_s | tt | -40 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | tt | 27 | 10.9 | 38.23 | - | >= | 3 | - | ns | 35.2 | NO DATA | short |
+| clk.nov_s | tt | 27 | 10.9 | 38.23 | 35.61 | >= | 3 | - | ns | 32.6 | PASS | short |
 | clk.nov_s | tt | 85 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
 | clk.nov_s | ss | -40 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
 | clk.nov_s | ss | 27 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | ss | 85 | 10.9 | 20.53 | - | >= | 3 | - | ns | 17.5 | NO DATA | short |
-| clk.nov_s | ff | -40 | 10.9 | 53.2 | - | >= | 3 | - | ns | 50.2 | NO DATA | short |
+| clk.nov_s | ss | 85 | 10.9 | 20.53 | 16.79 | >= | 3 | - | ns | 13.8 | PASS | short |
+| clk.nov_s | ff | -40 | 10.9 | 53.2 | 51.48 | >= | 3 | - | ns | 48.5 | PASS | short |
 | clk.nov_s | ff | 27 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
 | clk.nov_s | ff | 85 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
 | clk.nov_s | fs | -40 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
 | clk.nov_s | fs | 27 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
 | clk.nov_s | fs | 85 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | sf | -40 | 10.9 | 50.25 | - | >= | 3 | - | ns | 47.2 | NO DATA | short |
+| clk.nov_s | sf | -40 | 10.9 | 50.25 | - | >= | 3 | - | ns | 47.2 | PASS | short |
 | clk.nov_s | sf | 27 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
 | clk.nov_s | sf | 85 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
 | clk.s_fall | tt | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | tt | 27 | 27.1..59.9 | 34.07 | - | >= | 20 | - | ns | 14.1 | NO DATA | short |
+| clk.s_fall | tt | 27 | 27.1..59.9 | 34.07 | 36.3 | >= | 20 | - | ns | 14.1 | PASS | short |
 | clk.s_fall | tt | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
 | clk.s_fall | ss | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
 | clk.s_fall | ss | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | ss | 85 | 27.1..59.9 | 48.94 | - | >= | 20 | - | ns | 28.9 | NO DATA | short |
-| clk.s_fall | ff | -40 | 27.1..59.9 | 21.57 | - | >= | 20 | - | ns | 1.57 | NO DATA | short |
+| clk.s_fall | ss | 85 | 27.1..59.9 | 48.94 | 52.15 | >= | 20 | - | ns | 28.9 | PASS | short |
+| clk.s_fall | ff | -40 | 27.1..59.9 | 21.57 | 22.97 | >= | 20 | - | ns | 1.57 | PASS | short |
 | clk.s_fall | ff | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
 | clk.s_fall | ff | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
 | clk.s_fall | fs | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
 | clk.s_fall | fs | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
 | clk.s_fall | fs | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | sf | -40 | 27.1..59.9 | 23.69 | - | >= | 20 | - | ns | 3.69 | NO DATA | short |
+| clk.s_fall | sf | -40 | 27.1..59.9 | 23.69 | - | >= | 20 | - | ns | 3.69 | PASS | short |
 | clk.s_fall | sf | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
 | clk.s_fall | sf | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
 | clk.s_track | tt | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | tt | 27 | 240 - t_LS | 246.1 | - | >= | 145.4 | - | ns | 101 | NO DATA | short |
+| clk.s_track | tt | 27 | 240 - t_LS | 246.1 | 246.5 | >= | 145.4 | - | ns | 101 | PASS | short |
 | clk.s_track | tt | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
 | clk.s_track | ss | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
 | clk.s_track | ss | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | ss | 85 | 240 - t_LS | 249.0 | - | >= | 145.4 | - | ns | 104 | NO DATA | short |
-| clk.s_track | ff | -40 | 240 - t_LS | 243.6 | - | >= | 145.4 | - | ns | 98.2 | NO DATA | short |
+| clk.s_track | ss | 85 | 240 - t_LS | 249.0 | 249.5 | >= | 145.4 | - | ns | 104 | PASS | short |
+| clk.s_track | ff | -40 | 240 - t_LS | 243.6 | 243.9 | >= | 145.4 | - | ns | 98.2 | PASS | short |
 | clk.s_track | ff | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
 | clk.s_track | ff | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
 | clk.s_track | fs | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
 | clk.s_track | fs | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
 | clk.s_track | fs | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | sf | -40 | 240 - t_LS | 243.3 | - | >= | 145.4 | - | ns | 97.9 | NO DATA | short |
+| clk.s_track | sf | -40 | 240 - t_LS | 243.3 | - | >= | 145.4 | - | ns | 97.9 | PASS | short |
 | clk.s_track | sf | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
 | clk.s_track | sf | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
 | clk.p1_width | tt | -40 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | tt | 27 | 260 | 260.4 | - | >= | 253.4 | - | ns | 7.0 | NO DATA | short |
+| clk.p1_width | tt | 27 | 260 | 260.4 | 260.4 | >= | 253.4 | - | ns | 7.0 | PASS | short |
 | clk.p1_width | tt | 85 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
 | clk.p1_width | ss | -40 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
 | clk.p1_width | ss | 27 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | ss | 85 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | NO DATA | short |
-| clk.p1_width | ff | -40 | 260 | 260.3 | - | >= | 253.4 | - | ns | 6.9 | NO DATA | short |
+| clk.p1_width | ss | 85 | 260 | 260.6 | 260.6 | >= | 253.4 | - | ns | 7.2 | PASS | short |
+| clk.p1_width | ff | -40 | 260 | 260.3 | 260.3 | >= | 253.4 | - | ns | 6.9 | PASS | short |
 | clk.p1_width | ff | 27 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
 | clk.p1_width | ff | 85 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
 | clk.p1_width | fs | -40 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
 | clk.p1_width | fs | 27 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
 | clk.p1_width | fs | 85 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | sf | -40 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | NO DATA | short |
+| clk.p1_width | sf | -40 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | PASS | short |
 | clk.p1_width | sf | 27 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
 | clk.p1_width | sf | 85 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
 | clk.amp_width | tt | -40 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | tt | 27 | 400 | 400.4 | - | >= | 288 | - | ns | 112 | NO DATA | short |
+| clk.amp_width | tt | 27 | 400 | 400.4 | 400.4 | >= | 288 | - | ns | 112 | PASS | short |
 | clk.amp_width | tt | 85 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
 | clk.amp_width | ss | -40 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
 | clk.amp_width | ss | 27 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | ss | 85 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | NO DATA | short |
-| clk.amp_width | ff | -40 | 400 | 400.3 | - | >= | 288 | - | ns | 112 | NO DATA | short |
+| clk.amp_width | ss | 85 | 400 | 400.6 | 400.6 | >= | 288 | - | ns | 113 | PASS | short |
+| clk.amp_width | ff | -40 | 400 | 400.3 | 400.3 | >= | 288 | - | ns | 112 | PASS | short |
 | clk.amp_width | ff | 27 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
 | clk.amp_width | ff | 85 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
 | clk.amp_width | fs | -40 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
 | clk.amp_width | fs | 27 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
 | clk.amp_width | fs | 85 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | sf | -40 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | NO DATA | short |
+| clk.amp_width | sf | -40 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | PASS | short |
 | clk.amp_width | sf | 27 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
 | clk.amp_width | sf | 85 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
 | clk.edge | tt | -40 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | tt | 27 | - | 1.084 | - | <= | 5 | - | ns | 3.92 | NO DATA | short |
+| clk.edge | tt | 27 | - | 1.084 | 1.084 | <= | 5 | - | ns | 3.92 | PASS | short |
 | clk.edge | tt | 85 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
 | clk.edge | ss | -40 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
 | clk.edge | ss | 27 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | ss | 85 | - | 1.144 | - | <= | 5 | - | ns | 3.86 | NO DATA | short |
-| clk.edge | ff | -40 | - | 1.15 | - | <= | 5 | - | ns | 3.85 | NO DATA | short |
+| clk.edge | ss | 85 | - | 1.144 | 1.145 | <= | 5 | - | ns | 3.85 | PASS | short |
+| clk.edge | ff | -40 | - | 1.15 | 1.152 | <= | 5 | - | ns | 3.85 | PASS | short |
 | clk.edge | ff | 27 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
 | clk.edge | ff | 85 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
 | clk.edge | fs | -40 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
 | clk.edge | fs | 27 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
 | clk.edge | fs | 85 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | sf | -40 | - | 4.802 | - | <= | 5 | - | ns | 0.198 | NO DATA | short |
+| clk.edge | sf | -40 | - | 4.802 | - | <= | 5 | - | ns | 0.198 | PASS | short |
 | clk.edge | sf | 27 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
 | clk.edge | sf | 85 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
 | clk.vb_high | tt | -40 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | tt | 27 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | short |
+| clk.vb_high | tt | 27 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | short |
 | clk.vb_high | tt | 85 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
 | clk.vb_high | ss | -40 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
 | clk.vb_high | ss | 27 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | ss | 85 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | short |
-| clk.vb_high | ff | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | short |
+| clk.vb_high | ss | 85 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | short |
+| clk.vb_high | ff | -40 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | short |
 | clk.vb_high | ff | 27 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
 | clk.vb_high | ff | 85 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
 | clk.vb_high | fs | -40 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
 | clk.vb_high | fs | 27 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
 | clk.vb_high | fs | 85 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | sf | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | NO DATA | short |
+| clk.vb_high | sf | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | short |
 | clk.vb_high | sf | 27 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
 | clk.vb_high | sf | 85 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
 | clk.s_low | tt | -40 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | tt | 27 | - | 0.02605 | - | <= | 10 | - | mV | 9.97 | NO DATA | short |
+| clk.s_low | tt | 27 | - | 0.02605 | 1.902 | <= | 10 | - | mV | 8.1 | PASS | short |
 | clk.s_low | tt | 85 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
 | clk.s_low | ss | -40 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
 | clk.s_low | ss | 27 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | ss | 85 | - | 0.1411 | - | <= | 10 | - | mV | 9.86 | NO DATA | short |
-| clk.s_low | ff | -40 | - | 0.00169 | - | <= | 10 | - | mV | 10.0 | NO DATA | short |
+| clk.s_low | ss | 85 | - | 0.1411 | 1.492 | <= | 10 | - | mV | 8.51 | PASS | short |
+| clk.s_low | ff | -40 | - | 0.00169 | 2.194 | <= | 10 | - | mV | 7.81 | PASS | short |
 | clk.s_low | ff | 27 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
 | clk.s_low | ff | 85 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
 | clk.s_low | fs | -40 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
 | clk.s_low | fs | 27 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
 | clk.s_low | fs | 85 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | sf | -40 | - | 0.0002217 | - | <= | 10 | - | mV | 10.0 | NO DATA | short |
+| clk.s_low | sf | -40 | - | 0.0002217 | - | <= | 10 | - | mV | 10.0 | PASS | short |
 | clk.s_low | sf | 27 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
 | clk.s_low | sf | 85 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
 | clk.ib | tt | -40 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | tt | 27 | 625 | 493.8 | - | <= | 625 | - | nA | 131 | NO DATA | short |
+| clk.ib | tt | 27 | 625 | 493.8 | 537.2 | <= | 625 | - | nA | 87.8 | PASS | short |
 | clk.ib | tt | 85 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
 | clk.ib | ss | -40 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
 | clk.ib | ss | 27 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | ss | 85 | 625 | 427.9 | - | <= | 625 | - | nA | 197 | NO DATA | short |
-| clk.ib | ff | -40 | 625 | 507.2 | - | <= | 625 | - | nA | 118 | NO DATA | short |
+| clk.ib | ss | 85 | 625 | 427.9 | 473.8 | <= | 625 | - | nA | 151 | PASS | short |
+| clk.ib | ff | -40 | 625 | 507.2 | 576.0 | <= | 625 | - | nA | 49.0 | PASS | short |
 | clk.ib | ff | 27 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
 | clk.ib | ff | 85 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
 | clk.ib | fs | -40 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
 | clk.ib | fs | 27 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
 | clk.ib | fs | 85 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | sf | -40 | 625 | 528.3 | - | <= | 625 | - | nA | 96.7 | NO DATA | short |
+| clk.ib | sf | -40 | 625 | 528.3 | - | <= | 625 | - | nA | 96.7 | PASS | short |
 | clk.ib | sf | 27 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
 | clk.ib | sf | 85 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
 | clk.idd | tt | -40 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | tt | 27 | 23.6 | 10.29 | - | <= | 31 | - | uA | 20.7 | NO DATA | short |
+| clk.idd | tt | 27 | 23.6 | 10.29 | 25.06 | <= | 31 | - | uA | 5.94 | PASS | short |
 | clk.idd | tt | 85 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
 | clk.idd | ss | -40 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
 | clk.idd | ss | 27 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
@@ -461,7 +461,7 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | clk.idd | sf | 85 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
 | clk.area | - | - | 4697 | 4702 | - | <= | 5170 | - | um2 | 468 | PASS | full |
 | clk.run | tt | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | tt | 27 | - | pass | - | == | pass | - | - | - | NO DATA | short |
+| clk.run | tt | 27 | - | pass | pass | == | pass | - | - | - | PASS | short |
 | clk.run | tt | 85 | - | - | - | == | pass | - | - | - | NO DATA | - |
 | clk.run | ss | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
 | clk.run | ss | 27 | - | - | - | == | pass | - | - | - | NO DATA | - |
