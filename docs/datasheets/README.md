@@ -13,6 +13,7 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 | chargeamp | [chargeamp.md](chargeamp.md) | all rows pass | amp.rate +0.7 MS/s (ss/-40); amp.supply_current +117 uA (fs/85); amp.settle_err +0.186 % (ss/-40); amp.dc_gain +6.74 dB (sf/-40); amp.gain_edge +0.79 dB (ff/85); amp.gbw +25.7 MHz (ff/85); amp.pm +31.3 deg (ff/-40); amp.pm_reset +14.4 deg (sf/-40); amp.slew INFO; amp.noise +0.148 mV (ff/85); amp.cds_offset +0.239 mV (ss/27); amp.nocds_offset +1.97 mV (tt/27); amp.offset_raw INFO; amp.offset_mc +1.05 mV (tt/27); amp.area INFO; amp.cf_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.guard_ring PASS; views.lef_verilog PASS |
 | tapslice | - | not built yet | hand analysis only (`oddtap size tapslice`) |
 | filter | - | not built yet | hand analysis only (`oddtap size filter`) |
+| clkgen | [clkgen.md](clkgen.md) | all rows pass | lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS; clk.nov +6.88 ns (ss/-40); clk.order +15.0 ns (tt/-40); clk.nov_s +13.8 ns (ss/85); clk.s_fall +1.57 ns (ff/-40); clk.s_track +97.9 ns (sf/-40); clk.p1_width +6.9 ns (tt/85); clk.amp_width +112 ns (tt/-40); clk.edge +0.198 ns (sf/-40); clk.vb_high +0.01 V (tt/-40); clk.s_low +6.73 mV (ff/85); clk.ib +34.1 nA (ff/85); clk.idd +5.2 uA (ss/85); clk.area +468 um2; clk.run PASS |
 
 ## Area breakdown
 
