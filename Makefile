@@ -21,8 +21,9 @@ run: tools cace-venv
 	@rc=0; bin/oddtap sim gcarray $(JOBOPT) || rc=1; bin/oddtap sim gcarray --source pex $(JOBOPT) || rc=1; \
 	bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null || rc=1; \
 	for b in mdac delayline chargeamp; do bin/oddtap run $$b $(JOBOPT) || rc=1; done; \
-	for b in gcarray tapslice filter; do bin/oddtap size $$b || rc=1; done; \
-	for b in gaincell gcarray mdac delayline; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
+	bin/oddtap run filter $(JOBOPT) || rc=1; \
+	for b in gcarray tapslice; do bin/oddtap size $$b || rc=1; done; \
+	for b in gaincell gcarray mdac delayline filter; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
 
 test: tools cace-venv
 	tclsh tests/run.tcl

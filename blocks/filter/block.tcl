@@ -1,0 +1,434 @@
+# Filter: the eight-tap transversal filter measured as a filter (issue 10).  A bench block: its
+# netlist is composed from the blocks' own netlists (the delay line, eight MDACs, the CDS charge
+# amplifier: schematic, or each block's extracted netlist for --source pex); the weights and the
+# clocks come from ideal sources in the bench (blocks/filter/bench.tcl).  Verbs: size, schematic
+# (the composed netlist), sim, pex (the blocks' extractions, then sim on them), faults, datasheet
+# (blocks/filter/sheet.tcl), check.  There is no filter layout yet: the inter-block wiring (the
+# summing bus, the tap lines) has no extracted parasitics.
+package require oddtap::util
+package require oddtap::spec
+package require oddtap::spice
+package require oddtap::sizing
+package require oddtap::signoff
+source [file join [util::root] blocks filter size.tcl]
+source [file join [util::root] blocks filter bench.tcl]
+foreach _b {mdac delayline chargeamp} {
+    if {[info commands ::${_b}::blk::netlist] eq ""} { source [file join [util::root] blocks $_b block.tcl] }
+}
+unset _b
+
+namespace eval ::filter::blk {}
+
+proc ::filter::blk::dir {args} { return [util::build filter {*}$args] }
+
+# ---------------------------------------------------------------- size
+proc ::filter::blk::size {opts} {
+    set r [filter::size]
+    set rep [sizing::report filter $r]
+    file mkdir [dir]
+    util::spit [dir size.txt] $rep
+    puts -nonewline $rep
+    return $r
+}
+
+# ---------------------------------------------------------------- the filter netlist
+# Ports of the composed filter (the bench connects them by name).
+proc ::filter::blk::ports {} {
+    set p {vin sin}
+    for {set k 0} {$k < 8} {incr k} { lappend p s$k }
+    lappend p p1 p2 rst az amp vrefd vcm vrefo ibias out vdd vss
+    for {set k 0} {$k < 8} {incr k} {
+        lappend p w${k}s
+        for {set i 0} {$i < 8} {incr i} { lappend p w${k}b$i }
+    }
+    return $p
+}
+
+# An instance line by port name (the order is read from the block's .subckt line).
+proc ::filter::blk::inst {name file cell nets} {
+    set pins [signoff::spice_pins $file $cell]
+    if {![llength $pins]} { util::fail "filter: no .subckt $cell in $file" }
+    set o $name
+    foreach p $pins {
+        set p [string tolower $p]
+        if {![dict exists $nets $p]} { util::fail "filter: no net for port $p of $cell ($file)" }
+        append o " [dict get $nets $p]"
+    }
+    return "$o $cell"
+}
+
+# The block netlists of a source: dict mdac delayline chargeamp -> {file cell}.
+proc ::filter::blk::parts {source} {
+    switch $source {
+        schematic - pex {}
+        default { util::fail "filter: benches run on 'schematic' or 'pex' netlists, not '$source'" }
+    }
+    return [dict create \
+        mdac [list [mdac::blk::netlist $source] mdac] \
+        delayline [list [delayline::blk::netlist $source] [delayline::blk::dut_name $source]] \
+        chargeamp [list [chargeamp::blk::netlist $source] chargeamp]]
+}
+
+# Write the composed netlist: build/filter/netlist_SOURCE[TAG]/filter.spice.  fault: "" or
+# half_msb (MDAC 0 is the MDAC block's fault copy: its MSB's unit capacitors at half capacitance).
+proc ::filter::blk::netlist {source {fault ""}} {
+    set pp [parts $source]
+    set d [dir netlist_$source[expr {$fault eq "" ? "" : "_$fault"}]]
+    file mkdir $d
+    lassign [dict get $pp mdac] mf mc
+    lassign [dict get $pp delayline] df dc
+    lassign [dict get $pp chargeamp] cf cc
+    set o "* filter: delay line, 8 MDACs, CDS charge amplifier ($source netlists of the blocks)\n"
+    append o ".include $mf\n.include $df\n.include $cf\n"
+    set m0 $mc; set m0f $mf
+    if {$fault ne ""} {
+        if {$source ne "schematic"} { util::fail "filter: faults are planted in the schematic" }
+        # the MDAC block's own fault hook (mdac::blk::devices over), renamed so both cells coexist
+        set nl [mdac::blk::schematic [mdac::blk::sizes] _filter_$fault [dict create $fault 1]]
+        set txt [util::slurp [dict get $nl sim]]
+        if {![regsub -nocase -line {^\.subckt mdac } $txt ".subckt mdac_$fault " txt]} { util::fail "filter: no .subckt mdac in the fault copy" }
+        set m0f [file join $d mdac_$fault.spice]
+        util::spit $m0f $txt
+        append o ".include $m0f\n"
+        set m0 mdac_$fault
+    }
+    append o ".subckt filter [join [ports] { }]\n"
+    set dn [dict create vin vin sin sin ibias ibias vdd vdd vss vss]
+    for {set k 0} {$k < 8} {incr k} { dict set dn s$k s$k; dict set dn tap$k tap$k }
+    append o "[inst Xdl $df $dc $dn]\n"
+    for {set k 0} {$k < 8} {incr k} {
+        set n [dict create vin tap$k vref vrefd sum sum sign w${k}s p1 p1 p2 p2 vdd vdd vss vss]
+        for {set i 0} {$i < 8} {incr i} { dict set n b$i w${k}b$i }
+        if {$k == 0} { append o "[inst Xm$k $m0f $m0 $n]\n" } else { append o "[inst Xm$k $mf $mc $n]\n" }
+    }
+    append o "[inst Xca $cf $cc [dict create sum sum out out vcm vcm vref vrefo rst rst az az amp amp vdd vdd vss vss]]\n"
+    append o ".ends filter\n"
+    set f [file join $d filter.spice]
+    util::spit $f $o
+    return $f
+}
+
+proc ::filter::blk::schematic {} {
+    util::progress filter schematic "composing the filter from the blocks' netlists"
+    return [netlist schematic]
+}
+
+# ---------------------------------------------------------------- bench parameters
+proc ::filter::blk::bench_params {} {
+    set ds [delayline::blk::sizes]
+    set cs [chargeamp::blk::sizes]; set cp [chargeamp::blk::sizes p]
+    set ms [mdac::blk::sizes]
+    set lo [dict get $ds vin_lo]; set hi [dict get $ds vin_hi]
+    return [dict create T [expr {1.0/([spec::limit amp.rate]*1e6)}] vdd 1.2 vb [dict get $ds v_boost] \
+        vrefd [dict get $ds v_ref] vcm [dict get $cp vcm] vrefo [dict get $cp vref] ib [dict get $ds ib] \
+        bits [dict get $ms p bits] r_bit 500 lo $lo hi $hi mid [expr {($lo + $hi)/2.0}] \
+        cue [dict get $ms cue] cf [dict get $cs cf] ports [ports] tstep 1n tmax 20n]
+}
+
+# ngspice options: the MDAC's (reltol 1e-4, gear) with the delay line's leakage tolerances
+proc ::filter::blk::sim_options {} {
+    variable opt_override
+    if {[info exists opt_override]} { return $opt_override }
+    return ".option gmin=1e-15 abstol=1e-14 chgtol=1e-18 reltol=1e-3 trtol=20 method=gear klu"
+}
+
+# ---------------------------------------------------------------- weight vectors
+# Row r of the Sylvester Hadamard matrix of order 8, at full scale: w_j = 255 (-1)^popcount(r&j).
+proc ::filter::blk::hadamard {r {fs 255}} {
+    set w {}
+    for {set j 0} {$j < 8} {incr j} {
+        set x [expr {$r & $j}]; set p 0
+        while {$x} { incr p [expr {$x & 1}]; set x [expr {$x >> 1}] }
+        lappend w [expr {($p % 2) ? -$fs : $fs}]
+    }
+    return $w
+}
+
+# Fixed-seed arbitrary signed 8-bit vectors (a linear congruential generator of our own, so the
+# vectors do not depend on Tcl's rand()).
+proc ::filter::blk::arbitrary {n {seed 11}} {
+    set x $seed; set out {}
+    for {set v 0} {$v < $n} {incr v} {
+        set w {}
+        for {set j 0} {$j < 8} {incr j} {
+            set x [expr {(1103515245*$x + 12345) % 2147483648}]
+            set m [expr {($x >> 8) % 256}]
+            set x [expr {(1103515245*$x + 12345) % 2147483648}]
+            lappend w [expr {(($x >> 12) & 1) ? -$m : $m}]
+        }
+        lappend out $w
+    }
+    return $out
+}
+
+# The weight vectors of a form: list of {name weights}.  Hadamard: row 5 (short form; mixed
+# signs), all eight rows (full form).  Arbitrary: one vector (short), four (full).
+proc ::filter::blk::vectors {short kind} {
+    set out {}
+    if {$kind eq "hadamard"} {
+        set rows [expr {$short ? {5} : {0 1 2 3 4 5 6 7}}]
+        foreach r $rows { lappend out [list H$r [hadamard $r]] }
+    } else {
+        set i 0
+        foreach w [arbitrary [expr {$short ? 1 : 4}]] { lappend out [list A$i $w]; incr i }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- points
+proc ::filter::blk::points {id opts source} {
+    set pts {}
+    foreach pt [spec::points [spec::row $id]] {
+        lassign $pt c t s
+        if {$s ne $source} continue
+        if {[dict exists $opts corner] && [dict get $opts corner] ne $c} continue
+        if {[dict exists $opts temp] && [dict get $opts temp] != $t} continue
+        lappend pts [list $c $t]
+    }
+    if {![llength $pts] && ([dict exists $opts corner] || [dict exists $opts temp])} {
+        lappend pts [list [expr {[dict exists $opts corner] ? [dict get $opts corner] : "tt"}] [expr {[dict exists $opts temp] ? [dict get $opts temp] : 27}]]
+    }
+    return $pts
+}
+
+# ---------------------------------------------------------------- jobs
+# The equal tap code of the null part: mid-scale (the code F2/F3 take).
+proc ::filter::blk::null_code {} { return [expr {1 << ([dict get [bench_params] bits] - 1)}] }
+
+# One deck: the weight part for vecs (list of {name weights}), then the null part when eq > 0.
+proc ::filter::blk::bench_job {cellfile c t vecs eq label dirname kind {mc 0} {seed 1}} {
+    set b [bench_params]
+    set plan [filbench::plan [lmap v $vecs {lindex $v 1}] $eq [dict get $b lo] [dict get $b mid] [dict get $b hi]]
+    dict set b cellfile $cellfile
+    foreach k {levels wper meas tstart} { dict set b $k [dict get $plan $k] }
+    dict set b probes {}
+    set d [spice::deck [dir $dirname] bench $c $t [filbench::body $b] options [sim_options] mc $mc seed $seed]
+    return [dict create deck $d block filter label $label kind $kind corner $c temp $t vecs $vecs plan $plan mc $mc seed $seed]
+}
+
+# Figures of a finished deck: dict ok w (filbench::weights) n (filbench::nulls, or {}).
+proc ::filter::blk::figures {j} {
+    set b [bench_params]
+    set vecs [lmap v [dict get $j vecs] {lindex $v 1}]
+    if {[dict get $j rc] != 0} { return [dict create ok 0] }
+    set w [filbench::weights [dict get $j figures] [dict get $j plan] $vecs]
+    if {![dict get $w ok]} { return [dict create ok 0] }
+    set n {}
+    if {[llength [dict get $j plan null]]} {
+        set n [filbench::nulls [dict get $j figures] [dict get $j plan] [dict get $w G] [expr {[dict get $b hi] - [dict get $b mid]}]]
+        if {![dict get $n ok]} { return [dict create ok 0] }
+    }
+    return [dict create ok 1 w $w n $n]
+}
+
+# ---------------------------------------------------------------- sim
+# Short form: one Hadamard row (row 5) and, on the schematic, one arbitrary vector at each
+# point; full form: the eight rows (two per deck) and four arbitrary vectors.  The null part
+# rides on the first deck of each point.  Monte Carlo: fixed seeds at the row's point, one
+# Hadamard row and the null part each.
+proc ::filter::blk::deck_sets {short source} {
+    set h [vectors $short hadamard]
+    set a [expr {$source eq "schematic" ? [vectors $short arbitrary] : {}}]
+    if {$short} { return [list [concat $h $a]] }
+    set sets {}
+    foreach {x y} $h { lappend sets [list $x $y] }
+    foreach {x y} $a { lappend sets [list $x $y] }
+    return $sets
+}
+
+proc ::filter::blk::sim {opts} {
+    set source [dict get $opts source]
+    set short [dict get $opts short]
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    set cell [netlist $source]
+    if {$whole} { spec::clear filter $source }
+    set jobs {}
+    set eq [null_code]
+    foreach pt [points tap.null_depth $opts $source] {
+        lassign $pt c t
+        set i 0
+        foreach set [deck_sets $short $source] {
+            lappend jobs [bench_job $cell $c $t $set [expr {$i == 0 ? $eq : 0}] \
+                "$source $c ${t}C: [join [lmap v $set {lindex $v 0}] ,][expr {$i == 0 ? " + nulls" : ""}]" sim_$source/${c}_${t}_$i bench]
+            incr i
+        }
+    }
+    if {$whole && $source eq "schematic"} {
+        set r [spec::row tap.mc_null_depth]
+        foreach seed [mc_seeds $short] {
+            lappend jobs [bench_job $cell [dict get $r corners] [dict get $r temps] [vectors 1 hadamard] $eq \
+                "monte carlo seed $seed: H5 + nulls" mc/seed$seed bench 1 $seed]
+        }
+    }
+    set t0 [clock seconds]
+    set res [spice::run $jobs [dict get $opts jobs]]
+    util::progress filter "sim" "[llength $jobs] decks in [expr {[clock seconds] - $t0}] s"
+    record $res $source
+}
+
+proc ::filter::blk::mc_seeds {short} {
+    set n [expr {$short ? 2 : 8}]
+    set s {}
+    for {set i 1} {$i <= $n} {incr i} { lappend s $i }
+    return $s
+}
+
+# Record the figures of the finished decks; write the per-run tables.
+proc ::filter::blk::record {res source} {
+    set b [bench_params]
+    set fs [expr {(1 << [dict get $b bits]) - 1}]
+    set nulls ""; set wts ""; set mc ""; set times ""; set gains ""
+    set mcd {}
+    # per point: worst Hadamard error, worst arbitrary error, nulls
+    set pt [dict create]
+    foreach j $res {
+        set c [dict get $j corner]; set t [dict get $j temp]
+        append times "[dict get $j label]\t[dict get $j plan np]\t[sim_seconds $j]\n"
+        if {[dict get $j rc] != 0} { util::progress filter "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log" }
+        set f [figures $j]
+        if {[dict get $j mc]} {
+            if {[dict get $f ok]} {
+                lappend mcd [format %.2f [dict get $f n depth]]
+                append mc "[dict get $j seed]\t[format %.2f [dict get $f n depth]]\t[format %.3f [dict get $f w maxerr]]\t[join [lmap x [dict get $f n depths] {format %.2f $x}] { }]\n"
+            } else {
+                lappend mcd NA
+                append mc "[dict get $j seed]\tNA\tNA\tNA\n"
+            }
+            continue
+        }
+        set key [list $c $t]
+        if {![dict exists $pt $key]} { dict set pt $key [dict create had {} arb {} null {} bad 0] }
+        if {![dict get $f ok]} { dict set pt $key bad 1; continue }
+        set vecs [dict get $j vecs]
+        foreach r [dict get $f w rows] {
+            lassign $r v s jj w m e
+            set name [lindex $vecs $v 0]
+            set kind [expr {[string match H* $name] ? "hadamard" : "arbitrary"}]
+            dict set pt $key [expr {$kind eq "hadamard" ? "had" : "arb"}] [concat [dict get $pt $key [expr {$kind eq "hadamard" ? "had" : "arb"}]] [list [expr {abs($e)}]]]
+            append wts "$source\t$c\t$t\t$kind\t$name\t$s\t$jj\t$w\t[format %.3f $m]\t[format %.3f $e]\n"
+        }
+        append gains "$source\t$c\t$t\t[dict get $j label]\t[format %.5g [expr {[dict get $f w G]*1e3}]]\t[format %.5g [expr {[hand_gain]*1e3}]]\n"
+        if {[llength [dict get $f n]]} {
+            dict set pt $key null [dict get $f n]
+            foreach tn [filbench::tones] d [dict get $f n depths] {
+                append nulls "$source\t$c\t$t\t[format %.4f [expr {[lindex $tn 1]/8.0}]]\t[format %.2f $d]\n"
+            }
+            util::spit [dir y_null_${source}_${c}_$t.txt] "[join [dict get $f n y] \n]\n"
+        }
+    }
+    dict for {key x} $pt {
+        lassign $key c t
+        set bad [dict get $x bad]
+        set n [dict get $x null]
+        if {$bad || ![llength $n]} {
+            spec::record filter tap.null_depth $c $t $source NA
+            spec::record filter tap.nulls $c $t $source NA
+        } else {
+            spec::record filter tap.null_depth $c $t $source [format %.2f [dict get $n depth]]
+            # a null is present when every k f_s/8 bin is at least 20 dB below the DC response
+            spec::record filter tap.nulls $c $t $source [expr {[dict get $n depth] >= 20 ? "present" : "absent"}]
+        }
+        set h [dict get $x had]
+        set hv [expr {$bad || ![llength $h] ? "NA" : [format %.3f [tcl::mathfunc::max {*}$h]]}]
+        spec::record filter tap.weight_err $c $t $source $hv
+        if {$source eq "schematic" && $c eq "tt" && $t == 27} {
+            # the reference's figure is a percentage of full scale
+            spec::record filter tap.weight_compare tt 27 schematic [expr {$hv eq "NA" ? "NA" : [format %.3f [expr {100.0*$hv/$fs}]]}]
+        }
+        if {$source eq "schematic"} {
+            set a [dict get $x arb]
+            spec::record filter tap.weight_rand $c $t $source [expr {$bad || ![llength $a] ? "NA" : [format %.3f [tcl::mathfunc::max {*}$a]]}]
+        }
+    }
+    set hdr "source\tcorner\ttemp\tkind\tvector\tslot\tj\tideal_LSB\tmeasured_LSB\terr_LSB\n"
+    if {$nulls ne ""} { util::spit [dir nulls_$source.tsv] "source\tcorner\ttemp\tf_over_fs\tdepth_dB\n$nulls" }
+    if {$wts ne ""} { util::spit [dir weights_$source.tsv] "$hdr$wts" }
+    if {$gains ne ""} { util::spit [dir gain_$source.tsv] "source\tcorner\ttemp\tdeck\tG_mV_per_LSB\thand_mV_per_LSB\n$gains" }
+    util::spit [dir simtimes_$source.tsv] "deck\tperiods\tseconds\n$times"
+    if {[llength $mcd]} {
+        util::spit [dir mc.tsv] "seed\tnull_depth_dB\tweight_err_LSB\tdepths_dB\n$mc"
+        set r [spec::row tap.mc_null_depth]
+        set ok [expr {[lsearch $mcd NA] < 0}]
+        spec::record filter tap.mc_null_depth [dict get $r corners] [dict get $r temps] schematic \
+            [expr {$ok ? [tcl::mathfunc::min {*}$mcd] : "NA"}]
+    }
+}
+
+# The wall time of a finished deck, from its log (ngspice prints "Total elapsed time").
+proc ::filter::blk::sim_seconds {j} {
+    if {[regexp {Total elapsed time \(seconds\) =\s*([0-9.]+)} [dict get $j log] -> s]} { return $s }
+    if {[regexp {Total analysis time \(seconds\) =\s*([0-9.]+)} [dict get $j log] -> s]} { return $s }
+    return NA
+}
+
+# Hand: output step per LSB of weight for the impulse (V_hi - mid) through the delay line's gain
+# (sec. 7 D6, g at the top of the range) and C_u,eff / C_f.
+proc ::filter::blk::hand_gain {} {
+    set b [bench_params]
+    set g [dict get [delayline::blk::sizes hand] ghi]
+    return [expr {[dict get $b cue]/[dict get $b cf]*$g*([dict get $b hi] - [dict get $b mid])}]
+}
+
+# ---------------------------------------------------------------- pex
+# The blocks' extracted netlists (each block's own layout and extraction); then `oddtap pex`
+# runs the benches on the filter composed from them.
+proc ::filter::blk::pex {opts} {
+    util::progress filter pex "the blocks' extracted netlists"
+    parts pex
+    return [netlist pex]
+}
+
+# ---------------------------------------------------------------- faults
+# tap.fault_half_msb: MDAC 0's MSB unit capacitors at half capacitance (the MDAC block's fault
+# hook); the Hadamard weight bench at tt, 27 C must fail the weight check (tap.weight_err).
+proc ::filter::blk::faults {opts} {
+    set cell [netlist schematic half_msb]
+    set r [spec::row tap.fault_half_msb]
+    set c [dict get $r corners]; set t [dict get $r temps]
+    # the plan puts the first impulse of the first vector into slot 7 and the second into slot 0:
+    # MDAC 0 (the faulted one) is measured beside a good one
+    set vecs [vectors 1 hadamard]
+    set j [lindex [spice::run [list [bench_job $cell $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0])" faults/half_msb bench]] [dict get $opts jobs]] 0]
+    set f [figures $j]
+    set lim [spec::limit tap.weight_err]
+    if {![dict get $f ok]} {
+        set seen "no data"; set verdict NA
+    } else {
+        set e [dict get $f w maxerr]
+        set verdict [expr {$e > $lim ? "fail" : "pass"}]
+        set seen "largest weight error [format %.2f $e] LSB (limit $lim): weight check $verdict"
+    }
+    spec::record filter tap.fault_half_msb $c $t schematic $verdict
+    set caught [expr {$verdict eq "fail" ? "yes" : "no"}]
+    set rows [list [list "MSB unit capacitors at half capacitance in MDAC 0" "spec tap.weight_err" $seen $caught]]
+    set o "fault\texpected catcher\tseen\tcaught\n"
+    foreach x $rows { append o "[join $x \t]\n" }
+    util::spit [dir faults.tsv] $o
+    return $rows
+}
+
+# ---------------------------------------------------------------- hand figures, notes
+proc ::filter::blk::hand_figure {id c t} {
+    set r [filter::size]
+    switch $id {
+        tap.null_depth - tap.mc_null_depth { return [format %.1f [dict get $r depth_rot]] }
+        tap.weight_err - tap.weight_rand { return [format %.2f [dict get $r budget]] }
+        default { return - }
+    }
+}
+
+proc ::filter::blk::check_notes {} {
+    set o {}
+    foreach src {schematic pex} {
+        set f [dir simtimes_$src.tsv]
+        if {![file exists $f]} continue
+        set tot 0.0; set n 0
+        foreach l [lrange [split [string trim [util::slurp $f]] \n] 1 end] {
+            lassign [split $l \t] - s
+            if {[string is double -strict $s]} { set tot [expr {$tot + $s}]; incr n }
+        }
+        lappend o "$src: $n decks, [format %.0f $tot] s of ngspice time in all"
+    }
+    lappend o "no filter layout yet: the extracted figures use each block's extraction; the wiring between the blocks is not extracted"
+    return $o
+}

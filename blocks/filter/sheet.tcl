@@ -1,0 +1,147 @@
+# Filter: the description its datasheet is built from (lib/datasheet; see lib/datasheet/README.md).
+# describe: text, pins, definitions, Monte Carlo, faults; hand: the hand figure of a table row;
+# data: the tables of its plots (the equal-tap magnitude response with the measured nulls, the
+# measured weights against the ideal ones) and the sections (weights, gains, simulation times).
+package require oddtap::util
+package require oddtap::spec
+package require oddtap::datasheet
+if {[info commands ::filter::blk::sim] eq ""} { source [file join [util::root] blocks filter block.tcl] }
+
+namespace eval ::filter::sheet {}
+
+proc ::filter::sheet::describe {} {
+    set b [filter::blk::bench_params]
+    set r [filter::size]
+    set eq [filter::blk::null_code]
+    set tm [filbench::timing [dict get $b T]]
+    set ns {apply {{x} { format %.0f [expr {$x*1e9}] }}}
+    set o [dict create title "filter: eight-tap transversal filter (delay line, 8 MDACs, CDS charge amplifier; transistor level, sky130A, 1.2 V)"]
+    dict set o what "The filter of the brief's second use case, measured as a filter: the rotating-bank delay line (blocks/delayline: samples stay, the weights rotate, MDAC k applies w_((n-k) mod 8) in period n), eight 8-bit + sign MDACs (blocks/mdac) on one summing node, and the CDS charge amplifier (blocks/chargeamp), composed from the blocks' own netlists (schematic, or each block's extraction). The weights and the clocks are ideal sources of the bench; the memory (issue 11) later drives the same weight ports through the one proc `filbench::weight_bits`.\n\nPer period the output is\n\n    y(n) = vrefo - (C_u,eff / C_f) sum_k s_k code_k (tap_k - vrefd)\n\nwith C_f = [util::fmt [expr {[dict get $b cf]*1e12}] 4] pF, C_u,eff = [util::fmt [expr {[dict get $b cue]*1e15}] 4] fF (hand), tap_k the delay line's held sample (gain about 0.83). Hand analysis: docs/hand-analysis.md sec. 5 (F1..F5). There is no filter layout yet: 'extracted' means each block's own extracted netlist, with no parasitics of the wiring between the blocks."
+    set pins [list [list vin in "input, [dict get $b lo] .. [dict get $b hi] V (the delay line's range)"] \
+        [list sin in "the delay line's input-switch phase (0 / [dict get $b vb] V)"] \
+        [list s0..s7 in "the delay line's sampling phases (0 / [dict get $b vb] V): slot n mod 8 tracks 0 .. [{*}$ns [dict get $tm t_tr]] ns of period n"] \
+        [list p1,p2 in "the MDACs' phases: p1 [{*}$ns [dict get $tm p1r]] .. [{*}$ns [dict get $tm p1f]] ns, p2 [{*}$ns [dict get $tm p2r]] .. [{*}$ns [dict get $tm p2f]] ns"] \
+        [list rst,az,amp in "the amplifier's phases: az to p1's fall - 2 ns, rst 5 ns earlier, amp from p2's rise to T - 10 ns"] \
+        [list "w<k>s, w<k>b0..b7" in "MDAC k's sign and magnitude bits (0 / 1.2 V through [dict get $b r_bit] ohm), changed 20 ns before p1 rises: the weight interface"] \
+        [list vrefd in "[dict get $b vrefd] V: the MDACs' reference (the delay line's tap at mid-range, sec. 7)"] \
+        [list vcm in "[dict get $b vcm] V: the amplifier's input common mode"] \
+        [list vrefo in "[dict get $b vrefo] V: the output's reset level"] \
+        [list ibias in "[util::fmt [expr {[dict get $b ib]*1e6}] 3] uA into the delay line's bias"] \
+        [list out out "the amplifier's output, sampled 1 ns before p2 falls"] \
+        [list "vdd, vss" inout "1.2 V, 0 V"]]
+    dict set o pins $pins
+    dict set o definitions "- **Deck** (blocks/filter/bench.tcl): one transient per point holds both measurements. Weight part: 7 periods of warm-up at mid ([dict get $b mid] V), then per weight vector a baseline of 8 periods (every slot at mid: the output of each of the 8 weight rotations with the slots' offsets) and two impulses (mid -> [dict get $b hi] V for one sample) 9 periods apart, so through two MDACs; each of the 8 responses is taken against the baseline period of the same rotation. Null part: all taps at code $eq, 7 periods of warm-up and an 8-period record of four tones (0.04 V each) at f_s/8, f_s/4, 3 f_s/8 and f_s/2, on FFT bins 1..4 of the record (coherent: an integer number of periods in the record).
+- **Weights** (tap.weight_err: one Hadamard row in the short form, all eight rows in the full form; tap.weight_rand: fixed-seed arbitrary signed 8-bit vectors): the common gain G (output volts per LSB of weight for the impulse) is fitted over every response of the deck (least squares against the ideal weights); each measured weight is dy/G; the rows hold the largest |measured - ideal| in LSB. A gain common to all taps is not a weight error; one MDAC that differs from the others is.
+- **tap.weight_compare**: the largest Hadamard weight error at tt, 27 C as a percentage of full scale, beside the +-1 % the reference reports for its matrix multiplier (compared, not a limit).
+- **Nulls** (tap.null_depth, tap.nulls): the output's amplitude at each tone's bin over the DC response H(0) = 8 x $eq x G / (hi - mid) (an equal-tap filter sums the slots' offsets at DC as well, so the DC response is taken from the measured G); the row holds the smallest of the four depths; 'present' when every one is at least 20 dB. The nulls at 5 f_s/8 .. 7 f_s/8 are the images of 3 f_s/8 .. f_s/8: a sampled tone there gives the same samples.
+- **Monte Carlo** (tap.mc_null_depth): the tt_mm section (every unit capacitor, switch and amplifier device its own draw), fixed seeds, one Hadamard row and the null part per seed; the row holds the worst null depth, the weight errors are listed.
+- **Planted fault** (tap.fault_half_msb): MDAC 0 is the MDAC block's fault copy (its MSB's unit capacitors at half capacitance, mdac.fault_half_msb); the Hadamard deck at tt, 27 C must fail the weight check.
+- Conditions: VDD 1.2 V, f_s = [util::fmt [expr {1e-6/[dict get $b T]}] 3] MS/s; `libs.tech/combined/sky130.lib.spice`; ngspice options `[string trim [string map {.option {}} [filter::blk::sim_options]]]`."
+    dict set o faults [util::build filter faults.tsv]
+    dict set o mc [dict create tsv [util::build filter mc.tsv] group {} \
+        cols [list [list null_depth_dB "null depth" dB >= [spec::limit tap.mc_null_depth] lin] [list weight_err_LSB "largest weight error" LSB <= [spec::limit tap.weight_err] lin]] \
+        notes {} about "Fixed seeds of the tt_mm section at 27 C (short form: 2 seeds; full form: 8)."]
+    return $o
+}
+
+proc ::filter::sheet::hand {id c t} { return [filter::blk::hand_figure $id $c $t] }
+
+# The equal-tap magnitude response (ideal, dB) with the measured depth at every null k f_s/8.
+proc ::filter::sheet::response_table {path} {
+    set o "f_over_fs\tcurve\tdB\n"
+    set pi [expr {acos(-1)}]
+    for {set i 0} {$i <= 400} {incr i} {
+        set x [expr {$i/400.0}]
+        set h [expr {abs(sin($pi*$x)) < 1e-9 ? 1.0 : abs(sin(8*$pi*$x)/(8*sin($pi*$x)))}]
+        append o "[format %.4f $x]\tideal, equal taps\t[format %.2f [expr {max(-140.0, 20*log10(max($h, 1e-9)))}]]\n"
+    }
+    set n 0
+    foreach src {schematic pex} {
+        set f [util::build filter nulls_$src.tsv]
+        if {![file exists $f]} continue
+        foreach r [spec::read_tsv $f] {
+            set x [dict get $r f_over_fs]
+            set lab "$src [dict get $r corner] [dict get $r temp] C"
+            append o "$x\t$lab\t[format %.2f [expr {-[dict get $r depth_dB]}]]\n"
+            # the image at 1 - x (a sampled tone there gives the same samples)
+            if {$x < 0.5} { append o "[format %.4f [expr {1.0 - $x}]]\t$lab\t[format %.2f [expr {-[dict get $r depth_dB]}]]\n" }
+            incr n
+        }
+    }
+    if {!$n} { return 0 }
+    util::spit $path $o
+    return 1
+}
+
+proc ::filter::sheet::weight_table {path} {
+    set o "index\tkind\trun\terr_LSB\tideal_LSB\n"
+    set n 0
+    foreach src {schematic pex} {
+        set f [util::build filter weights_$src.tsv]
+        if {![file exists $f]} continue
+        set i [dict create]
+        foreach l [split [string trim [util::slurp $f]] \n] {
+            if {[string index $l 0] eq "#" || [string match source* $l]} continue
+            lassign [split $l \t] s c t kind vec slot j ideal meas err
+            set run "$s $c $t C"
+            set k [list $run $kind]
+            if {![dict exists $i $k]} { dict set i $k 0 }
+            append o "[dict get $i $k]\t$kind\t$run\t$err\t$ideal\n"
+            dict incr i $k
+            incr n
+        }
+    }
+    if {!$n} { return 0 }
+    util::spit $path $o
+    return 1
+}
+
+proc ::filter::sheet::data {dir opts} {
+    set plots {}
+    set lim [spec::limit tap.null_depth]
+    set tsv [file join $dir response.tsv]
+    if {[response_table $tsv]} {
+        set vl {}
+        for {set k 1} {$k < 8} {incr k} { lappend vl [datasheet::jo x [datasheet::jn [expr {$k/8.0}]] label [datasheet::js [expr {$k == 1 ? "k f_s/8" : ""}]]] }
+        set spec [datasheet::jo kind [datasheet::js lines] out [datasheet::js [file join $dir response.png]] data [datasheet::js $tsv] \
+            x [datasheet::js f_over_fs] xlabel [datasheet::js "f / f_s"] color [datasheet::js curve] labels [datasheet::jo curve [datasheet::js ""]] \
+            vlines [datasheet::ja $vl] size [datasheet::ja {9 4}] \
+            panels [datasheet::ja [list [datasheet::jo cols [datasheet::ja [list [datasheet::js dB]]] ylabel [datasheet::js "|H| / H(0) (dB)"] \
+                hlines [datasheet::ja [list [datasheet::jo y [datasheet::jn -$lim] label [datasheet::js "limit: null $lim dB deep (tap.null_depth)"]]]]]]] \
+            title [datasheet::js "filter: equal-tap magnitude response, nulls at k f_s/8 measured"]]
+        lappend plots [dict create file filter/response.png title "Magnitude response with all taps equal" spec $spec \
+            caption "The ideal equal-tap response |sum_k exp(-j 2 pi f k/f_s)|/8 (F1) and, at each null k f_s/8 (vertical lines), the level measured by the coherent tone record on the schematic and on the extracted blocks (points; one colour per run, the points of a run joined). 5..7 f_s/8 repeat 3..1 f_s/8 (images). The dashed line is the row's limit."]
+    }
+    set tsv [file join $dir weights.tsv]
+    if {[weight_table $tsv]} {
+        set wl [spec::limit tap.weight_err]
+        set spec [datasheet::jo kind [datasheet::js lines] out [datasheet::js [file join $dir weights.png]] data [datasheet::js $tsv] \
+            x [datasheet::js index] xlabel [datasheet::js "measured weight (vector, impulse, position, in order)"] facet [datasheet::js kind] color [datasheet::js run] \
+            labels [datasheet::jo kind [datasheet::js ""] run [datasheet::js ""]] \
+            panels [datasheet::ja [list \
+                [datasheet::jo cols [datasheet::ja [list [datasheet::js ideal_LSB]]] ylabel [datasheet::js "ideal weight (LSB)"]] \
+                [datasheet::jo cols [datasheet::ja [list [datasheet::js err_LSB]]] ylabel [datasheet::js "measured - ideal (LSB)"] \
+                    hlines [datasheet::ja [list [datasheet::jo y [datasheet::jn $wl] label [datasheet::js "limit +-$wl LSB"]] [datasheet::jo y [datasheet::jn -$wl]]]]]]] \
+            title [datasheet::js "filter: weights measured from the impulse response against the ideal ones"]]
+        lappend plots [dict create file filter/weights.png title "Weights measured against ideal (Hadamard rows, arbitrary vectors)" spec $spec \
+            caption "Top: the ideal weight of every measurement (Hadamard rows at +-255; fixed-seed arbitrary signed codes); bottom: measured - ideal in LSB after the common gain, per run (netlist, corner, temperature). Each vector is measured through two MDACs (two impulses). Dashed: the 1 LSB limit of tap.weight_err and tap.weight_rand."]
+    }
+    set secs {}
+    foreach src {schematic pex} {
+        set f [util::build filter gain_$src.tsv]
+        if {![file exists $f]} continue
+        set md "| netlist | corner | T (C) | deck | G measured (mV/LSB) | G hand (mV/LSB) |\n|---|---|---|---|---|---|\n"
+        foreach r [spec::read_tsv $f] { append md "| [join [dict values $r] { | }] |\n" }
+        lappend secs [list "Common gain, $src" "Output step per LSB of weight for the impulse: hand C_u,eff/C_f x g_dl x (hi - mid) (F6).\n\n$md"]
+    }
+    set md ""
+    foreach src {schematic pex} {
+        set f [util::build filter simtimes_$src.tsv]
+        if {![file exists $f]} continue
+        foreach r [spec::read_tsv $f] { append md "| $src | [join [dict values $r] { | }] |\n" }
+    }
+    if {$md ne ""} { lappend secs [list "Simulation time" "Wall time of each ngspice deck (as logged by ngspice; the machine was shared).\n\n| netlist | deck | periods | seconds |\n|---|---|---|---|\n$md"] }
+    set f [util::build filter size.txt]
+    if {[file exists $f]} { lappend secs [list "Hand analysis (oddtap size filter)" "```\n[string trim [util::slurp $f]]\n```"] }
+    return [dict create plots $plots sections $secs]
+}

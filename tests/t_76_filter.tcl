@@ -1,0 +1,78 @@
+# t_76_filter: the eight-tap filter (delay line + 8 MDACs + CDS charge amplifier, transistor
+# level) measured as a filter, short forms: the composed netlist, one deck per point of the table
+# (one Hadamard row, one arbitrary vector on the schematic, the equal-tap nulls) on the schematic
+# and on the blocks' extracted netlists, a two-seed Monte Carlo, the planted half-MSB fault, the
+# datasheet, the check; and that the measurement itself bites on made-up data.
+section "filter: weights and nulls (short form), extracted, Monte Carlo, fault"
+set t0 [clock seconds]
+set steps {
+    size      {size filter}
+    schematic {schematic filter}
+    sim       {sim filter --short}
+    pex       {pex filter --short}
+    faults    {faults filter}
+    datasheet {datasheet filter --short}
+}
+foreach {name args} $steps {
+    set ts [clock seconds]
+    lassign [oddtap {*}$args {*}$jopt] rc out
+    ok "oddtap $args ([expr {[clock seconds] - $ts}] s)" [expr {$rc == 0 || ($name eq "faults" && $rc == 0)}] "exit $rc: [lindex [split [string trim $out] \n] end]"
+}
+set res [spec::results filter]
+foreach r [spec::rows_for filter] {
+    foreach p [spec::points $r] {
+        lassign $p c t s
+        set m ""
+        foreach x $res {
+            if {[dict get $x id] eq [dict get $r id] && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {
+                set m [dict get $x measured]
+            }
+        }
+        set j [expr {$m eq "" ? 0 : [spec::judge [dict get $r op] [dict get $r limit] $m]}]
+        ok "[dict get $r id] $c $t $s: $m [dict get $r op] [dict get $r limit] [dict get $r unit] (brief [dict get $r brief])" \
+            [expr {$j eq "info" || $j == 1}]
+    }
+}
+set ff [util::build filter faults.tsv]
+set nf 0
+foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {
+    lassign [split $line \t] name exp seen caught
+    incr nf
+    ok "fault caught: $name by $exp" [expr {$caught eq "yes"}] $seen
+}
+ok "one planted fault row" [expr {$nf == 1}]
+lassign [oddtap check filter] rc out
+ok "oddtap check filter passes" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+puts "   (filter flow took [expr {[clock seconds] - $t0}] s)"
+
+section "filter: the measurement bites on made-up data"
+source [file join $root blocks filter bench.tcl]
+# a plan of one Hadamard row with nulls; outputs made from ideal weights with one weight 2 LSB off
+set w {255 -255 255 -255 -255 255 -255 255}
+set pl [filbench::plan [list $w] 128 0.35 0.65 0.95]
+set G 1.0e-4
+set figs [dict create]
+foreach n [dict get $pl meas] { dict set figs y$n 0.55 }
+foreach r [dict get $pl resp] {
+    lassign $r v s j q bq
+    set wj [lindex $w $j]
+    if {$j == 3 && $s == [lindex [dict get $pl resp] 0 1]} { set wj [expr {$wj + 2}] }
+    dict set figs y$q [expr {0.55 - $G*$wj}]
+}
+set f [filbench::weights $figs $pl [list $w]]
+ok "a weight 2 LSB off fails the 1 LSB weight check ([format %.2f [dict get $f maxerr]] LSB)" [expr {[dict get $f ok] && [dict get $f maxerr] > 1.0}]
+# ideal outputs: no error
+set figs2 $figs
+foreach r [dict get $pl resp] { lassign $r v s j q bq; dict set figs2 y$q [expr {0.55 - $G*[lindex $w $j]}] }
+set f2 [filbench::weights $figs2 $pl [list $w]]
+ok "ideal responses give no weight error ([format %.2g [dict get $f2 maxerr]] LSB)" [expr {[dict get $f2 ok] && [dict get $f2 maxerr] < 1e-6}]
+# nulls: an output that keeps 1 % of a tone at f_s/8 has a 40 dB-class null only
+set pi [expr {acos(-1)}]
+set h0 [expr {8*128*$G/0.3}]
+set k 0
+foreach n [dict get $pl null] {
+    dict set figs2 y$n [expr {0.55 + 0.01*$h0*0.04*cos(2*$pi*$k/8.0)}]
+    incr k
+}
+set nn [filbench::nulls $figs2 $pl $G 0.3]
+ok "a 1 % residue at f_s/8 reads as a 40 dB null ([format %.2f [dict get $nn depth]] dB)" [expr {[dict get $nn ok] && abs([dict get $nn depth] - 40.0) < 0.01}]
