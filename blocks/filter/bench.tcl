@@ -178,7 +178,8 @@ proc ::filbench::body {b} {
 #            baseline of 8 periods (every slot at mid: the output of each of the 8 rotations with
 #            the slot offsets), then an impulse (mid -> hi for one sample) into the slot of that
 #            period, its 8 responses, and a second impulse 9 periods after the first (the next
-#            slot: the common gain is not set by one MDAC), its 8 responses.  A response is taken
+#            slot: the common gain is not set by one MDAC), its 8 responses (imp 1: the first
+#            impulse only).  A response is taken
 #            against the baseline period of the same rotation.
 #   nulls    (optional) all eight taps at the equal code; 7 periods of warm-up and an 8-period
 #            record of tones on the bins 1..4 of 8: f_s/8, f_s/4, 3 f_s/8, f_s/2 (the nulls at
@@ -189,7 +190,7 @@ proc ::filbench::body {b} {
 # vecs: list of weight vectors {w_0 .. w_7}; eq: the equal code (0: no null part).
 # Returns dict levels wper meas resp (list of {vec slot j period baseline_period}) null (record
 # periods) np.
-proc ::filbench::plan {vecs eq lo mid hi} {
+proc ::filbench::plan {vecs eq lo mid hi {imp 2}} {
     set levels {}; set wper {}; set resp {}
     set n 0
     set w0 [lindex $vecs 0]
@@ -198,7 +199,7 @@ proc ::filbench::plan {vecs eq lo mid hi} {
     foreach w $vecs {
         set bstart $n
         for {set i 0} {$i < 8} {incr i} { lappend levels $mid; lappend wper $w; incr n }
-        foreach gap {0 1} {
+        foreach gap [lrange {0 1} 0 [expr {$imp - 1}]] {
             for {set i 0} {$i < $gap} {incr i} { lappend levels $mid; lappend wper $w; incr n }
             set p $n
             lappend levels $hi; lappend wper $w; incr n

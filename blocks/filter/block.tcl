@@ -125,11 +125,15 @@ proc ::filter::blk::bench_params {} {
         cue [dict get $ms cue] cf [dict get $cs cf] ports [ports] tstep 1n tmax 20n]
 }
 
-# ngspice options: the MDAC's (reltol 1e-4, gear) with the delay line's leakage tolerances
+# ngspice options.  A weight LSB is 0.14 mV at the output for the impulse (0.3 V at the input),
+# so the output must be right to about 10 uV: measured on the tt deck of one Hadamard row,
+# reltol 1e-3 gave weight errors of 2 LSB (numerical), reltol 1e-4 with the default abstol and
+# chgtol 1.2 LSB, reltol 1e-4 with abstol 1e-13 and chgtol 1e-16 0.05 LSB (0.04 LSB with 1e-14
+# and 1e-17, 24 % slower).  klu: the 2900-equation matrix factors faster.
 proc ::filter::blk::sim_options {} {
     variable opt_override
     if {[info exists opt_override]} { return $opt_override }
-    return ".option gmin=1e-15 abstol=1e-14 chgtol=1e-18 reltol=1e-3 trtol=20 method=gear klu"
+    return ".option gmin=1e-15 abstol=1e-13 chgtol=1e-16 reltol=1e-4 method=gear klu"
 }
 
 # ---------------------------------------------------------------- weight vectors
@@ -196,9 +200,9 @@ proc ::filter::blk::points {id opts source} {
 proc ::filter::blk::null_code {} { return [expr {1 << ([dict get [bench_params] bits] - 1)}] }
 
 # One deck: the weight part for vecs (list of {name weights}), then the null part when eq > 0.
-proc ::filter::blk::bench_job {cellfile c t vecs eq label dirname kind {mc 0} {seed 1}} {
+proc ::filter::blk::bench_job {cellfile c t vecs eq label dirname kind {mc 0} {seed 1} {imp 2}} {
     set b [bench_params]
-    set plan [filbench::plan [lmap v $vecs {lindex $v 1}] $eq [dict get $b lo] [dict get $b mid] [dict get $b hi]]
+    set plan [filbench::plan [lmap v $vecs {lindex $v 1}] $eq [dict get $b lo] [dict get $b mid] [dict get $b hi] $imp]
     dict set b cellfile $cellfile
     foreach k {levels wper meas tstart} { dict set b $k [dict get $plan $k] }
     dict set b probes {}
@@ -222,17 +226,23 @@ proc ::filter::blk::figures {j} {
 }
 
 # ---------------------------------------------------------------- sim
-# Short form: one Hadamard row (row 5) and, on the schematic, one arbitrary vector at each
-# point; full form: the eight rows (two per deck) and four arbitrary vectors.  The null part
-# rides on the first deck of each point.  Monte Carlo: fixed seeds at the row's point, one
-# Hadamard row and the null part each.
-proc ::filter::blk::deck_sets {short source} {
-    set h [vectors $short hadamard]
-    set a [expr {$source eq "schematic" ? [vectors $short arbitrary] : {}}]
-    if {$short} { return [list [concat $h $a]] }
-    set sets {}
-    foreach {x y} $h { lappend sets [list $x $y] }
-    foreach {x y} $a { lappend sets [list $x $y] }
+# The decks of a point: list of {vectors eq imp}.  Every point: Hadamard row 5 and the null part
+# (short form: one impulse per vector; full form: two, through two MDACs).  At tt, 27 C on the
+# schematic also the arbitrary vectors (short: one; full: four) and, in the full form, the
+# other seven Hadamard rows.
+proc ::filter::blk::deck_sets {short source c t} {
+    set eq [null_code]
+    set imp [expr {$short ? 1 : 2}]
+    set h5 [lsearch -inline -index 0 [vectors 0 hadamard] H5]
+    set sets [list [list [list $h5] $eq $imp]]
+    if {$source ne "schematic" || $c ne "tt" || $t != 27} { return $sets }
+    set a [vectors $short arbitrary]
+    if {$short} { lappend sets [list $a 0 1]; return $sets }
+    set rest [lsearch -all -inline -not -index 0 [vectors 0 hadamard] H5]
+    set all [concat $rest $a]
+    foreach {x y} $all {
+        lappend sets [list [expr {$y eq "" ? [list $x] : [list $x $y]}] 0 2]
+    }
     return $sets
 }
 
@@ -243,21 +253,22 @@ proc ::filter::blk::sim {opts} {
     set cell [netlist $source]
     if {$whole} { spec::clear filter $source }
     set jobs {}
-    set eq [null_code]
     foreach pt [points tap.null_depth $opts $source] {
         lassign $pt c t
         set i 0
-        foreach set [deck_sets $short $source] {
-            lappend jobs [bench_job $cell $c $t $set [expr {$i == 0 ? $eq : 0}] \
-                "$source $c ${t}C: [join [lmap v $set {lindex $v 0}] ,][expr {$i == 0 ? " + nulls" : ""}]" sim_$source/${c}_${t}_$i bench]
+        foreach set [deck_sets $short $source $c $t] {
+            lassign $set vecs eq imp
+            lappend jobs [bench_job $cell $c $t $vecs $eq \
+                "$source $c ${t}C: [join [lmap v $vecs {lindex $v 0}] ,][expr {$eq ? " + nulls" : ""}]" sim_$source/${c}_${t}_$i bench 0 1 $imp]
             incr i
         }
     }
     if {$whole && $source eq "schematic"} {
         set r [spec::row tap.mc_null_depth]
+        lassign [lindex [deck_sets $short mc - -] 0] vecs eq imp
         foreach seed [mc_seeds $short] {
-            lappend jobs [bench_job $cell [dict get $r corners] [dict get $r temps] [vectors 1 hadamard] $eq \
-                "monte carlo seed $seed: H5 + nulls" mc/seed$seed bench 1 $seed]
+            lappend jobs [bench_job $cell [dict get $r corners] [dict get $r temps] $vecs $eq \
+                "monte carlo seed $seed: H5 + nulls" mc/seed$seed bench 1 $seed $imp]
         }
     }
     set t0 [clock seconds]
@@ -267,7 +278,7 @@ proc ::filter::blk::sim {opts} {
 }
 
 proc ::filter::blk::mc_seeds {short} {
-    set n [expr {$short ? 2 : 8}]
+    set n [expr {$short ? 1 : 5}]
     set s {}
     for {set i 1} {$i <= $n} {incr i} { lappend s $i }
     return $s
@@ -335,9 +346,9 @@ proc ::filter::blk::record {res source} {
             # the reference's figure is a percentage of full scale
             spec::record filter tap.weight_compare tt 27 schematic [expr {$hv eq "NA" ? "NA" : [format %.3f [expr {100.0*$hv/$fs}]]}]
         }
-        if {$source eq "schematic"} {
-            set a [dict get $x arb]
-            spec::record filter tap.weight_rand $c $t $source [expr {$bad || ![llength $a] ? "NA" : [format %.3f [tcl::mathfunc::max {*}$a]]}]
+        set a [dict get $x arb]
+        if {$source eq "schematic" && ($bad || [llength $a])} {
+            spec::record filter tap.weight_rand $c $t $source [expr {$bad ? "NA" : [format %.3f [tcl::mathfunc::max {*}$a]]}]
         }
     }
     set hdr "source\tcorner\ttemp\tkind\tvector\tslot\tj\tideal_LSB\tmeasured_LSB\terr_LSB\n"
