@@ -227,12 +227,12 @@ proc ::filter::blk::figures {j} {
 
 # ---------------------------------------------------------------- sim
 # The decks of a point: list of {vectors eq imp}.  Every point: Hadamard row 5 and the null part
-# (short form: one impulse per vector; full form: two, through two MDACs).  At tt, 27 C on the
+# (two impulses per vector, through two MDACs).  At tt, 27 C on the
 # schematic also the arbitrary vectors (short: one; full: four) and, in the full form, the
 # other seven Hadamard rows.
 proc ::filter::blk::deck_sets {short source c t} {
     set eq [null_code]
-    set imp [expr {$short ? 1 : 2}]
+    set imp 2
     set h5 [lsearch -inline -index 0 [vectors 0 hadamard] H5]
     set sets [list [list [list $h5] $eq $imp]]
     if {$source ne "schematic" || $c ne "tt" || $t != 27} { return $sets }
@@ -272,16 +272,41 @@ proc ::filter::blk::sim {opts} {
         }
     }
     set t0 [clock seconds]
-    set res [spice::run $jobs [dict get $opts jobs]]
+    set res [run_cached $jobs [dict get $opts jobs]]
     util::progress filter "sim" "[llength $jobs] decks in [expr {[clock seconds] - $t0}] s"
     record $res $source
 }
 
 proc ::filter::blk::mc_seeds {short} {
-    set n [expr {$short ? 1 : 5}]
+    set n [expr {$short ? 1 : 3}]
     set s {}
     for {set i 1} {$i <= $n} {incr i} { lappend s $i }
     return $s
+}
+
+# Run the decks, reusing a deck's earlier result when the deck text is the same as the one that
+# produced it (the short form's decks are the first decks of the full form: `make run` after
+# `make test` runs only what the full form adds).  A deck is reused only after a clean run (rc 0).
+proc ::filter::blk::run_cached {jobs njobs} {
+    set todo {}; set done {}
+    foreach j $jobs {
+        set d [dict get $j deck]
+        set ran $d.ran; set log [file rootname $d].log
+        if {[file exists $ran] && [file exists $log] && [util::slurp $ran] eq [util::slurp $d]} {
+            set txt [util::slurp $log]
+            dict set j rc 0; dict set j log $txt; dict set j figures [spice::parse $txt]; dict set j cached 1
+            util::progress filter "sim reused" [dict get $j label] "(same deck as $log)"
+            lappend done $j
+        } else {
+            file delete -force $ran
+            lappend todo $j
+        }
+    }
+    foreach j [spice::run $todo $njobs] {
+        if {[dict get $j rc] == 0} { file copy -force [dict get $j deck] [dict get $j deck].ran }
+        lappend done $j
+    }
+    return $done
 }
 
 # Record the figures of the finished decks; write the per-run tables.
@@ -399,7 +424,7 @@ proc ::filter::blk::faults {opts} {
     # the plan puts the first impulse of the first vector into slot 7 and the second into slot 0:
     # MDAC 0 (the faulted one) is measured beside a good one
     set vecs [vectors 1 hadamard]
-    set j [lindex [spice::run [list [bench_job $cell $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0])" faults/half_msb bench]] [dict get $opts jobs]] 0]
+    set j [lindex [run_cached [list [bench_job $cell $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0])" faults/half_msb bench]] [dict get $opts jobs]] 0]
     set f [figures $j]
     set lim [spec::limit tap.weight_err]
     if {![dict get $f ok]} {

@@ -588,6 +588,7 @@ filter hand analysis
   null frequencies (x f_s)                                           0.125,0.250,0.375,0.500,0.625,0.750,0.875 -    (F1)
   weight sigma at mid-scale (128 units)                                   0.03612 %    (F2)
   mismatch-limited null depth                                               77.87 dB   (F3)
+  rotating bank: DC term from a null tone (mismatch), below H(0)            77.87 dB   (F5)
   weight error: mismatch 3 sigma                                           0.1958 LSB  (F4)
   weight error: settling                                                   0.5000 LSB  (F4)
   weight error left for charge injection and the rest                      0.3042 LSB  (F4)
@@ -597,6 +598,44 @@ With independent weight errors the residue at a null is sigma_w sqrt(8)/8 of the
 mid-scale weights (128 units) have sigma_w = 0.036 %, a 78 dB null.  The table asks 40 dB,
 leaving room for what the equation does not hold (switch charge injection and droop differing
 between taps).  The reference's matrix multiplier reports +-1 % (compared, not a limit).
+
+**The rotating bank changes where mismatch goes (F5).**  F2/F3 describe a fixed-tap FIR.  In the
+chosen delay line (sec. 7, D0) a sample stays in slot k and meets every weight in turn through
+MDAC k, so a gain error of slot k or of MDAC k (c_k, the pair's realized gain for the equal code)
+is periodic in n with period 8, not a tap error.  With every code equal the output is
+y(n) = sum_i c_i x_i(n), x_i the sample slot i holds, and a tone at m f_s/8 gives the same
+sum sum_i c_i cos(2 pi m i/8 + phi) in every period: a DC term of |C_m|/8 (C_m the m-th DFT
+coefficient of c) and nothing at the tone.  The null at the tone's own bin is then left to errors
+that depend on a sample's age (its droop over the 1..8 periods it is used), not on its slot;
+what F3 computes (78 dB) reappears as a DC term below H(0).  The Monte Carlo confirms it: the
+nulls keep their nominal depth (figures below).
+
+**How the bench measures (blocks/filter/bench.tcl).**  One transient per point.  Weights: after 7
+periods of warm-up at mid-range, a baseline of 8 periods with every slot at mid (the output of each
+of the 8 rotations, with the slots' offsets: 5 mV sigma, sec. 7 D10, which with rotating weights
+is a pattern, not a constant) and an impulse (mid -> V_in,hi, 0.3 V, for one sample); each of the
+8 responses is taken against the baseline period of the same rotation.  The full form adds a
+second impulse 9 periods later, so each vector is measured through two MDACs and a gain error of
+one MDAC cannot hide in the common gain G (fitted over the deck; a gain common to every tap is
+not a weight error).  Nulls: all taps at 128, an 8-period coherent record of four tones on FFT
+bins 1..4 (f_s/8 .. f_s/2; 5..7 f_s/8 are their images for a sampled input), H(0) = 8 x 128 x G /
+0.3 V from the same deck (an equal-tap filter also sums the slot offsets at DC, so DC cannot be
+measured beside them).
+
+**Resolution, and the simulator (F6).**  One LSB of one weight moves the output by
+C_u,eff/C_f x g_dl x 0.3 V = 2.728 fF / 4.627 pF x 0.825 x 0.3 V = 0.146 mV (hand; the decks
+measure 0.141 mV at tt).  That is an eighth of the amplifier's output LSB and a third of its sampled
+noise (0.4 mV rms, sec. 4): on silicon a weight is measured by averaging; in the transient the
+output must be right to about 10 uV.  ngspice's tolerances set that, measured on the tt deck:
+reltol 1e-3: weight errors up to 2.1 LSB and nulls at 66 dB (numerical); reltol 1e-4 with the default
+abstol/chgtol: 1.2 LSB; reltol 1e-4, abstol 1e-13, chgtol 1e-16: 0.05 LSB, nulls 85 to 108 dB
+(the settings used).  The price is about 10 to 17 s of a shared core per 1 us period
+(1000 timepoints per period, 400 BSIM4 devices, 2900 equations; `klu`).
+
+**Weight error budget against simulation** (F4; sec. 3.2, 4, 7): mismatch 0.20 LSB (3 sigma, full
+scale), amplifier settling 0.5 LSB (2^-9 of full scale: the transient shows 0.003 to 0.010 %),
+charge injection and the rest 0.30 LSB; the nominal decks measure the systematic part (figures
+below), the Monte Carlo the mismatch part of one Hadamard row.
 
 ## 6. Memory array and refresh
 
