@@ -237,10 +237,11 @@ proc ::filter::blk::deck_sets {short source c t} {
     set sets [list [list [list $h5] $eq $imp]]
     if {$source ne "schematic" || $c ne "tt" || $t != 27} { return $sets }
     set a [vectors $short arbitrary]
-    if {$short} { lappend sets [list $a 0 1]; return $sets }
-    set rest [lsearch -all -inline -not -index 0 [vectors 0 hadamard] H5]
-    set all [concat $rest $a]
-    foreach {x y} $all {
+    # the first arbitrary vector alone, one impulse (the short form's deck), then the rest two per deck
+    lappend sets [list [lrange $a 0 0] 0 1]
+    if {$short} { return $sets }
+    set rest [concat [lsearch -all -inline -not -index 0 [vectors 0 hadamard] H5] [lrange $a 1 end]]
+    foreach {x y} $rest {
         lappend sets [list [expr {$y eq "" ? [list $x] : [list $x $y]}] 0 2]
     }
     return $sets

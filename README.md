@@ -20,8 +20,11 @@ venv under `build/venv`, from PyPI).  `PDK_ROOT` defaults to `/opt/pdk`.
 Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`, `views`,
 `faults`, `datasheet`, `check`, `run` (all in order).  Blocks: `gaincell`, `gcarray`, `mdac`,
 `delayline`, `chargeamp`, `tapslice`, `filter`.  Today `gaincell`, `mdac`, `delayline` and `chargeamp` go
-through every verb (`oddtap size mdac --bits 8`: the tap MDAC's unit capacitor, pitch and switches); the
-other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
+through every verb (`oddtap size mdac --bits 8`: the tap MDAC's unit capacitor, pitch and switches);
+`filter` is a bench block (no layout of its own yet): `size`, `schematic` (the filter composed from the
+delay line's, the eight MDACs' and the amplifier's own netlists), `sim` (nulls, Hadamard and arbitrary
+weights, Monte Carlo), `pex` (the same on the blocks' extracted netlists), `faults`, `datasheet`, `check`;
+the other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
 Bad input (unknown block, verb or corner, temperature out of range, missing tool or kit, an
 impossible specification) gives one line naming the cause and exit 2.
 
