@@ -240,10 +240,9 @@ proc ::filter::blk::deck_sets {short source c t} {
     # the first arbitrary vector alone, one impulse (the short form's deck), then the rest two per deck
     lappend sets [list [lrange $a 0 0] 0 1]
     if {$short} { return $sets }
+    # the other seven rows and three vectors in three decks (the decks run in parallel)
     set rest [concat [lsearch -all -inline -not -index 0 [vectors 0 hadamard] H5] [lrange $a 1 end]]
-    foreach {x y} $rest {
-        lappend sets [list [expr {$y eq "" ? [list $x] : [list $x $y]}] 0 2]
-    }
+    foreach {i0 i1} {0 3 4 7 8 9} { lappend sets [list [lrange $rest $i0 $i1] 0 2] }
     return $sets
 }
 
@@ -279,7 +278,7 @@ proc ::filter::blk::sim {opts} {
 }
 
 proc ::filter::blk::mc_seeds {short} {
-    set n [expr {$short ? 1 : 3}]
+    set n [expr {$short ? 1 : 2}]
     set s {}
     for {set i 1} {$i <= $n} {incr i} { lappend s $i }
     return $s
