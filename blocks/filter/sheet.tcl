@@ -62,9 +62,9 @@ proc ::filter::sheet::response_table {path} {
         foreach r [spec::read_tsv $f] {
             set x [dict get $r f_over_fs]
             set lab "$src [dict get $r corner] [dict get $r temp] C"
-            append o "$x\t$lab\t[format %.2f [expr {-[dict get $r depth_dB]}]]\n"
+            append o "$x\t$lab\t[format %.2f [expr {max(-140.0, -[dict get $r depth_dB])}]]\n"
             # the image at 1 - x (a sampled tone there gives the same samples)
-            if {$x < 0.5} { append o "[format %.4f [expr {1.0 - $x}]]\t$lab\t[format %.2f [expr {-[dict get $r depth_dB]}]]\n" }
+            if {$x < 0.5} { append o "[format %.4f [expr {1.0 - $x}]]\t$lab\t[format %.2f [expr {max(-140.0, -[dict get $r depth_dB])}]]\n" }
             incr n
         }
     }
@@ -110,7 +110,7 @@ proc ::filter::sheet::data {dir opts} {
                 hlines [datasheet::ja [list [datasheet::jo y [datasheet::jn -$lim] label [datasheet::js "limit: null $lim dB deep (tap.null_depth)"]]]]]]] \
             title [datasheet::js "filter: equal-tap magnitude response, nulls at k f_s/8 measured"]]
         lappend plots [dict create file filter/response.png title "Magnitude response with all taps equal" spec $spec \
-            caption "The ideal equal-tap response |sum_k exp(-j 2 pi f k/f_s)|/8 (F1) and, at each null k f_s/8 (vertical lines), the level measured by the coherent tone record on the schematic and on the extracted blocks (points; one colour per run, the points of a run joined). 5..7 f_s/8 repeat 3..1 f_s/8 (images). The dashed line is the row's limit."]
+            caption "The ideal equal-tap response |sum_k exp(-j 2 pi f k/f_s)|/8 (F1) and, at each null k f_s/8 (vertical lines), the level measured by the coherent tone record on the schematic and on the extracted blocks (points, clipped at -140 dB where the record holds no residue at all; one colour per run, the points of a run joined). 5..7 f_s/8 repeat 3..1 f_s/8 (images). The dashed line is the row's limit."]
     }
     set tsv [file join $dir weights.tsv]
     if {[weight_table $tsv]} {
