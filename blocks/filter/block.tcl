@@ -460,10 +460,10 @@ proc ::filter::blk::check_notes {} {
         if {![file exists $f]} continue
         set tot 0.0; set n 0
         foreach l [lrange [split [string trim [util::slurp $f]] \n] 1 end] {
-            lassign [split $l \t] - s
+            lassign [split $l \t] - - s
             if {[string is double -strict $s]} { set tot [expr {$tot + $s}]; incr n }
         }
-        lappend o "$src: $n decks, [format %.0f $tot] s of ngspice time in all"
+        lappend o "$src: $n decks, [format %.0f $tot] s of ngspice wall time in all (the last run of each deck)"
     }
     lappend o "no filter layout yet: the extracted figures use each block's extraction; the wiring between the blocks is not extracted"
     return $o
