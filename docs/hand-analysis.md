@@ -637,6 +637,28 @@ scale), amplifier settling 0.5 LSB (2^-9 of full scale: the transient shows 0.00
 charge injection and the rest 0.30 LSB; the nominal decks measure the systematic part (figures
 below), the Monte Carlo the mismatch part of one Hadamard row.
 
+**Hand against simulation** (`bin/oddtap check filter`; short form of `make test`, 27 C; the
+extracted column is the filter composed from each block's own extraction, without the wiring
+between the blocks, which is not drawn yet):
+
+| figure | hand | schematic tt / ss / ff | extracted tt / ss / ff | limit |
+|---|---|---|---|---|
+| null depth, smallest of f_s/8 .. f_s/2 (tap.null_depth) | 78 dB (F3, F5) | 84.8 / 89.4 / 82.6 dB | 82.1 / 94.4 / 84.7 dB | >= 40 dB |
+| Monte Carlo null depth, tt_mm seed 1 (tap.mc_null_depth) | 78 dB (F5: mismatch goes to DC) | 85.2 dB | - | >= 40 dB |
+| largest weight error, Hadamard row 5 (tap.weight_err) | 0.70 LSB budget (F4: 0.20 mismatch + 0.50 settling) | 0.047 / 0.107 / 0.101 LSB | 0.164 / 0.215 / 0.171 LSB | <= 1 LSB |
+| largest weight error, arbitrary vector A0 (tap.weight_rand) | 0.70 LSB | 0.056 LSB (tt) | - | <= 1 LSB |
+| Monte Carlo weight error, seed 1 | 0.20 LSB (3 sigma, F4) | 0.101 LSB | - | (printed) |
+| output step per weight LSB, G (F6) | 0.146 mV | 0.141 mV | 0.143 mV | - |
+| tap.weight_compare (reference: +-1 %) | - | 0.018 % of full scale (tt) | - | compared |
+| planted fault: MSB units halved in MDAC 0 | fails by ~32 LSB (64 LSB split by the common gain) | largest error 36.6 LSB: fails | - | must fail |
+
+The nulls sit 40 to 50 dB below what the row asks, at the simulator's floor (85 to 108 dB with
+these tolerances, 66 dB with reltol 1e-3): nothing in the circuit limits them at the tone's
+bin, as F5 says; a Monte Carlo seed does not move them.  The weights on the schematic are right to
+0.05 to 0.11 LSB; the extracted blocks add 0.1 LSB (the MDAC's routing, sec. 3.5: b6 +0.05, b7
+-0.04 LSB).  The common gain G is 3 % below the hand figure (the delay line's gain at the
+impulse's level and the amplifier's finite loop gain), common to every tap.
+
 ## 6. Memory array and refresh
 
 ### 6.0 Organisation and the periphery's control interface (issue 8)
