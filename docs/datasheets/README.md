@@ -12,7 +12,7 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 | delayline | [delayline.md](delayline.md) | all rows pass | dl.held_err +0.836 mV (ss/-40); dl.droop +0.458 mV (ss/85); dl.track_err +0.293 mV (tt/-40); dl.settle_err +0.499 mV (ss/85); dl.ktc +0.138 mV (ss/85); dl.xtalk +0.00427 % (ff/85); dl.gain INFO; dl.offset INFO; dl.inl +3.03 mV (fs/-40); dl.supply_current +6.01 uA (sf/85); dl.mc_gain_sigma +0.0172 % (tt/27); dl.mc_offset INFO; dl.stage_area +0.353 um2; dl.line_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
 | chargeamp | - | not built yet | hand analysis only (`oddtap size chargeamp`) |
 | tapslice | - | not built yet | hand analysis only (`oddtap size tapslice`) |
-| filter | - | not built yet | hand analysis only (`oddtap size filter`) |
+| filter | [filter.md](filter.md) | all rows pass | tap.nulls PASS; tap.null_depth +42.1 dB (tt/27); tap.weight_err +0.785 LSB (ss/27); tap.weight_compare INFO; tap.fault_half_msb PASS; tap.weight_rand +0.944 LSB (tt/27); tap.mc_null_depth +41.0 dB (tt/27) |
 
 ## Filter top: area breakdown
 
