@@ -284,15 +284,28 @@ proc ::filter::blk::mc_seeds {short} {
     return $s
 }
 
-# Run the decks, reusing a deck's earlier result when the deck text is the same as the one that
-# produced it (the short form's decks are the first decks of the full form: `make run` after
-# `make test` runs only what the full form adds).  A deck is reused only after a clean run (rc 0).
+# The text a deck's result depends on: the deck and every file it includes (the composed filter
+# and the blocks' netlists), recursively; the model library is the kit's.
+proc ::filter::blk::signature {f {depth 0}} {
+    if {![file exists $f]} { return "missing $f" }
+    set txt [util::slurp $f]
+    set o $txt
+    if {$depth < 4} {
+        foreach {- inc} [regexp -all -inline -line -nocase {^\.include\s+(\S+)} $txt] { append o "\n== $inc\n[signature $inc [expr {$depth + 1}]]" }
+    }
+    return $o
+}
+
+# Run the decks, reusing a deck's earlier result when the deck and every netlist it includes are
+# the same as for the run that produced it (the short form's decks are the first decks of the
+# full form: `make run` after `make test` runs only what the full form adds).  A deck is reused
+# only after a clean run (rc 0).
 proc ::filter::blk::run_cached {jobs njobs} {
     set todo {}; set done {}
     foreach j $jobs {
         set d [dict get $j deck]
         set ran $d.ran; set log [file rootname $d].log
-        if {[file exists $ran] && [file exists $log] && [util::slurp $ran] eq [util::slurp $d]} {
+        if {[file exists $ran] && [file exists $log] && [util::slurp $ran] eq [signature $d]} {
             set txt [util::slurp $log]
             dict set j rc 0; dict set j log $txt; dict set j figures [spice::parse $txt]; dict set j cached 1
             util::progress filter "sim reused" [dict get $j label] "(same deck as $log)"
@@ -303,7 +316,7 @@ proc ::filter::blk::run_cached {jobs njobs} {
         }
     }
     foreach j [spice::run $todo $njobs] {
-        if {[dict get $j rc] == 0} { file copy -force [dict get $j deck] [dict get $j deck].ran }
+        if {[dict get $j rc] == 0} { util::spit [dict get $j deck].ran [signature [dict get $j deck]] }
         lappend done $j
     }
     return $done
