@@ -40,7 +40,7 @@ proc ::filter::sheet::describe {} {
     dict set o faults [util::build filter faults.tsv]
     dict set o mc [dict create tsv [util::build filter mc.tsv] group {} \
         cols [list [list null_depth_dB "null depth" dB >= [spec::limit tap.mc_null_depth] lin] [list weight_err_LSB "largest weight error" LSB <= [spec::limit tap.weight_err] lin]] \
-        notes {} about "Fixed seeds of the tt_mm section at 27 C (short form: 2 seeds; full form: 8)."]
+        notes {} about "Fixed seeds of the tt_mm section at 27 C (short form: seed 1; full form: seeds 1 and 2), each one Hadamard row (two impulses) and the null part. Two runs give no sigma worth stating: the runs show that mismatch leaves the nulls at the nominal depth (F5) and the weights within 0.14 LSB."]
     return $o
 }
 
