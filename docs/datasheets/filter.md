@@ -151,7 +151,7 @@ filter hand analysis
 
 ## Monte Carlo
 
-Fixed seeds of the tt_mm section at 27 C (short form: 2 seeds; full form: 8).
+Fixed seeds of the tt_mm section at 27 C (short form: seed 1; full form: seeds 1 and 2), each one Hadamard row (two impulses) and the null part. Two runs give no sigma worth stating: the runs show that mismatch leaves the nulls at the nominal depth (F5) and the weights within 0.14 LSB.
 
 | group | figure | runs | mean | sigma | worst | limit | beyond the horizon |
 |---|---|---|---|---|---|---|---|
