@@ -19,6 +19,19 @@ foreach {name args} $steps {
     ok "oddtap $args ([expr {[clock seconds] - $ts}] s)" [expr {$rc == 0 || ($name eq "faults" && $rc == 0)}] "exit $rc: [lindex [split [string trim $out] \n] end]"
 }
 set res [spec::results filter]
+# the short form (CI time): Hadamard row 5 with the nulls at tt, ss and ff on the schematic and
+# at tt on the extracted netlists, and the fault; every figure it measured is held against the
+# table, and these points must have been measured
+set need {tap.null_depth {tt 27 schematic} tap.null_depth {ss 27 schematic} tap.null_depth {ff 27 schematic}
+          tap.null_depth {tt 27 pex} tap.weight_err {tt 27 schematic} tap.weight_err {ss 27 schematic}
+          tap.weight_err {ff 27 schematic} tap.weight_err {tt 27 pex} tap.nulls {tt 27 schematic}
+          tap.fault_half_msb {tt 27 schematic}}
+foreach {id p} $need {
+    lassign $p c t s
+    set n 0
+    foreach x $res { if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} { incr n } }
+    ok "$id $c $t $s measured by the short form" [expr {$n > 0}]
+}
 foreach r [spec::rows_for filter] {
     foreach p [spec::points $r] {
         lassign $p c t s
@@ -28,7 +41,8 @@ foreach r [spec::rows_for filter] {
                 set m [dict get $x measured]
             }
         }
-        set j [expr {$m eq "" ? 0 : [spec::judge [dict get $r op] [dict get $r limit] $m]}]
+        if {$m eq ""} continue
+        set j [spec::judge [dict get $r op] [dict get $r limit] $m]
         ok "[dict get $r id] $c $t $s: $m [dict get $r op] [dict get $r limit] [dict get $r unit] (brief [dict get $r brief])" \
             [expr {$j eq "info" || $j == 1}]
     }
@@ -41,8 +55,7 @@ foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {
     ok "fault caught: $name by $exp" [expr {$caught eq "yes"}] $seen
 }
 ok "one planted fault row" [expr {$nf == 1}]
-lassign [oddtap check filter] rc out
-ok "oddtap check filter passes" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+# (`oddtap check filter` holds every point of the table: the full form's, `make run`)
 puts "   (filter flow took [expr {[clock seconds] - $t0}] s)"
 
 section "filter: the measurement bites on made-up data"

@@ -236,6 +236,10 @@ proc ::filter::blk::deck_sets {short source c t} {
     set h5 [lsearch -inline -index 0 [vectors 0 hadamard] H5]
     set sets [list [list [list $h5] $eq $imp]]
     if {$source ne "schematic" || $c ne "tt" || $t != 27} { return $sets }
+    # CI time (each deck is 4-15 min of one core): the short form's decks are Hadamard row 5 with
+    # the nulls only; the arbitrary vectors, the Monte Carlo and the extracted ss/ff points are
+    # the full form's (`make run`)
+    if {$short} { return $sets }
     set a [vectors $short arbitrary]
     # the first arbitrary vector alone, one impulse (the short form's deck), then the rest two per deck
     lappend sets [list [lrange $a 0 0] 0 1]
@@ -253,7 +257,9 @@ proc ::filter::blk::sim {opts} {
     set cell [netlist $source]
     if {$whole} { spec::clear filter $source }
     set jobs {}
-    foreach pt [points tap.null_depth $opts $source] {
+    set pts [points tap.null_depth $opts $source]
+    if {$short && $source eq "pex" && $whole} { set pts [lsearch -all -inline -index 0 $pts tt] }
+    foreach pt $pts {
         lassign $pt c t
         set i 0
         foreach set [deck_sets $short $source $c $t] {
@@ -263,7 +269,7 @@ proc ::filter::blk::sim {opts} {
             incr i
         }
     }
-    if {$whole && $source eq "schematic"} {
+    if {$whole && $source eq "schematic" && !$short} {
         set r [spec::row tap.mc_null_depth]
         lassign [lindex [deck_sets $short mc - -] 0] vecs eq imp
         foreach seed [mc_seeds $short] {
