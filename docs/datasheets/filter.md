@@ -67,18 +67,20 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | id | corner | temp | hand | schematic | extracted | op | limit | brief | unit | margin | verdict | form |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tap.nulls | tt | 27 | - | present | present | == | present | present | - | - | PASS | short |
-| tap.nulls | ss | 27 | - | present | present | == | present | present | - | - | PASS | short |
-| tap.nulls | ff | 27 | - | present | present | == | present | present | - | - | PASS | short |
+| tap.nulls | ss | 27 | - | present | - | == | present | present | - | - | NO DATA | short |
+| tap.nulls | ff | 27 | - | present | - | == | present | present | - | - | NO DATA | short |
 | tap.null_depth | tt | 27 | 77.9 | 84.75 | 82.07 | >= | 40 | - | dB | 42.1 | PASS | short |
-| tap.null_depth | ss | 27 | 77.9 | 89.41 | 94.37 | >= | 40 | - | dB | 49.4 | PASS | short |
-| tap.null_depth | ff | 27 | 77.9 | 82.63 | 84.7 | >= | 40 | - | dB | 42.6 | PASS | short |
+| tap.null_depth | ss | 27 | 77.9 | 89.41 | - | >= | 40 | - | dB | 49.4 | NO DATA | short |
+| tap.null_depth | ff | 27 | 77.9 | 82.63 | - | >= | 40 | - | dB | 42.6 | NO DATA | short |
 | tap.weight_err | tt | 27 | 0.70 | 0.047 | 0.164 | <= | 1 | 1 | LSB | 0.836 | PASS | short |
-| tap.weight_err | ss | 27 | 0.70 | 0.107 | 0.215 | <= | 1 | 1 | LSB | 0.785 | PASS | short |
-| tap.weight_err | ff | 27 | 0.70 | 0.101 | 0.171 | <= | 1 | 1 | LSB | 0.829 | PASS | short |
+| tap.weight_err | ss | 27 | 0.70 | 0.107 | - | <= | 1 | 1 | LSB | 0.893 | NO DATA | short |
+| tap.weight_err | ff | 27 | 0.70 | 0.101 | - | <= | 1 | 1 | LSB | 0.899 | NO DATA | short |
 | tap.weight_compare | tt | 27 | - | 0.018 | - | ~ | 1 | 1 | % | - | INFO | short |
 | tap.fault_half_msb | tt | 27 | - | fail | - | == | fail | fail | - | - | PASS | full |
-| tap.weight_rand | tt | 27 | 0.70 | 0.056 | - | <= | 1 | - | LSB | 0.944 | PASS | short |
-| tap.mc_null_depth | tt | 27 | 77.9 | 85.19 | - | >= | 40 | - | dB | 45.2 | PASS | short |
+| tap.weight_rand | tt | 27 | 0.70 | - | - | <= | 1 | - | LSB | - | NO DATA | - |
+| tap.mc_null_depth | tt | 27 | 77.9 | - | - | >= | 40 | - | dB | - | NO DATA | - |
+| top.area | - | - | - | - | - | ~ | - | - | um2 | - | NO DATA | - |
+| top.area_tap | - | - | - | - | - | ~ | - | - | um2 | - | NO DATA | - |
 <!-- /oddtap:table -->
 
 ## Magnitude response with all taps equal
