@@ -6,7 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require oddtap::util
 package require oddtap::spec
-set ::pass 0; set ::fail 0; set ::skip 0
+set ::pass 0; set ::fail 0; set ::skip 0; set ::stage_times {}
 set ::oddtap [file join $root bin oddtap]
 set ::jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 0}]
 
@@ -42,7 +42,19 @@ set jopt [expr {$::jobs > 0 ? [list --jobs $::jobs] : {}}]
 set only [expr {[info exists env(TESTS)] ? [split $env(TESTS) ,] : {}}]
 foreach f [lsort [glob [file join $root tests t_*.tcl]]] {
     if {[llength $only] && [lsearch -exact $only [lindex [split [file tail $f] _] 0]_[lindex [split [file tail $f] _] 1]] < 0} continue
+    set t0 [clock seconds]
+    set p0 $::pass; set f0 $::fail
     source $f
+    lappend ::stage_times [list [file rootname [file tail $f]] [expr {[clock seconds] - $t0}] [expr {$::pass - $p0}] [expr {$::fail - $f0}]]
 }
+# per-stage time table (CI budget: well inside 60 min on 2 cores)
+puts "== time per stage (s)"
+set tot 0
+foreach x $::stage_times {
+    lassign $x n dt np nf
+    incr tot $dt
+    puts [format "   %-22s %6d s   %4d passed %3d failed" $n $dt $np $nf]
+}
+puts [format "   %-22s %6d s (%.1f min)" total $tot [expr {$tot/60.0}]]
 puts "$::pass passed, $::fail failed[expr {$::skip ? ", $::skip skipped" : ""}]"
 exit [expr {$::fail > 0}]
