@@ -411,10 +411,11 @@ proc ::gcarray::blk::supply_record {jobs} {
 # ---------------------------------------------------------------- time to first error without refresh
 proc ::gcarray::blk::decay_params {short} {
     set r [spec::row mem.t_fail_norefresh]
-    # reads every 25 us up to 2 ms (short form: every 100 us up to 1 ms, on the 2-column slice)
+    # reads every 25 us up to 2 ms (short form: every 100 us up to 1 ms), on the 2-column slice
+    # (the 9 x 8 core ran over an hour of one core without finishing; the cells are the same)
     return [dict create corner [dict get $r corners] temp [dict get $r temps] \
         every [expr {$short ? 100e-6 : 25e-6}] horizon [expr {$short ? 1e-3 : 2e-3}] \
-        cols [expr {$short ? $::gcarray::blk::short_cols : $::gcarray::blk::cols}]]
+        cols $::gcarray::blk::short_cols]
 }
 proc ::gcarray::blk::decay_jobs {short} {
     variable rows
