@@ -65,21 +65,113 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | id | corner | temp | hand | schematic | extracted | op | limit | brief | unit | margin | verdict | form |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | mem.refresh_period | tt | -40 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
-| mem.refresh_period | tt | 27 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.refresh_period | tt | 27 | - | 6.669 | 8.424 | <= | 20 | - | us | 11.6 | PASS | short |
 | mem.refresh_period | tt | 85 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
 | mem.refresh_period | ss | -40 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
 | mem.refresh_period | ss | 27 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
 | mem.refresh_period | ss | 85 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
 | mem.refresh_period | ff | -40 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
 | mem.refresh_period | ff | 27 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
-| mem.refresh_period | ff | 85 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
-| mem.readback | tt | -40 | - | pass | pass | == | pass | pass | - | - | PASS | short |
-| mem.readback | tt | 85 | - | pass | pass | == | pass | pass | - | - | PASS | short |
-| mem.readback | ss | -40 | - | pass | pass | == | pass | pass | - | - | PASS | short |
-| mem.readback | ss | 85 | - | pass | pass | == | pass | pass | - | - | PASS | short |
-| mem.readback | ff | -40 | - | pass | pass | == | pass | pass | - | - | PASS | short |
+| mem.refresh_period | ff | 85 | - | 4.561 | 5.44 | <= | 20 | - | us | 14.6 | PASS | short |
+| mem.refresh_period | fs | -40 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.refresh_period | fs | 27 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.refresh_period | fs | 85 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.refresh_period | sf | -40 | - | 13.16 | 17.73 | <= | 20 | - | us | 2.27 | PASS | short |
+| mem.refresh_period | sf | 27 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.refresh_period | sf | 85 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.readback | tt | -40 | - | - | - | == | pass | pass | - | - | NO DATA | - |
+| mem.readback | tt | 85 | - | - | - | == | pass | pass | - | - | NO DATA | - |
+| mem.readback | ss | -40 | - | - | - | == | pass | pass | - | - | NO DATA | - |
+| mem.readback | ss | 85 | - | - | - | == | pass | pass | - | - | NO DATA | - |
+| mem.readback | ff | -40 | - | - | - | == | pass | pass | - | - | NO DATA | - |
 | mem.readback | ff | 85 | - | pass | pass | == | pass | pass | - | - | PASS | short |
-| mem.fault_open_refresh | ff | 85 | - | - | - | == | fail | fail | - | - | NO DATA | - |
+| mem.readback | fs | -40 | - | - | - | == | pass | pass | - | - | NO DATA | - |
+| mem.readback | fs | 85 | - | - | - | == | pass | pass | - | - | NO DATA | - |
+| mem.readback | sf | -40 | - | - | - | == | pass | pass | - | - | NO DATA | - |
+| mem.readback | sf | 85 | - | - | - | == | pass | pass | - | - | NO DATA | - |
+| mem.fault_open_refresh | ff | 85 | - | fail | - | == | fail | fail | - | - | PASS | short |
+| mem.refresh_spread | - | - | - | - | 3.26 | ~ | - | - | - | - | INFO | short |
+| mem.refresh_energy | tt | -40 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | tt | 27 | - | - | 10.69 | <= | 48 | - | pJ | 37.3 | PASS | short |
+| mem.refresh_energy | tt | 85 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | ss | -40 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | ss | 27 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | ss | 85 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | ff | -40 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | ff | 27 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | ff | 85 | - | - | 11.32 | <= | 48 | - | pJ | 36.7 | PASS | short |
+| mem.refresh_energy | fs | -40 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | fs | 27 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | fs | 85 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | sf | -40 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | sf | 27 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | sf | 85 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_current | tt | -40 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | tt | 27 | - | - | 1.058 | <= | 2 | - | uA | 0.942 | PASS | short |
+| mem.refresh_current | tt | 85 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | ss | -40 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | ss | 27 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | ss | 85 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | ff | -40 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | ff | 27 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | ff | 85 | - | - | 1.734 | <= | 2 | - | uA | 0.266 | PASS | short |
+| mem.refresh_current | fs | -40 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | fs | 27 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | fs | 85 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | sf | -40 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | sf | 27 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | sf | 85 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.seq_models | - | - | - | pass | - | == | pass | - | - | - | PASS | short |
+| mem.seq_timing | ss | -40 | - | pass | - | == | pass | - | - | - | PASS | short |
+| mem.seq_timing | ff | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
+| mem.sa_offset | tt | 27 | 79.6 | 76.84 | - | <= | 100 | - | mV | 23.2 | PASS | short |
+| mem.sense_margin | tt | -40 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.sense_margin | tt | 85 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.sense_margin | ss | -40 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.sense_margin | ss | 85 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.sense_margin | ff | -40 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.sense_margin | ff | 85 | 127 | 232.8 | 162.7 | >= | 100 | - | mV | 62.7 | PASS | short |
+| mem.sense_margin | fs | -40 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.sense_margin | fs | 85 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.sense_margin | sf | -40 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.sense_margin | sf | 85 | 127 | - | - | >= | 100 | - | mV | - | NO DATA | - |
+| mem.wout_droop | tt | -40 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wout_droop | tt | 85 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wout_droop | ss | -40 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wout_droop | ss | 85 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wout_droop | ff | -40 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wout_droop | ff | 85 | 200 | -32.44 | 38.07 | <= | 200 | - | mV | 162 | PASS | short |
+| mem.wout_droop | fs | -40 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wout_droop | fs | 85 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wout_droop | sf | -40 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wout_droop | sf | 85 | 200 | - | - | <= | 200 | - | mV | - | NO DATA | - |
+| mem.wwl_low | tt | -40 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.wwl_low | tt | 85 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.wwl_low | ss | -40 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.wwl_low | ss | 85 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.wwl_low | ff | -40 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.wwl_low | ff | 85 | -0.45 | -0.4606 | -0.4652 | <= | -0.40 | - | V | 0.0606 | PASS | short |
+| mem.wwl_low | fs | -40 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.wwl_low | fs | 85 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.wwl_low | sf | -40 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.wwl_low | sf | 85 | -0.45 | - | - | <= | -0.40 | - | V | - | NO DATA | - |
+| mem.oxide | tt | -40 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.oxide | tt | 85 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.oxide | ss | -40 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.oxide | ss | 85 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.oxide | ff | -40 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.oxide | ff | 85 | 1.65 | 1.661 | 1.665 | <= | 1.8 | - | V | 0.135 | PASS | short |
+| mem.oxide | fs | -40 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.oxide | fs | 85 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.oxide | sf | -40 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.oxide | sf | 85 | 1.65 | - | - | <= | 1.8 | - | V | - | NO DATA | - |
+| mem.disturb | ff | 85 | - | pass | - | == | pass | - | - | - | PASS | short |
+| mem.t_fail_norefresh | ff | 85 | - | 400.2 | - | ~ | - | - | us | - | INFO | short |
+| mem.area_bit | - | - | 26.44 | 37.85 | - | ~ | - | - | um2 | - | INFO | full |
+| lay.lvs | - | - | - | clean | - | == | clean | clean | - | - | PASS | full |
+| lay.drc | - | - | - | 0 | - | == | 0 | 0 | count | - | PASS | full |
+| lay.pex | - | - | - | - | pass | == | pass | pass | - | - | PASS | short |
+| views.lef_verilog | - | - | - | present | - | == | present | present | - | - | PASS | full |
 <!-- /oddtap:table -->
 
 ## Memory pattern: bit margins
