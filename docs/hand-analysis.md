@@ -952,13 +952,19 @@ din and the external requests (blocks/gcarray/INTERFACE.md, "Integration").
   (ff/85 C) takes 8 min on one loaded core; the CI therefore runs ff/85 C only (the leakiest
   point and the timer's fastest: the shortest period to simulate).
 
-CI time (`TESTS=t_45,t_46 JOBS=2 taskset -c 0,1 make test` from an empty build/gcarray, the
-machine loaded by other runs, load 10-15 on 8 cores): 58 min, 96 passed, 0 failed.  t_45 55 min:
-size and schematic 7.5 (the array's and the timer's characterization, the timer's sizing with
-its two simulation corrections), sim 22 (the schematic pattern run, beside decay, disturb and
-the ten offset seeds), layout + DRC + LVS 3, pex 12 (the extracted pattern run), faults 8.7 (the
-open-refresh run 7.3), datasheet with CACE 2; t_46 3.4.  The brief's 8 minutes are not met: the
-three pattern runs with the timer in the loop take 42 of the 55 minutes.
+CI time.  With all three pattern runs carrying the timer and the sequencer, t_45 took 55 min on
+two loaded cores, far beyond the CI budget.  The short form now keeps the controller in the loop
+once, on the schematic 9 x 2 core at ff/85 C (about 4 min of one core on a lightly loaded
+machine), and drives the extracted core's pattern run and the open-refresh fault with the same
+operations as bench sources (1 and 2 min; the fault is caught either way: 2 of 9 words read
+wrong with bench sources).  Measured from a clean clone (`JOBS=2 taskset -c 0,1 make test`,
+machine loaded): t_45 859 s, t_46 195 s.
+
+The full form (`oddtap run gcarray`, `make run`): the pattern test at all ten points of
+mem.readback on the 9 x 2 slice with the checkerboard and its inverse (controller in the loop
+on the schematic, bench sources on the extracted slice), the whole 9 x 8 core with bench sources
+at ff/85 C and ss/-40 C, decay without refresh on the 9 x 2 slice (a 9 x 8 decay over 2 ms ran
+more than an hour without finishing), disturb and 100 offset seeds, and the controller's full run.
 
 Layout of the top (blocks/gcarray/top.tcl): the sequencer's outputs are on one edge of its ORFS
 die, so it is mirrored to face the core; a 17-track met2 channel (0.8 um pitch) joins them; the
