@@ -14,16 +14,27 @@ tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "make: missing tool: $$t is not on PATH" >&2; exit 2; }; done
 	@[ -d "$(PDK_ROOT)/sky130A" ] || { echo "make: PDK not found: $(PDK_ROOT)/sky130A (set PDK_ROOT)" >&2; exit 2; }
 
+# make run: the whole default design from the sizing equations to sign-off, in the order the blocks
+# need each other; every step is `bin/oddtap VERB BLOCK` (progress on stderr, a line per step with
+# its number), its wall time goes to build/run_times.tsv.  A failing step does not stop the run:
+# the datasheets, their comparison and the summary are still written, and the run exits 1.  It
+# ends with `bin/oddtap summary` (lib/summary): every table row, DRC/LVS, the filter top's area,
+# where the datasheets are.
 run: tools cace-venv
-	bin/oddtap run gaincell $(JOBOPT)
-	@# the array's read-back (full form: three patterns) on both netlists, then its datasheet; a
-	@# failing figure fails the run after the datasheet and the comparison below are written
-	@rc=0; bin/oddtap sim gcarray $(JOBOPT) || rc=1; bin/oddtap sim gcarray --source pex $(JOBOPT) || rc=1; \
-	bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null || rc=1; \
-	for b in mdac delayline chargeamp clkgen; do bin/oddtap run $$b $(JOBOPT) || rc=1; done; \
-	bin/oddtap run filter $(JOBOPT) || rc=1; \
-	for b in gcarray tapslice; do bin/oddtap size $$b || rc=1; done; \
-	for b in gaincell gcarray mdac delayline chargeamp clkgen filter; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
+	@mkdir -p build; : > build/run_times.tsv; rc=0; n=0; t0=$$(date +%s); \
+	step() { n=$$((n+1)); local s=$$(date +%s); echo "[$$(date +%H:%M:%S)] make run: step $$n: bin/oddtap $$*" >&2; \
+	  bin/oddtap "$$@" $(JOBOPT) || { rc=1; echo "[$$(date +%H:%M:%S)] make run: step $$n FAILED: bin/oddtap $$*" >&2; }; \
+	  printf '%s\t%s\n' "$$*" $$(( $$(date +%s) - s )) >> build/run_times.tsv; }; \
+	step run gaincell; \
+	step sim gcarray; step layout gcarray; step drc gcarray; step lvs gcarray; step sim gcarray --source pex; \
+	step views gcarray; step faults gcarray; step datasheet gcarray >/dev/null; \
+	for b in mdac delayline chargeamp clkgen; do step run $$b; done; \
+	for v in size layout drc lvs pex; do step $$v tapslice; done; \
+	step run filter; \
+	step size gcarray; \
+	for b in gaincell gcarray mdac delayline chargeamp clkgen filter; do step datasheet $$b --compare; done; \
+	printf 'total\t%s\n' $$(( $$(date +%s) - t0 )) >> build/run_times.tsv; \
+	bin/oddtap summary || rc=1; exit $$rc
 
 test: tools cace-venv
 	tclsh tests/run.tcl
@@ -35,10 +46,13 @@ DLVIEWS := build/delayline/xschem/dlstage.sch build/delayline/xschem/delayline.s
          build/delayline/layout/dlstage.mag build/delayline/views/delayline.lef build/delayline/views/delayline.v
 CA_VIEWS := build/chargeamp/xschem/chargeamp.sch build/chargeamp/xschem/chargeamp.sym \
          build/chargeamp/layout/lef/chargeamp.lef build/chargeamp/views/chargeamp.v
+# the filter top's behavioural model (oddtap views filter); its LEF once the top is drawn
+FT_VIEWS := build/filter/views/filter_top.v $(wildcard build/filter/views/filter_top.lef)
 views:
 	mkdir -p blocks/gaincell/views && cp $(VIEWS) blocks/gaincell/views/
 	mkdir -p blocks/delayline/views && cp $(DLVIEWS) blocks/delayline/views/
 	mkdir -p blocks/chargeamp/views && cp $(CA_VIEWS) blocks/chargeamp/views/
+	mkdir -p blocks/filter/views && cp $(FT_VIEWS) blocks/filter/views/
 
 # publish build/datasheets/ (pages, plots, layout pictures, README) to docs/datasheets/; needs
 # the short-form tables of `make test` and the full-form run of `make run`, in that order

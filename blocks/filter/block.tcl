@@ -3,8 +3,23 @@
 # amplifier: schematic, or each block's extracted netlist for --source pex); the weights and the
 # clocks come from ideal sources in the bench (blocks/filter/bench.tcl).  Verbs: size, schematic
 # (the composed netlist), sim, pex (the blocks' extractions, then sim on them), faults, datasheet
-# (blocks/filter/sheet.tcl), check.  There is no filter layout yet: the inter-block wiring (the
-# summing bus, the tap lines) has no extracted parasitics.
+# (blocks/filter/sheet.tcl), check.  The benches' extracted figures use each block's own
+# extraction: the inter-block wiring (the summing bus, the tap lines) is not in them yet.
+#
+# The filter top (issue 11; blocks/filter/top.tcl, its Magic side toplayout.tcl) is reached
+# through the same verbs:
+#   layout   the top placed and routed from the blocks' cells, then the kit's fill: the tile
+#            (::filter::top::layout, ::filter::top::fill; area breakdown in build/filter/top/area.txt)
+#   drc      full DRC of the tile (::filter::top::drc), density beside it
+#   lvs      hierarchical LVS of the top (::filter::top::lvs)
+#   pex      the blocks' extractions and benches as above, plus the top's C extraction
+#            (::filter::top::pex) when the top is drawn
+#   views    the top's behavioural Verilog (blocks/filter/views.tcl), its ports against the
+#            top's (ARCH11.md), the LEF's when the top is drawn, and its own Icarus vectors
+#   faults   the half-MSB bench fault, plus the planted layout faults of the top
+#            (::filter::top::faults, build/filter/top/faults.tsv) when the top is drawn
+# (pex and faults take the top's part only when `oddtap layout filter` has drawn it: the CI's
+# filter bench test, tests/t_76, runs before the top's own test, tests/t_82.)
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::spice
@@ -430,7 +445,101 @@ proc ::filter::blk::hand_gain {} {
 proc ::filter::blk::pex {opts} {
     util::progress filter pex "the blocks' extracted netlists"
     parts pex
-    return [netlist pex]
+    set f [netlist pex]
+    if {[top_drawn]} {
+        need_top
+        ::filter::top::pex $opts
+    } else {
+        util::progress filter pex "the top is not drawn (oddtap layout filter): its C extraction skipped"
+    }
+    return $f
+}
+
+# ---------------------------------------------------------------- the filter top (blocks/filter/top.tcl)
+proc ::filter::blk::need_top {} {
+    if {[info commands ::filter::top::layout] eq ""} { uplevel #0 [list source [file join [util::root] blocks filter top.tcl]] }
+}
+proc ::filter::blk::top_drawn {} { return [file exists [util::build filter top layout filter_top.mag]] }
+
+# layout: the top, then the kit's fill over it (the finished tile, what drc checks)
+proc ::filter::blk::layout {opts} {
+    need_top
+    set a [::filter::top::layout $opts]
+    set r [::filter::top::fill $opts]
+    return [dict create area $a density [dict get $r ok]]
+}
+proc ::filter::blk::drc {opts} {
+    need_top
+    set r [::filter::top::drc $opts]
+    set f [util::build filter top layout density.txt]
+    if {[file exists $f]} { puts -nonewline [util::slurp $f] }
+    return $r
+}
+proc ::filter::blk::lvs {opts} {
+    need_top
+    return [::filter::top::lvs $opts]
+}
+
+# ---------------------------------------------------------------- views
+# The top's behavioural Verilog (blocks/filter/views.tcl) in build/filter/views/filter_top.v; its
+# ports against ARCH11.md's, the top's LEF (when drawn; copied beside it) and the top's composed
+# schematic; compiled with Icarus; its own vectors:
+#   1. Hadamard row 5 written through the memory port (9 rows), read back through dout; the
+#      bench's weight plan (blocks/filter/bench.tcl) driven for 33 periods with ext_clk running (the
+#      rows outlive the retention time only by the timer's refresh); measured as the bench does
+#      (filbench::weights): every period known, common gain = the hand G (F6 with the amplifier's
+#      A), weights exact (< 1e-6 LSB)
+#   2. the equal-tap null part: the nulls at least the table's tap.null_depth
+#   3. the same load with ext_clk stopped after it: the weights must be lost after the retention
+#      time (the memory is the only store; the slices' flops are a pipeline fed from it)
+proc ::filter::blk::views {opts} {
+    if {[info commands ::filter::views::verilog] eq ""} { source [file join [util::root] blocks filter views.tcl] }
+    need_top
+    set d [dir views]
+    file mkdir $d
+    set p [::filter::views::params]
+    set v [::filter::views::verilog [file join $d filter_top.v] $p]
+    set pc [::filter::views::check_ports $v]
+    set ok [dict get $pc ok]
+    set rep [dict get $pc report]
+    if {[dict get $pc lef] ne ""} { file copy -force [dict get $pc lef] [file join $d filter_top.lef] }
+    if {[dict get $pc sch_same] eq "0"} { set ok 0 }
+    lassign [util::run [list iverilog -g2012 -o [file join $d filter_top.vvp] $v]] c l
+    if {$c != 0} { set ok 0; append rep "iverilog: $l\n" }
+    set gh [::filter::views::g_hand $p]
+    set lo [dict get $p lo]; set mid [dict get $p mid]; set hi [dict get $p hi]
+    set w [lindex [lsearch -inline -index 0 [vectors 0 hadamard] H5] 1]
+    set pl [::filter::views::plan_at $w 2 7 $lo $mid $hi]
+    set x [::filter::views::inputs $pl]
+    set r [::filter::views::run $p $v $w $x 1.0 [file join $d vectors] h5]
+    set m [expr {[dict get $r ok] ? [::filter::views::measure $r $pl $w] : [dict create ok 0 known 0]}]
+    set v1 [expr {[dict get $m ok] && [dict get $m known] && abs([dict get $m w G]/$gh - 1) < 1e-6 && [dict get $m w maxerr] < 1e-6}]
+    append rep "verilog vectors 1 (H5 through the memory port, read back, [dict get $pl np] periods with refresh): [expr {$v1 ? "pass" : "FAIL"}]"
+    if {[dict get $m ok]} { append rep [format ": G %.5g mV per LSB (hand %.5g), largest weight error %.2g LSB, every period known: %s" [expr {[dict get $m w G]*1e3}] [expr {$gh*1e3}] [dict get $m w maxerr] [expr {[dict get $m known] ? "yes" : "no"}]] }
+    append rep [expr {[dict get $r errs] ni {0 NA} ? " (port errors: [dict get $r errs])" : ""}]\n
+
+    set eq [null_code]
+    set pn [filbench::plan {} $eq $lo $mid $hi]
+    set rn [::filter::views::run $p $v [lrepeat 8 $eq] [::filter::views::inputs $pn] 1.0 [file join $d vectors] nulls]
+    set v2 0
+    if {[dict get $rn ok]} {
+        set figs [dict create]
+        foreach n [dict get $pn null] { dict set figs y$n [dict get $rn y $n] }
+        set nn [filbench::nulls $figs $pn $gh [expr {$hi - $mid}]]
+        set v2 [expr {[dict get $nn ok] && [dict get $nn depth] >= [spec::limit tap.null_depth]}]
+        append rep "verilog vectors 2 (equal taps $eq, tones at f_s/8 .. f_s/2): [expr {$v2 ? "pass" : "FAIL"}]: smallest null depth [format %.1f [dict get $nn depth]] dB (limit [spec::limit tap.null_depth] dB)\n"
+    } else { append rep "verilog vectors 2 (nulls): FAIL: the run did not finish\n" }
+    set r3 [::filter::views::run $p $v $w $x 1.0 [file join $d vectors] noclk 1]
+    set kn [lmap n [dict get $pl meas] {expr {[dict exists $r3 known $n] ? [dict get $r3 known $n] : 0}}]
+    set v3 [expr {[lsearch $kn 0] >= 0 && [lsearch $kn 1] >= 0}]
+    append rep "verilog vectors 3 (the same load, ext_clk stopped: weights lost after [dict get $p RETENTION_NS] ns without refresh): [expr {$v3 ? "pass" : "FAIL"}]: [llength [lsearch -all $kn 0]] of [llength $kn] measured periods unknown\n"
+    if {!($v1 && $v2 && $v3)} { set ok 0 }
+    util::spit [file join $d report.txt] $rep
+    # views.lef_verilog: the model with the LEF of the top (present only when both exist and agree)
+    if {[dict get $pc lef] ne ""} {
+        spec::record filter views.lef_verilog - - layout [expr {$ok ? "present" : "missing"}]
+    }
+    return [dict create ok $ok report $rep]
 }
 
 # ---------------------------------------------------------------- faults
@@ -459,6 +568,16 @@ proc ::filter::blk::faults {opts} {
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach x $rows { append o "[join $x \t]\n" }
     util::spit [dir faults.tsv] $o
+    # the top's planted layout faults (mis-sized device, short, open, spacing cut), when drawn
+    if {[top_drawn]} {
+        need_top
+        foreach x [::filter::top::faults $opts] {
+            lassign $x name exp seen caught
+            lappend rows [list "top: $name" $exp $seen $caught]
+        }
+    } else {
+        util::progress filter faults "the top is not drawn (oddtap layout filter): its layout faults skipped"
+    }
     return $rows
 }
 
@@ -484,6 +603,6 @@ proc ::filter::blk::check_notes {} {
         }
         lappend o "$src: $n decks, [format %.0f $tot] s of ngspice wall time in all (the last run of each deck)"
     }
-    lappend o "no filter layout yet: the extracted figures use each block's extraction; the wiring between the blocks is not extracted"
+    lappend o "the extracted figures use each block's extraction; the wiring between the blocks (the top's, build/filter/top/pex) is not in the benches yet"
     return $o
 }

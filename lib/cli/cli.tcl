@@ -6,7 +6,7 @@ package require oddtap::util
 package require oddtap::spec
 
 namespace eval ::cli {
-    variable verbs {size schematic sim layout drc lvs pex views faults datasheet check run help}
+    variable verbs {size schematic sim layout drc lvs pex views faults datasheet check run summary help}
     variable help
     array set help {
         size      "Hand analysis: size the block from its equations and print every hand figure.\n  gaincell takes --refresh T (e.g. 20us), --vdd V, --temp MIN:MAX, and --sweep: refresh period\n  5 us .. 10 ms against write-device length, added capacitance, cell area and refresh power\n  (table and plot in build/gaincell_sweep/), with a simulated check at three points (--short:\n  three periods only).\n  mdac takes --bits N (unit capacitor from kT/C and matching with the simulated model's coefficient,\n  the libs.ref coefficient's figures beside it; pitch, parasitics, switch widths)."
@@ -21,12 +21,13 @@ namespace eval ::cli {
         datasheet "Write the block's datasheet: build/datasheets/BLOCK.md with its plots (lib/datasheet, from\n  blocks/BLOCK/sheet.tcl), and build/BLOCK/datasheet.md (the block's own text report).\n  --short: from a short-form run (the page's short-form table). --compare: the table\n  regenerated from build/BLOCK/results.tsv against docs/datasheets/BLOCK.md (the table of the\n  same form), exit 1 on a difference (--against FILE: another page). --publish (no block):\n  copy build/datasheets/ to docs/datasheets/ (what `make datasheets` does); with a block, that\n  block's page only (and the index)."
         check     "Print the specification table with measured figures; exit 1 if a row fails or has no data."
         run       "All of the above in order for the block."
+        summary   "(no block) what `make run` ends with, from the recorded results of the build:\n  every table row of every block (points passing on the schematic and the extracted netlist, the\n  worst margin and where), a FAIL or NODATA line per row that fails or lacks data, DRC/LVS/extraction\n  per layout and the planted faults caught, the filter top's area breakdown, where the datasheets\n  and pictures are.  Exit 1 when anything fails or lacks data."
         help      "oddtap help [VERB]"
     }
 }
 
 proc ::cli::usage {} {
-    return "usage: oddtap VERB BLOCK \[--corner tt|ss|ff|fs|sf\] \[--temp C\] \[--source schematic|layout|pex\] \[--short\] \[--jobs N\] \[--bits N\]\n  verbs: [join $::cli::verbs {, }]\n  blocks: [join $::util::blocks {, }]\n  'oddtap help VERB' explains a verb."
+    return "usage: oddtap VERB BLOCK \[--corner tt|ss|ff|fs|sf\] \[--temp C\] \[--source schematic|layout|pex\] \[--short\] \[--jobs N\] \[--bits N\]\n       oddtap summary\n  verbs: [join $::cli::verbs {, }]\n  blocks: [join $::util::blocks {, }]\n  'oddtap help VERB' explains a verb."
 }
 
 # Parse "20us", "1.5ms", "20e-6" into seconds.
@@ -117,7 +118,7 @@ proc ::cli::main {argv} {
             return 0
         }
         if {![info exists help($block)]} { util::fail "unknown verb '$block'" }
-        puts "oddtap $block BLOCK: $help($block)"
+        puts "oddtap $block[expr {$block eq "summary" ? "" : " BLOCK"}]: $help($block)"
         return 0
     }
     if {$verb ni $verbs} { util::fail "unknown verb '$verb' (verbs: [join $verbs {, }])" }
@@ -128,6 +129,11 @@ proc ::cli::main {argv} {
             if {[check $b]} { set rc 1 }
         }
         return $rc
+    }
+    if {$verb eq "summary"} {
+        if {$block ne ""} { util::fail "summary takes no block (it covers every block)" }
+        package require oddtap::summary
+        return [summary::print]
     }
     if {$verb eq "datasheet" && [dict exists $opts publish]} {
         package require oddtap::datasheet
@@ -174,7 +180,7 @@ proc ::cli::block_verbs {block} {
     variable verbs
     set have {}; set lack {}
     set loaded [load_block $block]
-    foreach v [lsearch -all -inline -not -exact $verbs help] {
+    foreach v [lsearch -all -inline -not -regexp $verbs {^(help|summary)$}] {
         switch $v {
             size  { set ok [expr {$loaded || [file exists [file join [util::root] blocks $block size.tcl]]}] }
             check { set ok [expr {[llength [spec::rows_for $block]] > 0}] }
