@@ -270,7 +270,8 @@ proc ::filter::blk::sim {opts} {
     set short [dict get $opts short]
     set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
     set cell [netlist $source]
-    if {$whole} { spec::clear filter $source }
+    # the benches' rows only: the top's layout figures (lay.*, top.*: blocks/filter/top.tcl) stay
+    if {$whole} { spec::clear filter $source tap.* }
     set jobs {}
     set pts [points tap.null_depth $opts $source]
     if {$short && $source eq "pex" && $whole} { set pts [lsearch -all -inline -index 0 $pts tt] }

@@ -167,15 +167,17 @@ proc ::spec::results {block} {
     return [read_tsv $path]
 }
 
-# Clear results of one block for a given source before a fresh run of it.
-proc ::spec::clear {block {source *}} {
+# Clear results of one block for a given source before a fresh run of it (ids: a glob of the row
+# ids to clear, e.g. the bench's own rows only, so that figures other steps recorded for the same
+# source stay).
+proc ::spec::clear {block {source *} {ids *}} {
     set path [results_path $block]
     if {![file exists $path]} return
     set keep {}
     foreach line [split [util::slurp $path] \n] {
         if {$line eq ""} continue
         set f [split $line \t]
-        if {[lindex $f 0] ne "id" && [string match $source [lindex $f 3]]} continue
+        if {[lindex $f 0] ne "id" && [string match $source [lindex $f 3]] && [string match $ids [lindex $f 0]]} continue
         lappend keep $line
     }
     util::spit $path "[join $keep \n]\n"

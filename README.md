@@ -5,20 +5,61 @@ tap weights live in gain-cell eDRAM, on SkyWater SKY130 (`$PDK_ROOT/sky130A`) at
 
 ## Two commands
 
-    make run     # sizes, simulates, lays out and signs off the default design; prints its datasheet
+    make run     # the whole default design, from the sizing equations to sign-off; ends with the summary
     make test    # the CI check (`.ci/run` calls only this); ends with "N passed, N failed"
     make datasheets  # after make test and make run: publish build/datasheets/ to docs/datasheets/
 
 Both check for the tools and the kit first and install what they need themselves (CACE into a
 venv under `build/venv`, from PyPI).  `PDK_ROOT` defaults to `/opt/pdk`.
 
+`make run` is the designer's one command.  It runs every block through its verbs in the order the
+blocks need each other: the gain cell (`run`), the memory (`sim`, `layout`, `drc`, `lvs`, `sim
+--source pex`, `views`, `faults`, `datasheet`), the MDAC, delay line, charge amplifier and clock
+generator (`run`), the tap slice (`size`, `layout`, `drc`, `lvs`, `pex`), then the filter (`run`:
+its benches on the schematic and the blocks' extractions, the filter top's layout with the kit's
+fill, DRC, LVS, C extraction, the top's behavioural Verilog, the bench fault and the top's planted
+layout faults), each datasheet against its committed page, and ends with `bin/oddtap summary`.  Each
+step prints a numbered progress line on stderr (`make run: step N: bin/oddtap VERB BLOCK`, and
+FAILED when it fails); a failing step does not stop the run; the run exits 1 when any step or the
+summary fails.  The wall time of each step is written to `build/run_times.tsv`.
+
+The summary (`bin/oddtap summary`, lib/summary) is read from the recorded results
+(`build/BLOCK/results.tsv`), not from logs: per block a line of counts and every row of the table as
+`id s15/15 x15/15 +0.8LSB@ss/27` (points passing / points held on the schematic and on the
+extracted netlist, the worst margin and where); a `FAIL` line for each row that fails, naming the
+points, and a `NODATA` list of the rows that lack a figure; per layout DRC, LVS, extraction,
+LEF/Verilog and the planted faults caught (the filter top with its density); the filter top's area
+breakdown (`build/filter/top/area.txt`); where the datasheets, their plots and layout pictures,
+the tile's GDS and the top's Verilog model are.
+
+**How long `make run` takes on 2 cores: to be measured** (the full run has not been timed in
+one piece).  What was measured, per step, on this machine (2 cores shared with
+other jobs, load 12 to 15; `build/run_times.tsv` of a full run will replace this table):
+
+| step | measured | note |
+|---|---|---|
+| `bin/oddtap sim filter --short --corner tt --temp 27` (one deck: Hadamard row 5 and the nulls, schematic) | 11 min 28 s | ngspice 612 s; the rest is the sizing of the MDAC, delay line and amplifier (characterization) on an empty build |
+| `bin/oddtap layout filter` (the top and its fill) on a build holding only those sizes | 7 min 23 s | draws what the top needs first: the gain cell's characterization, the memory's sizing, timer refinement and layout, the tap slice, delay line and amplifier layouts; the top and its fill themselves about 20 s |
+| `bin/oddtap drc filter` (the tile, Magic and KLayout, density) | 29 s | |
+| `bin/oddtap lvs filter` | 24 s | |
+| `bin/oddtap pex filter --short` | 10 min 0 s | the blocks' extractions, the top's C extraction (about 10 s), one extracted deck at tt (566 s) |
+| `bin/oddtap views filter` | 0.8 s | |
+| `bin/oddtap faults filter` | 5 min 19 s | the half-MSB bench deck, then the top's control and four faulty copies (45 s) |
+| `bin/oddtap summary` | 0.2 s | |
+
+Not measured here: the full forms of `run gaincell`, the memory's `sim` on both netlists and its
+`faults`, `run` of the MDAC, delay line, amplifier and clock generator, and the filter's full form
+(eight Hadamard rows and four arbitrary vectors at tt, the extreme corners, two Monte Carlo seeds,
+the extracted points: 12 decks of the kind timed above, and the fault's deck).
+
 ## The tool
 
     bin/oddtap VERB BLOCK [--corner tt|ss|ff|fs|sf] [--temp C] [--source schematic|layout|pex] [--short] [--jobs N]
     bin/oddtap help [VERB]
+    bin/oddtap summary
 
 Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`, `views`,
-`faults`, `datasheet`, `check`, `run` (all in order).  Blocks: `gaincell`, `gcarray`, `mdac`,
+`faults`, `datasheet`, `check`, `run` (all in order); `summary` (no block: what `make run` ends with).  Blocks: `gaincell`, `gcarray`, `mdac`,
 `delayline`, `chargeamp`, `tapslice`, `filter`, `clkgen`.  Today `gaincell`, `mdac`, `delayline`, `chargeamp` and
 `clkgen` (the clock/phase generator, issue 11: blocks/clkgen/, docs/hand-analysis.md sec. 10) go through every verb (`oddtap size mdac --bits 8`: the tap MDAC's unit capacitor, pitch and switches); the
 other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
@@ -26,10 +67,20 @@ other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in th
 its share of the weight ring and of the tap bus).  `filter` is also a bench block: `size`, `schematic` (the filter composed from the
 delay line's, the eight MDACs' and the amplifier's own netlists), `sim` (nulls, Hadamard and arbitrary
 weights, Monte Carlo), `pex` (the same on the blocks' extracted netlists), `faults`, `datasheet`, `check`.
-The filter top's layout and sign-off
-(`blocks/filter/top.tcl`: `::filter::top::layout fill drc lvs pex faults`; floor plan, fill and
-density, hierarchical LVS, C extraction, planted faults, area breakdown) are procs for the
-filter's verbs; `tests/t_82_top.tcl` runs them.
+The filter top (`blocks/filter/top.tcl`: floor plan, fill and density, hierarchical LVS, C
+extraction, planted faults, area breakdown) goes through the filter's verbs: `oddtap layout filter`
+(the top, then the kit's fill: the tile), `drc filter` (the tile, density beside it), `lvs filter`,
+`pex filter` (the blocks' extractions and benches, plus the top's C extraction), `views filter`
+(the top's behavioural Verilog, below), `faults filter` (the half-MSB bench fault, plus the top's
+planted layout faults); `pex` and `faults` take the top's part when `layout filter` has drawn it.
+`tests/t_82_top.tcl` runs the same procs in CI.
+`oddtap views filter` writes `build/filter/views/filter_top.v` (committed copy:
+`blocks/filter/views/filter_top.v`, `make views`), the top's behavioural model with the ports of the
+integrated top (clk, rst_n, the memory's ext_* port, din, dout, the analog pins and supplies),
+composed from the clock generator's and the sequencer's RTL and the memory's model
+(blocks/filter/views.tcl); `tests/t_84_topviews.tcl` writes weights into it through the memory port
+and holds its response against the transistor-level filter's.
+`oddtap summary` (no block) prints the summary `make run` ends with.
 Bad input (unknown block, verb or corner, temperature out of range, missing tool or kit, an
 impossible specification) gives one line naming the cause and exit 2.
 
