@@ -44,8 +44,11 @@ foreach f [lsort [glob [file join $root tests t_*.tcl]]] {
     if {[llength $only] && [lsearch -exact $only [lindex [split [file tail $f] _] 0]_[lindex [split [file tail $f] _] 1]] < 0} continue
     set t0 [clock seconds]
     set p0 $::pass; set f0 $::fail
+    # (a test file may set f, t0, p0 or f0 itself: the stage's name and counters are kept apart)
+    set ::stage [list [file rootname [file tail $f]] $t0 $p0 $f0]
     source $f
-    lappend ::stage_times [list [file rootname [file tail $f]] [expr {[clock seconds] - $t0}] [expr {$::pass - $p0}] [expr {$::fail - $f0}]]
+    lassign $::stage sn st sp sf
+    lappend ::stage_times [list $sn [expr {[clock seconds] - $st}] [expr {$::pass - $sp}] [expr {$::fail - $sf}]]
 }
 # per-stage time table (CI budget: well inside 60 min on 2 cores)
 puts "== time per stage (s)"

@@ -518,7 +518,6 @@ proc ::filter::blk::views {opts} {
     append rep "verilog vectors 1 (H5 through the memory port, read back, [dict get $pl np] periods with refresh): [expr {$v1 ? "pass" : "FAIL"}]"
     if {[dict get $m ok]} { append rep [format ": G %.5g mV per LSB (hand %.5g), largest weight error %.2g LSB, every period known: %s" [expr {[dict get $m w G]*1e3}] [expr {$gh*1e3}] [dict get $m w maxerr] [expr {[dict get $m known] ? "yes" : "no"}]] }
     append rep [expr {[dict get $r errs] ni {0 NA} ? " (port errors: [dict get $r errs])" : ""}]\n
-
     set eq [null_code]
     set pn [filbench::plan {} $eq $lo $mid $hi]
     set rn [::filter::views::run $p $v [lrepeat 8 $eq] [::filter::views::inputs $pn] 1.0 [file join $d vectors] nulls]
