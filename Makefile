@@ -16,10 +16,9 @@ tools:
 
 run: tools cace-venv
 	bin/oddtap run gaincell $(JOBOPT)
-	@# the array's read-back (full form: three patterns) on both netlists, then its datasheet; a
-	@# failing figure fails the run after the datasheet and the comparison below are written
-	@rc=0; bin/oddtap sim gcarray $(JOBOPT) || rc=1; bin/oddtap sim gcarray --source pex $(JOBOPT) || rc=1; \
-	bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null || rc=1; \
+	@# every verb of the weight memory (full form: the pattern table on both netlists, sign-off,
+	@# faults, views, datasheet, check); a failing figure fails the run after the comparison below
+	@rc=0; bin/oddtap run gcarray $(JOBOPT) || rc=1; \
 	for b in mdac delayline chargeamp clkgen; do bin/oddtap run $$b $(JOBOPT) || rc=1; done; \
 	bin/oddtap run filter $(JOBOPT) || rc=1; \
 	for b in gcarray tapslice; do bin/oddtap size $$b || rc=1; done; \

@@ -7,8 +7,11 @@ section "weight memory (gcarray): short form of every bench, sign-off, faults"
 # and disturb (bench sources: refresh off, single rows steered) on the 9 x 2 core; full DRC and
 # LVS of the core and of the block's top cells with the controller placed and wired (gcarray,
 # gcarray_c2: the sequencer's kit cells compared transistor by transistor); the planted faults,
-# the open refresh path on the extracted integrated top.  The full form (`oddtap run gcarray`)
-# runs every corner and temperature on the 9 x 8 core.
+# the open refresh path on the extracted 9 x 2 core with bench sources (one refresh period held);
+# the views (LEF, the behavioural Verilog of the core and of the top cell, their Icarus tests).
+# The full form (`oddtap run gcarray`, `make run`) runs the six corner words at every corner and
+# temperature: the 9 x 2 slice with the controller (schematic) and with bench sources
+# (extracted), the 9 x 8 array with bench sources at ff/85 C (docs/hand-analysis.md sec. 6.4).
 set steps {
     size      {size gcarray}
     schematic {schematic gcarray}
@@ -80,3 +83,26 @@ foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {
     if {$caught eq "info"} continue
     ok "fault caught: $name by $exp" [expr {$caught eq "yes"}] $seen
 }
+# the pattern table (word x corner/temperature x netlist) of the short form: the checkerboard at
+# ff/85 C on both netlists, and the time to first error without refresh beside it
+set pt [util::build gcarray pattern_table.txt]
+set ptx [expr {[file exists $pt] ? [util::slurp $pt] : ""}]
+ok "pattern table: checkerboard at ff/85 passes on both netlists" [regexp -line {^checker\s.*\mP/P\M} $ptx] [lindex [regexp -inline -line {^checker.*$} $ptx] 0]
+ok "pattern table: time to first error without refresh given" [regexp {Time to first read-back error with refresh switched off \([^)]*\): [>=]*[0-9.]+ us} $ptx]
+# the behavioural Verilog of the top cell: its Icarus tests against the sequencer's RTL
+set vr [util::build gcarray views report.txt]
+set vtx [expr {[file exists $vr] ? [util::slurp $vr] : ""}]
+ok "views: the top cell's LEF, LVS netlist and Verilog ports agree" [regexp {gcarray \(top cell\): ports: } $vtx]
+ok "views: top-cell model, six words with refresh, against the RTL every clock" [regexp {gcarray \(top\) verilog vectors \(the six corner words[^)]*\): pass \(compared \d+ clocks, 0 mismatches} $vtx]
+ok "views: top-cell model without refresh loses every word" [regexp {gcarray \(top\) verilog vectors \(the timer stopped[^)]*\): pass} $vtx]
+# the area analysis in docs/hand-analysis.md sec. 6.5 is the tool's output
+set doc [util::slurp [file join $root docs hand-analysis.md]]
+set a [string first "<!-- gcarray area -->" $doc]
+set body ""
+if {$a >= 0} {
+    set b0 [expr {[string first "```\n" $doc $a] + 4}]
+    set b1 [string first "```" $doc $b0]
+    set body [string trim [string range $doc $b0 [expr {$b1 - 1}]]]
+}
+set af [util::build gcarray layout area_analysis.txt]
+ok "docs: the area analysis (sec. 6.5) matches the tool" [expr {[file exists $af] && $body eq [string trim [util::slurp $af]]}]

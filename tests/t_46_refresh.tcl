@@ -53,8 +53,8 @@ if {[dict exists $last drc]} {
 }
 # --- planted faults, each caught by its catcher
 if {[dict exists $last faults]} {
-    foreach f [dict get $last faults] {
-        lassign $f name exp seen caught
+    foreach frow [dict get $last faults] {
+        lassign $frow name exp seen caught
         ok "fault caught: $name by $exp" [expr {$caught eq "yes"}] $seen
     }
 }
@@ -102,9 +102,9 @@ set doc [util::slurp [file join $root docs hand-analysis.md]]
 set a [string first "<!-- gcarray ctrl timer -->" $doc]
 set body ""
 if {$a >= 0} {
-    set f0 [expr {[string first "```\n" $doc $a] + 4}]
-    set f1 [string first "```" $doc $f0]
-    set body [string trim [string range $doc $f0 [expr {$f1 - 1}]]]
+    set b0 [expr {[string first "```\n" $doc $a] + 4}]
+    set b1 [string first "```" $doc $b0]
+    set body [string trim [string range $doc $b0 [expr {$b1 - 1}]]]
 }
 set tool [string trim [util::slurp [gcarray::ctrl::dir timer size.txt]]]
 ok "docs: the timer's hand analysis (sec. 6.1) matches the tool" [expr {$body eq $tool}]

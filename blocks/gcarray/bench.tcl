@@ -3,9 +3,9 @@
 # without refresh, the read/write disturb bench, the sense-latch offset Monte Carlo.
 #
 # The control signals of INTERFACE.md come from ::gcarray::blk::ctrl_netlist (block.tcl), the one
-# integration point with the refresh sequencer; until the sequencer exists it writes PWL sources
-# here (bench elements: ideal sources for the controls, din, supplies; load capacitors on the
-# weight outputs and dout standing for the MDAC switch gates and the reader).
+# integration point with the refresh timer and sequencer: the controller in the loop (seq_* below),
+# or PWL sources written here (the bench form: ideal sources for the controls, din, supplies; load
+# capacitors on the weight outputs and dout standing for the MDAC switch gates and the reader).
 package require oddtap::util
 package require oddtap::spice
 
@@ -14,19 +14,27 @@ namespace eval ::gcarray::bench {
     variable te 100e-12
 }
 
-# Row images: 9 words of 8 bits (bit t = tap t).  Walking patterns: row b holds bit (b mod 8).
-proc ::gcarray::bench::images {rows cols} {
+# Row images: 9 words of 8 bits (bit t = tap t), the six corner words of mem.readback, on the
+# array's 8 columns (::gcarray::blk::cols); a core of fewer columns (the 9 x 2 slice: columns 0
+# and 1 of the array, the same circuits) holds the words' first COLS bits, the array's words as
+# its columns see them.  Walking one on the 9-row x 8-column array: row b holds a single 1 at bit
+# (b mod 8), so across the nine addresses the 1 walks once over the eight bit positions and wraps
+# (row 8, the sign, has it at bit 0 like row 0); every row holds a lone 1 among zeros and every
+# column a lone 1 at a different row (column 0: rows 0 and 8).  Walking zero is its complement.
+# On the 9 x 2 slice: column 0 holds 1s at rows 0 and 8, column 1 at row 1, zeros elsewhere.
+proc ::gcarray::bench::images {rows cols {acols 8}} {
     set m [expr {(1 << $cols) - 1}]
-    set cb [expr {0x5555 & $m}]; set icb [expr {0xAAAA & $m}]
+    set ma [expr {(1 << $acols) - 1}]
+    set cb [expr {0x5555 & $ma}]; set icb [expr {0xAAAA & $ma}]
     set d [dict create]
     foreach name {all0 all1 checker ichecker walk1 walk0} { dict set d $name {} }
     for {set r 0} {$r < $rows} {incr r} {
         dict lappend d all0 0
         dict lappend d all1 $m
-        dict lappend d checker [expr {$r % 2 ? $icb : $cb}]
-        dict lappend d ichecker [expr {$r % 2 ? $cb : $icb}]
-        dict lappend d walk1 [expr {1 << ($r % $cols)}]
-        dict lappend d walk0 [expr {$m ^ (1 << ($r % $cols))}]
+        dict lappend d checker [expr {($r % 2 ? $icb : $cb) & $m}]
+        dict lappend d ichecker [expr {($r % 2 ? $cb : $icb) & $m}]
+        dict lappend d walk1 [expr {(1 << ($r % $acols)) & $m}]
+        dict lappend d walk0 [expr {($ma ^ (1 << ($r % $acols))) & $m}]
     }
     return $d
 }
@@ -52,9 +60,9 @@ proc ::gcarray::bench::phases {s} {
     return $d
 }
 
-# Operations -> control events.  ops: list of {write ROW WORD T0} {refresh ROW T0} {read ROW T0}
-# (read = a read cycle without write-back).  Returns dict events (net -> {{t v} ..}), samples
-# ({row t kind} per read or refresh), tend.
+# Operations -> control events.  ops: list of {write ROW WORD T0} {refresh ROW T0 ?TAG?} {read ROW
+# T0 ?TAG?} (read = a read cycle without write-back).  Returns dict events (net -> {{t v} ..}),
+# samples ({row t kind tag} per read or refresh), tend.
 proc ::gcarray::bench::events {ops s rows cols} {
     set ph [phases $s]
     set ev [dict create]
@@ -78,7 +86,7 @@ proc ::gcarray::bench::events {ops s rows cols} {
             if {$kind eq "refresh"} {
                 dict lappend ev wr [list [expr {$t0 + [dict get $ph wr_on]}] 1] [list [expr {$t0 + [dict get $ph wr_off]}] 0]
             }
-            lappend samples [list $r [expr {$t0 + [dict get $ph sample]}] $kind]
+            lappend samples [list $r [expr {$t0 + [dict get $ph sample]}] $kind [lindex $op 3]]
             set tend [expr {max($tend, $t0 + [dict get $ph len])}]
         }
     }
@@ -200,29 +208,34 @@ proc ::gcarray::bench::parse {log cols} {
     return [dict create samples $sm wout $wo wwl $wl figures [spice::parse $log]]
 }
 
-# Ops of the pattern test: write every row, then refresh each row once per period (row b
-# refreshed T_ref after its write, minus one row slot, so every cell holds for nearly a full
-# period before its refresh), then read every row back (read cycles without write-back).
-proc ::gcarray::bench::pattern_ops {words T s {refresh 1}} {
+# Ops of the pattern test: for each image {TAG WORDS} in turn, write every row, then refresh each
+# row once per period (row b refreshed T after its write, minus one row slot, so every cell holds
+# for nearly a full period before its refresh), then read every row back (read cycles without
+# write-back); the refreshes and reads carry the image's tag.
+proc ::gcarray::bench::pattern_ops {imgs T s {refresh 1}} {
     set ph [phases $s]
-    set rows [llength $words]
     set ops {}
     set t 5e-9
-    set tw {}
-    foreach w $words {
-        lappend ops [list write [llength $tw] $w $t]
-        lappend tw $t
-        set t [expr {$t + [dict get $ph w_len] + 2e-9}]
-    }
-    set slot [expr {[dict get $ph len] + 5e-9}]
-    set tr0 [expr {[lindex $tw 0] + $T - $rows*$slot}]
-    if {$refresh} {
-        for {set r 0} {$r < $rows} {incr r} { lappend ops [list refresh $r [expr {$tr0 + $r*$slot}]] }
-    }
-    set t [expr {max($t, $tr0 + $rows*$slot) + 5e-9}]
-    for {set r 0} {$r < $rows} {incr r} {
-        lappend ops [list read $r $t]
-        set t [expr {$t + [dict get $ph len] + 2e-9}]
+    foreach img $imgs {
+        lassign $img tag words
+        set rows [llength $words]
+        set tw {}
+        foreach w $words {
+            lappend ops [list write [llength $tw] $w $t]
+            lappend tw $t
+            set t [expr {$t + [dict get $ph w_len] + 2e-9}]
+        }
+        set slot [expr {[dict get $ph len] + 5e-9}]
+        set tr0 [expr {[lindex $tw 0] + $T - $rows*$slot}]
+        if {$refresh} {
+            for {set r 0} {$r < $rows} {incr r} { lappend ops [list refresh $r [expr {$tr0 + $r*$slot}] $tag] }
+        }
+        set t [expr {max($t, $tr0 + $rows*$slot) + 5e-9}]
+        for {set r 0} {$r < $rows} {incr r} {
+            lappend ops [list read $r $t $tag]
+            set t [expr {$t + [dict get $ph len] + 2e-9}]
+        }
+        set t [expr {$t + 5e-9}]
     }
     return $ops
 }
@@ -255,19 +268,50 @@ proc ::gcarray::bench::decay_ops {words every horizon s} {
 # synchronizer, a refresh cycle that wins the round robin, its own cycle: (2 S + 6) T_c); every
 # request must be acknowledged before the next one (checked from the ext_ack edges).
 
-# Ops of the pattern test in this form: write every row (external writes), wait T from the last
-# write, read every row (external reads: a row cycle with write-back).  Refresh is the timer's.
-proc ::gcarray::bench::seq_ops {words T} {
+# Ops of the pattern test in this form, for the images {TAG WORDS} in turn: every row written
+# (external writes), held at least T with the refresh running, read back (an external read: a row
+# cycle with write-back); refresh is the timer's.  One image: write all rows, wait T from the
+# last write, read all rows.  Several: pipelined per row, so the traffic of the other rows fills
+# the wait: after the first image's writes, each pass reads row r (image k) and at once writes it
+# with image k+1, row after row; a row then holds its word from its write in one pass to its read
+# in the next, 17 request slots plus the pass's closing wait W = max(0, T - 17 slots) (after the
+# first pass, which has only the writes: W0 = max(0, T - 9 slots)), at least T either way.
+# slot: the request spacing of seq_schedule (R1).
+proc ::gcarray::bench::seq_ops {imgs T {slot 0}} {
     set ops {}
-    set r 0
-    foreach w $words { lappend ops [list write $r $w]; incr r }
-    lappend ops [list wait $T]
-    for {set r 0} {$r < [llength $words]} {incr r} { lappend ops [list read $r] }
+    set n [llength $imgs]
+    set rows [llength [lindex $imgs 0 1]]
+    lassign [lindex $imgs 0] tag words
+    for {set r 0} {$r < $rows} {incr r} { lappend ops [list write $r [lindex $words $r] $tag] }
+    if {$n == 1} {
+        lappend ops [list wait $T]
+    } else {
+        lappend ops [list wait [expr {max(0.0, $T - $rows*$slot)}]]
+        for {set k 1} {$k < $n} {incr k} {
+            lassign [lindex $imgs $k-1] ptag
+            lassign [lindex $imgs $k] tag words
+            for {set r 0} {$r < $rows} {incr r} {
+                lappend ops [list read $r $ptag] [list write $r [lindex $words $r] $tag]
+            }
+            lappend ops [list wait [expr {max(0.0, $T - (2*$rows - 1)*$slot)}]]
+        }
+    }
+    lassign [lindex $imgs end] tag
+    for {set r 0} {$r < $rows} {incr r} { lappend ops [list read $r $tag] }
     return $ops
 }
 
+# The request spacing (R1): the synchronizer, a refresh cycle that wins the round robin, the
+# request's own cycle: (2 S + 6) T_c.
+proc ::gcarray::bench::seq_slot {p} {
+    set tc [dict get $p t_c]
+    set S [dict get [::gcarray::ctrl::seq::table $p] S]
+    return [expr {int(ceil((2*$S + 6)*$tc/$tc))*$tc}]
+}
+
 # Request times on the clock grid (a quarter clock after a rising edge).  p: sequencer params.
-# Returns dict reqs ({kind row word t} per request) tend.
+# ops: {write ROW WORD ?TAG?} {read ROW ?TAG?} {wait T}.  Returns dict reqs ({kind row word t tag}
+# per request) tend.
 proc ::gcarray::bench::seq_schedule {ops p} {
     set tc [dict get $p t_c]
     set S [dict get [::gcarray::ctrl::seq::table $p] S]
@@ -279,8 +323,8 @@ proc ::gcarray::bench::seq_schedule {ops p} {
         switch [lindex $op 0] {
             wait { set n [expr {$n + int(ceil([lindex $op 1]/$tc))}] }
             write - read {
-                lassign $op kind r w
-                lappend reqs [list $kind $r [expr {$kind eq "write" ? $w : ""}] [expr {$tc/2 + $n*$tc + $tc/4}]]
+                if {[lindex $op 0] eq "write"} { lassign $op kind r w tag } else { lassign $op kind r tag; set w "" }
+                lappend reqs [list $kind $r $w [expr {$tc/2 + $n*$tc + $tc/4}] $tag]
                 set n [expr {$n + int(ceil($gap/$tc))}]
             }
             default { util::fail "gcarray bench: op [lindex $op 0] has no sequencer form" }
@@ -360,13 +404,15 @@ proc ::gcarray::bench::seq_saves {rows cols {pf ""}} {
     return $sv
 }
 
-# Parse a run of this form and judge it against the requests.  Returns dict
-#   samples {{k row t kind word}} (kind read: the cycle that served an external read; refresh:
-#   the others), errors (read words wrong, refreshes of a written row that sensed a wrong word,
-#   unserved or overlapping requests, rows never refreshed between write and read), why (text),
-#   margin (least |V_rbl - V_ref| at the sense instant, cycles after the writes), refresh (dict
-#   row -> refresh times between its write and its read), max_gap (longest time a row went
-#   without a write or refresh before its read).
+# Parse a run of this form and judge it against the requests (any number of writes and reads per
+# row: a cycle's expected word is the last word written to its row before it).  Returns dict
+#   samples {{k row t kind word expected tag}} (kind read: the cycle that served an external read;
+#   refresh: the others; expected and tag "" for a row not yet written), errors (refreshes of a
+#   written row that sensed a wrong word, unserved or overlapping requests, a write not followed
+#   by a refresh of its row before the row's next read; read words are judged by the caller from
+#   the samples), terr (those errors per tag), why (text), margin (least |V_rbl - V_ref| at the
+#   sense instant over the cycles of written rows once every row is written), refresh (dict row -> refresh times of held
+#   words), max_gap (longest time a row went without a write or refresh before a read), ncyc.
 proc ::gcarray::bench::seq_judge {log reqs rows cols} {
     variable vdd
     set cyc {}; set acks {}
@@ -390,61 +436,85 @@ proc ::gcarray::bench::seq_judge {log reqs rows cols} {
             lappend acks $t
         }
     }
-    set errs 0; set why {}
+    set errs 0; set why {}; set terr [dict create]
+    set bad {apply {{tag} { upvar errs errs terr terr; incr errs; dict incr terr $tag }}}
     # every request acknowledged once, before the next request
-    if {[llength $acks] != [llength $reqs]} { incr errs; lappend why "[llength $acks] acknowledgements for [llength $reqs] requests" }
+    if {[llength $acks] != [llength $reqs]} { {*}$bad [lindex $reqs end 4]; lappend why "[llength $acks] acknowledgements for [llength $reqs] requests" }
     set i 0
     foreach q $reqs {
         set t [lindex $q 3]
         set tn [expr {$i + 1 < [llength $reqs] ? [lindex $reqs $i+1 3] : 1e9}]
         set a [lindex $acks $i]
-        if {$a eq "" || $a <= $t || $a >= $tn} { incr errs; lappend why "request $i ([lindex $q 0] row [lindex $q 1]) not acknowledged in its slot"; break }
+        if {$a eq "" || $a <= $t || $a >= $tn} { {*}$bad [lindex $q 4]; lappend why "request $i ([lindex $q 0] row [lindex $q 1]) not acknowledged in its slot"; break }
         incr i
     }
-    # the written word and write time of each row; the read request of each row
-    set word [dict create]; set tw [dict create]; set trd [dict create]
+    # per row: writes {time word tag} (time: the ext_ack of the write), reads {t0 ack tag}
+    set wrs [dict create]; set rds [dict create]
     set i 0
     foreach q $reqs {
-        lassign $q kind r w t
+        lassign $q kind r w t tag
         set a [lindex $acks $i]
-        if {$kind eq "write"} { dict set word $r $w; dict set tw $r [expr {$a eq "" ? $t : $a}] } \
-        else { dict set trd $r [list $t $a] }
+        if {$kind eq "write"} { dict lappend wrs $r [list [expr {$a eq "" ? $t : $a}] $w $tag] } \
+        else { dict lappend rds $r [list $t $a $tag] }
         incr i
     }
-    set tlastw [expr {[dict size $tw] ? [tcl::mathfunc::max {*}[dict values $tw]] : 0}]
-    # the cycle that served a read request: the last one of its row before its ext_ack (a
-    # refresh of the same row may run first when it wins the round robin)
+    # the cycle that served a read request: the last one of its row between the request and its
+    # ext_ack (a refresh of the same row may run first when it wins the round robin)
     set served [dict create]
     foreach c $cyc {
         lassign $c k t r w m
-        if {[dict exists $trd $r]} {
-            lassign [dict get $trd $r] t0 a
-            if {$t > $t0 && $a ne "" && $t < $a} { dict set served $r $k }
+        if {![dict exists $rds $r]} continue
+        foreach x [dict get $rds $r] {
+            lassign $x t0 a
+            if {$t > $t0 && $a ne "" && $t < $a} { dict set served $r,$t0 $k }
         }
     }
+    set sk [dict create]
+    dict for {key k} $served { dict set sk $k 1 }
+    dict for {r l} $rds {
+        foreach x $l { lassign $x t0 a tag; if {![dict exists $served $r,$t0]} { {*}$bad $tag; lappend why "read of row $r at [format %.4g [expr {$t0*1e6}]] us served by no row cycle" } }
+    }
+    # the margin counts the cycles after every row has been written once (before, a cycle may
+    # sense a row's power-up level)
+    set tall 0
+    dict for {r l} $wrs { set tall [expr {max($tall, [lindex $l 0 0])}] }
     set samples {}; set margin ""
     set refr [dict create]
     foreach c $cyc {
         lassign $c k t r w m
-        set kind [expr {[dict exists $served $r] && [dict get $served $r] == $k ? "read" : "refresh"}]
-        lappend samples [list $k $r $t $kind $w]
-        if {$r < 0} { incr errs; lappend why "cycle $k at [format %.4g [expr {$t*1e6}]] us: no single row selected"; continue }
-        if {$t > $tlastw && $m ne "" && ($margin eq "" || $m < $margin)} { set margin $m }
-        if {$kind eq "refresh" && [dict exists $tw $r] && $t > [dict get $tw $r]} {
-            if {!([dict exists $trd $r] && $t > [lindex [dict get $trd $r] 0])} { dict lappend refr $r $t }
-            if {$w ne [dict get $word $r]} { incr errs; lappend why "refresh of row $r at [format %.4g [expr {$t*1e6}]] us sensed $w, written [dict get $word $r]" }
+        set kind [expr {[dict exists $sk $k] ? "read" : "refresh"}]
+        if {$r < 0} { {*}$bad ""; lappend why "cycle $k at [format %.4g [expr {$t*1e6}]] us: no single row selected"; lappend samples [list $k $r $t $kind $w "" ""]; continue }
+        # the word this cycle must sense: the last one written to its row before it
+        set exp ""; set tag ""; set tw ""
+        if {[dict exists $wrs $r]} {
+            foreach x [dict get $wrs $r] { lassign $x t1 w1 g1; if {$t1 < $t} { set exp $w1; set tag $g1; set tw $t1 } }
+        }
+        lappend samples [list $k $r $t $kind $w $exp $tag]
+        if {$exp eq ""} continue
+        if {$t > $tall && $m ne "" && ($margin eq "" || $m < $margin)} { set margin $m }
+        if {$kind eq "refresh"} {
+            dict lappend refr $r $t
+            if {$w ne $exp} { {*}$bad $tag; lappend why "refresh of row $r at [format %.4g [expr {$t*1e6}]] us sensed $w, written $exp" }
         }
     }
-    # every row refreshed between its write and its read; the longest hold without a refresh
+    # every write refreshed before its row's next read; the longest hold without a refresh
     set gap 0
-    dict for {r t0} $tw {
+    dict for {r l} $wrs {
         set ts [expr {[dict exists $refr $r] ? [dict get $refr $r] : {}}]
-        if {![llength $ts]} { incr errs; lappend why "row $r not refreshed between its write and its read" }
-        set tr [expr {[dict exists $trd $r] ? [lindex [dict get $trd $r] 1] : ""}]
-        if {$tr eq ""} continue
-        set prev $t0
-        foreach x [concat $ts [list $tr]] { set gap [expr {max($gap, $x - $prev)}]; set prev $x }
+        set rl [expr {[dict exists $rds $r] ? [dict get $rds $r] : {}}]
+        foreach x $l {
+            lassign $x t1 w1 g1
+            set nr ""
+            foreach y $rl { lassign $y t0 a; if {$t0 > $t1 && ($nr eq "" || $t0 < [lindex $nr 0])} { set nr $y } }
+            if {$nr eq ""} continue
+            lassign $nr t0 a
+            set in [lmap x $ts {expr {$x > $t1 && $x < $t0 ? $x : [continue]}}]
+            if {![llength $in]} { {*}$bad $g1; lappend why "row $r not refreshed between its write at [format %.4g [expr {$t1*1e6}]] us and its read" }
+            if {$a eq ""} continue
+            set prev $t1
+            foreach y [concat $in [list $a]] { set gap [expr {max($gap, $y - $prev)}]; set prev $y }
+        }
     }
-    return [dict create samples $samples errors $errs why [join $why {; }] margin [expr {$margin eq "" ? "NA" : $margin}] \
+    return [dict create samples $samples errors $errs terr $terr why [join $why {; }] margin [expr {$margin eq "" ? "NA" : $margin}] \
         refresh $refr max_gap $gap ncyc [llength $cyc]]
 }

@@ -9,8 +9,8 @@
 #              the time to first error without refresh and the read/write disturb bench; the
 #              sense-latch offset Monte Carlo (bench.tcl)
 #   layout/drc/lvs/pex/views/faults  (layout.tcl, lib/signoff)
-# The refresh timer and sequencer (blocks/gcarray/ctrl/, another branch) connect through one proc,
-# ctrl_netlist; until they exist the control signals are bench sources.
+# The refresh timer and sequencer (blocks/gcarray/ctrl/) connect to the core in the benches through
+# one proc, ctrl_netlist (the controller in the loop, or bench sources where refresh must be off).
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::spice
@@ -149,25 +149,43 @@ proc ::gcarray::blk::points {id opts} {
     return $pts
 }
 
-# one pattern deck: image name, corner, temperature, source, columns; form: the control form
-# (ctrl_netlist; "" = ctrl_form); nl: a netlist file instead of the source's
-proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""} {form ""}} {
+# The hold of a word with the timer in the loop (R2): k x the timer's hand T_ref at the point,
+# at most the retention limit (the refresh period the timer must meet).  The schematic timer
+# runs 15-25 % faster than its hand analysis, the extracted one within 3 % (sec. 6.1): k = 1.25
+# covers both; k = 1.0 covers the schematic one.
+proc ::gcarray::blk::hold_T {c t k} {
+    need_ctrl
+    set T [expr {[spec::limit gc.retention]*1e-6}]
+    set th [gcarray::ctrl::timer_sizes hand]
+    if {[dict exists $th [list $c $t]]} { set T [expr {min($T, $k*[dict get $th [list $c $t] t_ref])}] }
+    return $T
+}
+
+# one pattern deck: image names (one or several, run in turn in one transient), corner,
+# temperature, source, columns; form: the control form (ctrl_netlist; "" = ctrl_form); nl: a
+# netlist file instead of the source's
+proc ::gcarray::blk::pattern_job {imgs c t source cols {T ""} {tag ""} {nl ""} {form ""}} {
     variable rows
     if {$form eq ""} { set form $::gcarray::blk::ctrl_form }
     set s [sizes]
     if {$T eq ""} { set T [expr {[spec::limit gc.retention]*1e-6}] }
-    set words [dict get [gcarray::bench::images $rows $cols] $img]
+    set all [gcarray::bench::images $rows $cols]
+    set iw {}
+    foreach img $imgs { lappend iw [list $img [dict get $all $img]] }
     set sub gcarray_core
     set sv {}
     set ex ""
+    set expect {}
     if {$form eq "bench"} {
-        set ops [gcarray::bench::pattern_ops $words $T $s]
+        set ops [gcarray::bench::pattern_ops $iw $T $s]
         set cn [ctrl_netlist $ops $s $rows $cols bench]
         for {set cc 0} {$cc < $cols} {incr cc} { lappend sv "v(xcore.rbl$cc)" }
         lappend sv "v(xcore.vref)"
         set k 0
         foreach sm [dict get $cn samples] {
-            lassign $sm r ts kind
+            lassign $sm r ts kind itag
+            # the word this sample must sense: its image's word of the row
+            lappend expect [list $itag [lindex [dict get $all $itag] $r]]
             set tsa [expr {$ts - 2e-9}]
             set vals {}
             for {set cc 0} {$cc < $cols} {incr cc} {
@@ -187,8 +205,10 @@ proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""} {f
             set th [gcarray::ctrl::timer_sizes hand]
             if {[dict exists $th [list $c $t]]} { set T [expr {min($T, 1.25*[dict get $th [list $c $t] t_ref])}] }
         }
+        need_ctrl
+        set ops [gcarray::bench::seq_ops $iw $T [gcarray::bench::seq_slot [gcarray::ctrl::seq::params]]]
         # the timer as the source says: the extracted timer with the extracted core
-        set cn [ctrl_netlist [gcarray::bench::seq_ops $words $T] $s $rows $cols $form [expr {$source eq "pex" ? "pex" : "schematic"}]]
+        set cn [ctrl_netlist $ops $s $rows $cols $form [expr {$source eq "pex" ? "pex" : "schematic"}]]
         set sv [dict get $cn saves]
         set ex [dict get $cn meas]
     }
@@ -197,39 +217,70 @@ proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""} {f
     if {[dict exists $cn inst]} { dict set bo inst [dict get $cn inst] }
     set body [gcarray::bench::body $nl $sub $rows $cols [dict get $cn text] [dict get $cn samples] [dict get $cn tend] $s $bo]
     set ftag [expr {$form eq "bench" ? "_bench" : ($form in {cells top} ? "_$form" : "")}]
-    set d [spice::deck [dir sim$tag ${source}_c${cols}_${c}_${t}_$img$ftag] pattern $c $t $body options [sim_options]]
+    set d [spice::deck [dir sim$tag ${source}_c${cols}_${c}_${t}_[join $imgs -]$ftag] pattern $c $t $body options [sim_options]]
     set fl [dict get {seq "timer+seq (XSPICE)" cells "timer+seq (kit cells)" top "extracted top cell (kit cells)" bench "bench sources"} $form]
-    return [dict create deck $d block gcarray label "pattern $img $source ${rows}x$cols $c ${t}C$tag $fl" corner $c temp $t \
-        source $source img $img words $words cols $cols form $form reqs [expr {[dict exists $cn reqs] ? [dict get $cn reqs] : {}}]]
+    return [dict create deck $d block gcarray label "pattern [join $imgs +] $source ${rows}x$cols $c ${t}C$tag $fl" corner $c temp $t \
+        source $source imgs $imgs words [lindex $iw end 1] cols $cols form $form expect $expect T $T tend [dict get $cn tend] \
+        reqs [expr {[dict exists $cn reqs] ? [dict get $cn reqs] : {}}]]
 }
 
-# read-back verdict and figures of one pattern run
+# read-back verdict and figures of one pattern run: ok (every image), errors, rerrs (read words
+# wrong), per image: imgok (dict image -> 1/0) and imgerr (dict image -> errors)
 proc ::gcarray::blk::pattern_figures {j} {
+    variable rows
     set vdd 1.2
     set cols [dict get $j cols]
     set words [dict get $j words]
-    set f [dict create ok 0 errors NA rerrs NA margin NA wout NA wwl NA]
+    set imgs [dict get $j imgs]
+    set f [dict create ok 0 errors NA rerrs NA margin NA wout NA wwl NA imgok [dict create] imgerr [dict create]]
+    foreach im $imgs { dict set f imgok $im 0; dict set f imgerr $im NA }
     if {[dict get $j rc] != 0} { return $f }
     set p [gcarray::bench::parse [dict get $j log] $cols]
     set form [expr {[dict exists $j form] ? [dict get $j form] : "bench"}]
     set serr 0
+    set ie [dict create]; set nread [dict create]
+    foreach im $imgs { dict set ie $im 0; dict set nread $im 0 }
     if {$form ne "bench"} {
         # the sequencer's cycles: reads, and every refresh of a written row, against the words
-        set jd [gcarray::bench::seq_judge [dict get $j log] [dict get $j reqs] $::gcarray::blk::rows $cols]
-        dict set p samples [dict get $jd samples]
+        set jd [gcarray::bench::seq_judge [dict get $j log] [dict get $j reqs] $rows $cols]
+        set samples [dict get $jd samples]
         set serr [dict get $jd errors]
+        dict for {im n} [dict get $jd terr] { if {[dict exists $ie $im]} { dict incr ie $im $n } }
         foreach k {why max_gap refresh ncyc} { dict set f $k [dict get $jd $k] }
+    } else {
+        # bench sources: each read and refresh sample against its image's word
+        set samples {}
+        foreach sm [dict get $p samples] {
+            lassign $sm k r ts kind w
+            lassign [lindex [dict get $j expect] $k] im exp
+            lappend samples [list $k $r $ts $kind $w $exp $im]
+        }
     }
-    set errs 0; set n 0
-    foreach sm [dict get $p samples] {
-        lassign $sm k r ts kind w
-        if {$kind ne "read"} continue
-        incr n
-        if {$w eq "NA" || $w != [lindex $words $r]} { incr errs }
+    set errs 0
+    foreach sm $samples {
+        lassign $sm k r ts kind w exp im
+        if {$exp eq ""} continue
+        if {$kind eq "read"} { if {[dict exists $nread $im]} { dict incr nread $im } }
+        if {$w eq "NA" || $w != $exp} {
+            if {$kind eq "read"} { incr errs } else { if {$form eq "bench"} { incr serr } else continue }
+            if {[dict exists $ie $im]} { dict incr ie $im }
+        }
     }
+    # an error no word owns (a cycle with no single row selected, a lost acknowledgement after the
+    # last request) fails every word of the run
+    set tagged 0
+    if {$form ne "bench"} { dict for {im n} [dict get $jd terr] { if {[dict exists $ie $im]} { incr tagged $n } } }
+    set untagged [expr {$form ne "bench" && [dict get $jd errors] > $tagged}]
+    set allok 1
+    foreach im $imgs {
+        set ok [expr {!$untagged && [dict get $ie $im] == 0 && [dict get $nread $im] == $rows}]
+        dict set f imgok $im $ok
+        if {!$ok} { set allok 0 }
+    }
+    dict set f imgerr $ie
     dict set f errors [expr {$errs + $serr}]
     dict set f rerrs $errs
-    dict set f ok [expr {$n == [llength $words] && $errs == 0 && $serr == 0}]
+    dict set f ok [expr {$allok && $errs == 0 && $serr == 0}]
     # sense margin: |V_rbl - V_ref| at the sense instant, over every read and refresh
     set m ""
     if {$form ne "bench"} { set m [dict get $jd margin]; if {$m eq "NA"} { set m "" } }
@@ -244,9 +295,8 @@ proc ::gcarray::blk::pattern_figures {j} {
         }
     }
     dict set f margin [expr {$m eq "" ? "NA" : $m}]
-    # weight outputs at the end: the worst departure from the rail of its bit
+    # weight outputs at the end (the last image): the worst departure from the rail of its bit
     set wo [dict get $p wout]
-    set rows [llength $words]
     set worst ""
     if {[llength $wo] == $rows*$cols} {
         for {set c 0} {$c < $cols} {incr c} {
@@ -290,22 +340,33 @@ proc ::gcarray::blk::sim {opts} {
     # same operations as bench sources) and the open-refresh fault keeps the controller
     set form [expr {$short && $source eq "pex" ? "bench" : ""}]
     if {!$short} {
-        # the full form within an afternoon: with the controller in the loop each run costs about
-        # 4 min (9 x 2) to 45 min (9 x 8) of one core, so every point runs on the 9 x 2 core
-        # (the column slice the layout also draws and extracts) with two complementary images,
-        # the controller in the loop on the schematic and bench sources on the extracted core;
-        # the whole 9 x 8 core runs with bench sources at the two extreme points
+        # the full form (docs/hand-analysis.md sec. 6.4): every point of mem.readback, the six
+        # corner words in one transient per point on the 9 x 2 slice (the array's columns 0 and
+        # 1, the words as those columns hold them: images), the schematic with the timer and the
+        # XSPICE sequencer in the loop (the words pipelined row by row, seq_ops), the extracted
+        # slice with bench sources (the words in turn, every row refreshed once by the bench,
+        # pattern_ops); and the whole 9 x 8 array, schematic with bench sources, with the six
+        # words at ff/85 C (every column's walking bit; all ones loading the read wordline with
+        # eight columns).  Cost: 16 to 33 s of one core per simulated us with the controller on
+        # the 9 x 2 slice (666 us in all), about 9 to 15 min per extracted point: 4.4 to 5.5 h of
+        # one core for the pattern runs (measured at ff/85 C and fs/-40 C, sec. 6.4).
         set nc $short_cols
-        set imgs {checker ichecker}
         if {$source eq "pex"} { set form bench }
         if {$source eq "schematic" && ![dict exists $opts corner] && ![dict exists $opts temp]} {
-            foreach pt {{ff 85} {ss -40}} { lappend jobs [pattern_job checker {*}$pt schematic $cols "" "" "" bench] }
+            lappend jobs [pattern_job $imgs ff 85 schematic $cols "" "" "" bench]
         }
     }
+    set pj {}
     foreach pt $pts {
         lassign $pt c t
-        foreach img $imgs { lappend jobs [pattern_job $img $c $t $source $nc "" "" "" $form] }
+        # the hold of each word: the CI form keeps R2 (1.25 x the hand T_ref, the figures of its
+        # committed table); the full form's schematic runs hold each word one hand T_ref (R2b), at
+        # least 1.18 x the schematic timer's own period at every point (sec. 6.1)
+        set T [expr {!$short && $source eq "schematic" && $form eq "" ? [hold_T $c $t 1.0] : ""}]
+        lappend pj [pattern_job $imgs $c $t $source $nc $T "" "" $form]
     }
+    # the longest runs first (two jobs at a time finish together)
+    set jobs [concat [lsort -decreasing -command {apply {{a b} {expr {[dict get $a tend] < [dict get $b tend] ? -1 : ([dict get $a tend] > [dict get $b tend] ? 1 : 0)}}}} $pj] $jobs]
     set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
     if {$source eq "schematic" && $whole} {
         lappend jobs {*}[decay_jobs $short] {*}[disturb_jobs $short] {*}[offset_jobs $short]
@@ -331,23 +392,39 @@ proc ::gcarray::blk::sim {opts} {
     if {[llength $dis]} { disturb_record $dis }
     if {[llength $off]} { offset_record $off }
     if {$source eq "pex"} { pex_verdict }
+    # the pattern table of both netlists as far as they have run (oddtap run: sim, then pex)
+    puts -nonewline [pattern_table]
 }
 
 proc ::gcarray::blk::pattern_record {jobs source} {
+    variable rows
     set by [dict create]
     set rep ""
+    set mx "word\tcorner\ttemp\tsource\tverdict\tcore\tcontrol\terrors\n"
+    set fjs {}
     foreach j [lsort -command {apply {{a b} {string compare [dict get $a label] [dict get $b label]}}} $jobs] {
         set f [pattern_figures $j]
+        lappend fjs [list $j $f]
         set key [list [dict get $j corner] [dict get $j temp]]
         append rep [format "%-44s %s  errors %s, sense margin %s mV, weight outputs within %s mV of their rail, WWL low %s V\n" \
             [dict get $j label] [expr {[dict get $f ok] ? "pass" : "FAIL"}] [dict get $f errors] \
             [util::fmt [expr {[string is double -strict [dict get $f margin]] ? [dict get $f margin]*1e3 : "NA"}] 3] \
             [util::fmt [expr {[string is double -strict [dict get $f wout]] ? [dict get $f wout]*1e3 : "NA"}] 3] \
             [util::fmt [dict get $f wwl] 3]]
+        if {[llength [dict get $j imgs]] > 1} {
+            set l {}
+            foreach im [dict get $j imgs] { lappend l "$im [expr {[dict get $f imgok $im] ? "pass" : "FAIL ([dict get $f imgerr $im] errors)"}]" }
+            append rep [format "%-44s   words (each held %.2f us or more, [expr {[dict get $j form] eq "bench" ? "refreshed once by the bench" : "the timer refreshing"}]): %s; %.1f us simulated\n" "" \
+                [expr {[dict get $j T]*1e6}] [join $l {, }] [expr {[dict get $j tend]*1e6}]]
+        }
         if {[dict exists $f max_gap]} {
             set nref 0; dict for {r ts} [dict get $f refresh] { incr nref [llength $ts] }
             append rep [format "%-44s   %d row cycles sensed, %d refreshes of written rows by the timer, longest hold without write or refresh %.2f us%s\n" "" \
                 [dict get $f ncyc] $nref [expr {[dict get $f max_gap]*1e6}] [expr {[dict get $f why] ne "" ? "; [dict get $f why]" : ""}]]
+        }
+        foreach im [dict get $j imgs] {
+            append mx [join [list $im {*}$key $source [expr {[dict get $f imgok $im] ? "pass" : "fail"}] "${rows}x[dict get $j cols]" \
+                [dict get $j form] [dict get $f imgerr $im]] \t]\n
         }
         if {![dict exists $by $key]} { dict set by $key [dict create ok 1 margin "" wout "" wwl "" n 0 cols [dict get $j cols]] }
         set b [dict get $by $key]
@@ -374,34 +451,103 @@ proc ::gcarray::blk::pattern_record {jobs source} {
         spec::record gcarray mem.oxide $c $t $source [expr {$wl eq "NA" ? "NA" : [format %.4g [expr {1.2 - $wl}]]}]
     }
     util::spit [dir pattern_$source.txt] $rep
+    util::spit [dir pattern_matrix_$source.tsv] $mx
     puts -nonewline $rep
-    if {$source eq "schematic"} { supply_record $jobs }
+    if {$source eq "schematic"} { supply_record $fjs }
 }
 
-# The vneg pin for the datasheet: its charge per row cycle (the pattern test's charge over its
-# 3 x rows wordline pulses: writes, refreshes, reads with write-back), the average current under
-# continuous refresh (rows cycles per refresh period) and the peak currents, worst over the runs.
-proc ::gcarray::blk::supply_record {jobs} {
+# The pattern table: word x corner/temperature x netlist -> pass/fail, from the matrices the two
+# sources' runs wrote (build/gcarray/pattern_matrix_SOURCE.tsv), and the time to first error
+# without refresh; written to build/gcarray/pattern_table.txt.  Returns the text.
+proc ::gcarray::blk::pattern_table {} {
+    set r [spec::row mem.readback]
+    set pts {}
+    foreach c [split [dict get $r corners] ,] { foreach t [split [dict get $r temps] ,] { lappend pts [list $c $t] } }
+    set words {all0 all1 checker ichecker walk1 walk0}
+    set v [dict create]; set how [dict create]; set when [dict create]
+    foreach src {schematic pex} {
+        set f [dir pattern_matrix_$src.tsv]
+        if {![file exists $f]} continue
+        dict set when $src [clock format [file mtime $f] -format {%Y-%m-%d %H:%M}]
+        foreach line [lrange [split [string trim [util::slurp $f]] \n] 1 end] {
+            lassign [split $line \t] w c t s verdict core form
+            set k [list $w $c $t $s]
+            if {![dict exists $v $k] || $verdict eq "fail"} { dict set v $k $verdict }
+            set h "$core [dict get {seq "timer + sequencer (XSPICE)" bench "bench sources" cells "timer + sequencer (kit cells)" top "extracted top cell"} $form]"
+            set hl [expr {[dict exists $how $src] ? [dict get $how $src] : {}}]
+            set ptl [expr {[dict exists $hl $h] ? [dict get $hl $h] : {}}]
+            if {"$c/$t" ni $ptl} { lappend ptl $c/$t }
+            dict set hl $h $ptl
+            dict set how $src $hl
+        }
+    }
+    set o "Pattern table (mem.readback): every corner word written, one refresh period held with the refresh running, read back.\n"
+    append o "Each cell: schematic/extracted, P pass, F fail, - not run.\n"
+    foreach src {schematic pex} {
+        if {![dict exists $how $src]} { append o [format "  %-10s not run\n" $src]; continue }
+        set l {}
+        dict for {h ptl} [dict get $how $src] { lappend l "$h at [expr {[llength $ptl] == [llength $pts] ? "every point" : [join $ptl {, }]}]" }
+        append o [format "  %-10s %s (run %s)\n" $src [join $l {; }] [dict get $when $src]]
+    }
+    append o [format "%-9s" word]
+    foreach p $pts { append o [format " %-7s" [join $p /]] }
+    append o "\n"
+    set npass 0; set nfail 0; set nnot 0
+    foreach w $words {
+        append o [format "%-9s" $w]
+        foreach p $pts {
+            set cell {}
+            foreach src {schematic pex} {
+                set k [list $w {*}$p $src]
+                if {![dict exists $v $k]} { lappend cell -; incr nnot } elseif {[dict get $v $k] eq "pass"} { lappend cell P; incr npass } else { lappend cell F; incr nfail }
+            }
+            append o [format " %-7s" [join $cell /]]
+        }
+        append o "\n"
+    }
+    append o "$npass pass, $nfail fail, $nnot not run (of [expr {[llength $words]*[llength $pts]*2}]: [llength $words] words x [llength $pts] points x 2 netlists)\n"
+    set tf ""
+    foreach x [spec::results gcarray] { if {[dict get $x id] eq "mem.t_fail_norefresh"} { set tf $x } }
+    if {$tf ne ""} {
+        append o "Time to first read-back error with refresh switched off (mem.t_fail_norefresh, [dict get $tf corner]/[dict get $tf temp] C, [dict get $tf source], checkerboard on the 9x2 slice, bench sources): [dict get $tf measured] us (refresh period limit [spec::limit mem.refresh_period] us)\n"
+    } else {
+        append o "Time to first read-back error with refresh switched off: not measured\n"
+    }
+    util::spit [dir pattern_table.txt] $o
+    return $o
+}
+
+# The vneg pin for the datasheet: its charge per wordline pulse (the pattern test's charge over
+# its write pulses: the external writes and every row cycle's write-back), the average current
+# under continuous refresh (rows cycles per refresh period) and the peak currents, worst over the
+# runs of the whole core.  fjs: {job figures} pairs.
+proc ::gcarray::blk::supply_record {fjs} {
     variable rows; variable cols
     set q 0; set ip ""; set where ""; set n 0
-    foreach j $jobs {
+    foreach jf $fjs {
+        lassign $jf j f
         if {[dict get $j rc] != 0 || [dict get $j cols] != $cols} continue
-        set f [spice::parse [dict get $j log]]
         if {![dict exists $f qneg] || ![string is double -strict [dict get $f qneg]]} continue
+        # wordline pulses: bench sources 3 per row and image (write, refresh, read); with the
+        # sequencer the external writes and the row cycles it ran
+        set np [expr {[dict get $j form] eq "bench" ? 3*$rows*[llength [dict get $j imgs]] : \
+            [llength [lsearch -all -index 0 [dict get $j reqs] write]] + [dict get $f ncyc]}]
+        if {$np <= 0} continue
         incr n
-        set qq [expr {abs([dict get $f qneg])}]
+        set qq [expr {abs([dict get $f qneg])/$np}]
         if {$qq > $q} { set q $qq; set where "[dict get $j corner] [dict get $j temp] C" }
         foreach k {inegmax inegmin} {
-            if {[dict exists $f $k] && [string is double -strict [dict get $f $k]]} {
-                set v [expr {abs([dict get $f $k])}]
+            set fg [spice::parse [dict get $j log]]
+            if {[dict exists $fg $k] && [string is double -strict [dict get $fg $k]]} {
+                set v [expr {abs([dict get $fg $k])}]
                 if {$ip eq "" || $v > $ip} { set ip $v }
             }
         }
     }
     if {!$n} return
     set T [expr {[spec::limit gc.retention]*1e-6}]
-    set qc [expr {$q/(3.0*$rows)}]
-    set o [format "vneg pin (schematic, %d x %d core, worst of %d pattern runs, at %s): charge per row cycle %.3g pC, average current under continuous refresh (%d cycles per %.0f us) %.3g nA" \
+    set qc $q
+    set o [format "vneg pin (schematic, %d x %d core, worst of %d pattern runs, at %s): charge per wordline pulse %.3g pC, average current under continuous refresh (%d cycles per %.0f us) %.3g nA" \
         $rows $cols $n $where [expr {$qc*1e12}] $rows [expr {$T*1e6}] [expr {$rows*$qc/$T*1e9}]]
     if {$ip ne ""} { append o [format ", peak %.3g mA (wordline edges)" [expr {$ip*1e3}]] }
     append o ". Tolerance -0.45 V +-0.05 V (mem.wwl_low with 50 mV margin).\n"
@@ -705,6 +851,8 @@ proc ::gcarray::blk::layout {opts} {
     append body "set r2 \[gca::core gcarray_core_c$short_cols [list [dict replace $p cols $short_cols]]\]\n"
     # the short form's top cell: the 9 x $short_cols core with the same controller (its extracted pattern test)
     append body "gca::top gcarray_c$short_cols gcarray_core_c$short_cols \$r2 [list [ctrl_slot]]\n"
+    # the drawn sizes the area analysis needs (area_analysis)
+    append body "foreach c {gcarray_core_c$short_cols gccol gcrow gcglob} { puts \"RESULT bb_\$c \[odt::bbox \$c\]\" }\n"
     append body "foreach c {gcarray_core gcarray_core_c$short_cols gcarray gcarray_c$short_cols} { load \$c; flatten -dotoplabels \${c}_flat; load \${c}_flat; save \${c}_flat }\n"
     # save our cells only: the kit's standard cells and the controller's cells stay where they are read from
     append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED) gcseq gctimer} && !\[string match sky130_fd_sc_hd__* \$c\]} { catch {load \$c; save \$c} } }\n"
@@ -720,10 +868,89 @@ proc ::gcarray::blk::layout {opts} {
     util::spit [dir layout area.txt] [format "core %.3f x %.3f um = %.1f um2, %.2f um2 per bit (array alone %.1f um2, %.2f um2 per bit); whole block with the refresh timer and sequencer (top cell gcarray) %.3f x %.3f um = %.1f um2, %.2f um2 per bit\n" \
         $w $h [expr {$w*$h}] [expr {$w*$h/$bits}] $arr [expr {$arr/$bits}] $tw $th [expr {$tw*$th}] [expr {$tw*$th/$bits}]]
     spec::record gcarray mem.area_bit - - layout [format %.3f [expr {$w*$h/$bits}]]
+    util::spit [dir layout area_analysis.txt] [area_analysis $res]
     util::progress gcarray "layout" [string trim [util::slurp [dir layout area.txt]]]
     return $res
 }
 set ::gca_px 2.16
+
+# Where the drawn area goes, how it scales, where a latch per bit is smaller (docs/hand-analysis.md
+# sec. 6.5; the figures are the layout's bounding boxes).  res: the layout run's RESULT values.
+#   (A1) top cell = cells + column slices + row drivers + global cell + core floor plan
+#        (fan-out channel, edge columns, corners) + controller region (sequencer die, timer,
+#        routing channel and the rest of its slot)
+#   (A2) marginal area of one column (nine bits: its cells, its slice, its share of the channel)
+#        from the two drawn cores: a_c = (A_core(8) - A_core(2))/6; intercept A_0 = A_core(8) - 8 a_c
+#   (A3) 64 taps (576 bits) as 9 rows x 64 columns: A = A_0 + 64 a_c + A_ctrl (linear: the slices'
+#        folding under a 64-column array and the row drivers' growth with the columns only add)
+#   (A4) latch per bit: A_L = 15.0 N; the array is smaller when N_c (R A_L1 - a_c) > A_0 + A_ctrl,
+#        i.e. only if a_c < R A_L1 = 135 um2 per column of R = 9 bits
+#   (A5) more bits per sense latch: R rows per column; every bit's weight output runs up its
+#        column on three layers, so the bit pitch grows with R: P_x(R) = (R/3) p_t, p_t = P_x/3;
+#        marginal area per bit a(R) = P_x(R) P_y + A_sl/R, least at R* = sqrt(3 A_sl/(p_t P_y))
+#   (A6) crossover bit count at R: N_x = A_fix(R)/(A_L1 - a(R)), A_fix(R) = A_0 + A_ctrl + (R - 9) A_row
+proc ::gcarray::blk::area_analysis {res} {
+    variable rows; variable cols; variable short_cols
+    set R $rows; set C $cols; set N [expr {$R*$C}]
+    set al 15.0
+    set ar {apply {{v} { expr {[lindex $v 0]*[lindex $v 1]} }}}
+    set g [dict get $res geom]
+    set px $::gca_px; set py [dict get $g PY]
+    set acore [{*}$ar [dict get $res core]]
+    set atop [{*}$ar [dict get $res top]]
+    set a2 [{*}$ar [dict get $res bb_gcarray_core_c$short_cols]]
+    set asl [{*}$ar [dict get $res bb_gccol]]
+    set arow [{*}$ar [dict get $res bb_gcrow]]
+    set agl [{*}$ar [dict get $res bb_gcglob]]
+    set sg [seq_geom]; set tg [tim_geom]
+    set aseq [expr {[dict get $sg w]*[dict get $sg h]}]
+    set atim [{*}$ar [dict get $tg size]]
+    set acell [expr {$N*$px*$py}]
+    set acol [expr {$C*$asl}]; set arows [expr {$R*$arow}]
+    set afp [expr {$acore - $acell - $acol - $arows - $agl}]
+    set actrl [expr {$atop - $acore}]
+    set arest [expr {$actrl - $aseq - $atim}]
+    set o "gcarray area analysis (drawn bounding boxes, um2; docs/hand-analysis.md sec. 6.5, A1-A6)\n"
+    append o [format "  (A1) top cell gcarray %.1f = %.2f per bit (latch per bit, sky130_fd_sc_hd__dlxtp_1: %.1f)\n" $atop [expr {$atop/$N}] $al]
+    foreach {what a} [list "cells ($N x $px x $py)" $acell "column slices ($C x gccol: precharge, sense latch, write-back)" $acol \
+            "row drivers ($R x gcrow: read and write wordlines)" $arows "global cell (reference, level shifter)" $agl \
+            "core floor plan (fan-out channel, edge columns, corners)" $afp "sequencer (ORFS die)" $aseq "refresh timer" $atim \
+            "controller slot and routing channel, unused" $arest] {
+        append o [format "       %-62s %8.1f  %5.1f %%  %6.2f per bit\n" $what $a [expr {100.0*$a/$atop}] [expr {$a/$N}]]
+    }
+    append o [format "       core alone %.1f (%.2f per bit), controller region %.1f (%.1f %% of the top cell)\n" $acore [expr {$acore/$N}] $actrl [expr {100.0*$actrl/$atop}]]
+    set ac [expr {($acore - $a2)/double($C - $short_cols)}]
+    set a0 [expr {$acore - $C*$ac}]
+    append o [format "  (A2) drawn cores 9x%d %.1f and 9x%d %.1f: one more column (%d bits) adds a_c = %.1f (%.2f per bit), intercept A_0 = %.1f\n" \
+        $short_cols $a2 $C $acore $R $ac [expr {$ac/$R}] $a0]
+    set n64 64
+    set a64 [expr {$a0 + $n64*$ac + $actrl}]
+    append o [format "  (A3) 64 taps, 9 x 64 = %d bits: A_0 + 64 a_c + A_ctrl = %.0f = %.2f per bit (latch per bit %.0f); the core alone %.2f per bit\n" \
+        [expr {$R*$n64}] $a64 [expr {$a64/($R*$n64)}] [expr {$al*$R*$n64}] [expr {($a0 + $n64*$ac)/($R*$n64)}]]
+    set afix [expr {$a0 + $actrl}]
+    if {$ac < $R*$al} {
+        set ncx [expr {$afix/($R*$al - $ac)}]
+        append o [format "  (A4) crossover: N_c > A_fix/(R A_L1 - a_c) = %.0f/(%.0f - %.1f) = %.0f columns (%.0f bits)\n" $afix [expr {$R*$al}] $ac $ncx [expr {$R*$ncx}]]
+    } else {
+        append o [format "  (A4) no crossover in this organisation: a column of %d bits costs a_c = %.1f > %d x %.1f = %.1f for %d latches, so the array stays larger at every size (by A_fix = %.0f plus %.1f per column)\n" \
+            $R $ac $R $al [expr {$R*$al}] $R $afix [expr {$ac - $R*$al}]]
+    }
+    set pt [expr {$px/3.0}]
+    set rs [expr {sqrt(3.0*$asl/($pt*$py))}]
+    append o [format "  (A5) R rows per sense latch: a(R) = (R/3) x %.2f x %.3f + %.1f/R; R = 9: %.2f; least at R* = %.1f: %.2f per bit\n" \
+        $pt $py $asl [expr {3*$pt*$py + $asl/9.0}] $rs [expr {$rs/3.0*$pt*$py + $asl/$rs}]]
+    foreach rr {16 18} {
+        set a [expr {$rr/3.0*$pt*$py + $asl/$rr}]
+        # the fixed part with R row drivers instead of nine
+        set af [expr {$afix + ($rr - $R)*$arow}]
+        if {$a < $al} {
+            append o [format "       R = %d: a = %.2f per bit; crossover N_x = A_fix(R)/(A_L1 - a) = %.0f/(%.1f - %.2f) = %.0f bits\n" $rr $a $af $al $a [expr {$af/($al - $a)}]]
+        } else {
+            append o [format "       R = %d: a = %.2f per bit, not below the latch's %.1f\n" $rr $a $al]
+        }
+    }
+    return $o
+}
 proc ::gcarray::blk::need_layout {} {
     if {![file exists [dir layout gcarray_core_flat.mag]]} { layout {} }
 }
@@ -936,13 +1163,15 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
     magicflow::run gcarray [file join $od work] $b2
     set f [rename_core [file join $od raw.spice] $cell $short_cols [file join $od gcarray_core_pex.spice]]
     need_ctrl
-    # the wait: half the timer's hand period at the point (about four ticks: the rows refreshed
-    # in it lose their words, each refresh writing back nothing); the shorter run keeps CI short
-    set tref [dict get [gcarray::ctrl::timer_sizes hand] {ff 85} t_ref]
+    # the wait: one full refresh period, as the pattern test waits (mem.readback): with the
+    # controller, 1.25 x the timer's hand T_ref at the point (the judge sees every row refreshed
+    # before its read); with bench sources, every row refreshed once by the bench T_ref = 20 us
+    # after its write (the refresh period the timer must meet).  Each refresh then writes nothing
+    # back: the cell's write device opens onto a floating write bitline.
     # CI time: the short form drives the faulty core with the same operations as bench sources
-    # (2 min instead of 6 on 2 cores; caught either way), the full form with the controller
+    # (the idle part of the wait costs little there), the full form with the controller
     set fform [expr {[dict get $opts short] ? "bench" : $::gcarray::blk::fault_form}]
-    set j [pattern_job checker ff 85 pex $short_cols [expr {0.5*$tref}] _owb $f $fform]
+    set j [pattern_job checker ff 85 pex $short_cols "" _owb $f $fform]
     set r [lindex [spice::run [list $j] [dict get $opts jobs]] 0]
     set fg [pattern_figures $r]
     # caught only by wrong words read back from a run that completed
@@ -950,7 +1179,7 @@ load f_spacing; odt::rect m1 [expr {$xm - 0.25}] [expr {$y3 - 0.07 - 0.10 - 0.14
     set verdict [expr {[dict get $fg ok] ? "pass" : "fail"}]
     spec::record gcarray mem.fault_open_refresh ff 85 layout $verdict
     lappend rows [list "refresh path opened in layout (write-back enable cut), extracted core [expr {$fform eq "bench" ? "with bench sources refreshing every row" : "with the extracted timer and the sequencer: read-back after refresh by the timer"}], ff 85C" \
-        "read-back fails" "read-back $verdict, [dict get $fg rerrs] of [llength [dict get $j words]] words read wrong ([dict get $fg errors] errors in all)" [expr {$verdict eq "fail" ? "yes" : "no"}]]
+        "read-back fails" "read-back $verdict after [format %.2f [expr {[dict get $j T]*1e6}]] us held, [dict get $fg rerrs] of [llength [dict get $j words]] words read wrong ([dict get $fg errors] errors in all)" [expr {$verdict eq "fail" ? "yes" : "no"}]]
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach x $rows { append o [join $x \t]\n }
     util::spit [dir faults.tsv] $o
@@ -994,12 +1223,197 @@ proc ::gcarray::blk::verilog {path} {
     return $path
 }
 
+# Behavioural model of the top cell gcarray (the core with its refresh timer and sequencer), the
+# ports of its LEF and of its LVS netlist (top_ports): the ext_* port of the sequencer, din, dout,
+# w, the supplies.  Three parts in one module, each a plain behavioural text:
+#   timer      tick rises TICK_NS after the ramp restarts (tclr falls, or the reset ends) and falls
+#              2 ns after tclr rises (the transistor timer: x cleared by tclr, INTERFACE.md)
+#   sequencer  the row cycle as a state number 0..S-1 (0 idle) with the phase table of
+#              blocks/gcarray/ctrl/seq.tcl (S1-S4): two-flop synchronizer of tick, arbitration at
+#              idle (an external request wins unless the last cycle was external and a refresh
+#              waits), the row counter advancing at each refresh grant, every control high on its
+#              interval of states.  Written independently of the RTL (no Johnson counter, no
+#              clock gates), so the Icarus test that compares the two cycle by cycle checks it
+#   core       the gcarray_core model above, on the sequencer's nets
+# dout: the sensed word while sae is high (states sae..sae+2 of a read cycle: valid in the clock
+# before ext_ack), 0 otherwise.
+proc ::gcarray::blk::verilog_top {} {
+    variable rows; variable cols
+    need_ctrl
+    set p [gcarray::ctrl::seq::params]
+    set t [gcarray::ctrl::seq::table $p]
+    set S [dict get $t S]; set nb [dict get $t nb]; set iv [dict get $t iv]
+    set R $rows; set C $cols; set N [expr {$R*$C}]
+    set ret [expr {[spec::limit gc.retention]*1000.0}]
+    # the default tick: the timer's hand T_tick at tt/27 C (sec. 6.1)
+    set tick [expr {[dict get [gcarray::ctrl::timer_sizes hand] {tt 27} t_tick]*1e9}]
+    set o "// gcarray: behavioural model of the weight memory's top cell, the core with its refresh timer and\n"
+    append o "// refresh sequencer (oddtap-sizer, generated by blocks/gcarray/block.tcl).  Ports as the LEF and the\n"
+    append o "// LVS netlist of the top cell; the ext_* handshake in blocks/gcarray/ctrl/README.md.\n"
+    append o "module gcarray #(parameter real RETENTION_NS = $ret, parameter real TICK_NS = [format %.1f $tick], parameter real TC_NS = [format %.2f [expr {[dict get $p t_c]*1e9}]]) (\n"
+    append o "    input wire ext_clk,\n    input wire ext_rst_n,\n    input wire ext_req,\n    input wire ext_we,\n"
+    append o "    input wire \[[expr {$nb-1}]:0\] ext_addr,\n    output wire ext_ack,\n    output wire ext_busy,\n"
+    append o "    input wire \[[expr {$C-1}]:0\] din,\n    output wire \[[expr {$C-1}]:0\] dout,\n    output wire \[[expr {$N-1}]:0\] w,\n"
+    append o "    inout wire vneg,\n    inout wire vdd,\n    inout wire vss);\n"
+    append o "    localparam integer S = $S, ROWS = $R;\n"
+    append o "    // ---- refresh timer\n"
+    append o "    reg tick = 1'b0;\n    realtime t0 = 0;\n    wire tclr;\n"
+    append o "    always @(negedge tclr) t0 = \$realtime;\n    always @(posedge ext_rst_n) t0 = \$realtime;\n"
+    append o "    always @(posedge tclr) #2 tick = 1'b0;\n"
+    append o "    // polled every ns, off the clock's grid (its edges fall on multiples of TC_NS / 2)\n"
+    append o "    initial begin #0.37; forever begin #1; if (!tick && tclr !== 1'b1 && ext_rst_n === 1'b1 && \$realtime - t0 >= TICK_NS) tick = 1'b1; end end\n"
+    append o "    // ---- refresh sequencer: st = state of the row cycle (0 idle).  Every control is a register set\n"
+    append o "    // at the clock edge from the next state (one edge per signal: no zero-time glitch reaches the core)\n"
+    append o "    integer st, nst;\n    reg m, s1, s2, nm;\n    reg \[[expr {$nb-1}]:0\] rc, nrc;\n"
+    append o "    reg \[[expr {$R-1}]:0\] row;\n    reg f_pre_n, f_rd, f_sae, f_wr, f_tclr, f_ack, f_busy;\n"
+    append o "    wire gext = ext_req & ~(s2 & m);   // an external request wins unless the last cycle was external and a refresh waits\n"
+    append o "    always @(posedge ext_clk or negedge ext_rst_n)\n"
+    append o "        if (!ext_rst_n) begin\n"
+    append o "            st <= 0; m <= 1'b0; s1 <= 1'b0; s2 <= 1'b0; rc <= 0; row <= 0;\n"
+    append o "            {f_pre_n, f_rd, f_sae, f_wr, f_tclr, f_ack, f_busy} <= 0;\n"
+    append o "        end else begin\n"
+    append o "            if (tick | s1 | s2) begin s1 <= tick; s2 <= s1; end\n"
+    append o "            nst = st; nm = m; nrc = rc;\n"
+    append o "            if (st == 0) begin\n"
+    append o "                if (ext_req | s2) begin\n"
+    append o "                    nst = 1; nm = gext;\n"
+    append o "                    if (!gext) nrc = (rc == ROWS-1) ? 0 : rc + 1;   // a refresh: the next row\n"
+    append o "                end\n"
+    append o "            end else nst = (st == S-1) ? 0 : st + 1;\n"
+    append o "            st <= nst; m <= nm; rc <= nrc;\n"
+    append o "            // the row: the external address (held by the requester through its cycle) or the counter\n"
+    append o "            row <= (nst != 0 && (nm ? ext_addr : nrc) < ROWS) ? (1 << (nm ? ext_addr : nrc)) : 0;\n"
+    append o "            f_busy <= (nst != 0);\n"
+    foreach {sig f} {pre_n f_pre_n rd f_rd sae f_sae wr f_wr tclr f_tclr ack f_ack} {
+        lassign [dict get $iv $sig] a b
+        append o "            $f <= (nst >= $a && nst <= $b);\n"
+    }
+    append o "        end\n"
+    append o "    wire idle = !f_busy;\n"
+    append o "    wire rdc = ~(m & ext_we);           // a read cycle: refresh or external read (ext_we held through the cycle)\n"
+    append o "    wire pre_n = rdc & f_pre_n, rd = rdc & f_rd, sae = rdc & f_sae, wr = f_wr, wbsel = rdc;\n"
+    append o "    assign tclr = ~m & f_tclr;\n    assign ext_ack = m & f_ack;\n    assign ext_busy = f_busy;\n"
+    append o "    // ---- the core\n"
+    append o "    gcarray_core #(.RETENTION_NS(RETENTION_NS)) core (.row(row), .pre_n(pre_n), .rd(rd), .sae(sae), .wr(wr), .wbsel(wbsel),\n"
+    append o "        .din(din), .dout(dout), .w(w), .vneg(vneg), .vdd(vdd), .vss(vss));\n"
+    append o "endmodule\n"
+    return $o
+}
+
+# Icarus test of the top model (build/gcarray/views/top/): the six corner words, each written to
+# every row through the ext_* port (a requester holding ext_req until ext_ack), 1.2 x RETENTION_NS
+# waited with the refresh running, every row read back through the port (the word of the clock
+# before ext_ack) and every weight output checked; meanwhile the sequencer's RTL (gcseq, the text
+# ORFS synthesizes) runs on the same inputs and the model's tick, and its outputs are compared with
+# the model's controls 1 ns before every rising clock edge.  TICK_NS: the timer's slowest hand
+# T_tick (sf/-40 C: the longest hold).  A second run with the timer stopped must lose every word.
+proc ::gcarray::blk::verilog_top_test {vfile} {
+    variable rows; variable cols
+    need_ctrl
+    set p [gcarray::ctrl::seq::params]
+    set nb [dict get [gcarray::ctrl::seq::table $p] nb]
+    set R $rows; set C $cols; set N [expr {$R*$C}]
+    set ret [expr {[spec::limit gc.retention]*1000.0}]
+    set tmax 0
+    dict for {k h} [gcarray::ctrl::timer_sizes hand] { set tmax [expr {max($tmax, [dict get $h t_tick])}] }
+    set tick [format %.1f [expr {$tmax*1e9}]]
+    set imgs [gcarray::bench::images $R $C]
+    set names {all0 all1 checker ichecker walk1 walk0}
+    # the burst: external reads over about 160 ticks of the timer
+    set NB [expr {int(ceil(160*$tmax/(11.5*[dict get $p t_c])))}]
+    set d [dir views top]
+    file delete -force $d; file mkdir $d
+    util::spit [file join $d gcseq.v] [gcarray::ctrl::seq::verilog $p]
+    set tc [format %.2f [expr {[dict get $p t_c]*1e9}]]
+    set t "`timescale 1ns/1ps\nmodule tb;\n"
+    append t "  parameter integer REFRESH = 1;\n  localparam real TC = $tc;\n"
+    append t "  reg ext_clk = 0, ext_rst_n = 0, ext_req = 0, ext_we = 0;\n  reg \[[expr {$nb-1}]:0\] ext_addr = 0;\n  reg \[[expr {$C-1}]:0\] din = 0;\n"
+    append t "  wire ext_ack, ext_busy; wire \[[expr {$C-1}]:0\] dout; wire \[[expr {$N-1}]:0\] w; wire vneg, vdd, vss;\n"
+    append t "  gcarray #(.TICK_NS(REFRESH ? $tick : 1.0e9)) dut (.ext_clk(ext_clk), .ext_rst_n(ext_rst_n), .ext_req(ext_req), .ext_we(ext_we), .ext_addr(ext_addr),\n"
+    append t "      .ext_ack(ext_ack), .ext_busy(ext_busy), .din(din), .dout(dout), .w(w), .vneg(vneg), .vdd(vdd), .vss(vss));\n"
+    append t "  // the sequencer's RTL on the same inputs and the model's tick\n"
+    append t "  wire \[[expr {$R-1}]:0\] r_row; wire r_pre_n, r_rd, r_sae, r_wr, r_wbsel, r_ack, r_tclr, r_busy;\n"
+    append t "  gcseq rtl (.ext_clk(ext_clk), .ext_rst_n(ext_rst_n), .tick(dut.tick), .ext_req(ext_req), .ext_we(ext_we), .ext_addr(ext_addr),\n"
+    append t "      .row(r_row), .pre_n(r_pre_n), .rd(r_rd), .sae(r_sae), .wr(r_wr), .wbsel(r_wbsel), .ext_ack(r_ack), .tclr(r_tclr), .busy(r_busy));\n"
+    append t "  always #(TC/2) ext_clk = ~ext_clk;\n"
+    append t "  integer errs = 0, ncmp = 0, nmis = 0, nref = 0, next = 0, nkept = 0, ncol = 0, seed = 5, k, r, c;\n  reg fast = 0;\n"
+    append t "  always @(posedge ext_clk) begin #(TC - 1.0);\n"
+    append t "    ncmp = ncmp + 1;\n"
+    append t "    if ({dut.row, dut.pre_n, dut.rd, dut.sae, dut.wr, dut.wbsel, ext_ack, dut.tclr, ext_busy} !== {r_row, r_pre_n, r_rd, r_sae, r_wr, r_wbsel, r_ack, r_tclr, r_busy}) begin\n"
+    append t "      nmis = nmis + 1;\n"
+    append t "      if (nmis < 5) \$display(\"MISMATCH at %0t: model %b %b%b%b%b%b%b%b%b rtl %b %b%b%b%b%b%b%b%b\", \$time, dut.row, dut.pre_n, dut.rd, dut.sae, dut.wr, dut.wbsel, ext_ack, dut.tclr, ext_busy,\n"
+    append t "        r_row, r_pre_n, r_rd, r_sae, r_wr, r_wbsel, r_ack, r_tclr, r_busy);\n    end\n  end\n"
+    append t "  always @(posedge dut.tclr) nref = nref + 1;\n  always @(posedge ext_ack) next = next + 1;\n"
+    append t "  // the requester: dout sampled at every falling edge; the word of a read is the one of the clock before ext_ack\n"
+    append t "  reg \[[expr {$C-1}]:0\] dprev = 0, dcur = 0, q; reg seen = 0;\n"
+    append t "  always @(negedge ext_clk) begin dprev = dcur; dcur = dout; if (ext_ack) seen = 1; end\n"
+    append t "  task request(input we, input integer a, input \[[expr {$C-1}]:0\] d, output \[[expr {$C-1}]:0\] qq);\n"
+    append t "    begin @(posedge ext_clk); #(TC/4); seen = 0; ext_req = 1; ext_we = we; ext_addr = a; if (we) din = d;\n"
+    append t "      wait (seen); qq = dprev; @(posedge ext_clk); #(TC/4); ext_req = 0; if (!fast) @(posedge ext_clk); end\n  endtask\n"
+    append t "  // a refresh and an external request both waiting at an idle clock: the round robin decides\n"
+    append t "  always @(posedge ext_clk) if (dut.idle && ext_req && dut.s2) ncol = ncol + 1;\n"
+    append t "  reg \[[expr {$C-1}]:0\] img \[0:[expr {6*$R-1}]\];\n"
+    append t "  initial begin\n"
+    set k 0
+    foreach n $names {
+        foreach wd [dict get $imgs $n] { append t "    img\[$k\] = $C'd$wd;\n"; incr k }
+    }
+    append t "    #(TC*2.25) ext_rst_n = 1;\n"
+    append t "    for (k = 0; k < (REFRESH ? 6 : 1); k = k + 1) begin\n"
+    append t "      for (r = 0; r < $R; r = r + 1) request(1, r, img\[$R*k + r\], q);\n"
+    append t "      #($ret*1.2);\n"
+    append t "      for (r = 0; r < $R; r = r + 1) begin\n"
+    append t "        request(0, r, 0, q);\n"
+    append t "        if (REFRESH && q !== img\[$R*k + r\]) begin errs = errs + 1; \$display(\"word %0d row %0d read %b want %b\", k, r, q, img\[$R*k + r\]); end\n"
+    append t "        if (!REFRESH && q !== {$C{1'bx}}) nkept = nkept + 1;\n"
+    append t "      end\n"
+    append t "      if (REFRESH) for (r = 0; r < $R; r = r + 1) for (c = 0; c < $C; c = c + 1)\n"
+    append t "        if (w\[$R*c + r\] !== img\[$R*k + r\]\[c\]) begin errs = errs + 1; \$display(\"word %0d w<%0d> %b want %b\", k, $R*c + r, w\[$R*c + r\], img\[$R*k + r\]\[c\]); end\n"
+    append t "    end\n"
+    append t "    // a burst of external reads, each raised one clock after the last one's ext_req fell (the\n"
+    append t "    // fastest requester the handshake allows), over many ticks: refreshes and requests collide\n"
+    append t "    fast = 1;\n"
+    append t "    if (REFRESH) for (k = 0; k < $NB; k = k + 1) begin\n"
+    append t "      repeat (\$random(seed) & 3) @(posedge ext_clk);\n"
+    append t "      request(0, k % $R, 0, q);\n"
+    append t "      if (q !== img\[[expr {5*$R}] + k % $R\]) begin errs = errs + 1; \$display(\"burst read %0d row %0d read %b want %b\", k, k % $R, q, img\[[expr {5*$R}] + k % $R\]); end\n"
+    append t "    end\n"
+    append t "    \$display(\"COUNTS compared %0d clocks, %0d mismatches with the RTL, %0d refresh cycles, %0d external cycles, %0d words read back without refresh, %0d collisions of a refresh and a request\", ncmp, nmis, nref, next, nkept, ncol);\n"
+    append t "    // one refresh per tick: no more than the time over TICK_NS, no fewer than over TICK_NS plus the\n"
+    append t "    // synchronizer, the cycle and two external cycles ahead of it (30 clocks)\n"
+    append t "    if (REFRESH && (nref > \$realtime/$tick + 1 || nref < \$realtime/($tick + 30*TC) - 1)) begin errs = errs + 1; \$display(\"%0d refresh cycles in %0t ns\", nref, \$realtime); end\n"
+    append t "    if (next != (REFRESH ? 6*2*$R + $NB : 2*$R)) errs = errs + 1;\n"
+    append t "    if (REFRESH && ncol < 2) begin errs = errs + 1; \$display(\"only %0d collisions\", ncol); end\n"
+    append t "    if (!REFRESH && (nref != 0 || nkept != 0)) errs = errs + 1;\n"
+    append t "    if (errs == 0 && nmis == 0 && ncmp > 1000) \$display(\"VECTORS OK\"); else \$display(\"VECTORS FAILED %0d errors %0d mismatches\", errs, nmis);\n"
+    append t "    \$finish;\n  end\n"
+    append t "  initial begin #([expr {6*($ret*1.3 + 2*$R*40*[dict get $p t_c]*1e9) + $NB*20*[dict get $p t_c]*1e9}]); \$display(\"VECTORS FAILED: timeout\"); \$finish; end\n"
+    append t "endmodule\n"
+    util::spit [file join $d tb.v] $t
+    set res {}
+    foreach rf {1 0} {
+        lassign [util::run [list iverilog -g2012 -Ptb.REFRESH=$rf -o tb$rf.vvp $vfile gcseq.v tb.v] $d] c1 l1
+        lassign [expr {$c1 == 0 ? [util::run [list vvp -n tb$rf.vvp] $d] : [list 1 $l1]}] c2 l2
+        util::spit [file join $d log$rf.txt] $l2
+        set ok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
+        set cnt ""; regexp {COUNTS ([^\n]*)} $l2 -> cnt
+        lappend res [dict create refresh $rf ok $ok counts $cnt log [string trim $l2]]
+    }
+    return $res
+}
+
 proc ::gcarray::blk::views {opts} {
     variable rows; variable cols
     need_layout
     set R $rows; set C $cols; set N [expr {$R*$C}]
     set v [verilog [dir views gcarray_core.v]]
     set res [signoff::views gcarray [dir layout] gcarray_core [lvs_netlist $cols] $v [dir views]]
+    # the top cell: its LEF and its LVS netlist (core + timer + sequencer) against the model's ports
+    set vt [dir views gcarray.v]
+    util::spit $vt "[util::slurp $v]\n[verilog_top]"
+    set rt [signoff::views gcarray [dir layout] gcarray [top_lvs_netlist] $vt [dir views top_ports]]
+    dict set res report "gcarray_core: [dict get $res report]gcarray (top cell): [dict get $rt report]"
+    if {![dict get $rt ok]} { dict set res ok 0 }
     # vectors: external writes of a checkerboard, a refresh of every row, read-back (a refresh
     # cycle each) and the weight outputs, then a read after the retention time without refresh
     set ret [expr {[spec::limit gc.retention]*1000.0}]
@@ -1028,6 +1442,13 @@ proc ::gcarray::blk::views {opts} {
     set vok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
     dict append res report "verilog vectors (external write of a checkerboard, a refresh of every row, read-back and weight outputs, read after the retention time without refresh): [expr {$vok ? "pass" : "FAIL: [string trim $l2]"}]\n"
     if {!$vok} { dict set res ok 0 }
+    set top [verilog_top_test $vt]
+    foreach x $top {
+        set what [expr {[dict get $x refresh] ? "the six corner words written through the ext_* port, 1.2 x the retention time waited with the timer running, read back, weight outputs; the model's controls against the sequencer's RTL every clock" : "the timer stopped: every word lost after the retention time"}]
+        dict append res report "gcarray (top) verilog vectors ($what): [expr {[dict get $x ok] ? "pass" : "FAIL"}] ([dict get $x counts])\n"
+        if {![dict get $x ok]} { dict set res ok 0; dict append res report "[dict get $x log]\n" }
+    }
+    util::spit [dir views report.txt] [dict get $res report]
     spec::record gcarray views.lef_verilog - - layout [expr {[dict get $res ok] ? "present" : "missing"}]
     return $res
 }
@@ -1046,21 +1467,44 @@ proc ::gcarray::blk::hand_figure {id c t} {
     return "-"
 }
 
+# CACE for what it can express: the sense latch's offset (datasheet gccol, every form) and, in the
+# full form, the refresh timer's period over the corners and temperatures of mem.refresh_period
+# (datasheet gctimer, 15 runs of the timer with the XSPICE sequencer; the CI's ngspice decks of
+# t_46 hold that row, so the short form leaves it out).  The figures go to cace_figures.tsv; the
+# table's figures stay with the ngspice decks (the timer's beside CACE's in the tsv).
 proc ::gcarray::blk::cace_run {opts} {
     if {[info commands ::gcarray::cace::run] eq ""} { source [file join [util::root] blocks gcarray cace.tcl] }
-    set o [dict create jobs [dict get $opts jobs] seeds [expr {[dict get $opts short] ? 5 : 20}]]
+    set short [dict get $opts short]
+    set o [dict create jobs [dict get $opts jobs] seeds [expr {$short ? 5 : 20}]]
     set r [::gcarray::cace::run $o]
     file mkdir [dir cace]
+    set o2 "result\tcondition (corner/temp/seed)\tvalue\tngspice deck (schematic)\n"
+    set txt {}
     if {[dict get $r ran] eq "cace"} {
-        set txt "CACE [lindex [cace::available] 1] (datasheet gccol, parameter sa_offset: the sense latch's |offset| per Monte Carlo seed, tt_mm 27 C, [dict get $o seeds] seeds; status [dict get $r status])"
-        set o2 "result\tcondition (corner/temp/seed)\tvalue\n"
-        dict for {res vals} [dict get $r figures] { foreach {k v} $vals { append o2 "$res\t$k\t$v\n" } }
-        util::spit [dir cace_figures.tsv] $o2
+        lappend txt "CACE [lindex [cace::available] 1] (datasheet gccol, parameter sa_offset: the sense latch's |offset| per Monte Carlo seed, tt_mm 27 C, [dict get $o seeds] seeds; status [dict get $r status])"
+        dict for {res vals} [dict get $r figures] { foreach {k v} $vals { append o2 "$res\t$k\t$v\t-\n" } }
     } else {
-        set txt "ngspice decks only; CACE not used: [dict get $r reason]"
-        file delete -force [dir cace_figures.tsv]
+        lappend txt "sa_offset: ngspice decks only; CACE not used: [dict get $r reason]"
     }
-    util::spit [dir cace ran.txt] $txt
+    if {!$short} {
+        set rt [::gcarray::cace::timer_run [dict create jobs [dict get $opts jobs]]]
+        if {[dict get $rt ran] eq "cace"} {
+            lappend txt "CACE (datasheet gctimer, parameter refresh_period: the schematic timer with the XSPICE sequencer at every corner and temperature of mem.refresh_period; status [dict get $rt status])"
+            set deck [dict create]
+            foreach x [spec::results gcarray] {
+                if {[dict get $x id] eq "mem.refresh_period" && [dict get $x source] eq "schematic"} { dict set deck [dict get $x corner]/[dict get $x temp] [dict get $x measured] }
+            }
+            dict for {res vals} [dict get $rt figures] {
+                foreach {k v} $vals { append o2 "$res (us)\t$k\t$v\t[expr {[dict exists $deck $k] ? [dict get $deck $k] : "-"}]\n" }
+            }
+        } else {
+            lappend txt "refresh_period: ngspice decks only; CACE not used: [dict get $rt reason]"
+        }
+    } else {
+        lappend txt "refresh_period: CACE runs in the full form only (the CI holds mem.refresh_period with the ngspice decks of t_46)"
+    }
+    if {[dict get $r ran] eq "cace" || (!$short && [dict get $rt ran] eq "cace")} { util::spit [dir cace_figures.tsv] $o2 } else { file delete -force [dir cace_figures.tsv] }
+    util::spit [dir cace ran.txt] [join $txt "; "]
     return $r
 }
 
@@ -1101,7 +1545,8 @@ proc ::gcarray::blk::datasheet {{opts {}}} {
             append o "| $id | $c | $t | [hand_figure $id $c $t] | $sch | $m(pex) | [dict get $r op] | [dict get $r limit] | [dict get $r brief] | [dict get $r unit] | $v |\n"
         }
     }
-    foreach {f title} [list [dir cace_figures.tsv] "CACE figures (sense-latch offset per seed, schematic)" [dir layout area.txt] "Layout" \
+    foreach {f title} [list [dir pattern_table.txt] "Pattern table" [dir cace_figures.tsv] "CACE figures (schematic)" [dir layout area.txt] "Layout" \
+            [dir layout area_analysis.txt] "Area analysis" \
             [dir offset.tsv] "Sense-latch offset Monte Carlo (ngspice)" [dir pattern_schematic.txt] "Pattern test, schematic" \
             [dir pattern_pex.txt] "Pattern test, extracted" [dir decay.txt] "Without refresh" [dir disturb.txt] "Disturb" \
             [dir faults.tsv] "Planted faults" [dir layout drc report.txt] "DRC" [dir layout lvs report.txt] "LVS" [dir views report.txt] "Views"] {

@@ -252,10 +252,11 @@ proc ::cace::njobs {jobs} {
     return 2
 }
 
-# Run CACE on a datasheet.  opts: source (schematic), jobs (0 = all cores), params (list, all).
+# Run CACE on a datasheet.  opts: source (schematic), jobs (0 = all cores), params (list, all),
+# timeout (s, 900: a datasheet of long transients may ask for more).
 # Returns dict rc, log (path), run_dir, out (text).
 proc ::cace::run {proj block args} {
-    array set o {source schematic jobs 0 params {}}
+    array set o {source schematic jobs 0 params {} timeout 900}
     array set o $args
     lassign [available] ok why
     if {!$ok} { util::fail "CACE unavailable: $why" }
@@ -272,7 +273,7 @@ proc ::cace::run {proj block args} {
         file delete -force $d
     }
     # a hung CACE must not hang the flow: coreutils timeout ends it (exit 124, reported as an error)
-    set cmd [list timeout 900 env PDK_ROOT=$pdkroot PDK=sky130A COLUMNS=160 NO_COLOR=1 TERM=dumb \
+    set cmd [list timeout $o(timeout) env PDK_ROOT=$pdkroot PDK=sky130A COLUMNS=160 NO_COLOR=1 TERM=dumb \
         [exe] $ds --source $o(source) --no-progress-bar --run-path $rp]
     # CACE deadlocks when a parameter's `jobs` exceeds the -j pool (seen with jobs: max and
     # -j 2 or 4): the datasheet writer and this call use the same number, cace::njobs

@@ -826,6 +826,8 @@ The refresh period of a row (the timer with the generated sequencer, XSPICE, T_c
 | sf | 27 | 10.08 | 8.07 | 10.35 | 20 |
 | sf | 85 | 7.38 | 5.97 | 7.55 | 20 |
 
+CACE expresses this row too: the datasheet `gctimer` (blocks/gcarray/cace.tcl; the timer's xschem schematic as the DUT, the same bench with the XSPICE sequencer, conditions corner x temperature, spec: the largest period <= 20 us) runs in the full form's datasheet step.  Its 15 schematic periods (us): tt 9.828 / 6.669 / 5.265, ss 10.00 / 7.546 / 6.143, ff 9.302 / 5.792 / 4.563, fs 7.546 / 5.616 / 4.563, sf 13.16 / 8.073 / 5.967 at -40 / 27 / 85 C, the decks' schematic column above to its printed digits (one loaded run: 18 min with two jobs).  The extracted column stays with the ngspice decks (CACE's layout sources were not set up for the timer).
+
 Spread (longest / shortest extracted period over the 15 points, mem.refresh_spread, information): 3.24.  Slowest point sf -40 with the MIM at its high-capacitance corner (+11.5 %): T_ref 18.43 us (nominal MIM 17.63 us; limit 20 us).  Layout: gctimer 7.770 x 14.390 um = 111.8 um2 (hand T6: 111.8 um2); gcseq 35.23 x 35.23 um = 1240.8 um2 (die of the ORFS run); DRC 0 (Magic drc(full)), LVS clean (netgen, sizes), planted faults (open, short, spacing cut, a stack device 4x wide) each caught.
 
 
@@ -947,24 +949,76 @@ din and the external requests (blocks/gcarray/INTERFACE.md, "Integration").
 
   The longest hold is below the timer's full period (schematic 4.56 us, extracted 5.44 us at
   ff/85 C, sec. 6.1) plus one request slot, as it must be.
-* Simulation cost: the timer's stack and detector set the time step (about 2500 points per us
-  with the timer against 2800 for the 9 x 2 core alone, additive), so a 9 x 2 run of 15 us
-  (ff/85 C) takes 8 min on one loaded core; the CI therefore runs ff/85 C only (the leakiest
-  point and the timer's fastest: the shortest period to simulate).
+* Simulation cost: the controller forces the time step everywhere (the timer with the sequencer
+  alone runs about 1700 points per us, most of them at the sequencer's clock edges: 410 per us
+  with the clock as a digital oscillator), and every point evaluates the whole core.  A 9 x 2
+  run of 15 us (ff/85 C) took 4 min of one lightly loaded core, 14.3 min of CPU on this machine
+  under load (90 600 points; with the digital clock 71 000 points and 12.8 min: the core's row
+  cycles dominate, so the benches keep the analog clock).  The CI therefore runs ff/85 C only
+  (the leakiest point and the timer's fastest: the shortest period to simulate).
 
 CI time.  With all three pattern runs carrying the timer and the sequencer, t_45 took 55 min on
-two loaded cores, far beyond the CI budget.  The short form now keeps the controller in the loop
-once, on the schematic 9 x 2 core at ff/85 C (about 4 min of one core on a lightly loaded
-machine), and drives the extracted core's pattern run and the open-refresh fault with the same
-operations as bench sources (1 and 2 min; the fault is caught either way: 2 of 9 words read
-wrong with bench sources).  Measured from a clean clone (`JOBS=2 taskset -c 0,1 make test`,
-machine loaded): t_45 859 s, t_46 195 s.
+two loaded cores, far beyond the CI budget.  The short form keeps the controller in the loop
+once, on the schematic 9 x 2 core at ff/85 C with the checkerboard, and drives the extracted
+core's pattern run and the open-refresh fault with the same operations as bench sources.  The
+open-refresh fault holds its words one full refresh period like the pattern test (20 us with
+bench sources, every row refreshed once by the bench; in the full form 1.25 x the hand T_ref
+with the extracted timer and the sequencer), not half a period as before: the idle part of a
+bench-source run costs little, the operations do: on this loaded machine that run took 1 min
+54 s with half a period and 1 min 32 s with the full one (3 of 9 words read wrong, 2 with half).
+`TESTS=t_45,t_46 JOBS=2 nice -n 5 tclsh tests/run.tcl`, same machine, load average 5 to 20:
+before these changes t_45 946 s and t_46 679 s, after them t_45 877 s and t_46 265 s (101
+passed, 0 failed); the load, not the code, makes the difference (t_46 changed only a variable
+name).
 
-The full form (`oddtap run gcarray`, `make run`): the pattern test at all ten points of
-mem.readback on the 9 x 2 slice with the checkerboard and its inverse (controller in the loop
-on the schematic, bench sources on the extracted slice), the whole 9 x 8 core with bench sources
-at ff/85 C and ss/-40 C, decay without refresh on the 9 x 2 slice (a 9 x 8 decay over 2 ms ran
-more than an hour without finishing), disturb and 100 offset seeds, and the controller's full run.
+The full form (`oddtap run gcarray`, `make run`) holds the six corner words at every point of
+mem.readback on both netlists and prints the pattern table (word x corner/temperature x netlist
+-> pass/fail, and the time to first error without refresh; build/gcarray/pattern_table.txt):
+
+* The words (bench.tcl, images): all zeros, all ones, checkerboard, its inverse, walking one,
+  walking zero.  Walking one on the 9-row x 8-column array: row b holds a single 1 at bit
+  (b mod 8), so across the nine addresses the 1 walks once over the eight bit positions and
+  wraps (row 8, the sign, has it at bit 0 like row 0); every word holds a lone 1 among zeros and
+  every column (read bitline) a lone 1 at a different row (column 0 at rows 0 and 8).  Walking
+  zero is its complement.  (A complete walk, the 1 at each of the 72 cells in turn, is eight
+  such images; this one puts a lone 1 in every word and on every bitline at once.)  The 9 x 2
+  slice is the array's columns 0 and 1, the same circuits: it holds the words' first two bits,
+  so its walking one has 1s at rows 0 and 8 in column 0 and at row 1 in column 1, zeros
+  elsewhere (not the checkerboard that b mod 2 would give).
+* Several words in one transient (R3).  With the controller a word costs its hold: written,
+  held one refresh period with the timer running, read (an external read is a row cycle with
+  write-back).  Rows are independent, so the words are pipelined: after the first word's nine
+  writes, each pass reads row r (word k) and at once writes it with word k+1; a row holds each
+  word from its write in one pass to its read in the next, 17 request slots plus a closing wait
+  W = max(0, T - 17 slots), never less than T.  Six words take seven passes: 49.7 us at ff/85 C
+  instead of six runs of 14.9 us.  With bench sources the words run in turn (every row written,
+  refreshed once by the bench 20 us after its write, read).  Each word gets its own verdict: a
+  read or a refresh that senses a wrong word counts against the word last written to its row.
+* The holds (R2b).  The CI form keeps R2 (1.25 x the hand T_ref: its figures are the committed
+  short-form table); the full form's schematic runs hold each word one hand T_ref, which is
+  1.21 to 1.32 x the schematic timer's own period (sec. 6.1 table), so every row is still
+  refreshed between its write and its read (the judge requires it, a hold too short fails).
+* The runs: (a) schematic: the 9 x 2 slice with the schematic timer and the XSPICE sequencer in
+  the loop, the six words, one transient per point (10 runs, 666 us simulated in all, 48 us at
+  ff/85 C to 111 us at sf/-40 C); (b) extracted: the extracted 9 x 2 slice with the same
+  operations as bench sources (no timer: the bench refreshes every row once per word), 10 runs;
+  (c) the whole 9 x 8 array, schematic, bench sources, the six words at ff/85 C: every column's
+  walking bit and all ones loading the read wordlines with eight columns, which the slice
+  cannot show.  (The earlier full form ran two images per point, and the 9 x 8 core with one.)
+* Cost, measured at ff/85 C on this machine under load (load average 10 to 20 on 8 vCPUs; CPU
+  time of one ngspice): (a) 27.7 min for 49.7 us (33 s per simulated us; all six words pass,
+  148 row cycles sensed, 86 refreshes of written rows, sense margin 229 mV); (b) 14.8 min (all
+  pass, margin 159 mV); (c) 25.9 min (all pass, margin 147 mV).  And one point of (a) as the
+  full form runs it, fs/-40 C with the one-period hold (T = 9.77 us, 64.9 us simulated): all six
+  words pass, 131 row cycles sensed, longest hold without a write or refresh 7.68 us (the
+  schematic timer's period, 7.55 us, plus a request), sense margin 247 mV; 21.8 min of CPU at a
+  lighter load (load average 6 to 8): 20 s per us.  Estimate of the whole pattern full form at
+  that rate: (a) 666 us x 20 s = 3.7 h, (b) 10 x 9 min = 1.5 h (14.8 min scaled by the same
+  20/33), (c) 0.3 h: about 5.5 h of one moderately loaded core, 2.8 h of wall time with
+  --jobs 2; at the lightly loaded rate of the one-word run (16 s per us) about 4.4 h.  The rest
+  of the full form is not in this figure: decay without refresh (9 x 2, 2 ms), disturb, 100
+  offset seeds, the controller's full run (timer at 15 points on both netlists, energy, the
+  sequencer's cells) and CACE (offset, 20 seeds; the timer period at 15 points).
 
 Layout of the top (blocks/gcarray/top.tcl): the sequencer's outputs are on one edge of its ORFS
 die, so it is mirrored to face the core; a 17-track met2 channel (0.8 um pitch) joins them; the
@@ -972,6 +1026,65 @@ even rows' pins are on the core's left edge and cross the core on met5 (unused i
 lines 1.6 um wide at the 3.75 um pitch of the even rows).  The track order follows three met3
 clearance rules (a core-side met3 line must stop short of another net's via at nearly the same
 height); the supplies come through two met4 straps and met5 lines under the sequencer's stripes.
+
+### 6.5 Area: where it goes, how it scales, against a latch per bit (A1-A6)
+
+The brief compares the memory with a latch per bit (`sky130_fd_sc_hd__dlxtp_1`, 15.0 um2).  The
+drawn figures, from the layout's bounding boxes (`::gcarray::blk::area_analysis`, written by
+`oddtap layout gcarray` to build/gcarray/layout/area_analysis.txt):
+
+<!-- gcarray area -->
+```
+gcarray area analysis (drawn bounding boxes, um2; docs/hand-analysis.md sec. 6.5, A1-A6)
+  (A1) top cell gcarray 6002.1 = 83.36 per bit (latch per bit, sky130_fd_sc_hd__dlxtp_1: 15.0)
+       cells (72 x 2.16 x 1.875)                                         291.6    4.9 %    4.05 per bit
+       column slices (8 x gccol: precharge, sense latch, write-back)     905.2   15.1 %   12.57 per bit
+       row drivers (9 x gcrow: read and write wordlines)                 546.3    9.1 %    7.59 per bit
+       global cell (reference, level shifter)                            196.5    3.3 %    2.73 per bit
+       core floor plan (fan-out channel, edge columns, corners)          785.6   13.1 %   10.91 per bit
+       sequencer (ORFS die)                                             1240.8   20.7 %   17.23 per bit
+       refresh timer                                                     110.3    1.8 %    1.53 per bit
+       controller slot and routing channel, unused                      1925.8   32.1 %   26.75 per bit
+       core alone 2725.2 (37.85 per bit), controller region 3276.9 (54.6 % of the top cell)
+  (A2) drawn cores 9x2 1870.4 and 9x8 2725.2: one more column (9 bits) adds a_c = 142.5 (15.83 per bit), intercept A_0 = 1585.4
+  (A3) 64 taps, 9 x 64 = 576 bits: A_0 + 64 a_c + A_ctrl = 13980 = 24.27 per bit (latch per bit 8640); the core alone 18.58 per bit
+  (A4) no crossover in this organisation: a column of 9 bits costs a_c = 142.5 > 9 x 15.0 = 135.0 for 9 latches, so the array stays larger at every size (by A_fix = 4862 plus 7.5 per column)
+  (A5) R rows per sense latch: a(R) = (R/3) x 0.72 x 1.875 + 113.2/R; R = 9: 16.62; least at R* = 15.9: 14.27 per bit
+       R = 16: a = 14.27 per bit; crossover N_x = A_fix(R)/(A_L1 - a) = 5287/(15.0 - 14.27) = 7263 bits
+       R = 18: a = 14.39 per bit; crossover N_x = A_fix(R)/(A_L1 - a) = 5409/(15.0 - 14.39) = 8812 bits
+```
+
+* Where it goes (A1).  Of the top cell's 83.4 um2 per bit, the gain cells are 4.05 (5 %): the
+  array is periphery-bound.  The column slices (precharge, StrongARM latch, write-back driver,
+  din gate: 113 um2 each for nine bits) are 12.6 um2 per bit on their own, the row drivers 7.6,
+  the floor plan of the core (the fan-out channel from the 5.2 um slices to the 2.16 um bit
+  pitch, the edge columns, the corners under the row tiers) 10.9.  More than half the top cell is
+  the controller's region: the sequencer's ORFS die (1241 um2, 716 um2 of cells), the timer
+  (110 um2) and a slot and channel that are mostly empty (1926 um2).  The core alone is
+  37.85 um2 per bit (mem.area_bit).
+* How it scales (A2, A3).  The two drawn cores (9 x 2 and 9 x 8) give the cost of one more
+  column of nine bits, 142.5 um2 (15.8 um2 per bit), and an intercept of 1585 um2.  Sixty-four
+  taps as 9 x 64 cost 24.3 um2 per bit with the controller (18.6 without), against 15.0.  The
+  extrapolation is kind to the array: beyond about 12 columns the 5.2 um slices no longer fit
+  under the 2.16 um bit pitch and must be stacked two or three deep, and the read-wordline
+  drivers (G3) and the reference (G6b, C_ref = k N_cols C_rbl) grow with the column count.
+* The crossover (A4).  A column of nine bits costs more than nine latches (142.5 > 135 um2), so
+  in this organisation the array never gets smaller than a latch per bit, at any size: the
+  controller and the intercept (4862 um2) are never paid back.  A latch per bit also needs its
+  row enables and data lines, which the 15.0 um2 leaves out; the comparison above is the brief's.
+* What a memory designer would change (A5, A6).  DRAM wins by sharing one sense amplifier among
+  many bits, and nine bits per latch is too few: the slice alone is 12.6 um2 per bit.  But this
+  memory must hold every bit on its own output wire for the MDAC (the weight outputs w<9t+b>,
+  held between refreshes, which feed the tap's weight selector), and those wires run up the
+  column: three output tracks per metal layer on three layers fit nine rows in the 2.16 um
+  pitch, so R rows per column need a pitch of (R/3) x 0.72 um.  The marginal area per bit
+  a(R) = (R/3) p_t P_y + A_sl/R is least at R* = sqrt(3 A_sl/(p_t P_y)) = 16 rows (14.3 um2),
+  5 % under the latch; with the fixed part (controller, intercept and the extra row drivers)
+  the gain-cell array is smaller than a latch per bit only above about 7300 bits (16 rows per
+  column) -- some 800 taps of nine bits.  Sixteen rows per read bitline is also what the gain
+  cell's read analysis covers (gc.read_swing: 16 cells on the bitline).  For the 576 bits of
+  the 64-tap release the latch per bit is the smaller store; the array's case is its refresh
+  and read port sharing, not density, as long as every bit needs its own output wire.
 
 ## 7. Delay line
 

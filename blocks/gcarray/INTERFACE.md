@@ -1,10 +1,10 @@
 # gcarray: interface between the array periphery and the refresh sequencer / timer
 
-Owner of this file: the gcarray branch (array + periphery). The refresh timer and sequencer
-(`blocks/gcarray/ctrl/`, branch `refresh`) drive the signals below. Read it with
-`git -C /work/wt/gcarray show gcarray:blocks/gcarray/INTERFACE.md`. Figures marked *(sim)* are
-confirmed by the periphery benches; the file is updated when a measured figure changes, with
-the commit message saying so.
+The contract between the array's periphery (blocks/gcarray: core.tcl, circuit.tcl, size.tcl) and
+the refresh timer and sequencer that drive it (blocks/gcarray/ctrl/).  Both sides are in this
+repository and are integrated in the block's top cell `gcarray` (section "Integration" below).
+Figures marked *(sim)* are confirmed by the periphery benches; the file is updated when a measured
+figure changes, with the commit message saying so.
 
 ## Organisation
 
@@ -92,6 +92,15 @@ arbitrates; an external request waits for a running refresh cycle to end).
   outer edge), `ext_ack ext_busy` (met2, bottom edge of the channel), `din dout w` (as the
   core's), `vdd vss vneg` (the core's met4 pins, inside the block's outline, right edge of the
   core).  The core's control pins are internal nets of the top (labels `row0`.. `rd sae` ...).
+* Behavioural Verilog (`oddtap views gcarray`, build/gcarray/views/gcarray.v): the core
+  (`gcarray_core`, the nets above) and the top cell (`gcarray`: the ports of its LEF and LVS
+  netlist; inside, the refresh timer as a tick TICK_NS after tclr falls, the sequencer's phase
+  table as a state number with its round robin and row counter, and the core model).  Its Icarus
+  test writes the six corner words through the ext_* port, waits 1.2 x the retention time with
+  the timer running, reads them back and checks the weight outputs, runs a burst of reads that
+  collide with refreshes, and compares the model's controls with the sequencer's RTL (gcseq) on
+  the same inputs 1 ns before every rising clock edge; with the timer stopped every word must be
+  lost.  At the ext_* port a read's word is on `dout` in the clock before `ext_ack` (sae high).
 * Sign-off of the top (block.tcl: drc, lvs, pex_top): Magic drc(full) 0 on the hierarchy and
   flattened; netgen LVS of the flattened top against core + timer + sequencer netlist on the
   kit's cell SPICE (every kit transistor compared); C-only extraction of the whole top.
