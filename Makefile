@@ -26,8 +26,7 @@ run: tools cace-venv
 	  bin/oddtap "$$@" $(JOBOPT) || { rc=1; echo "[$$(date +%H:%M:%S)] make run: step $$n FAILED: bin/oddtap $$*" >&2; }; \
 	  printf '%s\t%s\n' "$$*" $$(( $$(date +%s) - s )) >> build/run_times.tsv; }; \
 	step run gaincell; \
-	step sim gcarray; step layout gcarray; step drc gcarray; step lvs gcarray; step sim gcarray --source pex; \
-	step views gcarray; step faults gcarray; step datasheet gcarray >/dev/null; \
+	step run gcarray; \
 	for b in mdac delayline chargeamp clkgen; do step run $$b; done; \
 	for v in size layout drc lvs pex; do step $$v tapslice; done; \
 	step run filter; \
