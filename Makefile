@@ -22,8 +22,8 @@ run: tools cace-venv
 	bin/oddtap datasheet gcarray $(JOBOPT) >/dev/null || rc=1; \
 	for b in mdac delayline chargeamp clkgen; do bin/oddtap run $$b $(JOBOPT) || rc=1; done; \
 	bin/oddtap run filter $(JOBOPT) || rc=1; \
-	for b in gcarray tapslice; do bin/oddtap size $$b || rc=1; done; \
-	for b in gaincell gcarray mdac delayline chargeamp clkgen filter; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
+	bin/oddtap size gcarray || rc=1; bin/oddtap run tapslice $(JOBOPT) || rc=1; \
+	for b in gaincell gcarray mdac delayline chargeamp clkgen filter tapslice; do bin/oddtap datasheet $$b --compare || rc=1; done; exit $$rc
 
 test: tools cace-venv
 	tclsh tests/run.tcl

@@ -1,19 +1,22 @@
 section "datasheets: the committed pages against what this run measures"
 # The gain cell's page was built by t_40 (oddtap datasheet gaincell --short), the MDAC's by t_70,
-# the delay line's by t_72 and the charge amplifier's by t_74 (oddtap datasheet
-# mdac|delayline|chargeamp --short), from this run's results; the array's is built here from
-# t_45's read-back runs.  With TESTS= (development) a block whose test did not run in this
-# selection has no results in the build: its checks are skipped, not failed (CI runs every file).
+# the delay line's by t_72, the charge amplifier's by t_74, the filter's by t_76 and the clock
+# generator's by t_78 (oddtap datasheet BLOCK --short), from this run's results; the array's is
+# built here from t_45's and t_46's runs, the tap slice's from t_79's layout, sign-off and views.
+# With TESTS= (development) a block whose test did not run in this selection has no results in
+# the build: its checks are skipped, not failed (CI runs every file).
 # Each committed page's short-form table must agree with the table regenerated from this run's results (lib/datasheet/README.md:
 # numbers within one unit in the last printed digit, everything else exactly).
 package require oddtap::datasheet
 set t0 [clock seconds]
 set sel [expr {[info exists env(TESTS)] && $env(TESTS) ne ""}]
-if {$sel && ![file exists [util::build gcarray results.tsv]]} {
-    skip "oddtap datasheet gcarray --short" "t_45 is not in TESTS=$env(TESTS)"
-} else {
-    lassign [oddtap datasheet gcarray --short {*}$jopt] rc out
-    ok "oddtap datasheet gcarray --short" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+foreach {b by} {gcarray t_45 tapslice t_79} {
+    if {$sel && ![file exists [util::build $b results.tsv]]} {
+        skip "oddtap datasheet $b --short" "$by is not in TESTS=$env(TESTS)"
+    } else {
+        lassign [oddtap datasheet $b --short {*}$jopt] rc out
+        ok "oddtap datasheet $b --short" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
+    }
 }
 set skipped {}
 foreach b $util::blocks {
@@ -33,13 +36,59 @@ foreach b $util::blocks {
     set missing [lmap {- f} $pics {expr {[file exists [datasheet::outdir $f]] ? [continue] : $f}}]
     ok "$b: built page's [expr {[llength $pics]/2}] pictures exist" [expr {[llength $pics] && ![llength $missing]}] "missing: $missing"
     set res [spec::results $b]
-    ok "$b: this run's results are short-form" [expr {[datasheet::results_form $res] eq "short"}]
+    # (a block without benches of its own, the tap slice: its rows are layout rows, measured the
+    # same in both forms)
+    set benches [expr {[info commands ::${b}::blk::sim] ne ""}]
+    ok "$b: this run's results are short-form" [expr {[datasheet::results_form $res] eq "short" || !$benches}]
     set now [datasheet::table $b $res]
+    # every point the short form measures by design was measured (the others are `full only`)
+    set nod [lmap r $now {expr {[dict get $r verdict] eq "NO DATA" ? "[dict get $r id] [dict get $r corner] [dict get $r temp]" : [continue]}}]
+    ok "$b: every point of the short form has data ([llength $now] rows, [llength [lsearch -all -exact [lmap r $now {dict get $r verdict}] {full only}]] full only)" \
+        [expr {![llength $nod]}] "NO DATA at: [join [lrange $nod 0 7] {; }]"
     set was [datasheet::committed $b short]
     ok "$b: docs/datasheets/$b.md has a short-form table" [expr {[llength $was] > 0}]
     set diff [datasheet::compare $was $now]
     ok "$b: committed datasheet agrees with this run ([llength $now] rows, short form)" [expr {[llength $was] && ![llength $diff]}] \
-        "[llength $diff] difference(s): [join [lrange $diff 0 7] {; }] (make test, make run, make datasheets; commit docs/datasheets)"
+        "[llength $diff] difference(s): [join [lrange $diff 0 7] {; }] (make test, then oddtap datasheet BLOCK --publish --short, or make run and make datasheets; commit docs/datasheets)"
+    # the comparison fails on a stale page: a copy of the committed page with one figure of its
+    # short-form table moved 10 % (far beyond the one-unit tolerance), and one `full only`
+    # verdict made NO DATA where the table has one
+    if {[llength $was]} {
+        set ctxt [util::slurp [datasheet::docdir $b.md]]
+        set a [string first "<!-- oddtap:table short -->" $ctxt]
+        set lines [split [string range $ctxt $a end] \n]
+        set edited {}
+        set out [string range $ctxt 0 [expr {$a - 1}]]
+        set done_num 0; set done_fo 0
+        foreach l $lines {
+            set cells [split $l |]
+            if {[llength $cells] == 15 && [lindex $cells 1] ne " id " && ![string match -* [string trim [lindex $cells 1]]]} {
+                set key "[string trim [lindex $cells 1]] [string trim [lindex $cells 2]] [string trim [lindex $cells 3]]"
+                foreach {col ci} {schematic 5 extracted 6} {
+                    set v [string trim [lindex $cells $ci]]
+                    if {!$done_num && [string is double -strict $v] && $v != 0} {
+                        lset cells $ci " [format %.4g [expr {$v*1.1}]] "
+                        lappend edited "$key $col"; set done_num 1
+                    }
+                }
+                if {!$done_fo && [string trim [lindex $cells 12]] eq "full only"} {
+                    lset cells 12 " NO DATA "
+                    lappend edited "$key verdict"; set done_fo 1
+                }
+                set l [join $cells |]
+            }
+            append out "$l\n"
+        }
+        set sf [file join [util::build] test_stale_$b.md]
+        util::spit $sf $out
+        set diff [datasheet::compare [datasheet::committed $b short $sf] $now]
+        set named [lmap w $edited {expr {[llength [lsearch -all -glob $diff "$w*"]] ? $w : [continue]}}]
+        ok "$b: stale copy of the page: the comparison names each edited cell ([join $edited {, }])" \
+            [expr {[llength $edited] && [llength $named] == [llength $edited]}] "named [llength $named] of [llength $edited]: [join [lrange $diff 0 3] {; }]"
+        lassign [oddtap datasheet $b --compare --against $sf] rc cout
+        ok "$b: stale copy: oddtap datasheet $b --compare exits 1" [expr {$rc == 1 && [string match "*disagrees*" $cout]}] "rc=$rc"
+        file delete $sf
+    }
     # the committed page: its full-form table and every picture it names
     ok "$b: docs/datasheets/$b.md is committed" [file exists [datasheet::docdir $b.md]]
     if {![file exists [datasheet::docdir $b.md]]} continue
@@ -52,7 +101,8 @@ foreach b $util::blocks {
 }
 # the MDAC's and the delay line's pages hold the plots a designer looks at (each drawn by this run)
 foreach {b pics} {mdac {codes par_bit mc_DNL_LSB mc_INL_LSB layout} delayline {hold hold_pex budget mc_abs_gain_dev_pct layout}
-                 chargeamp {bode bode_reset settle mc_abs_residual_mV mc_raw layout}} {
+                 chargeamp {bode bode_reset settle mc_abs_residual_mV mc_raw layout} clkgen {phases layout}
+                 gcarray {mc_abs_offset_mV mc_offset_mV layout} tapslice {layout}} {
     if {$b in $skipped} continue
     set missing [lmap p $pics {expr {[file exists [datasheet::outdir $b $p.png]] && [string match "*($b/$p.png)*" [util::slurp [datasheet::outdir $b.md]]] ? [continue] : $p}}]
     ok "$b: page shows [join $pics {, }]" [expr {![llength $missing]}] "missing: $missing"
@@ -72,11 +122,25 @@ if {"chargeamp" ni $skipped} {
     if {[file exists $st]} { foreach r [spec::read_tsv $st] { if {[dict get $r t_ns] > 490 && [dict get $r err_pct] ne ""} { incr late } } }
     ok "chargeamp: settling curves reach past the end of the amplify phase" [expr {$late > 0}]
 }
-# the index holds the area breakdown, generated from the tables (each area row with its hand estimate)
+# the index holds the area breakdown, generated from the tables (each area row with its hand
+# estimate): every block with a page whose table has a row in um2
 set idx [util::slurp [datasheet::docdir README.md]]
 set ab [string range $idx [string first "## Area breakdown" $idx] end]
-set want [lmap b {gaincell mdac delayline chargeamp} {expr {[regexp -line "^\\| $b \\| \\S+ \\|" $ab] ? [continue] : $b}}]
-ok "docs/datasheets/README.md: area breakdown lists each drawn block" [expr {[string match "## Area breakdown*" $ab] && ![llength $want]}] "missing: $want"
+set drawn [lmap b $util::blocks {expr {[datasheet::has_sheet $b] && [llength [lsearch -all -exact [lmap r [spec::rows_for $b] {dict get $r unit}] um2]] ? $b : [continue]}}]
+set want [lmap b $drawn {expr {[regexp -line "^\\| $b \\| \\S+ \\|" $ab] ? [continue] : $b}}]
+ok "docs/datasheets/README.md: area breakdown lists each drawn block ([join $drawn {, }])" [expr {[string match "## Area breakdown*" $ab] && ![llength $want]}] "missing: $want"
+# the index's area of the filter top: the figures this run's top recorded (t_79)
+set fres [expr {[file exists [util::build filter results.tsv]] ? [spec::results filter] : {}}]
+set ta ""; set tp ""
+foreach x $fres { if {[dict get $x id] eq "top.area"} { set ta [dict get $x measured] }; if {[dict get $x id] eq "top.area_tap"} { set tp [dict get $x measured] } }
+if {$ta eq ""} {
+    skip "README.md: the filter top's area" "no filter top in this build (t_79 not in TESTS)"
+} else {
+    set sec [string range $idx [string first "## Area of the filter top" $idx] end]
+    ok "docs/datasheets/README.md: the filter top's area as this run drew it (top.area $ta um2, $tp um2 per tap)" \
+        [expr {[string first "## Area of the filter top" $idx] >= 0 && [string first "recorded top.area $ta um2, top.area_tap $tp um2" $sec] >= 0 && ![string match "*has not been built*" $sec]}] \
+        "republish the index (oddtap datasheet BLOCK --publish, or --publish --short)"
+}
 # the index: one line per block
 set idx [util::slurp [datasheet::docdir README.md]]
 set nol [lmap b $util::blocks {expr {[regexp -line "^\\| $b \\|" $idx] ? [continue] : $b}}]
@@ -115,50 +179,6 @@ if {"gaincell" in $skipped} {
         file delete $tmpf
     } else {
         ok "extracted netlist present for the order check" 0 $pf
-    }
-}
-if {"mdac" in $skipped} {
-    skip "stale MDAC page" "t_70 is not in TESTS"
-} else {
-    # the same on the MDAC's page: its committed page with one extracted DNL edited (written here)
-    set smd [file join [util::build] test_stale_mdac.md]
-    set mtxt [util::slurp [datasheet::docdir mdac.md]]
-    set a [string first "<!-- oddtap:table short -->" $mtxt]
-    set i [string first "| mdac.dnl | tt | 27 |" $mtxt $a]
-    if {$a >= 0 && $i >= 0} {
-        set e [string first \n $mtxt $i]
-        set cells [split [string range $mtxt $i [expr {$e - 1}]] |]
-        lset cells 6 " 0.4999 "
-        util::spit $smd "[string range $mtxt 0 [expr {$i - 1}]][join $cells |][string range $mtxt $e end]"
-        set diff [datasheet::compare [datasheet::committed mdac short $smd] [datasheet::table mdac]]
-        ok "stale MDAC page: the comparison names the edited extracted DNL" [expr {[llength [lsearch -all -glob $diff "mdac.dnl tt 27 extracted*"]] == 1}] [join [lrange $diff 0 3] {; }]
-        file delete $smd
-    } else {
-        ok "stale MDAC page: the committed page has an mdac.dnl tt 27 row" 0
-    }
-}
-# the same on the charge amplifier's page: its committed page with one settling error edited
-if {"chargeamp" in $skipped} {
-    skip "stale charge-amplifier page" "t_74 is not in TESTS"
-} else {
-    set sca [file join [util::build] test_stale_chargeamp.md]
-    set ctxt [util::slurp [datasheet::docdir chargeamp.md]]
-    set a [string first "<!-- oddtap:table short -->" $ctxt]
-    set i [string first "| amp.settle_err | tt | 27 |" $ctxt $a]
-    if {$a >= 0 && $i >= 0} {
-        set e [string first \n $ctxt $i]
-        set cells [split [string range $ctxt $i [expr {$e - 1}]] |]
-        # the schematic figure (cell 5 of the split line) 10 % larger: far beyond the one-unit tolerance
-        set v [string trim [lindex $cells 5]]
-        lset cells 5 " [expr {[string is double -strict $v] ? [format %.4g [expr {$v*1.1 + 1e-6}]] : 1}] "
-        util::spit $sca "[string range $ctxt 0 [expr {$i - 1}]][join $cells |][string range $ctxt $e end]"
-        set diff [datasheet::compare [datasheet::committed chargeamp short $sca] [datasheet::table chargeamp]]
-        ok "stale charge-amplifier page: the comparison names the edited settling error" [expr {[llength [lsearch -all -glob $diff "amp.settle_err tt 27 schematic*"]] == 1}] [join [lrange $diff 0 3] {; }]
-        lassign [oddtap datasheet chargeamp --compare --against $sca] rc out
-        ok "stale charge-amplifier page: oddtap datasheet chargeamp --compare exits 1" [expr {$rc == 1 && [string match "*disagrees*" $out]}] "rc=$rc"
-        file delete $sca
-    } else {
-        ok "stale charge-amplifier page: the committed page has an amp.settle_err tt 27 row" 0
     }
 }
 # the tolerance, as stated: one unit in the last printed digit, bounds and text exactly

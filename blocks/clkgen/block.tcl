@@ -260,13 +260,22 @@ proc ::clkgen::blk::kit_inst {name cell conns} {
 
 # Bench A.  Clock edges at t_k = t0 + k T_tick; D patterns change half a tick before the edge.
 # Phase path: high from edge 2 to edge 15; s0 path: edges 2 .. 2 + len(s); sin: 2 .. 2 + len(sin).
-proc ::clkgen::blk::path_body {colfile vb} {
-    set p [sizes p]; set ph [sizes ph]
-    set tt [dict get $ph T_tick]; set vdd [dict get $p vdd]
+# Bench A's schedule: t0 (s), the edges (ticks after t0) at which the phase path rises (kp) and
+# falls (kpe), s0 rises (ks) and falls (kse), sin falls (kie); tend (s).
+proc ::clkgen::blk::path_sched {} {
+    set ph [sizes ph]
+    set tt [dict get $ph T_tick]
     set t0 [expr {2*$tt}]
     lassign [dict get $ph win s] sa sb; lassign [dict get $ph win sin] ia ib
     set ks 2; set kse [expr {2 + $sb - $sa}]; set kie [expr {2 + $ib - $ia}]; set kp 2; set kpe 15
-    set tend [expr {$t0 + ($kie + 6)*$tt}]
+    return [dict create t0 $t0 ks $ks kse $kse kie $kie kp $kp kpe $kpe tend [expr {$t0 + ($kie + 6)*$tt}] tt $tt]
+}
+
+proc ::clkgen::blk::path_body {colfile vb} {
+    set p [sizes p]; set ph [sizes ph]
+    set tt [dict get $ph T_tick]; set vdd [dict get $p vdd]
+    set sc [path_sched]
+    dict with sc {}
     # the cells of the paths, as the gate netlist has them
     lassign [driver p1_q] cff; lassign [driver p1] cdrv
     lassign [driver s\[0\]] csf; lassign [driver s_n\[0\]] csi
@@ -299,6 +308,8 @@ proc ::clkgen::blk::path_body {colfile vb} {
     append b "Xls [join $cn { }] clkls\n"
     foreach k $::clkgen::blk::outs { append b "Cl_$k $k 0 [dict get $p c_ext]\n" }
     append b ".control\nsave ph s0 s1 sin vb#branch\ntran 100p $tend\n"
+    # the waveforms the datasheet draws (its phase timing plot): wave_path.txt beside the deck
+    append b "set wr_singlescale\nset wr_vecnames\nwrdata wave_path.txt v(ph) v(s0) v(s1) v(sin)\n"
     set v1 [expr {0.1*$vdd}]; set v9 [expr {0.9*$vdd}]; set v5 [expr {0.5*$vdd}]
     set b1 [expr {0.1*$vb}]; set b9 [expr {0.9*$vb}]
     set M {apply {{name expr} { return "meas tran $name $expr\necho \"@@ $name \$&$name\"\n" }}}
@@ -357,6 +368,28 @@ proc ::clkgen::blk::points {opts {row clk.nov}} {
 # the full form every point
 proc ::clkgen::blk::short_points {} { return {{tt 27} {ss 85} {ff -40} {sf -40}} }
 
+# the rows bench A (path_figures) and bench B (run_figures) measure
+variable ::clkgen::blk::path_ids {clk.nov clk.order clk.nov_s clk.s_fall clk.s_track clk.p1_width clk.amp_width clk.edge clk.vb_high clk.s_low clk.ib}
+variable ::clkgen::blk::run_ids {clk.run clk.idd}
+
+# the points of bench A: the table's points (narrowed by --corner/--temp), the short form's
+# short_points on the schematic; on the extracted column the points of clk.idd's extracted netlist
+proc ::clkgen::blk::path_points {opts source short} {
+    if {$source eq "pex"} { return [run_points $opts pex 0] }
+    set pts [points $opts]
+    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} { set pts [short_points] }
+    return $pts
+}
+
+# The points the short form measures by design (lib/datasheet: a short-form table marks the
+# others `full only`): the points its benches run at, from the same procs; "all" for the rows
+# of the layout steps.
+proc ::clkgen::blk::short_plan {id source} {
+    if {$id in $::clkgen::blk::path_ids} { return [path_points {} $source 1] }
+    if {$id in $::clkgen::blk::run_ids} { return [run_points {} $source 1] }
+    return all
+}
+
 # the column netlist the path bench uses
 proc ::clkgen::blk::colfile {source} {
     if {$source eq "pex"} {
@@ -398,10 +431,7 @@ proc ::clkgen::blk::sim {opts} {
     set vb0 [dict get [sizes p] vb]
     set cf [colfile $source]
     set jobs {}
-    set pts [points $opts]
-    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} { set pts [short_points] }
-    if {$source eq "pex"} { set pts [run_points $opts pex 0] }
-    foreach pt $pts {
+    foreach pt [path_points $opts $source $short] {
         lassign $pt c t
         lassign [path_body $cf $vb0] body sched
         set d [spice::deck [dir sim ${source}_path_${c}_$t] bench $c $t $body options [sim_options]]
@@ -443,7 +473,7 @@ proc ::clkgen::blk::sim {opts} {
 # Rows from bench A: each edge at its tick (the phase table) plus its path's delay.
 proc ::clkgen::blk::path_figures {j} {
     set f [expr {[dict get $j rc] == 0 ? [dict get $j figures] : {}}]
-    set ids {clk.nov clk.order clk.nov_s clk.s_fall clk.s_track clk.p1_width clk.amp_width clk.edge clk.vb_high clk.s_low clk.ib}
+    set ids $::clkgen::blk::path_ids
     foreach k {r10 r50 r90 f10 f50 f90 sr90 sf90 sf10 sif90 shi s1lo qb t0} {
         if {![dict exists $f $k] || [dict get $f $k] eq "NA"} {
             set out {}; foreach id $ids { dict set out $id NA }; return $out

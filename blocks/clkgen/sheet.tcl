@@ -44,3 +44,72 @@ proc ::clkgen::sheet::describe {} {
 }
 
 proc ::clkgen::sheet::hand {id c t} { return [clkgen::blk::hand_figure $id $c $t] }
+
+# The phase timing plot's table: bench A's waveforms (wave_path.txt beside each path deck: p1's
+# path (its flop and driver into C_phase), s0 and sin through their level shifters into C_ext,
+# s1 idle), time in ns from the bench's first edge t0; the schematic at the short form's points
+# (tt/27 C and the extremes, which the full form runs as well) and the extracted column at tt/27 C.
+# Returns the number of runs drawn.
+proc ::clkgen::sheet::wave_table {path} {
+    set sc [clkgen::blk::path_sched]
+    set t0 [dict get $sc t0]
+    set vb [dict get [clkgen::blk::sizes p] vb]
+    set runs {}
+    foreach pt [clkgen::blk::short_points] { lappend runs [list schematic {*}$pt] }
+    lappend runs {pex tt 27}
+    set o "t_ns\trun\tph\ts0\tsin\ts1_mV\n"
+    set n 0
+    foreach r $runs {
+        lassign $r src c t
+        set f [clkgen::blk::dir sim ${src}_path_${c}_$t wave_path.txt]
+        if {![file exists $f]} continue
+        set lines [split [string trim [util::slurp $f]] \n]
+        set hdr [regexp -all -inline {\S+} [lindex $lines 0]]
+        if {$hdr ne {time v(ph) v(s0) v(s1) v(sin)}} { util::progress clkgen "datasheet" "unexpected columns in $f: $hdr"; continue }
+        set lab "[expr {$src eq "pex" ? "extracted" : $src}] $c ${t}C"
+        set kept ""
+        foreach l [lrange $lines 1 end] {
+            lassign [regexp -all -inline {\S+} $l] tm ph s0 s1 si
+            # one point per 0.5 ns, and every point where a signal moved by more than 1 % of V_boost
+            if {$kept ne ""} {
+                lassign $kept tk pk sk ik
+                if {$tm - $tk < 0.5e-9 && abs($ph - $pk) < 0.01*$vb && abs($s0 - $sk) < 0.01*$vb && abs($si - $ik) < 0.01*$vb} continue
+            }
+            set kept [list $tm $ph $s0 $si]
+            append o "[format %.3f [expr {($tm - $t0)*1e9}]]\t$lab\t[format %.4f $ph]\t[format %.4f $s0]\t[format %.4f $si]\t[format %.4f [expr {$s1*1e3}]]\n"
+        }
+        incr n
+    }
+    if {$n} { util::spit $path $o }
+    return $n
+}
+
+proc ::clkgen::sheet::data {dir opts} {
+    set plots {}
+    set tsv [file join $dir phases.tsv]
+    if {[wave_table $tsv]} {
+        set sc [clkgen::blk::path_sched]; set tt [expr {[dict get $sc tt]*1e9}]
+        set p [clkgen::blk::sizes p]; set vb [dict get $p vb]; set vdd [dict get $p vdd]
+        set J {apply {{y lab} { datasheet::jo y [datasheet::jn $y] label [datasheet::js $lab] }}}
+        set vl {}
+        foreach {k lab} [list kp "launching clock edges (p1 and s0 rise, s0 falls, p1 falls, sin falls)" kse "" kpe "" kie ""] {
+            lappend vl [datasheet::jo x [datasheet::jn [expr {[dict get $sc $k]*$tt}]] label [datasheet::js $lab]]
+        }
+        set sl [spec::limit clk.s_low]
+        set spec [datasheet::jo kind [datasheet::js lines] out [datasheet::js [file join $dir phases.png]] data [datasheet::js $tsv] \
+            x [datasheet::js t_ns] xlabel [datasheet::js "time from the bench's first clock edge (ns; one tick = [util::fmt $tt 3] ns)"] \
+            color [datasheet::js run] labels [datasheet::jo run [datasheet::js ""]] vlines [datasheet::ja $vl] size [datasheet::ja {10 8}] \
+            panels [datasheet::ja [list \
+                [datasheet::jo cols [datasheet::ja [list [datasheet::js ph]]] ylabel [datasheet::js "p1 path (V)"] \
+                    hlines [datasheet::ja [list [{*}$J [expr {0.1*$vdd}] "10 % / 90 % of VDD (clk.nov, clk.edge)"] [{*}$J [expr {0.9*$vdd}] ""]]]] \
+                [datasheet::jo cols [datasheet::ja [list [datasheet::js s0]]] ylabel [datasheet::js "s0 (V)"] \
+                    hlines [datasheet::ja [list [{*}$J [expr {0.1*$vb}] "10 % / 90 % of V_boost (clk.s_fall, clk.nov_s)"] [{*}$J [expr {0.9*$vb}] ""]]]] \
+                [datasheet::jo cols [datasheet::ja [list [datasheet::js sin]]] ylabel [datasheet::js "sin (V)"]] \
+                [datasheet::jo cols [datasheet::ja [list [datasheet::js s1_mV]]] ylabel [datasheet::js "s1, idle (mV)"] \
+                    hlines [datasheet::ja [list [{*}$J $sl "limit clk.s_low $sl mV"]]]]]] \
+            title [datasheet::js "clkgen: phase timing, bench A (p1's path, s0 and sin through their level shifters, s1 idle)"]]
+        lappend plots [dict create file clkgen/phases.png title "Phase timing (bench A waveforms)" spec $spec \
+            caption "The waveforms of bench A (see the definitions): the p1 path (the phase flop and its kit driver into C_phase), the sampling clock s0 and the input-switch phase sin through their level shifters into C_ext at V_boost = $vb V, and s1 (idle: slot 1 is not selected), on the schematic at the short form's points and on the extracted column at tt, 27 C. Vertical lines: the clock edges that launch p1's and s0's rise (edge [dict get $sc kp]), s0's fall (edge [dict get $sc kse]), p1's fall (edge [dict get $sc kpe]) and sin's fall (edge [dict get $sc kie]); Bench A launches each path at edges of its own schedule, not at the path's window in the period: the rows add each path's measured delays to the phase table's edges (definitions; the windows are in the timing table above)."]
+    }
+    return [dict create plots $plots]
+}

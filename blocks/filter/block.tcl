@@ -250,6 +250,44 @@ proc ::filter::blk::deck_sets {short source c t} {
     return $sets
 }
 
+# The points the decks run at on a netlist: the table's points of tap.null_depth (narrowed by
+# --corner/--temp); the short form's extracted decks at tt only.
+proc ::filter::blk::sim_points {opts source short} {
+    set pts [points tap.null_depth $opts $source]
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    if {$short && $source eq "pex" && $whole} { set pts [lsearch -all -inline -index 0 $pts tt] }
+    return $pts
+}
+
+# The points the short form measures by design (lib/datasheet: a short-form table marks the
+# others `full only`), from the procs the decks are chosen by: every deck records the Hadamard
+# row and the nulls at its point; tap.weight_rand where a short-form deck holds an arbitrary
+# vector; tap.mc_null_depth when the short form has Monte Carlo seeds; "all" for the rest (the
+# fault, the top's layout rows).
+proc ::filter::blk::short_plan {id source} {
+    switch -- $id {
+        tap.nulls - tap.null_depth - tap.weight_err { return [sim_points {} $source 1] }
+        tap.weight_compare {
+            return [expr {$source eq "schematic" && {tt 27} in [sim_points {} $source 1] ? {{tt 27}} : {}}]
+        }
+        tap.weight_rand {
+            if {$source ne "schematic"} { return {} }
+            set out {}
+            foreach pt [sim_points {} $source 1] {
+                foreach set [deck_sets 1 $source {*}$pt] {
+                    if {[lsearch -not -glob [lmap v [lindex $set 0] {lindex $v 0}] H*] >= 0} { lappend out $pt; break }
+                }
+            }
+            return $out
+        }
+        tap.mc_null_depth {
+            set r [spec::row tap.mc_null_depth]
+            return [expr {$source eq "schematic" && [llength [mc_seeds 1]] ? [list [list [dict get $r corners] [dict get $r temps]]] : {}}]
+        }
+    }
+    return all
+}
+
 proc ::filter::blk::sim {opts} {
     set source [dict get $opts source]
     set short [dict get $opts short]
@@ -257,9 +295,7 @@ proc ::filter::blk::sim {opts} {
     set cell [netlist $source]
     if {$whole} { spec::clear filter $source }
     set jobs {}
-    set pts [points tap.null_depth $opts $source]
-    if {$short && $source eq "pex" && $whole} { set pts [lsearch -all -inline -index 0 $pts tt] }
-    foreach pt $pts {
+    foreach pt [sim_points $opts $source $short] {
         lassign $pt c t
         set i 0
         foreach set [deck_sets $short $source $c $t] {
@@ -269,7 +305,7 @@ proc ::filter::blk::sim {opts} {
             incr i
         }
     }
-    if {$whole && $source eq "schematic" && !$short} {
+    if {$whole && $source eq "schematic" && [llength [mc_seeds $short]]} {
         set r [spec::row tap.mc_null_depth]
         lassign [lindex [deck_sets $short mc - -] 0] vecs eq imp
         foreach seed [mc_seeds $short] {
@@ -283,8 +319,9 @@ proc ::filter::blk::sim {opts} {
     record $res $source
 }
 
+# the Monte Carlo seeds of a form (CI time: none in the short form, the full form's `make run`)
 proc ::filter::blk::mc_seeds {short} {
-    set n [expr {$short ? 1 : 2}]
+    set n [expr {$short ? 0 : 2}]
     set s {}
     for {set i 1} {$i <= $n} {incr i} { lappend s $i }
     return $s

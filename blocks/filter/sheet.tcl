@@ -16,7 +16,7 @@ proc ::filter::sheet::describe {} {
     set tm [filbench::timing [dict get $b T]]
     set ns {apply {{x} { format %.0f [expr {$x*1e9}] }}}
     set o [dict create title "filter: eight-tap transversal filter (delay line, 8 MDACs, CDS charge amplifier; transistor level, sky130A, 1.2 V)"]
-    dict set o what "The filter of the brief's second use case, measured as a filter: the rotating-bank delay line (blocks/delayline: samples stay, the weights rotate, MDAC k applies w_((n-k) mod 8) in period n), eight 8-bit + sign MDACs (blocks/mdac) on one summing node, and the CDS charge amplifier (blocks/chargeamp), composed from the blocks' own netlists (schematic, or each block's extraction). The weights and the clocks are ideal sources of the bench; the memory (issue 11) later drives the same weight ports through the one proc `filbench::weight_bits`.\n\nPer period the output is\n\n    y(n) = vrefo - (C_u,eff / C_f) sum_k s_k code_k (tap_k - vrefd)\n\nwith C_f = [util::fmt [expr {[dict get $b cf]*1e12}] 4] pF, C_u,eff = [util::fmt [expr {[dict get $b cue]*1e15}] 4] fF (hand), tap_k the delay line's held sample (gain about 0.83). Hand analysis: docs/hand-analysis.md sec. 5 (F1..F5). There is no filter layout yet: 'extracted' means each block's own extracted netlist, with no parasitics of the wiring between the blocks."
+    dict set o what "The filter of the brief's second use case, measured as a filter: the rotating-bank delay line (blocks/delayline: samples stay, the weights rotate, MDAC k applies w_((n-k) mod 8) in period n), eight 8-bit + sign MDACs (blocks/mdac) on one summing node, and the CDS charge amplifier (blocks/chargeamp), composed from the blocks' own netlists (schematic, or each block's extraction). The weights and the clocks are ideal sources of the bench; the memory (issue 11) later drives the same weight ports through the one proc `filbench::weight_bits`.\n\nPer period the output is\n\n    y(n) = vrefo - (C_u,eff / C_f) sum_k s_k code_k (tap_k - vrefd)\n\nwith C_f = [util::fmt [expr {[dict get $b cf]*1e12}] 4] pF, C_u,eff = [util::fmt [expr {[dict get $b cue]*1e15}] 4] fF (hand), tap_k the delay line's held sample (gain about 0.83). Hand analysis: docs/hand-analysis.md sec. 5 (F1..F5). 'Extracted' means each block's own extracted netlist, with no parasitics of the wiring between the blocks (the filter top's layout, below, is drawn and signed off; its extraction is not simulated by these benches)."
     set pins [list [list vin in "input, [dict get $b lo] .. [dict get $b hi] V (the delay line's range)"] \
         [list sin in "the delay line's input-switch phase (0 / [dict get $b vb] V)"] \
         [list s0..s7 in "the delay line's sampling phases (0 / [dict get $b vb] V): slot n mod 8 tracks 0 .. [{*}$ns [dict get $tm t_tr]] ns of period n"] \
@@ -38,10 +38,84 @@ proc ::filter::sheet::describe {} {
 - **Planted fault** (tap.fault_half_msb): MDAC 0 is the MDAC block's fault copy (its MSB's unit capacitors at half capacitance, mdac.fault_half_msb); the Hadamard deck at tt, 27 C must fail the weight check.
 - Conditions: VDD 1.2 V, f_s = [util::fmt [expr {1e-6/[dict get $b T]}] 3] MS/s; `libs.tech/combined/sky130.lib.spice`; ngspice options `[string trim [string map {.option {}} [filter::blk::sim_options]]]`."
     dict set o faults [util::build filter faults.tsv]
-    dict set o mc [dict create tsv [util::build filter mc.tsv] group {} \
+    set seeds [filter::blk::mc_seeds 0]
+    set mcf [util::build filter mc.tsv]
+    set werr ""
+    if {[file exists $mcf]} {
+        foreach r [spec::read_tsv $mcf] {
+            set w [dict get $r weight_err_LSB]
+            if {[string is double -strict $w] && ($werr eq "" || $w > $werr)} { set werr $w }
+        }
+    }
+    dict set o mc [dict create tsv $mcf group {} \
         cols [list [list null_depth_dB "null depth" dB >= [spec::limit tap.mc_null_depth] lin] [list weight_err_LSB "largest weight error" LSB <= [spec::limit tap.weight_err] lin]] \
-        notes {} about "Fixed seeds of the tt_mm section at 27 C (short form: seed 1; full form: seeds 1 and 2), each one Hadamard row (two impulses) and the null part. Two runs give no sigma worth stating: the runs show that mismatch leaves the nulls at the nominal depth (F5) and the weights within 0.14 LSB."]
+        notes {} about "Fixed seeds of the tt_mm section at 27 C (full form: seeds [join $seeds {, }]; the short form runs none), each one Hadamard row (two impulses) and the null part. [llength $seeds] runs give no sigma worth stating: they show whether mismatch leaves the nulls at the nominal depth (F5)[expr {$werr ne "" ? " and the weights within [util::fmt $werr 3] LSB (the largest error of these runs)" : ""}]."]
+    # the filter top (blocks/filter/top.tcl): its layout picture and area, from its build products
+    dict set o layout [dict create gds [util::build filter top layout gds filter_top.gds] cell filter_top about [top_md] \
+        texts 0 width 960 height 360]
     return $o
+}
+
+# The filter top's area from its build products: dict head (the file's first line), rows
+# ({part drawn hand} per line of the breakdown, the total last), total and per_tap (the recorded
+# top.area, top.area_tap); "" when the top has not been built.
+proc ::filter::sheet::top_area {} {
+    set f [util::build filter top area.txt]
+    if {![file exists $f]} { return "" }
+    set rec [dict create]
+    foreach x [spec::results filter] {
+        if {[dict get $x id] in {top.area top.area_tap}} { dict set rec [dict get $x id] [dict get $x measured] }
+    }
+    set lines [split [string trim [util::slurp $f]] \n]
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        if {[regexp {^\s+block\s+drawn um2} $l]} continue
+        if {[regexp {^\s+(.*\S)\s{2,}(\S+)\s+(\S+)(\s+\((.*)\))?\s*$} $l -> part drawn hand - note]} {
+            lappend rows [list $part $drawn $hand $note]
+        }
+    }
+    return [dict create head [lindex $lines 0] rows $rows \
+        total [expr {[dict exists $rec top.area] ? [dict get $rec top.area] : "-"}] \
+        per_tap [expr {[dict exists $rec top.area_tap] ? [dict get $rec top.area_tap] : "-"}]]
+}
+
+# The area breakdown of the top as markdown ("" without a top in the build).
+proc ::filter::sheet::top_area_md {} {
+    set a [top_area]
+    if {$a eq ""} { return "" }
+    set tot [dict get $a total]
+    set o "[dict get $a head] (build/filter/top/area.txt; recorded top.area [dict get $a total] um2, top.area_tap [dict get $a per_tap] um2).\n\n"
+    append o "| part | drawn um2 | hand um2 | share of the drawn total |\n|---|---|---|---|\n"
+    foreach r [dict get $a rows] {
+        lassign $r part drawn hand note
+        set sh [expr {[string is double -strict $drawn] && [string is double -strict $tot] && $tot > 0 ? "[format %.1f [expr {100.0*$drawn/$tot}]] %" : "-"}]
+        append o "| [datasheet::md_cell $part][expr {$note ne "" ? " ([datasheet::md_cell $note])" : ""}] | $drawn | $hand | $sh |\n"
+    }
+    return $o
+}
+
+# The top's section of the page (the layout's "about"): area breakdown, sign-off reports,
+# planted faults on the top.
+proc ::filter::sheet::top_md {} {
+    set am [top_area_md]
+    if {$am eq ""} { return "The filter top (blocks/filter/top.tcl) has not been built in this build: no layout picture and no area breakdown (tests/t_79_top.tcl builds it)." }
+    set o "The filter top `filter_top` (blocks/filter/top.tcl, toplayout.tcl; floor plan in docs/hand-analysis.md sec. 8): the eight tap slices (blocks/tapslice) in one row, the delay-line strip left of slice 0, the charge amplifier right of slice 7, the gain-cell core and the regions reserved for the memory's controller and the clock generator below, the rails along the bottom edge. The finished tile `filter_tile` adds the kit's fill (not drawn in the picture).\n\n$am"
+    set sign {}
+    foreach f [list [util::build filter top layout density.txt] [util::build filter top layout drc report.txt] [util::build filter top layout lvs report.txt] [util::build filter top pex report.txt]] {
+        if {[file exists $f]} { lappend sign [string trim [util::slurp $f]] }
+    }
+    if {[llength $sign]} { append o "\nDensity with the fill, DRC (Magic drc(full), KLayout sky130A_mr.drc), LVS (netgen, hierarchical) and C extraction of the top:\n\n```\n[join $sign \n]\n```\n" }
+    set ff [util::build filter top faults.tsv]
+    if {[file exists $ff]} { append o "\nPlanted faults on copies of the top:\n\n[datasheet::faults_md $ff]" }
+    return $o
+}
+
+# The index's section (docs/datasheets/README.md): the filter top's area breakdown, per tap.
+proc ::filter::sheet::index_md {} {
+    set am [top_area_md]
+    if {$am eq ""} { return [list "Area of the filter top" "The filter top (blocks/filter/top.tcl) has not been built in this build: its area breakdown, with the number of each block it places, comes with it (tests/t_79_top.tcl builds it)."] }
+    set a [top_area]
+    return [list "Area of the filter top" "The whole filter as drawn, by block, from the top's build products (the same figures as the filter's page, [datasheet::md_cell "[dict get $a per_tap] um2"] per tap):\n\n$am"]
 }
 
 proc ::filter::sheet::hand {id c t} { return [filter::blk::hand_figure $id $c $t] }

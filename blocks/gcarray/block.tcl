@@ -149,6 +149,46 @@ proc ::gcarray::blk::points {id opts} {
     return $pts
 }
 
+# The points of the pattern test (mem.readback and the rows it measures with it), on both
+# netlists: the table's points (narrowed by --corner/--temp), or the CI short form's
+proc ::gcarray::blk::pattern_points {opts short} {
+    set pts [points mem.readback $opts]
+    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} {
+        # the CI short form: the leakiest point, where the timer is also fastest (the shortest
+        # refresh period to simulate), on the schematic and on the extracted core and timer
+        set pts {{ff 85}}
+    }
+    return $pts
+}
+
+# The points the short form measures by design (lib/datasheet: a short-form table marks the
+# others `full only`), from the procs the benches take their points from: the pattern test's,
+# the refresh controller's (blocks/gcarray/ctrl: the timer, its energy, the sequencer cells);
+# "all" for the rest (decay, disturb, offset, layout, faults: one point each, in both forms).
+proc ::gcarray::blk::short_plan {id source} {
+    if {$id in {mem.readback mem.sense_margin mem.wout_droop mem.wwl_low mem.oxide}} { return [pattern_points {} 1] }
+    if {$id in {mem.refresh_period mem.refresh_energy mem.refresh_current mem.seq_timing}} {
+        if {[info commands ::gcarray::ctrl::timer_points] eq ""} { source [file join [util::root] blocks gcarray ctrl ctrl.tcl] }
+        # the timer's hand sizes pick the short form's points: without them its short form has not run
+        if {![file exists [gcarray::ctrl::dir timer size.tcl]]} { return all }
+        switch -- $id {
+            mem.refresh_period { return [gcarray::ctrl::timer_points 1] }
+            mem.seq_timing { return [gcarray::ctrl::cells_points 1] }
+            default {
+                # tt/27 C and the point where the extracted timer ran fastest (as recorded)
+                set tref [dict create]
+                foreach x [spec::results gcarray] {
+                    if {[dict get $x id] eq "mem.refresh_period" && [dict get $x source] eq "pex"} {
+                        dict set tref [list [dict get $x corner] [dict get $x temp]] [dict get $x measured]
+                    }
+                }
+                return [gcarray::ctrl::energy_points 1 [gcarray::ctrl::timer_points 1] $tref]
+            }
+        }
+    }
+    return all
+}
+
 # one pattern deck: image name, corner, temperature, source, columns; form: the control form
 # (ctrl_netlist; "" = ctrl_form); nl: a netlist file instead of the source's
 proc ::gcarray::blk::pattern_job {img c t source cols {T ""} {tag ""} {nl ""} {form ""}} {
@@ -277,12 +317,7 @@ proc ::gcarray::blk::sim {opts} {
     set nc [expr {$short ? $short_cols : $cols}]
     set imgs [expr {$short ? {checker} : {all0 all1 checker ichecker walk1 walk0}}]
     set jobs {}
-    set pts [points mem.readback $opts]
-    if {$short && ![dict exists $opts corner] && ![dict exists $opts temp]} {
-        # the CI short form: the leakiest point, where the timer is also fastest (the shortest
-        # refresh period to simulate), on the schematic and on the extracted core and timer
-        set pts {{ff 85}}
-    }
+    set pts [pattern_points $opts $short]
     # the pattern test with the refresh timer and the XSPICE sequencer (ctrl_form seq); on the
     # extracted source: the extracted core and the extracted timer
     # CI time: the short form runs the controller in the loop once, on the schematic (about 2500
@@ -542,10 +577,12 @@ proc ::gcarray::blk::offset_body {} {
     append o "echo \"@@D [join $v { }]\"\n.endc\n"
     return $o
 }
+# the offset Monte Carlo's runs (fixed seeds 1..n) in a form
+proc ::gcarray::blk::offset_runs {short} { return [expr {$short ? 10 : 100}] }
 proc ::gcarray::blk::offset_jobs {short} {
     set r [spec::row mem.sa_offset]
     set c [dict get $r corners]; set t [dict get $r temps]
-    set n [expr {$short ? 10 : 100}]
+    set n [offset_runs $short]
     set body [offset_body]
     set jobs {}
     for {set seed 1} {$seed <= $n} {incr seed} {

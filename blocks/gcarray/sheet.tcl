@@ -41,6 +41,29 @@ proc ::gcarray::sheet::describe {} {
 - **Weight-output droop** (mem.wout_droop): the worst departure of a weight output from the rail of its bit at the end of the run.
 - **Time to first error without refresh** (mem.t_fail_norefresh) and **disturb** (mem.disturb): bench sources for the control nets (refresh must be off, single rows steered), ideal sources, the rest as above.
 - **Refresh period, energy, current** (mem.refresh_*): blocks/gcarray/ctrl, the timer with the sequencer (docs/hand-analysis.md sec. 6.1-6.3)."
+    # the sense latch's offset Monte Carlo (mem.sa_offset): one row per seed, |offset| beside it
+    set off [util::build gcarray offset.tsv]
+    if {[file exists $off]} {
+        set r [spec::row mem.sa_offset]
+        set pt "[dict get $r corners]_mm [dict get $r temps] C"
+        set t "point\tseed\tabs_offset_mV\toffset_mV\n"
+        set note ""
+        foreach l [split [string trim [util::slurp $off]] \n] {
+            if {[string match "#*" $l]} { set note [string trim [string range $l 1 end]]; continue }
+            lassign [split $l \t] seed v
+            if {$seed eq "seed"} continue
+            append t "$pt\t$seed\t[expr {[string is double -strict $v] ? [format %.4g [expr {abs($v)}]] : $v}]\t$v\n"
+        }
+        file mkdir [datasheet::outdir]
+        util::spit [datasheet::outdir gcarray_mc_runs.tsv] $t
+        set nf [datasheet::outdir gcarray_mc_note.txt]
+        util::spit $nf "sense-latch offset, offset_mV column (signed): [expr {$note ne "" ? $note : "no summary (a run failed)"}]\n"
+        set n [expr {[llength [split [string trim $t] \n]] - 1}]
+        dict set o mc [dict create tsv [datasheet::outdir gcarray_mc_runs.tsv] group {point} \
+            cols [list [list abs_offset_mV "|sense-latch offset|" mV <= [spec::limit mem.sa_offset] lin] [list offset_mV "sense-latch offset (signed)" mV <= [spec::limit mem.sa_offset] lin]] \
+            notes [list $nf] \
+            about "The sense latch's input-referred offset (mem.sa_offset) at [dict get $r corners], [dict get $r temps] C with process and mismatch (tt_mm), fixed seeds 1..$n (full form [gcarray::blk::offset_runs 0] runs, short form [gcarray::blk::offset_runs 1]): the read bitline is stepped in 2 mV steps about V_ref and the offset is where the latch's decision turns. The limit ([spec::limit mem.sa_offset] mV) holds |mean| + 3 sigma of the signed offset, not a single run: the line in the histograms marks it for scale."]
+    }
     dict set o faults [util::build gcarray faults.tsv]
     set about "Top cell `gcarray`: the core, a routing channel, the sequencer (ORFS placement on sky130_fd_sc_hd cells, mirrored) and the timer above it."
     if {[file exists $area]} { append about " [string trim [util::slurp $area]]." }
@@ -57,7 +80,7 @@ proc ::gcarray::sheet::data {dir opts} {
     set secs {}
     foreach {f title} [list pattern_schematic.txt "Pattern test, schematic (core and timer), with the timer and sequencer" \
             pattern_pex.txt "Pattern test, extracted" supply.txt "vneg pin" decay.txt "Without refresh" disturb.txt "Disturb" \
-            offset.tsv "Sense-latch offset Monte Carlo" {layout drc report.txt} "DRC" {layout lvs report.txt} "LVS" \
+            {layout drc report.txt} "DRC" {layout lvs report.txt} "LVS" \
             {ctrl report.txt} "Refresh timer and sequencer (blocks/gcarray/ctrl)"] {
         set p [util::build gcarray {*}$f]
         if {[file exists $p]} { lappend secs [list $title "```\n[string trim [util::slurp $p]]\n```"] }

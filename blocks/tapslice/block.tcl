@@ -189,7 +189,77 @@ proc ::tapslice::blk::lvs {opts} {
     return $res
 }
 
+# lay.pex: the slice has no benches of its own (the filter's benches run the MDAC's netlists), so
+# the row holds that the C-extracted netlist was written and carries the devices of the
+# LVS-clean extraction, subckt by subckt (the parasitics added, nothing else changed).
 proc ::tapslice::blk::pex {opts} {
     need_layout
-    return [signoff::pex tapslice [dir layout] tapslice [dir pex]]
+    set r [signoff::pex tapslice [dir layout] tapslice [dir pex]]
+    set lf [dir layout lvs tapslice_lvs.spice]
+    if {![file exists $lf]} { lvs $opts }
+    set a [signoff::devcount [lindex $r 0]]; set b [signoff::devcount $lf]
+    set same [expr {[llength $a] > 0 && $a eq $b}]
+    set n 0
+    foreach {- c} $a { foreach {- k} $c { incr n $k } }
+    set np [llength [regexp -all -inline -line {^C\d+ } [util::slurp [lindex $r 0]]]]
+    util::spit [dir pex report.txt] "C-only extraction of tapslice: $n kit devices and $np parasitic capacitors; devices per subckt as in the LVS-clean extraction: [expr {$same ? "yes" : "NO: $a vs $b"}]\n"
+    spec::record tapslice lay.pex - - pex [expr {$same ? "pass" : "fail"}]
+    return $r
+}
+
+# ---------------------------------------------------------------- views
+# LEF (the layout writes it) and a structural Verilog view: the MDAC's behavioural model
+# (blocks/mdac views) and the nine kit flops (their models from the kit's Verilog); vectors: a
+# weight word clocked into the flops reaches the MDAC (wo*) and the MDAC latches it at p1.
+proc ::tapslice::blk::views {opts} {
+    variable flop
+    need_layout
+    set N [dict get [mdac::blk::sizes] p bits]
+    set mv [util::build mdac views mdac.v]
+    if {![file exists $mv]} { mdac::blk::views $opts }
+    file mkdir [dir views]
+    set v [dir views tapslice.v]
+    set ports [ports $N]
+    set o "// tapslice: structural view of the tap slice (oddtap-sizer, generated): the MDAC's behavioural\n"
+    append o "// model (blocks/mdac) and the nine $flop flops of the weight ring (the kit's models).\n"
+    append o "// ti1..ti7 pass through the slice (each leaves one track lower at the right edge).\n`timescale 1ns/1ps\n"
+    set decl [lmap p $ports {expr {$p in {clk p1 p2} || [string match wi* $p] ? "input wire $p" : ([string match wo* $p] ? "output wire $p" : "inout wire $p")}}]
+    append o "module tapslice ([join $decl {, }]);\n"
+    set bits {}
+    for {set k 0} {$k < $N} {incr k} { lappend bits [list b$k wi$k wo$k] }
+    lappend bits {sign wisg wosg}
+    foreach x $bits {
+        lassign $x b d q
+        append o "  $flop ff_$b (.CLK(clk), .D($d), .Q($q), .VPWR(vdd), .VGND(vss), .VPB(vdd), .VNB(vss));\n"
+    }
+    append o "  mdac xmdac (.vin(ti0), .vref(vref), .sum(sum), [join [lmap k [lsearch -all -inline -glob [lmap x $bits {lindex $x 0}] b*] {set x ".$k\(wo[string range $k 1 end])"}] {, }], .sign(wosg), .p1(p1), .p2(p2), .vdd(vdd), .vss(vss));\nendmodule\n"
+    util::spit $v $o
+    set nl [schematic]
+    set kv [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd verilog]
+    set libs [list $mv [file join $kv primitives.v] [file join $kv sky130_fd_sc_hd.v]]
+    set flags {-DUSE_POWER_PINS -DFUNCTIONAL -DUNIT_DELAY=#1}
+    set r [signoff::views tapslice [dir layout] tapslice $nl $v [dir views] $libs $flags]
+    # vectors: a walking one through the bits (alternating sign), the sign alone, full scale, zero:
+    # after each clock edge wo* = the word (a swapped or open ring net shows), and the MDAC's
+    # weight latched at the next p1 is the word's signed code
+    set tb [dir views tb_tapslice.v]
+    set t "`timescale 1ns/1ps\nmodule tb;\n  reg \[[expr {$N-1}]:0\] w = 0; reg sg = 0, clk = 0, p1 = 0, p2 = 0;\n  wire \[[expr {$N-1}]:0\] q; wire qs;\n  wire [join [lmap p $ports {expr {$p in {clk p1 p2} || [string match w* $p] ? [continue] : $p}}] {, }];\n  integer errs = 0;\n"
+    append t "  assign vdd = 1'b1; assign vss = 1'b0;\n"
+    append t "  tapslice dut([join [lmap p $ports {expr {[regexp {^wi(\d+)$} $p -> k] ? ".$p\(w\[$k\])" : ([regexp {^wo(\d+)$} $p -> k] ? ".$p\(q\[$k\])" : ($p eq "wisg" ? ".wisg(sg)" : ($p eq "wosg" ? ".wosg(qs)" : ".$p\($p)")))}}] {, }]);\n"
+    append t "  task word(input \[[expr {$N-1}]:0\] code, input s);\n    begin w = code; sg = s; #10 clk = 1; #10 clk = 0; #10;\n"
+    append t "      if (q !== code || qs !== s) begin errs = errs + 1; \$display(\"ring: wo %b %b, want %b %b\", qs, q, s, code); end\n"
+    append t "      #200 p1 = 1; #100 p1 = 0; #10;\n"
+    append t "      if (dut.xmdac.valid !== 1'b1 || dut.xmdac.weight != (s ? -code : code)) begin errs = errs + 1; \$display(\"mdac weight %0d, want %0d\", dut.xmdac.weight, s ? -code : code); end\n    end\n  endtask\n"
+    append t "  integer i;\n  initial begin\n    for (i = 0; i < $N; i = i + 1) word(1 << i, i % 2);\n    word(0, 1); word([expr {(1 << $N) - 1}], 0); word(0, 0);\n"
+    append t "    if (errs == 0) \$display(\"VECTORS OK\"); else \$display(\"VECTORS FAILED %0d\", errs);\n    \$finish;\n  end\nendmodule\n"
+    util::spit $tb $t
+    set vvp [dir views tb_tapslice.vvp]
+    lassign [util::run [list iverilog -g2012 {*}$flags -o $vvp $tb $v {*}$libs]] c1 l1
+    lassign [expr {$c1 == 0 ? [util::run [list vvp -n $vvp]] : [list 1 $l1]}] c2 l2
+    set vok [expr {$c2 == 0 && [string match "*VECTORS OK*" $l2]}]
+    dict append r report "verilog vectors (a walking one, the sign alone, full scale and zero clocked into the ring's flops, latched by the MDAC at p1): [expr {$vok ? "pass" : "FAIL: [lindex [split [string trim $l2] \n] end]"}]\n"
+    if {!$vok} { dict set r ok 0 }
+    util::spit [dir views report.txt] [dict get $r report]
+    spec::record tapslice views.lef_verilog - - layout [expr {[dict get $r ok] ? "present" : "missing"}]
+    return $r
 }

@@ -18,7 +18,7 @@ namespace eval ::cli {
         pex       "C-only and R+C extraction into build/BLOCK/pex; then benches on the extracted\n  netlist (sim --source pex)."
         views     "Emit LEF and a behavioural Verilog model; compare their ports with the schematic."
         faults    "Plant each fault in a copy and run the check that must catch it (spec, LVS, DRC)."
-        datasheet "Write the block's datasheet: build/datasheets/BLOCK.md with its plots (lib/datasheet, from\n  blocks/BLOCK/sheet.tcl), and build/BLOCK/datasheet.md (the block's own text report).\n  --short: from a short-form run (the page's short-form table). --compare: the table\n  regenerated from build/BLOCK/results.tsv against docs/datasheets/BLOCK.md (the table of the\n  same form), exit 1 on a difference (--against FILE: another page). --publish (no block):\n  copy build/datasheets/ to docs/datasheets/ (what `make datasheets` does); with a block, that\n  block's page only (and the index)."
+        datasheet "Write the block's datasheet: build/datasheets/BLOCK.md with its plots (lib/datasheet, from\n  blocks/BLOCK/sheet.tcl), and build/BLOCK/datasheet.md (the block's own text report).\n  --short: from a short-form run (the page's short-form table). --compare: the table\n  regenerated from build/BLOCK/results.tsv against docs/datasheets/BLOCK.md (the table of the\n  same form), exit 1 on a difference (--against FILE: another page). --publish (no block):\n  copy build/datasheets/ to docs/datasheets/ (what `make datasheets` does); with a block, that\n  block's page only (and the index). --publish --short: this build's short-form tables only\n  (after make test, without the full run): a committed page of the full run keeps all but its\n  short-form section; a superseded or missing page is replaced by this build's page."
         check     "Print the specification table with measured figures; exit 1 if a row fails or has no data."
         run       "All of the above in order for the block."
         help      "oddtap help [VERB]"
@@ -137,6 +137,11 @@ proc ::cli::main {argv} {
             util::check_block $block
             if {$block ni $bs} { util::fail "block '$block' has no datasheet description (blocks/$block/sheet.tcl)" }
             set bs [list $block]
+        }
+        if {[dict get $opts short]} {
+            # the short-form tables of this build (make test) without a full run
+            foreach {b what} [datasheet::publish_short $bs] { puts "$b: $what" }
+            return 0
         }
         puts "published [join $bs {, }] to [datasheet::publish $bs]"
         return 0

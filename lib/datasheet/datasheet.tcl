@@ -47,22 +47,38 @@ proc ::datasheet::load_sheet {block} {
 # One row per specification row and point {corner temp}: the hand figure (the sheet's `hand`
 # proc, "-" without one), the schematic (or layout) and extracted figures, the worst margin,
 # the verdict and the form(s) of the run(s) that measured it.
+#
+# A short-form table (results of a --short run) asks the block which points its short form
+# measures by design (short_plan, below): a source it does not measure there shows `full only`
+# (the point's verdict is that of the sources it does measure), a point it measures on no source
+# shows `-` and the verdict `full only`; a point the short form should have measured and did not
+# stays NO DATA.  A figure the results hold at such a point (left by an earlier full run) is not
+# shown: the short-form table is what the short form measures.
 proc ::datasheet::table {block {res ""}} {
     if {$res eq ""} { set res [spec::results $block] }
     set ns ::${block}::sheet
+    set short [expr {[llength $res] && [results_form $res] eq "short"}]
     set rows {}
     foreach r [spec::rows_for $block] {
         set id [dict get $r id]
         set seen {}
+        set plan [dict create]
         foreach p [spec::points $r] {
             lassign $p c t
             if {[lsearch -exact $seen [list $c $t]] >= 0} continue
             lappend seen [list $c $t]
-            array unset m; set forms {}; set verdicts {}; set worst ""
+            array unset m; set forms {}; set verdicts {}; set worst ""; set nheld 0; set nplanned 0
             foreach src [split [dict get $r sources] ,] {
                 # a source held at some points only ("pex:tt/27+ss/85"): not expected elsewhere
                 lassign [spec::source_split $src] s only
                 if {[llength $only] && "$c/$t" ni $only} continue
+                incr nheld
+                if {$short} {
+                    if {![dict exists $plan $s]} { dict set plan $s [short_plan $block $id $s] }
+                    set sp [dict get $plan $s]
+                    if {$sp ne "all" && [list $c $t] ni $sp} { set m($s) "full only"; continue }
+                }
+                incr nplanned
                 set v ""
                 foreach x $res {
                     if {[dict get $x id] eq $id && [dict get $x corner] eq $c && [dict get $x temp] eq $t && [dict get $x source] eq $s} {
@@ -82,6 +98,8 @@ proc ::datasheet::table {block {res ""}} {
             foreach s {schematic layout} { if {[info exists m($s)] && $m($s) ne "-"} { set sch $m($s) } }
             set ext [expr {[info exists m(pex)] ? $m(pex) : "-"}]
             set v [expr {"FAIL" in $verdicts ? "FAIL" : ("NO DATA" in $verdicts ? "NO DATA" : ("INFO" in $verdicts ? "INFO" : "PASS"))}]
+            # not a point of the short form on any of its sources
+            if {$nheld && !$nplanned} { set sch "-"; set ext "-"; set v "full only" }
             set hand "-"
             if {[info commands ${ns}::hand] ne ""} { set hand [${ns}::hand $id $c $t] }
             lappend rows [dict create id $id corner $c temp $t hand $hand schematic $sch extracted $ext \
@@ -91,6 +109,16 @@ proc ::datasheet::table {block {res ""}} {
         }
     }
     return $rows
+}
+
+# The points the block's short form measures by design, for row ID on source SRC: "all" or a list
+# of {corner temp}.  From the block's own `::BLOCK::blk::short_plan ID SRC` (block.tcl: built from
+# the procs its benches take their points from); a block without it measures every point of its
+# table in the short form as in the full form.
+proc ::datasheet::short_plan {block id src} {
+    set p ::${block}::blk::short_plan
+    if {[info commands $p] eq ""} { return all }
+    return [$p $id $src]
 }
 
 proc ::datasheet::md_cell {s} { return [string map {| \\| \n { }} $s] }
@@ -364,7 +392,7 @@ proc ::datasheet::build {block opts} {
     append o "Every row of spec/table.tsv that belongs to the block, at every corner and temperature it is held at: the hand figure, the figure measured on the schematic (or the layout, for layout rows) and on the extracted netlist, the project's limit beside the brief's figure, the worst margin (positive = inside the limit, in the row's unit) and the verdict. `form` names the run that measured the figures.\n\n"
     if {[llength $full]} { append o [table_md $full full] } else { append o "Not measured by the full run yet (`make run`, then `make datasheets`).\n" }
     append o "\n## Short form (`make test`, held against this page by tests/t_80_datasheets.tcl)\n\n"
-    append o "The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a bound such as `>=50`, the bench's horizon); its figures are compared only with figures of the same form: numbers agree within one unit in the last digit printed, text, counts and verdicts exactly.\n\n"
+    append o "The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a bound such as `>=50`, the bench's horizon); its figures are compared only with figures of the same form: numbers agree within one unit in the last digit printed, text, counts and verdicts exactly.[expr {[info commands ::${block}::blk::short_plan] ne "" ? " `full only` marks a point (or one netlist of a point) that the short form does not measure by design (the block's short_plan in blocks/$block/block.tcl): the full-form table above holds it. NO DATA is a point the short form should have measured and did not." : ""}]\n\n"
     if {[llength $short]} { append o [table_md $short short] } else { append o "Not measured by the short form yet (`make test`).\n" }
     foreach p [dict get $data plots] {
         set f [dict get $p file]
@@ -449,6 +477,7 @@ proc ::datasheet::index {} {
         # table of its committed page, which is what the line links to
         if {![llength $rows]} { set rows [committed $b full] }
         if {![llength $rows]} { set rows [read_table_tsv [outdir $b.short.tsv]]; set tag " (short form)" }
+        if {![llength $rows]} { set rows [committed $b short]; set tag " (short form)" }
         set ws [worst $rows]
         set bad [lsearch -all -inline -index 3 -regexp $ws {FAIL|NO DATA}]
         set verdict [expr {![llength $rows] ? "no data" : ([llength $bad] ? "[llength $bad] row(s) fail or lack data" : "all rows pass")}]
@@ -462,7 +491,15 @@ proc ::datasheet::index {} {
         lappend arows {*}[lmap r [area_rows $rows] {list $b {*}$r $tag}]
     }
     append o "\n## Area breakdown\n\n[area_md $arows]"
-    append o "\nThe filter top (blocks/filter) is not drawn yet: its total, with the number of each block it places, comes with it.\n"
+    # a block's own section of the index (its sheet's optional `index_md` -> {title markdown},
+    # from its build products: the filter's is the area breakdown of the filter top)
+    foreach b $::util::blocks {
+        if {![has_sheet $b]} continue
+        load_sheet $b
+        if {[info commands ::${b}::sheet::index_md] eq ""} continue
+        lassign [::${b}::sheet::index_md] t body
+        append o "\n## $t\n\n[string trim $body]\n"
+    }
     util::spit [outdir README.md] $o
     return [outdir README.md]
 }
@@ -498,4 +535,77 @@ proc ::datasheet::publish {blocks} {
     }
     file copy -force [outdir README.md] [docdir README.md]
     return [docdir]
+}
+
+# The rows and points of a block's table now: list of {id corner temp}.
+proc ::datasheet::row_keys {block} {
+    set out {}
+    foreach r [spec::rows_for $block] {
+        foreach p [spec::points $r] {
+            set k [list [dict get $r id] {*}[lrange $p 0 1]]
+            if {$k ni $out} { lappend out $k }
+        }
+    }
+    return $out
+}
+
+# The section of a page from its "## Short form" heading to the end of its short-form table.
+proc ::datasheet::short_span {text} {
+    set a [string first "\n## Short form" $text]
+    set t [string first "<!-- oddtap:table short -->" $text]
+    if {$a < 0 || $t < $a} { return "" }
+    set e [string first "<!-- /oddtap:table -->" $text $t]
+    if {$e < 0} { return "" }
+    return [list [expr {$a + 1}] [expr {$e + [string length "<!-- /oddtap:table -->"] - 1}]]
+}
+
+# Publish this build's short-form table without a full run (`oddtap datasheet BLOCK --publish
+# --short`, after `make test`; lib/datasheet/README.md).  A committed page built by the full run
+# under the sheet's title of today, whose full-form table holds no row or point the block no
+# longer has, keeps everything but its short-form section, which becomes the one of the page this
+# build made (its heading, text and table: build/datasheets/BLOCK.md); rows added since show in
+# the short-form table and reach the full-form table with the next full run.  Any other committed
+# page (none yet, or a superseded one: another title, rows that are no longer rows) is replaced by
+# the page this build made,
+# whose full-form section then says that the full run is pending (or holds this build's
+# full-form table).  The index is rewritten.  Returns {block what ...}.
+proc ::datasheet::publish_short {blocks} {
+    set probs {}
+    foreach b $blocks {
+        if {![file exists [outdir $b.short.tsv]] || ![file exists [outdir $b.md]]} {
+            lappend probs "$b: no short-form page in [outdir] (make test, or oddtap datasheet $b --short)"
+        }
+    }
+    if {[llength $probs]} { util::fail "datasheet: not published: [join $probs {; }]" }
+    file mkdir [docdir]
+    set done {}
+    foreach b $blocks {
+        set built [util::slurp [outdir $b.md]]
+        set cf [docdir $b.md]
+        set keep 0
+        if {[file exists $cf]} {
+            set ctxt [util::slurp $cf]
+            set was [lmap r [parse_md $ctxt full] {list [dict get $r id] [dict get $r corner] [dict get $r temp]}]
+            set now [row_keys $b]
+            set extra [lmap k $was {expr {$k in $now ? [continue] : $k}}]
+            set title [expr {[string first "\n" $built] > 0 ? [string range $built 0 [string first "\n" $built]] : ""}]
+            set keep [expr {[string first "<!-- oddtap:built full -->" $ctxt] >= 0 && [llength $was] && ![llength $extra] && [string first $title $ctxt] == 0}]
+        }
+        if {$keep} {
+            lassign [short_span $ctxt] ca ce
+            lassign [short_span $built] ba be
+            if {$ca eq "" || $ba eq ""} { util::fail "datasheet: $b: no short-form section to replace" }
+            util::spit $cf "[string range $ctxt 0 [expr {$ca - 1}]][string range $built $ba $be][string range $ctxt [expr {$ce + 1}] end]"
+            lappend done $b "short-form section replaced (the rest as the last full run published it)"
+        } else {
+            file copy -force [outdir $b.md] $cf
+            file delete -force [docdir $b]
+            file mkdir [docdir $b]
+            foreach f [glob -nocomplain -directory [outdir $b] *.png] { file copy -force $f [docdir $b] }
+            lappend done $b "page of this build published whole ([expr {[file exists [outdir $b.full.tsv]] ? "with this build's full-form table" : "its full-form table awaits the full run"}])"
+        }
+    }
+    index
+    file copy -force [outdir README.md] [docdir README.md]
+    return $done
 }

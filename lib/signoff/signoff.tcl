@@ -98,6 +98,19 @@ proc ::signoff::pex {block laydir cell outdir {merge 0}} {
     return [list [file join $outdir ${cell}_pex.spice] [file join $outdir ${cell}_rc.spice]]
 }
 
+# The kit devices of an extracted netlist per subckt: sorted {subckt {model count ...} ...}.  An
+# extraction with parasitics holds the devices of the LVS-clean extraction of the same layout,
+# nothing else (the check behind lay.pex of a block without benches of its own).
+proc ::signoff::devcount {f} {
+    set out {}; set sub ""; set cnt [dict create]
+    foreach l [split [string map {"\n+" " "} [util::slurp $f]] \n] {
+        if {[regexp {^\.subckt (\S+)} $l -> sub]} { set cnt [dict create]; continue }
+        if {[regexp {^X\S*\s.*\s(sky130_fd_pr__\S+)} $l -> m]} { dict incr cnt $m }
+        if {[regexp {^\.ends} $l]} { lappend out $sub [lsort -stride 2 -index 0 $cnt] }
+    }
+    return [lsort -stride 2 -index 0 $out]
+}
+
 # Magic writes the same parasitic elements in a different order from run to run (its hash
 # order), and ngspice's node and matrix order follows the netlist's: the extracted benches then
 # differed by a few 1e-4 between two runs of the same layout (issue 12: a datasheet's extracted
@@ -191,7 +204,9 @@ proc ::signoff::verilog_pins {file module} {
 
 # LEF from the layout, compared with the schematic's and the Verilog model's ports; the
 # Verilog is compiled with Icarus.  Returns dict ok report.
-proc ::signoff::views {block laydir cell schnet verilog outdir} {
+# libs: further Verilog files the view needs to compile (a structural view: its cells' models),
+# iverilog flags beside them in flags.
+proc ::signoff::views {block laydir cell schnet verilog outdir {libs {}} {flags {}}} {
     file mkdir $outdir
     set lef [file join $laydir lef $cell.lef]
     if {![file exists $lef]} { util::fail "views: no LEF $lef (run layout first)" }
@@ -209,7 +224,7 @@ proc ::signoff::views {block laydir cell schnet verilog outdir} {
     }
     if {[lsort $vp] ne [lsort $sp]} { set ok 0; append rep "Verilog ports {$vp} differ from schematic {$sp}\n" }
     util::need_tool iverilog
-    lassign [util::run [list iverilog -g2012 -o [file join $outdir $cell.vvp] $verilog]] code log
+    lassign [util::run [list iverilog -g2012 {*}$flags -o [file join $outdir $cell.vvp] $verilog {*}$libs]] code log
     if {$code != 0} { set ok 0; append rep "iverilog: $log\n" }
     append rep "ports: schematic {$sp} LEF {$lp} Verilog {$vp}\n"
     util::spit [file join $outdir report.txt] $rep

@@ -392,6 +392,22 @@ proc ::gcarray::ctrl::timer_points {short} {
     return [lsort -unique [list {tt 27} $hi $lo]]
 }
 
+# Points of the energy bench: the timer's points, or in the short form tt/27 C and the point
+# where the extracted timer ran fastest (the largest current).  tref: dict {corner temp} ->
+# refresh period of the extracted timer (the points where it ran).
+proc ::gcarray::ctrl::energy_points {short pts tref} {
+    if {!$short} { return $pts }
+    set fast ""; set tf ""
+    dict for {k v} $tref {
+        if {[string is double -strict $v] && ($tf eq "" || $v < $tf)} { set tf $v; set fast $k }
+    }
+    return [expr {$fast eq "" ? {{tt 27}} : [lsort -unique [list {tt 27} $fast]]}]
+}
+
+# Points of the sequencer's cells at transistor level (mem.seq_timing): the slowest point, and in
+# the full form the fastest (hold) too
+proc ::gcarray::ctrl::cells_points {short} { return [expr {$short ? {{ss -40}} : {{ss -40} {ff -40}}}] }
+
 # The timer sized as run sizes it (hand analysis, T4b, T4c) unless it is already: the gcarray
 # benches that instance the controller call this first.
 proc ::gcarray::ctrl::ensure_timer {{nj 0}} {
@@ -464,12 +480,9 @@ proc ::gcarray::ctrl::run {{opts {}}} {
     }
     # --- energy and current (sequencer cells at the same points)
     # energy: every point, or in the short form tt/27 C and the fastest point (the largest current)
-    set epts $pts
-    if {$short} {
-        set fast ""; set tf 1
-        dict for {k r} $tpex { if {[dict get $r ok] && [dict get $r t_ref] < $tf} { set tf [dict get $r t_ref]; set fast $k } }
-        set epts [expr {$fast eq "" ? {{tt 27}} : [lsort -unique [list {tt 27} $fast]]}]
-    }
+    set tref [dict create]
+    dict for {k r} $tpex { if {[dict get $r ok]} { dict set tref $k [dict get $r t_ref] } }
+    set epts [energy_points $short $pts $tref]
     set em [en::measure $epts $nj]
     dict set last timer $tres; dict set last timer_pex $tpex; dict set last energy $em; dict set last points $pts; dict set last epoints $epts
     set hq [en::hand]
@@ -508,7 +521,7 @@ proc ::gcarray::ctrl::run {{opts {}}} {
         [expr {[dict get $hq e_clk]*1e12}] [expr {[dict get $hq e_row]*1e12}] [expr {[dict get $hq p_pin]*1e9}] [expr {[dict get $hq p_leak]*1e9}] [expr {$eh*1e12}] [expr {$ih*1e6}]]
     # --- sequencer timing at transistor level
     if {"cells" in $skip} { util::spit [dir report.txt] $rep; return $rep }
-    set tpts [expr {$short ? {{ss -40}} : {{ss -40} {ff -40}}}]
+    set tpts [cells_points $short]
     set cyc [expr {$short ? 40 : 200}]
     set scales [expr {$short ? {1.0} : {1.0 0.75 0.6}}]
     append rep "\nsequencer cells at transistor level, $cyc clocks against the RTL (T_c [util::fmt [expr {[dict get [seq::params] t_c]*1e9}] 3] ns):\n"

@@ -1,8 +1,10 @@
-# t_82_top: the tap slice and the filter top (issue 11, physical half): layout from the sizes,
+# t_79_top: the tap slice and the filter top (issue 11, physical half): layout from the sizes,
 # full DRC (the top as the finished tile, with the kit's fill and density), hierarchical LVS
 # against the composed netlist, C extraction, the area breakdown, and the planted faults on the
 # top; and that the density check fails on the top without its fill.
 # Needs the blocks' layouts (t_45, t_70, t_72, t_74 draw them first; drawn here if missing).
+# Runs before t_80_datasheets: the tap slice's page and the filter's top rows and area are held
+# there against this run's figures.
 section "tap slice: layout, DRC, LVS, extraction"
 set t0 [clock seconds]
 foreach {name args} {
@@ -11,12 +13,14 @@ foreach {name args} {
     drc    {drc tapslice}
     lvs    {lvs tapslice}
     pex    {pex tapslice}
+    views  {views tapslice}
+    check  {check tapslice}
 } {
     lassign [oddtap {*}$args {*}$jopt] rc out
     ok "oddtap $args" [expr {$rc == 0}] "exit $rc: [lindex [split [string trim $out] \n] end]"
 }
 set res [spec::results tapslice]
-foreach {id want} {slice.area 1 lay.drc 1 lay.lvs 1} {
+foreach {id want} {slice.area 1 lay.drc 1 lay.lvs 1 lay.pex 1 views.lef_verilog 1} {
     set m ""; set pv ""
     foreach x $res { if {[dict get $x id] eq $id} { set m [dict get $x measured]; set pv [dict get $x pass] } }
     ok "tapslice $id: $m" [expr {$pv eq "1"}]

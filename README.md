@@ -22,14 +22,14 @@ Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`
 `delayline`, `chargeamp`, `tapslice`, `filter`, `clkgen`.  Today `gaincell`, `mdac`, `delayline`, `chargeamp` and
 `clkgen` (the clock/phase generator, issue 11: blocks/clkgen/, docs/hand-analysis.md sec. 10) go through every verb (`oddtap size mdac --bits 8`: the tap MDAC's unit capacitor, pitch and switches); the
 other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
-`tapslice` has `size`, `layout`, `drc`, `lvs` and `pex` (the slice: one MDAC, its nine weight flops,
+`tapslice` has `size`, `layout`, `drc`, `lvs`, `pex`, `views`, `datasheet` and `check` (the slice: one MDAC, its nine weight flops,
 its share of the weight ring and of the tap bus).  `filter` is also a bench block: `size`, `schematic` (the filter composed from the
 delay line's, the eight MDACs' and the amplifier's own netlists), `sim` (nulls, Hadamard and arbitrary
 weights, Monte Carlo), `pex` (the same on the blocks' extracted netlists), `faults`, `datasheet`, `check`.
 The filter top's layout and sign-off
 (`blocks/filter/top.tcl`: `::filter::top::layout fill drc lvs pex faults`; floor plan, fill and
 density, hierarchical LVS, C extraction, planted faults, area breakdown) are procs for the
-filter's verbs; `tests/t_82_top.tcl` runs them.
+filter's verbs; `tests/t_79_top.tcl` runs them (before the datasheet test, t_80).
 Bad input (unknown block, verb or corner, temperature out of range, missing tool or kit, an
 impossible specification) gives one line naming the cause and exit 2.
 

@@ -70,11 +70,26 @@ proc ::mdac::sheet::data {dir opts} {
 }
 ```
 
+Optional hooks beside these:
+
+- `::BLOCK::sheet::index_md {}` -> `{title markdown}`: a section of the index
+  (`docs/datasheets/README.md`) from the block's build products; the filter's is the area
+  breakdown of the filter top (build/filter/top/area.txt and the recorded top.area, top.area_tap),
+  or one sentence when the top has not been built.
+- `::BLOCK::blk::short_plan {id source}` (in `block.tcl`, beside the benches) -> `all` or a list of
+  `{corner temp}`: the points the block's short form measures by design, built from the same
+  procs its benches take their points from (clkgen: `path_points`, `run_points`; filter:
+  `sim_points`, `deck_sets`, `mc_seeds`; gcarray: `pattern_points` and the controller's
+  `timer_points`, `energy_points`, `cells_points`).  Without it every point is expected in both
+  forms.
+
 Then: add the block to `make run`'s compare line and publish; `make test` holds its short-form table
-(tests/t_80_datasheets.tcl loops over every block with a sheet; add its `oddtap datasheet BLOCK
---short` call there if no earlier test writes the page).  The index's area breakdown (`datasheet::index`,
+(tests/t_80_datasheets.tcl loops over every block with a sheet: the short-form table against the
+committed page, every short-form point measured, and a stale copy of the committed page with one
+figure edited that the comparison must name; add its `oddtap datasheet BLOCK --short` call there if
+no earlier test writes the page).  The index's area breakdown (`datasheet::index`,
 `area_rows`/`area_md`) lists every row in um2 of each block's table beside its hand figure; the
-filter top's total comes with the filter top.
+filter top's breakdown by block follows it (the filter sheet's `index_md`).
 
 ## Short and full form; the currency test
 
@@ -86,6 +101,14 @@ both.  `tests/t_80_datasheets.tcl` regenerates the table from the results of the
 run (short form) and fails on any difference with the committed page's short-form table;
 `make run` does the same for the full-form table (`oddtap datasheet BLOCK --compare`).  A table's
 form is `short` when any of its figures came from a `--short` run.
+
+A short-form table marks what the short form leaves to the full form by design (the block's
+`short_plan`): a netlist not measured at a point shows `full only` in its cell (the verdict is that
+of the netlists measured there), a point measured on no netlist shows `-` and the verdict
+`full only`.  NO DATA is kept for a point the short form should have measured and did not (a
+bench that did not run or did not record), and t_80 fails on it.  The short-form table shows only
+what the short form measures: a figure an earlier full run left in the results at a `full only`
+point is not shown.
 
 Tolerance (stated, one rule for every row): text, counts, verdicts, bound markers (`>=`) and the
 set of rows exactly; a number agrees when it differs by at most one unit in the last digit
@@ -102,3 +125,12 @@ Refreshing the pages after a change: `make test`, then `make run`, then `make da
 `bin/oddtap datasheet BLOCK --publish` (its page, and the index, where a block whose full run is not
 in the build is summarised from its committed page).  `make datasheets` refuses a page built by a short-form run (its plots would
 be short-form) or lacking either table.
+
+Without the full run (after `make test` only): `bin/oddtap datasheet BLOCK --publish --short`.  A
+committed page built by the full run, under the sheet's title of today and with no row in its
+full-form table that is no longer a row of the block, keeps everything but its short-form section
+(heading, text and table), which becomes the one this build made; rows added since show in the
+short-form table and reach the full-form table with the next full run.  A superseded page (another
+title, or rows that are no longer rows) or a missing one is replaced by the page this build made:
+its full-form section then says that the full run is pending, and t_80 reports the page as not
+built by the full run until `make run` and `make datasheets`.  The index is rewritten either way.
