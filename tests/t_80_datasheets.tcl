@@ -51,23 +51,29 @@ foreach b $util::blocks {
     ok "$b: committed datasheet agrees with this run ([llength $now] rows, short form)" [expr {[llength $was] && ![llength $diff]}] \
         "[llength $diff] difference(s): [join [lrange $diff 0 7] {; }] (make test, then oddtap datasheet BLOCK --publish --short, or make run and make datasheets; commit docs/datasheets)"
     # the comparison fails on a stale page: a copy of the committed page with one figure of its
-    # short-form table moved 10 % (far beyond the one-unit tolerance), and one `full only`
+    # short-form table moved 10 % or ten units in its last digit, whichever is more (far beyond the
+    # one-unit tolerance), and one `full only`
     # verdict made NO DATA where the table has one
-    if {[llength $was]} {
-        set ctxt [util::slurp [datasheet::docdir $b.md]]
-        set a [string first "<!-- oddtap:table short -->" $ctxt]
+    # (the table of this run's form: the short form's, or for a block without benches the full
+    # form's, which is what `oddtap datasheet BLOCK --compare` holds its results against)
+    set form [datasheet::results_form $res]
+    set ctxt [expr {[file exists [datasheet::docdir $b.md]] ? [util::slurp [datasheet::docdir $b.md]] : ""}]
+    set a [string first "<!-- oddtap:table $form -->" $ctxt]
+    if {[llength $was] && $a < 0} { ok "$b: docs/datasheets/$b.md has a $form-form table for the stale copy" 0 }
+    if {[llength $was] && $a >= 0} {
         set lines [split [string range $ctxt $a end] \n]
         set edited {}
         set out [string range $ctxt 0 [expr {$a - 1}]]
         set done_num 0; set done_fo 0
         foreach l $lines {
             set cells [split $l |]
+            if {[string match "<!-- /oddtap:table -->*" $l]} { set done_num 1; set done_fo 1 }
             if {[llength $cells] == 15 && [lindex $cells 1] ne " id " && ![string match -* [string trim [lindex $cells 1]]]} {
                 set key "[string trim [lindex $cells 1]] [string trim [lindex $cells 2]] [string trim [lindex $cells 3]]"
                 foreach {col ci} {schematic 5 extracted 6} {
                     set v [string trim [lindex $cells $ci]]
                     if {!$done_num && [string is double -strict $v] && $v != 0} {
-                        lset cells $ci " [format %.4g [expr {$v*1.1}]] "
+                        lset cells $ci " [format %.4g [expr {$v + max(0.1*abs($v), 10*[datasheet::ulp $v])}]] "
                         lappend edited "$key $col"; set done_num 1
                     }
                 }
@@ -81,9 +87,9 @@ foreach b $util::blocks {
         }
         set sf [file join [util::build] test_stale_$b.md]
         util::spit $sf $out
-        set diff [datasheet::compare [datasheet::committed $b short $sf] $now]
+        set diff [datasheet::compare [datasheet::committed $b $form $sf] $now]
         set named [lmap w $edited {expr {[llength [lsearch -all -glob $diff "$w*"]] ? $w : [continue]}}]
-        ok "$b: stale copy of the page: the comparison names each edited cell ([join $edited {, }])" \
+        ok "$b: stale copy of the page ($form-form table edited): the comparison names each edited cell ([join $edited {, }])" \
             [expr {[llength $edited] && [llength $named] == [llength $edited]}] "named [llength $named] of [llength $edited]: [join [lrange $diff 0 3] {; }]"
         lassign [oddtap datasheet $b --compare --against $sf] rc cout
         ok "$b: stale copy: oddtap datasheet $b --compare exits 1" [expr {$rc == 1 && [string match "*disagrees*" $cout]}] "rc=$rc"
@@ -126,7 +132,8 @@ if {"chargeamp" ni $skipped} {
 # estimate): every block with a page whose table has a row in um2
 set idx [util::slurp [datasheet::docdir README.md]]
 set ab [string range $idx [string first "## Area breakdown" $idx] end]
-set drawn [lmap b $util::blocks {expr {[datasheet::has_sheet $b] && [llength [lsearch -all -exact [lmap r [spec::rows_for $b] {dict get $r unit}] um2]] ? $b : [continue]}}]
+# (the filter's drawn area is its top's: the section after it, checked below)
+set drawn [lmap b $util::blocks {expr {$b ne "filter" && [datasheet::has_sheet $b] && [llength [lsearch -all -exact [lmap r [spec::rows_for $b] {dict get $r unit}] um2]] ? $b : [continue]}}]
 set want [lmap b $drawn {expr {[regexp -line "^\\| $b \\| \\S+ \\|" $ab] ? [continue] : $b}}]
 ok "docs/datasheets/README.md: area breakdown lists each drawn block ([join $drawn {, }])" [expr {[string match "## Area breakdown*" $ab] && ![llength $want]}] "missing: $want"
 # the index's area of the filter top: the figures this run's top recorded (t_79)

@@ -107,7 +107,8 @@ proc ::filter::sheet::top_md {} {
     if {[llength $sign]} { append o "\nDensity with the fill, DRC (Magic drc(full), KLayout sky130A_mr.drc), LVS (netgen, hierarchical) and C extraction of the top:\n\n```\n[join $sign \n]\n```\n" }
     set ff [util::build filter top faults.tsv]
     if {[file exists $ff]} { append o "\nPlanted faults on copies of the top:\n\n[datasheet::faults_md $ff]" }
-    return $o
+    # paths in the reports relative to the repository (the page is committed)
+    return [string map [list "[file normalize [util::root]]/" ""] $o]
 }
 
 # The index's section (docs/datasheets/README.md): the filter top's area breakdown, per tap.
@@ -115,7 +116,7 @@ proc ::filter::sheet::index_md {} {
     set am [top_area_md]
     if {$am eq ""} { return [list "Area of the filter top" "The filter top (blocks/filter/top.tcl) has not been built in this build: its area breakdown, with the number of each block it places, comes with it (tests/t_79_top.tcl builds it)."] }
     set a [top_area]
-    return [list "Area of the filter top" "The whole filter as drawn, by block, from the top's build products (the same figures as the filter's page, [datasheet::md_cell "[dict get $a per_tap] um2"] per tap):\n\n$am"]
+    return [list "Area of the filter top" "The whole filter as drawn, by block, from the top's build products ([dict get $a per_tap] um2 per tap):\n\n$am"]
 }
 
 proc ::filter::sheet::hand {id c t} { return [filter::blk::hand_figure $id $c $t] }

@@ -416,10 +416,11 @@ proc ::datasheet::build {block opts} {
 
 # ---------------------------------------------------------------- index and publishing
 # Worst margin of each row of a table: list of {id margin at verdict unit}; a failing point or
-# one without data outranks every margin.  A margin from a bound (">=30") is compared by its number.
+# one without data outranks every margin, and any measured point outranks a `full only` one (a
+# short-form table).  A margin from a bound (">=30") is compared by its number.
 proc ::datasheet::worst {rows} {
     set by [dict create]
-    set rank {apply {{v} {expr {$v eq "FAIL" ? 0 : ($v eq "NO DATA" ? 1 : 2)}}}}
+    set rank {apply {{v} {expr {$v eq "FAIL" ? 0 : ($v eq "NO DATA" ? 1 : ($v eq "full only" ? 3 : 2))}}}}
     foreach r $rows {
         set new [list [dict get $r id] [dict get $r margin] "[dict get $r corner]/[dict get $r temp]" [dict get $r verdict] [dict get $r unit]]
         set id [dict get $r id]

@@ -270,7 +270,7 @@ Every row of spec/table.tsv that belongs to the block, at every corner and tempe
 
 ## Short form (`make test`, held against this page by tests/t_80_datasheets.tcl)
 
-The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a bound such as `>=50`, the bench's horizon); its figures are compared only with figures of the same form: numbers agree within one unit in the last digit printed, text, counts and verdicts exactly.
+The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a bound such as `>=50`, the bench's horizon); its figures are compared only with figures of the same form: numbers agree within one unit in the last digit printed, text, counts and verdicts exactly. `full only` marks a point (or one netlist of a point) that the short form does not measure by design (the block's short_plan in blocks/clkgen/block.tcl): the full-form table above holds it. NO DATA is a point the short form should have measured and did not.
 
 <!-- oddtap:table short -->
 | id | corner | temp | hand | schematic | extracted | op | limit | brief | unit | margin | verdict | form |
@@ -279,202 +279,202 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | lay.drc | - | - | - | 0 | - | == | 0 | 0 | count | - | PASS | full |
 | lay.pex | - | - | - | - | pass | == | pass | pass | - | - | PASS | short |
 | views.lef_verilog | - | - | - | present | - | == | present | present | - | - | PASS | full |
-| clk.nov | tt | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
+| clk.nov | tt | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
 | clk.nov | tt | 27 | >=16.6 | 18.78 | 18.78 | >= | 10 | - | ns | 8.78 | PASS | short |
-| clk.nov | tt | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | ss | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | ss | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
+| clk.nov | tt | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
+| clk.nov | ss | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
+| clk.nov | ss | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
 | clk.nov | ss | 85 | >=16.6 | 18.38 | 18.38 | >= | 10 | - | ns | 8.38 | PASS | short |
 | clk.nov | ff | -40 | >=16.6 | 18.93 | 18.93 | >= | 10 | - | ns | 8.93 | PASS | short |
-| clk.nov | ff | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | ff | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | fs | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | fs | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | fs | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
+| clk.nov | ff | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
+| clk.nov | ff | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
+| clk.nov | fs | -40 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
+| clk.nov | fs | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
+| clk.nov | fs | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
 | clk.nov | sf | -40 | >=16.6 | 16.94 | - | >= | 10 | - | ns | 6.94 | PASS | short |
-| clk.nov | sf | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.nov | sf | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | NO DATA | - |
-| clk.order | tt | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
+| clk.nov | sf | 27 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
+| clk.nov | sf | 85 | >=16.6 | - | - | >= | 10 | - | ns | - | full only | - |
+| clk.order | tt | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
 | clk.order | tt | 27 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | short |
-| clk.order | tt | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | ss | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | ss | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
+| clk.order | tt | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
+| clk.order | ss | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
+| clk.order | ss | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
 | clk.order | ss | 85 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | short |
 | clk.order | ff | -40 | 20.0 - skew | 20.0 | 20.0 | >= | 5 | - | ns | 15.0 | PASS | short |
-| clk.order | ff | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | ff | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | fs | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | fs | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | fs | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
+| clk.order | ff | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
+| clk.order | ff | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
+| clk.order | fs | -40 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
+| clk.order | fs | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
+| clk.order | fs | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
 | clk.order | sf | -40 | 20.0 - skew | 20.0 | - | >= | 5 | - | ns | 15.0 | PASS | short |
-| clk.order | sf | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.order | sf | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | NO DATA | - |
-| clk.nov_s | tt | -40 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
+| clk.order | sf | 27 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
+| clk.order | sf | 85 | 20.0 - skew | - | - | >= | 5 | - | ns | - | full only | - |
+| clk.nov_s | tt | -40 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
 | clk.nov_s | tt | 27 | 10.9 | 38.23 | 35.61 | >= | 3 | - | ns | 32.6 | PASS | short |
-| clk.nov_s | tt | 85 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | ss | -40 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | ss | 27 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
+| clk.nov_s | tt | 85 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
+| clk.nov_s | ss | -40 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
+| clk.nov_s | ss | 27 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
 | clk.nov_s | ss | 85 | 10.9 | 20.53 | 16.79 | >= | 3 | - | ns | 13.8 | PASS | short |
 | clk.nov_s | ff | -40 | 10.9 | 53.2 | 51.48 | >= | 3 | - | ns | 48.5 | PASS | short |
-| clk.nov_s | ff | 27 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | ff | 85 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | fs | -40 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | fs | 27 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | fs | 85 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
+| clk.nov_s | ff | 27 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
+| clk.nov_s | ff | 85 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
+| clk.nov_s | fs | -40 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
+| clk.nov_s | fs | 27 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
+| clk.nov_s | fs | 85 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
 | clk.nov_s | sf | -40 | 10.9 | 50.25 | - | >= | 3 | - | ns | 47.2 | PASS | short |
-| clk.nov_s | sf | 27 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.nov_s | sf | 85 | 10.9 | - | - | >= | 3 | - | ns | - | NO DATA | - |
-| clk.s_fall | tt | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
+| clk.nov_s | sf | 27 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
+| clk.nov_s | sf | 85 | 10.9 | - | - | >= | 3 | - | ns | - | full only | - |
+| clk.s_fall | tt | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
 | clk.s_fall | tt | 27 | 27.1..59.9 | 34.07 | 36.3 | >= | 20 | - | ns | 14.1 | PASS | short |
-| clk.s_fall | tt | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | ss | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | ss | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
+| clk.s_fall | tt | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
+| clk.s_fall | ss | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
+| clk.s_fall | ss | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
 | clk.s_fall | ss | 85 | 27.1..59.9 | 48.94 | 52.15 | >= | 20 | - | ns | 28.9 | PASS | short |
 | clk.s_fall | ff | -40 | 27.1..59.9 | 21.57 | 22.97 | >= | 20 | - | ns | 1.57 | PASS | short |
-| clk.s_fall | ff | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | ff | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | fs | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | fs | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | fs | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
+| clk.s_fall | ff | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
+| clk.s_fall | ff | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
+| clk.s_fall | fs | -40 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
+| clk.s_fall | fs | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
+| clk.s_fall | fs | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
 | clk.s_fall | sf | -40 | 27.1..59.9 | 23.69 | - | >= | 20 | - | ns | 3.69 | PASS | short |
-| clk.s_fall | sf | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_fall | sf | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | NO DATA | - |
-| clk.s_track | tt | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
+| clk.s_fall | sf | 27 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
+| clk.s_fall | sf | 85 | 27.1..59.9 | - | - | >= | 20 | - | ns | - | full only | - |
+| clk.s_track | tt | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
 | clk.s_track | tt | 27 | 240 - t_LS | 246.1 | 246.5 | >= | 145.4 | - | ns | 101 | PASS | short |
-| clk.s_track | tt | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | ss | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | ss | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
+| clk.s_track | tt | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
+| clk.s_track | ss | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
+| clk.s_track | ss | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
 | clk.s_track | ss | 85 | 240 - t_LS | 249.0 | 249.5 | >= | 145.4 | - | ns | 104 | PASS | short |
 | clk.s_track | ff | -40 | 240 - t_LS | 243.6 | 243.9 | >= | 145.4 | - | ns | 98.2 | PASS | short |
-| clk.s_track | ff | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | ff | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | fs | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | fs | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | fs | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
+| clk.s_track | ff | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
+| clk.s_track | ff | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
+| clk.s_track | fs | -40 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
+| clk.s_track | fs | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
+| clk.s_track | fs | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
 | clk.s_track | sf | -40 | 240 - t_LS | 243.3 | - | >= | 145.4 | - | ns | 97.9 | PASS | short |
-| clk.s_track | sf | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.s_track | sf | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | tt | -40 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
+| clk.s_track | sf | 27 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
+| clk.s_track | sf | 85 | 240 - t_LS | - | - | >= | 145.4 | - | ns | - | full only | - |
+| clk.p1_width | tt | -40 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
 | clk.p1_width | tt | 27 | 260 | 260.4 | 260.4 | >= | 253.4 | - | ns | 7.0 | PASS | short |
-| clk.p1_width | tt | 85 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | ss | -40 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | ss | 27 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
+| clk.p1_width | tt | 85 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
+| clk.p1_width | ss | -40 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
+| clk.p1_width | ss | 27 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
 | clk.p1_width | ss | 85 | 260 | 260.6 | 260.6 | >= | 253.4 | - | ns | 7.2 | PASS | short |
 | clk.p1_width | ff | -40 | 260 | 260.3 | 260.3 | >= | 253.4 | - | ns | 6.9 | PASS | short |
-| clk.p1_width | ff | 27 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | ff | 85 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | fs | -40 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | fs | 27 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | fs | 85 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
+| clk.p1_width | ff | 27 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
+| clk.p1_width | ff | 85 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
+| clk.p1_width | fs | -40 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
+| clk.p1_width | fs | 27 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
+| clk.p1_width | fs | 85 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
 | clk.p1_width | sf | -40 | 260 | 260.6 | - | >= | 253.4 | - | ns | 7.2 | PASS | short |
-| clk.p1_width | sf | 27 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.p1_width | sf | 85 | 260 | - | - | >= | 253.4 | - | ns | - | NO DATA | - |
-| clk.amp_width | tt | -40 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
+| clk.p1_width | sf | 27 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
+| clk.p1_width | sf | 85 | 260 | - | - | >= | 253.4 | - | ns | - | full only | - |
+| clk.amp_width | tt | -40 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
 | clk.amp_width | tt | 27 | 400 | 400.4 | 400.4 | >= | 288 | - | ns | 112 | PASS | short |
-| clk.amp_width | tt | 85 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | ss | -40 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | ss | 27 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
+| clk.amp_width | tt | 85 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
+| clk.amp_width | ss | -40 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
+| clk.amp_width | ss | 27 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
 | clk.amp_width | ss | 85 | 400 | 400.6 | 400.6 | >= | 288 | - | ns | 113 | PASS | short |
 | clk.amp_width | ff | -40 | 400 | 400.3 | 400.3 | >= | 288 | - | ns | 112 | PASS | short |
-| clk.amp_width | ff | 27 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | ff | 85 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | fs | -40 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | fs | 27 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | fs | 85 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
+| clk.amp_width | ff | 27 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
+| clk.amp_width | ff | 85 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
+| clk.amp_width | fs | -40 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
+| clk.amp_width | fs | 27 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
+| clk.amp_width | fs | 85 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
 | clk.amp_width | sf | -40 | 400 | 400.6 | - | >= | 288 | - | ns | 113 | PASS | short |
-| clk.amp_width | sf | 27 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.amp_width | sf | 85 | 400 | - | - | >= | 288 | - | ns | - | NO DATA | - |
-| clk.edge | tt | -40 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
+| clk.amp_width | sf | 27 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
+| clk.amp_width | sf | 85 | 400 | - | - | >= | 288 | - | ns | - | full only | - |
+| clk.edge | tt | -40 | - | - | - | <= | 5 | - | ns | - | full only | - |
 | clk.edge | tt | 27 | - | 1.084 | 1.084 | <= | 5 | - | ns | 3.92 | PASS | short |
-| clk.edge | tt | 85 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | ss | -40 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | ss | 27 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
+| clk.edge | tt | 85 | - | - | - | <= | 5 | - | ns | - | full only | - |
+| clk.edge | ss | -40 | - | - | - | <= | 5 | - | ns | - | full only | - |
+| clk.edge | ss | 27 | - | - | - | <= | 5 | - | ns | - | full only | - |
 | clk.edge | ss | 85 | - | 1.144 | 1.145 | <= | 5 | - | ns | 3.85 | PASS | short |
 | clk.edge | ff | -40 | - | 1.15 | 1.152 | <= | 5 | - | ns | 3.85 | PASS | short |
-| clk.edge | ff | 27 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | ff | 85 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | fs | -40 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | fs | 27 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | fs | 85 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
+| clk.edge | ff | 27 | - | - | - | <= | 5 | - | ns | - | full only | - |
+| clk.edge | ff | 85 | - | - | - | <= | 5 | - | ns | - | full only | - |
+| clk.edge | fs | -40 | - | - | - | <= | 5 | - | ns | - | full only | - |
+| clk.edge | fs | 27 | - | - | - | <= | 5 | - | ns | - | full only | - |
+| clk.edge | fs | 85 | - | - | - | <= | 5 | - | ns | - | full only | - |
 | clk.edge | sf | -40 | - | 4.802 | - | <= | 5 | - | ns | 0.198 | PASS | short |
-| clk.edge | sf | 27 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.edge | sf | 85 | - | - | - | <= | 5 | - | ns | - | NO DATA | - |
-| clk.vb_high | tt | -40 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
+| clk.edge | sf | 27 | - | - | - | <= | 5 | - | ns | - | full only | - |
+| clk.edge | sf | 85 | - | - | - | <= | 5 | - | ns | - | full only | - |
+| clk.vb_high | tt | -40 | - | - | - | >= | 1.74 | - | V | - | full only | - |
 | clk.vb_high | tt | 27 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | short |
-| clk.vb_high | tt | 85 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | ss | -40 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | ss | 27 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
+| clk.vb_high | tt | 85 | - | - | - | >= | 1.74 | - | V | - | full only | - |
+| clk.vb_high | ss | -40 | - | - | - | >= | 1.74 | - | V | - | full only | - |
+| clk.vb_high | ss | 27 | - | - | - | >= | 1.74 | - | V | - | full only | - |
 | clk.vb_high | ss | 85 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | short |
 | clk.vb_high | ff | -40 | - | 1.75 | 1.75 | >= | 1.74 | - | V | 0.01 | PASS | short |
-| clk.vb_high | ff | 27 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | ff | 85 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | fs | -40 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | fs | 27 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | fs | 85 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
+| clk.vb_high | ff | 27 | - | - | - | >= | 1.74 | - | V | - | full only | - |
+| clk.vb_high | ff | 85 | - | - | - | >= | 1.74 | - | V | - | full only | - |
+| clk.vb_high | fs | -40 | - | - | - | >= | 1.74 | - | V | - | full only | - |
+| clk.vb_high | fs | 27 | - | - | - | >= | 1.74 | - | V | - | full only | - |
+| clk.vb_high | fs | 85 | - | - | - | >= | 1.74 | - | V | - | full only | - |
 | clk.vb_high | sf | -40 | - | 1.75 | - | >= | 1.74 | - | V | 0.01 | PASS | short |
-| clk.vb_high | sf | 27 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.vb_high | sf | 85 | - | - | - | >= | 1.74 | - | V | - | NO DATA | - |
-| clk.s_low | tt | -40 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
+| clk.vb_high | sf | 27 | - | - | - | >= | 1.74 | - | V | - | full only | - |
+| clk.vb_high | sf | 85 | - | - | - | >= | 1.74 | - | V | - | full only | - |
+| clk.s_low | tt | -40 | - | - | - | <= | 10 | - | mV | - | full only | - |
 | clk.s_low | tt | 27 | - | 0.02605 | 1.902 | <= | 10 | - | mV | 8.1 | PASS | short |
-| clk.s_low | tt | 85 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | ss | -40 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | ss | 27 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
+| clk.s_low | tt | 85 | - | - | - | <= | 10 | - | mV | - | full only | - |
+| clk.s_low | ss | -40 | - | - | - | <= | 10 | - | mV | - | full only | - |
+| clk.s_low | ss | 27 | - | - | - | <= | 10 | - | mV | - | full only | - |
 | clk.s_low | ss | 85 | - | 0.1411 | 1.492 | <= | 10 | - | mV | 8.51 | PASS | short |
 | clk.s_low | ff | -40 | - | 0.00169 | 2.194 | <= | 10 | - | mV | 7.81 | PASS | short |
-| clk.s_low | ff | 27 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | ff | 85 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | fs | -40 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | fs | 27 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | fs | 85 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
+| clk.s_low | ff | 27 | - | - | - | <= | 10 | - | mV | - | full only | - |
+| clk.s_low | ff | 85 | - | - | - | <= | 10 | - | mV | - | full only | - |
+| clk.s_low | fs | -40 | - | - | - | <= | 10 | - | mV | - | full only | - |
+| clk.s_low | fs | 27 | - | - | - | <= | 10 | - | mV | - | full only | - |
+| clk.s_low | fs | 85 | - | - | - | <= | 10 | - | mV | - | full only | - |
 | clk.s_low | sf | -40 | - | 0.0002217 | - | <= | 10 | - | mV | 10.0 | PASS | short |
-| clk.s_low | sf | 27 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.s_low | sf | 85 | - | - | - | <= | 10 | - | mV | - | NO DATA | - |
-| clk.ib | tt | -40 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
+| clk.s_low | sf | 27 | - | - | - | <= | 10 | - | mV | - | full only | - |
+| clk.s_low | sf | 85 | - | - | - | <= | 10 | - | mV | - | full only | - |
+| clk.ib | tt | -40 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
 | clk.ib | tt | 27 | 625 | 493.8 | 537.2 | <= | 625 | - | nA | 87.8 | PASS | short |
-| clk.ib | tt | 85 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | ss | -40 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | ss | 27 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
+| clk.ib | tt | 85 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
+| clk.ib | ss | -40 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
+| clk.ib | ss | 27 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
 | clk.ib | ss | 85 | 625 | 427.9 | 473.8 | <= | 625 | - | nA | 151 | PASS | short |
 | clk.ib | ff | -40 | 625 | 507.2 | 576.0 | <= | 625 | - | nA | 49.0 | PASS | short |
-| clk.ib | ff | 27 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | ff | 85 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | fs | -40 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | fs | 27 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | fs | 85 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
+| clk.ib | ff | 27 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
+| clk.ib | ff | 85 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
+| clk.ib | fs | -40 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
+| clk.ib | fs | 27 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
+| clk.ib | fs | 85 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
 | clk.ib | sf | -40 | 625 | 528.3 | - | <= | 625 | - | nA | 96.7 | PASS | short |
-| clk.ib | sf | 27 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.ib | sf | 85 | 625 | - | - | <= | 625 | - | nA | - | NO DATA | - |
-| clk.idd | tt | -40 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
+| clk.ib | sf | 27 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
+| clk.ib | sf | 85 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
+| clk.idd | tt | -40 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
 | clk.idd | tt | 27 | 23.6 | 10.29 | 25.06 | <= | 31 | - | uA | 5.94 | PASS | short |
-| clk.idd | tt | 85 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | ss | -40 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | ss | 27 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | ss | 85 | 23.6 | 10.32 | - | <= | 31 | - | uA | 20.7 | NO DATA | short |
-| clk.idd | ff | -40 | 23.6 | 10.42 | - | <= | 31 | - | uA | 20.6 | NO DATA | short |
-| clk.idd | ff | 27 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | ff | 85 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | fs | -40 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | fs | 27 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | fs | 85 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | sf | -40 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | sf | 27 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
-| clk.idd | sf | 85 | 23.6 | - | - | <= | 31 | - | uA | - | NO DATA | - |
+| clk.idd | tt | 85 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | ss | -40 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | ss | 27 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | ss | 85 | 23.6 | 10.32 | full only | <= | 31 | - | uA | 20.7 | PASS | short |
+| clk.idd | ff | -40 | 23.6 | 10.42 | full only | <= | 31 | - | uA | 20.6 | PASS | short |
+| clk.idd | ff | 27 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | ff | 85 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | fs | -40 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | fs | 27 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | fs | 85 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | sf | -40 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | sf | 27 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
+| clk.idd | sf | 85 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
 | clk.area | - | - | 4697 | 4702 | - | <= | 5170 | - | um2 | 468 | PASS | full |
-| clk.run | tt | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
+| clk.run | tt | -40 | - | - | - | == | pass | - | - | - | full only | - |
 | clk.run | tt | 27 | - | pass | pass | == | pass | - | - | - | PASS | short |
-| clk.run | tt | 85 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | ss | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | ss | 27 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | ss | 85 | - | pass | - | == | pass | - | - | - | NO DATA | short |
-| clk.run | ff | -40 | - | pass | - | == | pass | - | - | - | NO DATA | short |
-| clk.run | ff | 27 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | ff | 85 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | fs | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | fs | 27 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | fs | 85 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | sf | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | sf | 27 | - | - | - | == | pass | - | - | - | NO DATA | - |
-| clk.run | sf | 85 | - | - | - | == | pass | - | - | - | NO DATA | - |
+| clk.run | tt | 85 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | ss | -40 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | ss | 27 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | ss | 85 | - | pass | full only | == | pass | - | - | - | PASS | short |
+| clk.run | ff | -40 | - | pass | full only | == | pass | - | - | - | PASS | short |
+| clk.run | ff | 27 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | ff | 85 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | fs | -40 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | fs | 27 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | fs | 85 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | sf | -40 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | sf | 27 | - | - | - | == | pass | - | - | - | full only | - |
+| clk.run | sf | 85 | - | - | - | == | pass | - | - | - | full only | - |
 <!-- /oddtap:table -->
 
 ## Planted faults

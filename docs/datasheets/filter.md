@@ -61,26 +61,26 @@ Every row of spec/table.tsv that belongs to the block, at every corner and tempe
 
 ## Short form (`make test`, held against this page by tests/t_80_datasheets.tcl)
 
-The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a bound such as `>=50`, the bench's horizon); its figures are compared only with figures of the same form: numbers agree within one unit in the last digit printed, text, counts and verdicts exactly.
+The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a bound such as `>=50`, the bench's horizon); its figures are compared only with figures of the same form: numbers agree within one unit in the last digit printed, text, counts and verdicts exactly. `full only` marks a point (or one netlist of a point) that the short form does not measure by design (the block's short_plan in blocks/filter/block.tcl): the full-form table above holds it. NO DATA is a point the short form should have measured and did not.
 
 <!-- oddtap:table short -->
 | id | corner | temp | hand | schematic | extracted | op | limit | brief | unit | margin | verdict | form |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tap.nulls | tt | 27 | - | present | present | == | present | present | - | - | PASS | short |
-| tap.nulls | ss | 27 | - | present | - | == | present | present | - | - | NO DATA | short |
-| tap.nulls | ff | 27 | - | present | - | == | present | present | - | - | NO DATA | short |
+| tap.nulls | ss | 27 | - | present | full only | == | present | present | - | - | PASS | short |
+| tap.nulls | ff | 27 | - | present | full only | == | present | present | - | - | PASS | short |
 | tap.null_depth | tt | 27 | 77.9 | 84.75 | 82.07 | >= | 40 | - | dB | 42.1 | PASS | short |
-| tap.null_depth | ss | 27 | 77.9 | 89.41 | - | >= | 40 | - | dB | 49.4 | NO DATA | short |
-| tap.null_depth | ff | 27 | 77.9 | 82.63 | - | >= | 40 | - | dB | 42.6 | NO DATA | short |
+| tap.null_depth | ss | 27 | 77.9 | 89.41 | full only | >= | 40 | - | dB | 49.4 | PASS | short |
+| tap.null_depth | ff | 27 | 77.9 | 82.63 | full only | >= | 40 | - | dB | 42.6 | PASS | short |
 | tap.weight_err | tt | 27 | 0.70 | 0.047 | 0.164 | <= | 1 | 1 | LSB | 0.836 | PASS | short |
-| tap.weight_err | ss | 27 | 0.70 | 0.107 | - | <= | 1 | 1 | LSB | 0.893 | NO DATA | short |
-| tap.weight_err | ff | 27 | 0.70 | 0.101 | - | <= | 1 | 1 | LSB | 0.899 | NO DATA | short |
+| tap.weight_err | ss | 27 | 0.70 | 0.107 | full only | <= | 1 | 1 | LSB | 0.893 | PASS | short |
+| tap.weight_err | ff | 27 | 0.70 | 0.101 | full only | <= | 1 | 1 | LSB | 0.899 | PASS | short |
 | tap.weight_compare | tt | 27 | - | 0.018 | - | ~ | 1 | 1 | % | - | INFO | short |
 | tap.fault_half_msb | tt | 27 | - | fail | - | == | fail | fail | - | - | PASS | full |
-| tap.weight_rand | tt | 27 | 0.70 | - | - | <= | 1 | - | LSB | - | NO DATA | - |
-| tap.mc_null_depth | tt | 27 | 77.9 | - | - | >= | 40 | - | dB | - | NO DATA | - |
-| top.area | - | - | - | - | - | ~ | - | - | um2 | - | NO DATA | - |
-| top.area_tap | - | - | - | - | - | ~ | - | - | um2 | - | NO DATA | - |
+| tap.weight_rand | tt | 27 | 0.70 | - | - | <= | 1 | - | LSB | - | full only | - |
+| tap.mc_null_depth | tt | 27 | 77.9 | - | - | >= | 40 | - | dB | - | full only | - |
+| top.area | - | - | - | 47489 | - | ~ | - | - | um2 | - | INFO | full |
+| top.area_tap | - | - | - | 5936 | - | ~ | - | - | um2 | - | INFO | full |
 <!-- /oddtap:table -->
 
 ## Magnitude response with all taps equal
