@@ -116,7 +116,13 @@ proc ::filter::sheet::index_md {} {
     set am [top_area_md]
     if {$am eq ""} { return [list "Area of the filter top" "The filter top (blocks/filter/top.tcl) has not been built in this build: its area breakdown, with the number of each block it places, comes with it (tests/t_79_top.tcl builds it)."] }
     set a [top_area]
-    return [list "Area of the filter top" "The whole filter as drawn, by block, from the top's build products ([dict get $a per_tap] um2 per tap):\n\n$am"]
+    # the top's sign-off state beside its area (the first line of each report)
+    set st {}
+    foreach {what f} [list DRC [util::build filter top layout drc report.txt] LVS [util::build filter top layout lvs report.txt]] {
+        if {[file exists $f]} { lappend st "$what: [join [lrange [split [string trim [util::slurp $f]] \n] 0 [expr {$what eq "DRC" ? 1 : 0}]] {; }]" }
+    }
+    set sg [expr {[llength $st] ? "\n\nSign-off of this top in the same build: [join $st {; }]." : ""}]
+    return [list "Area of the filter top" "The whole filter as drawn, by block, from the top's build products ([dict get $a per_tap] um2 per tap):\n\n[string trim $am]$sg"]
 }
 
 proc ::filter::sheet::hand {id c t} { return [filter::blk::hand_figure $id $c $t] }

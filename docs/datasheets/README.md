@@ -47,3 +47,5 @@ filter top 553.85 x 85.75 um = 47489 um2, 5936 um2 per tap (build/filter/top/are
 | clock generator region (reserved) | 4789 | - | 10.1 % |
 | rails, routing columns, spaces | 8007 | - | 16.9 % |
 | total (hand: blocks only; drawn/hand 1.21) | 47489 | 39139 | 100.0 % |
+
+Sign-off of this top in the same build: DRC: magic filter_tile: 0 (flattened 10)  rules: {Metal2 minimum area < 0.0676um^2 (met2.6)} 10; klayout filter_tile: 10; LVS: filter_top: NOT clean.
