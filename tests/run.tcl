@@ -42,10 +42,12 @@ set jopt [expr {$::jobs > 0 ? [list --jobs $::jobs] : {}}]
 set only [expr {[info exists env(TESTS)] ? [split $env(TESTS) ,] : {}}]
 foreach f [lsort [glob [file join $root tests t_*.tcl]]] {
     if {[llength $only] && [lsearch -exact $only [lindex [split [file tail $f] _] 0]_[lindex [split [file tail $f] _] 1]] < 0} continue
-    set t0 [clock seconds]
-    set p0 $::pass; set f0 $::fail
+    # (the test files run at the global level and may reuse f, t0, p0, f0: the stage's name and
+    # counters are kept where they do not reach)
+    set ::stage_now [list [file rootname [file tail $f]] [clock seconds] $::pass $::fail]
     source $f
-    lappend ::stage_times [list [file rootname [file tail $f]] [expr {[clock seconds] - $t0}] [expr {$::pass - $p0}] [expr {$::fail - $f0}]]
+    lappend ::stage_times [list [lindex $::stage_now 0] [expr {[clock seconds] - [lindex $::stage_now 1]}] \
+        [expr {$::pass - [lindex $::stage_now 2]}] [expr {$::fail - [lindex $::stage_now 3]}]]
 }
 # per-stage time table (CI budget: well inside 60 min on 2 cores)
 puts "== time per stage (s)"
