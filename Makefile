@@ -28,10 +28,10 @@ run: tools cace-venv
 	step run gaincell; \
 	step run gcarray; \
 	for b in mdac delayline chargeamp clkgen; do step run $$b; done; \
-	for v in size layout drc lvs pex; do step $$v tapslice; done; \
+	step run tapslice; \
 	step run filter; \
 	step size gcarray; \
-	for b in gaincell gcarray mdac delayline chargeamp clkgen filter; do step datasheet $$b --compare; done; \
+	for b in gaincell gcarray mdac delayline chargeamp clkgen filter tapslice; do step datasheet $$b --compare; done; \
 	printf 'total\t%s\n' $$(( $$(date +%s) - t0 )) >> build/run_times.tsv; \
 	bin/oddtap summary || rc=1; exit $$rc
 

@@ -63,7 +63,7 @@ Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`
 `delayline`, `chargeamp`, `tapslice`, `filter`, `clkgen`.  Today `gaincell`, `mdac`, `delayline`, `chargeamp` and
 `clkgen` (the clock/phase generator, issue 11: blocks/clkgen/, docs/hand-analysis.md sec. 10) go through every verb (`oddtap size mdac --bits 8`: the tap MDAC's unit capacitor, pitch and switches); the
 other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
-`tapslice` has `size`, `layout`, `drc`, `lvs` and `pex` (the slice: one MDAC, its nine weight flops,
+`tapslice` has `size`, `layout`, `drc`, `lvs`, `pex`, `views`, `datasheet` and `check` (the slice: one MDAC, its nine weight flops,
 its share of the weight ring and of the tap bus).  `filter` is also a bench block: `size`, `schematic` (the filter composed from the
 delay line's, the eight MDACs' and the amplifier's own netlists), `sim` (nulls, Hadamard and arbitrary
 weights, Monte Carlo), `pex` (the same on the blocks' extracted netlists), `faults`, `datasheet`, `check`.
@@ -73,7 +73,7 @@ extraction, planted faults, area breakdown) goes through the filter's verbs: `od
 `pex filter` (the blocks' extractions and benches, plus the top's C extraction), `views filter`
 (the top's behavioural Verilog, below), `faults filter` (the half-MSB bench fault, plus the top's
 planted layout faults); `pex` and `faults` take the top's part when `layout filter` has drawn it.
-`tests/t_82_top.tcl` runs the same procs in CI.
+`tests/t_79_top.tcl` runs the same procs in CI (before the datasheet test, t_80).
 `oddtap views filter` writes `build/filter/views/filter_top.v` (committed copy:
 `blocks/filter/views/filter_top.v`, `make views`), the top's behavioural model with the ports of the
 integrated top (clk, rst_n, the memory's ext_* port, din, dout, the analog pins and supplies),
