@@ -41,6 +41,17 @@ foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {
     ok "fault caught: $name by $exp" [expr {$caught eq "yes"}] $seen
 }
 ok "five layout faults planted (control, open, short, spacing, mis-sized)" [expr {$nf == 5}] $nf
+# the mis-sized switch is a clean size fault: DRC 0 and LVS property errors only
+set wl [lsearch -inline -regexp [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {mis-sized}]
+ok "mis-sized fault: DRC 0, LVS property errors only" [regexp {\tLVS property only\tdrc=0 lvs=(\S+: properties \([0-9]+\)|property errors)(; (\S+: properties \([0-9]+\)|property errors))*\tyes$} $wl] $wl
+# and its catcher refuses what the fault once gave (a pin mismatch, DRC errors) and a clean LVS
+package require oddtap::signoff
+set pinmix [dict create clean 0 reasons {{f_wide/delayline: pin lists differ {s3} vs {s0}} {f_wide/delayline: properties (1)} {property errors} {top level pin matching failed}}]
+set props [dict create clean 0 reasons {{f_wide/delayline: properties (8)} {property errors}}]
+ok "catcher 'LVS property only': pin mismatch beside the property error is not caught" [expr {![lindex [signoff::fault_caught {LVS property only} 0 $pinmix] 0]}]
+ok "catcher 'LVS property only': DRC errors beside it are not caught" [expr {![lindex [signoff::fault_caught {LVS property only} 2 $props] 0]}]
+ok "catcher 'LVS property only': a clean LVS is not caught" [expr {![lindex [signoff::fault_caught {LVS property only} 0 [dict create clean 1 reasons {}]] 0]}]
+ok "catcher 'LVS property only': property errors alone, DRC 0, are caught" [lindex [signoff::fault_caught {LVS property only} 0 $props] 0]
 lassign [oddtap check delayline] rc out
 ok "oddtap check delayline passes" [expr {$rc == 0}] [lindex [split [string trim $out] \n] end]
 # the extracted line holds every device (Magic drops the native follower from an extraction that

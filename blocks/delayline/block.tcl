@@ -422,7 +422,9 @@ proc ::delayline::blk::views {opts} {
 #   open      the li from the switch to the follower's gate left out (h split)  -> LVS
 #   short     the tap strap tied to the vdd row                                   -> LVS
 #   spacing   a met1 bar 0.10 um above the vss rail (met1.2 0.14)                 -> DRC
-#   mis-sized the sampling switch drawn 2x wide                                    -> LVS property
+#   mis-sized the sampling switch drawn 2x wide in every slot (grown to the left, DRC clean,
+#             every net connected)                                                 -> LVS property
+#             errors only (the catcher {LVS property only}: a net, pin or DRC error fails it)
 proc ::delayline::blk::faults {opts} {
     need_layout
     set nl [schematic]
@@ -431,14 +433,21 @@ proc ::delayline::blk::faults {opts} {
     set body "delayline::draw_stage [list $p]\ndelayline::line delayline $wi\n"
     foreach {k o} {open open_h short short_tap spacing spacing wide wide_switch} {
         append body "delayline::draw_stage [list $p] dlstage_$k $o\n"
-        append body "delayline::line f_$k $wi dlstage 8 {subst {3 dlstage_$k}}\n"
+        if {$k eq "wide"} {
+            # every slot: with one odd slot netgen resolves the line's symmetry by property value
+            # before pin names, pairs the wide switch with another slot's and reports the slots'
+            # pins swapped; with all eight the pins pair the slots and only the size is reported
+            append body "delayline::line f_$k $wi dlstage_$k 8\n"
+        } else {
+            append body "delayline::line f_$k $wi dlstage 8 {subst {3 dlstage_$k}}\n"
+        }
     }
     set rows [signoff::layout_faults delayline [dir faults] $body [list \
         [list delayline "good line (control)" none] \
         [list f_open "net opened in layout (slot 3: switch to follower gate cut)" LVS] \
         [list f_short "net shorted in layout (slot 3: tap to vdd)" LVS] \
         [list f_spacing "spacing cut (slot 3: met1 at 0.10 um from the vss rail)" DRC] \
-        [list f_wide "key device mis-sized in layout (slot 3: sampling switch 2x wide)" {LVS property}]] [dict get $nl lvs] delayline]
+        [list f_wide "key device mis-sized in layout (every slot: sampling switch 2x wide)" {LVS property only}]] [dict get $nl lvs] delayline]
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach r $rows { append o [join $r \t]\n }
     util::spit [dir faults.tsv] $o

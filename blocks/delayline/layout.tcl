@@ -127,11 +127,16 @@ proc delayline::shields {x0 g} {
 # delayline::draw_stage P ?NAME? ?OPTS?  -> geometry.  opts (planted faults): open_h (the li from
 # the switch to the follower's gate left out), short_tap (tap strap tied to the vdd row),
 # wide_switch (sampling switch drawn 2x wide), spacing (a met1 bar 0.10 um above the vss rail).
+# The wide switch is a clean size fault: the slot's geometry stays that of the sized design (its
+# gate contact under the s track, its contacts, the h island) and only the switch's diffusion,
+# channel and gate end grow to the left, under the h li, by one more switch width; DRC stays clean
+# and every net stays connected, so LVS reports a property (W) error and nothing else.
 proc delayline::draw_stage {p {name dlstage} {opts {}}} {
     variable geo
     odt::init
-    if {"wide_switch" in $opts} { dict set p ws [expr {2*[dict get $p ws]}] }
     set g [geom $p]
+    # the switch's left diffusion edge (the wide fault: one switch width further left)
+    dict set g xwl [expr {"wide_switch" in $opts ? [odt::g [expr {[dict get $g xw0] - [dict get $p ws]}]] : [dict get $g xw0]}]
     dict set g ty0 [lindex [dict get $g tap] 0]; dict set g ty1 [lindex [dict get $g tap] 1]
     set geo($name) $g
     odt::newcell $name
@@ -177,9 +182,9 @@ proc delayline::draw_stage {p {name dlstage} {opts {}}} {
         stack $xtp $ytp m2
         R m2 [expr {$xtp - 0.07}] 0 [expr {$xtp + 0.07}] $ytp
         # --- switch (nfet_01v8_lvt) ------------------------------------------------
-        R ndiff $xw0 $w0 $xw1 $w1
-        R poly [expr {$xw0 - 0.13}] $wg0 [expr {$xsg + 0.20}] $wg1
-        R nfetlvt $xw0 $wg0 $xw1 $wg1
+        R ndiff $xwl $w0 $xw1 $w1
+        R poly [expr {$xwl - 0.13}] $wg0 [expr {$xsg + 0.20}] $wg1
+        R nfetlvt $xwl $wg0 $xw1 $wg1
         odt::licon ndc $xwc [odt::g $ywh] x
         odt::licon ndc $xwc [odt::g $ywv] x
         # gate: poly contact at the right, li, met1, met2 up to the top edge (s)

@@ -216,6 +216,27 @@ proc ::signoff::views {block laydir cell schnet verilog outdir} {
     return [dict create ok $ok report $rep]
 }
 
+# Is a planted fault caught by its catcher?  drc: the error count; lvs: the dict of lvs::run.
+# Returns {caught(0|1) what-LVS-said}.
+proc ::signoff::fault_caught {exp drc lvs} {
+    set clean [dict get $lvs clean]
+    set rs [dict get $lvs reasons]
+    set lv [expr {$clean ? "clean" : [lindex $rs 0]}]
+    switch -- $exp {
+        none           { set ok [expr {$drc == 0 && $clean}] }
+        LVS            { set ok [expr {!$clean}] }
+        DRC            { set ok [expr {$drc > 0}] }
+        {LVS property} { set ok [expr {!$clean && [lsearch -glob $rs *propert*] >= 0}] }
+        {LVS property only} {
+            set other [lsearch -all -inline -not -regexp $rs {^(property errors|\S+: properties \([0-9]+\))$}]
+            set ok [expr {$drc == 0 && !$clean && [lsearch -glob $rs *propert*] >= 0 && ![llength $other]}]
+            if {!$clean} { set lv [join $rs {; }] }
+        }
+        default        { util::fail "layout_faults: unknown catcher '$exp'" }
+    }
+    return [list $ok $lv]
+}
+
 # Planted layout faults, the same for every block.  The block draws, in one Magic run, the good
 # layout (the control) and a faulty copy per fault; each must be caught by its catcher.
 #   dir:    fresh build folder (deleted first)
@@ -224,6 +245,9 @@ proc ::signoff::views {block laydir cell schnet verilog outdir} {
 #             none          the control: DRC 0 and LVS clean required
 #             LVS           netgen must report the copy not clean
 #             {LVS property} not clean with a property (device size) error
+#             {LVS property only} a clean size fault: DRC 0, and LVS not clean with property
+#                           (device size) errors and nothing else (no net, pin or device-count
+#                           mismatch): the check names the size, not a side effect of drawing it
 #             DRC           full Magic DRC must report errors
 #   schnet, schcell: the schematic netlist every copy is compared with
 # Returns rows {label catcher seen caught(yes|no)}.
@@ -246,15 +270,8 @@ proc ::signoff::layout_faults {block dir body faults schnet schcell} {
         set drc [expr {max([dict get $r drc_$c], [dict get $r drcfl_$c])}]
         util::progress $block "faults" "lvs $c"
         set l [lvs::run [file join $dir ${c}_lvs.spice] $c $schnet $schcell [file join $dir lvs_$c]]
-        set clean [dict get $l clean]
-        set lv [expr {$clean ? "clean" : "[lindex [dict get $l reasons] 0]"}]
-        switch -- $exp {
-            none           { set ok [expr {$drc == 0 && $clean}]; set exp "none (control)" }
-            LVS            { set ok [expr {!$clean}] }
-            DRC            { set ok [expr {$drc > 0}] }
-            {LVS property} { set ok [expr {!$clean && [lsearch -glob [dict get $l reasons] *propert*] >= 0}] }
-            default        { util::fail "layout_faults: unknown catcher '$exp'" }
-        }
+        lassign [fault_caught $exp $drc $l] ok lv
+        if {$exp eq "none"} { set exp "none (control)" }
         lappend rows [list $label $exp "drc=$drc lvs=$lv" [expr {$ok ? "yes" : "no"}]]
     }
     return $rows

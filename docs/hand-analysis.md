@@ -1080,7 +1080,10 @@ the line with its bias section (mirror diode, input switch, shunt) and the closi
 
 Planted faults (`oddtap faults delayline`), each in slot 3 of a copy of the line: the switch-to-
 follower-gate connection opened (LVS), the tap tied to vdd (LVS), a met1 bar 0.10 um from the vss
-rail (DRC), the sampling switch drawn 2x wide (LVS, device size).
+rail (DRC); and the sampling switch drawn 2x wide in every slot (grown to the left, so DRC stays
+clean and every net connected): LVS must report the device size and nothing else (with one odd
+slot netgen pairs the line's symmetric slots by property value before pin names and reports the
+slots' pins swapped as well).
 
 <!-- oddtap size delayline -->
 ```
