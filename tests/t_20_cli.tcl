@@ -71,3 +71,48 @@ ok "run skips the steps a block lacks and fails its check without rows" \
     [expr {$rc == 1 && [string match "*no rows*" $res] && $::t20blk::blk::ran eq {size sim}}] "rc=$rc $res ran=$::t20blk::blk::ran"
 set ::util::blocks [lrange $::util::blocks 0 end-1]
 namespace delete ::t20blk
+
+# `oddtap check` of a block with nothing recorded (delayline and tapslice once printed an empty
+# table and exited 0): one line, non-zero exit
+set tmpb [file join [util::build] test_checknodata]
+file delete -force $tmpb
+set env(ODT_BUILD) $tmpb
+foreach b {tapslice delayline} {
+    lassign [oddtap check $b] rc out
+    # (exec adds "child process exited abnormally" to the output of a non-zero exit)
+    set ls [lsearch -all -inline -not -exact [split [string trim $out] \n] "child process exited abnormally"]
+    ok "oddtap check $b with no recorded data: one line, non-zero exit" \
+        [expr {$rc != 0 && [llength $ls] == 1 && [string match "== $b: FAIL: no figure recorded*" [lindex $ls 0]]}] "rc=$rc '[lindex $ls 0]' ([llength $ls] lines)"
+}
+unset env(ODT_BUILD)
+file delete -force $tmpb
+
+# `oddtap sim` prints what it measured against the limits, with the verdict, and exits non-zero
+# when a figure fails.  The table is a copy of spec/table.tsv derived here (ODT_TABLE) with one
+# limit no figure can meet: mdac.dnl <= -1 LSB (a DNL magnitude is never negative); the run is
+# the MDAC's cheapest bench, one point of its short form (about 20 s).
+set tmpb [file join [util::build] test_simfail]
+file delete -force $tmpb
+file mkdir $tmpb
+set env(ODT_BUILD) $tmpb
+set tab [file join $tmpb table.tsv]
+set edited 0
+set lines [lmap l [split [util::slurp [spec::table_path]] \n] {
+    set cells [split $l \t]
+    if {[lindex $cells 0] eq "mdac.dnl" && [lindex $cells 7] eq "<="} { lset cells 9 -1; incr edited }
+    join $cells \t
+}]
+util::spit $tab [join $lines \n]
+ok "derived table: mdac.dnl limit set to -1 (one row edited)" [expr {$edited == 1}]
+set env(ODT_TABLE) $tab
+lassign [oddtap sim mdac --corner tt --temp 27 --short {*}$jopt] rc out
+unset env(ODT_TABLE)
+set dnl [lsearch -all -inline -regexp [split $out \n] {^mdac\.dnl\s}]
+set passed [lsearch -all -inline -regexp [split $out \n] {^mdac\.\S+\s+tt\s+27\s+schematic\s.*\s(PASS|INFO)$}]
+ok "oddtap sim mdac (limit unmet): exit 1" [expr {$rc == 1}] "rc=$rc"
+ok "oddtap sim prints the failing figure against its limit with FAIL" \
+    [expr {[llength $dnl] == 1 && [regexp {^mdac\.dnl\s+tt\s+27\s+schematic\s+([0-9.e+-]+)\s+<=\s+-1\s.*\sFAIL$} [lindex $dnl 0] -> v] && $v >= 0}] [lindex $dnl 0]
+ok "oddtap sim prints the other figures with PASS (or INFO) and the count line" \
+    [expr {[llength $passed] >= 2 && [regexp -line "^== mdac: [llength $passed] passed, 1 failed$" $out]}] [lindex [split [string trim $out] \n] end]
+unset env(ODT_BUILD)
+file delete -force $tmpb

@@ -259,6 +259,11 @@ proc ::cli::check {block} {
     if {![llength [spec::rows_for $block]]} {
         util::fail "block '$block' has no rows in spec/table.tsv yet: nothing to check"
     }
+    # nothing recorded at all: one line, a failure (a check with no data holds nothing)
+    if {![llength [spec::results $block]]} {
+        puts "== $block: FAIL: no figure recorded ([spec::results_path $block] missing or empty), so none of its [llength [spec::rows_for $block]] rows holds: run its steps first (oddtap run $block)"
+        return 1
+    }
     lassign [spec::check $block] nf nm np lines
     # a block may print notes above its table (e.g. the sizes the figures belong to)
     if {[load_block $block] && [info commands ::${block}::blk::check_notes] ne ""} {

@@ -18,7 +18,12 @@ namespace eval ::spec {
     variable recorded {}
 }
 
-proc ::spec::table_path {} { return [file join [util::root] spec table.tsv] }
+# The table (ODT_TABLE overrides it: a test's derived copy, e.g. a limit no figure can meet, so a
+# test sees a verb fail without touching spec/table.tsv).
+proc ::spec::table_path {} {
+    if {[info exists ::env(ODT_TABLE)] && $::env(ODT_TABLE) ne ""} { return $::env(ODT_TABLE) }
+    return [file join [util::root] spec table.tsv]
+}
 
 proc ::spec::brief_path {} {
     if {[info exists ::env(ODT_BRIEF)]} { return $::env(ODT_BRIEF) }
