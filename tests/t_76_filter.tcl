@@ -1,9 +1,10 @@
 # t_76_filter: the eight-tap filter (delay line + 8 MDACs + CDS charge amplifier, transistor
-# level) measured as a filter, short forms: the composed netlist, one deck per point of the table
-# (one Hadamard row, one arbitrary vector on the schematic, the equal-tap nulls) on the schematic
-# and on the blocks' extracted netlists, a two-seed Monte Carlo, the planted half-MSB fault, the
-# datasheet, the check; and that the measurement itself bites on made-up data.
-section "filter: weights and nulls (short form), extracted, Monte Carlo, fault"
+# level) measured as a filter, short forms: the composed netlist, one deck per point (Hadamard
+# row 5 and the equal-tap nulls) at tt, ss and ff on the schematic and at tt on the blocks'
+# extracted netlists, the planted half-MSB fault, the datasheet; and that the measurement itself
+# bites on made-up data.  The arbitrary vectors, the other Hadamard rows, the Monte Carlo and the
+# extracted ss/ff points are the full form's (`make run`), so `oddtap check filter` is not held here.
+section "filter: weights and nulls (short form), extracted, fault"
 set t0 [clock seconds]
 set steps {
     size      {size filter}

@@ -3,8 +3,10 @@
 # amplifier: schematic, or each block's extracted netlist for --source pex); the weights and the
 # clocks come from ideal sources in the bench (blocks/filter/bench.tcl).  Verbs: size, schematic
 # (the composed netlist), sim, pex (the blocks' extractions, then sim on them), faults, datasheet
-# (blocks/filter/sheet.tcl), check.  There is no filter layout yet: the inter-block wiring (the
-# summing bus, the tap lines) has no extracted parasitics.
+# (blocks/filter/sheet.tcl), check.  The filter top is drawn and signed off (blocks/filter/top.tcl,
+# tests/t_82_top.tcl), but --source pex composes each block's own extraction, not the top's: the
+# inter-block wiring (the summing bus, the tap lines) adds no parasitics to the benches yet
+# (issue 11 brings benches on the top's extraction).
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::spice
@@ -484,6 +486,6 @@ proc ::filter::blk::check_notes {} {
         }
         lappend o "$src: $n decks, [format %.0f $tot] s of ngspice wall time in all (the last run of each deck)"
     }
-    lappend o "no filter layout yet: the extracted figures use each block's extraction; the wiring between the blocks is not extracted"
+    lappend o "extracted figures: the filter composed from each block's own extraction, not the filter top's (blocks/filter/top.tcl draws and extracts the top; its extraction in the benches comes with issue 11): the wiring between the blocks is not in them"
     return $o
 }

@@ -637,9 +637,16 @@ scale), amplifier settling 0.5 LSB (2^-9 of full scale: the transient shows 0.00
 charge injection and the rest 0.30 LSB; the nominal decks measure the systematic part (figures
 below), the Monte Carlo the mismatch part of one Hadamard row.
 
-**Hand against simulation** (`bin/oddtap check filter`; short form of `make test`, 27 C; the
-extracted column is the filter composed from each block's own extraction, without the wiring
-between the blocks, which is not drawn yet):
+**Hand against simulation** (`bin/oddtap check filter`, 27 C).  Which run measures what: the CI
+short form (`make test`, t_76) runs Hadamard row 5 with the nulls at tt, ss and ff on the
+schematic and at tt on the extracted blocks, and the planted fault; the extracted ss and ff points,
+the other seven Hadamard rows, the arbitrary vector A0 and the Monte Carlo (seeds 1 and 2; seed
+1's figures below, seed 2 gives 81.0 dB and 0.139 LSB) are the full form's (`make run`).  The
+Hadamard figures below are row 5's (the short form's deck; the full form's worst over all eight
+rows at tt is 0.116 LSB).  The extracted column is the filter composed from each block's own
+extraction, not the filter top's: the top is drawn and extracted (blocks/filter/top.tcl, sec. 8),
+but the benches do not use its extraction yet (issue 11), so the wiring between the blocks is not
+in these figures.
 
 | figure | hand | schematic tt / ss / ff | extracted tt / ss / ff | limit |
 |---|---|---|---|---|

@@ -8,7 +8,7 @@ Per period the output is
 
     y(n) = vrefo - (C_u,eff / C_f) sum_k s_k code_k (tap_k - vrefd)
 
-with C_f = 4.627 pF, C_u,eff = 2.728 fF (hand), tap_k the delay line's held sample (gain about 0.83). Hand analysis: docs/hand-analysis.md sec. 5 (F1..F5). There is no filter layout yet: 'extracted' means each block's own extracted netlist, with no parasitics of the wiring between the blocks.
+with C_f = 4.627 pF, C_u,eff = 2.728 fF (hand), tap_k the delay line's held sample (gain about 0.83). Hand analysis: docs/hand-analysis.md sec. 5 (F1..F5). 'Extracted' means the filter composed from each block's own extracted netlist: the filter top is drawn and signed off (blocks/filter/top.tcl, with a C extraction of its own), but the benches do not use the top's extraction yet (issue 11 brings it), so the wiring between the blocks adds no parasitics here.
 
 ## Pins
 
@@ -30,7 +30,7 @@ with C_f = 4.627 pF, C_u,eff = 2.728 fF (hand), tap_k the delay line's held samp
 ## Conditions and definitions
 
 - **Deck** (blocks/filter/bench.tcl): one transient per point holds both measurements. Weight part: 7 periods of warm-up at mid (0.6499999999999999 V), then per weight vector a baseline of 8 periods (every slot at mid: the output of each of the 8 weight rotations with the slots' offsets) and two impulses (mid -> 0.95 V for one sample) 9 periods apart, so through two MDACs; each of the 8 responses is taken against the baseline period of the same rotation. Null part: all taps at code 128, 7 periods of warm-up and an 8-period record of four tones (0.04 V each) at f_s/8, f_s/4, 3 f_s/8 and f_s/2, on FFT bins 1..4 of the record (coherent: an integer number of periods in the record).
-- **Weights** (tap.weight_err: one Hadamard row in the short form, all eight rows in the full form; tap.weight_rand: fixed-seed arbitrary signed 8-bit vectors): the common gain G (output volts per LSB of weight for the impulse) is fitted over every response of the deck (least squares against the ideal weights); each measured weight is dy/G; the rows hold the largest |measured - ideal| in LSB. A gain common to all taps is not a weight error; one MDAC that differs from the others is.
+- **Weights** (tap.weight_err: one Hadamard row in the short form, all eight rows in the full form; tap.weight_rand: fixed-seed arbitrary signed 8-bit vectors, full form only): the common gain G (output volts per LSB of weight for the impulse) is fitted over every response of the deck (least squares against the ideal weights); each measured weight is dy/G; the rows hold the largest |measured - ideal| in LSB. A gain common to all taps is not a weight error; one MDAC that differs from the others is.
 - **tap.weight_compare**: the largest Hadamard weight error at tt, 27 C as a percentage of full scale, beside the +-1 % the reference reports for its matrix multiplier (compared, not a limit).
 - **Nulls** (tap.null_depth, tap.nulls): the output's amplitude at each tone's bin over the DC response H(0) = 8 x 128 x G / (hi - mid) (an equal-tap filter sums the slots' offsets at DC as well, so the DC response is taken from the measured G); the row holds the smallest of the four depths; 'present' when every one is at least 20 dB. The nulls at 5 f_s/8 .. 7 f_s/8 are the images of 3 f_s/8 .. f_s/8: a sampled tone there gives the same samples.
 - **Monte Carlo** (tap.mc_null_depth): the tt_mm section (every unit capacitor, switch and amplifier device its own draw), fixed seeds, one Hadamard row and the null part per seed; the row holds the worst null depth, the weight errors are listed.
@@ -153,7 +153,7 @@ filter hand analysis
 
 ## Monte Carlo
 
-Fixed seeds of the tt_mm section at 27 C (short form: seed 1; full form: seeds 1 and 2), each one Hadamard row (two impulses) and the null part. Two runs give no sigma worth stating: the runs show that mismatch leaves the nulls at the nominal depth (F5) and the weights within 0.14 LSB.
+Fixed seeds of the tt_mm section at 27 C (the full form, `make run`: seeds 1 and 2; the CI short form runs no Monte Carlo), each one Hadamard row (two impulses) and the null part. Two runs give no sigma worth stating: the runs show that mismatch leaves the nulls at the nominal depth (F5) and the weights within 0.14 LSB.
 
 | group | figure | runs | mean | sigma | worst | limit | beyond the horizon |
 |---|---|---|---|---|---|---|---|
