@@ -85,7 +85,8 @@ for retention); the extracted figures are held against the same table.
   neighbour sees (2.4), and the kick sets the oxide stress.
 * **The wordline level** is a sizing variable: the least negative level that passes costs least
   (charge pump, oxide stress).  The oxide limit VDD - V_wwl_lo <= 1.8 V (01v8 rating) bounds it
-  at -0.6 V; the sizing picks -0.45 V (1.65 V of stress, row gc.oxide_stress).
+  at -0.6 V; the sizing picks -0.45 V (1.65 V of stress, row gc.oxide_stress, measured on the
+  schematic and on the extracted tile: 1.650 V at every corner and temperature on both).
 
 ### 2.4 Reading: the bitline, its floor, the coupling (E6, E6b, E8, E11, E16)
 
