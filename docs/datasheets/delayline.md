@@ -573,7 +573,7 @@ Fixed seeds of the mismatch section at tt, 27 C (full form 30 runs, short form 1
 | net opened in layout (slot 3: switch to follower gate cut) | LVS | yes | drc=0 lvs=f_open/delayline: badnets (1) |
 | net shorted in layout (slot 3: tap to vdd) | LVS | yes | drc=0 lvs=f_short/delayline: badnets (1) |
 | spacing cut (slot 3: met1 at 0.10 um from the vss rail) | DRC | yes | drc=2 lvs=clean |
-| key device mis-sized in layout (slot 3: sampling switch 2x wide) | LVS property | yes | drc=2 lvs=f_wide/delayline: pin lists differ {vss sin tap3 tap1 tap2 tap0 tap4 tap5 tap6 tap7 vin s1 s2 s0 s4 s5 s6 s7 ibias vdd {(no matching pin)}} vs {vss sin {(no matching pin)} tap1 tap2 {(no matching pin)} tap4 tap5 tap6 tap7 vin s ... |
+| key device mis-sized in layout (every slot: sampling switch 2x wide) | LVS property only | yes | drc=0 lvs=f_wide/delayline: properties (8); property errors |
 
 ## Layout and area
 
