@@ -42,10 +42,11 @@ set jopt [expr {$::jobs > 0 ? [list --jobs $::jobs] : {}}]
 set only [expr {[info exists env(TESTS)] ? [split $env(TESTS) ,] : {}}]
 foreach f [lsort [glob [file join $root tests t_*.tcl]]] {
     if {[llength $only] && [lsearch -exact $only [lindex [split [file tail $f] _] 0]_[lindex [split [file tail $f] _] 1]] < 0} continue
-    set t0 [clock seconds]
-    set p0 $::pass; set f0 $::fail
+    # (the test files run at this level and may reuse these names: kept in ::stage)
+    set ::stage [list [file rootname [file tail $f]] [clock seconds] $::pass $::fail]
     source $f
-    lappend ::stage_times [list [file rootname [file tail $f]] [expr {[clock seconds] - $t0}] [expr {$::pass - $p0}] [expr {$::fail - $f0}]]
+    lassign $::stage sn st p0 f0
+    lappend ::stage_times [list $sn [expr {[clock seconds] - $st}] [expr {$::pass - $p0}] [expr {$::fail - $f0}]]
 }
 # per-stage time table (CI budget: well inside 60 min on 2 cores)
 puts "== time per stage (s)"
