@@ -276,10 +276,21 @@ proc ::cabench::cds {dut cell b} {
             append o [string map [list " az 0 swm" " az$sfx 0 swm" " amp 0 swm" " amp$sfx 0 swm"] [mdac_load $tag sum$tag out$tag vref $b]]
         }
     }
-    append o ".option method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-16\n.control\ntran [expr {$T/1000.0}] [expr {$tnom + 2e-9}]\n"
-    foreach tag {a b c d} { append o "meas tran v$tag find v(out$tag) at=$tnom\n" }
-    append o "let dv1 = vb - va\nlet dv0 = vd - vc\n"
-    append o [spice::echo_figs {va vb vc vd dv1 dv0}]
+    append o ".option method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-16\n.control\n"
+    # one transient per temperature of b(temps) (the model library loads once): NAME_k0, _k1, ...;
+    # without temps, the deck's own temperature and plain names
+    set names {va vb vc vd dv1 dv0}
+    set ts [expr {[dict exists $b temps] ? [dict get $b temps] : {{}}}]
+    set k 0
+    foreach t $ts {
+        if {$t ne ""} { append o "option temp=$t\n" }
+        append o "tran [expr {$T/1000.0}] [expr {$tnom + 2e-9}]\n"
+        foreach tag {a b c d} { append o "meas tran v$tag find v(out$tag) at=$tnom\n" }
+        append o "let dv1 = vb - va\nlet dv0 = vd - vc\n"
+        append o [keep $names [expr {$t eq "" ? "" : $k}]]
+        incr k
+    }
+    append o [show $names [expr {[dict exists $b temps] ? [llength $ts] : ""}]]
     append o ".endc\n"
     return $o
 }

@@ -286,15 +286,16 @@ proc ::chargeamp::blk::rate_of {errs lim} {
     return ">=$last"
 }
 
-# CDS: planted input offset with and without CDS at the corners of the CDS rows.
+# CDS: planted input offset with and without CDS at the corners and temperatures of the CDS rows
+# (issue 10: the amplifier's benches at -40, 27 and 85 C, CDS among them); one deck per corner,
+# the temperatures in it (the model library loads once), in the short form as in the full.
 proc ::chargeamp::blk::cds_jobs {dut} {
     set r [spec::row amp.cds_offset]
+    set ts [split [dict get $r temps] ,]
     set jobs {}
     foreach c [split [dict get $r corners] ,] {
-        foreach t [split [dict get $r temps] ,] {
-            set d [spice::deck [dir sim_cds ${c}_$t] cds $c $t [cabench::cds $dut chargeamp [bench_params]]]
-            lappend jobs [dict create deck $d block chargeamp label "cds on and off $c ${t}C" kind cds corner $c temp $t]
-        }
+        set d [spice::deck [dir sim_cds $c] cds $c [lindex $ts 0] [cabench::cds $dut chargeamp [bench_params [dict create temps $ts]]]]
+        lappend jobs [dict create deck $d block chargeamp label "cds on and off $c [join $ts /] C" kind cds corner $c temps $ts]
     }
     return $jobs
 }
@@ -304,13 +305,18 @@ proc ::chargeamp::blk::record_cds {res} {
     set vos [expr {[dict get [bench_params] vos]*1e3}]
     foreach j $res {
         if {[dict get $j kind] ne "cds"} continue
-        set f [dict get $j figures]
-        set c [dict get $j corner]; set t [dict get $j temp]
-        foreach id {amp.cds_offset amp.nocds_offset} k {dv1 dv0} a {va vc} {
-            set dv [expr {[dict get $j rc] == 0 && [all_num $f $k] ? [format %.4g [expr {abs([dict get $f $k])*1e3}]] : "NA"}]
-            spec::record chargeamp $id $c $t schematic $dv
-            append rep "$c ${t}C [expr {$k eq "dv1" ? "CDS on " : "CDS off"}]: output change for a planted $vos mV input offset $dv mV (output without it [fmtnum [expr {[dict exists $f $a] ? [dict get $f $a] : "NA"}] 5] V)\n"
+        set c [dict get $j corner]
+        set k 0
+        foreach t [dict get $j temps] {
+            set f [figs_at [dict get $j figures] $k]
+            incr k
+            foreach id {amp.cds_offset amp.nocds_offset} n {dv1 dv0} a {va vc} {
+                set dv [expr {[dict get $j rc] == 0 && [all_num $f $n] ? [format %.4g [expr {abs([dict get $f $n])*1e3}]] : "NA"}]
+                spec::record chargeamp $id $c $t schematic $dv
+                append rep "$c ${t}C [expr {$n eq "dv1" ? "CDS on " : "CDS off"}]: output change for a planted $vos mV input offset $dv mV (output without it [fmtnum [expr {[dict exists $f $a] ? [dict get $f $a] : "NA"}] 5] V)\n"
+            }
         }
+        if {[dict get $j rc] != 0} { util::progress chargeamp "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log" }
     }
     util::spit [dir cds.txt] $rep
 }

@@ -567,8 +567,8 @@ corners (ff, fs at 85 C) set the ends, which is why V_edge,p is 0.3 V and M6 is 
 Phase margins 76 to 92 deg (amplify phase, hand 99) and 59 to 72 deg (reset phase, hand 67).
 Supply current 53 to 85 uA (hand 49 uA at tt, 27 C; the constant-gm reference's current rises
 by 1.4x from 27 to 85 C).  Noise 0.36 to 0.53 mV against 0.68 mV (hand 0.40 mV before the 1.7
-factor).  CDS leaves 0.002 to 0.011 mV of a planted 10 mV offset; with CDS off the output moves
-by 9.97 mV.  Monte Carlo (tt, 27 C, 30 runs; 8 in the short form): raw offset 2.9 mV sigma;
+factor).  CDS (tt, ss, ff at -40, 27 and 85 C) leaves 0.0008 to 0.028 mV of a planted 10 mV
+offset (the most at ss, -40 C; limit 0.25 mV); with CDS off the output moves by 9.96 to 9.98 mV.  Monte Carlo (tt, 27 C, 30 runs; 8 in the short form): raw offset 2.9 mV sigma;
 after CDS the output offset is -0.18 mV mean, 0.05 mV sigma (the charge injection of S1 left by
 the dummy, and the finite gain, both constant).
 
