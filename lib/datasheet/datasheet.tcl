@@ -462,7 +462,7 @@ proc ::datasheet::index {} {
         lappend arows {*}[lmap r [area_rows $rows] {list $b {*}$r $tag}]
     }
     append o "\n## Area breakdown\n\n[area_md $arows]"
-    append o "\nThe filter top (blocks/filter) is not drawn yet: its total, with the number of each block it places, comes with it.\n"
+    append o "\nThe filter top is drawn (blocks/filter/top.tcl, run by tests/t_82_top.tcl): its area (rows top.area and top.area_tap; the breakdown by block and per tap, hand beside drawn, in build/filter/top/area.txt) is not measured by the filter's full run yet, so it is not listed here.\n"
     util::spit [outdir README.md] $o
     return [outdir README.md]
 }
