@@ -10,7 +10,7 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 | gcarray | [gcarray.md](gcarray.md) | 2 row(s) fail or lack data | mem.refresh_period **NO DATA** (tt/-40); mem.readback PASS; mem.fault_open_refresh **NO DATA** (ff/85) |
 | mdac | [mdac.md](mdac.md) | all rows pass | mdac.unit_sigma +0.558 % (tt/27); mdac.ktc_noise +0.164 LSB (tt/85); mdac.dnl +0.413 LSB (tt/85); mdac.inl +0.44 LSB (tt/-40); mdac.sign_sym +0.249 LSB (tt/-40); mdac.c_unit INFO; mdac.mc_dnl +0.314 LSB (tt/27); mdac.mc_inl +0.404 LSB (tt/27); mdac.dnl_sigma +4.08 sigma (tt/27); mdac.ron_path +4.95 kohm (fs/-40); mdac.par_bit +0.0508 LSB; mdac.area +293 um2; mdac.fault_half_msb PASS; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.common_centroid PASS; views.lef_verilog PASS |
 | delayline | [delayline.md](delayline.md) | all rows pass | dl.held_err +0.836 mV (ss/-40); dl.droop +0.458 mV (ss/85); dl.track_err +0.293 mV (tt/-40); dl.settle_err +0.499 mV (ss/85); dl.ktc +0.138 mV (ss/85); dl.xtalk +0.00427 % (ff/85); dl.gain INFO; dl.offset INFO; dl.inl +3.03 mV (fs/-40); dl.supply_current +6.01 uA (sf/85); dl.mc_gain_sigma +0.0172 % (tt/27); dl.mc_offset INFO; dl.stage_area +0.353 um2; dl.line_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
-| chargeamp | [chargeamp.md](chargeamp.md) | all rows pass | amp.rate +0.7 MS/s (ss/-40); amp.supply_current +117 uA (fs/85); amp.settle_err +0.186 % (ss/-40); amp.dc_gain +6.74 dB (sf/-40); amp.gain_edge +0.79 dB (ff/85); amp.gbw +25.7 MHz (ff/85); amp.pm +31.3 deg (ff/-40); amp.pm_reset +14.4 deg (sf/-40); amp.slew INFO; amp.noise +0.148 mV (ff/85); amp.cds_offset +0.239 mV (ss/27); amp.nocds_offset +1.97 mV (tt/27); amp.offset_raw INFO; amp.offset_mc +1.05 mV (tt/27); amp.area INFO; amp.cf_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.guard_ring PASS; views.lef_verilog PASS |
+| chargeamp | [chargeamp.md](chargeamp.md) | all rows pass | amp.rate +0.7 MS/s (ss/-40); amp.supply_current +117 uA (fs/85); amp.settle_err +0.186 % (ss/-40); amp.dc_gain +6.74 dB (sf/-40); amp.gain_edge +0.79 dB (ff/85); amp.gbw +25.7 MHz (ff/85); amp.pm +31.3 deg (ff/-40); amp.pm_reset +14.4 deg (sf/-40); amp.slew INFO; amp.noise +0.148 mV (ff/85); amp.cds_offset +0.223 mV (ss/-40); amp.nocds_offset +1.96 mV (ff/85); amp.offset_raw INFO; amp.offset_mc +1.05 mV (tt/27); amp.area INFO; amp.cf_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.guard_ring PASS; views.lef_verilog PASS |
 | tapslice | - | not built yet | hand analysis only (`oddtap size tapslice`) |
 | filter | [filter.md](filter.md) | all rows pass | tap.nulls PASS; tap.null_depth +42.1 dB (tt/27); tap.weight_err +0.785 LSB (ss/27); tap.weight_compare INFO; tap.fault_half_msb PASS; tap.weight_rand +0.944 LSB (tt/27); tap.mc_null_depth +41.0 dB (tt/27) |
 | clkgen | [clkgen.md](clkgen.md) | all rows pass | lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS; clk.nov +6.88 ns (ss/-40); clk.order +15.0 ns (tt/-40); clk.nov_s +13.8 ns (ss/85); clk.s_fall +1.57 ns (ff/-40); clk.s_track +97.9 ns (sf/-40); clk.p1_width +6.9 ns (tt/85); clk.amp_width +112 ns (tt/-40); clk.edge +0.198 ns (sf/-40); clk.vb_high +0.01 V (tt/-40); clk.s_low +6.73 mV (ff/85); clk.ib +34.1 nA (ff/85); clk.idd +5.2 uA (ss/85); clk.area +468 um2; clk.run PASS |
@@ -27,5 +27,6 @@ Each block's drawn area, from the rows in um2 of its table (the same full-form t
 | delayline | dl.line_area | area of the 8-stage line with its bias section | 243.6 | 243.6 um2 | 1.0 |
 | chargeamp | amp.area | drawn area of the block inside its guard ring (information; hand estimate in the datasheet) | 3146 | 3378 um2 | 1.07 |
 | chargeamp | amp.cf_area | area of the feedback capacitor, the largest single capacitor of the filter (information) | 2430 | 2430 um2 | 1.0 |
+| clkgen | clk.area | drawn area (clkdig, channel, clkls) | 4697 | 4702 um2 | 1.0 |
 
-The filter top (blocks/filter) is not drawn yet: its total, with the number of each block it places, comes with it.
+The filter top is drawn (blocks/filter/top.tcl, run by tests/t_82_top.tcl): its area (rows top.area and top.area_tap; the breakdown by block and per tap, hand beside drawn, in build/filter/top/area.txt) is not measured by the filter's full run yet, so it is not listed here.

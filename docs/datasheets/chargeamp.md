@@ -49,7 +49,7 @@ Sized by the hand analysis (docs/hand-analysis.md sec. 4, equations A1..A16); ev
 - **Noise** (amp.noise): a closed instance per phase, .noise integrated from f_s/10 (CDS removes what is slower) to 1 GHz: amplify phase at out, plus the reset-phase sample at sum carried to the output by 1/beta, added in power.
 - **CDS** (amp.cds_offset, amp.nocds_offset): zero input; a 10 mV offset planted in series with vcm of one instance against one without; the output change with the CDS phases, and with CDS off (S3 closed in both phases, S2 never: C_f reset by S1).
 - **Monte Carlo** (amp.offset_raw, amp.offset_mc): tt_mm (process and mismatch), fixed seeds 1..30 (short form 1..8), two cycles at zero input: raw input offset = v(sum) - vcm at the end of the reset phase; residual output offset = out - vref at the end of the amplify phase. amp.offset_mc holds |mean| + 3 sigma of the residual.
-- Conditions: VDD 1.2 V; the points the table holds for this block (settling, AC and noise rows: tt, ss, ff, fs, sf at -40, 27, 85 C on the schematic, tt, ss, ff at -40, 27, 85 C on the extracted netlist; CDS: tt, ss, ff at 27 C; Monte Carlo: tt at 27 C) from `libs.tech/combined/sky130.lib.spice`; 'extracted' is the C-only extraction of the drawn block (parallel fingers merged, parasitic capacitances kept).
+- Conditions: VDD 1.2 V; the points the table holds for this block (settling, AC and noise rows: tt, ss, ff, fs, sf at -40, 27, 85 C on the schematic, tt, ss, ff at -40, 27, 85 C on the extracted netlist; CDS: tt, ss, ff at -40, 27, 85 C; Monte Carlo: tt at 27 C) from `libs.tech/combined/sky130.lib.spice`; 'extracted' is the C-only extraction of the drawn block (parallel fingers merged, parasitic capacitances kept).
 
 ## Specification (full form, `make run`)
 
@@ -208,12 +208,24 @@ Every row of spec/table.tsv that belongs to the block, at every corner and tempe
 | amp.noise | sf | -40 | 0.398 | 0.3588 | - | <= | 0.68 | - | mV | 0.321 | PASS | full |
 | amp.noise | sf | 27 | 0.398 | 0.432 | - | <= | 0.68 | - | mV | 0.248 | PASS | full |
 | amp.noise | sf | 85 | 0.398 | 0.4959 | - | <= | 0.68 | - | mV | 0.184 | PASS | full |
+| amp.cds_offset | tt | -40 | 0.039 | 0.0008 | - | <= | 0.25 | - | mV | 0.249 | PASS | full |
 | amp.cds_offset | tt | 27 | 0.039 | 0.002 | - | <= | 0.25 | - | mV | 0.248 | PASS | full |
+| amp.cds_offset | tt | 85 | 0.039 | 0.0036 | - | <= | 0.25 | - | mV | 0.246 | PASS | full |
+| amp.cds_offset | ss | -40 | 0.039 | 0.0275 | - | <= | 0.25 | - | mV | 0.223 | PASS | full |
 | amp.cds_offset | ss | 27 | 0.039 | 0.0108 | - | <= | 0.25 | - | mV | 0.239 | PASS | full |
+| amp.cds_offset | ss | 85 | 0.039 | 0.0092 | - | <= | 0.25 | - | mV | 0.241 | PASS | full |
+| amp.cds_offset | ff | -40 | 0.039 | 0.0103 | - | <= | 0.25 | - | mV | 0.24 | PASS | full |
 | amp.cds_offset | ff | 27 | 0.039 | 0.0065 | - | <= | 0.25 | - | mV | 0.243 | PASS | full |
+| amp.cds_offset | ff | 85 | 0.039 | 0.0087 | - | <= | 0.25 | - | mV | 0.241 | PASS | full |
+| amp.nocds_offset | tt | -40 | 10 | 9.973 | - | >= | 8 | - | mV | 1.97 | PASS | full |
 | amp.nocds_offset | tt | 27 | 10 | 9.97 | - | >= | 8 | - | mV | 1.97 | PASS | full |
+| amp.nocds_offset | tt | 85 | 10 | 9.969 | - | >= | 8 | - | mV | 1.97 | PASS | full |
+| amp.nocds_offset | ss | -40 | 10 | 9.976 | - | >= | 8 | - | mV | 1.98 | PASS | full |
 | amp.nocds_offset | ss | 27 | 10 | 9.974 | - | >= | 8 | - | mV | 1.97 | PASS | full |
+| amp.nocds_offset | ss | 85 | 10 | 9.973 | - | >= | 8 | - | mV | 1.97 | PASS | full |
+| amp.nocds_offset | ff | -40 | 10 | 9.97 | - | >= | 8 | - | mV | 1.97 | PASS | full |
 | amp.nocds_offset | ff | 27 | 10 | 9.968 | - | >= | 8 | - | mV | 1.97 | PASS | full |
+| amp.nocds_offset | ff | 85 | 10 | 9.963 | - | >= | 8 | - | mV | 1.96 | PASS | full |
 | amp.offset_raw | tt | 27 | - | 2.915 | - | ~ | - | - | mV | - | INFO | full |
 | amp.offset_mc | tt | 27 | - | 0.3168 | - | <= | 1.37 | - | mV | 1.05 | PASS | full |
 | amp.area | - | - | 3146 | 3378 | - | ~ | - | - | um2 | - | INFO | full |
@@ -382,12 +394,24 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | amp.noise | sf | -40 | 0.398 | 0.3588 | - | <= | 0.68 | - | mV | 0.321 | PASS | short |
 | amp.noise | sf | 27 | 0.398 | 0.432 | - | <= | 0.68 | - | mV | 0.248 | PASS | short |
 | amp.noise | sf | 85 | 0.398 | 0.4959 | - | <= | 0.68 | - | mV | 0.184 | PASS | short |
+| amp.cds_offset | tt | -40 | 0.039 | 0.0008 | - | <= | 0.25 | - | mV | 0.249 | PASS | short |
 | amp.cds_offset | tt | 27 | 0.039 | 0.002 | - | <= | 0.25 | - | mV | 0.248 | PASS | short |
+| amp.cds_offset | tt | 85 | 0.039 | 0.0036 | - | <= | 0.25 | - | mV | 0.246 | PASS | short |
+| amp.cds_offset | ss | -40 | 0.039 | 0.0275 | - | <= | 0.25 | - | mV | 0.223 | PASS | short |
 | amp.cds_offset | ss | 27 | 0.039 | 0.0108 | - | <= | 0.25 | - | mV | 0.239 | PASS | short |
+| amp.cds_offset | ss | 85 | 0.039 | 0.0092 | - | <= | 0.25 | - | mV | 0.241 | PASS | short |
+| amp.cds_offset | ff | -40 | 0.039 | 0.0103 | - | <= | 0.25 | - | mV | 0.24 | PASS | short |
 | amp.cds_offset | ff | 27 | 0.039 | 0.0065 | - | <= | 0.25 | - | mV | 0.243 | PASS | short |
+| amp.cds_offset | ff | 85 | 0.039 | 0.0087 | - | <= | 0.25 | - | mV | 0.241 | PASS | short |
+| amp.nocds_offset | tt | -40 | 10 | 9.973 | - | >= | 8 | - | mV | 1.97 | PASS | short |
 | amp.nocds_offset | tt | 27 | 10 | 9.97 | - | >= | 8 | - | mV | 1.97 | PASS | short |
+| amp.nocds_offset | tt | 85 | 10 | 9.969 | - | >= | 8 | - | mV | 1.97 | PASS | short |
+| amp.nocds_offset | ss | -40 | 10 | 9.976 | - | >= | 8 | - | mV | 1.98 | PASS | short |
 | amp.nocds_offset | ss | 27 | 10 | 9.974 | - | >= | 8 | - | mV | 1.97 | PASS | short |
+| amp.nocds_offset | ss | 85 | 10 | 9.973 | - | >= | 8 | - | mV | 1.97 | PASS | short |
+| amp.nocds_offset | ff | -40 | 10 | 9.97 | - | >= | 8 | - | mV | 1.97 | PASS | short |
 | amp.nocds_offset | ff | 27 | 10 | 9.968 | - | >= | 8 | - | mV | 1.97 | PASS | short |
+| amp.nocds_offset | ff | 85 | 10 | 9.963 | - | >= | 8 | - | mV | 1.96 | PASS | short |
 | amp.offset_raw | tt | 27 | - | 3.023 | - | ~ | - | - | mV | - | INFO | short |
 | amp.offset_mc | tt | 27 | - | 0.3772 | - | <= | 1.37 | - | mV | 0.993 | PASS | short |
 | amp.area | - | - | 3146 | 3378 | - | ~ | - | - | um2 | - | INFO | full |
@@ -428,12 +452,24 @@ The op-amp's input offset in each Monte Carlo run (v(sum) - vcm at the end of th
 A planted 10 mV input offset with the CDS phases and with CDS off (rows amp.cds_offset, amp.nocds_offset):
 
 ```
+tt -40C CDS on : output change for a planted 10.0 mV input offset 0.0008 mV (output without it 0.55008 V)
+tt -40C CDS off: output change for a planted 10.0 mV input offset 9.973 mV (output without it 0.84975 V)
 tt 27C CDS on : output change for a planted 10.0 mV input offset 0.002 mV (output without it 0.54983 V)
 tt 27C CDS off: output change for a planted 10.0 mV input offset 9.97 mV (output without it 0.84963 V)
+tt 85C CDS on : output change for a planted 10.0 mV input offset 0.0036 mV (output without it 0.54969 V)
+tt 85C CDS off: output change for a planted 10.0 mV input offset 9.969 mV (output without it 0.84953 V)
+ss -40C CDS on : output change for a planted 10.0 mV input offset 0.0275 mV (output without it 0.55036 V)
+ss -40C CDS off: output change for a planted 10.0 mV input offset 9.976 mV (output without it 0.84982 V)
 ss 27C CDS on : output change for a planted 10.0 mV input offset 0.0108 mV (output without it 0.55013 V)
 ss 27C CDS off: output change for a planted 10.0 mV input offset 9.974 mV (output without it 0.84973 V)
+ss 85C CDS on : output change for a planted 10.0 mV input offset 0.0092 mV (output without it 0.54995 V)
+ss 85C CDS off: output change for a planted 10.0 mV input offset 9.973 mV (output without it 0.84961 V)
+ff -40C CDS on : output change for a planted 10.0 mV input offset 0.0103 mV (output without it 0.54976 V)
+ff -40C CDS off: output change for a planted 10.0 mV input offset 9.97 mV (output without it 0.84962 V)
 ff 27C CDS on : output change for a planted 10.0 mV input offset 0.0065 mV (output without it 0.54955 V)
 ff 27C CDS off: output change for a planted 10.0 mV input offset 9.968 mV (output without it 0.84952 V)
+ff 85C CDS on : output change for a planted 10.0 mV input offset 0.0087 mV (output without it 0.54956 V)
+ff 85C CDS off: output change for a planted 10.0 mV input offset 9.963 mV (output without it 0.84951 V)
 ```
 
 ## Bench figures of each point
