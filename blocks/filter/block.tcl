@@ -19,7 +19,7 @@
 #   faults   the half-MSB bench fault, plus the planted layout faults of the top
 #            (::filter::top::faults, build/filter/top/faults.tsv) when the top is drawn
 # (pex and faults take the top's part only when `oddtap layout filter` has drawn it: the CI's
-# filter bench test, tests/t_76, runs before the top's own test, tests/t_82.)
+# filter bench test, tests/t_76, runs before the top's own test, tests/t_79_top.)
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::spice

@@ -85,7 +85,8 @@ for retention); the extracted figures are held against the same table.
   neighbour sees (2.4), and the kick sets the oxide stress.
 * **The wordline level** is a sizing variable: the least negative level that passes costs least
   (charge pump, oxide stress).  The oxide limit VDD - V_wwl_lo <= 1.8 V (01v8 rating) bounds it
-  at -0.6 V; the sizing picks -0.45 V (1.65 V of stress, row gc.oxide_stress).
+  at -0.6 V; the sizing picks -0.45 V (1.65 V of stress, row gc.oxide_stress, measured on the
+  schematic and on the extracted tile: 1.650 V at every corner and temperature on both).
 
 ### 2.4 Reading: the bitline, its floor, the coupling (E6, E6b, E8, E11, E16)
 
@@ -566,8 +567,8 @@ corners (ff, fs at 85 C) set the ends, which is why V_edge,p is 0.3 V and M6 is 
 Phase margins 76 to 92 deg (amplify phase, hand 99) and 59 to 72 deg (reset phase, hand 67).
 Supply current 53 to 85 uA (hand 49 uA at tt, 27 C; the constant-gm reference's current rises
 by 1.4x from 27 to 85 C).  Noise 0.36 to 0.53 mV against 0.68 mV (hand 0.40 mV before the 1.7
-factor).  CDS leaves 0.002 to 0.011 mV of a planted 10 mV offset; with CDS off the output moves
-by 9.97 mV.  Monte Carlo (tt, 27 C, 30 runs; 8 in the short form): raw offset 2.9 mV sigma;
+factor).  CDS (tt, ss, ff at -40, 27 and 85 C) leaves 0.0008 to 0.028 mV of a planted 10 mV
+offset (the most at ss, -40 C; limit 0.25 mV); with CDS off the output moves by 9.96 to 9.98 mV.  Monte Carlo (tt, 27 C, 30 runs; 8 in the short form): raw offset 2.9 mV sigma;
 after CDS the output offset is -0.18 mV mean, 0.05 mV sigma (the charge injection of S1 left by
 the dummy, and the finite gain, both constant).
 
@@ -637,9 +638,16 @@ scale), amplifier settling 0.5 LSB (2^-9 of full scale: the transient shows 0.00
 charge injection and the rest 0.30 LSB; the nominal decks measure the systematic part (figures
 below), the Monte Carlo the mismatch part of one Hadamard row.
 
-**Hand against simulation** (`bin/oddtap check filter`; short form of `make test`, 27 C; the
-extracted column is the filter composed from each block's own extraction, without the wiring
-between the blocks, which is not drawn yet):
+**Hand against simulation** (`bin/oddtap check filter`, 27 C).  Which run measures what: the CI
+short form (`make test`, t_76) runs Hadamard row 5 with the nulls at tt, ss and ff on the
+schematic and at tt on the extracted blocks, and the planted fault; the extracted ss and ff points,
+the other seven Hadamard rows, the arbitrary vector A0 and the Monte Carlo (seeds 1 and 2; seed
+1's figures below, seed 2 gives 81.0 dB and 0.139 LSB) are the full form's (`make run`).  The
+Hadamard figures below are row 5's (the short form's deck; the full form's worst over all eight
+rows at tt is 0.116 LSB).  The extracted column is the filter composed from each block's own
+extraction, not the filter top's: the top is drawn and extracted (blocks/filter/top.tcl, sec. 8),
+but the benches do not use its extraction yet (issue 11), so the wiring between the blocks is not
+in these figures.
 
 | figure | hand | schematic tt / ss / ff | extracted tt / ss / ff | limit |
 |---|---|---|---|---|
@@ -1193,7 +1201,10 @@ the line with its bias section (mirror diode, input switch, shunt) and the closi
 
 Planted faults (`oddtap faults delayline`), each in slot 3 of a copy of the line: the switch-to-
 follower-gate connection opened (LVS), the tap tied to vdd (LVS), a met1 bar 0.10 um from the vss
-rail (DRC), the sampling switch drawn 2x wide (LVS, device size).
+rail (DRC); and the sampling switch drawn 2x wide in every slot (grown to the left, so DRC stays
+clean and every net connected): LVS must report the device size and nothing else (with one odd
+slot netgen pairs the line's symmetric slots by property value before pin names and reports the
+slots' pins swapped as well).
 
 <!-- oddtap size delayline -->
 ```
