@@ -10,6 +10,7 @@ foreach {pkg file} {
     oddtap::magic   magic/flow.tcl
     oddtap::signoff signoff/signoff.tcl
     oddtap::cli     cli/cli.tcl
+    oddtap::orfs    orfs/orfs.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }

@@ -71,7 +71,7 @@ lassign [clkgen::flow_current] okc why
 ok "committed clkdig views belong to today's RTL" $okc $why
 set ph [clkgen::phases 20e-9]
 dict set ph win p1 {17 29}
-set stale [expr {[::gcarray::ctrl::flow::hash [clkgen::rtl::verilog $ph]] ne [::gcarray::ctrl::flow::hash [clkgen::rtl::verilog [clkgen::phases 20e-9]]]}]
+set stale [expr {[::orfs::hash [clkgen::rtl::verilog $ph]] ne [::orfs::hash [clkgen::rtl::verilog [clkgen::phases 20e-9]]]}]
 ok "a changed phase table changes the RTL the views are checked against" $stale
 # the Icarus vectors fail on an RTL with a wrong window
 set tb [file join [util::build] test_clk_tb.v]

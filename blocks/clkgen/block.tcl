@@ -112,8 +112,8 @@ proc ::clkgen::blk::dig_pins {} {
     return $p
 }
 proc ::clkgen::blk::dig_spice {out {lvs 0}} {
-    set kp [::gcarray::ctrl::flow::kit_pins]
-    set insts [::gcarray::ctrl::flow::parse_v [::clkgen::flow::views clkdig_cells.v]]
+    set kp [::orfs::kit_pins]
+    set insts [::orfs::parse_v [::clkgen::flow::views clkdig_cells.v]]
     set nm {apply {{n lvs} {
         set n [string trim $n]
         if {$n eq "1'b0" || $n eq "1'h0"} { return [expr {$lvs ? "VSS" : "vss"}] }
@@ -123,7 +123,7 @@ proc ::clkgen::blk::dig_spice {out {lvs 0}} {
     }}}
     set pins [lmap x [dig_pins] {{*}$nm $x $lvs}]
     set o "* clkdig: ORFS gate netlist (sky130_fd_sc_hd cells by reference), from blocks/clkgen/views/clkdig_cells.v\n"
-    set sub [::gcarray::ctrl::flow::kit_subset [lmap i $insts {lindex $i 0}] [dir netlist clkdig_kit.spice]]
+    set sub [::orfs::kit_subset [lmap i $insts {lindex $i 0}] [dir netlist clkdig_kit.spice]]
     append o ".include $sub\n"
     set pw [expr {$lvs ? "VDD" : "vdd"}]; set gn [expr {$lvs ? "VSS" : "vss"}]
     append o ".subckt clkdig [join $pins { }] $pw $gn\n"
@@ -240,7 +240,7 @@ proc ::clkgen::blk::sim_options {} { return ".option reltol=1e-3 method=gear klu
 
 # the kit cell driving NET in clkdig's gate netlist: {cell pin_of_input_net}
 proc ::clkgen::blk::driver {net} {
-    foreach i [::gcarray::ctrl::flow::parse_v [::clkgen::flow::views clkdig_cells.v]] {
+    foreach i [::orfs::parse_v [::clkgen::flow::views clkdig_cells.v]] {
         lassign $i cell name conns
         foreach {pin n} $conns {
             if {[string trim $n] eq $net && $pin in {Q X Y}} { return [list $cell $conns] }
@@ -252,7 +252,7 @@ proc ::clkgen::blk::driver {net} {
 # a kit cell instance line with named connections (others: vdd/vss)
 proc ::clkgen::blk::kit_inst {name cell conns} {
     set nets {}
-    foreach pin [dict get [::gcarray::ctrl::flow::kit_pins] $cell] {
+    foreach pin [dict get [::orfs::kit_pins] $cell] {
         switch -- $pin { VPWR - VPB { lappend nets vdd } VGND - VNB { lappend nets vss } default { lappend nets [dict get $conns $pin] } }
     }
     return "X$name [join $nets { }] $cell\n"
@@ -516,46 +516,11 @@ proc ::clkgen::blk::pex_verdict {} {
 }
 
 # ---------------------------------------------------------------- layout
-# The DEF's pins: dict name -> {layer x1 y1 x2 y2} in um (die coordinates), and the die size.
-proc ::clkgen::blk::def_pins {def} {
-    set t [util::slurp $def]
-    regexp {UNITS DISTANCE MICRONS (\d+)} $t -> u
-    regexp {DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $t -> dx0 dy0 dx1 dy1
-    set i [string first "\nPINS " $t]; set j [string first "END PINS" $t]
-    set pins [dict create]
-    foreach blk [split [string range $t $i $j] ";"] {
-        if {![regexp {^\s*-\s+(\S+)} $blk -> name]} continue
-        if {[regexp {\+ LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $blk -> lay a b c d] &&
-            [regexp {\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)} $blk -> px py ori]} {
-            # rotate the pin shape by the orientation (N, S, E, W, FN, FS ...)
-            switch -- $ori {
-                N - FN { set r [list $a $b $c $d] }
-                S - FS { set r [list [expr {-$c}] [expr {-$d}] [expr {-$a}] [expr {-$b}]] }
-                E - FE { set r [list $b [expr {-$c}] $d [expr {-$a}]] }
-                W - FW { set r [list [expr {-$d}] $a [expr {-$b}] $c] }
-                default { set r [list $a $b $c $d] }
-            }
-            lassign $r a b c d
-            set x1 [expr {($px + min($a,$c))/double($u)}]; set x2 [expr {($px + max($a,$c))/double($u)}]
-            set y1 [expr {($py + min($b,$d))/double($u)}]; set y2 [expr {($py + max($b,$d))/double($u)}]
-            dict set pins $name [list $lay $x1 $y1 $x2 $y2]
-        }
-    }
-    # the x of the VSS met4 stripes (SPECIALNETS)
-    set vx {}
-    set k [string first "- VSS ( PIN VSS )" $t]
-    if {$k >= 0} {
-        set e [string first "\n    - " $t [expr {$k + 5}]]
-        foreach {- x} [regexp -all -inline {met4 \d+ \+ SHAPE STRIPE \( (\d+) 0 \)} [string range $t $k $e]] { lappend vx [expr {$x/double($u)}] }
-    }
-    return [dict create pins $pins w [expr {($dx1-$dx0)/double($u)}] h [expr {($dy1-$dy0)/double($u)}] vss_x $vx]
-}
+# The DEF's pins: dict name -> {layer x1 y1 x2 y2} in um (die coordinates), the die size, the x
+# of the VSS met4 stripes (lib/orfs).
+proc ::clkgen::blk::def_pins {def} { return [orfs::def_pins $def] }
 
-proc ::clkgen::blk::techlef {} {
-    set f [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-    if {![file exists $f]} { util::fail "kit tech LEF missing: $f" }
-    return $f
-}
+proc ::clkgen::blk::techlef {} { return [orfs::techlef] }
 
 # Magic body that draws every cell (slice, column, clkdig from the DEF, the top).  opts: the
 # fault variants (faults verb).

@@ -1,0 +1,345 @@
+# oddtap::orfs -- the installed OpenROAD-flow-scripts ($FLOW_HOME, platform sky130hd) for the
+# project's small digital blocks, and their gate netlists as SPICE on the kit's cell netlists.
+# Shared by every block whose control logic is kit cells placed by the flow (the one kit-cell
+# exception of the rules): the memory's refresh sequencer gcseq (blocks/gcarray/ctrl/flow.tcl),
+# the clock generator's clkdig (blocks/clkgen/flow.tcl), the weight selector wsel
+# (blocks/filter/wsel/wsel.tcl).
+#
+# A block writes its RTL and its flow inputs (::orfs::write_config), runs the flow once by hand
+# (::orfs::run: minutes, not in CI) and commits the small results in its views/ folder: the routed
+# DEF (NAME.def), the gate netlist (NAME_cells.v) and a stamp (NAME.flow: hashes of the RTL and of
+# the flow inputs, the die).  CI checks that the committed views belong to today's RTL
+# (::orfs::current) and signs them off (Magic reads the DEF; LVS is Magic extraction + netgen
+# against the gate netlist on the kit's cell SPICE: the flow's own `make lvs` fails on sky130hd).
+package provide oddtap::orfs 0.1
+package require oddtap::util
+
+namespace eval ::orfs {}
+
+proc ::orfs::flow_home {} {
+    if {![info exists ::env(FLOW_HOME)] || ![file exists [file join $::env(FLOW_HOME) Makefile]]} {
+        util::fail "FLOW_HOME is not set to an OpenROAD-flow-scripts flow folder"
+    }
+    return $::env(FLOW_HOME)
+}
+
+# A small stable hash (FNV-1a 32 bit) of a text, for the currency check of committed views.
+proc ::orfs::hash {text} {
+    set h 2166136261
+    foreach c [split $text ""] {
+        set h [expr {(($h ^ [scan $c %c]) * 16777619) & 0xFFFFFFFF}]
+    }
+    return [format %08x $h]
+}
+
+# The power grid of the small blocks: met1 rails of the rows and met4 straps (the platform's grid
+# without its met5 level, which a block of a few tens of um does not need and which would leave
+# nothing for the block's parent).  EXTEND 0: the met4 straps stop at the core's edge (a block
+# with met4 pins on its die edge); M4: the met4 stripes' placement.
+proc ::orfs::pdn {{extend 1} {m4 "-width {1.6} -pitch {13.6} -offset {2.0}"}} {
+    set t {add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met4}
+add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -pitch {5.44} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {met4} M4 -extend_to_boundary
+add_pdn_connect -grid {grid} -layers {met1 met4}
+}
+    set t [string map [list M4 $m4] $t]
+    if {!$extend} { set t [string map {" -extend_to_boundary" ""} $t] }
+    return $t
+}
+
+# The flow's inputs in DIR: config.mk (the design, the RTL, the SDC, then the block's EXPORTS:
+# an ordered list of name value; "DIR" in a value stands for DIR), constraint.sdc, io.tcl and
+# pdn.tcl (::orfs::pdn with the arguments PDN).
+proc ::orfs::write_config {dir design rtl exports sdc io {pdn {}}} {
+    set cfg "export DESIGN_NAME = $design\nexport DESIGN_NICKNAME = $design\nexport PLATFORM = sky130hd\n"
+    append cfg "export VERILOG_FILES = $rtl\nexport SDC_FILE = $dir/constraint.sdc\n"
+    foreach {k v} $exports { append cfg "export $k = [string map [list DIR $dir] $v]\n" }
+    util::spit [file join $dir config.mk] $cfg
+    util::spit [file join $dir constraint.sdc] $sdc
+    util::spit [file join $dir io.tcl] $io
+    util::spit [file join $dir pdn.tcl] [pdn {*}$pdn]
+}
+
+# Die size of a DEF (um): {w h}
+proc ::orfs::die {def} {
+    set t [util::slurp $def]
+    regexp {DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $t -> x0 y0 x1 y1
+    regexp {UNITS DISTANCE MICRONS (\d+)} $t -> u
+    return [list [expr {($x1-$x0)/double($u)}] [expr {($y1-$y0)/double($u)}]]
+}
+
+# Run the flow in DIR (its inputs written by write_config; the RTL text RTLTEXT is what the stamp
+# hashes) and copy the results into VIEWS as DESIGN.def, DESIGN_cells.v, DESIGN.flow.
+# Minutes; not in CI.  Returns dict def v w h log.
+proc ::orfs::run {block design dir views rtltext} {
+    set fh [flow_home]
+    util::progress $block "flow" "ORFS sky130hd: $design: synthesis, floorplan, place, route (minutes)"
+    set cmd [list make -f [file join $fh Makefile] DESIGN_CONFIG=[file join $dir config.mk] WORK_HOME=$dir]
+    lassign [util::run $cmd $dir] code log
+    util::spit [file join $dir flow.log] $log
+    set res [file join $dir results sky130hd $design base]
+    foreach f {6_final.def 6_final.v} {
+        if {![file exists [file join $res $f]]} { util::fail "ORFS did not write $f for $design (exit $code): see [file join $dir flow.log]" }
+    }
+    file mkdir $views
+    file copy -force [file join $res 6_final.def] [file join $views $design.def]
+    file copy -force [file join $res 6_final.v] [file join $views ${design}_cells.v]
+    lassign [die [file join $res 6_final.def]] w h
+    set cfgtext ""
+    foreach f {config.mk constraint.sdc pdn.tcl io.tcl} { append cfgtext [string map [list $dir DIR] [util::slurp [file join $dir $f]]] }
+    set stamp "rtl [hash $rtltext]\nconfig [hash $cfgtext]\n"
+    append stamp "die [format %.2f $w] x [format %.2f $h] um\norfs $fh\n"
+    util::spit [file join $views $design.flow] $stamp
+    return [dict create def [file join $views $design.def] v [file join $views ${design}_cells.v] w $w h $h log [file join $dir flow.log]]
+}
+
+# Do the committed views of DESIGN in VIEWS belong to RTLTEXT?  Returns {ok why}; RERUN names the
+# command that reruns the flow (for the message).
+proc ::orfs::current {views design rtltext {rerun "rerun the flow"}} {
+    set f [file join $views $design.flow]
+    if {![file exists $f]} { return [list 0 "no committed flow views of $design ($rerun)"] }
+    set want [hash $rtltext]
+    if {![regexp {rtl (\S+)} [util::slurp $f] -> have]} { return [list 0 "$design.flow has no rtl hash"] }
+    if {$have ne $want} { return [list 0 "the committed $design layout was placed from another RTL ($have, today $want): $rerun"] }
+    foreach v [list $design.def ${design}_cells.v] {
+        if {![file exists [file join $views $v]]} { return [list 0 "missing view $v"] }
+    }
+    return [list 1 "views placed from today's RTL ($want)"]
+}
+
+# ---------------------------------------------------------------- the kit's cells
+proc ::orfs::techlef {} {
+    set f [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
+    if {![file exists $f]} { util::fail "kit tech LEF missing: $f" }
+    return $f
+}
+proc ::orfs::kit_spice {} {
+    set f [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file exists $f]} { util::fail "kit cell SPICE missing: $f" }
+    return $f
+}
+# Kit cell pin orders, from libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice: dict cell pins
+proc ::orfs::kit_pins {} {
+    variable kitpins
+    if {[info exists kitpins]} { return $kitpins }
+    set kitpins [dict create]
+    foreach l [split [util::slurp [kit_spice]] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $l -> c pins]} { dict set kitpins $c [string trim $pins] }
+    }
+    return $kitpins
+}
+# The kit's cell definitions: dict cell text
+proc ::orfs::kit_defs {} {
+    variable kitdefs
+    if {[info exists kitdefs]} { return $kitdefs }
+    set kitdefs [dict create]
+    set cur ""; set txt ""
+    foreach l [split [util::slurp [kit_spice]] \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> c]} { set cur $c; set txt "$l\n"; continue }
+        if {$cur ne ""} {
+            append txt "$l\n"
+            if {[regexp -nocase {^\.ends} $l]} { dict set kitdefs $cur $txt; set cur "" }
+        }
+    }
+    return $kitdefs
+}
+
+# Parse a flat gate-level Verilog module (ORFS 6_final.v): instances {cell name {PIN net ...}}.
+proc ::orfs::parse_v {file} {
+    set t [util::slurp $file]
+    regsub -all {//[^\n]*} $t "" t
+    regsub -all {/\*.*?\*/} $t "" t
+    # escaped identifiers: \name<space> -> name
+    regsub -all {\\(\S+)\s} $t {\1 } t
+    set insts {}
+    foreach s [split $t ";"] {
+        set s [string trim [string map {\n " "} $s]]
+        if {[regexp {^(sky130_\w+)\s+(\S+)\s*\((.*)\)$} $s -> cell name conns]} {
+            set pins {}
+            foreach {- pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^)]*?)\s*\)} $conns] { lappend pins $pin $net }
+            lappend insts [list $cell $name $pins]
+        }
+    }
+    return $insts
+}
+
+# A Verilog net as a SPICE node (simulation form: w[3] -> w_3; constants to the supplies)
+proc ::orfs::spice_net {n} {
+    set n [string trim $n]
+    if {$n eq "1'b0" || $n eq "1'h0"} { return vss }
+    if {$n eq "1'b1" || $n eq "1'h1"} { return vdd }
+    if {$n eq ""} { return "" }
+    return [string map {\[ _ \] "" . _} $n]
+}
+
+# The kit's cell SPICE cut to the cells a netlist uses (and the cells those instance), each
+# definition before its first use: the whole file forward-references a few cells, which netgen
+# reports as undefined subcircuits.  Returns the path of the subset file.
+proc ::orfs::kit_subset {cells out} {
+    set kitdefs [kit_defs]
+    set done {}; set o "* sky130_fd_sc_hd cells used here, from [kit_spice]\n"
+    set visit {apply {{c kitdefs doneVar oVar self} {
+        upvar $doneVar done $oVar o
+        if {$c in $done || ![dict exists $kitdefs $c]} return
+        lappend done $c
+        foreach l [split [dict get $kitdefs $c] \n] {
+            if {[regexp -nocase {^x\S*\s.*\s(sky130_fd_sc_hd__\S+)\s*$} $l -> sub]} { {*}$self $sub $kitdefs done o $self }
+        }
+        append o [dict get $kitdefs $c]
+    }}}
+    foreach c [lsort -unique $cells] { {*}$visit $c $kitdefs done o $visit }
+    util::spit $out $o
+    return $out
+}
+
+# The gate netlist VFILE as a SPICE subckt NAME with the ports PINS (then the two supplies),
+# the kit cells by reference (include INC first when given).  FORM: lvs (the DEF's net names
+# kept: w[3], supplies VDD VSS as the flow names them) or sim (w_3, vdd vss).  Physical-only cells
+# (tap, fill, decap) are kept: they are in the layout too (decaps hold devices).
+proc ::orfs::gate_spice {vfile name pins out {form lvs} {inc ""}} {
+    set kp [kit_pins]
+    set lvs [expr {$form eq "lvs"}]
+    set pw [expr {$lvs ? "VDD" : "vdd"}]; set gn [expr {$lvs ? "VSS" : "vss"}]
+    set nm {apply {{n lvs pw gn} {
+        set n [string trim $n]
+        if {$n eq "1'b0" || $n eq "1'h0"} { return $gn }
+        if {$n eq "1'b1" || $n eq "1'h1"} { return $pw }
+        if {$lvs} { return $n }
+        return [::orfs::spice_net $n]
+    }}}
+    set insts [parse_v $vfile]
+    set o "* $name: ORFS gate netlist (sky130_fd_sc_hd cells by reference), from [file tail $vfile]\n"
+    if {$inc ne ""} { append o ".include $inc\n" }
+    append o ".subckt $name [join [lmap p $pins {{*}$nm $p $lvs $pw $gn}] { }] $pw $gn\n"
+    set k 0
+    foreach i $insts {
+        lassign $i cell iname conns
+        if {![dict exists $kp $cell]} { util::fail "$name: cell $cell not in the kit SPICE" }
+        set nets {}
+        foreach pin [dict get $kp $cell] {
+            switch -- $pin {
+                VPWR - VPB { lappend nets $pw }
+                VGND - VNB { lappend nets $gn }
+                default {
+                    set n ""
+                    if {[dict exists $conns $pin]} { set n [{*}$nm [dict get $conns $pin] $lvs $pw $gn] }
+                    if {$n eq ""} { set n "nc_${k}_$pin" }
+                    lappend nets $n
+                }
+            }
+        }
+        append o "X$k [join $nets { }] $cell\n"
+        incr k
+    }
+    append o ".ends $name\n"
+    util::spit $out $o
+    return $out
+}
+
+# The input pins of kit cell CELL (its Liberty's inputs) that reach a transistor's source or drain
+# (not only gates): a dynamic node wired to such a pin would share its charge.  Returns the list
+# (empty: gates only).
+proc ::orfs::sd_pins {cell} {
+    set defs [kit_defs]
+    if {![dict exists $defs $cell]} { util::fail "kit cell $cell not in [kit_spice]" }
+    set txt [dict get $defs $cell]
+    set pins [dict get [kit_pins] $cell]
+    set sd {}
+    foreach l [split $txt \n] {
+        if {![regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)} $l -> d g s b m]} continue
+        foreach n [list $d $s] { if {$n in $pins && $n ni {VPWR VGND VPB VNB} && $n ni $sd} { lappend sd $n } }
+    }
+    set in [dict keys [pin_caps $cell]]
+    return [lmap n $sd {expr {$n in $in ? $n : [continue]}}]
+}
+
+# A placed DEF's pins (um, die coordinates, the shape rotated by the orientation): dict name ->
+# {layer x1 y1 x2 y2}; the die {w h}; the x of the VSS and VDD met4 stripes.
+proc ::orfs::def_pins {def} {
+    set t [util::slurp $def]
+    regexp {UNITS DISTANCE MICRONS (\d+)} $t -> u
+    regexp {DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $t -> dx0 dy0 dx1 dy1
+    set i [string first "\nPINS " $t]; set j [string first "END PINS" $t]
+    set pins [dict create]
+    foreach blk [split [string range $t $i $j] ";"] {
+        if {![regexp {^\s*-\s+(\S+)} $blk -> name]} continue
+        if {[regexp {\+ LAYER (\S+) \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)} $blk -> lay a b c d] &&
+            [regexp {\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)} $blk -> px py ori]} {
+            switch -- $ori {
+                N - FN { set r [list $a $b $c $d] }
+                S - FS { set r [list [expr {-$c}] [expr {-$d}] [expr {-$a}] [expr {-$b}]] }
+                E - FE { set r [list $b [expr {-$c}] $d [expr {-$a}]] }
+                W - FW { set r [list [expr {-$d}] $a [expr {-$b}] $c] }
+                default { set r [list $a $b $c $d] }
+            }
+            lassign $r a b c d
+            set x1 [expr {($px + min($a,$c))/double($u)}]; set x2 [expr {($px + max($a,$c))/double($u)}]
+            set y1 [expr {($py + min($b,$d))/double($u)}]; set y2 [expr {($py + max($b,$d))/double($u)}]
+            dict set pins $name [list $lay $x1 $y1 $x2 $y2]
+        }
+    }
+    set st [dict create VSS {} VDD {}]
+    foreach net {VSS VDD} {
+        set k [string first "- $net ( PIN $net )" $t]
+        if {$k < 0} continue
+        set e [string first "\n    - " $t [expr {$k + 5}]]
+        if {$e < 0} { set e [string first "END SPECIALNETS" $t $k] }
+        foreach {- x} [regexp -all -inline {met4 \d+ \+ SHAPE STRIPE \( (\d+) 0 \)} [string range $t $k $e]] { dict lappend st $net [expr {$x/double($u)}] }
+    }
+    return [dict create pins $pins w [expr {($dx1-$dx0)/double($u)}] h [expr {($dy1-$dy0)/double($u)}] \
+        vss_x [lsort -unique -real [dict get $st VSS]] vdd_x [lsort -unique -real [dict get $st VDD]]]
+}
+
+# ---------------------------------------------------------------- the kit's figures for hand analysis
+# Size of a kit cell from the kit's LEF (um): {w h}
+proc ::orfs::cell_size {cell} {
+    variable lefsizes
+    if {![info exists lefsizes]} {
+        set f [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+        if {![file exists $f]} { util::fail "kit cell LEF missing: $f" }
+        set lefsizes [dict create]
+        set cur ""
+        foreach l [split [util::slurp $f] \n] {
+            if {[regexp {^MACRO (\S+)} $l -> cur]} continue
+            if {$cur ne "" && [regexp {^\s+SIZE ([0-9.]+) BY ([0-9.]+)} $l -> w h]} { dict set lefsizes $cur [list $w $h]; set cur "" }
+        }
+    }
+    if {![dict exists $lefsizes $cell]} { util::fail "kit cell $cell not in the kit's LEF" }
+    return [dict get $lefsizes $cell]
+}
+proc ::orfs::cell_area {cell} { lassign [cell_size $cell] w h; return [expr {$w*$h}] }
+
+# Input pin capacitances (F) of a kit cell from the kit's typical Liberty (tt, 25 C, 1.8 V: the
+# kit has no Liberty at 1.2 V; a gate's capacitance is mostly its oxide, nearly the same at
+# 1.2 V).  Returns dict pin C.
+proc ::orfs::pin_caps {cell} {
+    variable libtxt
+    if {![info exists libtxt]} {
+        set f [file join [util::pdk_root] sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+        if {![file exists $f]} { util::fail "kit Liberty missing: $f" }
+        set libtxt [util::slurp $f]
+    }
+    set i [string first "cell (\"$cell\")" $libtxt]
+    if {$i < 0} { util::fail "kit cell $cell not in the kit's Liberty" }
+    set j [string first "\n    cell (" $libtxt [expr {$i + 10}]]
+    if {$j < 0} { set j [string length $libtxt] }
+    set t [string range $libtxt $i $j]
+    set caps [dict create]
+    foreach {m name} [regexp -all -inline -indices {pin \("(\w+)"\)} $t] {
+        lassign $m a b
+        set pn [string range $t {*}$name]
+        set rest [string range $t $b end]
+        set k [string first "pin (" $rest]
+        set body [expr {$k > 0 ? [string range $rest 0 $k] : $rest}]
+        if {[regexp {direction : "input"} $body] && [regexp {\n\s+capacitance : ([0-9.eE+-]+)} $body -> c]} {
+            dict set caps $pn [expr {$c*1e-12}]
+        }
+    }
+    return $caps
+}

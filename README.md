@@ -44,7 +44,7 @@ Examples:
 | path | what |
 |---|---|
 | `bin/oddtap` | the command (tclsh 8.6, no compiled code) |
-| `lib/` | one Tcl package per concern: `util`, `spec` (table, results, check), `sizing` (device characterization, constants), `xschem` (schematic writer, netlister), `spice` (deck writer, parallel runner, measurement parser), `cace` (CACE datasheets), `magic` (Magic runs; `magic.tcl` is the Magic-side helper set), `signoff` (DRC, LVS, PEX, views, layout faults), `cli`, `datasheet` (the datasheet pages, plots and layout pictures) |
+| `lib/` | one Tcl package per concern: `util`, `spec` (table, results, check), `sizing` (device characterization, constants), `xschem` (schematic writer, netlister), `spice` (deck writer, parallel runner, measurement parser), `cace` (CACE datasheets), `magic` (Magic runs; `magic.tcl` is the Magic-side helper set), `signoff` (DRC, LVS, PEX, views, layout faults), `orfs` (the installed OpenROAD flow for the small digital blocks: their flow inputs and committed views, their gate netlists as SPICE on the kit's cells), `cli`, `datasheet` (the datasheet pages, plots and layout pictures) |
 | `blocks/BLOCK/` | the block's sizing equations (`size.tcl`), benches, layout generator, flow (`block.tcl`) |
 | `spec/table.tsv` | the specification table: every brief row, the brief's figure beside the project's limit, where it is held, the reason where they differ |
 | `docs/hand-analysis.md` | the hand analysis; its figures are the tool's output (tested) |

@@ -1131,12 +1131,11 @@ width.
 * Why flops in the slice.  The delay line is a rotating bank (sec. 7, D0 d): MDAC k applies
   w_((n-k) mod 8) in period n.  Each slice holds its nine bits (b0..b7, sign) in
   `sky130_fd_sc_hd__dfxtp_1` flops (the one kit-cell exception); D of slice k is Q of slice k-1, so
-  the eight registers form nine 8-stage rings, and one clock per sample period (clk) moves every
-  weight one slice on.  The flops' Q drive the MDAC's bit inputs (its own inverters make the
-  complements).  The ring is closed in the top: slice 7's outputs return on met4 over the register
-  band to nine 2:1 selectors (`sky130_fd_sc_hd__mux2_1`) at slice 0's inputs; with `ld` high they
-  take `wl<b>` instead, so eight clocks load the eight weights (a word per clock).  What drives
-  `wl<b>` and `ld` (the memory's read port through the sequencer) is the controller's part.
+  the eight registers form a nine-bit, 8-stage pipeline, and one clock per sample period moves
+  every weight one slice on.  The flops' Q drive the MDAC's bit inputs (its own inverters make the
+  complements).  The pipeline is fed from the memory every period (sec. 8.1): slice 0's inputs
+  take column `slot` of the memory's held outputs through the weight selector wsel, slice 7's
+  outputs go nowhere (the ring is open), and the memory is the only store of the weights.
 * T2, the register band.  Twelve met3 tracks (the nine ring nets, clk, p1, p2) at 0.65 um run over
   the flops; flop pins and MDAC pins reach them by met2 verticals.  The track band sets the band's
   height (T2), so a third row of flops costs no height and lets the placer keep every pin column
@@ -1199,6 +1198,87 @@ the delay line is small (about 30 x 11 um); its cell, when there, widens the lef
 lifts the line (the floor plan takes its bounding box).  Density of the finished tile with the
 kit's fill (the kit's limits): FOM 38 %, li 44 %, met1 36 % (the vss rail is met1 for it), met2
 41 %, met3 39 %, met4 40 %, met5 52 %.
+
+### 8.1 The weight path: memory -> wsel -> the slices' pipeline (W1..W10)
+
+`blocks/filter/wsel/wsel.tcl` (equations W1..W10 in its header).  Memory column t holds tap weight
+t: w<9t+b> = bit b of tap t (blocks/gcarray/INTERFACE.md), held full-CMOS dynamic outputs rewritten
+by every refresh of row b.  Every sample period clkgen's slot<2:0> changes at tick 0 and wsel puts
+column `slot` on slice 0's nine inputs, q[b] = w[9 slot + b]; the slices shift on the rising edge
+of rclk, clkgen's az buffered in wsel (tick 1, 20 ns into the period).  In period m slice 0 then
+holds column m mod 8 and slice k column (m - k) mod 8, the weight of age (m - k) mod 8: what the
+rotating bank needs (D0).  Each weight is fetched afresh from the memory every 8 periods, so an
+external write takes effect within 8 periods and the refresh timer keeps the memory, which is
+the working store, not a backup.  Timing: the bits must be stable from 300 ns (20 ns before p1);
+slot changed at 0 ns, the selector has settled by W5's figure, rclk's edge (W4) comes at 20 ns,
+and the MDAC's sample instant (p2 falling) was 40 ns earlier: nothing moves near it.
+
+* W1, the selector: per bit an 8:1 multiplexer, two `mux4_2` and one `mux2_1` (the smallest kit
+  cells for it), instanced in the RTL.  The flow's own mapping of the same function (a one-hot
+  decode into nand gates, its selects buffered) took 887 um2 against these 507 um2.
+* W2..W4, the shift clock: rclk drives the 72 flops' clock pins (Liberty 1.79 fF each) and the
+  slices' met3 clk track plus the line from wsel (537 um at 0.255 fF/um, the kit's extraction
+  figures for a 0.3 um track between neighbours 0.35 um away).  A pair of kit clock inverters
+  (inverters: the flow's buffer removal keeps them), each the smallest whose stage effort stays
+  within 8 (two fan-out-4 edges of the kit inverter clkgen characterizes at 1.2 V): clkinv_2 ->
+  clkinv_16; az -> rclk 2.4 ns at the slowest corner.
+* W5, the selects: each slot bit comes across the bar from clkgen (a flop's Q) and sees one
+  clkinv_1 at wsel; a second inverter sized as W3 drives its 9 or 18 select pins.  Slot change to
+  settled q: 12 ns at the slowest corner, inside the 20 ns tick before rclk rises.
+* W6, the load on a memory output: one mux4 data pin, a gate (1.74..1.80 fF, Liberty; every kit
+  pin a weight reaches is checked to be a gate only, `::wsel::wload`: no charge sharing with a
+  source or drain) plus the fan-out wire from the memory's pin (12 um): 4.9 fF.  INTERFACE.md's
+  C_out,min (about 5 fF) is the least capacitance a held output needs for < 0.2 V droop in one
+  refresh period: this load adds to the output's own node (the pass gate's leakage divides by more
+  capacitance, so the droop of mem.wout_droop can only shrink) and the write through the pass gate
+  charges 4.9 fF more in a 10 ns pulse, a few tens of ps.  The gate's own leakage (thin oxide at
+  1.2 V) is far below the pass gate's junction leakage.
+* W7..W10, the area of the weight path against the alternatives (kit LEF areas):
+
+<!-- wsel hand analysis: ::wsel::report (blocks/filter/wsel/wsel.tcl) -->
+```
+wsel hand analysis
+  selector cells: n_b (2 A_mux4 + A_mux2), mux4_2 22.52, mux2_1 11.26 um2        506.7 um2  (W1)
+  met3 track capacitance c'_m3 (0.3 um, neighbours 0.35 um away)            254.8 aF/um (W2)
+  rclk load: 72 flop clocks 129 fF + track 537 um                           266.1 fF   (W2)
+  rclk driver: clkinv_2 -> clkinv_16 (f_1 7.3, f_2 7.0 <= 8.0)              16.00 -    (W3)
+  az -> rclk delay at the slowest corner (t_FO4 0.72 ns)                    2.356 ns   (W4)
+  select pairs (S0, S1, S): clkinv_1->clkinv_8 (98 fF), clkinv_1->clkinv_4 (57 fF), clkinv_1->clkinv_2 (31 fF)        3.000 -    (W5)
+  slot line 118 fF; slot change -> q settled                                12.33 ns   (W5)
+    against one tick (slot changes at tick 0, rclk rises at tick 1)         20.00 ns   (W5)
+  load on a weight output: selector pin 1.80 fF + fan-out wire              4.860 fF   (W6)
+    INTERFACE.md C_out,min (the droop needs at least this much)             5.000 fF   (W6)
+  wsel cells (selector + inverter pairs)                                    583.1 um2  (W7)
+  chosen path: wsel + 72 flops                                               2024 um2  (W7)
+    per weight bit                                                          28.12 um2  (W7)
+  (a) closed ring loaded once (memory redundant): 72 flops + 9 mux2          1543 um2  (W8)
+  (b) latch per bit + rotator + row enables                                  1408 um2  (W9)
+    (b) 9 row reads 153 ns, sequencer's worst wait                          429.0 ns   (W9)
+    (b) against the read window                                             300.0 ns   (W9)
+  (c) memory straight to the MDACs: 8 selectors, no flops                    4054 um2  (W10)
+  a latch per bit alone (dlxtp_1)                                           15.01 um2  (W10)
+```
+
+  The chosen path costs 28.1 um2 per weight bit (wsel's cells and the 72 flops), against 15.0 um2
+  for a latch per bit (`dlxtp_1`) alone, as issue 8 asks.  (a) The closed ring loaded once is
+  smaller (1543 um2, 21.4 um2 per bit) but makes the memory a mere backup (the reviewer's
+  objection): the flops are then the store and the memory's 6000 um2 buy nothing.  (b) A latch per
+  bit loaded by row reads (1408 um2) needs a read of every row in every period: 9 x 17 ns = 153 ns
+  fits the 300 ns window, but an external request or a refresh cycle in progress delays a read by
+  up to the sequencer's worst wait, (2 S + 6) T_c = 429 ns > 300 ns, so it needs a different
+  sequencer (reads with priority) and a rotator on the read word; not built.  (c) The memory's
+  outputs straight to the MDACs need an 8:1 selection per bit per MDAC (4054 um2, 8 x the
+  selector): the rotating weights forbid a fixed wiring.  The chosen path is the smallest in
+  which the memory is the store.
+* Drawn (ORFS, `::wsel::flow_run`, views committed in blocks/filter/wsel/views): 47.84 x 28.56 um
+  = 1366 um2 die, 583 um2 of cells (the hand W7 figure exactly: the RTL instances the cells),
+  43 % utilization: the die is set by its pin plan (86 pins on its bottom edge, the weights in
+  the order and on the layers of the memory's pins) and one site of padding around every cell
+  (without it the kit's implant layers of a tap cell and its neighbour came 0.365 um apart,
+  nsdm.1 in KLayout's deck).  Magic drc(full) 0 and KLayout 0 on wsel, LVS (extracted, flattened,
+  every transistor of its kit cells against the gate netlist on the kit's cell SPICE) clean;
+  Icarus vectors on the RTL and on the gate netlist with the kit's models: every slot, 40
+  random weight sets, rclk = az.
 
 ## 9. Table revisions (this milestone, once)
 
@@ -1266,7 +1346,10 @@ Timing table (one sample period T = 1 us, ticks of 20 ns; windows high for a <= 
 | wld | 49 .. 14 | 980 .. 280 | 0 / 1.2 V | - | weight reload window |
 | slot<2:0> | changes at tick 0 | - | 0 / 1.2 V | - | the slot number (the rotation) |
 
-**The weight reload (not built here).**  The bits must be stable from 280 ns (20 ns before p1, with
+**The weight reload.**  What this section planned (below) was not built: the top feeds the
+slices' flops from the memory's held outputs through the weight selector wsel instead (sec. 8.1:
+no row reads, slot<2:0> selects the memory column, rclk = az buffered), so clkgen's `wld` output
+is left open in the filter top.  The plan as first written: the bits must be stable from 280 ns (20 ns before p1, with
 a tick to spare) through p2's fall at 980 ns, so the rows are read in the 300 ns window `wld`
 (980 .. 280 ns): 9 rows, 33 ns each, against the >= 17 ns a row cycle takes.  The delay line's D0
 counted 8 reads of 10 ns (80 ns); with the sign row and the write-back of INTERFACE.md's cycle it
