@@ -1,16 +1,18 @@
 # t_76_filter: the eight-tap filter (delay line + 8 MDACs + CDS charge amplifier, transistor
-# level) measured as a filter, short forms: the composed netlist, one deck per point of the table
-# (one Hadamard row, one arbitrary vector on the schematic, the equal-tap nulls) on the schematic
-# and on the blocks' extracted netlists, a two-seed Monte Carlo, the planted half-MSB fault, the
-# datasheet, the check; and that the measurement itself bites on made-up data.
-section "filter: weights and nulls (short form), extracted, Monte Carlo, fault"
+# level) measured as a filter, short forms: the composed netlists (the filter, and the filter
+# through the memory: tap slices, wsel, the gain-cell core), one deck per point of the table on the
+# schematic (at tt the weights written into the memory and held by refresh, the rest on ideal
+# weight sources) and on the blocks' extracted netlists, the planted half-MSB fault, the
+# datasheet; that the measurement bites on made-up data and that the memory path's plan gives
+# every MDAC its weight in every measured period.
+section "filter: weights and nulls (short form; tt through the memory), extracted, fault"
 set t0 [clock seconds]
 set steps {
     size      {size filter}
     schematic {schematic filter}
     sim       {sim filter --short}
     pex       {pex filter --short}
-    faults    {faults filter}
+    faults    {faults filter --short}
     datasheet {datasheet filter --short}
 }
 foreach {name args} $steps {
@@ -47,6 +49,23 @@ foreach r [spec::rows_for filter] {
             [expr {$j eq "info" || $j == 1}]
     }
 }
+# the memory path: the nulls at tt on the schematic came through the memory (the rows say so),
+# every MDAC received its planned bits in every measured period, every held weight output stayed
+# within the interface's 200 mV of its rail
+set pf [util::build filter paths_schematic.tsv]
+set pth [expr {[file exists $pf] ? [spec::read_tsv $pf] : {}}]
+foreach id {tap.null_depth tap.nulls} {
+    set p [lsearch -inline -regexp [lmap r $pth {expr {[dict get $r corner] eq "tt" && [dict get $r row] eq $id ? [dict get $r path] : "-"}}] {^(mem|ideal)$}]
+    ok "$id tt 27 schematic measured through the memory (path: $p)" [expr {$p eq "mem"}]
+}
+set mf [util::build filter mempath_schematic.tsv]
+set mrows [expr {[file exists $mf] ? [spec::read_tsv $mf] : {}}]
+ok "one memory-path deck reported" [expr {[llength $mrows] == 1}]
+foreach r $mrows {
+    set dv [dict get $r worst_hold_departure_mV]
+    ok "memory path: [dict get $r deck]: [dict get $r verdict], bits wrong [dict get $r bits_wrong], weight outputs held within $dv mV (<= 200)" \
+        [expr {[dict get $r verdict] eq "ok" && [string is double -strict $dv] && $dv <= 200}]
+}
 set ff [util::build filter faults.tsv]
 set nf 0
 foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {
@@ -58,8 +77,24 @@ ok "one planted fault row" [expr {$nf == 1}]
 # (`oddtap check filter` holds every point of the table: the full form's, `make run`)
 puts "   (filter flow took [expr {[clock seconds] - $t0}] s)"
 
-section "filter: the measurement bites on made-up data"
+section "filter: the measurement bites on made-up data; the memory path's plan"
 source [file join $root blocks filter bench.tcl]
+# the plan through the memory: loads and fills leave every MDAC its planned weight in every
+# measured period; a plan without the fill (load windows placed where measured periods need the
+# old vector) is refused
+set h5 {255 -255 255 -255 -255 255 -255 255}
+foreach load {1 4} {
+    set pl [filbench::plan [list $h5 {1 2 3 4 5 6 7 8}] 128 0.35 0.65 0.95 2 $load]
+    ok "memory plan (load $load periods, two vectors and the nulls): [llength [dict get $pl loads]] loads, [dict get $pl np] periods, pipeline check" \
+        [expr {![catch {filbench::pipeline_check $pl}] && [llength [dict get $pl loads]] == 3}]
+}
+set pl [filbench::plan [list $h5] 128 0.35 0.65 0.95 1 1]
+set bad $pl
+dict set bad loads [list [lindex [dict get $pl loads] 0] [list [expr {[lindex [dict get $pl loads] 1 0] - 3}] [lindex [dict get $pl loads] 1 1]]]
+ok "a load window 3 periods early is refused by the pipeline check" [catch {filbench::pipeline_check $bad}]
+set w [filbench::mem_words $h5 8]
+ok "memory image of H5: rows 0..7 all taps, row 8 the signs of taps 1 3 4 6 ([format 0x%02X [lindex $w 8]])" \
+    [expr {[lrange $w 0 7] eq [lrepeat 8 255] && [lindex $w 8] == 0x5A}]
 # a plan of one Hadamard row with nulls; outputs made from ideal weights with one weight 2 LSB off
 set w {255 -255 255 -255 -255 255 -255 255}
 set pl [filbench::plan [list $w] 128 0.35 0.65 0.95]

@@ -149,11 +149,23 @@ proc ::filbench::body {b} {
     append o "Ibias vdd ibias [dict get $b ib]\n"
     append o [clocks $np $T $vdd [dict get $b vb]]
     append o [input [dict get $b levels] [tones] [dict get $b tstart] $T]
-    append o [weight_bits [dict get $b wper] [dict get $b bits] $T $vdd [dict get $b r_bit]]
+    if {[dict exists $b mem]} {
+        # the weights through the memory: slot<2:0>, the memory's negative supply, its control
+        # (gcarray::blk::ctrl_netlist's text: PWL sources, or the timer, the sequencer and the
+        # bench's requester)
+        append o "Vneg vneg 0 [dict get $b vneg]\n"
+        append o [slots $np $T $vdd]
+        append o [dict get $b mem]
+        set cell [dict get $b cell]
+    } else {
+        append o [weight_bits [dict get $b wper] [dict get $b bits] $T $vdd [dict get $b r_bit]]
+        set cell filter
+    }
     set nets {}
     foreach p [dict get $b ports] { lappend nets $p }
-    append o "Xf [join $nets { }] filter\n"
+    append o "Xf [join $nets { }] $cell\n"
     append o ".control\n"
+    if {[dict exists $b saves]} { append o "save [join [dict get $b saves] { }]\n" }
     append o "tran [dict get $b tstep] [expr {$np*$T}] 0 [dict get $b tmax]\n"
     set ts [expr {[dict get $tm p2f] - 1e-9}]
     foreach n [dict get $b meas] {
@@ -164,6 +176,7 @@ proc ::filbench::body {b} {
         }
     }
     append o "meas tran m_idd avg i(Vdd) from=$T to=[expr {$np*$T}]\nlet m_i = -m_idd\necho \"@@ idd \$&m_i\"\n"
+    if {[dict exists $b extra]} { append o [dict get $b extra] }
     append o "rusage all\n"
 
     append o ".endc\n"
@@ -187,16 +200,37 @@ proc ::filbench::body {b} {
 #            H(0) = 8 code G / (hi - mid), G the common gain the weight part measures (an equal-tap
 #            filter also sums the slot offsets at DC, so DC cannot be measured beside them).
 #
-# vecs: list of weight vectors {w_0 .. w_7}; eq: the equal code (0: no null part).
+# vecs: list of weight vectors {w_0 .. w_7} (may be empty: the null part alone, whose H(0) then
+# needs the common gain G of another deck at the same point); eq: the equal code (0: no null part).
+#
+# load > 0: the weights come through the memory (blocks/filter/block.tcl netlist_mem): each weight
+# vector is written into the memory in a load window of `load` periods (mem_ops), and the slices'
+# pipeline takes 8 shifts to carry it to every MDAC (slice k holds in period m the column wsel
+# put on slice 0 at the shift of period m - k).  So the deck starts with the first load window
+# (the plan's 7 warm-up periods are then the fill: the shifts of periods load .. load + 7 bring
+# the vector to all eight MDACs by the first baseline period); a later vector gets its load
+# window and 7 fill periods before its baseline; the null part its load window before the tones
+# start (its own 7 warm-up periods are the fill).  pipeline_check proves that every measured
+# period sees the plan's weights in every MDAC.
 # Returns dict levels wper meas resp (list of {vec slot j period baseline_period}) null (record
-# periods) np.
-proc ::filbench::plan {vecs eq lo mid hi {imp 2}} {
-    set levels {}; set wper {}; set resp {}
+# periods) np loads (list of {first_period vector}) load.
+proc ::filbench::plan {vecs eq lo mid hi {imp 2} {load 0}} {
+    set levels {}; set wper {}; set resp {}; set loads {}
     set n 0
     set w0 [lindex $vecs 0]
-    for {set i 0} {$i < 7} {incr i} { lappend levels $mid; lappend wper $w0; incr n }
+    if {[llength $vecs]} {
+        if {$load > 0} {
+            lappend loads [list $n $w0]
+            for {set i 0} {$i < $load} {incr i} { lappend levels $mid; lappend wper $w0; incr n }
+        }
+        for {set i 0} {$i < 7} {incr i} { lappend levels $mid; lappend wper $w0; incr n }
+    } elseif {$eq <= 0} { util::fail "filter bench: a plan with neither weight vectors nor the null part" }
     set v 0
     foreach w $vecs {
+        if {$load > 0 && $v > 0} {
+            lappend loads [list $n $w]
+            for {set i 0} {$i < $load + 7} {incr i} { lappend levels $mid; lappend wper $w; incr n }
+        }
         set bstart $n
         for {set i 0} {$i < 8} {incr i} { lappend levels $mid; lappend wper $w; incr n }
         foreach gap [lrange {0 1} 0 [expr {$imp - 1}]] {
@@ -214,6 +248,10 @@ proc ::filbench::plan {vecs eq lo mid hi {imp 2}} {
     set null {}
     if {$eq > 0} {
         set we [lrepeat 8 $eq]
+        if {$load > 0} {
+            lappend loads [list $n $we]
+            for {set i 0} {$i < $load} {incr i} { lappend levels $mid; lappend wper $we; incr n }
+        }
         # the tones are added to the input from the first period of this part (levels: mid)
         set tstart $n
         for {set i 0} {$i < 15} {incr i} {
@@ -225,7 +263,111 @@ proc ::filbench::plan {vecs eq lo mid hi {imp 2}} {
     # one more period: the last sample instant lies inside the record
     lappend levels $mid; lappend wper [lindex $wper end]; incr n
     set meas [lsort -integer -unique [concat [lmap r $resp {lindex $r 3}] [lmap r $resp {lindex $r 4}] $null]]
-    return [dict create levels $levels wper $wper meas $meas resp $resp null $null tstart $tstart np $n eq $eq]
+    return [dict create levels $levels wper $wper meas $meas resp $resp null $null tstart $tstart np $n eq $eq loads $loads load $load]
+}
+
+# ---------------------------------------------------------------- the weights through the memory
+# The memory's image of a weight vector: 9 words (row b = bit plane b of the eight magnitudes,
+# row 8 = the signs, 1 = negative; bit t of a word = tap t = memory column t: INTERFACE.md,
+# ARCH11 "memory column t holds tap weight t").
+proc ::filbench::mem_words {w bits} {
+    set words {}
+    for {set b 0} {$b <= $bits} {incr b} {
+        set x 0
+        for {set t 0} {$t < 8} {incr t} {
+            set c [lindex $w $t]
+            set bit [expr {$b == $bits ? ($c < 0) : ((abs($c) >> $b) & 1)}]
+            set x [expr {$x | ($bit << $t)}]
+        }
+        lappend words $x
+    }
+    return $words
+}
+
+# The write window of a load: from t_w0 after the start of its first period (after that period's
+# shift, az's rising edge at the period start + wsel's and the flops' delay) to the start of the
+# period after the window (the next shift).
+proc ::filbench::load_window {a load T} {
+    return [list [expr {$a*$T + 30e-9}] [expr {($a + $load)*$T}]]
+}
+
+# The memory operations of a plan (gcarray::blk::ctrl_netlist's ops): the nine row writes of
+# every load, from the start of its window, one every `pitch` (bench form: the write cycle and
+# 2 ns; the sequencer form takes them as earliest times and spaces them by its own request
+# spacing); bench form (rint > 0): refresh cycles of the rows in turn, one every rint seconds
+# (the row interval T_ref/9) from t_r0 to tend, each rlen long, moved past any load window it
+# would fall into.  Returns the ops list.
+proc ::filbench::mem_ops {plan bits T pitch {rint 0} {t_r0 0} {tend 0} {rlen 0}} {
+    set ops {}
+    set wins {}
+    foreach l [dict get $plan loads] {
+        lassign $l a w
+        lassign [load_window $a [dict get $plan load] $T] t0 t1
+        set t $t0; set r 0
+        foreach word [mem_words $w $bits] { lappend ops [list write $r $word $t]; set t [expr {$t + $pitch}]; incr r }
+        if {$t > $t1} { util::fail "filter bench: a load of 9 rows (pitch [format %.3g $pitch] s) overruns its window" }
+        lappend wins [list $t0 $t]
+    }
+    if {$rint > 0} {
+        set r 0
+        set t $t_r0
+        while {$t + $rlen < $tend} {
+            foreach wn $wins {
+                lassign $wn w0 w1
+                if {$t + $rlen + 2e-9 > $w0 && $t < $w1 + 2e-9} { set t [expr {$w1 + 5e-9}] }
+            }
+            if {$t + $rlen >= $tend} break
+            lappend ops [list refresh $r $t]
+            set r [expr {($r + 1) % ($bits + 1)}]
+            set t [expr {$t + $rint}]
+        }
+    }
+    return $ops
+}
+
+# The weights the pipeline applies: MDAC k in period m holds the column wsel gave slice 0 at the
+# shift of period m - k (az's rising edge at the period start; none at t = 0, where az starts
+# high), i.e. column (m - k) mod 8 of what the memory held then: the vector of the last load
+# window that ended by that shift, unless a later window had begun (rows mixed).  Checks that in
+# every measured period every MDAC applies the plan's weight w_((m - k) mod 8) of wper(m); fails
+# with the first period that does not (a plan that does not leave the load and the fill room).
+proc ::filbench::pipeline_check {plan} {
+    set load [dict get $plan load]
+    set wins {}
+    foreach l [dict get $plan loads] { lassign $l a w; lappend wins [list $a [expr {$a + $load}] $w] }
+    foreach m [dict get $plan meas] {
+        for {set k 0} {$k < 8} {incr k} {
+            set p [expr {$m - $k}]
+            set held ""
+            if {$p >= 1} {
+                foreach wn $wins {
+                    lassign $wn a e w
+                    # writes start after the shift of period a; complete before the shift of period e
+                    if {$e <= $p} { set held $w } elseif {$a < $p} { set held "" }
+                }
+            }
+            set c [expr {($m - $k) % 8}]
+            set want [lindex [dict get $plan wper] $m $c]
+            if {$held eq "" || [lindex $held $c] != $want} {
+                util::fail "filter bench: in period $m MDAC $k would apply [expr {$held eq "" ? "an undefined weight" : [lindex $held $c]}], the plan needs $want"
+            }
+        }
+    }
+    return 1
+}
+
+# slot<2:0> (clkgen's output, a bench source here): the slot number n mod 8 of the period whose
+# shift comes next, changing t_slot = 20 ns before az rises at the period start (ARCH11: slot
+# changes at clkgen's tick 0, az rises at tick 1, 20 ns later).
+proc ::filbench::slots {np T vdd} {
+    set tr 1e-9
+    set o ""
+    for {set i 0} {$i < 3} {incr i} {
+        set lv {}
+        for {set n 0} {$n < $np} {incr n} { lappend lv [expr {($n % 8 >> $i) & 1}] }
+        append o "Vslot$i slot$i 0 [pwl_bits $lv $T -20e-9 $tr $vdd]\n"
+    }
+    return $o
 }
 
 # The tones of the null part: {amplitude bin} on an 8-point record.

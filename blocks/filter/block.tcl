@@ -44,18 +44,8 @@ proc ::filter::blk::ports {} {
     return $p
 }
 
-# An instance line by port name (the order is read from the block's .subckt line).
-proc ::filter::blk::inst {name file cell nets} {
-    set pins [signoff::spice_pins $file $cell]
-    if {![llength $pins]} { util::fail "filter: no .subckt $cell in $file" }
-    set o $name
-    foreach p $pins {
-        set p [string tolower $p]
-        if {![dict exists $nets $p]} { util::fail "filter: no net for port $p of $cell ($file)" }
-        append o " [dict get $nets $p]"
-    }
-    return "$o $cell"
-}
+# An instance line by port name (the order is read from the block's .subckt line: lib/spice).
+proc ::filter::blk::inst {name file cell nets} { return [spice::inst $name $file $cell $nets] }
 
 # The block netlists of a source: dict mdac delayline chargeamp -> {file cell}.
 proc ::filter::blk::parts {source} {
@@ -110,7 +100,128 @@ proc ::filter::blk::netlist {source {fault ""}} {
 
 proc ::filter::blk::schematic {} {
     util::progress filter schematic "composing the filter from the blocks' netlists"
+    netlist_mem schematic
     return [netlist schematic]
+}
+
+# ---------------------------------------------------------------- the filter through the memory
+# The filter with its weight path at transistor level (issue 11, ARCH11 "The weight path"): the
+# delay line and the amplifier as above; eight tap slices (blocks/tapslice: the slice's own subckt,
+# its MDAC and its nine kit dfxtp_1 flops; slice k on tap k, its flops' D from slice k-1's Q, slice
+# 0's from wsel's q, every clock on rclk, the Q outputs on the MDAC's bits as the slice wires
+# them); the weight selector wsel (its ORFS gate netlist on the kit's cell SPICE: q = memory
+# column slot, rclk = az through its two clock inverters); the gain-cell memory's 9 x 8 core
+# (blocks/gcarray: schematic, or its C-only extraction for --source pex), its weight outputs
+# w<9t+b> on wsel's inputs.  The core's control nets (row0..row8 pre_n rd sae wr wbsel), din0..7
+# and dout0..7 are ports: the bench drives them through ::gcarray::blk::ctrl_netlist, the one
+# place that drives the core (form seq: the transistor-level refresh timer and the XSPICE
+# sequencer, the bench's requester on ext_*; form bench: PWL sources).  Ports: mem_ports.
+proc ::filter::blk::mem_ports {} {
+    set p {vin sin}
+    for {set k 0} {$k < 8} {incr k} { lappend p s$k }
+    lappend p p1 p2 rst az amp slot0 slot1 slot2 vrefd vcm vrefo ibias out vdd vss vneg
+    for {set r 0} {$r < 9} {incr r} { lappend p row$r }
+    lappend p pre_n rd sae wr wbsel
+    for {set c 0} {$c < 8} {incr c} { lappend p din$c }
+    for {set c 0} {$c < 8} {incr c} { lappend p dout$c }
+    return $p
+}
+
+proc ::filter::blk::need_mem_blocks {} {
+    if {[info commands ::gcarray::blk::ctrl_netlist] eq ""} { source [file join [util::root] blocks gcarray block.tcl] }
+    if {[info commands ::tapslice::blk::subckt] eq ""} { source [file join [util::root] blocks tapslice block.tcl] }
+    if {[info commands ::wsel::sim_netlist] eq ""} { source [file join [util::root] blocks filter wsel wsel.tcl] }
+}
+
+# Write build/filter/netlist_mem_SOURCE[_xspice][_FAULT]/filter_mem.spice (subckt filter_mem).
+# fault half_msb: slice 0's MDAC is the MDAC block's fault copy (as netlist's).  digital: cells
+# (wsel's and the flops' kit cells at transistor level, the kit's SPICE) or xspice (the same gate
+# netlist and slice subckt on bench-only XSPICE models of those kit cells, lib/orfs xspice_cells:
+# their function and input capacitance, no transistors; the CI form, sim: mem_short).
+proc ::filter::blk::netlist_mem {source {fault ""} {digital cells}} {
+    need_mem_blocks
+    if {$digital ni {cells xspice}} { util::fail "filter: the weight path's digital cells are 'cells' or 'xspice', not '$digital'" }
+    set pp [parts $source]
+    set d [dir netlist_mem_$source[expr {$digital eq "xspice" ? "_xspice" : ""}][expr {$fault eq "" ? "" : "_$fault"}]]
+    file mkdir $d
+    lassign [dict get $pp mdac] mf mc
+    lassign [dict get $pp delayline] df dc
+    lassign [dict get $pp chargeamp] cf cc
+    set nb [dict get [mdac::blk::sizes] p bits]
+    set rows $::gcarray::blk::rows; set cols $::gcarray::blk::cols
+    if {$rows != $nb + 1 || $cols != 8} { util::fail "filter: the memory is ${rows}x$cols, the filter needs [expr {$nb + 1}]x8 (bits + sign, taps)" }
+    # the memory core (schematic, or its C-only extraction), wsel (gate netlist; its file includes
+    # its kit cells), the flops' kit cell (the cells wsel's subset does not already define)
+    set gf [gcarray::blk::netlist $source $cols]
+    set flop $::tapslice::blk::flop
+    if {$digital eq "cells"} {
+        set wf [wsel::sim_netlist [file join $d wsel.spice]]
+        set have {}
+        foreach f [list $wf [file join $d wsel_kit.spice]] {
+            foreach {- c} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} [util::slurp $f]] { lappend have $c }
+        }
+        set ff [file join $d flop_kit.spice]
+        if {$flop in $have} { util::spit $ff "* $flop: defined in wsel's kit subset\n" } else { orfs::kit_subset [list $flop] $ff }
+    } else {
+        # wsel's gate netlist (the committed ORFS view, as sim_netlist) on the bench models
+        lassign [wsel::flow_current] ok why
+        if {!$ok} { util::fail "wsel: $why" }
+        set cells [concat [lmap i [orfs::parse_v [wsel::views wsel_cells.v]] {lindex $i 0}] [list $flop]]
+        set ff [orfs::xspice_cells $cells [file join $d kit_xspice.spice]]
+        set wf [orfs::gate_spice [wsel::views wsel_cells.v] wsel [lmap p [wsel::ports] {lindex $p 0}] [file join $d wsel.spice] sim]
+    }
+    set o "* filter through the memory: delay line, 8 tap slices (MDAC + 9 flops), wsel, gain-cell core, CDS amplifier ($source netlists)\n"
+    append o ".include $mf\n.include $df\n.include $cf\n.include $gf\n.include $wf\n.include $ff\n"
+    set m0 $mc; set m0f $mf
+    if {$fault ne ""} {
+        if {$source ne "schematic"} { util::fail "filter: faults are planted in the schematic" }
+        set m0f [file join [file dirname [netlist schematic $fault]] mdac_$fault.spice]
+        append o ".include $m0f\n"
+        set m0 mdac_$fault
+    }
+    # the slices: the tap slice's own subckt, its MDAC by the ports its netlist file gives
+    append o [tapslice::blk::subckt $nb tapslice_sim $mc [dict create mdacpins [spice::subckt_pins $mf $mc] taps 0]]
+    if {$fault ne ""} {
+        append o [tapslice::blk::subckt $nb tapslice_$fault $m0 [dict create mdacpins [spice::subckt_pins $m0f $m0] taps 0]]
+    }
+    append o ".subckt filter_mem [join [mem_ports] { }]\n"
+    set dn [dict create vin vin sin sin ibias ibias vdd vdd vss vss]
+    for {set k 0} {$k < 8} {incr k} { dict set dn s$k s$k; dict set dn tap$k tap$k }
+    append o "[inst Xdl $df $dc $dn]\n"
+    set sl [tapslice::blk::ports $nb]
+    set bnames {}
+    for {set i 0} {$i < $nb} {incr i} { lappend bnames $i }
+    lappend bnames sg
+    for {set k 0} {$k < 8} {incr k} {
+        # slice k on tap k: the tap bus's track i carries tap k + i (the tracks past tap 7 on vss)
+        set c [dict create clk rclk p1 p1 p2 p2 vref vrefd sum sum vdd vdd vss vss]
+        for {set i 0} {$i < 8} {incr i} { dict set c ti$i [expr {$k + $i < 8 ? "tap[expr {$k + $i}]" : "vss"}] }
+        # the pipeline: memory row b (b = nb: the sign) = wsel's q<b> -> slice 0 -> slice 1 ...
+        set b 0
+        foreach bn $bnames {
+            dict set c wi$bn [expr {$k == 0 ? "q_$b" : "w[expr {$k - 1}]_$bn"}]
+            dict set c wo$bn w${k}_$bn
+            incr b
+        }
+        set cell [expr {$k == 0 && $fault ne "" ? "tapslice_$fault" : "tapslice_sim"}]
+        append o "Xs$k [join [lmap pn $sl {dict get $c $pn}] { }] $cell\n"
+    }
+    append o "[inst Xca $cf $cc [dict create sum sum out out vcm vcm vref vrefo rst rst az az amp amp vdd vdd vss vss]]\n"
+    # the memory core: its control and data nets on the ports, w<9t+b> to wsel
+    set c [dict create pre_n pre_n rd rd sae sae wr wr wbsel wbsel vneg vneg vdd vdd vss vss]
+    for {set r 0} {$r < $rows} {incr r} { dict set c "row<$r>" row$r }
+    for {set i 0} {$i < $cols} {incr i} { dict set c "din<$i>" din$i; dict set c "dout<$i>" dout$i }
+    for {set i 0} {$i < $rows*$cols} {incr i} { dict set c "w<$i>" wt_$i }
+    append o "[inst Xmem $gf gcarray_core $c]\n"
+    set c [dict create az az rclk rclk vdd vdd vss vss]
+    for {set i 0} {$i < $rows*$cols} {incr i} { dict set c w_$i wt_$i }
+    for {set i 0} {$i < 3} {incr i} { dict set c slot_$i slot$i }
+    for {set i 0} {$i < $rows} {incr i} { dict set c q_$i q_$i }
+    append o "[inst Xwsel $wf wsel $c]\n"
+    append o ".ends filter_mem\n"
+    set f [file join $d filter_mem.spice]
+    util::spit $f $o
+    return $f
 }
 
 # ---------------------------------------------------------------- bench parameters
@@ -210,12 +321,243 @@ proc ::filter::blk::bench_job {cellfile c t vecs eq label dirname kind {mc 0} {s
     return [dict create deck $d block filter label $label kind $kind corner $c temp $t vecs $vecs plan $plan mc $mc seed $seed]
 }
 
-# Figures of a finished deck: dict ok w (filbench::weights) n (filbench::nulls, or {}).
+# One deck with the weights through the memory (netlist_mem).  form: the memory's control
+# (gcarray::blk::ctrl_netlist): seq = the refresh timer (transistor level, TIMER: schematic or
+# pex) and the XSPICE sequencer in the loop, the loads written as external requests by the
+# bench's requester (spaced by the sequencer's worst wait, R1: a load takes 4 periods), refresh
+# by the timer; bench = the same writes as PWL write cycles (a load takes one period) and the
+# refresh as PWL refresh cycles of the rows in turn, one row every T_ref/9 with T_ref the 20 us
+# the timer must meet (mem.refresh_period: the longest hold the memory is allowed), the first
+# placed so that its cycle straddles a shift (az's rising edge) and the rest at phases that walk
+# through the period.  The clocks (delay line, MDAC, amplifier phases, slot<2:0>) stay bench
+# sources (clkgen is verified by its own benches, blocks/clkgen).
+proc ::filter::blk::mem_job {cellfile c t vecs eq label dirname form {imp 2} {timer schematic} {cell filter_mem}} {
+    need_mem_blocks
+    set b [bench_params]
+    set T [dict get $b T]; set vdd [dict get $b vdd]
+    set gs [gcarray::blk::sizes]
+    set rows $::gcarray::blk::rows; set cols $::gcarray::blk::cols
+    set nb [dict get $b bits]
+    set ph [gcarray::bench::phases $gs]
+    if {$form eq "bench"} {
+        set pitch [expr {[dict get $ph w_len] + 2e-9}]
+        set tc 0
+    } elseif {$form in {seq top}} {
+        set sp [gcarray::ctrl::seq::params]
+        set tc [dict get $sp t_c]
+        set gap [expr {(2*[dict get [gcarray::ctrl::seq::table $sp] S] + 6)*$tc}]   ;# (R1)
+        set pitch $gap
+    } else { util::fail "filter: memory control form '$form' (seq, bench, top)" }
+    lassign [filbench::load_window 0 1 $T] tw0
+    set load [expr {int(ceil(($tw0 + ($nb + 1)*$pitch + $tc)/$T - 1e-9))}]
+    set plan [filbench::plan [lmap v $vecs {lindex $v 1}] $eq [dict get $b lo] [dict get $b mid] [dict get $b hi] $imp $load]
+    filbench::pipeline_check $plan
+    set np [dict get $plan np]
+    set tend [expr {$np*$T}]
+    if {$form eq "bench"} {
+        set tref [expr {[spec::limit mem.refresh_period]*1e-6}]
+        set rlen [dict get $ph len]
+        set ops [filbench::mem_ops $plan $nb $T $pitch [expr {$tref/$rows}] [expr {($load + 1)*$T - 8e-9}] $tend $rlen]
+    } else {
+        set ops [filbench::mem_ops $plan $nb $T $pitch]
+    }
+    if {$form eq "top"} {
+        set cn [dict create text [gcarray::bench::seq_drive [dict get [gcarray::bench::seq_schedule $ops $sp] reqs] $sp $cols] \
+            reqs [dict get [gcarray::bench::seq_schedule $ops $sp] reqs]]
+    } else {
+        set cn [gcarray::blk::ctrl_netlist $ops $gs $rows $cols $form $timer]
+    }
+    set reqs [expr {[dict exists $cn reqs] ? [dict get $cn reqs] : {}}]
+    # (the memory bench's reset source shares its name with the amplifier's rst phase source)
+    set mtxt [dict get $cn text]
+    regsub -all -line {^Vrst ext_rst_n } $mtxt {Vext_rst ext_rst_n } mtxt
+    # every load's requests acknowledged before its window ends (the sequencer form)
+    foreach l [dict get $plan loads] {
+        lassign [filbench::load_window [lindex $l 0] $load $T] t0 t1
+        foreach q $reqs {
+            lassign $q kind r w tq
+            if {$tq >= $t0 && $tq < $t1 && $tq + $pitch > $t1} { util::fail "filter bench: a write request at [format %.4g [expr {$tq*1e6}]] us may be served after its load window" }
+        }
+    }
+    dict set b cellfile $cellfile
+    foreach k {levels wper meas tstart} { dict set b $k [dict get $plan $k] }
+    dict set b probes {}
+    dict set b mem $mtxt
+    dict set b cell $cell
+    dict set b vneg [dict get $gs vneg]
+    dict set b ports [expr {$form eq "top" ? [top_bench_nets $cellfile $cell] : [mem_ports]}]
+    set pf xf.
+    # saved: the output, the supply, the memory's weight outputs (for the hold figure; not probed
+    # inside the extracted top)
+    set sv [list v(out) i(vdd)]
+    if {$form ne "top"} {
+        for {set i 0} {$i < $rows*$cols} {incr i} { lappend sv "v(${pf}wt_$i)" }
+        for {set k 0} {$k < 8} {incr k} { foreach bn [concat [lsearch -all [lrepeat $nb x] x] sg] { lappend sv "v(${pf}w${k}_$bn)" } }
+    }
+    if {$form ne "bench"} { lappend sv v(ext_ack) v(ext_req) }
+    dict set b saves $sv
+    # the weight outputs held (INTERFACE.md: full CMOS levels, droop within 0.2 V per refresh
+    # period): each output's worst departure from the rail of its bit between the end of one load
+    # and the start of the next
+    set ex ""
+    set loads [dict get $plan loads]
+    for {set j 0} {$form ne "top" && $j < [llength $loads]} {incr j} {
+        lassign [lindex $loads $j] a w
+        set f0 [expr {($a + $load)*$T + 10e-9}]
+        set f1 [expr {$j + 1 < [llength $loads] ? [lindex [filbench::load_window [lindex $loads $j+1 0] $load $T] 0] : $tend - 1e-9}]
+        set words [filbench::mem_words $w $nb]
+        for {set i 0} {$i < $rows*$cols} {incr i} {
+            set tt [expr {$i / $rows}]; set bb [expr {$i % $rows}]
+            set bit [expr {([lindex $words $bb] >> $tt) & 1}]
+            set fn [expr {$bit ? "min" : "max"}]
+            append ex "meas tran wh${j}_$i $fn v(${pf}wt_$i) from=[format %.6e $f0] to=[format %.6e $f1]\n"
+            append ex [expr {$bit ? "let wd${j}_$i = $vdd - wh${j}_$i\n" : "let wd${j}_$i = wh${j}_$i\n"}]
+            append ex "echo \"@@ wd${j}_$i \$&wd${j}_$i\"\n"
+        }
+    }
+    # the bits the slices deliver: every MDAC's bits (its slice's flop outputs) at every measured
+    # period's sample instant against the plan's weight w_((m - k) mod 8) of that period
+    if {$form ne "top"} {
+        set ts [expr {[dict get [filbench::timing $T] p2f] - 1e-9}]
+        set h [expr {$vdd/2}]
+        foreach m [dict get $plan meas] {
+            set tm [format %.6e [expr {$m*$T + $ts}]]
+            set wv [lindex [dict get $plan wper] $m]
+            append ex "let bm = 0\n"
+            for {set k 0} {$k < 8} {incr k} {
+                set code [lindex $wv [expr {($m - $k) % 8}]]
+                foreach bn [concat [lsearch -all [lrepeat $nb x] x] sg] {
+                    set want [expr {$bn eq "sg" ? ($code < 0) : ((abs($code) >> $bn) & 1)}]
+                    append ex "meas tran bq find v(${pf}w${k}_$bn) at=$tm\nlet bm = bm + (bq [expr {$want ? "lt" : "gt"}] $h)\n"
+                }
+            }
+            append ex "echo \"@@ bits$m \$&bm\"\n"
+            # when slice 0's sign bit settles after the shift (az rises at the period start; the
+            # MDAC asks its bits stable 20 ns before p1 rises, sec. 3.1), where it changes
+            set prev [lindex [dict get $plan wper] [expr {$m - 1}] [expr {($m - 1) % 8}]]
+            set code [lindex $wv [expr {$m % 8}]]
+            if {$m > 0 && (($prev < 0) != ($code < 0))} {
+                append ex "meas tran tsg when v(${pf}w0_sg)=$h cross=1 from=[format %.6e [expr {$m*$T}]] to=[format %.6e [expr {$m*$T + 100e-9}]]\n"
+                append ex "let dsg = tsg - [format %.6e [expr {$m*$T}]]\necho \"@@ tbit$m \$&dsg\"\n"
+            }
+        }
+    }
+    if {$form ne "bench"} {
+        set h [expr {$vdd/2}]
+        append ex "let x_ = v(ext_ack) gt $h\nlet x_n = length(x_)\nlet x_e = x_\[1,x_n-1\] - x_\[0,x_n-2\]\nlet nack = mean(x_e gt 0.5)*(x_n-1)\necho \"@@ nack \$&nack\"\n"
+        append ex "let kk = 1\nwhile kk < nack + 0.5\n meas tran ta when v(ext_ack)=$h rise=\$&kk\n echo \"@@A \$&kk \$&ta\"\n let kk = kk + 1\nend\n"
+    }
+    dict set b extra $ex
+    set d [spice::deck [dir $dirname] bench $c $t [filbench::body $b] options [sim_options]]
+    return [dict create deck $d block filter label $label kind bench corner $c temp $t vecs $vecs plan $plan mc 0 seed 1 \
+        path mem form $form reqs $reqs nloads [llength $loads]]
+}
+
+# ---------------------------------------------------------------- the extracted filter top
+# The extracted top (blocks/filter/top.tcl pex: C-only, hierarchical) instanced by its ports: the
+# bench drives its signal pins, the references, the phases and slot<2:0> (as every bench here),
+# the memory's port (ext_clk, ext_rst_n, the requester on ext_req / ext_we / ext_addr, din: form
+# top of mem_job) and the supplies; the weight path (the memory with its timer and sequencer,
+# wsel, the flops) is inside.  A top whose ports are not those of the memory-path top (ARCH11
+# "Top ports"; the ring's load pins wl<b>, ld of the earlier top) fails here by name.
+proc ::filter::blk::top_pex_netlist {} {
+    if {[info commands ::filter::top::pex] eq ""} { source [file join [util::root] blocks filter top.tcl] }
+    set f [::filter::top::dir pex filter_top_pex.spice]
+    if {![file exists $f]} { ::filter::top::pex }
+    return $f
+}
+# 1 when the top drawn today is the memory-path top (its port list carries the memory's port)
+proc ::filter::blk::top_ready {} {
+    if {[info commands ::filter::top::ports] eq ""} { source [file join [util::root] blocks filter top.tcl] }
+    return [expr {"ext_clk" in [::filter::top::ports]}]
+}
+# The deck's net on each port of the extracted top, in the subckt's order.
+proc ::filter::blk::top_bench_nets {file cell} {
+    set pins [spice::subckt_pins $file $cell]
+    if {![llength $pins]} { util::fail "filter top: no .subckt $cell in $file" }
+    set nets {}
+    foreach p $pins {
+        set q [string tolower $p]
+        regsub {[<\[](\d+)[>\]]$} $q {\1} q
+        switch -regexp -- $q {
+            {^vref$} { lappend nets vrefd }
+            {^avref$} { lappend nets vrefo }
+            {^(vin|ibias|vcm|out|sin|s[0-7]|p1|p2|rst|az|amp|slot[0-2]|ext_clk|ext_rst_n|ext_req|ext_we|ext_addr[0-3]|ext_ack|ext_busy|din[0-7]|dout[0-7]|vdd|vss|vneg)$} { lappend nets $q }
+            {^(clk|rst_n|vboost)$} { util::fail "filter top: the extracted top holds the clock generator (port $p): its bench (the phases from clkgen, the plan's instants on clkgen's timing table) is not written yet" }
+            default { util::fail "filter top: port $p has no bench net: the extracted top is not the memory-path top (ARCH11 \"Top ports\")" }
+        }
+    }
+    return $nets
+}
+
+# The memory path's own figures of a finished deck: the weight outputs' worst departure from
+# their rails while held (V), and (sequencer forms) every write request acknowledged in its slot
+# (before the next request).  Returns dict ok droop acks why.
+proc ::filter::blk::mem_figures {j} {
+    set f [dict create ok 0 droop NA acks NA why ""]
+    if {[dict get $j rc] != 0} { dict set f why "no run"; return $f }
+    set fg [dict get $j figures]
+    set d ""
+    dict for {k v} $fg {
+        if {![string match wd* $k]} continue
+        if {![string is double -strict $v]} { set d NA; break }
+        if {$d eq "" || $v > $d} { set d $v }
+    }
+    dict set f droop [expr {$d eq "" ? "NA" : $d}]
+    # bits delivered wrong (summed over the measured periods)
+    set nbad 0; set nper 0
+    dict for {k v} $fg {
+        if {![string match bits* $k]} continue
+        incr nper
+        if {![string is double -strict $v]} { set nbad NA; break }
+        incr nbad [expr {int(round($v))}]
+    }
+    dict set f bits [expr {$nper ? $nbad : "-"}]
+    # the latest settling of slice 0's sign bit after the shift (s)
+    set tb ""
+    dict for {k v} $fg { if {[string match tbit* $k] && [string is double -strict $v] && ($tb eq "" || $v > $tb)} { set tb $v } }
+    dict set f tbit [expr {$tb eq "" ? "-" : $tb}]
+    dict set f nper $nper
+    # (the extracted top's weight outputs are not probed: its hold figure is not measured)
+    set ok [expr {[dict get $j form] eq "top" || ($d ne "" && $d ne "NA" && $nbad eq "0" && $nper > 0)}]
+    if {[dict get $j form] eq "top"} { dict set f droop - }
+    if {$nbad ne "0" && $nper > 0} { dict set f why "$nbad bits delivered wrong to the MDACs over $nper measured periods" }
+    if {[dict get $j form] ne "bench"} {
+        set acks {}
+        foreach line [split [dict get $j log] \n] {
+            if {[regexp {^@@A (\S+) (\S+)} $line -> k t] && [string is double -strict $t]} { lappend acks $t }
+        }
+        set reqs [dict get $j reqs]
+        set aok [expr {[llength $acks] == [llength $reqs]}]
+        set i 0
+        foreach q $reqs {
+            set tq [lindex $q 3]
+            set tn [expr {$i + 1 < [llength $reqs] ? [lindex $reqs $i+1 3] : 1e9}]
+            set a [lindex $acks $i]
+            if {$a eq "" || $a <= $tq || $a >= $tn} { set aok 0; dict set f why "write request $i (row [lindex $q 1]) not acknowledged in its slot"; break }
+            incr i
+        }
+        if {[llength $acks] != [llength $reqs]} { dict set f why "[llength $acks] acknowledgements for [llength $reqs] write requests" }
+        dict set f acks "[llength $acks]/[llength $reqs]"
+        set ok [expr {$ok && $aok}]
+    }
+    dict set f ok $ok
+    return $f
+}
+
+# Figures of a finished deck: dict ok w (filbench::weights) n (filbench::nulls, or {}).  A deck
+# of the null part alone (no weight vectors) takes the common gain G of the job dict's gref (the
+# weight deck at the same point and netlist in the same run); w is then {ok 1 G G rows {}}.
 proc ::filter::blk::figures {j} {
     set b [bench_params]
     set vecs [lmap v [dict get $j vecs] {lindex $v 1}]
     if {[dict get $j rc] != 0} { return [dict create ok 0] }
-    set w [filbench::weights [dict get $j figures] [dict get $j plan] $vecs]
+    if {![llength $vecs]} {
+        if {![dict exists $j gref] || ![string is double -strict [dict get $j gref]]} { return [dict create ok 0] }
+        set w [dict create ok 1 G [dict get $j gref] rows {} maxerr 0]
+    } else {
+        set w [filbench::weights [dict get $j figures] [dict get $j plan] $vecs]
+    }
     if {![dict get $w ok]} { return [dict create ok 0] }
     set n {}
     if {[llength [dict get $j plan null]]} {
@@ -250,6 +592,47 @@ proc ::filter::blk::deck_sets {short source c t} {
     return $sets
 }
 
+# The memory-path decks of a point (mem_job): list of {vectors eq imp form digital}.  Full form:
+# on the schematic at tt, ss and ff, Hadamard row 5 with the null part, the memory's refresh timer
+# and XSPICE sequencer in the loop (form seq), wsel and the flops at transistor level (digital
+# cells); at tt, 27 C also the first arbitrary vector.  Short form (CI): mem_short.
+proc ::filter::blk::mem_sets {short source c t} {
+    set eq [null_code]
+    set h5 [lsearch -inline -index 0 [vectors 0 hadamard] H5]
+    if {$source eq "pex"} {
+        # the extracted filter top with the memory inside (full form, when the top is drawn so)
+        if {$short} { return {} }
+        if {![top_ready]} {
+            util::progress filter "sim" "the filter top drawn today does not hold the memory path: no extracted-top deck at $c ${t}C"
+            return {}
+        }
+        return [list [list [list $h5] $eq 2 top -]]
+    }
+    if {$short} { return [mem_short $c $t] }
+    set sets [list [list [list $h5] $eq 2 seq cells]]
+    if {$c eq "tt" && $t == 27} { lappend sets [list [lrange [vectors 0 arbitrary] 0 0] 0 1 seq cells] }
+    return $sets
+}
+
+# The CI form's memory-path deck: one deck, added at tt 27 C on the schematic beside that point's
+# ideal-weight deck.  What a deck costs (measured on the tt deck, the machine shared, 2 us pieces;
+# hand analysis sec. 5): the filter alone 12 s per period; with the 9 x 8 memory core about 30 s;
+# with the core, wsel and the 72 flops at transistor level about 100 s (18 500 equations: the kit
+# cells' 3 100 transistors, 19 ms per Newton iteration against 1.4 ms); each write or refresh
+# cycle of the memory (100 ps edges on femtoamp nodes at the filter's tolerances) about as much
+# again.  So the CI form keeps the memory core at transistor level with its control as bench
+# sources (the writes through the write port, refresh cycles of a 20 us period), runs wsel's gate
+# netlist and the slices' flops on bench models of their kit cells (lib/orfs xspice_cells: the
+# same netlist and slice subckt, the cells' function and input capacitance), and measures the
+# null part alone (the equal code written into the memory, 17 periods): its H(0) takes the
+# common gain of the ideal-weight deck at the same point, and the bits every MDAC receives are
+# checked period by period.  The full form (mem_sets) measures the weights and the nulls through
+# the memory with the kit cells at transistor level and the timer and sequencer in the loop.
+proc ::filter::blk::mem_short {c t} {
+    if {$c ne "tt" || $t != 27} { return {} }
+    return [list [list {} [null_code] 1 bench xspice]]
+}
+
 proc ::filter::blk::sim {opts} {
     set source [dict get $opts source]
     set short [dict get $opts short]
@@ -259,6 +642,24 @@ proc ::filter::blk::sim {opts} {
     set jobs {}
     set pts [points tap.null_depth $opts $source]
     if {$short && $source eq "pex" && $whole} { set pts [lsearch -all -inline -index 0 $pts tt] }
+    # the memory path's decks first (the longest: the runner starts them first)
+    foreach pt $pts {
+        lassign $pt c t
+        set i 0
+        foreach set [mem_sets $short $source $c $t] {
+            lassign $set vecs eq imp form digital
+            set what [expr {[llength $vecs] ? "[join [lmap v $vecs {lindex $v 0}] ,][expr {$eq ? " + nulls" : ""}]" : "nulls"}]
+            if {$form eq "top"} {
+                lappend jobs [mem_job [top_pex_netlist] $c $t $vecs $eq "extracted filter top $c ${t}C (memory, timer and sequencer inside): $what" \
+                    sim_top_pex/${c}_${t}_$i top $imp schematic filter_top]
+            } else {
+                lappend jobs [mem_job [netlist_mem $source "" $digital] $c $t $vecs $eq \
+                    "$source $c ${t}C through the memory (control $form, wsel and flops $digital): $what" \
+                    sim_mem_$source/${c}_${t}_${form}_${digital}_$i $form $imp]
+            }
+            incr i
+        }
+    }
     foreach pt $pts {
         lassign $pt c t
         set i 0
@@ -328,16 +729,33 @@ proc ::filter::blk::run_cached {jobs njobs} {
     return $done
 }
 
-# Record the figures of the finished decks; write the per-run tables.
+# Record the figures of the finished decks; write the per-run tables.  Two weight paths: mem (the
+# weights written into the memory and carried by wsel and the slices' flops, mem_job) and ideal
+# (bench sources on the MDAC bits, bench_job).  A row holds, at each point, the memory path's
+# figure where a memory-path deck measured it, else the ideal path's (the short form runs the
+# memory path at tt on the schematic only: paths_SOURCE.tsv says which path each recorded figure
+# came from); the ideal path's figures beside a memory-path figure are kept as information
+# (ideal_SOURCE.tsv, a section of the datasheet).
 proc ::filter::blk::record {res source} {
     set b [bench_params]
     set fs [expr {(1 << [dict get $b bits]) - 1}]
-    set nulls ""; set wts ""; set mc ""; set times ""; set gains ""
+    set nulls ""; set wts ""; set mc ""; set times ""; set gains ""; set mems ""
     set mcd {}
-    # per point: worst Hadamard error, worst arbitrary error, nulls
+    # the common gain of each point's first weight deck (a deck of the null part alone takes it)
+    set gref [dict create]
+    foreach j $res {
+        if {[dict get $j mc] || ![llength [dict get $j vecs]]} continue
+        set key [list [dict get $j corner] [dict get $j temp]]
+        if {[dict exists $gref $key]} continue
+        set f [figures $j]
+        if {[dict get $f ok]} { dict set gref $key [dict get $f w G] }
+    }
+    # per point and path: worst Hadamard error, worst arbitrary error, nulls
     set pt [dict create]
     foreach j $res {
         set c [dict get $j corner]; set t [dict get $j temp]
+        set path [expr {[dict exists $j path] ? [dict get $j path] : "ideal"}]
+        if {![llength [dict get $j vecs]] && [dict exists $gref [list $c $t]]} { dict set j gref [dict get $gref [list $c $t]] }
         append times "[dict get $j label]\t[dict get $j plan np]\t[sim_seconds $j]\n"
         if {[dict get $j rc] != 0} { util::progress filter "sim FAILED" [dict get $j label] "see [file rootname [dict get $j deck]].log" }
         set f [figures $j]
@@ -351,54 +769,100 @@ proc ::filter::blk::record {res source} {
             }
             continue
         }
-        set key [list $c $t]
+        set key [list $c $t $path]
         if {![dict exists $pt $key]} { dict set pt $key [dict create had {} arb {} null {} bad 0] }
+        if {$path eq "mem"} {
+            # the memory's own figures: its weight outputs held, its write requests served
+            set mf [mem_figures $j]
+            set dr [dict get $mf droop]
+            append mems "$source\t$c\t$t\t[dict get $j label]\t[dict get $j form]\t[dict get $j nloads]\t[expr {[string is double -strict $dr] ? [format %.1f [expr {$dr*1e3}]] : $dr}]\t[dict get $mf bits] of [expr {72*[dict get $mf nper]}]\t[expr {[string is double -strict [dict get $mf tbit]] ? [format %.2f [expr {[dict get $mf tbit]*1e9}]] : "-"}]\t[dict get $mf acks]\t[expr {[dict get $mf ok] ? "ok" : "FAILED: [dict get $mf why]"}]\n"
+            if {![dict get $mf ok]} {
+                util::progress filter "sim memory path FAILED" [dict get $j label] [dict get $mf why]
+                dict set pt $key bad 1
+                continue
+            }
+        }
         if {![dict get $f ok]} { dict set pt $key bad 1; continue }
         set vecs [dict get $j vecs]
         foreach r [dict get $f w rows] {
             lassign $r v s jj w m e
             set name [lindex $vecs $v 0]
             set kind [expr {[string match H* $name] ? "hadamard" : "arbitrary"}]
-            dict set pt $key [expr {$kind eq "hadamard" ? "had" : "arb"}] [concat [dict get $pt $key [expr {$kind eq "hadamard" ? "had" : "arb"}]] [list [expr {abs($e)}]]]
-            append wts "$source\t$c\t$t\t$kind\t$name\t$s\t$jj\t$w\t[format %.3f $m]\t[format %.3f $e]\n"
+            set k [expr {$kind eq "hadamard" ? "had" : "arb"}]
+            dict set pt $key $k [concat [dict get $pt $key $k] [list [expr {abs($e)}]]]
+            append wts "$source\t$c\t$t\t$kind\t$name\t$s\t$jj\t$w\t[format %.3f $m]\t[format %.3f $e]\t$path\n"
         }
-        append gains "$source\t$c\t$t\t[dict get $j label]\t[format %.5g [expr {[dict get $f w G]*1e3}]]\t[format %.5g [expr {[hand_gain]*1e3}]]\n"
+        if {[llength $vecs]} { append gains "$source\t$c\t$t\t[dict get $j label]\t[format %.5g [expr {[dict get $f w G]*1e3}]]\t[format %.5g [expr {[hand_gain]*1e3}]]\n" }
         if {[llength [dict get $f n]]} {
             dict set pt $key null [dict get $f n]
             foreach tn [filbench::tones] d [dict get $f n depths] {
-                append nulls "$source\t$c\t$t\t[format %.4f [expr {[lindex $tn 1]/8.0}]]\t[format %.2f $d]\n"
+                append nulls "$source\t$c\t$t\t[format %.4f [expr {[lindex $tn 1]/8.0}]]\t[format %.2f $d]\t$path\n"
             }
-            util::spit [dir y_null_${source}_${c}_$t.txt] "[join [dict get $f n y] \n]\n"
+            util::spit [dir y_null_${source}_${c}_${t}_$path.txt] "[join [dict get $f n y] \n]\n"
         }
     }
-    dict for {key x} $pt {
-        lassign $key c t
-        set bad [dict get $x bad]
-        set n [dict get $x null]
-        if {$bad || ![llength $n]} {
+    # the figure of a kind (had, arb, null) at a point: the memory path's where it measured that
+    # kind (or failed), else the ideal path's.  Returns {path x} (x: the point's dict) or {}.
+    set pick {apply {{pt c t k} {
+        foreach path {mem ideal} {
+            set key [list $c $t $path]
+            if {![dict exists $pt $key]} continue
+            set x [dict get $pt $key]
+            if {[dict get $x bad] || [llength [dict get $x $k]]} { return [list $path $x] }
+        }
+        return {}
+    }}}
+    set pts [lsort -unique [lmap k [dict keys $pt] {lrange $k 0 1}]]
+    set paths ""; set ideal ""
+    foreach ct $pts {
+        lassign $ct c t
+        set pn [{*}$pick $pt $c $t null]
+        if {![llength $pn]} { set pn [list [lindex [{*}$pick $pt $c $t had] 0] [dict create bad 1 null {}]] }
+        lassign $pn np x
+        if {[dict get $x bad] || ![llength [dict get $x null]]} {
             spec::record filter tap.null_depth $c $t $source NA
             spec::record filter tap.nulls $c $t $source NA
         } else {
-            spec::record filter tap.null_depth $c $t $source [format %.2f [dict get $n depth]]
+            spec::record filter tap.null_depth $c $t $source [format %.2f [dict get $x null depth]]
             # a null is present when every k f_s/8 bin is at least 20 dB below the DC response
-            spec::record filter tap.nulls $c $t $source [expr {[dict get $n depth] >= 20 ? "present" : "absent"}]
+            spec::record filter tap.nulls $c $t $source [expr {[dict get $x null depth] >= 20 ? "present" : "absent"}]
         }
-        set h [dict get $x had]
-        set hv [expr {$bad || ![llength $h] ? "NA" : [format %.3f [tcl::mathfunc::max {*}$h]]}]
-        spec::record filter tap.weight_err $c $t $source $hv
-        if {$source eq "schematic" && $c eq "tt" && $t == 27} {
-            # the reference's figure is a percentage of full scale
-            spec::record filter tap.weight_compare tt 27 schematic [expr {$hv eq "NA" ? "NA" : [format %.3f [expr {100.0*$hv/$fs}]]}]
+        append paths "tap.null_depth\t$c\t$t\t$source\t$np\ntap.nulls\t$c\t$t\t$source\t$np\n"
+        lassign [{*}$pick $pt $c $t had] hp x
+        if {$hp ne ""} {
+            set h [dict get $x had]
+            set hv [expr {[dict get $x bad] || ![llength $h] ? "NA" : [format %.3f [tcl::mathfunc::max {*}$h]]}]
+            spec::record filter tap.weight_err $c $t $source $hv
+            append paths "tap.weight_err\t$c\t$t\t$source\t$hp\n"
+            if {$source eq "schematic" && $c eq "tt" && $t == 27} {
+                # the reference's figure is a percentage of full scale
+                spec::record filter tap.weight_compare tt 27 schematic [expr {$hv eq "NA" ? "NA" : [format %.3f [expr {100.0*$hv/$fs}]]}]
+                append paths "tap.weight_compare\ttt\t27\tschematic\t$hp\n"
+            }
         }
-        set a [dict get $x arb]
-        if {$source eq "schematic" && ($bad || [llength $a])} {
-            spec::record filter tap.weight_rand $c $t $source [expr {$bad ? "NA" : [format %.3f [tcl::mathfunc::max {*}$a]]}]
+        lassign [{*}$pick $pt $c $t arb] ap x
+        if {$source eq "schematic" && $ap ne ""} {
+            set a [dict get $x arb]
+            spec::record filter tap.weight_rand $c $t $source [expr {[dict get $x bad] || ![llength $a] ? "NA" : [format %.3f [tcl::mathfunc::max {*}$a]]}]
+            append paths "tap.weight_rand\t$c\t$t\t$source\t$ap\n"
+        }
+        # the ideal path's figures where the memory path holds the row (information)
+        if {[dict exists $pt [list $c $t mem]] && [dict exists $pt [list $c $t ideal]]} {
+            set x [dict get $pt [list $c $t ideal]]
+            set h [dict get $x had]; set n [dict get $x null]
+            append ideal "$source\t$c\t$t\t[expr {[llength $h] && ![dict get $x bad] ? [format %.3f [tcl::mathfunc::max {*}$h]] : "-"}]\t[expr {[llength $n] && ![dict get $x bad] ? [format %.2f [dict get $n depth]] : "-"}]\n"
         }
     }
-    set hdr "source\tcorner\ttemp\tkind\tvector\tslot\tj\tideal_LSB\tmeasured_LSB\terr_LSB\n"
-    if {$nulls ne ""} { util::spit [dir nulls_$source.tsv] "source\tcorner\ttemp\tf_over_fs\tdepth_dB\n$nulls" }
-    if {$wts ne ""} { util::spit [dir weights_$source.tsv] "$hdr$wts" }
-    if {$gains ne ""} { util::spit [dir gain_$source.tsv] "source\tcorner\ttemp\tdeck\tG_mV_per_LSB\thand_mV_per_LSB\n$gains" }
+    set hdr "source\tcorner\ttemp\tkind\tvector\tslot\tj\tideal_LSB\tmeasured_LSB\terr_LSB\tpath\n"
+    foreach {f txt h} [list nulls_$source.tsv $nulls "source\tcorner\ttemp\tf_over_fs\tdepth_dB\tpath\n" \
+            weights_$source.tsv $wts $hdr \
+            gain_$source.tsv $gains "source\tcorner\ttemp\tdeck\tG_mV_per_LSB\thand_mV_per_LSB\n" \
+            mempath_$source.tsv $mems "source\tcorner\ttemp\tdeck\tcontrol\tloads\tworst_hold_departure_mV\tbits_wrong\tbit_settle_ns\twrites_acknowledged\tverdict\n" \
+            paths_$source.tsv $paths "row\tcorner\ttemp\tsource\tpath\n" \
+            ideal_$source.tsv $ideal "source\tcorner\ttemp\tweight_err_LSB\tnull_depth_dB\n"] {
+        # (the memory path's, the paths' and the ideal-beside-memory tables go when a run has none)
+        if {$txt ne ""} { util::spit [dir $f] "$h$txt" } elseif {[regexp {^(mempath|paths|ideal)_} $f]} { file delete [dir $f] }
+    }
     util::spit [dir simtimes_$source.tsv] "deck\tperiods\tseconds\n$times"
     if {[llength $mcd]} {
         util::spit [dir mc.tsv] "seed\tnull_depth_dB\tweight_err_LSB\tdepths_dB\n$mc"
@@ -436,15 +900,30 @@ proc ::filter::blk::pex {opts} {
 # ---------------------------------------------------------------- faults
 # tap.fault_half_msb: MDAC 0's MSB unit capacitors at half capacitance (the MDAC block's fault
 # hook); the Hadamard weight bench at tt, 27 C must fail the weight check (tap.weight_err).
+# The full form runs it through the memory (netlist_mem with the fault copy in slice 0, its weights
+# written into the memory through the write port and refreshed, bench-source control; wsel and the
+# flops at transistor level); the short form (CI, --short) on the ideal weight sources.
 proc ::filter::blk::faults {opts} {
-    set cell [netlist schematic half_msb]
+    set short [expr {[dict exists $opts short] && [dict get $opts short]}]
     set r [spec::row tap.fault_half_msb]
     set c [dict get $r corners]; set t [dict get $r temps]
-    # the plan puts the first impulse of the first vector into slot 7 and the second into slot 0:
+    # the plan puts the two impulses of the vector into two neighbouring slots, one of them slot 0:
     # MDAC 0 (the faulted one) is measured beside a good one
     set vecs [vectors 1 hadamard]
-    set j [lindex [run_cached [list [bench_job $cell $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0])" faults/half_msb bench]] [dict get $opts jobs]] 0]
+    if {$short} {
+        set path "ideal weight sources"
+        set j [bench_job [netlist schematic half_msb] $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0])" faults/half_msb bench]
+    } else {
+        set path "weights through the memory"
+        set j [mem_job [netlist_mem schematic half_msb cells] $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0], through the memory)" faults/half_msb_mem bench]
+    }
+    if {[lsearch -index 1 [dict get $j plan resp] 0] < 0} { util::fail "filter fault bench: no impulse into slot 0 (the faulted MDAC)" }
+    set j [lindex [run_cached [list $j] [dict get $opts jobs]] 0]
     set f [figures $j]
+    if {[dict exists $j path] && [dict get $j path] eq "mem"} {
+        set mf [mem_figures $j]
+        if {![dict get $mf ok]} { set f [dict create ok 0] }
+    }
     set lim [spec::limit tap.weight_err]
     if {![dict get $f ok]} {
         set seen "no data"; set verdict NA
@@ -455,7 +934,7 @@ proc ::filter::blk::faults {opts} {
     }
     spec::record filter tap.fault_half_msb $c $t schematic $verdict
     set caught [expr {$verdict eq "fail" ? "yes" : "no"}]
-    set rows [list [list "MSB unit capacitors at half capacitance in MDAC 0" "spec tap.weight_err" $seen $caught]]
+    set rows [list [list "MSB unit capacitors at half capacitance in MDAC 0 ($path)" "spec tap.weight_err" $seen $caught]]
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach x $rows { append o "[join $x \t]\n" }
     util::spit [dir faults.tsv] $o

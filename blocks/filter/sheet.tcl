@@ -16,21 +16,24 @@ proc ::filter::sheet::describe {} {
     set tm [filbench::timing [dict get $b T]]
     set ns {apply {{x} { format %.0f [expr {$x*1e9}] }}}
     set o [dict create title "filter: eight-tap transversal filter (delay line, 8 MDACs, CDS charge amplifier; transistor level, sky130A, 1.2 V)"]
-    dict set o what "The filter of the brief's second use case, measured as a filter: the rotating-bank delay line (blocks/delayline: samples stay, the weights rotate, MDAC k applies w_((n-k) mod 8) in period n), eight 8-bit + sign MDACs (blocks/mdac) on one summing node, and the CDS charge amplifier (blocks/chargeamp), composed from the blocks' own netlists (schematic, or each block's extraction). The weights and the clocks are ideal sources of the bench; the memory (issue 11) later drives the same weight ports through the one proc `filbench::weight_bits`.\n\nPer period the output is\n\n    y(n) = vrefo - (C_u,eff / C_f) sum_k s_k code_k (tap_k - vrefd)\n\nwith C_f = [util::fmt [expr {[dict get $b cf]*1e12}] 4] pF, C_u,eff = [util::fmt [expr {[dict get $b cue]*1e15}] 4] fF (hand), tap_k the delay line's held sample (gain about 0.83). Hand analysis: docs/hand-analysis.md sec. 5 (F1..F5). There is no filter layout yet: 'extracted' means each block's own extracted netlist, with no parasitics of the wiring between the blocks."
+    dict set o what "The filter of the brief's second use case, measured as a filter: the rotating-bank delay line (blocks/delayline: samples stay, the weights rotate, MDAC k applies w_((n-k) mod 8) in period n), eight tap slices (blocks/tapslice: an 8-bit + sign MDAC, blocks/mdac, and its nine weight flops) on one summing node, and the CDS charge amplifier (blocks/chargeamp), composed from the blocks' own netlists (schematic, or each block's extraction).\n\n**The weights come through the memory** (issue 11, docs/hand-analysis.md sec. 8.1): each weight vector is written into the gain-cell memory (blocks/gcarray, its 9 x 8 core: row b = bit plane b of the eight taps, row 8 the signs, column t = tap t) through its write port and held there by refresh while the filter runs; the weight selector wsel (its ORFS gate netlist) puts memory column slot on slice 0's flops, and the slices' flops shift on az's rising edge, so that slice k holds column (n-k) mod 8 in period n. The memory is driven by its own controller forms (blocks/gcarray ctrl_netlist): in the full form the refresh timer (transistor level) and the XSPICE sequencer, the writes as requests through the sequencer's external port; in the short form (CI) bench write and refresh cycles on the core's control nets, and wsel and the flops on bench models of their kit cells (function and input capacitance) because at transistor level they make a deck run for hours (sec. 5). The clocks (delay line, MDAC and amplifier phases, slot<2:0>) are bench sources: the clock generator is verified by its own benches (blocks/clkgen). The ideal-weight benches (bench sources on the MDACs' bits) remain: they hold the rows where no memory-path deck ran (the short form's ss and ff and the extracted points) and are listed beside the memory path's figures otherwise (section 'Weight paths').\n\nPer period the output is\n\n    y(n) = vrefo - (C_u,eff / C_f) sum_k s_k code_k (tap_k - vrefd)\n\nwith C_f = [util::fmt [expr {[dict get $b cf]*1e12}] 4] pF, C_u,eff = [util::fmt [expr {[dict get $b cue]*1e15}] 4] fF (hand), tap_k the delay line's held sample (gain about 0.83). Hand analysis: docs/hand-analysis.md sec. 5 (F1..F6). 'Extracted' means each block's own extracted netlist, with no parasitics of the wiring between the blocks; the deck on the extracted filter top (the memory inside) runs in the full form once the top holds the memory path."
     set pins [list [list vin in "input, [dict get $b lo] .. [dict get $b hi] V (the delay line's range)"] \
         [list sin in "the delay line's input-switch phase (0 / [dict get $b vb] V)"] \
         [list s0..s7 in "the delay line's sampling phases (0 / [dict get $b vb] V): slot n mod 8 tracks 0 .. [{*}$ns [dict get $tm t_tr]] ns of period n"] \
         [list p1,p2 in "the MDACs' phases: p1 [{*}$ns [dict get $tm p1r]] .. [{*}$ns [dict get $tm p1f]] ns, p2 [{*}$ns [dict get $tm p2r]] .. [{*}$ns [dict get $tm p2f]] ns"] \
         [list rst,az,amp in "the amplifier's phases: az to p1's fall - 2 ns, rst 5 ns earlier, amp from p2's rise to T - 10 ns"] \
-        [list "w<k>s, w<k>b0..b7" in "MDAC k's sign and magnitude bits (0 / 1.2 V through [dict get $b r_bit] ohm), changed 20 ns before p1 rises: the weight interface"] \
+        [list "slot<2:0>" in "the slot number n mod 8 of the next period, changing 20 ns before az rises (clkgen's tick 0): wsel's column select"] \
+        [list "row0..8, pre_n, rd, sae, wr, wbsel; din0..7" in "the memory core's control nets and write data (INTERFACE.md), driven by its controller form: the timer and the XSPICE sequencer with the bench's requester on ext_clk, ext_rst_n, ext_req, ext_we, ext_addr (full form), or bench write and refresh cycles (short form)"] \
+        [list "w<k>s, w<k>b0..b7 (ideal-weight benches)" in "MDAC k's sign and magnitude bits (0 / 1.2 V through [dict get $b r_bit] ohm), changed 20 ns before p1 rises: the weight interface the memory path replaces"] \
         [list vrefd in "[dict get $b vrefd] V: the MDACs' reference (the delay line's tap at mid-range, sec. 7)"] \
         [list vcm in "[dict get $b vcm] V: the amplifier's input common mode"] \
         [list vrefo in "[dict get $b vrefo] V: the output's reset level"] \
         [list ibias in "[util::fmt [expr {[dict get $b ib]*1e6}] 3] uA into the delay line's bias"] \
         [list out out "the amplifier's output, sampled 1 ns before p2 falls"] \
-        [list "vdd, vss" inout "1.2 V, 0 V"]]
+        [list "vdd, vss, vneg" inout "1.2 V, 0 V, -0.45 V (the memory's write-wordline low level)"]]
     dict set o pins $pins
-    dict set o definitions "- **Deck** (blocks/filter/bench.tcl): one transient per point holds both measurements. Weight part: 7 periods of warm-up at mid ([dict get $b mid] V), then per weight vector a baseline of 8 periods (every slot at mid: the output of each of the 8 weight rotations with the slots' offsets) and two impulses (mid -> [dict get $b hi] V for one sample) 9 periods apart, so through two MDACs; each of the 8 responses is taken against the baseline period of the same rotation. Null part: all taps at code $eq, 7 periods of warm-up and an 8-period record of four tones (0.04 V each) at f_s/8, f_s/4, 3 f_s/8 and f_s/2, on FFT bins 1..4 of the record (coherent: an integer number of periods in the record).
+    dict set o definitions "- **Weight path** (blocks/filter/bench.tcl plan, mem_ops, pipeline_check): a deck through the memory writes each weight vector in a load window (the nine rows: bench form one period, sequencer form four periods, the requests spaced by the sequencer's worst wait R1) and leaves the slices' pipeline 8 shifts to carry it to every MDAC (the first vector: the 7 warm-up periods; a later vector: 7 fill periods; the null part: its 7 warm-up periods); the plan is checked to give every MDAC the planned weight in every measured period. Refresh: the timer's (full form), or bench refresh cycles of the rows in turn every 20 us / 9 (the period the timer must meet), the first straddling a shift. The memory's figures per deck (section 'Memory path'): every write request acknowledged in its slot (sequencer form), the weight outputs' worst departure from their rails while held.
+- **Deck** (blocks/filter/bench.tcl): one transient per point holds both measurements. Weight part: 7 periods of warm-up at mid ([dict get $b mid] V), then per weight vector a baseline of 8 periods (every slot at mid: the output of each of the 8 weight rotations with the slots' offsets) and two impulses (mid -> [dict get $b hi] V for one sample) 9 periods apart, so through two MDACs; each of the 8 responses is taken against the baseline period of the same rotation. Null part: all taps at code $eq, 7 periods of warm-up and an 8-period record of four tones (0.04 V each) at f_s/8, f_s/4, 3 f_s/8 and f_s/2, on FFT bins 1..4 of the record (coherent: an integer number of periods in the record).
 - **Weights** (tap.weight_err: one Hadamard row in the short form, all eight rows in the full form; tap.weight_rand: fixed-seed arbitrary signed 8-bit vectors): the common gain G (output volts per LSB of weight for the impulse) is fitted over every response of the deck (least squares against the ideal weights); each measured weight is dy/G; the rows hold the largest |measured - ideal| in LSB. A gain common to all taps is not a weight error; one MDAC that differs from the others is.
 - **tap.weight_compare**: the largest Hadamard weight error at tt, 27 C as a percentage of full scale, beside the +-1 % the reference reports for its matrix multiplier (compared, not a limit).
 - **Nulls** (tap.null_depth, tap.nulls): the output's amplitude at each tone's bin over the DC response H(0) = 8 x $eq x G / (hi - mid) (an equal-tap filter sums the slots' offsets at DC as well, so the DC response is taken from the measured G); the row holds the smallest of the four depths; 'present' when every one is at least 20 dB. The nulls at 5 f_s/8 .. 7 f_s/8 are the images of 3 f_s/8 .. f_s/8: a sampled tone there gives the same samples.
@@ -61,7 +64,7 @@ proc ::filter::sheet::response_table {path} {
         if {![file exists $f]} continue
         foreach r [spec::read_tsv $f] {
             set x [dict get $r f_over_fs]
-            set lab "$src [dict get $r corner] [dict get $r temp] C"
+            set lab "$src [dict get $r corner] [dict get $r temp] C[expr {[dict exists $r path] && [dict get $r path] eq "mem" ? ", through the memory" : ""}]"
             append o "$x\t$lab\t[format %.2f [expr {max(-140.0, -[dict get $r depth_dB])}]]\n"
             # the image at 1 - x (a sampled tone there gives the same samples)
             if {$x < 0.5} { append o "[format %.4f [expr {1.0 - $x}]]\t$lab\t[format %.2f [expr {max(-140.0, -[dict get $r depth_dB])}]]\n" }
@@ -82,8 +85,8 @@ proc ::filter::sheet::weight_table {path} {
         set i [dict create]
         foreach l [split [string trim [util::slurp $f]] \n] {
             if {[string index $l 0] eq "#" || [string match source* $l]} continue
-            lassign [split $l \t] s c t kind vec slot j ideal meas err
-            set run "$s $c $t C"
+            lassign [split $l \t] s c t kind vec slot j ideal meas err path
+            set run "$s $c $t C[expr {$path eq "mem" ? ", through the memory" : ""}]"
             set k [list $run $kind]
             if {![dict exists $i $k]} { dict set i $k 0 }
             append o "[dict get $i $k]\t$kind\t$run\t$err\t$ideal\n"
@@ -133,6 +136,34 @@ proc ::filter::sheet::data {dir opts} {
         set md "| netlist | corner | T (C) | deck | G measured (mV/LSB) | G hand (mV/LSB) |\n|---|---|---|---|---|---|\n"
         foreach r [spec::read_tsv $f] { append md "| [join [dict values $r] { | }] |\n" }
         lappend secs [list "Common gain, $src" "Output step per LSB of weight for the impulse: hand C_u,eff/C_f x g_dl x (hi - mid) (F6).\n\n$md"]
+    }
+    # the memory path: its own figures per deck, which path each recorded figure came from, and
+    # the ideal-weight figures beside the memory path's
+    set md ""
+    foreach src {schematic pex} {
+        set f [util::build filter mempath_$src.tsv]
+        if {![file exists $f]} continue
+        foreach r [spec::read_tsv $f] { append md "| [join [dict values $r] { | }] |\n" }
+    }
+    if {$md ne ""} {
+        lappend secs [list "Memory path" "Each deck through the memory: its control form (seq: the refresh timer and the XSPICE sequencer, the writes as external requests; bench: write and refresh cycles as bench sources), the weight vectors loaded, the weight outputs' worst departure from the rail of their bit while held (all 72, from the end of each load to the start of the next; INTERFACE.md asks within 200 mV for a load of C_out,min, wsel's pins are about 2 fF, hand analysis sec. 8.1 W6), the bits the eight MDACs received that differ from the plan (all 72 at every measured period's sample instant), the latest settling of slice 0's sign bit after the shift (az rises at the period start, p1 10 ns later in this bench's timing), the write requests acknowledged in their slots.\n\n| netlist | corner | T (C) | deck | control | loads | worst hold departure (mV) | bits wrong | bit settles (ns after the shift) | writes acknowledged | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n$md"]
+    }
+    set md ""
+    foreach src {schematic pex} {
+        set f [util::build filter paths_$src.tsv]
+        if {![file exists $f]} continue
+        foreach r [spec::read_tsv $f] { append md "| [dict get $r row] | [dict get $r source] | [dict get $r corner] | [dict get $r temp] | [expr {[dict get $r path] eq "mem" ? "through the memory" : "ideal weight sources"}] |\n" }
+    }
+    set im ""
+    foreach src {schematic pex} {
+        set f [util::build filter ideal_$src.tsv]
+        if {![file exists $f]} continue
+        foreach r [spec::read_tsv $f] { append im "| [join [dict values $r] { | }] |\n" }
+    }
+    if {$md ne ""} {
+        set txt "Which weight path each figure of the tables above came from (the last run of each form).\n\n| row | netlist | corner | T (C) | weights |\n|---|---|---|---|---|\n$md"
+        if {$im ne ""} { append txt "\nThe ideal-weight decks at the points the memory path holds (information):\n\n| netlist | corner | T (C) | largest Hadamard weight error (LSB) | null depth (dB) |\n|---|---|---|---|---|\n$im" }
+        lappend secs [list "Weight paths" $txt]
     }
     set md ""
     foreach src {schematic pex} {

@@ -267,6 +267,8 @@ proc ::gcarray::bench::seq_ops {words T} {
 }
 
 # Request times on the clock grid (a quarter clock after a rising edge).  p: sequencer params.
+# A write op may carry an earliest time, {write ROW WORD T0} (the filter's bench writes its
+# weight loads at given periods): its request waits for the first grid point at or after T0.
 # Returns dict reqs ({kind row word t} per request) tend.
 proc ::gcarray::bench::seq_schedule {ops p} {
     set tc [dict get $p t_c]
@@ -279,7 +281,8 @@ proc ::gcarray::bench::seq_schedule {ops p} {
         switch [lindex $op 0] {
             wait { set n [expr {$n + int(ceil([lindex $op 1]/$tc))}] }
             write - read {
-                lassign $op kind r w
+                lassign $op kind r w t0
+                if {$kind eq "write" && $t0 ne ""} { set n [expr {max($n, int(ceil(($t0 - 0.75*$tc)/$tc - 1e-9)))}] }
                 lappend reqs [list $kind $r [expr {$kind eq "write" ? $w : ""}] [expr {$tc/2 + $n*$tc + $tc/4}]]
                 set n [expr {$n + int(ceil($gap/$tc))}]
             }

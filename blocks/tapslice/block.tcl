@@ -77,17 +77,26 @@ proc ::tapslice::blk::kit_cells {cells} {
 # ---------------------------------------------------------------- schematic (composed)
 # The slice's subckt text: the MDAC instance and the nine flops (their ring and MDAC nets), two tap
 # cells.  place: the layout's placement {net row x xm} (the flop instance per ring net).
-# over: fault hooks (none today).
-proc ::tapslice::blk::subckt {N {name tapslice} {mdacname mdac}} {
+# over: fault hooks (none today).  opts (the simulation form the filter's benches compose,
+# blocks/filter/block.tcl netlist_mem): mdacpins = the MDAC subckt's pin order as its netlist
+# file gives it (an extracted MDAC orders its ports its own way; default: mdac::blk::ports),
+# taps 0 = no tap cells (they hold no devices; the count comes from the layout's geometry).
+proc ::tapslice::blk::subckt {N {name tapslice} {mdacname mdac} {opts {}}} {
     variable flop; variable tap
+    set opts [dict merge [dict create mdacpins [lmap x [mdac::blk::ports $N] {lindex $x 0}] taps 1] $opts]
     set kp [dict create]
     dict for {c v} [kit_cells [list $flop $tap]] { dict set kp $c [lindex $v 1] }
     set o ".subckt $name [join [ports $N] { }]\n"
     # the MDAC: vin = ti0 (track 0 of the tap bus drops to the MDAC's vin)
-    set mp [mdac::blk::ports $N]
     set conn [dict create vin ti0 vref vref sum sum sign wosg p1 p1 p2 p2 vdd vdd vss vss]
     for {set k 0} {$k < $N} {incr k} { dict set conn b$k wo$k }
-    append o "Xmdac [join [lmap x $mp {dict get $conn [lindex $x 0]}] { }] $mdacname\n"
+    set nets {}
+    foreach pn [dict get $opts mdacpins] {
+        set pn [string tolower $pn]
+        if {![dict exists $conn $pn]} { util::fail "tapslice: no net for the MDAC's port $pn" }
+        lappend nets [dict get $conn $pn]
+    }
+    append o "Xmdac [join $nets { }] $mdacname\n"
     set nets {}
     for {set k 0} {$k < $N} {incr k} { lappend nets [list b$k wi$k wo$k] }
     lappend nets {sign wisg wosg}
@@ -97,7 +106,7 @@ proc ::tapslice::blk::subckt {N {name tapslice} {mdacname mdac}} {
         append o "Xff_$bit [join [lmap pn [dict get $kp $flop] {dict get $c $pn}] { }] $flop\n"
     }
     # the tap cells the layout placed (no devices: their wells' and substrate's ties)
-    set nt [llength [dict get [geom] taps]]
+    set nt [expr {[dict get $opts taps] ? [llength [dict get [geom] taps]] : 0}]
     for {set r 0} {$r < $nt} {incr r} {
         set c [dict create VGND vss VPWR vdd]
         append o "Xtap$r [join [lmap pn [dict get $kp $tap] {dict get $c $pn}] { }] $tap\n"

@@ -343,3 +343,54 @@ proc ::orfs::pin_caps {cell} {
     }
     return $caps
 }
+
+# ---------------------------------------------------------------- kit cells as bench models
+# Bench-only XSPICE models of the kit cells NAMES (a gate netlist on the kit's cell names then runs
+# event-driven instead of at transistor level, for benches that must be short: blocks/filter's
+# CI form of the weight path).  Each is a .subckt with the kit's pin order and names (the kit's
+# SPICE), its function from d_* code models (clkinv_N: Y = !A; mux2_1: X = S ? A1 : A0; mux4_2:
+# X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0); dfxtp_1: Q takes D at the rising edge of CLK), its
+# inputs through adc_bridge at vdd/2 with the Liberty's input capacitance on each input pin (the
+# load the cell puts on its driver), its output through dac_bridge (0 / vdd, edges tr) and 100 ohm
+# (FLOW-NOTES: a dac_bridge straight on a MOS gate can abort).  The supply pins are left unused.
+# Gate delays td (d_*: rise = fall).  Returns the path of the file written.
+proc ::orfs::xspice_cells {cells out {vdd 1.2} {td 0.1e-9} {tr 0.2e-9}} {
+    set kp [kit_pins]
+    set o "* bench-only XSPICE models of sky130_fd_sc_hd cells (oddtap-sizer lib/orfs xspice_cells): function, input capacitance, no transistors\n"
+    append o ".model kx_adc adc_bridge(in_low=[expr {$vdd/2}] in_high=[expr {$vdd/2}])\n"
+    append o ".model kx_dac dac_bridge(out_low=0 out_high=$vdd t_rise=$tr t_fall=$tr)\n"
+    append o ".model kx_inv d_inverter(rise_delay=$td fall_delay=$td)\n"
+    append o ".model kx_and d_and(rise_delay=$td fall_delay=$td)\n.model kx_or d_or(rise_delay=$td fall_delay=$td)\n"
+    append o ".model kx_dff d_dff(clk_delay=[expr {3*$td}] set_delay=$td reset_delay=$td ic=0)\n"
+    # a 2:1 multiplexer of digital nets: X = S ? A1 : A0
+    set mux2 {apply {{p a0 a1 s x} {
+        return "a${p}n $s ${p}sn kx_inv\na${p}0 \[$a0 ${p}sn\] ${p}t0 kx_and\na${p}1 \[$a1 $s\] ${p}t1 kx_and\na${p}o \[${p}t0 ${p}t1\] $x kx_or\n"
+    }}}
+    foreach c [lsort -unique $cells] {
+        if {![dict exists $kp $c]} { util::fail "xspice_cells: $c is not a kit cell" }
+        set pins [dict get $kp $c]
+        set caps [pin_caps $c]
+        set short [regsub {^sky130_fd_sc_hd__} $c {}]
+        switch -regexp -- $short {
+            {^clkinv_\d+$} - {^inv_\d+$} { set ins {A}; set opin Y }
+            {^mux2_\d+$}   { set ins {A0 A1 S}; set opin X }
+            {^mux4_\d+$}   { set ins {A0 A1 A2 A3 S0 S1}; set opin X }
+            {^dfxtp_\d+$}  { set ins {D CLK}; set opin Q }
+            default { util::fail "xspice_cells: no bench model of $c" }
+        }
+        append o ".subckt $c [join $pins { }]\n"
+        foreach p $ins {
+            append o "ab_$p \[$p\] \[d_$p\] kx_adc\n"
+            if {[dict exists $caps $p]} { append o "Cin_$p $p 0 [format %.4g [dict get $caps $p]]\n" }
+        }
+        switch -regexp -- $short {
+            {inv} { append o "ag d_A d_o kx_inv\n" }
+            {^mux2} { append o [{*}$mux2 m d_A0 d_A1 d_S d_o] }
+            {^mux4} { append o [{*}$mux2 l d_A0 d_A1 d_S0 d_lo][{*}$mux2 h d_A2 d_A3 d_S0 d_hi][{*}$mux2 m d_lo d_hi d_S1 d_o] }
+            {^dfxtp} { append o "ag d_D d_CLK NULL NULL d_o d_on kx_dff\n" }
+        }
+        append o "ao \[d_o\] \[a_o\] kx_dac\nRo a_o $opin 100\n.ends $c\n"
+    }
+    util::spit $out $o
+    return $out
+}

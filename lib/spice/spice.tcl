@@ -139,3 +139,39 @@ proc ::spice::echo_figs {names} {
     foreach n $names { append out "echo \"@@ $n \$&$n\"\n" }
     return $out
 }
+
+# ---------------------------------------------------------------- composing netlists
+# The port names of subckt CELL in FILE, in order (continuation lines joined, parameters left
+# out); {} when the file has no such subckt.  FILE may be a path or the netlist text itself
+# (text: a string holding a newline).
+proc ::spice::subckt_pins {file cell} {
+    set txt [expr {[string first \n $file] >= 0 ? $file : [util::slurp $file]}]
+    set txt [string map {"\n+" " "} $txt]
+    foreach line [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $cell]\\s+(.*)$" $line -> rest]} {
+            set out {}
+            foreach w $rest { if {[string first = $w] < 0} { lappend out $w } }
+            return $out
+        }
+    }
+    return {}
+}
+
+# An instance line NAME of subckt CELL (defined in FILE, a path or netlist text) by port name:
+# nets is a dict port -> net (port names compared in lower case); every port must be given.
+# The one place the benches that compose blocks from their own netlists (the filter's, whose
+# blocks come as schematic or extracted netlists with their ports in differing orders) wire a
+# subckt by its ports.
+proc ::spice::inst {name file cell nets} {
+    set pins [subckt_pins $file $cell]
+    if {![llength $pins]} { util::fail "no .subckt $cell in [expr {[string first \n $file] >= 0 ? "the netlist text" : $file}]" }
+    set lc [dict create]
+    dict for {k v} $nets { dict set lc [string tolower $k] $v }
+    set o $name
+    foreach p $pins {
+        set p [string tolower $p]
+        if {![dict exists $lc $p]} { util::fail "no net for port $p of $cell" }
+        append o " [dict get $lc $p]"
+    }
+    return "$o $cell"
+}

@@ -659,6 +659,83 @@ bin, as F5 says; a Monte Carlo seed does not move them.  The weights on the sche
 -0.04 LSB).  The common gain G is 3 % below the hand figure (the delay line's gain at the
 impulse's level and the amplifier's finite loop gain), common to every tap.
 
+### 5.1 The weights through the memory (issue 11): the memory-path benches and their forms
+
+The decks above drive the MDACs' bits from ideal sources.  The memory-path decks run the same
+plan and the same measurement (`figures`, `record`) with the weights **written into the gain-cell
+memory through its write port, held there by refresh while the filter runs, and carried to the
+MDACs by wsel and the slices' flops** (sec. 8.1).  The netlist (`filter::blk::netlist_mem`,
+subckt `filter_mem`) is the filter above with its weight path: eight tap slices (the slice's own
+subckt, `tapslice::blk::subckt`: its MDAC and its nine dfxtp_1 flops, D of slice k from Q of
+slice k - 1, slice 0's D from wsel's q, every clock on rclk, the Q outputs on the MDAC's bits),
+wsel (its ORFS gate netlist), the 9 x 8 core of blocks/gcarray (schematic, or its C-only
+extraction); the core's control nets are driven by `gcarray::blk::ctrl_netlist`, the one place
+that drives the core (form `seq`: the transistor-level refresh timer and the XSPICE sequencer,
+the writes as requests of the bench's requester on ext_req / ext_we / ext_addr; form `bench`:
+write and refresh cycles as PWL sources).  The clocks (delay line, MDAC and amplifier phases) and
+slot<2:0> stay bench sources: clkgen is verified by its own benches (sec. 10.5).  Each instance
+is wired by its ports' names (`spice::inst`, lib/spice: the blocks' netlists order their ports
+their own way, an extracted MDAC differently from its schematic).
+
+* (P1, the load) A weight vector is 9 words: row b = bit plane b of the eight magnitudes, row 8
+  the signs (1: negative), bit t = tap t = memory column t.  Its nine writes take one load
+  window starting 30 ns after a shift: bench form 9 x (t_w + 2 ns) = 9 x 15.5 ns = 140 ns, one
+  period; sequencer form: requests spaced by the sequencer's worst wait (2 S + 6) T_c = 429 ns
+  (R1, sec. 6.4), 9 x 429 ns + one clock = 3.88 us, four periods.  Every request must be
+  acknowledged before the next (the deck checks the ext_ack edges).
+* (P2, the fill) Slice k holds in period m the column wsel gave slice 0 at the shift of period
+  m - k (az's rising edge at the period start; az starts high, so the first shift is at 1 us).
+  A vector written in the window starting at period a reaches every MDAC from period a + L + 7
+  (L the window's periods).  The plan (`filbench::plan` with load L) therefore starts with the
+  first load and uses its 7 warm-up periods as the fill; a later vector gets L + 7 periods before
+  its baseline; the null part its load window before the tones start (its 7 warm-up periods are
+  the fill).  `filbench::pipeline_check` derives, for every measured period and every MDAC, the
+  weight the pipeline delivers from the load windows and fails the deck before it runs if one
+  differs from the plan (a deck never measures across a load).  In the run, the 72 bits the
+  MDACs receive are compared with the plan at every measured period's sample instant.
+* (P3, refresh) Full form: the timer's own (one row every T_ref / 9 at the point's timer speed,
+  asynchronous to the filter).  Bench form: refresh cycles of the rows in turn, one every
+  20 us / 9 = 2.22 us (mem.refresh_period's limit: the longest hold the memory may see), the first
+  straddling a shift (8 ns before it) and the rest walking through the period (2.22 us is not a
+  multiple of T).  The deck reports every weight output's worst departure from the rail of its bit
+  between loads (all 72; INTERFACE.md asks within 200 mV with C_out,min ~ 5 fF; here the load is
+  wsel's pin, 1.8 fF, W6, without the fan-out wire the schematic does not hold).
+* (P4, the shift against p1) In this bench's timing az rises at the period start and p1 10 ns
+  later (sec. 3.1's bench timing; clkgen's table puts p1 300 ns after az, sec. 10.1).  The bits
+  settle after rclk (W4, 2.4 ns at the slowest corner) and a flop's clock-to-Q (about 1 ns at
+  1.2 V): inside the 10 ns, not the 20 ns of setup sec. 3.1 asks.  The charge depends only on
+  the plate voltages at the end of p1 and of p2 (sec. 3.1), so the weights measured through the
+  memory are the check; the deck also reports when slice 0's sign bit has settled after the shift.
+
+**What a deck costs** (tt, 27 C, ngspice with the options of F6, one core of the shared machine
+with a load average of 6 to 8 on 8 cores; measured on the decks named):
+
+| netlist | equations | per 1 us period (quiet) | per write or refresh cycle |
+|---|---|---|---|
+| filter alone (ideal weights; the 48-period deck 576 s) | 2 870 | 12 s | - |
+| filter + 9 x 8 core (2 us with constant controls) | 5 840 | about 30 s | - |
+| filter + core + wsel and 72 flops on the kit cells' XSPICE models | ~6 000 | 40 to 60 s | about 45 s |
+| filter + core + wsel and 72 flops at transistor level (kit SPICE) | 18 450 | about 100 s | about 45 s, more with the flops' edges |
+
+The kit cells' 3 100 transistors (BSIM4 with their internal nodes) make each Newton iteration
+13 times dearer (19 ms against 1.4 ms); a write or refresh cycle of the core (100 ps edges and
+femtoamp nodes at reltol 1e-4) costs as much as a quiet period.  ngspice's device bypass
+(`.option bypass=1`) saved a quarter of the time but moved the ideal deck's weights from 0.047 to
+0.088 LSB and its shallowest null from 84.8 to 72.8 dB: not used.
+
+**The forms** (`bin/oddtap sim filter [--short]`, `faults`; `mem_sets`, `mem_short`):
+
+| form | memory control | wsel and the flops | decks | time (measured or estimated) |
+|---|---|---|---|---|
+| CI (t_76, --short) | bench write and refresh cycles | the kit cells' XSPICE models (`orfs::xspice_cells`: function, Liberty input capacitance) | one: tt 27 C schematic, the null part alone (17 periods), beside the ideal-weight deck at tt whose G sets H(0); ss, ff and the extracted tt keep ideal weights | 1630 s measured (27 min; the ideal deck 576 s); with JOBS=2 t_76's sim step goes from about 2 to about 3 ideal-deck times |
+| full (`make run`) | the refresh timer (transistor level) and the XSPICE sequencer | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) and the null part, 56 periods; tt: the first arbitrary vector; the half-MSB fault through the memory (bench-source control) | FULLTIME |
+| extracted filter top | inside the top (timer and sequencer's kit cells) | inside the top | tt, ss, ff, Hadamard row 5 and the nulls, when the top holds the memory path (`top_ready`; the bench drives the ports ARCH11 lists) | TOPTIME |
+
+**Measured through the memory** (figures as `record` prints them):
+
+MEASURED
+
+
 ## 6. Memory array and refresh
 
 ### 6.0 Organisation and the periphery's control interface (issue 8)
