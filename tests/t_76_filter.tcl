@@ -79,6 +79,7 @@ puts "   (filter flow took [expr {[clock seconds] - $t0}] s)"
 
 section "filter: the measurement bites on made-up data; the memory path's plan"
 source [file join $root blocks filter bench.tcl]
+# (no global f: run.tcl names the stage by its own f)
 # the plan through the memory: loads and fills leave every MDAC its planned weight in every
 # measured period; a plan without the fill (load windows placed where measured periods need the
 # old vector) is refused
@@ -107,8 +108,8 @@ foreach r [dict get $pl resp] {
     if {$j == 3 && $s == [lindex [dict get $pl resp] 0 1]} { set wj [expr {$wj + 2}] }
     dict set figs y$q [expr {0.55 - $G*$wj}]
 }
-set f [filbench::weights $figs $pl [list $w]]
-ok "a weight 2 LSB off fails the 1 LSB weight check ([format %.2f [dict get $f maxerr]] LSB)" [expr {[dict get $f ok] && [dict get $f maxerr] > 1.0}]
+set fw [filbench::weights $figs $pl [list $w]]
+ok "a weight 2 LSB off fails the 1 LSB weight check ([format %.2f [dict get $fw maxerr]] LSB)" [expr {[dict get $fw ok] && [dict get $fw maxerr] > 1.0}]
 # ideal outputs: no error
 set figs2 $figs
 foreach r [dict get $pl resp] { lassign $r v s j q bq; dict set figs2 y$q [expr {0.55 - $G*[lindex $w $j]}] }

@@ -106,10 +106,13 @@ proc ::filbench::clocks {np T vdd vb} {
 # 8-period record: f = bin f_s/8), cosines peaking at the hold instants t_h = n T + t_tr - t_fall/2.
 # The tone sources start at the same instant as that period's level (ngspice's SIN holds
 # VA sin(phase) before its delay: the levels before it are lowered by that sum).
-proc ::filbench::input {levels tones tstart T} {
-    set tm [timing $T]
+# tm: a timing dict (default: this bench's, timing); its optional t_in is when the input moves
+# after the period start (default t_tr + 5 ns; clkgen's table: after sin has fallen).
+proc ::filbench::input {levels tones tstart T {tm ""}} {
+    if {$tm eq ""} { set tm [timing $T] }
     set tr [dict get $tm tr]; set ttr [dict get $tm t_tr]
     set th [expr {$ttr - [dict get $tm t_fall]/2.0}]
+    if {[dict exists $tm t_in]} { set ttr [expr {[dict get $tm t_in] - 5e-9}] }
     set pi [expr {acos(-1)}]
     set o ""; set prev vin; set i 0; set pre 0.0
     if {$tstart >= 1} {
@@ -142,19 +145,24 @@ proc ::filbench::input {levels tones tstart T} {
 # meas (periods whose output is printed) probes (extra nodes printed at the same instants).
 proc ::filbench::body {b} {
     set T [dict get $b T]; set vdd [dict get $b vdd]
-    set tm [timing $T]
+    set tm [expr {[dict exists $b timing] ? [dict get $b timing] : [timing $T]}]
     set np [llength [dict get $b wper]]
     set o "* filter bench: $np periods of [util::fmt [expr {$T*1e6}] 3] us\n.include [dict get $b cellfile]\n"
     append o "Vdd vdd 0 $vdd\nVvss vss 0 0\nVrefd vrefd 0 [dict get $b vrefd]\nVcm vcm 0 [dict get $b vcm]\nVrefo vrefo 0 [dict get $b vrefo]\n"
     append o "Ibias vdd ibias [dict get $b ib]\n"
-    append o [clocks $np $T $vdd [dict get $b vb]]
-    append o [input [dict get $b levels] [tones] [dict get $b tstart] $T]
+    if {[dict exists $b clkgen]} {
+        # the clock generator inside the netlist: its clock, reset and V_boost only
+        append o [clkgen_drive $tm $vdd [dict get $b vb]]
+    } else {
+        append o [clocks $np $T $vdd [dict get $b vb]]
+    }
+    append o [input [dict get $b levels] [tones] [dict get $b tstart] $T [expr {[dict exists $b timing] ? $tm : ""}]]
     if {[dict exists $b mem]} {
         # the weights through the memory: slot<2:0>, the memory's negative supply, its control
         # (gcarray::blk::ctrl_netlist's text: PWL sources, or the timer, the sequencer and the
         # bench's requester)
         append o "Vneg vneg 0 [dict get $b vneg]\n"
-        append o [slots $np $T $vdd]
+        if {![dict exists $b clkgen]} { append o [slots $np $T $vdd] }
         append o [dict get $b mem]
         set cell [dict get $b cell]
     } else {
@@ -331,7 +339,9 @@ proc ::filbench::mem_ops {plan bits T pitch {rint 0} {t_r0 0} {tend 0} {rlen 0}}
 # window that ended by that shift, unless a later window had begun (rows mixed).  Checks that in
 # every measured period every MDAC applies the plan's weight w_((m - k) mod 8) of wper(m); fails
 # with the first period that does not (a plan that does not leave the load and the fill room).
-proc ::filbench::pipeline_check {plan} {
+# off: periods between the deck's period count and the slot count (0 here; 1 with the clock
+# generator inside the netlist, held in reset through period 0: its period n is the deck's n + 1).
+proc ::filbench::pipeline_check {plan {off 0}} {
     set load [dict get $plan load]
     set wins {}
     foreach l [dict get $plan loads] { lassign $l a w; lappend wins [list $a [expr {$a + $load}] $w] }
@@ -346,7 +356,7 @@ proc ::filbench::pipeline_check {plan} {
                     if {$e <= $p} { set held $w } elseif {$a < $p} { set held "" }
                 }
             }
-            set c [expr {($m - $k) % 8}]
+            set c [expr {($m - $off - $k) % 8}]
             set want [lindex [dict get $plan wper] $m $c]
             if {$held eq "" || [lindex $held $c] != $want} {
                 util::fail "filter bench: in period $m MDAC $k would apply [expr {$held eq "" ? "an undefined weight" : [lindex $held $c]}], the plan needs $want"
@@ -436,4 +446,34 @@ proc ::filbench::nulls {figs plan G dv} {
         lappend depths [expr {$r > 0 ? -20*log10($r/$h0) : 300.0}]
     }
     return [dict create ok 1 depths $depths depth [tcl::mathfunc::min {*}$depths] h0 $h0 y $y]
+}
+
+# ---------------------------------------------------------------- the clock generator inside
+# The timing of clkgen's table (blocks/clkgen, docs/hand-analysis.md sec. 10.1) in this bench's
+# terms, for a netlist that holds the clock generator (the extracted filter top): ph = clkgen's
+# phase dict (T, T_tick, N, win {output {a b}} in ticks).  The slot clock falls from tick
+# win(s) end over t_fall (E6), so the hold instant ends at t_tr; the input moves 5 ns after sin
+# has fallen (t_in); the MDACs' p1, p2 from their windows; az rises at tick win(az) start (the
+# shift).  The deck holds clkgen in reset through period 0 (clkgen_drive): its period n is the
+# deck's n + 1.
+proc ::filbench::timing_clkgen {ph} {
+    set tt [dict get $ph T_tick]
+    set w [dict get $ph win]
+    set tk {apply {{w k i tt} { expr {[lindex [dict get $w $k] $i]*$tt} }}}
+    set tf 20e-9
+    return [dict create T [dict get $ph T] tr 1e-9 t_tr [expr {[{*}$tk $w s 1 $tt] + $tf}] t_fall $tf \
+        t_in [expr {[{*}$tk $w sin 1 $tt] + $tf + 5e-9}] \
+        p1r [{*}$tk $w p1 0 $tt] p1f [{*}$tk $w p1 1 $tt] p2r [{*}$tk $w p2 0 $tt] p2f [{*}$tk $w p2 1 $tt] \
+        t_shift [{*}$tk $w az 0 $tt] T_tick $tt off 1]
+}
+
+# clkgen's inputs: clk (rising edges at every tick, the first at t = 0), rst_n released a
+# quarter tick before the edge at t = T (clkgen's period 0 starts there), V_boost.
+proc ::filbench::clkgen_drive {tm vdd vb} {
+    set tt [dict get $tm T_tick]; set tr 0.1e-9
+    set trel [expr {[dict get $tm T] - $tt/4}]
+    set o "Vck clk 0 PULSE(0 $vdd 0 $tr $tr [expr {$tt/2 - $tr}] $tt)\n"
+    append o "Vrst_n rst_n 0 PWL(0 0 [format %.6e $trel] 0 [format %.6e [expr {$trel + $tr}]] $vdd)\n"
+    append o "Vboost vboost 0 $vb\n"
+    return $o
 }

@@ -351,7 +351,17 @@ proc ::filter::blk::mem_job {cellfile c t vecs eq label dirname form {imp 2} {ti
     lassign [filbench::load_window 0 1 $T] tw0
     set load [expr {int(ceil(($tw0 + ($nb + 1)*$pitch + $tc)/$T - 1e-9))}]
     set plan [filbench::plan [lmap v $vecs {lindex $v 1}] $eq [dict get $b lo] [dict get $b mid] [dict get $b hi] $imp $load]
-    filbench::pipeline_check $plan
+    # the clock generator inside the netlist (the extracted filter top with clkgen): its inputs
+    # only, the plan's instants on its timing table, its period n = the deck's n + 1
+    set clkin [expr {$form eq "top" && "clk" in [top_bench_nets $cellfile $cell]}]
+    if {$clkin} {
+        if {[info commands ::clkgen::blk::sizes] eq ""} { source [file join [util::root] blocks clkgen block.tcl] }
+        set tmg [filbench::timing_clkgen [::clkgen::blk::sizes ph]]
+        if {abs([dict get $tmg T] - $T) > 1e-12} { util::fail "filter top: clkgen's period [dict get $tmg T] s, the bench's $T s" }
+        dict set b timing $tmg
+        dict set b clkgen 1
+    }
+    filbench::pipeline_check $plan [expr {$clkin ? 1 : 0}]
     set np [dict get $plan np]
     set tend [expr {$np*$T}]
     if {$form eq "bench"} {
@@ -483,7 +493,7 @@ proc ::filter::blk::top_bench_nets {file cell} {
             {^vref$} { lappend nets vrefd }
             {^avref$} { lappend nets vrefo }
             {^(vin|ibias|vcm|out|sin|s[0-7]|p1|p2|rst|az|amp|slot[0-2]|ext_clk|ext_rst_n|ext_req|ext_we|ext_addr[0-3]|ext_ack|ext_busy|din[0-7]|dout[0-7]|vdd|vss|vneg)$} { lappend nets $q }
-            {^(clk|rst_n|vboost)$} { util::fail "filter top: the extracted top holds the clock generator (port $p): its bench (the phases from clkgen, the plan's instants on clkgen's timing table) is not written yet" }
+            {^(clk|rst_n|vboost)$} { lappend nets $q }
             default { util::fail "filter top: port $p has no bench net: the extracted top is not the memory-path top (ARCH11 \"Top ports\")" }
         }
     }
@@ -494,7 +504,7 @@ proc ::filter::blk::top_bench_nets {file cell} {
 # their rails while held (V), and (sequencer forms) every write request acknowledged in its slot
 # (before the next request).  Returns dict ok droop acks why.
 proc ::filter::blk::mem_figures {j} {
-    set f [dict create ok 0 droop NA acks NA why ""]
+    set f [dict create ok 0 droop NA acks - why ""]
     if {[dict get $j rc] != 0} { dict set f why "no run"; return $f }
     set fg [dict get $j figures]
     set d ""
@@ -595,7 +605,9 @@ proc ::filter::blk::deck_sets {short source c t} {
 # The memory-path decks of a point (mem_job): list of {vectors eq imp form digital}.  Full form:
 # on the schematic at tt, ss and ff, Hadamard row 5 with the null part, the memory's refresh timer
 # and XSPICE sequencer in the loop (form seq), wsel and the flops at transistor level (digital
-# cells); at tt, 27 C also the first arbitrary vector.  Short form (CI): mem_short.
+# cells): about 9 hours of one loaded core each (hand analysis sec. 5.1), so the arbitrary vectors
+# and the other Hadamard rows stay on ideal weight sources.  Extracted: the filter top, when it
+# holds the memory path.  Short form (CI): mem_short.
 proc ::filter::blk::mem_sets {short source c t} {
     set eq [null_code]
     set h5 [lsearch -inline -index 0 [vectors 0 hadamard] H5]
@@ -609,9 +621,7 @@ proc ::filter::blk::mem_sets {short source c t} {
         return [list [list [list $h5] $eq 2 top -]]
     }
     if {$short} { return [mem_short $c $t] }
-    set sets [list [list [list $h5] $eq 2 seq cells]]
-    if {$c eq "tt" && $t == 27} { lappend sets [list [lrange [vectors 0 arbitrary] 0 0] 0 1 seq cells] }
-    return $sets
+    return [list [list [list $h5] $eq 2 seq cells]]
 }
 
 # The CI form's memory-path deck: one deck, added at tt 27 C on the schematic beside that point's

@@ -24,8 +24,12 @@ Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`
 other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
 `tapslice` has `size`, `layout`, `drc`, `lvs` and `pex` (the slice: one MDAC, its nine weight flops,
 its share of the weight ring and of the tap bus).  `filter` is also a bench block: `size`, `schematic` (the filter composed from the
-delay line's, the eight MDACs' and the amplifier's own netlists), `sim` (nulls, Hadamard and arbitrary
-weights, Monte Carlo), `pex` (the same on the blocks' extracted netlists), `faults`, `datasheet`, `check`.
+delay line's, the eight MDACs' and the amplifier's own netlists, and the filter through the memory:
+the tap slices, wsel and the gain-cell core), `sim` (nulls, Hadamard and arbitrary
+weights, Monte Carlo; at tt, ss and ff with the weights written into the gain-cell memory through
+its write port and held by refresh, the refresh timer and sequencer in the loop; `--short`: the
+nulls through the memory at tt, the rest on ideal weight sources), `pex` (the same on the blocks'
+extracted netlists; the full form also on the extracted filter top when it holds the memory), `faults`, `datasheet`, `check`.
 The filter top's layout and sign-off
 (`blocks/filter/top.tcl`: `::filter::top::layout fill drc lvs pex faults`; floor plan, fill and
 density, hierarchical LVS, C extraction, planted faults, area breakdown) are procs for the

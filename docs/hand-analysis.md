@@ -707,34 +707,50 @@ their own way, an extracted MDAC differently from its schematic).
   the plate voltages at the end of p1 and of p2 (sec. 3.1), so the weights measured through the
   memory are the check; the deck also reports when slice 0's sign bit has settled after the shift.
 
-**What a deck costs** (tt, 27 C, ngspice with the options of F6, one core of the shared machine
-with a load average of 6 to 8 on 8 cores; measured on the decks named):
+**What a deck costs** (tt, 27 C, ngspice with the options of F6, one core of the shared 8-core
+machine at a load average of 6 to 13; the times vary with the load by a factor of up to 1.5):
 
-| netlist | equations | per 1 us period (quiet) | per write or refresh cycle |
+| netlist | equations | per 1 us period | deck measured |
 |---|---|---|---|
-| filter alone (ideal weights; the 48-period deck 576 s) | 2 870 | 12 s | - |
-| filter + 9 x 8 core (2 us with constant controls) | 5 840 | about 30 s | - |
-| filter + core + wsel and 72 flops on the kit cells' XSPICE models | ~6 000 | 40 to 60 s | about 45 s |
-| filter + core + wsel and 72 flops at transistor level (kit SPICE) | 18 450 | about 100 s | about 45 s, more with the flops' edges |
+| filter alone (ideal weights) | 2 870 | 12 to 22 s | H5 + nulls, 48 periods: 576 s (load 6), 756 s (in t_76, load 12) |
+| filter + 9 x 8 core (controls constant, 2 us) | 5 840 | about 30 s | - |
+| + wsel and 72 flops on the kit cells' XSPICE models, bench control | ~6 000 | 60 to 100 s; each write or refresh cycle about 45 s | nulls alone, 17 periods: 1630 s (load 6), 2642 s (t_76); H5 (one impulse) + nulls, 41 periods: 5208 s |
+| + wsel and 72 flops at transistor level (kit SPICE), bench control | 18 450 | about 100 s (2 us with constant controls: 214 s) | first 3 us: 893 s |
+| the same with the refresh timer and the XSPICE sequencer (full form) | 18 500 | about 500 s (ext_clk's edges and the timer's ramp set the step) | the 4-period load: 80 min; H5 + nulls, 56 periods: FULLTIME |
+| extracted filter top (clkgen, memory with timer and sequencer, wsel, flops, all at transistor level, C-only) | - | the operating point took 35 min and the first 61 ns 12 min | not run through (stopped) |
 
 The kit cells' 3 100 transistors (BSIM4 with their internal nodes) make each Newton iteration
 13 times dearer (19 ms against 1.4 ms); a write or refresh cycle of the core (100 ps edges and
 femtoamp nodes at reltol 1e-4) costs as much as a quiet period.  ngspice's device bypass
 (`.option bypass=1`) saved a quarter of the time but moved the ideal deck's weights from 0.047 to
-0.088 LSB and its shallowest null from 84.8 to 72.8 dB: not used.
+0.088 LSB and its shallowest null from 84.8 to 72.8 dB: not used.  Slower edges on the memory's
+control (0.5 ns) and on the bench models' outputs (1 ns) gained nothing measurable.
 
-**The forms** (`bin/oddtap sim filter [--short]`, `faults`; `mem_sets`, `mem_short`):
+**The forms** (`bin/oddtap sim filter [--short]`, `faults [--short]`; `mem_sets`, `mem_short`):
 
-| form | memory control | wsel and the flops | decks | time (measured or estimated) |
+| form | memory control | wsel and the flops | decks through the memory | time |
 |---|---|---|---|---|
-| CI (t_76, --short) | bench write and refresh cycles | the kit cells' XSPICE models (`orfs::xspice_cells`: function, Liberty input capacitance) | one: tt 27 C schematic, the null part alone (17 periods), beside the ideal-weight deck at tt whose G sets H(0); ss, ff and the extracted tt keep ideal weights | 1630 s measured (27 min; the ideal deck 576 s); with JOBS=2 t_76's sim step goes from about 2 to about 3 ideal-deck times |
-| full (`make run`) | the refresh timer (transistor level) and the XSPICE sequencer | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) and the null part, 56 periods; tt: the first arbitrary vector; the half-MSB fault through the memory (bench-source control) | FULLTIME |
-| extracted filter top | inside the top (timer and sequencer's kit cells) | inside the top | tt, ss, ff, Hadamard row 5 and the nulls, when the top holds the memory path (`top_ready`; the bench drives the ports ARCH11 lists) | TOPTIME |
+| CI (t_76, `--short`) | bench write cycles through the write port, bench refresh cycles (20 us / 9) | the kit cells' XSPICE models (`orfs::xspice_cells`: function, Liberty input capacitance) | one: tt 27 C schematic, the null part alone (17 periods), added beside the ideal-weight deck at tt, whose G sets H(0); ss, ff and the extracted tt stay on ideal weights, the fault too | 1630 to 2642 s, about 3 ideal decks: with JOBS=2 t_76's sim step went from about 2 ideal-deck times to 2757 s (the memory deck on one core, the three ideal decks on the other) |
+| full (`make run`, `bin/oddtap sim filter`, `bin/oddtap faults filter`) | the refresh timer (transistor level) and the XSPICE sequencer; the writes as requests of the bench's requester | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) + the null part, 56 periods; the half-MSB fault (H5, two impulses, bench control, 34 periods) | FULLTOTAL |
+| extracted filter top | inside the top (timer, sequencer's kit cells) and clkgen inside (the bench drives clk, rst_n, vboost, ext_*; the plan's instants on clkgen's timing table, `filbench::timing_clkgen`, clkgen held in reset through period 0) | inside the top | tt, ss, ff: H5 + nulls when the top holds the memory path (`top_ready`; ports by name, `top_bench_nets`) | TOPTIME |
 
-**Measured through the memory** (figures as `record` prints them):
+The arbitrary vectors (tap.weight_rand), the other seven Hadamard rows and the Monte Carlo
+(tap.mc_null_depth: mismatch of the analog path, which the weight path does not change) stay on
+ideal weight sources in every form.
 
-MEASURED
+**Measured through the memory** (tt, 27 C, schematic; hand and ideal-weight figures beside them):
 
+| deck | control; wsel + flops | largest weight error | G | null depths f_s/8, f_s/4, 3f_s/8, f_s/2 | bits wrong | worst hold departure | time |
+|---|---|---|---|---|---|---|---|
+| ideal weights, H5 (two impulses) + nulls | - | 0.047 LSB | 0.14109 mV | 84.75, 94.73, 107.71, 295 dB | - | - | 576 s |
+| nulls alone (CI form) | bench; XSPICE models | - (G of the ideal deck) | - | 91.53, 97.74, 87.81, 103.76 dB | 0 of 576 | 9.0 mV | 1630 s |
+| H5 (one impulse) + nulls | bench; XSPICE models | 0.012 LSB (8 responses) | 0.14113 mV | 97.74, 88.20, 97.74, 94.22 dB | (deck before the bit check) | 43.3 mV | 5208 s |
+| H5 (two impulses) + nulls (full form) | timer + XSPICE sequencer; kit cells | FULLW | FULLG | FULLN | - | FULLD | FULLTIME |
+
+The memory path changes neither the weights nor the nulls beyond the simulator's floor (the
+nulls 85 to 108 dB against the ideal deck's, F6); the held weight outputs stay within 43 mV of
+their rails against the 200 mV INTERFACE.md allows, with wsel's 1.8 fF pin as their only load
+(the schematic has no fan-out wire, W6).
 
 ## 6. Memory array and refresh
 
