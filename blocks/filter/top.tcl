@@ -14,7 +14,9 @@
 #                            kit cells against the kit's SPICE)
 #   ::filter::top::pex       C-only extraction of the top (hierarchical)
 #   ::filter::top::faults    planted faults on copies of the top: a mis-sized device, a short,
-#                            an open, a spacing cut
+#                            an open, a spacing cut, the opened refresh path, the halved MSB unit
+#   ::filter::top::ports     the top's ports (ARCH11 "Top ports"; the LEF, the composed netlist and
+#                            the Verilog model carry the same list)
 package require oddtap::util
 package require oddtap::spec
 package require oddtap::magic
@@ -22,23 +24,26 @@ package require oddtap::signoff
 foreach b {tapslice delayline chargeamp gcarray} {
     if {[info commands ::${b}::blk::layout] eq ""} { source [file join [util::root] blocks $b block.tcl] }
 }
+if {[info commands ::wsel::layout] eq ""} { source [file join [util::root] blocks filter wsel wsel.tcl] }
 
 namespace eval ::filter::top {
     variable cell filter_top
     variable tile filter_tile
     variable ntap 8
-    # the memory's controller region (blocks/gcarray: ctrl_slot) and the clock generator's region
-    # (blocks/clkgen, another branch: its cell is placed when clkgen.mag is in the folder)
-    variable clk_slot {30.0 20.0}
+    # 1: clkgen placed and wired (its outputs no longer pins)
+    variable clkgen 0
 }
 
 proc ::filter::top::dir {args} { return [util::build filter top {*}$args] }
 
 # ---------------------------------------------------------------- the blocks' cells
-# Each block draws its own cells (its layout verb) into build/BLOCK/layout; the top copies the
-# .mag files it instances (and their subcells) into its own folder.
+# Each block draws its own cells (its layout verb) into its build folder; the top copies the
+# .mag files it instances (and their subcells) into its own folder.  The memory is its top cell
+# gcarray (core, refresh timer, sequencer) flattened with its top-level labels, as the memory's
+# own sign-off compares it (gcarray_flat); wsel the ORFS DEF read into Magic (its kit cells by
+# reference).
 proc ::filter::top::cells {} {
-    return [dict create tapslice {tapslice mdac} delayline {delayline dlstage} chargeamp {chargeamp} gcarray {gcarray_core_flat}]
+    return [dict create tapslice {tapslice mdac} delayline {delayline dlstage} chargeamp {chargeamp} gcarray {gcarray_flat}]
 }
 proc ::filter::top::gather {d} {
     dict for {b cs} [cells] {
@@ -49,19 +54,49 @@ proc ::filter::top::gather {d} {
             file copy -force $f [file join $d $c.mag]
         }
     }
-    # the controller's and the clock generator's cells when their branches provide them
-    foreach {b c} {gcarray gctimer gcarray gcseq clkgen clkgen} {
-        set f [util::build $b layout $c.mag]
-        if {[file exists $f]} { file copy -force $f [file join $d $c.mag] }
+    wsel::need_layout
+    file copy -force [wsel::dir layout wsel.mag] [file join $d wsel.mag]
+    variable clkgen
+    if {$clkgen} {
+        if {[info commands ::clkgen::blk::need_layout] eq ""} { source [file join [util::root] blocks clkgen block.tcl] }
+        ::clkgen::blk::need_layout
+        foreach c {clkgen clkdig clkls clkls_slice} { file copy -force [util::build clkgen layout $c.mag] [file join $d $c.mag] }
     }
 }
 
+# wsel's met4 power straps (its DEF): dict VDD {{x ...} y0 y1} VSS {{x ...} y0 y1} (um, wsel;
+# the straps' x sorted)
+proc ::filter::top::wsel_straps {} {
+    set t [util::slurp [wsel::views wsel.def]]
+    regexp {UNITS DISTANCE MICRONS (\d+)} $t -> u
+    set out [dict create]
+    foreach net {VDD VSS} {
+        set k [string first "- $net ( PIN $net )" $t]
+        if {$k < 0} { util::fail "filter top: wsel.def has no special net $net" }
+        set e [string first "\n    - " $t [expr {$k + 5}]]
+        if {$e < 0} { set e [string first "END SPECIALNETS" $t $k] }
+        set xs {}; set ys {}
+        foreach {- x y0 y1} [regexp -all -inline {met4 \d+ \+ SHAPE STRIPE \( (\d+) (\d+) \) \( (?:\*|\d+) (\d+) \)} [string range $t $k $e]] {
+            lappend xs [expr {$x/double($u)}]; set ys [list [expr {$y0/double($u)}] [expr {$y1/double($u)}]]
+        }
+        if {![llength $xs]} { util::fail "filter top: no met4 stripe of $net in wsel.def" }
+        dict set out $net [list [lsort -real -unique $xs] {*}$ys]
+    }
+    return $out
+}
+
 proc ::filter::top::params {} {
-    variable ntap; variable clk_slot
+    variable ntap; variable clkgen
     set s [mdac::blk::sizes]
-    return [dict create slice_geom [tapslice::blk::geom] nslice $ntap \
-        cells {tapslice delayline chargeamp gcarray_core_flat} mem_slot [gcarray::blk::ctrl_slot] clk_slot $clk_slot \
-        mdac_py [dict get $s py] ring_load 1]
+    set p [dict create slice_geom [tapslice::blk::geom] nslice $ntap \
+        cells {tapslice delayline chargeamp gcarray_flat wsel} mdac_py [dict get $s py] wsel_straps [wsel_straps] clk $clkgen]
+    if {$clkgen} {
+        # clkgen's supply stripes (clkdig's met4, its DEF): the last vss and vdd stripe
+        set dp [orfs::def_pins [::clkgen::flow::views clkdig.def]]
+        dict lappend p cells clkgen
+        dict set p clk_stripes [list [lindex [dict get $dp vss_x] end] [lindex [dict get $dp vdd_x] end]]
+    }
+    return $p
 }
 
 # ---------------------------------------------------------------- layout
@@ -73,11 +108,8 @@ proc ::filter::top::layout {{opts {}}} {
     util::progress filter "top layout" "gathering the blocks' cells"
     gather $d
     set p [params]
-    util::progress filter "top layout" "placing and routing [dict get $p nslice] slices, the delay line, the amplifier, the memory"
+    util::progress filter "top layout" "placing and routing [dict get $p nslice] slices, the delay line, the amplifier, the memory, wsel"
     set body "cd [file normalize $d]\nsource [file join [util::root] blocks tapslice layout.tcl]\nsource [file join [util::root] blocks filter toplayout.tcl]\n"
-    if {[file exists [file join [util::root] blocks gcarray core.tcl]]} {
-        append body "catch {source [file join [util::root] blocks gcarray core.tcl]}\n"
-    }
     append body "set g \[ftop::draw [list $p] $cell\]\nputs \"RESULT geom \$g\"\n"
     append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED)} && ![string match sky130_* \$c]} { catch {load \$c; save \$c} } }\n"
     append body "odt::write_gds $cell gds\nodt::write_lef $cell lef\n"
@@ -96,33 +128,39 @@ proc ::filter::top::geom {} {
     return $geom
 }
 
-# Area: total, by block (each block's bounding box, and what the routing, the reserved regions
-# and the spaces take), per tap; hand estimate (the blocks' hand areas + the rails, gap column
-# and left column of the floor plan) beside the drawn figure.
+# Area: total, by block (each block's bounding box; the weight fan-out's box; what the rails,
+# the routing columns, the hole under the amplifier and the spaces take), per tap; hand estimate
+# (the blocks' own hand areas) beside drawn.
 proc ::filter::top::area {g} {
     variable ntap
     set tot [expr {[dict get $g XT]*[dict get $g YT]}]
     set A {apply {{b} {lassign $b x0 y0 x1 y1; expr {($x1-$x0)*($y1-$y0)}}}}
     set sl [{*}$A [dict get $g bb_slice]]; set li [{*}$A [dict get $g bb_line]]
     set am [{*}$A [dict get $g bb_amp]]; set me [{*}$A [dict get $g bb_mem]]
-    set ms [{*}$A [dict get $g slot_mem]]; set cs [{*}$A [dict get $g slot_clk]]
-    set rest [expr {$tot - $ntap*$sl - $li - $am - $me - $ms - $cs}]
-    # hand: the blocks' hand areas (T4, D11, the amplifier's hand estimate, the memory's core and
-    # controller region), the floor plan's height set by the right column plus the bottom rails
+    set ws [{*}$A [dict get $g bb_wsel]]; set fo [{*}$A [dict get $g fanout]]
+    set ck [expr {[dict exists $g bb_clk] ? [{*}$A [dict get $g bb_clk]] : 0}]
+    set rest [expr {$tot - $ntap*$sl - $li - $am - $me - $ws - $fo - $ck}]
+    # hand: T4 (slice), D11 (line), the amplifier's hand estimate, W7 (wsel's cells), E11 (clkgen)
     set hs [dict get [tapslice::size] area]
     set hl [dict get [delayline::blk::sizes] line_area]
     set ha [chargeamp::blk::hand_area]
+    set hw [dict get [wsel::size] a_wsel]
     set o "filter top [format %.2f [dict get $g XT]] x [format %.2f [dict get $g YT]] um = [format %.0f $tot] um2, [format %.0f [expr {$tot/$ntap}]] um2 per tap\n"
-    append o [format "  %-44s %10s %10s\n" block "drawn um2" "hand um2"]
-    append o [format "  %-44s %10.0f %10.0f\n" "tap slices ($ntap x [format %.0f $sl])" [expr {$ntap*$sl}] [expr {$ntap*$hs}]]
-    append o [format "  %-44s %10.0f %10.0f\n" "delay line" $li $hl]
-    append o [format "  %-44s %10.0f %10.0f\n" "charge amplifier (in its guard ring)" $am $ha]
-    append o [format "  %-44s %10.0f %10s\n" "gain-cell array core" $me "-"]
-    append o [format "  %-44s %10.0f %10s\n" "memory controller region (reserved)" $ms "-"]
-    append o [format "  %-44s %10.0f %10s\n" "clock generator region (reserved)" $cs "-"]
-    append o [format "  %-44s %10.0f %10s\n" "rails, routing columns, spaces" $rest "-"]
-    set hand [expr {$ntap*$hs + $hl + $ha + $me + $ms + $cs}]
-    append o [format "  %-44s %10.0f %10.0f   (hand: blocks only; drawn/hand %.2f)\n" total $tot $hand [expr {$tot/$hand}]]
+    append o [format "  %-52s %10s %10s\n" block "drawn um2" "hand um2"]
+    append o [format "  %-52s %10.0f %10.0f\n" "tap slices ($ntap x [format %.0f $sl])" [expr {$ntap*$sl}] [expr {$ntap*$hs}]]
+    append o [format "  %-52s %10.0f %10.0f\n" "delay line" $li $hl]
+    append o [format "  %-52s %10.0f %10.0f\n" "charge amplifier (in its guard ring)" $am $ha]
+    append o [format "  %-52s %10.0f %10s\n" "weight memory (gcarray: core, timer, sequencer)" $me "-"]
+    append o [format "  %-52s %10.0f %10.0f\n" "weight selector wsel (hand: its cells, W7)" $ws $hw]
+    append o [format "  %-52s %10.0f %10s\n" "weight fan-out (memory pins -> wsel)" $fo "-"]
+    set hc 0
+    if {$ck > 0} {
+        set hc [dict get [::clkgen::blk::sizes hand] area]
+        append o [format "  %-52s %10.0f %10.0f\n" "clock generator clkgen" $ck $hc]
+    }
+    append o [format "  %-52s %10.0f %10s\n" "rails, routing columns and channels, hole, spaces" $rest "-"]
+    set hand [expr {$ntap*$hs + $hl + $ha + $me + $hw + $hc}]
+    append o [format "  %-52s %10.0f %10.0f   (hand: blocks only, the memory as drawn; drawn/hand %.2f)\n" total $tot $hand [expr {$tot/$hand}]]
     util::spit [dir layout area.txt] $o
     file mkdir [dir]
     util::spit [dir area.txt] $o
@@ -168,45 +206,87 @@ proc ::filter::top::inst {txt name sub conn} {
     return "$name [join $nets { }] $sub\n"
 }
 
-proc ::filter::top::ports {} {
-    set p {vin sin}
-    for {set k 0} {$k < 8} {incr k} { lappend p s$k }
-    lappend p ibias clk p1 p2 ld
-    for {set k 0} {$k < 8} {incr k} { lappend p wl$k }
-    lappend p wlsg vref out vcm avref rst az amp vneg vdd vss
+# The top's ports.  With clkgen placed (clk 1, ARCH11 "Top ports"): the signal path (vin, ibias,
+# the references vref avref vcm, out), clkgen's clk and rst_n, the memory's port (ext_*, din,
+# dout), the supplies (vdd vss vneg vboost).  Without it (clk 0) the clock generator's outputs
+# are pins (the delay line's s<k>, sin, the phases p1 p2, the amplifier's rst az amp, wsel's slot).
+proc ::filter::top::ports {{clk ""}} {
+    variable clkgen
+    if {$clk eq ""} { set clk $clkgen }
+    set p {vin ibias vref avref vcm out}
+    if {$clk} {
+        lappend p clk rst_n
+    } else {
+        lappend p sin
+        for {set k 0} {$k < 8} {incr k} { lappend p s$k }
+        lappend p p1 p2 rst az amp slot0 slot1 slot2
+    }
+    lappend p ext_clk ext_rst_n ext_req ext_we
+    for {set k 0} {$k < 4} {incr k} { lappend p "ext_addr<$k>" }
+    lappend p ext_ack ext_busy
+    for {set k 0} {$k < 8} {incr k} { lappend p "din<$k>" }
+    for {set k 0} {$k < 8} {incr k} { lappend p "dout<$k>" }
+    lappend p vdd vss vneg
+    if {$clk} { lappend p vboost }
     return $p
 }
 
-# The top's netlist: the tap slice's composed netlist (kit cells, mdac, tapslice), the delay line's,
-# the amplifier's and the memory core's LVS netlists (their own xschem schematics), and
-# filter_top (over: fault hooks for the schematic, none today).
+# The subckt blocks of a netlist file and of the files it includes (.include, recursively),
+# each subckt once (the first definition: the kit cells appear in several blocks' subsets).
+proc ::filter::top::collect {files {seenVar ""}} {
+    if {$seenVar ne ""} { upvar $seenVar seen } else { set seen {} }
+    set o ""
+    foreach f $files {
+        set in 0; set keep 0
+        foreach l [split [util::slurp $f] \n] {
+            if {!$in && [regexp -nocase {^\.include\s+(\S+)} $l -> inc]} {
+                if {[file pathtype $inc] ne "absolute"} { set inc [file join [file dirname $f] $inc] }
+                append o [collect [list $inc] seen]
+                continue
+            }
+            if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> nm]} {
+                set in 1
+                set keep [expr {[string tolower $nm] ni $seen}]
+                if {$keep} { lappend seen [string tolower $nm] }
+            }
+            if {$in && $keep} { append o "$l\n" }
+            if {[regexp -nocase {^\.ends} $l]} { set in 0 }
+        }
+    }
+    return $o
+}
+
+# The top's netlist: the tap slice's composed netlist (kit cells, mdac, tapslice), the delay
+# line's and the amplifier's LVS netlists (their own xschem schematics), the memory's top cell
+# (core and timer from their xschem schematics, the sequencer's gate netlist on the kit's cell
+# SPICE; named as the layout's flattened cell gcarray_flat), wsel's gate netlist on the kit's
+# cell SPICE, (with clk 1) clkgen's (its level shifters from xschem, clkdig's gate netlist), and
+# filter_top.  Every own cell at transistor level, kit cells by their SPICE: no black box.
+# over: fault hooks of the schematic (none).
 proc ::filter::top::schematic {{tag ""}} {
-    variable cell; variable ntap
+    variable cell; variable ntap; variable clkgen
     set d [dir netlist$tag]
     file mkdir $d
+    set files [list [tapslice::blk::schematic] [dict get [delayline::blk::schematic] lvs] [dict get [chargeamp::blk::schematic] lvs]]
+    lappend files [gcarray::blk::top_lvs_netlist] [wsel::lvs_netlist [file join $d wsel_lvs.spice]]
+    if {$clkgen} { lappend files [dict get [::clkgen::blk::schematic] lvs] }
     set txt "* filter_top: composed LVS netlist (oddtap-sizer, blocks/filter/top.tcl)\n"
-    append txt [util::slurp [tapslice::blk::schematic]]
-    append txt [lindex [dict get [tapslice::blk::kit_cells sky130_fd_sc_hd__mux2_1] sky130_fd_sc_hd__mux2_1] 0]
-    append txt [subckts [dict get [delayline::blk::schematic] lvs]]
-    append txt [subckts [dict get [chargeamp::blk::schematic] lvs]]
-    # the memory core: its leaf cells and the core, the core named as the layout's flat cell
-    set mem [subckts [gcarray::blk::lvs_netlist $::gcarray::blk::cols]]
-    regsub -line {^\.subckt gcarray_core } $mem ".subckt gcarray_core_flat " mem
-    append txt $mem
+    set body [collect $files]
+    regsub -line {^\.subckt gcarray } $body ".subckt gcarray_flat " body
+    append txt $body
     set top ".subckt $cell [join [ports] { }]\n"
     # slices: the tap bus (slice 0 takes the line's taps; slice k's track i is slice k-1's track
-    # i+1; the tracks that carry no tap are tied to vss at slice 7's right edge), the weight ring
-    # (slice 7's outputs back to slice 0's inputs through the load selectors)
+    # i+1; the tracks that carry no tap are tied to vss at slice 7's right edge); the weight
+    # pipeline: slice 0's inputs from wsel (q<b>), slice k's from slice k-1's outputs, slice 7's
+    # outputs open (the ring opened); the shift clock rclk from wsel on every slice's clk
     set bits {0 1 2 3 4 5 6 7 sg}
     for {set k 0} {$k < $ntap} {incr k} {
-        set c [dict create clk clk p1 p1 p2 p2 vref vref sum sum vdd vdd vss vss]
+        set c [dict create clk rclk p1 p1 p2 p2 vref vref sum sum vdd vdd vss vss]
         for {set i 0} {$i < 8} {incr i} {
             if {$k == 0} { dict set c ti$i tap$i } elseif {$i + $k < 8} { dict set c ti$i tap[expr {$i + $k}] } else { dict set c ti$i vss }
         }
-        foreach b $bits {
-            set kp [expr {($k + $ntap - 1) % $ntap}]
-            # slice 0's inputs: the load selectors' outputs (slice 7's outputs are their A0)
-            dict set c wi$b [expr {$k == 0 ? "mx_$b" : "w${kp}_$b"}]
+        foreach b $bits i {0 1 2 3 4 5 6 7 8} {
+            dict set c wi$b [expr {$k == 0 ? "q_$i" : "w[expr {$k - 1}]_$b"}]
             dict set c wo$b w${k}_$b
         }
         append top [inst $txt Xs$k tapslice $c]
@@ -215,15 +295,24 @@ proc ::filter::top::schematic {{tag ""}} {
     for {set k 0} {$k < 8} {incr k} { dict set c s$k s$k; dict set c tap$k tap$k }
     append top [inst $txt Xline delayline $c]
     append top [inst $txt Xamp chargeamp [dict create sum sum out out vcm vcm vref avref rst rst az az amp amp vdd vdd vss vss]]
-    append top [inst $txt Xmem gcarray_core_flat [dict create vdd vdd vss vss vneg vneg]]
-    # the ring's load selectors (ftop::loadmux): X to slice 0, A0 from slice 7, A1 = wl<b>, S = ld
-    foreach b $bits {
-        set c [dict create A0 w[expr {$ntap-1}]_$b A1 wl$b S ld X mx_$b VGND vss VNB vss VPB vdd VPWR vdd]
-        append top [inst $txt Xsel_$b sky130_fd_sc_hd__mux2_1 $c]
+    # the memory: its port on the top's pins, its weight outputs to wsel
+    set c [dict create vdd vdd vss vss vneg vneg]
+    foreach pn [pins_of $txt gcarray_flat] {
+        if {[regexp {^w<(\d+)>$} $pn -> i]} { dict set c $pn wt_$i } elseif {$pn ni {vdd vss vneg}} { dict set c $pn $pn }
     }
-    # and their rows' tap cells (no devices)
-    set tap sky130_fd_sc_hd__tapvpwrvgnd_1
-    for {set i 0} {$i < [dict get [geom] sel_taps]} {incr i} { append top [inst $txt Xseltap$i $tap [dict create VGND vss VPWR vdd]] }
+    append top [inst $txt Xmem gcarray_flat $c]
+    # wsel: column slot of the weights onto q, rclk from az
+    set c [dict create az az rclk rclk VDD vdd VSS vss]
+    for {set i 0} {$i < 72} {incr i} { dict set c "w\[$i\]" wt_$i }
+    for {set i 0} {$i < 3} {incr i} { dict set c "slot\[$i\]" slot$i }
+    for {set i 0} {$i < 9} {incr i} { dict set c "q\[$i\]" q_$i }
+    append top [inst $txt Xwsel wsel $c]
+    if {$clkgen} {
+        set c [dict create clk clk rst_n rst_n p1 p1 p2 p2 amp amp az az rst rst slot0 slot0 slot1 slot1 slot2 slot2 \
+            sin sin vdd vdd vss vss vboost vboost]
+        for {set k 0} {$k < 8} {incr k} { dict set c s$k s$k }
+        append top [inst $txt Xclk clkgen $c]
+    }
     append top ".ends $cell\n"
     set f [file join $d ${cell}_lvs.spice]
     util::spit $f "$txt$top"
@@ -362,18 +451,24 @@ proc ::filter::top::pex {{opts {}}} {
 }
 
 # ---------------------------------------------------------------- planted faults
-# Copies of the top, each with one fault, checked by the one sign-off path (lib/signoff
-# layout_faults: extraction, full DRC hierarchical and flattened, netgen against the top's
-# composed netlist); the good top is the control.
-#   wide_switch  slice 3 drawn with its MDAC's MSB switch pair at twice its width   -> LVS property
-#   short        met4 bridge between the tap-bus wires of tap 3 and tap 4            -> LVS
-#   open         the sum wire from the slices to the amplifier cut                   -> LVS
-#   spacing      a met3 island 0.15 um from the p2 track at the left edge (met3.2)  -> DRC
+# Copies of the top, each with one fault, checked against the top's composed netlist (netgen) and
+# by full Magic DRC; the good top is the control.
+#   wide_switch   slice 3 drawn with its MDAC's MSB switch pair at twice its width  -> LVS property
+#   short         met4 bridge between the tap-bus wires of tap 3 and tap 4          -> LVS
+#   open          the sum wire from the slices to the amplifier cut                  -> LVS
+#   spacing       a met3 island 0.15 um from the p2 track left of slice 0 (met3.2)  -> DRC
+#   open_refresh  the memory drawn with its core's open_refresh variant (the refresh
+#                 write-back driver's enable cut, its gates tied off: blocks/gcarray/core.tcl) -> LVS
+#   half_msb      slice 5's MDAC with its MSB's unit capacitors at half capacitance
+#                 (one side of each capm (L + dw)/2 - dw, as the MDAC's schematic fault) -> LVS property
+# The halved MSB and the opened refresh path also have their simulated effect checked where
+# their blocks are (tap.fault_half_msb in the filter's benches, mem.fault_open_refresh in the
+# memory's): here the layout copy is what the sign-off must refuse.
 proc ::filter::top::faults {{opts {}}} {
     variable cell; variable ntap
     need_layout
     set d [dir faults]
-    # the cells and the drawings in their own folder (layout_faults starts its folder afresh)
+    # the cells and the drawings in their own folder
     set cd_ [dir faults_cells]
     file delete -force $cd_
     file mkdir $cd_
@@ -384,15 +479,38 @@ proc ::filter::top::faults {{opts {}}} {
     set wb [dict get $md wb]
     lset wb end [expr {2*[lindex $wb end]}]
     set spw [dict replace $sp mdac [dict replace $md wb $wb] mdac_cell mdac_wide]
-    set sc {}
-    for {set k 0} {$k < $ntap} {incr k} { lappend sc [expr {$k == 3 ? "tapslice_wide" : "tapslice"}] }
+    # the halved MSB: the MDAC schematic's fault formula (blocks/mdac/block.tcl devices, half_msb)
+    set w [dict get $md w]
+    set dw [expr {[sizing::cap_param sw_cap_mim_dw]*1e6}]
+    set lh [expr {round((($w + $dw)/2.0 - $dw)/0.005)*0.005}]
+    set sph [dict replace $sp mdac [dict replace $md half_msb $lh] mdac_cell mdac_hmsb]
+    set sc {}; set sh {}
+    for {set k 0} {$k < $ntap} {incr k} {
+        lappend sc [expr {$k == 3 ? "tapslice_wide" : "tapslice"}]
+        lappend sh [expr {$k == 5 ? "tapslice_hmsb" : "tapslice"}]
+    }
+    # the memory with the open_refresh core: drawn as the memory's layout verb draws its top
+    # cell (blocks/gcarray/block.tcl layout), flattened as the good one
+    gcarray::blk::need_ctrl
+    gcarray::ctrl::need_layout
+    set gp [gcarray::blk::layout_params]
     set body "cd [file normalize $cd_]\n"
-    foreach f [list [file join [util::root] blocks mdac layout.tcl] [file join [util::root] blocks tapslice layout.tcl] [file join [util::root] blocks filter toplayout.tcl]] {
+    foreach f [list [file join [util::root] blocks mdac layout.tcl] [file join [util::root] blocks tapslice layout.tcl] \
+            [file join [util::root] blocks gcarray layout.tcl] [file join [util::root] blocks filter toplayout.tcl]] {
         append body "source $f\n"
     }
+    append body "addpath [file normalize [gcarray::ctrl::dir layout]]\n"
+    append body "set ::gca::ctrl_info [list [dict create seq [gcarray::blk::seq_geom] tim [gcarray::blk::tim_geom]]]\n"
+    append body "set r \[gca::core gcarray_core_owb [list [dict replace $gp opts open_refresh]]\]\n"
+    append body "gca::top gcarray_owb gcarray_core_owb \$r [list [gcarray::blk::ctrl_slot]]\n"
+    append body "load gcarray_owb\nflatten -dotoplabels gcarray_owb_flat\nload gcarray_owb_flat\nsave gcarray_owb_flat\n"
     append body "ts::draw [list $spw] tapslice_wide\n"
+    append body "ts::draw [list $sph] tapslice_hmsb\n"
     append body "set g \[ftop::draw [list $p] ${cell}\]\n"
     append body "ftop::draw [list [dict replace $p slice_cells $sc]] f_wide_switch\n"
+    append body "ftop::draw [list [dict replace $p slice_cells $sh]] f_half_msb\n"
+    set cm [dict get $p cells]
+    append body "ftop::draw [list [dict replace $p cells [lreplace $cm 3 3 gcarray_owb_flat]]] f_open_refresh\n"
     append body "foreach f {short open spacing} { ftop::draw [list $p] f_\$f }\n"
     # the edits, from the control's geometry
     set sg [dict get $p slice_geom]
@@ -403,27 +521,33 @@ proc ::filter::top::faults {{opts {}}} {
     append body "set ys \[expr {\$OY + \[dict get \$g rsum\]*$py}\]\n"
     append body "load f_open\nodt::erase_rect m4 \[odt::g \[expr {\$XR8 + 2.0}\]\] \[odt::g \[expr {\$ys - 0.4}\]\] \[odt::g \[expr {\$XR8 + 3.0}\]\] \[odt::g \[expr {\$ys + 0.4}\]\]\nsave f_open\n"
     set yc [dict get $sg tr p2]
-    append body "load f_spacing\nset y \[expr {\$OY + $yc}\]\nftop::R m3 10.0 \[expr {\$y + 0.30}\] 10.5 \[expr {\$y + 0.60}\]\nsave f_spacing\n"
+    append body "load f_spacing\nset y \[expr {\$OY + $yc}\]\nftop::R m3 \[expr {\$X0 - 3.5}\] \[expr {\$y + 0.30}\] \[expr {\$X0 - 3.0}\] \[expr {\$y + 0.80}\]\nsave f_spacing\n"
     set nl [schematic]
     # one Magic run: the control extracted whole, each copy cell by cell (only what differs from
-    # the control is extracted again: its own top cell and, for the wide switch, its own slice);
-    # full DRC (drc(full), hierarchical: the faults sit in the top cell or a new subcell) on the
-    # control and the spacing copy.  The whole set of checks on every copy (lib/signoff
-    # layout_faults) takes four times as long on this top.
+    # the control is extracted again: its own top cell and its own changed subcells); full DRC
+    # (drc(full), hierarchical: the faults sit in the top cell or a new subcell) on the control
+    # and the spacing copy
     set faults [list \
-        [list $cell "control (the good top)" none] \
-        [list f_wide_switch "slice 3: MDAC MSB switch 2x wide" {LVS property}] \
-        [list f_short "tap 3 and tap 4 wires shorted (met4)" LVS] \
-        [list f_open "sum wire to the amplifier cut" LVS] \
-        [list f_spacing "met3 island 0.15 um from the p2 track" DRC]]
+        [list $cell "control (the good top)" none {}] \
+        [list f_wide_switch "slice 3: MDAC MSB switch 2x wide" {LVS property} {mdac_wide tapslice_wide}] \
+        [list f_short "tap 3 and tap 4 wires shorted (met4)" LVS {}] \
+        [list f_open "sum wire to the amplifier cut" LVS {}] \
+        [list f_spacing "met3 island 0.15 um from the p2 track" DRC {}] \
+        [list f_open_refresh "memory: refresh write-back path opened (open_refresh core)" LVS {gcarray_owb_flat}] \
+        [list f_half_msb "slice 5: MDAC MSB unit capacitors at half capacitance" {LVS property} {mdac_hmsb tapslice_hmsb}]]
     set ed [file normalize [file join $d ext]]
     file delete -force $d
     file mkdir $ed
-    append body "foreach c {$cell f_wide_switch f_short f_open f_spacing} { load \$c; save \$c }\n"
-    # (connectivity only: no parasitic capacitance, which makes the top's extraction 20 s a copy)
+    set copies [lmap f [lrange $faults 1 end] {lindex $f 0}]
+    append body "foreach c {$cell $copies} { load \$c; save \$c }\n"
+    # (connectivity only: no parasitic capacitance)
     append body "extract no capacitance\nextract no coupling\nextract no adjust\n"
     append body "extract path $ed\nload $cell\nselect top cell\nextract all\next2spice lvs\next2spice -p $ed -o [file normalize $d]/${cell}_lvs.spice\n"
-    append body "foreach c {f_wide_switch f_short f_open f_spacing} {\n  load \$c\n  select top cell\n  set cs \$c\n  if {\$c eq \"f_wide_switch\"} { set cs \"mdac_wide tapslice_wide \$c\" }\n  foreach x \$cs { load \$x; select top cell; extract cell $ed/\$x }\n  load \$c\n  ext2spice lvs\n  ext2spice -p $ed -o [file normalize $d]/\${c}_lvs.spice\n}\n"
+    foreach f [lrange $faults 1 end] {
+        lassign $f c label exp subs
+        if {$exp eq "DRC"} continue
+        append body "foreach x {$subs $c} { load \$x; select top cell; extract cell $ed/\$x }\nload $c\next2spice lvs\next2spice -p $ed -o [file normalize $d]/${c}_lvs.spice\n"
+    }
     append body "foreach c {$cell f_spacing} { puts \"RESULT drc_\$c \[odt::drc_full \$c\]\" }\n"
     util::progress filter "faults" "drawing the control and [expr {[llength $faults] - 1}] faulty copies, extracting, DRC"
     set r [dict get [magicflow::run filter [file join $d magic] $body] results]
@@ -461,4 +585,47 @@ proc ::filter::top::density_bare {} {
     set r [density $cell]
     puts -nonewline [dict get $r report]
     return $r
+}
+
+# ---------------------------------------------------------------- views
+# The top's LEF (Magic's lef write of the layout, build/filter/top/layout/lef) copied into
+# build/filter/top/views with the port list (ports.txt, one port a line: the list the Verilog
+# model and the composed netlist carry); the LEF's pins must be that list.
+proc ::filter::top::views {{opts {}}} {
+    variable cell
+    need_layout
+    set d [dir views]
+    file mkdir $d
+    set lef [dir layout lef $cell.lef]
+    if {![file exists $lef]} { util::fail "filter top: no LEF $lef" }
+    file copy -force $lef [file join $d $cell.lef]
+    set want [ports]
+    util::spit [file join $d ports.txt] [join $want \n]\n
+    set have [lmap x [signoff::lef_pins $lef] {lindex $x 0}]
+    set ok [expr {[lsort $have] eq [lsort $want]}]
+    set o "LEF ports = top ports ([llength $want]): [expr {$ok ? "yes" : "NO"}]\n"
+    if {!$ok} {
+        set miss [lmap x $want {expr {$x in $have ? [continue] : $x}}]
+        set extra [lmap x $have {expr {$x in $want ? [continue] : $x}}]
+        append o "  missing in the LEF: $miss\n  not in the list: $extra\n"
+    }
+    util::spit [file join $d report.txt] $o
+    puts -nonewline $o
+    if {!$ok} { util::fail "filter top: the LEF's ports are not the top's ports" }
+    return $ok
+}
+
+# wsel's quick check for the tests: the committed views belong to today's RTL, the vectors on the
+# RTL and on the gate netlist, the weight inputs gate loads only, the hand analysis.
+proc ::filter::top::wsel_quick {{opts {}}} {
+    set o [wsel::report]
+    lassign [wsel::flow_current] okv why
+    append o "views: $why\n"
+    set v [wsel::vectors]
+    append o [dict get $v report]
+    set w [wsel::wload]
+    append o [dict get $w report]
+    util::spit [wsel::dir quick.txt] $o
+    puts -nonewline $o
+    return [expr {$okv && [dict get $v ok] && [dict get $w ok]}]
 }

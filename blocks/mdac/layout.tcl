@@ -41,13 +41,15 @@ namespace eval mdac {
 proc mdac::R {layers x1 y1 x2 y2} { odt::rect $layers [odt::g $x1] [odt::g $y1] [odt::g $x2] [odt::g $y2] }
 
 # ---------------------------------------------------------------- one unit capacitor site
-proc mdac::unit {X Y w weight} {
+proc mdac::unit {X Y w weight {lc ""}} {
     set e 0.14
     set h [expr {$w/2.0}]
+    # (lc: a planted fault's capm side along y, the plate and vias as drawn for w)
+    set hc [expr {$lc eq "" ? $h : $lc/2.0}]
     # the plate reaches down by the via2 tab's depth over its whole width (as far as capm.11
     # lets it come to the next row's capm): it shields the routing below it from sum
     R m3 [expr {$X-$h-$e}] [expr {$Y-$h-0.405}] [expr {$X+$h+$e}] [expr {$Y+$h+$e}]
-    R mimcap [expr {$X-$h}] [expr {$Y-$h}] [expr {$X+$h}] [expr {$Y+$h}]
+    R mimcap [expr {$X-$h}] [expr {$Y-$hc}] [expr {$X+$h}] [expr {$Y+$hc}]
     if {$weight} { R mimcc [expr {$X-0.16}] [expr {$Y-0.16}] [expr {$X+0.16}] [expr {$Y+0.16}] }
     # via2 tab: via2 0.1 um (capm.8) below the capm
     set yv [expr {$Y - $h - 0.24}]
@@ -146,7 +148,9 @@ proc mdac::draw {p {name mdac}} {
     for {set r 0} {$r < $Rr} {incr r} {
         for {set c 0} {$c < $C} {incr c} {
             set net [dict get $place $c,$r]
-            set v [unit [expr {$c*$px}] [expr {$r*$py}] $w [expr {$net ne "dum"}]]
+            # (planted fault half_msb: the MSB's units with a capm side of that length)
+            set lc [expr {[dict exists $p half_msb] && $net eq "b[expr {$bits - 1}]" ? [dict get $p half_msb] : ""}]
+            set v [unit [expr {$c*$px}] [expr {$r*$py}] $w [expr {$net ne "dum"}] $lc]
         }
         lappend yv $v
     }
