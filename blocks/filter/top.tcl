@@ -25,13 +25,14 @@ foreach b {tapslice delayline chargeamp gcarray} {
     if {[info commands ::${b}::blk::layout] eq ""} { source [file join [util::root] blocks $b block.tcl] }
 }
 if {[info commands ::wsel::layout] eq ""} { source [file join [util::root] blocks filter wsel wsel.tcl] }
+if {[info commands ::clkgen::blk::layout] eq ""} { source [file join [util::root] blocks clkgen block.tcl] }
 
 namespace eval ::filter::top {
     variable cell filter_top
     variable tile filter_tile
     variable ntap 8
     # 1: clkgen placed and wired (its outputs no longer pins)
-    variable clkgen 0
+    variable clkgen 1
 }
 
 proc ::filter::top::dir {args} { return [util::build filter top {*}$args] }
@@ -58,7 +59,6 @@ proc ::filter::top::gather {d} {
     file copy -force [wsel::dir layout wsel.mag] [file join $d wsel.mag]
     variable clkgen
     if {$clkgen} {
-        if {[info commands ::clkgen::blk::need_layout] eq ""} { source [file join [util::root] blocks clkgen block.tcl] }
         ::clkgen::blk::need_layout
         foreach c {clkgen clkdig clkls clkls_slice} { file copy -force [util::build clkgen layout $c.mag] [file join $d $c.mag] }
     }
@@ -450,6 +450,36 @@ proc ::filter::top::pex {{opts {}}} {
     return [dict create file $f clean [dict get $l clean]]
 }
 
+# signoff::lvs::run on several {name {args}} jobs, JOBS (the environment's, else 2) at a time in
+# child tclsh processes.  Returns dict name -> the result dict of signoff::lvs::run.
+proc ::filter::top::lvs_parallel {jobs dir} {
+    set nj [expr {[info exists ::env(JOBS)] && [string is integer -strict $::env(JOBS)] && $::env(JOBS) > 0 ? $::env(JOBS) : 2}]
+    file delete -force $dir
+    file mkdir $dir
+    set todo $jobs; set running [dict create]; set out [dict create]
+    while {[llength $todo] || [dict size $running]} {
+        while {[llength $todo] && [dict size $running] < $nj} {
+            set todo [lassign $todo name args]
+            set res [file join $dir $name.res]
+            set sc [file join $dir $name.tcl]
+            util::spit $sc "lappend auto_path [list [file join [util::root] lib]]\npackage require oddtap::signoff\nset r \[signoff::lvs::run [join [lmap a $args {list $a}] { }]\]\nset f \[open [list $res.tmp] w\]; puts -nonewline \$f \$r; close \$f\nfile rename -force [list $res.tmp] [list $res]\n"
+            set pid [exec tclsh $sc >& [file join $dir $name.log] &]
+            dict set running $name [list $res $pid]
+        }
+        after 500
+        dict for {name rp} $running {
+            lassign $rp res pid
+            if {[file exists $res]} { dict set out $name [util::slurp $res]; dict unset running $name; continue }
+            # (a child that ended without its result: an error, see its log)
+            if {![file exists /proc/$pid] || [string match *Z* [lindex [split [util::slurp /proc/$pid/stat]] 2]]} {
+                after 200
+                if {![file exists $res]} { util::fail "filter top: netgen job $name ended without a result: see [file join $dir $name.log]" }
+            }
+        }
+    }
+    return $out
+}
+
 # ---------------------------------------------------------------- planted faults
 # Copies of the top, each with one fault, checked against the top's composed netlist (netgen) and
 # by full Magic DRC; the good top is the control.
@@ -457,6 +487,7 @@ proc ::filter::top::pex {{opts {}}} {
 #   short         met4 bridge between the tap-bus wires of tap 3 and tap 4          -> LVS
 #   open          the sum wire from the slices to the amplifier cut                  -> LVS
 #   spacing       a met3 island 0.15 um from the p2 track left of slice 0 (met3.2)  -> DRC
+#                 (drc(full) in a 6 um window around it, the control's window clean)
 #   open_refresh  the memory drawn with its core's open_refresh variant (the refresh
 #                 write-back driver's enable cut, its gates tied off: blocks/gcarray/core.tcl) -> LVS
 #   half_msb      slice 5's MDAC with its MSB's unit capacitors at half capacitance
@@ -494,7 +525,8 @@ proc ::filter::top::faults {{opts {}}} {
     gcarray::blk::need_ctrl
     gcarray::ctrl::need_layout
     set gp [gcarray::blk::layout_params]
-    set body "cd [file normalize $cd_]\n"
+    # (background DRC off: the copies are checked on demand below)
+    set body "cd [file normalize $cd_]\ndrc off\n"
     foreach f [list [file join [util::root] blocks mdac layout.tcl] [file join [util::root] blocks tapslice layout.tcl] \
             [file join [util::root] blocks gcarray layout.tcl] [file join [util::root] blocks filter toplayout.tcl]] {
         append body "source $f\n"
@@ -524,9 +556,8 @@ proc ::filter::top::faults {{opts {}}} {
     append body "load f_spacing\nset y \[expr {\$OY + $yc}\]\nftop::R m3 \[expr {\$X0 - 3.5}\] \[expr {\$y + 0.30}\] \[expr {\$X0 - 3.0}\] \[expr {\$y + 0.80}\]\nsave f_spacing\n"
     set nl [schematic]
     # one Magic run: the control extracted whole, each copy cell by cell (only what differs from
-    # the control is extracted again: its own top cell and its own changed subcells); full DRC
-    # (drc(full), hierarchical: the faults sit in the top cell or a new subcell) on the control
-    # and the spacing copy
+    # the control is extracted again: its own top cell and its own changed subcells); drc(full)
+    # around the spacing fault on the control and the spacing copy
     set faults [list \
         [list $cell "control (the good top)" none {}] \
         [list f_wide_switch "slice 3: MDAC MSB switch 2x wide" {LVS property} {mdac_wide tapslice_wide}] \
@@ -548,17 +579,28 @@ proc ::filter::top::faults {{opts {}}} {
         if {$exp eq "DRC"} continue
         append body "foreach x {$subs $c} { load \$x; select top cell; extract cell $ed/\$x }\nload $c\next2spice lvs\next2spice -p $ed -o [file normalize $d]/${c}_lvs.spice\n"
     }
-    append body "foreach c {$cell f_spacing} { puts \"RESULT drc_\$c \[odt::drc_full \$c\]\" }\n"
+    # DRC of the control and the spacing copy in a window of 6 um around the planted island (the
+    # control's whole-cell DRC is the drc step's; background DRC off, the window checked on
+    # demand): the control's window clean, the copy's not
+    append body "set wy \[expr {\$OY + $yc}\]\n"
+    append body "foreach c {$cell f_spacing} {\n  load \$c\n  drc style drc(full)\n  odt::box \[expr {\$X0 - 6.25}\] \[expr {\$wy - 2.5}\] \[expr {\$X0 - 0.25}\] \[expr {\$wy + 3.5}\]\n  drc check\n  set n 0\n  foreach {why boxes} \[drc listall why\] { incr n \[llength \$boxes\] }\n  puts \"RESULT drc_\$c \$n\"\n}\n"
     util::progress filter "faults" "drawing the control and [expr {[llength $faults] - 1}] faulty copies, extracting, DRC"
     set r [dict get [magicflow::run filter [file join $d magic] $body] results]
+    # netgen on the copies, JOBS at a time (each compares the whole top)
+    set jobs {}
+    foreach f $faults {
+        lassign $f c label exp
+        if {$exp ne "DRC"} { lappend jobs $c [list [file join $d ${c}_lvs.spice] $c $nl $cell [file join $d lvs_$c]] }
+    }
+    util::progress filter "faults" "lvs of [expr {[llength $jobs]/2}] copies"
+    set lres [lvs_parallel $jobs [file join $d lvsjobs]]
     set rows {}
     foreach f $faults {
         lassign $f c label exp
         set drc [expr {[dict exists $r drc_$c] ? [dict get $r drc_$c] : "-"}]
         set clean "-"; set lv "-"
         if {$exp ne "DRC"} {
-            util::progress filter "faults" "lvs $c"
-            set l [signoff::lvs::run [file join $d ${c}_lvs.spice] $c $nl $cell [file join $d lvs_$c]]
+            set l [dict get $lres $c]
             set clean [dict get $l clean]
             set lv [expr {$clean ? "clean" : "[lindex [dict get $l reasons] 0]"}]
         }

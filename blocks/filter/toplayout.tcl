@@ -37,8 +37,9 @@
 
 namespace eval ftop {
     variable G
-    # the bottom channel (clkgen's slot<2:0> on met4, amp az rst on met3, over the rails)
-    variable btrack [dict create slot0 0.4 slot1 1.2 slot2 2.0 amp 0.4 az 1.2 rst 2.0]
+    # the bottom channel (clkgen's slot<2:0> on met4, amp az rst on met3, over the rails: above
+    # the vdd rail (met2 to 1.0 um) by the via pads, under the slices' clk track)
+    variable btrack [dict create slot0 1.5 slot1 2.2 slot2 2.9 amp 1.5 az 2.2 rst 2.9]
 }
 
 proc ftop::R {layers x1 y1 x2 y2} { odt::rect $layers [odt::g $x1] [odt::g $y1] [odt::g $x2] [odt::g $y2] }
@@ -270,7 +271,7 @@ proc ftop::draw {p {name filter_top}} {
         set xc0 [odt::g [expr {$xcr + 0.6}]]
         set LX [odt::g [expr {$xcr - ($lx1 - $lx0)}]]
         set LY [odt::g [expr {$CY + $cy1 + 1.0 - $ly0}]]
-        set OX [odt::g [expr {$xc0 + 12.2 - $xL}]]
+        set OX [odt::g [expr {$xc0 + 14.8 - $xL}]]
     }
     set X0 [expr {$OX + $xL}]
     set XR8 [expr {$X0 + $ns*$W}]
@@ -309,7 +310,7 @@ proc ftop::draw {p {name filter_top}} {
     # the control channel's top track just under the amplifier; wsel's pins above it
     set ych1 [odt::g [expr {$ybot_a - 0.45}]]
     set WY [odt::g [expr {max($ybase + 11*0.6 + 0.45, $ych1 + 0.8) - $wy0}]]
-    set YT [odt::g [expr {max($OY + $sy1, $AY + $ay1, $WY + $wy1, $clk ? $LY + $ly1 + 6.2 : 0) + 1.0}]]
+    set YT [odt::g [expr {max($OY + $sy1, $AY + $ay1, $WY + $wy1, $clk ? $LY + $ly1 + 6.8 : 0) + 1.0}]]
     set XT [odt::g [expr {max($Rm, $WX + $wx1) + 0.5}]]
     # ---- cells
     odt::newcell $name
@@ -349,8 +350,8 @@ proc ftop::draw {p {name filter_top}} {
         set yt [expr {$OY + [lindex $tys $k]}]
         if {$clk} {
             # down into clkgen's empty corner above clkdig, met3 to the channel, met2 down
-            set yk [odt::g [expr {$CY + 50.0 + 0.6*$k}]]
-            set xt [odt::g [expr {$xc0 + 6.0 + 0.5*$k}]]
+            set yk [odt::g [expr {$CY + 50.4 + 0.7*$k}]]
+            set xt [odt::g [expr {$xc0 + 6.8 + 0.8*$k}]]
             R m2 [expr {$x-0.07}] $yk [expr {$x+0.07}] [expr {$LY + $ly0 + 0.3}]
             odt::via2 [odt::g $x] $yk y
             R m3 $x [expr {$yk-0.15}] $xt [expr {$yk+0.15}]
@@ -665,7 +666,7 @@ proc ftop::draw {p {name filter_top}} {
         R m3 [expr {$x-0.15}] 0 [expr {$x+0.15}] 2.6
         odt::pin vboost met3 [expr {$x-0.15}] 0 [expr {$x+0.15}] 0.3 inout power
         # clk, rst_n: met3 from clkgen's edge into the channel, met2 down, met3 to the bottom edge
-        foreach n {clk rst_n} xv [list $xc0 [expr {$xc0 + 0.5}]] {
+        foreach n {clk rst_n} xv [list $xc0 [expr {$xc0 + 0.9}]] {
             lassign [dict get $pk $n] l a b c d
             set y [odt::g [expr {$CY + ($b+$d)/2.0}]]
             set xv [odt::g $xv]
@@ -683,8 +684,8 @@ proc ftop::draw {p {name filter_top}} {
         foreach n $dn {
             lassign [{*}$cpc $pk $n $CXo $CY] x y
             set x [odt::g $x]
-            set yl [odt::g [expr {$CY + 44.4 + 0.6*$i}]]
-            set xv [odt::g [expr {$xc0 + 1.2 + 0.6*$i}]]
+            set yl [odt::g [expr {$CY + 44.4 + 0.7*$i}]]
+            set xv [odt::g [expr {$xc0 + 1.8 + 0.6*$i}]]
             R m2 [expr {$x-0.07}] [expr {$y-0.1}] [expr {$x+0.07}] $yl
             odt::via2 $x $yl y
             R m3 $x [expr {$yl-0.15}] $xv [expr {$yl+0.15}]
@@ -698,7 +699,7 @@ proc ftop::draw {p {name filter_top}} {
                 set yb [dict get $::ftop::btrack $n]
                 R m2 [expr {$xv-0.07}] $yb [expr {$xv+0.07}] $yl
                 if {[string match slot* $n]} {
-                    stack $xv $yb m2 m4
+                    stack $xv $yb m2 m4 x
                     R m4 $xv [expr {$yb-0.15}] [dict get $bend $n] [expr {$yb+0.15}]
                 } else {
                     odt::via2 $xv $yb y
@@ -718,7 +719,7 @@ proc ftop::draw {p {name filter_top}} {
         foreach n $sn {
             lassign [{*}$cpc $pk $n $CXo $CY] x y
             set xb [odt::g [expr {1.5 + 0.5*$i}]]
-            set yl [odt::g [expr {$LY + $ly1 + 0.8 + 0.6*(8 - $i)}]]
+            set yl [odt::g [expr {$LY + $ly1 + 0.8 + 0.7*(8 - $i)}]]
             lassign [pc $pl $n $lox $LY] xp yp
             set xp [odt::g $xp]
             R m2 $xb [expr {$y-0.07}] [expr {$x+0.07}] [expr {$y+0.07}]
