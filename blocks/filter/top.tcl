@@ -137,9 +137,12 @@ proc ::filter::top::area {g} {
     set A {apply {{b} {lassign $b x0 y0 x1 y1; expr {($x1-$x0)*($y1-$y0)}}}}
     set sl [{*}$A [dict get $g bb_slice]]; set li [{*}$A [dict get $g bb_line]]
     set am [{*}$A [dict get $g bb_amp]]; set me [{*}$A [dict get $g bb_mem]]
-    set ws [{*}$A [dict get $g bb_wsel]]; set fo [{*}$A [dict get $g fanout]]
+    # (wsel: its die, what the floor plan gives it; the hole: under the amplifier, left of the memory)
+    lassign [orfs::die [wsel::views wsel.def]] wdw wdh
+    set ws [expr {$wdw*$wdh}]; set fo [{*}$A [dict get $g fanout]]
+    set ho [{*}$A [dict get $g hole]]
     set ck [expr {[dict exists $g bb_clk] ? [{*}$A [dict get $g bb_clk]] : 0}]
-    set rest [expr {$tot - $ntap*$sl - $li - $am - $me - $ws - $fo - $ck}]
+    set rest [expr {$tot - $ntap*$sl - $li - $am - $me - $ws - $fo - $ck - $ho}]
     # hand: T4 (slice), D11 (line), the amplifier's hand estimate, W7 (wsel's cells), E11 (clkgen)
     set hs [dict get [tapslice::size] area]
     set hl [dict get [delayline::blk::sizes] line_area]
@@ -151,14 +154,15 @@ proc ::filter::top::area {g} {
     append o [format "  %-52s %10.0f %10.0f\n" "delay line" $li $hl]
     append o [format "  %-52s %10.0f %10.0f\n" "charge amplifier (in its guard ring)" $am $ha]
     append o [format "  %-52s %10.0f %10s\n" "weight memory (gcarray: core, timer, sequencer)" $me "-"]
-    append o [format "  %-52s %10.0f %10.0f\n" "weight selector wsel (hand: its cells, W7)" $ws $hw]
+    append o [format "  %-52s %10.0f %10.0f\n" "weight selector wsel (die; hand: its cells, W7)" $ws $hw]
     append o [format "  %-52s %10.0f %10s\n" "weight fan-out (memory pins -> wsel)" $fo "-"]
     set hc 0
     if {$ck > 0} {
         set hc [dict get [::clkgen::blk::sizes hand] area]
         append o [format "  %-52s %10.0f %10.0f\n" "clock generator clkgen" $ck $hc]
     }
-    append o [format "  %-52s %10.0f %10s\n" "rails, routing columns and channels, hole, spaces" $rest "-"]
+    append o [format "  %-52s %10.0f %10s\n" "hole under the amplifier (memory pins, q bus)" $ho "-"]
+    append o [format "  %-52s %10.0f %10s\n" "rails, routing columns and channels, spaces" $rest "-"]
     set hand [expr {$ntap*$hs + $hl + $ha + $me + $hw + $hc}]
     append o [format "  %-52s %10.0f %10.0f   (hand: blocks only, the memory as drawn; drawn/hand %.2f)\n" total $tot $hand [expr {$tot/$hand}]]
     util::spit [dir layout area.txt] $o
@@ -324,7 +328,23 @@ proc ::filter::top::lvs {{opts {}}} {
     variable cell
     need_layout
     set nl [schematic]
-    set res [signoff::lvs filter [dir layout] [list [list $cell $nl $cell]]]
+    # the extraction for LVS without parasitic capacitance (connectivity and devices only: a third
+    # of the time on this top), then the one netgen runner and report of lib/signoff
+    set d [dir layout lvs]
+    file delete -force $d
+    file mkdir [file join $d ext]
+    set b "cd [file normalize [dir layout]]\nextract no capacitance\nextract no coupling\nextract no adjust\n"
+    append b "odt::extract_lvs $cell [file normalize $d]\n"
+    util::progress filter "lvs" "extracting $cell (connectivity)"
+    magicflow::run filter [file join $d magic] $b
+    util::progress filter "lvs" "netgen $cell vs its composed netlist"
+    set r [signoff::lvs::run [file join $d ${cell}_lvs.spice] $cell $nl $cell [file join $d $cell]]
+    set rep "$cell: [expr {[dict get $r clean] ? "clean" : "NOT clean"}]"
+    foreach x [dict get $r reasons] { append rep "\n    $x" }
+    append rep "\n"
+    util::spit [file join $d report.txt] $rep
+    puts -nonewline $rep
+    set res [dict create clean [dict get $r clean] report $rep]
     spec::record filter lay.lvs - - layout [expr {[dict get $res clean] ? "clean" : "not-clean"}]
     return $res
 }
@@ -631,8 +651,9 @@ proc ::filter::top::density_bare {} {
 
 # ---------------------------------------------------------------- views
 # The top's LEF (Magic's lef write of the layout, build/filter/top/layout/lef) copied into
-# build/filter/top/views with the port list (ports.txt, one port a line: the list the Verilog
-# model and the composed netlist carry); the LEF's pins must be that list.
+# build/filter/top/views with the port list (filter_top.ports, one port a line: the list the
+# Verilog model and the composed netlist carry); the LEF's pins must be that list, and so must
+# the committed copies in blocks/filter/views (filter_top.lef, filter_top.ports).
 proc ::filter::top::views {{opts {}}} {
     variable cell
     need_layout
@@ -642,10 +663,20 @@ proc ::filter::top::views {{opts {}}} {
     if {![file exists $lef]} { util::fail "filter top: no LEF $lef" }
     file copy -force $lef [file join $d $cell.lef]
     set want [ports]
-    util::spit [file join $d ports.txt] [join $want \n]\n
+    util::spit [file join $d $cell.ports] [join $want \n]\n
     set have [lmap x [signoff::lef_pins $lef] {lindex $x 0}]
     set ok [expr {[lsort $have] eq [lsort $want]}]
     set o "LEF ports = top ports ([llength $want]): [expr {$ok ? "yes" : "NO"}]\n"
+    # the committed views (blocks/filter/views: the LEF and the port list, for the Verilog model
+    # and the benches) carry the same list
+    set cv [file join [util::root] blocks filter views]
+    foreach {f what} [list [file join $cv $cell.lef] LEF [file join $cv $cell.ports] "port list"] {
+        if {![file exists $f]} { append o "committed $what: missing\n"; set ok 0; continue }
+        set cp [expr {$what eq "LEF" ? [lmap x [signoff::lef_pins $f] {lindex $x 0}] : [split [string trim [util::slurp $f]] \n]}]
+        set k [expr {[lsort $cp] eq [lsort $want]}]
+        append o "committed $what ([file tail $f]) = top ports: [expr {$k ? "yes" : "NO"}]\n"
+        if {!$k} { set ok 0 }
+    }
     if {!$ok} {
         set miss [lmap x $want {expr {$x in $have ? [continue] : $x}}]
         set extra [lmap x $have {expr {$x in $want ? [continue] : $x}}]
@@ -653,7 +684,7 @@ proc ::filter::top::views {{opts {}}} {
     }
     util::spit [file join $d report.txt] $o
     puts -nonewline $o
-    if {!$ok} { util::fail "filter top: the LEF's ports are not the top's ports" }
+    if {!$ok} { util::fail "filter top: the LEF or the committed views do not carry the top's ports" }
     return $ok
 }
 

@@ -27,9 +27,13 @@ its share of the weight ring and of the tap bus).  `filter` is also a bench bloc
 delay line's, the eight MDACs' and the amplifier's own netlists), `sim` (nulls, Hadamard and arbitrary
 weights, Monte Carlo), `pex` (the same on the blocks' extracted netlists), `faults`, `datasheet`, `check`.
 The filter top's layout and sign-off
-(`blocks/filter/top.tcl`: `::filter::top::layout fill drc lvs pex faults`; floor plan, fill and
-density, hierarchical LVS, C extraction, planted faults, area breakdown) are procs for the
-filter's verbs; `tests/t_82_top.tcl` runs them.
+(`blocks/filter/top.tcl`: `::filter::top::layout fill drc lvs pex faults views`; floor plan with
+the tap slices, the delay line, the amplifier, the weight memory with its controller, the weight
+selector wsel and the clock generator; fill and density, hierarchical LVS, C extraction, planted
+faults, area breakdown, the LEF against the top's port list) are procs for the filter's verbs;
+`tests/t_82_top.tcl` runs them.  The weight selector (`blocks/filter/wsel/wsel.tcl`: RTL, the
+installed ORFS flow, its gate netlist for benches `::wsel::sim_netlist`) feeds the slices' weight
+flops from the memory every sample period (docs/hand-analysis.md sec. 8.1).
 Bad input (unknown block, verb or corner, temperature out of range, missing tool or kit, an
 impossible specification) gives one line naming the cause and exit 2.
 

@@ -1169,15 +1169,25 @@ kit's flop SPICE and the slice's own subckt.
 
 **The filter top** (blocks/filter/top.tcl, toplayout.tcl).  Floor plan after the modular bar of the
 CCD/MOS reference (Hewes et al., Fig. 10: analog and digital in separate bands of one bar): the
-eight slices in one row; the delay-line strip left of slice 0 at the height of the MDACs' channel
-(its taps run straight into slice 0's tap bus, its sampling clocks straight up to the top edge);
-the charge amplifier (in its guard ring) right of slice 7 at a strap row of the slices' sum bus
-(met4 straps abutting through all eight arrays); the gain-cell core with its controller's region
-under the amplifier; the ring's load selectors and the clock generator's region under the delay
-line; vdd (met2) and vss (met1) rails along the bottom edge.  Every column has its analog part above and its digital part below
-(the slices' flops and tracks, the memory, the clock generator face the rails).  The top is the
-finished tile: the kit's fill (Magic's wafflefill style, as `generate_fill.py`) and the kit's
-density check (`check_density.py`'s limits) are part of its sign-off.
+eight slices in one row; the left column holds the clock generator clkgen (mirrored: its level
+shifters at the tile's edge, clkdig's outputs facing the slices) and the delay-line strip above
+it (its taps through clkgen's empty corner and a channel into slice 0's tap bus; its sampling
+clocks s<7:0>, sin from the level shifters up the tile's edge, 20..70 um each, inside the 100 um
+of wire clkgen's E5 allowed for); the right column holds the charge amplifier (in its guard ring,
+its pins on its left edge) at the slices' highest sum strap row, the memory's top cell gcarray
+(core, refresh timer, sequencer) under it mirrored so that its core lies right of the
+amplifier's width, and the weight selector wsel directly above the core's weight outputs
+(sec. 8.1).  The amplifier (120 um wide) over the memory's controller (57 um) leaves a hole under
+its left part: the memory's pins (ext_*, down to the bottom edge), the supply drops and wsel's
+q/rclk bus use it.  Buses: q<8:0> on the nine met4 wrap tracks over the register band from the
+right column to slice 0 (the ring opened at slice 7), rclk on the slices' clk track; clkgen's
+rst az amp and slot<2:0> in a bottom channel over the rails (met3/met4) to the right column;
+wsel's control pins through a planar met2/met4 channel above the memory's controller (no met3:
+the amplifier's MIM capacitors lie within 1.34 um, capm.11).  Every column has its analog part
+above and its digital part below (the slices' flops and tracks, the memory, clkgen, wsel face
+the rails or the channel).  The top is the finished tile: the kit's fill (Magic's wafflefill
+style, as `generate_fill.py`) and the kit's density check (`check_density.py`'s limits) are part
+of its sign-off.
 
 Area (`build/filter/top/area.txt`, drawn against hand; hand = the blocks' own hand areas):
 
@@ -1186,18 +1196,31 @@ Area (`build/filter/top/area.txt`, drawn against hand; hand = the blocks' own ha
 | 8 tap slices | 26733 | 26616 |
 | delay line | 244 | 244 |
 | charge amplifier | 3372 | 3146 |
-| gain-cell core | 2725 | - |
-| memory controller region (reserved) | 1620 | - |
-| clock generator region (reserved) | 334 | - |
-| rails, routing columns, ring selectors, spaces | 8686 | - |
-| total (509.8 x 85.8 um) | 43714 | 34684 (blocks) |
+| weight memory (gcarray: core, timer, sequencer) | 6002 | - |
+| weight selector wsel (die; hand: its cells, W7) | 1366 | 583 |
+| weight fan-out (memory pins -> wsel) | 539 | - |
+| clock generator clkgen | 4789 | 4697 |
+| hole under the amplifier (memory pins, q bus) | 4115 | - |
+| rails, routing columns and channels, spaces | 8882 | - |
+| total (633.3 x 88.5 um) | 56042 | 41287 (blocks) |
 
-5464 um2 per tap.  The MDACs are 53 % of the tile; the bar's height is set by the right column
-(amplifier over memory), 7 um taller than the slices.  The clock generator's region left under
-the delay line is small (about 30 x 11 um); its cell, when there, widens the left column and
-lifts the line (the floor plan takes its bounding box).  Density of the finished tile with the
-kit's fill (the kit's limits): FOM 38 %, li 44 %, met1 36 % (the vss rail is met1 for it), met2
-41 %, met3 39 %, met4 40 %, met5 52 %.
+7005 um2 per tap.  The MDACs are 42 % of the tile (the slices 48 %).  Against the top with the bare core and two
+reserved regions (43714 um2) the memory's controller added 1650 um2, clkgen 4450 um2, wsel and
+its fan-out 1900 um2, and the floor plan's hole 4115 um2: the right column cannot stack the
+amplifier (120 x 28 um), the memory (111 x 54 um) and wsel over the memory's core within the bar's
+height, so wsel sits beside the amplifier and the memory shifts right by the amplifier's overhang.
+The bar's height is set by the right column (the amplifier at the highest strap row), 10 um
+taller than the slices.  Density of the finished tile with the kit's fill (the kit's limits):
+FOM 39 %, li 44 %, met1 37 % (the vss rail is met1 for it), met2 41 %, met3 37 %, met4 40 %, met5
+53 %.  Sign-off: Magic drc(full) 0 on the tile, hierarchical and flattened; LVS clean against the
+composed netlist (every own cell at transistor level, the memory's sequencer, clkdig and wsel as
+gate netlists on the kit's cell SPICE); KLayout's sky130A_mr deck as the second opinion finds 5
+items, all inside the blocks' ORFS placements (4 in the memory's sequencer gcseq, nsdm.2/psdm.2,
+1 in clkgen's clkdig, psdm.1: implant gaps where two kit cells abut; neither block's own sign-off
+runs KLayout).  wsel had the same kind of item (a tap cell and a mux2 0.365 um apart in nsdm) and
+is clean since its flow pads every cell by one site; the memory's sequencer with the same padding
+no longer fits its die (120 % utilization), so its fix (a larger die, or an implant patch) is the
+memory's.
 
 ### 8.1 The weight path: memory -> wsel -> the slices' pipeline (W1..W10)
 
