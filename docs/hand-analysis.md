@@ -1211,7 +1211,7 @@ amplifier (120 x 28 um), the memory (111 x 54 um) and wsel over the memory's cor
 height, so wsel sits beside the amplifier and the memory shifts right by the amplifier's overhang.
 The bar's height is set by the right column (the amplifier at the highest strap row), 10 um
 taller than the slices.  Density of the finished tile with the kit's fill (the kit's limits):
-FOM 39 %, li 44 %, met1 37 % (the vss rail is met1 for it), met2 41 %, met3 37 %, met4 40 %, met5
+FOM 38 %, li 43 %, met1 37 % (the vss rail is met1 for it), met2 40 %, met3 38 %, met4 40 %, met5
 53 %.  Sign-off: Magic drc(full) 0 on the tile, hierarchical and flattened; LVS clean against the
 composed netlist (every own cell at transistor level, the memory's sequencer, clkdig and wsel as
 gate netlists on the kit's cell SPICE); KLayout's sky130A_mr deck as the second opinion finds 5
