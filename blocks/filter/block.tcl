@@ -612,12 +612,16 @@ proc ::filter::blk::mem_sets {short source c t} {
     set eq [null_code]
     set h5 [lsearch -inline -index 0 [vectors 0 hadamard] H5]
     if {$source eq "pex"} {
-        # the extracted filter top with the memory inside (full form, when the top is drawn so)
+        # the extracted filter top with the memory inside (full form, when the top is drawn so).
+        # Measured: its operating point took 35 min and its first 61 ns 12 min of a loaded core,
+        # so a 56-period deck would run for days (hand analysis sec. 5.1): it runs only when asked
+        # (ODDTAP_FILTER_TOP=1 bin/oddtap sim filter --source pex), not in make run
         if {$short} { return {} }
-        if {![top_ready]} {
-            util::progress filter "sim" "the filter top drawn today does not hold the memory path: no extracted-top deck at $c ${t}C"
+        if {![info exists ::env(ODDTAP_FILTER_TOP)] || $::env(ODDTAP_FILTER_TOP) ne "1"} {
+            util::progress filter "sim" "no extracted-top deck at $c ${t}C (days per corner; ODDTAP_FILTER_TOP=1 runs it)"
             return {}
         }
+        if {![top_ready]} { util::fail "filter: the filter top drawn today does not hold the memory path (no extracted-top deck)" }
         return [list [list [list $h5] $eq 2 top -]]
     }
     if {$short} { return [mem_short $c $t] }

@@ -643,7 +643,7 @@ between the blocks, which is not drawn yet):
 
 | figure | hand | schematic tt / ss / ff | extracted tt / ss / ff | limit |
 |---|---|---|---|---|
-| null depth, smallest of f_s/8 .. f_s/2 (tap.null_depth) | 78 dB (F3, F5) | 84.8 / 89.4 / 82.6 dB | 82.1 / 94.4 / 84.7 dB | >= 40 dB |
+| null depth, smallest of f_s/8 .. f_s/2 (tap.null_depth) | 78 dB (F3, F5) | 87.8 through the memory (ideal weights 84.8) / 89.4 / 82.6 dB | 82.1 / 94.4 / 84.7 dB | >= 40 dB |
 | Monte Carlo null depth, tt_mm seed 1 (tap.mc_null_depth) | 78 dB (F5: mismatch goes to DC) | 85.2 dB | - | >= 40 dB |
 | largest weight error, Hadamard row 5 (tap.weight_err) | 0.70 LSB budget (F4: 0.20 mismatch + 0.50 settling) | 0.047 / 0.107 / 0.101 LSB | 0.164 / 0.215 / 0.171 LSB | <= 1 LSB |
 | largest weight error, arbitrary vector A0 (tap.weight_rand) | 0.70 LSB | 0.056 LSB (tt) | - | <= 1 LSB |
@@ -716,7 +716,7 @@ machine at a load average of 6 to 13; the times vary with the load by a factor o
 | filter + 9 x 8 core (controls constant, 2 us) | 5 840 | about 30 s | - |
 | + wsel and 72 flops on the kit cells' XSPICE models, bench control | ~6 000 | 60 to 100 s; each write or refresh cycle about 45 s | nulls alone, 17 periods: 1630 s (load 6), 2642 s (t_76); H5 (one impulse) + nulls, 41 periods: 5208 s |
 | + wsel and 72 flops at transistor level (kit SPICE), bench control | 18 450 | about 100 s (2 us with constant controls: 214 s) | first 3 us: 893 s |
-| the same with the refresh timer and the XSPICE sequencer (full form) | 18 500 | about 500 s (ext_clk's edges and the timer's ramp set the step) | the 4-period load: 80 min; H5 + nulls, 56 periods: FULLTIME |
+| the same with the refresh timer and the XSPICE sequencer (full form) | 18 500 | about 500 s (ext_clk's edges and the timer's ramp set the step) | H5 + nulls, 56 periods: started, stopped after 6.2 us (the 4-period load 77 min, then 10 min per period): about 10 h by extrapolation |
 | extracted filter top (clkgen, memory with timer and sequencer, wsel, flops, all at transistor level, C-only) | - | the operating point took 35 min and the first 61 ns 12 min | not run through (stopped) |
 
 The kit cells' 3 100 transistors (BSIM4 with their internal nodes) make each Newton iteration
@@ -731,8 +731,8 @@ control (0.5 ns) and on the bench models' outputs (1 ns) gained nothing measurab
 | form | memory control | wsel and the flops | decks through the memory | time |
 |---|---|---|---|---|
 | CI (t_76, `--short`) | bench write cycles through the write port, bench refresh cycles (20 us / 9) | the kit cells' XSPICE models (`orfs::xspice_cells`: function, Liberty input capacitance) | one: tt 27 C schematic, the null part alone (17 periods), added beside the ideal-weight deck at tt, whose G sets H(0); ss, ff and the extracted tt stay on ideal weights, the fault too | 1630 to 2642 s, about 3 ideal decks: with JOBS=2 t_76's sim step went from about 2 ideal-deck times to 2757 s (the memory deck on one core, the three ideal decks on the other) |
-| full (`make run`, `bin/oddtap sim filter`, `bin/oddtap faults filter`) | the refresh timer (transistor level) and the XSPICE sequencer; the writes as requests of the bench's requester | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) + the null part, 56 periods; the half-MSB fault (H5, two impulses, bench control, 34 periods) | FULLTOTAL |
-| extracted filter top | inside the top (timer, sequencer's kit cells) and clkgen inside (the bench drives clk, rst_n, vboost, ext_*; the plan's instants on clkgen's timing table, `filbench::timing_clkgen`, clkgen held in reset through period 0) | inside the top | tt, ss, ff: H5 + nulls when the top holds the memory path (`top_ready`; ports by name, `top_bench_nets`) | TOPTIME |
+| full (`make run`, `bin/oddtap sim filter`, `bin/oddtap faults filter`) | the refresh timer (transistor level) and the XSPICE sequencer; the writes as requests of the bench's requester | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) + the null part, 56 periods; the half-MSB fault (H5, two impulses, bench control, 34 periods) | the three decks and the fault, each a core: about 10 h per deck on this machine (the fault, bench control, about 2 h), so about 16 h with JOBS=2; not run through (command: `bin/oddtap sim filter --jobs 2; bin/oddtap faults filter`, or `make run`) |
+| extracted filter top | inside the top (timer, sequencer's kit cells) and clkgen inside (the bench drives clk, rst_n, vboost, ext_*; the plan's instants on clkgen's timing table, `filbench::timing_clkgen`, clkgen held in reset through period 0) | inside the top | tt, ss, ff: H5 + nulls when the top holds the memory path (`top_ready`; ports by name, `top_bench_nets`) | deck generated against the top of branch top11 (C-only extraction with clkgen, the memory, timer, sequencer, wsel and flops) and started: the operating point took 35 min, the first 61 ns 12 min: days per corner; so it runs only when asked (`ODDTAP_FILTER_TOP=1 bin/oddtap sim filter --source pex`), not in `make run` |
 
 The arbitrary vectors (tap.weight_rand), the other seven Hadamard rows and the Monte Carlo
 (tap.mc_null_depth: mismatch of the analog path, which the weight path does not change) stay on
@@ -745,7 +745,10 @@ ideal weight sources in every form.
 | ideal weights, H5 (two impulses) + nulls | - | 0.047 LSB | 0.14109 mV | 84.75, 94.73, 107.71, 295 dB | - | - | 576 s |
 | nulls alone (CI form) | bench; XSPICE models | - (G of the ideal deck) | - | 91.53, 97.74, 87.81, 103.76 dB | 0 of 576 | 9.0 mV | 1630 s |
 | H5 (one impulse) + nulls | bench; XSPICE models | 0.012 LSB (8 responses) | 0.14113 mV | 97.74, 88.20, 97.74, 94.22 dB | (deck before the bit check) | 43.3 mV | 5208 s |
-| H5 (two impulses) + nulls (full form) | timer + XSPICE sequencer; kit cells | FULLW | FULLG | FULLN | - | FULLD | FULLTIME |
+
+The full form's deck (the timer and the XSPICE sequencer, the kit cells at transistor level) was
+not run through (above); neither was any deck through the memory on extracted netlists: the
+extracted rows (pex) hold the ideal-weight decks on the blocks' own extractions.
 
 The memory path changes neither the weights nor the nulls beyond the simulator's floor (the
 nulls 85 to 108 dB against the ideal deck's, F6); the held weight outputs stay within 43 mV of
