@@ -716,7 +716,7 @@ machine at a load average of 6 to 13; the times vary with the load by a factor o
 | filter + 9 x 8 core (controls constant, 2 us) | 5 840 | about 30 s | - |
 | + wsel and 72 flops on the kit cells' XSPICE models, bench control | ~6 000 | 60 to 100 s; each write or refresh cycle about 45 s | nulls alone, 17 periods: 1630 s (load 6), 2642 s (t_76); H5 (one impulse) + nulls, 41 periods: 5208 s |
 | + wsel and 72 flops at transistor level (kit SPICE), bench control | 18 450 | about 100 s (2 us with constant controls: 214 s) | first 3 us: 893 s |
-| the same with the refresh timer and the XSPICE sequencer (full form) | 18 500 | about 500 s (ext_clk's edges and the timer's ramp set the step) | H5 + nulls, 56 periods: started, stopped after 6.2 us (the 4-period load 77 min, then 10 min per period): about 10 h by extrapolation |
+| the same with the refresh timer and the XSPICE sequencer (full form) | 18 500 | about 500 s (ext_clk's edges and the timer's ramp set the step) | H5 + nulls, 56 periods: started, stopped after 7.7 us (the 4-period load 77 min, then 9 min per period): about 10 h by extrapolation |
 | extracted filter top (clkgen, memory with timer and sequencer, wsel, flops, all at transistor level, C-only) | - | the operating point took 35 min and the first 61 ns 12 min | not run through (stopped) |
 
 The kit cells' 3 100 transistors (BSIM4 with their internal nodes) make each Newton iteration
