@@ -702,10 +702,12 @@ their own way, an extracted MDAC differently from its schematic).
   wsel's pin, 1.8 fF, W6, without the fan-out wire the schematic does not hold).
 * (P4, the shift against p1) In this bench's timing az rises at the period start and p1 10 ns
   later (sec. 3.1's bench timing; clkgen's table puts p1 300 ns after az, sec. 10.1).  The bits
-  settle after rclk (W4, 2.4 ns at the slowest corner) and a flop's clock-to-Q (about 1 ns at
-  1.2 V): inside the 10 ns, not the 20 ns of setup sec. 3.1 asks.  The charge depends only on
-  the plate voltages at the end of p1 and of p2 (sec. 3.1), so the weights measured through the
-  memory are the check; the deck also reports when slice 0's sign bit has settled after the shift.
+  settle after rclk (W4: 2.4 ns at the slowest corner) plus a flop's clock-to-Q (not
+  characterized here at 1.2 V): that leaves less than the 20 ns of setup sec. 3.1 states.  The
+  charge depends only on the plate voltages at the end of p1 and of p2 (sec. 3.1), so the weights
+  measured through the memory are the check; the deck also reports when slice 0's sign bit has
+  settled after the shift (none of the decks run through here had that measurement: the H5 deck
+  predates it, the null part's signs do not change).
 
 **What a deck costs** (tt, 27 C, ngspice with the options of F6, one core of the shared 8-core
 machine at a load average of 6 to 13; the times vary with the load by a factor of up to 1.5):
@@ -731,7 +733,7 @@ control (0.5 ns) and on the bench models' outputs (1 ns) gained nothing measurab
 | form | memory control | wsel and the flops | decks through the memory | time |
 |---|---|---|---|---|
 | CI (t_76, `--short`) | bench write cycles through the write port, bench refresh cycles (20 us / 9) | the kit cells' XSPICE models (`orfs::xspice_cells`: function, Liberty input capacitance) | one: tt 27 C schematic, the null part alone (17 periods), added beside the ideal-weight deck at tt, whose G sets H(0); ss, ff and the extracted tt stay on ideal weights, the fault too | 1630 to 2642 s, about 3 ideal decks: with JOBS=2 t_76's sim step went from about 2 ideal-deck times to 2757 s (the memory deck on one core, the three ideal decks on the other) |
-| full (`make run`, `bin/oddtap sim filter`, `bin/oddtap faults filter`) | the refresh timer (transistor level) and the XSPICE sequencer; the writes as requests of the bench's requester | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) + the null part, 56 periods; the half-MSB fault (H5, two impulses, bench control, 34 periods) | the three decks and the fault, each a core: about 10 h per deck on this machine (the fault, bench control, about 2 h), so about 16 h with JOBS=2; not run through (command: `bin/oddtap sim filter --jobs 2; bin/oddtap faults filter`, or `make run`) |
+| full (`make run`, `bin/oddtap sim filter`, `bin/oddtap faults filter`) | the refresh timer (transistor level) and the XSPICE sequencer; the writes as requests of the bench's requester | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) + the null part, 56 periods; the half-MSB fault (H5, two impulses, bench control, 34 periods) | the three decks and the fault, each a core: about 10 h per deck on this machine (the fault, bench control, estimated at about 2 h), so about 16 h with JOBS=2; not run through (command: `bin/oddtap sim filter --jobs 2; bin/oddtap faults filter`, or `make run`) |
 | extracted filter top | inside the top (timer, sequencer's kit cells) and clkgen inside (the bench drives clk, rst_n, vboost, ext_*; the plan's instants on clkgen's timing table, `filbench::timing_clkgen`, clkgen held in reset through period 0) | inside the top | tt, ss, ff: H5 + nulls when the top holds the memory path (`top_ready`; ports by name, `top_bench_nets`) | deck generated against the top of branch top11 (C-only extraction with clkgen, the memory, timer, sequencer, wsel and flops) and started: the operating point took 35 min, the first 61 ns 12 min: days per corner; so it runs only when asked (`ODDTAP_FILTER_TOP=1 bin/oddtap sim filter --source pex`), not in `make run` |
 
 The arbitrary vectors (tap.weight_rand), the other seven Hadamard rows and the Monte Carlo
@@ -750,8 +752,8 @@ The full form's deck (the timer and the XSPICE sequencer, the kit cells at trans
 not run through (above); neither was any deck through the memory on extracted netlists: the
 extracted rows (pex) hold the ideal-weight decks on the blocks' own extractions.
 
-The memory path changes neither the weights nor the nulls beyond the simulator's floor (the
-nulls 85 to 108 dB against the ideal deck's, F6); the held weight outputs stay within 43 mV of
+In the XSPICE-model form at tt the memory path changes neither the weights nor the nulls beyond
+the simulator's floor (the nulls 88 to 104 dB against the ideal deck's 85 to 108 dB, F6); the held weight outputs stay within 43 mV of
 their rails against the 200 mV INTERFACE.md allows, with wsel's 1.8 fF pin as their only load
 (the schematic has no fan-out wire, W6).
 
