@@ -85,8 +85,8 @@ proc ::filter::sheet::weight_table {path} {
         set i [dict create]
         foreach l [split [string trim [util::slurp $f]] \n] {
             if {[string index $l 0] eq "#" || [string match source* $l]} continue
-            lassign [split $l \t] s c t kind vec slot j ideal meas err path
-            set run "$s $c $t C[expr {$path eq "mem" ? ", through the memory" : ""}]"
+            lassign [split $l \t] s c t kind vec slot j ideal meas err wpath
+            set run "$s $c $t C[expr {$wpath eq "mem" ? ", through the memory" : ""}]"
             set k [list $run $kind]
             if {![dict exists $i $k]} { dict set i $k 0 }
             append o "[dict get $i $k]\t$kind\t$run\t$err\t$ideal\n"
