@@ -11,6 +11,7 @@ foreach {pkg file} {
     oddtap::signoff signoff/signoff.tcl
     oddtap::cli     cli/cli.tcl
     oddtap::summary summary/summary.tcl
+    oddtap::orfs    orfs/orfs.tcl
 } {
     package ifneeded $pkg 0.1 [list source [file join $dir $file]]
 }

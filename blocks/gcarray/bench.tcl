@@ -310,8 +310,9 @@ proc ::gcarray::bench::seq_slot {p} {
 }
 
 # Request times on the clock grid (a quarter clock after a rising edge).  p: sequencer params.
-# ops: {write ROW WORD ?TAG?} {read ROW ?TAG?} {wait T}.  Returns dict reqs ({kind row word t tag}
-# per request) tend.
+# ops: {write ROW WORD ?TAG? ?T0?} {read ROW ?TAG?} {wait T}; a write may carry an earliest time T0
+# (the filter's bench writes its weight loads at given periods): its request waits for the first
+# grid point at or after T0.  Returns dict reqs ({kind row word t tag} per request) tend.
 proc ::gcarray::bench::seq_schedule {ops p} {
     set tc [dict get $p t_c]
     set S [dict get [::gcarray::ctrl::seq::table $p] S]
@@ -323,7 +324,8 @@ proc ::gcarray::bench::seq_schedule {ops p} {
         switch [lindex $op 0] {
             wait { set n [expr {$n + int(ceil([lindex $op 1]/$tc))}] }
             write - read {
-                if {[lindex $op 0] eq "write"} { lassign $op kind r w tag } else { lassign $op kind r tag; set w "" }
+                if {[lindex $op 0] eq "write"} { lassign $op kind r w tag t0 } else { lassign $op kind r tag; set w ""; set t0 "" }
+                if {$kind eq "write" && $t0 ne ""} { set n [expr {max($n, int(ceil(($t0 - 0.75*$tc)/$tc - 1e-9)))}] }
                 lappend reqs [list $kind $r $w [expr {$tc/2 + $n*$tc + $tc/4}] $tag]
                 set n [expr {$n + int(ceil($gap/$tc))}]
             }

@@ -65,15 +65,20 @@ Verbs: `size` (hand analysis), `schematic`, `sim`, `layout`, `drc`, `lvs`, `pex`
 other blocks have their hand analysis (`oddtap size BLOCK`) and their rows in the table.
 `tapslice` has `size`, `layout`, `drc`, `lvs`, `pex`, `views`, `datasheet` and `check` (the slice: one MDAC, its nine weight flops,
 its share of the weight ring and of the tap bus).  `filter` is also a bench block: `size`, `schematic` (the filter composed from the
-delay line's, the eight MDACs' and the amplifier's own netlists), `sim` (nulls, Hadamard and arbitrary
-weights, Monte Carlo), `pex` (the same on the blocks' extracted netlists), `faults`, `datasheet`, `check`.
-The filter top (`blocks/filter/top.tcl`: floor plan, fill and density, hierarchical LVS, C
-extraction, planted faults, area breakdown) goes through the filter's verbs: `oddtap layout filter`
-(the top, then the kit's fill: the tile), `drc filter` (the tile, density beside it), `lvs filter`,
-`pex filter` (the blocks' extractions and benches, plus the top's C extraction), `views filter`
-(the top's behavioural Verilog, below), `faults filter` (the half-MSB bench fault, plus the top's
-planted layout faults); `pex` and `faults` take the top's part when `layout filter` has drawn it.
-`tests/t_79_top.tcl` runs the same procs in CI (before the datasheet test, t_80).
+delay line's, the eight MDACs' and the amplifier's own netlists, and the filter through the memory:
+the tap slices, wsel and the gain-cell core), `sim` (nulls, Hadamard and arbitrary
+weights, Monte Carlo; at tt, ss and ff with the weights written into the gain-cell memory through
+its write port and held by refresh, the refresh timer and sequencer in the loop; `--short`: the
+nulls through the memory at tt, the rest on ideal weight sources), `pex` (the same on the blocks'
+extracted netlists; the full form also on the extracted filter top when it holds the memory), `faults`, `datasheet`, `check`.
+The filter top's layout and sign-off
+(`blocks/filter/top.tcl`: `::filter::top::layout fill drc lvs pex faults views`; floor plan with
+the tap slices, the delay line, the amplifier, the weight memory with its controller, the weight
+selector wsel and the clock generator; fill and density, hierarchical LVS, C extraction, planted
+faults, area breakdown, the LEF against the top's port list) are procs for the filter's verbs;
+`tests/t_79_top.tcl` runs them in CI (before the datasheet test, t_80).  The weight selector (`blocks/filter/wsel/wsel.tcl`: RTL, the
+installed ORFS flow, its gate netlist for benches `::wsel::sim_netlist`) feeds the slices' weight
+flops from the memory every sample period (docs/hand-analysis.md sec. 8.1).
 `oddtap views filter` writes `build/filter/views/filter_top.v` (committed copy:
 `blocks/filter/views/filter_top.v`, `make views`), the top's behavioural model with the ports of the
 integrated top (clk, rst_n, the memory's ext_* port, din, dout, the analog pins and supplies),
@@ -95,7 +100,7 @@ Examples:
 | path | what |
 |---|---|
 | `bin/oddtap` | the command (tclsh 8.6, no compiled code) |
-| `lib/` | one Tcl package per concern: `util`, `spec` (table, results, check), `sizing` (device characterization, constants), `xschem` (schematic writer, netlister), `spice` (deck writer, parallel runner, measurement parser), `cace` (CACE datasheets), `magic` (Magic runs; `magic.tcl` is the Magic-side helper set), `signoff` (DRC, LVS, PEX, views, layout faults), `cli`, `datasheet` (the datasheet pages, plots and layout pictures), `summary` (the summary `make run` ends with, from the recorded results) |
+| `lib/` | one Tcl package per concern: `util`, `spec` (table, results, check), `sizing` (device characterization, constants), `xschem` (schematic writer, netlister), `spice` (deck writer, parallel runner, measurement parser), `cace` (CACE datasheets), `magic` (Magic runs; `magic.tcl` is the Magic-side helper set), `signoff` (DRC, LVS, PEX, views, layout faults), `cli`, `datasheet` (the datasheet pages, plots and layout pictures), `orfs` (the installed OpenROAD flow for the small digital blocks: their flow inputs and committed views, their gate netlists as SPICE on the kit's cells), `summary` (the summary `make run` ends with, from the recorded results) |
 | `blocks/BLOCK/` | the block's sizing equations (`size.tcl`), benches, layout generator, flow (`block.tcl`) |
 | `spec/table.tsv` | the specification table: every brief row, the brief's figure beside the project's limit, where it is held, the reason where they differ |
 | `docs/hand-analysis.md` | the hand analysis; its figures are the tool's output (tested) |

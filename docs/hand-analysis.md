@@ -651,7 +651,7 @@ in these figures.
 
 | figure | hand | schematic tt / ss / ff | extracted tt / ss / ff | limit |
 |---|---|---|---|---|
-| null depth, smallest of f_s/8 .. f_s/2 (tap.null_depth) | 78 dB (F3, F5) | 84.8 / 89.4 / 82.6 dB | 82.1 / 94.4 / 84.7 dB | >= 40 dB |
+| null depth, smallest of f_s/8 .. f_s/2 (tap.null_depth) | 78 dB (F3, F5) | 87.8 through the memory (ideal weights 84.8) / 89.4 / 82.6 dB | 82.1 / 94.4 / 84.7 dB | >= 40 dB |
 | Monte Carlo null depth, tt_mm seed 1 (tap.mc_null_depth) | 78 dB (F5: mismatch goes to DC) | 85.2 dB | - | >= 40 dB |
 | largest weight error, Hadamard row 5 (tap.weight_err) | 0.70 LSB budget (F4: 0.20 mismatch + 0.50 settling) | 0.047 / 0.107 / 0.101 LSB | 0.164 / 0.215 / 0.171 LSB | <= 1 LSB |
 | largest weight error, arbitrary vector A0 (tap.weight_rand) | 0.70 LSB | 0.056 LSB (tt) | - | <= 1 LSB |
@@ -666,6 +666,104 @@ bin, as F5 says; a Monte Carlo seed does not move them.  The weights on the sche
 0.05 to 0.11 LSB; the extracted blocks add 0.1 LSB (the MDAC's routing, sec. 3.5: b6 +0.05, b7
 -0.04 LSB).  The common gain G is 3 % below the hand figure (the delay line's gain at the
 impulse's level and the amplifier's finite loop gain), common to every tap.
+
+### 5.1 The weights through the memory (issue 11): the memory-path benches and their forms
+
+The decks above drive the MDACs' bits from ideal sources.  The memory-path decks run the same
+plan and the same measurement (`figures`, `record`) with the weights **written into the gain-cell
+memory through its write port, held there by refresh while the filter runs, and carried to the
+MDACs by wsel and the slices' flops** (sec. 8.1).  The netlist (`filter::blk::netlist_mem`,
+subckt `filter_mem`) is the filter above with its weight path: eight tap slices (the slice's own
+subckt, `tapslice::blk::subckt`: its MDAC and its nine dfxtp_1 flops, D of slice k from Q of
+slice k - 1, slice 0's D from wsel's q, every clock on rclk, the Q outputs on the MDAC's bits),
+wsel (its ORFS gate netlist), the 9 x 8 core of blocks/gcarray (schematic, or its C-only
+extraction); the core's control nets are driven by `gcarray::blk::ctrl_netlist`, the one place
+that drives the core (form `seq`: the transistor-level refresh timer and the XSPICE sequencer,
+the writes as requests of the bench's requester on ext_req / ext_we / ext_addr; form `bench`:
+write and refresh cycles as PWL sources).  The clocks (delay line, MDAC and amplifier phases) and
+slot<2:0> stay bench sources: clkgen is verified by its own benches (sec. 10.5).  Each instance
+is wired by its ports' names (`spice::inst`, lib/spice: the blocks' netlists order their ports
+their own way, an extracted MDAC differently from its schematic).
+
+* (P1, the load) A weight vector is 9 words: row b = bit plane b of the eight magnitudes, row 8
+  the signs (1: negative), bit t = tap t = memory column t.  Its nine writes take one load
+  window starting 30 ns after a shift: bench form 9 x (t_w + 2 ns) = 9 x 15.5 ns = 140 ns, one
+  period; sequencer form: requests spaced by the sequencer's worst wait (2 S + 6) T_c = 429 ns
+  (R1, sec. 6.4), 9 x 429 ns + one clock = 3.88 us, four periods.  Every request must be
+  acknowledged before the next (the deck checks the ext_ack edges).
+* (P2, the fill) Slice k holds in period m the column wsel gave slice 0 at the shift of period
+  m - k (az's rising edge at the period start; az starts high, so the first shift is at 1 us).
+  A vector written in the window starting at period a reaches every MDAC from period a + L + 7
+  (L the window's periods).  The plan (`filbench::plan` with load L) therefore starts with the
+  first load and uses its 7 warm-up periods as the fill; a later vector gets L + 7 periods before
+  its baseline; the null part its load window before the tones start (its 7 warm-up periods are
+  the fill).  `filbench::pipeline_check` derives, for every measured period and every MDAC, the
+  weight the pipeline delivers from the load windows and fails the deck before it runs if one
+  differs from the plan (a deck never measures across a load).  In the run, the 72 bits the
+  MDACs receive are compared with the plan at every measured period's sample instant.
+* (P3, refresh) Full form: the timer's own (one row every T_ref / 9 at the point's timer speed,
+  asynchronous to the filter).  Bench form: refresh cycles of the rows in turn, one every
+  20 us / 9 = 2.22 us (mem.refresh_period's limit: the longest hold the memory may see), the first
+  straddling a shift (8 ns before it) and the rest walking through the period (2.22 us is not a
+  multiple of T).  The deck reports every weight output's worst departure from the rail of its bit
+  between loads (all 72; INTERFACE.md asks within 200 mV with C_out,min ~ 5 fF; here the load is
+  wsel's pin, 1.8 fF, W6, without the fan-out wire the schematic does not hold).
+* (P4, the shift against p1) In this bench's timing az rises at the period start and p1 10 ns
+  later (sec. 3.1's bench timing; clkgen's table puts p1 300 ns after az, sec. 10.1).  The bits
+  settle after rclk (W4: 2.4 ns at the slowest corner) plus a flop's clock-to-Q (not
+  characterized here at 1.2 V): that leaves less than the 20 ns of setup sec. 3.1 states.  The
+  charge depends only on the plate voltages at the end of p1 and of p2 (sec. 3.1), so the weights
+  measured through the memory are the check; the deck also reports when slice 0's sign bit has
+  settled after the shift (none of the decks run through here had that measurement: the H5 deck
+  predates it, the null part's signs do not change).
+
+**What a deck costs** (tt, 27 C, ngspice with the options of F6, one core of the shared 8-core
+machine at a load average of 6 to 13; the times vary with the load by a factor of up to 1.5):
+
+| netlist | equations | per 1 us period | deck measured |
+|---|---|---|---|
+| filter alone (ideal weights) | 2 870 | 12 to 22 s | H5 + nulls, 48 periods: 576 s (load 6), 756 s (in t_76, load 12) |
+| filter + 9 x 8 core (controls constant, 2 us) | 5 840 | about 30 s | - |
+| + wsel and 72 flops on the kit cells' XSPICE models, bench control | ~6 000 | 60 to 100 s; each write or refresh cycle about 45 s | nulls alone, 17 periods: 1630 s (load 6), 2642 s (t_76); H5 (one impulse) + nulls, 41 periods: 5208 s |
+| + wsel and 72 flops at transistor level (kit SPICE), bench control | 18 450 | about 100 s (2 us with constant controls: 214 s) | first 3 us: 893 s |
+| the same with the refresh timer and the XSPICE sequencer (full form) | 18 500 | about 500 s (ext_clk's edges and the timer's ramp set the step) | H5 + nulls, 56 periods: started, stopped after 7.7 us (the 4-period load 77 min, then 9 min per period): about 10 h by extrapolation |
+| extracted filter top (clkgen, memory with timer and sequencer, wsel, flops, all at transistor level, C-only) | - | the operating point took 35 min and the first 61 ns 12 min | not run through (stopped) |
+
+The kit cells' 3 100 transistors (BSIM4 with their internal nodes) make each Newton iteration
+13 times dearer (19 ms against 1.4 ms); a write or refresh cycle of the core (100 ps edges and
+femtoamp nodes at reltol 1e-4) costs as much as a quiet period.  ngspice's device bypass
+(`.option bypass=1`) saved a quarter of the time but moved the ideal deck's weights from 0.047 to
+0.088 LSB and its shallowest null from 84.8 to 72.8 dB: not used.  Slower edges on the memory's
+control (0.5 ns) and on the bench models' outputs (1 ns) gained nothing measurable.
+
+**The forms** (`bin/oddtap sim filter [--short]`, `faults [--short]`; `mem_sets`, `mem_short`):
+
+| form | memory control | wsel and the flops | decks through the memory | time |
+|---|---|---|---|---|
+| CI (t_76, `--short`) | bench write cycles through the write port, bench refresh cycles (20 us / 9) | the kit cells' XSPICE models (`orfs::xspice_cells`: function, Liberty input capacitance) | one: tt 27 C schematic, the null part alone (17 periods), added beside the ideal-weight deck at tt, whose G sets H(0); ss, ff and the extracted tt stay on ideal weights, the fault too | 1630 to 2642 s, about 3 ideal decks: with JOBS=2 t_76's sim step went from about 2 ideal-deck times to 2757 s (the memory deck on one core, the three ideal decks on the other) |
+| full (`make run`, `bin/oddtap sim filter`, `bin/oddtap faults filter`) | the refresh timer (transistor level) and the XSPICE sequencer; the writes as requests of the bench's requester | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) + the null part, 56 periods; the half-MSB fault (H5, two impulses, bench control, 34 periods) | the three decks and the fault, each a core: about 10 h per deck on this machine (the fault, bench control, estimated at about 2 h), so about 16 h with JOBS=2; not run through (command: `bin/oddtap sim filter --jobs 2; bin/oddtap faults filter`, or `make run`) |
+| extracted filter top | inside the top (timer, sequencer's kit cells) and clkgen inside (the bench drives clk, rst_n, vboost, ext_*; the plan's instants on clkgen's timing table, `filbench::timing_clkgen`, clkgen held in reset through period 0) | inside the top | tt, ss, ff: H5 + nulls when the top holds the memory path (`top_ready`; ports by name, `top_bench_nets`) | deck generated against the top of branch top11 (C-only extraction with clkgen, the memory, timer, sequencer, wsel and flops) and started: the operating point took 35 min, the first 61 ns 12 min: days per corner; so it runs only when asked (`ODDTAP_FILTER_TOP=1 bin/oddtap sim filter --source pex`), not in `make run` |
+
+The arbitrary vectors (tap.weight_rand), the other seven Hadamard rows and the Monte Carlo
+(tap.mc_null_depth: mismatch of the analog path, which the weight path does not change) stay on
+ideal weight sources in every form.
+
+**Measured through the memory** (tt, 27 C, schematic; hand and ideal-weight figures beside them):
+
+| deck | control; wsel + flops | largest weight error | G | null depths f_s/8, f_s/4, 3f_s/8, f_s/2 | bits wrong | worst hold departure | time |
+|---|---|---|---|---|---|---|---|
+| ideal weights, H5 (two impulses) + nulls | - | 0.047 LSB | 0.14109 mV | 84.75, 94.73, 107.71, 295 dB | - | - | 576 s |
+| nulls alone (CI form) | bench; XSPICE models | - (G of the ideal deck) | - | 91.53, 97.74, 87.81, 103.76 dB | 0 of 576 | 9.0 mV | 1630 s |
+| H5 (one impulse) + nulls | bench; XSPICE models | 0.012 LSB (8 responses) | 0.14113 mV | 97.74, 88.20, 97.74, 94.22 dB | (deck before the bit check) | 43.3 mV | 5208 s |
+
+The full form's deck (the timer and the XSPICE sequencer, the kit cells at transistor level) was
+not run through (above); neither was any deck through the memory on extracted netlists: the
+extracted rows (pex) hold the ideal-weight decks on the blocks' own extractions.
+
+In the XSPICE-model form at tt the memory path changes neither the weights nor the nulls beyond
+the simulator's floor (the nulls 88 to 104 dB against the ideal deck's 85 to 108 dB, F6); the held weight outputs stay within 43 mV of
+their rails against the 200 mV INTERFACE.md allows, with wsel's 1.8 fF pin as their only load
+(the schematic has no fan-out wire, W6).
 
 ## 6. Memory array and refresh
 
@@ -1255,12 +1353,11 @@ width.
 * Why flops in the slice.  The delay line is a rotating bank (sec. 7, D0 d): MDAC k applies
   w_((n-k) mod 8) in period n.  Each slice holds its nine bits (b0..b7, sign) in
   `sky130_fd_sc_hd__dfxtp_1` flops (the one kit-cell exception); D of slice k is Q of slice k-1, so
-  the eight registers form nine 8-stage rings, and one clock per sample period (clk) moves every
-  weight one slice on.  The flops' Q drive the MDAC's bit inputs (its own inverters make the
-  complements).  The ring is closed in the top: slice 7's outputs return on met4 over the register
-  band to nine 2:1 selectors (`sky130_fd_sc_hd__mux2_1`) at slice 0's inputs; with `ld` high they
-  take `wl<b>` instead, so eight clocks load the eight weights (a word per clock).  What drives
-  `wl<b>` and `ld` (the memory's read port through the sequencer) is the controller's part.
+  the eight registers form a nine-bit, 8-stage pipeline, and one clock per sample period moves
+  every weight one slice on.  The flops' Q drive the MDAC's bit inputs (its own inverters make the
+  complements).  The pipeline is fed from the memory every period (sec. 8.1): slice 0's inputs
+  take column `slot` of the memory's held outputs through the weight selector wsel, slice 7's
+  outputs go nowhere (the ring is open), and the memory is the only store of the weights.
 * T2, the register band.  Twelve met3 tracks (the nine ring nets, clk, p1, p2) at 0.65 um run over
   the flops; flop pins and MDAC pins reach them by met2 verticals.  The track band sets the band's
   height (T2), so a third row of flops costs no height and lets the placer keep every pin column
@@ -1294,15 +1391,25 @@ kit's flop SPICE and the slice's own subckt.
 
 **The filter top** (blocks/filter/top.tcl, toplayout.tcl).  Floor plan after the modular bar of the
 CCD/MOS reference (Hewes et al., Fig. 10: analog and digital in separate bands of one bar): the
-eight slices in one row; the delay-line strip left of slice 0 at the height of the MDACs' channel
-(its taps run straight into slice 0's tap bus, its sampling clocks straight up to the top edge);
-the charge amplifier (in its guard ring) right of slice 7 at a strap row of the slices' sum bus
-(met4 straps abutting through all eight arrays); the gain-cell core with its controller's region
-under the amplifier; the ring's load selectors and the clock generator's region under the delay
-line; vdd (met2) and vss (met1) rails along the bottom edge.  Every column has its analog part above and its digital part below
-(the slices' flops and tracks, the memory, the clock generator face the rails).  The top is the
-finished tile: the kit's fill (Magic's wafflefill style, as `generate_fill.py`) and the kit's
-density check (`check_density.py`'s limits) are part of its sign-off.
+eight slices in one row; the left column holds the clock generator clkgen (mirrored: its level
+shifters at the tile's edge, clkdig's outputs facing the slices) and the delay-line strip above
+it (its taps through clkgen's empty corner and a channel into slice 0's tap bus; its sampling
+clocks s<7:0>, sin from the level shifters up the tile's edge, 20..70 um each, inside the 100 um
+of wire clkgen's E5 allowed for); the right column holds the charge amplifier (in its guard ring,
+its pins on its left edge) at the slices' highest sum strap row, the memory's top cell gcarray
+(core, refresh timer, sequencer) under it mirrored so that its core lies right of the
+amplifier's width, and the weight selector wsel directly above the core's weight outputs
+(sec. 8.1).  The amplifier (120 um wide) over the memory's controller (57 um) leaves a hole under
+its left part: the memory's pins (ext_*, down to the bottom edge), the supply drops and wsel's
+q/rclk bus use it.  Buses: q<8:0> on the nine met4 wrap tracks over the register band from the
+right column to slice 0 (the ring opened at slice 7), rclk on the slices' clk track; clkgen's
+rst az amp and slot<2:0> in a bottom channel over the rails (met3/met4) to the right column;
+wsel's control pins through a planar met2/met4 channel above the memory's controller (no met3:
+the amplifier's MIM capacitors lie within 1.34 um, capm.11).  Every column has its analog part
+above and its digital part below (the slices' flops and tracks, the memory, clkgen, wsel face
+the rails or the channel).  The top is the finished tile: the kit's fill (Magic's wafflefill
+style, as `generate_fill.py`) and the kit's density check (`check_density.py`'s limits) are part
+of its sign-off.
 
 Area (`build/filter/top/area.txt`, drawn against hand; hand = the blocks' own hand areas):
 
@@ -1311,18 +1418,112 @@ Area (`build/filter/top/area.txt`, drawn against hand; hand = the blocks' own ha
 | 8 tap slices | 26733 | 26616 |
 | delay line | 244 | 244 |
 | charge amplifier | 3372 | 3146 |
-| gain-cell core | 2725 | - |
-| memory controller region (reserved) | 1620 | - |
-| clock generator region (reserved) | 334 | - |
-| rails, routing columns, ring selectors, spaces | 8686 | - |
-| total (509.8 x 85.8 um) | 43714 | 34684 (blocks) |
+| weight memory (gcarray: core, timer, sequencer) | 6002 | - |
+| weight selector wsel (die; hand: its cells, W7) | 1366 | 583 |
+| weight fan-out (memory pins -> wsel) | 539 | - |
+| clock generator clkgen | 4789 | 4697 |
+| hole under the amplifier (memory pins, q bus) | 4115 | - |
+| rails, routing columns and channels, spaces | 8882 | - |
+| total (633.3 x 88.5 um) | 56042 | 41287 (blocks) |
 
-5464 um2 per tap.  The MDACs are 53 % of the tile; the bar's height is set by the right column
-(amplifier over memory), 7 um taller than the slices.  The clock generator's region left under
-the delay line is small (about 30 x 11 um); its cell, when there, widens the left column and
-lifts the line (the floor plan takes its bounding box).  Density of the finished tile with the
-kit's fill (the kit's limits): FOM 38 %, li 44 %, met1 36 % (the vss rail is met1 for it), met2
-41 %, met3 39 %, met4 40 %, met5 52 %.
+7005 um2 per tap.  The MDACs are 42 % of the tile (the slices 48 %).  Against the top with the bare core and two
+reserved regions (43714 um2) the memory's controller added 1650 um2, clkgen 4450 um2, wsel and
+its fan-out 1900 um2, and the floor plan's hole 4115 um2: the right column cannot stack the
+amplifier (120 x 28 um), the memory (111 x 54 um) and wsel over the memory's core within the bar's
+height, so wsel sits beside the amplifier and the memory shifts right by the amplifier's overhang.
+The bar's height is set by the right column (the amplifier at the highest strap row), 10 um
+taller than the slices.  Density of the finished tile with the kit's fill (the kit's limits):
+FOM 38 %, li 43 %, met1 37 % (the vss rail is met1 for it), met2 40 %, met3 38 %, met4 40 %, met5
+53 %.  Sign-off: Magic drc(full) 0 on the tile, hierarchical and flattened; LVS clean against the
+composed netlist (every own cell at transistor level, the memory's sequencer, clkdig and wsel as
+gate netlists on the kit's cell SPICE); KLayout's sky130A_mr deck as the second opinion finds 5
+items, all inside the blocks' ORFS placements (4 in the memory's sequencer gcseq, nsdm.2/psdm.2,
+1 in clkgen's clkdig, psdm.1: implant gaps where two kit cells abut; neither block's own sign-off
+runs KLayout).  wsel had the same kind of item (a tap cell and a mux2 0.365 um apart in nsdm) and
+is clean since its flow pads every cell by one site; the memory's sequencer with the same padding
+no longer fits its die (120 % utilization), so its fix (a larger die, or an implant patch) is the
+memory's.
+
+### 8.1 The weight path: memory -> wsel -> the slices' pipeline (W1..W10)
+
+`blocks/filter/wsel/wsel.tcl` (equations W1..W10 in its header).  Memory column t holds tap weight
+t: w<9t+b> = bit b of tap t (blocks/gcarray/INTERFACE.md), held full-CMOS dynamic outputs rewritten
+by every refresh of row b.  Every sample period clkgen's slot<2:0> changes at tick 0 and wsel puts
+column `slot` on slice 0's nine inputs, q[b] = w[9 slot + b]; the slices shift on the rising edge
+of rclk, clkgen's az buffered in wsel (tick 1, 20 ns into the period).  In period m slice 0 then
+holds column m mod 8 and slice k column (m - k) mod 8, the weight of age (m - k) mod 8: what the
+rotating bank needs (D0).  Each weight is fetched afresh from the memory every 8 periods, so an
+external write takes effect within 8 periods and the refresh timer keeps the memory, which is
+the working store, not a backup.  Timing: the bits must be stable from 300 ns (20 ns before p1);
+slot changed at 0 ns, the selector has settled by W5's figure, rclk's edge (W4) comes at 20 ns,
+and the MDAC's sample instant (p2 falling) was 40 ns earlier: nothing moves near it.
+
+* W1, the selector: per bit an 8:1 multiplexer, two `mux4_2` and one `mux2_1` (the smallest kit
+  cells for it), instanced in the RTL.  The flow's own mapping of the same function (a one-hot
+  decode into nand gates, its selects buffered) took 887 um2 against these 507 um2.
+* W2..W4, the shift clock: rclk drives the 72 flops' clock pins (Liberty 1.79 fF each) and the
+  slices' met3 clk track plus the line from wsel (537 um at 0.255 fF/um, the kit's extraction
+  figures for a 0.3 um track between neighbours 0.35 um away).  A pair of kit clock inverters
+  (inverters: the flow's buffer removal keeps them), each the smallest whose stage effort stays
+  within 8 (two fan-out-4 edges of the kit inverter clkgen characterizes at 1.2 V): clkinv_2 ->
+  clkinv_16; az -> rclk 2.4 ns at the slowest corner.
+* W5, the selects: each slot bit comes across the bar from clkgen (a flop's Q) and sees one
+  clkinv_1 at wsel; a second inverter sized as W3 drives its 9 or 18 select pins.  Slot change to
+  settled q: 12 ns at the slowest corner, inside the 20 ns tick before rclk rises.
+* W6, the load on a memory output: one mux4 data pin, a gate (1.74..1.80 fF, Liberty; every kit
+  pin a weight reaches is checked to be a gate only, `::wsel::wload`: no charge sharing with a
+  source or drain) plus the fan-out wire from the memory's pin (12 um): 4.9 fF.  INTERFACE.md's
+  C_out,min (about 5 fF) is the least capacitance a held output needs for < 0.2 V droop in one
+  refresh period: this load adds to the output's own node (the pass gate's leakage divides by more
+  capacitance, so the droop of mem.wout_droop can only shrink) and the write through the pass gate
+  charges 4.9 fF more in a 10 ns pulse, a few tens of ps.  The gate's own leakage (thin oxide at
+  1.2 V) is far below the pass gate's junction leakage.
+* W7..W10, the area of the weight path against the alternatives (kit LEF areas):
+
+<!-- wsel hand analysis: ::wsel::report (blocks/filter/wsel/wsel.tcl) -->
+```
+wsel hand analysis
+  selector cells: n_b (2 A_mux4 + A_mux2), mux4_2 22.52, mux2_1 11.26 um2        506.7 um2  (W1)
+  met3 track capacitance c'_m3 (0.3 um, neighbours 0.35 um away)            254.8 aF/um (W2)
+  rclk load: 72 flop clocks 129 fF + track 537 um                           266.1 fF   (W2)
+  rclk driver: clkinv_2 -> clkinv_16 (f_1 7.3, f_2 7.0 <= 8.0)              16.00 -    (W3)
+  az -> rclk delay at the slowest corner (t_FO4 0.72 ns)                    2.356 ns   (W4)
+  select pairs (S0, S1, S): clkinv_1->clkinv_8 (98 fF), clkinv_1->clkinv_4 (57 fF), clkinv_1->clkinv_2 (31 fF)        3.000 -    (W5)
+  slot line 118 fF; slot change -> q settled                                12.33 ns   (W5)
+    against one tick (slot changes at tick 0, rclk rises at tick 1)         20.00 ns   (W5)
+  load on a weight output: selector pin 1.80 fF + fan-out wire              4.860 fF   (W6)
+    INTERFACE.md C_out,min (the droop needs at least this much)             5.000 fF   (W6)
+  wsel cells (selector + inverter pairs)                                    583.1 um2  (W7)
+  chosen path: wsel + 72 flops                                               2024 um2  (W7)
+    per weight bit                                                          28.12 um2  (W7)
+  (a) closed ring loaded once (memory redundant): 72 flops + 9 mux2          1543 um2  (W8)
+  (b) latch per bit + rotator + row enables                                  1408 um2  (W9)
+    (b) 9 row reads 153 ns, sequencer's worst wait                          429.0 ns   (W9)
+    (b) against the read window                                             300.0 ns   (W9)
+  (c) memory straight to the MDACs: 8 selectors, no flops                    4054 um2  (W10)
+  a latch per bit alone (dlxtp_1)                                           15.01 um2  (W10)
+```
+
+  The chosen path costs 28.1 um2 per weight bit (wsel's cells and the 72 flops), against 15.0 um2
+  for a latch per bit (`dlxtp_1`) alone, as issue 8 asks.  (a) The closed ring loaded once is
+  smaller (1543 um2, 21.4 um2 per bit) but makes the memory a mere backup (the reviewer's
+  objection): the flops are then the store and the memory's 6000 um2 buy nothing.  (b) A latch per
+  bit loaded by row reads (1408 um2) needs a read of every row in every period: 9 x 17 ns = 153 ns
+  fits the 300 ns window, but an external request or a refresh cycle in progress delays a read by
+  up to the sequencer's worst wait, (2 S + 6) T_c = 429 ns > 300 ns, so it needs a different
+  sequencer (reads with priority) and a rotator on the read word; not built.  (c) The memory's
+  outputs straight to the MDACs need an 8:1 selection per bit per MDAC (4054 um2, 8 x the
+  selector): the rotating weights forbid a fixed wiring.  The chosen path is the smallest in
+  which the memory is the store.
+* Drawn (ORFS, `::wsel::flow_run`, views committed in blocks/filter/wsel/views): 47.84 x 28.56 um
+  = 1366 um2 die, 583 um2 of cells (the hand W7 figure exactly: the RTL instances the cells),
+  43 % utilization: the die is set by its pin plan (86 pins on its bottom edge, the weights in
+  the order and on the layers of the memory's pins) and one site of padding around every cell
+  (without it the kit's implant layers of a tap cell and its neighbour came 0.365 um apart,
+  nsdm.1 in KLayout's deck).  Magic drc(full) 0 and KLayout 0 on wsel, LVS (extracted, flattened,
+  every transistor of its kit cells against the gate netlist on the kit's cell SPICE) clean;
+  Icarus vectors on the RTL and on the gate netlist with the kit's models: every slot, 40
+  random weight sets, rclk = az.
 
 ## 9. Table revisions (this milestone, once)
 
@@ -1390,7 +1591,10 @@ Timing table (one sample period T = 1 us, ticks of 20 ns; windows high for a <= 
 | wld | 49 .. 14 | 980 .. 280 | 0 / 1.2 V | - | weight reload window |
 | slot<2:0> | changes at tick 0 | - | 0 / 1.2 V | - | the slot number (the rotation) |
 
-**The weight reload (not built here).**  The bits must be stable from 280 ns (20 ns before p1, with
+**The weight reload.**  What this section planned (below) was not built: the top feeds the
+slices' flops from the memory's held outputs through the weight selector wsel instead (sec. 8.1:
+no row reads, slot<2:0> selects the memory column, rclk = az buffered), so clkgen's `wld` output
+is left open in the filter top.  The plan as first written: the bits must be stable from 280 ns (20 ns before p1, with
 a tick to spare) through p2's fall at 980 ns, so the rows are read in the 300 ns window `wld`
 (980 .. 280 ns): 9 rows, 33 ns each, against the >= 17 ns a row cycle takes.  The delay line's D0
 counted 8 reads of 10 ns (80 ns); with the sign row and the write-back of INTERFACE.md's cycle it
