@@ -66,6 +66,11 @@ set dt [expr {[file exists $dr] ? [util::slurp $dr] : ""}]
 foreach c {gcarray gcarray_c2} {
     ok "$c (core + timer + sequencer): magic drc(full) 0" [regexp -line "^magic $c: 0 \\(flattened 0\\)" $dt]
 }
+# KLayout's deck (second opinion) on the core, the top cell (the sequencer's kit cells by
+# reference) and the flattened top cell the filter top places (kit cells' implants as Magic writes them)
+foreach c {gcarray_core gcarray gcarray_flat} {
+    ok "$c: KLayout sky130A_mr.drc (feol, beol) 0" [regexp -line "^klayout $c: 0$" $dt] [lsearch -inline -regexp [split $dt \n] "^klayout $c:"]
+}
 set lr [util::build gcarray layout lvs report.txt]
 set lt [expr {[file exists $lr] ? [util::slurp $lr] : ""}]
 foreach c {gcarray_flat gcarray_c2_flat} {

@@ -18,6 +18,13 @@ foreach {name args} {
     lassign [oddtap {*}$args {*}$jopt] rc out
     ok "oddtap $args" [expr {$rc == 0}] "exit $rc: [lindex [split [string trim $out] \n] end]"
 }
+# KLayout's deck (second opinion) on the slice, the column and the top (clkdig's kit cells by
+# reference, as the filter top places them)
+set dr [util::build clkgen layout drc report.txt]
+set dt [expr {[file exists $dr] ? [util::slurp $dr] : ""}]
+foreach c {clkls_slice clkls clkgen} {
+    ok "$c: KLayout sky130A_mr.drc (feol, beol) 0" [regexp -line "^klayout $c: 0$" $dt] [lsearch -inline -regexp [split $dt \n] "^klayout $c:"]
+}
 # every row at the points the short form holds (schematic: tt/27, ss/85, ff/-40, sf/-40; the whole
 # top's rows clk.run, clk.idd at tt/27, ss/85, ff/-40; extracted: tt/27, ss/85, ff/-40, the whole
 # top at tt/27), measured and within its limit

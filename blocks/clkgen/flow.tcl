@@ -31,7 +31,10 @@ proc ::clkgen::flow::config {dir rtl} {
     set io "set_io_pin_constraint -pin_names {$r} -region right:*\n"
     append io "set_io_pin_constraint -pin_names {clk rst_n} -region left:*\n"
     append io "set_io_pin_constraint -pin_names {p1 p2 amp az rst wld slot\[0\] slot\[1\] slot\[2\]} -region top:*\n"
-    orfs::write_config $dir clkdig $rtl $ex $sdc $io
+    # well taps in columns every 14 um, the platform's distance (lib/orfs ::orfs::tap_columns: the
+    # checkerboard put an inv_1 across the rail from a tap, and Magic's psdm there left a 0.165 um
+    # gap KLayout flags, psdm.1)
+    orfs::write_config $dir clkdig $rtl $ex $sdc $io {} 14
 }
 
 # Run ORFS on today's RTL; copy the results into blocks/clkgen/views/.  Minutes; not in CI.

@@ -709,6 +709,9 @@ proc ::gcarray::blk::layout {opts} {
     # save our cells only: the kit's standard cells and the controller's cells stay where they are read from
     append body "foreach c \[cellname list allcells\] { if {\$c ni {(UNNAMED) gcseq gctimer} && !\[string match sky130_fd_sc_hd__* \$c\]} { catch {load \$c; save \$c} } }\n"
     append body "foreach c {gcarray gcarray_core} { odt::write_gds \$c gds; odt::write_lef \$c lef }\n"
+    # the flattened top cell as the filter top places it: its GDS is Magic's anew (the kit cells'
+    # implants written from their devices), KLayout checks it (drc)
+    append body "odt::write_gds gcarray_flat gds\n"
     set r [magicflow::run gcarray $d $body]
     set res [dict get $r results]
     lassign [dict get $res core] w h
@@ -728,9 +731,12 @@ proc ::gcarray::blk::need_layout {} {
     if {![file exists [dir layout gcarray_core_flat.mag]]} { layout {} }
 }
 
+# Full Magic DRC of the core and the top cells (hierarchical and flattened); KLayout's deck on the
+# GDS of gcarray_core, gcarray (the sequencer's kit cells by reference) and gcarray_flat (the
+# flattened memory the filter top places: Magic writes the kit cells' implants anew there).
 proc ::gcarray::blk::drc {opts} {
     need_layout
-    set res [signoff::drc gcarray [dir layout] [list gcarray_core gcarray gcarray_core_c$::gcarray::blk::short_cols gcarray_c$::gcarray::blk::short_cols]]
+    set res [signoff::drc gcarray [dir layout] [list gcarray_core gcarray gcarray_core_c$::gcarray::blk::short_cols gcarray_c$::gcarray::blk::short_cols] {gcarray_flat}]
     spec::record gcarray lay.drc - - layout [dict get $res total]
     return $res
 }

@@ -53,17 +53,56 @@ add_pdn_connect -grid {grid} -layers {met1 met4}
     return $t
 }
 
+# Well taps in columns (the flow's TAPCELL_TCL): the kit's tap cell in every row at the same x,
+# every DIST um (whole sites) from each row's start, in place of the platform's checkerboard
+# (`tapcell -distance 14`: a tap every other row at a given x, so a logic cell sits across the
+# row's rail from each tap).  Why: Magic writes the implants of a kit cell's neighbourhood itself
+# (sky130A.tech cifoutput: nsdm/psdm grown from the diffusions, bridged at 0.38 um, the tap's mask
+# hints), not the kit's drawn implants, and a tap with a logic cell across the rail gave
+# implant slivers KLayout flags (nsdm/psdm width and spacing: a cell abutting the tap on one side,
+# an inv_1 across the rail over the tap; the same cells assembled from the kit's GDS are clean).
+# With columns a tap only ever meets a tap across a rail.  The coverage is at least the
+# checkerboard's: every row has a tap every DIST um.
+proc ::orfs::tap_columns {{dist 14}} {
+    return [string map [list @DIST@ $dist] {# well taps in columns (lib/orfs ::orfs::tap_columns): every row, a tap every @DIST@ um
+set block [ord::get_db_block]
+set master [[ord::get_db] findMaster $::env(TAP_CELL_NAME)]
+if {$master eq "NULL"} { error "tap cell $::env(TAP_CELL_NAME) not found" }
+set dbu [$block getDefUnits]
+set r 0; set n 0
+foreach row [$block getRows] {
+    set sw [[$row getSite] getWidth]
+    lassign [$row getOrigin] x0 y0
+    set ns [$row getSiteCount]
+    set tw [expr {[$master getWidth]/$sw}]
+    set step [expr {int(floor(@DIST@*$dbu/double($sw) + 1e-6))}]
+    for {set s $step} {$s + $tw <= $ns} {incr s $step} {
+        set inst [odb::dbInst_create $block $master "TAP_COL_${r}_$s"]
+        $inst setOrient [$row getOrient]
+        $inst setLocation [expr {$x0 + $s*$sw}] $y0
+        $inst setPlacementStatus FIRM
+        incr n
+    }
+    incr r
+}
+puts "tap columns: $n taps in $r rows, every @DIST@ um"
+}]
+}
+
 # The flow's inputs in DIR: config.mk (the design, the RTL, the SDC, then the block's EXPORTS:
 # an ordered list of name value; "DIR" in a value stands for DIR), constraint.sdc, io.tcl and
-# pdn.tcl (::orfs::pdn with the arguments PDN).
-proc ::orfs::write_config {dir design rtl exports sdc io {pdn {}}} {
+# pdn.tcl (::orfs::pdn with the arguments PDN); with TAPS (a distance, um) also tapcell.tcl
+# (::orfs::tap_columns) as the flow's TAPCELL_TCL.
+proc ::orfs::write_config {dir design rtl exports sdc io {pdn {}} {taps ""}} {
     set cfg "export DESIGN_NAME = $design\nexport DESIGN_NICKNAME = $design\nexport PLATFORM = sky130hd\n"
     append cfg "export VERILOG_FILES = $rtl\nexport SDC_FILE = $dir/constraint.sdc\n"
+    if {$taps ne ""} { lappend exports TAPCELL_TCL DIR/tapcell.tcl }
     foreach {k v} $exports { append cfg "export $k = [string map [list DIR $dir] $v]\n" }
     util::spit [file join $dir config.mk] $cfg
     util::spit [file join $dir constraint.sdc] $sdc
     util::spit [file join $dir io.tcl] $io
     util::spit [file join $dir pdn.tcl] [pdn {*}$pdn]
+    if {$taps ne ""} { util::spit [file join $dir tapcell.tcl] [tap_columns $taps] }
 }
 
 # Die size of a DEF (um): {w h}
@@ -92,7 +131,10 @@ proc ::orfs::run {block design dir views rtltext} {
     file copy -force [file join $res 6_final.v] [file join $views ${design}_cells.v]
     lassign [die [file join $res 6_final.def]] w h
     set cfgtext ""
-    foreach f {config.mk constraint.sdc pdn.tcl io.tcl} { append cfgtext [string map [list $dir DIR] [util::slurp [file join $dir $f]]] }
+    foreach f {config.mk constraint.sdc pdn.tcl io.tcl tapcell.tcl} {
+        if {$f eq "tapcell.tcl" && ![file exists [file join $dir $f]]} continue
+        append cfgtext [string map [list $dir DIR] [util::slurp [file join $dir $f]]]
+    }
     set stamp "rtl [hash $rtltext]\nconfig [hash $cfgtext]\n"
     append stamp "die [format %.2f $w] x [format %.2f $h] um\norfs $fh\n"
     util::spit [file join $views $design.flow] $stamp

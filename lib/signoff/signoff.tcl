@@ -10,9 +10,11 @@ source [file join [file dirname [info script]] lvs.tcl]
 namespace eval ::signoff {}
 
 # Full Magic DRC on each cell (and on a flattened copy, which also counts errors inside
-# subcells); KLayout's sky130A_mr.drc (FEOL+BEOL) on the GDS as a second opinion.
+# subcells); KLayout's sky130A_mr.drc (FEOL+BEOL) on the GDS as a second opinion, on CELLS and
+# on KLONLY (cells checked by KLayout only: a flattened copy whose Magic check is the flattened
+# check of one of CELLS, but whose GDS Magic writes anew, e.g. the memory's gcarray_flat).
 # Returns dict total (Magic errors, all cells) klayout (items) detail (text).
-proc ::signoff::drc {block laydir cells} {
+proc ::signoff::drc {block laydir cells {klonly {}}} {
     util::progress $block "drc" "magic drc(full) on [join $cells {, }]"
     set body ""
     foreach c $cells {
@@ -33,7 +35,7 @@ proc ::signoff::drc {block laydir cells} {
     }
     set kl 0
     if {[auto_execok klayout] ne ""} {
-        foreach c $cells {
+        foreach c [concat $cells $klonly] {
             set gds [file join $laydir gds $c.gds]
             if {![file exists $gds]} continue
             util::progress $block "drc" "klayout sky130A_mr.drc (feol, beol) on $c"

@@ -443,7 +443,9 @@ proc ::wsel::layout {} {
     return [dict create w $w h $h area [expr {$w*$h}] cells $cells]
 }
 proc ::wsel::need_layout {} {
-    if {![file exists [dir layout wsel.mag]]} { layout }
+    # (rebuilt after a rerun of the flow: a newer committed DEF)
+    set mag [dir layout wsel.mag]
+    if {![file exists $mag] || [file mtime [views wsel.def]] > [file mtime $mag]} { layout }
 }
 # Magic drc(full) of wsel flattened (its cells are the kit's); KLayout on its GDS.
 proc ::wsel::drc {} {

@@ -25,8 +25,13 @@ proc ::gcarray::ctrl::flow::views {args} { return [file join $::gcarray::ctrl::h
 proc ::gcarray::ctrl::flow::config {dir rtl tc_ns} {
     # least area: area-oriented mapping (ABC_AREA), high utilization, no port buffers, no hold or
     # post-CTS repair (the STA runs on the 1.8 V Liberty and proves nothing at 1.2 V; the 1.2 V
-    # timing is the transistor-level run of the cells), one clock-tree cluster for ~11 flops
-    set ex {ABC_AREA 1 CORE_UTILIZATION 70 PLACE_DENSITY 0.80 CORE_ASPECT_RATIO 1
+    # timing is the transistor-level run of the cells), one clock-tree cluster for ~11 flops.
+    # Utilization 68 % (die 35.70 um square; 70 % gave 35.23 um): the filter top places the memory
+    # flattened (gcarray_flat), and Magic writes a flattened kit cell's hvtp/nsdm/psdm from its
+    # devices, not the kit's drawn shapes; at 70 % (tap columns) two dfrtp_1 sat across a VPWR rail
+    # where that hvtp left a 0.375 um gap (KLayout hvtp.2).  The 68 % placement is KLayout-clean
+    # in both the hierarchical and the flattened view (gcarray's DRC checks both).
+    set ex {ABC_AREA 1 CORE_UTILIZATION 68 PLACE_DENSITY 0.80 CORE_ASPECT_RATIO 1
         CORE_MARGIN 1.5 PDN_TCL DIR/pdn.tcl DONT_BUFFER_PORTS 1
         HOLD_SLACK_MARGIN -1000 SETUP_SLACK_MARGIN -1000 SKIP_CTS_REPAIR_TIMING 1
         SKIP_INCREMENTAL_REPAIR 1 SKIP_LAST_GASP 1 TNS_END_PERCENT 0}
@@ -40,8 +45,11 @@ proc ::gcarray::ctrl::flow::config {dir rtl tc_ns} {
     append sdc "set_output_delay [expr {0.2*$tc_ns}] -clock vclk \[all_outputs\]\n"
     # inputs on the left edge, outputs on the right (the array's control pins face the sequencer)
     set io "set_io_pin_constraint -direction input -region left:*\nset_io_pin_constraint -direction output -region right:*\n"
-    # power: met1 rails of the rows and met4 straps (lib/orfs: the platform's grid without met5)
-    orfs::write_config $dir gcseq $rtl $ex $sdc $io
+    # power: met1 rails of the rows and met4 straps (lib/orfs: the platform's grid without met5);
+    # well taps in columns every 14 um, the platform's distance (lib/orfs ::orfs::tap_columns: the
+    # checkerboard put an inv_1 across the rail from two taps, and Magic's implants there were
+    # slivers KLayout flags, nsdm.2 and psdm.2 in the filter top's gcarray_flat)
+    orfs::write_config $dir gcseq $rtl $ex $sdc $io {} 14
 }
 
 proc ::gcarray::ctrl::flow::hash {text} { return [orfs::hash $text] }

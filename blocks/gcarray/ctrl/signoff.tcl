@@ -44,7 +44,11 @@ proc ::gcarray::ctrl::layout {{opts {}}} {
     return $out
 }
 proc ::gcarray::ctrl::need_layout {} {
-    if {![file exists [dir layout gctimer.mag]] || ![file exists [dir layout gcseq.mag]]} { layout }
+    set mag [dir layout gcseq.mag]
+    # a rerun of the flow (a new committed DEF) makes the built cell stale: the memory's top cell
+    # would place the old cell while wiring it from the new DEF's pins (seq_geom)
+    if {![file exists [dir layout gctimer.mag]] || ![file exists $mag] ||
+        [file mtime [flow::views gcseq.def]] > [file mtime $mag]} { layout }
 }
 
 # Full Magic DRC of gctimer and of the flattened sequencer.  Returns dict timer seq (counts), why.

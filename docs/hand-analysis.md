@@ -826,7 +826,7 @@ The refresh period of a row (the timer with the generated sequencer, XSPICE, T_c
 | sf | 27 | 10.08 | 8.07 | 10.35 | 20 |
 | sf | 85 | 7.38 | 5.97 | 7.55 | 20 |
 
-Spread (longest / shortest extracted period over the 15 points, mem.refresh_spread, information): 3.24.  Slowest point sf -40 with the MIM at its high-capacitance corner (+11.5 %): T_ref 18.43 us (nominal MIM 17.63 us; limit 20 us).  Layout: gctimer 7.770 x 14.390 um = 111.8 um2 (hand T6: 111.8 um2); gcseq 35.23 x 35.23 um = 1240.8 um2 (die of the ORFS run); DRC 0 (Magic drc(full)), LVS clean (netgen, sizes), planted faults (open, short, spacing cut, a stack device 4x wide) each caught.
+Spread (longest / shortest extracted period over the 15 points, mem.refresh_spread, information): 3.24.  Slowest point sf -40 with the MIM at its high-capacitance corner (+11.5 %): T_ref 18.43 us (nominal MIM 17.63 us; limit 20 us).  Layout: gctimer 7.770 x 14.390 um = 111.8 um2 (hand T6: 111.8 um2); gcseq 35.70 x 35.70 um = 1274.1 um2 (die of the ORFS run); DRC 0 (Magic drc(full)), LVS clean (netgen, sizes), planted faults (open, short, spacing cut, a stack device 4x wide) each caught.
 
 
 ### 6.2 Refresh sequencer (blocks/gcarray/ctrl/seq.tcl, S1..S4)
@@ -863,8 +863,11 @@ on PATH): area-oriented ABC mapping, no clock tree (a virtual clock: a tree on e
 1.8 uA idle in the transistor-level run), no timing repair (the flow's STA runs on the 1.8 V
 Liberty and proves nothing at 1.2 V).  The result (blocks/gcarray/ctrl/views/, committed with the hash of the RTL it came from): 100
 cells (11 `dfrtp_1`, 4 `or2_1` for the clock gating, 3 half adders, the rest one- and two-input
-gates), 716 um2 of cells on a 35.2 x 35.2 um die (1241 um2, 70 % core utilization: the flow's
-margins, tap cells and the met4 power stripes).  Magic reads the DEF with the kit's tech LEF and
+gates), 716 um2 of cells on a 35.7 x 35.7 um die (1274 um2, 68 % core utilization: the flow's
+margins, tap cells and the met4 power stripes).  The well taps stand in columns, a tap in every
+row every 14 um (lib/orfs `tap_columns`, in place of the platform's checkerboard), and the
+utilization is 68 % rather than 70 % (35.2 um die): both for the implants Magic writes around
+kit cells (sec. 8, Sign-off).  Magic reads the DEF with the kit's tech LEF and
 the cells' own layouts; flattened, it is drc(full) clean and LVS clean against the gate netlist
 with the kit's cell SPICE (788 devices).
 
@@ -1196,31 +1199,42 @@ Area (`build/filter/top/area.txt`, drawn against hand; hand = the blocks' own ha
 | 8 tap slices | 26733 | 26616 |
 | delay line | 244 | 244 |
 | charge amplifier | 3372 | 3146 |
-| weight memory (gcarray: core, timer, sequencer) | 6002 | - |
+| weight memory (gcarray: core, timer, sequencer) | 6080 | - |
 | weight selector wsel (die; hand: its cells, W7) | 1366 | 583 |
 | weight fan-out (memory pins -> wsel) | 539 | - |
 | clock generator clkgen | 4789 | 4697 |
-| hole under the amplifier (memory pins, q bus) | 4115 | - |
-| rails, routing columns and channels, spaces | 8882 | - |
-| total (633.3 x 88.5 um) | 56042 | 41287 (blocks) |
+| hole under the amplifier (memory pins, q bus) | 4087 | - |
+| rails, routing columns and channels, spaces | 8832 | - |
+| total (633.3 x 88.5 um) | 56042 | 41365 (blocks) |
 
 7005 um2 per tap.  The MDACs are 42 % of the tile (the slices 48 %).  Against the top with the bare core and two
-reserved regions (43714 um2) the memory's controller added 1650 um2, clkgen 4450 um2, wsel and
-its fan-out 1900 um2, and the floor plan's hole 4115 um2: the right column cannot stack the
-amplifier (120 x 28 um), the memory (111 x 54 um) and wsel over the memory's core within the bar's
+reserved regions (43714 um2) the memory's controller added 1728 um2, clkgen 4450 um2, wsel and
+its fan-out 1900 um2, and the floor plan's hole 4087 um2: the right column cannot stack the
+amplifier (120 x 28 um), the memory (112 x 54 um) and wsel over the memory's core within the bar's
 height, so wsel sits beside the amplifier and the memory shifts right by the amplifier's overhang.
 The bar's height is set by the right column (the amplifier at the highest strap row), 10 um
 taller than the slices.  Density of the finished tile with the kit's fill (the kit's limits):
 FOM 38 %, li 43 %, met1 37 % (the vss rail is met1 for it), met2 40 %, met3 38 %, met4 40 %, met5
 53 %.  Sign-off: Magic drc(full) 0 on the tile, hierarchical and flattened; LVS clean against the
 composed netlist (every own cell at transistor level, the memory's sequencer, clkdig and wsel as
-gate netlists on the kit's cell SPICE); KLayout's sky130A_mr deck as the second opinion finds 5
-items, all inside the blocks' ORFS placements (4 in the memory's sequencer gcseq, nsdm.2/psdm.2,
-1 in clkgen's clkdig, psdm.1: implant gaps where two kit cells abut; neither block's own sign-off
-runs KLayout).  wsel had the same kind of item (a tap cell and a mux2 0.365 um apart in nsdm) and
-is clean since its flow pads every cell by one site; the memory's sequencer with the same padding
-no longer fits its die (120 % utilization), so its fix (a larger die, or an implant patch) is the
-memory's.
+gate netlists on the kit's cell SPICE); KLayout's sky130A_mr deck as the second opinion: 0 items.
+It found 5 while the sequencer gcseq and clkgen's clkdig had the platform's checkerboard of well
+taps (4 in gcseq, nsdm.2/psdm.2 in the flattened memory, 1 in clkdig, psdm.1), each where a
+logic cell sat across a row's rail from a tap: a cell abutting the tap on its left (dfrtp_1,
+nand3_1) and an inv_1 over the tap in the next row.  The kit's cells placed so are clean (the
+same placements assembled from the kit's own GDS: 0 items); the slivers are Magic's, which writes
+a kit cell's implants and hvtp from its devices (sky130A.tech: diffusion grown 0.125 um, bridged
+at 0.38 um, the tap's mask hints), in the placement's parent (hierarchical) or for the whole
+cell (flattened, as the top places the memory).  The fix is in the flow inputs: taps in columns
+(a tap in every row every 14 um, lib/orfs `tap_columns`: a tap meets only a tap across a rail)
+for gcseq and clkdig, and the sequencer at 68 % utilization (at 70 % with columns two dfrtp_1
+sat across a VPWR rail where Magic's flattened hvtp left a 0.375 um gap, hvtp.2); gcseq's die
+35.2 -> 35.7 um, clkdig's unchanged, the gate netlists unchanged.  Both blocks' own sign-off now
+holds KLayout at 0 (gcarray: gcarray_core, gcarray and the flattened gcarray_flat the top places;
+clkgen: the slice, the column, clkgen).  wsel had the same kind of item (a tap cell and a mux2
+0.365 um apart in nsdm) and is clean since its flow pads every cell by one site.  Magic's
+flattened form of kit cells stays a risk for any new placement (in random neighbourhoods it also
+gave hvtp and psdm items away from taps); the block checks catch it.
 
 ### 8.1 The weight path: memory -> wsel -> the slices' pipeline (W1..W10)
 
@@ -1550,8 +1564,9 @@ pins of clkdig placed at the slices' inputs would remove the channel (~730 um2) 
 slices per row would square the block; neither is done.
 
 Full Magic DRC (drc(full)) 0 on the slice, the column and the flattened top (kit cells included);
-KLayout's deck 0 on the slice and the column and 1 on the top: a psdm.1 edge pair inside clkdig
-between two abutted kit cells placed by ORFS (Magic's deck passes it).  LVS (netgen, pins and
+KLayout's deck 0 on the slice, the column and the top (t_78 holds it; with the platform's
+checkerboard of well taps the top had a psdm.1 edge pair inside clkdig, Magic's implants around a
+tap with a nand3_1 beside it and an inv_1 over it, sec. 8; clkdig's taps now stand in columns).  LVS (netgen, pins and
 sizes) clean: the slice and the column against the xschem netlist, the flattened top (1302
 transistors: every kit cell's transistors against the kit's cell SPICE, and the slices) against the
 top netlist (the ORFS gate netlist with the kit SPICE, and the column).  Planted faults, each in
