@@ -56,6 +56,10 @@ foreach line [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {
     ok "fault caught: $name by $exp" [expr {$caught eq "yes"}] $seen
 }
 ok "five layout faults planted (control, open, short, spacing, mis-sized)" [expr {$nf == 5}] $nf
+# the mis-sized fall device is a clean size fault: its catcher is the property check alone, and the
+# row shows DRC 0 and LVS property errors only (no pin, net or device-count mismatch beside them)
+set wl [lsearch -inline -regexp [lrange [split [string trim [util::slurp $ff]] \n] 1 end] {mis-sized}]
+ok "mis-sized fault: caught by 'LVS property only', DRC 0, LVS property errors only" [regexp {\tLVS property only\tdrc=0 lvs=(\S+: properties \([0-9]+\)|property errors)(; (\S+: properties \([0-9]+\)|property errors))*\tyes$} $wl] $wl
 # the extracted top holds every device: 9 x 7 of ours, and the kit cells' transistors
 set ptxt [util::slurp [util::build clkgen pex clkgen_pex.spice]]
 ok "extracted top: 9 long fall devices (L 12) and 9 MOS capacitors" \

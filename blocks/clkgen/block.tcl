@@ -638,24 +638,37 @@ proc ::clkgen::blk::pex {opts} {
 }
 
 # ---------------------------------------------------------------- faults
-# Planted layout faults, each in slice 4 of a copy of the column, each caught by its check:
+# Planted layout faults, each caught by its check; open, short and spacing in slice 4 of a copy of
+# the column:
 #   open      the out wire cut before its pin                           -> LVS
 #   short     out tied to the vss rail                                   -> LVS
 #   spacing   a met2 bar 0.10 um from the in pin                         -> DRC
-#   mis-sized the fall device MO drawn at half its length (the fall twice as fast) -> LVS property
+#   mis-sized the fall device MO drawn at half its length (the fall twice as fast) in every slice
+#             (the slice's grid stays that of the sized design: DRC clean, every net connected)
+#             -> LVS property errors only (the catcher {LVS property only}: a net, pin or DRC
+#             error fails it)
 proc ::clkgen::blk::faults {opts} {
     set nl [schematic]
     set s [sizes]
     set body "lassign \[clkg::slice [list $s]\] W H\nclkg::column clkls clkls_slice \$W \$H\n"
     foreach k {open short spacing wide} {
-        append body "clkg::slice [list $s] clkls_slice_$k $k\nclkg::column f_$k clkls_slice \$W \$H {4 clkls_slice_$k}\n"
+        append body "clkg::slice [list $s] clkls_slice_$k $k\n"
+        if {$k eq "wide"} {
+            # every slice: the column's nine slices are symmetric (nothing but their pin names
+            # tells them apart); with one odd slice netgen resolves that symmetry by property
+            # value before pin names, pairs the short MO with another slice's and reports the two
+            # slices' pins swapped; with all nine the pins pair the slices and only the size is left
+            append body "clkg::column f_$k clkls_slice_$k \$W \$H\n"
+        } else {
+            append body "clkg::column f_$k clkls_slice \$W \$H {4 clkls_slice_$k}\n"
+        }
     }
     set rows [signoff::layout_faults clkgen [dir faults] $body [list \
         [list clkls "good column (control)" none] \
         [list f_open "net opened in layout (slice 4: out cut from its pin)" LVS] \
         [list f_short "net shorted in layout (slice 4: out to vss)" LVS] \
         [list f_spacing "spacing cut (slice 4: met2 at 0.10 um from the in pin)" DRC] \
-        [list f_wide "key device mis-sized in layout (slice 4: fall device at half length)" {LVS property}]] [dict get $nl col_lvs] clkls]
+        [list f_wide "key device mis-sized in layout (every slice: fall device at half length)" {LVS property only}]] [dict get $nl col_lvs] clkls]
     set o "fault\texpected catcher\tseen\tcaught\n"
     foreach r $rows { append o [join $r \t]\n }
     util::spit [dir faults.tsv] $o

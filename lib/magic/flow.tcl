@@ -26,12 +26,14 @@ proc ::magicflow::run {block dir body} {
     if {[file exists $gen]} { append s "source $gen\n" }
     append s "if {\[catch {\n$body\n} err\]} { puts \"RESULT error \$err\" }\nquit -noprompt\n"
     util::spit [file join $dir run.tcl] $s
-    lassign [util::run [list magic -dnull -noconsole -rcfile [rcfile] run.tcl] $dir] code log
+    # stdin from /dev/null: a prompt (Magic asks on stdin, e.g. for a file name) gets EOF, never
+    # a line of the caller's input
+    lassign [util::run [list magic -dnull -noconsole -rcfile [rcfile] run.tcl < /dev/null] $dir] code log
     if {[string match "*child killed*" $log]} {
         # Magic 8.3 has been seen to segfault now and then in batch DRC; one rerun, then fail
         util::progress $block "magic crashed ([lindex [split [string trim $log] \n] end]); running it once more"
         util::spit [file join $dir run_crash.log] $log
-        lassign [util::run [list magic -dnull -noconsole -rcfile [rcfile] run.tcl] $dir] code log
+        lassign [util::run [list magic -dnull -noconsole -rcfile [rcfile] run.tcl < /dev/null] $dir] code log
         if {[string match "*child killed*" $log]} { util::fail "magic ($block) crashed twice: see [file join $dir run.log]" }
     }
     util::spit [file join $dir run.log] $log

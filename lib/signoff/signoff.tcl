@@ -275,7 +275,9 @@ proc ::signoff::layout_faults {block dir body faults schnet schcell} {
     # every extraction before any DRC: after a drc(full) check of a cell (its CIF style loaded),
     # Magic 8.3 no longer extracts the devices it recognises from derived layers (native
     # nfet_03v3_nvt, poly resistors), and a later extraction of a parent re-extracts its subcells
-    append body "\nforeach c {$cells} {\n  save \$c\n  odt::extract_lvs \$c [file normalize $dir]\n}\n"
+    # (each cell loaded before its save: `save NAME` renames the edit cell, and when NAME is taken
+    # Magic prompts on stdin for a file name, so a caller's stdin could rename one copy over another)
+    append body "\nforeach c {$cells} {\n  load \$c\n  save \$c\n  odt::extract_lvs \$c [file normalize $dir]\n}\n"
     append body "foreach c {$cells} {\n"
     append body "  puts \"RESULT drc_\$c \[odt::drc_full \$c\]\"\n"
     append body "  flatten \${c}_fl\n  puts \"RESULT drcfl_\$c \[odt::drc_full \${c}_fl\]\"\n}\n"

@@ -1793,7 +1793,10 @@ sizes) clean: the slice and the column against the xschem netlist, the flattened
 transistors: every kit cell's transistors against the kit's cell SPICE, and the slices) against the
 top netlist (the ORFS gate netlist with the kit SPICE, and the column).  Planted faults, each in
 slice 4 of a copy of the column: out cut from its pin (LVS), out tied to vss (LVS), a met2 bar
-0.10 um from the in pin (DRC), the fall device drawn at half its length (LVS property) — each caught.
+0.10 um from the in pin (DRC); and the fall device drawn at half its length in every slice (on
+the sized slice's grid, so DRC stays clean and every net connected): LVS must report the device
+size and nothing else (with one odd slice netgen pairs the column's symmetric slices by property
+value before pin names and reports two slices' pins swapped as well) — each caught.
 
 Views: LEF of the top from the layout; a behavioural Verilog model (the phase table's RTL under the
 top's ports); Icarus runs the table's vectors (ten periods, every output at every tick, the 1-of-8
