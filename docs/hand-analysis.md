@@ -1145,31 +1145,31 @@ drawn figures, from the layout's bounding boxes (`::gcarray::blk::area_analysis`
 <!-- gcarray area -->
 ```
 gcarray area analysis (drawn bounding boxes, um2; docs/hand-analysis.md sec. 6.5, A1-A6)
-  (A1) top cell gcarray 6002.1 = 83.36 per bit (latch per bit, sky130_fd_sc_hd__dlxtp_1: 15.0)
-       cells (72 x 2.16 x 1.875)                                         291.6    4.9 %    4.05 per bit
-       column slices (8 x gccol: precharge, sense latch, write-back)     905.2   15.1 %   12.57 per bit
-       row drivers (9 x gcrow: read and write wordlines)                 546.3    9.1 %    7.59 per bit
-       global cell (reference, level shifter)                            196.5    3.3 %    2.73 per bit
-       core floor plan (fan-out channel, edge columns, corners)          785.6   13.1 %   10.91 per bit
-       sequencer (ORFS die)                                             1240.8   20.7 %   17.23 per bit
+  (A1) top cell gcarray 6079.9 = 84.44 per bit (latch per bit, sky130_fd_sc_hd__dlxtp_1: 15.0)
+       cells (72 x 2.16 x 1.875)                                         291.6    4.8 %    4.05 per bit
+       column slices (8 x gccol: precharge, sense latch, write-back)     905.2   14.9 %   12.57 per bit
+       row drivers (9 x gcrow: read and write wordlines)                 546.3    9.0 %    7.59 per bit
+       global cell (reference, level shifter)                            196.5    3.2 %    2.73 per bit
+       core floor plan (fan-out channel, edge columns, corners)          785.6   12.9 %   10.91 per bit
+       sequencer (ORFS die)                                             1274.1   21.0 %   17.70 per bit
        refresh timer                                                     110.3    1.8 %    1.53 per bit
-       controller slot and routing channel, unused                      1925.8   32.1 %   26.75 per bit
-       core alone 2725.2 (37.85 per bit), controller region 3276.9 (54.6 % of the top cell)
+       controller slot and routing channel, unused                      1970.3   32.4 %   27.37 per bit
+       core alone 2725.2 (37.85 per bit), controller region 3354.7 (55.2 % of the top cell)
   (A2) drawn cores 9x2 1870.4 and 9x8 2725.2: one more column (9 bits) adds a_c = 142.5 (15.83 per bit), intercept A_0 = 1585.4
-  (A3) 64 taps, 9 x 64 = 576 bits: A_0 + 64 a_c + A_ctrl = 13980 = 24.27 per bit (latch per bit 8640); the core alone 18.58 per bit
-  (A4) no crossover in this organisation: a column of 9 bits costs a_c = 142.5 > 9 x 15.0 = 135.0 for 9 latches, so the array stays larger at every size (by A_fix = 4862 plus 7.5 per column)
+  (A3) 64 taps, 9 x 64 = 576 bits: A_0 + 64 a_c + A_ctrl = 14058 = 24.41 per bit (latch per bit 8640); the core alone 18.58 per bit
+  (A4) no crossover in this organisation: a column of 9 bits costs a_c = 142.5 > 9 x 15.0 = 135.0 for 9 latches, so the array stays larger at every size (by A_fix = 4940 plus 7.5 per column)
   (A5) R rows per sense latch: a(R) = (R/3) x 0.72 x 1.875 + 113.2/R; R = 9: 16.62; least at R* = 15.9: 14.27 per bit
-       R = 16: a = 14.27 per bit; crossover N_x = A_fix(R)/(A_L1 - a) = 5287/(15.0 - 14.27) = 7263 bits
-       R = 18: a = 14.39 per bit; crossover N_x = A_fix(R)/(A_L1 - a) = 5409/(15.0 - 14.39) = 8812 bits
+       R = 16: a = 14.27 per bit; crossover N_x = A_fix(R)/(A_L1 - a) = 5365/(15.0 - 14.27) = 7370 bits
+       R = 18: a = 14.39 per bit; crossover N_x = A_fix(R)/(A_L1 - a) = 5486/(15.0 - 14.39) = 8939 bits
 ```
 
-* Where it goes (A1).  Of the top cell's 83.4 um2 per bit, the gain cells are 4.05 (5 %): the
+* Where it goes (A1).  Of the top cell's 84.4 um2 per bit, the gain cells are 4.05 (5 %): the
   array is periphery-bound.  The column slices (precharge, StrongARM latch, write-back driver,
   din gate: 113 um2 each for nine bits) are 12.6 um2 per bit on their own, the row drivers 7.6,
   the floor plan of the core (the fan-out channel from the 5.2 um slices to the 2.16 um bit
   pitch, the edge columns, the corners under the row tiers) 10.9.  More than half the top cell is
-  the controller's region: the sequencer's ORFS die (1241 um2, 716 um2 of cells), the timer
-  (110 um2) and a slot and channel that are mostly empty (1926 um2).  The core alone is
+  the controller's region: the sequencer's ORFS die (1274 um2, 716 um2 of cells), the timer
+  (110 um2) and a slot and channel that are mostly empty (1970 um2).  The core alone is
   37.85 um2 per bit (mem.area_bit).
 * How it scales (A2, A3).  The two drawn cores (9 x 2 and 9 x 8) give the cost of one more
   column of nine bits, 142.5 um2 (15.8 um2 per bit), and an intercept of 1585 um2.  Sixty-four
@@ -1179,7 +1179,7 @@ gcarray area analysis (drawn bounding boxes, um2; docs/hand-analysis.md sec. 6.5
   drivers (G3) and the reference (G6b, C_ref = k N_cols C_rbl) grow with the column count.
 * The crossover (A4).  A column of nine bits costs more than nine latches (142.5 > 135 um2), so
   in this organisation the array never gets smaller than a latch per bit, at any size: the
-  controller and the intercept (4862 um2) are never paid back.  A latch per bit also needs its
+  controller and the intercept (4940 um2) are never paid back.  A latch per bit also needs its
   row enables and data lines, which the 15.0 um2 leaves out; the comparison above is the brief's.
 * What a memory designer would change (A5, A6).  DRAM wins by sharing one sense amplifier among
   many bits, and nine bits per latch is too few: the slice alone is 12.6 um2 per bit.  But this
@@ -1189,7 +1189,7 @@ gcarray area analysis (drawn bounding boxes, um2; docs/hand-analysis.md sec. 6.5
   pitch, so R rows per column need a pitch of (R/3) x 0.72 um.  The marginal area per bit
   a(R) = (R/3) p_t P_y + A_sl/R is least at R* = sqrt(3 A_sl/(p_t P_y)) = 16 rows (14.3 um2),
   5 % under the latch; with the fixed part (controller, intercept and the extra row drivers)
-  the gain-cell array is smaller than a latch per bit only above about 7300 bits (16 rows per
+  the gain-cell array is smaller than a latch per bit only above about 7400 bits (16 rows per
   column) -- some 800 taps of nine bits.  Sixteen rows per read bitline is also what the gain
   cell's read analysis covers (gc.read_swing: 16 cells on the bitline).  For the 576 bits of
   the 64-tap release the latch per bit is the smaller store; the array's case is its refresh
