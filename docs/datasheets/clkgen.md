@@ -236,12 +236,12 @@ Every row of spec/table.tsv that belongs to the block, at every corner and tempe
 | clk.ib | sf | 27 | 625 | 501.8 | - | <= | 625 | - | nA | 123 | PASS | full |
 | clk.ib | sf | 85 | 625 | 476.6 | - | <= | 625 | - | nA | 148 | PASS | full |
 | clk.idd | tt | -40 | 23.6 | 10.18 | - | <= | 31 | - | uA | 20.8 | PASS | full |
-| clk.idd | tt | 27 | 23.6 | 10.51 | 25.37 | <= | 31 | - | uA | 5.63 | PASS | full |
+| clk.idd | tt | 27 | 23.6 | 10.51 | 25.13 | <= | 31 | - | uA | 5.87 | PASS | full |
 | clk.idd | tt | 85 | 23.6 | 10.76 | - | <= | 31 | - | uA | 20.2 | PASS | full |
 | clk.idd | ss | -40 | 23.6 | 10.2 | - | <= | 31 | - | uA | 20.8 | PASS | full |
 | clk.idd | ss | 27 | 23.6 | 10.25 | - | <= | 31 | - | uA | 20.8 | PASS | full |
-| clk.idd | ss | 85 | 23.6 | 10.55 | 25.8 | <= | 31 | - | uA | 5.2 | PASS | full |
-| clk.idd | ff | -40 | 23.6 | 10.63 | 24.8 | <= | 31 | - | uA | 6.2 | PASS | full |
+| clk.idd | ss | 85 | 23.6 | 10.55 | 25.35 | <= | 31 | - | uA | 5.65 | PASS | full |
+| clk.idd | ff | -40 | 23.6 | 10.63 | 24.81 | <= | 31 | - | uA | 6.19 | PASS | full |
 | clk.idd | ff | 27 | 23.6 | 10.79 | - | <= | 31 | - | uA | 20.2 | PASS | full |
 | clk.idd | ff | 85 | 23.6 | 11.01 | - | <= | 31 | - | uA | 20.0 | PASS | full |
 | clk.idd | fs | -40 | 23.6 | 10.41 | - | <= | 31 | - | uA | 20.6 | PASS | full |
@@ -445,7 +445,7 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | clk.ib | sf | 27 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
 | clk.ib | sf | 85 | 625 | - | - | <= | 625 | - | nA | - | full only | - |
 | clk.idd | tt | -40 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
-| clk.idd | tt | 27 | 23.6 | 10.29 | 25.06 | <= | 31 | - | uA | 5.94 | PASS | short |
+| clk.idd | tt | 27 | 23.6 | 10.29 | 24.75 | <= | 31 | - | uA | 6.25 | PASS | short |
 | clk.idd | tt | 85 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
 | clk.idd | ss | -40 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
 | clk.idd | ss | 27 | 23.6 | - | - | <= | 31 | - | uA | - | full only | - |
@@ -477,6 +477,12 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | clk.run | sf | 85 | - | - | - | == | pass | - | - | - | full only | - |
 <!-- /oddtap:table -->
 
+## Phase timing (bench A waveforms)
+
+![Phase timing (bench A waveforms)](clkgen/phases.png)
+
+The waveforms of bench A (see the definitions): the p1 path (the phase flop and its kit driver into C_phase), the sampling clock s0 and the input-switch phase sin through their level shifters into C_ext at V_boost = 1.75 V, and s1 (idle: slot 1 is not selected), on the schematic at the short form's points and on the extracted column at tt, 27 C. Vertical lines: the clock edges that launch p1's and s0's rise (edge 2), s0's fall (edge 14), p1's fall (edge 15) and sin's fall (edge 18); before the first of them the outputs settle from the simulator's initial state. Bench A launches each path at edges of its own schedule, not at the path's window in the period: the rows add each path's measured delays to the phase table's edges (definitions; the windows are in the timing table above).
+
 ## Planted faults
 
 | fault | expected catcher | caught | what the check saw |
@@ -485,7 +491,7 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | net opened in layout (slice 4: out cut from its pin) | LVS | yes | drc=1 lvs=f_open/clkls: pin lists differ {vboost vssb s0 s1 s2 s3 s5 s6 s7 sin s0_in s1_in s2_in s3_in s4_in s5_in s6_in s7_in sin_in s0_inb s1_inb s2_inb s3_inb s4_inb s5_inb s6_inb s7_inb sin_inb {(no matching pin)}} vs {vboost vssb s0 ... |
 | net shorted in layout (slice 4: out to vss) | LVS | yes | drc=0 lvs=f_short/clkls: badnets (1) |
 | spacing cut (slice 4: met2 at 0.10 um from the in pin) | DRC | yes | drc=4 lvs=clean |
-| key device mis-sized in layout (slice 4: fall device at half length) | LVS property | yes | drc=0 lvs=f_wide/clkls: pin lists differ {vboost vssb s4 s5 s3 s2 s1 s0 sin s7 s6 s5_in s3_in s2_in s1_in s0_in sin_in s7_in s6_in s4_in s4_inb s5_inb s3_inb s2_inb s1_inb s0_inb sin_inb s7_inb s6_inb} vs {vboost vssb {(no matching pin)} ... |
+| key device mis-sized in layout (every slice: fall device at half length) | LVS property only | yes | drc=0 lvs=f_wide/clkls: properties (9); property errors |
 
 ## Layout and area
 
