@@ -602,7 +602,9 @@ proc ::filter::blk::figures {j} {
 # other seven Hadamard rows.
 proc ::filter::blk::deck_sets {short source c t} {
     set eq [null_code]
-    set imp 2
+    # CI time: the short form's Hadamard row has one impulse (its 8 responses: 39 periods against
+    # 48), the full form's two (the common gain then not set by one slot's sample)
+    set imp [expr {$short ? 1 : 2}]
     set h5 [lsearch -inline -index 0 [vectors 0 hadamard] H5]
     set sets [list [list [list $h5] $eq $imp]]
     if {$source ne "schematic" || $c ne "tt" || $t != 27} { return $sets }
@@ -681,7 +683,19 @@ proc ::filter::blk::mem_sets {short source c t} {
         return [list [list [list $h5] $eq 2 top -]]
     }
     if {$short} { return [mem_short $c $t] }
-    return [list [list [list $h5] $eq 2 seq cells]]
+    # the kit cells at transistor level with the timer and the sequencer in the loop: about 10 h
+    # of one core per deck (hand analysis sec. 5.1), so only when asked
+    if {[kitcells_form]} { return [list [list [list $h5] $eq 2 seq cells]] }
+    # make run's form: bench control (the writes through the write port, refresh cycles of the
+    # 20 us period), wsel and the flops on the kit cells' XSPICE models; H5 (one impulse) + the
+    # null part, about 1.5 h of one core per deck
+    return [list [list [list $h5] $eq 1 bench xspice]]
+}
+
+# ODDTAP_FILTER_KITCELLS=1: the memory-path decks of the full form (and its fault) with wsel's and
+# the flops' kit cells at transistor level and the memory's timer and XSPICE sequencer in the loop
+proc ::filter::blk::kitcells_form {} {
+    return [expr {[info exists ::env(ODDTAP_FILTER_KITCELLS)] && $::env(ODDTAP_FILTER_KITCELLS) eq "1"}]
 }
 
 # The CI form's memory-path deck: one deck, added at tt 27 C on the schematic beside that point's
@@ -1079,7 +1093,8 @@ proc ::filter::blk::faults {opts} {
         set j [bench_job [netlist schematic half_msb] $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0])" faults/half_msb bench]
     } else {
         set path "weights through the memory"
-        set j [mem_job [netlist_mem schematic half_msb cells] $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0], through the memory)" faults/half_msb_mem bench]
+        set dg [expr {[kitcells_form] ? "cells" : "xspice"}]
+        set j [mem_job [netlist_mem schematic half_msb $dg] $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0], through the memory, wsel and flops $dg)" faults/half_msb_mem_$dg bench]
     }
     if {[lsearch -index 1 [dict get $j plan resp] 0] < 0} { util::fail "filter fault bench: no impulse into slot 0 (the faulted MDAC)" }
     set j [lindex [run_cached [list $j] [dict get $opts jobs]] 0]

@@ -741,7 +741,8 @@ control (0.5 ns) and on the bench models' outputs (1 ns) gained nothing measurab
 | form | memory control | wsel and the flops | decks through the memory | time |
 |---|---|---|---|---|
 | CI (t_76, `--short`) | bench write cycles through the write port, bench refresh cycles (20 us / 9) | the kit cells' XSPICE models (`orfs::xspice_cells`: function, Liberty input capacitance) | one: tt 27 C schematic, the null part alone (17 periods), added beside the ideal-weight deck at tt, whose G sets H(0); ss, ff and the extracted tt stay on ideal weights, the fault too | 1630 to 2642 s, about 3 ideal decks: with JOBS=2 t_76's sim step went from about 2 ideal-deck times to 2757 s (the memory deck on one core, the three ideal decks on the other) |
-| full (`make run`, `bin/oddtap sim filter`, `bin/oddtap faults filter`) | the refresh timer (transistor level) and the XSPICE sequencer; the writes as requests of the bench's requester | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) + the null part, 56 periods; the half-MSB fault (H5, two impulses, bench control, 34 periods) | the three decks and the fault, each a core: about 10 h per deck on this machine (the fault, bench control, estimated at about 2 h), so about 16 h with JOBS=2; not run through (command: `bin/oddtap sim filter --jobs 2; bin/oddtap faults filter`, or `make run`) |
+| full (`make run`, `bin/oddtap sim filter`, `bin/oddtap faults filter`) | as the CI form | as the CI form | tt, ss, ff schematic: Hadamard row 5 (one impulse) + the null part, 41 periods; the half-MSB fault through the memory (H5, two impulses, 34 periods) | about 5200 s per deck (measured at tt, above), the decks in parallel |
+| kit cells (`ODDTAP_FILTER_KITCELLS=1 bin/oddtap sim filter`, `... faults filter`) | the refresh timer (transistor level) and the XSPICE sequencer; the writes as requests of the bench's requester | kit cells at transistor level | tt, ss, ff schematic: Hadamard row 5 (two impulses) + the null part, 56 periods; the half-MSB fault (H5, two impulses, bench control, 34 periods) | about 10 h per deck on this machine (the fault about 2 h), so about 16 h with JOBS=2: only when asked, not in `make run`; not run through |
 | extracted filter top | inside the top (timer, sequencer's kit cells) and clkgen inside (the bench drives clk, rst_n, vboost, ext_*; the plan's instants on clkgen's timing table, `filbench::timing_clkgen`, clkgen held in reset through period 0) | inside the top | tt, ss, ff: H5 + nulls when the top holds the memory path (`top_ready`; ports by name, `top_bench_nets`) | deck generated against the top of branch top11 (C-only extraction with clkgen, the memory, timer, sequencer, wsel and flops) and started: the operating point took 35 min, the first 61 ns 12 min: days per corner; so it runs only when asked (`ODDTAP_FILTER_TOP=1 bin/oddtap sim filter --source pex`), not in `make run` |
 
 The arbitrary vectors (tap.weight_rand), the other seven Hadamard rows and the Monte Carlo
