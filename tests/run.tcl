@@ -40,7 +40,42 @@ proc section {s} { puts "== $s"; flush stdout }
 set jopt [expr {$::jobs > 0 ? [list --jobs $::jobs] : {}}]
 # TESTS=t_45,t_46 runs only those files (development; CI runs all)
 set only [expr {[info exists env(TESTS)] ? [split $env(TESTS) ,] : {}}]
+# The filter's schematic decks (t_76) are the longest single runs of the CI: they start in the
+# background, at the lowest priority, once the gain cell's stage (t_40, whose characterisation
+# the memory's netlist takes) is done, and use what the stages between leave idle of the two
+# cores; t_76 waits for them (prefetch_wait) and reuses every deck whose text and netlists are
+# unchanged (filter::blk::run_cached).  Log: build/prefetch_filter.log.
+set ::prefetch ""; set ::prefetch_started 0
+proc prefetch_start {} {
+    set ::prefetch_started 1
+    set log [file join [util::build] prefetch_filter.log]
+    file mkdir [util::build]
+    set done [file join [util::build] prefetch_filter.done]
+    file delete -force $done
+    set sh "nice -n 19 tclsh [list [file join $::root tests prefetch_filter.tcl]] 2 > [list $log] 2>&1; echo \$? > [list $done]"
+    set ::prefetch [list [exec sh -c $sh &] $done $log [clock seconds]]
+    puts stderr "\[[clock format [clock seconds] -format %H:%M:%S]\] make test: the filter's schematic decks started in the background (log $log)"
+}
+# 1 when the background decks ended clean (or none were started), 0 otherwise
+proc prefetch_wait {} {
+    if {$::prefetch eq ""} { return 1 }
+    lassign $::prefetch pid done log ts
+    set tw [clock seconds]; set last $tw
+    while {![file exists $done] && [file isdirectory /proc/$pid] && ![string match "*Z*" [lindex [split [util::slurp /proc/$pid/stat] " "] 2]]} {
+        if {[clock seconds] - $last >= 60} {
+            set last [clock seconds]
+            puts stderr "\[[clock format $last -format %H:%M:%S]\] make test: waiting for the filter's background decks ([expr {$last - $ts}] s since their start)"
+        }
+        after 2000
+    }
+    set rc [expr {[file exists $done] ? [string trim [util::slurp $done]] : "none"}]
+    puts "   (the filter's background decks: exit $rc, [expr {[clock seconds] - $ts}] s since their start, waited [expr {[clock seconds] - $tw}] s)"
+    set ::prefetch ""
+    return [expr {$rc eq "0"}]
+}
+set want76 [expr {![llength $only] || "t_76" in $only}]
 foreach f [lsort [glob [file join $root tests t_*.tcl]]] {
+    if {$want76 && !$::prefetch_started && [string compare [file tail $f] t_41] > 0} { prefetch_start }
     if {[llength $only] && [lsearch -exact $only [lindex [split [file tail $f] _] 0]_[lindex [split [file tail $f] _] 1]] < 0} continue
     set t0 [clock seconds]
     set p0 $::pass; set f0 $::fail

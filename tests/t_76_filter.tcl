@@ -7,15 +7,19 @@
 # every MDAC its weight in every measured period.
 section "filter: weights and nulls (short form; tt through the memory), extracted, fault"
 set t0 [clock seconds]
+# (the extracted deck first: the schematic decks and the fault's may still be running in the
+# background, tests/run.tcl prefetch_start; they are waited for before the steps that reuse them)
 set steps {
     size      {size filter}
     schematic {schematic filter}
-    sim       {sim filter --short}
     pex       {pex filter --short}
+    sim       {sim filter --short}
     faults    {faults filter --short}
     datasheet {datasheet filter --short}
 }
 foreach {name args} $steps {
+    # (a deck that failed there runs again in the step: the step's result is the check)
+    if {$name eq "sim"} { prefetch_wait }
     set ts [clock seconds]
     lassign [oddtap {*}$args {*}$jopt] rc out
     ok "oddtap $args ([expr {[clock seconds] - $ts}] s)" [expr {$rc == 0 || ($name eq "faults" && $rc == 0)}] "exit $rc: [lindex [split [string trim $out] \n] end]"

@@ -719,11 +719,38 @@ proc ::filter::blk::mem_short {c t} {
 
 proc ::filter::blk::sim {opts} {
     set source [dict get $opts source]
+    set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
+    set jobs [sim_jobs $opts]
+    # the benches' rows only: the top's layout figures (lay.*, top.*: blocks/filter/top.tcl) stay
+    if {$whole} { spec::clear filter $source tap.* }
+    set t0 [clock seconds]
+    set res [run_cached $jobs [dict get $opts jobs]]
+    util::progress filter "sim" "[llength $jobs] decks in [expr {[clock seconds] - $t0}] s"
+    record $res $source
+}
+
+# The CI's early start (tests/prefetch_filter.tcl, started in the background by tests/run.tcl,
+# niced): the short form's schematic decks (the memory path's first, then the ideal-weight decks
+# and the fault's) run into run_cached's store while the earlier stages leave a core idle; t_76's
+# own steps then reuse every deck whose text and netlists are still the same, and run the rest.
+# Records nothing.
+proc ::filter::blk::prefetch {opts} {
+    dict set opts source schematic
+    dict set opts short 1
+    set jobs [concat [sim_jobs $opts] [list [fault_job 1]]]
+    set t0 [clock seconds]
+    set res [run_cached $jobs [dict get $opts jobs]]
+    set bad [llength [lsearch -all -not -exact [lmap j $res {dict get $j rc}] 0]]
+    util::progress filter "prefetch" "[llength $jobs] decks in [expr {[clock seconds] - $t0}] s, $bad failed"
+    return $bad
+}
+
+# The decks of a sim run (the memory path's first: the longest, the runner starts them first).
+proc ::filter::blk::sim_jobs {opts} {
+    set source [dict get $opts source]
     set short [dict get $opts short]
     set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
     set cell [netlist $source]
-    # the benches' rows only: the top's layout figures (lay.*, top.*: blocks/filter/top.tcl) stay
-    if {$whole} { spec::clear filter $source tap.* }
     set jobs {}
     set pts [sim_points $opts $source $short]
     # the memory path's decks first (the longest: the runner starts them first)
@@ -762,10 +789,7 @@ proc ::filter::blk::sim {opts} {
                 "monte carlo seed $seed: H5 + nulls" mc/seed$seed bench 1 $seed $imp]
         }
     }
-    set t0 [clock seconds]
-    set res [run_cached $jobs [dict get $opts jobs]]
-    util::progress filter "sim" "[llength $jobs] decks in [expr {[clock seconds] - $t0}] s"
-    record $res $source
+    return $jobs
 }
 
 # the Monte Carlo seeds of a form (CI time: none in the short form, the full form's `make run`)
@@ -1081,22 +1105,29 @@ proc ::filter::blk::views {opts} {
 # The full form runs it through the memory (netlist_mem with the fault copy in slice 0, its weights
 # written into the memory through the write port and refreshed, bench-source control; wsel and the
 # flops at transistor level); the short form (CI, --short) on the ideal weight sources.
-proc ::filter::blk::faults {opts} {
-    set short [expr {[dict exists $opts short] && [dict get $opts short]}]
+# The half-MSB fault's deck: short form on ideal weight sources, full form through the memory.
+proc ::filter::blk::fault_job {short} {
     set r [spec::row tap.fault_half_msb]
     set c [dict get $r corners]; set t [dict get $r temps]
     # the plan puts the two impulses of the vector into two neighbouring slots, one of them slot 0:
     # MDAC 0 (the faulted one) is measured beside a good one
     set vecs [vectors 1 hadamard]
     if {$short} {
-        set path "ideal weight sources"
         set j [bench_job [netlist schematic half_msb] $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0])" faults/half_msb bench]
     } else {
-        set path "weights through the memory"
         set dg [expr {[kitcells_form] ? "cells" : "xspice"}]
         set j [mem_job [netlist_mem schematic half_msb $dg] $c $t $vecs 0 "fault half_msb in MDAC 0 ([lindex $vecs 0 0], through the memory, wsel and flops $dg)" faults/half_msb_mem_$dg bench]
     }
     if {[lsearch -index 1 [dict get $j plan resp] 0] < 0} { util::fail "filter fault bench: no impulse into slot 0 (the faulted MDAC)" }
+    return $j
+}
+
+proc ::filter::blk::faults {opts} {
+    set short [expr {[dict exists $opts short] && [dict get $opts short]}]
+    set r [spec::row tap.fault_half_msb]
+    set c [dict get $r corners]; set t [dict get $r temps]
+    set j [fault_job $short]
+    set path [expr {[dict exists $j path] && [dict get $j path] eq "mem" ? "weights through the memory" : "ideal weight sources"}]
     set j [lindex [run_cached [list $j] [dict get $opts jobs]] 0]
     set f [figures $j]
     if {[dict exists $j path] && [dict get $j path] eq "mem"} {

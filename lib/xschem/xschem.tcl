@@ -108,10 +108,20 @@ proc ::xschem::netlist {schpath outdir name {lvs 0}} {
     set tcl "set lvs_netlist $lvs; set top_subckt 1; set top_is_subckt 1; set bespice_listen_port {}; set spiceprefix 1"
     set lib [file dirname [file normalize $schpath]]
     append tcl "; append XSCHEM_LIBRARY_PATH :$lib"
-    set cmd [list xschem -n -s -q -x -r --rcfile $rc --tcl $tcl -o $outdir --netlist_filename $name.spice $schpath]
+    # written into a folder of its own, then renamed into place: a deck that another process
+    # (the CI's early start, tests/prefetch_filter.tcl) loads meanwhile reads the old or the new
+    # netlist whole, never half of one
+    set tmp [file join $outdir .xschem[pid]]
+    file delete -force $tmp
+    file mkdir $tmp
+    set cmd [list xschem -n -s -q -x -r --rcfile $rc --tcl $tcl -o $tmp --netlist_filename $name.spice $schpath]
     lassign [util::run $cmd $lib] code out
-    if {[regexp -line {Symbol not found.*$} $out m]} { util::fail "xschem: $m" }
     set f [file join $outdir $name.spice]
-    if {$code != 0 || ![file exists $f]} { util::fail "xschem netlisting of $schpath failed: [lindex [split $out \n] end]" }
+    set t [file join $tmp $name.spice]
+    set made [file exists $t]
+    if {$code == 0 && $made} { file rename -force $t $f }
+    file delete -force $tmp
+    if {[regexp -line {Symbol not found.*$} $out m]} { util::fail "xschem: $m" }
+    if {$code != 0 || !$made} { util::fail "xschem netlisting of $schpath failed: [lindex [split $out \n] end]" }
     return $f
 }
