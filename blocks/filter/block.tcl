@@ -734,10 +734,16 @@ proc ::filter::blk::sim {opts} {
 # and the fault's) run into run_cached's store while the earlier stages leave a core idle; t_76's
 # own steps then reuse every deck whose text and netlists are still the same, and run the rest.
 # Records nothing.
+# opts: jobs; short (default 1); mem_only (default 0: the memory path's decks and, in the full
+# form, the fault's through the memory, whose folders no short-form deck shares).
 proc ::filter::blk::prefetch {opts} {
     dict set opts source schematic
-    dict set opts short 1
-    set jobs [concat [sim_jobs $opts] [list [fault_job 1]]]
+    if {![dict exists $opts short]} { dict set opts short 1 }
+    set short [dict get $opts short]
+    set jobs [concat [sim_jobs $opts] [list [fault_job $short]]]
+    if {[dict exists $opts mem_only] && [dict get $opts mem_only]} {
+        set jobs [lmap j $jobs { expr {[dict exists $j path] && [dict get $j path] eq "mem" ? $j : [continue]} }]
+    }
     set t0 [clock seconds]
     set res [run_cached $jobs [dict get $opts jobs]]
     set bad [llength [lsearch -all -not -exact [lmap j $res {dict get $j rc}] 0]]
@@ -766,7 +772,7 @@ proc ::filter::blk::sim_jobs {opts} {
             } else {
                 lappend jobs [mem_job [netlist_mem $source "" $digital] $c $t $vecs $eq \
                     "$source $c ${t}C through the memory (control $form, wsel and flops $digital): $what" \
-                    sim_mem_$source/${c}_${t}_${form}_${digital}_$i $form $imp]
+                    sim_mem_$source/${c}_${t}_${form}_${digital}_[expr {[llength $vecs] ? [join [lmap v $vecs {lindex $v 0}] _] : "nulls"}]_imp${imp}_$i $form $imp]
             }
             incr i
         }
@@ -813,9 +819,9 @@ proc ::filter::blk::signature {f {depth 0}} {
 }
 
 # Run the decks, reusing a deck's earlier result when the deck and every netlist it includes are
-# the same as for the run that produced it (the short form's decks are the first decks of the
-# full form: `make run` after `make test` runs only what the full form adds).  A deck is reused
-# only after a clean run (rc 0).
+# the same as for the run that produced it (the CI's background start, tests/prefetch_filter.tcl;
+# a full form's decks that the short form shares, the Monte Carlo's and the extracted ones).  A
+# deck is reused only after a clean run (rc 0).
 proc ::filter::blk::run_cached {jobs njobs} {
     set todo {}; set done {}
     foreach j $jobs {
