@@ -639,7 +639,7 @@ charge injection and the rest 0.30 LSB; the nominal decks measure the systematic
 below), the Monte Carlo the mismatch part of one Hadamard row.
 
 **Hand against simulation** (`bin/oddtap check filter`, 27 C).  Which run measures what: the CI
-short form (`make test`, t_76) runs Hadamard row 5 with the nulls at tt, ss and ff on the
+short form (`make test`, t_76) runs Hadamard row 5 (one impulse) with the nulls at tt, ss and ff on the
 schematic and at tt on the extracted blocks, and the planted fault; the extracted ss and ff points,
 the other seven Hadamard rows, the arbitrary vector A0 and the Monte Carlo (seeds 1 and 2; seed
 1's figures below, seed 2 gives 81.0 dB and 0.139 LSB) are the full form's (`make run`).  The
