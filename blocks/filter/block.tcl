@@ -740,10 +740,11 @@ proc ::filter::blk::prefetch {opts} {
     dict set opts source schematic
     if {![dict exists $opts short]} { dict set opts short 1 }
     set short [dict get $opts short]
-    set jobs [concat [sim_jobs $opts] [list [fault_job $short]]]
-    if {[dict exists $opts mem_only] && [dict get $opts mem_only]} {
-        set jobs [lmap j $jobs { expr {[dict exists $j path] && [dict get $j path] eq "mem" ? $j : [continue]} }]
-    }
+    # (a deck's text is written when its job is made: mem_only makes no other job, so that no
+    # deck of the other form is rewritten under a run that reads it)
+    set mo [expr {[dict exists $opts mem_only] && [dict get $opts mem_only]}]
+    set jobs [sim_jobs $opts $mo]
+    if {!$mo || !$short} { lappend jobs [fault_job $short] }
     set t0 [clock seconds]
     set res [run_cached $jobs [dict get $opts jobs]]
     set bad [llength [lsearch -all -not -exact [lmap j $res {dict get $j rc}] 0]]
@@ -752,7 +753,7 @@ proc ::filter::blk::prefetch {opts} {
 }
 
 # The decks of a sim run (the memory path's first: the longest, the runner starts them first).
-proc ::filter::blk::sim_jobs {opts} {
+proc ::filter::blk::sim_jobs {opts {mem_only 0}} {
     set source [dict get $opts source]
     set short [dict get $opts short]
     set whole [expr {![dict exists $opts corner] && ![dict exists $opts temp]}]
@@ -777,6 +778,7 @@ proc ::filter::blk::sim_jobs {opts} {
             incr i
         }
     }
+    if {$mem_only} { return $jobs }
     foreach pt $pts {
         lassign $pt c t
         set i 0
