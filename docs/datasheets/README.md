@@ -10,10 +10,10 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 | gcarray | [gcarray.md](gcarray.md) | all rows pass (short form) | mem.refresh_period +2.27 us (sf/-40); mem.readback PASS; mem.fault_open_refresh PASS; mem.refresh_spread INFO; mem.refresh_energy +36.7 pJ (ff/85); mem.refresh_current +0.266 uA (ff/85); mem.seq_models PASS; mem.seq_timing PASS; mem.sa_offset +23.2 mV (tt/27); mem.sense_margin +62.7 mV (ff/85); mem.wout_droop +162 mV (ff/85); mem.wwl_low +0.0606 V (ff/85); mem.oxide +0.135 V (ff/85); mem.disturb PASS; mem.t_fail_norefresh INFO; mem.area_bit INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
 | mdac | [mdac.md](mdac.md) | all rows pass | mdac.unit_sigma +0.558 % (tt/27); mdac.ktc_noise +0.164 LSB (tt/85); mdac.dnl +0.413 LSB (tt/85); mdac.inl +0.44 LSB (tt/-40); mdac.sign_sym +0.249 LSB (tt/-40); mdac.c_unit INFO; mdac.mc_dnl +0.314 LSB (tt/27); mdac.mc_inl +0.404 LSB (tt/27); mdac.dnl_sigma +4.08 sigma (tt/27); mdac.ron_path +4.95 kohm (fs/-40); mdac.par_bit +0.0508 LSB; mdac.area +293 um2; mdac.fault_half_msb PASS; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.common_centroid PASS; views.lef_verilog PASS |
 | delayline | [delayline.md](delayline.md) | all rows pass | dl.held_err +0.836 mV (ss/-40); dl.droop +0.458 mV (ss/85); dl.track_err +0.293 mV (tt/-40); dl.settle_err +0.499 mV (ss/85); dl.ktc +0.138 mV (ss/85); dl.xtalk +0.00427 % (ff/85); dl.gain INFO; dl.offset INFO; dl.inl +3.03 mV (fs/-40); dl.supply_current +6.01 uA (sf/85); dl.mc_gain_sigma +0.0172 % (tt/27); dl.mc_offset INFO; dl.stage_area +0.353 um2; dl.line_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
-| chargeamp | [chargeamp.md](chargeamp.md) | all rows pass | amp.rate +0.7 MS/s (ss/-40); amp.supply_current +117 uA (fs/85); amp.settle_err +0.186 % (ss/-40); amp.dc_gain +6.74 dB (sf/-40); amp.gain_edge +0.79 dB (ff/85); amp.gbw +25.7 MHz (ff/85); amp.pm +31.3 deg (ff/-40); amp.pm_reset +14.4 deg (sf/-40); amp.slew INFO; amp.noise +0.148 mV (ff/85); amp.cds_offset +0.239 mV (ss/27); amp.nocds_offset +1.97 mV (tt/27); amp.offset_raw INFO; amp.offset_mc +1.05 mV (tt/27); amp.area INFO; amp.cf_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.guard_ring PASS; views.lef_verilog PASS |
+| chargeamp | [chargeamp.md](chargeamp.md) | all rows pass | amp.rate +0.7 MS/s (ss/-40); amp.supply_current +117 uA (fs/85); amp.settle_err +0.186 % (ss/-40); amp.dc_gain +6.74 dB (sf/-40); amp.gain_edge +0.79 dB (ff/85); amp.gbw +25.7 MHz (ff/85); amp.pm +31.3 deg (ff/-40); amp.pm_reset +14.4 deg (sf/-40); amp.slew INFO; amp.noise +0.148 mV (ff/85); amp.cds_offset +0.223 mV (ss/-40); amp.nocds_offset +1.96 mV (ff/85); amp.offset_raw INFO; amp.offset_mc +1.05 mV (tt/27); amp.area INFO; amp.cf_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.guard_ring PASS; views.lef_verilog PASS |
 | tapslice | [tapslice.md](tapslice.md) | all rows pass | lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS; slice.area +313 um2 |
-| filter | [filter.md](filter.md) | all rows pass | tap.nulls PASS; tap.null_depth +42.1 dB (tt/27); tap.weight_err +0.785 LSB (ss/27); tap.weight_compare INFO; tap.fault_half_msb PASS; tap.weight_rand +0.944 LSB (tt/27); tap.mc_null_depth +41.0 dB (tt/27) |
-| clkgen | [clkgen.md](clkgen.md) | all rows pass | lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS; clk.nov +6.88 ns (ss/-40); clk.order +15.0 ns (tt/-40); clk.nov_s +13.8 ns (ss/85); clk.s_fall +1.57 ns (ff/-40); clk.s_track +97.9 ns (sf/-40); clk.p1_width +6.9 ns (tt/85); clk.amp_width +112 ns (tt/-40); clk.edge +0.198 ns (sf/-40); clk.vb_high +0.01 V (tt/-40); clk.s_low +6.73 mV (ff/85); clk.ib +34.1 nA (ff/85); clk.idd +5.2 uA (ss/85); clk.area +468 um2; clk.run PASS |
+| filter | [filter.md](filter.md) | all rows pass | tap.nulls PASS; tap.null_depth +42.1 dB (tt/27); tap.weight_err +0.785 LSB (ss/27); tap.weight_compare INFO; tap.fault_half_msb PASS; tap.weight_rand +0.944 LSB (tt/27); tap.mc_null_depth +41.0 dB (tt/27); top.area INFO; top.area_tap INFO |
+| clkgen | [clkgen.md](clkgen.md) | all rows pass | lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS; clk.nov +6.88 ns (ss/-40); clk.order +15.0 ns (tt/-40); clk.nov_s +13.8 ns (ss/85); clk.s_fall +1.57 ns (ff/-40); clk.s_track +97.9 ns (sf/-40); clk.p1_width +6.9 ns (tt/85); clk.amp_width +112 ns (tt/-40); clk.edge +0.198 ns (sf/-40); clk.vb_high +0.01 V (tt/-40); clk.s_low +6.73 mV (ff/85); clk.ib +34.1 nA (ff/85); clk.idd +5.65 uA (ss/85); clk.area +468 um2; clk.run PASS |
 
 ## Area breakdown
 
@@ -29,23 +29,27 @@ Each block's drawn area, from the rows in um2 of its table (the same full-form t
 | chargeamp | amp.area | drawn area of the block inside its guard ring (information; hand estimate in the datasheet) | 3146 | 3378 um2 | 1.07 |
 | chargeamp | amp.cf_area | area of the feedback capacitor, the largest single capacitor of the filter (information) | 2430 | 2430 um2 | 1.0 |
 | tapslice | slice.area | tap slice area: the MDAC, its nine weight flops and their track band (the pitch of the filter top) | 3327 | 3327 um2 | 1.0 |
+| filter | top.area | area of the filter top (bounding box of the finished tile, fill included) | - | 56042 um2 | - |
+| filter | top.area_tap | area of the filter top per tap | - | 7005 um2 | - |
 | clkgen | clk.area | drawn area (clkdig, channel, clkls) | 4697 | 4702 um2 | 1.0 |
 
 ## Area of the filter top
 
-The whole filter as drawn, by block, from the top's build products (5936 um2 per tap):
+The whole filter as drawn, by block, from the top's build products (7005 um2 per tap):
 
-filter top 553.85 x 85.75 um = 47489 um2, 5936 um2 per tap (build/filter/top/area.txt; recorded top.area 47489 um2, top.area_tap 5936 um2).
+filter top 633.32 x 88.49 um = 56042 um2, 7005 um2 per tap (build/filter/top/area.txt; recorded top.area 56042 um2, top.area_tap 7005 um2).
 
 | part | drawn um2 | hand um2 | share of the drawn total |
 |---|---|---|---|
-| tap slices (8 x 3342) | 26733 | 26616 | 56.3 % |
-| delay line | 244 | 244 | 0.5 % |
-| charge amplifier (in its guard ring) | 3372 | 3146 | 7.1 % |
-| gain-cell array core | 2725 | - | 5.7 % |
-| memory controller region (reserved) | 1620 | - | 3.4 % |
-| clock generator region (reserved) | 4789 | - | 10.1 % |
-| rails, routing columns, spaces | 8007 | - | 16.9 % |
-| total (hand: blocks only; drawn/hand 1.21) | 47489 | 39139 | 100.0 % |
+| tap slices (8 x 3342) | 26733 | 26616 | 47.7 % |
+| delay line | 244 | 244 | 0.4 % |
+| charge amplifier (in its guard ring) | 3372 | 3146 | 6.0 % |
+| weight memory (gcarray: core, timer, sequencer) | 6080 | - | 10.8 % |
+| weight selector wsel (die; hand: its cells, W7) | 1366 | 583 | 2.4 % |
+| weight fan-out (memory pins -> wsel) | 539 | - | 1.0 % |
+| clock generator clkgen | 4789 | 4697 | 8.5 % |
+| hole under the amplifier (memory pins, q bus) | 4087 | - | 7.3 % |
+| rails, routing columns and channels, spaces | 8832 | - | 15.8 % |
+| total (hand: blocks only, the memory as drawn; drawn/hand 1.35) | 56042 | 41365 | 100.0 % |
 
-Sign-off of this top in the same build: DRC: magic filter_tile: 0 (flattened 10)  rules: {Metal2 minimum area < 0.0676um^2 (met2.6)} 10; klayout filter_tile: 10; LVS: filter_top: NOT clean.
+Sign-off of this top in the same build: DRC: magic filter_tile: 0 (flattened 0); klayout filter_tile: 0; LVS: filter_top: clean.
