@@ -651,9 +651,9 @@ in these figures.
 
 | figure | hand | schematic tt / ss / ff | extracted tt / ss / ff | limit |
 |---|---|---|---|---|
-| null depth, smallest of f_s/8 .. f_s/2 (tap.null_depth) | 78 dB (F3, F5) | 87.8 through the memory (ideal weights 84.8) / 89.4 / 82.6 dB | 82.1 / 94.4 / 84.7 dB | >= 40 dB |
+| null depth, smallest of f_s/8 .. f_s/2 (tap.null_depth) | 78 dB (F3, F5) | through the memory 88.2 / 86.2 / 92.4 dB (ideal weights 84.8 / 89.4 / 82.6) | 82.1 / 94.4 / 84.7 dB | >= 40 dB |
 | Monte Carlo null depth, tt_mm seed 1 (tap.mc_null_depth) | 78 dB (F5: mismatch goes to DC) | 85.2 dB | - | >= 40 dB |
-| largest weight error, Hadamard row 5 (tap.weight_err) | 0.70 LSB budget (F4: 0.20 mismatch + 0.50 settling) | 0.047 / 0.107 / 0.101 LSB | 0.164 / 0.215 / 0.171 LSB | <= 1 LSB |
+| largest weight error, Hadamard row 5 (tap.weight_err) | 0.70 LSB budget (F4: 0.20 mismatch + 0.50 settling) | through the memory (one impulse) 0.012 / 0.073 / 0.019 LSB (ideal weights, two impulses: 0.047 / 0.107 / 0.101) | 0.164 / 0.215 / 0.171 LSB | <= 1 LSB |
 | largest weight error, arbitrary vector A0 (tap.weight_rand) | 0.70 LSB | 0.056 LSB (tt) | - | <= 1 LSB |
 | Monte Carlo weight error, seed 1 | 0.20 LSB (3 sigma, F4) | 0.101 LSB | - | (printed) |
 | output step per weight LSB, G (F6) | 0.146 mV | 0.141 mV | 0.143 mV | - |
@@ -749,20 +749,27 @@ The arbitrary vectors (tap.weight_rand), the other seven Hadamard rows and the M
 (tap.mc_null_depth: mismatch of the analog path, which the weight path does not change) stay on
 ideal weight sources in every form.
 
-**Measured through the memory** (tt, 27 C, schematic; hand and ideal-weight figures beside them):
+**Measured through the memory** (27 C, schematic; hand and ideal-weight figures beside them; the
+tt rows before the full run were development decks, the ss and ff rows and the tt row marked
+full are the full form's run, 4 decks at once on the shared machine):
 
 | deck | control; wsel + flops | largest weight error | G | null depths f_s/8, f_s/4, 3f_s/8, f_s/2 | bits wrong | worst hold departure | time |
 |---|---|---|---|---|---|---|---|
 | ideal weights, H5 (two impulses) + nulls | - | 0.047 LSB | 0.14109 mV | 84.75, 94.73, 107.71, 295 dB | - | - | 576 s |
 | nulls alone (CI form) | bench; XSPICE models | - (G of the ideal deck) | - | 91.53, 97.74, 87.81, 103.76 dB | 0 of 576 | 9.0 mV | 1630 s |
 | H5 (one impulse) + nulls | bench; XSPICE models | 0.012 LSB (8 responses) | 0.14113 mV | 97.74, 88.20, 97.74, 94.22 dB | (deck before the bit check) | 43.3 mV | 5208 s |
+| tt, full form: H5 (one impulse) + nulls | bench; XSPICE models | 0.012 LSB | 0.14113 mV | 97.74, 88.20, 97.74, 94.22 dB | 0 of 1728 | 43.3 mV | 2929 s |
+| ss, full form: the same | bench; XSPICE models | 0.073 LSB | 0.14148 mV | 86.22, 87.76, 90.16, 91.74 dB | 0 of 1728 | 37.9 mV | 3003 s |
+| ff, full form: the same | bench; XSPICE models | 0.019 LSB | 0.14093 mV | 100.05, 94.72, 92.39, 97.73 dB | 0 of 1728 | 49.8 mV | 3047 s |
 
-The full form's deck (the timer and the XSPICE sequencer, the kit cells at transistor level) was
-not run through (above); neither was any deck through the memory on extracted netlists: the
-extracted rows (pex) hold the ideal-weight decks on the blocks' own extractions.
+The kit-cell form's deck (the timer and the XSPICE sequencer, the kit cells at transistor level,
+ODDTAP_FILTER_KITCELLS=1) was not run through (above); neither was any deck through the memory on
+extracted netlists: the extracted rows (pex) hold the ideal-weight decks on the blocks' own
+extractions.  The half-MSB fault through the memory (full form, bench control, XSPICE models):
+largest weight error 36.61 LSB, caught.
 
-In the XSPICE-model form at tt the memory path changes neither the weights nor the nulls beyond
-the simulator's floor (the nulls 88 to 104 dB against the ideal deck's 85 to 108 dB, F6); the held weight outputs stay within 43 mV of
+In the XSPICE-model form at tt, ss and ff the memory path changes neither the weights nor the nulls beyond
+the simulator's floor (the nulls 86 to 104 dB against the ideal decks' 82 to 108 dB, F6); the held weight outputs stay within 50 mV of
 their rails against the 200 mV INTERFACE.md allows, with wsel's 1.8 fF pin as their only load
 (the schematic has no fan-out wire, W6).
 
