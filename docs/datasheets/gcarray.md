@@ -59,7 +59,7 @@ The tap weights' memory: 9 rows (bit planes: 8 magnitude bits, LSB first, and th
 
 ## Conditions and definitions
 
-- **Read-back** (mem.readback): the pattern test with the controller in the loop.  The bench drives only ext_clk, ext_rst_n, din and the requests (a bench requester holds ext_req until ext_ack; requests spaced by the worst wait (2 S + 6) T_c).  Every row is written through the ext_* port (external write cycles), the memory then runs for one refresh period of its own timer (1.25 x the timer's hand T_ref at the point, at most the retention limit) while the timer and sequencer refresh the rows, then every row is read through the ext_* port (a row cycle: precharge, read wordline, sense latch, write-back) and dout is taken at the read wordline's end, the sense latch holding.  A point passes when every read word is the written one, every refresh of a written row sensed the written word, every request was acknowledged in its slot and every row was refreshed at least once between its write and its read.  Control forms: 'timer+seq (XSPICE)' = transistor-level timer (schematic or extracted) with the XSPICE sequencer; 'extracted top cell (kit cells)' = the extracted top cell, the sequencer as its placed kit cells at transistor level.
+- **Read-back** (mem.readback): the pattern test with the controller in the loop.  The bench drives only ext_clk, ext_rst_n, din and the requests (a bench requester holds ext_req until ext_ack; requests spaced by the worst wait (2 S + 6) T_c).  Every row is written through the ext_* port (external write cycles), the memory then runs for one refresh period of its own timer (1.25 x the timer's hand T_ref at the point in the CI form, 1.0 x in the full form: at least 1.2 x the schematic timer's own period; at most the retention limit) while the timer and sequencer refresh the rows, then every row is read through the ext_* port (a row cycle: precharge, read wordline, sense latch, write-back) and dout is taken at the read wordline's end, the sense latch holding.  A point passes when every read word is the written one, every refresh of a written row sensed the written word, every request was acknowledged in its slot and every row was refreshed at least once between its write and its read.  The full form carries the six corner words (all zeros, all ones, checkerboard, inverse checkerboard, walking one, walking zero) in one transient per point: after the first word's writes, each pass reads row r and at once writes it with the next word, so every word of every row is held at least one refresh period while the other rows' traffic runs; each word gets its own verdict (the pattern table).  Walking one: row b holds a single 1 at bit (b mod 8), the 1 walking once over the eight columns across the nine rows; on the 9 x 2 slice (the array's columns 0 and 1) the words are the array's words as those two columns hold them.  Control forms: 'timer+seq (XSPICE)' = transistor-level timer (schematic or extracted) with the XSPICE sequencer; 'extracted top cell (kit cells)' = the extracted top cell, the sequencer as its placed kit cells at transistor level.
 - **Sense margin** (mem.sense_margin): the least |V_rbl - V_ref| at the sense latch's clock edge (sae at VDD/4) over the row cycles after the writes.
 - **Weight-output droop** (mem.wout_droop): the worst departure of a weight output from the rail of its bit at the end of the run.
 - **Time to first error without refresh** (mem.t_fail_norefresh) and **disturb** (mem.disturb): bench sources for the control nets (refresh must be off, single rows steered), ideal sources, the rest as above.
@@ -69,7 +69,118 @@ The tap weights' memory: 9 rows (bit planes: 8 magnitude bits, LSB first, and th
 
 Every row of spec/table.tsv that belongs to the block, at every corner and temperature it is held at: the hand figure, the figure measured on the schematic (or the layout, for layout rows) and on the extracted netlist, the project's limit beside the brief's figure, the worst margin (positive = inside the limit, in the row's unit) and the verdict. `form` names the run that measured the figures.
 
-Not measured by the full run yet (`make run`, then `make datasheets`).
+<!-- oddtap:table full -->
+| id | corner | temp | hand | schematic | extracted | op | limit | brief | unit | margin | verdict | form |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mem.refresh_period | tt | -40 | - | 9.828 | 12.46 | <= | 20 | - | us | 7.54 | PASS | full |
+| mem.refresh_period | tt | 27 | - | 6.669 | 8.424 | <= | 20 | - | us | 11.6 | PASS | full |
+| mem.refresh_period | tt | 85 | - | 5.265 | 6.494 | <= | 20 | - | us | 13.5 | PASS | full |
+| mem.refresh_period | ss | -40 | - | 10.0 | 12.99 | <= | 20 | - | us | 7.01 | PASS | full |
+| mem.refresh_period | ss | 27 | - | 7.546 | 9.477 | <= | 20 | - | us | 10.5 | PASS | full |
+| mem.refresh_period | ss | 85 | - | 6.143 | 7.546 | <= | 20 | - | us | 12.5 | PASS | full |
+| mem.refresh_period | ff | -40 | - | 9.301 | 11.93 | <= | 20 | - | us | 8.07 | PASS | full |
+| mem.refresh_period | ff | 27 | - | 5.792 | 7.371 | <= | 20 | - | us | 12.6 | PASS | full |
+| mem.refresh_period | ff | 85 | - | 4.563 | 5.441 | <= | 20 | - | us | 14.6 | PASS | full |
+| mem.refresh_period | fs | -40 | - | 7.546 | 9.652 | <= | 20 | - | us | 10.3 | PASS | full |
+| mem.refresh_period | fs | 27 | - | 5.616 | 7.02 | <= | 20 | - | us | 13.0 | PASS | full |
+| mem.refresh_period | fs | 85 | - | 4.563 | 5.616 | <= | 20 | - | us | 14.4 | PASS | full |
+| mem.refresh_period | sf | -40 | - | 13.16 | 17.63 | <= | 20 | - | us | 2.37 | PASS | full |
+| mem.refresh_period | sf | 27 | - | 8.073 | 10.35 | <= | 20 | - | us | 9.65 | PASS | full |
+| mem.refresh_period | sf | 85 | - | 5.967 | 7.546 | <= | 20 | - | us | 12.5 | PASS | full |
+| mem.readback | tt | -40 | - | fail | pass | == | pass | pass | - | - | FAIL | full |
+| mem.readback | tt | 85 | - | pass | pass | == | pass | pass | - | - | PASS | full |
+| mem.readback | ss | -40 | - | pass | pass | == | pass | pass | - | - | PASS | full |
+| mem.readback | ss | 85 | - | pass | pass | == | pass | pass | - | - | PASS | full |
+| mem.readback | ff | -40 | - | fail | pass | == | pass | pass | - | - | FAIL | full |
+| mem.readback | ff | 85 | - | pass | pass | == | pass | pass | - | - | PASS | full |
+| mem.readback | fs | -40 | - | pass | pass | == | pass | pass | - | - | PASS | full |
+| mem.readback | fs | 85 | - | pass | pass | == | pass | pass | - | - | PASS | full |
+| mem.readback | sf | -40 | - | fail | pass | == | pass | pass | - | - | FAIL | full |
+| mem.readback | sf | 85 | - | pass | pass | == | pass | pass | - | - | PASS | full |
+| mem.fault_open_refresh | ff | 85 | - | fail | - | == | fail | fail | - | - | PASS | full |
+| mem.refresh_spread | - | - | - | - | 3.24 | ~ | - | - | - | - | INFO | full |
+| mem.refresh_energy | tt | -40 | - | - | 11.3 | <= | 48 | - | pJ | 36.7 | PASS | full |
+| mem.refresh_energy | tt | 27 | - | - | 10.69 | <= | 48 | - | pJ | 37.3 | PASS | full |
+| mem.refresh_energy | tt | 85 | - | - | 11.92 | <= | 48 | - | pJ | 36.1 | PASS | full |
+| mem.refresh_energy | ss | -40 | - | - | 10.93 | <= | 48 | - | pJ | 37.1 | PASS | full |
+| mem.refresh_energy | ss | 27 | - | - | 10.94 | <= | 48 | - | pJ | 37.1 | PASS | full |
+| mem.refresh_energy | ss | 85 | - | - | 11.02 | <= | 48 | - | pJ | 37.0 | PASS | full |
+| mem.refresh_energy | ff | -40 | - | - | 11.56 | <= | 48 | - | pJ | 36.4 | PASS | full |
+| mem.refresh_energy | ff | 27 | - | - | 11.97 | <= | 48 | - | pJ | 36.0 | PASS | full |
+| mem.refresh_energy | ff | 85 | - | - | 11.32 | <= | 48 | - | pJ | 36.7 | PASS | full |
+| mem.refresh_energy | fs | -40 | - | - | 10.64 | <= | 48 | - | pJ | 37.4 | PASS | full |
+| mem.refresh_energy | fs | 27 | - | - | 12.65 | <= | 48 | - | pJ | 35.4 | PASS | full |
+| mem.refresh_energy | fs | 85 | - | - | 12.26 | <= | 48 | - | pJ | 35.7 | PASS | full |
+| mem.refresh_energy | sf | -40 | - | - | 11.18 | <= | 48 | - | pJ | 36.8 | PASS | full |
+| mem.refresh_energy | sf | 27 | - | - | 11.08 | <= | 48 | - | pJ | 36.9 | PASS | full |
+| mem.refresh_energy | sf | 85 | - | - | 10.78 | <= | 48 | - | pJ | 37.2 | PASS | full |
+| mem.refresh_current | tt | -40 | - | - | 0.7557 | <= | 2 | - | uA | 1.24 | PASS | full |
+| mem.refresh_current | tt | 27 | - | - | 1.058 | <= | 2 | - | uA | 0.942 | PASS | full |
+| mem.refresh_current | tt | 85 | - | - | 1.53 | <= | 2 | - | uA | 0.47 | PASS | full |
+| mem.refresh_current | ss | -40 | - | - | 0.7011 | <= | 2 | - | uA | 1.3 | PASS | full |
+| mem.refresh_current | ss | 27 | - | - | 0.9621 | <= | 2 | - | uA | 1.04 | PASS | full |
+| mem.refresh_current | ss | 85 | - | - | 1.217 | <= | 2 | - | uA | 0.783 | PASS | full |
+| mem.refresh_current | ff | -40 | - | - | 0.8069 | <= | 2 | - | uA | 1.19 | PASS | full |
+| mem.refresh_current | ff | 27 | - | - | 1.354 | <= | 2 | - | uA | 0.646 | PASS | full |
+| mem.refresh_current | ff | 85 | - | - | 1.734 | <= | 2 | - | uA | 0.266 | PASS | full |
+| mem.refresh_current | fs | -40 | - | - | 0.9187 | <= | 2 | - | uA | 1.08 | PASS | full |
+| mem.refresh_current | fs | 27 | - | - | 1.501 | <= | 2 | - | uA | 0.499 | PASS | full |
+| mem.refresh_current | fs | 85 | - | - | 1.82 | <= | 2 | - | uA | 0.18 | PASS | full |
+| mem.refresh_current | sf | -40 | - | - | 0.5286 | <= | 2 | - | uA | 1.47 | PASS | full |
+| mem.refresh_current | sf | 27 | - | - | 0.892 | <= | 2 | - | uA | 1.11 | PASS | full |
+| mem.refresh_current | sf | 85 | - | - | 1.191 | <= | 2 | - | uA | 0.809 | PASS | full |
+| mem.seq_models | - | - | - | pass | - | == | pass | - | - | - | PASS | full |
+| mem.seq_timing | ss | -40 | - | pass | - | == | pass | - | - | - | PASS | full |
+| mem.seq_timing | ff | -40 | - | pass | - | == | pass | - | - | - | PASS | full |
+| mem.sa_offset | tt | 27 | 79.6 | 75.6 | - | <= | 100 | - | mV | 24.4 | PASS | full |
+| mem.sense_margin | tt | -40 | 127 | 195.9 | 169.1 | >= | 100 | - | mV | 69.1 | PASS | full |
+| mem.sense_margin | tt | 85 | 127 | 237.9 | 159.7 | >= | 100 | - | mV | 59.7 | PASS | full |
+| mem.sense_margin | ss | -40 | 127 | 241.7 | 171.4 | >= | 100 | - | mV | 71.4 | PASS | full |
+| mem.sense_margin | ss | 85 | 127 | 237.5 | 160.0 | >= | 100 | - | mV | 60.0 | PASS | full |
+| mem.sense_margin | ff | -40 | 127 | 213.7 | 167.8 | >= | 100 | - | mV | 67.8 | PASS | full |
+| mem.sense_margin | ff | 85 | 127 | 147.0 | 159.4 | >= | 100 | - | mV | 47.0 | PASS | full |
+| mem.sense_margin | fs | -40 | 127 | 246.7 | 166.2 | >= | 100 | - | mV | 66.2 | PASS | full |
+| mem.sense_margin | fs | 85 | 127 | 223.7 | 158.2 | >= | 100 | - | mV | 58.2 | PASS | full |
+| mem.sense_margin | sf | -40 | 127 | 5.359 | 142.1 | >= | 100 | - | mV | -94.6 | FAIL | full |
+| mem.sense_margin | sf | 85 | 127 | 177.8 | 159.2 | >= | 100 | - | mV | 59.2 | PASS | full |
+| mem.wout_droop | tt | -40 | 200 | 1240 | 80.67 | <= | 200 | - | mV | -1040 | FAIL | full |
+| mem.wout_droop | tt | 85 | 200 | -34.68 | 60.63 | <= | 200 | - | mV | 139 | PASS | full |
+| mem.wout_droop | ss | -40 | 200 | -32.98 | 79.48 | <= | 200 | - | mV | 121 | PASS | full |
+| mem.wout_droop | ss | 85 | 200 | -33.55 | 72.6 | <= | 200 | - | mV | 127 | PASS | full |
+| mem.wout_droop | ff | -40 | 200 | 1244 | 71.2 | <= | 200 | - | mV | -1044 | FAIL | full |
+| mem.wout_droop | ff | 85 | 200 | -35.54 | 41.25 | <= | 200 | - | mV | 159 | PASS | full |
+| mem.wout_droop | fs | -40 | 200 | -31.28 | 73.74 | <= | 200 | - | mV | 126 | PASS | full |
+| mem.wout_droop | fs | 85 | 200 | -32.24 | 49.86 | <= | 200 | - | mV | 150 | PASS | full |
+| mem.wout_droop | sf | -40 | 200 | -32.27 | 83.7 | <= | 200 | - | mV | 116 | PASS | full |
+| mem.wout_droop | sf | 85 | 200 | -26.87 | 74.07 | <= | 200 | - | mV | 126 | PASS | full |
+| mem.wwl_low | tt | -40 | -0.45 | -0.4707 | -0.5365 | <= | -0.40 | - | V | 0.0707 | PASS | full |
+| mem.wwl_low | tt | 85 | -0.45 | -0.4754 | -0.4675 | <= | -0.40 | - | V | 0.0675 | PASS | full |
+| mem.wwl_low | ss | -40 | -0.45 | -0.4772 | -0.5964 | <= | -0.40 | - | V | 0.0772 | PASS | full |
+| mem.wwl_low | ss | 85 | -0.45 | -0.4719 | -0.4699 | <= | -0.40 | - | V | 0.0699 | PASS | full |
+| mem.wwl_low | ff | -40 | -0.45 | -0.4743 | -0.4702 | <= | -0.40 | - | V | 0.0702 | PASS | full |
+| mem.wwl_low | ff | 85 | -0.45 | -0.5384 | -0.4655 | <= | -0.40 | - | V | 0.0655 | PASS | full |
+| mem.wwl_low | fs | -40 | -0.45 | -0.4708 | -0.4756 | <= | -0.40 | - | V | 0.0708 | PASS | full |
+| mem.wwl_low | fs | 85 | -0.45 | -0.4713 | -0.4655 | <= | -0.40 | - | V | 0.0655 | PASS | full |
+| mem.wwl_low | sf | -40 | -0.45 | -0.4717 | -0.5511 | <= | -0.40 | - | V | 0.0717 | PASS | full |
+| mem.wwl_low | sf | 85 | -0.45 | -0.4776 | -0.4674 | <= | -0.40 | - | V | 0.0674 | PASS | full |
+| mem.oxide | tt | -40 | 1.65 | 1.671 | 1.736 | <= | 1.8 | - | V | 0.064 | PASS | full |
+| mem.oxide | tt | 85 | 1.65 | 1.675 | 1.668 | <= | 1.8 | - | V | 0.125 | PASS | full |
+| mem.oxide | ss | -40 | 1.65 | 1.677 | 1.796 | <= | 1.8 | - | V | 0.004 | PASS | full |
+| mem.oxide | ss | 85 | 1.65 | 1.672 | 1.67 | <= | 1.8 | - | V | 0.128 | PASS | full |
+| mem.oxide | ff | -40 | 1.65 | 1.674 | 1.67 | <= | 1.8 | - | V | 0.126 | PASS | full |
+| mem.oxide | ff | 85 | 1.65 | 1.738 | 1.665 | <= | 1.8 | - | V | 0.062 | PASS | full |
+| mem.oxide | fs | -40 | 1.65 | 1.671 | 1.676 | <= | 1.8 | - | V | 0.124 | PASS | full |
+| mem.oxide | fs | 85 | 1.65 | 1.671 | 1.665 | <= | 1.8 | - | V | 0.129 | PASS | full |
+| mem.oxide | sf | -40 | 1.65 | 1.672 | 1.751 | <= | 1.8 | - | V | 0.049 | PASS | full |
+| mem.oxide | sf | 85 | 1.65 | 1.678 | 1.667 | <= | 1.8 | - | V | 0.122 | PASS | full |
+| mem.disturb | ff | 85 | - | pass | - | == | pass | - | - | - | PASS | full |
+| mem.t_fail_norefresh | ff | 85 | - | 350.2 | - | ~ | - | - | us | - | INFO | full |
+| mem.area_bit | - | - | 26.44 | 37.85 | - | ~ | - | - | um2 | - | INFO | full |
+| lay.lvs | - | - | - | clean | - | == | clean | clean | - | - | PASS | full |
+| lay.drc | - | - | - | 0 | - | == | 0 | 0 | count | - | PASS | full |
+| lay.pex | - | - | - | - | pass | == | pass | pass | - | - | PASS | full |
+| views.lef_verilog | - | - | - | present | - | == | present | present | - | - | PASS | full |
+<!-- /oddtap:table -->
 
 ## Short form (`make test`, held against this page by tests/t_80_datasheets.tcl)
 
@@ -79,18 +190,18 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | id | corner | temp | hand | schematic | extracted | op | limit | brief | unit | margin | verdict | form |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | mem.refresh_period | tt | -40 | - | - | - | <= | 20 | - | us | - | full only | - |
-| mem.refresh_period | tt | 27 | - | 6.669 | 8.424 | <= | 20 | - | us | 11.6 | PASS | short |
+| mem.refresh_period | tt | 27 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
 | mem.refresh_period | tt | 85 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ss | -40 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ss | 27 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ss | 85 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ff | -40 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ff | 27 | - | - | - | <= | 20 | - | us | - | full only | - |
-| mem.refresh_period | ff | 85 | - | 4.561 | 5.44 | <= | 20 | - | us | 14.6 | PASS | short |
+| mem.refresh_period | ff | 85 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
 | mem.refresh_period | fs | -40 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | fs | 27 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | fs | 85 | - | - | - | <= | 20 | - | us | - | full only | - |
-| mem.refresh_period | sf | -40 | - | 13.16 | 17.73 | <= | 20 | - | us | 2.27 | PASS | short |
+| mem.refresh_period | sf | -40 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
 | mem.refresh_period | sf | 27 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | sf | 85 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.readback | tt | -40 | - | - | - | == | pass | pass | - | - | full only | - |
@@ -104,16 +215,16 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | mem.readback | sf | -40 | - | - | - | == | pass | pass | - | - | full only | - |
 | mem.readback | sf | 85 | - | - | - | == | pass | pass | - | - | full only | - |
 | mem.fault_open_refresh | ff | 85 | - | fail | - | == | fail | fail | - | - | PASS | short |
-| mem.refresh_spread | - | - | - | - | 3.26 | ~ | - | - | - | - | INFO | short |
+| mem.refresh_spread | - | - | - | - | - | ~ | - | - | - | - | NO DATA | - |
 | mem.refresh_energy | tt | -40 | - | - | - | <= | 48 | - | pJ | - | full only | - |
-| mem.refresh_energy | tt | 27 | - | - | 10.69 | <= | 48 | - | pJ | 37.3 | PASS | short |
+| mem.refresh_energy | tt | 27 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
 | mem.refresh_energy | tt | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ss | -40 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ss | 27 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ss | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ff | -40 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ff | 27 | - | - | - | <= | 48 | - | pJ | - | full only | - |
-| mem.refresh_energy | ff | 85 | - | - | 11.32 | <= | 48 | - | pJ | 36.7 | PASS | short |
+| mem.refresh_energy | ff | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | fs | -40 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | fs | 27 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | fs | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
@@ -121,22 +232,22 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | mem.refresh_energy | sf | 27 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | sf | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_current | tt | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
-| mem.refresh_current | tt | 27 | - | - | 1.058 | <= | 2 | - | uA | 0.942 | PASS | short |
+| mem.refresh_current | tt | 27 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
 | mem.refresh_current | tt | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ss | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ss | 27 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ss | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ff | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ff | 27 | - | - | - | <= | 2 | - | uA | - | full only | - |
-| mem.refresh_current | ff | 85 | - | - | 1.734 | <= | 2 | - | uA | 0.266 | PASS | short |
+| mem.refresh_current | ff | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | fs | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | fs | 27 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | fs | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | sf | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | sf | 27 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | sf | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
-| mem.seq_models | - | - | - | pass | - | == | pass | - | - | - | PASS | short |
-| mem.seq_timing | ss | -40 | - | pass | - | == | pass | - | - | - | PASS | short |
+| mem.seq_models | - | - | - | - | - | == | pass | - | - | - | NO DATA | - |
+| mem.seq_timing | ss | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
 | mem.seq_timing | ff | -40 | - | - | - | == | pass | - | - | - | full only | - |
 | mem.sa_offset | tt | 27 | 79.6 | 76.84 | - | <= | 100 | - | mV | 23.2 | PASS | short |
 | mem.sense_margin | tt | -40 | 127 | - | - | >= | 100 | - | mV | - | full only | - |
@@ -188,29 +299,102 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | views.lef_verilog | - | - | - | present | - | == | present | present | - | - | PASS | full |
 <!-- /oddtap:table -->
 
+## Pattern table: word x corner/temperature x netlist
+
+```
+Pattern table (mem.readback): every corner word written, one refresh period held with the refresh running, read back.
+Each cell: schematic/extracted, P pass, F fail, - not run.
+  schematic  9x2 timer + sequencer (XSPICE) at every point; 9x8 bench sources at ff/85 (run 2026-12-17 00:07)
+  pex        9x2 bench sources at every point (run 2026-12-17 00:35)
+word      tt/-40  tt/85   ss/-40  ss/85   ff/-40  ff/85   fs/-40  fs/85   sf/-40  sf/85  
+all0      P/P     P/P     P/P     P/P     P/P     P/P     P/P     P/P     F/P     P/P    
+all1      P/P     P/P     P/P     P/P     P/P     P/P     P/P     P/P     P/P     P/P    
+checker   P/P     P/P     P/P     P/P     P/P     P/P     P/P     P/P     F/P     P/P    
+ichecker  P/P     P/P     P/P     P/P     P/P     P/P     P/P     P/P     F/P     P/P    
+walk1     P/P     P/P     P/P     P/P     P/P     P/P     P/P     P/P     F/P     P/P    
+walk0     F/P     P/P     P/P     P/P     F/P     P/P     P/P     P/P     P/P     P/P    
+114 pass, 6 fail, 0 not run (of 120: 6 words x 10 points x 2 netlists)
+Time to first read-back error with refresh switched off (mem.t_fail_norefresh, ff/85 C, schematic, checkerboard on the 9x2 slice, bench sources): 350.2 us (refresh period limit 20 us)
+```
+
 ## Pattern test, schematic (core and timer), with the timer and sequencer
 
 ```
-pattern checker schematic 9x2 ff 85C timer+seq (XSPICE) pass  errors 0, sense margin 233 mV, weight outputs within -32.4 mV of their rail, WWL low -0.461 V
-                                               39 row cycles sensed, 18 refreshes of written rows by the timer, longest hold without write or refresh 4.64 us
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 ff -40C timer+seq (XSPICE) FAIL  errors 3, sense margin 214 mV, weight outputs within 1244 mV of their rail, WWL low -0.474 V
+                                               words (each held 11.96 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 FAIL (3 errors); 78.0 us simulated
+                                               130 row cycles sensed, 73 refreshes of written rows by the timer, longest hold without write or refresh 9.46 us; refresh of row 0 at 64.28 us sensed 3, written 2; refresh of row 0 at 73.74 us sensed 3, written 2
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 ff 85C timer+seq (XSPICE) pass  errors 0, sense margin 229 mV, weight outputs within -35.5 mV of their rail, WWL low -0.477 V
+                                               words (each held 5.63 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 48.2 us simulated
+                                               145 row cycles sensed, 83 refreshes of written rows by the timer, longest hold without write or refresh 4.91 us
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 fs -40C timer+seq (XSPICE) pass  errors 0, sense margin 247 mV, weight outputs within -31.3 mV of their rail, WWL low -0.471 V
+                                               words (each held 9.77 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 64.9 us simulated
+                                               131 row cycles sensed, 74 refreshes of written rows by the timer, longest hold without write or refresh 7.68 us
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 fs 85C timer+seq (XSPICE) pass  errors 0, sense margin 224 mV, weight outputs within -32.2 mV of their rail, WWL low -0.471 V
+                                               words (each held 5.71 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 48.3 us simulated
+                                               145 row cycles sensed, 83 refreshes of written rows by the timer, longest hold without write or refresh 4.91 us
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 sf -40C timer+seq (XSPICE) FAIL  errors 64, sense margin 5.36 mV, weight outputs within -32.3 mV of their rail, WWL low -0.472 V
+                                               words (each held 17.43 us or more, the timer refreshing): all0 FAIL (24 errors), all1 pass, checker FAIL (10 errors), ichecker FAIL (14 errors), walk1 FAIL (16 errors), walk0 pass; 110.7 us simulated
+                                               130 row cycles sensed, 74 refreshes of written rows by the timer, longest hold without write or refresh 13.40 us; refresh of row 3 at 2.098 us sensed 3, written 0; refresh of row 4 at 3.521 us sensed 3, written 0; refresh of row 5 at 4.964 us sensed 3, written 0; refresh of row 6 at 6.427 us sensed 3, written 0; refresh of row 7 at 7.889 us sensed 3, written 0; refresh of row 8 at 9.352 us sensed 3, written 0; refresh of row 0 at 10.81 us sensed 3, written 0; refresh of row 1 at 12.28 us sensed 3, written 0; refresh of row 2 at 13.74 us sensed 3, written 0; refresh of row 3 at 15.2 us sensed 3, written 0; refresh of row 4 at 16.66 us sensed 3, written 0; refresh of row 5 at 18.24 us sensed 3, written 0; refresh of row 6 at 19.71 us sensed 3, written 0; refresh of row 7 at 21.25 us sensed 3, written 0; refresh of row 8 at 22.71 us sensed 3, written 0; refresh of row 3 at 41.86 us sensed 3, written 2; refresh of row 5 at 44.78 us sensed 3, written 2; refresh of row 7 at 47.71 us sensed 3, written 2; refresh of row 1 at 52.1 us sensed 3, written 2; refresh of row 3 at 55.02 us sensed 3, written 2; refresh of row 5 at 58 us sensed 3, written 2; refresh of row 6 at 59.55 us sensed 3, written 2; refresh of row 7 at 61.01 us sensed 3, written 1; refresh of row 1 at 65.4 us sensed 3, written 1; refresh of row 3 at 68.32 us sensed 3, written 1; refresh of row 5 at 71.4 us sensed 3, written 1; refresh of row 6 at 72.86 us sensed 3, written 2; refresh of row 7 at 74.4 us sensed 3, written 1; refresh of row 8 at 75.87 us sensed 3, written 2; refresh of row 0 at 77.41 us sensed 3, written 1; refresh of row 1 at 78.87 us sensed 3, written 2; refresh of row 2 at 80.33 us sensed 2, written 0; refresh of row 3 at 81.79 us sensed 3, written 0; refresh of row 4 at 83.26 us sensed 2, written 0; refresh of row 5 at 84.72 us sensed 3, written 0; refresh of row 6 at 86.18 us sensed 3, written 0; refresh of row 7 at 87.64 us sensed 3, written 0
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 sf 85C timer+seq (XSPICE) pass  errors 0, sense margin 178 mV, weight outputs within -26.9 mV of their rail, WWL low -0.478 V
+                                               words (each held 7.38 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 50.5 us simulated
+                                               129 row cycles sensed, 70 refreshes of written rows by the timer, longest hold without write or refresh 6.45 us
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 ss -40C timer+seq (XSPICE) pass  errors 0, sense margin 242 mV, weight outputs within -33.0 mV of their rail, WWL low -0.477 V
+                                               words (each held 13.01 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 84.2 us simulated
+                                               130 row cycles sensed, 73 refreshes of written rows by the timer, longest hold without write or refresh 10.20 us
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 ss 85C timer+seq (XSPICE) pass  errors 0, sense margin 237 mV, weight outputs within -33.5 mV of their rail, WWL low -0.472 V
+                                               words (each held 7.42 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 50.7 us simulated
+                                               130 row cycles sensed, 71 refreshes of written rows by the timer, longest hold without write or refresh 6.10 us
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 tt -40C timer+seq (XSPICE) FAIL  errors 3, sense margin 196 mV, weight outputs within 1240 mV of their rail, WWL low -0.471 V
+                                               words (each held 12.58 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 FAIL (3 errors); 81.7 us simulated
+                                               129 row cycles sensed, 73 refreshes of written rows by the timer, longest hold without write or refresh 10.02 us; refresh of row 0 at 67.89 us sensed 3, written 2; refresh of row 0 at 77.84 us sensed 3, written 2
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x2 tt 85C timer+seq (XSPICE) pass  errors 0, sense margin 238 mV, weight outputs within -34.7 mV of their rail, WWL low -0.475 V
+                                               words (each held 6.43 us or more, the timer refreshing): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 49.0 us simulated
+                                               141 row cycles sensed, 80 refreshes of written rows by the timer, longest hold without write or refresh 5.34 us
+pattern all0+all1+checker+ichecker+walk1+walk0 schematic 9x8 ff 85C bench sources pass  errors 0, sense margin 147 mV, weight outputs within -36.8 mV of their rail, WWL low -0.538 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
 ```
 
 ## Pattern test, extracted
 
 ```
-pattern checker pex 9x2 ff 85C bench sources pass  errors 0, sense margin 163 mV, weight outputs within 38.1 mV of their rail, WWL low -0.465 V
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 ff -40C bench sources pass  errors 0, sense margin 168 mV, weight outputs within 71.2 mV of their rail, WWL low -0.470 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 ff 85C bench sources pass  errors 0, sense margin 159 mV, weight outputs within 41.3 mV of their rail, WWL low -0.465 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 fs -40C bench sources pass  errors 0, sense margin 166 mV, weight outputs within 73.7 mV of their rail, WWL low -0.476 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 fs 85C bench sources pass  errors 0, sense margin 158 mV, weight outputs within 49.9 mV of their rail, WWL low -0.465 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 sf -40C bench sources pass  errors 0, sense margin 142 mV, weight outputs within 83.7 mV of their rail, WWL low -0.551 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 sf 85C bench sources pass  errors 0, sense margin 159 mV, weight outputs within 74.1 mV of their rail, WWL low -0.467 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 ss -40C bench sources pass  errors 0, sense margin 171 mV, weight outputs within 79.5 mV of their rail, WWL low -0.596 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 ss 85C bench sources pass  errors 0, sense margin 160 mV, weight outputs within 72.6 mV of their rail, WWL low -0.470 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 tt -40C bench sources pass  errors 0, sense margin 169 mV, weight outputs within 80.7 mV of their rail, WWL low -0.536 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+pattern all0+all1+checker+ichecker+walk1+walk0 pex 9x2 tt 85C bench sources pass  errors 0, sense margin 160 mV, weight outputs within 60.6 mV of their rail, WWL low -0.468 V
+                                               words (each held 20.00 us or more, refreshed once by the bench): all0 pass, all1 pass, checker pass, ichecker pass, walk1 pass, walk0 pass; 121.1 us simulated
+```
+
+## vneg pin
+
+```
+vneg pin (schematic, 9 x 8 core, worst of 1 pattern runs, at ff 85 C): charge per wordline pulse 0.0434 pC, average current under continuous refresh (9 cycles per 20 us) 19.6 nA, peak 0.0921 mA (wordline edges). Tolerance -0.45 V +-0.05 V (mem.wwl_low with 50 mV margin).
 ```
 
 ## Without refresh
 
 ```
-time to first read-back error without refresh at ff 85 C: 400.2 us
+time to first read-back error without refresh at ff 85 C: 350.2 us
 ```
 
 ## Disturb
 
 ```
-disturb ff 85C 24 cycles: victim row 4 wrote 2 read 2; its weight outputs hold
+disturb ff 85C 160 cycles: victim row 4 wrote 170 read 170; its weight outputs hold
 ```
 
 ## DRC
@@ -221,7 +405,8 @@ magic gcarray: 0 (flattened 0)
 magic gcarray_core_c2: 0 (flattened 0)
 magic gcarray_c2: 0 (flattened 0)
 klayout gcarray_core: 0
-klayout gcarray: 1
+klayout gcarray: 0
+klayout gcarray_flat: 0
 ```
 
 ## LVS
@@ -280,23 +465,41 @@ refine 1 at sf -40: T_tick sim 1.95 us, target 1.937 us; C_T 15.52 -> 15.35 fF (
 refine on the layout 0 at sf -40: T_tick schematic 1.95 us, extracted 2.496 us, target 1.937 us; C_T 15.35 -> 9.25 fF (MIM W 2.00 L 2.00)
 refine on the layout 1 at sf -40: T_tick schematic 1.463 us, extracted 1.969 us, target 1.937 us; C_T 9.25 -> 9.25 fF (MIM W 2.00 L 2.00)
 
-sequencer models, 300 clocks (ticks 9 refreshes 9 external 17): Icarus RTL vs XSPICE netlist: 0 mismatching clocks; ngspice XSPICE run vs Icarus: 0 of 299 clocks differ
+sequencer models, 1000 clocks (ticks 31 refreshes 31 external 50): Icarus RTL vs XSPICE netlist: 0 mismatching clocks; ngspice XSPICE run vs Icarus: 0 of 999 clocks differ
 
 gctimer 7.770 x 14.390 um = 111.8 um2 (hand T6: 111.8 um2)
-gcseq 35.23 x 35.23 um = 1240.8 um2 (die of the ORFS run)
+gcseq 35.70 x 35.70 um = 1274.1 um2 (die of the ORFS run)
 DRC (magic drc(full)): gctimer 0, gcseq (flattened) 0
 LVS (netgen): gctimer: clean; gcseq: clean
 
-slowest point sf -40 with the MIM at its high-capacitance corner (+11.5 %): T_ref 18.43 us (nominal MIM 17.73 us; limit 20 us)
+slowest point sf -40 with the MIM at its high-capacitance corner (+11.5 %): T_ref 18.43 us (nominal MIM 17.63 us; limit 20 us)
 
-refresh timer and sequencer, short form (2 intervals measured):
+refresh timer and sequencer, all corners (9 intervals measured):
   corner    T  Tref hand   Tref sch  Tref pex     Et/pJ   Erow/pJ  Iidle/nA   Pclk/nW      E/pJ      I/uA I(sch)/uA
   (Tref in us; E and I with the extracted timer, I(sch) with the schematic timer)
-  ff    85       5.63       4.56      5.44     0.362     1.152      8.16     99.42     11.32     1.734     2.035
+  tt   -40      12.58       9.83     12.46     0.287     1.087      3.22     94.57     11.30     0.756     0.930
+  ss   -40      13.01      10.00     12.99     0.295     1.046      2.75     90.81     10.93     0.701     0.880
+  tt    85       6.43       5.27      6.49     0.317     1.218      4.64     93.77     11.92     1.530     1.856
   tt    27       8.27       6.67      8.42     0.296     1.062      3.66     94.96     10.69     1.058     1.305
+  ss    27       9.31       7.55      9.48     0.297     1.081      3.04     92.65     10.94     0.962     1.179
+  ss    85       7.42       6.14      7.55     0.304     1.112      3.62     89.44     11.02     1.217     1.468
+  fs    27       7.00       5.62      7.02     0.318     1.294      4.85     91.76     12.65     1.501     1.845
+  ff   -40      11.96       9.30     11.93     0.282     1.115      3.66     99.68     11.56     0.807     1.004
+  ff    85       5.63       4.56      5.44     0.362     1.152      8.16     99.42     11.32     1.734     2.034
+  fs   -40       9.77       7.55      9.65     0.311     1.045      3.77     91.63     10.64     0.919     1.144
+  ff    27       7.34       5.79      7.37     0.303     1.212      4.54     98.15     11.97     1.354     1.688
+  fs    85       5.71       4.56      5.62     0.343     1.257      7.84     98.40     12.26     1.820     2.204
+  sf   -40      17.43      13.16     17.63     0.267     1.017      2.59     96.87     11.18     0.529     0.675
+  sf    27      10.08       8.07     10.35     0.273     1.084      2.96     98.02     11.08     0.892     1.113
+  sf    85       7.38       5.97      7.55     0.296     1.079      4.64     97.35     10.78     1.191     1.473
   hand (Q1-Q5, tt 27 C): E_clk 0.229 pJ per gated edge, E_row 1.205 pJ, P_pin 108.63 nW, P_leak 0.36 nW (1.8 V Liberty), E 11.88 pJ, I 1.198 uA
 
-sequencer cells at transistor level, 40 clocks against the RTL (T_c 19.5 ns):
+sequencer cells at transistor level, 200 clocks against the RTL (T_c 19.5 ns):
+  ss -40 C, clock x 0.6: match
+  ff -40 C, clock x 0.6: match
+  ff -40 C, clock x 0.75: match
+  ff -40 C, clock x 1.0: match
+  ss -40 C, clock x 0.75: match
   ss -40 C, clock x 1.0: match
 
 planted faults:
@@ -309,20 +512,52 @@ key device mis-sized in layout (current-source device 4x wide)	LVS property	drc=
 XSPICE netlist mutated (wr from the wrong Johnson bit)	Icarus comparison	104 mismatching clocks	yes
 sequencer netlist changed (a nand2 replaced by a nor2)	LVS	final result: Top level cell failed pin matching.	yes
 
-(ctrl run took 385 s)
+(ctrl run took 551 s)
+```
+
+## Area: where it goes, how it scales, a latch per bit (docs/hand-analysis.md sec. 6.5)
+
+```
+gcarray area analysis (drawn bounding boxes, um2; docs/hand-analysis.md sec. 6.5, A1-A6)
+  (A1) top cell gcarray 6079.9 = 84.44 per bit (latch per bit, sky130_fd_sc_hd__dlxtp_1: 15.0)
+       cells (72 x 2.16 x 1.875)                                         291.6    4.8 %    4.05 per bit
+       column slices (8 x gccol: precharge, sense latch, write-back)     905.2   14.9 %   12.57 per bit
+       row drivers (9 x gcrow: read and write wordlines)                 546.3    9.0 %    7.59 per bit
+       global cell (reference, level shifter)                            196.5    3.2 %    2.73 per bit
+       core floor plan (fan-out channel, edge columns, corners)          785.6   12.9 %   10.91 per bit
+       sequencer (ORFS die)                                             1274.1   21.0 %   17.70 per bit
+       refresh timer                                                     110.3    1.8 %    1.53 per bit
+       controller slot and routing channel, unused                      1970.3   32.4 %   27.37 per bit
+       core alone 2725.2 (37.85 per bit), controller region 3354.7 (55.2 % of the top cell)
+  (A2) drawn cores 9x2 1870.4 and 9x8 2725.2: one more column (9 bits) adds a_c = 142.5 (15.83 per bit), intercept A_0 = 1585.4
+  (A3) 64 taps, 9 x 64 = 576 bits: A_0 + 64 a_c + A_ctrl = 14058 = 24.41 per bit (latch per bit 8640); the core alone 18.58 per bit
+  (A4) no crossover in this organisation: a column of 9 bits costs a_c = 142.5 > 9 x 15.0 = 135.0 for 9 latches, so the array stays larger at every size (by A_fix = 4940 plus 7.5 per column)
+  (A5) R rows per sense latch: a(R) = (R/3) x 0.72 x 1.875 + 113.2/R; R = 9: 16.62; least at R* = 15.9: 14.27 per bit
+       R = 16: a = 14.27 per bit; crossover N_x = A_fix(R)/(A_L1 - a) = 5365/(15.0 - 14.27) = 7370 bits
+       R = 18: a = 14.39 per bit; crossover N_x = A_fix(R)/(A_L1 - a) = 5486/(15.0 - 14.39) = 8939 bits
+```
+
+## Views (LEF, behavioural Verilog of the core and of the top cell, Icarus tests)
+
+```
+gcarray_core: ports: schematic {row<0> row<1> row<2> row<3> row<4> row<5> row<6> row<7> row<8> pre_n rd sae wr wbsel din<0> din<1> din<2> din<3> din<4> din<5> din<6> din<7> dout<0> dout<1> dout<2> dout<3> dout<4> dout<5> dout<6> dout<7> w<0> w<1> w<2> w<3> w<4> w<5> w<6> w<7> w<8> w<9> w<10> w<11> w<12> w<13> w<14> w<15> w<16> w<17> w<18> w<19> w<20> w<21> w<22> w<23> w<24> w<25> w<26> w<27> w<28> w<29> w<30> w<31> w<32> w<33> w<34> w<35> w<36> w<37> w<38> w<39> w<40> w<41> w<42> w<43> w<44> w<45> w<46> w<47> w<48> w<49> w<50> w<51> w<52> w<53> w<54> w<55> w<56> w<57> w<58> w<59> w<60> w<61> w<62> w<63> w<64> w<65> w<66> w<67> w<68> w<69> w<70> w<71> vneg vdd vss} LEF {w<0> w<1> w<2> w<3> w<4> w<5> w<6> w<7> w<8> w<9> w<10> w<11> w<12> w<13> w<14> w<15> w<16> w<17> w<18> w<19> w<20> w<21> w<22> w<23> w<24> w<25> w<26> w<27> w<28> w<29> w<30> w<31> w<32> w<33> w<34> w<35> w<36> w<37> w<38> w<39> w<40> w<41> w<42> w<43> w<44> w<45> w<46> w<47> w<48> w<49> w<50> w<51> w<52> w<53> w<54> w<55> w<56> w<57> w<58> w<59> w<60> w<61> w<62> w<63> w<64> w<65> w<66> w<67> w<68> w<69> w<70> w<71> din<0> din<1> din<2> din<3> din<4> din<5> din<6> din<7> dout<0> dout<1> dout<2> dout<3> dout<4> dout<5> dout<6> dout<7> sae pre_n wbsel rd vss vdd vneg wr row<0> row<1> row<2> row<3> row<4> row<5> row<6> row<7> row<8>} Verilog {row<0> row<1> row<2> row<3> row<4> row<5> row<6> row<7> row<8> pre_n rd sae wr wbsel din<0> din<1> din<2> din<3> din<4> din<5> din<6> din<7> dout<0> dout<1> dout<2> dout<3> dout<4> dout<5> dout<6> dout<7> w<0> w<1> w<2> w<3> w<4> w<5> w<6> w<7> w<8> w<9> w<10> w<11> w<12> w<13> w<14> w<15> w<16> w<17> w<18> w<19> w<20> w<21> w<22> w<23> w<24> w<25> w<26> w<27> w<28> w<29> w<30> w<31> w<32> w<33> w<34> w<35> w<36> w<37> w<38> w<39> w<40> w<41> w<42> w<43> w<44> w<45> w<46> w<47> w<48> w<49> w<50> w<51> w<52> w<53> w<54> w<55> w<56> w<57> w<58> w<59> w<60> w<61> w<62> w<63> w<64> w<65> w<66> w<67> w<68> w<69> w<70> w<71> vneg vdd vss}
+gcarray (top cell): ports: schematic {ext_clk ext_rst_n ext_req ext_we ext_addr<0> ext_addr<1> ext_addr<2> ext_addr<3> ext_ack ext_busy din<0> din<1> din<2> din<3> din<4> din<5> din<6> din<7> dout<0> dout<1> dout<2> dout<3> dout<4> dout<5> dout<6> dout<7> w<0> w<1> w<2> w<3> w<4> w<5> w<6> w<7> w<8> w<9> w<10> w<11> w<12> w<13> w<14> w<15> w<16> w<17> w<18> w<19> w<20> w<21> w<22> w<23> w<24> w<25> w<26> w<27> w<28> w<29> w<30> w<31> w<32> w<33> w<34> w<35> w<36> w<37> w<38> w<39> w<40> w<41> w<42> w<43> w<44> w<45> w<46> w<47> w<48> w<49> w<50> w<51> w<52> w<53> w<54> w<55> w<56> w<57> w<58> w<59> w<60> w<61> w<62> w<63> w<64> w<65> w<66> w<67> w<68> w<69> w<70> w<71> vneg vdd vss} LEF {w<0> w<1> w<2> w<3> w<4> w<5> w<6> w<7> w<8> w<9> w<10> w<11> w<12> w<13> w<14> w<15> w<16> w<17> w<18> w<19> w<20> w<21> w<22> w<23> w<24> w<25> w<26> w<27> w<28> w<29> w<30> w<31> w<32> w<33> w<34> w<35> w<36> w<37> w<38> w<39> w<40> w<41> w<42> w<43> w<44> w<45> w<46> w<47> w<48> w<49> w<50> w<51> w<52> w<53> w<54> w<55> w<56> w<57> w<58> w<59> w<60> w<61> w<62> w<63> w<64> w<65> w<66> w<67> w<68> w<69> w<70> w<71> din<0> din<1> din<2> din<3> din<4> din<5> din<6> din<7> dout<0> dout<1> dout<2> dout<3> dout<4> dout<5> dout<6> dout<7> vss vdd vneg ext_ack ext_busy ext_clk ext_rst_n ext_req ext_we ext_addr<0> ext_addr<1> ext_addr<2> ext_addr<3>} Verilog {ext_clk ext_rst_n ext_req ext_we ext_addr<0> ext_addr<1> ext_addr<2> ext_addr<3> ext_ack ext_busy din<0> din<1> din<2> din<3> din<4> din<5> din<6> din<7> dout<0> dout<1> dout<2> dout<3> dout<4> dout<5> dout<6> dout<7> w<0> w<1> w<2> w<3> w<4> w<5> w<6> w<7> w<8> w<9> w<10> w<11> w<12> w<13> w<14> w<15> w<16> w<17> w<18> w<19> w<20> w<21> w<22> w<23> w<24> w<25> w<26> w<27> w<28> w<29> w<30> w<31> w<32> w<33> w<34> w<35> w<36> w<37> w<38> w<39> w<40> w<41> w<42> w<43> w<44> w<45> w<46> w<47> w<48> w<49> w<50> w<51> w<52> w<53> w<54> w<55> w<56> w<57> w<58> w<59> w<60> w<61> w<62> w<63> w<64> w<65> w<66> w<67> w<68> w<69> w<70> w<71> vneg vdd vss}
+verilog vectors (external write of a checkerboard, a refresh of every row, read-back and weight outputs, read after the retention time without refresh): pass
+gcarray (top) verilog vectors (the six corner words written through the ext_* port, 1.2 x the retention time waited with the timer running, read back, weight outputs; the model's controls against the sequencer's RTL every clock): pass (compared 23803 clocks, 0 mismatches with the RTL, 222 refresh cycles, 1490 external cycles, 0 words read back without refresh, 6 collisions of a refresh and a request)
+gcarray (top) verilog vectors (the timer stopped: every word lost after the retention time): pass (compared 1411 clocks, 0 mismatches with the RTL, 0 refresh cycles, 18 external cycles, 0 words read back without refresh, 0 collisions of a refresh and a request)
 ```
 
 ## Monte Carlo
 
-The sense latch's input-referred offset (mem.sa_offset) at tt, 27 C with process and mismatch (tt_mm), fixed seeds 1..10 (full form 100 runs, short form 10): the read bitline is stepped in 2 mV steps about V_ref and the offset is where the latch's decision turns. The limit (100 mV) holds |mean| + 3 sigma of the signed offset, not a single run: the line in the histograms marks it for scale.
+The sense latch's input-referred offset (mem.sa_offset) at tt, 27 C with process and mismatch (tt_mm), fixed seeds 1..100 (full form 100 runs, short form 10): the read bitline is stepped in 2 mV steps about V_ref and the offset is where the latch's decision turns. The limit (100 mV) holds |mean| + 3 sigma of the signed offset, not a single run: the line in the histograms marks it for scale.
 
 | group | figure | runs | mean | sigma | worst | limit | beyond the horizon |
 |---|---|---|---|---|---|---|---|
-| tt_mm 27 C | |sense-latch offset| (mV) | 10 | 17.80 | 15.8 | 45.00 | <= 100 | 0 |
-| tt_mm 27 C | sense-latch offset (signed) (mV) | 10 | 5.200 | 23.9 | 45.00 | <= 100 | 0 |
+| tt_mm 27 C | |sense-latch offset| (mV) | 100 | 19.70 | 14.2 | 73.00 | <= 100 | 0 |
+| tt_mm 27 C | sense-latch offset (signed) (mV) | 100 | -3.040 | 24.2 | 73.00 | <= 100 | 0 |
 
 ```
-sense-latch offset, offset_mV column (signed): n 10 mean 5.2 mV sigma 23.9 mV |mean| + 3 sigma 76.8 mV
+sense-latch offset, offset_mV column (signed): n 100 mean -3.04 mV sigma 24.2 mV |mean| + 3 sigma 75.6 mV
 ```
 
 ![Monte Carlo: |sense-latch offset|](gcarray/mc_abs_offset_mV.png)
@@ -338,14 +573,14 @@ sense-latch offset, offset_mV column (signed): n 10 mean 5.2 mV sigma 23.9 mV |m
 | net shorted in layout (rwl0 to wwlp0) | LVS | yes | drc=0 lvs=f_short/gcarray_core: badnets (1) |
 | spacing cut (met1 at 0.10 um from rwl0) | DRC | yes | drc=2 lvs=clean |
 | key device mis-sized in layout (sense input pair 2x wide) | LVS property | yes | drc=2 lvs=f_wide/gcarray_core: properties (4) |
-| refresh path opened in layout (write-back enable cut), extracted core with bench sources refreshing every row, ff 85C | read-back fails | yes | read-back fail, 2 of 9 words read wrong (2 errors in all) |
+| refresh path opened in layout (write-back enable cut), extracted core with the extracted timer and the sequencer: read-back after refresh by the timer, ff 85C | read-back fails | yes | read-back fail after 7.04 us held, 5 of 9 words read wrong (10 errors in all) |
 
 ## Layout and area
 
-Top cell `gcarray`: the core, a routing channel, the sequencer (ORFS placement on sky130_fd_sc_hd cells, mirrored) and the timer above it. core 54.455 x 50.045 um = 2725.2 um2, 37.85 um2 per bit (array alone 291.6 um2, 4.05 um2 per bit); whole block with the refresh timer and sequencer (top cell gcarray) 111.180 x 53.985 um = 6002.1 um2, 83.36 um2 per bit.
+Top cell `gcarray`: the core, a routing channel, the sequencer (ORFS placement on sky130_fd_sc_hd cells, mirrored) and the timer above it. core 54.455 x 50.045 um = 2725.2 um2, 37.85 um2 per bit (array alone 291.6 um2, 4.05 um2 per bit); whole block with the refresh timer and sequencer (top cell gcarray) 111.650 x 54.455 um = 6079.9 um2, 84.44 um2 per bit.
 
 ![layout of gcarray](gcarray/layout.png)
 
 ---
-<!-- oddtap:built short -->
-Generated from build/gcarray/results.tsv by `oddtap datasheet gcarray --short`; published to docs/datasheets/ by `make datasheets`.
+<!-- oddtap:built full -->
+Generated from build/gcarray/results.tsv by `oddtap datasheet gcarray`; published to docs/datasheets/ by `make datasheets`.
