@@ -1137,6 +1137,28 @@ mem.readback on both netlists and prints the pattern table (word x corner/temper
   offset seeds, the controller's full run (timer at 15 points on both netlists, energy, the
   sequencer's cells) and CACE (offset, 20 seeds; the timer period at 15 points).
 
+**The full form as run (2026-12-16, `bin/oddtap run gcarray --jobs 6`, 83 min on the shared
+machine; docs/datasheets/gcarray.md): mem.readback fails at -40 C on the schematic.**  (b) and
+(c) pass at every point (extracted, bench sources: margins 142 to 171 mV; 9 x 8 at ff/85 C: 147
+mV), and (a) passes at 85 C at all five corners and at ss and fs -40 C; it fails at tt, ff and sf
+-40 C:
+
+* sf/-40 C: 64 errors (all0, checker, ichecker, walk1).  Diagnosis (the deck rerun to 2.3 us with
+  the column's nodes saved): in the first refresh of an all-zero row, RBL0 is 1.08 V and vref 0.99
+  V when sae rises (the stored 0 is read right, +90 mV); as sae rises the latch's input pair
+  kicks RBL0 down by 250 mV (to 0.83 V) and vref by only 40 mV (to 0.95 V), so RBL0 crosses vref
+  during the regeneration and the latch resolves 1; the write-back then writes the 1.  The same
+  latch alone at sf/-40 C with RBL driven by a source (the offset bench's staircase) switches at
+  vref - 6 mV: the latch works, the undriven RBL does not hold against its kick.  G6b sizes vref
+  for the kick balance "1/k of the RBL's kick"; the RBL's kick itself is not in the sizing, and
+  at slow-n/fast-p cold it exceeds the read signal.  Fixes that fit the column: a per-column
+  reference capacitor equal to C_rbl sampled from vref and isolated as sae rises (the kick then
+  common mode), or an input stage that isolates RBL from the regenerating nodes; either changes
+  the column slice, so the memory and the filter's memory-path decks must be rerun.  Not done.
+* tt and ff -40 C: 3 errors each, all in walk0, row 0 column 0 (a stored 0 read with RBL0 at
+  0.80 V at the sense instant, against 1.08 V for the other zeros); not diagnosed further.
+* The CI's short form holds (a) at ff/85 C only (CI time, above): it does not see these points.
+
 Layout of the top (blocks/gcarray/top.tcl): the sequencer's outputs are on one edge of its ORFS
 die, so it is mirrored to face the core; a 17-track met2 channel (0.8 um pitch) joins them; the
 even rows' pins are on the core's left edge and cross the core on met5 (unused in the core; met5
