@@ -32,25 +32,24 @@ LEF/Verilog and the planted faults caught (the filter top with its density); the
 breakdown (`build/filter/top/area.txt`); where the datasheets, their plots and layout pictures,
 the tile's GDS and the top's Verilog model are.
 
-**How long `make run` takes on 2 cores: to be measured** (the full run has not been timed in
-one piece).  What was measured, per step, on this machine (2 cores shared with
-other jobs, load 12 to 15; `build/run_times.tsv` of a full run will replace this table):
+**How long `make run` takes on 2 cores: not timed in one piece; about 7 to 8 hours by the
+pieces below** (the filter's four decks through the memory, about 50 min of one core each, and
+the memory's pattern runs with its timer and sequencer, about 5.5 h of one core in all, are most
+of it).  What was measured, each on this 8-core machine shared with other jobs (load 8 to 15),
+`build/run_times.tsv` of a full run will replace this table:
 
-| step | measured | note |
-|---|---|---|
-| `bin/oddtap sim filter --short --corner tt --temp 27` (one deck: Hadamard row 5 and the nulls, schematic) | 11 min 28 s | ngspice 612 s; the rest is the sizing of the MDAC, delay line and amplifier (characterization) on an empty build |
-| `bin/oddtap layout filter` (the top and its fill) on a build holding only those sizes | 7 min 23 s | draws what the top needs first: the gain cell's characterization, the memory's sizing, timer refinement and layout, the tap slice, delay line and amplifier layouts; the top and its fill themselves about 20 s |
-| `bin/oddtap drc filter` (the tile, Magic and KLayout, density) | 29 s | |
-| `bin/oddtap lvs filter` | 24 s | |
-| `bin/oddtap pex filter --short` | 10 min 0 s | the blocks' extractions, the top's C extraction (about 10 s), one extracted deck at tt (566 s) |
-| `bin/oddtap views filter` | 0.8 s | |
-| `bin/oddtap faults filter` | 5 min 19 s | the half-MSB bench deck, then the top's control and four faulty copies (45 s) |
-| `bin/oddtap summary` | 0.2 s | |
+| step | jobs | measured | note |
+|---|---|---|---|
+| `bin/oddtap run gaincell` | 3 | 29 min | 197 checks |
+| `bin/oddtap run gcarray` (after its short form) | 6 | 83 min | the pattern runs at 10 points on both netlists, the 9 x 8 array, decay, disturb, 100 offset seeds, the controller's full run, CACE |
+| `bin/oddtap run clkgen` | 2 | 28 min | 239 checks |
+| filter: the memory-path decks (tt, ss, ff) and the fault through the memory | 4 | 51 min | about 3000 s of ngspice each |
+| filter: the ideal-weight schematic decks (eight Hadamard rows, four arbitrary vectors at tt; ss, ff; two Monte Carlo seeds) | 3 | 23 min | 9 decks, 3050 s of ngspice in all |
+| `bin/oddtap pex filter` | 3 | 9 min | the extractions, three extracted decks (1408 s of ngspice) |
+| `bin/oddtap layout/drc/lvs/views/faults filter` (the top) | 2 | 4 min | the top with its fill, Magic and KLayout DRC, LVS, six planted layout faults |
+| `bin/oddtap summary` | 1 | 0.2 s | |
 
-Not measured here: the full forms of `run gaincell`, the memory's `sim` on both netlists and its
-`faults`, `run` of the MDAC, delay line, amplifier and clock generator, and the filter's full form
-(eight Hadamard rows and four arbitrary vectors at tt, the extreme corners, two Monte Carlo seeds,
-the extracted points: 12 decks of the kind timed above, and the fault's deck).
+Not timed: the full forms of the MDAC, delay line, charge amplifier and tap slice.
 
 ## The tool
 
