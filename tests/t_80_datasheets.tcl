@@ -1,8 +1,9 @@
 section "datasheets: the committed pages against what this run measures"
 # The gain cell's page was built by t_40 (oddtap datasheet gaincell --short), the MDAC's by t_70,
-# the delay line's by t_72, the charge amplifier's by t_74, the filter's by t_76 and the clock
-# generator's by t_78 (oddtap datasheet BLOCK --short), from this run's results; the array's is
-# built here from t_45's and t_46's runs, the tap slice's from t_79's layout, sign-off and views.
+# the delay line's by t_72, the charge amplifier's by t_74 and the clock generator's by t_78
+# (oddtap datasheet BLOCK --short), from this run's results; the array's is built here from
+# t_45's and t_46's runs, the tap slice's from t_79's layout, sign-off and views, and the filter's
+# again here (t_76 built it before t_79 recorded the top's area rows).
 # With TESTS= (development) a block whose test did not run in this selection has no results in
 # the build: its checks are skipped, not failed (CI runs every file).
 # Each committed page's short-form table must agree with the table regenerated from this run's results (lib/datasheet/README.md:
@@ -10,7 +11,7 @@ section "datasheets: the committed pages against what this run measures"
 package require oddtap::datasheet
 set t0 [clock seconds]
 set sel [expr {[info exists env(TESTS)] && $env(TESTS) ne ""}]
-foreach {b by} {gcarray t_45 tapslice t_79} {
+foreach {b by} {gcarray t_45 tapslice t_79 filter t_76} {
     if {$sel && ![file exists [util::build $b results.tsv]]} {
         skip "oddtap datasheet $b --short" "$by is not in TESTS=$env(TESTS)"
     } else {

@@ -7,7 +7,7 @@ One page per block, generated from the block's own measurements (lib/datasheet/R
 | block | datasheet | verdict | worst margin of each row |
 |---|---|---|---|
 | gaincell | [gaincell.md](gaincell.md) | all rows pass | gc.retention +275 us (fs/85); gc.read_swing +333 mV (sf/85); gc.read_time +9.58 ns (fs/85); gc.area +2.25 um2; gc.mc_fail PASS; gc.fault_wide_write PASS; gc.write_time +3.51 ns (sf/27); gc.sn0_level +0.12 V (sf/-40); gc.oxide_stress +0.15 V (tt/-40); gc.fail_prob +1.39e-5 (fs/85); gc.refresh_yield +51.6 us (fs/85); gc.refresh_yield576 INFO; gc.num_tol +2.0 % (fs/85); gc.retention_125 INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
-| gcarray | [gcarray.md](gcarray.md) | all rows pass (short form) | mem.refresh_period +2.27 us (sf/-40); mem.readback PASS; mem.fault_open_refresh PASS; mem.refresh_spread INFO; mem.refresh_energy +36.7 pJ (ff/85); mem.refresh_current +0.266 uA (ff/85); mem.seq_models PASS; mem.seq_timing PASS; mem.sa_offset +23.2 mV (tt/27); mem.sense_margin +62.7 mV (ff/85); mem.wout_droop +162 mV (ff/85); mem.wwl_low +0.0606 V (ff/85); mem.oxide +0.135 V (ff/85); mem.disturb PASS; mem.t_fail_norefresh INFO; mem.area_bit INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
+| gcarray | [gcarray.md](gcarray.md) | 3 row(s) fail or lack data | mem.refresh_period +2.37 us (sf/-40); mem.readback **FAIL** (tt/-40); mem.fault_open_refresh PASS; mem.refresh_spread INFO; mem.refresh_energy +35.4 pJ (fs/27); mem.refresh_current +0.18 uA (fs/85); mem.seq_models PASS; mem.seq_timing PASS; mem.sa_offset +24.4 mV (tt/27); mem.sense_margin **FAIL** (sf/-40); mem.wout_droop **FAIL** (ff/-40); mem.wwl_low +0.0655 V (ff/85); mem.oxide +0.004 V (ss/-40); mem.disturb PASS; mem.t_fail_norefresh INFO; mem.area_bit INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
 | mdac | [mdac.md](mdac.md) | all rows pass | mdac.unit_sigma +0.558 % (tt/27); mdac.ktc_noise +0.164 LSB (tt/85); mdac.dnl +0.413 LSB (tt/85); mdac.inl +0.44 LSB (tt/-40); mdac.sign_sym +0.249 LSB (tt/-40); mdac.c_unit INFO; mdac.mc_dnl +0.314 LSB (tt/27); mdac.mc_inl +0.404 LSB (tt/27); mdac.dnl_sigma +4.08 sigma (tt/27); mdac.ron_path +4.95 kohm (fs/-40); mdac.par_bit +0.0508 LSB; mdac.area +293 um2; mdac.fault_half_msb PASS; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.common_centroid PASS; views.lef_verilog PASS |
 | delayline | [delayline.md](delayline.md) | all rows pass | dl.held_err +0.836 mV (ss/-40); dl.droop +0.458 mV (ss/85); dl.track_err +0.293 mV (tt/-40); dl.settle_err +0.499 mV (ss/85); dl.ktc +0.138 mV (ss/85); dl.xtalk +0.00427 % (ff/85); dl.gain INFO; dl.offset INFO; dl.inl +3.03 mV (fs/-40); dl.supply_current +6.01 uA (sf/85); dl.mc_gain_sigma +0.0172 % (tt/27); dl.mc_offset INFO; dl.stage_area +0.353 um2; dl.line_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; views.lef_verilog PASS |
 | chargeamp | [chargeamp.md](chargeamp.md) | all rows pass | amp.rate +0.7 MS/s (ss/-40); amp.supply_current +117 uA (fs/85); amp.settle_err +0.186 % (ss/-40); amp.dc_gain +6.74 dB (sf/-40); amp.gain_edge +0.79 dB (ff/85); amp.gbw +25.7 MHz (ff/85); amp.pm +31.3 deg (ff/-40); amp.pm_reset +14.4 deg (sf/-40); amp.slew INFO; amp.noise +0.148 mV (ff/85); amp.cds_offset +0.223 mV (ss/-40); amp.nocds_offset +1.96 mV (ff/85); amp.offset_raw INFO; amp.offset_mc +1.05 mV (tt/27); amp.area INFO; amp.cf_area INFO; lay.lvs PASS; lay.drc PASS; lay.pex PASS; lay.guard_ring PASS; views.lef_verilog PASS |
@@ -22,7 +22,7 @@ Each block's drawn area, from the rows in um2 of its table (the same full-form t
 | block | row | what | hand estimate | drawn | drawn / hand |
 |---|---|---|---|---|---|
 | gaincell | gc.area | cell area (pitch in a DRC-clean array tile, taps included) | 1.690 | 1.749 um2 | 1.03 |
-| gcarray | mem.area_bit | layout area per stored bit: the core's bounding box (9 x 8 bits with every driver, sense latch, reference and supply line) / 72 | 26.44 | 37.85 um2 (short form) | 1.43 |
+| gcarray | mem.area_bit | layout area per stored bit: the core's bounding box (9 x 8 bits with every driver, sense latch, reference and supply line) / 72 | 26.44 | 37.85 um2 | 1.43 |
 | mdac | mdac.area | MDAC area (capacitor array with dummy ring, switch row and channel), drawn | 2916.7 | 2917 um2 | 1.0 |
 | delayline | dl.stage_area | area of one delay stage (pitch in the DRC-clean 8-stage line) | 25.65 | 25.65 um2 | 1.0 |
 | delayline | dl.line_area | area of the 8-stage line with its bias section | 243.6 | 243.6 um2 | 1.0 |

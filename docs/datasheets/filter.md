@@ -86,8 +86,8 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | tap.fault_half_msb | tt | 27 | - | fail | - | == | fail | fail | - | - | PASS | short |
 | tap.weight_rand | tt | 27 | 0.70 | - | - | <= | 1 | - | LSB | - | full only | - |
 | tap.mc_null_depth | tt | 27 | 77.9 | - | - | >= | 40 | - | dB | - | full only | - |
-| top.area | - | - | - | - | - | ~ | - | - | um2 | - | NO DATA | - |
-| top.area_tap | - | - | - | - | - | ~ | - | - | um2 | - | NO DATA | - |
+| top.area | - | - | - | 56042 | - | ~ | - | - | um2 | - | INFO | full |
+| top.area_tap | - | - | - | 7005 | - | ~ | - | - | um2 | - | INFO | full |
 <!-- /oddtap:table -->
 
 ## Magnitude response with all taps equal

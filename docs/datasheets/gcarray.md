@@ -190,18 +190,18 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | id | corner | temp | hand | schematic | extracted | op | limit | brief | unit | margin | verdict | form |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | mem.refresh_period | tt | -40 | - | - | - | <= | 20 | - | us | - | full only | - |
-| mem.refresh_period | tt | 27 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.refresh_period | tt | 27 | - | 6.669 | 8.424 | <= | 20 | - | us | 11.6 | PASS | short |
 | mem.refresh_period | tt | 85 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ss | -40 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ss | 27 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ss | 85 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ff | -40 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | ff | 27 | - | - | - | <= | 20 | - | us | - | full only | - |
-| mem.refresh_period | ff | 85 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.refresh_period | ff | 85 | - | 4.561 | 5.44 | <= | 20 | - | us | 14.6 | PASS | short |
 | mem.refresh_period | fs | -40 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | fs | 27 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | fs | 85 | - | - | - | <= | 20 | - | us | - | full only | - |
-| mem.refresh_period | sf | -40 | - | - | - | <= | 20 | - | us | - | NO DATA | - |
+| mem.refresh_period | sf | -40 | - | 13.16 | 17.73 | <= | 20 | - | us | 2.27 | PASS | short |
 | mem.refresh_period | sf | 27 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.refresh_period | sf | 85 | - | - | - | <= | 20 | - | us | - | full only | - |
 | mem.readback | tt | -40 | - | - | - | == | pass | pass | - | - | full only | - |
@@ -215,16 +215,16 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | mem.readback | sf | -40 | - | - | - | == | pass | pass | - | - | full only | - |
 | mem.readback | sf | 85 | - | - | - | == | pass | pass | - | - | full only | - |
 | mem.fault_open_refresh | ff | 85 | - | fail | - | == | fail | fail | - | - | PASS | short |
-| mem.refresh_spread | - | - | - | - | - | ~ | - | - | - | - | NO DATA | - |
+| mem.refresh_spread | - | - | - | - | 3.26 | ~ | - | - | - | - | INFO | short |
 | mem.refresh_energy | tt | -40 | - | - | - | <= | 48 | - | pJ | - | full only | - |
-| mem.refresh_energy | tt | 27 | - | - | - | <= | 48 | - | pJ | - | NO DATA | - |
+| mem.refresh_energy | tt | 27 | - | - | 10.69 | <= | 48 | - | pJ | 37.3 | PASS | short |
 | mem.refresh_energy | tt | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ss | -40 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ss | 27 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ss | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ff | -40 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | ff | 27 | - | - | - | <= | 48 | - | pJ | - | full only | - |
-| mem.refresh_energy | ff | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
+| mem.refresh_energy | ff | 85 | - | - | 11.32 | <= | 48 | - | pJ | 36.7 | PASS | short |
 | mem.refresh_energy | fs | -40 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | fs | 27 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | fs | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
@@ -232,22 +232,22 @@ The CI run measures fewer Monte Carlo runs and shorter holds (retention can be a
 | mem.refresh_energy | sf | 27 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_energy | sf | 85 | - | - | - | <= | 48 | - | pJ | - | full only | - |
 | mem.refresh_current | tt | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
-| mem.refresh_current | tt | 27 | - | - | - | <= | 2 | - | uA | - | NO DATA | - |
+| mem.refresh_current | tt | 27 | - | - | 1.058 | <= | 2 | - | uA | 0.942 | PASS | short |
 | mem.refresh_current | tt | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ss | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ss | 27 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ss | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ff | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | ff | 27 | - | - | - | <= | 2 | - | uA | - | full only | - |
-| mem.refresh_current | ff | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
+| mem.refresh_current | ff | 85 | - | - | 1.734 | <= | 2 | - | uA | 0.266 | PASS | short |
 | mem.refresh_current | fs | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | fs | 27 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | fs | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | sf | -40 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | sf | 27 | - | - | - | <= | 2 | - | uA | - | full only | - |
 | mem.refresh_current | sf | 85 | - | - | - | <= | 2 | - | uA | - | full only | - |
-| mem.seq_models | - | - | - | - | - | == | pass | - | - | - | NO DATA | - |
-| mem.seq_timing | ss | -40 | - | - | - | == | pass | - | - | - | NO DATA | - |
+| mem.seq_models | - | - | - | pass | - | == | pass | - | - | - | PASS | short |
+| mem.seq_timing | ss | -40 | - | pass | - | == | pass | - | - | - | PASS | short |
 | mem.seq_timing | ff | -40 | - | - | - | == | pass | - | - | - | full only | - |
 | mem.sa_offset | tt | 27 | 79.6 | 76.84 | - | <= | 100 | - | mV | 23.2 | PASS | short |
 | mem.sense_margin | tt | -40 | 127 | - | - | >= | 100 | - | mV | - | full only | - |
