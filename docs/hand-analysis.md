@@ -1155,8 +1155,14 @@ mV), and (a) passes at 85 C at all five corners and at ss and fs -40 C; it fails
   reference capacitor equal to C_rbl sampled from vref and isolated as sae rises (the kick then
   common mode), or an input stage that isolates RBL from the regenerating nodes; either changes
   the column slice, so the memory and the filter's memory-path decks must be rerun.  Not done.
-* tt and ff -40 C: 3 errors each, all in walk0, row 0 column 0 (a stored 0 read with RBL0 at
-  0.80 V at the sense instant, against 1.08 V for the other zeros); not diagnosed further.
+* tt and ff -40 C: 3 errors each, all in walk0, row 0 column 0.  The tt deck rerun to 69.5 us
+  with the storage nodes saved: the written 1s sit at 1.52 V and the written 0s at 0.54 to 0.57
+  V (WWL low -0.47 V plus the hvt write device's threshold); row 0 column 0's 0, written at 65.5
+  us, sits at 0.565 V, and its refresh at 67.89 us finds RBL0 at 0.80 V at the sense instant
+  (the other zeros leave it near 1.08 V): the read device (lvt) conducts on a 0 that high, the
+  read swing of a 0 is gone, the latch resolves 1 and the write-back turns the 0 into a 1.  The
+  same high 0 level takes the margin that the sf/-40 kick then exceeds: the cold read of a 0
+  needs a lower 0 level (a lower WWL low, a lower-threshold write device) or a later reference.
 * The CI's short form holds (a) at ff/85 C only (CI time, above): it does not see these points.
 
 Layout of the top (blocks/gcarray/top.tcl): the sequencer's outputs are on one edge of its ORFS
