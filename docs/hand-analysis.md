@@ -1155,14 +1155,19 @@ mV), and (a) passes at 85 C at all five corners and at ss and fs -40 C; it fails
   reference capacitor equal to C_rbl sampled from vref and isolated as sae rises (the kick then
   common mode), or an input stage that isolates RBL from the regenerating nodes; either changes
   the column slice, so the memory and the filter's memory-path decks must be rerun.  Not done.
+  (Before sae the RBL of that stored 0 has already fallen 150 mV, from 1.23 V: not examined.)
 * tt and ff -40 C: 3 errors each, all in walk0, row 0 column 0.  The tt deck rerun to 69.5 us
-  with the storage nodes saved: the written 1s sit at 1.52 V and the written 0s at 0.54 to 0.57
-  V (WWL low -0.47 V plus the hvt write device's threshold); row 0 column 0's 0, written at 65.5
-  us, sits at 0.565 V, and its refresh at 67.89 us finds RBL0 at 0.80 V at the sense instant
-  (the other zeros leave it near 1.08 V): the read device (lvt) conducts on a 0 that high, the
-  read swing of a 0 is gone, the latch resolves 1 and the write-back turns the 0 into a 1.  The
-  same high 0 level takes the margin that the sf/-40 kick then exceeds: the cold read of a 0
-  needs a lower 0 level (a lower WWL low, a lower-threshold write device) or a later reference.
+  with the column's nodes saved: the refresh of row 0 at 67.85 us finds RBL0 at 0.80 V at the
+  sense instant although row 0 column 0 holds a 0 (its node at 0.28 V once RWL0 has fallen): the
+  selected cell of column 1 reads a 1 and pulls RBL1 to 0.20 V, the stored 1s of column 1 feed
+  that floor current from the unselected read wordlines (G3), and one of them, RWL2, sags from
+  1.2 V to 0.66 V; column 0's stored 1 in row 2 (node 1.45 V) then conducts from RBL0 into the
+  sagged RWL2 and pulls RBL0 from 1.24 V to 0.80 V, below vref: the 0 is read as a 1 and
+  written back as one.  Not the 0 level: with the WWL low moved from -0.45 V to -0.55 and -0.65
+  V the 0 sits at 0.49 and 0.41 V and RBL0 falls further (0.755, 0.726 V: the 1s sit higher).
+  G3 spreads the floor current over the N_rows - 1 unselected pull-ups; here it is carried by
+  one (why row 2 and not the others is not yet known).  The RWL pull-up (W_p) or a clamp of the
+  unselected RWLs is the place to mend it.
 * The CI's short form holds (a) at ff/85 C only (CI time, above): it does not see these points.
 
 Layout of the top (blocks/gcarray/top.tcl): the sequencer's outputs are on one edge of its ORFS
