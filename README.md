@@ -44,9 +44,9 @@ of it).  What was measured, each on this 8-core machine shared with other jobs (
 | `bin/oddtap run gcarray` (after its short form) | 6 | 83 min | the pattern runs at 10 points on both netlists, the 9 x 8 array, decay, disturb, 100 offset seeds, the controller's full run, CACE |
 | `bin/oddtap run clkgen` | 2 | 28 min | 239 checks |
 | filter: the memory-path decks (tt, ss, ff) and the fault through the memory | 4 | 51 min | about 3000 s of ngspice each |
-| filter: the ideal-weight schematic decks (eight Hadamard rows, four arbitrary vectors at tt; ss, ff; two Monte Carlo seeds) | 3 | 23 min | 9 decks, 3050 s of ngspice in all |
+| filter: the ideal-weight schematic decks (eight Hadamard rows, four arbitrary vectors at tt; ss, ff; two Monte Carlo seeds) | 3 | 18.5 min | 9 decks, 3050 s of ngspice in all |
 | `bin/oddtap pex filter` | 3 | 9 min | the extractions, three extracted decks (1408 s of ngspice) |
-| `bin/oddtap layout/drc/lvs/views/faults filter` (the top) | 2 | 4 min | the top with its fill, Magic and KLayout DRC, LVS, six planted layout faults |
+| `bin/oddtap layout/drc/lvs/views/faults filter` (the top) | 2 | 2.5 min | the top with its fill, Magic and KLayout DRC, LVS, six planted layout faults |
 | `bin/oddtap summary` | 1 | 0.2 s | |
 
 Not timed: the full forms of the MDAC, delay line, charge amplifier and tap slice.
